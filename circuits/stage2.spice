@@ -1,0 +1,24 @@
+* BITRA stage 2: cascode with an inductive load
+.subckt bitra_stage2 b vb2 c4 rf_out vcas vdd vss
+* R2 sets the filter's load resistance and feeds the base from the mirror
+* 295 ohm: in parallel with the Q3 input it sets the filter load port near 200 ohm
+xr2 b vb2 vss rppd w=1u l=0.88u b=0
+xcb2 vb2 vss cap_cmim w=30u l=30u
+
+* gain pair, 7 mA
+xq3 c3 b e3 vss npn13G2 Nx=6
+xq4 c4 q4b c3 vss npn13G2 Nx=6
+
+* emitter DC drop and bypass
+* 14.4 ohm at 7 mA matches the 0.1 V of stage 1, so both stages hang on the one mirror
+xre3 e3 vss vss rppd w=14u l=0.51u b=0
+xce3 e3 vss cap_cmim w=40u l=40u
+
+* cascode base feed and decoupling
+xrcas vcas q4b vss rppd w=0.5u l=2u b=0
+xccas q4b vss cap_cmim w=30u l=30u
+
+* output DC block and match
+* 78 fF in series taps the 50 ohm load up to about 120 ohm across the tank
+xcout c4 rf_out cap_cmim w=7.15u l=7.15u
+.ends bitra_stage2

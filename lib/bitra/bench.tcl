@@ -1,0 +1,213 @@
+# Shared parts of the BITRA command benches
+
+package require Tcl 8.6
+package require bitra::measure 1.0
+package provide bitra::bench 1.0
+
+namespace eval bitra::bench {
+    namespace export env root run deck_head fixture code_sources ac_search noise_figure
+
+    variable codes 16
+    variable here [file dirname [file normalize [info script]]]
+}
+
+proc bitra::bench::Fail {message} {
+    return -code error -errorcode {BITRA BENCH} "bitra::bench: $message"
+}
+
+proc bitra::bench::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        Fail "$name is not set; run this bench through signoff, which sets it"
+    }
+    return $::env($name)
+}
+
+proc bitra::bench::root {} {
+    variable here
+    file dirname [file dirname $here]
+}
+
+# ngspice in batch mode
+# A run that exits non-zero, or whose log holds an error line, is a failed
+# simulation: its numbers are never used.
+
+proc bitra::bench::run {deck log} {
+    set here [pwd]
+    cd [file dirname $deck]
+    set failed [catch {exec ngspice -b [file tail $deck] > $log 2>@1} message options]
+    cd $here
+    if {$failed && [lindex [dict get $options -errorcode] 0] ne "NONE"} {
+        set tail [Tail $log]
+        Fail "ngspice failed on $deck ($message): $tail"
+    }
+    set text [Read $log]
+    foreach pattern {
+        {(?m)^\s*(Error|ERROR|Fatal|FATAL)\b}
+        {(?m)^\s*error:}
+        {simulation\(s\) aborted}
+        {Timestep too small}
+        {(?m)^Undefined parameter}
+        {Unable to open}
+        {(?m)^Too (few|many) parameters}
+        {(?m)^Warning: .*failed}
+    } {
+        if {[regexp -- $pattern $text line]} {
+            Fail "ngspice reported '$line' in $log"
+        }
+    }
+    return $text
+}
+
+proc bitra::bench::Read {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc bitra::bench::Tail {path} {
+    if {![file exists $path]} {
+        return "no log"
+    }
+    join [lrange [split [string trim [Read $path]] \n] end-5 end] " | "
+}
+
+proc bitra::bench::Write {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+# Deck head
+# signoff's header carries the models, temperature, seed and corner
+# parameters; its netlist carries the listed cells (bitra_core, bitra_bias and
+# the kit buffers). The top level and the driver subcircuit come from the
+# project's own files.
+
+proc bitra::bench::deck_head {title} {
+    set root [root]
+    list "* $title" \
+        ".include \"[env SIGNOFF_HEADER]\"" \
+        ".include \"[env SIGNOFF_NETLIST]\"" \
+        ".include \"$root/circuits/bitra.spice\"" \
+        ".include \"$root/circuits/ctrl_io.spice\""
+}
+
+# Supplies, reference, macro and trim drivers
+# The trim drivers are the controller's kit buffers on vdig; in AC benches
+# their inputs are DC levels for the code, in the tester the d_cosim bridges.
+
+proc bitra::bench::fixture {rf_in rf_out {det_en_d det_en_d}} {
+    list \
+        "vsupply vdd 0 {vdd}" \
+        "vdigital vdig 0 {vdig}" \
+        "iref vdd iref 100u" \
+        "xdut $rf_in $rf_out iref det_p det_n t0 t1 t2 t3 det_en vdd 0 bitra" \
+        "xdrivers trim_d3 trim_d2 trim_d1 trim_d0 $det_en_d t3 t2 t1 t0 det_en vdig 0 bitra_ctrl_io"
+}
+
+proc bitra::bench::code_sources {} {
+    list \
+        "vtrim0 trim_d0 0 {vdig*(code-2*floor(code/2))}" \
+        "vtrim1 trim_d1 0 {vdig*(floor(code/2)-2*floor(code/4))}" \
+        "vtrim2 trim_d2 0 {vdig*(floor(code/4)-2*floor(code/8))}" \
+        "vtrim3 trim_d3 0 {vdig*floor(code/8)}" \
+        "vdeten det_en_d 0 0"
+}
+
+# Search over the codes
+# One S-parameter sweep a code from 30 to 50 GHz in 0.1 GHz steps. Returns a
+# dict: freqs (GHz), and for each code its S21 (dB) and S11 (dB) lists.
+
+proc bitra::bench::ac_search {folder} {
+    variable codes
+    set lines [deck_head "BITRA code search"]
+    lappend lines ".param code=8" {*}[fixture rf_in rf_out] {*}[code_sources] \
+        "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50" \
+        "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50" \
+        ".control" "set wr_singlescale" "set wr_vecnames"
+    for {set code 0} {$code < $codes} {incr code} {
+        lappend lines "alterparam code = $code" "reset" "sp lin 201 30e9 50e9" \
+            "let s21db = db(s_2_1)" "let s11db = db(s_1_1)" \
+            "wrdata search_$code.data s21db s11db" "destroy all"
+    }
+    lappend lines ".endc" ".end"
+    Write [file join $folder search.sp] [join $lines \n]
+    run [file join $folder search.sp] [file join $folder search.log]
+
+    set result [dict create]
+    for {set code 0} {$code < $codes} {incr code} {
+        set table [bitra::measure::read_table [file join $folder search_$code.data]]
+        set freqs {}
+        foreach hertz [bitra::measure::column $table frequency] {
+            lappend freqs [expr {$hertz / 1e9}]
+        }
+        dict set result freqs $freqs
+        dict set result s21 $code [bitra::measure::column $table s21db]
+        dict set result s11 $code [bitra::measure::column $table s11db]
+    }
+    return $result
+}
+
+# Per-code figures from the search data: S21 at 40 GHz, centre and its S21
+
+proc bitra::bench::code_figures {search} {
+    variable codes
+    set freqs [dict get $search freqs]
+    set figures [dict create]
+    for {set code 0} {$code < $codes} {incr code} {
+        set s21 [dict get $search s21 $code]
+        set peak [bitra::measure::peak $freqs $s21]
+        dict set figures $code at40 [bitra::measure::interpolate $freqs $s21 40.0]
+        dict set figures $code centre [dict get $peak x]
+        dict set figures $code peak [dict get $peak y]
+        dict set figures $code at_edge [dict get $peak at_edge]
+    }
+    return $figures
+}
+
+proc bitra::bench::pick_code {figures} {
+    variable codes
+    set values {}
+    for {set code 0} {$code < $codes} {incr code} {
+        lappend values [dict get $figures $code at40]
+    }
+    bitra::measure::pick $values
+}
+
+# Worst S11 from 39 to 41 GHz at one code
+
+proc bitra::bench::s11_worst {search code} {
+    set freqs [dict get $search freqs]
+    set worst ""
+    foreach freq $freqs value [dict get $search s11 $code] {
+        if {$freq >= 39.0 - 1e-9 && $freq <= 41.0 + 1e-9 && ($worst eq "" || $value > $worst)} {
+            set worst $value
+        }
+    }
+    if {$worst eq ""} {
+        Fail "no S11 point between 39 and 41 GHz"
+    }
+    return $worst
+}
+
+# Noise figure at 40 GHz at one code, from .noise with a 50 ohm source
+# sqrnoise makes ngspice write V^2/Hz, which noise_figure takes.
+
+proc bitra::bench::noise_figure {folder code temp} {
+    set lines [deck_head "BITRA noise at code $code"]
+    lappend lines ".param code=$code" {*}[fixture rf_in rf_out] {*}[code_sources] \
+        "vsource source 0 dc 0 ac 1" "rsource source rf_in 50" "rload rf_out 0 50" \
+        ".control" "set sqrnoise" "set wr_singlescale" "set wr_vecnames" \
+        "noise v(rf_out) vsource lin 3 39.9e9 40.1e9" "setplot previous" \
+        "wrdata noise.data inoise_spectrum" ".endc" ".end"
+    Write [file join $folder noise.sp] [join $lines \n]
+    run [file join $folder noise.sp] [file join $folder noise.log]
+    set table [bitra::measure::read_table [file join $folder noise.data]]
+    set freqs {}
+    foreach hertz [bitra::measure::column $table frequency] {
+        lappend freqs [expr {$hertz / 1e9}]
+    }
+    set inoise [bitra::measure::interpolate $freqs [bitra::measure::column $table inoise_spectrum] 40.0]
+    bitra::measure::noise_figure $inoise 50.0 $temp
+}

@@ -1,0 +1,570 @@
+# Measurement arithmetic for the BITRA benches
+
+package require Tcl 8.6
+package provide bitra::measure 1.0
+
+namespace eval bitra::measure {
+    namespace export read_table column complex_column cabs cdb cmul cdiv csub \
+        interpolate peak pick neighbours confirm resolution rollett stability \
+        rejection noise_figure period_mean tone_amplitude
+
+    # Trim codes of the 4-bit bank
+    variable codes 16
+
+    variable boltzmann 1.380649e-23
+    variable reference_kelvin 290.0
+}
+
+# Checks
+
+proc bitra::measure::Fail {where message} {
+    return -code error -level 2 -errorcode [list BITRA MEASURE $where] "$where: $message"
+}
+
+proc bitra::measure::Finite {value} {
+    if {[catch {expr {abs($value) <= 1.7976931348623157e308}} finite]} {
+        return 0
+    }
+    return $finite
+}
+
+# Decimal only, so that ngspice's "nan" and "inf" and stray words are refused
+# and a field such as 010 reads as ten.
+proc bitra::measure::Number {where what token} {
+    if {[scan $token %g%c value extra] == 1 && [Finite $value]} {
+        return $value
+    }
+    if {[string is double -strict $token]} {
+        Fail $where "$what \"$token\" is not finite"
+    }
+    Fail $where "$what \"$token\" is not a number"
+}
+
+proc bitra::measure::Numbers {where what values {least 1}} {
+    if {[catch {llength $values} count]} {
+        Fail $where "$what is not a list"
+    }
+    if {$count < $least} {
+        Fail $where "needs at least $least $what, got $count"
+    }
+    set checked {}
+    set index 0
+    foreach token $values {
+        if {[scan $token %g%c value extra] != 1 || !(abs($value) < Inf)} {
+            Number $where "$what at index $index" $token
+        }
+        lappend checked $value
+        incr index
+    }
+    return $checked
+}
+
+proc bitra::measure::Count {where what value {least 1}} {
+    if {![regexp {^[0-9]+$} $value] || [scan $value %d number] != 1 || $number < $least} {
+        Fail $where "$what must be a whole number of at least $least, not \"$value\""
+    }
+    return $number
+}
+
+proc bitra::measure::Positive {where what value} {
+    set value [Number $where $what $value]
+    if {$value <= 0} {
+        Fail $where "$what must be positive, not $value"
+    }
+    return $value
+}
+
+# Abscissae must rise. A waveform may repeat a time, because wrdata rounds to
+# nine digits and the simulator can step finer than that near a breakpoint.
+proc bitra::measure::Curve {where xs ys least strict} {
+    set xs [Numbers $where abscissae $xs $least]
+    set ys [Numbers $where values $ys $least]
+    if {[llength $xs] != [llength $ys]} {
+        Fail $where "[llength $xs] abscissae but [llength $ys] values"
+    }
+    set previous [lindex $xs 0]
+    set index 0
+    foreach x [lrange $xs 1 end] {
+        incr index
+        if {$x < $previous || ($strict && $x == $previous)} {
+            Fail $where "abscissae not increasing at index $index ($previous then $x)"
+        }
+        set previous $x
+    }
+    return [list $xs $ys]
+}
+
+proc bitra::measure::Complex {where what value} {
+    if {[catch {llength $value} count] || $count != 2} {
+        Fail $where "$what must be a pair {re im}, not \"$value\""
+    }
+    lassign $value re im
+    return [list [Number $where "$what real part" $re] \
+        [Number $where "$what imaginary part" $im]]
+}
+
+# Tables
+
+proc bitra::measure::read_table {path} {
+    if {![file isfile $path]} {
+        Fail read_table "no file $path"
+    }
+    if {[catch {open $path r} channel]} {
+        Fail read_table "cannot open $path: $channel"
+    }
+    set text [read $channel]
+    close $channel
+
+    # Lines split as Tcl lists, which is quick, unless a brace, quote or
+    # backslash would change what a list makes of them
+    set plain [expr {![regexp {[\{\}\"\\]} $text]}]
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {$plain} {
+            lappend lines $number $line
+        } else {
+            lappend lines $number [regexp -all -inline {\S+} $line]
+        }
+    }
+    if {![llength $lines]} {
+        Fail read_table "$path is empty"
+    }
+
+    # Header
+    set header [lindex $lines 1]
+    if {[string is double -strict [lindex $header 0]]} {
+        Fail read_table "$path has no header line (wrdata needs wr_vecnames)"
+    }
+    set names {}
+    set index 0
+    while {$index < [llength $header]} {
+        set name [lindex $header $index]
+        set run 1
+        while {[lindex $header [expr {$index + $run}]] eq $name} {
+            incr run
+        }
+        switch -- $run {
+            1 {lappend names $name}
+            2 {lappend names $name.re $name.im}
+            default {
+                Fail read_table "$path names $name in $run adjacent columns"
+            }
+        }
+        incr index $run
+    }
+    set seen {}
+    foreach name $names {
+        if {[dict exists $seen $name]} {
+            Fail read_table "$path names $name twice (wrdata needs wr_singlescale)"
+        }
+        dict set seen $name 1
+    }
+    if {[llength $lines] == 2} {
+        Fail read_table "$path has a header and no data"
+    }
+
+    # Rows
+    set width [llength $names]
+    set data [lrepeat $width {}]
+    foreach {number fields} [lrange $lines 2 end] {
+        if {[llength $fields] != $width} {
+            Fail read_table "$path line $number has [llength $fields] fields, the header names $width"
+        }
+        set column 0
+        foreach field $fields {
+            if {[scan $field %g%c value extra] != 1 || !(abs($value) < Inf)} {
+                Number read_table "$path line $number, [lindex $names $column]," $field
+            }
+            lset data $column end+1 $value
+            incr column
+        }
+    }
+
+    set columns {}
+    foreach name $names values $data {
+        dict set columns $name $values
+    }
+    return [dict create path $path names $names columns $columns]
+}
+
+proc bitra::measure::Columns {where table} {
+    if {[catch {dict get $table columns} columns]} {
+        Fail $where "not a table from read_table"
+    }
+    return $columns
+}
+
+proc bitra::measure::column {table name} {
+    set columns [Columns column $table]
+    if {![dict exists $columns $name]} {
+        Fail column "no column $name in [dict get $table path] (has [dict keys $columns])"
+    }
+    return [dict get $columns $name]
+}
+
+proc bitra::measure::complex_column {table name} {
+    set columns [Columns complex_column $table]
+    if {[dict exists $columns $name]} {
+        Fail complex_column "$name in [dict get $table path] is a real column"
+    }
+    if {![dict exists $columns $name.re] || ![dict exists $columns $name.im]} {
+        Fail complex_column "no complex column $name in [dict get $table path] (has [dict keys $columns])"
+    }
+    set pairs {}
+    foreach re [dict get $columns $name.re] im [dict get $columns $name.im] {
+        lappend pairs [list $re $im]
+    }
+    return $pairs
+}
+
+# Complex arithmetic on pairs {re im}
+
+proc bitra::measure::cabs {z} {
+    lassign [Complex cabs z $z] re im
+    return [expr {hypot($re, $im)}]
+}
+
+proc bitra::measure::cdb {z} {
+    set magnitude [cabs $z]
+    if {$magnitude == 0} {
+        Fail cdb "zero has no level in dB"
+    }
+    return [expr {20.0 * log10($magnitude)}]
+}
+
+proc bitra::measure::cmul {a b} {
+    lassign [Complex cmul a $a] ar ai
+    lassign [Complex cmul b $b] br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc bitra::measure::cdiv {a b} {
+    lassign [Complex cdiv a $a] ar ai
+    lassign [Complex cdiv b $b] br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    if {$norm == 0} {
+        Fail cdiv "division by zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $norm}] \
+        [expr {($ai * $br - $ar * $bi) / $norm}]]
+}
+
+proc bitra::measure::csub {a b} {
+    lassign [Complex csub a $a] ar ai
+    lassign [Complex csub b $b] br bi
+    return [list [expr {$ar - $br}] [expr {$ai - $bi}]]
+}
+
+# Curves
+
+# Index of the last abscissa at or below x, which the caller has checked lies
+# within the data
+proc bitra::measure::Below {xs x} {
+    set low 0
+    set high [llength $xs]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $xs $middle] <= $x} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+proc bitra::measure::Linear {xs ys x} {
+    set low [Below $xs $x]
+    set x0 [lindex $xs $low]
+    set y0 [lindex $ys $low]
+    if {$x0 == $x} {
+        return $y0
+    }
+    set x1 [lindex $xs $low+1]
+    set y1 [lindex $ys $low+1]
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+proc bitra::measure::interpolate {xs ys x} {
+    lassign [Curve interpolate $xs $ys 2 1] xs ys
+    set x [Number interpolate abscissa $x]
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        Fail interpolate "$x lies outside [lindex $xs 0] to [lindex $xs end]"
+    }
+    return [Linear $xs $ys $x]
+}
+
+proc bitra::measure::peak {xs ys} {
+    lassign [Curve peak $xs $ys 3 1] xs ys
+
+    # Lowest index of the largest value
+    set best 0
+    set index 0
+    foreach y $ys {
+        if {$y > [lindex $ys $best]} {
+            set best $index
+        }
+        incr index
+    }
+    if {$best == 0 || $best == [llength $ys] - 1} {
+        return [dict create x [lindex $xs $best] y [lindex $ys $best] at_edge 1]
+    }
+
+    # Parabola through the maximum and its two neighbours
+    lassign [lrange $xs $best-1 $best+1] x0 x1 x2
+    lassign [lrange $ys $best-1 $best+1] y0 y1 y2
+    set before [expr {$x1 - $x0}]
+    set after [expr {$x2 - $x1}]
+    set slope_before [expr {($y0 - $y1) / $before}]
+    set slope_after [expr {($y2 - $y1) / $after}]
+    set curvature [expr {($slope_before + $slope_after) / ($before + $after)}]
+    set linear [expr {$slope_after - $curvature * $after}]
+    set offset [expr {-$linear / (2.0 * $curvature)}]
+    return [dict create x [expr {$x1 + $offset}] \
+        y [expr {$y1 - $linear * $linear / (4.0 * $curvature)}] at_edge 0]
+}
+
+# Trim pick and confirmation
+
+# A tie fails rather than falling to the lower code, because a pick that
+# rests on the order of the sweep is no trim decision.
+proc bitra::measure::pick {values} {
+    set values [Numbers pick values $values 2]
+    set best 0
+    set index 0
+    foreach value $values {
+        if {$value > [lindex $values $best]} {
+            set best $index
+        }
+        incr index
+    }
+    set tied [lsearch -all -exact -real $values [lindex $values $best]]
+    if {[llength $tied] > 1} {
+        Fail pick "codes [join $tied {, }] tie at the largest value [lindex $values $best]"
+    }
+    return $best
+}
+
+proc bitra::measure::neighbours {code count} {
+    set count [Count neighbours "code count" $count 2]
+    set code [Count neighbours code $code 0]
+    if {$code >= $count} {
+        Fail neighbours "code $code is outside 0 to [expr {$count - 1}]"
+    }
+    set result {}
+    if {$code > 0} {
+        lappend result [expr {$code - 1}]
+    }
+    if {$code < $count - 1} {
+        lappend result [expr {$code + 1}]
+    }
+    return $result
+}
+
+proc bitra::measure::confirm {readings picked {count ""}} {
+    variable codes
+    if {$count eq ""} {
+        set count $codes
+    }
+    if {[catch {dict size $readings}]} {
+        Fail confirm "readings must be a dict of code and reading, not \"$readings\""
+    }
+    set levels {}
+    dict for {code reading} $readings {
+        if {![regexp {^[0-9]+$} $code]} {
+            Fail confirm "\"$code\" is not a code"
+        }
+        scan $code %d code
+        if {[dict exists $levels $code]} {
+            Fail confirm "code $code has two readings"
+        }
+        dict set levels $code [Number confirm "reading at code $code" $reading]
+    }
+
+    set count [Count confirm "code count" $count 2]
+    set picked [Count confirm "picked code" $picked 0]
+    if {$picked >= $count} {
+        Fail confirm "picked code $picked is outside 0 to [expr {$count - 1}]"
+    }
+    set real [neighbours $picked $count]
+    if {![dict exists $levels $picked]} {
+        Fail confirm "no reading at the picked code $picked"
+    }
+    set top [dict get $levels $picked]
+    set lead {}
+    foreach code $real {
+        if {![dict exists $levels $code]} {
+            Fail confirm "no reading at code $code, a neighbour of $picked"
+        }
+        dict set lead $code [expr {$top - [dict get $levels $code]}]
+    }
+    set margin [tcl::mathfunc::min {*}[dict values $lead]]
+    return [dict create confirmed [expr {$margin > 0 ? 1 : 0}] margin_mv $margin lead $lead]
+}
+
+proc bitra::measure::resolution {reading_step reading_half_step} {
+    set full [Number resolution "reading at the full step" $reading_step]
+    set half [Number resolution "reading at half the step" $reading_half_step]
+    return [expr {abs($full - $half)}]
+}
+
+# Stability and rejection
+
+proc bitra::measure::rollett {s11 s12 s21 s22} {
+    foreach name {s11 s12 s21 s22} {
+        set $name [Complex rollett $name [set $name]]
+    }
+    set through [cmul $s12 $s21]
+    set loop [cabs $through]
+    if {$loop == 0} {
+        Fail rollett "S12 S21 is zero, so K is undefined"
+    }
+    set delta [cabs [csub [cmul $s11 $s22] $through]]
+    set k [expr {(1.0 - [cabs $s11] ** 2 - [cabs $s22] ** 2 + $delta ** 2) / (2.0 * $loop)}]
+    if {![Finite $k]} {
+        Fail rollett "K is not finite (|S12 S21| = $loop)"
+    }
+    return [dict create k $k delta $delta]
+}
+
+proc bitra::measure::stability {freqs s11 s12 s21 s22} {
+    set freqs [Numbers stability frequencies $freqs]
+    foreach name {s11 s12 s21 s22} {
+        if {[catch {llength [set $name]} count] || $count != [llength $freqs]} {
+            Fail stability "$name does not hold one pair for each of [llength $freqs] frequencies"
+        }
+    }
+    set previous ""
+    foreach freq $freqs {
+        if {$previous ne "" && $freq <= $previous} {
+            Fail stability "frequencies not increasing ($previous then $freq)"
+        }
+        set previous $freq
+    }
+
+    set worst {}
+    foreach freq $freqs a $s11 b $s12 c $s21 d $s22 {
+        if {[catch {rollett $a $b $c $d} point]} {
+            Fail stability "at $freq Hz, $point"
+        }
+        set k [dict get $point k]
+        set delta [dict get $point delta]
+        if {![dict size $worst] || $k < [dict get $worst k_min]} {
+            dict set worst k_min $k
+            dict set worst k_min_freq $freq
+        }
+        if {![dict exists $worst delta_max] || $delta > [dict get $worst delta_max]} {
+            dict set worst delta_max $delta
+            dict set worst delta_max_freq $freq
+        }
+    }
+    return [dict create k_min [dict get $worst k_min] k_min_freq [dict get $worst k_min_freq] \
+        delta_max [dict get $worst delta_max] delta_max_freq [dict get $worst delta_max_freq]]
+}
+
+proc bitra::measure::rejection {s21_centre_db s21_64_db} {
+    set centre [Number rejection "S21 at the centre" $s21_centre_db]
+    set notch [Number rejection "S21 at 64 GHz" $s21_64_db]
+    return [expr {$centre - $notch}]
+}
+
+# Noise
+
+# The source's own noise comes out at the simulation temperature and goes
+# back in at 290 K, so the figure follows the IEEE definition at any corner.
+proc bitra::measure::noise_figure {inoise_v2 r_source temp_c} {
+    variable boltzmann
+    variable reference_kelvin
+    set inoise [Number noise_figure "input noise" $inoise_v2]
+    set ohms [Positive noise_figure "source resistance" $r_source]
+    set kelvin [expr {[Number noise_figure temperature $temp_c] + 273.15}]
+    if {$kelvin <= 0} {
+        Fail noise_figure "$temp_c C is below absolute zero"
+    }
+
+    set own [expr {4.0 * $boltzmann * $kelvin * $ohms}]
+    set added [expr {$inoise - $own}]
+    if {$added < 0} {
+        Fail noise_figure "input noise $inoise V^2/Hz is below the source's own $own V^2/Hz at $temp_c C"
+    }
+    set factor [expr {1.0 + $added / (4.0 * $boltzmann * $reference_kelvin * $ohms)}]
+    return [expr {10.0 * log10($factor)}]
+}
+
+# Waveforms
+
+# Samples from start to stop with both ends interpolated. wrdata keeps nine
+# significant digits, so a window that ends on the last sample can come out a
+# rounding step past it. Such an end is allowed and moved onto the data.
+proc bitra::measure::Window {where times values start stop} {
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    set slack [expr {1e-8 * max(abs($first), abs($last))}]
+    if {$start < $first - $slack || $stop > $last + $slack} {
+        Fail $where "window $start to $stop s leaves the data, $first to $last s"
+    }
+    set start [expr {max($start, $first)}]
+    set stop [expr {min($stop, $last)}]
+
+    set points [list $start [Linear $times $values $start]]
+    set index [expr {[Below $times $start] + 1}]
+    set count [llength $times]
+    while {$index < $count && [lindex $times $index] < $stop} {
+        lappend points [lindex $times $index] [lindex $values $index]
+        incr index
+    }
+    lappend points $stop [Linear $times $values $stop]
+    return $points
+}
+
+proc bitra::measure::period_mean {times values t_start period count} {
+    lassign [Curve period_mean $times $values 2 0] times values
+    set start [Number period_mean "window start" $t_start]
+    set period [Positive period_mean period $period]
+    set count [Count period_mean "period count" $count]
+    set span [expr {$count * $period}]
+
+    set integral 0.0
+    set previous ""
+    foreach {t v} [Window period_mean $times $values $start [expr {$start + $span}]] {
+        if {$previous ne ""} {
+            set integral [expr {$integral + 0.5 * ($t - $previous) * ($v + $before)}]
+        }
+        set previous $t
+        set before $v
+    }
+    return [expr {$integral / $span}]
+}
+
+proc bitra::measure::tone_amplitude {times values freq t_start count} {
+    lassign [Curve tone_amplitude $times $values 2 0] times values
+    set freq [Positive tone_amplitude frequency $freq]
+    set start [Number tone_amplitude "window start" $t_start]
+    set count [Count tone_amplitude "period count" $count]
+    set span [expr {$count / $freq}]
+    set omega [expr {2.0 * acos(-1.0) * $freq}]
+
+    # Phase from the window start keeps the argument small on long runs
+    set in_phase 0.0
+    set quadrature 0.0
+    set previous ""
+    foreach {t v} [Window tone_amplitude $times $values $start [expr {$start + $span}]] {
+        set phase [expr {$omega * ($t - $start)}]
+        set c [expr {$v * cos($phase)}]
+        set s [expr {$v * sin($phase)}]
+        if {$previous ne ""} {
+            set width [expr {0.5 * ($t - $previous)}]
+            set in_phase [expr {$in_phase + $width * ($c + $c_before)}]
+            set quadrature [expr {$quadrature + $width * ($s + $s_before)}]
+        }
+        set previous $t
+        set c_before $c
+        set s_before $s
+    }
+    return [expr {2.0 / $span * hypot($in_phase, $quadrature)}]
+}
