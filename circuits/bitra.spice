@@ -2,20 +2,34 @@
 * bitra_core and bitra_bias are leaf cells: signoff supplies them, and a deck run
 * by hand includes bitra_core.spice and bias.spice itself
 .include inductor.spice
+
 .subckt bitra rf_in rf_out iref det_p det_n t0 t1 t2 t3 det_en vdd vss
 xcore rf_in in_m b1 e1 e1_dc c2 p1 p2 m1 m2 c4 rf_out det_p det_n t0 t1 t2 t3 det_en vb1 vb2 vcas vdet vdd vss bitra_core
 xbias iref vb1 vb2 vcas vdet vdd vss bitra_bias
+xinput in_m b1 e1 e1_dc c2 vb1 vdd bitra_stage1_inductors
+xresonator p1 p2 m1 m2 bitra_resonator_inductors
+xoutput c4 vdd bitra_stage2_inductors
+.ends bitra
 
-* input match
+* input match and stage 1 tank
+.subckt bitra_stage1_inductors in_m b1 e1 e1_dc c2 vb1 vdd
+* Lb and Le set a 50 ohm real part at 40 GHz with Q1's six emitters
 xlb in_m b1 bitra_ind l=300p
+* Lsh returns the base to the mirror and trims the match
 xlsh b1 vb1 bitra_ind l=2n
 xle e1 e1_dc bitra_ind l=20p
-
-* tanks
+* Ld1 resonates the collector a little above 40 GHz with the bank in place
 xld1 c2 vdd bitra_ind l=203p
-xld2 c4 vdd bitra_ind l=186p
+.ends bitra_stage1_inductors
 
-* resonator
+* BCSRR inductors, sized with C2 by scripts/derive.tcl
+.subckt bitra_resonator_inductors p1 p2 m1 m2
 xl1 p1 p2 bitra_ind l={bitra_l1}
 xl2 m1 m2 bitra_ind l={bitra_l2}
-.ends bitra
+.ends bitra_resonator_inductors
+
+* stage 2 tank
+.subckt bitra_stage2_inductors c4 vdd
+* tuned above 40 GHz: its tilt pulls each code's chain peak up toward the picked code
+xld2 c4 vdd bitra_ind l=186p
+.ends bitra_stage2_inductors

@@ -39,13 +39,14 @@ xcg2 g2 vss cap_cmim w=20u l=20u
 xcg3 g3 vss cap_cmim w=20u l=20u
 
 * switch node bias to vss
-* about 50 kohm: a few ns with the branch capacitance, and no loading at 40 GHz
-xrhx0 x0 vss vss rhigh w=0.5u l=15u b=0
-xrhy0 y0 vss vss rhigh w=0.5u l=15u b=0
-xrhx1 x1 vss vss rhigh w=0.5u l=15u b=0
-xrhy1 y1 vss vss rhigh w=0.5u l=15u b=0
-xrhx2 x2 vss vss rhigh w=0.5u l=15u b=0
-xrhy2 y2 vss vss rhigh w=0.5u l=15u b=0
-xrhx3 x3 vss vss rhigh w=0.5u l=15u b=0
-xrhy3 y3 vss vss rhigh w=0.5u l=15u b=0
+* 10 kohm: under 2 ns with the branch capacitance, so a code change settles fast, and still
+* more than 100 times the branch impedance at 40 GHz
+xrhx0 x0 vss vss rhigh w=0.5u l=3u b=0
+xrhy0 y0 vss vss rhigh w=0.5u l=3u b=0
+xrhx1 x1 vss vss rhigh w=0.5u l=3u b=0
+xrhy1 y1 vss vss rhigh w=0.5u l=3u b=0
+xrhx2 x2 vss vss rhigh w=0.5u l=3u b=0
+xrhy2 y2 vss vss rhigh w=0.5u l=3u b=0
+xrhx3 x3 vss vss rhigh w=0.5u l=3u b=0
+xrhy3 y3 vss vss rhigh w=0.5u l=3u b=0
 .ends bitra_trim_bank

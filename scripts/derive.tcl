@@ -17,11 +17,19 @@ namespace eval derive {
     variable pick_codes {1 14}
     variable centre_limit_ghz 0.45
     variable band_ghz {30.0 50.0}
-    variable grid_ghz 0.2
+    variable grid_ghz 0.25
 
-    # cap_cmim at typical: area and perimeter terms, w and l in um
+    # cap_cmim at typical: area and perimeter terms, w and l in um; the kit
+    # PCell minimum side and drawing grid
     variable cmim_area 1.5e-15
     variable cmim_edge 0.04e-15
+    variable cmim_min_um 1.14
+    variable cmim_grid_um 0.01
+
+    # search
+    variable cpf_grid {20e-15 30e-15 45e-15 70e-15 100e-15 150e-15 220e-15 330e-15}
+    variable refine_steps 4
+    variable cu_max 20e-15
 }
 
 lappend auto_path [file join $derive::root lib]
@@ -242,11 +250,6 @@ proc derive::inductor_r {l q q_hz} {
     expr {2.0*$pi*$q_hz*$l/$q}
 }
 
-proc derive::branch_width {cu q_min ron_um f} {
-    variable pi
-    expr {$q_min*2.0*$pi*$f*$ron_um*$cu}
-}
-
 # One bank as a pi section {series port-shunt resonator-shunt} at w.
 # Each branch node x is removed by a star-to-delta step, inlined for speed.
 proc derive::bank {model code scale w} {
@@ -333,7 +336,7 @@ proc derive::gain_db {model code scale f} {
     expr {20.0*log10([bitra::network::magnitude [chain_gain $model $code $scale $f]])}
 }
 
-# Peak of |chain gain| in the band: grid, then golden section to 0.1 MHz
+# Peak of |chain gain| in the band: grid, then golden section to 0.2 MHz
 proc derive::centre {model code scale} {
     variable band_ghz
     variable grid_ghz
@@ -357,7 +360,7 @@ proc derive::centre {model code scale} {
     set x2 [expr {$a + $ratio*($b - $a)}]
     set g1 [bitra::network::magnitude [chain_gain $model $code $scale $x1]]
     set g2 [bitra::network::magnitude [chain_gain $model $code $scale $x2]]
-    while {$b - $a > 1e-4} {
+    while {$b - $a > 2e-4} {
         if {$g1 >= $g2} {
             set b $x2
             set x2 $x1
@@ -432,104 +435,159 @@ proc derive::reaches {rows target} {
     expr {[lindex $centres 0] <= $target && $target <= [lindex $centres end]}
 }
 
-proc derive::code_centre {model code scale} {
-    centre $model $code $scale
+# Fractional code at which the centres cross the target
+proc derive::crossing_code {rows target} {
+    for {set k 0} {$k < [llength $rows] - 1} {incr k} {
+        set a [lindex $rows $k 1]
+        set b [lindex $rows $k+1 1]
+        if {($a - $target)*($b - $target) <= 0.0 && $a != $b} {
+            return [expr {$k + ($a - $target)/($a - $b)}]
+        }
+    }
+    return ""
+}
+
+# Fractional code of the largest gain at the target, from a parabola
+proc derive::peak_code {rows} {
+    set best 0
+    foreach row $rows {
+        if {[lindex $row 2] > [lindex $rows $best 2]} {
+            set best [lindex $row 0]
+        }
+    }
+    if {$best == 0 || $best == [llength $rows] - 1} {
+        return $best
+    }
+    set g0 [lindex $rows $best-1 2]
+    set g1 [lindex $rows $best 2]
+    set g2 [lindex $rows $best+1 2]
+    set curvature [expr {$g0 - 2.0*$g1 + $g2}]
+    if {$curvature >= 0.0} {
+        return $best
+    }
+    expr {$best + 0.5*($g0 - $g2)/$curvature}
+}
+
+# Centre steps between adjacent codes: {mean largest monotonic}
+proc derive::trim_steps {rows} {
+    set steps {}
+    for {set k 1} {$k < [llength $rows]} {incr k} {
+        lappend steps [expr {[lindex $rows $k 1] - [lindex $rows $k-1 1]}]
+    }
+    set sum 0.0
+    set largest 0.0
+    set rising 0
+    set falling 0
+    foreach step $steps {
+        set sum [expr {$sum + abs($step)}]
+        set largest [expr {max($largest, abs($step))}]
+        if {$step > 0.0} {
+            incr rising
+        } elseif {$step < 0.0} {
+            incr falling
+        }
+    }
+    set monotonic [expr {$rising == 0 || $falling == 0}]
+    list [expr {$sum/[llength $steps]}] $largest $monotonic
 }
 
 # Sizing
 
-# Square cap_cmim side (um) for C, rounded to 0.01 um, and its capacitance
-proc derive::cmim_side {c} {
+proc derive::cmim_value {side} {
     variable cmim_area
     variable cmim_edge
-    set a $cmim_area
-    set b [expr {4.0*$cmim_edge}]
-    set side [expr {(-$b + sqrt($b*$b + 4.0*$a*$c))/(2.0*$a)}]
-    set side [expr {round($side*100.0)/100.0}]
-    if {$side <= 0.0} {
-        return -code error "capacitance [format %.3g $c] F is too small for a cap_cmim"
-    }
-    list $side [expr {$a*$side*$side + $b*$side}]
+    expr {$cmim_area*$side*$side + 4.0*$cmim_edge*$side}
 }
 
+proc derive::cmim_min {} {
+    variable cmim_min_um
+    cmim_value $cmim_min_um
+}
+
+# Square cap_cmim side for C, um, before rounding
+proc derive::cmim_exact_side {c} {
+    variable cmim_area
+    variable cmim_edge
+    set b [expr {4.0*$cmim_edge}]
+    expr {(-$b + sqrt($b*$b + 4.0*$cmim_area*$c))/(2.0*$cmim_area)}
+}
+
+proc derive::cmim_round {side} {
+    variable cmim_grid_um
+    variable cmim_min_um
+    set side [expr {round($side/$cmim_grid_um)*$cmim_grid_um}]
+    if {$side < $cmim_min_um - 1e-9} {
+        return -code error [format "a cap_cmim of %.2f um is below the kit minimum of %.2f um" $side $cmim_min_um]
+    }
+    format %.2f $side
+}
+
+proc derive::branch_width {cu q_min ron_um f} {
+    variable pi
+    expr {$q_min*2.0*$pi*$f*$ron_um*$cu}
+}
+
+proc derive::branch_q {model} {
+    variable pi
+    set f [expr {[dict get $model target_ghz]*1e9}]
+    expr {[dict get $model w0_um]/(2.0*$pi*$f*[dict get $model ron_um_rule]*[dict get $model cu])}
+}
+
+# Unit switch width, um: the Q rule, or the design value checked against it.
+# The search runs on the exact rule width and round_design puts it on the grid.
 proc derive::width_um {model cu} {
-    set rule [expr {[branch_width $cu [dict get $model branch_q_min] \
-                         [dict get $model ron_um_rule] [dict get $model target_ghz]e9] \
-                         *[dict get $model rule_scale]}]
+    set rule [branch_width $cu [dict get $model branch_q_min] \
+                  [dict get $model ron_um_rule] [expr {[dict get $model target_ghz]*1e9}]]
     if {[dict get $model w0_fixed] eq "rule"} {
-        return [expr {ceil($rule*100.0 - 1e-9)/100.0}]
+        return $rule
     }
     set w0 [expr {[dict get $model w0_fixed]*1e6}]
     if {$w0 < $rule} {
-        return -code error [format "switch unit width %.2f um gives a branch Q below %g (needs %.2f um)" \
+        return -code error [format "switch unit width %.2f um gives a branch Q below %g, which needs %.2f um" \
                                 $w0 [dict get $model branch_q_min] $rule]
     }
     return $w0
 }
 
+proc derive::grid_width {width} {
+    format %.2f [expr {ceil($width*100.0 - 1e-6)/100.0}]
+}
+
 proc derive::base_model {design} {
+    variable band_ghz
     set ports [read_ports [dict get $design ports]]
+    lassign $band_ghz low high
+    set freqs [dict get $ports freqs]
+    if {[lindex $freqs 0] > $low || [lindex $freqs end] < $high} {
+        return -code error "port table [dict get $design ports] must cover $low to $high GHz"
+    }
     set switch [read_switch [dict get $design switch]]
-    set zero [expr {[dict get $design zero_ghz]*1e9}]
+
     set c2 [dict get $design c2]
-    set total [inductance_for_zero $zero $c2]
+    set total [inductance_for_zero [expr {[dict get $design zero_ghz]*1e9}] $c2]
     set ratio [dict get $design l_ratio]
     set l2 [expr {$total/(1.0 + $ratio)}]
     set l1 [expr {$total - $l2}]
-    set q [dict get $design inductor_q]
-    set q_hz [expr {[dict get $design inductor_q_ghz]*1e9}]
 
-    dict create \
+    set model [dict create \
         ports $ports target_ghz [dict get $design target_ghz] zero_ghz [dict get $design zero_ghz] \
-        c1 [dict get $design c1] c2 $c2 l1 $l1 l2 $l2 \
-        r_l1 [inductor_r $l1 $q $q_hz] r_l2 [inductor_r $l2 $q $q_hz] \
+        c1 [dict get $design c1] c2 $c2 \
+        q [dict get $design inductor_q] q_hz [expr {[dict get $design inductor_q_ghz]*1e9}] \
         rh [dict get $design rh] \
         ron_um [dict get $switch ron_um_120] ron_um_rule [dict get $switch ron_um_108] \
         cj_on [dict get $switch cj_on] cj_off [dict get $switch cj_off] \
         cds_on [dict get $switch cds_on] cds_off [dict get $switch cds_off] \
         branch_q_min [dict get $design branch_q_min] w0_fixed [dict get $design w0] \
-        rule_scale [dict get $derive::cap_corners wcs] \
-        cpf 0.0 cu 0.0 w0_um 0.0
+        cpf 0.0 cu 0.0 w0_um 0.0]
+    with_inductors $model $l1 $l2
 }
 
-# First guess from eqs. (19), (21), (22) and (13)
-proc derive::first_guess {model} {
-    set target [expr {[dict get $model target_ghz]*1e9}]
-    lassign [port_values [dict get $model ports] [dict get $model target_ghz]] ya yb
-    set y0 [expr {([lindex $ya 0] + [lindex $yb 0])/2.0}]
-    set c2 [dict get $model c2]
-    set l1 [dict get $model l1]
-    set l2 [dict get $model l2]
-    set c1 [dict get $model c1]
-
-    set guess [dict create y0 $y0]
-    foreach {name f} [list high [expr {$target*43.0/40.0}] mid $target low [expr {$target*37.0/40.0}]] {
-        set ct [expr {-[odd_susceptance $f 0.0 $c2 $l1 $l2]/(2.0*$derive::pi*$f)}]
-        set cpa [expr {$ct - $c1}]
-        dict set guess cpa_$name $cpa
-        if {[catch {cp_from_cpa $cpa $f $y0} cp]} {
-            dict set guess cp_$name ""
-        } else {
-            dict set guess cp_$name $cp
-        }
-    }
-    dict set guess check_hz [passband_hz [expr {$c1 + [dict get $guess cpa_mid]}] $c2 $l1 $l2]
-
-    set cp_mid [dict get $guess cp_mid]
-    set cp_high [dict get $guess cp_high]
-    set cp_low [dict get $guess cp_low]
-    if {$cp_mid eq ""} {
-        set cp_mid [expr {$y0/(2.0*$derive::pi*$target)}]
-        dict set guess note "eq. (13) cannot reach the target, so Cp starts at its peak"
-    }
-    if {$cp_high ne "" && $cp_low ne "" && $cp_low > $cp_high} {
-        set cu [expr {($cp_low - $cp_high)/15.0}]
-    } else {
-        set cu [expr {$cp_mid/16.0}]
-    }
-    dict set guess cu $cu
-    dict set guess cpf [expr {max($cp_mid - 8.0*$cu, $cu)}]
-    return $guess
+proc derive::with_inductors {model l1 l2} {
+    dict set model l1 $l1
+    dict set model l2 $l2
+    dict set model r_l1 [inductor_r $l1 [dict get $model q] [dict get $model q_hz]]
+    dict set model r_l2 [inductor_r $l2 [dict get $model q] [dict get $model q_hz]]
+    return $model
 }
 
 proc derive::with_bank {model cpf cu} {
@@ -539,34 +597,42 @@ proc derive::with_bank {model cpf cu} {
     return $model
 }
 
-# Kit limit on a cap_cmim side
-namespace eval derive {
-    variable cmim_min_um 1.14
-    variable cu_max 20e-15
-}
+# First guess from eqs. (19), (21), (22) and (13), with Y0 = Re of the port
+# admittances at the target. Eq. (13) holds for weak coupling only.
+proc derive::first_guess {model} {
+    variable pi
+    set target [expr {[dict get $model target_ghz]*1e9}]
+    lassign [port_values [dict get $model ports] [dict get $model target_ghz]] ya yb
+    set y0 [expr {([lindex $ya 0] + [lindex $yb 0])/2.0}]
+    set c1 [dict get $model c1]
+    set c2 [dict get $model c2]
+    set l1 [dict get $model l1]
+    set l2 [dict get $model l2]
 
-proc derive::cmim_min {} {
-    variable cmim_min_um
-    variable cmim_area
-    variable cmim_edge
-    expr {$cmim_area*$cmim_min_um*$cmim_min_um + 4.0*$cmim_edge*$cmim_min_um}
+    set ct [expr {-[odd_susceptance $target 0.0 $c2 $l1 $l2]/(2.0*$pi*$target)}]
+    set cpa [expr {$ct - $c1}]
+    set guess [dict create y0 $y0 cpa $cpa cp "" cpf "" \
+                   passband_hz [passband_hz $ct $c2 $l1 $l2] cp_peak [expr {$y0/(2.0*$pi*$target)}]]
+    if {![catch {cp_from_cpa $cpa $target $y0} cp]} {
+        dict set guess cp $cp
+        set cu [cmim_min]
+        dict set guess cpf [expr {max($cp - 8.0*$cu, $cu)}]
+    }
+    return $guess
 }
 
 # Cu that puts code 8 on the target at cap typ, for a given Cpf. The centre
-# can jump between the humps of an overcoupled response, so the root found
-# in a bracket is kept only if it is a true crossing.
+# can jump between the humps of an overcoupled response, so the scan looks
+# for the first fall through the target and the root must be a true crossing.
 proc derive::fit_cu {model cpf} {
     variable cu_max
     set target [dict get $model target_ghz]
     set a [cmim_min]
     set fa [expr {[centre [with_bank $model $cpf $a] 8 1.0] - $target}]
-    if {$fa < 0.0} {
-        return ""
-    }
     while {$a < $cu_max} {
         set b [expr {$a*1.15}]
         set fb [expr {[centre [with_bank $model $cpf $b] 8 1.0] - $target}]
-        if {$fb <= 0.0} {
+        if {$fa > 0.0 && $fb <= 0.0} {
             return [code8_root $model $cpf $a $fa $b $fb]
         }
         set a $b
@@ -607,7 +673,7 @@ proc derive::code8_root {model cpf a fa b fb} {
     return ""
 }
 
-# Every corner: sweep rows, pick, reach
+# Sweeps, pick and reach at every cap corner
 proc derive::evaluate {model} {
     variable cap_corners
     set target [dict get $model target_ghz]
@@ -621,50 +687,351 @@ proc derive::evaluate {model} {
     return $result
 }
 
-# Fractional code at which the centres cross the target
-proc derive::crossing_code {rows target} {
-    for {set k 0} {$k < [llength $rows] - 1} {incr k} {
-        set a [lindex $rows $k 1]
-        set b [lindex $rows $k+1 1]
-        if {($a - $target)*($b - $target) <= 0.0 && $a != $b} {
-            return [expr {$k + ($a - $target)/($a - $b)}]
-        }
-    }
-    return ""
-}
-
-# Fractional code of the largest gain at the target, from a parabola
-proc derive::peak_code {rows} {
-    set best 0
-    foreach row $rows {
-        if {[lindex $row 2] > [lindex $rows $best 2]} {
-            set best [lindex $row 0]
-        }
-    }
-    if {$best == 0 || $best == [llength $rows] - 1} {
-        return $best
-    }
-    set g0 [lindex $rows $best-1 2]
-    set g1 [lindex $rows $best 2]
-    set g2 [lindex $rows $best+1 2]
-    set curvature [expr {$g0 - 2.0*$g1 + $g2}]
-    if {$curvature >= 0.0} {
-        return $best
-    }
-    expr {$best + 0.5*($g0 - $g2)/$curvature}
-}
-
-# Worst distance, in codes, between the gain peak and the centred code
+# Worst distance, in codes, between the 40 GHz gain peak and the centred code
 proc derive::pick_offset {result} {
     variable cap_corners
     set worst 0.0
     foreach {corner scale} $cap_corners {
         set rows [dict get $result $corner rows]
         set crossing [crossing_code $rows [dict get $result target]]
-        if {$crossing eq ""} {
+        if {$crossing eq "" || ![dict get $result $corner reach]} {
             return 99.0
         }
         set worst [expr {max($worst, abs([peak_code $rows] - $crossing))}]
     }
     return $worst
+}
+
+# One search point: Cu for code 8, then the tester rule and the offset at
+# every corner. A point that fails the rule scores 10 codes worse.
+proc derive::candidate {model cpf} {
+    set cu [fit_cu $model $cpf]
+    if {$cu eq ""} {
+        return [dict create cpf $cpf cu "" offset 99.0 passes 0 score 99.0]
+    }
+    set model [with_bank $model $cpf $cu]
+    set result [evaluate $model]
+    set offset [pick_offset $result]
+    set passes [expr {![llength [rule_problems $result]]}]
+    dict create cpf $cpf cu $cu offset $offset passes $passes \
+        score [expr {$passes ? $offset : $offset + 10.0}]
+}
+
+# Search Cpf on a grid, Cu solved at each point, then refine the best
+# point by golden section on log Cpf
+proc derive::search {model guess} {
+    variable cpf_grid
+    variable refine_steps
+    set grid $cpf_grid
+    if {[dict get $guess cpf] ne ""} {
+        lappend grid [dict get $guess cpf]
+    }
+    set grid [lsort -real -unique $grid]
+
+    set tried {}
+    foreach cpf $grid {
+        lappend tried [candidate $model $cpf]
+    }
+    set best 0
+    for {set i 1} {$i < [llength $tried]} {incr i} {
+        if {[dict get [lindex $tried $i] score] < [dict get [lindex $tried $best] score]} {
+            set best $i
+        }
+    }
+    if {[dict get [lindex $tried $best] score] >= 99.0} {
+        return -code error "no Cpf on the search grid gives a Cu that centres code 8 and reaches the target at every cap corner"
+    }
+
+    set a [expr {log([lindex $grid [expr {max($best - 1, 0)}]])}]
+    set b [expr {log([lindex $grid [expr {min($best + 1, [llength $grid] - 1)}]])}]
+    set ratio [expr {(sqrt(5.0) - 1.0)/2.0}]
+    set x1 [expr {$b - $ratio*($b - $a)}]
+    set x2 [expr {$a + $ratio*($b - $a)}]
+    set p1 [candidate $model [expr {exp($x1)}]]
+    set p2 [candidate $model [expr {exp($x2)}]]
+    lappend tried $p1 $p2
+    for {set i 0} {$i < $refine_steps} {incr i} {
+        if {[dict get $p1 score] <= [dict get $p2 score]} {
+            set b $x2
+            set x2 $x1
+            set p2 $p1
+            set x1 [expr {$b - $ratio*($b - $a)}]
+            set p1 [candidate $model [expr {exp($x1)}]]
+            lappend tried $p1
+        } else {
+            set a $x1
+            set x1 $x2
+            set p1 $p2
+            set x2 [expr {$a + $ratio*($b - $a)}]
+            set p2 [candidate $model [expr {exp($x2)}]]
+            lappend tried $p2
+        }
+    }
+
+    set best [lindex $tried 0]
+    foreach point $tried {
+        if {[dict get $point score] < [dict get $best score]} {
+            set best $point
+        }
+    }
+    set table [lmap point $tried {list [dict get $point cpf] [dict get $point cu] [dict get $point offset] [dict get $point passes]}]
+    list $best [lsort -real -index 0 $table]
+}
+
+# Round every value to what is drawn and written. Cu goes to whichever grid
+# side leaves code 8 nearer the target.
+proc derive::round_design {model best} {
+    variable cmim_grid_um
+    set target [dict get $model target_ghz]
+    set values [dict create]
+    foreach name {c1 c2} {
+        dict set values ${name}_w [cmim_round [cmim_exact_side [dict get $model $name]]]
+    }
+    dict set values cpf_w [cmim_round [cmim_exact_side [dict get $best cpf]]]
+
+    set exact [cmim_exact_side [dict get $best cu]]
+    set sides [lsort -unique [list [format %.2f [expr {floor($exact/$cmim_grid_um)*$cmim_grid_um}]] \
+                                   [format %.2f [expr {ceil($exact/$cmim_grid_um)*$cmim_grid_um}]]]]
+    set chosen ""
+    foreach side $sides {
+        if {[catch {cmim_round $side} side]} {
+            continue
+        }
+        set trial [with_bank $model [cmim_value [dict get $values cpf_w]] [cmim_value $side]]
+        dict set trial w0_um [grid_width [dict get $trial w0_um]]
+        set error [expr {abs([centre $trial 8 1.0] - $target)}]
+        if {$chosen eq "" || $error < $chosen_error} {
+            set chosen $side
+            set chosen_error $error
+        }
+    }
+    if {$chosen eq ""} {
+        return -code error "Cu rounds below the kit minimum cap_cmim"
+    }
+    dict set values cu_w $chosen
+
+    foreach name {c1 c2 cpf cu} {
+        dict set values $name [format %.6e [cmim_value [dict get $values ${name}_w]]]
+    }
+    dict set values l1 [format %.4e [dict get $model l1]]
+    dict set values l2 [format %.4e [dict get $model l2]]
+    dict set values rh [format %.6g [dict get $model rh]]
+
+    # solve again with exactly the written values
+    dict set model c1 [dict get $values c1]
+    dict set model c2 [dict get $values c2]
+    dict set model rh [dict get $values rh]
+    set model [with_inductors $model [dict get $values l1] [dict get $values l2]]
+    set model [with_bank $model [dict get $values cpf] [dict get $values cu]]
+    dict set model w0_um [grid_width [dict get $model w0_um]]
+    dict set values w0 [dict get $model w0_um]e-6
+    list $model $values
+}
+
+# Rejection messages of the tester rule, one per miss
+proc derive::rule_problems {result} {
+    set target [dict get $result target]
+    set problems {}
+    dict for {corner entry} [dict remove $result target] {
+        lassign [dict get $entry pick] picked nearest centre issues
+        foreach issue $issues {
+            lappend problems [format "cap %s: %s (picked code %d, nearest code %d, picked centre %.2f GHz)" \
+                                  $corner $issue $picked $nearest $centre]
+        }
+        if {![dict get $entry reach]} {
+            lappend problems "cap $corner: codes 1 to 14 do not reach $target GHz"
+        }
+    }
+    return $problems
+}
+
+proc derive::size {design} {
+    set model [base_model $design]
+    set guess [first_guess $model]
+    lassign [search $model $guess] best tried
+    lassign [round_design $model $best] final values
+    set result [evaluate $final]
+    dict create design $design base $model guess $guess best $best tried $tried \
+        model $final values $values result $result problems [rule_problems $result]
+}
+
+# Output
+
+proc derive::relative {path} {
+    variable root
+    set path [file normalize $path]
+    set prefix [file split $root]
+    set parts [file split $path]
+    if {[lrange $parts 0 [llength $prefix]-1] eq $prefix} {
+        return [file join {*}[lrange $parts [llength $prefix] end]]
+    }
+    return $path
+}
+
+proc derive::first_line {file} {
+    set channel [open $file]
+    gets $channel line
+    close $channel
+    string trim [string trimleft $line "#*"]
+}
+
+proc derive::spice_text {sizing} {
+    set design [dict get $sizing design]
+    set values [dict get $sizing values]
+    set lines [list \
+        "* Generated by scripts/derive.tcl from [relative [dict get $design file]]; do not edit" \
+        "* Port table [relative [dict get $design ports]]: [first_line [dict get $design ports]]" \
+        "* Switch table [relative [dict get $design switch]]: [first_line [dict get $design switch]]" \
+        "* Bank branch i holds 2^i units of bitra_cu and a switch of width 2^i bitra_w0" \
+        "* bitra_rh ties each branch node and each resonator port to vss" \
+        "* cap_cmim sides in metres, squares (w = l)"]
+    foreach name {c1 c2 cpf cu} {
+        lappend lines ".param bitra_$name=[dict get $values $name]"
+        lappend lines ".param bitra_${name}_w=[dict get $values ${name}_w]e-6"
+    }
+    foreach name {w0 l1 l2 rh} {
+        lappend lines ".param bitra_$name=[dict get $values $name]"
+    }
+    join $lines \n
+}
+
+proc derive::report_text {sizing} {
+    variable cap_corners
+    set design [dict get $sizing design]
+    set model [dict get $sizing model]
+    set base [dict get $sizing base]
+    set guess [dict get $sizing guess]
+    set values [dict get $sizing values]
+    set result [dict get $sizing result]
+    set target [dict get $model target_ghz]
+    set fF 1e15
+
+    lappend out "BITRA interstage filter from [relative [dict get $design file]]"
+    lappend out "Port table: [first_line [dict get $design ports]]"
+    lappend out "Switch table: [first_line [dict get $design switch]]"
+    lappend out ""
+    lappend out [format "Zero at %g GHz (eq. 6): L1 + L2 = %.1f pH with C2 = %.2f fF, L1/L2 = %g" \
+                     [dict get $base zero_ghz] [expr {([dict get $base l1] + [dict get $base l2])*1e12}] \
+                     [expr {[dict get $base c2]*$fF}] [dict get $design l_ratio]]
+    lappend out [format "First guess: C1 + Cpa = %.2f fF from eq. (19), so Cpa = %.2f fF (lower root check %.2f GHz)" \
+                     [expr {([dict get $base c1] + [dict get $guess cpa])*$fF}] [expr {[dict get $guess cpa]*$fF}] \
+                     [expr {[dict get $guess passband_hz]/1e9}]]
+    if {[dict get $guess cp] eq ""} {
+        lappend out [format "  eq. (13) with Y0 = %.2f mS peaks at Cpa = %.2f fF (Cp = %.2f fF), so it cannot give that Cpa" \
+                         [expr {[dict get $guess y0]*1e3}] [expr {[dict get $guess cp_peak]*$fF/2.0}] \
+                         [expr {[dict get $guess cp_peak]*$fF}]]
+    } else {
+        lappend out [format "  eq. (13) with Y0 = %.2f mS gives Cp = %.2f fF, so Cpf starts at %.2f fF" \
+                         [expr {[dict get $guess y0]*1e3}] [expr {[dict get $guess cp]*$fF}] \
+                         [expr {[dict get $guess cpf]*$fF}]]
+    }
+    lappend out ""
+    lappend out "Search on the exact network (Cu solved for code 8 at $target GHz, cap typ)"
+    lappend out "  offset: codes between the largest 40 GHz gain and the code centred on $target GHz, worst corner"
+    lappend out [format "  %10s %10s %14s  %s" "Cpf fF" "Cu fF" "offset codes" "rule"]
+    foreach point [dict get $sizing tried] {
+        lassign $point cpf cu offset passes
+        set rule [expr {$passes ? "met" : "missed"}]
+        if {$cu eq ""} {
+            lappend out [format "  %10.2f %10s %14s  %s" [expr {$cpf*$fF}] none - $rule]
+        } elseif {$offset >= 99.0} {
+            lappend out [format "  %10.2f %10.3f %14s  %s" [expr {$cpf*$fF}] [expr {$cu*$fF}] "no reach" $rule]
+        } else {
+            lappend out [format "  %10.2f %10.3f %14.2f  %s" [expr {$cpf*$fF}] [expr {$cu*$fF}] $offset $rule]
+        }
+    }
+    lappend out ""
+    lappend out "Sized values"
+    foreach name {c1 c2 cpf cu} {
+        lappend out [format "  bitra_%-4s %8.3f fF   cap_cmim %s um x %s um" $name \
+                         [expr {[dict get $values $name]*$fF}] [dict get $values ${name}_w] [dict get $values ${name}_w]]
+    }
+    lappend out [format "  bitra_w0   %8.2f um   branch Q %.2f at %g GHz, gate 1.08 V" \
+                     [dict get $model w0_um] [branch_q $model] $target]
+    lappend out [format "  bitra_l1   %8.2f pH" [expr {[dict get $values l1]*1e12}]]
+    lappend out [format "  bitra_l2   %8.2f pH" [expr {[dict get $values l2]*1e12}]]
+    lappend out [format "  bitra_rh   %8.0f ohm" [dict get $values rh]]
+    lappend out [format "  zero       %8.2f GHz" [expr {[zero_hz [dict get $model c2] [dict get $model l1] [dict get $model l2]]/1e9}]]
+
+    foreach {corner scale} $cap_corners {
+        lassign [dict get $result $corner pick] picked nearest centre
+        set rows [dict get $result $corner rows]
+        lappend out ""
+        lappend out "Cap $corner (cap_cmim x $scale)"
+        lappend out [format "  %4s %11s %14s" code "centre GHz" "gain 40G dB"]
+        foreach row $rows {
+            lassign $row code f gain
+            set mark ""
+            if {$code == $picked} {
+                lappend mark picked
+            }
+            if {$code == $nearest} {
+                lappend mark nearest
+            }
+            lappend out [string trimright [format "  %4d %11.2f %14.2f  %s" $code $f $gain [join $mark ", "]]]
+        }
+        set neighbours {}
+        foreach code [list [expr {$picked - 1}] [expr {$picked + 1}]] {
+            if {$code >= 0 && $code < [llength $rows]} {
+                lappend neighbours [lindex $rows $code 2]
+            }
+        }
+        set lead [expr {[lindex $rows $picked 2] - [tcl::mathfunc::max {*}$neighbours]}]
+        lappend out [format "  picked code %d leads its best neighbour by %.3f dB at %g GHz" $picked $lead $target]
+        lassign [trim_steps $rows] mean largest monotonic
+        lappend out [format "  trim step %.2f GHz mean, %.2f GHz largest, %s" \
+                         $mean $largest [expr {$monotonic ? "monotonic" : "not monotonic"}]]
+    }
+    lappend out ""
+    if {[llength [dict get $sizing problems]]} {
+        lappend out "Rejected:"
+        foreach problem [dict get $sizing problems] {
+            lappend out "  $problem"
+        }
+    } else {
+        lappend out "Accepted: at every cap corner the code picked by gain at $target GHz is the code centred nearest it, within codes 1 to 14 and within $derive::centre_limit_ghz GHz"
+    }
+    join $out \n
+}
+
+proc derive::write_file {file text} {
+    file mkdir [file dirname [file normalize $file]]
+    set channel [open $file w]
+    puts $channel $text
+    close $channel
+}
+
+proc derive::main {arguments} {
+    variable root
+    set options [dict create \
+        --design [file join $root tests cases derive design.tcl] \
+        --out [file join $root circuits filter_values.spice] \
+        --report ""]
+    if {[llength $arguments] % 2} {
+        return -code error "usage: tclsh scripts/derive.tcl ?--design FILE? ?--out FILE? ?--report FILE?"
+    }
+    foreach {option value} $arguments {
+        if {![dict exists $options $option]} {
+            return -code error "unknown option $option"
+        }
+        dict set options $option $value
+    }
+
+    set sizing [size [load_design [dict get $options --design]]]
+    set report [report_text $sizing]
+    puts $report
+    if {[dict get $options --report] ne ""} {
+        write_file [dict get $options --report] $report
+    }
+    if {[llength [dict get $sizing problems]]} {
+        return -code error "design rejected:\n[join [dict get $sizing problems] \n]"
+    }
+    write_file [dict get $options --out] [spice_text $sizing]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {derive::main $::argv} message]} {
+        puts stderr "derive: $message"
+        exit 1
+    }
 }

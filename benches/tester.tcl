@@ -1,0 +1,111 @@
+# BITRA production trim in transient: search, then detector readings at the pick and its neighbours
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require bitra::bench 1.0
+package require bitra::stimulus 1.0
+
+set folder [bitra::bench::env SIGNOFF_DIR]
+set root [bitra::bench::root]
+
+# Tone and timing
+# -30 dBm available from 50 ohm is a 20 mV EMF amplitude. The tone starts
+# 9 ns after the write, five time constants of the 10 kohm switch-node bias
+# and of the gate RC, so the charge moved by the code change has left the
+# banks. The window is 8 ns and the detector is read over its last 5 ns.
+set emf 0.02
+set freq 40e9
+set period [expr {1.0 / $freq}]
+set tone_start [expr {[bitra::stimulus::write_done] + 9e-9}]
+set window 8e-9
+set read_start [expr {$tone_start + 3e-9}]
+set read_periods 200
+
+set vvp [file join $root build rtl bitra_ctrl.vvp]
+if {![file exists $vvp]} {
+    error "$vvp is missing: run 'make rtl' first"
+}
+file delete [file join $folder ctrl.vvp]
+file link -symbolic [file join $folder ctrl.vvp] $vvp
+
+# One transient of the whole macro with the controller writing the code
+# The window is stepped on a grid of breakpoints from a dummy triangle source,
+# the same for every code; before the tone ngspice steps freely.
+
+proc transient {name code grid} {
+    global folder emf freq tone_start window
+    set lines [bitra::bench::deck_head "BITRA tester transient, code $code, grid $grid s"]
+    lappend lines {*}[bitra::bench::fixture rf_in rf_out det_en_d] \
+        {*}[bitra::stimulus::sources $code 1 1] \
+        {*}[bitra::stimulus::cosim ctrl.vvp] \
+        "vtone tone 0 dc 0 sin(0 $emf $freq $tone_start 0 0)" \
+        "rtone tone rf_in 50" \
+        "rload rf_out 0 50" \
+        "vgrid grid 0 pulse(0 1 $tone_start [expr {$grid}] [expr {$grid}] 0 [expr {2 * $grid}])" \
+        "rgrid grid 0 1k" \
+        ".options reltol=1e-5 method=gear" \
+        ".control" "save v(rf_out) v(det_p) v(det_n)" \
+        "tran 10p [expr {$tone_start + $window}]" \
+        "set wr_singlescale" "set wr_vecnames" \
+        "let det = v(det_p) - v(det_n)" \
+        "wrdata $name.data v(rf_out) det" ".endc" ".end"
+    bitra::bench::Write [file join $folder $name.sp] [join $lines \n]
+    set started [clock milliseconds]
+    bitra::bench::run [file join $folder $name.sp] [file join $folder $name.log]
+    puts [format "# %s: %.1f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
+    bitra::measure::read_table [file join $folder $name.data]
+}
+
+proc reading {table} {
+    global read_start period read_periods
+    set times [bitra::measure::column $table time]
+    expr {1e3 * [bitra::measure::period_mean $times [bitra::measure::column $table det] \
+        $read_start $period $read_periods]}
+}
+
+# Search
+set search [bitra::bench::ac_search $folder]
+set figures [bitra::bench::code_figures $search]
+set picked [bitra::bench::pick_code $figures]
+set neighbours [bitra::measure::neighbours $picked 16]
+puts "# picked code $picked, neighbours $neighbours"
+
+# Transients at the pick and each real neighbour
+set grid 0.5e-12
+set readings [dict create]
+foreach code [list $picked {*}$neighbours] {
+    set table [transient code_$code $code $grid]
+    dict set readings $code [reading $table]
+    if {$code == $picked} {
+        set times [bitra::measure::column $table time]
+        set amplitude [bitra::measure::tone_amplitude $times [bitra::measure::column $table v(rf_out)] \
+            $freq $read_start $read_periods]
+    }
+}
+set result [bitra::measure::confirm $readings $picked 16]
+
+# Resolution: the picked code again at half the grid
+set fine [reading [transient code_${picked}_half $picked [expr {$grid / 2}]]]
+set resolution [bitra::measure::resolution [dict get $readings $picked] $fine]
+
+# AC-predicted lead
+# The detector is square-law at these levels, so a neighbour reads the picked
+# reading scaled by its power ratio at 40 GHz.
+set predicted ""
+foreach code $neighbours {
+    set ratio [expr {pow(10.0, ([dict get $figures $code at40] - [dict get $figures $picked at40]) / 10.0)}]
+    set lead [expr {[dict get $readings $picked] * (1.0 - $ratio)}]
+    if {$predicted eq "" || $lead < $predicted} {
+        set predicted $lead
+    }
+}
+
+foreach code [dict keys $readings] {
+    puts [format "# code %2d  detector %.6f mV  S21 at 40 GHz %.4f dB" $code [dict get $readings $code] \
+        [dict get $figures $code at40]]
+}
+puts [format "# half-step reading %.6f mV" $fine]
+puts [format "gain_db = %.4f" [expr {20.0 * log10(2.0 * $amplitude / $emf)}]]
+puts "confirmed = [dict get $result confirmed]"
+puts [format "margin_mv = %.4f" [dict get $result margin_mv]]
+puts [format "predicted_mv = %.4f" $predicted]
+puts [format "resolution_mv = %.6f" $resolution]
