@@ -6,37 +6,17 @@ xcpf top bot cap_cmim w={bitra_cpf_w} l={bitra_cpf_w}
 * binary branches: a unit group on each side of the switch
 * the caps keep both switch junctions off the ports, so an open branch loads each port with less than its own unit
 xcut0 top x0 cap_cmim w={bitra_cu_w} l={bitra_cu_w} m=1
+xsw0 x0 y0 t0 vss bitra_trim_switch fingers=1
 xcub0 y0 bot cap_cmim w={bitra_cu_w} l={bitra_cu_w} m=1
 xcut1 top x1 cap_cmim w={bitra_cu_w} l={bitra_cu_w} m=2
+xsw1 x1 y1 t1 vss bitra_trim_switch fingers=2
 xcub1 y1 bot cap_cmim w={bitra_cu_w} l={bitra_cu_w} m=2
 xcut2 top x2 cap_cmim w={bitra_cu_w} l={bitra_cu_w} m=4
+xsw2 x2 y2 t2 vss bitra_trim_switch fingers=4
 xcub2 y2 bot cap_cmim w={bitra_cu_w} l={bitra_cu_w} m=4
 xcut3 top x3 cap_cmim w={bitra_cu_w} l={bitra_cu_w} m=8
+xsw3 x3 y3 t3 vss bitra_trim_switch fingers=8
 xcub3 y3 bot cap_cmim w={bitra_cu_w} l={bitra_cu_w} m=8
-
-* switches at minimum length, one bitra_w0 finger per unit
-* junction areas for 0.34 um end and 0.38 um shared diffusions
-xm0 x0 g0 y0 vss sg13_lv_nmos w={bitra_w0} l=0.13u ng=1
-+ as={bitra_w0*0.34u} ad={bitra_w0*0.34u} ps={2*(bitra_w0+0.34u)} pd={2*(bitra_w0+0.34u)}
-xm1 x1 g1 y1 vss sg13_lv_nmos w={2*bitra_w0} l=0.13u ng=2
-+ as={bitra_w0*0.68u} ad={bitra_w0*0.38u} ps={2*(2*bitra_w0+0.68u)} pd={2*(bitra_w0+0.38u)}
-xm2 x2 g2 y2 vss sg13_lv_nmos w={4*bitra_w0} l=0.13u ng=4
-+ as={bitra_w0*1.06u} ad={bitra_w0*0.76u} ps={2*(3*bitra_w0+0.68u+0.38u)} pd={4*(bitra_w0+0.38u)}
-xm3 x3 g3 y3 vss sg13_lv_nmos w={8*bitra_w0} l=0.13u ng=8
-+ as={bitra_w0*1.82u} ad={bitra_w0*1.52u} ps={2*(5*bitra_w0+0.68u+3*0.38u)} pd={8*(bitra_w0+0.38u)}
-
-* gate feeds
-* The trim lines are shared by both banks and by buffers of a few hundred ohm, so
-* each bank's gates get their own RC: 2 kohm and 0.6 pF hold them at AC ground and
-* keep RF off the lines, which otherwise make a second path and a notch near 44 GHz.
-xrg0 t0 g0 vss rppd w=0.5u l=3.6u b=0
-xrg1 t1 g1 vss rppd w=0.5u l=3.6u b=0
-xrg2 t2 g2 vss rppd w=0.5u l=3.6u b=0
-xrg3 t3 g3 vss rppd w=0.5u l=3.6u b=0
-xcg0 g0 vss cap_cmim w=20u l=20u
-xcg1 g1 vss cap_cmim w=20u l=20u
-xcg2 g2 vss cap_cmim w=20u l=20u
-xcg3 g3 vss cap_cmim w=20u l=20u
 
 * switch node bias to vss
 * 10 kohm: under 2 ns with the branch capacitance, so a code change settles fast, and still
@@ -50,3 +30,23 @@ xrhy2 y2 vss vss rhigh w=0.5u l=3u b=0
 xrhx3 x3 vss vss rhigh w=0.5u l=3u b=0
 xrhy3 y3 vss vss rhigh w=0.5u l=3u b=0
 .ends bitra_trim_bank
+
+* One bank switch of a number of bitra_w0 fingers, with its gate feed
+.subckt bitra_trim_switch x y t vss fingers=1
+* minimum length for the lowest on-resistance
+* junction areas for 0.34 um end and 0.38 um shared diffusions: one finger has two ends,
+* an even count has both ends on the source
+xm x g y vss sg13_lv_nmos w={fingers*bitra_w0} l=0.13u ng={fingers}
++ as={fingers == 1 ? bitra_w0*0.34u : bitra_w0*(0.68u + (fingers/2 - 1)*0.38u)}
++ ad={fingers == 1 ? bitra_w0*0.34u : bitra_w0*fingers*0.19u}
++ ps={fingers == 1 ? 2*(bitra_w0 + 0.34u) : 2*(bitra_w0*(fingers/2 + 1) + 0.68u + (fingers/2 - 1)*0.38u)}
++ pd={fingers == 1 ? 2*(bitra_w0 + 0.34u) : fingers*(bitra_w0 + 0.38u)}
+
+* gate feed
+* The trim lines are shared by both banks and by buffers of a few hundred ohm, so
+* each switch gets its own RC: 2 kohm, and 10 fF of cap_cmim per um of gate, about
+* ten times the gate's own capacitance, hold the gate at AC ground and keep RF off
+* the lines, which otherwise make a second path and a notch near 44 GHz.
+xrg t g vss rppd w=0.5u l=3.6u b=0
+xcg g vss cap_cmim w={sqrt(fingers*bitra_w0*1e6*10/1.5)*1u} l={sqrt(fingers*bitra_w0*1e6*10/1.5)*1u}
+.ends bitra_trim_switch

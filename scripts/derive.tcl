@@ -8,10 +8,20 @@ namespace eval derive {
     variable pi [expr {acos(-1.0)}]
 
     variable required {
-        zero_ghz target_ghz c2 l_ratio c1 w0 branch_q_min rh
+        zero_ghz target_ghz mid_ghz c2 l_ratio c1 w0 branch_q_min rh c_wire
         inductor_q inductor_q_ghz ports switch
     }
-    variable switch_keys {ron_um_108 ron_um_120 cj_on cj_off cds_on cds_off}
+    # The pi model of each bank bit's switch, per um, in each gate state:
+    # off_gt_0 ... on120_cy_3 (through, drain and source admittances)
+    variable switch_keys {}
+    foreach state {off on108 on120} {
+        foreach quantity {gt ct gx cx gy cy} {
+            foreach bit {0 1 2 3} {
+                lappend switch_keys ${state}_${quantity}_$bit
+            }
+        }
+    }
+    unset state quantity bit
     variable cap_corners {typ 1.0 wcs 1.1 bcs 0.9}
     variable code_count 16
     variable pick_codes {1 14}
@@ -27,7 +37,7 @@ namespace eval derive {
     variable cmim_grid_um 0.01
 
     # search
-    variable cpf_grid {20e-15 30e-15 45e-15 70e-15 100e-15 150e-15 220e-15 330e-15}
+    variable cpf_grid {20e-15 30e-15 45e-15 60e-15 70e-15 80e-15 90e-15 100e-15 110e-15 130e-15 150e-15 220e-15 330e-15}
     variable refine_steps 4
     variable cu_max 20e-15
 }
@@ -69,8 +79,12 @@ proc derive::load_design {file} {
         interp delete $sandbox
     }
 
-    foreach name {zero_ghz target_ghz c2 l_ratio c1 branch_q_min rh inductor_q inductor_q_ghz} {
+    foreach name {zero_ghz target_ghz mid_ghz c2 l_ratio c1 branch_q_min rh inductor_q inductor_q_ghz} {
         positive $name [dict get $design $name]
+    }
+    set wire [dict get $design c_wire]
+    if {![string is double -strict $wire] || $wire < 0.0} {
+        return -code error "design parameter c_wire must be zero or a positive number, got \"$wire\""
     }
     set w0 [dict get $design w0]
     if {$w0 ne "rule"} {
@@ -154,8 +168,11 @@ proc derive::read_switch {file} {
         if {$key ni $switch_keys} {
             return -code error "switch table $file line $number: unknown entry $key"
         }
-        if {![string is double -strict $value] || $value < 0.0} {
-            return -code error "switch table $file line $number: $key must be a number of at least zero"
+        if {![string is double -strict $value]} {
+            return -code error "switch table $file line $number: $key must be a number"
+        }
+        if {[regexp {_c[xy]_} $key] && $value < 0.0} {
+            return -code error "switch table $file line $number: $key must not be negative"
         }
         dict set table $key [expr {double($value)}]
     }
@@ -164,14 +181,26 @@ proc derive::read_switch {file} {
             return -code error "switch table $file: missing entry $key"
         }
     }
-    if {[dict get $table ron_um_108] <= 0.0 || [dict get $table ron_um_120] <= 0.0} {
-        return -code error "switch table $file: on-resistance must be above zero"
+    foreach bit {0 1 2 3} {
+        if {[dict get $table on108_gt_$bit] <= 0.0 || [dict get $table on120_gt_$bit] <= 0.0} {
+            return -code error "switch table $file: on-conductance of bit $bit must be above zero"
+        }
     }
     return $table
 }
 
-# Port admittances and stage gains at f (GHz), linear in frequency
+# Port admittances and stage gains at f (GHz), linear in frequency. The
+# centre search asks for the same grid points many times, so they are cached.
 proc derive::port_values {ports f} {
+    variable port_cache
+    set key [list [dict get $ports file] $f]
+    if {[info exists port_cache($key)]} {
+        return $port_cache($key)
+    }
+    set port_cache($key) [interpolate $ports $f]
+}
+
+proc derive::interpolate {ports f} {
     set freqs [dict get $ports freqs]
     if {$f < [lindex $freqs 0] || $f > [lindex $freqs end]} {
         return -code error "port table [dict get $ports file] does not cover $f GHz"
@@ -251,49 +280,41 @@ proc derive::inductor_r {l q q_hz} {
 }
 
 # One bank as a pi section {series port-shunt resonator-shunt} at w.
-# Each branch node x is removed by a star-to-delta step, inlined for speed.
+# A branch is a unit group, the switch and a second unit group in series, with
+# the junction capacitance and an rh to vss on both switch nodes and the gate
+# at AC ground. Its two inner nodes go by two star-to-delta steps.
 proc derive::bank {model code scale w} {
-    dict with model {}
-    set gh [expr {1.0/$rh}]
-    set series_re 0.0
-    set series_im [expr {$w*$cpf*$scale}]
-    set port_re 0.0
-    set port_im 0.0
-    set node_re $gh
-    set node_im 0.0
+    foreach key {cpf cu w0_um rh switch} {
+        set $key [dict get $model $key]
+    }
+    set series [list 0.0 [expr {$w*$cpf*$scale}]]
+    set port {0.0 0.0}
+    set node {0.0 0.0}
     for {set i 0} {$i < 4} {incr i} {
         set width [expr {$w0_um*(1 << $i)}]
-        set bi [expr {$w*$cu*$scale*(1 << $i)}]
-        if {$code & (1 << $i)} {
-            set gj [expr {$w*$width*$cj_on}]
-            set qr [expr {$width/$ron_um}]
-            set qi [expr {$w*$width*$cds_on}]
-        } else {
-            set gj [expr {$w*$width*$cj_off}]
-            set qr 0.0
-            set qi [expr {$w*$width*$cds_off}]
+        set yc [list 0.0 [expr {$w*$cu*$scale*(1 << $i)}]]
+        set state [expr {$code & (1 << $i) ? "on120" : "off"}]
+        foreach quantity {gt ct gx cx gy cy} {
+            set $quantity [expr {$width*[dict get $switch ${state}_${quantity}_$i]}]
         }
-        # star sum S = ya + yg + yp with ya = j bi, yg = gh + j gj
-        set sr [expr {$gh + $qr}]
-        set si [expr {$bi + $gj + $qi}]
-        set d [expr {$sr*$sr + $si*$si}]
-        set ur [expr {$sr/$d}]
-        set ui [expr {-$si/$d}]
-        # ya*yp/S, ya*yg/S, yp*yg/S
-        set ar [expr {-$bi*$qi}]
-        set ai [expr {$bi*$qr}]
-        set series_re [expr {$series_re + $ar*$ur - $ai*$ui}]
-        set series_im [expr {$series_im + $ar*$ui + $ai*$ur}]
-        set ar [expr {-$bi*$gj}]
-        set ai [expr {$bi*$gh}]
-        set port_re [expr {$port_re + $ar*$ur - $ai*$ui}]
-        set port_im [expr {$port_im + $ar*$ui + $ai*$ur}]
-        set ar [expr {$qr*$gh - $qi*$gj}]
-        set ai [expr {$qr*$gj + $qi*$gh}]
-        set node_re [expr {$node_re + $ar*$ur - $ai*$ui}]
-        set node_im [expr {$node_im + $ar*$ui + $ai*$ur + $gj}]
+        set ys [list $gt [expr {$w*$ct}]]
+        set yjx [list [expr {$gx + 1.0/$rh}] [expr {$w*$cx}]]
+        set yjy [list [expr {$gy + 1.0/$rh}] [expr {$w*$cy}]]
+
+        # node x: arms to the port (yc), to vss (yjx) and to y (ys)
+        set first [bitra::network::add $yc $yjx $ys]
+        set y_ay [bitra::network::div [bitra::network::mul $yc $ys] $first]
+        set port [bitra::network::add $port [bitra::network::div [bitra::network::mul $yc $yjx] $first]]
+        set y_gy [bitra::network::add $yjy [bitra::network::div [bitra::network::mul $ys $yjx] $first]]
+
+        # node y: arms to the port (y_ay), to vss (y_gy) and to the resonator (yc)
+        set second [bitra::network::add $y_ay $y_gy $yc]
+        set series [bitra::network::add $series [bitra::network::div [bitra::network::mul $y_ay $yc] $second]]
+        set port [bitra::network::add $port [bitra::network::div [bitra::network::mul $y_ay $y_gy] $second]]
+        set node [bitra::network::add $node [bitra::network::div [bitra::network::mul $yc $y_gy] $second]]
     }
-    list [list $series_re $series_im] [list $port_re $port_im] [list $node_re $node_im]
+    set node [bitra::network::add $node [list 0.0 [expr {$w*[dict get $model c_wire]}]]]
+    list $series $port $node
 }
 
 # Complex chain gain gm1 * Vb/Is * g2 at f (GHz)
@@ -435,16 +456,22 @@ proc derive::reaches {rows target} {
     expr {[lindex $centres 0] <= $target && $target <= [lindex $centres end]}
 }
 
-# Fractional code at which the centres cross the target
+# Fractional code at which the centres cross the target. Where the centre
+# jumps between humps it also passes the target, so the smallest step that
+# brackets the target is taken as the crossing.
 proc derive::crossing_code {rows target} {
+    set crossing ""
     for {set k 0} {$k < [llength $rows] - 1} {incr k} {
         set a [lindex $rows $k 1]
         set b [lindex $rows $k+1 1]
         if {($a - $target)*($b - $target) <= 0.0 && $a != $b} {
-            return [expr {$k + ($a - $target)/($a - $b)}]
+            if {$crossing eq "" || abs($a - $b) < $step} {
+                set crossing [expr {$k + ($a - $target)/($a - $b)}]
+                set step [expr {abs($a - $b)}]
+            }
         }
     }
-    return ""
+    return $crossing
 }
 
 # Fractional code of the largest gain at the target, from a parabola
@@ -522,15 +549,16 @@ proc derive::cmim_round {side} {
     format %.2f $side
 }
 
+# The two unit groups of a branch are in series, so its capacitance is Cu/2
 proc derive::branch_width {cu q_min ron_um f} {
     variable pi
-    expr {$q_min*2.0*$pi*$f*$ron_um*$cu}
+    expr {$q_min*2.0*$pi*$f*$ron_um*$cu/2.0}
 }
 
 proc derive::branch_q {model} {
     variable pi
     set f [expr {[dict get $model target_ghz]*1e9}]
-    expr {[dict get $model w0_um]/(2.0*$pi*$f*[dict get $model ron_um_rule]*[dict get $model cu])}
+    expr {[dict get $model w0_um]/(2.0*$pi*$f*[dict get $model ron_um_rule]*[dict get $model cu]/2.0)}
 }
 
 # Unit switch width, um: the Q rule, or the design value checked against it.
@@ -570,13 +598,11 @@ proc derive::base_model {design} {
     set l1 [expr {$total - $l2}]
 
     set model [dict create \
-        ports $ports target_ghz [dict get $design target_ghz] zero_ghz [dict get $design zero_ghz] \
+        ports $ports target_ghz [dict get $design target_ghz] mid_ghz [dict get $design mid_ghz] zero_ghz [dict get $design zero_ghz] \
         c1 [dict get $design c1] c2 $c2 \
         q [dict get $design inductor_q] q_hz [expr {[dict get $design inductor_q_ghz]*1e9}] \
-        rh [dict get $design rh] \
-        ron_um [dict get $switch ron_um_120] ron_um_rule [dict get $switch ron_um_108] \
-        cj_on [dict get $switch cj_on] cj_off [dict get $switch cj_off] \
-        cds_on [dict get $switch cds_on] cds_off [dict get $switch cds_off] \
+        rh [dict get $design rh] c_wire [dict get $design c_wire] \
+        switch $switch ron_um_rule [expr {1.0/[dict get $switch on108_gt_0]}] \
         branch_q_min [dict get $design branch_q_min] w0_fixed [dict get $design w0] \
         cpf 0.0 cu 0.0 w0_um 0.0]
     with_inductors $model $l1 $l2
@@ -626,7 +652,7 @@ proc derive::first_guess {model} {
 # for the first fall through the target and the root must be a true crossing.
 proc derive::fit_cu {model cpf} {
     variable cu_max
-    set target [dict get $model target_ghz]
+    set target [dict get $model mid_ghz]
     set a [cmim_min]
     set fa [expr {[centre [with_bank $model $cpf $a] 8 1.0] - $target}]
     while {$a < $cu_max} {
@@ -643,7 +669,7 @@ proc derive::fit_cu {model cpf} {
 
 # Illinois regula falsi on the code 8 centre against Cu
 proc derive::code8_root {model cpf a fa b fb} {
-    set target [dict get $model target_ghz]
+    set target [dict get $model mid_ghz]
     set side 0
     for {set i 0} {$i < 40} {incr i} {
         set c [expr {($a*$fb - $b*$fa)/($fb - $fa)}]
@@ -707,7 +733,7 @@ proc derive::pick_offset {result} {
 proc derive::candidate {model cpf} {
     set cu [fit_cu $model $cpf]
     if {$cu eq ""} {
-        return [dict create cpf $cpf cu "" offset 99.0 passes 0 score 99.0]
+        return [dict create cpf $cpf cu "" offset 99.0 passes 0 score 1e9]
     }
     set model [with_bank $model $cpf $cu]
     set result [evaluate $model]
@@ -738,8 +764,8 @@ proc derive::search {model guess} {
             set best $i
         }
     }
-    if {[dict get [lindex $tried $best] score] >= 99.0} {
-        return -code error "no Cpf on the search grid gives a Cu that centres code 8 and reaches the target at every cap corner"
+    if {[dict get [lindex $tried $best] cu] eq ""} {
+        return -code error "no Cpf on the search grid has a Cu that puts code 8 on [dict get $model target_ghz] GHz"
     }
 
     set a [expr {log([lindex $grid [expr {max($best - 1, 0)}]])}]
@@ -768,21 +794,18 @@ proc derive::search {model guess} {
         }
     }
 
-    set best [lindex $tried 0]
-    foreach point $tried {
-        if {[dict get $point score] < [dict get $best score]} {
-            set best $point
-        }
-    }
+    set ranked [lsort -real -command {apply {{a b} {
+        expr {[dict get $a score] < [dict get $b score] ? -1 : [dict get $a score] > [dict get $b score] ? 1 : 0}
+    }}} $tried]
     set table [lmap point $tried {list [dict get $point cpf] [dict get $point cu] [dict get $point offset] [dict get $point passes]}]
-    list $best [lsort -real -index 0 $table]
+    list $ranked [lsort -real -index 0 $table]
 }
 
 # Round every value to what is drawn and written. Cu goes to whichever grid
 # side leaves code 8 nearer the target.
 proc derive::round_design {model best} {
     variable cmim_grid_um
-    set target [dict get $model target_ghz]
+    set target [dict get $model mid_ghz]
     set values [dict create]
     foreach name {c1 c2} {
         dict set values ${name}_w [cmim_round [cmim_exact_side [dict get $model $name]]]
@@ -848,9 +871,20 @@ proc derive::rule_problems {result} {
 proc derive::size {design} {
     set model [base_model $design]
     set guess [first_guess $model]
-    lassign [search $model $guess] best tried
-    lassign [round_design $model $best] final values
-    set result [evaluate $final]
+    lassign [search $model $guess] ranked tried
+
+    # Rounding to the drawn geometry can tip a point at the edge of the passing
+    # range, so the ranked points are tried in turn until one passes as written.
+    foreach best $ranked {
+        if {[dict get $best cu] eq ""} {
+            continue
+        }
+        lassign [round_design $model $best] final values
+        set result [evaluate $final]
+        if {![llength [rule_problems $result]]} {
+            break
+        }
+    }
     dict create design $design base $model guess $guess best $best tried $tried \
         model $final values $values result $result problems [rule_problems $result]
 }
@@ -882,14 +916,13 @@ proc derive::spice_text {sizing} {
         "* Generated by scripts/derive.tcl from [relative [dict get $design file]]; do not edit" \
         "* Port table [relative [dict get $design ports]]: [first_line [dict get $design ports]]" \
         "* Switch table [relative [dict get $design switch]]: [first_line [dict get $design switch]]" \
-        "* Bank branch i holds 2^i units of bitra_cu and a switch of width 2^i bitra_w0" \
-        "* bitra_rh ties each branch node and each resonator port to vss" \
+        "* Bank branch i holds 2^i units of bitra_cu on each side of a switch of width 2^i bitra_w0" \
         "* cap_cmim sides in metres, squares (w = l)"]
     foreach name {c1 c2 cpf cu} {
         lappend lines ".param bitra_$name=[dict get $values $name]"
         lappend lines ".param bitra_${name}_w=[dict get $values ${name}_w]e-6"
     }
-    foreach name {w0 l1 l2 rh} {
+    foreach name {w0 l1 l2} {
         lappend lines ".param bitra_$name=[dict get $values $name]"
     }
     join $lines \n
@@ -926,7 +959,7 @@ proc derive::report_text {sizing} {
                          [expr {[dict get $guess cpf]*$fF}]]
     }
     lappend out ""
-    lappend out "Search on the exact network (Cu solved for code 8 at $target GHz, cap typ)"
+    lappend out "Search on the exact network (Cu solved for code 8 at [dict get $sizing base mid_ghz] GHz, cap typ)"
     lappend out "  offset: codes between the largest 40 GHz gain and the code centred on $target GHz, worst corner"
     lappend out [format "  %10s %10s %14s  %s" "Cpf fF" "Cu fF" "offset codes" "rule"]
     foreach point [dict get $sizing tried] {

@@ -1,377 +1,478 @@
-# Interstage filter sizing: closed forms, nodal solver, tester rule, generated values
+# Tests of scripts/derive.tcl and bitra::network
 
 package require tcltest 2.5
-namespace import ::tcltest::*
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root lib]
-package require bitra::network
-source [file join $root scripts derive.tcl]
-set cases [file join $root tests cases derive]
-set pi [expr {acos(-1.0)}]
+# Helpers and tests live in their own namespace, so this file can share an
+# interpreter with the other test files
+namespace eval ::bitra_derive_test {
+    namespace import ::tcltest::*
 
-proc relative_error {value reference} {
-    expr {abs($value - $reference)/abs($reference)}
-}
+    variable project_root [file dirname [file dirname [file normalize [info script]]]]
+    lappend auto_path [file join $project_root lib]
+    package require bitra::network
+    source [file join $project_root scripts derive.tcl]
+    variable cases [file join $project_root tests cases derive]
+    variable pi [expr {acos(-1.0)}]
 
-# Temporary files
+    proc relative_error {value reference} {
+        expr {abs($value - $reference)/abs($reference)}
+    }
 
-set scratch_files {}
-proc scratch {text} {
-    set channel [file tempfile path]
-    puts -nonewline $channel $text
-    close $channel
-    lappend ::scratch_files $path
-    return $path
-}
+    # Temporary files
 
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+    variable scratch_files {}
+    proc scratch {text} {
+        variable scratch_files
+        set channel [file tempfile path]
+        puts -nonewline $channel $text
+        close $channel
+        lappend scratch_files $path
+        return $path
+    }
 
-proc committed_design_without {name} {
-    set kept {}
-    foreach line [split [read_text [file join $::cases design.tcl]] \n] {
-        if {![regexp "^\\s*set\\s+$name\\s" $line]} {
-            lappend kept $line
+    proc read_text {path} {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        return $text
+    }
+
+    proc committed_design_without {name} {
+        variable cases
+        set kept {}
+        foreach line [split [read_text [file join $cases design.tcl]] \n] {
+            if {![regexp "^\\s*set\\s+$name\\s" $line]} {
+                lappend kept $line
+            }
         }
+        join $kept \n
     }
-    join $kept \n
-}
 
-# Odd-mode admittance of the lossless BCSRR loaded by ct on both ports,
-# from a nodal solve with opposite currents into p1 and p2
-proc odd_admittance {f ct c2 l1 l2} {
-    set w [expr {2.0*$::pi*$f}]
-    set m [bitra::network::matrix 2]
-    bitra::network::stamp m 1 0 [bitra::network::capacitor $ct $w]
-    bitra::network::stamp m 2 0 [bitra::network::capacitor $ct $w]
-    bitra::network::stamp m 1 2 [bitra::network::inductor $l1 $w]
-    bitra::network::stamp m 1 2 [bitra::network::series \
-        [bitra::network::capacitor $c2 $w] [bitra::network::inductor $l2 $w] \
-        [bitra::network::capacitor $c2 $w]]
-    set rhs [lrepeat 2 {0.0 0.0}]
-    bitra::network::inject rhs 1 {1.0 0.0}
-    bitra::network::inject rhs 2 {-1.0 0.0}
-    lassign [bitra::network::solve $m $rhs] v1 v2
-    bitra::network::div {1.0 0.0} $v1
-}
-
-# Passband of the odd mode: Im(Yodd) = 0, by bisection
-proc odd_zero {ct c2 l1 l2 low high} {
-    set f_low [bitra::network::imag [odd_admittance $low $ct $c2 $l1 $l2]]
-    if {$f_low > 0.0 || [bitra::network::imag [odd_admittance $high $ct $c2 $l1 $l2]] < 0.0} {
-        error "odd-mode susceptance does not change sign between $low and $high Hz"
-    }
-    while {$high - $low > 1e3} {
-        set middle [expr {($low + $high)/2.0}]
-        if {[bitra::network::imag [odd_admittance $middle $ct $c2 $l1 $l2]] < 0.0} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    expr {($low + $high)/2.0}
-}
-
-# Eq. (20) exactly as printed in the reference, for comparison only
-proc printed_eq20 {ct c2 l1 l2} {
-    set s [expr {($ct*$l1 + ($l1 + $l2)*$c2)/2.0}]
-    set t [expr {$l1*$l2*$c2*$ct}]
-    expr {sqrt(2.0*(-$s + sqrt($s*$s + $t))/$t)/(2.0*$::pi)}
-}
-
-# Exact network of a lossless filter between 50 ohm ports (chain gain = S21)
-proc fifty_ohm_model {c1 c2 l1 l2 cpf cu {q ""}} {
-    set design [dict create zero_ghz 64 target_ghz 40 c2 $c2 l_ratio 1.0 c1 $c1 \
-        w0 1e-6 branch_q_min 10 rh 1e15 inductor_q 15 inductor_q_ghz 40 \
-        ports [file join $::cases ports_50ohm.txt] switch [file join $::cases switch_ideal.txt]]
-    set model [derive::base_model $design]
-    set model [derive::with_inductors $model $l1 $l2]
-    if {$q eq "lossless"} {
-        dict set model r_l1 0.0
-        dict set model r_l2 0.0
-    }
-    derive::with_bank $model $cpf $cu
-}
-
-# Frequency (GHz) of least |S21| between low and high, by golden section
-proc null_ghz {model low high} {
-    set ratio [expr {(sqrt(5.0) - 1.0)/2.0}]
-    set a $low
-    set b $high
-    while {$b - $a > 1e-4} {
-        set x1 [expr {$b - $ratio*($b - $a)}]
-        set x2 [expr {$a + $ratio*($b - $a)}]
-        if {[derive::gain_db $model 0 1.0 $x1] < [derive::gain_db $model 0 1.0 $x2]} {
-            set b $x2
-        } else {
-            set a $x1
-        }
-    }
-    expr {($a + $b)/2.0}
-}
-
-# Nodal solver
-
-test network-1.1 {series RLC between two 50 ohm ports: |S21| at resonance and off it} -body {
-    set l 1e-9
-    set c 100e-15
-    set r 10.0
-    set results {}
-    foreach f [list [expr {1.0/(2.0*$pi*sqrt($l*$c))}] 10e9] {
+    # Odd-mode admittance of the lossless BCSRR loaded by ct on both ports,
+    # from a nodal solve with opposite currents into p1 and p2
+    proc odd_admittance {f ct c2 l1 l2} {
+        variable pi
         set w [expr {2.0*$pi*$f}]
-        set m [bitra::network::matrix 3]
-        bitra::network::stamp m 1 0 [bitra::network::resistor 50.0]
-        bitra::network::stamp m 1 2 [bitra::network::inductor $l $w $r]
-        bitra::network::stamp m 2 3 [bitra::network::capacitor $c $w]
-        bitra::network::stamp m 3 0 [bitra::network::resistor 50.0]
-        set rhs [lrepeat 3 {0.0 0.0}]
-        bitra::network::inject rhs 1 [list [expr {1.0/50.0}] 0.0]
-        set s21 [bitra::network::scale [lindex [bitra::network::solve $m $rhs] 2] 2.0]
-        set z [list [expr {100.0 + $r}] [expr {$w*$l - 1.0/($w*$c)}]]
-        set expected [bitra::network::div {100.0 0.0} $z]
-        lappend results [expr {abs([bitra::network::magnitude $s21] - [bitra::network::magnitude $expected]) < 1e-9}] \
-            [expr {abs([bitra::network::phase $s21] - [bitra::network::phase $expected]) < 1e-9}]
+        set m [bitra::network::matrix 2]
+        bitra::network::stamp m 1 0 [bitra::network::capacitor $ct $w]
+        bitra::network::stamp m 2 0 [bitra::network::capacitor $ct $w]
+        bitra::network::stamp m 1 2 [bitra::network::inductor $l1 $w]
+        bitra::network::stamp m 1 2 [bitra::network::series \
+            [bitra::network::capacitor $c2 $w] [bitra::network::inductor $l2 $w] \
+            [bitra::network::capacitor $c2 $w]]
+        set rhs [lrepeat 2 {0.0 0.0}]
+        bitra::network::inject rhs 1 {1.0 0.0}
+        bitra::network::inject rhs 2 {-1.0 0.0}
+        lassign [bitra::network::solve $m $rhs] v1 v2
+        bitra::network::div {1.0 0.0} $v1
     }
-    list $results [format %.6f [bitra::network::magnitude $s21]]
-} -result {{1 1 1 1} 0.683935}
 
-test network-1.2 {series RLC: |S21| peaks at 1/(2 pi sqrt(LC)) with 100/110} -body {
-    set l 1e-9
-    set c 100e-15
-    set best 0.0
-    set best_f 0.0
-    for {set f 14.0e9} {$f <= 18.0e9} {set f [expr {$f + 1e6}]} {
-        set w [expr {2.0*$pi*$f}]
+    # Passband of the odd mode: Im(Yodd) = 0, by bisection
+    proc odd_zero {ct c2 l1 l2 low high} {
+        set f_low [bitra::network::imag [odd_admittance $low $ct $c2 $l1 $l2]]
+        if {$f_low > 0.0 || [bitra::network::imag [odd_admittance $high $ct $c2 $l1 $l2]] < 0.0} {
+            error "odd-mode susceptance does not change sign between $low and $high Hz"
+        }
+        while {$high - $low > 1e3} {
+            set middle [expr {($low + $high)/2.0}]
+            if {[bitra::network::imag [odd_admittance $middle $ct $c2 $l1 $l2]] < 0.0} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        expr {($low + $high)/2.0}
+    }
+
+    # Eq. (20) exactly as printed in the reference, for comparison only
+    proc printed_eq20 {ct c2 l1 l2} {
+        variable pi
+        set s [expr {($ct*$l1 + ($l1 + $l2)*$c2)/2.0}]
+        set t [expr {$l1*$l2*$c2*$ct}]
+        expr {sqrt(2.0*(-$s + sqrt($s*$s + $t))/$t)/(2.0*$pi)}
+    }
+
+    # Exact network between 50 ohm ports (chain gain = S21) with ideal
+    # switches; the inductors keep their Q = 15 loss unless told lossless.
+    # step is the capacitance one unit adds when its switch closes, so each
+    # side of a branch carries two of it.
+    proc fifty_ohm_model {c1 c2 l1 l2 cpf step {inductors lossy}} {
+        variable cases
+        set cu [expr {2.0*$step}]
+        set design [dict create zero_ghz 64 target_ghz 40 mid_ghz 40 c2 $c2 l_ratio 1.0 c1 $c1 \
+            w0 1e-6 branch_q_min 10 rh 1e15 c_wire 0.0 inductor_q 15 inductor_q_ghz 40 \
+            ports [file join $cases ports_50ohm.txt] switch [file join $cases switch_ideal.txt]]
+        set model [derive::base_model $design]
+        set model [derive::with_inductors $model $l1 $l2]
+        if {$inductors eq "lossless"} {
+            dict set model r_l1 0.0
+            dict set model r_l2 0.0
+        }
+        derive::with_bank $model $cpf $cu
+    }
+
+    # Frequency (GHz) of least |S21| between low and high, by golden section
+    proc null_ghz {model low high} {
+        set ratio [expr {(sqrt(5.0) - 1.0)/2.0}]
+        set a $low
+        set b $high
+        while {$b - $a > 1e-4} {
+            set x1 [expr {$b - $ratio*($b - $a)}]
+            set x2 [expr {$a + $ratio*($b - $a)}]
+            if {[derive::gain_db $model 0 1.0 $x1] < [derive::gain_db $model 0 1.0 $x2]} {
+                set b $x2
+            } else {
+                set a $x1
+            }
+        }
+        expr {($a + $b)/2.0}
+    }
+
+    # Nodal solver
+
+    test network-1.1 {series RLC between two 50 ohm ports: |S21| at resonance and off it} -body {
+        set l 1e-9
+        set c 100e-15
+        set r 10.0
+        set results {}
+        foreach f [list [expr {1.0/(2.0*$pi*sqrt($l*$c))}] 10e9] {
+            set w [expr {2.0*$pi*$f}]
+            set m [bitra::network::matrix 3]
+            bitra::network::stamp m 1 0 [bitra::network::resistor 50.0]
+            bitra::network::stamp m 1 2 [bitra::network::inductor $l $w $r]
+            bitra::network::stamp m 2 3 [bitra::network::capacitor $c $w]
+            bitra::network::stamp m 3 0 [bitra::network::resistor 50.0]
+            set rhs [lrepeat 3 {0.0 0.0}]
+            bitra::network::inject rhs 1 [list [expr {1.0/50.0}] 0.0]
+            set s21 [bitra::network::scale [lindex [bitra::network::solve $m $rhs] 2] 2.0]
+            set z [list [expr {100.0 + $r}] [expr {$w*$l - 1.0/($w*$c)}]]
+            set expected [bitra::network::div {100.0 0.0} $z]
+            lappend results [expr {abs([bitra::network::magnitude $s21] - [bitra::network::magnitude $expected]) < 1e-9}] \
+                [expr {abs([bitra::network::phase $s21] - [bitra::network::phase $expected]) < 1e-9}]
+        }
+        list $results [format %.6f [bitra::network::magnitude $s21]]
+    } -result {{1 1 1 1} 0.683935}
+
+    test network-1.2 {series RLC: |S21| peaks at 1/(2 pi sqrt(LC)) with 100/110} -body {
+        set l 1e-9
+        set c 100e-15
+        set best 0.0
+        set best_f 0.0
+        for {set f 14.0e9} {$f <= 18.0e9} {set f [expr {$f + 1e6}]} {
+            set w [expr {2.0*$pi*$f}]
+            set m [bitra::network::matrix 3]
+            bitra::network::stamp m 1 0 {0.02 0.0}
+            bitra::network::stamp m 1 2 [bitra::network::inductor $l $w 10.0]
+            bitra::network::stamp m 2 3 [bitra::network::capacitor $c $w]
+            bitra::network::stamp m 3 0 {0.02 0.0}
+            set rhs [lrepeat 3 {0.0 0.0}]
+            bitra::network::inject rhs 1 {0.02 0.0}
+            set g [expr {2.0*[bitra::network::magnitude [lindex [bitra::network::solve $m $rhs] 2]]}]
+            if {$g > $best} {
+                set best $g
+                set best_f $f
+            }
+        }
+        list [format %.3f [expr {$best_f/1e9}]] [format %.5f $best]
+    } -result {15.915 0.90909}
+
+    test network-1.3 {RC divider: a current into R parallel C gives I/(G + jwC)} -body {
+        set w [expr {2.0*$pi*1e9}]
+        set m [bitra::network::matrix 1]
+        bitra::network::stamp m 1 0 [bitra::network::resistor 1000.0]
+        bitra::network::stamp m 1 0 [bitra::network::capacitor 159.15494309189535e-15 $w]
+        set rhs {{1e-3 0.0}}
+        set v [lindex [bitra::network::solve $m $rhs] 0]
+        list [format %.6f [bitra::network::real $v]] [format %.6f [bitra::network::imag $v]]
+    } -result {0.500000 -0.500000}
+
+    test network-1.4 {star-to-delta gives the node voltages of the full star} -body {
+        set ya {0.0 0.012}
+        set yg {0.002 0.004}
+        set yp {0.03 0.001}
         set m [bitra::network::matrix 3]
         bitra::network::stamp m 1 0 {0.02 0.0}
-        bitra::network::stamp m 1 2 [bitra::network::inductor $l $w 10.0]
-        bitra::network::stamp m 2 3 [bitra::network::capacitor $c $w]
-        bitra::network::stamp m 3 0 {0.02 0.0}
+        bitra::network::stamp m 2 0 {0.01 0.003}
+        bitra::network::stamp m 1 3 $ya
+        bitra::network::stamp m 3 0 $yg
+        bitra::network::stamp m 3 2 $yp
         set rhs [lrepeat 3 {0.0 0.0}]
-        bitra::network::inject rhs 1 {0.02 0.0}
-        set g [expr {2.0*[bitra::network::magnitude [lindex [bitra::network::solve $m $rhs] 2]]}]
-        if {$g > $best} {
-            set best $g
-            set best_f $f
+        bitra::network::inject rhs 1 {1.0 0.0}
+        set full [lrange [bitra::network::solve $m $rhs] 0 1]
+
+        lassign [bitra::network::star_delta $ya $yg $yp] across to_a to_p
+        set m [bitra::network::matrix 2]
+        bitra::network::stamp m 1 0 {0.02 0.0}
+        bitra::network::stamp m 2 0 {0.01 0.003}
+        bitra::network::stamp m 1 2 $across
+        bitra::network::stamp m 1 0 $to_a
+        bitra::network::stamp m 2 0 $to_p
+        set reduced [bitra::network::solve $m [lrange $rhs 0 1]]
+        set worst 0.0
+        foreach x $full y $reduced {
+            set worst [expr {max($worst, [bitra::network::magnitude [bitra::network::sub $x $y]])}]
         }
-    }
-    list [format %.3f [expr {$best_f/1e9}]] [format %.5f $best]
-} -result {15.915 0.90909}
+        expr {$worst < 1e-12*[bitra::network::magnitude [lindex $full 0]]}
+    } -result 1
 
-test network-1.3 {RC divider: a current into R parallel C gives I/(G + jwC)} -body {
-    set w [expr {2.0*$pi*1e9}]
-    set m [bitra::network::matrix 1]
-    bitra::network::stamp m 1 0 [bitra::network::resistor 1000.0]
-    bitra::network::stamp m 1 0 [bitra::network::capacitor 159.15494309189535e-15 $w]
-    set rhs {{1e-3 0.0}}
-    lassign [lindex [bitra::network::solve $m $rhs] 0] re im
-    list [format %.6f $re] [format %.6f $im]
-} -result {0.500000 -0.500000}
+    test network-1.5 {a singular nodal matrix is an error} -body {
+        set m [bitra::network::matrix 2]
+        bitra::network::stamp m 1 2 {0.0 0.01}
+        bitra::network::solve $m {{1.0 0.0} {0.0 0.0}}
+    } -returnCodes error -match glob -result {singular nodal matrix*}
 
-test network-1.4 {star-to-delta gives the node voltages of the full star} -body {
-    set ya {0.0 0.012}
-    set yg {0.002 0.004}
-    set yp {0.03 0.001}
-    set m [bitra::network::matrix 3]
-    bitra::network::stamp m 1 0 {0.02 0.0}
-    bitra::network::stamp m 2 0 {0.01 0.003}
-    bitra::network::stamp m 1 3 $ya
-    bitra::network::stamp m 3 0 $yg
-    bitra::network::stamp m 3 2 $yp
-    set rhs [lrepeat 3 {0.0 0.0}]
-    bitra::network::inject rhs 1 {1.0 0.0}
-    set full [lrange [bitra::network::solve $m $rhs] 0 1]
+    test network-1.6 {a bank as a pi section matches the nodal solve with every branch node kept} -body {
+        set design [derive::load_design [file join $cases design.tcl]]
+        set model [derive::with_bank [derive::base_model $design] 60e-15 3.5e-15]
+        set code 5
+        set scale 1.1
+        set w [expr {2.0*$pi*40e9}]
+        lassign [derive::bank $model $code $scale $w] across to_port to_node
 
-    lassign [bitra::network::star_delta $ya $yg $yp] across to_a to_p
-    set m [bitra::network::matrix 2]
-    bitra::network::stamp m 1 0 {0.02 0.0}
-    bitra::network::stamp m 2 0 {0.01 0.003}
-    bitra::network::stamp m 1 2 $across
-    bitra::network::stamp m 1 0 $to_a
-    bitra::network::stamp m 2 0 $to_p
-    set reduced [bitra::network::solve $m [lrange $rhs 0 1]]
-    set worst 0.0
-    foreach x $full y $reduced {
-        set worst [expr {max($worst, [bitra::network::magnitude [bitra::network::sub $x $y]])}]
-    }
-    expr {$worst < 1e-12*[bitra::network::magnitude [lindex $full 0]]}
-} -result 1
-
-test network-1.5 {a singular nodal matrix is an error} -body {
-    set m [bitra::network::matrix 2]
-    bitra::network::stamp m 1 2 {0.0 0.01}
-    bitra::network::solve $m {{1.0 0.0} {0.0 0.0}}
-} -returnCodes error -match glob -result {singular nodal matrix*}
-
-# Closed forms of the reference, Section II.B and II.C
-
-test closed-1.1 {known resonance: lower root of eq. (19) within 1 % of 39.99 GHz} -body {
-    set f [derive::passband_hz 120e-15 30.92e-15 200e-12 200e-12]
-    list [expr {[relative_error $f 39.99e9] < 0.01}] [format %.2f [expr {$f/1e9}]]
-} -result {1 39.99}
-
-test closed-1.2 {known resonance: direct solve of the odd-mode zero within 1 % of 39.99 GHz and of eq. (19)} -body {
-    set direct [odd_zero 120e-15 30.92e-15 200e-12 200e-12 20e9 60e9]
-    set root [derive::passband_hz 120e-15 30.92e-15 200e-12 200e-12]
-    list [expr {[relative_error $direct 39.99e9] < 0.01}] [expr {[relative_error $direct $root] < 1e-6}]
-} -result {1 1}
-
-test closed-1.3 {eq. (20) as printed gives 35.56 GHz, outside 1 % of the known resonance} -body {
-    set f [printed_eq20 120e-15 30.92e-15 200e-12 200e-12]
-    list [format %.2f [expr {$f/1e9}]] [expr {[relative_error $f 39.99e9] > 0.01}] \
-        [expr {[relative_error [derive::passband_hz 120e-15 30.92e-15 200e-12 200e-12] $f] > 0.01}]
-} -result {35.56 1 1}
-
-test closed-1.4 {eq. (13) and its weak-coupling inverse agree} -body {
-    set y0 [expr {1.0/330.0}]
-    set cpa [derive::cpa_from_cp 8e-15 40e9 $y0]
-    format %.4f [expr {[derive::cp_from_cpa $cpa 40e9 $y0]*1e15}]
-} -result 8.0000
-
-test closed-1.5 {eq. (13) peaks at Cp = Y0/w, so a larger Cpa is refused} -body {
-    derive::cp_from_cpa 10e-15 40e9 [expr {1.0/330.0}]
-} -returnCodes error -match glob -result {eq. (13) cannot give Cpa = 10.00 fF}
-
-# Swapped C1 and C2
-
-test swap-1.1 {the zero of the exact network follows C2 only (C1 60 fF, C2 30 fF)} -body {
-    set model [fifty_ohm_model 60e-15 30e-15 200e-12 200e-12 20e-15 3e-15 lossless]
-    set null [null_ghz $model 50.0 80.0]
-    list [format %.2f $null] [format %.2f [expr {[derive::zero_hz 30e-15 200e-12 200e-12]/1e9}]]
-} -result {64.97 64.97}
-
-test swap-1.2 {the zero of the exact network follows C2 only (C1 30 fF, C2 60 fF)} -body {
-    set model [fifty_ohm_model 30e-15 60e-15 200e-12 200e-12 20e-15 3e-15 lossless]
-    set null [null_ghz $model 35.0 60.0]
-    list [format %.2f $null] [format %.2f [expr {[derive::zero_hz 60e-15 200e-12 200e-12]/1e9}]]
-} -result {45.94 45.94}
-
-test swap-1.3 {passband root with C1 60 fF, C2 30 fF: 49.73 GHz, as the direct solve} -body {
-    set root [derive::passband_hz 60e-15 30e-15 200e-12 200e-12]
-    set direct [odd_zero 60e-15 30e-15 200e-12 200e-12 20e9 64e9]
-    list [format %.2f [expr {$root/1e9}]] [expr {[relative_error $root $direct] < 1e-6}]
-} -result {49.73 1}
-
-test swap-1.4 {passband root with C1 30 fF, C2 60 fF: 43.02 GHz, as the direct solve} -body {
-    set root [derive::passband_hz 30e-15 60e-15 200e-12 200e-12]
-    set direct [odd_zero 30e-15 60e-15 200e-12 200e-12 20e9 45e9]
-    list [format %.2f [expr {$root/1e9}]] [expr {[relative_error $root $direct] < 1e-6}]
-} -result {43.02 1}
-
-# Inputs
-
-test input-1.1 {a design file without C1 fails and names it} -body {
-    derive::load_design [scratch [committed_design_without c1]]
-} -returnCodes error -match glob -result {*missing parameter c1}
-
-test input-1.2 {derive.tcl exits non-zero on a design file without C1 and names it} -body {
-    set design [scratch [committed_design_without c1]]
-    set code [catch {exec [info nameofexecutable] [file join $root scripts derive.tcl] \
-                         --design $design --out [scratch ""]} message]
-    list $code [string match {*missing parameter c1*} $message]
-} -result {1 1}
-
-test input-1.3 {a port table with a garbled number fails} -body {
-    derive::read_ports [scratch "30 0.02 0 0.02 0 0.02 0 2 0\n50 0.02 O 0.02 0 0.02 0 2 0\n"]
-} -returnCodes error -match glob -result {*line 2: "O" is not a number}
-
-test input-1.4 {a port table with a missing column fails} -body {
-    derive::read_ports [scratch "30 0.02 0 0.02 0 0.02 0 2\n"]
-} -returnCodes error -match glob -result {*line 1: expected 9 columns}
-
-test input-1.5 {a missing port table fails} -body {
-    derive::read_ports [file join $cases no_such_table.txt]
-} -returnCodes error -match glob -result {port table *no_such_table.txt is not readable}
-
-test input-1.6 {a switch table without cds_off fails and names it} -body {
-    derive::read_switch [scratch "ron_um_108 700\nron_um_120 700\ncj_on 1e-15\ncj_off 1e-15\ncds_on 3e-16\n"]
-} -returnCodes error -match glob -result {*missing entry cds_off}
-
-test input-1.7 {a port table that stops short of 50 GHz fails} -body {
-    set design [dict create zero_ghz 64 target_ghz 40 c2 40e-15 l_ratio 1 c1 10e-15 w0 rule \
-        branch_q_min 10 rh 20e3 inductor_q 15 inductor_q_ghz 40 \
-        ports [scratch "20 0.02 0 0.02 0 0.02 0 2 0\n45 0.02 0 0.02 0 0.02 0 2 0\n"] \
-        switch [file join $cases switch_typ.txt]]
-    derive::base_model $design
-} -returnCodes error -match glob -result {*must cover 30.0 to 50.0 GHz}
-
-test input-1.8 {a fixed switch width below the branch Q rule fails} -body {
-    set design [derive::load_design [file join $cases design.tcl]]
-    dict set design w0 1e-6
-    derive::with_bank [derive::base_model $design] 50e-15 3e-15
-} -returnCodes error -match glob -result {switch unit width 1.00 um gives a branch Q below 10*}
-
-# Tester rule
-
-test rule-1.1 {the pick follows the gain, in both orders of the codes} -body {
-    set rising {{0 41.0 -3.0} {1 40.5 -2.0} {2 40.0 -2.5} {3 39.5 -2.8}}
-    set falling {{0 39.5 -2.8} {1 40.0 -2.5} {2 40.5 -2.0} {3 41.0 -3.0}}
-    list [lrange [derive::pick_check $rising 40.0] 0 1] [lrange [derive::pick_check $falling 40.0] 0 1]
-} -result {{1 2} {2 1}}
-
-test rule-1.2 {a centred pick inside codes 1 to 14 passes} -body {
-    set rows {}
-    for {set code 0} {$code < 16} {incr code} {
-        lappend rows [list $code [expr {43.0 - 0.4*$code}] [expr {-abs($code - 7.5)}]]
-    }
-    lassign [derive::pick_check $rows 40.0] picked nearest centre problems
-    list $picked $nearest [format %.2f $centre] $problems
-} -result {7 7 40.20 {}}
-
-# Finding 1 of the design review: the 50 ohm filter whose pick runs to the end code
-
-set review_model [fifty_ohm_model 47.2e-15 40e-15 247e-12 62e-12 19.7e-15 [expr {(71.1e-15 - 19.7e-15)/15.0}]]
-set review_rows [derive::sweep $review_model 1.0]
-
-test review-1.1 {the end-code design spans 43.0 to 37.0 GHz within 0.3 GHz} -body {
-    list [expr {abs([lindex $review_rows 0 1] - 43.0) <= 0.3}] [expr {abs([lindex $review_rows 15 1] - 37.0) <= 0.3}]
-} -result {1 1}
-
-test review-1.2 {S21 at 40 GHz rises with Cp at every step, -11.7 to -2.8 dB within 0.3 dB} -body {
-    set rising 1
-    for {set code 1} {$code < 16} {incr code} {
-        if {[lindex $review_rows $code 2] <= [lindex $review_rows $code-1 2]} {
-            set rising 0
+        # nodes: a 1, p 2, x_i 3 + 2 i, y_i 4 + 2 i
+        set m [bitra::network::matrix 10]
+        set cu [expr {[dict get $model cu]*$scale}]
+        set gh [expr {1.0/[dict get $model rh]}]
+        set switch [dict get $model switch]
+        bitra::network::stamp m 1 2 [bitra::network::capacitor [expr {[dict get $model cpf]*$scale}] $w]
+        bitra::network::stamp m 2 0 [bitra::network::capacitor [dict get $model c_wire] $w]
+        for {set i 0} {$i < 4} {incr i} {
+            set x [expr {3 + 2*$i}]
+            set y [expr {4 + 2*$i}]
+            set width [expr {[dict get $model w0_um]*(1 << $i)}]
+            set state [expr {($code >> $i) & 1 ? "on120" : "off"}]
+            foreach quantity {gt ct gx cx gy cy} {
+                set $quantity [expr {$width*[dict get $switch ${state}_${quantity}_$i]}]
+            }
+            bitra::network::stamp m 1 $x [bitra::network::capacitor [expr {$cu*(1 << $i)}] $w]
+            bitra::network::stamp m $y 2 [bitra::network::capacitor [expr {$cu*(1 << $i)}] $w]
+            bitra::network::stamp m $x $y [list $gt [expr {$w*$ct}]]
+            bitra::network::stamp m $x 0 [list [expr {$gh + $gx}] [expr {$w*$cx}]]
+            bitra::network::stamp m $y 0 [list [expr {$gh + $gy}] [expr {$w*$cy}]]
         }
+        set columns {}
+        foreach node {1 2} {
+            set rhs [lrepeat 10 {0.0 0.0}]
+            bitra::network::inject rhs $node {1.0 0.0}
+            lappend columns [lrange [bitra::network::solve $m $rhs] 0 1]
+        }
+        # Z of the two ports, then Y = Z^-1 column by column
+        set z [list [list [lindex $columns 0 0] [lindex $columns 1 0]] [list [lindex $columns 0 1] [lindex $columns 1 1]]]
+        set y1 [bitra::network::solve $z {{1.0 0.0} {0.0 0.0}}]
+        set y2 [bitra::network::solve $z {{0.0 0.0} {1.0 0.0}}]
+        set expected [list [bitra::network::add $across $to_port] [bitra::network::scale $across -1.0] \
+                          [bitra::network::add $across $to_node]]
+        set found [list [lindex $y1 0] [lindex $y1 1] [lindex $y2 1]]
+        set worst 0.0
+        foreach e $expected f $found {
+            set worst [expr {max($worst, [bitra::network::magnitude [bitra::network::sub $e $f]]/[bitra::network::magnitude $e])}]
+        }
+        expr {$worst < 1e-9}
+    } -result 1
+
+    # Closed forms of the reference, Section II.B and II.C
+
+    test closed-1.1 {known resonance: lower root of eq. (19) within 1 % of 39.99 GHz} -body {
+        set f [derive::passband_hz 120e-15 30.92e-15 200e-12 200e-12]
+        list [expr {[relative_error $f 39.99e9] < 0.01}] [format %.2f [expr {$f/1e9}]]
+    } -result {1 39.99}
+
+    test closed-1.2 {known resonance: direct solve of the odd-mode zero within 1 % of 39.99 GHz and of eq. (19)} -body {
+        set direct [odd_zero 120e-15 30.92e-15 200e-12 200e-12 20e9 60e9]
+        set root_hz [derive::passband_hz 120e-15 30.92e-15 200e-12 200e-12]
+        list [expr {[relative_error $direct 39.99e9] < 0.01}] [expr {[relative_error $direct $root_hz] < 1e-6}]
+    } -result {1 1}
+
+    test closed-1.3 {eq. (20) as printed gives 35.56 GHz, outside 1 % of the known resonance} -body {
+        set f [printed_eq20 120e-15 30.92e-15 200e-12 200e-12]
+        list [format %.2f [expr {$f/1e9}]] [expr {[relative_error $f 39.99e9] > 0.01}] \
+            [expr {[relative_error [derive::passband_hz 120e-15 30.92e-15 200e-12 200e-12] $f] > 0.01}]
+    } -result {35.56 1 1}
+
+    test closed-1.4 {eq. (13) and its weak-coupling inverse agree} -body {
+        set y0 [expr {1.0/330.0}]
+        set cpa [derive::cpa_from_cp 8e-15 40e9 $y0]
+        format %.4f [expr {[derive::cp_from_cpa $cpa 40e9 $y0]*1e15}]
+    } -result 8.0000
+
+    test closed-1.5 {eq. (13) peaks at Cp = Y0/w, so a larger Cpa is refused} -body {
+        derive::cp_from_cpa 10e-15 40e9 [expr {1.0/330.0}]
+    } -returnCodes error -match glob -result {eq. (13) cannot give Cpa = 10.00 fF}
+
+    # Swapped C1 and C2
+
+    test swap-1.1 {the zero of the exact network follows C2 only (C1 60 fF, C2 30 fF)} -body {
+        set model [fifty_ohm_model 60e-15 30e-15 200e-12 200e-12 20e-15 3e-15 lossless]
+        set null [null_ghz $model 50.0 80.0]
+        list [format %.2f $null] [format %.2f [expr {[derive::zero_hz 30e-15 200e-12 200e-12]/1e9}]]
+    } -result {64.97 64.97}
+
+    test swap-1.2 {the zero of the exact network follows C2 only (C1 30 fF, C2 60 fF)} -body {
+        set model [fifty_ohm_model 30e-15 60e-15 200e-12 200e-12 20e-15 3e-15 lossless]
+        set null [null_ghz $model 35.0 60.0]
+        list [format %.2f $null] [format %.2f [expr {[derive::zero_hz 60e-15 200e-12 200e-12]/1e9}]]
+    } -result {45.94 45.94}
+
+    test swap-1.3 {passband root with C1 60 fF, C2 30 fF: 49.73 GHz, as the direct solve} -body {
+        set root_hz [derive::passband_hz 60e-15 30e-15 200e-12 200e-12]
+        set direct [odd_zero 60e-15 30e-15 200e-12 200e-12 20e9 64e9]
+        list [format %.2f [expr {$root_hz/1e9}]] [expr {[relative_error $root_hz $direct] < 1e-6}]
+    } -result {49.73 1}
+
+    test swap-1.4 {passband root with C1 30 fF, C2 60 fF: 43.02 GHz, as the direct solve} -body {
+        set root_hz [derive::passband_hz 30e-15 60e-15 200e-12 200e-12]
+        set direct [odd_zero 30e-15 60e-15 200e-12 200e-12 20e9 45e9]
+        list [format %.2f [expr {$root_hz/1e9}]] [expr {[relative_error $root_hz $direct] < 1e-6}]
+    } -result {43.02 1}
+
+    # Inputs
+
+    test input-1.1 {a design file without C1 fails and names it} -body {
+        derive::load_design [scratch [committed_design_without c1]]
+    } -returnCodes error -match glob -result {*missing parameter c1}
+
+    test input-1.2 {derive.tcl exits non-zero on a design file without C1 and names it} -body {
+        set design [scratch [committed_design_without c1]]
+        set code [catch {exec [info nameofexecutable] [file join $project_root scripts derive.tcl] \
+                             --design $design --out [scratch ""]} message]
+        list $code [string match {*missing parameter c1*} $message]
+    } -result {1 1}
+
+    test input-1.3 {a port table with a garbled number fails} -body {
+        derive::read_ports [scratch "30 0.02 0 0.02 0 0.02 0 2 0\n50 0.02 O 0.02 0 0.02 0 2 0\n"]
+    } -returnCodes error -match glob -result {*line 2: "O" is not a number}
+
+    test input-1.4 {a port table with a missing column fails} -body {
+        derive::read_ports [scratch "30 0.02 0 0.02 0 0.02 0 2\n"]
+    } -returnCodes error -match glob -result {*line 1: expected 9 columns}
+
+    test input-1.5 {a missing port table fails} -body {
+        derive::read_ports [file join $cases no_such_table.txt]
+    } -returnCodes error -match glob -result {port table *no_such_table.txt is not readable}
+
+    test input-1.6 {a switch table without on120_cy_3 fails and names it} -body {
+        set text [read_text [file join $cases switch_typ.txt]]
+        derive::read_switch [scratch [regsub -line {^on120_cy_3 .*$} $text ""]]
+    } -returnCodes error -match glob -result {*missing entry on120_cy_3}
+
+    test input-1.7 {a port table that stops short of 50 GHz fails} -body {
+        set design [dict create zero_ghz 64 target_ghz 40 mid_ghz 40 c2 40e-15 l_ratio 1 c1 10e-15 w0 rule \
+            branch_q_min 10 rh 20e3 c_wire 4e-15 inductor_q 15 inductor_q_ghz 40 \
+            ports [scratch "20 0.02 0 0.02 0 0.02 0 2 0\n45 0.02 0 0.02 0 0.02 0 2 0\n"] \
+            switch [file join $cases switch_typ.txt]]
+        derive::base_model $design
+    } -returnCodes error -match glob -result {*must cover 30.0 to 50.0 GHz}
+
+    test input-1.8 {a fixed switch width below the branch Q rule fails} -body {
+        set design [derive::load_design [file join $cases design.tcl]]
+        dict set design w0 1e-6
+        derive::with_bank [derive::base_model $design] 50e-15 3e-15
+    } -returnCodes error -match glob -result {switch unit width 1.00 um gives a branch Q below 10*}
+
+    # Tester rule
+
+    test rule-1.1 {the pick follows the gain, in both orders of the codes} -body {
+        set rising {{0 41.0 -3.0} {1 40.5 -2.0} {2 40.0 -2.5} {3 39.5 -2.8}}
+        set falling {{0 39.5 -2.8} {1 40.0 -2.5} {2 40.5 -2.0} {3 41.0 -3.0}}
+        list [lrange [derive::pick_check $rising 40.0] 0 1] [lrange [derive::pick_check $falling 40.0] 0 1]
+    } -result {{1 2} {2 1}}
+
+    test rule-1.2 {a centred pick inside codes 1 to 14 passes} -body {
+        set rows {}
+        for {set code 0} {$code < 16} {incr code} {
+            lappend rows [list $code [expr {43.0 - 0.4*$code}] [expr {-abs($code - 7.5)}]]
+        }
+        lassign [derive::pick_check $rows 40.0] picked nearest centre problems
+        list $picked $nearest [format %.2f $centre] $problems
+    } -result {7 7 40.20 {}}
+
+    # Finding 1 of the design review: the 50 ohm filter whose pick runs to the end code
+
+    variable review_model [fifty_ohm_model 47.2e-15 40e-15 247e-12 62e-12 19.7e-15 [expr {(71.1e-15 - 19.7e-15)/15.0}]]
+    variable review_rows [derive::sweep $review_model 1.0]
+
+    test review-1.1 {the end-code design spans 43.0 to 37.0 GHz within 0.3 GHz} -body {
+        list [expr {abs([lindex $review_rows 0 1] - 43.0) <= 0.3}] [expr {abs([lindex $review_rows 15 1] - 37.0) <= 0.3}]
+    } -result {1 1}
+
+    test review-1.2 {S21 at 40 GHz rises with Cp at every step, -11.7 to -2.8 dB within 0.3 dB} -body {
+        set rising 1
+        for {set code 1} {$code < 16} {incr code} {
+            if {[lindex $review_rows $code 2] <= [lindex $review_rows $code-1 2]} {
+                set rising 0
+            }
+        }
+        list $rising [expr {abs([lindex $review_rows 0 2] + 11.7) <= 0.3}] [expr {abs([lindex $review_rows 15 2] + 2.8) <= 0.3}]
+    } -result {1 1 1}
+
+    test review-1.3 {the tester rule rejects it, naming the corner, both codes and the centre} -body {
+        set result [dict create target 40.0 typ [dict create rows $review_rows \
+            pick [derive::pick_check $review_rows 40.0] reach [derive::reaches $review_rows 40.0]]]
+        set problems [derive::rule_problems $result]
+        set named [regexp {^cap typ: the picked code is not the code centred nearest 40.0 GHz \(picked code 15, nearest code (\d+), picked centre ([0-9.]+) GHz\)$} \
+                       [lindex $problems 0] -> nearest centre]
+        list [llength $problems] $named [expr {$nearest != 15}] \
+            [expr {$centre eq [format %.2f [lindex $review_rows 15 1]]}] \
+            [string match {cap typ: the picked code lies outside codes 1 to 14 *} [lindex $problems 1]] \
+            [string match {cap typ: the picked centre is more than 0.45 GHz from 40.0 GHz *} [lindex $problems 2]]
+    } -result {3 1 1 1 1 1}
+
+    test review-1.4 {derive.tcl sizes the review design on 50 ohm ports, rejects it and writes nothing} -body {
+        set design [scratch [join [list \
+            "set zero_ghz 64" "set target_ghz 40" "set mid_ghz 40" "set c2 40e-15" "set l_ratio 3.984" "set c1 47.2e-15" \
+            "set w0 1e-6" "set branch_q_min 10" "set rh 1e15" "set c_wire 0" "set inductor_q 15" "set inductor_q_ghz 40" \
+            [list set ports [file join $cases ports_50ohm.txt]] [list set switch [file join $cases switch_ideal.txt]]] \n]]
+        set out [scratch ""]
+        set code [catch {exec [info nameofexecutable] [file join $project_root scripts derive.tcl] \
+                             --design $design --out $out} message]
+        list $code [string match {*design rejected:*cap typ: the picked code is not the code centred nearest 40 GHz (picked code 15, nearest code *, picked centre * GHz)*} $message] \
+            [file size $out]
+    } -result {1 1 0}
+
+    # Generated values
+
+    test generate-1.1 {derive.tcl regenerates circuits/filter_values.spice unchanged} -body {
+        set out [scratch ""]
+        exec [info nameofexecutable] [file join $project_root scripts derive.tcl] --out $out
+        string equal [read_text $out] [read_text [file join $project_root circuits filter_values.spice]]
+    } -result 1
+
+    test generate-1.2 {the written cap_cmim values follow from their rounded sides} -body {
+        set text [read_text [file join $project_root circuits filter_values.spice]]
+        set worst 0.0
+        foreach name {c1 c2 cpf cu} {
+            if {![regexp "\\.param bitra_$name=(\\S+)" $text -> value]
+                || ![regexp "\\.param bitra_${name}_w=(\\S+)" $text -> side]} {
+                error "bitra_$name or its side is missing"
+            }
+            set side_um [expr {$side*1e6}]
+            set worst [expr {max($worst, abs($value - (1.5e-15*$side_um*$side_um + 0.16e-15*$side_um))/$value)}]
+        }
+        expr {$worst < 1e-6}
+    } -result 1
+
+    test generate-1.3 {every bank branch of the written values meets Q 10 at 40 GHz with ron at 1.08 V} -body {
+        set text [read_text [file join $project_root circuits filter_values.spice]]
+        set switch [derive::read_switch [file join $cases switch_typ.txt]]
+        if {![regexp {\.param bitra_w0=(\S+)} $text -> w0] || ![regexp {\.param bitra_cu=(\S+)} $text -> cu]} {
+            error "bitra_w0 or bitra_cu is missing"
+        }
+        # the two unit groups of a branch are in series
+        set q [expr {$w0*1e6*[dict get $switch on108_gt_0]/(2.0*$pi*40e9*$cu/2.0)}]
+        list [expr {$q >= 10.0}] [expr {$q < 10.1}]
+    } -result {1 1}
+
+    test cmim-1.1 {cap_cmim values at the two sizes measured on the kit: 151.6 fF and 6.32 fF} -body {
+        list [format %.2f [expr {[derive::cmim_value 10.0]*1e15}]] [format %.3f [expr {[derive::cmim_value 2.0]*1e15}]] \
+            [derive::cmim_round [derive::cmim_exact_side 151.6e-15]]
+    } -result {151.60 6.320 10.00}
+
+    test cmim-1.2 {a cap_cmim below the kit minimum side of 1.14 um is refused} -body {
+        derive::cmim_round [derive::cmim_exact_side 1.5e-15]
+    } -returnCodes error -match glob -result {a cap_cmim of 0.95 um is below the kit minimum*}
+
+    foreach path $scratch_files {
+        file delete $path
     }
-    list $rising [expr {abs([lindex $review_rows 0 2] + 11.7) <= 0.3}] [expr {abs([lindex $review_rows 15 2] + 2.8) <= 0.3}]
-} -result {1 1 1}
-
-test review-1.3 {the tester rule rejects it, naming the corner, both codes and the centre} -body {
-    set result [dict create target 40.0 typ [dict create rows $review_rows \
-        pick [derive::pick_check $review_rows 40.0] reach [derive::reaches $review_rows 40.0]]]
-    set problems [derive::rule_problems $result]
-    list [lindex [dict get $result typ pick] 0] [llength $problems] \
-        [string match {cap typ: the picked code is not the code centred nearest 40* GHz (picked code 15, nearest code 6, picked centre 37.0? GHz)} [lindex $problems 0]] \
-        [string match {cap typ: the picked code lies outside codes 1 to 14 *} [lindex $problems 1]]
-} -result {15 3 1 1}
-
-# Generated values
-
-test generate-1.1 {derive.tcl regenerates circuits/filter_values.spice unchanged} -body {
-    set out [scratch ""]
-    exec [info nameofexecutable] [file join $root scripts derive.tcl] --out $out
-    string equal [read_text $out] [read_text [file join $root circuits filter_values.spice]]
-} -result 1
-
-test generate-1.2 {the written cap_cmim values follow from their rounded sides} -body {
-    set text [read_text [file join $root circuits filter_values.spice]]
-    set worst 0.0
-    foreach name {c1 c2 cpf cu} {
-        regexp "\\.param bitra_$name=(\\S+)" $text -> value
-        regexp "\\.param bitra_${name}_w=(\\S+)" $text -> side
-        set side_um [expr {$side*1e6}]
-        set worst [expr {max($worst, abs($value - (1.5e-15*$side_um*$side_um + 0.16e-15*$side_um))/$value)}]
-    }
-    expr {$worst < 1e-6}
-} -result 1
-
-foreach path $scratch_files {
-    file delete $path
+    cleanupTests
 }
-cleanupTests

@@ -4,16 +4,11 @@ package require Tcl 8.6
 package provide bitra::network 1.0
 
 namespace eval bitra::network {
-    namespace export complex real imag add sub mul div inverse scale magnitude phase \
-        resistor capacitor inductor series parallel star_delta \
-        matrix stamp inject solve
+    namespace export real imag add sub mul div inverse scale magnitude phase \
+        resistor capacitor inductor series star_delta matrix stamp inject solve
 }
 
 # Complex numbers are two-element lists {re im}
-
-proc bitra::network::complex {re {im 0.0}} {
-    list [expr {double($re)}] [expr {double($im)}]
-}
 
 proc bitra::network::real {z} { lindex $z 0 }
 proc bitra::network::imag {z} { lindex $z 1 }
@@ -85,10 +80,6 @@ proc bitra::network::capacitor {c w} {
 
 proc bitra::network::inductor {l w {r 0.0}} {
     inverse [list [expr {double($r)}] [expr {$w*$l}]]
-}
-
-proc bitra::network::parallel {args} {
-    add {*}$args
 }
 
 # Admittances in series; an open element (zero admittance) opens the chain
@@ -190,6 +181,9 @@ proc bitra::network::solve {m rhs} {
         for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
             set row [lindex $m $i]
             lassign [lindex $row $k] ar ai
+            if {$ar == 0.0 && $ai == 0.0} {
+                continue
+            }
             set fr [expr {$ar*$ir - $ai*$ii}]
             set fi [expr {$ar*$ii + $ai*$ir}]
             for {set j $k} {$j <= $n} {incr j} {
@@ -208,6 +202,9 @@ proc bitra::network::solve {m rhs} {
         lassign [lindex $row $n] sr si
         for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
             lassign [lindex $row $j] ar ai
+            if {$ar == 0.0 && $ai == 0.0} {
+                continue
+            }
             lassign [lindex $v $j] xr xi
             set sr [expr {$sr - ($ar*$xr - $ai*$xi)}]
             set si [expr {$si - ($ar*$xi + $ai*$xr)}]

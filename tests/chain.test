@@ -1,0 +1,91 @@
+# Stage 1, filter and stage 2 in ngspice against the centres derive.tcl predicts
+
+package require tcltest 2.5
+namespace eval ::bitra_chain_test {
+    namespace import ::tcltest::*
+
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    lappend ::auto_path [file join $root lib]
+    package require bitra::bench 1.0
+
+    set argv0_saved $::argv0
+    set ::argv0 chain.test
+    source [file join $root scripts derive.tcl]
+    set ::argv0 $argv0_saved
+
+    variable folder [file join $root build tests chain]
+    file mkdir $folder
+    variable pdk $::env(PDK_ROOT)/ihp-sg13g2
+
+    # The chain at typical: the whole macro with its detector disabled, the
+    # codes through the trim buffers, S21 from 30 to 50 GHz in 0.1 GHz steps
+    proc ngspice_centres {} {
+        variable root
+        variable folder
+        variable pdk
+        set models $pdk/libs.tech/ngspice/models
+        bitra::bench::Write [file join $folder .spiceinit] [join [list "set num_threads=1" \
+            "osdi $pdk/libs.tech/ngspice/osdi/psp103.osdi" "osdi $pdk/libs.tech/ngspice/osdi/r3_cmc.osdi"] \n]
+        set ::env(SPICE_USERINIT_DIR) $folder
+        set lines [list "* BITRA chain AC against derive.tcl" \
+            ".lib $models/cornerMOSlv.lib mos_tt" ".lib $models/cornerRES.lib res_typ" \
+            ".lib $models/cornerCAP.lib cap_typ" ".lib $models/cornerHBT.lib hbt_typ" \
+            ".temp 27" ".param vdd=1.8 vdig=1.2 code=8" \
+            ".include $pdk/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" \
+            ".include $root/circuits/bitra_core.spice" ".include $root/circuits/bias.spice" \
+            ".include $root/circuits/bitra.spice" ".include $root/circuits/ctrl_io.spice"]
+        lappend lines {*}[bitra::bench::fixture rf_in rf_out] {*}[bitra::bench::code_sources] \
+            "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50" "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50" \
+            ".control" "set wr_singlescale" "set wr_vecnames"
+        for {set code 0} {$code < 16} {incr code} {
+            lappend lines "alterparam code = $code" "reset" "sp lin 201 30e9 50e9" \
+                "let s21db = db(s_2_1)" "wrdata chain_$code.data s21db" "destroy all"
+        }
+        lappend lines ".endc" ".end"
+        bitra::bench::Write [file join $folder chain.sp] [join $lines \n]
+        bitra::bench::run [file join $folder chain.sp] [file join $folder chain.log]
+        set centres {}
+        for {set code 0} {$code < 16} {incr code} {
+            set table [bitra::measure::read_table [file join $folder chain_$code.data]]
+            set freqs [lmap hertz [bitra::measure::column $table frequency] {expr {$hertz/1e9}}]
+            lappend centres [dict get [bitra::measure::peak $freqs [bitra::measure::column $table s21db]] x]
+        }
+        return $centres
+    }
+
+    # derive.tcl's network with the committed values
+    proc derive_centres {} {
+        variable root
+        set text [bitra::bench::Read [file join $root circuits filter_values.spice]]
+        foreach name {c1 c2 cpf cu w0 l1 l2} {
+            if {![regexp "\\.param bitra_$name=(\\S+)" $text -> $name]} {
+                error "bitra_$name is missing from circuits/filter_values.spice"
+            }
+        }
+        set design [derive::load_design [file join $root tests cases derive design.tcl]]
+        set model [derive::base_model $design]
+        dict set model c1 $c1
+        dict set model c2 $c2
+        set model [derive::with_inductors $model $l1 $l2]
+        set model [derive::with_bank $model $cpf $cu]
+        dict set model w0_um [expr {$w0*1e6}]
+        lmap row [derive::sweep $model 1.0] {lindex $row 1}
+    }
+
+    test chain-1.1 {every code's chain centre agrees with derive.tcl within 0.2 GHz at typical} -body {
+        set worst 0.0
+        set table {}
+        foreach measured [ngspice_centres] predicted [derive_centres] {
+            set worst [expr {max($worst, abs($measured - $predicted))}]
+            lappend table [format "%.2f/%.2f" $measured $predicted]
+        }
+        puts [format "chain against derive.tcl, worst %.3f GHz: %s" $worst $table]
+        if {$worst > 0.2} {
+            error [format "worst difference %.3f GHz (ngspice/derive per code: %s)" $worst $table]
+        }
+        expr {$worst <= 0.2}
+    } -result 1
+
+    cleanupTests
+}
+namespace delete ::bitra_chain_test
