@@ -5,9 +5,9 @@ SIGNOFF ?= signoff
 
 include mk/rtl.mk
 
-.PHONY: all filter check-filter test signoff tester ports clean
+.PHONY: all filter check-filter check-ports test signoff tester ports detector clean
 
-all: rtl check-filter
+all: rtl check-ports check-filter
 
 # Filter values, regenerated from the design inputs and compared
 filter:
@@ -18,11 +18,22 @@ check-filter:
 	cmp build/derive/filter_values.spice circuits/filter_values.spice
 
 # Block AC runs that give derive.tcl its port tables (typical corner)
-ports: rtl
+ports:
 	$(TCLSH) benches/ports.tcl
+
+check-ports:
+	$(TCLSH) benches/ports.tcl --out build/ports/check
+	cmp build/ports/check/ports_typ.txt tests/cases/derive/ports_typ.txt
+	cmp build/ports/check/switch_typ.txt tests/cases/derive/switch_typ.txt
 
 test: rtl
 	$(TCLSH) tests/all.tcl
+
+# Detector testbench at typical, run by hand
+detector:
+	mkdir -p build/detector
+	printf 'set num_threads=1\nosdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi\nosdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi\n' > build/detector/.spiceinit
+	cd benches && SPICE_USERINIT_DIR=$(CURDIR)/build/detector ngspice -b detector.sp | tee $(CURDIR)/build/detector/detector.log
 
 # Main job: the production trim at the typical corner
 tester: rtl

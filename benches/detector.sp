@@ -1,5 +1,5 @@
 BITRA detector testbench: enable step, 40 GHz reading and transfer curve
-* kit models for a run by hand (signoff drops them and loads its corner)
+* kit models at typical, for a run by hand with make detector
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ

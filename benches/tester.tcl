@@ -49,9 +49,10 @@ proc transient {name code grid} {
         "let det = v(det_p) - v(det_n)" \
         "wrdata $name.data v(rf_out) det" ".endc" ".end"
     bitra::bench::Write [file join $folder $name.sp] [join $lines \n]
-    set started [clock milliseconds]
+    global cpu_total
     bitra::bench::run [file join $folder $name.sp] [file join $folder $name.log]
-    puts [format "# %s: %.1f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
+    set cpu_total [expr {$cpu_total + $bitra::bench::cpu}]
+    puts [format "# %s: %.1f s of CPU" $name $bitra::bench::cpu]
     bitra::measure::read_table [file join $folder $name.data]
 }
 
@@ -63,7 +64,9 @@ proc reading {table} {
 }
 
 # Search
+set cpu_total 0.0
 set search [bitra::bench::ac_search $folder]
+set cpu_total [expr {$cpu_total + $bitra::bench::cpu}]
 set figures [bitra::bench::code_figures $search]
 set picked [bitra::bench::pick_code $figures]
 set neighbours [bitra::measure::neighbours $picked 16]
@@ -109,3 +112,4 @@ puts "confirmed = [dict get $result confirmed]"
 puts [format "margin_mv = %.4f" [dict get $result margin_mv]]
 puts [format "predicted_mv = %.4f" $predicted]
 puts [format "resolution_mv = %.6f" $resolution]
+puts [format "# tester CPU time %.1f s" $cpu_total]

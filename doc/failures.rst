@@ -48,3 +48,30 @@ at 1.08 V), a branch with a Q of 10 puts about 1.75 units of junction
 capacitance straight on the port, about 80 fF for the whole bank. This is
 finding 4. Each branch now has a unit group on both sides of its switch, so an
 open branch loads a port with less than one unit.
+
+Sizing model missed the switch layout
+-------------------------------------
+derive.tcl first took one per-um value for each switch node from a single
+40 um, four-finger device. Its centres then came out up to 0.45 GHz below the
+chain in ngspice, further at the higher codes. A one-finger switch has about
+50 % more junction capacitance per um than an eight-finger one, and the source
+of an even-finger device carries more junction than its drain, so the
+resonator side of each branch was underestimated. benches/ports.tcl now runs
+each of the four bank geometries from both ends, and derive.tcl uses that pi
+model per bit.
+
+Gate decoupling did not scale with the switch
+---------------------------------------------
+With a fixed 0.6 pF gate capacitor, the gate of the 137 um MSB switch was no
+longer at AC ground, and the chain sat 0.24 GHz above the sizing at code 15.
+The gate capacitor is now 10 fF per um of switch width, about ten times the
+gate's own capacitance, so the per-um switch values hold at any unit width.
+
+Not enough range for the cap corners
+------------------------------------
+The first saturated bank (C2 = 42.5 fF, 11 fF units) covered only 3.0 GHz,
+while the cap corners move the centres by -1.2 GHz (wcs) and +1.4 GHz (bcs).
+At bcs no code from 1 to 14 reached 40 GHz. With C2 = 65 fF, L1 = 117 pH and
+19 fF units the range is 3.4 GHz, and code 8 is centred at 39.8 GHz to share
+the asymmetric shift between the two corners. The margin is still thin: the
+picked code leads its neighbour by 0.004 dB at bcs in derive.tcl.

@@ -983,7 +983,7 @@ proc derive::report_text {sizing} {
                      [dict get $model w0_um] [branch_q $model] $target]
     lappend out [format "  bitra_l1   %8.2f pH" [expr {[dict get $values l1]*1e12}]]
     lappend out [format "  bitra_l2   %8.2f pH" [expr {[dict get $values l2]*1e12}]]
-    lappend out [format "  bitra_rh   %8.0f ohm" [dict get $values rh]]
+    lappend out [format "  rh         %8.0f ohm  switch node bias (design input)" [dict get $values rh]]
     lappend out [format "  zero       %8.2f GHz" [expr {[zero_hz [dict get $model c2] [dict get $model l1] [dict get $model l2]]/1e9}]]
 
     foreach {corner scale} $cap_corners {

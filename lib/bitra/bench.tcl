@@ -8,6 +8,7 @@ namespace eval bitra::bench {
     namespace export env root run deck_head fixture code_sources ac_search noise_figure
 
     variable codes 16
+    variable cpu ""
     variable here [file dirname [file normalize [info script]]]
 }
 
@@ -32,13 +33,27 @@ proc bitra::bench::root {} {
 # simulation: its numbers are never used.
 
 proc bitra::bench::run {deck log} {
+    variable cpu
     set here [pwd]
     cd [file dirname $deck]
-    set failed [catch {exec ngspice -b [file tail $deck] > $log 2>@1} message options]
+    set timing [file rootname [file tail $deck]].cpu
+    file delete $timing
+    set failed [catch {exec /usr/bin/time -f "%U %S" -o $timing ngspice -b [file tail $deck] > $log 2>@1} message options]
+    if {[catch {
+        set channel [open $timing r]
+        lassign [read $channel] user system
+        close $channel
+        set cpu [expr {$user + $system}]
+    }]} {
+        set cpu ""
+    }
     cd $here
     if {$failed && [lindex [dict get $options -errorcode] 0] ne "NONE"} {
         set tail [Tail $log]
         Fail "ngspice failed on $deck ($message): $tail"
+    }
+    if {$cpu eq ""} {
+        Fail "no CPU time was recorded for $deck (/usr/bin/time is needed)"
     }
     set text [Read $log]
     foreach pattern {
