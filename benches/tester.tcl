@@ -32,7 +32,7 @@ file link -symbolic [file join $folder ctrl.vvp] $vvp
 # the same for every code; before the tone ngspice steps freely.
 
 proc transient {name code grid} {
-    global folder emf freq tone_start window
+    global folder emf freq tone_start window cpu_total
     set lines [bitra::bench::deck_head "BITRA tester transient, code $code, grid $grid s"]
     lappend lines {*}[bitra::bench::fixture rf_in rf_out det_en_d] \
         {*}[bitra::stimulus::sources $code 1 1] \
@@ -40,7 +40,7 @@ proc transient {name code grid} {
         "vtone tone 0 dc 0 sin(0 $emf $freq $tone_start 0 0)" \
         "rtone tone rf_in 50" \
         "rload rf_out 0 50" \
-        "vgrid grid 0 pulse(0 1 $tone_start [expr {$grid}] [expr {$grid}] 0 [expr {2 * $grid}])" \
+        "vgrid grid 0 pulse(0 1 $tone_start $grid $grid 0 [expr {2 * $grid}])" \
         "rgrid grid 0 1k" \
         ".options reltol=1e-5 method=gear" \
         ".control" "save v(rf_out) v(det_p) v(det_n)" \
@@ -49,7 +49,6 @@ proc transient {name code grid} {
         "let det = v(det_p) - v(det_n)" \
         "wrdata $name.data v(rf_out) det" ".endc" ".end"
     bitra::bench::Write [file join $folder $name.sp] [join $lines \n]
-    global cpu_total
     bitra::bench::run [file join $folder $name.sp] [file join $folder $name.log]
     set cpu_total [expr {$cpu_total + $bitra::bench::cpu}]
     puts [format "# %s: %.1f s of CPU" $name $bitra::bench::cpu]

@@ -13,7 +13,7 @@ namespace eval ::bitra_chain_test {
     source [file join $root scripts derive.tcl]
     set ::argv0 $argv0_saved
 
-    variable folder [file join $root build tests chain]
+    variable folder [file join $root build chain]
     file mkdir $folder
     variable pdk $::env(PDK_ROOT)/ihp-sg13g2
 

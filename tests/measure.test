@@ -100,6 +100,25 @@ namespace eval ::bitra::measure::test {
         return $transient
     }
 
+    # The known-answer AC tables come from wrdata_cases.cir, run once into a
+    # scratch folder, so that no generated table is committed.
+    proc Generated {name} {
+        variable cases
+        variable generated
+        if {![info exists generated]} {
+            set directory [makeDirectory measure_ac]
+            set here [pwd]
+            cd $directory
+            try {
+                exec ngspice -b [file join $cases wrdata_cases.cir] 2>@1
+            } finally {
+                cd $here
+            }
+            set generated $directory
+        }
+        return [file join $generated $name]
+    }
+
     proc Reverse {xs ys} {
         set last [lindex $xs end]
         set mirrored {}
@@ -124,13 +143,13 @@ namespace eval ::bitra::measure::test {
     # Tables
 
     test measure-table-1 {complex vectors read as re and im columns} -body {
-        dict get [read_table [file join $cases rc_ac.data]] names
+        dict get [read_table [Generated rc_ac.data]] names
     } -result {frequency v(out).re v(out).im v(in).re v(in).im}
 
     # The file comes from ngspice. H = 1 / (1 + j w R C) with R C = 50 ps, so at
     # 1 GHz w R C = 0.1 pi = 0.31416 and H = (1 - 0.31416 j) / 1.09870.
     test measure-table-2 {an RC low-pass reads back as its transfer function} -body {
-        set table [read_table [file join $cases rc_ac.data]]
+        set table [read_table [Generated rc_ac.data]]
         set worst 0.0
         foreach freq [column $table frequency] out [complex_column $table v(out)] \
                 in [complex_column $table v(in)] {
@@ -143,7 +162,7 @@ namespace eval ::bitra::measure::test {
     } -match digits -result {10 {0.910170 -0.285938} 0.00000000}
 
     test measure-table-3 {a real vector takes one column} -body {
-        set table [read_table [file join $cases tank_db.data]]
+        set table [read_table [Generated tank_db.data]]
         list [dict get $table names] [llength [column $table tank_db]] \
             [lindex [column $table tank_db] 0]
     } -match digits -result {{frequency tank_db} 21 39.8553134}
@@ -198,15 +217,15 @@ namespace eval ::bitra::measure::test {
     } -returnCodes error -match glob -result {read_table: */triple_name.data names v(out) in 3 adjacent columns}
 
     test measure-table-15 {an unknown column fails} -body {
-        column [read_table [file join $cases rc_ac.data]] v(mid)
+        column [read_table [Generated rc_ac.data]] v(mid)
     } -returnCodes error -match glob -result {column: no column v(mid) in */rc_ac.data (has frequency v(out).re *)}
 
     test measure-table-16 {a real column is no complex column} -body {
-        complex_column [read_table [file join $cases tank_db.data]] tank_db
+        complex_column [read_table [Generated tank_db.data]] tank_db
     } -returnCodes error -match glob -result {complex_column: tank_db in */tank_db.data is a real column}
 
     test measure-table-17 {a complex column must have both parts} -body {
-        complex_column [read_table [file join $cases rc_ac.data]] v(mid)
+        complex_column [read_table [Generated rc_ac.data]] v(mid)
     } -returnCodes error -match glob -result {complex_column: no complex column v(mid) in *}
 
     test measure-table-18 {a list that is not a table fails} -body {
@@ -303,7 +322,7 @@ namespace eval ::bitra::measure::test {
     # peaks at 1 / (2 pi sqrt(L C)) = 39.7887 GHz with 100 ohm (40 dB). The
     # parabola on the 0.2 GHz grid lands within 1 MHz of it.
     test measure-peak-7 {peak of a simulated tank} -body {
-        set table [read_table [file join $cases tank_db.data]]
+        set table [read_table [Generated tank_db.data]]
         set result [peak [column $table frequency] [column $table tank_db]]
         list [expr {[dict get $result x] / 1e9}] [dict get $result y] [dict get $result at_edge]
     } -match digits -result {39.789 40.000 0}
@@ -571,7 +590,7 @@ namespace eval ::bitra::measure::test {
     # ngspice .noise of a 50 ohm source into a 50 ohm load resistor, at 27 C.
     # The load adds the source's own noise at 300.15 K, so F = 1 + 300.15 / 290.
     test measure-noise-5 {simulated matched load} -body {
-        set table [read_table [file join $cases matched_noise.data]]
+        set table [read_table [Generated matched_noise.data]]
         noise_figure [lindex [column $table inoise_spectrum] 1] 50 27
     } -match digits -result 3.0856
 

@@ -1,6 +1,6 @@
 wrdata cases for the measurement tests
-* Rewrite rc_ac.data, tank_db.data and matched_noise.data with
-* "ngspice -b wrdata_cases.cir" in this directory. The other .data files are
+* tests/measure.test runs this deck into a scratch folder for rc_ac.data,
+* tank_db.data and matched_noise.data. The .data files beside it are
 * hand-garbled copies of rc_ac.data.
 
 * RC low-pass, 50 ohm and 1 pF

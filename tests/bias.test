@@ -1,0 +1,66 @@
+# Bias of the whole macro: stage currents at typical, cascode headroom at slow_cold
+
+package require tcltest 2.5
+namespace eval ::bitra_bias_test {
+    namespace import ::tcltest::*
+
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    lappend ::auto_path [file join $root lib]
+    package require bitra::bench 1.0
+
+    variable folder [file join $root build bias]
+    file mkdir $folder
+    variable pdk $::env(PDK_ROOT)/ihp-sg13g2
+
+    # Operating point of the macro at one corner, from a transient that ramps
+    # the supplies, so that no faked operating point can stand in for it
+    proc operating_point {name process res hbt temp vdd vdig} {
+        variable root
+        variable folder
+        variable pdk
+        set models $pdk/libs.tech/ngspice/models
+        bitra::bench::Write [file join $folder .spiceinit] [join [list "set num_threads=1" \
+            "osdi $pdk/libs.tech/ngspice/osdi/psp103.osdi" "osdi $pdk/libs.tech/ngspice/osdi/r3_cmc.osdi"] \n]
+        set ::env(SPICE_USERINIT_DIR) $folder
+        set lines [list "* BITRA operating point at $name" \
+            ".lib $models/cornerMOSlv.lib mos_$process" ".lib $models/cornerRES.lib res_$res" \
+            ".lib $models/cornerCAP.lib cap_$res" ".lib $models/cornerHBT.lib hbt_$hbt" \
+            ".temp $temp" ".param vdd=$vdd vdig=$vdig code=8" \
+            ".include $pdk/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" \
+            ".include $root/circuits/bitra_core.spice" ".include $root/circuits/bias.spice" \
+            ".include $root/circuits/bitra.spice" ".include $root/circuits/ctrl_io.spice"]
+        foreach line [bitra::bench::fixture rf_in rf_out] {
+            lappend lines [string map {"vdd 0 {vdd}" "vdd 0 pwl(0 0 10n {vdd})" "vdig 0 {vdig}" "vdig 0 pwl(0 0 10n {vdig})"} $line]
+        }
+        lappend lines {*}[bitra::bench::code_sources] "rsource rf_in 0 50" "rload rf_out 0 50" \
+            ".control" "tran 0.1n 100n" \
+            "let vce1 = v(xdut.xcore.xstage1.c1) - v(xdut.e1)" \
+            "let vce3 = v(xdut.xcore.xstage2.c3) - v(xdut.xcore.xstage2.e3)" \
+            "let idd = -i(vsupply)" \
+            "print vce1\[length(vce1)-1\] vce3\[length(vce3)-1\] idd\[length(idd)-1\]" ".endc" ".end"
+        bitra::bench::Write [file join $folder $name.sp] [join $lines \n]
+        set text [bitra::bench::run [file join $folder $name.sp] [file join $folder $name.log]]
+        set found {}
+        foreach key {vce1 vce3 idd} {
+            if {![regexp "(?m)^$key\\\[\[^\]\]*\\\] = (\\S+)" $text -> value]} {
+                error "no $key in [file join $folder $name.log]"
+            }
+            dict set found $key $value
+        }
+        return $found
+    }
+
+    test bias-1.1 {Q1 and Q3 keep VCE of at least 0.5 V at slow_cold} -body {
+        set point [operating_point slow_cold ss wcs wcs -40 1.71 1.08]
+        list [expr {[dict get $point vce1] >= 0.5}] [expr {[dict get $point vce3] >= 0.5}]
+    } -result {1 1}
+
+    test bias-1.2 {the macro draws 12 to 15 mA from vdd at typical, detector off} -body {
+        set point [operating_point typ tt typ typ 27 1.8 1.2]
+        set idd [dict get $point idd]
+        list [expr {$idd >= 12e-3}] [expr {$idd <= 15e-3}]
+    } -result {1 1}
+
+    cleanupTests
+}
+namespace delete ::bitra_bias_test

@@ -57,11 +57,14 @@ The main job, the production trim at the typical corner (about 8 minutes):
     make tester
 
 The tests (Tcl tcltest: the measurement package, the filter sizing, the chain
-against the sizing, and the controller in Icarus and in ngspice):
+against the sizing, the bias headroom, and the controller in Icarus and in
+ngspice):
 
     make test
 
-The whole check, as CI runs it, is `bash .ci/run`.
+The whole check, as CI runs it, is `bash .ci/run`. On a clean clone with 8
+cores it took 16 minutes (972 s), of which the tester at slow_cold, the longest
+run, took 438 s of CPU time for its search and four transients.
 
 ## Tools
 
