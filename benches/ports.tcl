@@ -17,21 +17,9 @@ if {[llength $argv] == 2 && [lindex $argv 0] eq "--out"} {
 set folder [file join $root build ports]
 file mkdir $folder $out
 
-set models $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
-set spiceinit [file join $folder .spiceinit]
-bitra::bench::Write $spiceinit [join [list "set num_threads=1" \
-    "osdi $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi" \
-    "osdi $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi"] \n]
-set ::env(SPICE_USERINIT_DIR) $folder
-
 proc head {title} {
-    global models root
-    list "* $title" \
-        ".lib $models/cornerMOSlv.lib mos_tt" ".lib $models/cornerRES.lib res_typ" \
-        ".lib $models/cornerCAP.lib cap_typ" ".lib $models/cornerHBT.lib hbt_typ" \
-        ".temp 27" ".param vdd=1.8 vdig=1.2" \
-        ".include $root/circuits/bitra_core.spice" ".include $root/circuits/bias.spice" \
-        ".include $root/circuits/bitra.spice"
+    global folder
+    bitra::bench::kit_head $title $folder
 }
 
 # Stages

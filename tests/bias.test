@@ -10,25 +10,12 @@ namespace eval ::bitra_bias_test {
 
     variable folder [file join $root build bias]
     file mkdir $folder
-    variable pdk $::env(PDK_ROOT)/ihp-sg13g2
 
     # Operating point of the macro at one corner, from a transient that ramps
     # the supplies, so that no faked operating point can stand in for it
     proc operating_point {name process res hbt temp vdd vdig} {
-        variable root
         variable folder
-        variable pdk
-        set models $pdk/libs.tech/ngspice/models
-        bitra::bench::Write [file join $folder .spiceinit] [join [list "set num_threads=1" \
-            "osdi $pdk/libs.tech/ngspice/osdi/psp103.osdi" "osdi $pdk/libs.tech/ngspice/osdi/r3_cmc.osdi"] \n]
-        set ::env(SPICE_USERINIT_DIR) $folder
-        set lines [list "* BITRA operating point at $name" \
-            ".lib $models/cornerMOSlv.lib mos_$process" ".lib $models/cornerRES.lib res_$res" \
-            ".lib $models/cornerCAP.lib cap_$res" ".lib $models/cornerHBT.lib hbt_$hbt" \
-            ".temp $temp" ".param vdd=$vdd vdig=$vdig code=8" \
-            ".include $pdk/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" \
-            ".include $root/circuits/bitra_core.spice" ".include $root/circuits/bias.spice" \
-            ".include $root/circuits/bitra.spice" ".include $root/circuits/ctrl_io.spice"]
+        set lines [bitra::bench::kit_head "BITRA operating point at $name" $folder $process $res $hbt $temp $vdd $vdig]
         foreach line [bitra::bench::fixture rf_in rf_out] {
             lappend lines [string map {"vdd 0 {vdd}" "vdd 0 pwl(0 0 10n {vdd})" "vdig 0 {vdig}" "vdig 0 pwl(0 0 10n {vdig})"} $line]
         }

@@ -15,25 +15,12 @@ namespace eval ::bitra_chain_test {
 
     variable folder [file join $root build chain]
     file mkdir $folder
-    variable pdk $::env(PDK_ROOT)/ihp-sg13g2
 
     # The chain at typical: the whole macro with its detector disabled, the
     # codes through the trim buffers, S21 from 30 to 50 GHz in 0.1 GHz steps
     proc ngspice_centres {} {
-        variable root
         variable folder
-        variable pdk
-        set models $pdk/libs.tech/ngspice/models
-        bitra::bench::Write [file join $folder .spiceinit] [join [list "set num_threads=1" \
-            "osdi $pdk/libs.tech/ngspice/osdi/psp103.osdi" "osdi $pdk/libs.tech/ngspice/osdi/r3_cmc.osdi"] \n]
-        set ::env(SPICE_USERINIT_DIR) $folder
-        set lines [list "* BITRA chain AC against derive.tcl" \
-            ".lib $models/cornerMOSlv.lib mos_tt" ".lib $models/cornerRES.lib res_typ" \
-            ".lib $models/cornerCAP.lib cap_typ" ".lib $models/cornerHBT.lib hbt_typ" \
-            ".temp 27" ".param vdd=1.8 vdig=1.2 code=8" \
-            ".include $pdk/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" \
-            ".include $root/circuits/bitra_core.spice" ".include $root/circuits/bias.spice" \
-            ".include $root/circuits/bitra.spice" ".include $root/circuits/ctrl_io.spice"]
+        set lines [bitra::bench::kit_head "BITRA chain AC against derive.tcl" $folder]
         lappend lines {*}[bitra::bench::fixture rf_in rf_out] {*}[bitra::bench::code_sources] \
             "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50" "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50" \
             ".control" "set wr_singlescale" "set wr_vecnames"

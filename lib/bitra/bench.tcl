@@ -108,6 +108,26 @@ proc bitra::bench::deck_head {title} {
         ".include \"$root/circuits/ctrl_io.spice\""
 }
 
+# Deck head for a run outside signoff (tests and port tables)
+# It loads the kit at one corner itself, with the whole macro and the kit's
+# standard cells, and points ngspice at a start-up file with the OSDI models.
+
+proc bitra::bench::kit_head {title folder {process tt} {passive typ} {hbt typ} {temp 27} {vdd 1.8} {vdig 1.2}} {
+    set kit $::env(PDK_ROOT)/ihp-sg13g2
+    set models $kit/libs.tech/ngspice/models
+    set root [root]
+    Write [file join $folder .spiceinit] [join [list "set num_threads=1" \
+        "osdi $kit/libs.tech/ngspice/osdi/psp103.osdi" "osdi $kit/libs.tech/ngspice/osdi/r3_cmc.osdi"] \n]
+    set ::env(SPICE_USERINIT_DIR) $folder
+    list "* $title" \
+        ".lib $models/cornerMOSlv.lib mos_$process" ".lib $models/cornerRES.lib res_$passive" \
+        ".lib $models/cornerCAP.lib cap_$passive" ".lib $models/cornerHBT.lib hbt_$hbt" \
+        ".temp $temp" ".param vdd=$vdd vdig=$vdig code=8" \
+        ".include $kit/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" \
+        ".include $root/circuits/bitra_core.spice" ".include $root/circuits/bias.spice" \
+        ".include $root/circuits/bitra.spice" ".include $root/circuits/ctrl_io.spice"
+}
+
 # Supplies, reference, macro and trim drivers
 # The trim drivers are the controller's kit buffers on vdig; in AC benches
 # their inputs are DC levels for the code, in the tester the d_cosim bridges.
