@@ -9,13 +9,14 @@ set root [bitra::bench::root]
 
 # Tone and timing
 # -30 dBm available from 50 ohm is a 20 mV EMF amplitude. The tone starts
-# 9 ns after the write, five time constants of the 10 kohm switch-node bias
-# and of the gate RC, so the charge moved by the code change has left the
-# banks. The window is 8 ns and the detector is read over its last 5 ns.
+# 15 ns after the write, five time constants of the MSB gate feed (2 kohm with
+# 1.4 pF, 2.9 ns) and more than five of its switch-node bias (10 kohm with
+# 0.24 pF), so the charge moved by the code change has left the banks. The
+# window is 8 ns and the detector is read over its last 5 ns.
 set emf 0.02
 set freq 40e9
 set period [expr {1.0 / $freq}]
-set tone_start [expr {[bitra::stimulus::write_done] + 9e-9}]
+set tone_start [expr {[bitra::stimulus::write_done] + 15e-9}]
 set window 8e-9
 set read_start [expr {$tone_start + 3e-9}]
 set read_periods 200

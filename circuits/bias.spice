@@ -2,10 +2,11 @@
 .subckt bitra_bias iref vb1 vb2 vcas vdet vdd vss
 * master and beta helper
 xqm iref vbm em vss npn13G2 Nx=1
-* 2 kohm sets 0.2 V at 100 uA, above the 0.15 V on the stage emitters by the VBE step of the area ratio
+* 2 kohm drops 0.2 V at 100 uA; the stage emitters sit near 0.1 V, and the VBE step of the
+* area and current ratios takes up the rest
 xrm em vss vss rppd w=1u l=7.5u b=0
 xqh vdd iref vbm vss npn13G2 Nx=1
-* keeps the helper at about 45 uA so its VBE tracks the master
+* about 50 uA keeps the helper well on, so its VBE tracks the master
 xrpd vbm vss vss rhigh w=0.5u l=6u b=0
 xcbm vbm vss cap_cmim w=20u l=20u
 
@@ -15,7 +16,8 @@ xriso2 vbm vb2 vss rppd w=1u l=0.5u b=0
 xriso3 vbm vdet vss rppd w=1u l=0.5u b=0
 
 * cascode base: a diode plus an rppd drop, fed from vdd
-* the diode tracks VBE of Q2 and Q4, so VCE of Q1 and Q3 holds about 0.55 V over temperature
+* the diode tracks VBE of Q2 and Q4, so VCE of Q1 and Q3 stays near 0.67 V at typical and
+* above 0.5 V at slow_cold
 xrtop vdd vcas vss rppd w=1u l=2.84u b=0
 xrc vcas dc1 vss rppd w=0.5u l=11.4u b=0
 xqc dc1 dc1 vss vss npn13G2 Nx=1

@@ -18,7 +18,7 @@ xlb in_m b1 bitra_ind l=300p
 * Lsh returns the base to the mirror and trims the match
 xlsh b1 vb1 bitra_ind l=2n
 xle e1 e1_dc bitra_ind l=20p
-* Ld1 resonates the collector a little above 40 GHz with the bank in place
+* Ld1 tunes out the collector and the bank's shunt near 40 GHz
 xld1 c2 vdd bitra_ind l=203p
 .ends bitra_stage1_inductors
 
@@ -30,6 +30,6 @@ xl2 m1 m2 bitra_ind l={bitra_l2}
 
 * stage 2 tank
 .subckt bitra_stage2_inductors c4 vdd
-* tuned above 40 GHz: its tilt pulls each code's chain peak up toward the picked code
+* the stage 2 peak sits near 49 GHz, so its gain still rises through the band
 xld2 c4 vdd bitra_ind l=186p
 .ends bitra_stage2_inductors

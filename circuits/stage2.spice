@@ -1,7 +1,7 @@
 * BITRA stage 2: cascode with an inductive load
 .subckt bitra_stage2 b vb2 c4 rf_out vcas vdd vss
 * R2 sets the filter's load resistance and feeds the base from the mirror
-* 295 ohm: in parallel with the Q3 input it sets the filter load port near 200 ohm
+* 295 ohm: with the Q3 input it sets the filter load port near 250 ohm at 40 GHz
 xr2 b vb2 vss rppd w=1u l=0.88u b=0
 xcb2 vb2 vss cap_cmim w=30u l=30u
 
@@ -19,6 +19,6 @@ xrcas vcas q4b vss rppd w=0.5u l=2u b=0
 xccas q4b vss cap_cmim w=30u l=30u
 
 * output DC block and match
-* 78 fF in series taps the 50 ohm load up to about 120 ohm across the tank
+* 78 fF in series taps the 50 ohm load up to about 100 ohm across the tank
 xcout c4 rf_out cap_cmim w=7.15u l=7.15u
 .ends bitra_stage2
