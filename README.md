@@ -29,7 +29,7 @@ named. Nothing here comes from the model, which is not built yet.
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | Gain at the picked code, whole circuit in transient (function_typ) | >= 12 dB | 23.43 dB | typ | met |
-| Same, every corner (function) | >= 12 dB | 17.83 dB | slow_hot | met |
+| Same, every corner (function) | >= 12 dB | 17.85 dB | slow_hot | met |
 | S21 at the trimmed centre | >= 12 dB | 17.96 dB | slow_hot | met |
 | Noise figure at 40 GHz, from .noise | <= 6 dB (stretch 5) | 5.08 dB | slow_hot | met, stretch missed |
 | S11, 39 to 41 GHz | <= -8 dB | -12.11 dB | slow_hot | met |
@@ -44,9 +44,9 @@ named. Nothing here comes from the model, which is not built yet.
 | Supply power, detector off | <= 30 mW | 22.74 mW | typ | met |
 | Model, logic bench, reset test, flow | | | | not built (pending) |
 
-At typical the tester picks code 7 and reads 37.44 mV against 36.86 mV at
-code 8 and 36.21 mV at code 6, a margin of 0.58 mV beside an AC-predicted lead
-of 0.32 mV and a resolution of 0.09 uV (the picked code rerun at half the
+At typical the tester picks code 7 and reads 37.44 mV against 36.85 mV at
+code 8 and 36.19 mV at code 6, a margin of 0.59 mV beside an AC-predicted lead
+of 0.32 mV and a resolution of 0.02 uV (the picked code rerun at half the
 grid). The misses, the unbuilt parts and their reasons are listed in
 signoff/pending, which CI prints.
 
@@ -63,8 +63,8 @@ ngspice):
     make test
 
 The whole check, as CI runs it, is `bash .ci/run`. On a clean clone with 8
-cores it took 16 minutes (972 s), of which the tester at slow_cold, the longest
-run, took 438 s of CPU time for its search and four transients.
+cores it took 15 minutes (916 s), and the tester at slow_cold took 410 s of
+CPU time for its search and four transients.
 
 ## Tools
 
