@@ -3,17 +3,8 @@ BITRA S-parameters from 1 to 110 GHz at every code
 .include ../circuits/ctrl_io.spice
 .param code=8
 
-* supplies, reference and drivers
-vsupply vdd 0 {vdd}
-vdigital vdig 0 {vdig}
-iref vdd iref 100u
-xdut rf_in rf_out iref det_p det_n t0 t1 t2 t3 det_en vdd 0 bitra
-xdrivers trim_d3 trim_d2 trim_d1 trim_d0 det_en_d t3 t2 t1 t0 det_en vdig 0 bitra_ctrl_io
-vtrim0 trim_d0 0 {vdig*(code-2*floor(code/2))}
-vtrim1 trim_d1 0 {vdig*(floor(code/2)-2*floor(code/4))}
-vtrim2 trim_d2 0 {vdig*(floor(code/4)-2*floor(code/8))}
-vtrim3 trim_d3 0 {vdig*floor(code/8)}
-vdeten det_en_d 0 0
+.include fixture.spice
+.include code.spice
 
 * 50 ohm ports
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50

@@ -35,7 +35,7 @@ file link -symbolic [file join $folder ctrl.vvp] $vvp
 proc transient {name code grid} {
     global folder emf freq tone_start window cpu_total
     set lines [bitra::bench::deck_head "BITRA tester transient, code $code, grid $grid s"]
-    lappend lines {*}[bitra::bench::fixture rf_in rf_out det_en_d] \
+    lappend lines {*}[bitra::bench::fixture] \
         {*}[bitra::stimulus::sources $code 1 1] \
         {*}[bitra::stimulus::cosim ctrl.vvp] \
         "vtone tone 0 dc 0 sin(0 $emf $freq $tone_start 0 0)" \

@@ -301,17 +301,15 @@ proc derive::bank {model code scale w} {
         set yjx [list [expr {$gx + 1.0/$rh}] [expr {$w*$cx}]]
         set yjy [list [expr {$gy + 1.0/$rh}] [expr {$w*$cy}]]
 
-        # node x: arms to the port (yc), to vss (yjx) and to y (ys)
-        set first [bitra::network::add $yc $yjx $ys]
-        set y_ay [bitra::network::div [bitra::network::mul $yc $ys] $first]
-        set port [bitra::network::add $port [bitra::network::div [bitra::network::mul $yc $yjx] $first]]
-        set y_gy [bitra::network::add $yjy [bitra::network::div [bitra::network::mul $ys $yjx] $first]]
+        # node x: arms to the port, to vss and to y
+        lassign [bitra::network::star_delta $yc $yjx $ys] y_ay x_port y_ground
+        set y_gy [bitra::network::add $yjy $y_ground]
 
-        # node y: arms to the port (y_ay), to vss (y_gy) and to the resonator (yc)
-        set second [bitra::network::add $y_ay $y_gy $yc]
-        set series [bitra::network::add $series [bitra::network::div [bitra::network::mul $y_ay $yc] $second]]
-        set port [bitra::network::add $port [bitra::network::div [bitra::network::mul $y_ay $y_gy] $second]]
-        set node [bitra::network::add $node [bitra::network::div [bitra::network::mul $yc $y_gy] $second]]
+        # node y: arms to the port (through x), to vss and to the resonator
+        lassign [bitra::network::star_delta $y_ay $y_gy $yc] across y_port to_node
+        set series [bitra::network::add $series $across]
+        set port [bitra::network::add $port $x_port $y_port]
+        set node [bitra::network::add $node $to_node]
     }
     set node [bitra::network::add $node [list 0.0 [expr {$w*[dict get $model c_wire]}]]]
     list $series $port $node

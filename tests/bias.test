@@ -11,25 +11,26 @@ namespace eval ::bitra_bias_test {
     variable folder [file join $root build bias]
     file mkdir $folder
 
-    # Operating point of the macro at one corner, from a transient that ramps
-    # the supplies, so that no faked operating point can stand in for it
+    # Operating point of the macro at one corner. ngspice falls back to a
+    # transient when the operating point fails, which would leave nodes
+    # unsettled, so that fallback fails the test.
     proc operating_point {name process res hbt temp vdd vdig} {
         variable folder
         set lines [bitra::bench::kit_head "BITRA operating point at $name" $folder $process $res $hbt $temp $vdd $vdig]
-        foreach line [bitra::bench::fixture rf_in rf_out] {
-            lappend lines [string map {"vdd 0 {vdd}" "vdd 0 pwl(0 0 10n {vdd})" "vdig 0 {vdig}" "vdig 0 pwl(0 0 10n {vdig})"} $line]
-        }
-        lappend lines {*}[bitra::bench::code_sources] "rsource rf_in 0 50" "rload rf_out 0 50" \
-            ".control" "tran 0.1n 100n" \
+        lappend lines {*}[bitra::bench::fixture] {*}[bitra::bench::code_sources] "rsource rf_in 0 50" "rload rf_out 0 50" \
+            ".control" "op" \
             "let vce1 = v(xdut.xcore.xstage1.c1) - v(xdut.e1)" \
             "let vce3 = v(xdut.xcore.xstage2.c3) - v(xdut.xcore.xstage2.e3)" \
             "let idd = -i(vsupply)" \
-            "print vce1\[length(vce1)-1\] vce3\[length(vce3)-1\] idd\[length(idd)-1\]" ".endc" ".end"
+            "print vce1 vce3 idd" ".endc" ".end"
         bitra::bench::Write [file join $folder $name.sp] [join $lines \n]
         set text [bitra::bench::run [file join $folder $name.sp] [file join $folder $name.log]]
+        if {[string match "*Transient op*" $text]} {
+            error "the operating point at $name converged only by the transient fallback"
+        }
         set found {}
         foreach key {vce1 vce3 idd} {
-            if {![regexp "(?m)^$key\\\[\[^\]\]*\\\] = (\\S+)" $text -> value]} {
+            if {![regexp "(?m)^$key = (\\S+)" $text -> value]} {
                 error "no $key in [file join $folder $name.log]"
             }
             dict set found $key $value

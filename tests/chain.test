@@ -21,7 +21,7 @@ namespace eval ::bitra_chain_test {
     proc ngspice_centres {} {
         variable folder
         set lines [bitra::bench::kit_head "BITRA chain AC against derive.tcl" $folder]
-        lappend lines {*}[bitra::bench::fixture rf_in rf_out] {*}[bitra::bench::code_sources] \
+        lappend lines {*}[bitra::bench::fixture] {*}[bitra::bench::code_sources] \
             "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50" "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50" \
             ".control" "set wr_singlescale" "set wr_vecnames"
         for {set code 0} {$code < 16} {incr code} {

@@ -13,6 +13,7 @@ namespace eval ctrl_test {
 }
 lappend auto_path [file join $ctrl_test::root lib]
 package require bitra::stimulus
+package require bitra::bench
 
 # Tools and runs
 
@@ -87,20 +88,6 @@ proc ctrl_test::testbench {name rtl_file} {
 }
 
 # Deck
-
-# ngspice reads .spiceinit from the folder it runs in. The kit's MOS models
-# need psp103 (psp103_nqs only for their rf variants, loaded to keep the log
-# free of model warnings) and its poly resistors need r3_cmc. The bridges and
-# d_cosim come from the code models that ngspice's own spinit loads.
-proc ctrl_test::spiceinit {folder} {
-    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
-    foreach model {psp103 psp103_nqs r3_cmc} {
-        puts $channel "osdi [file join $osdi $model.osdi]"
-    }
-    close $channel
-}
 
 proc ctrl_test::deck {folder code det_req test_mode} {
     variable root
@@ -215,7 +202,8 @@ proc ctrl_test::pins_at {columns time} {
 proc ctrl_test::simulate {name code det_req test_mode} {
     set folder [folder $name]
     file link -symbolic [file join $folder ctrl.vvp] [compiled_rtl]
-    spiceinit $folder
+    # the bridges and d_cosim come from the code models of ngspice's own spinit
+    bitra::bench::spiceinit $folder
     set stop [deck $folder $code $det_req $test_mode]
     set log [run $folder ngspice.log [tool ngspice] -b deck.sp]
     # ngspice exits 0 and runs to the end with a missing or garbled vvp, or one

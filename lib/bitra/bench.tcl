@@ -5,7 +5,7 @@ package require bitra::measure 1.0
 package provide bitra::bench 1.0
 
 namespace eval bitra::bench {
-    namespace export env root run deck_head fixture code_sources ac_search noise_figure
+    namespace export env root run deck_head kit_head spiceinit fixture code_sources ac_search noise_figure
 
     variable codes 16
     variable cpu ""
@@ -112,13 +112,23 @@ proc bitra::bench::deck_head {title} {
 # It loads the kit at one corner itself, with the whole macro and the kit's
 # standard cells, and points ngspice at a start-up file with the OSDI models.
 
+# The kit's MOS models need psp103 (psp103_nqs for their rf variants, loaded
+# to keep the log free of model warnings) and its poly resistors r3_cmc.
+proc bitra::bench::spiceinit {folder} {
+    set osdi $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
+    set lines [list "set num_threads=1"]
+    foreach model {psp103 psp103_nqs r3_cmc} {
+        lappend lines "osdi $osdi/$model.osdi"
+    }
+    Write [file join $folder .spiceinit] [join $lines \n]
+    set ::env(SPICE_USERINIT_DIR) $folder
+}
+
 proc bitra::bench::kit_head {title folder {process tt} {passive typ} {hbt typ} {temp 27} {vdd 1.8} {vdig 1.2}} {
     set kit $::env(PDK_ROOT)/ihp-sg13g2
     set models $kit/libs.tech/ngspice/models
     set root [root]
-    Write [file join $folder .spiceinit] [join [list "set num_threads=1" \
-        "osdi $kit/libs.tech/ngspice/osdi/psp103.osdi" "osdi $kit/libs.tech/ngspice/osdi/r3_cmc.osdi"] \n]
-    set ::env(SPICE_USERINIT_DIR) $folder
+    spiceinit $folder
     list "* $title" \
         ".lib $models/cornerMOSlv.lib mos_$process" ".lib $models/cornerRES.lib res_$passive" \
         ".lib $models/cornerCAP.lib cap_$passive" ".lib $models/cornerHBT.lib hbt_$hbt" \
@@ -128,26 +138,14 @@ proc bitra::bench::kit_head {title folder {process tt} {passive typ} {hbt typ} {
         ".include $root/circuits/bitra.spice" ".include $root/circuits/ctrl_io.spice"
 }
 
-# Supplies, reference, macro and trim drivers
-# The trim drivers are the controller's kit buffers on vdig; in AC benches
-# their inputs are DC levels for the code, in the tester the d_cosim bridges.
+# Supplies, reference, macro and trim drivers, and the code as DC levels
 
-proc bitra::bench::fixture {rf_in rf_out {det_en_d det_en_d}} {
-    list \
-        "vsupply vdd 0 {vdd}" \
-        "vdigital vdig 0 {vdig}" \
-        "iref vdd iref 100u" \
-        "xdut $rf_in $rf_out iref det_p det_n t0 t1 t2 t3 det_en vdd 0 bitra" \
-        "xdrivers trim_d3 trim_d2 trim_d1 trim_d0 $det_en_d t3 t2 t1 t0 det_en vdig 0 bitra_ctrl_io"
+proc bitra::bench::fixture {} {
+    list ".include \"[root]/benches/fixture.spice\""
 }
 
 proc bitra::bench::code_sources {} {
-    list \
-        "vtrim0 trim_d0 0 {vdig*(code-2*floor(code/2))}" \
-        "vtrim1 trim_d1 0 {vdig*(floor(code/2)-2*floor(code/4))}" \
-        "vtrim2 trim_d2 0 {vdig*(floor(code/4)-2*floor(code/8))}" \
-        "vtrim3 trim_d3 0 {vdig*floor(code/8)}" \
-        "vdeten det_en_d 0 0"
+    list ".include \"[root]/benches/code.spice\""
 }
 
 # Search over the codes
@@ -157,7 +155,7 @@ proc bitra::bench::code_sources {} {
 proc bitra::bench::ac_search {folder} {
     variable codes
     set lines [deck_head "BITRA code search"]
-    lappend lines ".param code=8" {*}[fixture rf_in rf_out] {*}[code_sources] \
+    lappend lines ".param code=8" {*}[fixture] {*}[code_sources] \
         "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50" \
         "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50" \
         ".control" "set wr_singlescale" "set wr_vecnames"
@@ -231,7 +229,7 @@ proc bitra::bench::s11_worst {search code} {
 
 proc bitra::bench::noise_figure {folder code temp} {
     set lines [deck_head "BITRA noise at code $code"]
-    lappend lines ".param code=$code" {*}[fixture rf_in rf_out] {*}[code_sources] \
+    lappend lines ".param code=$code" {*}[fixture] {*}[code_sources] \
         "vsource source 0 dc 0 ac 1" "rsource source rf_in 50" "rload rf_out 0 50" \
         ".control" "set sqrnoise" "set wr_singlescale" "set wr_vecnames" \
         "noise v(rf_out) vsource lin 3 39.9e9 40.1e9" "setplot previous" \

@@ -1,6 +1,7 @@
 # Measurement arithmetic for the BITRA benches
 
 package require Tcl 8.6
+package require bitra::network 1.0
 package provide bitra::measure 1.0
 
 namespace eval bitra::measure {
@@ -225,8 +226,7 @@ proc bitra::measure::complex_column {table name} {
 # Complex arithmetic on pairs {re im}
 
 proc bitra::measure::cabs {z} {
-    lassign [Complex cabs z $z] re im
-    return [expr {hypot($re, $im)}]
+    bitra::network::magnitude [Complex cabs z $z]
 }
 
 proc bitra::measure::cdb {z} {
@@ -238,26 +238,19 @@ proc bitra::measure::cdb {z} {
 }
 
 proc bitra::measure::cmul {a b} {
-    lassign [Complex cmul a $a] ar ai
-    lassign [Complex cmul b $b] br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+    bitra::network::mul [Complex cmul a $a] [Complex cmul b $b]
 }
 
 proc bitra::measure::cdiv {a b} {
-    lassign [Complex cdiv a $a] ar ai
-    lassign [Complex cdiv b $b] br bi
-    set norm [expr {$br * $br + $bi * $bi}]
-    if {$norm == 0} {
+    set divisor [Complex cdiv b $b]
+    if {[bitra::network::magnitude $divisor] == 0} {
         Fail cdiv "division by zero"
     }
-    return [list [expr {($ar * $br + $ai * $bi) / $norm}] \
-        [expr {($ai * $br - $ar * $bi) / $norm}]]
+    bitra::network::div [Complex cdiv a $a] $divisor
 }
 
 proc bitra::measure::csub {a b} {
-    lassign [Complex csub a $a] ar ai
-    lassign [Complex csub b $b] br bi
-    return [list [expr {$ar - $br}] [expr {$ai - $bi}]]
+    bitra::network::sub [Complex csub a $a] [Complex csub b $b]
 }
 
 # Curves
