@@ -63,9 +63,9 @@ ngspice):
     make test
 
 The whole check, as CI runs it, is `bash .ci/run`. On a clean clone with 8
-cores it took 15 to 16 minutes (916 s and 950 s in the last two runs), and the
-tester at slow_cold took 410 s and 455 s of CPU time for its search and four
-transients.
+cores it took about 16 minutes (948 s in the last run), and the tester at
+slow_cold took 414 s of CPU time for its search and four transients (410 to
+455 s over the last runs).
 
 ## Tools
 
