@@ -38,7 +38,7 @@ xdut tap det_en vdet det_p det_n vdd 0 bitra_detector
 * interp puts the output on the step grid, so a mean over whole periods is a plain index range.
 .options method=gear reltol=1e-5 interp
 .save v(det_p) v(det_n) v(rf_out) i(vdd) i(vtap)
-+ @q.xdut.xqd.qnpn13g2[ic] @q.xdut.xqr.qnpn13g2[ic] @q.xdut.xqsd.qnpn13g2[ic] @q.xdut.xqsr.qnpn13g2[ic]
++ @q.xdut.xqd1.qnpn13g2[ic] @q.xdut.xqr1.qnpn13g2[ic] @q.xdut.xqsd1.qnpn13g2[ic] @q.xdut.xqsr1.qnpn13g2[ic]
 
 .control
 set num_threads=1
@@ -68,10 +68,10 @@ let supply = -i(vdd)
 let off_current_ua = mean(supply[off_start, off_end]) * 1e6
 let on_current_ua = mean(supply[on_start, on_end]) * 1e6
 let hbt_off = vector(4)
-let hbt_off[0] = @q.xdut.xqd.qnpn13g2[ic][off_end]
-let hbt_off[1] = @q.xdut.xqr.qnpn13g2[ic][off_end]
-let hbt_off[2] = @q.xdut.xqsd.qnpn13g2[ic][off_end]
-let hbt_off[3] = @q.xdut.xqsr.qnpn13g2[ic][off_end]
+let hbt_off[0] = @q.xdut.xqd1.qnpn13g2[ic][off_end]
+let hbt_off[1] = @q.xdut.xqr1.qnpn13g2[ic][off_end]
+let hbt_off[2] = @q.xdut.xqsd1.qnpn13g2[ic][off_end]
+let hbt_off[3] = @q.xdut.xqsr1.qnpn13g2[ic][off_end]
 let hbt_off_min_na = minimum(hbt_off) * 1e9
 let difference = v(det_p) - v(det_n)
 let offset_mv = mean(difference[on_start, on_end]) * 1e3

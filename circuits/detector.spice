@@ -12,22 +12,28 @@ xcdum br vss cap_cmim w=2.5u l=2.5u
 xrbd vdd bd vss rppd w=0.5u l=20u b=0
 xrbr vdd br vss rppd w=0.5u l=20u b=0
 
-* follower and replica
-* Nx=1 has the smallest base capacitance, and the tap divider loses least
-xqd vdd bd det_p vss npn13G2 Nx=1
-xqr vdd br det_n vss npn13G2 Nx=1
+* follower and replica, each in two halves for the common centroid
+* Nx=1 halves have the smallest base capacitance the split allows, so the tap divider loses least
+xqd1 vdd bd det_p vss npn13G2 Nx=1
+xqd2 vdd bd det_p vss npn13G2 Nx=1
+xqr1 vdd br det_n vss npn13G2 Nx=1
+xqr2 vdd br det_n vss npn13G2 Nx=1
 
 * output capacitors
 * 600 fF is 7 ohm at 40 GHz against 130 ohm of 1/gm, which holds each emitter at RF ground
 xcd det_p vss cap_cmim w=20u l=20u
 xcr det_n vss cap_cmim w=20u l=20u
 
-* emitter sinks
-* Nx=2 on 1 kohm (rppd plus switch) runs at the master's current density, 200 uA each
-xqsd det_p vdet ed vss npn13G2 Nx=2
-xqsr det_n vdet er vss npn13G2 Nx=2
-xred ed sd vss rppd w=1u l=3.26u b=0
-xrer er sr vss rppd w=1u l=3.26u b=0
+* emitter sinks, two Nx=1 halves a side
+* each half on 1.7 kohm, with the shared switch 1 kohm a side, runs at the master's current density, 200 uA a side
+xqsd1 det_p vdet ed1 vss npn13G2 Nx=1
+xqsd2 det_p vdet ed2 vss npn13G2 Nx=1
+xqsr1 det_n vdet er1 vss npn13G2 Nx=1
+xqsr2 det_n vdet er2 vss npn13G2 Nx=1
+xred1 ed1 sd vss rppd w=0.5u l=3.26u b=0
+xred2 ed2 sd vss rppd w=0.5u l=3.26u b=0
+xrer1 er1 sr vss rppd w=0.5u l=3.26u b=0
+xrer2 er2 sr vss rppd w=0.5u l=3.26u b=0
 
 * enable switches
 * 8 um gives about 80 ohm on, counted in the 1 kohm

@@ -14,9 +14,10 @@ xcub1 y1 bot cap_cmim w={bitra_cu_w} l={bitra_cu_w} m=2
 xcut2 top x2 cap_cmim w={bitra_cu_w} l={bitra_cu_w} m=4
 xsw2 x2 y2 t2 vss bitra_trim_switch fingers=4
 xcub2 y2 bot cap_cmim w={bitra_cu_w} l={bitra_cu_w} m=4
-xcut3 top x3 cap_cmim w={bitra_cu_w} l={bitra_cu_w} m=8
+* the MSB units have their own side, which derive.tcl sets for a binary step
+xcut3 top x3 cap_cmim w={bitra_cu3_w} l={bitra_cu3_w} m=8
 xsw3 x3 y3 t3 vss bitra_trim_switch fingers=8
-xcub3 y3 bot cap_cmim w={bitra_cu_w} l={bitra_cu_w} m=8
+xcub3 y3 bot cap_cmim w={bitra_cu3_w} l={bitra_cu3_w} m=8
 
 * switch node bias to vss
 * 10 kohm: 2.4 ns with the MSB branch capacitance, so a code change settles within the

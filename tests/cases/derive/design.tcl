@@ -32,3 +32,6 @@ set inductor_q_ghz 40
 
 set ports ports_typ.txt
 set switch switch_typ.txt
+
+# MSB unit side as a share of the unit, for a binary MSB step
+set msb_scale 1.0
