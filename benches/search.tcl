@@ -1,4 +1,4 @@
-# BITRA trim search: AC over the codes, pick by S21 at 40 GHz
+# BITRA trim search: pick by S21 at 40 GHz with the detector on, figures with it off
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require bitra::bench 1.0
@@ -6,24 +6,29 @@ package require bitra::bench 1.0
 set folder [bitra::bench::env SIGNOFF_DIR]
 set temp [bitra::bench::env SIGNOFF_TEMP]
 
+# The tester reads in test mode, so the pick is made there; normal
+# operation, and every figure, is with the detector off.
 set search [bitra::bench::ac_search $folder]
-set figures [bitra::bench::code_figures $search]
-set code [bitra::bench::pick_code $figures]
+set on [bitra::bench::code_figures $search 1]
+set off [bitra::bench::code_figures $search 0]
+set code [bitra::bench::pick_code $on]
+set rows [bitra::bench::trimmed_rows $folder $search $off $code $temp]
 
-# Figures at the picked code
-set centre [dict get $figures $code centre]
-if {[dict get $figures $code at_edge]} {
-    error "the peak of S21 at code $code lies at the edge of the 30 to 50 GHz sweep"
-}
 puts "code = $code"
-puts [format "s21_centre_db = %.4f" [dict get $figures $code peak]]
-puts [format "centre_error_ghz = %.4f" [expr {abs($centre - 40.0)}]]
-puts [format "s11_max_db = %.4f" [bitra::bench::s11_worst $search $code]]
-puts [format "nf_db = %.4f" [bitra::bench::noise_figure $folder $code $temp]]
-puts [format "mid_centre_ghz = %.4f" [dict get $figures 8 centre]]
+puts [format "s21_centre_db = %.4f" [dict get $rows s21_centre_db]]
+puts [format "centre_error_ghz = %.4f" [dict get $rows centre_error_ghz]]
+puts [format "s11_max_db = %.4f" [dict get $rows s11_max_db]]
+puts [format "nf_db = %.4f" [dict get $rows nf_db]]
+puts [format "mid_centre_ghz = %.4f" [dict get $off 8 centre]]
 
-# Per-code table for the log
+# Log
+lassign [dict get $search currents] stage1 stage2
+puts [format "# stage currents at code 8, detector off: stage 1 %.3f mA, stage 2 %.3f mA" $stage1 $stage2]
+puts [format "# detector state moves the centre of code %d by %+.3f GHz (on %.3f, off %.3f GHz)" $code \
+    [expr {[dict get $on $code centre] - [dict get $off $code centre]}] \
+    [dict get $on $code centre] [dict get $off $code centre]]
 for {set each 0} {$each < 16} {incr each} {
-    puts [format "# code %2d  centre %.3f GHz  peak %.3f dB  at 40 GHz %.3f dB" $each \
-        [dict get $figures $each centre] [dict get $figures $each peak] [dict get $figures $each at40]]
+    puts [format "# code %2d  off: centre %.3f GHz peak %.3f dB  on: centre %.3f GHz peak %.3f dB at 40 GHz %.4f dB" \
+        $each [dict get $off $each centre] [dict get $off $each peak] \
+        [dict get $on $each centre] [dict get $on $each peak] [dict get $on $each at40]]
 }

@@ -1,12 +1,12 @@
-# BITRA S-parameter figures: rejection at 64 GHz, Rollett K and |Delta|, every code
+# BITRA S-parameter figures: rejection at 64 GHz, Rollett K and |Delta|, every code, worse detector state
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require bitra::bench 1.0
 
 set folder [bitra::bench::env SIGNOFF_DIR]
 
-for {set code 0} {$code < 16} {incr code} {
-    set table [bitra::measure::read_table [file join $folder sparam_$code.data]]
+proc state_figures {file} {
+    set table [bitra::measure::read_table $file]
     set freqs {}
     foreach hertz [bitra::measure::column $table frequency] {
         lappend freqs [expr {$hertz / 1e9}]
@@ -15,7 +15,7 @@ for {set code 0} {$code < 16} {incr code} {
         set $name [bitra::measure::complex_column $table $name]
     }
 
-    # Rejection against the passband peak of this code
+    # Rejection against the passband peak
     set band {}
     set band_db {}
     foreach freq $freqs value $s_2_1 {
@@ -26,20 +26,31 @@ for {set code 0} {$code < 16} {incr code} {
     }
     set centre [bitra::measure::peak $band $band_db]
     if {[dict get $centre at_edge]} {
-        error "code $code: the S21 peak lies at the edge of the 30 to 50 GHz band"
+        error "$file: the S21 peak lies at the edge of the 30 to 50 GHz band"
     }
     set s21_db {}
     foreach value $s_2_1 {
         lappend s21_db [bitra::measure::cdb $value]
     }
     set at64 [bitra::measure::interpolate $freqs $s21_db 64.0]
-    set rejection [bitra::measure::rejection [dict get $centre y] $at64]
-
     set stability [bitra::measure::stability $freqs $s_1_1 $s_1_2 $s_2_1 $s_2_2]
-    puts [format "rejection_db = %.4f" $rejection]
-    puts [format "k_min = %.5f" [dict get $stability k_min]]
-    puts [format "delta_max = %.5f" [dict get $stability delta_max]]
-    puts [format "# code %2d  centre %.3f GHz  K min %.3f at %.1f GHz  |Delta| max %.3f at %.1f GHz" $code \
-        [dict get $centre x] [dict get $stability k_min] [dict get $stability k_min_freq] \
-        [dict get $stability delta_max] [dict get $stability delta_max_freq]]
+    dict set stability centre [dict get $centre x]
+    dict set stability rejection [bitra::measure::rejection [dict get $centre y] $at64]
+    return $stability
+}
+
+for {set code 0} {$code < 16} {incr code} {
+    set states {}
+    foreach det {0 1} name {off on} {
+        set figures [state_figures [file join $folder sparam_${det}_$code.data]]
+        lappend states $figures
+        puts [format "# code %2d %-3s centre %.3f GHz  rejection %.2f dB  K min %.3f at %.1f GHz  |Delta| max %.3f at %.1f GHz" \
+            $code $name [dict get $figures centre] [dict get $figures rejection] \
+            [dict get $figures k_min] [dict get $figures k_min_freq] \
+            [dict get $figures delta_max] [dict get $figures delta_max_freq]]
+    }
+    lassign $states off on
+    puts [format "rejection_db = %.4f" [bitra::measure::worst min [dict get $off rejection] [dict get $on rejection]]]
+    puts [format "k_min = %.5f" [bitra::measure::worst min [dict get $off k_min] [dict get $on k_min]]]
+    puts [format "delta_max = %.5f" [bitra::measure::worst max [dict get $off delta_max] [dict get $on delta_max]]]
 }

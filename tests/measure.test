@@ -393,79 +393,142 @@ namespace eval ::bitra::measure::test {
         neighbours 0 1
     } -returnCodes error -result {neighbours: code count must be a whole number of at least 2, not "1"}
 
-    # Confirmation, readings in mV
+    # Confirmation, readings in mV, a 0.1 mV tie band and a 5 mV minimum response
 
-    test measure-confirm-1 {the lower neighbour is the close one} -body {
-        confirm {6 9.80 7 10.00 8 9.50} 7
-    } -match digits -result {confirmed 1 margin_mv 0.200 lead {6 0.200 8 0.500}}
+    proc Fields {result args} {
+        lmap key $args {dict get $result $key}
+    }
 
-    test measure-confirm-2 {the upper neighbour is the close one} -body {
-        confirm {6 9.50 7 10.00 8 9.90} 7
-    } -match digits -result {confirmed 1 margin_mv 0.100 lead {6 0.500 8 0.100}}
+    proc Confirm {readings picked predicted rows {response 10.0} args} {
+        confirm $readings $picked -band 0.1 -predicted $predicted -rows $rows \
+            -response $response -minimum 5.0 {*}$args
+    }
 
-    test measure-confirm-3 {a higher lower neighbour is not confirmed} -body {
-        confirm {6 10.10 7 10.00 8 9.50} 7
-    } -match digits -result {confirmed 0 margin_mv -0.100 lead {6 -0.100 8 0.500}}
+    test measure-confirm-1 {both neighbours clearly below, the lower one closer} -body {
+        Confirm {6 9.80 7 10.00 8 9.50} 7 {6 0.2 8 0.5} {6 1 8 1}
+    } -match digits -result {confirmed 1 margin_mv 0.200 lead {6 0.200 8 0.500} ties {} misses {}}
 
-    test measure-confirm-4 {a higher upper neighbour is not confirmed} -body {
-        confirm {6 9.50 7 10.00 8 10.30} 7
-    } -match digits -result {confirmed 0 margin_mv -0.300 lead {6 0.500 8 -0.300}}
+    test measure-confirm-2 {both neighbours clearly below, the upper one closer} -body {
+        Confirm {6 9.50 7 10.00 8 9.70} 7 {6 0.5 8 0.3} {6 1 8 1}
+    } -match digits -result {confirmed 1 margin_mv 0.300 lead {6 0.500 8 0.300} ties {} misses {}}
 
-    test measure-confirm-5 {a pick at 0 ignores a high reading at 15} -body {
-        confirm {0 10.00 1 9.70 15 12.00} 0
-    } -match digits -result {confirmed 1 margin_mv 0.300 lead {1 0.300}}
+    test measure-confirm-3 {a tie below, predicted and meeting every row, confirms} -body {
+        Confirm {6 9.95 7 10.00 8 9.50} 7 {6 0.04 8 0.5} {6 1 8 1}
+    } -match digits -result {confirmed 1 margin_mv 0.050 lead {6 0.050 8 0.500} ties 6 misses {}}
 
-    test measure-confirm-6 {a pick at 15 ignores a high reading at 0} -body {
-        confirm {15 10.00 14 9.60 0 12.00} 15
-    } -match digits -result {confirmed 1 margin_mv 0.400 lead {14 0.400}}
+    test measure-confirm-4 {a tie above, predicted and meeting every row, confirms} -body {
+        Confirm {6 9.50 7 10.00 8 9.95} 7 {6 0.5 8 0.04} {6 1 8 1}
+    } -match digits -result {confirmed 1 margin_mv 0.050 lead {6 0.500 8 0.050} ties 8 misses {}}
 
-    test measure-confirm-7 {a pick at 0 needs no reading at 15} -body {
-        confirm {0 10.00 1 9.90} 0
-    } -match digits -result {confirmed 1 margin_mv 0.100 lead {1 0.100}}
+    test measure-confirm-5 {a neighbour reading a little above the pick is a tie} -body {
+        Confirm {6 10.08 7 10.00 8 9.50} 7 {6 -0.02 8 0.5} {6 1 8 1}
+    } -match digits -result {confirmed 1 margin_mv -0.080 lead {6 -0.080 8 0.500} ties 6 misses {}}
 
-    test measure-confirm-8 {a reading equal to one neighbour is not confirmed} -body {
-        confirm {6 9.00 7 10.00 8 10.00} 7
-    } -match digits -result {confirmed 0 margin_mv 0.000 lead {6 1.000 8 0.000}}
+    test measure-confirm-6 {a tied neighbour that misses a row is a miss} -body {
+        Fields [Confirm {6 9.95 7 10.00 8 9.50} 7 {6 0.04 8 0.5} {6 0 8 1}] confirmed misses
+    } -result {0 {{code 6 ties with the pick and misses a trimmed-code row}}}
 
-    test measure-confirm-9 {three equal readings are not confirmed} -body {
-        confirm {6 10.00 7 10.00 8 10.00} 7
-    } -match digits -result {confirmed 0 margin_mv 0.000 lead {6 0.000 8 0.000}}
+    test measure-confirm-7 {a row missed by a neighbour that is no tie does not matter} -body {
+        Fields [Confirm {6 9.95 7 10.00 8 9.50} 7 {6 0.04 8 0.5} {6 1 8 0}] confirmed ties
+    } -result {1 6}
 
-    test measure-confirm-10 {equal readings at an end code are not confirmed} -body {
-        confirm {15 10.00 14 10.00} 15
-    } -match digits -result {confirmed 0 margin_mv 0.000 lead {14 0.000}}
+    test measure-confirm-8 {the same tie and row miss at the upper neighbour} -body {
+        Fields [Confirm {6 9.50 7 10.00 8 9.95} 7 {6 0.5 8 0.04} {6 1 8 0}] confirmed ties
+    } -result {0 8}
 
-    test measure-confirm-11 {the last code of a shorter bank is an end code} -body {
-        confirm {6 9.00 7 10.00 8 12.00} 7 8
-    } -match digits -result {confirmed 1 margin_mv 1.000 lead {6 1.000}}
+    test measure-confirm-9 {a tie that AC does not predict is a miss} -body {
+        Fields [Confirm {6 9.95 7 10.00 8 9.50} 7 {6 0.3 8 0.5} {6 1 8 1}] confirmed misses
+    } -result {0 {{code 6 ties with the pick, but AC predicts a lead of 0.3000 mV}}}
 
-    test measure-confirm-12 {a missing lower neighbour fails} -body {
-        confirm {7 10.00 8 9.00} 7
+    test measure-confirm-10 {a lower neighbour above the pick by more than the band is a miss} -body {
+        Fields [Confirm {6 10.30 7 10.00 8 9.50} 7 {6 0.02 8 0.5} {6 1 8 1}] confirmed misses
+    } -result {0 {{code 6 reads 0.3000 mV above the pick}}}
+
+    test measure-confirm-11 {an upper neighbour above the pick by more than the band is a miss} -body {
+        Fields [Confirm {6 9.50 7 10.00 8 10.30} 7 {6 0.5 8 0.02} {6 1 8 1}] confirmed margin_mv
+    } -match digits -result {0 -0.300}
+
+    test measure-confirm-12 {a dead detector, three equal readings at offset level, is a miss} -body {
+        Fields [Confirm {6 0.0121 7 0.0125 8 0.0122} 7 {6 0.0 8 0.0} {6 1 8 1} 0.0004] confirmed ties misses
+    } -result {0 {6 8} {{the picked reading rises by 0.0004 mV with the tone, below 5.0000 mV}}}
+
+    test measure-confirm-13 {a pick at 0 has one neighbour and ignores 15} -body {
+        Confirm {0 10.00 1 9.70 15 12.00} 0 {1 0.3} {1 1}
+    } -match digits -result {confirmed 1 margin_mv 0.300 lead {1 0.300} ties {} misses {}}
+
+    test measure-confirm-14 {a pick at 15 with a tie at 14} -body {
+        Confirm {15 10.00 14 9.96 0 12.00} 15 {14 0.01} {14 1}
+    } -match digits -result {confirmed 1 margin_mv 0.040 lead {14 0.040} ties 14 misses {}}
+
+    test measure-confirm-15 {the last code of a shorter bank is an end code} -body {
+        Confirm {6 9.00 7 10.00 8 12.00} 7 {6 1.0} {6 1} 10.0 -count 8
+    } -match digits -result {confirmed 1 margin_mv 1.000 lead {6 1.000} ties {} misses {}}
+
+    test measure-confirm-16 {a missing lower neighbour fails} -body {
+        Confirm {7 10.00 8 9.00} 7 {6 0.5 8 0.5} {6 1 8 1}
     } -returnCodes error -result {confirm: no reading at code 6, a neighbour of 7}
 
-    test measure-confirm-13 {code 15 never stands in for the neighbour of 0} -body {
-        confirm {0 10.00 15 9.00} 0
+    test measure-confirm-17 {code 15 never stands in for the neighbour of 0} -body {
+        Confirm {0 10.00 15 9.00} 0 {1 0.5 15 0.5} {1 1 15 1}
     } -returnCodes error -result {confirm: no reading at code 1, a neighbour of 0}
 
-    test measure-confirm-14 {code 0 never stands in for the neighbour of 15} -body {
-        confirm {15 10.00 0 9.00} 15
-    } -returnCodes error -result {confirm: no reading at code 14, a neighbour of 15}
+    test measure-confirm-18 {a missing predicted lead fails} -body {
+        Confirm {6 9.00 7 10.00 8 9.00} 7 {6 0.5} {6 1 8 1}
+    } -returnCodes error -result {confirm: no predicted lead at code 8, a neighbour of 7}
 
-    test measure-confirm-15 {a missing reading at the pick fails} -body {
-        confirm {6 9.00 8 9.00} 7
+    test measure-confirm-19 {a missing row verdict fails} -body {
+        Confirm {6 9.00 7 10.00 8 9.00} 7 {6 0.5 8 0.5} {8 1}
+    } -returnCodes error -result {confirm: no row verdict at code 6, a neighbour of 7}
+
+    test measure-confirm-20 {a missing reading at the pick fails} -body {
+        Confirm {6 9.00 8 9.00} 7 {6 0.5 8 0.5} {6 1 8 1}
     } -returnCodes error -result {confirm: no reading at the picked code 7}
 
-    test measure-confirm-16 {a garbled reading fails} -body {
-        confirm {6 9.00 7 10.0.0 8 9.00} 7
+    test measure-confirm-21 {a garbled reading fails} -body {
+        Confirm {6 9.00 7 10.0.0 8 9.00} 7 {6 0.5 8 0.5} {6 1 8 1}
     } -returnCodes error -result {confirm: reading at code 7 "10.0.0" is not a number}
 
-    test measure-confirm-17 {readings that are no dict fail} -body {
-        confirm {6 9.00 7} 7
-    } -returnCodes error -result {confirm: readings must be a dict of code and reading, not "6 9.00 7"}
+    test measure-confirm-22 {readings that are no dict fail} -body {
+        Confirm {6 9.00 7} 7 {6 0.5 8 0.5} {6 1 8 1}
+    } -returnCodes error -result {confirm: readings must be a dict of code and value, not "6 9.00 7"}
 
-    test measure-confirm-18 {a pick outside the bank fails} -body {
-        confirm {15 9.00 16 10.00} 16
+    test measure-confirm-23 {a pick outside the bank fails} -body {
+        Confirm {15 9.00 16 10.00} 16 {15 0.5} {15 1}
     } -returnCodes error -result {confirm: picked code 16 is outside 0 to 15}
+
+    test measure-confirm-24 {a missing tie band fails} -body {
+        confirm {6 9.00 7 10.00 8 9.00} 7 -predicted {6 1 8 1} -rows {6 1 8 1} -response 10 -minimum 5
+    } -returnCodes error -result {confirm: option -band is missing}
+
+    test measure-confirm-25 {a garbled response fails} -body {
+        Confirm {6 9.00 7 10.00 8 9.00} 7 {6 1 8 1} {6 1 8 1} ten
+    } -returnCodes error -result {confirm: response to the tone "ten" is not a number}
+
+    test measure-confirm-26 {a negative tie band fails} -body {
+        confirm {6 9.00 7 10.00 8 9.00} 7 -band -0.1 -predicted {6 1 8 1} -rows {6 1 8 1} -response 10 -minimum 5
+    } -returnCodes error -result {confirm: tie band -0.1 is negative}
+
+    # Worse of two figures
+
+    test measure-worst-1 {the lower bound takes the least, in either order} -body {
+        list [worst min 3.0 -2.5] [worst min -2.5 3.0]
+    } -result {-2.5 -2.5}
+
+    test measure-worst-2 {the upper bound takes the greatest, in either order} -body {
+        list [worst max 0.95 0.97] [worst max 0.97 0.95]
+    } -result {0.97 0.97}
+
+    test measure-worst-3 {a garbled figure fails} -body {
+        worst max 0.95 nan
+    } -returnCodes error -result {worst: figures at index 1 "nan" is not finite}
+
+    test measure-worst-4 {no figure fails} -body {
+        worst min
+    } -returnCodes error -result {worst: needs at least 1 figures, got 0}
+
+    test measure-worst-5 {an unknown kind fails} -body {
+        worst mean 1.0 2.0
+    } -returnCodes error -result {worst: kind must be min or max, not "mean"}
 
     test measure-resolution-1 {difference in either order} -body {
         list [resolution 10.030 10.012] [resolution 10.012 10.030]

@@ -149,8 +149,11 @@ proc bitra::bench::code_sources {} {
 }
 
 # Search over the codes
-# One S-parameter sweep a code from 30 to 50 GHz in 0.1 GHz steps. Returns a
-# dict: freqs (GHz), and for each code its S21 (dB) and S11 (dB) lists.
+# One S-parameter sweep a code and detector state from 30 to 50 GHz in
+# 0.1 GHz steps, after an operating point at code 8 with the detector off that
+# gives the stage currents. Returns a dict: freqs (GHz), currents (mA of
+# stage 1 and stage 2), and for each state (0 off, 1 on) and code its S21 (dB)
+# and S11 (dB) lists.
 
 proc bitra::bench::ac_search {folder} {
     variable codes
@@ -158,38 +161,48 @@ proc bitra::bench::ac_search {folder} {
     lappend lines ".param code=8" {*}[fixture] {*}[code_sources] \
         "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50" \
         "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50" \
-        ".control" "set wr_singlescale" "set wr_vecnames"
-    for {set code 0} {$code < $codes} {incr code} {
-        lappend lines "alterparam code = $code" "reset" "sp lin 201 30e9 50e9" \
-            "let s21db = db(s_2_1)" "let s11db = db(s_1_1)" \
-            "wrdata search_$code.data s21db s11db" "destroy all"
+        ".control" "set wr_singlescale" "set wr_vecnames" \
+        "op" "let stage1 = -1e3 * l.xdut.xinput.xld1.lind#branch" \
+        "let stage2 = -1e3 * l.xdut.xoutput.xld2.lind#branch" \
+        "wrdata currents.data stage1 stage2" "destroy all"
+    foreach det {0 1} {
+        lappend lines "alterparam det = $det"
+        for {set code 0} {$code < $codes} {incr code} {
+            lappend lines "alterparam code = $code" "reset" "sp lin 201 30e9 50e9" \
+                "let s21db = db(s_2_1)" "let s11db = db(s_1_1)" \
+                "wrdata search_${det}_$code.data s21db s11db" "destroy all"
+        }
     }
     lappend lines ".endc" ".end"
     Write [file join $folder search.sp] [join $lines \n]
     run [file join $folder search.sp] [file join $folder search.log]
 
-    set result [dict create]
-    for {set code 0} {$code < $codes} {incr code} {
-        set table [bitra::measure::read_table [file join $folder search_$code.data]]
-        set freqs {}
-        foreach hertz [bitra::measure::column $table frequency] {
-            lappend freqs [expr {$hertz / 1e9}]
+    set currents [bitra::measure::read_table [file join $folder currents.data]]
+    set result [dict create currents [list [bitra::measure::column $currents stage1] \
+        [bitra::measure::column $currents stage2]]]
+    foreach det {0 1} {
+        for {set code 0} {$code < $codes} {incr code} {
+            set table [bitra::measure::read_table [file join $folder search_${det}_$code.data]]
+            set freqs {}
+            foreach hertz [bitra::measure::column $table frequency] {
+                lappend freqs [expr {$hertz / 1e9}]
+            }
+            dict set result freqs $freqs
+            dict set result s21 $det $code [bitra::measure::column $table s21db]
+            dict set result s11 $det $code [bitra::measure::column $table s11db]
         }
-        dict set result freqs $freqs
-        dict set result s21 $code [bitra::measure::column $table s21db]
-        dict set result s11 $code [bitra::measure::column $table s11db]
     }
     return $result
 }
 
-# Per-code figures from the search data: S21 at 40 GHz, centre and its S21
+# Per-code figures of one detector state: S21 at 40 GHz, centre and its S21
 
-proc bitra::bench::code_figures {search} {
+proc bitra::bench::code_figures {search det} {
     variable codes
     set freqs [dict get $search freqs]
     set figures [dict create]
     for {set code 0} {$code < $codes} {incr code} {
-        set s21 [dict get $search s21 $code]
+        set s21 [dict get $search s21 $det $code]
         set peak [bitra::measure::peak $freqs $s21]
         dict set figures $code at40 [bitra::measure::interpolate $freqs $s21 40.0]
         dict set figures $code centre [dict get $peak x]
@@ -213,7 +226,7 @@ proc bitra::bench::pick_code {figures} {
 proc bitra::bench::s11_worst {search code} {
     set freqs [dict get $search freqs]
     set worst ""
-    foreach freq $freqs value [dict get $search s11 $code] {
+    foreach freq $freqs value [dict get $search s11 0 $code] {
         if {$freq >= 39.0 - 1e-9 && $freq <= 41.0 + 1e-9 && ($worst eq "" || $value > $worst)} {
             set worst $value
         }
@@ -222,6 +235,36 @@ proc bitra::bench::s11_worst {search code} {
         Fail "no S11 point between 39 and 41 GHz"
     }
     return $worst
+}
+
+# Trimmed-code rows at one code, detector off: S21 at the centre, distance of
+# the centre from 40 GHz, worst S11 from 39 to 41 GHz and NF at 40 GHz, with
+# whether each meets the specification's limit
+
+namespace eval bitra::bench {
+    variable limits {s21_centre_db {min 12} centre_error_ghz {max 0.6} s11_max_db {max -8} nf_db {max 6}}
+}
+
+proc bitra::bench::trimmed_rows {folder search figures code temp} {
+    variable limits
+    if {[dict get $figures $code at_edge]} {
+        Fail "the peak of S21 at code $code lies at the edge of the 30 to 50 GHz sweep"
+    }
+    set rows [dict create \
+        s21_centre_db [dict get $figures $code peak] \
+        centre_error_ghz [expr {abs([dict get $figures $code centre] - 40.0)}] \
+        s11_max_db [s11_worst $search $code] \
+        nf_db [noise_figure $folder $code $temp]]
+    set misses {}
+    dict for {name bound} $limits {
+        lassign $bound kind limit
+        set value [dict get $rows $name]
+        if {($kind eq "min" && $value < $limit) || ($kind eq "max" && $value > $limit)} {
+            lappend misses $name
+        }
+    }
+    dict set rows misses $misses
+    return $rows
 }
 
 # Noise figure at 40 GHz at one code, from .noise with a 50 ohm source
@@ -233,10 +276,10 @@ proc bitra::bench::noise_figure {folder code temp} {
         "vsource source 0 dc 0 ac 1" "rsource source rf_in 50" "rload rf_out 0 50" \
         ".control" "set sqrnoise" "set wr_singlescale" "set wr_vecnames" \
         "noise v(rf_out) vsource lin 3 39.9e9 40.1e9" "setplot previous" \
-        "wrdata noise.data inoise_spectrum" ".endc" ".end"
-    Write [file join $folder noise.sp] [join $lines \n]
-    run [file join $folder noise.sp] [file join $folder noise.log]
-    set table [bitra::measure::read_table [file join $folder noise.data]]
+        "wrdata noise_$code.data inoise_spectrum" ".endc" ".end"
+    Write [file join $folder noise_$code.sp] [join $lines \n]
+    run [file join $folder noise_$code.sp] [file join $folder noise_$code.log]
+    set table [bitra::measure::read_table [file join $folder noise_$code.data]]
     set freqs {}
     foreach hertz [bitra::measure::column $table frequency] {
         lappend freqs [expr {$hertz / 1e9}]

@@ -5,7 +5,7 @@ package require bitra::network 1.0
 package provide bitra::measure 1.0
 
 namespace eval bitra::measure {
-    namespace export read_table column complex_column cabs cdb cmul cdiv csub \
+    namespace export read_table column complex_column cabs cdb cmul cdiv csub worst \
         interpolate peak pick neighbours confirm resolution rollett stability \
         rejection noise_figure period_mean tone_amplitude
 
@@ -359,45 +359,99 @@ proc bitra::measure::neighbours {code count} {
     return $result
 }
 
-proc bitra::measure::confirm {readings picked {count ""}} {
+# A neighbour within the tie band of the pick is a tie. A tie stands only where
+# the AC search also predicts a lead within the band and the neighbour's own
+# code meets every trimmed-code row, so the production tester may keep either.
+# The picked reading must rise with the tone by the detector's minimum, or a
+# dead detector would read three ties.
+proc bitra::measure::confirm {readings picked args} {
     variable codes
-    if {$count eq ""} {
-        set count $codes
+    set options [dict create -count $codes]
+    if {[llength $args] % 2} {
+        Fail confirm "options must come in pairs, not \"$args\""
     }
-    if {[catch {dict size $readings}]} {
-        Fail confirm "readings must be a dict of code and reading, not \"$readings\""
-    }
-    set levels {}
-    dict for {code reading} $readings {
-        if {![regexp {^[0-9]+$} $code]} {
-            Fail confirm "\"$code\" is not a code"
+    foreach {name value} $args {
+        if {$name ni {-band -predicted -rows -response -minimum -count}} {
+            Fail confirm "unknown option $name"
         }
-        scan $code %d code
-        if {[dict exists $levels $code]} {
-            Fail confirm "code $code has two readings"
-        }
-        dict set levels $code [Number confirm "reading at code $code" $reading]
+        dict set options $name $value
     }
+    foreach name {-band -predicted -rows -response -minimum} {
+        if {![dict exists $options $name]} {
+            Fail confirm "option $name is missing"
+        }
+    }
+    set band [Number confirm "tie band" [dict get $options -band]]
+    if {$band < 0} {
+        Fail confirm "tie band $band is negative"
+    }
+    set response [Number confirm "response to the tone" [dict get $options -response]]
+    set minimum [Number confirm "minimum response" [dict get $options -minimum]]
+    set predicted [CodeValues confirm "predicted lead" [dict get $options -predicted]]
+    set rows [CodeValues confirm "row verdict" [dict get $options -rows]]
+    set levels [CodeValues confirm reading $readings]
 
-    set count [Count confirm "code count" $count 2]
+    set count [Count confirm "code count" [dict get $options -count] 2]
     set picked [Count confirm "picked code" $picked 0]
     if {$picked >= $count} {
         Fail confirm "picked code $picked is outside 0 to [expr {$count - 1}]"
     }
-    set real [neighbours $picked $count]
     if {![dict exists $levels $picked]} {
         Fail confirm "no reading at the picked code $picked"
     }
     set top [dict get $levels $picked]
+
     set lead {}
-    foreach code $real {
-        if {![dict exists $levels $code]} {
-            Fail confirm "no reading at code $code, a neighbour of $picked"
+    set ties {}
+    set misses {}
+    foreach code [neighbours $picked $count] {
+        foreach {table what} [list $levels reading $predicted "predicted lead" $rows "row verdict"] {
+            if {![dict exists $table $code]} {
+                Fail confirm "no $what at code $code, a neighbour of $picked"
+            }
         }
-        dict set lead $code [expr {$top - [dict get $levels $code]}]
+        set difference [expr {$top - [dict get $levels $code]}]
+        dict set lead $code $difference
+        if {$difference > $band} {
+            continue
+        }
+        if {$difference < -$band} {
+            lappend misses [format "code %d reads %.4f mV above the pick" $code [expr {-$difference}]]
+            continue
+        }
+        lappend ties $code
+        set expected [dict get $predicted $code]
+        if {abs($expected) > $band} {
+            lappend misses [format "code %d ties with the pick, but AC predicts a lead of %.4f mV" $code $expected]
+        }
+        if {[dict get $rows $code] ni {1 1.0}} {
+            lappend misses "code $code ties with the pick and misses a trimmed-code row"
+        }
+    }
+    if {$response < $minimum} {
+        lappend misses [format "the picked reading rises by %.4f mV with the tone, below %.4f mV" $response $minimum]
     }
     set margin [tcl::mathfunc::min {*}[dict values $lead]]
-    return [dict create confirmed [expr {$margin > 0 ? 1 : 0}] margin_mv $margin lead $lead]
+    dict create confirmed [expr {[llength $misses] ? 0 : 1}] margin_mv $margin lead $lead ties $ties misses $misses
+}
+
+# A dict of code and number
+proc bitra::measure::CodeValues {where what table} {
+    if {[catch {dict size $table}]} {
+        Fail $where "${what}s must be a dict of code and value, not \"$table\""
+    }
+    set result {}
+    dict for {code value} $table {
+        if {![regexp {^[0-9]+$} $code]} {
+            Fail $where "\"$code\" is not a code"
+        }
+        scan $code %d code
+        if {[dict exists $result $code]} {
+            Fail $where "code $code has two ${what}s"
+        }
+        dict set result $code [Number $where "$what at code $code" $value]
+    }
+    return $result
 }
 
 proc bitra::measure::resolution {reading_step reading_half_step} {
@@ -464,6 +518,15 @@ proc bitra::measure::rejection {s21_centre_db s21_64_db} {
     set centre [Number rejection "S21 at the centre" $s21_centre_db]
     set notch [Number rejection "S21 at 64 GHz" $s21_64_db]
     return [expr {$centre - $notch}]
+}
+
+# Worse of several figures: the least for a lower bound, the greatest for an upper one
+proc bitra::measure::worst {kind args} {
+    if {$kind ni {min max}} {
+        Fail worst "kind must be min or max, not \"$kind\""
+    }
+    set values [Numbers worst figures $args]
+    return [tcl::mathfunc::$kind {*}$values]
 }
 
 # Noise
