@@ -21,6 +21,13 @@ set window 8e-9
 set read_start [expr {$tone_start + 3e-9}]
 set read_periods 200
 
+# Trim rule
+# The tie band is the production reading's resolution and the minimum is the
+# detector's least response to the tone, both from the trim procedure.
+set band 0.1
+set minimum 5.0
+set quiet_periods 40
+
 set vvp [file join $root build rtl bitra_ctrl.vvp]
 if {![file exists $vvp]} {
     error "$vvp is missing: run 'make rtl' first"
@@ -56,60 +63,89 @@ proc transient {name code grid} {
     bitra::measure::read_table [file join $folder $name.data]
 }
 
-proc reading {table} {
-    global read_start period read_periods
+# Mean of det_p - det_n in mV over a number of tone periods from a start time
+proc reading {table start count} {
+    global period
     set times [bitra::measure::column $table time]
     expr {1e3 * [bitra::measure::period_mean $times [bitra::measure::column $table det] \
-        $read_start $period $read_periods]}
+        $start $period $count]}
 }
 
 # Search
 set cpu_total 0.0
 set search [bitra::bench::ac_search $folder]
 set cpu_total [expr {$cpu_total + $bitra::bench::cpu}]
-set figures [bitra::bench::code_figures $search]
-set picked [bitra::bench::pick_code $figures]
+set on [bitra::bench::code_figures $search 1]
+set off [bitra::bench::code_figures $search 0]
+set picked [bitra::bench::pick_code $on]
 set neighbours [bitra::measure::neighbours $picked 16]
 puts "# picked code $picked, neighbours $neighbours"
 
+# Trimmed-code rows of each neighbour, for a tie
+set rows [dict create]
+foreach code $neighbours {
+    set figures [bitra::bench::trimmed_rows $folder $search $off $code [bitra::bench::env SIGNOFF_TEMP]]
+    dict set rows $code [expr {[llength [dict get $figures misses]] ? 0 : 1}]
+    puts [format "# code %2d rows: S21 at centre %.3f dB, centre %.3f GHz off, S11 %.2f dB, NF %.3f dB%s" $code \
+        [dict get $figures s21_centre_db] [dict get $figures centre_error_ghz] [dict get $figures s11_max_db] \
+        [dict get $figures nf_db] [expr {[llength [dict get $figures misses]] ? ", misses [dict get $figures misses]" : ""}]]
+}
+
 # Transients at the pick and each real neighbour
+# Each reading is taken over the whole read window and over its two halves.
 set grid 0.5e-12
+set half [expr {$read_periods / 2}]
+set second [expr {$read_start + $half * $period}]
 set readings [dict create]
 foreach code [list $picked {*}$neighbours] {
     set table [transient code_$code $code $grid]
-    dict set readings $code [reading $table]
+    dict set readings $code [reading $table $read_start $read_periods]
+    dict set first $code [reading $table $read_start $half]
+    dict set last $code [reading $table $second $half]
     if {$code == $picked} {
         set times [bitra::measure::column $table time]
         set amplitude [bitra::measure::tone_amplitude $times [bitra::measure::column $table v(rf_out)] \
             $freq $read_start $read_periods]
+        set quiet [reading $table [expr {$tone_start - $quiet_periods * $period}] $quiet_periods]
     }
 }
-set result [bitra::measure::confirm $readings $picked 16]
 
 # Resolution: the picked code again at half the grid
-set fine [reading [transient code_${picked}_half $picked [expr {$grid / 2}]]]
+set fine [reading [transient code_${picked}_half $picked [expr {$grid / 2}]] $read_start $read_periods]
 set resolution [bitra::measure::resolution [dict get $readings $picked] $fine]
 
-# AC-predicted lead
-# The detector is square-law at these levels, so a neighbour reads the picked
-# reading scaled by its power ratio at 40 GHz.
-set predicted ""
+# AC-predicted lead and settling of each lead
+# The detector is square-law at these levels, so a neighbour's response to
+# the tone is the pick's scaled by their power ratio at 40 GHz (detector on).
+set response [expr {[dict get $readings $picked] - $quiet}]
+set predicted [dict create]
+set drift [dict create]
 foreach code $neighbours {
-    set ratio [expr {pow(10.0, ([dict get $figures $code at40] - [dict get $figures $picked at40]) / 10.0)}]
-    set lead [expr {[dict get $readings $picked] * (1.0 - $ratio)}]
-    if {$predicted eq "" || $lead < $predicted} {
-        set predicted $lead
-    }
+    set ratio [expr {pow(10.0, ([dict get $on $code at40] - [dict get $on $picked at40]) / 10.0)}]
+    dict set predicted $code [expr {$response * (1.0 - $ratio)}]
+    dict set drift $code [expr {([dict get $last $picked] - [dict get $last $code]) \
+        - ([dict get $first $picked] - [dict get $first $code])}]
 }
+set result [bitra::measure::confirm $readings $picked -band $band -predicted $predicted -rows $rows \
+    -response $response -minimum $minimum -drift $drift -resolution $resolution]
 
 foreach code [dict keys $readings] {
-    puts [format "# code %2d  detector %.6f mV  S21 at 40 GHz %.4f dB" $code [dict get $readings $code] \
-        [dict get $figures $code at40]]
+    puts [format "# code %2d  detector %.6f mV (halves %.6f, %.6f; drift %+.6f mV)  S21 at 40 GHz %.4f dB" $code \
+        [dict get $readings $code] [dict get $first $code] [dict get $last $code] \
+        [expr {[dict get $last $code] - [dict get $first $code]}] [dict get $on $code at40]]
 }
-puts [format "# half-step reading %.6f mV" $fine]
+foreach code $neighbours {
+    puts [format "# lead over code %2d  %.6f mV, predicted %.6f mV, drift %+.6f mV" $code \
+        [dict get $result lead $code] [dict get $predicted $code] [dict get $drift $code]]
+}
+foreach miss [dict get $result misses] {
+    puts "# miss: $miss"
+}
+puts [format "# no-tone reading %.6f mV, response %.6f mV, half-step reading %.6f mV" $quiet $response $fine]
 puts [format "gain_db = %.4f" [expr {20.0 * log10(2.0 * $amplitude / $emf)}]]
 puts "confirmed = [dict get $result confirmed]"
 puts [format "margin_mv = %.4f" [dict get $result margin_mv]]
-puts [format "predicted_mv = %.4f" $predicted]
+puts [format "predicted_mv = %.4f" [tcl::mathfunc::min {*}[dict values $predicted]]]
+puts "ties = [llength [dict get $result ties]]"
 puts [format "resolution_mv = %.6f" $resolution]
 puts [format "# tester CPU time %.1f s" $cpu_total]

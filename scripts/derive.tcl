@@ -9,12 +9,13 @@ namespace eval derive {
 
     variable required {
         zero_ghz target_ghz mid_ghz c2 l_ratio c1 w0 branch_q_min rh c_wire
-        inductor_q inductor_q_ghz ports switch msb_scale
+        inductor_q inductor_q_ghz corners msb_scale extraction_ghz min_lead_db
     }
     # The pi model of each bank bit's switch, per um, in each gate state:
-    # off_gt_0 ... on120_cy_3 (through, drain and source admittances)
+    # off_gt_0 ... on_cy_3 (through, drain and source admittances); on108 is
+    # the gate at 1.08 V for the branch Q rule, on the gate at the corner's vdig
     variable switch_keys {}
-    foreach state {off on108 on120} {
+    foreach state {off on108 on} {
         foreach quantity {gt ct gx cx gy cy} {
             foreach bit {0 1 2 3} {
                 lappend switch_keys ${state}_${quantity}_$bit
@@ -22,10 +23,13 @@ namespace eval derive {
         }
     }
     unset state quantity bit
-    variable cap_corners {typ 1.0 wcs 1.1 bcs 0.9}
     variable code_count 16
-    variable pick_codes {1 14}
+    variable pick_codes {2 13}
     variable centre_limit_ghz 0.45
+    variable step_limit_ghz 0.5
+    variable span_margin 1.25
+    variable balance_codes 1.0
+    variable corner_keys {cap res ports_off ports_on switch}
     variable band_ghz {30.0 50.0}
     variable grid_ghz 0.25
 
@@ -94,10 +98,38 @@ proc derive::load_design {file} {
         return -code error "design file $file: zero_ghz must lie above target_ghz"
     }
 
-    set base [file dirname [file normalize $file]]
-    foreach name {ports switch} {
-        dict set design $name [file join $base [dict get $design $name]]
+    foreach name {extraction_ghz min_lead_db} {
+        set value [dict get $design $name]
+        if {![string is double -strict $value] || $value < 0.0} {
+            return -code error "design parameter $name must be zero or a positive number, got \"$value\""
+        }
     }
+
+    set base [file dirname [file normalize $file]]
+    set corners [dict get $design corners]
+    if {[catch {dict size $corners} count] || $count == 0 || ![dict exists $corners typ]} {
+        return -code error "design file $file: corners must be a dict of corners that holds typ"
+    }
+    variable corner_keys
+    dict for {corner entry} $corners {
+        if {[catch {dict size $entry}]} {
+            return -code error "design file $file: corner $corner must be a dict"
+        }
+        foreach key $corner_keys {
+            if {![dict exists $entry $key]} {
+                return -code error "design file $file: corner $corner has no $key"
+            }
+        }
+        foreach key {cap res} {
+            positive "$key of corner $corner" [dict get $entry $key]
+        }
+        foreach key {ports_off ports_on switch} {
+            dict set corners $corner $key [file join $base [dict get $entry $key]]
+        }
+    }
+    dict set design corners $corners
+    dict set design ports [dict get $corners typ ports_off]
+    dict set design switch [dict get $corners typ switch]
     dict set design file [file normalize $file]
     return $design
 }
@@ -182,7 +214,7 @@ proc derive::read_switch {file} {
         }
     }
     foreach bit {0 1 2 3} {
-        if {[dict get $table on108_gt_$bit] <= 0.0 || [dict get $table on120_gt_$bit] <= 0.0} {
+        if {[dict get $table on108_gt_$bit] <= 0.0 || [dict get $table on_gt_$bit] <= 0.0} {
             return -code error "switch table $file: on-conductance of bit $bit must be above zero"
         }
     }
@@ -294,7 +326,7 @@ proc derive::bank {model code scale w} {
         set width [expr {$w0_um*(1 << $i)}]
         set units [expr {$i == 3 ? 8.0*$msb_scale : double(1 << $i)}]
         set yc [list 0.0 [expr {$w*$cu*$scale*$units}]]
-        set state [expr {$code & (1 << $i) ? "on120" : "off"}]
+        set state [expr {$code & (1 << $i) ? "on" : "off"}]
         foreach quantity {gt ct gx cx gy cy} {
             set $quantity [expr {$width*[dict get $switch ${state}_${quantity}_$i]}]
         }
@@ -409,8 +441,11 @@ proc derive::sweep {model scale} {
     return $rows
 }
 
-# Tester rule on one sweep: returns {picked nearest centre problems}
-proc derive::pick_check {rows target} {
+# Tester rule on one sweep of rows {code centre gain}, the centre with the
+# detector off and the gain at the target with it on: returns
+# {picked nearest centre problems}. A neighbour that the pick leads by less
+# than min_lead dB may swap with it, so it must pass as well.
+proc derive::pick_check {rows target {min_lead 0.0}} {
     variable pick_codes
     variable centre_limit_ghz
     set picked -1
@@ -429,21 +464,31 @@ proc derive::pick_check {rows target} {
     }
     set centre [lindex $rows $picked 1]
 
+    set candidates [list $picked]
+    foreach code [list [expr {$picked - 1}] [expr {$picked + 1}]] {
+        if {$code >= 0 && $code < [llength $rows] && $best_gain - [lindex $rows $code 2] < $min_lead} {
+            lappend candidates $code
+        }
+    }
+
     set problems {}
-    if {$picked != $nearest} {
+    if {$nearest ni $candidates} {
         lappend problems "the picked code is not the code centred nearest $target GHz"
     }
     lassign $pick_codes first last
-    if {$picked < $first || $picked > $last} {
-        lappend problems "the picked code lies outside codes $first to $last"
-    }
-    if {abs($centre - $target) > $centre_limit_ghz} {
-        lappend problems "the picked centre is more than $centre_limit_ghz GHz from $target GHz"
+    foreach code $candidates {
+        set what [expr {$code == $picked ? "the picked code" : "code $code, which may swap with the pick,"}]
+        if {$code < $first || $code > $last} {
+            lappend problems "$what lies outside codes $first to $last"
+        }
+        if {abs([lindex $rows $code 1] - $target) > $centre_limit_ghz} {
+            lappend problems "$what is centred more than $centre_limit_ghz GHz from $target GHz"
+        }
     }
     list $picked $nearest $centre $problems
 }
 
-# Codes 1 to 14 must span the target
+# Codes of the pick range must span the target
 proc derive::reaches {rows target} {
     variable pick_codes
     lassign $pick_codes first last
@@ -589,6 +634,22 @@ proc derive::base_model {design} {
         return -code error "port table [dict get $design ports] must cover $low to $high GHz"
     }
     set switch [read_switch [dict get $design switch]]
+    set corners [dict create]
+    if {[dict exists $design corners]} {
+        dict for {corner entry} [dict get $design corners] {
+            foreach state {off on} {
+                set table [read_ports [dict get $entry ports_$state]]
+                set freqs [dict get $table freqs]
+                if {[lindex $freqs 0] > $low || [lindex $freqs end] < $high} {
+                    return -code error "port table [dict get $entry ports_$state] must cover $low to $high GHz"
+                }
+                dict set corners $corner ports_$state $table
+            }
+            dict set corners $corner switch [read_switch [dict get $entry switch]]
+            dict set corners $corner cap [dict get $entry cap]
+            dict set corners $corner res [dict get $entry res]
+        }
+    }
 
     set c2 [dict get $design c2]
     set total [inductance_for_zero [expr {[dict get $design zero_ghz]*1e9}] $c2]
@@ -603,7 +664,10 @@ proc derive::base_model {design} {
         rh [dict get $design rh] c_wire [dict get $design c_wire] \
         switch $switch ron_um_rule [expr {1.0/[dict get $switch on108_gt_0]}] \
         branch_q_min [dict get $design branch_q_min] w0_fixed [dict get $design w0] \
-        msb_scale [dict get $design msb_scale] cpf 0.0 cu 0.0 w0_um 0.0]
+        msb_scale [expr {[dict exists $design msb_scale] ? [dict get $design msb_scale] : 1.0}] corners $corners \
+        extraction_ghz [expr {[dict exists $design extraction_ghz] ? [dict get $design extraction_ghz] : 0.0}] \
+        min_lead_db [expr {[dict exists $design min_lead_db] ? [dict get $design min_lead_db] : 0.0}] \
+        cpf 0.0 cu 0.0 w0_um 0.0]
     with_inductors $model $l1 $l2
 }
 
@@ -698,33 +762,93 @@ proc derive::code8_root {model cpf a fa b fb} {
     return ""
 }
 
-# Sweeps, pick and reach at every cap corner
+# The model with one corner's port and switch tables, in one detector state
+proc derive::corner_model {model corner state} {
+    set tables [dict get $model corners $corner]
+    dict set model ports [dict get $tables ports_$state]
+    dict set model switch [dict get $tables switch]
+    dict set model rh [expr {[dict get $model rh]*[dict get $tables res]}]
+    return $model
+}
+
+# Rows {code centre gain} at every corner: the centre with the detector off,
+# the gain at the target with it on, and the tester rule on them. The
+# extracted core is taken to sit extraction_ghz lower, so its pick is where
+# the schematic centres cross the target plus that allowance.
 proc derive::evaluate {model} {
-    variable cap_corners
+    variable code_count
     set target [dict get $model target_ghz]
+    set shifted [expr {$target + [dict get $model extraction_ghz]}]
     set result [dict create target $target]
-    foreach {corner scale} $cap_corners {
-        set rows [sweep $model $scale]
-        dict set result $corner rows $rows
-        dict set result $corner pick [pick_check $rows $target]
-        dict set result $corner reach [reaches $rows $target]
+    dict for {corner tables} [dict get $model corners] {
+        set scale [dict get $tables cap]
+        set off [corner_model $model $corner off]
+        set on [corner_model $model $corner on]
+        set rows {}
+        for {set code 0} {$code < $code_count} {incr code} {
+            lappend rows [list $code [centre $off $code $scale] [gain_db $on $code $scale $target]]
+        }
+        dict set result $corner [corner_entry $rows $target [dict get $model extraction_ghz] [dict get $model min_lead_db]]
     }
+    dict set result extraction_ghz [dict get $model extraction_ghz]
     return $result
+}
+
+proc derive::corner_entry {rows target extraction min_lead} {
+    dict create rows $rows pick [pick_check $rows $target $min_lead] reach [reaches $rows $target] \
+        crossing [crossing_code $rows $target] extracted [crossing_code $rows [expr {$target + $extraction}]] \
+        steps [trim_steps $rows]
+}
+
+proc derive::corners_of {result} {
+    dict remove $result target extraction_ghz
 }
 
 # Worst distance, in codes, between the 40 GHz gain peak and the centred code
 proc derive::pick_offset {result} {
-    variable cap_corners
     set worst 0.0
-    foreach {corner scale} $cap_corners {
-        set rows [dict get $result $corner rows]
-        set crossing [crossing_code $rows [dict get $result target]]
-        if {$crossing eq "" || ![dict get $result $corner reach]} {
+    dict for {corner entry} [corners_of $result] {
+        set rows [dict get $entry rows]
+        set crossing [dict get $entry crossing]
+        if {$crossing eq "" || ![dict get $entry reach]} {
             return 99.0
         }
         set worst [expr {max($worst, abs([peak_code $rows] - $crossing))}]
     }
     return $worst
+}
+
+# Spare codes: the extracted pick at the lowest corner against the schematic
+# pick at the highest, {low high imbalance} in fractional codes
+proc derive::balance {result} {
+    variable code_count
+    set low ""
+    set high ""
+    dict for {corner entry} [corners_of $result] {
+        set extracted [dict get $entry extracted]
+        set crossing [dict get $entry crossing]
+        if {$extracted eq "" || $crossing eq ""} {
+            return ""
+        }
+        if {$low eq "" || $extracted < $low} {
+            set low $extracted
+        }
+        if {$high eq "" || $crossing > $high} {
+            set high $crossing
+        }
+    }
+    list $low $high [expr {$low - ($code_count - 1 - $high)}]
+}
+
+# Spread of the mid code's centre over the corners, and the span the codes need
+proc derive::span_needed {result} {
+    variable span_margin
+    set mids {}
+    dict for {corner entry} [corners_of $result] {
+        lappend mids [lindex [dict get $entry rows] 8 1]
+    }
+    set spread [expr {[tcl::mathfunc::max {*}$mids] - [tcl::mathfunc::min {*}$mids]}]
+    list $spread [expr {$span_margin*($spread + [dict get $result extraction_ghz])}]
 }
 
 # One search point: Cu for code 8, then the tester rule and the offset at
@@ -852,19 +976,49 @@ proc derive::round_design {model best} {
     list $model $values
 }
 
-# Rejection messages of the tester rule, one per miss
+# Rejection messages of the tester rule, range, steps and balance, one per miss
 proc derive::rule_problems {result} {
+    variable pick_codes
+    variable step_limit_ghz
+    variable balance_codes
     set target [dict get $result target]
+    lassign $pick_codes first last
     set problems {}
-    dict for {corner entry} [dict remove $result target] {
+    lassign [span_needed $result] spread needed
+    dict for {corner entry} [corners_of $result] {
         lassign [dict get $entry pick] picked nearest centre issues
         foreach issue $issues {
-            lappend problems [format "cap %s: %s (picked code %d, nearest code %d, picked centre %.2f GHz)" \
+            lappend problems [format "%s: %s (picked code %d, nearest code %d, picked centre %.2f GHz)" \
                                   $corner $issue $picked $nearest $centre]
         }
         if {![dict get $entry reach]} {
-            lappend problems "cap $corner: codes 1 to 14 do not reach $target GHz"
+            lappend problems "$corner: codes $first to $last do not reach $target GHz"
         }
+        set extracted [dict get $entry extracted]
+        if {$extracted eq ""} {
+            lappend problems "$corner: no code reaches $target GHz after the extraction allowance"
+        } elseif {round($extracted) < $first || round($extracted) > $last} {
+            lappend problems [format "%s: the extracted pick, near code %.1f, lies outside codes %d to %d" \
+                                  $corner $extracted $first $last]
+        }
+        lassign [dict get $entry steps] mean largest monotonic
+        if {$largest > $step_limit_ghz} {
+            lappend problems [format "%s: a trim step of %.2f GHz exceeds %g GHz" $corner $largest $step_limit_ghz]
+        }
+        if {!$monotonic} {
+            lappend problems "$corner: the centres are not monotonic in the code"
+        }
+        set rows [dict get $entry rows]
+        set span [expr {abs([lindex $rows 0 1] - [lindex $rows end 1])}]
+        if {$span < $needed} {
+            lappend problems [format "%s: the codes span %.2f GHz, short of the %.2f GHz that a %.2f GHz mid-code spread and the allowance need" \
+                                  $corner $span $needed $spread]
+        }
+    }
+    set balance [balance $result]
+    if {$balance ne "" && abs([lindex $balance 2]) > $balance_codes} {
+        lappend problems [format "the spare codes are unbalanced by %.2f codes (extracted low pick %.2f, schematic high pick %.2f)" \
+                              {*}[list [lindex $balance 2] [lindex $balance 0] [lindex $balance 1]]]
     }
     return $problems
 }
@@ -930,7 +1084,7 @@ proc derive::spice_text {sizing} {
 }
 
 proc derive::report_text {sizing} {
-    variable cap_corners
+    variable pick_codes
     set design [dict get $sizing design]
     set model [dict get $sizing model]
     set base [dict get $sizing base]
@@ -987,11 +1141,12 @@ proc derive::report_text {sizing} {
     lappend out [format "  rh         %8.0f ohm  switch node bias (design input)" [dict get $values rh]]
     lappend out [format "  zero       %8.2f GHz" [expr {[zero_hz [dict get $model c2] [dict get $model l1] [dict get $model l2]]/1e9}]]
 
-    foreach {corner scale} $cap_corners {
-        lassign [dict get $result $corner pick] picked nearest centre
-        set rows [dict get $result $corner rows]
+    dict for {corner entry} [corners_of $result] {
+        lassign [dict get $entry pick] picked nearest centre
+        set rows [dict get $entry rows]
         lappend out ""
-        lappend out "Cap $corner (cap_cmim x $scale)"
+        lappend out [format "Corner %s (cap_cmim x %g, rhigh x %g), centre with the detector off, gain with it on" \
+                         $corner [dict get $model corners $corner cap] [dict get $model corners $corner res]]
         lappend out [format "  %4s %11s %14s" code "centre GHz" "gain 40G dB"]
         foreach row $rows {
             lassign $row code f gain
@@ -1012,9 +1167,23 @@ proc derive::report_text {sizing} {
         }
         set lead [expr {[lindex $rows $picked 2] - [tcl::mathfunc::max {*}$neighbours]}]
         lappend out [format "  picked code %d leads its best neighbour by %.3f dB at %g GHz" $picked $lead $target]
-        lassign [trim_steps $rows] mean largest monotonic
-        lappend out [format "  trim step %.2f GHz mean, %.2f GHz largest, %s" \
-                         $mean $largest [expr {$monotonic ? "monotonic" : "not monotonic"}]]
+        lassign [dict get $entry steps] mean largest monotonic
+        set msb [expr {[lindex $rows 8 1] - [lindex $rows 7 1]}]
+        lappend out [format "  trim step %.2f GHz mean, %.2f GHz largest, MSB step %.2f GHz, %s; span %.2f GHz" \
+                         $mean $largest $msb [expr {$monotonic ? "monotonic" : "not monotonic"}] \
+                         [expr {abs([lindex $rows 0 1] - [lindex $rows end 1])}]]
+        set extracted [dict get $entry extracted]
+        lappend out [format "  40 GHz at code %s, after the %g GHz extraction allowance at code %s" \
+                         [expr {[dict get $entry crossing] eq "" ? "none" : [format %.2f [dict get $entry crossing]]}] \
+                         [dict get $result extraction_ghz] [expr {$extracted eq "" ? "none" : [format %.2f $extracted]}]]
+    }
+    lassign [span_needed $result] spread needed
+    lappend out ""
+    lappend out [format "Mid-code spread %.2f GHz over the corners, so the codes must span %.2f GHz" $spread $needed]
+    set balance [balance $result]
+    if {$balance ne ""} {
+        lappend out [format "Spare codes: extracted low pick at code %.2f, schematic high pick at code %.2f, imbalance %+.2f codes" \
+                         {*}$balance]
     }
     lappend out ""
     if {[llength [dict get $sizing problems]]} {
@@ -1023,7 +1192,7 @@ proc derive::report_text {sizing} {
             lappend out "  $problem"
         }
     } else {
-        lappend out "Accepted: at every cap corner the code picked by gain at $target GHz is the code centred nearest it, within codes 1 to 14 and within $derive::centre_limit_ghz GHz"
+        lappend out "Accepted: at every corner the code picked by gain at $target GHz is the code centred nearest it, within codes [join $pick_codes " to "] and within $derive::centre_limit_ghz GHz, schematic and extracted; steps, span and spare codes met"
     }
     join $out \n
 }

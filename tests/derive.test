@@ -240,12 +240,13 @@ namespace eval ::bitra_derive_test {
             set x [expr {3 + 2*$i}]
             set y [expr {4 + 2*$i}]
             set width [expr {[dict get $model w0_um]*(1 << $i)}]
-            set state [expr {($code >> $i) & 1 ? "on120" : "off"}]
+            set state [expr {($code >> $i) & 1 ? "on" : "off"}]
+            set units [expr {$i == 3 ? 8.0*[dict get $model msb_scale] : double(1 << $i)}]
             foreach quantity {gt ct gx cx gy cy} {
                 set $quantity [expr {$width*[dict get $switch ${state}_${quantity}_$i]}]
             }
-            bitra::network::stamp m 1 $x [bitra::network::capacitor [expr {$cu*(1 << $i)}] $w]
-            bitra::network::stamp m $y 2 [bitra::network::capacitor [expr {$cu*(1 << $i)}] $w]
+            bitra::network::stamp m 1 $x [bitra::network::capacitor [expr {$cu*$units}] $w]
+            bitra::network::stamp m $y 2 [bitra::network::capacitor [expr {$cu*$units}] $w]
             bitra::network::stamp m $x $y [list $gt [expr {$w*$ct}]]
             bitra::network::stamp m $x 0 [list [expr {$gh + $gx}] [expr {$w*$cx}]]
             bitra::network::stamp m $y 0 [list [expr {$gh + $gy}] [expr {$w*$cy}]]
@@ -350,10 +351,19 @@ namespace eval ::bitra_derive_test {
         derive::read_ports [file join $cases no_such_table.txt]
     } -returnCodes error -match glob -result {port table *no_such_table.txt is not readable}
 
-    test input-1.6 {a switch table without on120_cy_3 fails and names it} -body {
+    test input-1.6 {a switch table without on_cy_3 fails and names it} -body {
         set text [read_text [file join $cases switch_typ.txt]]
-        derive::read_switch [scratch [regsub -line {^on120_cy_3 .*$} $text ""]]
-    } -returnCodes error -match glob -result {*missing entry on120_cy_3}
+        derive::read_switch [scratch [regsub -line {^on_cy_3 .*$} $text ""]]
+    } -returnCodes error -match glob -result {*missing entry on_cy_3}
+
+    test input-1.9 {a corner without its detector-on port table fails and names it} -body {
+        set text [read_text [file join $cases design.tcl]]
+        derive::load_design [scratch [regsub {ports_on ports_slow_hot_on.txt } $text ""]]
+    } -returnCodes error -match glob -result {*corner slow_hot has no ports_on}
+
+    test input-1.10 {a garbled extraction allowance fails} -body {
+        derive::load_design [scratch "[read_text [file join $cases design.tcl]]\nset extraction_ghz 0.6GHz\n"]
+    } -returnCodes error -match glob -result {design parameter extraction_ghz must be zero or a positive number*}
 
     test input-1.7 {a port table that stops short of 50 GHz fails} -body {
         set design [dict create zero_ghz 64 target_ghz 40 mid_ghz 40 c2 40e-15 l_ratio 1 c1 10e-15 w0 rule \
@@ -377,7 +387,7 @@ namespace eval ::bitra_derive_test {
         list [lrange [derive::pick_check $rising 40.0] 0 1] [lrange [derive::pick_check $falling 40.0] 0 1]
     } -result {{1 2} {2 1}}
 
-    test rule-1.2 {a centred pick inside codes 1 to 14 passes} -body {
+    test rule-1.2 {a centred pick inside codes 2 to 13 passes} -body {
         set rows {}
         for {set code 0} {$code < 16} {incr code} {
             lappend rows [list $code [expr {43.0 - 0.4*$code}] [expr {-abs($code - 7.5)}]]
@@ -385,6 +395,75 @@ namespace eval ::bitra_derive_test {
         lassign [derive::pick_check $rows 40.0] picked nearest centre problems
         list $picked $nearest [format %.2f $centre] $problems
     } -result {7 7 40.20 {}}
+
+    # Synthetic corner rows: centres falling by step GHz a code from start, the
+    # gain at 40 GHz peaking at the code given
+    proc rows {start step peak {slope 0.1}} {
+        set rows {}
+        for {set code 0} {$code < 16} {incr code} {
+            lappend rows [list $code [expr {$start - $step*$code}] [expr {-$slope*abs($code - $peak)}]]
+        }
+        return $rows
+    }
+
+    proc corner_result {args} {
+        set result [dict create target 40.0 extraction_ghz 0.6]
+        foreach {corner rows} $args {
+            dict set result $corner [derive::corner_entry $rows 40.0 0.6 0.05]
+        }
+        return $result
+    }
+
+    test rule-1.3 {a step above 0.5 GHz is rejected and named} -body {
+        set steep [rows 42.5 0.32 7]
+        lset steep 8 1 [expr {[lindex $steep 7 1] - 0.6}]
+        for {set code 9} {$code < 16} {incr code} {
+            lset steep $code 1 [expr {[lindex $steep $code 1] - 0.28}]
+        }
+        set problems [derive::rule_problems [corner_result typ $steep]]
+        lsearch -inline -glob $problems {typ: a trim step of 0.60 GHz exceeds 0.5 GHz}
+    } -result {typ: a trim step of 0.60 GHz exceeds 0.5 GHz}
+
+    test rule-1.4 {a neighbour within the minimum lead must pass too, below the pick} -body {
+        set close [rows 43.5 0.5 7]
+        lset close 6 2 [expr {[lindex $close 7 2] - 0.02}]
+        lassign [derive::pick_check $close 40.0 0.05] picked nearest centre problems
+        list $picked $problems
+    } -result {7 {{code 6, which may swap with the pick, is centred more than 0.45 GHz from 40 GHz}}}
+
+    test rule-1.5 {a neighbour within the minimum lead must pass too, above the pick} -body {
+        set close [rows 43.5 0.5 7]
+        lset close 8 2 [expr {[lindex $close 7 2] - 0.02}]
+        lassign [derive::pick_check $close 40.0 0.05] picked nearest centre problems
+        list $picked $problems
+    } -result {7 {{code 8, which may swap with the pick, is centred more than 0.45 GHz from 40 GHz}}}
+
+    test rule-1.6 {a lead above the minimum makes no candidate of the neighbour} -body {
+        set clear [rows 43.5 0.5 7]
+        lset clear 6 2 [expr {[lindex $clear 7 2] - 0.08}]
+        lindex [derive::pick_check $clear 40.0 0.05] 3
+    } -result {}
+
+    test rule-1.7 {a swap candidate at code 1 lies outside codes 2 to 13} -body {
+        set low [rows 40.64 0.32 2]
+        lset low 1 2 [expr {[lindex $low 2 2] - 0.01}]
+        lindex [derive::pick_check $low 40.0 0.05] 3
+    } -result {{code 1, which may swap with the pick, lies outside codes 2 to 13}}
+
+    test rule-1.8 {an extracted pick outside codes 2 to 13 is rejected} -body {
+        set problems [derive::rule_problems [corner_result slow_hot [rows 40.64 0.32 2]]]
+        lsearch -inline -glob $problems {slow_hot: the extracted pick*}
+    } -result {slow_hot: the extracted pick, near code 0.1, lies outside codes 2 to 13}
+
+    test rule-1.9 {codes that span less than the corners need are rejected} -body {
+        set problems [derive::rule_problems [corner_result typ [rows 41.6 0.2 8] fast_cold [rows 43.8 0.2 15]]]
+        lsearch -all -inline -glob $problems {*span*}
+    } -result {{typ: the codes span 3.00 GHz, short of the 3.50 GHz that a 2.20 GHz mid-code spread and the allowance need} {fast_cold: the codes span 3.00 GHz, short of the 3.50 GHz that a 2.20 GHz mid-code spread and the allowance need}}
+
+    test rule-1.10 {spare codes crowded at the top end are rejected} -body {
+        set problems [derive::rule_problems [corner_result typ [rows 43.5 0.34 9.5] fast_cold [rows 44.5 0.34 13]]]
+        lsearch -inline -glob $problems {the spare codes*}
+    } -result {the spare codes are unbalanced by 6.76 codes (extracted low pick 8.53, schematic high pick 13.24)}
 
     # Finding 1 of the design review: the 50 ohm filter whose pick runs to the end code
 
@@ -406,26 +485,27 @@ namespace eval ::bitra_derive_test {
     } -result {1 1 1}
 
     test review-1.3 {the tester rule rejects it, naming the corner, both codes and the centre} -body {
-        set result [dict create target 40.0 typ [dict create rows $review_rows \
-            pick [derive::pick_check $review_rows 40.0] reach [derive::reaches $review_rows 40.0]]]
+        set result [dict create target 40.0 extraction_ghz 0.0 typ [derive::corner_entry $review_rows 40.0 0.0 0.0]]
         set problems [derive::rule_problems $result]
-        set named [regexp {^cap typ: the picked code is not the code centred nearest 40.0 GHz \(picked code 15, nearest code (\d+), picked centre ([0-9.]+) GHz\)$} \
+        set named [regexp {^typ: the picked code is not the code centred nearest 40.0 GHz \(picked code 15, nearest code (\d+), picked centre ([0-9.]+) GHz\)$} \
                        [lindex $problems 0] -> nearest centre]
-        list [llength $problems] $named [expr {$nearest != 15}] \
+        list $named [expr {$nearest != 15}] \
             [expr {$centre eq [format %.2f [lindex $review_rows 15 1]]}] \
-            [string match {cap typ: the picked code lies outside codes 1 to 14 *} [lindex $problems 1]] \
-            [string match {cap typ: the picked centre is more than 0.45 GHz from 40.0 GHz *} [lindex $problems 2]]
-    } -result {3 1 1 1 1 1}
+            [string match {typ: the picked code lies outside codes 2 to 13 *} [lindex $problems 1]] \
+            [string match {typ: the picked code is centred more than 0.45 GHz from 40.0 GHz *} [lindex $problems 2]]
+    } -result {1 1 1 1 1}
 
     test review-1.4 {derive.tcl sizes the review design on 50 ohm ports, rejects it and writes nothing} -body {
         set design [scratch [join [list \
             "set zero_ghz 64" "set target_ghz 40" "set mid_ghz 40" "set c2 40e-15" "set l_ratio 3.984" "set c1 47.2e-15" \
             "set w0 1e-6" "set branch_q_min 10" "set rh 1e15" "set c_wire 0" "set inductor_q 15" "set inductor_q_ghz 40" \
-            [list set ports [file join $cases ports_50ohm.txt]] [list set switch [file join $cases switch_ideal.txt]]] \n]]
+            "set msb_scale 1.0" "set extraction_ghz 0.0" "set min_lead_db 0.0" \
+            [list set corners [list typ [list cap 1.0 res 1.0 ports_off [file join $cases ports_50ohm.txt] \
+                ports_on [file join $cases ports_50ohm.txt] switch [file join $cases switch_ideal.txt]]]]] \n]]
         set out [scratch ""]
         set code [catch {exec [info nameofexecutable] [file join $project_root scripts derive.tcl] \
                              --design $design --out $out} message]
-        list $code [string match {*design rejected:*cap typ: the picked code is not the code centred nearest 40 GHz (picked code 15, nearest code *, picked centre * GHz)*} $message] \
+        list $code [string match {*design rejected:*typ: the picked code is not the code centred nearest 40 GHz (picked code 15, nearest code *, picked centre * GHz)*} $message] \
             [file size $out]
     } -result {1 1 0}
 
@@ -440,7 +520,7 @@ namespace eval ::bitra_derive_test {
     test generate-1.2 {the written cap_cmim values follow from their rounded sides} -body {
         set text [read_text [file join $project_root circuits filter_values.spice]]
         set worst 0.0
-        foreach name {c1 c2 cpf cu} {
+        foreach name {c1 c2 cpf cu cu3} {
             if {![regexp "\\.param bitra_$name=(\\S+)" $text -> value]
                 || ![regexp "\\.param bitra_${name}_w=(\\S+)" $text -> side]} {
                 error "bitra_$name or its side is missing"

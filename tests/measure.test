@@ -400,8 +400,9 @@ namespace eval ::bitra::measure::test {
     }
 
     proc Confirm {readings picked predicted rows {response 10.0} args} {
+        set drift [dict map {code value} $rows {expr {0.002}}]
         confirm $readings $picked -band 0.1 -predicted $predicted -rows $rows \
-            -response $response -minimum 5.0 {*}$args
+            -response $response -minimum 5.0 -drift $drift -resolution 0.0001 {*}$args
     }
 
     test measure-confirm-1 {both neighbours clearly below, the lower one closer} -body {
@@ -497,7 +498,8 @@ namespace eval ::bitra::measure::test {
     } -returnCodes error -result {confirm: picked code 16 is outside 0 to 15}
 
     test measure-confirm-24 {a missing tie band fails} -body {
-        confirm {6 9.00 7 10.00 8 9.00} 7 -predicted {6 1 8 1} -rows {6 1 8 1} -response 10 -minimum 5
+        confirm {6 9.00 7 10.00 8 9.00} 7 -predicted {6 1 8 1} -rows {6 1 8 1} -response 10 -minimum 5 \
+            -drift {6 0 8 0} -resolution 0
     } -returnCodes error -result {confirm: option -band is missing}
 
     test measure-confirm-25 {a garbled response fails} -body {
@@ -505,8 +507,34 @@ namespace eval ::bitra::measure::test {
     } -returnCodes error -result {confirm: response to the tone "ten" is not a number}
 
     test measure-confirm-26 {a negative tie band fails} -body {
-        confirm {6 9.00 7 10.00 8 9.00} 7 -band -0.1 -predicted {6 1 8 1} -rows {6 1 8 1} -response 10 -minimum 5
+        confirm {6 9.00 7 10.00 8 9.00} 7 -band -0.1 -predicted {6 1 8 1} -rows {6 1 8 1} -response 10 -minimum 5 \
+            -drift {6 0 8 0} -resolution 0
     } -returnCodes error -result {confirm: tie band -0.1 is negative}
+
+    test measure-confirm-27 {a lower lead still drifting by a tenth of the band is a miss} -body {
+        Fields [confirm {6 9.50 7 10.00 8 9.50} 7 -band 0.1 -predicted {6 0.5 8 0.5} -rows {6 1 8 1} \
+            -response 10 -minimum 5 -drift {6 -0.012 8 0.002} -resolution 0.001] confirmed misses
+    } -result {0 {{the lead over code 6 drifts by -0.0120 mV, not below 0.0100 mV}}}
+
+    test measure-confirm-28 {the same drift at the upper lead is a miss} -body {
+        Fields [confirm {6 9.50 7 10.00 8 9.50} 7 -band 0.1 -predicted {6 0.5 8 0.5} -rows {6 1 8 1} \
+            -response 10 -minimum 5 -drift {6 0.002 8 0.012} -resolution 0.001] confirmed
+    } -result 0
+
+    test measure-confirm-29 {drift just under a tenth of the band is settled} -body {
+        Fields [confirm {6 9.50 7 10.00 8 9.50} 7 -band 0.1 -predicted {6 0.5 8 0.5} -rows {6 1 8 1} \
+            -response 10 -minimum 5 -drift {6 -0.0099 8 0.0099} -resolution 0.001] confirmed
+    } -result 1
+
+    test measure-confirm-30 {a bench resolution coarser than a tenth of the band is a miss} -body {
+        Fields [confirm {6 9.50 7 10.00 8 9.50} 7 -band 0.1 -predicted {6 0.5 8 0.5} -rows {6 1 8 1} \
+            -response 10 -minimum 5 -drift {6 0.0 8 0.0} -resolution 0.02] confirmed misses
+    } -result {0 {{the bench resolves 0.0200 mV, not below 0.0100 mV}}}
+
+    test measure-confirm-31 {a missing lead drift fails} -body {
+        confirm {6 9.50 7 10.00 8 9.50} 7 -band 0.1 -predicted {6 0.5 8 0.5} -rows {6 1 8 1} \
+            -response 10 -minimum 5 -drift {8 0.0} -resolution 0.001
+    } -returnCodes error -result {confirm: no lead drift at code 6, a neighbour of 7}
 
     # Worse of two figures
 

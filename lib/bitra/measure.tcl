@@ -363,7 +363,8 @@ proc bitra::measure::neighbours {code count} {
 # the AC search also predicts a lead within the band and the neighbour's own
 # code meets every trimmed-code row, so the production tester may keep either.
 # The picked reading must rise with the tone by the detector's minimum, or a
-# dead detector would read three ties.
+# dead detector would read three ties. Each lead must have settled, and the
+# bench must resolve, to a tenth of the band.
 proc bitra::measure::confirm {readings picked args} {
     variable codes
     set options [dict create -count $codes]
@@ -371,12 +372,12 @@ proc bitra::measure::confirm {readings picked args} {
         Fail confirm "options must come in pairs, not \"$args\""
     }
     foreach {name value} $args {
-        if {$name ni {-band -predicted -rows -response -minimum -count}} {
+        if {$name ni {-band -predicted -rows -response -minimum -drift -resolution -count}} {
             Fail confirm "unknown option $name"
         }
         dict set options $name $value
     }
-    foreach name {-band -predicted -rows -response -minimum} {
+    foreach name {-band -predicted -rows -response -minimum -drift -resolution} {
         if {![dict exists $options $name]} {
             Fail confirm "option $name is missing"
         }
@@ -389,6 +390,9 @@ proc bitra::measure::confirm {readings picked args} {
     set minimum [Number confirm "minimum response" [dict get $options -minimum]]
     set predicted [CodeValues confirm "predicted lead" [dict get $options -predicted]]
     set rows [CodeValues confirm "row verdict" [dict get $options -rows]]
+    set drift [CodeValues confirm "lead drift" [dict get $options -drift]]
+    set resolution [Number confirm resolution [dict get $options -resolution]]
+    set settled [expr {$band / 10.0}]
     set levels [CodeValues confirm reading $readings]
 
     set count [Count confirm "code count" [dict get $options -count] 2]
@@ -405,13 +409,17 @@ proc bitra::measure::confirm {readings picked args} {
     set ties {}
     set misses {}
     foreach code [neighbours $picked $count] {
-        foreach {table what} [list $levels reading $predicted "predicted lead" $rows "row verdict"] {
+        foreach {table what} [list $levels reading $predicted "predicted lead" $rows "row verdict" $drift "lead drift"] {
             if {![dict exists $table $code]} {
                 Fail confirm "no $what at code $code, a neighbour of $picked"
             }
         }
         set difference [expr {$top - [dict get $levels $code]}]
         dict set lead $code $difference
+        if {abs([dict get $drift $code]) >= $settled} {
+            lappend misses [format "the lead over code %d drifts by %.4f mV, not below %.4f mV" \
+                $code [dict get $drift $code] $settled]
+        }
         if {$difference > $band} {
             continue
         }
@@ -427,6 +435,9 @@ proc bitra::measure::confirm {readings picked args} {
         if {[dict get $rows $code] ni {1 1.0}} {
             lappend misses "code $code ties with the pick and misses a trimmed-code row"
         }
+    }
+    if {abs($resolution) >= $settled} {
+        lappend misses [format "the bench resolves %.4f mV, not below %.4f mV" $resolution $settled]
     }
     if {$response < $minimum} {
         lappend misses [format "the picked reading rises by %.4f mV with the tone, below %.4f mV" $response $minimum]

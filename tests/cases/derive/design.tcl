@@ -30,8 +30,25 @@ set c_wire 4e-15
 set inductor_q 15
 set inductor_q_ghz 40
 
-set ports ports_typ.txt
-set switch switch_typ.txt
+# Corners: the cap_cmim and rhigh scales of the filter's own devices, and the
+# port and switch tables that benches/ports.tcl writes at that corner
+set corners {
+    typ       {cap 1.0 res 1.0  ports_off ports_typ_off.txt       ports_on ports_typ_on.txt       switch switch_typ.txt}
+    slow_cold {cap 1.1 res 1.25 ports_off ports_slow_cold_off.txt ports_on ports_slow_cold_on.txt switch switch_slow_cold.txt}
+    slow_hot  {cap 1.1 res 1.25 ports_off ports_slow_hot_off.txt  ports_on ports_slow_hot_on.txt  switch switch_slow_hot.txt}
+    fast_cold {cap 0.9 res 0.75 ports_off ports_fast_cold_off.txt ports_on ports_fast_cold_on.txt switch switch_fast_cold.txt}
+}
+
+# Extraction allowance
+# The drawn core adds wiring and cap_cmim bottom-plate capacitance to every
+# resonator and bank node beyond the 4 fF wire estimate. About 1 % more
+# resonator capacitance moves every centre down by 0.2 GHz, so 0.6 GHz allows
+# for 3 %. It is renewed from the extracted core.
+set extraction_ghz 0.6
+
+# A pick that leads a neighbour by less than this may swap with it in the
+# detector, so both codes must pass (about 0.1 mV on a 10 mV reading)
+set min_lead_db 0.05
 
 # MSB unit side as a share of the unit, for a binary MSB step
 set msb_scale 1.0
