@@ -18,8 +18,10 @@ xlb in_m b1 bitra_ind l=300p
 * Lsh returns the base to the mirror and trims the match
 xlsh b1 vb1 bitra_ind l=2n
 xle e1 e1_dc bitra_ind l=20p
-* Ld1 tunes out the collector and the bank's shunt near 40 GHz
-xld1 c2 vdd bitra_ind l=203p
+* Ld1 tunes the collector and the bank's shunt well above the band. The tank's rising
+* gain lifts every code's chain centre onto the code that the detector picks, which
+* the coupling through the banks would otherwise pull a code or two higher.
+xld1 c2 vdd bitra_ind l=120p
 .ends bitra_stage1_inductors
 
 * BCSRR inductors, sized with C2 by scripts/derive.tcl

@@ -4,17 +4,17 @@
 xcpf top bot cap_cmim w={bitra_cpf_w} l={bitra_cpf_w}
 
 * binary branches: a unit group on each side of the switch
+* bits 1 to 3 have their own unit sides, which derive.tcl sets so that every step is near binary
 * the caps keep both switch junctions off the ports, so an open branch loads each port with less than its own unit
 xcut0 top x0 cap_cmim w={bitra_cu_w} l={bitra_cu_w} m=1
 xsw0 x0 y0 t0 vss bitra_trim_switch fingers=1
 xcub0 y0 bot cap_cmim w={bitra_cu_w} l={bitra_cu_w} m=1
-xcut1 top x1 cap_cmim w={bitra_cu_w} l={bitra_cu_w} m=2
+xcut1 top x1 cap_cmim w={bitra_cu1_w} l={bitra_cu1_w} m=2
 xsw1 x1 y1 t1 vss bitra_trim_switch fingers=2
-xcub1 y1 bot cap_cmim w={bitra_cu_w} l={bitra_cu_w} m=2
-xcut2 top x2 cap_cmim w={bitra_cu_w} l={bitra_cu_w} m=4
+xcub1 y1 bot cap_cmim w={bitra_cu1_w} l={bitra_cu1_w} m=2
+xcut2 top x2 cap_cmim w={bitra_cu2_w} l={bitra_cu2_w} m=4
 xsw2 x2 y2 t2 vss bitra_trim_switch fingers=4
-xcub2 y2 bot cap_cmim w={bitra_cu_w} l={bitra_cu_w} m=4
-* the MSB units have their own side, which derive.tcl sets for a binary step
+xcub2 y2 bot cap_cmim w={bitra_cu2_w} l={bitra_cu2_w} m=4
 xcut3 top x3 cap_cmim w={bitra_cu3_w} l={bitra_cu3_w} m=8
 xsw3 x3 y3 t3 vss bitra_trim_switch fingers=8
 xcub3 y3 bot cap_cmim w={bitra_cu3_w} l={bitra_cu3_w} m=8

@@ -241,7 +241,7 @@ namespace eval ::bitra_derive_test {
             set y [expr {4 + 2*$i}]
             set width [expr {[dict get $model w0_um]*(1 << $i)}]
             set state [expr {($code >> $i) & 1 ? "on" : "off"}]
-            set units [expr {$i == 3 ? 8.0*[dict get $model msb_scale] : double(1 << $i)}]
+            set units [expr {[lindex [dict get $model unit_scales] $i]*(1 << $i)}]
             foreach quantity {gt ct gx cx gy cy} {
                 set $quantity [expr {$width*[dict get $switch ${state}_${quantity}_$i]}]
             }
@@ -499,7 +499,7 @@ namespace eval ::bitra_derive_test {
         set design [scratch [join [list \
             "set zero_ghz 64" "set target_ghz 40" "set mid_ghz 40" "set c2 40e-15" "set l_ratio 3.984" "set c1 47.2e-15" \
             "set w0 1e-6" "set branch_q_min 10" "set rh 1e15" "set c_wire 0" "set inductor_q 15" "set inductor_q_ghz 40" \
-            "set msb_scale 1.0" "set extraction_ghz 0.0" "set min_lead_db 0.0" \
+            "set unit_scales {1.0 1.0 1.0 1.0}" "set extraction_ghz 0.0" "set min_lead_db 0.0" \
             [list set corners [list typ [list cap 1.0 res 1.0 ports_off [file join $cases ports_50ohm.txt] \
                 ports_on [file join $cases ports_50ohm.txt] switch [file join $cases switch_ideal.txt]]]]] \n]]
         set out [scratch ""]
@@ -520,7 +520,7 @@ namespace eval ::bitra_derive_test {
     test generate-1.2 {the written cap_cmim values follow from their rounded sides} -body {
         set text [read_text [file join $project_root circuits filter_values.spice]]
         set worst 0.0
-        foreach name {c1 c2 cpf cu cu3} {
+        foreach name {c1 c2 cpf cu cu1 cu2 cu3} {
             if {![regexp "\\.param bitra_$name=(\\S+)" $text -> value]
                 || ![regexp "\\.param bitra_${name}_w=(\\S+)" $text -> side]} {
                 error "bitra_$name or its side is missing"

@@ -9,6 +9,8 @@ namespace eval bitra::bench {
 
     variable codes 16
     variable cpu ""
+    # macro: bitra with the controller's buffers; core: bitra_core alone
+    variable target macro
     variable here [file dirname [file normalize [info script]]]
 }
 
@@ -100,12 +102,18 @@ proc bitra::bench::Write {path text} {
 # project's own files.
 
 proc bitra::bench::deck_head {title} {
+    variable target
     set root [root]
-    list "* $title" \
+    set lines [list "* $title" \
         ".include \"[env SIGNOFF_HEADER]\"" \
         ".include \"[env SIGNOFF_NETLIST]\"" \
-        ".include \"$root/circuits/bitra.spice\"" \
-        ".include \"$root/circuits/ctrl_io.spice\""
+        ".include \"$root/circuits/bitra.spice\""]
+    if {$target eq "core"} {
+        lappend lines ".include \"$root/circuits/bias.spice\""
+    } else {
+        lappend lines ".include \"$root/circuits/ctrl_io.spice\""
+    }
+    return $lines
 }
 
 # Deck head for a run outside signoff (tests and port tables)
@@ -141,6 +149,10 @@ proc bitra::bench::kit_head {title folder {process tt} {passive typ} {hbt typ} {
 # Supplies, reference, macro and trim drivers, and the code as DC levels
 
 proc bitra::bench::fixture {} {
+    variable target
+    if {$target eq "core"} {
+        return [list ".include \"[root]/benches/core_fixture.spice\""]
+    }
     list ".include \"[root]/benches/fixture.spice\""
 }
 

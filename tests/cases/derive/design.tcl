@@ -4,9 +4,10 @@
 set zero_ghz 64
 set target_ghz 40
 
-# Code 8 is centred a little below the target, because the cap corners move
-# the centres up further at bcs (+1.4 GHz) than down at wcs (-1.2 GHz)
-set mid_ghz 39.8
+# Centre of code 8 at typical. It places the codes so that the spare codes
+# balance between the extracted slow_hot pick and the schematic fast_cold
+# pick, which derive.tcl reports.
+set mid_ghz 39.85
 
 # Resonator. C2 and L1/L2 fix L1 + L2 through eq. (6). A small C1 with L1
 # above L2 leaves most of the odd-mode capacitance to the banks, so Cp has the
@@ -50,5 +51,7 @@ set extraction_ghz 0.6
 # detector, so both codes must pass (about 0.1 mV on a 10 mV reading)
 set min_lead_db 0.05
 
-# MSB unit side as a share of the unit, for a binary MSB step
-set msb_scale 1.0
+# Unit of each bank bit as a share of bit 0's. The wider switches of the
+# upper bits carry less junction capacitance per um, so their branches are
+# heavier than binary; these shares bring every step near binary.
+set unit_scales {1.0 0.88 0.88 0.85}
