@@ -17,14 +17,16 @@ check-filter:
 	$(TCLSH) scripts/derive.tcl --out build/derive/filter_values.spice --report build/derive/report.txt
 	cmp build/derive/filter_values.spice circuits/filter_values.spice
 
-# Block AC runs that give derive.tcl its port tables (typical corner)
+# Block AC runs that give derive.tcl its port and switch tables at every corner
+CORNERS := typ slow_cold slow_hot fast_cold
+PORT_TABLES := $(foreach corner,$(CORNERS),ports_$(corner)_off.txt ports_$(corner)_on.txt switch_$(corner).txt)
+
 ports:
 	$(TCLSH) benches/ports.tcl
 
 check-ports:
 	$(TCLSH) benches/ports.tcl --out build/ports/check
-	cmp build/ports/check/ports_typ.txt tests/cases/derive/ports_typ.txt
-	cmp build/ports/check/switch_typ.txt tests/cases/derive/switch_typ.txt
+	for table in $(PORT_TABLES); do cmp build/ports/check/$$table tests/cases/derive/$$table || exit 1; done
 
 test: rtl
 	$(TCLSH) tests/all.tcl

@@ -18,22 +18,13 @@ if {[llength $argv] == 2 && [lindex $argv 0] eq "--out"} {
 set folder [file join $root build ports]
 file mkdir $folder $out
 
-# The corners of signoff/bitra.limits.toml:
-# process, passive and HBT models, temperature, vdd and vdig
-set corners {
-    typ       {tt typ typ  27 1.8  1.2}
-    slow_cold {ss wcs wcs -40 1.71 1.08}
-    slow_hot  {ss wcs wcs  85 1.71 1.08}
-    fast_cold {ff bcs bcs -40 1.89 1.32}
-}
-
 proc head {title corner} {
-    global folder corners
-    bitra::bench::kit_head "$title, $corner" $folder {*}[dict get $corners $corner]
+    global folder
+    bitra::bench::corner_head $title $folder $corner
 }
 
-foreach corner [dict keys $corners] {
-    set vdig [lindex [dict get $corners $corner] 5]
+foreach corner [dict keys $bitra::bench::corners] {
+    set vdig [lindex [dict get $bitra::bench::corners $corner] 5]
 
     # Stages
     # Stage 1 is seen from node c2 with its tank and input match, the source at

@@ -75,3 +75,32 @@ At bcs no code from 1 to 14 reached 40 GHz. With C2 = 65 fF, L1 = 117 pH and
 19 fF units the range is 3.4 GHz, and code 8 is centred at 39.8 GHz to share
 the asymmetric shift between the two corners. The margin is still thin: the
 picked code leads its neighbour by 0.004 dB at bcs in derive.tcl.
+
+Range used up by the corners
+----------------------------
+With port tables at every corner instead of typical ones, the first design
+(Cpf = 95 fF, 19 fF units) spanned only 3.4 GHz, while code 8 moved by
+3.35 GHz over the corners. fast_cold picked end code 15 and slow_hot had one
+code above 40 GHz. This is finding 11. derive.tcl now asks for a span of at
+least 1.25 times the mid-code spread plus the extraction allowance, and for
+the pick within codes 2 to 13 at every corner, schematic and extracted.
+
+Wider range pulled the pick off the centred code
+------------------------------------------------
+A smaller fixed Cp gives the range (4.4 to 6 GHz for Cpf of 18 to 30 fF),
+but the banks then leave saturation. The 40 GHz gain rose with the code and
+the detector's pick sat two to four codes above the code centred on 40 GHz.
+No choice of C2, L1/L2 or Cpf alone held both the span and the pick. Ld1 was
+cut from 203 pH to 120 pH, which tunes the stage 1 tank well above the band.
+Its rising gain lifts every code's chain centre, so the code centred on 40 GHz
+is again the one that the detector picks, with Cpf = 43 fF and a span of 5.2
+to 5.5 GHz. The chain's S21 rose as well (26.7 dB at typical, 21.3 dB at
+slow_hot), because the less saturated bank loses less.
+
+Upper bank bits heavier than binary
+-----------------------------------
+With one unit size for every bit, the steps where bits 1, 2 and 3 switch on
+were 0.46 to 0.48 GHz against a mean of 0.34 GHz. The wider switches of the
+upper bits have less junction capacitance per um, so their branches add more
+than their binary share. Bits 1 and 2 now use units of 0.88 and the MSB 0.85
+of bit 0's, and every step lies between 0.25 and 0.47 GHz at every corner.

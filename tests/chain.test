@@ -16,35 +16,35 @@ namespace eval ::bitra_chain_test {
     variable folder [file join $root build chain]
     file mkdir $folder
 
-    # The chain at typical: the whole macro with its detector disabled, the
+    # The chain at one corner: the whole macro with its detector disabled, the
     # codes through the trim buffers, S21 from 30 to 50 GHz in 0.1 GHz steps
-    proc ngspice_centres {} {
+    proc ngspice_centres {corner} {
         variable folder
-        set lines [bitra::bench::kit_head "BITRA chain AC against derive.tcl" $folder]
+        set lines [bitra::bench::corner_head "BITRA chain AC against derive.tcl" $folder $corner]
         lappend lines {*}[bitra::bench::fixture] {*}[bitra::bench::code_sources] \
             "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50" "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50" \
             ".control" "set wr_singlescale" "set wr_vecnames"
         for {set code 0} {$code < 16} {incr code} {
             lappend lines "alterparam code = $code" "reset" "sp lin 201 30e9 50e9" \
-                "let s21db = db(s_2_1)" "wrdata chain_$code.data s21db" "destroy all"
+                "let s21db = db(s_2_1)" "wrdata chain_${corner}_$code.data s21db" "destroy all"
         }
         lappend lines ".endc" ".end"
-        bitra::bench::Write [file join $folder chain.sp] [join $lines \n]
-        bitra::bench::run [file join $folder chain.sp] [file join $folder chain.log]
+        bitra::bench::Write [file join $folder chain_$corner.sp] [join $lines \n]
+        bitra::bench::run [file join $folder chain_$corner.sp] [file join $folder chain_$corner.log]
         set centres {}
         for {set code 0} {$code < 16} {incr code} {
-            set table [bitra::measure::read_table [file join $folder chain_$code.data]]
+            set table [bitra::measure::read_table [file join $folder chain_${corner}_$code.data]]
             set freqs [lmap hertz [bitra::measure::column $table frequency] {expr {$hertz/1e9}}]
             lappend centres [dict get [bitra::measure::peak $freqs [bitra::measure::column $table s21db]] x]
         }
         return $centres
     }
 
-    # derive.tcl's network with the committed values
-    proc derive_centres {} {
+    # derive.tcl's network with the committed values, detector off
+    proc derive_centres {corner} {
         variable root
         set text [bitra::bench::Read [file join $root circuits filter_values.spice]]
-        foreach name {c1 c2 cpf cu w0 l1 l2} {
+        foreach name {c1 c2 cpf cu cu1 cu2 cu3 w0 l1 l2} {
             if {![regexp "\\.param bitra_$name=(\\S+)" $text -> $name]} {
                 error "bitra_$name is missing from circuits/filter_values.spice"
             }
@@ -55,23 +55,27 @@ namespace eval ::bitra_chain_test {
         dict set model c2 $c2
         set model [derive::with_inductors $model $l1 $l2]
         set model [derive::with_bank $model $cpf $cu]
+        dict set model unit_scales [list 1.0 [expr {$cu1/$cu}] [expr {$cu2/$cu}] [expr {$cu3/$cu}]]
         dict set model w0_um [expr {$w0*1e6}]
-        lmap row [derive::sweep $model 1.0] {lindex $row 1}
+        set model [derive::corner_model $model $corner off]
+        lmap row [derive::sweep $model [dict get $model corners $corner cap]] {lindex $row 1}
     }
 
-    test chain-1.1 {every code's chain centre agrees with derive.tcl within 0.2 GHz at typical} -body {
-        set worst 0.0
-        set table {}
-        foreach measured [ngspice_centres] predicted [derive_centres] {
-            set worst [expr {max($worst, abs($measured - $predicted))}]
-            lappend table [format "%.2f/%.2f" $measured $predicted]
-        }
-        puts [format "chain against derive.tcl, worst %.3f GHz: %s" $worst $table]
-        if {$worst > 0.2} {
-            error [format "worst difference %.3f GHz (ngspice/derive per code: %s)" $worst $table]
-        }
-        expr {$worst <= 0.2}
-    } -result 1
+    foreach corner [dict keys $bitra::bench::corners] {
+        test chain-$corner {every code's chain centre agrees with derive.tcl within 0.2 GHz} -body {
+            set worst 0.0
+            set table {}
+            foreach measured [ngspice_centres $corner] predicted [derive_centres $corner] {
+                set worst [expr {max($worst, abs($measured - $predicted))}]
+                lappend table [format "%.2f/%.2f" $measured $predicted]
+            }
+            puts [format "chain against derive.tcl at %s, worst %.3f GHz: %s" $corner $worst $table]
+            if {$worst > 0.2} {
+                error [format "worst difference %.3f GHz (ngspice/derive per code: %s)" $worst $table]
+            }
+            expr {$worst <= 0.2}
+        } -result 1
+    }
 
     cleanupTests
 }

@@ -361,6 +361,10 @@ namespace eval ::bitra_derive_test {
         derive::load_design [scratch [regsub {ports_on ports_slow_hot_on.txt } $text ""]]
     } -returnCodes error -match glob -result {*corner slow_hot has no ports_on}
 
+    test input-1.11 {unit scales whose bit 0 is not 1.0 fail} -body {
+        derive::load_design [scratch "[read_text [file join $cases design.tcl]]\nset unit_scales {0.9 0.88 0.88 0.85}\n"]
+    } -returnCodes error -match glob -result {design parameter unit_scales must hold four scales, the first 1.0*}
+
     test input-1.10 {a garbled extraction allowance fails} -body {
         derive::load_design [scratch "[read_text [file join $cases design.tcl]]\nset extraction_ghz 0.6GHz\n"]
     } -returnCodes error -match glob -result {design parameter extraction_ghz must be zero or a positive number*}
@@ -429,14 +433,14 @@ namespace eval ::bitra_derive_test {
         lset close 6 2 [expr {[lindex $close 7 2] - 0.02}]
         lassign [derive::pick_check $close 40.0 0.05] picked nearest centre problems
         list $picked $problems
-    } -result {7 {{code 6, which may swap with the pick, is centred more than 0.45 GHz from 40 GHz}}}
+    } -result {7 {{code 6, which may swap with the pick, is centred more than 0.45 GHz from 40.0 GHz}}}
 
     test rule-1.5 {a neighbour within the minimum lead must pass too, above the pick} -body {
         set close [rows 43.5 0.5 7]
         lset close 8 2 [expr {[lindex $close 7 2] - 0.02}]
         lassign [derive::pick_check $close 40.0 0.05] picked nearest centre problems
         list $picked $problems
-    } -result {7 {{code 8, which may swap with the pick, is centred more than 0.45 GHz from 40 GHz}}}
+    } -result {7 {{code 8, which may swap with the pick, is centred more than 0.45 GHz from 40.0 GHz}}}
 
     test rule-1.6 {a lead above the minimum makes no candidate of the neighbour} -body {
         set clear [rows 43.5 0.5 7]

@@ -132,6 +132,25 @@ proc bitra::bench::spiceinit {folder} {
     set ::env(SPICE_USERINIT_DIR) $folder
 }
 
+# The corners of signoff/bitra.limits.toml for runs outside signoff:
+# process, passive and HBT models, temperature, vdd and vdig
+namespace eval bitra::bench {
+    variable corners {
+        typ       {tt typ typ  27 1.8  1.2}
+        slow_cold {ss wcs wcs -40 1.71 1.08}
+        slow_hot  {ss wcs wcs  85 1.71 1.08}
+        fast_cold {ff bcs bcs -40 1.89 1.32}
+    }
+}
+
+proc bitra::bench::corner_head {title folder corner} {
+    variable corners
+    if {![dict exists $corners $corner]} {
+        Fail "unknown corner $corner"
+    }
+    kit_head "$title, $corner" $folder {*}[dict get $corners $corner]
+}
+
 proc bitra::bench::kit_head {title folder {process tt} {passive typ} {hbt typ} {temp 27} {vdd 1.8} {vdig 1.2}} {
     set kit $::env(PDK_ROOT)/ihp-sg13g2
     set models $kit/libs.tech/ngspice/models

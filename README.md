@@ -50,6 +50,29 @@ of 0.32 mV and a resolution of 0.02 uV (the picked code rerun at half the
 grid). The misses, the unbuilt parts and their reasons are listed in
 signoff/pending, which CI prints.
 
+## Trim procedure
+
+The production tester trims each part in test mode. It applies a -30 dBm
+tone at 40 GHz to rf_in, writes each code with det_req set (5 bits at
+100 MHz, MSB first), waits for the detector to settle, and reads
+det_p - det_n. It keeps the code with the largest reading.
+
+| Quantity | Value | Reason |
+|---|---|---|
+| Tie band | 0.1 mV | the resolution of the production DC reading (three counts of a 16-bit converter on a 2 V range) |
+| Detector minimum response | 5 mV | the picked reading less the reading before the tone; a part below it has a dead or open detector and is rejected |
+| Read window | 5 ns, 200 periods of the tone | the bench's window; a production reading averages longer |
+
+Neighbouring codes can read the same, because 40 GHz may lie midway between
+two centres. A neighbour that reads within the tie band of the pick is a tie,
+and the tester may keep either code. The design therefore requires that a
+tied neighbour's code meets every trimmed-code row too (S21 at its centre,
+NF, S11 from 39 to 41 GHz and its centre within 0.6 GHz of 40 GHz), and that
+the AC search predicts a lead within the band as well. The tester bench
+checks both, and also that each lead has settled to a tenth of the band
+between the two halves of its read window and that the bench resolves a
+tenth of the band.
+
 ## Running it
 
 The main job, the production trim at the typical corner (about 8 minutes):
