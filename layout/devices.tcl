@@ -1,0 +1,293 @@
+# Shared placement procs for the BITRA core layout (Magic, ihp-sg13g2 tech)
+
+namespace eval bitra_layout {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable build [file join $root build layout]
+    variable grid 0.005
+    variable instances
+    array set instances {}
+    variable metals {metal1 metal2 metal3 metal4 metal5 metal6 metal7}
+    variable vias {via1 via2 via3 via4 via5 via6}
+    variable imported {}
+}
+
+# Filter values
+
+proc bitra_layout::read_values {path} {
+    set values [dict create]
+    set channel [open $path r]
+    while {[gets $channel line] >= 0} {
+        if {[regexp {^\s*\.param\s+(\w+)\s*=\s*(\S+)} $line -> name value]} {
+            dict set values $name [expr {double($value)}]
+        }
+    }
+    close $channel
+    if {[dict size $values] == 0} {
+        error "no .param lines in $path"
+    }
+    return $values
+}
+
+proc bitra_layout::snap {value} {
+    variable grid
+    set steps [expr {round($value / $grid)}]
+    return [format %.3f [expr {$steps * $grid}]]
+}
+
+# metres to um on the manufacturing grid
+proc bitra_layout::um {metres} {
+    return [snap [expr {$metres * 1e6}]]
+}
+
+# Cells and boxes
+
+proc bitra_layout::start_cell {name} {
+    cellname create $name
+    load $name
+    select clear
+    box values 0 0 0 0
+}
+
+proc bitra_layout::normal_box {x1 y1 x2 y2} {
+    return [list [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]]
+}
+
+proc bitra_layout::grow {box margin} {
+    lassign $box x1 y1 x2 y2
+    return [normal_box [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
+        [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
+}
+
+proc bitra_layout::centre {box} {
+    lassign $box x1 y1 x2 y2
+    return [list [snap [expr {($x1 + $x2) / 2.0}]] [snap [expr {($y1 + $y2) / 2.0}]]]
+}
+
+proc bitra_layout::paint_box {layer box} {
+    box values {*}[normal_box {*}$box]
+    paint $layer
+}
+
+# Orientations of getcell: 0 90 180 270 h v
+proc bitra_layout::rotate_point {orient x y} {
+    switch -- $orient {
+        0 {return [list $x $y]}
+        90 {return [list $y [expr {-$x}]]}
+        180 {return [list [expr {-$x}] [expr {-$y}]]}
+        270 {return [list [expr {-$y}] $x]}
+        h {return [list [expr {-$x}] $y]}
+        v {return [list $x [expr {-$y}]]}
+        default {error "unknown orientation $orient"}
+    }
+}
+
+proc bitra_layout::rotate_box {orient box} {
+    lassign $box x1 y1 x2 y2
+    lassign [rotate_point $orient $x1 $y1] ax ay
+    lassign [rotate_point $orient $x2 $y2] bx by
+    return [list [expr {min($ax, $bx)}] [expr {min($ay, $by)}] \
+        [expr {max($ax, $bx)}] [expr {max($ay, $by)}]]
+}
+
+# Place a cell with the lower left corner of its bounding box at x y.
+proc bitra_layout::place {cell name x y {orient 0}} {
+    variable instances
+    set parent [cellname list self]
+    load $cell
+    select top cell
+    set bounds [box values]
+    load $parent
+    select clear
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    getcell $cell $orient
+    identify $name
+    select clear
+    lassign [rotate_box $orient $bounds] rx1 ry1 rx2 ry2
+    set instances($parent/$name) [list $orient $bounds \
+        [expr {[snap $x] - $rx1}] [expr {[snap $y] - $ry1}]]
+    return [list [snap $x] [snap $y] [snap [expr {$x + $rx2 - $rx1}]] \
+        [snap [expr {$y + $ry2 - $ry1}]]]
+}
+
+# A box in the cell's own coordinates, moved to where instance name put it
+proc bitra_layout::to_parent {name box} {
+    variable instances
+    set parent [cellname list self]
+    lassign $instances($parent/$name) orient bounds dx dy
+    lassign [rotate_box $orient $box] x1 y1 x2 y2
+    return [normal_box [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
+        [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+proc bitra_layout::pins_to_parent {name pins} {
+    set placed [dict create]
+    dict for {pin spec} $pins {
+        set layer [lindex $spec 0]
+        dict set placed $pin [list $layer {*}[to_parent $name [lrange $spec 1 4]]]
+    }
+    return $placed
+}
+
+# Kit devices
+# Each returns a dict from terminal to {layer x1 y1 x2 y2} in the parent.
+
+proc bitra_layout::cap_cmim {name x y w l {orient 0}} {
+    set w [snap $w]
+    set l [snap $l]
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l \
+        wmax 75 lmax 75 nx 1 ny 1 dummy 0]
+    place $cell $name $x $y $orient
+    set hw [expr {$w / 2.0}]
+    set hl [expr {$l / 2.0}]
+    set pins [dict create \
+        top [list metal6 [expr {-$hw + 0.2}] [expr {-$hl + 0.2}] \
+            [expr {$hw - 0.2}] [expr {$hl - 0.2}]] \
+        bottom [list metal5 [expr {-$hw - 0.6}] [expr {-$hl - 0.6}] \
+            [expr {$hw + 0.6}] [expr {$hl + 0.6}]]]
+    return [pins_to_parent $name $pins]
+}
+
+# Poly resistors run along y; r1 is the top end, r2 the bottom end (metal2).
+proc bitra_layout::resistor {kind name x y w l {orient 0}} {
+    set w [snap $w]
+    set l [snap $l]
+    set cell [magic::gencell_makecell sg13g2::$kind w $w l $l m 1 nx 1 \
+        bar 0 guard 0 snake 0 dummy 0]
+    place $cell $name $x $y $orient
+    set hw [expr {$w / 2.0}]
+    set hl [expr {$l / 2.0}]
+    set pins [dict create \
+        r1 [list metal2 [expr {-$hw + 0.07}] [expr {$hl + 0.055}] \
+            [expr {$hw - 0.07}] [expr {$hl + 0.425}]] \
+        r2 [list metal2 [expr {-$hw + 0.07}] [expr {-$hl - 0.425}] \
+            [expr {$hw - 0.07}] [expr {-$hl - 0.055}]]]
+    return [pins_to_parent $name $pins]
+}
+
+proc bitra_layout::rppd {name x y w l {orient 0}} {
+    return [resistor rppd $name $x $y $w $l $orient]
+}
+
+proc bitra_layout::rhigh {name x y w l {orient 0}} {
+    return [resistor rhigh $name $x $y $w $l $orient]
+}
+
+# Magic's w is the width of one finger. Terminals are the generator's labels
+# (D0, S1, G0 ...) as points on metal1.
+proc bitra_layout::nmos {name x y w l fingers {orient 0}} {
+    set cell [magic::gencell_makecell sg13g2::sg13_lv_nmos w [snap $w] l [snap $l] \
+        nf $fingers m 1 guard 0]
+    place $cell $name $x $y $orient
+    set parent [cellname list self]
+    load $cell
+    select top cell
+    set pins [dict create]
+    foreach pin [findlabel -glob *] {
+        findlabel $pin
+        lassign [box values] px py
+        dict set pins $pin [list metal1 $px $py $px $py]
+    }
+    load $parent
+    select clear
+    return [pins_to_parent $name $pins]
+}
+
+# npn13G2 from the kit's KLayout PCell, one GDS per emitter count. Magic
+# keeps the cell's own layers (gds readonly), because its npn generator
+# draws layers that the kit's DRC deck refuses.
+proc bitra_layout::npn_cell {emitters} {
+    variable build
+    variable root
+    variable imported
+    set cell bitra_npn13G2_x$emitters
+    set folder [file join $build npn]
+    set gds [file join $folder $cell.gds]
+    set pinfile [file join $folder $cell.pins]
+    if {![file exists $gds] || ![file exists $pinfile]} {
+        file mkdir $folder
+        exec env KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+            klayout -zz -rd emitters=$emitters -rd cell=$cell -rd gds=$gds \
+            -rd pins=$pinfile -r [file join $root layout npn13g2.py] >@ stdout 2>@ stderr
+    }
+    if {[lsearch -exact $imported $cell] < 0} {
+        set parent [cellname list self]
+        gds readonly true
+        gds read $gds
+        load $parent
+        select clear
+        lappend imported $cell
+    }
+    set channel [open $pinfile r]
+    set pins [read $channel]
+    close $channel
+    return [list $cell $pins]
+}
+
+# Terminals c, b (metal1) and e (metal2)
+proc bitra_layout::npn {name x y emitters {orient 0}} {
+    lassign [npn_cell $emitters] cell pins
+    place $cell $name $x $y $orient
+    return [pins_to_parent $name $pins]
+}
+
+# Wires, vias and labels
+
+proc bitra_layout::wire {layer x1 y1 x2 y2} {
+    paint_box $layer [list $x1 $y1 $x2 $y2]
+    return [list $layer {*}[normal_box $x1 $y1 $x2 $y2]]
+}
+
+proc bitra_layout::level {layer} {
+    variable metals
+    set index [lsearch -exact $metals $layer]
+    if {$index < 0} {
+        error "not a metal: $layer"
+    }
+    return $index
+}
+
+# Stacked vias from metal lower to metal upper over the box. The metals are
+# drawn 0.06 um wider than the cuts for the 0.05 um via enclosure, and
+# metal6 0.4 um wider for the TopVia1 enclosure.
+proc bitra_layout::via {lower upper x1 y1 x2 y2} {
+    variable metals
+    variable vias
+    set from [level $lower]
+    set to [level $upper]
+    if {$from > $to} {
+        lassign [list $from $to] to from
+    }
+    set core [normal_box $x1 $y1 $x2 $y2]
+    for {set index $from} {$index <= $to} {incr index} {
+        set margin 0.06
+        if {$index == 5 || $index == 6} {
+            set margin 0.4
+        }
+        if {$index == 4 && $to >= 5} {
+            set margin 0.16
+        }
+        paint_box [lindex $metals $index] [grow $core $margin]
+    }
+    for {set index $from} {$index < $to} {incr index} {
+        paint_box [lindex $vias $index] $core
+    }
+    return $core
+}
+
+# A metal box with a port label on it
+proc bitra_layout::pin {name layer x1 y1 x2 y2} {
+    set area [normal_box $x1 $y1 $x2 $y2]
+    paint_box $layer $area
+    box values {*}$area
+    label $name c $layer
+    port make
+    return [list $layer {*}$area]
+}
+
+proc bitra_layout::write_gds {cell path} {
+    load $cell
+    select top cell
+    file mkdir [file dirname $path]
+    gds write $path
+}
