@@ -247,9 +247,19 @@ proc bitra_layout::level {layer} {
     return $index
 }
 
+# Widen a box about its centre to a minimum side
+proc bitra_layout::at_least {box side} {
+    lassign $box x1 y1 x2 y2
+    set grow_x [expr {max(0.0, ($side - ($x2 - $x1)) / 2.0)}]
+    set grow_y [expr {max(0.0, ($side - ($y2 - $y1)) / 2.0)}]
+    return [normal_box [expr {$x1 - $grow_x}] [expr {$y1 - $grow_y}] \
+        [expr {$x2 + $grow_x}] [expr {$y2 + $grow_y}]]
+}
+
 # Stacked vias from metal lower to metal upper over the box. The metals are
 # drawn 0.06 um wider than the cuts for the 0.05 um via enclosure, and
-# metal6 0.4 um wider for the TopVia1 enclosure.
+# metal6 0.4 um wider for the TopVia1 enclosure. A stack that reaches metal6
+# gets a core of at least 0.9 um, so that its metal6 meets the 1.64 um width.
 proc bitra_layout::via {lower upper x1 y1 x2 y2} {
     variable metals
     variable vias
@@ -259,6 +269,9 @@ proc bitra_layout::via {lower upper x1 y1 x2 y2} {
         lassign [list $from $to] to from
     }
     set core [normal_box $x1 $y1 $x2 $y2]
+    if {$to >= 5} {
+        set core [at_least $core 0.9]
+    }
     for {set index $from} {$index <= $to} {incr index} {
         set margin 0.06
         if {$index == 5 || $index == 6} {
@@ -290,4 +303,13 @@ proc bitra_layout::write_gds {cell path} {
     select top cell
     file mkdir [file dirname $path]
     gds write $path
+}
+
+# Substrate tie: contacts over the box, with its p+ active and metal1
+proc bitra_layout::ptap {x1 y1 x2 y2} {
+    set core [normal_box $x1 $y1 $x2 $y2]
+    paint_box ptap [grow $core 0.2]
+    paint_box metal1 [grow $core 0.06]
+    paint_box ptapc $core
+    return [list metal1 {*}[grow $core 0.06]]
 }
