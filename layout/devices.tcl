@@ -259,7 +259,8 @@ proc bitra_layout::at_least {box side} {
 # Stacked vias from metal lower to metal upper over the box. The metals are
 # drawn 0.06 um wider than the cuts for the 0.05 um via enclosure, and
 # metal6 0.4 um wider for the TopVia1 enclosure. A stack that reaches metal6
-# gets a core of at least 0.9 um, so that its metal6 meets the 1.64 um width.
+# gets a core of at least 0.9 um, so that its metal6 meets the 1.64 um width,
+# and one that reaches metal7 1.9 um, because TopVia2 cuts sit 0.5 um inside.
 proc bitra_layout::via {lower upper x1 y1 x2 y2} {
     variable metals
     variable vias
@@ -269,7 +270,9 @@ proc bitra_layout::via {lower upper x1 y1 x2 y2} {
         lassign [list $from $to] to from
     }
     set core [normal_box $x1 $y1 $x2 $y2]
-    if {$to >= 5} {
+    if {$to >= 6} {
+        set core [at_least $core 1.9]
+    } elseif {$to >= 5} {
         set core [at_least $core 0.9]
     }
     for {set index $from} {$index <= $to} {incr index} {

@@ -38,7 +38,8 @@ proc bitra_layout::draw_stage1 {values} {
     lassign [dict get $load r1] layer rx1 ry1 rx2 ry2
     via metal2 metal6 61.55 82.2 62.45 83.1
     wire metal2 $rx1 $ry1 $rx2 82.5
-    dict set ports vdd [pin vdd metal6 60 81.8 64 85.8]
+    wire metal6 54 81.8 62.85 83.5
+    dict set ports vdd [pin vdd metal6 54 81.8 58 85.8]
 
     # bias, return and ground pads
     dict set ports e1_dc [pin e1_dc metal6 2 2 10 10]

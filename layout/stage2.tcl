@@ -44,7 +44,7 @@ proc bitra_layout::draw_stage2 {values} {
     dict set ports rf_out [pin rf_out metal6 110.1 73.9 113.1 77.6]
 
     # supply, bias, return and ground pads
-    dict set ports vdd [pin vdd metal6 60 81.8 64 85.8]
+    dict set ports vdd [pin vdd metal6 54 81.8 58 85.8]
     dict set ports vb2 [pin vb2 metal6 52 2 60 10]
     dict set ports vcas [pin vcas metal6 {*}[lrange [dict get $core vcas] 1 4]]
     dict set ports vss [pin vss metal6 {*}[lrange [dict get $core vss] 1 4]]
