@@ -4,6 +4,7 @@ TCLSH ?= tclsh
 SIGNOFF ?= signoff
 
 include mk/rtl.mk
+include mk/layout.mk
 
 .PHONY: all filter check-filter check-ports test signoff tester ports detector clean
 

@@ -106,9 +106,37 @@ proc bitra_layout::route_across {from to middle} {
     wire $to_layer [expr {$middle - $half}] $tl [expr {($tx1 + $tx2) / 2.0}] $th
 }
 
+# A pin below metal6 leaves its block on its own layer through the nearer side,
+# and climbs to metal6 outside, so that the via stack cuts through nothing of
+# the block.
+proc bitra_layout::escape {spec blocks} {
+    lassign $spec layer px1 py1 px2 py2
+    if {$layer in {metal6 metal7}} {
+        return $spec
+    }
+    foreach bounds $blocks {
+        lassign $bounds bx1 by1 bx2 by2
+        if {$px1 >= $bx1 && $px2 <= $bx2 && $py1 >= $by1 && $py2 <= $by2} {
+            break
+        }
+    }
+    lassign [band $py1 $py2 $layer] low high
+    if {$px1 - $bx1 <= $bx2 - $px2} {
+        set outer [expr {$bx1 - 5.0}]
+        wire $layer $outer $low $px2 $high
+    } else {
+        set outer [expr {$bx2 + 5.0}]
+        wire $layer $px1 $low $outer $high
+    }
+    set middle [expr {($low + $high) / 2.0}]
+    set core [via $layer metal6 [expr {$outer - 0.5}] [expr {$middle - 0.5}] \
+        [expr {$outer + 0.5}] [expr {$middle + 0.5}]]
+    return [list metal6 {*}[grow $core 0.4]]
+}
+
 # Supply and bias rails on metal6 above and below the row, with metal7 drops
 # to every pin of the net
-proc bitra_layout::rails {pins row} {
+proc bitra_layout::rails {pins row blocks} {
     variable rails
     lassign $row left bottom right top
     set above [expr {$top + 8}]
@@ -125,7 +153,7 @@ proc bitra_layout::rails {pins row} {
         }
         dict set boxes $net [wire metal6 {*}$rail]
         foreach spec [dict get $pins $net] {
-            lassign $spec layer px1 py1 px2 py2
+            lassign [escape $spec $blocks] layer px1 py1 px2 py2
             lassign [band $px1 $px2 metal7] dx1 dx2
             if {$side eq "up"} {
                 set drop [list $dx1 $py1 $dx2 [lindex $rail 3]]
@@ -207,13 +235,15 @@ proc bitra_layout::draw_core {values circuits} {
 
     # supply and bias rails
     set row {1e9 1e9 -1e9 -1e9}
+    set blocks {}
     dict for {cell data} $placed {
+        lappend blocks [dict get $data bounds]
         lassign [dict get $data bounds] x1 y1 x2 y2
         lassign $row rx1 ry1 rx2 ry2
         set row [list [expr {min($rx1, $x1)}] [expr {min($ry1, $y1)}] \
             [expr {max($rx2, $x2)}] [expr {max($ry2, $y2)}]]
     }
-    set rail_boxes [rails $nets $row]
+    set rail_boxes [rails $nets $row $blocks]
 
     # core port labels, on a rail or on the first block pin of the net
     foreach port $core_ports {

@@ -1,0 +1,32 @@
+# Core layout: Magic on the kit's generators, then the resistor layer fix in KLayout
+
+MAGIC ?= magic
+KLAYOUT ?= klayout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT_DIR := build/layout
+LAYOUT_GDS := $(LAYOUT_DIR)/bitra_core.gds
+LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/*.py) \
+	circuits/bitra_core.spice circuits/stage1.spice circuits/filter.spice \
+	circuits/trim_bank.spice circuits/filter_values.spice circuits/stage2.spice \
+	circuits/detector.spice
+
+.PHONY: layout layout-png
+
+layout: $(LAYOUT_GDS)
+
+# The npn13G2 cells are regenerated with the rest, so a kit update reaches them.
+$(LAYOUT_GDS): $(LAYOUT_SOURCES)
+	rm -rf $(LAYOUT_DIR)
+	mkdir -p $(LAYOUT_DIR)
+	cd $(LAYOUT_DIR) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+		$(CURDIR)/layout/bitra_core.tcl < /dev/null > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd source=$(LAYOUT_DIR)/bitra_core_raw.gds \
+		-rd target=$@ -r layout/gds_fix.py
+
+layout-png: doc/bitra_core_layout.png
+
+doc/bitra_core_layout.png: $(LAYOUT_GDS) layout/layout_png.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd gds=$(LAYOUT_GDS) -rd png=$@ \
+		-rd width=1200 -rd height=520 -r layout/layout_png.py
