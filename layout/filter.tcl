@@ -1,0 +1,437 @@
+# Interstage filter layout: two trim banks mirrored about the resonator
+
+# Cap sides on a 10 nm step, because the generator grows the plate from its centre
+proc bitra_layout::side {values name} {
+    set metres [dict get $values $name]
+    return [format %.2f [expr {round($metres * 1e8) / 100.0}]]
+}
+
+proc bitra_layout::gate_cap_side {values fingers} {
+    set gate_um [expr {$fingers * [dict get $values bitra_w0] * 1e6}]
+    return [format %.2f [expr {round(sqrt($gate_um * 10 / 1.5) * 100) / 100.0}]]
+}
+
+# Branch unit arrays: nx by ny units of the branch side
+proc bitra_layout::branch_grid {bit} {
+    return [lindex {{1 1} {2 1} {2 2} {4 2}} $bit]
+}
+
+# One switch with its node biases. The x comb leaves upwards on metal3, the y
+# comb downwards, and the gate leaves the lower gate bar to the right on metal2.
+proc bitra_layout::bank_switch {bit xs ys w0 values} {
+    set fingers [expr {1 << $bit}]
+    set half_w [expr {$w0 / 2.0}]
+    set active [expr {$fingers * 0.255 + 0.15}]
+    set out [dict create]
+
+    set origin_x [expr {$xs - $active}]
+    set origin_y [expr {$ys - $half_w - 0.37}]
+    nmos xsw$bit $origin_x $origin_y $w0 0.13 $fingers
+
+    # gate bars over the finger pads
+    set first [expr {$xs - $fingers * 0.255 + 0.255}]
+    set last [expr {$xs + $fingers * 0.255 - 0.255}]
+    foreach sign {1 -1} {
+        set y1 [expr {$ys + $sign * ($half_w + 0.075)}]
+        set y2 [expr {$ys + $sign * ($half_w + 0.365)}]
+        set m1 [expr {$ys + $sign * ($half_w + 0.115)}]
+        set m2 [expr {$ys + $sign * ($half_w + 0.325)}]
+        wire metal1 [expr {$first - 0.215}] $m1 [expr {$last + 0.215}] $m2
+        wire metal2 [expr {$first - 0.3}] $y1 [expr {$last + 0.3}] $y2
+    }
+    set gate_x [expr {$xs + $active + 0.6}]
+    wire metal2 $last [expr {$ys - $half_w - 0.365}] [expr {$gate_x + 0.5}] \
+        [expr {$ys - $half_w - 0.075}]
+    dict set out gate_x [expr {$gate_x + 0.25}]
+    dict set out gate_top [expr {$ys - $half_w - 0.075}]
+
+    # drain and source combs
+    set strip_end [expr {$half_w - 0.135}]
+    set x_bar [list [expr {$ys + $half_w + 0.8}] [expr {$ys + $half_w + 2.0}]]
+    set y_bar [list [expr {$ys - $half_w - 2.0}] [expr {$ys - $half_w - 0.8}]]
+    set x_left [expr {$xs - 0.8}]
+    set x_right [expr {$xs + 0.8}]
+    set y_left $x_left
+    set y_right $x_right
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [expr {$xs + ($k - $fingers / 2.0) * 0.51}]
+        box values {*}[normal_box [expr {$x - 0.1}] [expr {$ys - $strip_end + 0.06}] \
+            [expr {$x + 0.1}] [expr {$ys + $strip_end - 0.06}]]
+        paint via2
+        if {$k % 2} {
+            wire metal3 [expr {$x - 0.1}] [expr {$ys - $strip_end}] [expr {$x + 0.1}] [lindex $x_bar 1]
+            set x_left [expr {min($x_left, $x - 0.1)}]
+            set x_right [expr {max($x_right, $x + 0.1)}]
+        } else {
+            wire metal3 [expr {$x - 0.1}] [lindex $y_bar 0] [expr {$x + 0.1}] [expr {$ys + $strip_end}]
+            set y_left [expr {min($y_left, $x - 0.1)}]
+            set y_right [expr {max($y_right, $x + 0.1)}]
+        }
+    }
+
+    # node biases to vss, left of the switch
+    set xr [expr {$xs - $active - 1.45}]
+    set l_bias 3.0
+    set pad [expr {$l_bias / 2.0 + 0.24}]
+    set x_mid [expr {([lindex $x_bar 0] + [lindex $x_bar 1]) / 2.0}]
+    set y_mid [expr {([lindex $y_bar 0] + [lindex $y_bar 1]) / 2.0}]
+    set rx [rhigh xrhx$bit [expr {$xr - 0.25}] [expr {$x_mid - $pad - $l_bias / 2.0 - 0.43}] 0.5 $l_bias]
+    set ry [rhigh xrhy$bit [expr {$xr - 0.25}] [expr {$y_mid + $pad - $l_bias / 2.0 - 0.43}] 0.5 $l_bias]
+    via metal2 metal3 [expr {$xr - 0.15}] [expr {$x_mid - 0.15}] [expr {$xr + 0.15}] [expr {$x_mid + 0.15}]
+    via metal2 metal3 [expr {$xr - 0.15}] [expr {$y_mid - 0.15}] [expr {$xr + 0.15}] [expr {$y_mid + 0.15}]
+    wire metal3 [expr {$xr - 0.3}] [lindex $x_bar 0] [expr {max($x_right, $xs + 0.8)}] [lindex $x_bar 1]
+    wire metal3 [expr {$xr - 0.3}] [lindex $y_bar 0] [expr {max($y_right, $xs + 0.8)}] [lindex $y_bar 1]
+
+    # vss strip with the substrate tie
+    set strip [list [expr {$xr - 1.75}] [expr {$xr - 0.95}]]
+    foreach {resistor end} [list $rx r2 $ry r1] {
+        lassign [dict get $resistor $end] layer x1 y1 x2 y2
+        wire metal2 [expr {$x1 - 0.07}] $y1 [expr {$x2 + 0.07}] $y2
+        wire metal1 [lindex $strip 0] [expr {$y1 + 0.03}] [expr {$xr + 0.23}] [expr {$y2 - 0.03}]
+    }
+    ptap [expr {[lindex $strip 0] + 0.1}] [expr {$ys - 0.5}] [expr {[lindex $strip 1] - 0.1}] [expr {$ys + 0.5}]
+    dict set out strip $strip
+    dict set out strip_top [expr {[lindex $x_bar 1] - 0.3}]
+    dict set out left [expr {[lindex $strip 0] - 0.3}]
+    dict set out right [expr {$gate_x + 0.8}]
+    dict set out x_bar $x_bar
+    dict set out y_bar $y_bar
+    return $out
+}
+
+# Unit array centred on cx cy; returns its bounds and the metal6 and metal5
+# column boxes. The array cell's own bounding box is that of one unit, so it
+# is placed by its origin, which is the centre of the array.
+proc bitra_layout::cap_array {name cx cy side nx ny} {
+    variable instances
+    set extra {}
+    if {$side < 1.54} {
+        # a plate this small holds one Vmim only without the 0.2 um contact inset
+        set extra {cap_surround 0}
+    }
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $side l $side \
+        wmax 75 lmax 75 nx $nx ny $ny dummy 0 {*}$extra]
+    set parent [cellname list self]
+    box values [snap $cx] [snap $cy] [snap $cx] [snap $cy]
+    getcell $cell child 0 0 parent [snap $cx]um [snap $cy]um
+    identify $name
+    select clear
+    set instances($parent/$name) [list 0 {0 0 0 0} [snap $cx] [snap $cy]]
+
+    lassign [array_size $side $nx $ny] width height
+    set x1 [expr {$cx - $width / 2.0}]
+    set y1 [expr {$cy - $height / 2.0}]
+    set x2 [expr {$cx + $width / 2.0}]
+    set y2 [expr {$cy + $height / 2.0}]
+    set pitch [expr {$side + 1.8}]
+    set top_half [expr {max($side / 2.0 - 0.2, 0.82)}]
+    set tops {}
+    set bottoms {}
+    for {set i 0} {$i < $nx} {incr i} {
+        set column_x [expr {$x1 + $side / 2.0 + 0.6 + $i * $pitch}]
+        lappend bottoms [list metal5 [expr {$column_x - $side / 2.0 - 0.6}] $y1 \
+            [expr {$column_x + $side / 2.0 + 0.6}] $y2]
+        if {$ny > 1} {
+            lappend tops [list metal6 [expr {$column_x - $top_half}] $y1 \
+                [expr {$column_x + $top_half}] $y2]
+        } else {
+            lappend tops [list metal6 [expr {$column_x - $top_half}] [expr {$cy - $top_half}] \
+                [expr {$column_x + $top_half}] [expr {$cy + $top_half}]]
+        }
+    }
+    return [dict create bounds [list $x1 $y1 $x2 $y2] tops $tops bottoms $bottoms]
+}
+
+proc bitra_layout::array_size {side nx ny} {
+    set pitch [expr {$side + 1.8}]
+    return [list [expr {$nx * $pitch - 0.6}] [expr {$ny * $pitch - 0.6}]]
+}
+
+# Trim bank, port top on the left end of the upper bus, bot on the right end
+# of the lower bus. Returns the levels that the filter continues across.
+proc bitra_layout::draw_trim_bank {values} {
+    start_cell bitra_trim_bank
+    set w0 [um [dict get $values bitra_w0]]
+    set unit [side $values bitra_cu_w]
+    set unit_msb [side $values bitra_cu3_w]
+    set fixed [side $values bitra_cpf_w]
+    set out [dict create]
+
+    # gate caps and rppd feeds, left to right, tops aligned
+    set gate_sides {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend gate_sides [gate_cap_side $values [expr {1 << $bit}]]
+    }
+    set largest [tcl::mathfunc::max {*}$gate_sides]
+    set row_top [expr {11.0 + $largest + 1.2}]
+    set feed_x {}
+    set x 2.0
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set s [lindex $gate_sides $bit]
+        set plate [expr {$s + 1.2}]
+        cap_cmim xcg$bit $x [expr {$row_top - $plate}] $s $s
+        set xg [expr {$x + $plate + 1.21}]
+        lappend feed_x $xg
+
+        # bottom plate down to the vss bar
+        wire metal5 [expr {$x + 0.5}] 8.6 [expr {$x + 2.5}] [expr {$row_top - $plate + 0.1}]
+        via metal1 metal5 [expr {$x + 0.6}] 8.8 [expr {$x + 2.4}] 10.2
+        ptap [expr {$x + 3.0}] 9.0 [expr {$x + 4.0}] 10.0
+
+        # top plate to the gate line
+        set stack [via metal2 metal6 [expr {$xg - 0.45}] [expr {$row_top - 2.1}] \
+            [expr {$xg + 0.45}] [expr {$row_top - 1.2}]]
+        wire metal6 [expr {$x + $plate - 1.5}] [expr {$row_top - 2.5}] [expr {$xg + 0.85}] \
+            [expr {$row_top - 0.8}]
+
+        # feed resistor, t end down to its trim line
+        set feed [rppd xrg$bit [expr {$xg - 0.25}] 10.85 0.5 3.6]
+        lassign [dict get $feed r1] layer fx1 fy1 fx2 fy2
+        wire metal2 $fx1 $fy1 $fx2 [lindex $stack 1]
+        lassign [dict get $feed r2] layer fx1 fy1 fx2 fy2
+        set line_y [expr {2.0 * $bit}]
+        wire metal2 $fx1 [expr {$line_y + 0.1}] $fx2 $fy2
+        via metal2 metal3 [expr {$xg - 0.3}] [expr {$line_y + 0.2}] [expr {$xg + 0.3}] [expr {$line_y + 0.8}]
+        set x [expr {$xg + 2.0}]
+    }
+    set gate_width [expr {$x - 1.0}]
+
+    # levels above the gate row
+    set vss_upper [list [expr {$row_top + 8.5}] [expr {$row_top + 10.5}]]
+    set bus_bottom [expr {$row_top + 11.0}]
+    set bus_top [expr {$bus_bottom + 4.0}]
+    set high 0
+    foreach bit {0 1 2 3} {
+        set s [expr {$bit == 3 ? $unit_msb : $unit}]
+        set high [expr {max($high, [lindex [array_size $s {*}[branch_grid $bit]] 1])}]
+    }
+    set y_stack [expr {$bus_top + $high + 3.2}]
+    set ys [expr {$y_stack + 0.6 + 0.8 + $w0 / 2.0}]
+    set x_stack [expr {$ys + $w0 / 2.0 + 1.4}]
+    set top_bus [expr {$x_stack + 2.6 + $high}]
+
+    # column widths, fixed part first
+    set columns [list [expr {$fixed + 1.2}]]
+    set reach {}
+    foreach bit {0 1 2 3} {
+        set s [expr {$bit == 3 ? $unit_msb : $unit}]
+        set width [lindex [array_size $s {*}[branch_grid $bit]] 0]
+        set active [expr {(1 << $bit) * 0.255 + 0.15}]
+        set left [expr {$active + 3.5}]
+        set right [expr {$active + 1.4}]
+        set half [expr {$width / 2.0}]
+        lappend reach [list [expr {max($left, $half)}] [expr {max($right, $half)}]]
+        lappend columns [expr {max($left, $half) + max($right, $half)}]
+    }
+    set gap 2.0
+    set rf_width [expr {[tcl::mathop::+ {*}$columns] + $gap * 4}]
+    set width [expr {max($gate_width, $rf_width + 3.0) + 1.0}]
+    set rf_right [expr {$width - 1.0}]
+    set rf_left [expr {$rf_right - $rf_width}]
+
+    # buses
+    wire metal6 0 $top_bus $rf_right [expr {$top_bus + 3.0}]
+    wire metal5 $rf_left $bus_bottom $width $bus_top
+    wire metal1 0 [lindex $vss_upper 0] $width [lindex $vss_upper 1]
+    wire metal1 0 8.5 $width 10.5
+    wire metal1 0.3 8.5 1.5 [lindex $vss_upper 1]
+    for {set bit 0} {$bit < 4} {incr bit} {
+        wire metal3 0 [expr {2.0 * $bit}] $width [expr {2.0 * $bit + 1.0}]
+    }
+
+    # fixed Cp
+    set cx [expr {$rf_left + [lindex $columns 0] / 2.0}]
+    set fixed_cap [cap_cmim xcpf [expr {$cx - $fixed / 2.0 - 0.6}] [expr {$ys - $fixed / 2.0 - 0.6}] $fixed $fixed]
+    wire metal6 [expr {$cx - 1.0}] [expr {$ys}] [expr {$cx + 1.0}] $top_bus
+    wire metal5 [expr {$cx - 1.0}] $bus_top [expr {$cx + 1.0}] $ys
+
+    # branches
+    set x [expr {$rf_left + [lindex $columns 0] + $gap}]
+    set shelves {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set s [expr {$bit == 3 ? $unit_msb : $unit}]
+        lassign [branch_grid $bit] nx ny
+        lassign [array_size $s $nx $ny] aw ah
+        lassign [lindex $reach $bit] left right
+        set xs [expr {$x + $left}]
+        set switch [bank_switch $bit $xs $ys $w0 $values]
+
+        # units on the top side hang from the upper bus
+        set upper [cap_array xcut$bit $xs [expr {$top_bus - $ah / 2.0}] $s $nx $ny]
+        foreach column [dict get $upper tops] {
+            lassign $column layer x1 y1 x2 y2
+            wire metal6 $x1 $y1 $x2 $top_bus
+        }
+        lassign [dict get $upper bounds] ux1 uy1 ux2 uy2
+        wire metal5 $ux1 [expr {$uy1 - 1.0}] $ux2 $uy1
+        via metal3 metal5 [expr {$xs - 0.5}] [expr {$x_stack - 0.5}] [expr {$xs + 0.5}] [expr {$x_stack + 0.5}]
+        wire metal5 [expr {$xs - 0.6}] [expr {$x_stack - 0.56}] [expr {$xs + 0.6}] $uy1
+
+        # units on the bottom side stand on the lower bus
+        set lower [cap_array xcub$bit $xs [expr {$bus_top + $ah / 2.0}] $s $nx $ny]
+        lassign [dict get $lower bounds] lx1 ly1 lx2 ly2
+        foreach column [dict get $lower tops] {
+            lassign $column layer x1 y1 x2 y2
+            wire metal6 $x1 $y1 $x2 [expr {$ly2 + 1.64}]
+        }
+        set first [lindex [dict get $lower tops] 0]
+        set final [lindex [dict get $lower tops] end]
+        wire metal6 [lindex $first 1] $ly2 [lindex $final 3] [expr {$ly2 + 1.64}]
+        via metal3 metal6 [expr {$xs - 0.45}] [expr {$y_stack - 0.45}] [expr {$xs + 0.45}] [expr {$y_stack + 0.45}]
+        wire metal6 [expr {$xs - 0.85}] $ly2 [expr {$xs + 0.85}] $y_stack
+
+        # vss strip down to the upper vss bar
+        lassign [dict get $switch strip] sx1 sx2
+        wire metal1 $sx1 [lindex $vss_upper 0] $sx2 [dict get $switch strip_top]
+
+        # gate line down to its shelf, across, and down to the gate cap
+        set gx [dict get $switch gate_x]
+        set fx [lindex $feed_x $bit]
+        set shelf [expr {$row_top + 1.0 + 2 * $bit}]
+        wire metal2 [expr {$gx - 0.25}] [expr {$shelf + 0.1}] [expr {$gx + 0.25}] [dict get $switch gate_top]
+        wire metal3 [expr {min($gx, $fx) - 0.4}] $shelf [expr {max($gx, $fx) + 0.4}] [expr {$shelf + 1.0}]
+        via metal2 metal3 [expr {$gx - 0.19}] [expr {$shelf + 0.2}] [expr {$gx + 0.19}] [expr {$shelf + 0.8}]
+        via metal2 metal3 [expr {$fx - 0.19}] [expr {$shelf + 0.2}] [expr {$fx + 0.19}] [expr {$shelf + 0.8}]
+        wire metal2 [expr {$fx - 0.25}] [expr {$row_top - 1.5}] [expr {$fx + 0.25}] [expr {$shelf + 0.9}]
+        lappend shelves [list $gx $fx $shelf]
+
+        set x [expr {$xs + $right + $gap}]
+    }
+
+    # a gate line above its shelf must not meet a lower line's drop to its cap
+    foreach upper $shelves {
+        foreach lower $shelves {
+            lassign $upper ux ufx uy
+            lassign $lower lx lfx ly
+            if {$uy < $ly && abs($ux - $lfx) < 1.2} {
+                error "trim bank: gate line at $ux crosses the drop at $lfx"
+            }
+        }
+    }
+
+    dict set out width $width
+    dict set out top_bus [list $top_bus [expr {$top_bus + 3.0}]]
+    dict set out bus [list $bus_bottom $bus_top]
+    dict set out vss_upper $vss_upper
+    dict set out height [expr {$top_bus + 3.0}]
+    return $out
+}
+
+# Resonator half on the p1 side, from x0 rightwards; the p2 side is drawn
+# as its mirror about the centre, without the bias resistors.
+proc bitra_layout::resonator_half {values x0 mirror bank with_bias} {
+    set c1 [side $values bitra_c1_w]
+    set c2 [side $values bitra_c2_w]
+    lassign [dict get $bank bus] bus_bottom bus_top
+    lassign [dict get $bank top_bus] top_bus top
+    lassign [dict get $bank vss_upper] vss_bottom vss_top
+    set out [dict create]
+    set suffix [expr {$with_bias ? "a" : "b"}]
+    # x in the half's own frame, mirrored on the p2 side
+    set at [list apply {{x0 mirror x} {expr {$x0 + $mirror * $x}}} $x0 $mirror]
+
+    # spine
+    set spine [normal_box [{*}$at -0.5] $bus_bottom [{*}$at 4.0] $bus_top]
+    wire metal5 {*}$spine
+    wire metal5 [{*}$at 1.0] $bus_bottom [{*}$at 4.0] $top
+    wire metal6 [{*}$at 1.0] $bus_bottom [{*}$at 4.0] $top
+    via metal5 metal6 [{*}$at 1.6] [expr {$bus_bottom + 0.6}] [{*}$at 3.4] [expr {$bus_top - 0.6}]
+    via metal5 metal6 [{*}$at 1.6] [expr {$top - 5.0}] [{*}$at 3.4] [expr {$top - 3.0}]
+    set node [expr {$with_bias ? "p1" : "p2"}]
+    dict set out $node [list metal6 {*}[normal_box [{*}$at 1.0] [expr {$top - 2.0}] [{*}$at 4.0] $top]]
+
+    # C2 at the top, its bottom plate up to the m pin
+    set plate2 [expr {$c2 + 1.2}]
+    set c2_left [{*}$at 5.5]
+    if {$mirror < 0} {set c2_left [expr {$c2_left - $plate2}]}
+    set c2_bottom [expr {$top - 5.0 - $plate2}]
+    cap_cmim xc2$suffix $c2_left $c2_bottom $c2 $c2
+    set c2x [expr {$c2_left + $plate2 / 2.0}]
+    set c2y [expr {$c2_bottom + $plate2 / 2.0}]
+    wire metal6 [{*}$at 1.0] [expr {$c2y - 0.85}] $c2x [expr {$c2y + 0.85}]
+    wire metal5 [expr {$c2x - 1.0}] [expr {$c2_bottom + $plate2 - 0.1}] [expr {$c2x + 1.0}] $top
+    via metal5 metal6 [expr {$c2x - 0.8}] [expr {$top - 2.0}] [expr {$c2x + 0.8}] [expr {$top - 0.5}]
+    set pin [expr {$with_bias ? "m1" : "m2"}]
+    dict set out $pin [list metal6 [expr {$c2x - 1.2}] [expr {$top - 2.4}] [expr {$c2x + 1.2}] [expr {$top - 0.1}]]
+
+    # C1 below it, bottom plate to vss
+    set plate1 [expr {$c1 + 1.2}]
+    set c1_left [{*}$at 5.5]
+    if {$mirror < 0} {set c1_left [expr {$c1_left - $plate1}]}
+    set c1_bottom [expr {$bus_top + 22.0}]
+    set c1x [expr {$c1_left + $plate1 / 2.0}]
+    set c1y [expr {$c1_bottom + $plate1 / 2.0}]
+    cap_array xc1$suffix $c1x $c1y $c1 1 1
+    wire metal6 [{*}$at 1.0] [expr {$c1y - 0.85}] $c1x [expr {$c1y + 0.85}]
+    wire metal5 [expr {$c1x - 0.6}] [expr {$c1_bottom - 2.0}] [expr {$c1x + 0.6}] [expr {$c1_bottom + 0.1}]
+    via metal1 metal5 [expr {$c1x - 0.5}] [expr {$c1_bottom - 1.9}] [expr {$c1x + 0.5}] [expr {$c1_bottom - 0.9}]
+    wire metal1 [expr {$c1x - 0.5}] $vss_bottom [expr {$c1x + 0.5}] [expr {$c1_bottom - 0.9}]
+
+    if {$with_bias} {
+        # p1 bias beside C1
+        set l_bias 15.0
+        set base [expr {$bus_top + 1.0}]
+        set rp [rhigh xrhp [expr {[{*}$at 9.0] - 0.25}] $base 0.5 $l_bias]
+        lassign [dict get $rp r1] layer x1 y1 x2 y2
+        via metal2 metal5 [{*}$at 1.6] [expr {$y1 - 0.1}] [{*}$at 3.4] [expr {$y2 + 0.1}]
+        wire metal2 [{*}$at 3.4] [expr {$y1 + 0.02}] $x2 [expr {$y2 - 0.02}]
+        lassign [dict get $rp r2] layer x1 y1 x2 y2
+        wire metal1 [expr {$x1 - 0.05}] $vss_bottom [expr {$x2 + 0.05}] [expr {$y2 - 0.03}]
+        wire metal2 [expr {$x1 - 0.07}] $y1 [expr {$x2 + 0.07}] $y2
+
+        # m1 bias under the C2 plate's drop
+        set drop_x [{*}$at 11.75]
+        if {$drop_x + 0.6 > $c2_left + $plate2} {
+            wire metal5 $c2x $c2_bottom [expr {$drop_x + 0.6}] [expr {$c2_bottom + 1.2}]
+        }
+        set rm [rhigh xrhm [expr {$drop_x - 0.25}] $base 0.5 $l_bias]
+        lassign [dict get $rm r1] layer x1 y1 x2 y2
+        via metal2 metal5 [expr {$drop_x - 0.3}] [expr {$y1 + 0.03}] [expr {$drop_x + 0.3}] [expr {$y2 - 0.03}]
+        wire metal5 [expr {$drop_x - 0.6}] [expr {$y1 - 0.1}] [expr {$drop_x + 0.6}] [expr {$c2_bottom + 0.1}]
+        lassign [dict get $rm r2] layer x1 y1 x2 y2
+        wire metal1 [expr {$x1 - 0.05}] $vss_bottom [expr {$x2 + 0.05}] [expr {$y2 - 0.03}]
+        wire metal2 [expr {$x1 - 0.07}] $y1 [expr {$x2 + 0.07}] $y2
+    }
+    return $out
+}
+
+proc bitra_layout::draw_filter {values} {
+    set bank [draw_trim_bank $values]
+    set width [dict get $bank width]
+    set half [expr {max(15.0, 5.5 + [side $values bitra_c2_w] + 1.2 + 1.5)}]
+    set middle [expr {$width + $half}]
+    set right [expr {$width + 2 * $half}]
+
+    start_cell bitra_filter
+    place bitra_trim_bank xbank1 0 0
+    place bitra_trim_bank xbank2 $right 0 h
+    set ports [dict create]
+
+    # lines across the resonator
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set y1 [expr {2.0 * $bit}]
+        wire metal3 $width $y1 $right [expr {$y1 + 1.0}]
+        dict set ports t$bit [pin t$bit metal3 0 $y1 2.0 [expr {$y1 + 1.0}]]
+    }
+    lassign [dict get $bank vss_upper] vss_bottom vss_top
+    wire metal1 $width 8.5 $right 10.5
+    wire metal1 $width $vss_bottom $right $vss_top
+    wire metal1 [expr {$middle - 1.0}] 8.5 [expr {$middle + 1.0}] $vss_top
+    dict set ports vss [pin vss metal1 0 8.5 2.0 10.5]
+
+    # resonator
+    set left [resonator_half $values $width 1 $bank 1]
+    set other [resonator_half $values [expr {$right + 0.0}] -1 $bank 0]
+    foreach name {p1 m1} {
+        dict set ports $name [pin $name {*}[dict get $left $name]]
+    }
+    foreach name {p2 m2} {
+        dict set ports $name [pin $name {*}[dict get $other $name]]
+    }
+
+    # RF ports on the upper buses
+    lassign [dict get $bank top_bus] y1 y2
+    dict set ports a [pin a metal6 0 $y1 2.0 $y2]
+    dict set ports b [pin b metal6 [expr {$right + $width - 2.0}] $y1 [expr {$right + $width}] $y2]
+    return $ports
+}
