@@ -86,6 +86,7 @@ $PDK_ROOT.
 | benches/ | the signoff benches (search, tester, sparam, power), the port-table run for derive.tcl and the detector's own testbench |
 | lib/bitra/ | Tcl packages: measurement arithmetic, bench helpers, controller stimulus, nodal solver |
 | tests/ | tcltest files; inputs written here are in tests/cases/ |
+| layout/ | the Magic Tcl of the drawn core, one file a block, and the KLayout steps for the npn13G2 cells, the resistor layers and the picture |
 | signoff/ | the configuration, the locked limits (copied unchanged) and the open items |
 | doc/ | the design review table and the design failures met |
 
@@ -99,3 +100,18 @@ and Bandpass Filter for Silicon-Based Monolithic Microwave and Millimeter-Wave
 Integrated Circuits" (Section II, Fig. 3 and eq. (6) for the zero, eq. (19)
 for the first guess), and rejects any design for which the tester's pick is
 not the code centred nearest 40 GHz at cap typ, wcs or bcs.
+
+## Core layout
+
+`make layout` draws bitra_core in Magic from the kit's generators and writes
+build/layout/bitra_core.gds. The npn13G2 cells come from the kit's KLayout
+PCell, and a KLayout step adds the EXTBlock and nSD layers that Magic leaves
+out of its poly resistors. The blocks stand in a row from rf_in to rf_out
+(stage 1, filter, stage 2, and the detector beside rf_out), each level with
+its neighbour's RF port, and the cap sides of the filter are read from
+circuits/filter_values.spice at run time. vdd and vcas run on TopMetal1 rails
+above the row and vss on one below it, with TopMetal2 drops to each block.
+The lumped inductors are not drawn. Their ends are labelled ports of the core.
+`make layout-png` renders doc/bitra_core_layout.png from the GDS.
+
+    signoff run signoff/bitra_core.toml --only drc,lvs,pex
