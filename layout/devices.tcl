@@ -316,3 +316,71 @@ proc bitra_layout::ptap {x1 y1 x2 y2} {
     paint_box ptapc $core
     return [list metal1 {*}[grow $core 0.06]]
 }
+
+# An nmos with more generator parameters, such as polycov for a long gate
+# whose contact bars would crowd the end contacts
+proc bitra_layout::nmos_with {name x y w l fingers orient args} {
+    set cell [magic::gencell_makecell sg13g2::sg13_lv_nmos w [snap $w] l [snap $l] \
+        nf $fingers m 1 guard 0 {*}$args]
+    place $cell $name $x $y $orient
+    set parent [cellname list self]
+    load $cell
+    select top cell
+    set pins [dict create]
+    foreach pin [findlabel -glob *] {
+        findlabel $pin
+        lassign [box values] px py
+        dict set pins $pin [list metal1 $px $py $px $py]
+    }
+    load $parent
+    select clear
+    return [pins_to_parent $name $pins]
+}
+
+# Unit array centred on cx cy; returns its bounds and the metal6 and metal5
+# column boxes. The array cell's own bounding box is that of one unit, so it
+# is placed by its origin, which is the centre of the array.
+proc bitra_layout::cap_array {name cx cy side nx ny} {
+    variable instances
+    set extra {}
+    if {$side < 1.54} {
+        # a plate this small holds one Vmim only without the 0.2 um contact inset
+        set extra {cap_surround 0}
+    }
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $side l $side \
+        wmax 75 lmax 75 nx $nx ny $ny dummy 0 {*}$extra]
+    set parent [cellname list self]
+    box values [snap $cx] [snap $cy] [snap $cx] [snap $cy]
+    getcell $cell child 0 0 parent [snap $cx]um [snap $cy]um
+    identify $name
+    select clear
+    set instances($parent/$name) [list 0 {0 0 0 0} [snap $cx] [snap $cy]]
+
+    lassign [array_size $side $nx $ny] width height
+    set x1 [expr {$cx - $width / 2.0}]
+    set y1 [expr {$cy - $height / 2.0}]
+    set x2 [expr {$cx + $width / 2.0}]
+    set y2 [expr {$cy + $height / 2.0}]
+    set pitch [expr {$side + 1.8}]
+    set top_half [expr {max($side / 2.0 - 0.2, 0.82)}]
+    set tops {}
+    set bottoms {}
+    for {set i 0} {$i < $nx} {incr i} {
+        set column_x [expr {$x1 + $side / 2.0 + 0.6 + $i * $pitch}]
+        lappend bottoms [list metal5 [expr {$column_x - $side / 2.0 - 0.6}] $y1 \
+            [expr {$column_x + $side / 2.0 + 0.6}] $y2]
+        if {$ny > 1} {
+            lappend tops [list metal6 [expr {$column_x - $top_half}] $y1 \
+                [expr {$column_x + $top_half}] $y2]
+        } else {
+            lappend tops [list metal6 [expr {$column_x - $top_half}] [expr {$cy - $top_half}] \
+                [expr {$column_x + $top_half}] [expr {$cy + $top_half}]]
+        }
+    }
+    return [dict create bounds [list $x1 $y1 $x2 $y2] tops $tops bottoms $bottoms]
+}
+
+proc bitra_layout::array_size {side nx ny} {
+    set pitch [expr {$side + 1.8}]
+    return [list [expr {$nx * $pitch - 0.6}] [expr {$ny * $pitch - 0.6}]]
+}
