@@ -26,7 +26,7 @@ proc bitra_layout::bank_switch {bit xs ys w0 values} {
 
     set origin_x [expr {$xs - $active}]
     set origin_y [expr {$ys - $half_w - 0.37}]
-    nmos xsw$bit $origin_x $origin_y $w0 0.13 $fingers
+    nmos_with xsw$bit $origin_x $origin_y $w0 0.13 $fingers 0 viasrc 0 viadrn 0
 
     # gate bars over the finger pads
     set first [expr {$xs - $fingers * 0.255 + 0.255}]
@@ -53,17 +53,29 @@ proc bitra_layout::bank_switch {bit xs ys w0 values} {
     set x_right [expr {$xs + 0.8}]
     set y_left $x_left
     set y_right $x_right
+    # The strips carry metal1 only, and each comb takes the outer 2.5 um of
+    # its strips, so that the two combs never run side by side above metal1.
+    # Full-length strips added 40 fF across the open MSB switch.
+    set tap 2.5
     for {set k 0} {$k <= $fingers} {incr k} {
         set x [expr {$xs + ($k - $fingers / 2.0) * 0.51}]
-        box values {*}[normal_box [expr {$x - 0.1}] [expr {$ys - $strip_end + 0.06}] \
-            [expr {$x + 0.1}] [expr {$ys + $strip_end - 0.06}]]
-        paint via2
         if {$k % 2} {
-            wire metal3 [expr {$x - 0.1}] [expr {$ys - $strip_end}] [expr {$x + 0.1}] [lindex $x_bar 1]
+            set core [normal_box [expr {$x - 0.1}] [expr {$ys + $strip_end - $tap}] \
+                [expr {$x + 0.1}] [expr {$ys + $strip_end - 0.06}]]
+        } else {
+            set core [normal_box [expr {$x - 0.1}] [expr {$ys - $strip_end + 0.06}] \
+                [expr {$x + 0.1}] [expr {$ys - $strip_end + $tap}]]
+        }
+        lassign $core cx1 cy1 cx2 cy2
+        wire metal2 $cx1 [expr {$cy1 - 0.06}] $cx2 [expr {$cy2 + 0.06}]
+        paint_box via1 $core
+        paint_box via2 $core
+        if {$k % 2} {
+            wire metal3 [expr {$x - 0.1}] [expr {$ys + $strip_end - $tap}] [expr {$x + 0.1}] [lindex $x_bar 1]
             set x_left [expr {min($x_left, $x - 0.1)}]
             set x_right [expr {max($x_right, $x + 0.1)}]
         } else {
-            wire metal3 [expr {$x - 0.1}] [lindex $y_bar 0] [expr {$x + 0.1}] [expr {$ys + $strip_end}]
+            wire metal3 [expr {$x - 0.1}] [lindex $y_bar 0] [expr {$x + 0.1}] [expr {$ys - $strip_end + $tap}]
             set y_left [expr {min($y_left, $x - 0.1)}]
             set y_right [expr {max($y_right, $x + 0.1)}]
         }
