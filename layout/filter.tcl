@@ -179,28 +179,30 @@ proc bitra_layout::draw_trim_bank {values} {
     set reach {}
     foreach bit {0 1 2 3} {
         set s [expr {$bit == 3 ? $unit_msb : $unit}]
-        set width [lindex [array_size $s {*}[branch_grid $bit]] 0]
+        set array_width [lindex [array_size $s {*}[branch_grid $bit]] 0]
         set active [expr {(1 << $bit) * 0.255 + 0.15}]
         set left [expr {$active + 3.5}]
         set right [expr {$active + 1.4}]
-        set half [expr {$width / 2.0}]
+        set half [expr {$array_width / 2.0}]
         lappend reach [list [expr {max($left, $half)}] [expr {max($right, $half)}]]
         lappend columns [expr {max($left, $half) + max($right, $half)}]
     }
     set gap 2.0
     set rf_width [expr {[tcl::mathop::+ {*}$columns] + $gap * 4}]
-    set width [expr {max($gate_width, $rf_width + 3.0) + 1.0}]
-    set rf_right [expr {$width - 1.0}]
-    set rf_left [expr {$rf_right - $rf_width}]
+    set rf_left 3.0
+    set rf_right [expr {$rf_left + $rf_width}]
+    set width [expr {$rf_right + 1.0}]
+    # the gate row may reach under the resonator
+    set extent [expr {max($width, $gate_width)}]
 
     # buses
     wire metal6 0 $top_bus $rf_right [expr {$top_bus + 3.0}]
     wire metal5 $rf_left $bus_bottom $width $bus_top
-    wire metal1 0 [lindex $vss_upper 0] $width [lindex $vss_upper 1]
-    wire metal1 0 8.5 $width 10.5
+    wire metal1 0 [lindex $vss_upper 0] $extent [lindex $vss_upper 1]
+    wire metal1 0 8.5 $extent 10.5
     wire metal1 0.3 8.5 1.5 [lindex $vss_upper 1]
     for {set bit 0} {$bit < 4} {incr bit} {
-        wire metal3 0 [expr {2.0 * $bit}] $width [expr {2.0 * $bit + 1.0}]
+        wire metal3 0 [expr {2.0 * $bit}] $extent [expr {2.0 * $bit + 1.0}]
     }
 
     # fixed Cp
@@ -274,6 +276,7 @@ proc bitra_layout::draw_trim_bank {values} {
     }
 
     dict set out width $width
+    dict set out extent $extent
     dict set out top_bus [list $top_bus [expr {$top_bus + 3.0}]]
     dict set out bus [list $bus_bottom $bus_top]
     dict set out vss_upper $vss_upper
@@ -362,13 +365,16 @@ proc bitra_layout::resonator_half {values x0 mirror bank with_bias} {
 proc bitra_layout::draw_filter {values} {
     set bank [draw_trim_bank $values]
     set width [dict get $bank width]
-    set half [expr {max(15.0, 5.5 + [side $values bitra_c2_w] + 1.2 + 1.5)}]
+    set overhang [expr {[dict get $bank extent] - $width}]
+    set half [expr {max(15.0, 5.5 + [side $values bitra_c2_w] + 1.2 + 1.5, $overhang + 2.5)}]
+    select top cell
+    lassign [box values] bank_x1 bank_y1 bank_x2 bank_y2
     set middle [expr {$width + $half}]
     set right [expr {$width + 2 * $half}]
 
     start_cell bitra_filter
     place bitra_trim_bank xbank1 0 0
-    place bitra_trim_bank xbank2 $right 0 h
+    place bitra_trim_bank xbank2 [expr {$right + $width - $bank_x2}] 0 h
     set ports [dict create]
 
     # lines across the resonator
