@@ -52,8 +52,8 @@ proc bitra_layout::draw_detector {values} {
 
     # follower quad: A B over B A, with dummies at both row ends
     set follower [dict create]
-    foreach {row y orient names} [list a $y_fa 0 {xqfa0 xqd1 xqr1 xqfa3} \
-            b $y_fb v {xqfb0 xqr2 xqd2 xqfb3}] {
+    foreach {y orient names} [list $y_fa 0 {xqfa0 xqd1 xqr1 xqfa3} \
+            $y_fb v {xqfb0 xqr2 xqd2 xqfb3}] {
         foreach name $names x $columns {
             dict set follower $name [npn_at $name $x $y $orient]
         }
@@ -61,18 +61,18 @@ proc bitra_layout::draw_detector {values} {
 
     # sink quad, each sink under its own device's emitter
     set sink [dict create]
-    foreach {row y orient names} [list a $y_sa 0 {xqsa0 xqsr1 xqsd1 xqsa3} \
-            b $y_sb v {xqsb0 xqsd2 xqsr2 xqsb3}] {
+    foreach {y orient names} [list $y_sa 0 {xqsa0 xqsr1 xqsd1 xqsa3} \
+            $y_sb v {xqsb0 xqsd2 xqsr2 xqsb3}] {
         foreach name $names x $columns {
             dict set sink $name [npn_at $name $x $y $orient]
         }
     }
 
-    # dummies: collector, base and emitter shorted to vss
-    foreach x [list $x0 $x3] {
-        wire metal1 [expr {$x - 0.3}] 13.0 [expr {$x + 0.3}] [expr {$y_fa + 1.25}]
-    }
+    # Dummies have collector, base and emitter on vss, so that LVS drops them.
     set y_link 13.0
+    foreach x [list $x0 $x3] {
+        wire metal1 [expr {$x - 0.3}] $y_link [expr {$x + 0.3}] [expr {$y_fa + 1.25}]
+    }
     wire metal1 22.6 $y_link [expr {$x0 + 0.3}] [expr {$y_link + 0.6}]
     wire metal1 [expr {$x3 - 0.3}] $y_link [expr {$width - 22.6}] [expr {$y_link + 0.6}]
     wire metal1 22.6 0 23.2 [expr {$y_link + 0.6}]
@@ -98,7 +98,7 @@ proc bitra_layout::draw_detector {values} {
     set rail_b [list [expr {$y_fb - 2.3}] [expr {$y_fb - 1.7}]]
     wire metal1 [expr {$x1 - 0.9}] [lindex $rail_a 0] [expr {$x2 + 0.9}] [lindex $rail_a 1]
     wire metal1 [expr {$x1 - 0.9}] [lindex $rail_b 0] [expr {$x2 + 0.9}] [lindex $rail_b 1]
-    foreach {name x rail} [list xqd1 $x1 $rail_a xqr1 $x2 $rail_a xqr2 $x1 $rail_b xqd2 $x2 $rail_b] {
+    foreach {name rail} [list xqd1 $rail_a xqr1 $rail_a xqr2 $rail_b xqd2 $rail_b] {
         set pins [dict get $follower $name]
         lassign [dict get $pins c] layer cx1 cy1 cx2 cy2
         if {[lindex $rail 0] > $cy2} {
@@ -196,7 +196,7 @@ proc bitra_layout::draw_detector {values} {
     # enable switches and keep-alive diodes, sd on the left and sr on the right
     wire metal1 0 0 $width 1.5
     dict set ports vss [pin vss metal1 0 0 2.0 1.5]
-    foreach x {5.0 85.0} {
+    foreach x [list 5.0 [expr {$width - 6.0}]] {
         ptap $x 0.4 [expr {$x + 1.0}] 1.1
     }
     wire metal2 0 2.0 [expr {$xc + 5.3}] 2.6
@@ -216,7 +216,6 @@ proc bitra_layout::draw_detector {values} {
         box values {*}[normal_box [expr {$xs - 0.1}] [expr {$ys + 0.1}] [expr {$xs + 0.1}] [expr {$ys + 1.805}]]
         paint via2
         wire metal3 [expr {$xs - 0.1}] [expr {$ys + 0.1}] [expr {$xs + 0.1}] [expr {$ys + 1.9}]
-        set riser_x [list [expr {$xs - 0.3}] [expr {$xs + 0.3}]]
         # gates: both pad rows joined, the lower one down to det_en
         foreach sign {-1 1} {
             wire metal2 [expr {$xs - 0.455}] [expr {$ys + $sign * 2.075}] [expr {$xs + 0.455}] \
@@ -310,7 +309,7 @@ proc bitra_layout::draw_detector {values} {
     dict set ports rf_out [pin rf_out metal6 [expr {$tap_x + 0.35}] [expr {$tap_y + 0.9}] \
         [expr {$tap_x + 3.35}] $top]
 
-    # replica dummy: br on the top plate, bottom plate down to the det_n capacitor
+    # dummy capacitor: br on the top plate, bottom plate down to the det_n capacitor
     set dummy_x [expr {$width - 22.0 - 3.7}]
     cap_cmim xcdum $dummy_x $tap_y 2.5 2.5
     set node [expr {$width - 28.0}]

@@ -18,7 +18,7 @@ proc bitra_layout::branch_grid {bit} {
 
 # One switch with its node biases. The x comb leaves upwards on metal3, the y
 # comb downwards, and the gate leaves the lower gate bar to the right on metal2.
-proc bitra_layout::bank_switch {bit xs ys w0 values} {
+proc bitra_layout::bank_switch {bit xs ys w0} {
     set fingers [expr {1 << $bit}]
     set half_w [expr {$w0 / 2.0}]
     set active [expr {$fingers * 0.255 + 0.15}]
@@ -49,13 +49,12 @@ proc bitra_layout::bank_switch {bit xs ys w0 values} {
     set strip_end [expr {$half_w - 0.135}]
     set x_bar [list [expr {$ys + $half_w + 0.8}] [expr {$ys + $half_w + 2.0}]]
     set y_bar [list [expr {$ys - $half_w - 2.0}] [expr {$ys - $half_w - 0.8}]]
-    set x_left [expr {$xs - 0.8}]
     set x_right [expr {$xs + 0.8}]
-    set y_left $x_left
     set y_right $x_right
     # The strips carry metal1 only, and each comb takes the outer 2.5 um of
     # its strips, so that the two combs never run side by side above metal1.
-    # Full-length strips added 40 fF across the open MSB switch.
+    # Combs along the full strips would put about 40 fF more across the open
+    # MSB switch.
     set tap 2.5
     for {set k 0} {$k <= $fingers} {incr k} {
         set x [expr {$xs + ($k - $fingers / 2.0) * 0.51}]
@@ -72,11 +71,9 @@ proc bitra_layout::bank_switch {bit xs ys w0 values} {
         paint_box via2 $core
         if {$k % 2} {
             wire metal3 [expr {$x - 0.1}] [expr {$ys + $strip_end - $tap}] [expr {$x + 0.1}] [lindex $x_bar 1]
-            set x_left [expr {min($x_left, $x - 0.1)}]
             set x_right [expr {max($x_right, $x + 0.1)}]
         } else {
             wire metal3 [expr {$x - 0.1}] [lindex $y_bar 0] [expr {$x + 0.1}] [expr {$ys - $strip_end + $tap}]
-            set y_left [expr {min($y_left, $x - 0.1)}]
             set y_right [expr {max($y_right, $x + 0.1)}]
         }
     }
@@ -104,10 +101,6 @@ proc bitra_layout::bank_switch {bit xs ys w0 values} {
     ptap [expr {[lindex $strip 0] + 0.1}] [expr {$ys - 0.5}] [expr {[lindex $strip 1] - 0.1}] [expr {$ys + 0.5}]
     dict set out strip $strip
     dict set out strip_top [expr {[lindex $x_bar 1] - 0.3}]
-    dict set out left [expr {[lindex $strip 0] - 0.3}]
-    dict set out right [expr {$gate_x + 0.8}]
-    dict set out x_bar $x_bar
-    dict set out y_bar $y_bar
     return $out
 }
 
@@ -207,8 +200,8 @@ proc bitra_layout::draw_trim_bank {values} {
 
     # fixed Cp
     set cx [expr {$rf_left + [lindex $columns 0] / 2.0}]
-    set fixed_cap [cap_cmim xcpf [expr {$cx - $fixed / 2.0 - 0.6}] [expr {$ys - $fixed / 2.0 - 0.6}] $fixed $fixed]
-    wire metal6 [expr {$cx - 1.0}] [expr {$ys}] [expr {$cx + 1.0}] $top_bus
+    cap_cmim xcpf [expr {$cx - $fixed / 2.0 - 0.6}] [expr {$ys - $fixed / 2.0 - 0.6}] $fixed $fixed]
+    wire metal6 [expr {$cx - 1.0}] $ys [expr {$cx + 1.0}] $top_bus
     wire metal5 [expr {$cx - 1.0}] $bus_top [expr {$cx + 1.0}] $ys
 
     # branches
@@ -220,7 +213,7 @@ proc bitra_layout::draw_trim_bank {values} {
         lassign [array_size $s $nx $ny] aw ah
         lassign [lindex $reach $bit] left right
         set xs [expr {$x + $left}]
-        set switch [bank_switch $bit $xs $ys $w0 $values]
+        set switch [bank_switch $bit $xs $ys $w0]
 
         # units on the top side hang from the upper bus
         set upper [cap_array xcut$bit $xs [expr {$top_bus - $ah / 2.0}] $s $nx $ny]
@@ -228,14 +221,14 @@ proc bitra_layout::draw_trim_bank {values} {
             lassign $column layer x1 y1 x2 y2
             wire metal6 $x1 $y1 $x2 $top_bus
         }
-        lassign [dict get $upper bounds] ux1 uy1 ux2 uy2
+        lassign [dict get $upper bounds] ux1 uy1 ux2
         wire metal5 $ux1 [expr {$uy1 - 1.0}] $ux2 $uy1
         via metal3 metal5 [expr {$xs - 0.5}] [expr {$x_stack - 0.5}] [expr {$xs + 0.5}] [expr {$x_stack + 0.5}]
         wire metal5 [expr {$xs - 0.6}] [expr {$x_stack - 0.56}] [expr {$xs + 0.6}] $uy1
 
         # units on the bottom side stand on the lower bus
         set lower [cap_array xcub$bit $xs [expr {$bus_top + $ah / 2.0}] $s $nx $ny]
-        lassign [dict get $lower bounds] lx1 ly1 lx2 ly2
+        set ly2 [lindex [dict get $lower bounds] 3]
         foreach column [dict get $lower tops] {
             lassign $column layer x1 y1 x2 y2
             wire metal6 $x1 $y1 $x2 [expr {$ly2 + 1.64}]
@@ -280,7 +273,6 @@ proc bitra_layout::draw_trim_bank {values} {
     dict set out top_bus [list $top_bus [expr {$top_bus + 3.0}]]
     dict set out bus [list $bus_bottom $bus_top]
     dict set out vss_upper $vss_upper
-    dict set out height [expr {$top_bus + 3.0}]
     return $out
 }
 
@@ -291,7 +283,7 @@ proc bitra_layout::resonator_half {values x0 mirror bank with_bias} {
     set c2 [side $values bitra_c2_w]
     lassign [dict get $bank bus] bus_bottom bus_top
     lassign [dict get $bank top_bus] top_bus top
-    lassign [dict get $bank vss_upper] vss_bottom vss_top
+    set vss_bottom [lindex [dict get $bank vss_upper] 0]
     set out [dict create]
     set suffix [expr {$with_bias ? "a" : "b"}]
     # x in the half's own frame, mirrored on the p2 side
@@ -368,13 +360,13 @@ proc bitra_layout::draw_filter {values} {
     set overhang [expr {[dict get $bank extent] - $width}]
     set half [expr {max(15.0, 5.5 + [side $values bitra_c2_w] + 1.2 + 1.5, $overhang + 2.5)}]
     select top cell
-    lassign [box values] bank_x1 bank_y1 bank_x2 bank_y2
+    set bank_right [lindex [box values] 2]
     set middle [expr {$width + $half}]
     set right [expr {$width + 2 * $half}]
 
     start_cell bitra_filter
     place bitra_trim_bank xbank1 0 0
-    place bitra_trim_bank xbank2 [expr {$right + $width - $bank_x2}] 0 h
+    place bitra_trim_bank xbank2 [expr {$right + $width - $bank_right}] 0 h
     set ports [dict create]
 
     # lines across the resonator
@@ -391,7 +383,7 @@ proc bitra_layout::draw_filter {values} {
 
     # resonator
     set left [resonator_half $values $width 1 $bank 1]
-    set other [resonator_half $values [expr {$right + 0.0}] -1 $bank 0]
+    set other [resonator_half $values $right -1 $bank 0]
     foreach name {p1 m1} {
         dict set ports $name [pin $name {*}[dict get $left $name]]
     }
