@@ -200,7 +200,7 @@ proc bitra_layout::draw_trim_bank {values} {
 
     # fixed Cp
     set cx [expr {$rf_left + [lindex $columns 0] / 2.0}]
-    cap_cmim xcpf [expr {$cx - $fixed / 2.0 - 0.6}] [expr {$ys - $fixed / 2.0 - 0.6}] $fixed $fixed]
+    cap_cmim xcpf [expr {$cx - $fixed / 2.0 - 0.6}] [expr {$ys - $fixed / 2.0 - 0.6}] $fixed $fixed
     wire metal6 [expr {$cx - 1.0}] $ys [expr {$cx + 1.0}] $top_bus
     wire metal5 [expr {$cx - 1.0}] $bus_top [expr {$cx + 1.0}] $ys
 
