@@ -109,8 +109,8 @@ proc bitra_layout::bank_switch {bit xs ys w0} {
 proc bitra_layout::draw_trim_bank {values} {
     start_cell bitra_trim_bank
     set w0 [um [dict get $values bitra_w0]]
-    set unit [side $values bitra_cu_w]
-    set unit_msb [side $values bitra_cu3_w]
+    set units [list [side $values bitra_cu_w] [side $values bitra_cu1_w] \
+        [side $values bitra_cu2_w] [side $values bitra_cu3_w]]
     set fixed [side $values bitra_cpf_w]
     set out [dict create]
 
@@ -159,7 +159,7 @@ proc bitra_layout::draw_trim_bank {values} {
     set bus_top [expr {$bus_bottom + 4.0}]
     set high 0
     foreach bit {0 1 2 3} {
-        set s [expr {$bit == 3 ? $unit_msb : $unit}]
+        set s [lindex $units $bit]
         set high [expr {max($high, [lindex [array_size $s {*}[branch_grid $bit]] 1])}]
     }
     set y_stack [expr {$bus_top + $high + 3.2}]
@@ -171,7 +171,7 @@ proc bitra_layout::draw_trim_bank {values} {
     set columns [list [expr {$fixed + 1.2}]]
     set reach {}
     foreach bit {0 1 2 3} {
-        set s [expr {$bit == 3 ? $unit_msb : $unit}]
+        set s [lindex $units $bit]
         set array_width [lindex [array_size $s {*}[branch_grid $bit]] 0]
         set active [expr {(1 << $bit) * 0.255 + 0.15}]
         set left [expr {$active + 3.5}]
@@ -208,7 +208,7 @@ proc bitra_layout::draw_trim_bank {values} {
     set x [expr {$rf_left + [lindex $columns 0] + $gap}]
     set shelves {}
     for {set bit 0} {$bit < 4} {incr bit} {
-        set s [expr {$bit == 3 ? $unit_msb : $unit}]
+        set s [lindex $units $bit]
         lassign [branch_grid $bit] nx ny
         lassign [array_size $s $nx $ny] aw ah
         lassign [lindex $reach $bit] left right
