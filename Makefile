@@ -6,9 +6,9 @@ SIGNOFF ?= signoff
 include mk/rtl.mk
 include mk/layout.mk
 
-.PHONY: all filter check-filter check-ports test signoff tester ports detector clean
+.PHONY: all filter check-filter check-ports wire-loads check-wires test signoff tester ports detector clean
 
-all: rtl check-ports check-filter
+all: rtl check-ports check-filter layout check-wires
 
 # Filter values, regenerated from the design inputs and compared
 filter:
@@ -28,6 +28,16 @@ ports:
 check-ports:
 	$(TCLSH) benches/ports.tcl --out build/ports/check
 	for table in $(PORT_TABLES); do cmp build/ports/check/$$table tests/cases/derive/$$table || exit 1; done
+
+# Wiring capacitance of the filter's nets, from the extracted core
+wire-loads: layout
+	$(SIGNOFF) extract signoff/bitra_core.toml bitra_core
+	$(TCLSH) scripts/wire_loads.tcl
+
+check-wires: layout
+	$(SIGNOFF) extract signoff/bitra_core.toml bitra_core
+	$(TCLSH) scripts/wire_loads.tcl --out build/wire_loads.txt
+	cmp build/wire_loads.txt tests/cases/derive/wire_loads.txt
 
 test: rtl
 	$(TCLSH) tests/all.tcl

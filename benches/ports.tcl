@@ -42,17 +42,14 @@ foreach corner [dict keys $bitra::bench::corners] {
         "rsource_a rf_in_a 0 50" \
         "xstage1_a rf_in_a in_m_a b1_a e1_a e1_dc_a c2_a vb1_a vcas_a vdd 0 bitra_stage1" \
         "xinput_a in_m_a b1_a e1_a e1_dc_a c2_a vb1_a vdd bitra_stage1_inductors" \
-        "xwires_a rf_in_a b1_a c2_a 0 0 0 0 0 vdd 0 bitra_wires" \
         "iinject_a 0 c2_a dc 0 ac 1" \
         "vemf src_b 0 dc 0 ac 1" "rsource_b src_b rf_in_b 50" \
         "xstage1_b rf_in_b in_m_b b1_b e1_b e1_dc_b c2_b vb1_b vcas_b vdd 0 bitra_stage1" \
         "xinput_b in_m_b b1_b e1_b e1_dc_b c2_b vb1_b vdd bitra_stage1_inductors" \
-        "xwires_b rf_in_b b1_b c2_b 0 0 0 0 0 vdd 0 bitra_wires" \
         "vshort c2_b c2_ac 0" "cshort c2_ac vdd 1" \
         "xstage2_c b_c vb2_c c4_c rf_out_c vcas_c vdd 0 bitra_stage2" \
         "xoutput_c c4_c vdd bitra_stage2_inductors" \
         "xdetector_c rf_out_c det_en_c vdet_c det_p_c det_n_c vdd 0 bitra_detector" \
-        "xwires_c 0 0 0 0 0 b_c c4_c rf_out_c vdd 0 bitra_wires" \
         "rload_c rf_out_c 0 50" \
         "iinject_c 0 b_c dc 0 ac 1" \
         ".control" "set wr_singlescale" "set wr_vecnames"

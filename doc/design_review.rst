@@ -95,3 +95,110 @@ fix now. Where a cover is not built yet, the row says so.
      - Not built yet. The [[fault]] entries come with the layout, and each is
        shown to fail its item with signoff run --only faults before it is
        committed.
+
+Second round
+------------
+
+The first circuit was then simulated at the four corners and reviewed again,
+together with a second reading of the plan. Two cases of that reading (a
+neighbour tied with the pick, and the detector state left open in the benches
+that judge S21, the centre and stability) held for the plan and for the
+circuit, and stand below as findings 8 and 9. The plan was changed for each
+finding, and no requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - Two codes centred at 39.8 and 40.2 GHz with equal peaks read the same
+       at 40 GHz. On the first circuit the leads were 0.022 dB at slow_hot and
+       0.013 dB at fast_cold, and trim_confirm missed at both.
+     - high
+     - A neighbour within the tie band (0.1 mV, the production reading's
+       resolution, stated in the README's trim procedure) is a tie. A tie
+       confirms only where the AC search predicts a lead within the band too
+       and the neighbour's code meets every trimmed-code row at that corner.
+       A neighbour above the pick by more than the band is a miss.
+     - tests/measure.test, measure-confirm-1 to -15 (tie and no tie in both
+       orders, a tied neighbour that meets and one that misses a row, end
+       codes); trim_confirm at every corner and mismatch sample.
+   * - 9
+     - The search picked with the detector off while the tester reads with
+       it on, and sparam never checked K and abs(Delta) in test mode, where
+       the follower loads rf_out.
+     - high
+     - The search and the tester pick with the detector on and measure the
+       trimmed figures with it off. sparam runs every code in both states and
+       prints the worse value. benches/ports.tcl writes stage 2's tables in
+       both states, and derive.tcl picks on the detector-on gains.
+     - The search, tester and sparam benches at every corner. The search log
+       prints how far the state moves the picked code's centre (2 to 3 MHz
+       on the schematic of this revision).
+   * - 10
+     - At typical a reading fell by about 7 uV/ns through the read window.
+     - medium
+     - See the settling note in doc/failures.rst.
+     - The tester at every corner prints the drift of each reading and lead.
+   * - 11
+     - The codes spanned 3.2 to 3.6 GHz against a 2.97 GHz spread of code 8,
+       so fast_cold picked end code 15 and slow_hot had one code above 40 GHz.
+     - high
+     - derive.tcl asks for a span of at least 1.25 times the mid-code spread
+       over the corners plus the extraction allowance, and for every pick
+       within codes 2 to 13, schematic and extracted.
+     - tests/derive.test, rule-1.8 and rule-1.9; derive.tcl's acceptance at
+       the four corners; the search at every corner on the extracted core.
+   * - 12
+     - derive.tcl judged its rule with the typical port and switch tables
+       only, so the design it accepted picked end code 15 at fast_cold.
+     - medium
+     - benches/ports.tcl writes port and switch tables at the four corners,
+       and derive.tcl applies its rule with each, cap_cmim and rhigh scaled.
+     - tests/chain.test: the chain in ngspice against derive.tcl within
+       0.2 GHz per code at every corner.
+   * - 13
+     - With the tap capacitor open, det_p - det_n is only the offset, the
+       three readings agree, and both neighbours would be ties.
+     - high
+     - An unpredicted tie is a miss, and the picked reading must exceed the
+       reading before the tone, in the same transient, by 5 mV.
+     - measure-confirm-9 and measure-confirm-12 (three equal readings at
+       offset level); trim_confirm at every corner.
+   * - 14
+     - A 4.2 GHz span leaves about 0.2 GHz of centring for the extraction.
+     - high
+     - The extraction allowance is stated in derive.tcl's design file with
+       its basis, and the extracted wiring of the filter's nets is read back
+       into derive.tcl from the drawn core. The spare codes must balance
+       within one code between the extracted slow_hot pick and the schematic
+       fast_cold pick.
+     - tests/derive.test, rule-1.9 and rule-1.10; derive.tcl's report.
+   * - 15
+     - derive.tcl picked in the detector-off state, had no minimum lead and
+       allowed codes 1 to 14.
+     - medium
+     - derive.tcl picks on the detector-on gains and judges centres with the
+       detector off, allows codes 2 to 13, and a neighbour within 0.05 dB of
+       the pick may swap with it, so it must pass too.
+     - tests/derive.test, rule-1.4 to rule-1.7; tests/chain.test.
+   * - 16
+     - A rule on each reading would need a band of 0.35 mV, though a drift
+       common to the three transients cancels in every lead.
+     - medium
+     - Each lead must change by less than a tenth of the band between the
+       two halves of the read window, and the bench must resolve a tenth of
+       the band.
+     - measure-confirm-27 to measure-confirm-31; the tester at every corner.
+   * - 17
+     - The MSB step was about one LSB heavier than binary, and widening the
+       bank by scaling would push it past 0.5 GHz.
+     - low
+     - Bits 1 to 3 have their own unit sides, set near binary, and
+       derive.tcl rejects any step above 0.5 GHz.
+     - tests/derive.test, rule-1.3; derive.tcl's report of every step.

@@ -8,7 +8,7 @@ namespace eval derive {
     variable pi [expr {acos(-1.0)}]
 
     variable required {
-        zero_ghz target_ghz mid_ghz c2 l_ratio c1 w0 branch_q_min rh c_wire
+        zero_ghz target_ghz mid_ghz c2 l_ratio c1 w0 branch_q_min rh wire_loads
         inductor_q inductor_q_ghz corners unit_scales extraction_ghz min_lead_db
     }
     # The pi model of each bank bit's switch, per um, in each gate state:
@@ -86,10 +86,6 @@ proc derive::load_design {file} {
     foreach name {zero_ghz target_ghz mid_ghz c2 l_ratio c1 branch_q_min rh inductor_q inductor_q_ghz} {
         positive $name [dict get $design $name]
     }
-    set wire [dict get $design c_wire]
-    if {![string is double -strict $wire] || $wire < 0.0} {
-        return -code error "design parameter c_wire must be zero or a positive number, got \"$wire\""
-    }
     set w0 [dict get $design w0]
     if {$w0 ne "rule"} {
         positive w0 $w0
@@ -135,6 +131,7 @@ proc derive::load_design {file} {
         }
     }
     dict set design corners $corners
+    dict set design wire_loads [file join $base [dict get $design wire_loads]]
     dict set design ports [dict get $corners typ ports_off]
     dict set design switch [dict get $corners typ switch]
     dict set design file [file normalize $file]
@@ -351,7 +348,6 @@ proc derive::bank {model code scale w} {
         set port [bitra::network::add $port $x_port $y_port]
         set node [bitra::network::add $node $to_node]
     }
-    set node [bitra::network::add $node [list 0.0 [expr {$w*[dict get $model c_wire]}]]]
     list $series $port $node
 }
 
@@ -360,35 +356,77 @@ proc derive::chain_gain {model code scale f} {
     variable pi
     set w [expr {2.0*$pi*$f*1e9}]
     lassign [port_values [dict get $model ports] $f] ya yb gm1 g2
+    set wires [dict get $model wires]
+    foreach net {c2 p1 p2 m1 m2 b} {
+        set y_$net [list 0.0 [expr {$w*[dict get $wires $net]}]]
+    }
+    set ya [bitra::network::add $ya $y_c2]
+    set yb [bitra::network::add $yb $y_b]
 
     set c1 [expr {[dict get $model c1]*$scale}]
     set c2 [expr {[dict get $model c2]*$scale}]
     set l1 [dict get $model l1]
     set l2 [dict get $model l2]
     set y_l1 [bitra::network::inductor $l1 $w [dict get $model r_l1]]
-    set z_arm [list [dict get $model r_l2] [expr {$w*$l2 - 2.0/($w*$c2)}]]
-    set y_arm [bitra::network::inverse $z_arm]
+    set y_c2 [list 0.0 [expr {$w*$c2}]]
+    set y_l2 [bitra::network::inductor $l2 $w [dict get $model r_l2]]
     set y_c1 [list 0.0 [expr {$w*$c1}]]
+
+    # C2, L2, C2 arm with the wiring on m1 and m2, by two star-to-delta steps
+    lassign [bitra::network::star_delta $y_c2 $y_m1 $y_l2] y_half shunt_p1 shunt_m2
+    lassign [bitra::network::star_delta $y_half [bitra::network::add $y_m2 $shunt_m2] $y_c2] y_arm arm_p1 arm_p2
 
     lassign [bank $model $code $scale $w] across to_port to_node
 
     # nodes a, p1, p2, b
     set y_ring [bitra::network::add $y_l1 $y_arm]
     set y_port [bitra::network::add $across $to_port]
-    set y_node [bitra::network::add $across $to_node $y_c1 $y_ring]
+    set y_node1 [bitra::network::add $across $to_node $y_c1 $y_ring $y_p1 $shunt_p1 $arm_p1]
+    set y_node2 [bitra::network::add $across $to_node $y_c1 $y_ring $y_p2 $arm_p2]
     set minus_across [bitra::network::scale $across -1.0]
     set minus_ring [bitra::network::scale $y_ring -1.0]
     set zero {0.0 0.0}
     set m [list \
         [list [bitra::network::add $ya $y_port] $minus_across $zero $zero] \
-        [list $minus_across $y_node $minus_ring $zero] \
-        [list $zero $minus_ring $y_node $minus_across] \
+        [list $minus_across $y_node1 $minus_ring $zero] \
+        [list $zero $minus_ring $y_node2 $minus_across] \
         [list $zero $zero $minus_across [bitra::network::add $yb $y_port]]]
 
     set rhs [lrepeat 4 {0.0 0.0}]
     bitra::network::inject rhs 1 {1.0 0.0}
     set vb [lindex [bitra::network::solve $m $rhs] 3]
     bitra::network::mul [bitra::network::mul $gm1 $vb] $g2
+}
+
+# Wiring capacitance of the filter's nets from the extracted core, in F
+proc derive::read_wires {file} {
+    set wires [no_wires]
+    set seen {}
+    foreach row [read_lines $file "wire load"] {
+        lassign $row number line
+        if {[catch {llength $line} count] || $count != 2} {
+            return -code error "wire load table $file line $number: expected a net and a value"
+        }
+        lassign $line net value
+        if {![dict exists $wires $net]} {
+            return -code error "wire load table $file line $number: unknown net $net"
+        }
+        if {![string is double -strict $value] || $value < 0.0} {
+            return -code error "wire load table $file line $number: $net must be zero or a positive number of fF"
+        }
+        dict set wires $net [expr {$value*1e-15}]
+        lappend seen $net
+    }
+    foreach net [dict keys $wires] {
+        if {$net ni $seen} {
+            return -code error "wire load table $file: missing net $net"
+        }
+    }
+    return $wires
+}
+
+proc derive::no_wires {} {
+    dict create c2 0.0 p1 0.0 p2 0.0 m1 0.0 m2 0.0 b 0.0
 }
 
 proc derive::gain_db {model code scale f} {
@@ -668,7 +706,8 @@ proc derive::base_model {design} {
         ports $ports target_ghz [dict get $design target_ghz] mid_ghz [dict get $design mid_ghz] zero_ghz [dict get $design zero_ghz] \
         c1 [dict get $design c1] c2 $c2 \
         q [dict get $design inductor_q] q_hz [expr {[dict get $design inductor_q_ghz]*1e9}] \
-        rh [dict get $design rh] c_wire [dict get $design c_wire] \
+        rh [dict get $design rh] \
+        wires [expr {[dict exists $design wire_loads] ? [read_wires [dict get $design wire_loads]] : [no_wires]}] \
         switch $switch ron_um_rule [expr {1.0/[dict get $switch on108_gt_0]}] \
         branch_q_min [dict get $design branch_q_min] w0_fixed [dict get $design w0] \
         unit_scales [expr {[dict exists $design unit_scales] ? [dict get $design unit_scales] : {1.0 1.0 1.0 1.0}}] corners $corners \

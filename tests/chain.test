@@ -16,12 +16,33 @@ namespace eval ::bitra_chain_test {
     variable folder [file join $root build chain]
     file mkdir $folder
 
-    # The chain at one corner: the whole macro with its detector disabled, the
-    # codes through the trim buffers, S21 from 30 to 50 GHz in 0.1 GHz steps
+    # The chain at one corner, block by block as bitra_core wires it, so that
+    # the extracted wiring of the filter's nets can be put on them as it is in
+    # derive.tcl. The detector is disabled and the codes go through the trim
+    # buffers; S21 from 30 to 50 GHz in 0.1 GHz steps.
+    proc wire_lines {} {
+        variable root
+        set lines {}
+        dict for {net farads} [derive::read_wires [file join $root tests cases derive wire_loads.txt]] {
+            lappend lines "cwire_$net $net 0 $farads"
+        }
+        return $lines
+    }
+
     proc ngspice_centres {corner} {
         variable folder
         set lines [bitra::bench::corner_head "BITRA chain AC against derive.tcl" $folder $corner]
-        lappend lines {*}[bitra::bench::fixture] {*}[bitra::bench::code_sources] \
+        lappend lines "vsupply vdd 0 {vdd}" "vdigital vdig 0 {vdig}" "iref vdd iref 100u" \
+            "xbias iref vb1 vb2 vcas vdet vdd 0 bitra_bias" \
+            "xstage1 rf_in in_m b1 e1 e1_dc c2 vb1 vcas vdd 0 bitra_stage1" \
+            "xinput in_m b1 e1 e1_dc c2 vb1 vdd bitra_stage1_inductors" \
+            "xfilter c2 p1 p2 b m1 m2 t0 t1 t2 t3 0 bitra_filter" \
+            "xresonator p1 p2 m1 m2 bitra_resonator_inductors" \
+            "xstage2 b vb2 c4 rf_out vcas vdd 0 bitra_stage2" \
+            "xoutput c4 vdd bitra_stage2_inductors" \
+            "xdetector rf_out det_en vdet det_p det_n vdd 0 bitra_detector" \
+            "xdrivers trim_d3 trim_d2 trim_d1 trim_d0 det_en_d t3 t2 t1 t0 det_en vdig 0 bitra_ctrl_io" \
+            {*}[wire_lines] {*}[bitra::bench::code_sources] \
             "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50" "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50" \
             ".control" "set wr_singlescale" "set wr_vecnames"
         for {set code 0} {$code < 16} {incr code} {

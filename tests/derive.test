@@ -235,7 +235,6 @@ namespace eval ::bitra_derive_test {
         set gh [expr {1.0/[dict get $model rh]}]
         set switch [dict get $model switch]
         bitra::network::stamp m 1 2 [bitra::network::capacitor [expr {[dict get $model cpf]*$scale}] $w]
-        bitra::network::stamp m 2 0 [bitra::network::capacitor [dict get $model c_wire] $w]
         for {set i 0} {$i < 4} {incr i} {
             set x [expr {3 + 2*$i}]
             set y [expr {4 + 2*$i}]
@@ -502,7 +501,7 @@ namespace eval ::bitra_derive_test {
     test review-1.4 {derive.tcl sizes the review design on 50 ohm ports, rejects it and writes nothing} -body {
         set design [scratch [join [list \
             "set zero_ghz 64" "set target_ghz 40" "set mid_ghz 40" "set c2 40e-15" "set l_ratio 3.984" "set c1 47.2e-15" \
-            "set w0 1e-6" "set branch_q_min 10" "set rh 1e15" "set c_wire 0" "set inductor_q 15" "set inductor_q_ghz 40" \
+            "set w0 1e-6" "set branch_q_min 10" "set rh 1e15" [list set wire_loads [file join $cases wire_loads_none.txt]] "set inductor_q 15" "set inductor_q_ghz 40" \
             "set unit_scales {1.0 1.0 1.0 1.0}" "set extraction_ghz 0.0" "set min_lead_db 0.0" \
             [list set corners [list typ [list cap 1.0 res 1.0 ports_off [file join $cases ports_50ohm.txt] \
                 ports_on [file join $cases ports_50ohm.txt] switch [file join $cases switch_ideal.txt]]]]] \n]]

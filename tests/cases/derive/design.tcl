@@ -24,8 +24,8 @@ set branch_q_min 10
 # Switch node bias of trim_bank.spice, a 0.5 um x 3 um rhigh
 set rh 10e3
 
-# Estimated wire load on each resonator port, as in wires.spice
-set c_wire 4e-15
+# Wiring capacitance of the filter's nets, from the extracted core
+set wire_loads wire_loads.txt
 
 # Lumped inductors, Q rated at 40 GHz
 set inductor_q 15
