@@ -317,14 +317,15 @@ proc bitra_layout::resonator_half {values x0 mirror bank with_bias} {
     set plate1 [expr {$c1 + 1.2}]
     set c1_left [{*}$at 5.5]
     if {$mirror < 0} {set c1_left [expr {$c1_left - $plate1}]}
-    set c1_bottom [expr {$bus_top + 22.0}]
+    set c1_bottom [expr {min($bus_top + 22.0, $c2_bottom - 2.0 - $plate1)}]
     set c1x [expr {$c1_left + $plate1 / 2.0}]
     set c1y [expr {$c1_bottom + $plate1 / 2.0}]
     cap_array xc1$suffix $c1x $c1y $c1 1 1
     wire metal6 [{*}$at 1.0] [expr {$c1y - 0.85}] $c1x [expr {$c1y + 0.85}]
-    wire metal5 [expr {$c1x - 0.6}] [expr {$c1_bottom - 2.0}] [expr {$c1x + 0.6}] [expr {$c1_bottom + 0.1}]
-    via metal1 metal5 [expr {$c1x - 0.5}] [expr {$c1_bottom - 1.9}] [expr {$c1x + 0.5}] [expr {$c1_bottom - 0.9}]
-    wire metal1 [expr {$c1x - 0.5}] $vss_bottom [expr {$c1x + 0.5}] [expr {$c1_bottom - 0.9}]
+    set c1_via [expr {min($c1_bottom - 1.4, $bus_top + 14.0)}]
+    wire metal5 [expr {$c1x - 0.6}] [expr {$c1_via - 0.6}] [expr {$c1x + 0.6}] [expr {$c1_bottom + 0.1}]
+    via metal1 metal5 [expr {$c1x - 0.5}] [expr {$c1_via - 0.5}] [expr {$c1x + 0.5}] [expr {$c1_via + 0.5}]
+    wire metal1 [expr {$c1x - 0.5}] $vss_bottom [expr {$c1x + 0.5}] [expr {$c1_via + 0.5}]
 
     if {$with_bias} {
         # p1 bias beside C1

@@ -11,7 +11,7 @@ LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/*.py) \
 	circuits/trim_bank.spice circuits/filter_values.spice circuits/stage2.spice \
 	circuits/detector.spice
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png wire-report
 
 layout: $(LAYOUT_GDS)
 
@@ -30,3 +30,7 @@ layout-png: doc/bitra_core_layout.png
 doc/bitra_core_layout.png: $(LAYOUT_GDS) layout/layout_png.py
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd gds=$(LAYOUT_GDS) -rd png=$@ \
 		-rd width=1200 -rd height=520 -r layout/layout_png.py
+
+# RF net capacitance of the extracted core (signoff extract writes the netlist)
+wire-report:
+	python3 layout/wire_report.py build/extracted/bitra_core.spice
