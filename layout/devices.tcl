@@ -338,8 +338,10 @@ proc bitra_layout::nmos_with {name x y w l fingers orient args} {
 }
 
 # Unit array centred on cx cy; returns its bounds and the metal6 and metal5
-# column boxes. The array cell's own bounding box is that of one unit, so it
-# is placed by its origin, which is the centre of the array.
+# column boxes. The units are placed one by one at unit_pitch, because the
+# generator's own array pitch grows for small units whose TopMetal1 plate is
+# held at its minimum width. Each unit cell is placed by its origin, which is
+# the centre of its plate.
 proc bitra_layout::cap_array {name cx cy side nx ny} {
     variable instances
     set extra {}
@@ -348,20 +350,28 @@ proc bitra_layout::cap_array {name cx cy side nx ny} {
         set extra {cap_surround 0}
     }
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $side l $side \
-        wmax 75 lmax 75 nx $nx ny $ny dummy 0 {*}$extra]
+        wmax 75 lmax 75 nx 1 ny 1 dummy 0 {*}$extra]
     set parent [cellname list self]
-    box values [snap $cx] [snap $cy] [snap $cx] [snap $cy]
-    getcell $cell child 0 0 parent [snap $cx]um [snap $cy]um
-    identify $name
-    select clear
-    set instances($parent/$name) [list 0 {0 0 0 0} [snap $cx] [snap $cy]]
 
     lassign [array_size $side $nx $ny] width height
     set x1 [expr {$cx - $width / 2.0}]
     set y1 [expr {$cy - $height / 2.0}]
     set x2 [expr {$cx + $width / 2.0}]
     set y2 [expr {$cy + $height / 2.0}]
-    set pitch [expr {$side + 1.8}]
+    set pitch [unit_pitch $side]
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            set ux [snap [expr {$x1 + $side / 2.0 + 0.6 + $i * $pitch}]]
+            set uy [snap [expr {$y1 + $side / 2.0 + 0.6 + $j * $pitch}]]
+            set unit [expr {$nx * $ny == 1 ? $name : "${name}_${i}_$j"}]
+            box values $ux $uy $ux $uy
+            getcell $cell child 0 0 parent ${ux}um ${uy}um
+            identify $unit
+            select clear
+            set instances($parent/$unit) [list 0 {0 0 0 0} $ux $uy]
+        }
+    }
+
     set top_half [expr {max($side / 2.0 - 0.2, 0.82)}]
     set tops {}
     set bottoms {}
@@ -380,7 +390,14 @@ proc bitra_layout::cap_array {name cx cy side nx ny} {
     return [dict create bounds [list $x1 $y1 $x2 $y2] tops $tops bottoms $bottoms]
 }
 
+# Plates 0.6 um apart on metal5, and TopMetal1 plates of at least 1.64 um at
+# their 1.64 um space
+proc bitra_layout::unit_pitch {side} {
+    return [expr {max($side + 1.8, 3.3)}]
+}
+
 proc bitra_layout::array_size {side nx ny} {
-    set pitch [expr {$side + 1.8}]
-    return [list [expr {$nx * $pitch - 0.6}] [expr {$ny * $pitch - 0.6}]]
+    set pitch [unit_pitch $side]
+    set plate [expr {$side + 1.2}]
+    return [list [expr {($nx - 1) * $pitch + $plate}] [expr {($ny - 1) * $pitch + $plate}]]
 }

@@ -17,8 +17,9 @@ proc bitra_layout::branch_grid {bit} {
 }
 
 # One switch with its node biases. The x comb leaves upwards on metal3, the y
-# comb downwards, and the gate leaves the lower gate bar to the right on metal2.
-proc bitra_layout::bank_switch {bit xs ys w0} {
+# comb downwards, and the gate leaves the lower gate bar to the right on metal2,
+# down a drop centred on drop_x (by default just right of the fingers).
+proc bitra_layout::bank_switch {bit xs ys w0 {drop_x {}}} {
     set fingers [expr {1 << $bit}]
     set half_w [expr {$w0 / 2.0}]
     set active [expr {$fingers * 0.255 + 0.15}]
@@ -40,6 +41,9 @@ proc bitra_layout::bank_switch {bit xs ys w0} {
         wire metal2 [expr {$first - 0.3}] $y1 [expr {$last + 0.3}] $y2
     }
     set gate_x [expr {$xs + $active + 0.6}]
+    if {$drop_x ne {}} {
+        set gate_x [expr {max($gate_x, $drop_x - 0.25)}]
+    }
     wire metal2 $last [expr {$ys - $half_w - 0.365}] [expr {$gate_x + 0.5}] \
         [expr {$ys - $half_w - 0.075}]
     dict set out gate_x [expr {$gate_x + 0.25}]
@@ -154,9 +158,11 @@ proc bitra_layout::draw_trim_bank {values} {
     set gate_width [expr {$x - 1.0}]
 
     # levels above the gate row
+    # The p1 bus keeps 2.5 um from the upper vss bar, and the branches share no
+    # wider bus than their via needs, because its fringe is most of the port load.
     set vss_upper [list [expr {$row_top + 8.5}] [expr {$row_top + 10.5}]]
-    set bus_bottom [expr {$row_top + 11.0}]
-    set bus_top [expr {$bus_bottom + 4.0}]
+    set bus_bottom [expr {$row_top + 13.0}]
+    set bus_top [expr {$bus_bottom + 1.3}]
     set high 0
     foreach bit {0 1 2 3} {
         set s [lindex $units $bit]
@@ -167,29 +173,30 @@ proc bitra_layout::draw_trim_bank {values} {
     set x_stack [expr {$ys + $w0 / 2.0 + 1.4}]
     set top_bus [expr {$x_stack + 2.6 + $high}]
 
-    # column widths, fixed part first
-    set columns [list [expr {$fixed + 1.2}]]
-    set reach {}
+    # columns: the fixed part, then each branch with its vss strip in a lane
+    # left of its unit arrays and its gate drop in a lane to their right, so
+    # that neither runs under a plate
+    set gap 1.5
+    set rf_left 3.0
+    set fixed_plate [expr {$fixed + 1.2}]
+    set x [expr {$rf_left + $fixed_plate + $gap}]
+    set branches {}
     foreach bit {0 1 2 3} {
         set s [lindex $units $bit]
-        set array_width [lindex [array_size $s {*}[branch_grid $bit]] 0]
+        lassign [array_size $s {*}[branch_grid $bit]] aw ah
         set active [expr {(1 << $bit) * 0.255 + 0.15}]
-        set left [expr {$active + 3.5}]
-        set right [expr {$active + 1.4}]
-        set half [expr {$array_width / 2.0}]
-        lappend reach [list [expr {max($left, $half)}] [expr {max($right, $half)}]]
-        lappend columns [expr {max($left, $half) + max($right, $half)}]
+        set xs [expr {$x + 3.2 + $active}]
+        set array_x [expr {$x + 1.3 + $aw / 2.0}]
+        set drop_x [expr {max($xs + $active + 0.85, $x + 1.3 + $aw + 0.75)}]
+        lappend branches [list $xs $array_x $drop_x]
+        set x [expr {$drop_x + 0.65 + $gap}]
     }
-    set gap 2.0
-    set rf_width [expr {[tcl::mathop::+ {*}$columns] + $gap * 4}]
-    set rf_left 3.0
-    set rf_right [expr {$rf_left + $rf_width}]
-    set width [expr {$rf_right + 1.0}]
-    # the gate row may reach under the resonator
+    set width [expr {$x - $gap + 0.5 + 1.7}]
+    set rf_right [expr {$width - 1.7}]
+    # the gate row may reach into the gap between the banks, below the resonator
     set extent [expr {max($width, $gate_width)}]
 
-    # buses
-    wire metal6 0 $top_bus $rf_right [expr {$top_bus + 3.0}]
+    # buses and bars
     wire metal5 $rf_left $bus_bottom $width $bus_top
     wire metal1 0 [lindex $vss_upper 0] $extent [lindex $vss_upper 1]
     wire metal1 0 8.5 $extent 10.5
@@ -198,37 +205,43 @@ proc bitra_layout::draw_trim_bank {values} {
         wire metal3 0 [expr {2.0 * $bit}] $extent [expr {2.0 * $bit + 1.0}]
     }
 
-    # fixed Cp
-    set cx [expr {$rf_left + [lindex $columns 0] / 2.0}]
-    cap_cmim xcpf [expr {$cx - $fixed / 2.0 - 0.6}] [expr {$ys - $fixed / 2.0 - 0.6}] $fixed $fixed
-    wire metal6 [expr {$cx - 1.0}] $ys [expr {$cx + 1.0}] $top_bus
-    wire metal5 [expr {$cx - 1.0}] $bus_top [expr {$cx + 1.0}] $ys
+    # bot leaves on metal6 at the right end of the bus
+    set bot_via [via metal5 metal6 [expr {$width - 1.3}] [expr {$bus_bottom + 0.4}] \
+        [expr {$width - 0.4}] [expr {$bus_bottom + 1.3}]]
+
+    # fixed Cp on the bus, its top plate up to the top bus
+    set cx [expr {$rf_left + $fixed_plate / 2.0}]
+    set cpf [cap_cmim xcpf $rf_left $bus_top $fixed $fixed]
+    lassign [centre [lrange [dict get $cpf top] 1 4]] tx ty
+    wire metal6 [expr {$cx - 0.82}] $ty [expr {$cx + 0.82}] [expr {$top_bus + 1.64}]
 
     # branches
-    set x [expr {$rf_left + [lindex $columns 0] + $gap}]
     set shelves {}
+    set top_right $cx
     for {set bit 0} {$bit < 4} {incr bit} {
         set s [lindex $units $bit]
         lassign [branch_grid $bit] nx ny
         lassign [array_size $s $nx $ny] aw ah
-        lassign [lindex $reach $bit] left right
-        set xs [expr {$x + $left}]
-        set switch [bank_switch $bit $xs $ys $w0]
+        lassign [lindex $branches $bit] xs ax drop_x
+        set switch [bank_switch $bit $xs $ys $w0 $drop_x]
 
-        # units on the top side hang from the upper bus
-        set upper [cap_array xcut$bit $xs [expr {$top_bus - $ah / 2.0}] $s $nx $ny]
+        # units on the top side hang from the top bus, on one x plate
+        set upper [cap_array xcut$bit $ax [expr {$top_bus - $ah / 2.0}] $s $nx $ny]
         foreach column [dict get $upper tops] {
             lassign $column layer x1 y1 x2 y2
             wire metal6 $x1 $y1 $x2 $top_bus
         }
-        lassign [dict get $upper bounds] ux1 uy1 ux2
+        lassign [dict get $upper bounds] ux1 uy1 ux2 uy2
+        wire metal5 $ux1 $uy1 $ux2 $uy2
         wire metal5 $ux1 [expr {$uy1 - 1.0}] $ux2 $uy1
         via metal3 metal5 [expr {$xs - 0.5}] [expr {$x_stack - 0.5}] [expr {$xs + 0.5}] [expr {$x_stack + 0.5}]
         wire metal5 [expr {$xs - 0.6}] [expr {$x_stack - 0.56}] [expr {$xs + 0.6}] $uy1
+        set top_right [expr {max($top_right, $ux2)}]
 
-        # units on the bottom side stand on the lower bus
-        set lower [cap_array xcub$bit $xs [expr {$bus_top + $ah / 2.0}] $s $nx $ny]
-        set ly2 [lindex [dict get $lower bounds] 3]
+        # units on the bottom side stand on the bus, on one plate with it
+        set lower [cap_array xcub$bit $ax [expr {$bus_top + $ah / 2.0}] $s $nx $ny]
+        lassign [dict get $lower bounds] lx1 ly1 lx2 ly2
+        wire metal5 $lx1 $bus_bottom $lx2 $ly2
         foreach column [dict get $lower tops] {
             lassign $column layer x1 y1 x2 y2
             wire metal6 $x1 $y1 $x2 [expr {$ly2 + 1.64}]
@@ -253,9 +266,8 @@ proc bitra_layout::draw_trim_bank {values} {
         via metal2 metal3 [expr {$fx - 0.19}] [expr {$shelf + 0.2}] [expr {$fx + 0.19}] [expr {$shelf + 0.8}]
         wire metal2 [expr {$fx - 0.25}] [expr {$row_top - 1.5}] [expr {$fx + 0.25}] [expr {$shelf + 0.9}]
         lappend shelves [list $gx $fx $shelf]
-
-        set x [expr {$xs + $right + $gap}]
     }
+    wire metal6 0 $top_bus $top_right [expr {$top_bus + 1.64}]
 
     # a gate line above its shelf must not meet a lower line's drop to its cap
     foreach upper $shelves {
@@ -270,88 +282,81 @@ proc bitra_layout::draw_trim_bank {values} {
 
     dict set out width $width
     dict set out extent $extent
-    dict set out top_bus [list $top_bus [expr {$top_bus + 3.0}]]
+    dict set out top_bus [list $top_bus [expr {$top_bus + 1.64}]]
     dict set out bus [list $bus_bottom $bus_top]
     dict set out vss_upper $vss_upper
+    dict set out bot [list metal6 {*}[grow $bot_via 0.4]]
     return $out
 }
 
-# Resonator half on the p1 side, from x0 rightwards; the p2 side is drawn
-# as its mirror about the centre, without the bias resistors.
+# Resonator half on the p1 side, from the bank's bot via at x0 rightwards; the
+# p2 side is drawn as its mirror, without the bias resistors. C2 and C1 sit
+# level with the bank's bus, so p1 is a short metal6 strap.
 proc bitra_layout::resonator_half {values x0 mirror bank with_bias} {
     set c1 [side $values bitra_c1_w]
     set c2 [side $values bitra_c2_w]
     lassign [dict get $bank bus] bus_bottom bus_top
-    lassign [dict get $bank top_bus] top_bus top
-    set vss_bottom [lindex [dict get $bank vss_upper] 0]
+    set vss_top [lindex [dict get $bank vss_upper] 1]
     set out [dict create]
     set suffix [expr {$with_bias ? "a" : "b"}]
+    set node [expr {$with_bias ? "p1" : "p2"}]
+    set pin [expr {$with_bias ? "m1" : "m2"}]
     # x in the half's own frame, mirrored on the p2 side
     set at [list apply {{x0 mirror x} {expr {$x0 + $mirror * $x}}} $x0 $mirror]
 
-    # spine
-    set spine [normal_box [{*}$at -0.5] $bus_bottom [{*}$at 4.0] $bus_top]
-    wire metal5 {*}$spine
-    wire metal5 [{*}$at 1.0] $bus_bottom [{*}$at 4.0] $top
-    wire metal6 [{*}$at 1.0] $bus_bottom [{*}$at 4.0] $top
-    via metal5 metal6 [{*}$at 1.6] [expr {$bus_bottom + 0.6}] [{*}$at 3.4] [expr {$bus_top - 0.6}]
-    via metal5 metal6 [{*}$at 1.6] [expr {$top - 5.0}] [{*}$at 3.4] [expr {$top - 3.0}]
-    set node [expr {$with_bias ? "p1" : "p2"}]
-    dict set out $node [list metal6 {*}[normal_box [{*}$at 1.0] [expr {$top - 2.0}] [{*}$at 4.0] $top]]
-
-    # C2 at the top, its bottom plate up to the m pin
+    # C2, p1 strap from the bank into its top plate
     set plate2 [expr {$c2 + 1.2}]
-    set c2_left [{*}$at 5.5]
+    set c2_left [{*}$at 1.0]
     if {$mirror < 0} {set c2_left [expr {$c2_left - $plate2}]}
-    set c2_bottom [expr {$top - 5.0 - $plate2}]
-    cap_cmim xc2$suffix $c2_left $c2_bottom $c2 $c2
+    cap_cmim xc2$suffix $c2_left $bus_bottom $c2 $c2
     set c2x [expr {$c2_left + $plate2 / 2.0}]
-    set c2y [expr {$c2_bottom + $plate2 / 2.0}]
-    wire metal6 [{*}$at 1.0] [expr {$c2y - 0.85}] $c2x [expr {$c2y + 0.85}]
-    wire metal5 [expr {$c2x - 1.0}] [expr {$c2_bottom + $plate2 - 0.1}] [expr {$c2x + 1.0}] $top
-    via metal5 metal6 [expr {$c2x - 0.8}] [expr {$top - 2.0}] [expr {$c2x + 0.8}] [expr {$top - 0.5}]
-    set pin [expr {$with_bias ? "m1" : "m2"}]
-    dict set out $pin [list metal6 [expr {$c2x - 1.2}] [expr {$top - 2.4}] [expr {$c2x + 1.2}] [expr {$top - 0.1}]]
+    set c2y [expr {$bus_bottom + $plate2 / 2.0}]
+    set c2_top [expr {$bus_bottom + $plate2}]
+    wire metal6 [{*}$at -1.7] $bus_bottom $c2x [expr {$bus_bottom + 1.7}]
+    dict set out $node [list metal6 {*}[normal_box [{*}$at -1.7] $bus_bottom [{*}$at 0.6] \
+        [expr {$bus_bottom + 1.7}]]]
 
-    # C1 below it, bottom plate to vss
+    # m pin on a tab above the C2 bottom plate
+    set tab [normal_box [{*}$at 1.0] [expr {$c2_top - 0.1}] [{*}$at 2.2] [expr {$c2_top + 0.9}]]
+    dict set out $pin [list metal5 {*}$tab]
+
+    # C1 beside C2, bottom plate down to the vss bar
     set plate1 [expr {$c1 + 1.2}]
-    set c1_left [{*}$at 5.5]
-    if {$mirror < 0} {set c1_left [expr {$c1_left - $plate1}]}
-    set c1_bottom [expr {min($bus_top + 22.0, $c2_bottom - 2.0 - $plate1)}]
-    set c1x [expr {$c1_left + $plate1 / 2.0}]
-    set c1y [expr {$c1_bottom + $plate1 / 2.0}]
+    set c1_near [expr {1.0 + $plate2 + 1.0}]
+    set c1x [{*}$at [expr {$c1_near + $plate1 / 2.0}]]
+    set c1y [expr {$bus_bottom + $plate1 / 2.0}]
     cap_array xc1$suffix $c1x $c1y $c1 1 1
-    wire metal6 [{*}$at 1.0] [expr {$c1y - 0.85}] $c1x [expr {$c1y + 0.85}]
-    set c1_via [expr {min($c1_bottom - 1.4, $bus_top + 14.0)}]
-    wire metal5 [expr {$c1x - 0.6}] [expr {$c1_via - 0.6}] [expr {$c1x + 0.6}] [expr {$c1_bottom + 0.1}]
-    via metal1 metal5 [expr {$c1x - 0.5}] [expr {$c1_via - 0.5}] [expr {$c1x + 0.5}] [expr {$c1_via + 0.5}]
-    wire metal1 [expr {$c1x - 0.5}] $vss_bottom [expr {$c1x + 0.5}] [expr {$c1_via + 0.5}]
+    wire metal6 $c2x [expr {$c1y - 0.85}] $c1x [expr {$c1y + 0.85}]
+    wire metal5 [expr {$c1x - 0.6}] [expr {$bus_bottom - 1.7}] [expr {$c1x + 0.6}] [expr {$bus_bottom + 0.1}]
+    via metal1 metal5 [expr {$c1x - 0.5}] [expr {$bus_bottom - 1.6}] [expr {$c1x + 0.5}] [expr {$bus_bottom - 0.6}]
+    wire metal1 [expr {$c1x - 0.5}] [expr {$vss_top - 0.1}] [expr {$c1x + 0.5}] [expr {$bus_bottom - 0.6}]
 
     if {$with_bias} {
-        # p1 bias beside C1
+        # m1 and p1 biases lie above C2, their vss ends dropping right of C1
         set l_bias 15.0
-        set base [expr {$bus_top + 1.0}]
-        set rp [rhigh xrhp [expr {[{*}$at 9.0] - 0.25}] $base 0.5 $l_bias]
-        lassign [dict get $rp r1] layer x1 y1 x2 y2
-        via metal2 metal5 [{*}$at 1.6] [expr {$y1 - 0.1}] [{*}$at 3.4] [expr {$y2 + 0.1}]
-        wire metal2 [{*}$at 3.4] [expr {$y1 + 0.02}] $x2 [expr {$y2 - 0.02}]
-        lassign [dict get $rp r2] layer x1 y1 x2 y2
-        wire metal1 [expr {$x1 - 0.05}] $vss_bottom [expr {$x2 + 0.05}] [expr {$y2 - 0.03}]
-        wire metal2 [expr {$x1 - 0.07}] $y1 [expr {$x2 + 0.07}] $y2
-
-        # m1 bias under the C2 plate's drop
-        set drop_x [{*}$at 11.75]
-        if {$drop_x + 0.6 > $c2_left + $plate2} {
-            wire metal5 $c2x $c2_bottom [expr {$drop_x + 0.6}] [expr {$c2_bottom + 1.2}]
+        set rm [rhigh xrhm [{*}$at 1.0] [expr {$c2_top + 1.0}] 0.5 $l_bias 270]
+        set rp [rhigh xrhp [{*}$at 4.0] [expr {$c2_top + 3.0}] 0.5 $l_bias 270]
+        foreach resistor [list $rm $rp] {
+            lassign [dict get $resistor r2] layer x1 y1 x2 y2
+            if {$x1 < [{*}$at [expr {$c1_near + $plate1 + 1.0}]]} {
+                error "resonator: bias drop at $x1 meets C1"
+            }
+            wire metal1 [expr {$x1 - 0.05}] [expr {$vss_top - 0.1}] [expr {$x2 + 0.05}] [expr {$y2 - 0.03}]
+            wire metal2 $x1 [expr {$y1 - 0.07}] $x2 [expr {$y2 + 0.07}]
         }
-        set rm [rhigh xrhm [expr {$drop_x - 0.25}] $base 0.5 $l_bias]
+
+        # m1 end down to the tab
         lassign [dict get $rm r1] layer x1 y1 x2 y2
-        via metal2 metal5 [expr {$drop_x - 0.3}] [expr {$y1 + 0.03}] [expr {$drop_x + 0.3}] [expr {$y2 - 0.03}]
-        wire metal5 [expr {$drop_x - 0.6}] [expr {$y1 - 0.1}] [expr {$drop_x + 0.6}] [expr {$c2_bottom + 0.1}]
-        lassign [dict get $rm r2] layer x1 y1 x2 y2
-        wire metal1 [expr {$x1 - 0.05}] $vss_bottom [expr {$x2 + 0.05}] [expr {$y2 - 0.03}]
-        wire metal2 [expr {$x1 - 0.07}] $y1 [expr {$x2 + 0.07}] $y2
+        via metal2 metal5 $x1 $y1 $x2 $y2
+        wire metal5 [expr {$x1 - 0.06}] [lindex $tab 1] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+
+        # p1 end down to the C2 top plate
+        lassign [dict get $rp r1] layer x1 y1 x2 y2
+        set stack [via metal2 metal6 $x1 $y1 $x2 $y2]
+        lassign [centre $stack] px py
+        wire metal6 [expr {$px - 0.85}] $c2y [expr {$px + 0.85}] [expr {$py + 0.85}]
     }
+    wire metal5 {*}$tab
     return $out
 }
 
@@ -359,7 +364,9 @@ proc bitra_layout::draw_filter {values} {
     set bank [draw_trim_bank $values]
     set width [dict get $bank width]
     set overhang [expr {[dict get $bank extent] - $width}]
-    set half [expr {max(15.0, 5.5 + [side $values bitra_c2_w] + 1.2 + 1.5, $overhang + 2.5)}]
+    # the p1 half's bias drops must pass the p2 half's C1
+    set c1_reach [expr {1.0 + [side $values bitra_c2_w] + 1.2 + 1.0 + [side $values bitra_c1_w] + 1.2}]
+    set half [expr {max(15.0, $c1_reach + 1.5, (4.0 + 16.3 + 1.5 + $c1_reach) / 2.0, $overhang + 2.5)}]
     select top cell
     set bank_right [lindex [box values] 2]
     set middle [expr {$width + $half}]

@@ -138,3 +138,11 @@ The lumped inductors are not drawn. Their ends are labelled ports of the core.
 `make layout-png` renders doc/bitra_core_layout.png from the GDS.
 
     signoff run signoff/bitra_core.toml --only drc,lvs,pex
+
+At 40 GHz every fF of wiring on the RF nodes moves the passband, so we keep an
+eye on it. After `signoff extract signoff/bitra_core.toml bitra_core`,
+`make wire-report` prints the extracted capacitance of each RF net to vss and
+to every other net above 1 fF. In the filter, each bank's units on the
+resonator side share one metal5 plate that stands on a short bus, and C1 and
+C2 sit level with that bus, so p1 and p2 are short metal6 straps. Most of what
+is left on p1 and p2 is the fringe of the unit bottom plates themselves.
