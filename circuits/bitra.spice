@@ -2,6 +2,8 @@
 * bitra_core and bitra_bias are leaf cells: signoff supplies them, and a deck run
 * by hand includes bitra_core.spice and bias.spice itself
 .include inductor.spice
+* L1 and L2 are sized with the filter; the drawn core's netlist carries no .param
+.include filter_values.spice
 
 .subckt bitra rf_in rf_out iref det_p det_n t0 t1 t2 t3 det_en vdd vss
 xcore rf_in in_m b1 e1 e1_dc c2 p1 p2 m1 m2 c4 rf_out det_p det_n t0 t1 t2 t3 det_en vb1 vb2 vcas vdet vdd vss bitra_core
@@ -21,7 +23,7 @@ xle e1 e1_dc bitra_ind l=20p
 * Ld1 tunes the collector and the bank's shunt well above the band. The tank's rising
 * gain lifts every code's chain centre onto the code that the detector picks, which
 * the coupling through the banks would otherwise pull a code or two higher.
-xld1 c2 vdd bitra_ind l=120p
+xld1 c2 vdd bitra_ind l=95p
 .ends bitra_stage1_inductors
 
 * BCSRR inductors, sized with C2 by scripts/derive.tcl

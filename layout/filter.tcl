@@ -265,6 +265,10 @@ proc bitra_layout::draw_trim_bank {values} {
         via metal2 metal3 [expr {$gx - 0.19}] [expr {$shelf + 0.2}] [expr {$gx + 0.19}] [expr {$shelf + 0.8}]
         via metal2 metal3 [expr {$fx - 0.19}] [expr {$shelf + 0.2}] [expr {$fx + 0.19}] [expr {$shelf + 0.8}]
         wire metal2 [expr {$fx - 0.25}] [expr {$row_top - 1.5}] [expr {$fx + 0.25}] [expr {$shelf + 0.9}]
+        if {abs($gx - $fx) < 0.71} {
+            # the two drops of one gate net would leave a notch below M2.b: join them
+            wire metal2 [expr {min($gx, $fx) - 0.25}] [expr {$shelf + 0.1}] [expr {max($gx, $fx) + 0.25}] [expr {$shelf + 0.9}]
+        }
         lappend shelves [list $gx $fx $shelf]
     }
     wire metal6 0 $top_bus $top_right [expr {$top_bus + 1.64}]

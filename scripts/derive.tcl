@@ -33,11 +33,11 @@ namespace eval derive {
     variable band_ghz {30.0 50.0}
     variable grid_ghz 0.25
 
-    # cap_cmim at typical: area and perimeter terms, w and l in um; the kit
-    # PCell minimum side and drawing grid
+    # cap_cmim at typical: area and perimeter terms, w and l in um; the least
+    # side that meets the kit's 1.30 um2 MIM area rule, and the drawing grid
     variable cmim_area 1.5e-15
     variable cmim_edge 0.04e-15
-    variable cmim_min_um 1.14
+    variable cmim_min_um 1.15
     variable cmim_grid_um 0.01
 
     # search
@@ -320,30 +320,32 @@ proc derive::inductor_r {l q q_hz} {
 # the junction capacitance and an rh to vss on both switch nodes and the gate
 # at AC ground. Its two inner nodes go by two star-to-delta steps.
 proc derive::bank {model code scale w} {
-    foreach key {cpf cu w0_um rh switch unit_scales} {
+    foreach key {cpf cu w0_um rh switch unit_scales wires} {
         set $key [dict get $model $key]
     }
-    set series [list 0.0 [expr {$w*$cpf*$scale}]]
+    set series [list 0.0 [expr {$w*($cpf*$scale + [dict get $wires ap])}]]
     set port {0.0 0.0}
     set node {0.0 0.0}
     for {set i 0} {$i < 4} {incr i} {
         set width [expr {$w0_um*(1 << $i)}]
         set units [expr {[lindex $unit_scales $i]*(1 << $i)}]
-        set yc [list 0.0 [expr {$w*$cu*$scale*$units}]]
+        set unit_c [expr {$cu*$scale*$units}]
+        set yc [list 0.0 [expr {$w*($unit_c + [dict get $wires ax$i])}]]
+        set yc_node [list 0.0 [expr {$w*($unit_c + [dict get $wires yp$i])}]]
         set state [expr {$code & (1 << $i) ? "on" : "off"}]
         foreach quantity {gt ct gx cx gy cy} {
             set $quantity [expr {$width*[dict get $switch ${state}_${quantity}_$i]}]
         }
-        set ys [list $gt [expr {$w*$ct}]]
-        set yjx [list [expr {$gx + 1.0/$rh}] [expr {$w*$cx}]]
-        set yjy [list [expr {$gy + 1.0/$rh}] [expr {$w*$cy}]]
+        set ys [list $gt [expr {$w*($ct + [dict get $wires xy$i])}]]
+        set yjx [list [expr {$gx + 1.0/$rh}] [expr {$w*($cx + [dict get $wires x$i])}]]
+        set yjy [list [expr {$gy + 1.0/$rh}] [expr {$w*($cy + [dict get $wires y$i])}]]
 
         # node x: arms to the port, to vss and to y
         lassign [bitra::network::star_delta $yc $yjx $ys] y_ay x_port y_ground
         set y_gy [bitra::network::add $yjy $y_ground]
 
         # node y: arms to the port (through x), to vss and to the resonator
-        lassign [bitra::network::star_delta $y_ay $y_gy $yc] across y_port to_node
+        lassign [bitra::network::star_delta $y_ay $y_gy $yc_node] across y_port to_node
         set series [bitra::network::add $series $across]
         set port [bitra::network::add $port $x_port $y_port]
         set node [bitra::network::add $node $to_node]
@@ -426,7 +428,13 @@ proc derive::read_wires {file} {
 }
 
 proc derive::no_wires {} {
-    dict create c2 0.0 p1 0.0 p2 0.0 m1 0.0 m2 0.0 b 0.0
+    set wires [dict create c2 0.0 p1 0.0 p2 0.0 m1 0.0 m2 0.0 b 0.0 ap 0.0]
+    foreach name {ax xy yp x y} {
+        foreach bit {0 1 2 3} {
+            dict set wires $name$bit 0.0
+        }
+    }
+    return $wires
 }
 
 proc derive::gain_db {model code scale f} {
@@ -819,8 +827,8 @@ proc derive::corner_model {model corner state} {
 
 # Rows {code centre gain} at every corner: the centre with the detector off,
 # the gain at the target with it on, and the tester rule on them. The
-# extracted core is taken to sit extraction_ghz lower, so its pick is where
-# the schematic centres cross the target plus that allowance.
+# extracted core may sit up to extraction_ghz above or below these centres,
+# so its pick may lie where they cross the target plus or minus that allowance.
 proc derive::evaluate {model} {
     variable code_count
     set target [dict get $model target_ghz]
@@ -842,7 +850,8 @@ proc derive::evaluate {model} {
 
 proc derive::corner_entry {rows target extraction min_lead} {
     dict create rows $rows pick [pick_check $rows $target $min_lead] reach [reaches $rows $target] \
-        crossing [crossing_code $rows $target] extracted [crossing_code $rows [expr {$target + $extraction}]] \
+        crossing [crossing_code $rows $target] \
+        extracted [list [crossing_code $rows [expr {$target + $extraction}]] [crossing_code $rows [expr {$target - $extraction}]]] \
         steps [trim_steps $rows]
 }
 
@@ -864,23 +873,22 @@ proc derive::pick_offset {result} {
     return $worst
 }
 
-# Spare codes: the extracted pick at the lowest corner against the schematic
-# pick at the highest, {low high imbalance} in fractional codes
+# Spare codes: the lowest pick that the allowance admits at any corner
+# against the highest, {low high imbalance} in fractional codes
 proc derive::balance {result} {
     variable code_count
     set low ""
     set high ""
     dict for {corner entry} [corners_of $result] {
-        set extracted [dict get $entry extracted]
-        set crossing [dict get $entry crossing]
-        if {$extracted eq "" || $crossing eq ""} {
+        lassign [dict get $entry extracted] lower upper
+        if {$lower eq "" || $upper eq ""} {
             return ""
         }
-        if {$low eq "" || $extracted < $low} {
-            set low $extracted
+        if {$low eq "" || $lower < $low} {
+            set low $lower
         }
-        if {$high eq "" || $crossing > $high} {
-            set high $crossing
+        if {$high eq "" || $upper > $high} {
+            set high $upper
         }
     }
     list $low $high [expr {$low - ($code_count - 1 - $high)}]
@@ -1042,12 +1050,13 @@ proc derive::rule_problems {result} {
         if {![dict get $entry reach]} {
             lappend problems "$corner: codes $first to $last do not reach $target GHz"
         }
-        set extracted [dict get $entry extracted]
-        if {$extracted eq ""} {
-            lappend problems "$corner: no code reaches $target GHz after the extraction allowance"
-        } elseif {round($extracted) < $first || round($extracted) > $last} {
-            lappend problems [format "%s: the extracted pick, near code %.1f, lies outside codes %d to %d" \
-                                  $corner $extracted $first $last]
+        foreach extracted [dict get $entry extracted] {
+            if {$extracted eq ""} {
+                lappend problems "$corner: no code reaches $target GHz within the extraction allowance"
+            } elseif {round($extracted) < $first || round($extracted) > $last} {
+                lappend problems [format "%s: the extracted pick, near code %.1f, lies outside codes %d to %d" \
+                                      $corner $extracted $first $last]
+            }
         }
         lassign [dict get $entry steps] mean largest monotonic
         if {$largest > $step_limit_ghz} {
@@ -1065,7 +1074,7 @@ proc derive::rule_problems {result} {
     }
     set balance [balance $result]
     if {$balance ne "" && abs([lindex $balance 2]) > $balance_codes} {
-        lappend problems [format "the spare codes are unbalanced by %.2f codes (extracted low pick %.2f, schematic high pick %.2f)" \
+        lappend problems [format "the spare codes are unbalanced by %.2f codes (lowest pick %.2f, highest pick %.2f)" \
                               {*}[list [lindex $balance 2] [lindex $balance 0] [lindex $balance 1]]]
     }
     return $problems
@@ -1078,15 +1087,19 @@ proc derive::size {design} {
 
     # Rounding to the drawn geometry can tip a point at the edge of the passing
     # range, so the ranked points are tried in turn until one passes as written.
+    set final ""
     foreach best $ranked {
-        if {[dict get $best cu] eq ""} {
+        if {[dict get $best cu] eq "" || [catch {round_design $model $best} rounded]} {
             continue
         }
-        lassign [round_design $model $best] final values
+        lassign $rounded final values
         set result [evaluate $final]
         if {![llength [rule_problems $result]]} {
             break
         }
+    }
+    if {$final eq ""} {
+        return -code error "no point of the search can be drawn with cap_cmim of at least $derive::cmim_min_um um"
     }
     dict create design $design base $model guess $guess best $best tried $tried \
         model $final values $values result $result problems [rule_problems $result]
@@ -1220,17 +1233,17 @@ proc derive::report_text {sizing} {
         lappend out [format "  trim step %.2f GHz mean, %.2f GHz largest, MSB step %.2f GHz, %s; span %.2f GHz" \
                          $mean $largest $msb [expr {$monotonic ? "monotonic" : "not monotonic"}] \
                          [expr {abs([lindex $rows 0 1] - [lindex $rows end 1])}]]
-        set extracted [dict get $entry extracted]
-        lappend out [format "  40 GHz at code %s, after the %g GHz extraction allowance at code %s" \
+        set ends [lmap extracted [dict get $entry extracted] {expr {$extracted eq "" ? "none" : [format %.2f $extracted]}}]
+        lappend out [format "  40 GHz at code %s, within the %g GHz extraction allowance from code %s to %s" \
                          [expr {[dict get $entry crossing] eq "" ? "none" : [format %.2f [dict get $entry crossing]]}] \
-                         [dict get $result extraction_ghz] [expr {$extracted eq "" ? "none" : [format %.2f $extracted]}]]
+                         [dict get $result extraction_ghz] {*}$ends]
     }
     lassign [span_needed $result] spread needed
     lappend out ""
     lappend out [format "Mid-code spread %.2f GHz over the corners, so the codes must span %.2f GHz" $spread $needed]
     set balance [balance $result]
     if {$balance ne ""} {
-        lappend out [format "Spare codes: extracted low pick at code %.2f, schematic high pick at code %.2f, imbalance %+.2f codes" \
+        lappend out [format "Spare codes: lowest pick at code %.2f, highest pick at code %.2f, imbalance %+.2f codes" \
                          {*}$balance]
     }
     lappend out ""
@@ -1240,7 +1253,7 @@ proc derive::report_text {sizing} {
             lappend out "  $problem"
         }
     } else {
-        lappend out "Accepted: at every corner the code picked by gain at $target GHz is the code centred nearest it, within codes [join $pick_codes " to "] and within $derive::centre_limit_ghz GHz, schematic and extracted; steps, span and spare codes met"
+        lappend out "Accepted: at every corner the code picked by gain at $target GHz is the code centred nearest it, within codes [join $pick_codes " to "] and within $derive::centre_limit_ghz GHz, also within the extraction allowance; steps, span and spare codes met"
     }
     join $out \n
 }

@@ -18,14 +18,27 @@ namespace eval ::bitra_chain_test {
 
     # The chain at one corner, block by block as bitra_core wires it, so that
     # the extracted wiring of the filter's nets can be put on them as it is in
-    # derive.tcl. The detector is disabled and the codes go through the trim
-    # buffers; S21 from 30 to 50 GHz in 0.1 GHz steps.
-    proc wire_lines {} {
+    # derive.tcl. The banks' inner nodes are out of reach inside bitra_filter,
+    # so their wiring is left out on both sides. The detector is disabled and
+    # the codes go through the trim buffers; S21 from 30 to 50 GHz in 0.1 GHz
+    # steps.
+    proc reachable_wires {} {
         variable root
-        set lines {}
-        dict for {net farads} [derive::read_wires [file join $root tests cases derive wire_loads.txt]] {
-            lappend lines "cwire_$net $net 0 $farads"
+        set all [derive::read_wires [file join $root tests cases derive wire_loads.txt]]
+        set wires [derive::no_wires]
+        foreach net {c2 p1 p2 m1 m2 b ap} {
+            dict set wires $net [dict get $all $net]
         }
+        return $wires
+    }
+
+    proc wire_lines {} {
+        set wires [reachable_wires]
+        set lines {}
+        foreach net {c2 p1 p2 m1 m2 b} {
+            lappend lines "cwire_$net $net 0 [dict get $wires $net]"
+        }
+        lappend lines "cwire_ap1 c2 p1 [dict get $wires ap]" "cwire_ap2 b p2 [dict get $wires ap]"
         return $lines
     }
 
@@ -78,6 +91,7 @@ namespace eval ::bitra_chain_test {
         set model [derive::with_bank $model $cpf $cu]
         dict set model unit_scales [list 1.0 [expr {$cu1/$cu}] [expr {$cu2/$cu}] [expr {$cu3/$cu}]]
         dict set model w0_um [expr {$w0*1e6}]
+        dict set model wires [reachable_wires]
         set model [derive::corner_model $model $corner off]
         lmap row [derive::sweep $model [dict get $model corners $corner cap]] {lindex $row 1}
     }

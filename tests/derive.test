@@ -234,7 +234,8 @@ namespace eval ::bitra_derive_test {
         set cu [expr {[dict get $model cu]*$scale}]
         set gh [expr {1.0/[dict get $model rh]}]
         set switch [dict get $model switch]
-        bitra::network::stamp m 1 2 [bitra::network::capacitor [expr {[dict get $model cpf]*$scale}] $w]
+        set wires [dict get $model wires]
+        bitra::network::stamp m 1 2 [bitra::network::capacitor [expr {[dict get $model cpf]*$scale + [dict get $wires ap]}] $w]
         for {set i 0} {$i < 4} {incr i} {
             set x [expr {3 + 2*$i}]
             set y [expr {4 + 2*$i}]
@@ -244,11 +245,11 @@ namespace eval ::bitra_derive_test {
             foreach quantity {gt ct gx cx gy cy} {
                 set $quantity [expr {$width*[dict get $switch ${state}_${quantity}_$i]}]
             }
-            bitra::network::stamp m 1 $x [bitra::network::capacitor [expr {$cu*$units}] $w]
-            bitra::network::stamp m $y 2 [bitra::network::capacitor [expr {$cu*$units}] $w]
-            bitra::network::stamp m $x $y [list $gt [expr {$w*$ct}]]
-            bitra::network::stamp m $x 0 [list [expr {$gh + $gx}] [expr {$w*$cx}]]
-            bitra::network::stamp m $y 0 [list [expr {$gh + $gy}] [expr {$w*$cy}]]
+            bitra::network::stamp m 1 $x [bitra::network::capacitor [expr {$cu*$units + [dict get $wires ax$i]}] $w]
+            bitra::network::stamp m $y 2 [bitra::network::capacitor [expr {$cu*$units + [dict get $wires yp$i]}] $w]
+            bitra::network::stamp m $x $y [list $gt [expr {$w*($ct + [dict get $wires xy$i])}]]
+            bitra::network::stamp m $x 0 [list [expr {$gh + $gx}] [expr {$w*($cx + [dict get $wires x$i])}]]
+            bitra::network::stamp m $y 0 [list [expr {$gh + $gy}] [expr {$w*($cy + [dict get $wires y$i])}]]
         }
         set columns {}
         foreach node {1 2} {
@@ -453,7 +454,7 @@ namespace eval ::bitra_derive_test {
         lindex [derive::pick_check $low 40.0 0.05] 3
     } -result {{code 1, which may swap with the pick, lies outside codes 2 to 13}}
 
-    test rule-1.8 {an extracted pick outside codes 2 to 13 is rejected} -body {
+    test rule-1.8 {a pick that the extraction allowance moves below code 2 is rejected} -body {
         set problems [derive::rule_problems [corner_result slow_hot [rows 40.64 0.32 2]]]
         lsearch -inline -glob $problems {slow_hot: the extracted pick*}
     } -result {slow_hot: the extracted pick, near code 0.1, lies outside codes 2 to 13}
@@ -464,9 +465,9 @@ namespace eval ::bitra_derive_test {
     } -result {{typ: the codes span 3.00 GHz, short of the 3.50 GHz that a 2.20 GHz mid-code spread and the allowance need} {fast_cold: the codes span 3.00 GHz, short of the 3.50 GHz that a 2.20 GHz mid-code spread and the allowance need}}
 
     test rule-1.10 {spare codes crowded at the top end are rejected} -body {
-        set problems [derive::rule_problems [corner_result typ [rows 43.5 0.34 9.5] fast_cold [rows 44.5 0.34 13]]]
+        set problems [derive::rule_problems [corner_result typ [rows 43.5 0.34 9.5] fast_cold [rows 44.4 0.34 13]]]
         lsearch -inline -glob $problems {the spare codes*}
-    } -result {the spare codes are unbalanced by 6.76 codes (extracted low pick 8.53, schematic high pick 13.24)}
+    } -result {the spare codes are unbalanced by 8.24 codes (lowest pick 8.53, highest pick 14.71)}
 
     # Finding 1 of the design review: the 50 ohm filter whose pick runs to the end code
 
@@ -550,7 +551,7 @@ namespace eval ::bitra_derive_test {
             [derive::cmim_round [derive::cmim_exact_side 151.6e-15]]
     } -result {151.60 6.320 10.00}
 
-    test cmim-1.2 {a cap_cmim below the kit minimum side of 1.14 um is refused} -body {
+    test cmim-1.2 {a cap_cmim below the kit minimum side of 1.15 um is refused} -body {
         derive::cmim_round [derive::cmim_exact_side 1.5e-15]
     } -returnCodes error -match glob -result {a cap_cmim of 0.95 um is below the kit minimum*}
 

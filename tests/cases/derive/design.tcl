@@ -7,7 +7,7 @@ set target_ghz 40
 # Centre of code 8 at typical. It places the codes so that the spare codes
 # balance between the extracted slow_hot pick and the schematic fast_cold
 # pick, which derive.tcl reports.
-set mid_ghz 39.85
+set mid_ghz 39.55
 
 # Resonator. C2 and L1/L2 fix L1 + L2 through eq. (6). A small C1 with L1
 # above L2 leaves most of the odd-mode capacitance to the banks, so Cp has the
@@ -41,11 +41,13 @@ set corners {
 }
 
 # Extraction allowance
-# The drawn core adds wiring and cap_cmim bottom-plate capacitance to every
-# resonator and bank node beyond the 4 fF wire estimate. About 1 % more
-# resonator capacitance moves every centre down by 0.2 GHz, so 0.6 GHz allows
-# for 3 %. It is renewed from the extracted core.
-set extraction_ghz 0.6
+# The wiring of the drawn core is read back from its extraction (wire_loads),
+# so what is left is the part that the model does not hold: couplings between
+# bank nodes and the stages' own wiring. On the first extraction the centres
+# of the extracted core at typical lay 0.10 to 0.36 GHz above derive.tcl's
+# with the wiring read back, so the extracted centres may lie 0.4 GHz either
+# side of the model.
+set extraction_ghz 0.4
 
 # A pick that leads a neighbour by less than this may swap with it in the
 # detector, so both codes must pass (about 0.1 mV on a 10 mV reading)
