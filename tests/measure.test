@@ -709,3 +709,84 @@ namespace eval ::bitra::measure::test {
 
     cleanupTests
 }
+
+namespace eval ::bitra::measure::test {
+
+    # Step response
+
+    # second_order_step.data is 0.95 + 0.02 (1 - exp(-z wn t) sin(wd t + acos z) / sqrt(1 - z^2))
+    # after an edge at 0.5 ns, with z = 0.45 and fn = 2 GHz, on 10 ps steps to 5 ns.
+    # Its overshoot is exp(-pi z / sqrt(1 - z^2)) = 20.53 %, and a fine grid of
+    # the formula puts the last exit from the 2 % band at 0.6641 ns after the
+    # edge and from the 5 % band at 0.4176 ns.
+    proc Step {} {
+        variable cases
+        set table [read_table [file join $cases second_order_step.data]]
+        list [column $table time] [column $table v(vbm)]
+    }
+
+    proc Figures {response} {
+        list [dict get $response step] [dict get $response overshoot_pct] \
+            [expr {1e9 * [dict get $response settling_s]}]
+    }
+
+    test measure-step-1 {second-order rising step, 2 % band} -body {
+        Figures [step_response {*}[Step] 0.5e-9 5e-9 0.02]
+    } -match digits -result {0.0200 20.53 0.664}
+
+    test measure-step-2 {the same step into a 5 % band} -body {
+        Figures [step_response {*}[Step] 0.5e-9 5e-9 0.05]
+    } -match digits -result {0.0200 20.53 0.418}
+
+    test measure-step-3 {the step mirrored into a fall keeps its overshoot} -body {
+        lassign [Step] times values
+        set falling {}
+        foreach value $values {
+            lappend falling [expr {1.92 - $value}]
+        }
+        Figures [step_response $times $falling 0.5e-9 5e-9 0.02]
+    } -match digits -result {-0.0200 20.53 0.664}
+
+    # 1 - exp(-t / tau) has no overshoot and enters the 2 % band at
+    # tau ln 50 = 3.912 tau.
+    test measure-step-4 {first-order fall, no overshoot} -body {
+        set times {}
+        set values {}
+        for {set index 0} {$index <= 2000} {incr index} {
+            set t [expr {$index * 1e-12}]
+            lappend times $t
+            lappend values [expr {$t < 0.1e-9 ? 1.0 : 0.5 + 0.5 * exp(-($t - 0.1e-9) / 0.2e-9)}]
+        }
+        Figures [step_response $times $values 0.1e-9 2e-9 0.02]
+    } -match digits -result {-0.500 0.000 0.782}
+
+    test measure-step-5 {a record without a step fails} -body {
+        step_response {0 1e-9 2e-9 3e-9} {0.9 0.9 0.9 0.9} 1e-9 3e-9 0.02
+    } -returnCodes error -result {step_response: the waveform ends where it starts (0.9), so there is no step}
+
+    test measure-step-6 {an end before the edge fails} -body {
+        step_response {*}[Step] 2e-9 1e-9 0.02
+    } -returnCodes error -result {step_response: end time 1e-9 s is not after the edge at 2e-9 s}
+
+    test measure-step-7 {a band of the whole step fails} -body {
+        step_response {*}[Step] 0.5e-9 5e-9 1
+    } -returnCodes error -result {step_response: band must be a fraction of the step below 1, not 1.0}
+
+    test measure-step-8 {an end past the data fails} -body {
+        step_response {*}[Step] 0.5e-9 6e-9 0.02
+    } -returnCodes error -match glob -result {step_response: window 5e-10 to 6e-9 s leaves the data, 0.0 to 5e-9 s}
+
+    test measure-step-9 {a garbled sample fails} -body {
+        step_response {0 1e-9 2e-9 3e-9} {0.9 0.9x 1.0 1.0} 1e-9 3e-9 0.02
+    } -returnCodes error -result {step_response: values at index 1 "0.9x" is not a number}
+
+    test measure-step-10 {fewer times than values fails} -body {
+        step_response {0 1e-9 2e-9} {0.9 1.0 1.0 1.0} 1e-9 2e-9 0.02
+    } -returnCodes error -result {step_response: 3 abscissae but 4 values}
+
+    test measure-step-11 {an empty record fails} -body {
+        step_response {} {} 1e-9 2e-9 0.02
+    } -returnCodes error -result {step_response: needs at least 3 abscissae, got 0}
+
+    cleanupTests
+}

@@ -561,3 +561,56 @@ proc bitra::measure::tone_amplitude {times values freq t_start count} {
     }
     return [expr {2.0 / $span * hypot($in_phase, $quadrature)}]
 }
+
+# Step response
+
+# Overshoot in percent of the step and the settling time into a band (a
+# fraction of the step) around the final level. The levels are the values at
+# the start of the edge and at t_end, so t_end must lie after the node has
+# settled. Settling is counted from t_edge, and its end is interpolated where
+# the waveform last enters the band.
+proc bitra::measure::step_response {times values t_edge t_end band} {
+    lassign [Curve step_response $times $values 3 0] times values
+    set edge [Number step_response "edge time" $t_edge]
+    set end [Number step_response "end time" $t_end]
+    set band [Positive step_response band $band]
+    if {$band >= 1} {
+        Fail step_response "band must be a fraction of the step below 1, not $band"
+    }
+    if {$end <= $edge} {
+        Fail step_response "end time $end s is not after the edge at $edge s"
+    }
+    set points [Window step_response $times $values $edge $end]
+    set initial [lindex $points 1]
+    set final [lindex $points end]
+    set step [expr {$final - $initial}]
+    if {$step == 0} {
+        Fail step_response "the waveform ends where it starts ($initial), so there is no step"
+    }
+    set sign [expr {$step > 0 ? 1.0 : -1.0}]
+    set height [expr {abs($step)}]
+    set limit [expr {$band * $height}]
+
+    set beyond 0.0
+    set settled $edge
+    set outside ""
+    foreach {t v} $points {
+        set error [expr {$v - $final}]
+        set beyond [expr {max($beyond, $sign * $error)}]
+        if {abs($error) > $limit} {
+            set outside [list $t $error]
+        } elseif {$outside ne ""} {
+            lassign $outside t0 e0
+            set e0 [expr {abs($e0)}]
+            set e1 [expr {abs($error)}]
+            set settled [expr {$t0 + ($t - $t0) * ($e0 - $limit) / ($e0 - $e1)}]
+            set outside ""
+        }
+    }
+    dict create initial $initial final $final step $step \
+        overshoot_pct [expr {100.0 * $beyond / $height}] settling_s [expr {$settled - $edge}]
+}
+
+namespace eval bitra::measure {
+    namespace export step_response
+}
