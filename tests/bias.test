@@ -51,8 +51,8 @@ namespace eval ::bitra_bias_test {
 
     # Mirror step
     # iref steps from 100 to 110 uA and back with 50 ps edges while the
-    # whole macro loads the mirror, in both detector states. vbm is sampled
-    # on a 2 ps grid around each edge.
+    # whole macro loads the mirror, in both detector states. The 2 ps print
+    # step also caps ngspice's time step, so the peaks are resolved.
     variable rise 1e-9
     variable fall 11e-9
     variable stop 21e-9
