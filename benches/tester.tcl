@@ -9,14 +9,23 @@ set root [bitra::bench::root]
 
 # Tone and timing
 # -30 dBm available from 50 ohm is a 20 mV EMF amplitude. The tone starts
-# 15 ns after the write, five time constants of the MSB gate feed (2 kohm with
-# 1.4 pF, 2.9 ns) and more than five of its switch-node bias (10 kohm with
-# 0.24 pF), so the charge moved by the code change has left the banks. The
-# window is 8 ns and the detector is read over its last 5 ns.
+# 60 ns after the write, which is the detector's settling time: det_en rises
+# with the write, and the follower, replica and sinks warm up with an
+# electrothermal time constant of about 11 ns, which moves the reading as the
+# pair heats. The wait also covers more than ten time constants of the MSB
+# gate feed (2 kohm with 1.4 pF, 3 to 4.7 ns over the corners), so the charge
+# moved by the code change has left the banks. Before the tone ngspice steps
+# freely, so the wait costs little. The window is 8 ns and the detector is
+# read over its last 5 ns.
+#
+# The tone still moves every reading in the window. It lifts det_p by the
+# reading, so the follower halves dissipate less and their sinks more than the
+# replica side, and the reading falls by about 0.1 % over the next 30 ns.
+# That part scales with the reading, so the leads keep it well under 1 uV.
 set emf 0.02
 set freq 40e9
 set period [expr {1.0 / $freq}]
-set tone_start [expr {[bitra::stimulus::write_done] + 15e-9}]
+set tone_start [expr {[bitra::stimulus::write_done] + 60e-9}]
 set window 8e-9
 set read_start [expr {$tone_start + 3e-9}]
 set read_periods 200

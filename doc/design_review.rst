@@ -68,9 +68,10 @@ fix now. Where a cover is not built yet, the row says so.
        80 uV at reltol 1e-4; a pick at code 0 written as code - 1 wraps to 15.
      - high
      - The tester's RF window runs on one breakpoint grid for all three codes
-       at reltol 1e-5, starts 15 ns after the write (five time constants of
-       the MSB gate feed), and averages det_p - det_n over whole 25 ps
-       periods. The picked code is run again at half the grid
+       at reltol 1e-5, starts 60 ns after the write (the detector's settling
+       time, about five of its 11 ns electrothermal time constants, and more
+       than ten of the MSB gate feed), and averages det_p - det_n over whole
+       25 ps periods. The picked code is run again at half the grid
        for the resolution, and predicted_mv is printed beside margin_mv. An
        end code is compared with its one real neighbour.
      - tests/measure.test (picks at 0 and 15, equal readings, missing and
