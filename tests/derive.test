@@ -365,6 +365,14 @@ namespace eval ::bitra_derive_test {
         derive::load_design [scratch "[read_text [file join $cases design.tcl]]\nset unit_scales {0.9 0.88 0.88 0.85}\n"]
     } -returnCodes error -match glob -result {design parameter unit_scales must hold four scales, the first 1.0*}
 
+    test input-1.12 {a wire load table without the coupling across the bank fails and names it} -body {
+        derive::read_wires [scratch [regsub -line {^ap .*$} [read_text [file join $cases wire_loads.txt]] ""]]
+    } -returnCodes error -match glob -result {*missing net ap}
+
+    test input-1.13 {a garbled wire load fails} -body {
+        derive::read_wires [scratch [regsub -line {^xy3 .*$} [read_text [file join $cases wire_loads.txt]] "xy3 10,2"]]
+    } -returnCodes error -match glob -result {*xy3 must be zero or a positive number of fF}
+
     test input-1.10 {a garbled extraction allowance fails} -body {
         derive::load_design [scratch "[read_text [file join $cases design.tcl]]\nset extraction_ghz 0.6GHz\n"]
     } -returnCodes error -match glob -result {design parameter extraction_ghz must be zero or a positive number*}
