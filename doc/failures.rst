@@ -104,3 +104,44 @@ were 0.46 to 0.48 GHz against a mean of 0.34 GHz. The wider switches of the
 upper bits have less junction capacitance per um, so their branches add more
 than their binary share. Bits 1 and 2 now use units of 0.88 and the MSB 0.85
 of bit 0's, and every step lies between 0.25 and 0.47 GHz at every corner.
+
+Detector reading still moving in the read window
+------------------------------------------------
+At typical the reading fell by about 7 uV/ns through the window (finding 10).
+Scratch runs with self-heating switched off on the detector's HBTs removed
+almost all of it. Two transients were left from the 15 ns wait between the
+write and the tone: the follower, replica and sinks warming up after det_en
+rises (an electrothermal time constant of about 11 ns at every corner), and
+the MSB gate discharging through its 2 kohm feed after the code change (3 to
+4.7 ns), which differs between codes. The tone now starts 60 ns after the
+write, the detector's settling time in the trim procedure. Each lead then
+moves by less than 1 uV over the window and against a run extended by 22 ns.
+The tone's own heating still moves each reading by about 0.1 %, which
+scales with the reading and cancels in the leads.
+
+Extracted wiring moved every passband down by 2.5 GHz
+-----------------------------------------------------
+The first drawn core put 31 to 36 fF of wiring on c2, b, p1 and p2 against
+the 4 to 6 fF of the estimate, and code 8 peaked at 37.75 GHz instead of
+40.25 GHz. The filter was redrawn with short p1 and p2 straps on the top
+metals, merged unit plates, and the trim and vss lines kept out from under
+the resonator (p1 went from 36 to 19 fF in all). The rest is read back into
+derive.tcl from the extraction (tests/cases/derive/wire_loads.txt, written by
+scripts/wire_loads.tcl), the banks' inner nodes and the couplings across each
+switch included. With that, derive.tcl's centres came within 0.10 to 0.36 GHz
+of the extracted core at typical, and the filter and the stage 1 tank
+(Ld1 = 95 pH) were sized again for the extracted core.
+
+C1 landed on C2 at a smaller bank size
+--------------------------------------
+After the resize, LVS found m1, m2 and vss shorted. C1 was placed at a fixed
+height above the lower bus while C2 hung from the upper bus, so with a
+smaller bank C1's vss plate overlapped C2's m1 plate. Both are now placed
+from their own sizes, and the filter is drawn clean at 0.8 and 1.3 times the
+sizes on scratch copies.
+
+Two drops of one gate net too close at a new size
+-------------------------------------------------
+At the final switch width the gate line of one bank bit and the drop to its
+gate capacitor came within 0.03 um on metal2 (rule M2.b). When the two drops
+are closer than the spacing rule allows, the bank now joins them on metal2.
