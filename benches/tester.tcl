@@ -49,7 +49,7 @@ file link -symbolic [file join $folder ctrl.vvp] $vvp
 # the same for every code; before the tone ngspice steps freely.
 
 proc transient {name code grid} {
-    global folder emf freq tone_start window cpu_total
+    global folder emf freq tone_start window
     set lines [bitra::bench::deck_head "BITRA tester transient, code $code, grid $grid s"]
     lappend lines {*}[bitra::bench::fixture] \
         {*}[bitra::stimulus::sources $code 1 1] \
@@ -66,10 +66,20 @@ proc transient {name code grid} {
         "let det = v(det_p) - v(det_n)" \
         "wrdata $name.data v(rf_out) det" ".endc" ".end"
     bitra::bench::Write [file join $folder $name.sp] [join $lines \n]
-    bitra::bench::run [file join $folder $name.sp] [file join $folder $name.log]
-    set cpu_total [expr {$cpu_total + $bitra::bench::cpu}]
-    puts [format "# %s: %.1f s of CPU" $name $bitra::bench::cpu]
-    bitra::measure::read_table [file join $folder $name.data]
+    bitra::bench::start [file join $folder $name.sp] [file join $folder $name.log]
+}
+
+# Waits for the transients started under each name and returns their tables
+proc results {jobs} {
+    global folder cpu_total
+    set tables [dict create]
+    dict for {name job} $jobs {
+        bitra::bench::finish $job
+        set cpu_total [expr {$cpu_total + $bitra::bench::cpu}]
+        puts [format "# %s: %.1f s of CPU" $name $bitra::bench::cpu]
+        dict set tables $name [bitra::measure::read_table [file join $folder $name.data]]
+    }
+    return $tables
 }
 
 # Mean of det_p - det_n in mV over a number of tone periods from a start time
@@ -100,14 +110,22 @@ foreach code $neighbours {
         [dict get $figures nf_db] [expr {[llength [dict get $figures misses]] ? ", misses [dict get $figures misses]" : ""}]]
 }
 
-# Transients at the pick and each real neighbour
+# Transients at the pick and each real neighbour, and the picked code again
+# at half the grid for the bench's resolution, all four side by side
 # Each reading is taken over the whole read window and over its two halves.
 set grid 0.5e-12
+set jobs [dict create]
+foreach code [list $picked {*}$neighbours] {
+    dict set jobs code_$code [transient code_$code $code $grid]
+}
+dict set jobs code_${picked}_half [transient code_${picked}_half $picked [expr {$grid / 2}]]
+set tables [results $jobs]
+
 set half [expr {$read_periods / 2}]
 set second [expr {$read_start + $half * $period}]
 set readings [dict create]
 foreach code [list $picked {*}$neighbours] {
-    set table [transient code_$code $code $grid]
+    set table [dict get $tables code_$code]
     dict set readings $code [reading $table $read_start $read_periods]
     dict set first $code [reading $table $read_start $half]
     dict set last $code [reading $table $second $half]
@@ -118,9 +136,7 @@ foreach code [list $picked {*}$neighbours] {
         set quiet [reading $table [expr {$tone_start - $quiet_periods * $period}] $quiet_periods]
     }
 }
-
-# Resolution: the picked code again at half the grid
-set fine [reading [transient code_${picked}_half $picked [expr {$grid / 2}]] $read_start $read_periods]
+set fine [reading [dict get $tables code_${picked}_half] $read_start $read_periods]
 set resolution [bitra::measure::resolution [dict get $readings $picked] $fine]
 
 # AC-predicted lead and settling of each lead

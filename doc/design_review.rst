@@ -142,10 +142,15 @@ finding, and no requirement was eased.
        prints how far the state moves the picked code's centre (2 to 3 MHz
        on the schematic of this revision).
    * - 10
-     - At typical a reading fell by about 7 uV/ns through the read window.
+     - At typical a reading fell by about 7 uV/ns through the read window,
+       four times the slow_hot margin over the 5 ns average.
      - medium
-     - See the settling note in doc/failures.rst.
-     - The tester at every corner prints the drift of each reading and lead.
+     - The cause was the detector's own warm-up after det_en (about 11 ns)
+       and the MSB gate discharging after the code change (3 to 4.7 ns).
+       The tone now starts 60 ns after the write, the detector's settling
+       time in the trim procedure.
+     - The tester at every corner prints the drift of each reading and each
+       lead, and fails a lead that moves by a tenth of the tie band.
    * - 11
      - The codes spanned 3.2 to 3.6 GHz against a 2.97 GHz spread of code 8,
        so fast_cold picked end code 15 and slow_hot had one code above 40 GHz.

@@ -76,6 +76,7 @@ namespace eval ::bitra::runner {
 
     set passed 0
     set failed 0
+    set misses 0
     set skipped 0
     set seen {}
     puts ""
@@ -93,6 +94,7 @@ namespace eval ::bitra::runner {
                 incr failed
                 if {[dict exists $listed $name]} {
                     puts "listed miss: $name ([dict get $listed $name])"
+                    incr misses
                 } else {
                     puts "failed: $name ($file)"
                     set status 1
@@ -127,6 +129,9 @@ namespace eval ::bitra::runner {
     set summary "$passed passed, $failed failed"
     if {$skipped} {
         append summary ", $skipped skipped"
+    }
+    if {$misses} {
+        append summary " ($misses of the failed are listed misses)"
     }
     puts $summary
     exit $status

@@ -32,27 +32,41 @@ proc bitra::bench::root {} {
 
 # ngspice in batch mode
 # A run that exits non-zero, or whose log holds an error line, is a failed
-# simulation: its numbers are never used.
+# simulation: its numbers are never used. start launches one run in the
+# background and finish waits for it, so a bench can run several decks side
+# by side, each ngspice on one thread.
 
 proc bitra::bench::run {deck log} {
-    variable cpu
-    set here [pwd]
-    cd [file dirname $deck]
-    set timing [file rootname [file tail $deck]].cpu
+    finish [start $deck $log]
+}
+
+proc bitra::bench::start {deck log} {
+    set folder [file dirname [file normalize $deck]]
+    set name [file tail $deck]
+    set timing [file join $folder [file rootname $name].cpu]
     file delete $timing
-    set failed [catch {exec /usr/bin/time -f "%U %S" -o $timing ngspice -b [file tail $deck] > $log 2>@1} message options]
+    set script "cd [list $folder] && /usr/bin/time -f '%U %S' -o [list $timing] ngspice -b [list $name] > [list [file normalize $log]] 2>&1; echo \$?"
+    set channel [open [list | sh -c $script] r]
+    dict create channel $channel deck $deck log $log timing $timing
+}
+
+proc bitra::bench::finish {job} {
+    variable cpu
+    dict with job {}
+    set status [string trim [read $channel]]
+    if {[catch {close $channel} message]} {
+        Fail "ngspice could not be run on $deck: $message"
+    }
     if {[catch {
-        set channel [open $timing r]
-        lassign [read $channel] user system
-        close $channel
+        set timer [open $timing r]
+        lassign [read $timer] user system
+        close $timer
         set cpu [expr {$user + $system}]
     }]} {
         set cpu ""
     }
-    cd $here
-    if {$failed && [lindex [dict get $options -errorcode] 0] ne "NONE"} {
-        set tail [Tail $log]
-        Fail "ngspice failed on $deck ($message): $tail"
+    if {$status ne "0"} {
+        Fail "ngspice failed on $deck (exit status $status): [Tail $log]"
     }
     if {$cpu eq ""} {
         Fail "no CPU time was recorded for $deck (/usr/bin/time is needed)"

@@ -21,34 +21,51 @@ clk, rst_n, test_mode, cfg_en, cfg_data ── bitra_ctrl (sg13g2 cells, vdig) �
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated
-by `signoff run signoff/bitra.toml` on this revision, at the four corners of
-signoff/bitra.limits.toml and on the fixed mismatch seeds. The worst corner is
-named. Nothing here comes from the model, which is not built yet.
+Every transistor figure below is from the extracted core: bitra_core is drawn
+(layout/), extracted by signoff with capacitance only, and simulated with the
+schematic bias, the controller's kit buffers and the lumped inductors. The
+figures are from `signoff run signoff/bitra.toml` on this revision, at the
+four corners of signoff/bitra.limits.toml and on the fixed mismatch seeds,
+and the worst corner is named. Nothing here comes from the model, which is
+not built yet.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Gain at the picked code, whole circuit in transient (function_typ) | >= 12 dB | 23.43 dB | typ | met |
-| Same, every corner (function) | >= 12 dB | 17.85 dB | slow_hot | met |
-| S21 at the trimmed centre | >= 12 dB | 17.96 dB | slow_hot | met |
-| Noise figure at 40 GHz, from .noise | <= 6 dB (stretch 5) | 5.08 dB | slow_hot | met, stretch missed |
-| S11, 39 to 41 GHz | <= -8 dB | -12.11 dB | slow_hot | met |
-| Rejection at 64 GHz, every code | >= 25 dB | 47.8 dB | fast_cold | met |
-| Rollett K, 1 to 110 GHz, every code | > 1 | 2151 | slow_cold | met |
-| abs(Delta), 1 to 110 GHz, every code | < 1 | 0.953 | fast_cold | met |
-| Trimmed centre from 40 GHz | <= 0.6 GHz | 0.19 GHz | typ | met |
-| Same, 10 mismatch samples | <= 0.6 GHz | 0.24 GHz | typ sample 5 | met |
-| Detector confirms the pick (trim_confirm) | 1 | 0 | slow_hot, fast_cold | missed (pending) |
-| Same, 5 mismatch samples | 1 | 1 | every sample | met |
-| Untrimmed centre at code 8 (reported) | | 38.34 to 41.31 GHz | slow_hot, fast_cold | reported |
-| Supply power, detector off | <= 30 mW | 22.74 mW | typ | met |
+| Gain at the picked code, whole circuit in transient (function_typ) | >= 12 dB | 24.56 dB | typ | met, extracted |
+| Same, every corner (function) | >= 12 dB | 19.11 dB | slow_hot | met, extracted |
+| S21 at the trimmed centre | >= 12 dB | 19.17 dB | slow_hot | met, extracted |
+| Same, core alone (core_s21_centre, signoff/bitra_core.toml) | >= 12 dB | 19.17 dB | slow_hot | met, extracted |
+| Noise figure at 40 GHz, from .noise | <= 6 dB (stretch 5) | 4.59 dB | slow_hot | met, stretch met, extracted |
+| S11, 39 to 41 GHz | <= -8 dB | -12.39 dB | fast_cold | met, extracted |
+| Rejection at 64 GHz, every code, detector off and on | >= 25 dB | 43.78 dB | fast_cold | met, extracted |
+| Rollett K, 1 to 110 GHz, every code, both detector states | > 1 | 632 | slow_cold | met, extracted |
+| abs(Delta), 1 to 110 GHz, every code, both detector states | < 1 | 0.956 | fast_cold | met, extracted |
+| Trimmed centre from 40 GHz | <= 0.6 GHz | 0.27 GHz | typ | met, extracted |
+| Same, 10 mismatch samples | <= 0.6 GHz | 0.37 GHz | typ sample 5 | met, extracted |
+| Detector confirms the pick (trim_confirm) | 1 | 1 | every corner | met, extracted |
+| Same, 5 mismatch samples | 1 | 1 | every sample | met, extracted |
+| Untrimmed centre at code 8 (reported) | | 38.37 to 41.31 GHz | slow_hot, fast_cold | reported, extracted |
+| Supply power, detector off | <= 30 mW | 22.74 mW | typ | met, extracted |
 | Model, logic bench, reset test, flow | | | | not built (pending) |
 
-At typical the tester picks code 7 and reads 37.44 mV against 36.85 mV at
-code 8 and 36.19 mV at code 6, a margin of 0.59 mV beside an AC-predicted lead
-of 0.32 mV and a resolution of 0.02 uV (the picked code rerun at half the
-grid). The misses, the unbuilt parts and their reasons are listed in
-signoff/pending, which CI prints.
+The tester's readings on the extracted core:
+
+| Corner | Picked code | Reading | Lead over the lower neighbour | Lead over the upper neighbour | Ties |
+|---|---|---|---|---|---|
+| typ | 8 | 22.44 mV | 0.129 mV | 0.416 mV | 0 |
+| slow_cold | 3 | 21.51 mV | 0.417 mV | 0.240 mV | 0 |
+| slow_hot | 3 | 5.87 mV | 0.006 mV (tie, predicted 0.023 mV) | 0.137 mV | 1 |
+| fast_cold | 13 | 69.35 mV | 0.590 mV | 0.783 mV | 0 |
+
+At slow_hot code 2 ties with the pick. It meets every trimmed-code row there
+(S21 at its centre 19.19 dB, centre 0.22 GHz from 40 GHz, S11 -12.50 dB, NF
+4.60 dB), so either code is a good trim. Every lead moved by less than 0.12 uV
+between the halves of its read window, and the bench resolves 0.03 uV or
+finer. The stage currents at code 8 are 5.30 to 5.91 mA in stage 1 and 6.22
+to 7.34 mA in stage 2 over the corners (search log).
+
+The misses, the unbuilt parts and their reasons are listed in signoff/pending,
+which CI prints.
 
 ## Trim procedure
 
@@ -61,6 +78,7 @@ det_p - det_n. It keeps the code with the largest reading.
 |---|---|---|
 | Tie band | 0.1 mV | the resolution of the production DC reading (three counts of a 16-bit converter on a 2 V range) |
 | Detector minimum response | 5 mV | the picked reading less the reading before the tone; a part below it has a dead or open detector and is rejected |
+| Detector settling time | 60 ns from the end of the write to the reading | the follower, replica and sinks warm up with a time constant of about 11 ns after det_en rises, and the MSB gates discharge through their feeds in 3 to 4.7 ns |
 | Read window | 5 ns, 200 periods of the tone | the bench's window; a production reading averages longer |
 
 Neighbouring codes can read the same, because 40 GHz may lie midway between
@@ -105,10 +123,10 @@ $PDK_ROOT.
 |---|---|
 | circuits/ | one block a file, hand-written SPICE; filter_values.spice is generated by scripts/derive.tcl |
 | rtl/ | bitra_ctrl.sv, the trim controller, and its d_cosim wrapper |
-| scripts/ | derive.tcl, which sizes the filter on the exact network |
-| benches/ | the signoff benches (search, tester, sparam, power), the port-table run for derive.tcl and the detector's own testbench |
+| scripts/ | derive.tcl, which sizes the filter on the exact network, and wire_loads.tcl, which reads the filter's wiring from the extracted core |
+| benches/ | the signoff benches (search, tester, sparam, power, and core for the drawn core), the port-table run for derive.tcl and the detector's own testbench |
 | lib/bitra/ | Tcl packages: measurement arithmetic, bench helpers, controller stimulus, nodal solver |
-| tests/ | tcltest files; inputs written here are in tests/cases/ |
+| tests/ | tcltest files; inputs written here are in tests/cases/, and the planted faults in tests/faults/ |
 | layout/ | the Magic Tcl of the drawn core, one file a block, and the KLayout steps for the npn13G2 cells, the resistor layers and the picture |
 | signoff/ | the configuration, the locked limits (copied unchanged) and the open items |
 | doc/ | the design review table and the design failures met |
@@ -116,13 +134,30 @@ $PDK_ROOT.
 ## Filter sizing
 
 `make filter` regenerates circuits/filter_values.spice from
-tests/cases/derive/design.tcl, and `make ports` first renews the port tables
-of tests/cases/derive from AC runs of the stages and of the bank switches.
-derive.tcl sizes on the exact network of the reference "Miniaturized Resonator
-and Bandpass Filter for Silicon-Based Monolithic Microwave and Millimeter-Wave
-Integrated Circuits" (Section II, Fig. 3 and eq. (6) for the zero, eq. (19)
-for the first guess), and rejects any design for which the tester's pick is
-not the code centred nearest 40 GHz at cap typ, wcs or bcs.
+tests/cases/derive/design.tcl. derive.tcl sizes on the exact network of the
+reference "Miniaturized Resonator and Bandpass Filter for Silicon-Based
+Monolithic Microwave and Millimeter-Wave Integrated Circuits" (Section II,
+Fig. 3 and eq. (6) for the zero, eq. (19) for the first guess). It works from
+three sets of tables in tests/cases/derive, each written by its generator:
+
+| Tables | Generator | Content |
+|---|---|---|
+| ports_CORNER_off.txt, ports_CORNER_on.txt | `make ports` (benches/ports.tcl) | stage 1 and stage 2 port admittances and gains at each corner, stage 2 with the detector off and on |
+| switch_CORNER.txt | `make ports` | the pi model of each bank bit's switch, off, at 1.08 V and at the corner's vdig |
+| wire_loads.txt | `make wire-loads` (scripts/wire_loads.tcl, after `make layout`) | the extracted wiring of the filter's nets, the banks' inner nodes and the couplings across each switch |
+
+The design is accepted only if, at every corner, the code with the largest
+S21 at 40 GHz (detector on) is the code centred nearest 40 GHz (detector
+off), within codes 2 to 13 and within 0.45 GHz. A neighbour within 0.05 dB of
+the pick may swap with it in the detector, so it must pass as well. The
+extracted core may sit up to 0.4 GHz either side of the model (the allowance
+and its basis are in the design file), and the picks that this admits must
+lie within codes 2 to 13 too. No step may exceed 0.5 GHz, the codes must span
+1.25 times the mid-code spread over the corners plus the allowance, and the
+spare codes must balance within one code. The layout reads its sizes from
+filter_values.spice, so a resize redraws the core, and `make all` checks that
+the port tables, the filter values and the wire loads all match what their
+generators give now.
 
 ## Core layout
 
