@@ -61,15 +61,6 @@ proc bitra_layout::core_wiring {circuits} {
     return [list $core_ports $wiring]
 }
 
-proc bitra_layout::cell_bounds {cell} {
-    set parent [cellname list self]
-    load $cell
-    select top cell
-    set bounds [box values]
-    load $parent
-    select clear
-    return $bounds
-}
 
 proc bitra_layout::minimum_width {layer} {
     return [dict get {metal1 0.16 metal2 0.2 metal3 0.2 metal4 0.2 metal5 0.2 \

@@ -91,14 +91,20 @@ proc bitra_layout::rotate_box {orient box} {
 }
 
 # Place a cell with the lower left corner of its bounding box at x y.
-proc bitra_layout::place {cell name x y {orient 0}} {
-    variable instances
+proc bitra_layout::cell_bounds {cell} {
     set parent [cellname list self]
     load $cell
     select top cell
     set bounds [box values]
     load $parent
     select clear
+    return $bounds
+}
+
+proc bitra_layout::place {cell name x y {orient 0}} {
+    variable instances
+    set parent [cellname list self]
+    set bounds [cell_bounds $cell]
     box values [snap $x] [snap $y] [snap $x] [snap $y]
     getcell $cell $orient
     identify $name
@@ -176,21 +182,7 @@ proc bitra_layout::rhigh {name x y w l {orient 0}} {
 # Magic's w is the width of one finger. Terminals are the generator's labels
 # (D0, S1, G0 ...) as points on metal1.
 proc bitra_layout::nmos {name x y w l fingers {orient 0}} {
-    set cell [magic::gencell_makecell sg13g2::sg13_lv_nmos w [snap $w] l [snap $l] \
-        nf $fingers m 1 guard 0]
-    place $cell $name $x $y $orient
-    set parent [cellname list self]
-    load $cell
-    select top cell
-    set pins [dict create]
-    foreach pin [findlabel -glob *] {
-        findlabel $pin
-        lassign [box values] px py
-        dict set pins $pin [list metal1 $px $py $px $py]
-    }
-    load $parent
-    select clear
-    return [pins_to_parent $name $pins]
+    nmos_with $name $x $y $w $l $fingers $orient
 }
 
 # npn13G2 from the kit's KLayout PCell, one GDS per emitter count. Magic
