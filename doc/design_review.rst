@@ -93,9 +93,12 @@ fix now. Where a cover is not built yet, the row says so.
      - high
      - The circuit fault is one bank's MSB switch gate tied to vss, which the
        AC benches see.
-     - Not built yet. The [[fault]] entries come with the layout, and each is
-       shown to fail its item with signoff run --only faults before it is
-       committed.
+     - The [[fault]] msb_gate_vss in signoff/bitra.toml plants the slip in
+       the layout and the schematic of the second bank. signoff run shows
+       that spec:trim_centre does not catch it at this revision: the first
+       bank's MSB and the spare codes still reach 40 GHz (fast_cold picks end
+       code 15 at 0.23 GHz). It stands in signoff/pending as a miss, and the
+       design is not weakened to catch it.
 
 Second round
 ------------
