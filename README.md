@@ -93,20 +93,30 @@ tenth of the band.
 
 ## Running it
 
-The main job, the production trim at the typical corner (about 8 minutes):
+The main job, the production trim at the typical corner on the extracted core
+(about 6 minutes on 8 cores, its four transients side by side):
 
     make tester
 
-The tests (Tcl tcltest: the measurement package, the filter sizing, the chain
-against the sizing, the bias headroom, and the controller in Icarus and in
-ngspice):
+The tests (Tcl tcltest: the measurement package, the ngspice runner, the
+filter sizing, the chain against the sizing at every corner, the wire-load
+reader, the bias headroom and the mirror's iref step, and the controller in
+Icarus and in ngspice):
 
     make test
 
+Two of them are listed misses in tests/known_misses.txt: the mirror's falling
+iref step at slow_cold and fast_cold overshoots by 62 to 63 % of the step
+against a bound of 37 %, because the beta helper only sources current and vbm
+slews down on its pulldown. No row of the specification depends on it, and
+the design is unchanged.
+
 The whole check, as CI runs it, is `bash .ci/run`. On a clean clone with 8
-cores it took about 16 minutes (948 s in the last run), and the tester at
-slow_cold took 414 s of CPU time for its search and four transients (410 to
-455 s over the last runs).
+cores and an empty HOME it took 2085 s, about 35 minutes, which is above the
+30 minutes that CI aims at. The nine tester runs (four corners and five
+mismatch samples) take most of it: on the extracted core each transient needs
+about 300 s of CPU, two and a half times the schematic's, and the tester at
+slow_cold took 1408.5 s of CPU time for its search and four transients.
 
 ## Tools
 
