@@ -14,9 +14,9 @@ namespace eval ::bitra_bias_test {
     # Operating point of the macro at one corner. ngspice falls back to a
     # transient when the operating point fails, which would leave nodes
     # unsettled, so that fallback fails the test.
-    proc operating_point {name process res hbt temp vdd vdig} {
+    proc operating_point {name} {
         variable folder
-        set lines [bitra::bench::kit_head "BITRA operating point at $name" $folder $process $res $hbt $temp $vdd $vdig]
+        set lines [bitra::bench::corner_head "BITRA operating point" $folder $name]
         lappend lines {*}[bitra::bench::fixture] {*}[bitra::bench::code_sources] "rsource rf_in 0 50" "rload rf_out 0 50" \
             ".control" "op" \
             "let vce1 = v(xdut.xcore.xstage1.c1) - v(xdut.e1)" \
@@ -39,12 +39,12 @@ namespace eval ::bitra_bias_test {
     }
 
     test bias-1.1 {Q1 and Q3 keep VCE of at least 0.5 V at slow_cold} -body {
-        set point [operating_point slow_cold ss wcs wcs -40 1.71 1.08]
+        set point [operating_point slow_cold]
         list [expr {[dict get $point vce1] >= 0.5}] [expr {[dict get $point vce3] >= 0.5}]
     } -result {1 1}
 
     test bias-1.2 {the macro draws 12 to 15 mA from vdd at typical, detector off} -body {
-        set point [operating_point typ tt typ typ 27 1.8 1.2]
+        set point [operating_point typ]
         set idd [dict get $point idd]
         list [expr {$idd >= 12e-3}] [expr {$idd <= 15e-3}]
     } -result {1 1}
@@ -57,12 +57,13 @@ namespace eval ::bitra_bias_test {
     variable fall 11e-9
     variable stop 21e-9
 
-    proc mirror_step {name process res hbt temp vdd vdig} {
+    proc mirror_step {name} {
         variable folder
         variable rise
         variable fall
         variable stop
-        set lines [bitra::bench::kit_head "BITRA mirror step at $name" $folder $process $res $hbt $temp $vdd $vdig]
+        set vdig [lindex [dict get $bitra::bench::corners $name] 5]
+        set lines [bitra::bench::corner_head "BITRA mirror step" $folder $name]
         lappend lines {*}[bitra::bench::fixture] {*}[bitra::bench::code_sources] \
             "istep vdd iref pulse(0 10u $rise 50p 50p [expr {$fall - $rise - 50e-12}] 1)" \
             "rsource rf_in 0 50" "rload rf_out 0 50" \
@@ -94,10 +95,10 @@ namespace eval ::bitra_bias_test {
 
     # One run a corner serves both of its edge tests
     variable steps {}
-    proc corner_step {name args} {
+    proc corner_step {name} {
         variable steps
         if {![dict exists $steps $name]} {
-            dict set steps $name [mirror_step $name {*}$args]
+            dict set steps $name [mirror_step $name]
         }
         dict get $steps $name
     }
@@ -118,19 +119,19 @@ namespace eval ::bitra_bias_test {
     }
 
     test bias-2.1 {the mirror loop settles after a rising iref step at slow_cold} -body {
-        mirror_holds [corner_step slow_cold ss wcs wcs -40 1.71 1.08] rise
+        mirror_holds [corner_step slow_cold] rise
     } -result {1 1 1 1}
 
     test bias-2.2 {the mirror loop settles after a falling iref step at slow_cold} -body {
-        mirror_holds [corner_step slow_cold ss wcs wcs -40 1.71 1.08] fall
+        mirror_holds [corner_step slow_cold] fall
     } -result {1 1 1 1}
 
     test bias-2.3 {the mirror loop settles after a rising iref step at fast_cold} -body {
-        mirror_holds [corner_step fast_cold ff bcs bcs -40 1.89 1.32] rise
+        mirror_holds [corner_step fast_cold] rise
     } -result {1 1 1 1}
 
     test bias-2.4 {the mirror loop settles after a falling iref step at fast_cold} -body {
-        mirror_holds [corner_step fast_cold ff bcs bcs -40 1.89 1.32] fall
+        mirror_holds [corner_step fast_cold] fall
     } -result {1 1 1 1}
 
     cleanupTests
