@@ -112,11 +112,12 @@ slews down on its pulldown. No row of the specification depends on it, and
 the design is unchanged.
 
 The whole check, as CI runs it, is `bash .ci/run`. On a clean clone with 8
-cores and an empty HOME it took 2085 s, about 35 minutes, which is above the
-30 minutes that CI aims at. The nine tester runs (four corners and five
+cores and an empty HOME it took 2183 s, about 36 minutes (2085 s in the run
+before), which is above the 30 minutes that CI aims at. The nine tester runs (four corners and five
 mismatch samples) take most of it: on the extracted core each transient needs
 about 300 s of CPU, two and a half times the schematic's, and the tester at
-slow_cold took 1408.5 s of CPU time for its search and four transients.
+slow_cold took 1435.6 s of CPU time for its search and four transients
+(1408.5 s in the run before).
 
 ## Tools
 
