@@ -5,10 +5,11 @@ SIGNOFF ?= signoff
 
 include mk/rtl.mk
 include mk/layout.mk
+include mk/model.mk
 
 .PHONY: all filter check-filter check-ports wire-loads check-wires test signoff tester ports detector clean
 
-all: rtl check-ports check-filter layout check-wires
+all: rtl model check-ports check-filter layout check-wires
 
 # Filter values, regenerated from the design inputs and compared
 filter:

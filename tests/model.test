@@ -1,0 +1,139 @@
+# Tests of bitra::model
+
+package require tcltest 2.5
+set library [file normalize [file join [file dirname [info script]] .. lib]]
+if {$library ni $::auto_path} {
+    lappend ::auto_path $library
+}
+package require bitra::model 1.0
+
+namespace eval ::bitra::model::test {
+    namespace import ::tcltest::*
+
+    variable pi [expr {acos(-1)}]
+    variable freq 40e9
+    variable omega [expr {2 * $pi * $freq}]
+
+    # Relative closeness, for values that span many decades
+    proc near {expected actual {tolerance 1e-9}} {
+        expr {abs($actual - $expected) <= $tolerance * max(abs($expected), 1e-300)}
+    }
+
+    proc fields {dict args} {
+        set values {}
+        foreach key $args {
+            lappend values [dict get $dict $key]
+        }
+        return $values
+    }
+
+    # Shunt
+
+    test model-shunt-1 {2 mS in parallel with 30 fF is read back} -body {
+        lassign [fields [bitra::model::shunt [list 2e-3 [expr {$omega * 30e-15}]] $freq] g c] g c
+        list [near 2e-3 $g] [near 30e-15 $c]
+    } -result {1 1}
+
+    test model-shunt-2 {an inductive shunt fails} -body {
+        bitra::model::shunt {1e-3 -5e-3} $freq "node x"
+    } -returnCodes error -match glob -result {*node x*is inductive*}
+
+    test model-shunt-3 {a garbled admittance fails} -body {
+        bitra::model::shunt {1e-3 abc} $freq
+    } -returnCodes error -match glob -result {*not a finite complex pair*}
+
+    test model-shunt-4 {a missing imaginary part fails} -body {
+        bitra::model::shunt {1e-3} $freq
+    } -returnCodes error -match glob -result {*not a complex pair*}
+
+    test model-shunt-5 {a frequency of zero fails} -body {
+        bitra::model::shunt {1e-3 1e-3} 0
+    } -returnCodes error -match glob -result {*not a positive number*}
+
+    test model-shunt-6 {a branch with a negative G, as a tee of caps gives, is read back} -body {
+        lassign [fields [bitra::model::shunt [list -7e-5 [expr {$omega * 42e-15}]] $freq] g c] g c
+        list [near -7e-5 $g] [near 42e-15 $c]
+    } -result {1 1}
+
+    # Inductor
+
+    test model-inductor-1 {117 pH with the Q = 15 loss is read back} -body {
+        set l 117e-12
+        set r [expr {$omega * $l / 15}]
+        lassign [fields [bitra::model::inductor [list $r [expr {$omega * $l}]] $freq] r l] rr ll
+        list [near $r $rr] [near 117e-12 $ll]
+    } -result {1 1}
+
+    test model-inductor-2 {a capacitive impedance fails} -body {
+        bitra::model::inductor {1.0 -20.0} $freq Lb
+    } -returnCodes error -match glob -result {*Lb*not inductive*}
+
+    test model-inductor-3 {a negative resistance fails} -body {
+        bitra::model::inductor {-1.0 20.0} $freq
+    } -returnCodes error -match glob -result {*negative resistance*}
+
+    # Transconductance
+
+    test model-gm-1 {0.2 S lagging by 2 ps is read back} -body {
+        set tau 2e-12
+        set d [expr {1 + pow($omega * $tau, 2)}]
+        set y [list [expr {0.2 / $d}] [expr {-0.2 * $omega * $tau / $d}]]
+        lassign [fields [bitra::model::transconductance $y $freq] gm tau] gm got
+        list [near 0.2 $gm] [near 2e-12 $got]
+    } -result {1 1}
+
+    test model-gm-2 {a real transconductance has no lag} -body {
+        fields [bitra::model::transconductance {0.15 0.0} $freq] gm tau
+    } -result {0.15 0.0}
+
+    test model-gm-3 {a leading transconductance fails, so a sign slip is caught} -body {
+        bitra::model::transconductance {0.2 0.01} $freq "stage 2"
+    } -returnCodes error -match glob -result {*stage 2 has a phase of 2.9 degrees*}
+
+    test model-gm-4 {an inverted transconductance fails} -body {
+        bitra::model::transconductance {-0.2 -0.001} $freq
+    } -returnCodes error -match glob -result {*phase of -179.7 degrees*}
+
+    test model-gm-5 {a zero transconductance fails} -body {
+        bitra::model::transconductance {0.0 0.0} $freq
+    } -returnCodes error -match glob -result {*is zero*}
+
+    # Intercept
+
+    test model-iip3-1 {products 40 dB under the tones at -40 dBm put IIP3 at -20 dBm} -body {
+        bitra::model::iip3_dbm -40 0.1 1e-3 1e-3
+    } -result -20.0
+
+    test model-iip3-2 {the larger product sets the intercept, in either order} -body {
+        list [bitra::model::iip3_dbm -30 0.1 1e-3 1e-4] [bitra::model::iip3_dbm -30 0.1 1e-4 1e-3]
+    } -result {-10.0 -10.0}
+
+    test model-iip3-3 {products 20 dB under the tones put IIP3 10 dB above the input} -body {
+        bitra::model::iip3_dbm -30 0.2 0.02 0.02
+    } -result -20.0
+
+    test model-iip3-4 {a product as large as the tone fails} -body {
+        bitra::model::iip3_dbm -30 0.1 0.1 0.01
+    } -returnCodes error -match glob -result {*is not below the tone*}
+
+    test model-iip3-5 {a zero product fails rather than giving an infinite intercept} -body {
+        bitra::model::iip3_dbm -30 0.1 0.0 0.01
+    } -returnCodes error -match glob -result {*not positive*}
+
+    test model-iip3-6 {a garbled level fails} -body {
+        bitra::model::iip3_dbm -30x 0.1 0.01 0.01
+    } -returnCodes error -match glob -result {*is not a number*}
+
+    # Tone power
+
+    test model-tone-1 {a 20 mV EMF from 50 ohm is -30 dBm available} -body {
+        format %.3f [bitra::model::tone_dbm 0.02 50]
+    } -result -30.000
+
+    test model-tone-2 {a negative amplitude fails} -body {
+        bitra::model::tone_dbm -0.02 50
+    } -returnCodes error -match glob -result {*not positive*}
+
+    cleanupTests
+}
+namespace delete ::bitra::model::test
