@@ -110,6 +110,13 @@ module bitra_ctrl_tb;
         #1 rst_n = level;
     endtask
 
+    // Reset asserted after a number of falling edges, released one edge later
+    task automatic reset_pulse(input int edges);
+        idle(edges);
+        #1 rst_n = 1'b0;
+        drive_reset(1'b1);
+    endtask
+
     // Sequence
 
     logic [4:0]  previous;
@@ -279,12 +286,7 @@ module bitra_ctrl_tb;
         write(5'b1_1110);
         fork
             send({8'b0, 8'b1011_0111}, 8);
-            begin
-                idle(1);
-                #1 rst_n = 1'b0;
-                @(negedge clk);
-                #1 rst_n = 1'b1;
-            end
+            reset_pulse(1);
         join
         idle(1);
         expect_outputs("seven bits after reset", 4'b0111, 1'b1);
@@ -299,12 +301,7 @@ module bitra_ctrl_tb;
             if (choice[15:11] == 5'd0) begin
                 fork
                     send(bits, 3 + int'(choice[17:16]));
-                    begin
-                        idle(2);
-                        #1 rst_n = 1'b0;
-                        @(negedge clk);
-                        #1 rst_n = 1'b1;
-                    end
+                    reset_pulse(2);
                 join
             end else begin
                 send(bits, int'(choice[7:4]) % 10);
