@@ -1,0 +1,176 @@
+# Tests of bitra::flow
+
+package require tcltest 2.5
+set library [file normalize [file join [file dirname [info script]] .. lib]]
+if {$library ni $::auto_path} {
+    lappend ::auto_path $library
+}
+package require bitra::flow 1.0
+
+namespace eval ::bitra::flow::test {
+    namespace import ::tcltest::* ::bitra::flow::*
+
+    variable cases [file join [file dirname [file normalize [info script]]] cases flow]
+
+    proc case {name} {
+        variable cases
+        file join $cases $name
+    }
+
+    proc text {name} {
+        read_text [case $name]
+    }
+
+    proc slacks {args} {
+        set logs {}
+        foreach {corner name} $args {
+            dict set logs $corner [case $name]
+        }
+        return $logs
+    }
+
+    # Routing
+
+    test flow-1.1 {the last count of the router is taken, not the first} -body {
+        route_count [text route_clean.log]
+    } -result 0
+
+    test flow-1.2 {two violations read as two} -body {
+        route_count [text route_two.log]
+    } -result 2
+
+    test flow-1.3 {two records in the router's report} -body {
+        drc_records [text drc_two.rpt]
+    } -result 2
+
+    test flow-1.4 {an empty report holds no violation} -body {
+        drc_records [text drc_empty.rpt]
+    } -result 0
+
+    test flow-1.5 {log and report agree} -body {
+        routing_violations [text route_two.log] [text drc_two.rpt]
+    } -result 2
+
+    test flow-1.6 {log and report that disagree fail} -body {
+        routing_violations [text route_clean.log] [text drc_two.rpt]
+    } -returnCodes error -match glob -result {*logs 0 violations but its report holds 2}
+
+    test flow-1.7 {a router log cut short fails} -body {
+        route_count [text route_stopped.log]
+    } -returnCodes error -match glob -result {*no final violation count*}
+
+    test flow-1.8 {a garbled report fails} -body {
+        drc_records [text drc_garbled.rpt]
+    } -returnCodes error -match glob -result {*line 3 is not part of a violation*}
+
+    test flow-1.9 {a missing report fails} -body {
+        read_text [case drc_none.rpt]
+    } -returnCodes error -match glob -result {*no file*drc_none.rpt}
+
+    # Slack logs
+
+    test flow-2.1 {known slack at the slow corner} -body {
+        slack_log [text slack_slow.log]
+    } -result {corner slow setup 5.4306 hold 0.4237 antenna 0}
+
+    test flow-2.2 {a negative slack stays negative} -body {
+        dict get [slack_log [text slack_negative.log]] setup
+    } -result -0.215
+
+    test flow-2.3 {two antenna violations read as two} -body {
+        dict get [slack_log [text slack_antenna.log]] antenna
+    } -result 2
+
+    test flow-2.4 {a garbled slack fails} -body {
+        slack_log [text slack_garbled.log]
+    } -returnCodes error -match glob -result {*setup slack "5.43o6" is not a number}
+
+    test flow-2.5 {a log without hold slack fails} -body {
+        slack_log [text slack_no_hold.log]
+    } -returnCodes error -match glob -result {*no hold line}
+
+    test flow-2.6 {a warning voids the log} -body {
+        slack_log [text slack_warning.log]
+    } -returnCodes error -match glob -result {*line 2: \[WARNING STA-0366\]*}
+
+    test flow-2.7 {an infinite slack means nothing was timed} -body {
+        slack_log [text slack_infinite.log]
+    } -returnCodes error -match glob -result {*no path was timed}
+
+    test flow-2.8 {a repeated line fails} -body {
+        slack_log [text slack_repeated.log]
+    } -returnCodes error -match glob -result {*line 4 repeats the hold}
+
+    test flow-2.9 {an empty log fails} -body {
+        slack_log ""
+    } -returnCodes error -match glob -result {*no corner line}
+
+    # Worst of the corners
+
+    test flow-3.1 {worst setup at the first corner} -body {
+        worst {slow {setup 1.5} fast {setup 2.5}} setup
+    } -result {1.5 slow}
+
+    test flow-3.2 {worst setup at the second corner} -body {
+        worst {slow {setup 2.5} fast {setup 1.5}} setup
+    } -result {1.5 fast}
+
+    test flow-3.3 {a negative slack is worse than a positive one} -body {
+        worst {slow {hold 0.1} fast {hold -0.2}} hold
+    } -result {-0.2 fast}
+
+    test flow-3.4 {no corners fail} -body {
+        worst {} setup
+    } -returnCodes error -match glob -result {*no corners}
+
+    # Figures
+
+    test flow-4.1 {clean run, setup worst at slow and hold worst at fast} -body {
+        set figures [figures [case route_clean.log] [case drc_empty.rpt] \
+            [slacks slow slack_slow.log fast slack_fast.log]]
+        dict with figures {
+            list $violations $setup_slack_ns $setup_corner $hold_slack_ns $hold_corner
+        }
+    } -result {0 5.4306 slow 0.1588 fast}
+
+    test flow-4.2 {the same with the corners in the other order} -body {
+        set figures [figures [case route_clean.log] [case drc_empty.rpt] \
+            [slacks fast slack_fast.log slow slack_slow.log]]
+        dict with figures {
+            list $violations $setup_slack_ns $setup_corner $hold_slack_ns $hold_corner
+        }
+    } -result {0 5.4306 slow 0.1588 fast}
+
+    test flow-4.3 {routing and antenna violations add up} -body {
+        set figures [figures [case route_two.log] [case drc_two.rpt] \
+            [slacks slow slack_antenna.log fast slack_fast.log]]
+        dict with figures {
+            list $violations $routing $antenna
+        }
+    } -result {4 2 2}
+
+    test flow-4.4 {a negative slack at one corner is the figure} -body {
+        set figures [figures [case route_clean.log] [case drc_empty.rpt] \
+            [slacks slow slack_negative.log fast slack_fast.log]]
+        dict with figures {
+            list $setup_slack_ns $setup_corner $hold_slack_ns $hold_corner
+        }
+    } -result {-0.215 slow 0.0312 slow}
+
+    test flow-4.5 {a log of the wrong corner fails} -body {
+        figures [case route_clean.log] [case drc_empty.rpt] \
+            [slacks slow slack_fast.log fast slack_fast.log]
+    } -returnCodes error -match glob -result {*slack_fast.log is of corner fast, not slow}
+
+    test flow-4.6 {a missing slack log fails} -body {
+        figures [case route_clean.log] [case drc_empty.rpt] \
+            [slacks slow slack_slow.log fast slack_none.log]
+    } -returnCodes error -match glob -result {*no file*slack_none.log}
+
+    test flow-4.7 {a missing router log fails} -body {
+        figures [case route_none.log] [case drc_empty.rpt] \
+            [slacks slow slack_slow.log fast slack_fast.log]
+    } -returnCodes error -match glob -result {*no file*route_none.log}
+
+    cleanupTests
+}
