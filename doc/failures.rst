@@ -145,3 +145,14 @@ Two drops of one gate net too close at a new size
 At the final switch width the gate line of one bank bit and the drop to its
 gate capacitor came within 0.03 um on metal2 (rule M2.b). When the two drops
 are closer than the spacing rule allows, the bank now joins them on metal2.
+
+Controller core too small for the stock power grid
+--------------------------------------------------
+The first flow run sized the core from a utilisation of 35 %, which gave a
+50.4 um square core, and the power grid step stopped with PDN-0185. The stock
+grid of ihp-sg13g2 places its TopMetal1 and TopMetal2 straps 13.6 um in from
+the core edge with the VDD and VSS straps 37.8 um apart, so it needs 53.6 um
+of core in each direction. A second run with a fixed core of 57 um failed the
+same way on TopMetal2, because the rows snap to the 3.78 um row pitch and
+only 14 rows (52.92 um) fitted. The core now spans exactly 15 rows (56.7 um)
+with its corners on the row pitch, in a 94.5 um die, at 30 % utilisation.
