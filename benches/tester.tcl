@@ -15,8 +15,9 @@ set root [bitra::bench::root]
 # pair heats. The wait also covers more than ten time constants of the MSB
 # gate feed (2 kohm with 1.4 pF, 3 to 4.7 ns over the corners), so the charge
 # moved by the code change has left the banks. Before the tone ngspice steps
-# freely, so the wait costs little. The window is 8 ns and the detector is
-# read over its last 5 ns.
+# freely, up to 50 ps, so the wait costs little. The detector is read over
+# 80 periods from 1.5 ns after the tone starts, when every lead has settled to
+# within 1 uV of its value at 7 ns.
 #
 # The tone still moves every reading in the window. It lifts det_p by the
 # reading, so the follower halves dissipate less and their sinks more than the
@@ -26,9 +27,9 @@ set emf 0.02
 set freq 40e9
 set period [expr {1.0 / $freq}]
 set tone_start [expr {[bitra::stimulus::write_done] + 60e-9}]
-set window 8e-9
-set read_start [expr {$tone_start + 3e-9}]
-set read_periods 200
+set window 3.5e-9
+set read_start [expr {$tone_start + 1.5e-9}]
+set read_periods 80
 
 # Trim rule
 # The tie band is the production reading's resolution and the minimum is the
@@ -45,23 +46,24 @@ file delete [file join $folder ctrl.vvp]
 file link -symbolic [file join $folder ctrl.vvp] $vvp
 
 # One transient of the whole macro with the controller writing the code
-# The window is stepped on a grid of breakpoints from a dummy triangle source,
-# the same for every code; before the tone ngspice steps freely.
+# The transients use the trapezoidal rule, which does not damp the tone as
+# gear does. Its step still warps the filter's frequency scale by about
+# (omega h)^2 / 12, which moves each lead by tens of uV at a 0.2 ps step, so
+# the tolerance holds the window's step near 0.09 ps. Every code runs at the
+# same tolerance, so no breakpoint grid is needed.
 
-proc transient {name code grid} {
+proc transient {name code reltol} {
     global folder emf freq tone_start window
-    set lines [bitra::bench::deck_head "BITRA tester transient, code $code, grid $grid s"]
+    set lines [bitra::bench::deck_head "BITRA tester transient, code $code, reltol $reltol"]
     lappend lines {*}[bitra::bench::fixture] \
         {*}[bitra::stimulus::sources $code 1 1] \
         {*}[bitra::stimulus::cosim ctrl.vvp] \
         "vtone tone 0 dc 0 sin(0 $emf $freq $tone_start 0 0)" \
         "rtone tone rf_in 50" \
         "rload rf_out 0 50" \
-        "vgrid grid 0 pulse(0 1 $tone_start $grid $grid 0 [expr {2 * $grid}])" \
-        "rgrid grid 0 1k" \
-        ".options reltol=1e-5 method=gear" \
+        ".options reltol=$reltol method=trap" \
         ".control" "save v(rf_out) v(det_p) v(det_n)" \
-        "tran 10p [expr {$tone_start + $window}]" \
+        "tran 50p [expr {$tone_start + $window}]" \
         "set wr_singlescale" "set wr_vecnames" \
         "let det = v(det_p) - v(det_n)" \
         "wrdata $name.data v(rf_out) det" ".endc" ".end"
@@ -110,16 +112,36 @@ foreach code $neighbours {
         [dict get $figures nf_db] [expr {[llength [dict get $figures misses]] ? ", misses [dict get $figures misses]" : ""}]]
 }
 
-# Transients at the pick and each real neighbour, and the picked code again
-# at half the grid for the bench's resolution, all four side by side
-# Each reading is taken over the whole read window and over its two halves.
-set grid 0.5e-12
+# Transients at the pick and each real neighbour, and the pick and its nearer
+# neighbour again at half the step for the bench's resolution, all side by side
+# The step goes as the cube root of the tolerance (second order), so an eighth
+# of it halves the step. The mean steps in the window are compared to make
+# sure it did. The resolution is that of the lead, which is what the pick
+# rests on. The nearer neighbour is the one with the larger S21 at 40 GHz
+# (detector on). Each reading is taken over the whole read window and over its
+# two halves.
+set reltol 7e-7
+set near [lindex $neighbours 0]
+foreach code $neighbours {
+    if {[dict get $on $code at40] > [dict get $on $near at40]} {
+        set near $code
+    }
+}
 set jobs [dict create]
 foreach code [list $picked {*}$neighbours] {
-    dict set jobs code_$code [transient code_$code $code $grid]
+    dict set jobs code_$code [transient code_$code $code $reltol]
 }
-dict set jobs code_${picked}_half [transient code_${picked}_half $picked [expr {$grid / 2}]]
+foreach code [list $picked $near] {
+    dict set jobs code_${code}_half [transient code_${code}_half $code [expr {$reltol / 8}]]
+}
 set tables [results $jobs]
+
+set step [bitra::measure::mean_step [bitra::measure::column [dict get $tables code_$picked] time] $tone_start]
+set half_step [bitra::measure::mean_step [bitra::measure::column [dict get $tables code_${picked}_half] time] $tone_start]
+puts [format "# mean step in the window %.4f ps, and %.4f ps in the resolution run" [expr {$step * 1e12}] [expr {$half_step * 1e12}]]
+if {$half_step > 0.6 * $step} {
+    error [format "the resolution run stepped at %.4f ps, not half of %.4f ps" [expr {$half_step * 1e12}] [expr {$step * 1e12}]]
+}
 
 set half [expr {$read_periods / 2}]
 set second [expr {$read_start + $half * $period}]
@@ -137,7 +159,9 @@ foreach code [list $picked {*}$neighbours] {
     }
 }
 set fine [reading [dict get $tables code_${picked}_half] $read_start $read_periods]
-set resolution [bitra::measure::resolution [dict get $readings $picked] $fine]
+set fine_near [reading [dict get $tables code_${near}_half] $read_start $read_periods]
+set resolution [bitra::measure::resolution [expr {[dict get $readings $picked] - [dict get $readings $near]}] \
+    [expr {$fine - $fine_near}]]
 
 # AC-predicted lead and settling of each lead
 # The detector is square-law at these levels, so a neighbour's response to
@@ -166,7 +190,9 @@ foreach code $neighbours {
 foreach miss [dict get $result misses] {
     puts "# miss: $miss"
 }
-puts [format "# no-tone reading %.6f mV, response %.6f mV, half-step reading %.6f mV" $quiet $response $fine]
+puts [format "# no-tone reading %.6f mV, response %.6f mV" $quiet $response]
+puts [format "# half-step readings: pick %.6f mV (moved %+.6f mV), code %d %.6f mV, lead over it %.6f mV" \
+    $fine [expr {$fine - [dict get $readings $picked]}] $near $fine_near [expr {$fine - $fine_near}]]
 puts [format "gain_db = %.4f" [expr {20.0 * log10(2.0 * $amplitude / $emf)}]]
 puts "confirmed = [dict get $result confirmed]"
 puts [format "margin_mv = %.4f" [dict get $result margin_mv]]

@@ -67,13 +67,14 @@ fix now. Where a cover is not built yet, the row says so.
        neighbour reads 0.1 mV below a 10 mV pick, while the node tolerance is
        80 uV at reltol 1e-4; a pick at code 0 written as code - 1 wraps to 15.
      - high
-     - The tester's RF window runs on one breakpoint grid for all three codes
-       at reltol 1e-5, starts 60 ns after the write (the detector's settling
-       time, about five of its 11 ns electrothermal time constants, and more
-       than ten of the MSB gate feed), and averages det_p - det_n over whole
-       25 ps periods. The picked code is run again at half the grid
-       for the resolution, and predicted_mv is printed beside margin_mv. An
-       end code is compared with its one real neighbour.
+     - The tester's RF window runs at one tolerance for all three codes
+       (trapezoidal rule, reltol 7e-7, a step near 0.09 ps), starts 60 ns
+       after the write (the detector's settling time, about five of its 11 ns
+       electrothermal time constants, and more than ten of the MSB gate feed),
+       and averages det_p - det_n over whole 25 ps periods. The pick and its
+       nearer neighbour are run again at half the step, and the change in
+       their lead is the bench's resolution. predicted_mv is printed beside
+       margin_mv. An end code is compared with its one real neighbour.
      - tests/measure.test (picks at 0 and 15, equal readings, missing and
        garbled files); the tester at typical; trim_confirm_mismatch on five
        fixed seeds.

@@ -156,3 +156,24 @@ of core in each direction. A second run with a fixed core of 57 um failed the
 same way on TopMetal2, because the rows snap to the 3.78 um row pitch and
 only 14 rows (52.92 um) fitted. The core now spans exactly 15 rows (56.7 um)
 with its corners on the row pitch, in a 94.5 um die, at 30 % utilisation.
+
+The resolution run did not halve the step
+-----------------------------------------
+The tester ran the picked code again on a breakpoint grid of half the
+spacing (0.25 ps against 0.5 ps) and reported a resolution of 0.03 uV. At
+reltol 1e-5 the truncation error had already held the window's step near
+0.15 ps, so both runs stepped alike and the check measured almost nothing.
+Run again at an eighth of the tolerance, which does halve the step, the pick's
+reading at fast_cold moved by 78 uV and its lead over code 12 by 63 uV,
+against the tenth of the tie band (10 uV) that the bench must resolve. The
+cause is the integration itself. Gear damps the tone, and every second-order
+rule warps the frequency scale by about (omega h)^2 / 12, which at a 0.15 ps
+step moves the effective tone by several MHz. A lead falls by about 3.5 mV
+per GHz of tone, so it moves by tens of uV, differently for each code. The
+tester now uses the trapezoidal rule at reltol 7e-7 (a step near 0.09 ps), and
+the pick and its nearer neighbour are run again at half the step, with the
+change in their lead taken as the resolution. At fast_cold the lead then
+moves by about 6 uV. The leads over the neighbours settle within 1 uV by
+1.5 ns after the tone starts, so the window was cut from 8 ns to 3.5 ns, and
+the write is stepped at up to 50 ps. A tester run takes about 900 s of CPU,
+down from 1435 s.

@@ -763,6 +763,26 @@ namespace eval ::bitra::measure::test {
         period_mean {0 1 2 2 3 4} {0 1 2 2 3 4} 0 2 2
     } -match digits -result 2.0000
 
+    test measure-step-1 {mean step from a start on a sample} -body {
+        mean_step {0 1e-12 3e-12 4e-12 6e-12 10e-12} 3e-12
+    } -match digits -result 2.333e-12
+
+    test measure-step-2 {a start between samples counts from the next one} -body {
+        mean_step {0 1e-12 3e-12 4e-12 6e-12 10e-12} 3.5e-12
+    } -match digits -result 3.000e-12
+
+    test measure-step-3 {a finer run reads as finer} -body {
+        list [mean_step {0 2 4 6 8} 0] [mean_step {0 1 2 3 4 5 6 7 8} 0]
+    } -result {2.0 1.0}
+
+    test measure-step-4 {one sample after the start fails} -body {
+        mean_step {0 1 2 3} 2.5
+    } -returnCodes error -result {mean_step: fewer than two samples from 2.5 s on}
+
+    test measure-step-5 {a garbled time fails} -body {
+        mean_step {0 1 x 3} 0
+    } -returnCodes error -match glob -result {mean_step: *}
+
     test measure-tone-1 {fundamental over four periods on uneven steps} -body {
         tone_amplitude {*}$wave 40e9 3.3e-12 4
     } -match digits -result 0.5000

@@ -5,7 +5,7 @@ package require bitra::network 1.0
 package provide bitra::measure 1.0
 
 namespace eval bitra::measure {
-    namespace export read_table column complex_column cabs cdb cmul cdiv csub worst \
+    namespace export read_table column complex_column cabs cdb cmul cdiv csub worst mean_step \
         interpolate peak pick neighbours confirm resolution rollett stability \
         rejection noise_figure period_mean tone_amplitude
 
@@ -634,6 +634,22 @@ proc bitra::measure::tone_amplitude {times values freq t_start count} {
         set s_before $s
     }
     return [expr {2.0 / $span * hypot($in_phase, $quadrature)}]
+}
+
+# Mean time step from a start time to the end of a run, which tells whether a
+# run at a tighter tolerance really stepped finer
+proc bitra::measure::mean_step {times t_start} {
+    lassign [Curve mean_step $times $times 2 0] times
+    set start [Number mean_step "start time" $t_start]
+    set first [Below $times $start]
+    if {[lindex $times $first] < $start} {
+        incr first
+    }
+    set count [expr {[llength $times] - $first}]
+    if {$count < 2} {
+        Fail mean_step "fewer than two samples from $start s on"
+    }
+    expr {([lindex $times end] - [lindex $times $first]) / ($count - 1)}
 }
 
 # Step response

@@ -1,0 +1,297 @@
+BITRA 40 GHz receive amplifier
+==============================
+
+BITRA is a 40 GHz low-noise receive amplifier hard macro in IHP SG13G2 for a
+dual-band radio chip. Two npn13G2 cascodes sit around an interstage filter
+that is the lumped equivalent of a broadside-coupled split-ring resonator
+(BCSRR). The resonator puts a transmission zero near 64 GHz, where the
+co-located 60 GHz radio transmits, and two 4-bit banks of series coupling
+capacitors (Cp) move the passband without moving the zero. A production
+tester trims each part once: in test mode it applies a 40 GHz tone, steps the
+code and keeps the code with the largest detector output. A small controller
+in sg13g2 standard cells holds the code and the test-mode state.
+
+Design
+------
+
+Stage 1 is an inductively degenerated cascode. Six emitters at 5.5 mA sit a
+little below the fT peak, where the minimum noise figure is lowest, and Lb
+(300 pH, external) with Le (20 pH) gives the 50 ohm real part at 40 GHz. Its
+collector tank (Ld1, 95 pH) is loaded by R1 (470 ohm rppd), which sets the
+filter's source resistance. Stage 2 is a second cascode at 7 mA with R2
+(295 ohm) as the filter's load, and its tank (Ld2, 186 pH) peaks near
+49 GHz. A 78 fF series capacitor taps the 50 ohm load up across that tank.
+Both stages hang on one HBT mirror fed with 100 uA at iref.
+
+The filter is sized by scripts/derive.tcl on the exact network of "Miniaturized
+Resonator and Bandpass Filter for Silicon-Based Monolithic Microwave and
+Millimeter-Wave Integrated Circuits" (Section II). C2 (65 fF) with L1 and L2
+fixes the zero, and the banks set the passband through Cp. A larger Cp also
+couples the filter more strongly, so on its own the code with the largest S21
+at 40 GHz would drift towards the most coupled end of the range. We run the
+banks near coupling saturation (a 35 fF fixed part beside 9 to 11 fF units)
+and tune Ld1 so that its tilt lifts the centred code, which keeps the
+tester's pick on the code centred nearest 40 GHz at every corner.
+
+Each bank branch has a unit group on both sides of an sg13_lv_nmos switch
+whose nodes are held at vss by rhigh, so an open branch puts less than one
+unit on the resonator port. The switch gates are fed from the controller's
+buffers through their own 2 kohm feeds with decoupling, which keeps RF off
+the trim lines. The detector is a follower pair at rf_out with a replica, and
+the tester reads det_p - det_n. It runs only while test_mode is high and the
+register's det_req bit is set.
+
+The drawn core (bitra_core) holds the stages, the filter capacitors and
+switches, and the detector. The inductors are lumped outside it, with a Q of
+15 at 40 GHz. The bias is a schematic block beside it.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 22 54
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - rf_in
+     - input
+     - 50 ohm, DC-blocked
+     - RF input
+   * - rf_out
+     - output
+     - 50 ohm, DC-blocked
+     - RF output
+   * - vdd
+     - supply
+     - 1.8 V
+     - analog supply
+   * - vdig
+     - supply
+     - 1.2 V
+     - controller and trim drivers
+   * - vss
+     - ground
+     -
+     - the one ground of the macro
+   * - iref
+     - input
+     - 100 uA into the pin
+     - bias reference
+   * - det_p, det_n
+     - output
+     - DC
+     - detector output and its replica
+   * - clk
+     - input
+     - vdig logic, up to 100 MHz
+     - controller clock
+   * - rst_n
+     - input
+     - vdig logic
+     - asynchronous reset, active low
+   * - test_mode
+     - input
+     - vdig logic
+     - enables the detector
+   * - cfg_en, cfg_data
+     - input
+     - vdig logic
+     - serial write of the register
+   * - cfg_out
+     - output
+     - vdig logic
+     - serial read-back of the register
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 16 16 22
+
+   * - Quantity
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+   * - vdd
+     - 1.71
+     - 1.8
+     - 1.89
+     - V
+   * - vdig
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - iref
+     -
+     - 100
+     -
+     - uA
+   * - clk frequency
+     -
+     -
+     - 100
+     - MHz
+   * - Source and load impedance
+     -
+     - 50
+     -
+     - ohm
+
+The corners of verification are typ (tt, 1.8 V, 27 C), slow_cold and
+slow_hot (ss with the wcs resistor, capacitor and HBT models, 1.71 V,
+-40 C and 85 C) and fast_cold (ff with bcs, 1.89 V, -40 C), with vdig at
+1.2, 1.08 and 1.32 V.
+
+Results
+-------
+
+.. include:: results.rst
+
+Each transistor figure comes from ngspice on the extracted core (capacitance
+only), with the schematic bias, the controller's kit buffers at transistor
+level and the lumped inductors, at every corner and on the fixed mismatch
+seeds. The model's rows compare the Verilog-A model with that circuit. The
+controller rows come from the RTL in Icarus and from the stock OpenROAD flow
+on the controller. A stretch row is printed and gates nothing.
+
+.. include:: operating_point.rst
+
+Trim procedure
+--------------
+
+The tester trims each part once, in test mode. The register is volatile,
+so the kept code must be written again after every reset.
+
+1. Reset the part, raise test_mode and apply a -30 dBm tone at 40 GHz to
+   rf_in from 50 ohm, with rf_out loaded by 50 ohm.
+2. For each code from 0 to 15, write the code with det_req set, wait for the
+   detector to settle and read det_p - det_n.
+3. Keep the code with the largest reading. Write it with det_req clear and
+   lower test_mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 54
+
+   * - Quantity
+     - Value
+     - Reason
+   * - Tie band
+     - 0.1 mV
+     - the resolution of the production DC reading (three counts of a 16-bit
+       converter on a 2 V range)
+   * - Detector minimum response
+     - 5 mV
+     - the kept code's reading less the reading before the tone; a part below
+       it has a dead or open detector and is rejected
+   * - Detector settling time
+     - 60 ns
+     - from the end of the write to the reading. The follower, replica and
+       sinks warm up with a time constant of about 11 ns after det_en rises,
+       and the MSB gates discharge through their feeds in 3 to 4.7 ns
+   * - Reading
+     - 2.5 ns or longer
+     - the testbench averages 100 periods of the tone from 2 ns after it
+       starts; a production reading averages far longer
+
+Neighbouring codes can read the same, because 40 GHz may lie midway between
+two centres. A neighbour that reads within the tie band of the largest
+reading is a tie, and the tester may keep either code. The design therefore
+requires that a tied neighbour's code meets every trimmed-code row too (S21
+at its centre, NF, S11 from 39 to 41 GHz and its centre within 0.6 GHz of
+40 GHz). The tester bench confirms each pick in transient on the whole
+circuit with the controller in the loop: the pick against both neighbours,
+each lead settled to a tenth of the band between the halves of the reading,
+and the lead resolved to a tenth of the band by running the pick and its
+nearer neighbour again at half the time step.
+
+Serial write
+~~~~~~~~~~~~
+
+The register holds det_req and trim[3:0]. A write clocks five bits into a
+shift register while cfg_en is high, MSB first (det_req, then trim[3] down to
+trim[0]). cfg_data and cfg_en are sampled on the rising edge of clk, and the
+register takes the new word on the first rising edge with cfg_en low. A write
+of fewer than five bits is discarded, and a longer one keeps the last five
+bits clocked. While a write is under way the old word comes out on cfg_out,
+MSB first, one bit a clock. det_en follows det_req only while test_mode is
+high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Quantity
+     - Value
+     - Note
+   * - Clock
+     - up to 100 MHz
+     - a write takes six clocks, 60 ns at 100 MHz
+   * - Input timing
+     - 2 ns before and 0.5 ns after the rising edge
+     - the input delays of the flow's constraints
+   * - Output valid
+     - 2 ns before the next rising edge
+     - the output delay of the flow's constraints
+   * - After reset
+     - code 8, detector off
+     - trim = 1000, det_req = 0
+
+Curves
+------
+
+Each curve is drawn by a make target from its own run on the extracted core at
+the typical corner, and the caption names the run.
+
+.. figure:: s21_codes.png
+
+   S21 from 1 to 110 GHz at every code, detector off (`make plots`, sparam
+   bench at typ, extracted core).
+
+.. figure:: noise_figure.png
+
+   Noise figure from 35 to 45 GHz at the trimmed code (`make plots`,
+   noise_curve bench at typ, extracted core).
+
+.. figure:: detector_codes.png
+
+   Detector reading against code for a -30 dBm tone at 40 GHz, read 60 ns
+   after each write (`make plots`, detector_curve bench at typ, extracted
+   core).
+
+.. figure:: bitra_core_layout.png
+
+   The drawn core (`make layout-png`).
+
+.. figure:: bitra_ctrl_layout.png
+
+   The controller after the stock OpenROAD flow (`make flow-png`).
+
+Behavioural model
+-----------------
+
+model/bitra.va is a Verilog-A model of the amplifier for system simulation,
+compiled by OpenVAF (`make model`). It has the pins rf_in, rf_out and
+t3 to t0, where the trim code is applied as vdig logic levels. It holds the
+match, the two stages (base admittance, transconductance with its excess
+phase, tanh compression of the collector current at the stage's bias
+current, shot and thermal noise), the two tanks and the resonator with its
+Cp banks, all as ddt elements on charges and fluxes. The model bench derives
+every element value at each corner from AC runs of the extracted core split
+at its pins and writes the model card into its run folder (the .model line
+of model_sweep.sp). The elements are exact at the trimmed centre and drift
+from the transistors away from it, so the model serves the band around
+40 GHz and the two-tone tests. Its rejection at 64 GHz and its far-out S21
+are only indicative, and the sparam bench gives those figures on the
+transistors.
