@@ -5,6 +5,7 @@ SIGNOFF ?= signoff
 
 include mk/rtl.mk
 include mk/layout.mk
+include mk/plots.mk
 
 .PHONY: all filter check-filter check-ports wire-loads check-wires test signoff tester ports detector clean
 

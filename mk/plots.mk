@@ -1,0 +1,26 @@
+# Datasheet curves: a signoff sim run at typ on the extracted core, drawn by scripts/plot_curves.py
+
+PYTHON ?= python3
+CURVES_CONFIG := benches/curves.toml
+CURVES_OUT := build/curves
+PLOTTER := scripts/plot_curves.py
+CURVE_SOURCES := $(LAYOUT_GDS) $(CURVES_CONFIG) signoff/bitra.toml $(PLOTTER) \
+	$(wildcard lib/bitra/*.tcl) $(wildcard circuits/*.spice) benches/fixture.spice benches/code.spice
+
+.PHONY: plots
+
+plots: doc/s21_codes.png doc/noise_figure.png doc/detector_codes.png doc/bitra_core_layout.png
+
+# The sparam bench's own sweep, 0.5 GHz steps from 1 to 110 GHz
+doc/s21_codes.png: $(CURVE_SOURCES) benches/sparam.sp benches/sparam_post.tcl
+	$(SIGNOFF) sim $(CURVES_CONFIG) sparam --corner typ -j 1 --out $(CURVES_OUT)/sparam
+	$(PYTHON) $(PLOTTER) s21 $(CURVES_OUT)/sparam/spec/sparam/typ $@
+
+doc/noise_figure.png: $(CURVE_SOURCES) benches/noise_curve.tcl
+	$(SIGNOFF) sim $(CURVES_CONFIG) noise_curve --corner typ -j 1 --out $(CURVES_OUT)/noise
+	$(PYTHON) $(PLOTTER) noise $(CURVES_OUT)/noise/spec/noise_curve/typ $@
+
+# Sixteen tester transients, three at a time inside the bench: about 30 minutes
+doc/detector_codes.png: $(CURVE_SOURCES) $(RTL_VVP) benches/detector_curve.tcl
+	$(SIGNOFF) sim $(CURVES_CONFIG) detector_curve --corner typ -j 1 --out $(CURVES_OUT)/detector
+	$(PYTHON) $(PLOTTER) detector $(CURVES_OUT)/detector/spec/detector_curve/typ $@
