@@ -4,23 +4,41 @@ PYTHON ?= python3
 CURVES_CONFIG := benches/curves.toml
 CURVES_OUT := build/curves
 PLOTTER := scripts/plot_curves.py
-CURVE_SOURCES := $(LAYOUT_GDS) $(CURVES_CONFIG) signoff/bitra.toml $(PLOTTER) \
+CURVE_SOURCES := $(LAYOUT_GDS) $(CURVES_CONFIG) signoff/bitra.toml \
 	$(wildcard lib/bitra/*.tcl) $(wildcard circuits/*.spice) benches/fixture.spice benches/code.spice
 
 .PHONY: plots
 
 plots: doc/s21_codes.png doc/noise_figure.png doc/detector_codes.png doc/bitra_core_layout.png
 
+# Runs
+# signoff sim empties its folder first, so each run's stamp lies beside it and
+# is written only once the run has passed. A change to the plotter alone then
+# redraws the curve without repeating the run.
+
 # The sparam bench's own sweep, 0.5 GHz steps from 1 to 110 GHz
-doc/s21_codes.png: $(CURVE_SOURCES) benches/sparam.sp benches/sparam_post.tcl
+$(CURVES_OUT)/sparam.done: $(CURVE_SOURCES) benches/sparam.sp benches/sparam_post.tcl
+	rm -f $@
 	$(SIGNOFF) sim $(CURVES_CONFIG) sparam --corner typ -j 1 --out $(CURVES_OUT)/sparam
+	touch $@
+
+$(CURVES_OUT)/noise.done: $(CURVE_SOURCES) benches/noise_curve.tcl
+	rm -f $@
+	$(SIGNOFF) sim $(CURVES_CONFIG) noise_curve --corner typ -j 1 --out $(CURVES_OUT)/noise
+	touch $@
+
+# Sixteen tester transients, three at a time inside the bench: about 21 minutes
+$(CURVES_OUT)/detector.done: $(CURVE_SOURCES) $(RTL_VVP) benches/detector_curve.tcl
+	rm -f $@
+	$(SIGNOFF) sim $(CURVES_CONFIG) detector_curve --corner typ -j 1 --out $(CURVES_OUT)/detector
+	touch $@
+
+# Curves
+doc/s21_codes.png: $(CURVES_OUT)/sparam.done $(PLOTTER)
 	$(PYTHON) $(PLOTTER) s21 $(CURVES_OUT)/sparam/spec/sparam/typ $@
 
-doc/noise_figure.png: $(CURVE_SOURCES) benches/noise_curve.tcl
-	$(SIGNOFF) sim $(CURVES_CONFIG) noise_curve --corner typ -j 1 --out $(CURVES_OUT)/noise
+doc/noise_figure.png: $(CURVES_OUT)/noise.done $(PLOTTER)
 	$(PYTHON) $(PLOTTER) noise $(CURVES_OUT)/noise/spec/noise_curve/typ $@
 
-# Sixteen tester transients, three at a time inside the bench: about 30 minutes
-doc/detector_codes.png: $(CURVE_SOURCES) $(RTL_VVP) benches/detector_curve.tcl
-	$(SIGNOFF) sim $(CURVES_CONFIG) detector_curve --corner typ -j 1 --out $(CURVES_OUT)/detector
+doc/detector_codes.png: $(CURVES_OUT)/detector.done $(PLOTTER)
 	$(PYTHON) $(PLOTTER) detector $(CURVES_OUT)/detector/spec/detector_curve/typ $@
