@@ -244,6 +244,7 @@ def plot_s21(folder, path):
     wide.set_xlabel("Frequency (GHz)")
     wide.set_ylabel("S21 (dB)")
     wide.set_title("1 to 110 GHz")
+    narrow.axvline(40.0, color="grey", linewidth=0.6, linestyle="--")
     narrow.set_xlim(30, 50)
     narrow.set_xlabel("Frequency (GHz)")
     narrow.set_title("30 to 50 GHz")
@@ -278,17 +279,17 @@ def plot_detector(folder, path):
     canvas, axes = pyplot.subplots(figsize=(WIDTH_PX / DPI, HEIGHT_PX / DPI))
     axes.plot(codes, readings, color="tab:blue", marker="o", markersize=3,
               label="-30 dBm tone at 40 GHz")
-    axes.plot(codes, quiet, color="tab:grey", marker="o", markersize=3, label="before the tone")
+    axes.plot(codes, quiet, color="tab:grey", marker="o", markersize=3, label="no tone (before it starts)")
     best = max(codes, key=lambda code: readings[code])
     axes.annotate(f"largest: code {best}, {readings[best]:.2f} mV", (best, readings[best]),
-                  xytext=(0, 10), textcoords="offset points", ha="center")
+                  xytext=(0, 8), textcoords="offset points", ha="center")
+    axes.margins(y=0.1)
     axes.set_xticks(codes)
     axes.set_xlabel("Trim code")
     axes.set_ylabel("det_p - det_n (mV)")
     axes.grid(True, linewidth=0.4, alpha=0.6)
     axes.legend(loc="center right")
-    axes.set_title("Detector reading in test mode, tone from 60 ns after the write, read over 5 ns "
-                   "as in the tester's transient\n"
+    axes.set_title("Detector reading in test mode, tone from 60 ns after the write, as in the tester's transient\n"
                    f"({caption(facts)})")
     canvas.tight_layout()
     save(pyplot, canvas, path, "detector", facts)
