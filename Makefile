@@ -7,6 +7,7 @@ include mk/rtl.mk
 include mk/layout.mk
 include mk/model.mk
 include mk/flow.mk
+include mk/plots.mk
 
 .PHONY: all filter check-filter check-ports wire-loads check-wires test signoff tester ports detector clean
 
