@@ -2,65 +2,21 @@
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require bitra::bench 1.0
-package require bitra::stimulus 1.0
+package require bitra::tester 1.0
 
 set folder [bitra::bench::env SIGNOFF_DIR]
 set corner [bitra::bench::env SIGNOFF_CORNER]
-set root [bitra::bench::root]
 
-# Tone, timing and grid of the tester
-# These follow the production trim bench exactly, so that each reading here is
-# the one the tester would take at that code.
-set emf 0.02
-set freq 40e9
-set period [expr {1.0 / $freq}]
-set tone_start [expr {[bitra::stimulus::write_done] + 60e-9}]
-set window 8e-9
-set read_start [expr {$tone_start + 3e-9}]
-set read_periods 200
-set quiet_periods 40
-set grid 0.5e-12
+# The tester's own tone, timing and transient, so that each reading here is
+# the one the tester would take at that code
+namespace import bitra::tester::reading
+foreach name {period tone_start read_start read_periods quiet_periods reltol} {
+    set $name [set bitra::tester::$name]
+}
+bitra::tester::link_rtl $folder
 
 # Each transient runs ngspice on one thread, and three run at a time.
 set slots 3
-
-set vvp [file join $root build rtl bitra_ctrl.vvp]
-if {![file exists $vvp]} {
-    error "$vvp is missing: run 'make rtl' first"
-}
-file delete [file join $folder ctrl.vvp]
-file link -symbolic [file join $folder ctrl.vvp] $vvp
-
-# One transient of the whole macro with the controller writing the code
-
-proc transient {name code} {
-    global folder emf freq tone_start window grid
-    set lines [bitra::bench::deck_head "BITRA detector transient, code $code, grid $grid s"]
-    lappend lines {*}[bitra::bench::fixture] \
-        {*}[bitra::stimulus::sources $code 1 1] \
-        {*}[bitra::stimulus::cosim ctrl.vvp] \
-        "vtone tone 0 dc 0 sin(0 $emf $freq $tone_start 0 0)" \
-        "rtone tone rf_in 50" \
-        "rload rf_out 0 50" \
-        "vgrid grid 0 pulse(0 1 $tone_start $grid $grid 0 [expr {2 * $grid}])" \
-        "rgrid grid 0 1k" \
-        ".options reltol=1e-5 method=gear" \
-        ".control" "save v(det_p) v(det_n)" \
-        "tran 10p [expr {$tone_start + $window}]" \
-        "set wr_singlescale" "set wr_vecnames" \
-        "let det = v(det_p) - v(det_n)" \
-        "wrdata $name.data det" ".endc" ".end"
-    bitra::bench::Write [file join $folder $name.sp] [join $lines \n]
-    bitra::bench::start [file join $folder $name.sp] [file join $folder $name.log]
-}
-
-# Mean of det_p - det_n in mV over a number of tone periods from a start time
-proc reading {table start count} {
-    global period
-    set times [bitra::measure::column $table time]
-    expr {1e3 * [bitra::measure::period_mean $times [bitra::measure::column $table det] \
-        $start $period $count]}
-}
 
 # Pool of transients
 # A job's pipe turns readable only when its shell prints ngspice's exit
@@ -84,7 +40,7 @@ set tables [dict create]
 while {[llength $queue] || [dict size $running]} {
     while {[llength $queue] && [dict size $running] < $slots} {
         set queue [lassign $queue code]
-        dict set running $code [transient code_$code $code]
+        dict set running $code [bitra::tester::transient $folder code_$code $code $reltol {}]
         fileevent [dict get $running $code channel] readable [list ready $code]
     }
     if {![llength $finished]} {

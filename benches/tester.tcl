@@ -2,73 +2,25 @@
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require bitra::bench 1.0
-package require bitra::stimulus 1.0
+package require bitra::tester 1.0
 
 set folder [bitra::bench::env SIGNOFF_DIR]
-set root [bitra::bench::root]
 
-# Tone and timing
-# -30 dBm available from 50 ohm is a 20 mV EMF amplitude. The tone starts
-# 60 ns after the write, which is the detector's settling time: det_en rises
-# with the write, and the follower, replica and sinks warm up with an
-# electrothermal time constant of about 11 ns, which moves the reading as the
-# pair heats. The wait also covers more than ten time constants of the MSB
-# gate feed (2 kohm with 1.4 pF, 3 to 4.7 ns over the corners), so the charge
-# moved by the code change has left the banks. Before the tone ngspice steps
-# freely, up to 50 ps, so the wait costs little. The detector is read over
-# 80 periods from 1.5 ns after the tone starts, when every lead has settled to
-# within 1 uV of its value at 7 ns.
-#
-# The tone still moves every reading in the window. It lifts det_p by the
-# reading, so the follower halves dissipate less and their sinks more than the
-# replica side, and the reading falls by about 0.1 % over the next 30 ns.
-# That part scales with the reading, so the leads keep it well under 1 uV.
-set emf 0.02
-set freq 40e9
-set period [expr {1.0 / $freq}]
-set tone_start [expr {[bitra::stimulus::write_done] + 60e-9}]
-set window 3.5e-9
-set read_start [expr {$tone_start + 1.5e-9}]
-set read_periods 80
+namespace import bitra::tester::reading
+foreach name {emf freq period tone_start read_start read_periods quiet_periods reltol} {
+    set $name [set bitra::tester::$name]
+}
+bitra::tester::link_rtl $folder
 
 # Trim rule
 # The tie band is the production reading's resolution and the minimum is the
 # detector's least response to the tone, both from the trim procedure.
 set band 0.1
 set minimum 5.0
-set quiet_periods 40
-
-set vvp [file join $root build rtl bitra_ctrl.vvp]
-if {![file exists $vvp]} {
-    error "$vvp is missing: run 'make rtl' first"
-}
-file delete [file join $folder ctrl.vvp]
-file link -symbolic [file join $folder ctrl.vvp] $vvp
-
-# One transient of the whole macro with the controller writing the code
-# The transients use the trapezoidal rule, which does not damp the tone as
-# gear does. Its step still warps the filter's frequency scale by about
-# (omega h)^2 / 12, which moves each lead by tens of uV at a 0.2 ps step, so
-# the tolerance holds the window's step near 0.09 ps. Every code runs at the
-# same tolerance, so no breakpoint grid is needed.
 
 proc transient {name code reltol} {
-    global folder emf freq tone_start window
-    set lines [bitra::bench::deck_head "BITRA tester transient, code $code, reltol $reltol"]
-    lappend lines {*}[bitra::bench::fixture] \
-        {*}[bitra::stimulus::sources $code 1 1] \
-        {*}[bitra::stimulus::cosim ctrl.vvp] \
-        "vtone tone 0 dc 0 sin(0 $emf $freq $tone_start 0 0)" \
-        "rtone tone rf_in 50" \
-        "rload rf_out 0 50" \
-        ".options reltol=$reltol method=trap" \
-        ".control" "save v(rf_out) v(det_p) v(det_n)" \
-        "tran 50p [expr {$tone_start + $window}]" \
-        "set wr_singlescale" "set wr_vecnames" \
-        "let det = v(det_p) - v(det_n)" \
-        "wrdata $name.data v(rf_out) det" ".endc" ".end"
-    bitra::bench::Write [file join $folder $name.sp] [join $lines \n]
-    bitra::bench::start [file join $folder $name.sp] [file join $folder $name.log]
+    global folder
+    bitra::tester::transient $folder $name $code $reltol
 }
 
 # Waits for the transients started under each name and returns their tables
@@ -82,14 +34,6 @@ proc results {jobs} {
         dict set tables $name [bitra::measure::read_table [file join $folder $name.data]]
     }
     return $tables
-}
-
-# Mean of det_p - det_n in mV over a number of tone periods from a start time
-proc reading {table start count} {
-    global period
-    set times [bitra::measure::column $table time]
-    expr {1e3 * [bitra::measure::period_mean $times [bitra::measure::column $table det] \
-        $start $period $count]}
 }
 
 # Search
@@ -120,7 +64,6 @@ foreach code $neighbours {
 # rests on. The nearer neighbour is the one with the larger S21 at 40 GHz
 # (detector on). Each reading is taken over the whole read window and over its
 # two halves.
-set reltol 7e-7
 set near [lindex $neighbours 0]
 foreach code $neighbours {
     if {[dict get $on $code at40] > [dict get $on $near at40]} {
