@@ -37,9 +37,9 @@ Each bank branch has a unit group on both sides of an sg13_lv_nmos switch
 whose nodes are held at vss by rhigh, so an open branch puts less than one
 unit on the resonator port. The switch gates are fed from the controller's
 buffers through their own 2 kohm feeds with decoupling, which keeps RF off
-the trim lines. The detector is a follower pair at rf_out with a replica, and
-the tester reads det_p - det_n. It runs only while test_mode is high and the
-register's det_req bit is set.
+the trim lines. The detector is an emitter follower tapped off rf_out beside
+a matched replica, and the tester reads det_p - det_n. It runs only while
+test_mode is high and the register's det_req bit is set.
 
 The drawn core (bitra_core) holds the stages, the filter capacitors and
 switches, and the detector. The inductors are lumped outside it, with a Q of
@@ -238,12 +238,12 @@ high.
    * - Clock
      - up to 100 MHz
      - a write takes six clocks, 60 ns at 100 MHz
-   * - Input timing
-     - 2 ns before and 0.5 ns after the rising edge
+   * - Input changes
+     - 0.5 to 2 ns after a rising edge of clk
      - the input delays of the flow's constraints
-   * - Output valid
-     - 2 ns before the next rising edge
-     - the output delay of the flow's constraints
+   * - Outputs settled
+     - 8 ns after a rising edge of clk
+     - the output delay of the flow's constraints, with a 10 fF load
    * - After reset
      - code 8, detector off
      - trim = 1000, det_req = 0
@@ -295,3 +295,8 @@ from the transistors away from it, so the model serves the band around
 40 GHz and the two-tone tests. Its rejection at 64 GHz and its far-out S21
 are only indicative, and the sparam bench gives those figures on the
 transistors.
+
+The model's input IIP3 is -22.2 to -13.6 dBm over the corners, below the
+-12 dBm stretch row of the specification. Each stage's tanh limit sits at its
+bias current, the class-A limit of its collector current, and stage 2 sets
+the intercept.

@@ -84,9 +84,10 @@ fix now. Where a cover is not built yet, the row says so.
      - high
      - The controller runs at 100 MHz. The write runs with the RF source at
        zero and free steps, the tone starts by a SIN delay after det_en, and
-       only an 8 ns window is finely stepped.
+       only a 3.5 ns window is finely stepped.
      - The tester bench; .ci/run prints the tester's CPU time at slow_cold
-       and the run time of the whole CI.
+       and the run time of the whole CI (1004 s and 1558 s in the CI run of
+       revision 3996841).
    * - 7
      - With one switch node's rhigh removed, the node still sits at 0 V
        through the off channel, the AC benches barely move and the planned
@@ -98,8 +99,10 @@ fix now. Where a cover is not built yet, the row says so.
        the layout and the schematic of the second bank. signoff run shows
        that spec:trim_centre does not catch it at this revision: the first
        bank's MSB and the spare codes still reach 40 GHz (fast_cold picks end
-       code 15 at 0.23 GHz). It stands in signoff/pending as a miss, and the
-       design is not weakened to catch it.
+       code 15 at 0.23 GHz). The model bench does not catch it either,
+       because it reads the second bank through the probed stage 2 divider
+       (spec:model_s21 at 0.50 dB at most on the patched core). It stands in
+       signoff/pending as a miss, and the design is not weakened to catch it.
 
 Second round
 ------------
@@ -126,7 +129,7 @@ finding, and no requirement was eased.
        0.013 dB at fast_cold, and trim_confirm missed at both.
      - high
      - A neighbour within the tie band (0.1 mV, the production reading's
-       resolution, stated in the README's trim procedure) is a tie. A tie
+       resolution, stated in the datasheet's trim procedure) is a tie. A tie
        confirms only where the AC search predicts a lead within the band too
        and the neighbour's code meets every trimmed-code row at that corner.
        A neighbour above the pick by more than the band is a miss.
@@ -143,8 +146,8 @@ finding, and no requirement was eased.
        prints the worse value. benches/ports.tcl writes stage 2's tables in
        both states, and derive.tcl picks on the detector-on gains.
      - The search, tester and sparam benches at every corner. The search log
-       prints how far the state moves the picked code's centre (2 to 3 MHz
-       on the schematic of this revision).
+       prints how far the state moves the picked code's centre (1 to 2 MHz
+       on the extracted core in the CI run of revision 3996841).
    * - 10
      - At typical a reading fell by about 7 uV/ns through the read window,
        four times the slow_hot margin over the 5 ns average.
@@ -203,8 +206,11 @@ finding, and no requirement was eased.
      - medium
      - Each lead must change by less than a tenth of the band between the
        two halves of the read window, and the bench must resolve a tenth of
-       the band.
-     - measure-confirm-27 to measure-confirm-31; the tester at every corner.
+       the band. The resolution is the change of the lead over the nearer
+       neighbour when both codes are run again at half the time step.
+     - measure-confirm-27 to measure-confirm-31; the tester at every corner
+       (leads settled within 1.6 uV, resolution 1.0 to 5.7 uV in the CI run
+       of revision 3996841).
    * - 17
      - The MSB step was about one LSB heavier than binary, and widening the
        bank by scaling would push it past 0.5 GHz.

@@ -175,5 +175,25 @@ the pick and its nearer neighbour are run again at half the step, with the
 change in their lead taken as the resolution. At fast_cold the lead then
 moves by about 6 uV. The leads over the neighbours settle within 1 uV by
 1.5 ns after the tone starts, so the window was cut from 8 ns to 3.5 ns, and
-the write is stepped at up to 50 ps. A tester run takes about 900 s of CPU,
+the write is stepped at up to 50 ps. A tester run takes about 1000 s of CPU,
 down from 1435 s.
+
+Model tank branch replaced its node's shunt
+-------------------------------------------
+The first model ran 4.2 dB below the transistors at typical, while a plain
+SPICE netlist built from the same element values came within 0.34 dB. In the
+Verilog-A the tank inductor was a named branch from c2 to ground, and the
+node's shunt conductance and capacitance were contributed to the unnamed
+branch from c2 to ground. OpenVAF takes both as the one branch, so the
+inductor's voltage contribution replaced the shunt. Each tank now returns to
+ground through its own node, and the model matches its SPICE equivalent.
+
+Bank as series R-C went unstable
+--------------------------------
+Read as a series R-C, the bank's fixed part at typical came out as 42 fF in
+series with -0.64 ohm. The open branches are tees of unit capacitors with
+lossy middle nodes, and a tee's through admittance has a negative real part,
+while its loss sits in the node shunts. A negative series resistance in a
+series branch gives the transient a pole in the right half plane. The model
+now takes every bank part as a conductance in parallel with its capacitance,
+which is exact at the centre and has no inner node.

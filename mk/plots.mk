@@ -27,7 +27,7 @@ $(CURVES_OUT)/noise.done: $(CURVE_SOURCES) benches/noise_curve.tcl
 	$(SIGNOFF) sim $(CURVES_CONFIG) noise_curve --corner typ -j 1 --out $(CURVES_OUT)/noise
 	touch $@
 
-# Sixteen tester transients, three at a time inside the bench: about 22 minutes
+# Sixteen tester transients, three at a time inside the bench: about 12 minutes
 $(CURVES_OUT)/detector.done: $(CURVE_SOURCES) $(RTL_VVP) benches/detector_curve.tcl
 	rm -f $@
 	$(SIGNOFF) sim $(CURVES_CONFIG) detector_curve --corner typ -j 1 --out $(CURVES_OUT)/detector
@@ -42,3 +42,12 @@ doc/noise_figure.png: $(CURVES_OUT)/noise.done $(PLOTTER)
 
 doc/detector_codes.png: $(CURVES_OUT)/detector.done $(PLOTTER)
 	$(PYTHON) $(PLOTTER) detector $(CURVES_OUT)/detector/spec/detector_curve/typ $@
+
+# Datasheet tables from the last signoff run in build/signoff
+SIGNOFF_RUN ?= the signoff run in build/signoff
+.PHONY: datasheet-tables
+datasheet-tables:
+	$(PYTHON) scripts/results_table.py --run "$(SIGNOFF_RUN)" --results doc/results.rst \
+		--config build/signoff/bitra/spec/values.csv signoff/bitra.limits.toml \
+		--config build/signoff/bitra_core/spec/values.csv signoff/bitra_core.limits.toml \
+		--operating doc/operating_point.rst --search build/signoff/bitra/spec/search

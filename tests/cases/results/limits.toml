@@ -19,3 +19,9 @@ figure = "model.s21_error_db"
 max = 1
 unit = "dB"
 about = "Model error"
+
+[[spec]]
+name = "delta"
+figure = "sparam.delta_max"
+max = 1
+about = "Greatest |Delta|"

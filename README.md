@@ -21,17 +21,20 @@ clk, rst_n, test_mode, cfg_en, cfg_data ── bitra_ctrl (sg13g2 cells, vdig) �
 
 ## Results
 
-Every transistor figure below is from the extracted core: bitra_core is drawn
-(layout/), extracted by signoff with capacitance only, and simulated with the
-schematic bias, the controller's kit buffers and the lumped inductors. The
-figures are from `signoff run signoff/bitra.toml` on this revision, at the
-four corners of signoff/bitra.limits.toml and on the fixed mismatch seeds,
-and the worst corner is named. Nothing here comes from the model, which is
-not built yet.
+The datasheet (doc/datasheet.rst) holds the design, the ports, the operating
+conditions, the trim procedure, every row of the specification with its
+typical and worst figure, and the curves. Its tables are written by
+scripts/results_table.py from the figures of a signoff run. The figures here
+and there are from the CI run of revision 3996841 (`bash .ci/run` on a clean
+clone, empty HOME, 8 cores). Every transistor figure comes from the
+extracted core (bitra_core drawn in layout/, extracted by signoff with
+capacitance only) with the schematic bias, the controller's kit buffers and
+the lumped inductors, at the four corners of signoff/bitra.limits.toml and on
+the fixed mismatch seeds.
 
-| Row | Limit | Worst figure | Where | Status |
+| Row | Limit | Worst figure | Where | Status, from |
 |---|---|---|---|---|
-| Gain at the picked code, whole circuit in transient (function_typ) | >= 12 dB | 24.56 dB | typ | met, extracted |
+| Gain at the picked code, whole circuit in transient (function_typ) | >= 12 dB | 24.57 dB | typ | met, extracted |
 | Same, every corner (function) | >= 12 dB | 19.11 dB | slow_hot | met, extracted |
 | S21 at the trimmed centre | >= 12 dB | 19.17 dB | slow_hot | met, extracted |
 | Same, core alone (core_s21_centre, signoff/bitra_core.toml) | >= 12 dB | 19.17 dB | slow_hot | met, extracted |
@@ -44,65 +47,60 @@ not built yet.
 | Same, 10 mismatch samples | <= 0.6 GHz | 0.37 GHz | typ sample 5 | met, extracted |
 | Detector confirms the pick (trim_confirm) | 1 | 1 | every corner | met, extracted |
 | Same, 5 mismatch samples | 1 | 1 | every sample | met, extracted |
-| Untrimmed centre at code 8 (reported) | | 38.37 to 41.31 GHz | slow_hot, fast_cold | reported, extracted |
+| Untrimmed centre at code 8 (reported) | | 38.36 to 41.31 GHz | slow_hot, fast_cold | reported, extracted |
 | Supply power, detector off | <= 30 mW | 22.74 mW | typ | met, extracted |
-| Model, logic bench, reset test | | | | not built (pending) |
+| Model against the transistors, S21 at the trimmed centre (model_s21) | <= 1 dB | 0.48 dB | fast_cold | met, model against extracted |
+| IIP3 on the model, two tones at the trimmed centre (model_iip3, stretch) | >= -12 dBm | -22.17 dBm | fast_cold | missed (stretch), model |
+| Logic bench failures (logic_bench) | 0 | 0 | one run | met, RTL |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | one run | met, RTL |
+| Flow violations (flow_violations) | 0 | 0 | one run | met, routed controller |
+| Worst setup slack, slow and fast, 5 % derate (flow_setup) | >= 0 ns | 5.435 ns | slow | met, routed controller |
+| Worst hold slack, slow and fast, 5 % derate (flow_hold) | >= 0 ns | 0.149 ns | fast | met, routed controller |
 
 The tester's readings on the extracted core:
 
-| Corner | Picked code | Reading | Lead over the lower neighbour | Lead over the upper neighbour | Ties |
-|---|---|---|---|---|---|
-| typ | 8 | 22.44 mV | 0.129 mV | 0.416 mV | 0 |
-| slow_cold | 3 | 21.51 mV | 0.417 mV | 0.240 mV | 0 |
-| slow_hot | 3 | 5.87 mV | 0.006 mV (tie, predicted 0.023 mV) | 0.137 mV | 1 |
-| fast_cold | 13 | 69.35 mV | 0.590 mV | 0.783 mV | 0 |
+| Corner | Picked code | Reading | Lead over the lower neighbour | Lead over the upper neighbour | Ties | Resolution |
+|---|---|---|---|---|---|---|
+| typ | 8 | 22.50 mV | 0.159 mV | 0.396 mV | 0 | 2.4 uV |
+| slow_cold | 3 | 21.54 mV | 0.477 mV | 0.197 mV | 0 | 3.4 uV |
+| slow_hot | 3 | 5.89 mV | 0.020 mV (tie, predicted 0.023 mV) | 0.124 mV | 1 | 1.0 uV |
+| fast_cold | 13 | 69.46 mV | 0.668 mV | 0.732 mV | 0 | 5.7 uV |
 
 At slow_hot code 2 ties with the pick. It meets every trimmed-code row there
 (S21 at its centre 19.19 dB, centre 0.22 GHz from 40 GHz, S11 -12.50 dB, NF
-4.60 dB), so either code is a good trim. Every lead moved by less than 0.12 uV
-between the halves of its read window, and the bench resolves 0.03 uV or
-finer. The stage currents at code 8 are 5.30 to 5.91 mA in stage 1 and 6.22
-to 7.34 mA in stage 2 over the corners (search log).
+4.60 dB), so either code is a good trim. Of the five mismatch samples, two
+confirm through a tie (samples 4 and 5, at 0.058 and 0.017 mV), and sample 4
+picks code 7. Every lead moved by less than 1.6 uV between the halves of its
+read window. The resolution is the change of the lead over the nearer
+neighbour when the pick and that neighbour are run again at half the time
+step, and it must stay under 10 uV, a tenth of the tie band. The stage
+currents at code 8 are 5.30 to 5.91 mA in stage 1 and 6.22 to 7.34 mA in
+stage 2 over the corners.
 
-The misses, the unbuilt parts and their reasons are listed in signoff/pending,
-which CI prints.
+The planted faults model_no_degeneration, lsb_first and the layout fault of
+signoff/bitra_core.toml are caught. The circuit fault msb_gate_vss is not
+caught, and it stands in signoff/pending with its reason, which CI prints.
 
 ## Trim procedure
 
-The production tester trims each part in test mode. It applies a -30 dBm
-tone at 40 GHz to rf_in, writes each code with det_req set (5 bits at
-100 MHz, MSB first), waits for the detector to settle, and reads
-det_p - det_n. It keeps the code with the largest reading.
-
-| Quantity | Value | Reason |
-|---|---|---|
-| Tie band | 0.1 mV | the resolution of the production DC reading (three counts of a 16-bit converter on a 2 V range) |
-| Detector minimum response | 5 mV | the picked reading less the reading before the tone; a part below it has a dead or open detector and is rejected |
-| Detector settling time | 60 ns from the end of the write to the reading | the follower, replica and sinks warm up with a time constant of about 11 ns after det_en rises, and the MSB gates discharge through their feeds in 3 to 4.7 ns |
-| Read window | 5 ns, 200 periods of the tone | the bench's window; a production reading averages longer |
-
-Neighbouring codes can read the same, because 40 GHz may lie midway between
-two centres. A neighbour that reads within the tie band of the pick is a tie,
-and the tester may keep either code. The design therefore requires that a
-tied neighbour's code meets every trimmed-code row too (S21 at its centre,
-NF, S11 from 39 to 41 GHz and its centre within 0.6 GHz of 40 GHz), and that
-the AC search predicts a lead within the band as well. The tester bench
-checks both, and also that each lead has settled to a tenth of the band
-between the two halves of its read window and that the bench resolves a
-tenth of the band.
+The trim procedure, with the tie band and its reason, the detector's
+minimum response and settling time and the serial write, is in the
+datasheet's Trim procedure section.
 
 ## Running it
 
 The main job, the production trim at the typical corner on the extracted core
-(about 6 minutes on 8 cores, its four transients side by side):
+(about 5 minutes on 8 cores, its five transients side by side):
 
     make tester
 
-The tests (Tcl tcltest: the measurement package, the ngspice runner, the
-filter sizing, the chain against the sizing at every corner, the wire-load
-reader, the bias headroom and the mirror's iref step, the controller in
-Icarus and in ngspice, and the table reader of the curve plotter, whose
-Python unittest cases tests/plot_curves.test runs one by one):
+The tests (Tcl tcltest: the measurement package, the model's element
+extraction, the ngspice runner, the filter sizing, the chain against the
+sizing at every corner, the wire-load reader, the bias headroom and the
+mirror's iref step, the controller in Icarus and in ngspice, the logic and
+flow readers, the datasheet's table generator, and the table reader of the
+curve plotter, whose Python unittest cases tests/plot_curves.test runs one by
+one):
 
     make test
 
@@ -112,13 +110,17 @@ against a bound of 37 %, because the beta helper only sources current and vbm
 slews down on its pulldown. No row of the specification depends on it, and
 the design is unchanged.
 
-The whole check, as CI runs it, is `bash .ci/run`. On a clean clone with 8
-cores and an empty HOME it took 2183 s, about 36 minutes (2085 s in the run
-before), which is above the 30 minutes that CI aims at. The nine tester runs (four corners and five
-mismatch samples) take most of it: on the extracted core each transient needs
-about 300 s of CPU, two and a half times the schematic's, and the tester at
-slow_cold took 1435.6 s of CPU time for its search and four transients
-(1408.5 s in the run before).
+The whole check, as CI runs it, is `bash .ci/run`. On a clean clone of
+revision 3996841 with 8 cores and an empty HOME it took 1558 s, about
+26 minutes, within the 30 minutes that CI aims at. The nine tester runs (four
+corners and five mismatch samples) take most of it, and the tester at
+slow_cold took 1004.2 s of CPU time for its search and five transients
+(1435.6 s before the tester moved to the trapezoidal rule and a 3.5 ns
+window).
+
+After a whole `signoff run` of both configurations, `make datasheet-tables
+SIGNOFF_RUN="..."` rewrites the datasheet's tables (doc/results.rst and
+doc/operating_point.rst) from build/signoff, naming the run as given.
 
 The datasheet curves in doc/ are drawn by `make plots`, which CI never runs.
 Its plotter needs matplotlib (`python3 -m pip install -r
@@ -133,7 +135,7 @@ a run that did not simulate the extracted core.
 |---|---|---|
 | doc/s21_codes.png, S21 from 1 to 110 GHz at every code, detector off | sparam, its own sweep in 0.5 GHz steps | 17 s |
 | doc/noise_figure.png, NF from 35 to 45 GHz at the trimmed code, detector off | noise_curve: the search's pick, then .noise in 0.25 GHz steps | 19 s |
-| doc/detector_codes.png, det_p - det_n at every code, with the tone and before it | detector_curve: the tester's transient at each of the 16 codes, three at a time | 1319 s, about 22 minutes (3246 s of ngspice CPU) |
+| doc/detector_codes.png, det_p - det_n at every code, with the tone and before it | detector_curve: the tester's transient at each of the 16 codes, three at a time | 734 s, about 12 minutes (1866 s of ngspice CPU) |
 | doc/bitra_core_layout.png | `make layout-png` | 4 s |
 
 At typ the curves show:
@@ -145,8 +147,72 @@ At typ the curves show:
 | Centre and peak S21 of code 8 | 39.73 GHz, 24.74 dB |
 | Centres of codes 0 to 15 (the search in noise_curve, 0.1 GHz steps) | 42.34 GHz falling to 37.86 GHz, 0.30 GHz a code on average |
 | NF at 35, 40 and 45 GHz, code 8 | 4.61, 2.99 and 3.60 dB |
-| Detector reading, codes 0 to 15 | 8.86 mV at code 0, 22.44 mV at code 8, 17.22 mV at code 15 |
-| Detector reading with no tone | below 0.1 nV at every code |
+| Detector reading, codes 0 to 15 | 8.71 mV at code 0, 22.50 mV at code 8, 17.32 mV at code 15 |
+| Detector reading with no tone | about -0.1 nV at every code |
+
+## Model
+
+model/bitra.va is a Verilog-A model of the amplifier for system
+simulation, and `make model` compiles it with OpenVAF into
+build/model/bitra.osdi. It holds the match, the two stages, the tanks and the
+resonator with its Cp banks as ddt elements, a white_noise source for each
+shot and thermal noise, and tanh compression of each stage's collector
+current, with the trim code on t3 to t0 as logic levels.
+
+The model bench (benches/model.tcl) makes its own parameters at each corner.
+It finds the trimmed code on the transistors by the tester's rule (AC at
+40 GHz with the detector on) and the trimmed centre with the detector off.
+It then splits the extracted core at its pins: p1, m1, p2 and m2 are held by
+sources in place of L1 and L2, c2 and c4 are shorted beside their tanks, and
+each of the eight ports is driven in turn at the trimmed centre. The
+admittance matrix of the two halves, the currents in the lumped inductors
+and the probed stage 2 input give every element, the first bank is read at
+all 16 codes, and an operating point gives the stage currents for the shot
+noise and the tanh limits. The model then runs every code from 1 to 110 GHz,
+.noise at 40 GHz and two tones 100 MHz apart at the centre.
+
+| Corner | Trimmed code | Centre | S21, transistors | S21, model | Error | NF at 40 GHz, transistors | NF, model | IIP3, model |
+|---|---|---|---|---|---|---|---|---|
+| typ | 8 | 39.73 GHz | 24.74 dB | 25.08 dB | 0.34 dB | 2.99 dB | 2.98 dB | -17.9 dBm |
+| slow_cold | 3 | 40.00 GHz | 23.86 dB | 24.15 dB | 0.30 dB | 2.90 dB | 3.01 dB | -16.6 dBm |
+| slow_hot | 3 | 39.90 GHz | 19.17 dB | 19.19 dB | 0.01 dB | 4.59 dB | 5.26 dB | -13.6 dBm |
+| fast_cold | 13 | 39.91 GHz | 30.12 dB | 30.60 dB | 0.48 dB | 1.85 dB | 1.40 dB | -22.2 dBm |
+
+These are from the model bench in the CI run of revision 3996841. The model
+bench takes about 25 s at each corner. The IIP3 comes from tones at -40 dBm
+each. Tones at -30 dBm give an intercept 0.4 to 1.8 dB higher, because at
+fast_cold they already lie within 8 dB of it.
+
+The elements are exact at the trimmed centre only, so the model's
+rejection at 64 GHz (55 to 57 dB at typ, against 53.9 dB or more on the
+transistors in the sparam bench) is indicative, and the sparam bench gives
+that figure. The
+IIP3 stretch row is missed at every corner (-22.2 to -13.6 dBm against
+-12 dBm): the tanh limit of each stage sits at its bias current, the class-A
+limit of its collector current, and stage 2 sets the intercept. No circuit
+change was made for a stretch row. With Le left out of the extraction (the
+planted fault model_no_degeneration) the error grows to 2.8 to 7.5 dB.
+
+## Controller logic
+
+rtl/bitra_ctrl.sv holds the register. A write clocks det_req and trim[3:0]
+MSB first while cfg_en is high, and the held code takes the last five bits on
+the first clock with cfg_en low. A write of fewer than five bits is
+discarded, so a reset or a glitch in the middle of a write cannot leave a
+mixed code. The logic bench (benches/logic.tcl) runs two Icarus testbenches
+in benches/logic:
+
+| Testbench | Content | Figure |
+|---|---|---|
+| bitra_ctrl_tb.sv | every word with det_req 0 and 1, read-back on cfg_out, test_mode low and high, writes of 0 to 12 bits, back-to-back writes, reset in the middle of a write, 300 random writes (seed 1), all against the reference model bitra_ctrl_ref.sv | failures, with the number of checks in the log |
+| bitra_ctrl_reset_tb.sv | eight power-ups from unknown state and inputs, with the clock running, stopped or floating | unknown_outputs (X or Z bits after reset); wrong known bits count as failures |
+
+In the CI run of revision 3996841 the bench made 12,090 checks with no
+failure, and the reset test took 2,461 samples of the six output bits with no
+unknown bit.
+
+The planted fault lsb_first shifts the register in at the top, so that a
+write lands LSB first, and the bench reports some 6,200 failures.
 
 ## Tools
 
@@ -154,9 +220,11 @@ The project needs `signoff`, the sign-off command installed on this machine:
 its last line is the verdict, and only SIGNOFF PASS is signed off. While open
 items stand in signoff/pending, the verdict of a good run is SIGNOFF OPEN.
 It also needs ngspice 45 with d_cosim and Icarus's ivlng, Icarus Verilog 13,
-Tcl 8.6 with tcllib, GNU make, /usr/bin/time and the IHP SG13G2 kit under
-$PDK_ROOT, and for the controller the OpenROAD flow scripts
-(ORFS) under $FLOW_HOME with their OpenROAD, Yosys and KLayout.
+OpenVAF, Tcl 8.6 with tcllib, Python 3.11 (for the datasheet tables and the
+plotter's tests), GNU make, /usr/bin/time and the IHP SG13G2 kit under
+$PDK_ROOT, and for the controller the OpenROAD flow scripts (ORFS) under
+$FLOW_HOME with their OpenROAD, Yosys and KLayout. `make plots` also needs
+matplotlib (scripts/requirements-plots.txt).
 
 ## Layout of the repository
 
