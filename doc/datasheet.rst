@@ -201,8 +201,8 @@ so the kept code must be written again after every reset.
        sinks warm up with a time constant of about 11 ns after det_en rises,
        and the MSB gates discharge through their feeds in 3 to 4.7 ns
    * - Reading
-     - 2 ns or longer
-     - the testbench averages 80 periods of the tone from 1.5 ns after it
+     - 1 ns or longer
+     - the testbench averages 40 periods of the tone from 1.5 ns after it
        starts; a production reading averages far longer
 
 Neighbouring codes can read the same, because 40 GHz may lie midway between

@@ -84,7 +84,7 @@ fix now. Where a cover is not built yet, the row says so.
      - high
      - The controller runs at 100 MHz. The write runs with the RF source at
        zero and free steps, the tone starts by a SIN delay after det_en, and
-       only a 3.5 ns window is finely stepped.
+       only a 2.5 ns window is finely stepped.
      - The tester bench; .ci/run prints the tester's CPU time at slow_cold
        and the run time of the whole CI (1004 s and 1558 s in the CI run of
        revision 3996841).

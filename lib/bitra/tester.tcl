@@ -14,8 +14,8 @@ package provide bitra::tester 1.0
 # gate feed (2 kohm with 1.4 pF, 3 to 4.7 ns over the corners), so the charge
 # moved by the code change has left the banks. Before the tone ngspice steps
 # freely, up to 50 ps, so the wait costs little. The detector is read over
-# 80 periods from 1.5 ns after the tone starts, when every lead has settled to
-# within 1 uV of its value at 7 ns.
+# 40 periods (1 ns) from 1.5 ns after the tone starts, when every lead has
+# settled to within 1 uV of its value at 7 ns.
 #
 # The tone still moves every reading in the window. It lifts det_p by the
 # reading, so the follower halves dissipate less and their sinks more than the
@@ -28,9 +28,9 @@ namespace eval bitra::tester {
     variable freq 40e9
     variable period [expr {1.0 / $freq}]
     variable tone_start [expr {[bitra::stimulus::write_done] + 60e-9}]
-    variable window 3.5e-9
+    variable window 2.5e-9
     variable read_start [expr {$tone_start + 1.5e-9}]
-    variable read_periods 80
+    variable read_periods 40
     variable quiet_periods 40
 
     # The transients use the trapezoidal rule, which does not damp the tone as
