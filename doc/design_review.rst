@@ -86,8 +86,8 @@ fix now. Where a cover is not built yet, the row says so.
        zero and free steps, the tone starts by a SIN delay after det_en, and
        only a 2.5 ns window is finely stepped.
      - The tester bench; .ci/run prints the tester's CPU time at slow_cold
-       and the run time of the whole CI (1004 s and 1558 s in the CI run of
-       revision 3996841).
+       and the run time of the whole CI (906 s and 1490 s in the CI run of
+       revision 62dd72d).
    * - 7
      - With one switch node's rhigh removed, the node still sits at 0 V
        through the off channel, the AC benches barely move and the planned
@@ -147,7 +147,7 @@ finding, and no requirement was eased.
        both states, and derive.tcl picks on the detector-on gains.
      - The search, tester and sparam benches at every corner. The search log
        prints how far the state moves the picked code's centre (1 to 2 MHz
-       on the extracted core in the CI run of revision 3996841).
+       on the extracted core in the CI run of revision 62dd72d).
    * - 10
      - At typical a reading fell by about 7 uV/ns through the read window,
        four times the slow_hot margin over the 5 ns average.
@@ -209,8 +209,8 @@ finding, and no requirement was eased.
        the band. The resolution is the change of the lead over the nearer
        neighbour when both codes are run again at half the time step.
      - measure-confirm-27 to measure-confirm-31; the tester at every corner
-       (leads settled within 1.6 uV, resolution 1.0 to 5.7 uV in the CI run
-       of revision 3996841).
+       (leads settled within 2.7 uV, resolution 1.0 to 5.7 uV in the CI run
+       of revision 62dd72d).
    * - 17
      - The MSB step was about one LSB heavier than binary, and widening the
        bank by scaling would push it past 0.5 GHz.

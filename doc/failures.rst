@@ -175,8 +175,9 @@ the pick and its nearer neighbour are run again at half the step, with the
 change in their lead taken as the resolution. At fast_cold the lead then
 moves by about 6 uV. The leads over the neighbours settle within 1 uV by
 1.5 ns after the tone starts, so the window was cut from 8 ns to 2.5 ns,
-read over its last 40 periods, and the write is stepped at up to 50 ps. A tester run takes about 1000 s of CPU,
-down from 1435 s.
+read over its last 40 periods, and the write is stepped at up to 50 ps. A
+tester run takes about 720 s of CPU on its own and about 900 s in CI, down
+from 1435 s.
 
 Model tank branch replaced its node's shunt
 -------------------------------------------

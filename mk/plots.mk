@@ -27,7 +27,7 @@ $(CURVES_OUT)/noise.done: $(CURVE_SOURCES) benches/noise_curve.tcl
 	$(SIGNOFF) sim $(CURVES_CONFIG) noise_curve --corner typ -j 1 --out $(CURVES_OUT)/noise
 	touch $@
 
-# Sixteen tester transients, three at a time inside the bench: about 12 minutes
+# Sixteen tester transients, three at a time inside the bench: about 10 minutes
 $(CURVES_OUT)/detector.done: $(CURVE_SOURCES) $(RTL_VVP) benches/detector_curve.tcl
 	rm -f $@
 	$(SIGNOFF) sim $(CURVES_CONFIG) detector_curve --corner typ -j 1 --out $(CURVES_OUT)/detector

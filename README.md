@@ -25,7 +25,7 @@ The datasheet (doc/datasheet.rst) holds the design, the ports, the operating
 conditions, the trim procedure, every row of the specification with its
 typical and worst figure, and the curves. Its tables are written by
 scripts/results_table.py from the figures of a signoff run. The figures here
-and there are from the CI run of revision 3996841 (`bash .ci/run` on a clean
+and there are from the CI run of revision 62dd72d (`bash .ci/run` on a clean
 clone, empty HOME, 8 cores). Every transistor figure comes from the
 extracted core (bitra_core drawn in layout/, extracted by signoff with
 capacitance only) with the schematic bias, the controller's kit buffers and
@@ -62,15 +62,15 @@ The tester's readings on the extracted core:
 | Corner | Picked code | Reading | Lead over the lower neighbour | Lead over the upper neighbour | Ties | Resolution |
 |---|---|---|---|---|---|---|
 | typ | 8 | 22.50 mV | 0.159 mV | 0.396 mV | 0 | 2.4 uV |
-| slow_cold | 3 | 21.54 mV | 0.477 mV | 0.197 mV | 0 | 3.4 uV |
+| slow_cold | 3 | 21.54 mV | 0.477 mV | 0.198 mV | 0 | 3.4 uV |
 | slow_hot | 3 | 5.89 mV | 0.020 mV (tie, predicted 0.023 mV) | 0.124 mV | 1 | 1.0 uV |
 | fast_cold | 13 | 69.46 mV | 0.668 mV | 0.732 mV | 0 | 5.7 uV |
 
 At slow_hot code 2 ties with the pick. It meets every trimmed-code row there
 (S21 at its centre 19.19 dB, centre 0.22 GHz from 40 GHz, S11 -12.50 dB, NF
 4.60 dB), so either code is a good trim. Of the five mismatch samples, two
-confirm through a tie (samples 4 and 5, at 0.058 and 0.017 mV), and sample 4
-picks code 7. Every lead moved by less than 1.6 uV between the halves of its
+confirm through a tie (samples 4 and 5, at 0.058 and 0.016 mV), and sample 4
+picks code 7. Every lead moved by less than 2.7 uV between the halves of its
 read window. The resolution is the change of the lead over the nearer
 neighbour when the pick and that neighbour are run again at half the time
 step, and it must stay under 10 uV, a tenth of the tie band. The stage
@@ -111,12 +111,16 @@ slews down on its pulldown. No row of the specification depends on it, and
 the design is unchanged.
 
 The whole check, as CI runs it, is `bash .ci/run`. On a clean clone of
-revision 3996841 with 8 cores and an empty HOME it took 1558 s, about
-26 minutes, within the 30 minutes that CI aims at. The nine tester runs (four
+revision 62dd72d with 8 cores and an empty HOME it took 1490 s, about
+25 minutes, within the 30 minutes that CI aims at. The nine tester runs (four
 corners and five mismatch samples) take most of it, and the tester at
-slow_cold took 1004.2 s of CPU time for its search and five transients
-(1435.6 s before the tester moved to the trapezoidal rule and a 3.5 ns
-window).
+slow_cold took 906.4 s of CPU time for its search and five transients
+(1435.6 s before the tester moved to the trapezoidal rule and a 2.5 ns
+window). signoff gives each run one slot, and the tester starts its five
+transients itself, so the ninth tester can wait for a slot. Letting every
+run in at once (`signoff run -j 16`) was tried and made the run slower
+(1832 s), because each tester then took a quarter more CPU time, so CI keeps
+signoff's own scheduling.
 
 After a whole `signoff run` of both configurations, `make datasheet-tables
 SIGNOFF_RUN="..."` rewrites the datasheet's tables (doc/results.rst and
@@ -135,7 +139,7 @@ a run that did not simulate the extracted core.
 |---|---|---|
 | doc/s21_codes.png, S21 from 1 to 110 GHz at every code, detector off | sparam, its own sweep in 0.5 GHz steps | 17 s |
 | doc/noise_figure.png, NF from 35 to 45 GHz at the trimmed code, detector off | noise_curve: the search's pick, then .noise in 0.25 GHz steps | 19 s |
-| doc/detector_codes.png, det_p - det_n at every code, with the tone and before it | detector_curve: the tester's transient at each of the 16 codes, three at a time | 734 s, about 12 minutes (1866 s of ngspice CPU) |
+| doc/detector_codes.png, det_p - det_n at every code, with the tone and before it | detector_curve: the tester's transient at each of the 16 codes, three at a time | 592 s, about 10 minutes (1487 s of ngspice CPU) |
 | doc/bitra_core_layout.png | `make layout-png` | 4 s |
 
 At typ the curves show:
@@ -178,7 +182,7 @@ noise and the tanh limits. The model then runs every code from 1 to 110 GHz,
 | slow_hot | 3 | 39.90 GHz | 19.17 dB | 19.19 dB | 0.01 dB | 4.59 dB | 5.26 dB | -13.6 dBm |
 | fast_cold | 13 | 39.91 GHz | 30.12 dB | 30.60 dB | 0.48 dB | 1.85 dB | 1.40 dB | -22.2 dBm |
 
-These are from the model bench in the CI run of revision 3996841. The model
+These are from the model bench in the CI run of revision 62dd72d. The model
 bench takes about 25 s at each corner. The IIP3 comes from tones at -40 dBm
 each. Tones at -30 dBm give an intercept 0.4 to 1.8 dB higher, because at
 fast_cold they already lie within 8 dB of it.
@@ -207,7 +211,7 @@ in benches/logic:
 | bitra_ctrl_tb.sv | every word with det_req 0 and 1, read-back on cfg_out, test_mode low and high, writes of 0 to 12 bits, back-to-back writes, reset in the middle of a write, 300 random writes (seed 1), all against the reference model bitra_ctrl_ref.sv | failures, with the number of checks in the log |
 | bitra_ctrl_reset_tb.sv | eight power-ups from unknown state and inputs, with the clock running, stopped or floating | unknown_outputs (X or Z bits after reset); wrong known bits count as failures |
 
-In the CI run of revision 3996841 the bench made 12,090 checks with no
+In the CI run of revision 62dd72d the bench made 12,090 checks with no
 failure, and the reset test took 2,461 samples of the six output bits with no
 unknown bit.
 
