@@ -8,10 +8,11 @@ include mk/layout.mk
 include mk/model.mk
 include mk/flow.mk
 include mk/plots.mk
+include mk/palace.mk
 
-.PHONY: all filter check-filter check-ports wire-loads check-wires test signoff tester ports detector clean
+.PHONY: all filter check-filter check-ports wire-loads check-wires routes check-routes test signoff tester ports detector clean
 
-all: rtl model check-ports check-filter layout check-wires
+all: rtl model check-ports check-filter layout check-wires check-routes
 
 # Filter values, regenerated from the design inputs and compared
 filter:
@@ -42,7 +43,14 @@ check-wires: layout
 	$(TCLSH) scripts/wire_loads.tcl --out build/wire_loads.txt
 	cmp build/wire_loads.txt tests/cases/derive/wire_loads.txt
 
-test: rtl
+# Route table of the drawn core, which derive.tcl counts in its network
+routes: layout
+	cp $(LAYOUT_DIR)/routes.txt tests/cases/derive/routes.txt
+
+check-routes: layout
+	cmp $(LAYOUT_DIR)/routes.txt tests/cases/derive/routes.txt
+
+test: rtl venv
 	$(TCLSH) tests/all.tcl
 
 # Detector testbench at typical, run by hand
@@ -52,7 +60,7 @@ detector:
 	cd benches && SPICE_USERINIT_DIR=$(CURDIR)/build/detector ngspice -b detector.sp | tee $(CURDIR)/build/detector/detector.log
 
 # Main job: the production trim at the typical corner
-tester: rtl
+tester: rtl layout
 	$(SIGNOFF) sim signoff/bitra.toml tester --corner typ --samples 0
 
 signoff: all

@@ -27,6 +27,9 @@ puts [format "# stage currents at code 8, detector off: stage 1 %.3f mA, stage 2
 puts [format "# detector state moves the centre of code %d by %+.3f GHz (on %.3f, off %.3f GHz)" $code \
     [expr {[dict get $on $code centre] - [dict get $off $code centre]}] \
     [dict get $on $code centre] [dict get $off $code centre]]
+foreach line [bitra::bench::route_log] {
+    puts $line
+}
 for {set each 0} {$each < 16} {incr each} {
     puts [format "# code %2d  off: centre %.3f GHz peak %.3f dB  on: centre %.3f GHz peak %.3f dB at 40 GHz %.4f dB" \
         $each [dict get $off $each centre] [dict get $off $each peak] \

@@ -16,7 +16,11 @@ xce3 e3 vss cap_cmim w=40u l=40u
 
 * cascode base feed and decoupling
 xrcas vcas q4b vss rppd w=0.5u l=2u b=0
-xccas q4b vss cap_cmim w=30u l=30u
+* 100 ohm in series with the decoupling damps the output above 90 GHz, where the
+* inductance of Q3's base line and Q4's base return would otherwise turn the
+* output resistance negative at fast_cold
+xrbs q4b q4d vss rppd w=2u l=0.5u b=0
+xccas q4d vss cap_cmim w=30u l=30u
 
 * output DC block and match
 * 78 fF in series taps the 50 ohm load up to about 100 ohm across the tank

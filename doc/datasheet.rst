@@ -21,15 +21,17 @@ collector tank (Ld1, 95 pH) is loaded by R1 (470 ohm rppd), which sets the
 filter's source resistance. Stage 2 is a second cascode at 7 mA with R2
 (295 ohm) as the filter's load, and its tank (Ld2, 186 pH) peaks near
 49 GHz. A 78 fF series capacitor taps the 50 ohm load up across that tank.
-Both stages hang on one HBT mirror fed with 100 uA at iref.
+Q4's base decoupling sits behind a 100 ohm base stopper, which keeps the
+output's real part positive up to 110 GHz against the inductance of the base
+lines. Both stages hang on one HBT mirror fed with 100 uA at iref.
 
 The filter is sized by scripts/derive.tcl on the exact network of "Miniaturized
 Resonator and Bandpass Filter for Silicon-Based Monolithic Microwave and
-Millimeter-Wave Integrated Circuits" (Section II). C2 (65 fF) with L1 and L2
+Millimeter-Wave Integrated Circuits" (Section II). C2 (75 fF) with L1 and L2
 fixes the zero, and the banks set the passband through Cp. A larger Cp also
 couples the filter more strongly, so on its own the code with the largest S21
 at 40 GHz would drift towards the most coupled end of the range. We run the
-banks near coupling saturation (a 35 fF fixed part beside 9 to 11 fF units)
+banks near coupling saturation (a 38 fF fixed part beside 8 to 9 fF units)
 and tune Ld1 so that its tilt lifts the centred code, which keeps the
 tester's pick on the code centred nearest 40 GHz at every corner.
 
@@ -43,7 +45,56 @@ test_mode is high and the register's det_req bit is set.
 
 The drawn core (bitra_core) holds the stages, the filter capacitors and
 switches, and the detector. The inductors are lumped outside it, with a Q of
-15 at 40 GHz. The bias is a schematic block beside it.
+15 at 40 GHz, and each inductor pin of the core sits on the device terminal
+it serves, so the values below count everything from the pins outwards. The
+bias is a schematic block beside it.
+
+The core's RF routes are short microstrips on TopMetal1 over a Metal1 plane,
+with the filter along the bottom, each stage over its bank's feed and the
+detector over the output match. Their inductance is counted in every RF
+figure: at code 0 the filter's path from Q2's collector to Q3's base holds
+27.1 pH of route, and at typ the routes move the mid-code centre of the
+extracted core from 41.34 to 39.83 GHz. The filter is sized with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 36 34
+
+   * - Inductor
+     - Value
+     - Pins of the core
+     - Where the pins sit
+   * - Lb
+     - 300 pH
+     - in_m to b1
+     - Cin's bottom plate, Q1's base
+   * - Lsh
+     - 2 nH
+     - b1 to vb1
+     - Q1's base, the base return capacitor
+   * - Le
+     - 20 pH
+     - e1 to e1_dc
+     - Q1's emitter, the emitter bypass capacitor
+   * - Ld1
+     - 95 pH
+     - c2 to vdd
+     - Q2's collector
+   * - L1
+     - 101.5 pH
+     - p1 to p2
+     - the resonator capacitors under each bank's fixed Cp
+   * - L2
+     - 63.4 pH
+     - m1 to m2
+     - the bottom plates of the two C2
+   * - Ld2
+     - 186 pH
+     - c4 to vdd
+     - Q4's collector
+
+Each inductor has a series resistance for a Q of 15 at 40 GHz. L1 and L2 are
+sized with the filter, and the others are fixed in circuits/bitra.spice.
 
 Ports
 -----
@@ -159,9 +210,9 @@ Results
 .. include:: results.rst
 
 Each transistor figure comes from ngspice on the extracted core (capacitance
-only), with the schematic bias, the controller's kit buffers at transistor
-level and the lumped inductors, at every corner and on the fixed mismatch
-seeds. The model's rows compare the Verilog-A model with that circuit. The
+only) with the drawn routes' series L and R inserted, with the schematic
+bias, the controller's kit buffers at transistor level and the lumped
+inductors, at every corner and on the fixed mismatch seeds. The model's rows compare the Verilog-A model with that circuit. The
 controller rows come from the RTL in Icarus and from the stock OpenROAD flow
 on the controller. A stretch row is printed and gates nothing.
 

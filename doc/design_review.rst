@@ -218,3 +218,68 @@ finding, and no requirement was eased.
      - Bits 1 to 3 have their own unit sides, set near binary, and
        derive.tcl rejects any step above 0.5 GHz.
      - tests/derive.test, rule-1.3; derive.tcl's report of every step.
+   * - 18
+     - The extraction holds capacitance only, and signoff refuses an own
+       extraction with an inductor, while the drawn routes were as long as
+       the design's inductors (58 um of TopMetal1 from Q2's collector to the
+       c2 pin beside the 95 pH Ld1, 24 um of Metal3 to the e1 pin beside the
+       20 pH Le). Counted in the schematic, they moved the mid-code centre
+       from 42.82 to 40.47 GHz at typ.
+     - high
+     - Every inductor pin sits on its device terminal. Every RF route is a
+       microstrip on TopMetal1 (the banks' lower buses on Metal5) over a
+       Metal1 plane tied to vss. The layout writes a route table, and
+       lib/bitra/routes.tcl inserts each segment's L and R into the extracted
+       netlist in every RF bench. derive.tcl counts the filter's routes in
+       its network, and the filter was sized again on them (C2 from 65 to
+       75 fF). signoff/pending keeps a 'tool:' row for the missing
+       extraction of inductance.
+     - tests/routes.test (known line, factor of 2, missing and garbled
+       tables, the capacitance against Magic's extraction of one strip);
+       tests/palace.test (every layer and width of the table against the
+       Palace solver within 3 %); tests/chain.test with the routes; every row
+       of signoff/bitra.toml on the extracted core with the routes.
+   * - 23
+     - Each 64 um bank was fed in a Z, so at code 0 the current ran the
+       bank's width along both buses. With 58 um from Q2 to the c2 pin, the
+       two 20 um gaps and 45 um of TopMetal1 to Q3's base, the filter's path
+       held about 129 pH at code 8, three times the 40 pH budget.
+     - high
+     - The fixed Cp hangs from each bank's upper bus at the resonator end,
+       where Q2's collector (stage 1 stands upside down over bank 1) and
+       Q3's base (stage 2 over bank 2) meet the bus, and bit 3 stands next to
+       it. Each bus is a ladder in the route table, one segment between
+       neighbouring taps, the longest 16.3 um. The strap from the fixed Cp
+       down to the lower bus, 25 um, carries only the switched branches'
+       current.
+     - The search log's sum on the filter's path at code 0, 27.1 pH; the
+       search and sparam benches with the routes at every corner.
+   * - 24
+     - signoff renumbers every extracted device except an npn13G2 alone on
+       its nets, so routes that end on bank units, Cout, R1, R2 or the tap
+       would find nothing, and a check of existence alone would put the c4
+       inductance on the wrong side of Cout.
+     - high
+     - A route end is a core port or a device matched by its model, size and
+       terminal nets, with the count stated and checked and the moved
+       terminal's net checked against the entry's. The tap stays on the
+       rf_out port's node, and the route from the tap to Cout belongs to
+       rf_out. Stage 1 stands upside down, so the extraction lists R1's ends
+       the other way round, and its entry says so.
+     - tests/routes.test (a miscounted match, a terminal on another net and a
+       second move of one terminal all fail).
+   * - 25
+     - The route list left out the stages' AC-ground returns. Each cascode
+       base ran about 83 um to its decoupling (50 to 60 pH), which turns the
+       cascode's real part negative above about 54 GHz, and Q3's emitter ran
+       25 um to its bypass.
+     - high
+     - Each cascode base decoupling stands beside its pair (11 um of route on
+       stage 1, 6 plus 13 um on stage 2) and the stage 2 bypass beside Q3
+       (9 um), all in the route table. With the routes counted, stage 2's
+       |S22| still rose above 1 between 100 and 110 GHz (K of -18000 at typ),
+       from the inductance of Q3's base line and Q4's base return, so Q4's
+       decoupling now sits behind a 100 ohm rppd base stopper, which damps
+       the output above 90 GHz and costs no gain at 40 GHz (see Design failures).
+     - stability_k and stability_delta of the sparam bench with the routes,
+       every code, both detector states, every corner.

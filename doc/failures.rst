@@ -198,3 +198,53 @@ while its loss sits in the node shunts. A negative series resistance in a
 series branch gives the transient a pole in the right half plane. The model
 now takes every bank part as a conductance in parallel with its capacitance,
 which is exact at the centre and has no inner node.
+
+Routes moved every centre by 1.5 GHz
+------------------------------------
+With the drawn routes counted (every RF route as a series L and R inserted
+into the extracted netlist), the mid-code centre at typ fell from 41.34 to
+39.83 GHz on the redrawn core, and from 39.90 to 38.35 GHz before the
+filter was sized again. derive.tcl then rejected the design: the slow corners
+picked below code 2, fast_cold above 13, and the codes spanned 4.2 GHz where
+4.25 GHz was needed. The extracted centres, with the routes, lay 0.07 GHz
+below to 0.34 GHz above derive.tcl's over the codes at the four corners, so
+the allowance became an offset of 0.14 GHz with 0.25 GHz either side, and C2
+went from 65 to 75 fF, which widens the range at the same centre. The design
+was then accepted, and the search picks codes 2 to 13 at every corner.
+
+Cascode output went negative above 100 GHz
+------------------------------------------
+With the routes in the sparam bench, Rollett K fell to -18000 at typ and
+-1500 at fast_cold. |S22| rose to 1.02 near 110 GHz, and 0.985 even with no
+route at all, so any inductance in the stage 2 bases tipped it. Removing the
+routes one net at a time showed the cause in Q3's base line and Q4's base
+return. A base stopper in series with Q4's decoupling damps the collector
+through its base: 40 ohm left fast_cold at 1.011, and 100 ohm gives 0.889
+there with no change of the gain at 40 GHz. The sparam bench then holds K
+above 56 at every corner.
+Q4's decoupling now sits behind a 100 ohm rppd (w 2 um, l 0.5 um).
+
+vss reached through the substrate alone
+---------------------------------------
+signoff's LVS refused two devices that reached the rest of vss only through
+the substrate: a bank's bias rhigh, because the new vss rail above the blocks
+met the one below only through the substrate, and stage 2's emitter
+resistor, whose vss end went to a plane with a tap only. A TopMetal2 strap
+joins the two vss rails at the left end, and the resistor's vss end runs on
+Metal2 to the block's vss pad.
+
+A pin's escape landed in the next block
+---------------------------------------
+When the gaps between the blocks went from 20 to 3 um, LVS found vb1 shorted
+to vss. The filter's vss pin left its block 5 um outwards before climbing to
+TopMetal1, so its via stack landed on stage 1's base return capacitor. The
+escape now climbs in the middle of the gap.
+
+Ground planes and lines against the metal rules
+-----------------------------------------------
+The first Metal1 planes were wider than 30 um each way and failed the slit
+rule (Slt.c.M1), so a plane that large is drawn as strips at most 20 um tall.
+Lines that met a narrower pad or a via stack of another width left notches
+below the TopMetal1 and TopMetal2 spacing (TM1.b, TM2.b); each line now
+takes its pad's width, and the vdd and vcas pads of stage 1 stand 3 um
+apart.

@@ -1,14 +1,16 @@
 # BITRA core layout: blocks in a row from rf_in to rf_out, with the supplies on top-metal rails
 
 set layout_dir [file dirname [file normalize [info script]]]
+source [file join [file dirname $layout_dir] lib bitra routes.tcl]
 source [file join $layout_dir devices.tcl]
 foreach block {stage1 filter stage2 detector} {
     source [file join $layout_dir $block.tcl]
 }
 
 namespace eval bitra_layout {
-    variable gap 20.0
-    variable rails {vdd up vcas up vss down}
+    # Blocks abut across a short gap, which holds the layer change of each RF link
+    variable gap 5.0
+    variable rails {vdd up vcas up vss {up down}}
 }
 
 # Port lists of the circuit files
@@ -75,32 +77,11 @@ proc bitra_layout::band {low high layer} {
     return [list [expr {$middle - $width / 2.0}] [expr {$middle + $width / 2.0}]]
 }
 
-# Left block's pin to right block's pin across the gap between them. Each
-# pin is met on its own layer, and the change of layer sits in the gap, so
-# no via lands inside a block.
-proc bitra_layout::route_across {from to middle} {
-    lassign $from from_layer fx1 fy1 fx2 fy2
-    lassign $to to_layer tx1 ty1 tx2 ty2
-    lassign [band $fy1 $fy2 $from_layer] fl fh
-    lassign [band $ty1 $ty2 $to_layer] tl th
-    set half [expr {max([minimum_width $from_layer], [minimum_width $to_layer]) / 2.0 + 0.5}]
-
-    wire $from_layer [expr {($fx1 + $fx2) / 2.0}] $fl [expr {$middle + $half}] $fh
-    if {$from_layer ne $to_layer} {
-        set low [expr {min($fl, $tl)}]
-        set high [expr {max($fh, $th)}]
-        via $from_layer $to_layer [expr {$middle - $half}] [expr {max($fl, $tl)}] \
-            [expr {$middle + $half}] [expr {min($fh, $th)}]
-    }
-    wire $to_layer [expr {$middle - $half}] [expr {min($fl, $tl)}] \
-        [expr {$middle + $half}] [expr {max($fh, $th)}]
-    wire $to_layer [expr {$middle - $half}] $tl [expr {($tx1 + $tx2) / 2.0}] $th
-}
-
 # A pin below metal6 leaves its block on its own layer through the nearer side,
-# and climbs to metal6 outside, so that the via stack cuts through nothing of
+# and climbs to metal6 in the middle of the gap, so that the via stack cuts through nothing of
 # the block.
 proc bitra_layout::escape {spec blocks} {
+    variable gap
     lassign $spec layer px1 py1 px2 py2
     if {$layer in {metal6 metal7}} {
         return $spec
@@ -113,10 +94,10 @@ proc bitra_layout::escape {spec blocks} {
     }
     lassign [band $py1 $py2 $layer] low high
     if {$px1 - $bx1 <= $bx2 - $px2} {
-        set outer [expr {$bx1 - 5.0}]
+        set outer [expr {$bx1 - $gap / 2.0}]
         wire $layer $outer $low $px2 $high
     } else {
-        set outer [expr {$bx2 + 5.0}]
+        set outer [expr {$bx2 + $gap / 2.0}]
         wire $layer $px1 $low $outer $high
     }
     set middle [expr {($low + $high) / 2.0}]
@@ -125,26 +106,53 @@ proc bitra_layout::escape {spec blocks} {
     return [list metal6 {*}[grow $core 0.4]]
 }
 
-# Supply and bias rails on metal6 above and below the row, with metal7 drops
-# to every pin of the net
+# Supply and bias rails on metal6 above and below the blocks, with metal7
+# drops to every pin of the net. A net with a rail on both sides takes the
+# nearer one for each pin.
 proc bitra_layout::rails {pins row blocks} {
     variable rails
     lassign $row left bottom right top
     set above [expr {$top + 8}]
     set below [expr {$bottom - 8}]
+    set middle [expr {($bottom + $top) / 2.0}]
     set drops {}
     set boxes [dict create]
-    dict for {net side} $rails {
-        if {$side eq "up"} {
-            set rail [list $left $above $right [expr {$above + 4}]]
-            set above [expr {$above + 10}]
-        } else {
-            set rail [list $left [expr {$below - 4}] $right $below]
-            set below [expr {$below - 10}]
+    set rail_of [dict create]
+    foreach {net sides} $rails {
+        foreach side $sides {
+            if {$side eq "up"} {
+                set rail [list $left $above $right [expr {$above + 4}]]
+                set above [expr {$above + 10}]
+            } else {
+                set rail [list $left [expr {$below - 4}] $right $below]
+                set below [expr {$below - 10}]
+            }
+            set box [wire metal6 {*}$rail]
+            if {![dict exists $boxes $net]} {
+                dict set boxes $net $box
+            }
+            dict set rail_of $net $side $rail
         }
-        dict set boxes $net [wire metal6 {*}$rail]
+    }
+    # a net on both sides gets a TopMetal2 strap at the left end between its rails
+    foreach {net sides} $rails {
+        if {[llength $sides] < 2} {
+            continue
+        }
+        lassign [dict get $rail_of $net up] ux1 uy1 ux2 uy2
+        lassign [dict get $rail_of $net down] dx1 dy1 dx2 dy2
+        wire metal7 $left $dy1 [expr {$left + 3.0}] $uy2
+        via metal6 metal7 [expr {$left + 0.1}] [expr {$uy1 + 0.1}] [expr {$left + 2.9}] [expr {$uy2 - 0.1}]
+        via metal6 metal7 [expr {$left + 0.1}] [expr {$dy1 + 0.1}] [expr {$left + 2.9}] [expr {$dy2 - 0.1}]
+    }
+    foreach {net sides} $rails {
         foreach spec [dict get $pins $net] {
             lassign [escape $spec $blocks] layer px1 py1 px2 py2
+            set side [lindex $sides 0]
+            if {[llength $sides] > 1} {
+                set side [expr {($py1 + $py2) / 2.0 > $middle ? "up" : "down"}]
+            }
+            set rail [dict get $rail_of $net $side]
             lassign [band $px1 $px2 metal7] dx1 dx2
             if {$side eq "up"} {
                 set drop [list $dx1 $py1 $dx2 [lindex $rail 3]]
@@ -175,43 +183,54 @@ proc bitra_layout::draw_core {values circuits} {
 
     set pins [dict create]
     dict set pins bitra_stage1 [draw_stage1 $values]
-    dict set pins bitra_filter [draw_filter $values]
     dict set pins bitra_stage2 [draw_stage2 $values]
     dict set pins bitra_detector [draw_detector $values]
 
+    # The stages stand over the banks, each RF line over its bank's feed, so
+    # the resonator must leave room between the banks for both stages' inner
+    # parts.
+    set stage1 [cell_bounds bitra_stage1]
+    set stage2 [cell_bounds bitra_stage2]
+    set line1 [middle_x [dict get $pins bitra_stage1 c2_line]]
+    set line2 [middle_x [dict get $pins bitra_stage2 b_line]]
+    variable clearance [expr {[lindex $stage1 2] - $line1 + $line2 - [lindex $stage2 0] + $gap}]
+    dict set pins bitra_filter [draw_filter $values]
+
     start_cell bitra_core
-
-    # row, each block's RF input level with its neighbour's output
-    set order {bitra_stage1 xstage1 {} {} bitra_filter xfilter c2 a \
-        bitra_stage2 xstage2 b b bitra_detector xdetector rf_out rf_out}
-    set x 0.0
-    set level 0.0
     set placed [dict create]
-    set previous {}
-    foreach {cell name out_net in_port} $order {
-        lassign [cell_bounds $cell] bx1 by1 bx2 by2
-        set y $by1
-        if {$previous ne {}} {
-            set out_port [port_of $wiring $previous $out_net]
-            lassign [dict get $placed $previous $out_port] layer ox1 oy1 ox2 oy2
-            lassign [dict get $pins $cell $in_port] layer ix1 iy1 ix2 iy2
-            set y [expr {$by1 + ($oy1 + $oy2) / 2.0 - ($iy1 + $iy2) / 2.0}]
-        }
-        set bounds [place $cell $name $x $y]
-        dict set placed $cell [pins_to_parent $name [dict get $pins $cell]]
-        dict set placed $cell bounds $bounds
-        set x [expr {[lindex $bounds 2] + $gap}]
-        set previous $cell
-    }
+    set filter [place bitra_filter xfilter 0 0]
+    dict set placed bitra_filter [pins_to_parent xfilter [dict get $pins bitra_filter]]
+    dict set placed bitra_filter bounds $filter
+    set level [expr {[lindex $filter 3] + $gap}]
 
-    # RF path between the blocks
-    set links {bitra_stage1 c2 bitra_filter a bitra_filter b bitra_stage2 b \
-        bitra_stage2 rf_out bitra_detector rf_out}
-    foreach {left out right in} $links {
-        set middle [expr {([lindex [dict get $placed $left bounds] 2] + \
-            [lindex [dict get $placed $right bounds] 0]) / 2.0}]
-        route_across [dict get $placed $left $out] [dict get $placed $right $in] $middle
-    }
+    # stage 1 upside down, its tank line over bank 1's feed
+    set x [expr {[middle_x [dict get $placed bitra_filter a]] - $line1 + [lindex $stage1 0]}]
+    dict set placed bitra_stage1 bounds [place bitra_stage1 xstage1 $x $level v]
+    dict set placed bitra_stage1 [dict merge [pins_to_parent xstage1 [dict get $pins bitra_stage1]] \
+        [dict create bounds [dict get $placed bitra_stage1 bounds]]]
+
+    # stage 2 upright, its base line over bank 2's feed
+    set x [expr {[middle_x [dict get $placed bitra_filter b]] - $line2 + [lindex $stage2 0]}]
+    dict set placed bitra_stage2 bounds [place bitra_stage2 xstage2 $x $level]
+    dict set placed bitra_stage2 [dict merge [pins_to_parent xstage2 [dict get $pins bitra_stage2]] \
+        [dict create bounds [dict get $placed bitra_stage2 bounds]]]
+
+    # detector upside down over the output match, its tap over the rf_out via
+    set detector [cell_bounds bitra_detector]
+    set tap [middle_x [dict get $pins bitra_detector rf_out]]
+    set x [expr {[middle_x [dict get $placed bitra_stage2 tap_cout]] - $tap + [lindex $detector 0]}]
+    set y [expr {[lindex [dict get $placed bitra_stage2 bounds] 3] + $gap}]
+    dict set placed bitra_detector bounds [place bitra_detector xdetector $x $y v]
+    dict set placed bitra_detector [dict merge [pins_to_parent xdetector [dict get $pins bitra_detector]] \
+        [dict create bounds [dict get $placed bitra_detector bounds]]]
+
+    # RF links across the gaps, each over a plane of its own
+    vertical_link [dict get $placed bitra_filter a] [dict get $placed bitra_stage1 c2_line] 3.0
+    vertical_link [dict get $placed bitra_filter b] [dict get $placed bitra_stage2 b_line] 3.0
+    vertical_link [dict get $placed bitra_stage2 rf_out] [dict get $placed bitra_detector rf_out] 4.0
+
+    link_routes $placed
+    filter_routes
 
     # every block pin under its core net
     set nets [dict create]
@@ -240,6 +259,9 @@ proc bitra_layout::draw_core {values circuits} {
     foreach port $core_ports {
         if {[dict exists $rail_boxes $port]} {
             set spec [dict get $rail_boxes $port]
+        } elseif {$port eq "rf_out"} {
+            # the output port is where the line meets the detector's tap
+            set spec [lindex [dict get $nets $port] end]
         } elseif {[dict exists $nets $port]} {
             set spec [lindex [dict get $nets $port] 0]
         } else {
@@ -249,13 +271,85 @@ proc bitra_layout::draw_core {values circuits} {
     }
 }
 
-proc bitra_layout::port_of {wiring cell net} {
-    dict for {port name} [dict get $wiring $cell] {
-        if {$name eq $net} {
-            return $port
+proc bitra_layout::middle_x {spec} {
+    expr {([lindex $spec 1] + [lindex $spec 3]) / 2.0}
+}
+
+# A vertical metal6 line of the given width from a lower pin's middle to an
+# upper one's, with a plane under the part between them
+proc bitra_layout::vertical_link {lower upper width} {
+    set x [expr {([middle_x $lower] + [middle_x $upper]) / 2.0}]
+    set y1 [expr {([lindex $lower 2] + [lindex $lower 4]) / 2.0}]
+    set y2 [expr {([lindex $upper 2] + [lindex $upper 4]) / 2.0}]
+    wire metal6 [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+    plane [expr {$x - $width / 2.0 - 1.5}] [expr {[lindex $lower 4] + 0.5}] \
+        [expr {$x + $width / 2.0 + 1.5}] [expr {[lindex $upper 2] - 0.5}] \
+        [expr {$x + $width / 2.0 + 0.3}] [expr {[lindex $lower 4] + 0.7}]
+}
+
+proc bitra_layout::middle_y {spec} {
+    expr {([lindex $spec 2] + [lindex $spec 4]) / 2.0}
+}
+
+# The RF lines between the blocks. Each length runs between the middles of
+# its two ends and holds the via stacks and risers at both.
+proc bitra_layout::link_routes {placed} {
+    set c2 [dict get $placed bitra_stage1 c2]
+    set r1 [dict get $placed bitra_stage1 tap_r1]
+    set a [dict get $placed bitra_filter a]
+    # Stage 1 stands upside down, so the extraction lists R1's ends the other way round.
+    route c2 c2 r1 metal6 [expr {abs([middle_x $r1] - [middle_x $c2]) + 3.5 + [stack metal2 metal6]}] 2.3 \
+        {{rppd {w 1u l 1.56u} {c2 vdd vss} 0 1}}
+    route c2 c2 afeed metal6 [expr {abs([middle_y $c2] - [middle_y $a]) + 3.5 + [stack metal2 metal6]}] 3.0 {}
+
+    set b_filter [dict get $placed bitra_filter b]
+    set b_stage [dict get $placed bitra_stage2 b]
+    route b b afeed metal6 [expr {abs([middle_y $b_stage] - [middle_y $b_filter]) + [stack metal1 metal6]}] 3.0 {}
+
+    set tap [dict get $placed bitra_detector rf_out]
+    set cout [dict get $placed bitra_stage2 tap_cout]
+    route rf_out rf_out cout metal6 [expr {abs([middle_y $tap] - [middle_y $cout]) + 1.5 + [stack metal5 metal6]}] 4.0 \
+        {{cap_cmim {w 7.15u l 7.15u} {c4 rf_out} 1 1}}
+}
+
+# Both banks' buses as ladders, one segment between neighbouring taps, the
+# fixed Cp at the feed, and the resonator straps. Bank 2 is bank 1 mirrored,
+# so the lengths are the same.
+proc bitra_layout::filter_routes {} {
+    variable filter_geometry
+    dict with filter_geometry {}
+    lassign $sides fixed u0 u1 u2 u3
+    set units [list $u0 $u1 $u2 $u3]
+    foreach {bank a_net b_net m_net} {1 c2 p1 m1 2 b p2 m2} {
+        set inner xfilter_xbank$bank
+        set cpf [list cap_cmim [list w ${fixed}u l ${fixed}u] [list $a_net $b_net]]
+        route $a_net afeed cpf metal6 $cpf_drop 3.0 [list [list {*}$cpf 0 1]]
+        route $b_net $b_net cpf metal5 $tab 3.0 [list [list {*}$cpf 1 1]]
+        route $b_net $b_net jbus metal6 $strap 3.0 {}
+        foreach {net from} [list $a_net afeed $b_net jbus] {
+            set x $cpf_x
+            for {set bit 3} {$bit >= 0} {incr bit -1} {
+                set side [lindex $units $bit]
+                set tap_x [lindex $branch_x $bit]
+                if {$net eq $a_net} {
+                    set group [list cap_cmim [list w ${side}u l ${side}u] [list $a_net ${inner}_x$bit] 0 [expr {1 << $bit}]]
+                    set layer metal6
+                    set width 1.64
+                } else {
+                    set group [list cap_cmim [list w ${side}u l ${side}u] [list ${inner}_y$bit $b_net] 1 [expr {1 << $bit}]]
+                    set layer metal5
+                    set width 1.3
+                }
+                route $net $from bit$bit $layer [expr {$x - $tap_x}] $width [list $group]
+                set from bit$bit
+                set x $tap_x
+            }
         }
+        route $b_net $b_net c2cap metal6 [expr {$width_bank - $cpf_x + $c2_x}] 1.7 \
+            [list [list cap_cmim [list w ${c2_side}u l ${c2_side}u] [list $b_net $m_net] 0 1]]
+        route $b_net c2cap c1cap metal6 [expr {$c1_x - $c2_x}] 1.7 \
+            [list [list cap_cmim [list w ${c1_side}u l ${c1_side}u] [list $b_net vss] 0 1]]
     }
-    error "$cell has no port on $net"
 }
 
 # main
@@ -266,6 +360,8 @@ if {[catch {
     set values [bitra_layout::read_values [file join $root circuits filter_values.spice]]
     bitra_layout::draw_core $values [file join $root circuits]
     bitra_layout::write_gds bitra_core [file join $output bitra_core_raw.gds]
+    bitra_layout::write_routes [file join $output routes.txt] \
+        "# Generated by layout/bitra_core.tcl from circuits/ and circuits/filter_values.spice; do not edit"
 } message]} {
     puts stderr "bitra_core.tcl: $message"
     puts stderr $errorInfo

@@ -302,7 +302,8 @@ proc bitra_layout::draw_detector {values} {
     dict set ports vdd [pin vdd metal6 [expr {$xc - 0.85}] [expr {$top - 2.3}] [expr {$xc + 0.85}] [expr {$top - 0.6}]]
 
     # tap: rf_out on the top plate, bd on the bottom plate
-    set tap_x 22.0
+    # at the left edge, so that rf_out meets the tap as it enters the block
+    set tap_x 1.0
     set tap_y [expr {$top - 4.2}]
     cap_cmim xctap $tap_x $tap_y 2.5 2.5
     wire metal5 [expr {$tap_x + 3.0}] [expr {$top - 3.06}] 28.36 [expr {$top - 2.24}]

@@ -393,3 +393,59 @@ proc bitra_layout::array_size {side nx ny} {
     set plate [expr {$side + 1.2}]
     return [list [expr {($nx - 1) * $pitch + $plate}] [expr {($ny - 1) * $pitch + $plate}]]
 }
+
+# Ground plane piece on metal1, tied to the substrate (vss) by a 1 um tap
+# whose lower left corner is at tap_x tap_y
+# A plane wider than 30 um each way would need slits, so such a plane is
+# drawn as strips at most 20 um tall, 1 um apart, each with its own tap at
+# tap_x, tap_y above the strip's bottom edge.
+proc bitra_layout::plane {x1 y1 x2 y2 tap_x tap_y} {
+    lassign [normal_box $x1 $y1 $x2 $y2] x1 y1 x2 y2
+    if {min($x2 - $x1, $y2 - $y1) <= 28.0} {
+        paint_box metal1 [list $x1 $y1 $x2 $y2]
+        ptap $tap_x $tap_y [expr {$tap_x + 1.0}] [expr {$tap_y + 1.0}]
+        return [list metal1 $x1 $y1 $x2 $y2]
+    }
+    set count [expr {int(ceil(($y2 - $y1 + 1.0) / 21.0))}]
+    set pitch [expr {($y2 - $y1 + 1.0) / $count}]
+    set offset [expr {$tap_y - $y1}]
+    for {set k 0} {$k < $count} {incr k} {
+        set bottom [expr {$y1 + $k * $pitch}]
+        paint_box metal1 [list $x1 $bottom $x2 [expr {$bottom + $pitch - 1.0}]]
+        set ty [expr {$bottom + min($offset, $pitch - 2.2)}]
+        ptap $tap_x $ty [expr {$tap_x + 1.0}] [expr {$ty + 1.0}]
+    }
+    return [list metal1 $x1 $y1 $x2 $y2]
+}
+
+# Route table
+# Each RF route is recorded as it is drawn, in the form that
+# bitra::routes::read_table reads: net, from, to, layer, length, width,
+# height over the ground plane and the device groups at the far end.
+namespace eval bitra_layout {
+    variable routes {}
+}
+
+proc bitra_layout::route {net from to layer length width matches} {
+    variable routes
+    set height [bitra::routes::plane_height $layer]
+    lappend routes [list $net $from $to $layer [format %.2f $length] [format %.2f $width] \
+        [format %.3f $height] $matches]
+}
+
+proc bitra_layout::write_routes {path header} {
+    variable routes
+    set channel [open $path w]
+    puts $channel $header
+    puts $channel "# net from to layer length_um width_um height_um matches"
+    foreach entry $routes {
+        puts $channel $entry
+    }
+    close $channel
+}
+
+# Height of a via stack between two metals, for the route lengths
+proc bitra_layout::stack {lower upper} {
+    set base [expr {$lower eq "metal1" ? 0.0 : [bitra::routes::plane_height $lower]}]
+    expr {[bitra::routes::plane_height $upper] - $base}
+}

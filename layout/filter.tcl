@@ -173,13 +173,14 @@ proc bitra_layout::draw_trim_bank {values} {
     set x_stack [expr {$ys + $w0 / 2.0 + 1.4}]
     set top_bus [expr {$x_stack + 2.6 + $high}]
 
-    # columns: the fixed part, then each branch with its vss strip in a lane
-    # left of its unit arrays and its gate drop in a lane to their right, so
-    # that neither runs under a plate
+    # columns: each branch with its vss strip in a lane left of its unit
+    # arrays and its gate drop in a lane to their right, so that neither runs
+    # under a plate, then the fixed part at the resonator end. Bit 3 stands
+    # next to the fixed part, because it carries most of the switched current.
     set gap 1.5
     set rf_left 3.0
     set fixed_plate [expr {$fixed + 1.2}]
-    set x [expr {$rf_left + $fixed_plate + $gap}]
+    set x $rf_left
     set branches {}
     foreach bit {0 1 2 3} {
         set s [lindex $units $bit]
@@ -191,13 +192,14 @@ proc bitra_layout::draw_trim_bank {values} {
         lappend branches [list $xs $array_x $drop_x]
         set x [expr {$drop_x + 0.65 + $gap}]
     }
-    set width [expr {$x - $gap + 0.5 + 1.7}]
-    set rf_right [expr {$width - 1.7}]
+    set fixed_left [expr {$x + 0.5}]
+    set cx [expr {$fixed_left + $fixed_plate / 2.0}]
+    set width [expr {$fixed_left + $fixed_plate + 1.7}]
     # the gate row may reach into the gap between the banks, below the resonator
     set extent [expr {max($width, $gate_width)}]
 
     # buses and bars
-    wire metal5 $rf_left $bus_bottom $width $bus_top
+    wire metal5 $rf_left $bus_bottom [expr {$cx + 1.5}] $bus_top
     wire metal1 0 [lindex $vss_upper 0] $extent [lindex $vss_upper 1]
     wire metal1 0 8.5 $extent 10.5
     wire metal1 0.3 8.5 1.5 [lindex $vss_upper 1]
@@ -205,19 +207,24 @@ proc bitra_layout::draw_trim_bank {values} {
         wire metal3 0 [expr {2.0 * $bit}] $extent [expr {2.0 * $bit + 1.0}]
     }
 
-    # bot leaves on metal6 at the right end of the bus
-    set bot_via [via metal5 metal6 [expr {$width - 1.3}] [expr {$bus_bottom + 0.4}] \
-        [expr {$width - 0.4}] [expr {$bus_bottom + 1.3}]]
-
-    # fixed Cp on the bus, its top plate up to the top bus
-    set cx [expr {$rf_left + $fixed_plate / 2.0}]
-    set cpf [cap_cmim xcpf $rf_left $bus_top $fixed $fixed]
-    lassign [centre [lrange [dict get $cpf top] 1 4]] tx ty
-    wire metal6 [expr {$cx - 0.82}] $ty [expr {$cx + 0.82}] [expr {$top_bus + 1.64}]
+    # The fixed Cp hangs from the top bus at the resonator end, so that the
+    # RF path through it at every code is a few um long. Its bottom plate
+    # leaves on a tab to the p1 via, from which the resonator strap runs on and
+    # a strap runs down to the lower bus.
+    set fixed_bottom [expr {$top_bus + 1.0 - $fixed_plate}]
+    set cpf [cap_cmim xcpf $fixed_left $fixed_bottom $fixed $fixed]
+    wire metal5 [expr {$cx - 1.5}] [expr {$fixed_bottom - 3.0}] [expr {$cx + 1.5}] [expr {$fixed_bottom + 0.1}]
+    set bot_via [via metal5 metal6 [expr {$cx - 0.45}] [expr {$fixed_bottom - 2.5}] \
+        [expr {$cx + 0.45}] [expr {$fixed_bottom - 1.6}]]
+    set p1_y [expr {$fixed_bottom - 2.05}]
+    via metal5 metal6 [expr {$cx - 0.45}] [expr {$bus_bottom + 0.2}] [expr {$cx + 0.45}] [expr {$bus_bottom + 1.1}]
+    wire metal6 [expr {$cx - 1.5}] [expr {$bus_bottom - 0.2}] [expr {$cx + 1.5}] [expr {$p1_y + 0.85}]
+    set strap [expr {$p1_y - ($bus_bottom + 0.65)}]
+    wire metal6 [expr {$cx - 1.5}] [expr {$top_bus - 1.0}] [expr {$cx + 1.5}] $top_bus
 
     # branches
     set shelves {}
-    set top_right $cx
+    set top_right [expr {$fixed_left + $fixed_plate}]
     for {set bit 0} {$bit < 4} {incr bit} {
         set s [lindex $units $bit]
         lassign [branch_grid $bit] nx ny
@@ -273,6 +280,11 @@ proc bitra_layout::draw_trim_bank {values} {
     }
     wire metal6 0 $top_bus $top_right [expr {$top_bus + 1.64}]
 
+    # ground plane under both buses and the fixed Cp strap, joined to the upper vss bar
+    paint_box metal1 [list 0 [lindex $vss_upper 0] $width [expr {$bus_top + 1.0}]]
+    paint_box metal1 [list [expr {$cx - 2.5}] [expr {$bus_top + 1.0}] [expr {$cx + 2.5}] [expr {$top_bus - 1.5}]]
+    plane 0 [expr {$top_bus - 1.5}] $top_right [expr {$top_bus + 3.4}] 0.2 [expr {$top_bus + 2.2}]
+
     # a gate line above its shelf must not meet a lower line's drop to its cap
     foreach upper $shelves {
         foreach lower $shelves {
@@ -285,6 +297,13 @@ proc bitra_layout::draw_trim_bank {values} {
     }
 
     dict set out width $width
+    dict set out cpf_x $cx
+    dict set out strap $strap
+    dict set out cpf_drop [expr {$top_bus + 0.82 - ($fixed_bottom + $fixed_plate / 2.0)}]
+    dict set out tab [expr {($fixed_bottom + $fixed_plate / 2.0) - $p1_y}]
+    dict set out p1_y $p1_y
+    dict set out branch_x [lmap branch $branches {lindex $branch 1}]
+    dict set out sides [list $fixed {*}$units]
     dict set out extent $extent
     dict set out top_bus [list $top_bus [expr {$top_bus + 1.64}]]
     dict set out bus [list $bus_bottom $bus_top]
@@ -293,13 +312,15 @@ proc bitra_layout::draw_trim_bank {values} {
     return $out
 }
 
-# Resonator half on the p1 side, from the bank's bot via at x0 rightwards; the
-# p2 side is drawn as its mirror, without the bias resistors. C2 and C1 sit
-# level with the bank's bus, so p1 is a short metal6 strap.
+# Resonator half on the p1 side, from the bank's right end at x0 rightwards;
+# the p2 side is drawn as its mirror, without the bias resistors. C2 and C1
+# sit level with the p1 via under the fixed Cp, so p1 is a short metal6 strap.
 proc bitra_layout::resonator_half {values x0 mirror bank with_bias} {
     set c1 [side $values bitra_c1_w]
     set c2 [side $values bitra_c2_w]
-    lassign [dict get $bank bus] bus_bottom bus_top
+    # the half stands level with the p1 via under the fixed Cp
+    set bus_bottom [expr {[dict get $bank p1_y] - 0.85}]
+    set reach [expr {[dict get $bank width] - [dict get $bank cpf_x] + 0.85}]
     set vss_top [lindex [dict get $bank vss_upper] 1]
     set out [dict create]
     set suffix [expr {$with_bias ? "a" : "b"}]
@@ -316,9 +337,9 @@ proc bitra_layout::resonator_half {values x0 mirror bank with_bias} {
     set c2x [expr {$c2_left + $plate2 / 2.0}]
     set c2y [expr {$bus_bottom + $plate2 / 2.0}]
     set c2_top [expr {$bus_bottom + $plate2}]
-    wire metal6 [{*}$at -1.7] $bus_bottom $c2x [expr {$bus_bottom + 1.7}]
-    dict set out $node [list metal6 {*}[normal_box [{*}$at -1.7] $bus_bottom [{*}$at 0.6] \
-        [expr {$bus_bottom + 1.7}]]]
+    wire metal6 [{*}$at -$reach] $bus_bottom $c2x [expr {$bus_bottom + 1.7}]
+    dict set out $node [list metal6 {*}[normal_box [{*}$at -$reach] $bus_bottom \
+        [{*}$at [expr {1.7 - $reach}]] [expr {$bus_bottom + 1.7}]]]
 
     # m pin on a tab above the C2 bottom plate
     set tab [normal_box [{*}$at 1.0] [expr {$c2_top - 0.1}] [{*}$at 2.2] [expr {$c2_top + 0.9}]]
@@ -361,6 +382,8 @@ proc bitra_layout::resonator_half {values x0 mirror bank with_bias} {
         wire metal6 [expr {$px - 0.85}] $c2y [expr {$px + 0.85}] [expr {$py + 0.85}]
     }
     wire metal5 {*}$tab
+    dict set out c2_x [expr {abs($c2x - $x0)}]
+    dict set out c1_x [expr {abs($c1x - $x0)}]
     return $out
 }
 
@@ -371,6 +394,10 @@ proc bitra_layout::draw_filter {values} {
     # the p1 half's bias drops must pass the p2 half's C1
     set c1_reach [expr {1.0 + [side $values bitra_c2_w] + 1.2 + 1.0 + [side $values bitra_c1_w] + 1.2}]
     set half [expr {max(15.0, $c1_reach + 1.5, (4.0 + 16.3 + 1.5 + $c1_reach) / 2.0, $overhang + 2.5)}]
+    # room between the fixed columns for the inner parts of the stages above
+    variable clearance
+    set feed_end [expr {$width - [dict get $bank cpf_x]}]
+    set half [expr {max($half, $clearance / 2.0 - $feed_end)}]
     select top cell
     set bank_right [lindex [box values] 2]
     set middle [expr {$width + $half}]
@@ -399,13 +426,19 @@ proc bitra_layout::draw_filter {values} {
     foreach name {p1 m1} {
         dict set ports $name [pin $name {*}[dict get $left $name]]
     }
+    variable filter_geometry [dict merge $bank [dict filter $left key c2_x c1_x]]
+    dict set filter_geometry width_bank $width
+    dict set filter_geometry c1_side [side $values bitra_c1_w]
+    dict set filter_geometry c2_side [side $values bitra_c2_w]
     foreach name {p2 m2} {
         dict set ports $name [pin $name {*}[dict get $other $name]]
     }
 
     # RF ports on the upper buses
     lassign [dict get $bank top_bus] y1 y2
-    dict set ports a [pin a metal6 0 $y1 2.0 $y2]
-    dict set ports b [pin b metal6 [expr {$right + $width - 2.0}] $y1 [expr {$right + $width}] $y2]
+    set feed [dict get $bank cpf_x]
+    dict set ports a [pin a metal6 [expr {$feed - 1.5}] $y1 [expr {$feed + 1.5}] $y2]
+    set feed [expr {$right + $width - $feed}]
+    dict set ports b [pin b metal6 [expr {$feed - 1.5}] $y1 [expr {$feed + 1.5}] $y2]
     return $ports
 }

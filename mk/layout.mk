@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT_DIR := build/layout
 LAYOUT_GDS := $(LAYOUT_DIR)/bitra_core.gds
-LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/*.py) \
+LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/*.py) lib/bitra/routes.tcl \
 	circuits/bitra_core.spice circuits/stage1.spice circuits/filter.spice \
 	circuits/trim_bank.spice circuits/filter_values.spice circuits/stage2.spice \
 	circuits/detector.spice
@@ -29,7 +29,7 @@ layout-png: doc/bitra_core_layout.png
 
 doc/bitra_core_layout.png: $(LAYOUT_GDS) layout/layout_png.py
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd gds=$(LAYOUT_GDS) -rd png=$@ \
-		-rd width=1200 -rd height=520 -r layout/layout_png.py
+		-rd width=1000 -rd height=860 -r layout/layout_png.py
 
 # RF net capacitance of the extracted core (signoff extract writes the netlist)
 wire-report:

@@ -17,7 +17,7 @@ plots: doc/s21_codes.png doc/noise_figure.png doc/detector_codes.png doc/bitra_c
 # redraws the curve without repeating the run.
 
 # The sparam bench's own sweep, 0.5 GHz steps from 1 to 110 GHz
-$(CURVES_OUT)/sparam.done: $(CURVE_SOURCES) benches/sparam.sp benches/sparam_post.tcl
+$(CURVES_OUT)/sparam.done: $(CURVE_SOURCES) benches/sparam.tcl
 	rm -f $@
 	$(SIGNOFF) sim $(CURVES_CONFIG) sparam --corner typ -j 1 --out $(CURVES_OUT)/sparam
 	touch $@

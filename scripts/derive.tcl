@@ -8,7 +8,7 @@ namespace eval derive {
     variable pi [expr {acos(-1.0)}]
 
     variable required {
-        zero_ghz target_ghz mid_ghz c2 l_ratio c1 w0 branch_q_min rh wire_loads
+        zero_ghz target_ghz mid_ghz c2 l_ratio c1 w0 branch_q_min rh wire_loads routes
         inductor_q inductor_q_ghz corners unit_scales extraction_ghz min_lead_db
     }
     # The pi model of each bank bit's switch, per um, in each gate state:
@@ -33,6 +33,11 @@ namespace eval derive {
     variable band_ghz {30.0 50.0}
     variable grid_ghz 0.25
 
+    # nets whose routes are in the network (the banks' buses are on c2, p1, b and p2)
+    variable filter_nets {c2 p1 p2 b m1 m2}
+    # route inductance budget of the filter's path at code 0
+    variable path_budget 40e-12
+
     # cap_cmim at typical: area and perimeter terms, w and l in um; the least
     # side that meets the kit's 1.30 um2 MIM area rule, and the drawing grid
     variable cmim_area 1.5e-15
@@ -48,6 +53,7 @@ namespace eval derive {
 
 lappend auto_path [file join $derive::root lib]
 package require bitra::network
+package require bitra::routes
 
 # Input files
 
@@ -76,6 +82,9 @@ proc derive::load_design {file} {
                 return -code error "design file $file: missing parameter $name"
             }
             dict set design $name [interp eval $sandbox [list set $name]]
+        }
+        if {[interp eval $sandbox {info exists extraction_offset_ghz}]} {
+            dict set design extraction_offset_ghz [interp eval $sandbox {set extraction_offset_ghz}]
         }
     } on error {message} {
         return -code error $message
@@ -107,6 +116,9 @@ proc derive::load_design {file} {
             return -code error "design parameter $name must be zero or a positive number, got \"$value\""
         }
     }
+    if {[dict exists $design extraction_offset_ghz] && ![string is double -strict [dict get $design extraction_offset_ghz]]} {
+        return -code error "design parameter extraction_offset_ghz must be a number, got \"[dict get $design extraction_offset_ghz]\""
+    }
 
     set base [file dirname [file normalize $file]]
     set corners [dict get $design corners]
@@ -132,6 +144,7 @@ proc derive::load_design {file} {
     }
     dict set design corners $corners
     dict set design wire_loads [file join $base [dict get $design wire_loads]]
+    dict set design routes [file join $base [dict get $design routes]]
     dict set design ports [dict get $corners typ ports_off]
     dict set design switch [dict get $corners typ switch]
     dict set design file [file normalize $file]
@@ -315,89 +328,415 @@ proc derive::inductor_r {l q q_hz} {
     expr {2.0*$pi*$q_hz*$l/$q}
 }
 
-# One bank as a pi section {series port-shunt resonator-shunt} at w.
-# A branch is a unit group, the switch and a second unit group in series, with
-# the junction capacitance and an rh to vss on both switch nodes and the gate
-# at AC ground. Its two inner nodes go by two star-to-delta steps.
+# Bank admittances at w: the fixed Cp with the coupling beside it, and each
+# branch as a pi section {series port-shunt node-shunt}. A branch is a unit
+# group, the switch and a second unit group in series, with the junction
+# capacitance and an rh to vss on both switch nodes and the gate at AC ground.
+# Its two inner nodes go by two star-to-delta steps, written out on scalars
+# because chain_gain calls this at every frequency.
 proc derive::bank {model code scale w} {
     foreach key {cpf cu w0_um rh switch unit_scales wires} {
         set $key [dict get $model $key]
     }
-    set series [list 0.0 [expr {$w*($cpf*$scale + [dict get $wires ap])}]]
-    set port {0.0 0.0}
-    set node {0.0 0.0}
+    set fixed [list 0.0 [expr {$w*($cpf*$scale + [dict get $wires ap])}]]
+    set gh [expr {1.0/$rh}]
+    set branches {}
     for {set i 0} {$i < 4} {incr i} {
         set width [expr {$w0_um*(1 << $i)}]
-        set units [expr {[lindex $unit_scales $i]*(1 << $i)}]
-        set unit_c [expr {$cu*$scale*$units}]
-        set yc [list 0.0 [expr {$w*($unit_c + [dict get $wires ax$i])}]]
-        set yc_node [list 0.0 [expr {$w*($unit_c + [dict get $wires yp$i])}]]
+        set unit_c [expr {$cu*$scale*[lindex $unit_scales $i]*(1 << $i)}]
         set state [expr {$code & (1 << $i) ? "on" : "off"}]
         foreach quantity {gt ct gx cx gy cy} {
             set $quantity [expr {$width*[dict get $switch ${state}_${quantity}_$i]}]
         }
-        set ys [list $gt [expr {$w*($ct + [dict get $wires xy$i])}]]
-        set yjx [list [expr {$gx + 1.0/$rh}] [expr {$w*($cx + [dict get $wires x$i])}]]
-        set yjy [list [expr {$gy + 1.0/$rh}] [expr {$w*($cy + [dict get $wires y$i])}]]
 
-        # node x: arms to the port, to vss and to y
-        lassign [bitra::network::star_delta $yc $yjx $ys] y_ay x_port y_ground
-        set y_gy [bitra::network::add $yjy $y_ground]
+        # unit groups (susceptances), the switch and both junctions to vss
+        set bc [expr {$w*($unit_c + [dict get $wires ax$i])}]
+        set bn [expr {$w*($unit_c + [dict get $wires yp$i])}]
+        set sr $gt
+        set si [expr {$w*($ct + [dict get $wires xy$i])}]
+        set xr [expr {$gx + $gh}]
+        set xi [expr {$w*($cx + [dict get $wires x$i])}]
+        set yr [expr {$gy + $gh}]
+        set yi [expr {$w*($cy + [dict get $wires y$i])}]
 
-        # node y: arms to the port (through x), to vss and to the resonator
-        lassign [bitra::network::star_delta $y_ay $y_gy $yc_node] across y_port to_node
-        set series [bitra::network::add $series $across]
-        set port [bitra::network::add $port $x_port $y_port]
-        set node [bitra::network::add $node $to_node]
+        # node x: arms to the port (j bc), to vss (x) and to y (s)
+        set dr [expr {$xr + $sr}]
+        set di [expr {$bc + $xi + $si}]
+        set dd [expr {$dr*$dr + $di*$di}]
+        set kr [expr {$dr/$dd}]
+        set ki [expr {-$di/$dd}]
+        # j bc s / sum, j bc x / sum, x s / sum
+        set ar [expr {-$bc*$si}]
+        set ai [expr {$bc*$sr}]
+        set ayr [expr {$ar*$kr - $ai*$ki}]
+        set ayi [expr {$ar*$ki + $ai*$kr}]
+        set ar [expr {-$bc*$xi}]
+        set ai [expr {$bc*$xr}]
+        set pxr [expr {$ar*$kr - $ai*$ki}]
+        set pxi [expr {$ar*$ki + $ai*$kr}]
+        set ar [expr {$xr*$sr - $xi*$si}]
+        set ai [expr {$xr*$si + $xi*$sr}]
+        set gyr [expr {$yr + $ar*$kr - $ai*$ki}]
+        set gyi [expr {$yi + $ar*$ki + $ai*$kr}]
+
+        # node y: arms to the port (through x), to vss and to the resonator (j bn)
+        set dr [expr {$ayr + $gyr}]
+        set di [expr {$ayi + $gyi + $bn}]
+        set dd [expr {$dr*$dr + $di*$di}]
+        set kr [expr {$dr/$dd}]
+        set ki [expr {-$di/$dd}]
+        set ar [expr {-$ayi*$bn}]
+        set ai [expr {$ayr*$bn}]
+        set across [list [expr {$ar*$kr - $ai*$ki}] [expr {$ar*$ki + $ai*$kr}]]
+        set ar [expr {$ayr*$gyr - $ayi*$gyi}]
+        set ai [expr {$ayr*$gyi + $ayi*$gyr}]
+        set port [list [expr {$pxr + $ar*$kr - $ai*$ki}] [expr {$pxi + $ar*$ki + $ai*$kr}]]
+        set ar [expr {-$bn*$gyi}]
+        set ai [expr {$bn*$gyr}]
+        set node [list [expr {$ar*$kr - $ai*$ki}] [expr {$ar*$ki + $ai*$kr}]]
+        lappend branches [list $across $port $node]
     }
-    list $series $port $node
+    list $fixed $branches
 }
 
-# Complex chain gain gm1 * Vb/Is * g2 at f (GHz)
+# Complex chain gain gm1 * Vb/Is * g2 at f (GHz). The admittances go to the
+# route plan's solver in the order that route_plan links them.
 proc derive::chain_gain {model code scale f} {
     variable pi
     set w [expr {2.0*$pi*$f*1e9}]
     lassign [port_values [dict get $model ports] $f] ya yb gm1 g2
     set wires [dict get $model wires]
-    foreach net {c2 p1 p2 m1 m2 b} {
-        set y_$net [list 0.0 [expr {$w*[dict get $wires $net]}]]
+    set routes [dict get $model routes]
+
+    set values [concat \
+        [bitra::network::add $ya [list 0.0 [expr {$w*[dict get $wires c2]}]]] \
+        [bitra::network::add $yb [list 0.0 [expr {$w*[dict get $wires b]}]]]]
+    foreach net {p1 p2 m1 m2} {
+        lappend values 0.0 [expr {$w*[dict get $wires $net]}]
     }
-    set ya [bitra::network::add $ya $y_c2]
-    set yb [bitra::network::add $yb $y_b]
+    lappend values {*}[bitra::network::inductor [dict get $model l1] $w [dict get $model r_l1]] \
+        {*}[bitra::network::inductor [dict get $model l2] $w [dict get $model r_l2]] \
+        0.0 [expr {$w*[dict get $model c1]*$scale}] 0.0 [expr {$w*[dict get $model c2]*$scale}]
 
-    set c1 [expr {[dict get $model c1]*$scale}]
-    set c2 [expr {[dict get $model c2]*$scale}]
-    set l1 [dict get $model l1]
-    set l2 [dict get $model l2]
-    set y_l1 [bitra::network::inductor $l1 $w [dict get $model r_l1]]
-    set y_c2 [list 0.0 [expr {$w*$c2}]]
-    set y_l2 [bitra::network::inductor $l2 $w [dict get $model r_l2]]
-    set y_c1 [list 0.0 [expr {$w*$c1}]]
+    lassign [bank $model $code $scale $w] fixed branches
+    lappend values {*}$fixed
+    foreach branch $branches {
+        lassign $branch across port node
+        lappend values {*}$across {*}$port {*}$node
+    }
+    foreach {l r} [dict get $routes impedances] {
+        set x [expr {$w*$l}]
+        set d [expr {$r*$r + $x*$x}]
+        lappend values [expr {$r/$d}] [expr {-$x/$d}]
+    }
 
-    # C2, L2, C2 arm with the wiring on m1 and m2, by two star-to-delta steps
-    lassign [bitra::network::star_delta $y_c2 $y_m1 $y_l2] y_half shunt_p1 shunt_m2
-    lassign [bitra::network::star_delta $y_half [bitra::network::add $y_m2 $shunt_m2] $y_c2] y_arm arm_p1 arm_p2
-
-    lassign [bank $model $code $scale $w] across to_port to_node
-
-    # nodes a, p1, p2, b
-    set y_ring [bitra::network::add $y_l1 $y_arm]
-    set y_port [bitra::network::add $across $to_port]
-    set y_node1 [bitra::network::add $across $to_node $y_c1 $y_ring $y_p1 $shunt_p1 $arm_p1]
-    set y_node2 [bitra::network::add $across $to_node $y_c1 $y_ring $y_p2 $arm_p2]
-    set minus_across [bitra::network::scale $across -1.0]
-    set minus_ring [bitra::network::scale $y_ring -1.0]
-    set zero {0.0 0.0}
-    set m [list \
-        [list [bitra::network::add $ya $y_port] $minus_across $zero $zero] \
-        [list $minus_across $y_node1 $minus_ring $zero] \
-        [list $zero $minus_ring $y_node2 $minus_across] \
-        [list $zero $zero $minus_across [bitra::network::add $yb $y_port]]]
-
-    set rhs [lrepeat 4 {0.0 0.0}]
-    bitra::network::inject rhs 1 {1.0 0.0}
-    set vb [lindex [bitra::network::solve $m $rhs] 3]
+    set vb [[dict get $routes solver] $values]
     bitra::network::mul [bitra::network::mul $gm1 $vb] $g2
+}
+
+# Route table
+
+# Device groups on the filter's nets that a route line may move, by their
+# nets in netlist order: {model count places}, with the place of each
+# terminal ("" for a terminal on a bank's inner net or on vss)
+proc derive::filter_groups {} {
+    set groups [dict create]
+    foreach {bank port node} {1 c2 p1 2 b p2} {
+        set inner xfilter_xbank${bank}_
+        dict set groups [list $port $node] [list cap_cmim 1 [list "bank$bank cpf port" "bank$bank cpf node"]]
+        for {set bit 0} {$bit < 4} {incr bit} {
+            dict set groups [list $port ${inner}x$bit] [list cap_cmim [expr {1 << $bit}] [list "bank$bank a$bit" ""]]
+            dict set groups [list ${inner}y$bit $node] [list cap_cmim [expr {1 << $bit}] [list "" "bank$bank b$bit"]]
+        }
+    }
+    foreach {side node arm} {1 p1 m1 2 p2 m2} {
+        dict set groups [list $node vss] [list cap_cmim 1 [list "c1 $side" ""]]
+        dict set groups [list $node $arm] [list cap_cmim 1 [list "c2 $side node" "c2 $side arm"]]
+    }
+
+    # Devices that the network does not hold on their own. R1 and R2 are in
+    # the stages' port tables, which sit on the roots of c2 and b, and the
+    # resonator's bias resistors (15 um of rhigh, about 40 kohm) are left out.
+    dict set groups {c2 vdd vss} [list rppd 1 [list "stage r1" "" ""]]
+    dict set groups {b vb2 vss} [list rppd 1 [list "stage r2" "" ""]]
+    dict set groups {p1 vss vss} [list rhigh 1 [list "bias p1" "" ""]]
+    dict set groups {m1 vss vss} [list rhigh 1 [list "bias m1" "" ""]]
+    return $groups
+}
+
+# Network of the filter with the route lines of its nets: entries as
+# bitra::routes::segments gives them, with l (H) and r (ohm). A line of zero
+# length joins its two ends. Lines on other nets, and lines that lead only to
+# devices outside the network (R1, R2), are kept aside.
+proc derive::route_plan {entries {file ""}} {
+    variable filter_nets
+    set groups [filter_groups]
+    set places [dict create]
+    dict for {nets group} $groups {
+        foreach place [lindex $group 2] net $nets {
+            if {$place ne ""} {
+                dict set places $place $net
+            }
+        }
+    }
+
+    # the tree of each net, and where the table puts every terminal
+    set tree [dict create]
+    set parent [dict create]
+    set moved [dict create]
+    set lines {}
+    set outside {}
+    foreach entry $entries {
+        set net [dict get $entry net]
+        set where [string trimleft "$file line [dict get $entry line]"]
+        if {$net ni $filter_nets} {
+            lappend outside $entry
+            continue
+        }
+        set from [dict get $entry from]
+        set to [dict get $entry to]
+        if {$from eq $net} {
+            set start $net
+        } elseif {[dict exists $tree [list $net $from]]} {
+            set start [dict get $tree [list $net $from]]
+        } else {
+            return -code error "route table $where: $from is not yet a node of $net"
+        }
+        if {$to eq $net || [dict exists $tree [list $net $to]]} {
+            return -code error "route table $where: node $to of $net exists already"
+        }
+        set end $start
+        if {[dict get $entry l] != 0.0 || [dict get $entry r] != 0.0} {
+            set end route_${net}_$to
+            dict set parent $end [list $start [dict get $entry l]]
+        }
+        dict set tree [list $net $to] $end
+        lappend lines [list $start $end $entry]
+
+        foreach group [dict get $entry matches] {
+            lassign $group model params nets terminal count
+            set key [string tolower $nets]
+            if {![dict exists $groups $key] || ![string equal -nocase $model [lindex [dict get $groups $key] 0]]} {
+                return -code error "route table $where: the filter holds no [device_name $model $nets]"
+            }
+            lassign [dict get $groups $key] - expected terminals
+            if {![string is integer -strict $terminal] || $terminal < 0 || $terminal >= [llength $key]
+                || [lindex $key $terminal] ne $net} {
+                return -code error "route table $where: terminal $terminal of the [device_name $model $nets] is not on $net"
+            }
+            if {$count != $expected} {
+                return -code error "route table $where: the filter holds $expected [device_name $model $nets], not $count"
+            }
+            set place [lindex $terminals $terminal]
+            if {[dict exists $moved $place]} {
+                return -code error "route table $where: terminal $terminal of the [device_name $model $nets] was moved on line [dict get $moved $place]"
+            }
+            dict set moved $place [dict get $entry line]
+            dict set places $place $end
+        }
+    }
+
+    # links {value node node}, ground as "", in the order chain_gain gives the values
+    set links [list {0 c2 ""} {1 b ""} {2 p1 ""} {3 p2 ""} {4 m1 ""} {5 m2 ""} {6 p1 p2} {7 m1 m2}]
+    foreach side {1 2} {
+        lappend links [list 8 [dict get $places "c1 $side"] ""] \
+            [list 9 [dict get $places "c2 $side node"] [dict get $places "c2 $side arm"]]
+    }
+    foreach bank {1 2} {
+        lappend links [list 10 [dict get $places "bank$bank cpf port"] [dict get $places "bank$bank cpf node"]]
+        for {set bit 0} {$bit < 4} {incr bit} {
+            set a [dict get $places "bank$bank a$bit"]
+            set b [dict get $places "bank$bank b$bit"]
+            set value [expr {11 + 3*$bit}]
+            lappend links [list $value $a $b] [list [expr {$value + 1}] $a ""] [list [expr {$value + 2}] $b ""]
+        }
+    }
+
+    # a line is in the network when a device of the network lies beyond it
+    set used [dict create]
+    foreach link $links {
+        foreach node [lrange $link 1 2] {
+            while {$node ne "" && ![dict exists $used $node]} {
+                dict set used $node 1
+                set node [expr {[dict exists $parent $node] ? [lindex [dict get $parent $node] 0] : ""}]
+            }
+        }
+    }
+    set nodes [dict create]
+    foreach net {c2 b p1 p2 m1 m2} {
+        dict set nodes $net [dict size $nodes]
+    }
+    set network {}
+    set impedances {}
+    set value 23
+    foreach line $lines {
+        lassign $line start end entry
+        if {![dict exists $used $end]} {
+            lappend outside $entry
+            continue
+        }
+        lappend network $entry
+        if {$end ne $start} {
+            dict set nodes $end [dict size $nodes]
+            lappend links [list $value $start $end]
+            lappend impedances [dict get $entry l] [dict get $entry r]
+            incr value
+        }
+    }
+    set numbered [lmap link $links {
+        lassign $link value first second
+        list $value [dict get $nodes $first] [expr {$second eq "" ? "" : [dict get $nodes $second]}]
+    }]
+
+    dict create file $file nodes $nodes parent $parent places $places network $network outside $outside \
+        impedances $impedances solver [solver [dict size $nodes] $numbered]
+}
+
+proc derive::device_name {model nets} {
+    if {[llength $nets] < 3} {
+        return "$model on [join $nets { and }]"
+    }
+    return "$model on [join [lrange $nets 0 end-1] {, }] and [lindex $nets end]"
+}
+
+# Route table of the drawn core, with L and R for every line
+proc derive::read_routes {file} {
+    if {![file readable $file]} {
+        return -code error "route table $file is not readable"
+    }
+    route_plan [bitra::routes::segments [bitra::routes::read_table $file]] $file
+}
+
+# Route L from the node that holds a device terminal back to its net's root
+proc derive::route_path {plan place} {
+    set node [dict get $plan places $place]
+    set sum 0.0
+    while {[dict exists $plan parent $node]} {
+        lassign [dict get $plan parent $node] node l
+        set sum [expr {$sum + $l}]
+    }
+    return $sum
+}
+
+# The nodal solve of one network, generated once as straight-line code on
+# scalars, because chain_gain runs it some hundred thousand times. Every node
+# but c2 (0) and b (1) is eliminated, the least connected first, and the proc
+# returns Vb for a unit current into c2. The admittance matrix is symmetric,
+# so only its upper triangle is kept.
+proc derive::solver {count links} {
+    variable solvers
+    set key [list $count $links]
+    if {[info exists solvers($key)]} {
+        return $solvers($key)
+    }
+
+    set value_count 0
+    foreach link $links {
+        set value_count [expr {max($value_count, [lindex $link 0] + 1)}]
+    }
+    set names {}
+    for {set v 0} {$v < $value_count} {incr v} {
+        lappend names v${v}r v${v}i
+    }
+    set body [list "lassign \$values [join $names]"]
+
+    # stamps, where an entry of one admittance is used in place
+    set terms [dict create]
+    set neighbours [dict create]
+    for {set i 0} {$i < $count} {incr i} {
+        dict set neighbours $i {}
+    }
+    foreach link $links {
+        lassign $link v i j
+        if {$j eq ""} {
+            dict lappend terms [list $i $i] "+\$v$v"
+        } elseif {$i != $j} {
+            dict lappend terms [list $i $i] "+\$v$v"
+            dict lappend terms [list $j $j] "+\$v$v"
+            dict lappend terms [lsort -integer [list $i $j]] "-\$v$v"
+            dict set neighbours $i $j 1
+            dict set neighbours $j $i 1
+        }
+    }
+    set entries [dict create]
+    dict for {pair list} $terms {
+        lassign $pair i j
+        if {[llength $list] == 1} {
+            set term [lindex $list 0]
+            dict set entries $pair [list "(${term}r)" "(${term}i)"]
+            continue
+        }
+        foreach part {r i} {
+            set sum [join [lmap term $list {string cat $term $part}] ""]
+            lappend body "set e${i}_$j$part \[expr {$sum}\]"
+        }
+        dict set entries $pair [list "\$e${i}_${j}r" "\$e${i}_${j}i"]
+    }
+
+    # elimination
+    set remaining {}
+    for {set i 2} {$i < $count} {incr i} {
+        lappend remaining $i
+    }
+    while {[llength $remaining]} {
+        set p [lindex $remaining 0]
+        foreach i $remaining {
+            if {[dict size [dict get $neighbours $i]] < [dict size [dict get $neighbours $p]]} {
+                set p $i
+            }
+        }
+        set remaining [lsearch -all -inline -not -exact $remaining $p]
+        set around [lsort -integer [dict keys [dict get $neighbours $p]]]
+        if {![dict exists $entries [list $p $p]]} {
+            return -code error "the filter network has a node with nothing on it"
+        }
+        lassign [dict get $entries [list $p $p]] pr pi
+        lappend body "set q \[expr {$pr*$pr + $pi*$pi}\]" "set ur \[expr {$pr/\$q}\]" "set ui \[expr {-$pi/\$q}\]"
+        foreach j $around {
+            lassign [dict get $entries [lsort -integer [list $j $p]]] er ei
+            lappend body "set t${j}r \[expr {$er*\$ur - $ei*\$ui}\]" "set t${j}i \[expr {$er*\$ui + $ei*\$ur}\]"
+        }
+        foreach j $around {
+            foreach k $around {
+                if {$k < $j} {
+                    continue
+                }
+                lassign [dict get $entries [lsort -integer [list $p $k]]] er ei
+                set real "\$t${j}r*$er - \$t${j}i*$ei"
+                set imag "\$t${j}r*$ei + \$t${j}i*$er"
+                if {[dict exists $entries [list $j $k]]} {
+                    lassign [dict get $entries [list $j $k]] old_r old_i
+                    lappend body "set e${j}_${k}r \[expr {$old_r - ($real)}\]" "set e${j}_${k}i \[expr {$old_i - ($imag)}\]"
+                } else {
+                    lappend body "set e${j}_${k}r \[expr {-($real)}\]" "set e${j}_${k}i \[expr {-($imag)}\]"
+                    dict set neighbours $j $k 1
+                    dict set neighbours $k $j 1
+                }
+                dict set entries [list $j $k] [list "\$e${j}_${k}r" "\$e${j}_${k}i"]
+            }
+        }
+        foreach j $around {
+            dict unset neighbours $j $p
+        }
+        dict unset neighbours $p
+    }
+
+    # the two ports
+    if {![dict exists $entries {0 1}]} {
+        lappend body {return {0.0 0.0}}
+    } else {
+        lassign [dict get $entries {0 0}] ar ai
+        lassign [dict get $entries {1 1}] dr di
+        lassign [dict get $entries {0 1}] br bi
+        lappend body \
+            "set dr \[expr {$ar*$dr - $ai*$di - ($br*$br - $bi*$bi)}\]" \
+            "set di \[expr {$ar*$di + $ai*$dr - 2.0*$br*$bi}\]" \
+            {set q [expr {$dr*$dr + $di*$di}]} \
+            "list \[expr {-($br*\$dr + $bi*\$di)/\$q}\] \[expr {-($bi*\$dr - $br*\$di)/\$q}\]"
+    }
+    set name [namespace current]::solve[array size solvers]
+    proc $name {values} [join $body \n]
+    set solvers($key) $name
 }
 
 # Wiring capacitance of the filter's nets from the extracted core, in F
@@ -716,10 +1055,12 @@ proc derive::base_model {design} {
         q [dict get $design inductor_q] q_hz [expr {[dict get $design inductor_q_ghz]*1e9}] \
         rh [dict get $design rh] \
         wires [expr {[dict exists $design wire_loads] ? [read_wires [dict get $design wire_loads]] : [no_wires]}] \
+        routes [expr {[dict exists $design routes] ? [read_routes [dict get $design routes]] : [route_plan {}]}] \
         switch $switch ron_um_rule [expr {1.0/[dict get $switch on108_gt_0]}] \
         branch_q_min [dict get $design branch_q_min] w0_fixed [dict get $design w0] \
         unit_scales [expr {[dict exists $design unit_scales] ? [dict get $design unit_scales] : {1.0 1.0 1.0 1.0}}] corners $corners \
         extraction_ghz [expr {[dict exists $design extraction_ghz] ? [dict get $design extraction_ghz] : 0.0}] \
+        extraction_offset_ghz [expr {[dict exists $design extraction_offset_ghz] ? [dict get $design extraction_offset_ghz] : 0.0}] \
         min_lead_db [expr {[dict exists $design min_lead_db] ? [dict get $design min_lead_db] : 0.0}] \
         cpf 0.0 cu 0.0 w0_um 0.0]
     with_inductors $model $l1 $l2
@@ -827,8 +1168,9 @@ proc derive::corner_model {model corner state} {
 
 # Rows {code centre gain} at every corner: the centre with the detector off,
 # the gain at the target with it on, and the tester rule on them. The
-# extracted core may sit up to extraction_ghz above or below these centres,
-# so its pick may lie where they cross the target plus or minus that allowance.
+# extracted core sits extraction_offset_ghz above these centres, give or take
+# extraction_ghz, so its pick may lie where they cross the target less the
+# offset, plus or minus that allowance.
 proc derive::evaluate {model} {
     variable code_count
     set target [dict get $model target_ghz]
@@ -842,16 +1184,18 @@ proc derive::evaluate {model} {
         for {set code 0} {$code < $code_count} {incr code} {
             lappend rows [list $code [centre $off $code $scale] [gain_db $on $code $scale $target]]
         }
-        dict set result $corner [corner_entry $rows $target [dict get $model extraction_ghz] [dict get $model min_lead_db]]
+        dict set result $corner [corner_entry $rows $target [dict get $model extraction_ghz] [dict get $model min_lead_db] \
+            [dict get $model extraction_offset_ghz]]
     }
     dict set result extraction_ghz [dict get $model extraction_ghz]
     return $result
 }
 
-proc derive::corner_entry {rows target extraction min_lead} {
+proc derive::corner_entry {rows target extraction min_lead {offset 0.0}} {
+    set middle [expr {$target - $offset}]
     dict create rows $rows pick [pick_check $rows $target $min_lead] reach [reaches $rows $target] \
         crossing [crossing_code $rows $target] \
-        extracted [list [crossing_code $rows [expr {$target + $extraction}]] [crossing_code $rows [expr {$target - $extraction}]]] \
+        extracted [list [crossing_code $rows [expr {$middle + $extraction}]] [crossing_code $rows [expr {$middle - $extraction}]]] \
         steps [trim_steps $rows]
 }
 
@@ -1132,6 +1476,7 @@ proc derive::spice_text {sizing} {
         "* Generated by scripts/derive.tcl from [relative [dict get $design file]]; do not edit" \
         "* Port table [relative [dict get $design ports]]: [first_line [dict get $design ports]]" \
         "* Switch table [relative [dict get $design switch]]: [first_line [dict get $design switch]]" \
+        "* Route table [relative [dict get $design routes]]: [first_line [dict get $design routes]]" \
         "* Bank branch i holds 2^i units of bitra_cu (bitra_cu1 to bitra_cu3 for bits 1 to 3) on each side of a switch of width 2^i bitra_w0" \
         "* cap_cmim sides in metres, squares (w = l)"]
     foreach name {c1 c2 cpf cu cu1 cu2 cu3} {
@@ -1158,6 +1503,7 @@ proc derive::report_text {sizing} {
     lappend out "BITRA interstage filter from [relative [dict get $design file]]"
     lappend out "Port table: [first_line [dict get $design ports]]"
     lappend out "Switch table: [first_line [dict get $design switch]]"
+    lappend out "Route table: [first_line [dict get $design routes]]"
     lappend out ""
     lappend out [format "Zero at %g GHz (eq. 6): L1 + L2 = %.1f pH with C2 = %.2f fF, L1/L2 = %g" \
                      [dict get $base zero_ghz] [expr {([dict get $base l1] + [dict get $base l2])*1e12}] \
@@ -1201,6 +1547,8 @@ proc derive::report_text {sizing} {
     lappend out [format "  bitra_l2   %8.2f pH" [expr {[dict get $values l2]*1e12}]]
     lappend out [format "  rh         %8.0f ohm  switch node bias (design input)" [dict get $values rh]]
     lappend out [format "  zero       %8.2f GHz" [expr {[zero_hz [dict get $model c2] [dict get $model l1] [dict get $model l2]]/1e9}]]
+    lappend out ""
+    lappend out {*}[routes_text $model]
 
     dict for {corner entry} [corners_of $result] {
         lassign [dict get $entry pick] picked nearest centre
@@ -1256,6 +1604,53 @@ proc derive::report_text {sizing} {
         lappend out "Accepted: at every corner the code picked by gain at $target GHz is the code centred nearest it, within codes [join $pick_codes " to "] and within $derive::centre_limit_ghz GHz, also within the extraction allowance; steps, span and spare codes met"
     }
     join $out \n
+}
+
+# Route segments, the route L on the filter's path and the shift of code 8
+proc derive::routes_text {model} {
+    variable path_budget
+    set plan [dict get $model routes]
+    set pH 1e12
+    lappend out "Routes from [relative [dict get $plan file]], as series L and R"
+    lappend out [format "  %-4s %-8s %-8s %-7s %9s %8s %7s %7s" net from to layer "length um" "width um" "L pH" "R ohm"]
+    set row {apply {{entry} {
+        format "  %-4s %-8s %-8s %-7s %9.1f %8.2f %7.2f %7.3f" [dict get $entry net] [dict get $entry from] \
+            [dict get $entry to] [dict get $entry layer] [dict get $entry length] [dict get $entry width] \
+            [expr {[dict get $entry l]*1e12}] [dict get $entry r]
+    }}}
+    foreach entry [dict get $plan network] {
+        lappend out [{*}$row $entry]
+    }
+    if {![llength [dict get $plan network]]} {
+        lappend out "  none on the filter's nets"
+    }
+    if {[llength [dict get $plan outside]]} {
+        lappend out "  Not in the network (inside the stages, at the output, or to R1 and R2), so left to the extraction allowance:"
+        foreach entry [dict get $plan outside] {
+            lappend out [{*}$row $entry]
+        }
+    }
+
+    set parts [list \
+        "Q2's collector to bank 1's Cpf" [route_path $plan "bank1 cpf port"] \
+        "bank 1's Cpf to the p1 root" [route_path $plan "bank1 cpf node"] \
+        "the p2 root to bank 2's Cpf" [route_path $plan "bank2 cpf node"] \
+        "bank 2's Cpf to Q3's base" [route_path $plan "bank2 cpf port"]]
+    set sum [tcl::mathop::+ {*}[dict values $parts]]
+    lappend out [format "Route L on the filter's path at code 0, %.1f pH in sum against a budget of %.0f pH" \
+                     [expr {$sum*$pH}] [expr {$path_budget*$pH}]]
+    foreach {part l} $parts {
+        lappend out [format "  %-32s %6.1f pH" $part [expr {$l*$pH}]]
+    }
+
+    set typ [corner_model $model typ off]
+    set scale [dict get $model corners typ cap]
+    set with [centre $typ 8 $scale]
+    dict set typ routes [route_plan {}]
+    set without [centre $typ 8 $scale]
+    lappend out [format "Code 8 at typ is centred at %.2f GHz with the routes and at %.2f GHz without them, so the routes move it by %+.2f GHz" \
+                     $with $without [expr {$with - $without}]]
+    return $out
 }
 
 proc derive::write_file {file text} {

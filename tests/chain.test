@@ -16,30 +16,190 @@ namespace eval ::bitra_chain_test {
     variable folder [file join $root build chain]
     file mkdir $folder
 
-    # The chain at one corner, block by block as bitra_core wires it, so that
-    # the extracted wiring of the filter's nets can be put on them as it is in
-    # derive.tcl. The banks' inner nodes are out of reach inside bitra_filter,
-    # so their wiring is left out on both sides. The detector is disabled and
-    # the codes go through the trim buffers; S21 from 30 to 50 GHz in 0.1 GHz
-    # steps.
-    proc reachable_wires {} {
-        variable root
-        set all [derive::read_wires [file join $root tests cases derive wire_loads.txt]]
-        set wires [derive::no_wires]
-        foreach net {c2 p1 p2 m1 m2 b ap} {
-            dict set wires $net [dict get $all $net]
+    # The chain at one corner, block by block as bitra_core wires it, with the
+    # filter written out flat from its subcircuits so that the route table's
+    # segments can go between the bank taps as they do in derive.tcl. The
+    # extracted wiring goes on the same nodes as in derive.tcl. The detector
+    # is disabled and the codes go through the trim buffers; S21 from 30 to
+    # 50 GHz in 0.1 GHz steps.
+
+    # Body of one subcircuit: its ports and its element lines as words
+    proc subckt {file name} {
+        set text [regsub -all {\n\+} [bitra::bench::Read $file] " "]
+        set inside 0
+        foreach line [split $text \n] {
+            set words [regexp -all -inline {\S+} $line]
+            if {![llength $words] || [string index [lindex $words 0] 0] eq "*"} {
+                continue
+            }
+            set keyword [string tolower [lindex $words 0]]
+            if {!$inside} {
+                if {$keyword eq ".subckt" && [lindex $words 1] eq $name} {
+                    set inside 1
+                    set ports [lrange $words 2 end]
+                    set body {}
+                }
+            } elseif {$keyword eq ".ends"} {
+                return [list $ports $body]
+            } elseif {[string index $keyword 0] ne "x"} {
+                error "$file: subcircuit $name holds a line that is not an instance: $line"
+            } else {
+                lappend body $words
+            }
         }
-        return $wires
+        error "$file holds no subcircuit $name"
     }
 
-    proc wire_lines {} {
-        set wires [reachable_wires]
+    # {name nodes model parameters} of an instance line
+    proc instance {words} {
+        set first [lsearch -glob $words *=*]
+        if {$first < 0} {
+            set first [llength $words]
+        }
+        list [lindex $words 0] [lrange $words 1 $first-2] [lindex $words $first-1] [lrange $words $first end]
+    }
+
+    proc local_node {ports node prefix} {
+        expr {[dict exists $ports $node] ? [dict get $ports $node] : "$prefix$node"}
+    }
+
+    # bitra_filter with both banks expanded, on the core's nets and with inner
+    # nodes named as in the extraction (xfilter_xbank1_x0)
+    proc flat_filter {} {
+        variable root
+        lassign [subckt [file join $root circuits filter.spice] bitra_filter] ports body
+        lassign [subckt [file join $root circuits trim_bank.spice] bitra_trim_bank] bank_ports bank_body
+        set outer [dict create]
+        foreach port $ports net {c2 p1 p2 b m1 m2 t0 t1 t2 t3 vss} {
+            dict set outer $port $net
+        }
+        set devices {}
+        foreach words $body {
+            lassign [instance $words] name nodes model parameters
+            set nodes [lmap node $nodes {local_node $outer $node xfilter_}]
+            if {$model ne "bitra_trim_bank"} {
+                lappend devices [list xfilter_$name $nodes $model $parameters]
+                continue
+            }
+            set inner [dict create]
+            foreach port $bank_ports net $nodes {
+                dict set inner $port $net
+            }
+            foreach bank_words $bank_body {
+                lassign [instance $bank_words] bank_name bank_nodes bank_model bank_parameters
+                lappend devices [list xfilter_${name}_$bank_name [lmap node $bank_nodes {local_node $inner $node xfilter_${name}_}] \
+                                     $bank_model $bank_parameters]
+            }
+        }
+        return $devices
+    }
+
+    proc multiplicity {parameters} {
+        set count 1
+        foreach parameter $parameters {
+            regexp {^m=(\d+)$} $parameter -> count
+        }
+        return $count
+    }
+
+    # The flat filter with the route lines that derive.tcl puts in its
+    # network: each matched terminal moves to its line's far node, and each
+    # line becomes an R and an L in series. R1 and R2 stay in the stages, as
+    # they do in derive.tcl's port tables. Returns {devices nets segments}:
+    # the devices with their present nodes, each device's nets in the
+    # schematic, and each segment as {from to l r}.
+    proc routed_filter {entries} {
+        set devices [flat_filter]
+        set original [lmap device $devices {lindex $device 1}]
+        set stages [dict filter [derive::filter_groups] script {nets group} {
+            string match "stage *" [lindex $group 2 0]
+        }]
+        set tree [dict create]
+        set segments {}
+        foreach entry $entries {
+            set net [dict get $entry net]
+            set from [dict get $entry from]
+            set start [expr {$from eq $net ? $net : [dict get $tree [list $net $from]]}]
+            set end $start
+            if {[dict get $entry l] != 0.0 || [dict get $entry r] != 0.0} {
+                set end route_${net}_[dict get $entry to]
+                lappend segments [list $start $end [dict get $entry l] [dict get $entry r]]
+            }
+            dict set tree [list $net [dict get $entry to]] $end
+            foreach group [dict get $entry matches] {
+                lassign $group model parameters nets terminal count
+                if {[dict exists $stages $nets]} {
+                    continue
+                }
+                set found 0
+                for {set k 0} {$k < [llength $devices]} {incr k} {
+                    if {[string equal -nocase [lindex $devices $k 2] $model] && [lindex $original $k] eq $nets} {
+                        lset devices $k 1 $terminal $end
+                        incr found [multiplicity [lindex $devices $k 3]]
+                    }
+                }
+                if {$found != $count} {
+                    error "route table line [dict get $entry line]: $count of [list $model $nets] expected, the schematic filter holds $found"
+                }
+            }
+        }
+        list $devices $original $segments
+    }
+
+    # Present node of a device terminal, found by the device's nets in the schematic
+    proc node_of {devices original nets terminal} {
+        for {set k 0} {$k < [llength $devices]} {incr k} {
+            if {[lindex $original $k] eq $nets} {
+                return [lindex $devices $k 1 $terminal]
+            }
+        }
+        error "the schematic filter has no device on [join $nets { and }]"
+    }
+
+    proc spice_node {node} {
+        expr {$node eq "vss" ? "0" : $node}
+    }
+
+    proc filter_lines {} {
+        set design [design]
+        lassign [routed_filter [dict get [derive::read_routes [dict get $design routes]] network]] devices original segments
         set lines {}
+        foreach device $devices {
+            lassign $device name nodes model parameters
+            lappend lines [join [list $name {*}[lmap node $nodes {spice_node $node}] $model {*}$parameters]]
+        }
+        foreach segment $segments {
+            lassign $segment start end l r
+            if {$r > 0.0} {
+                lappend lines "r$end $start ${end}_r $r" "l$end ${end}_r $end $l"
+            } else {
+                lappend lines "l$end $start $end $l"
+            }
+        }
+
+        # extracted wiring, as derive.tcl places it
+        set wires [derive::read_wires [dict get $design wire_loads]]
         foreach net {c2 p1 p2 m1 m2 b} {
             lappend lines "cwire_$net $net 0 [dict get $wires $net]"
         }
-        lappend lines "cwire_ap1 c2 p1 [dict get $wires ap]" "cwire_ap2 b p2 [dict get $wires ap]"
+        foreach {bank port node} {1 c2 p1 2 b p2} {
+            set inner xfilter_xbank${bank}_
+            lappend lines "cwire_ap$bank [node_of $devices $original [list $port $node] 0] [node_of $devices $original [list $port $node] 1] [dict get $wires ap]"
+            for {set bit 0} {$bit < 4} {incr bit} {
+                set x ${inner}x$bit
+                set y ${inner}y$bit
+                lappend lines "cwire_ax$bank$bit [node_of $devices $original [list $port $x] 0] $x [dict get $wires ax$bit]" \
+                    "cwire_yp$bank$bit $y [node_of $devices $original [list $y $node] 1] [dict get $wires yp$bit]" \
+                    "cwire_xy$bank$bit $x $y [dict get $wires xy$bit]" \
+                    "cwire_x$bank$bit $x 0 [dict get $wires x$bit]" "cwire_y$bank$bit $y 0 [dict get $wires y$bit]"
+            }
+        }
         return $lines
+    }
+
+    proc design {} {
+        variable root
+        derive::load_design [file join $root tests cases derive design.tcl]
     }
 
     proc ngspice_centres {corner} {
@@ -49,13 +209,13 @@ namespace eval ::bitra_chain_test {
             "xbias iref vb1 vb2 vcas vdet vdd 0 bitra_bias" \
             "xstage1 rf_in in_m b1 e1 e1_dc c2 vb1 vcas vdd 0 bitra_stage1" \
             "xinput in_m b1 e1 e1_dc c2 vb1 vdd bitra_stage1_inductors" \
-            "xfilter c2 p1 p2 b m1 m2 t0 t1 t2 t3 0 bitra_filter" \
+            {*}[filter_lines] \
             "xresonator p1 p2 m1 m2 bitra_resonator_inductors" \
             "xstage2 b vb2 c4 rf_out vcas vdd 0 bitra_stage2" \
             "xoutput c4 vdd bitra_stage2_inductors" \
             "xdetector rf_out det_en vdet det_p det_n vdd 0 bitra_detector" \
             "xdrivers trim_d3 trim_d2 trim_d1 trim_d0 det_en_d t3 t2 t1 t0 det_en vdig 0 bitra_ctrl_io" \
-            {*}[wire_lines] {*}[bitra::bench::code_sources] \
+            {*}[bitra::bench::code_sources] \
             "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50" "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50" \
             ".control" "set wr_singlescale" "set wr_vecnames"
         for {set code 0} {$code < 16} {incr code} {
@@ -74,7 +234,7 @@ namespace eval ::bitra_chain_test {
         return $centres
     }
 
-    # derive.tcl's network with the committed values, detector off
+    # derive.tcl's network with the committed values and the design's routes, detector off
     proc derive_centres {corner} {
         variable root
         set text [bitra::bench::Read [file join $root circuits filter_values.spice]]
@@ -83,15 +243,13 @@ namespace eval ::bitra_chain_test {
                 error "bitra_$name is missing from circuits/filter_values.spice"
             }
         }
-        set design [derive::load_design [file join $root tests cases derive design.tcl]]
-        set model [derive::base_model $design]
+        set model [derive::base_model [design]]
         dict set model c1 $c1
         dict set model c2 $c2
         set model [derive::with_inductors $model $l1 $l2]
         set model [derive::with_bank $model $cpf $cu]
         dict set model unit_scales [list 1.0 [expr {$cu1/$cu}] [expr {$cu2/$cu}] [expr {$cu3/$cu}]]
         dict set model w0_um [expr {$w0*1e6}]
-        dict set model wires [reachable_wires]
         set model [derive::corner_model $model $corner off]
         lmap row [derive::sweep $model [dict get $model corners $corner cap]] {lindex $row 1}
     }

@@ -111,6 +111,140 @@ namespace eval ::bitra_derive_test {
         derive::with_bank $model $cpf $cu
     }
 
+    # The committed design's base model on the network without routes
+    proc base_model {} {
+        variable cases
+        set design [derive::load_design [file join $cases design.tcl]]
+        dict unset design routes
+        derive::base_model $design
+    }
+
+    # A filter sized without routes, at typ with the detector off, on a route
+    # plan of the entries given
+    proc typ_model {entries} {
+        variable typ_base
+        if {![info exists typ_base]} {
+            set model [base_model]
+            dict set model c1 2.204e-15
+            dict set model c2 65.006e-15
+            set model [derive::with_inductors $model 117.10e-12 73.185e-12]
+            set model [derive::with_bank $model 34.604e-15 10.877e-15]
+            dict set model unit_scales {1.0 0.8777 0.8777 0.8501}
+            dict set model w0_um 9.48
+            set typ_base [derive::corner_model $model typ off]
+        }
+        dict set typ_base routes [derive::route_plan $entries]
+        return $typ_base
+    }
+
+    proc centres {model {codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}}} {
+        lmap code $codes {derive::centre $model $code 1.0}
+    }
+
+    # A route entry as bitra::routes::segments gives it, with L in H and
+    # R of 20 mohm a pH
+    variable line_count 0
+    proc segment {net from to l {matches {}}} {
+        variable line_count
+        dict create net $net from $from to $to layer metal6 length 10.0 width 2.0 height 4.9 \
+            matches $matches line [incr line_count] l $l r [expr {$l*2e10}]
+    }
+
+    # Both banks as ladders. upper holds the L of each upper bus segment from
+    # the net's root {feed cpf a0 a1 a2 a3}, lower that of the lower bus from
+    # the resonator node {b3 b2 b1 b0 cpf}.
+    proc ladders {upper lower} {
+        set entries {}
+        foreach {bank port node} {1 c2 p1 2 b p2} {
+            set inner xfilter_xbank${bank}_
+            lassign $upper feed cpf
+            lappend entries [segment $port $port feed $feed] \
+                [segment $port feed cpf $cpf [list [list cap_cmim {} [list $port $node] 0 1]]]
+            set from feed
+            foreach bit {0 1 2 3} l [lrange $upper 2 5] {
+                lappend entries [segment $port $from a$bit $l \
+                                     [list [list cap_cmim {} [list $port ${inner}x$bit] 0 [expr {1 << $bit}]]]]
+                set from a$bit
+            }
+            set from $node
+            foreach bit {3 2 1 0} l [lrange $lower 0 3] {
+                lappend entries [segment $node $from b$bit $l \
+                                     [list [list cap_cmim {} [list ${inner}y$bit $node] 1 [expr {1 << $bit}]]]]
+                set from b$bit
+            }
+            lappend entries [segment $node $from cpf [lindex $lower 4] [list [list cap_cmim {} [list $port $node] 1 1]]]
+        }
+        return $entries
+    }
+
+    # Chain gain from a nodal solve with every net kept as a node (c2 1, p1 2,
+    # p2 3, m1 4, m2 5, b 6) and, for feed above zero, that L (H) between c2
+    # and a node 7 that holds bank 1's upper plates
+    proc reference_gain {model code scale feed f} {
+        variable pi
+        set w [expr {2.0*$pi*$f*1e9}]
+        lassign [derive::port_values [dict get $model ports] $f] ya yb gm1 g2
+        set wires [dict get $model wires]
+        set count [expr {$feed > 0.0 ? 7 : 6}]
+        set top [expr {$feed > 0.0 ? 7 : 1}]
+        set m [bitra::network::matrix $count]
+        bitra::network::stamp m 1 0 $ya
+        bitra::network::stamp m 6 0 $yb
+        foreach {net node} {c2 1 p1 2 p2 3 m1 4 m2 5 b 6} {
+            bitra::network::stamp m $node 0 [bitra::network::capacitor [dict get $wires $net] $w]
+        }
+        bitra::network::stamp m 2 3 [bitra::network::inductor [dict get $model l1] $w [dict get $model r_l1]]
+        bitra::network::stamp m 4 5 [bitra::network::inductor [dict get $model l2] $w [dict get $model r_l2]]
+        foreach {node arm} {2 4 3 5} {
+            bitra::network::stamp m $node 0 [bitra::network::capacitor [expr {[dict get $model c1]*$scale}] $w]
+            bitra::network::stamp m $node $arm [bitra::network::capacitor [expr {[dict get $model c2]*$scale}] $w]
+        }
+        lassign [derive::bank $model $code $scale $w] fixed branches
+        foreach {port node} [list $top 2 6 3] {
+            bitra::network::stamp m $port $node $fixed
+            foreach branch $branches {
+                lassign $branch across to_port to_node
+                bitra::network::stamp m $port $node $across
+                bitra::network::stamp m $port 0 $to_port
+                bitra::network::stamp m $node 0 $to_node
+            }
+        }
+        if {$feed > 0.0} {
+            bitra::network::stamp m 1 7 [bitra::network::inductor $feed $w [expr {$feed*2e10}]]
+        }
+        set rhs [lrepeat $count {0.0 0.0}]
+        bitra::network::inject rhs 1 {1.0 0.0}
+        set vb [lindex [bitra::network::solve $m $rhs] 5]
+        bitra::network::mul [bitra::network::mul $gm1 $vb] $g2
+    }
+
+    # Frequency (GHz) of the largest |gain| of a command that takes f last:
+    # a 0.25 GHz grid from 30 to 50 GHz, then golden section
+    proc peak_ghz {command} {
+        set best 0
+        set best_gain -1.0
+        for {set i 0} {$i <= 80} {incr i} {
+            set gain [bitra::network::magnitude [{*}$command [expr {30.0 + 0.25*$i}]]]
+            if {$gain > $best_gain} {
+                set best $i
+                set best_gain $gain
+            }
+        }
+        set a [expr {30.0 + 0.25*max($best - 1, 0)}]
+        set b [expr {30.0 + 0.25*min($best + 1, 80)}]
+        set ratio [expr {(sqrt(5.0) - 1.0)/2.0}]
+        while {$b - $a > 1e-4} {
+            set x1 [expr {$b - $ratio*($b - $a)}]
+            set x2 [expr {$a + $ratio*($b - $a)}]
+            if {[bitra::network::magnitude [{*}$command $x1]] > [bitra::network::magnitude [{*}$command $x2]]} {
+                set b $x2
+            } else {
+                set a $x1
+            }
+        }
+        expr {($a + $b)/2.0}
+    }
+
     # Frequency (GHz) of least |S21| between low and high, by golden section
     proc null_ghz {model low high} {
         set ratio [expr {(sqrt(5.0) - 1.0)/2.0}]
@@ -221,13 +355,19 @@ namespace eval ::bitra_derive_test {
         bitra::network::solve $m {{1.0 0.0} {0.0 0.0}}
     } -returnCodes error -match glob -result {singular nodal matrix*}
 
-    test network-1.6 {a bank as a pi section matches the nodal solve with every branch node kept} -body {
-        set design [derive::load_design [file join $cases design.tcl]]
-        set model [derive::with_bank [derive::base_model $design] 60e-15 3.5e-15]
+    test network-1.6 {a bank's branches as pi sections match the nodal solve with every branch node kept} -body {
+        set model [derive::with_bank [base_model] 60e-15 3.5e-15]
         set code 5
         set scale 1.1
         set w [expr {2.0*$pi*40e9}]
-        lassign [derive::bank $model $code $scale $w] across to_port to_node
+        lassign [derive::bank $model $code $scale $w] across branches
+        set to_port {0.0 0.0}
+        set to_node {0.0 0.0}
+        foreach branch $branches {
+            set across [bitra::network::add $across [lindex $branch 0]]
+            set to_port [bitra::network::add $to_port [lindex $branch 1]]
+            set to_node [bitra::network::add $to_node [lindex $branch 2]]
+        }
 
         # nodes: a 1, p 2, x_i 3 + 2 i, y_i 4 + 2 i
         set m [bitra::network::matrix 10]
@@ -270,6 +410,77 @@ namespace eval ::bitra_derive_test {
         }
         expr {$worst < 1e-9}
     } -result 1
+
+    # Route network
+
+    test route-1.1 {with no route lines and with every route of zero length, every centre is the nodal solve's within 0.01 GHz} -body {
+        set reference [typ_model {}]
+        set worst 0.0
+        foreach entries [list {} [ladders {0 0 0 0 0 0} {0 0 0 0 0}]] {
+            set model [typ_model $entries]
+            foreach code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} found [centres $model] {
+                set expected [peak_ghz [list [namespace current]::reference_gain $reference $code 1.0 0.0]]
+                set worst [expr {max($worst, abs($found - $expected))}]
+            }
+        }
+        list [llength [dict get [typ_model [ladders {0 0 0 0 0 0} {0 0 0 0 0}]] routes impedances]] [expr {$worst < 0.01}]
+    } -result {0 1}
+
+    # bank 1's fixed Cp and upper units, all on one node fed from c2
+    variable bank1_upper [list [list cap_cmim {} {c2 p1} 0 1]]
+    foreach bit {0 1 2 3} {
+        lappend bank1_upper [list cap_cmim {} [list c2 xfilter_xbank1_x$bit] 0 [expr {1 << $bit}]]
+    }
+    unset bit
+
+    test route-1.2 {5 pH from c2 to bank 1 moves codes 0, 8 and 15 as the nodal solve with that L does, within 0.01 GHz} -body {
+        set model [typ_model [list [segment c2 c2 bank 5e-12 $bank1_upper]]]
+        set reference [typ_model {}]
+        set worst 0.0
+        foreach code {0 8 15} found [centres $model {0 8 15}] {
+            set expected [peak_ghz [list [namespace current]::reference_gain $reference $code 1.0 5e-12]]
+            set worst [expr {max($worst, abs($found - $expected))}]
+        }
+        expr {$worst < 0.01}
+    } -result 1
+
+    test route-1.3 {a route on the c2 side lowers every centre, and twice its L lowers it 1.8 to 2.3 times as far} -body {
+        set none [centres [typ_model {}]]
+        set once [centres [typ_model [list [segment c2 c2 bank 5e-12 $bank1_upper]]]]
+        set twice [centres [typ_model [list [segment c2 c2 bank 10e-12 $bank1_upper]]]]
+        set lower 1
+        set ratios 1
+        foreach base $none one $once two $twice {
+            if {$one >= $base - 0.05} {
+                set lower 0
+            }
+            set ratio [expr {($two - $base)/($one - $base)}]
+            if {$ratio < 1.8 || $ratio > 2.3} {
+                set ratios 0
+            }
+        }
+        list $lower $ratios
+    } -result {1 1}
+
+    test route-1.4 {longer segments to the far taps of the upper buses move code 15 further down than code 0} -body {
+        set short [centres [typ_model [ladders {5e-12 5e-12 5e-12 5e-12 5e-12 5e-12} {5e-12 5e-12 5e-12 5e-12 5e-12}]] {0 15}]
+        set long [centres [typ_model [ladders {5e-12 5e-12 5e-12 5e-12 15e-12 15e-12} {5e-12 5e-12 5e-12 5e-12 5e-12}]] {0 15}]
+        lassign [lmap before $short after $long {expr {$after - $before}}] shift0 shift15
+        list [expr {$shift0 < 0.0}] [expr {$shift15 < 1.3*$shift0}]
+    } -result {1 1}
+
+    test route-1.5 {lines on the stages' nets and a line to R1 alone stay out of the network} -body {
+        set plan [derive::route_plan [list [segment xstage2_e3 xstage2_e3 bypass 15e-12] \
+                                          [segment c2 c2 r1 10e-12 {{rppd {w 1u l 1.56u} {c2 vdd vss} 0 1}}] \
+                                          [segment c2 c2 bank 5e-12 $bank1_upper]]]
+        list [lmap entry [dict get $plan outside] {dict get $entry to}] [lmap entry [dict get $plan network] {dict get $entry to}] \
+            [dict size [dict get $plan nodes]]
+    } -result {{bypass r1} bank 7}
+
+    test route-1.6 {the route L on the filter's path at code 0 runs from each net's root to the fixed Cp} -body {
+        set plan [dict get [typ_model [ladders {1e-12 2e-12 4e-12 8e-12 16e-12 32e-12} {3e-12 5e-12 7e-12 9e-12 11e-12}]] routes]
+        lmap place {"bank1 cpf port" "bank1 cpf node" "bank2 cpf node"} {format %.1f [expr {[derive::route_path $plan $place]*1e12}]}
+    } -result {3.0 35.0 35.0}
 
     # Closed forms of the reference, Section II.B and II.C
 
@@ -372,6 +583,31 @@ namespace eval ::bitra_derive_test {
     test input-1.13 {a garbled wire load fails} -body {
         derive::read_wires [scratch [regsub -line {^xy3 .*$} [read_text [file join $cases wire_loads.txt]] "xy3 10,2"]]
     } -returnCodes error -match glob -result {*xy3 must be zero or a positive number of fF}
+
+    test input-1.14 {a design file without a route table fails and names it} -body {
+        derive::load_design [scratch [committed_design_without routes]]
+    } -returnCodes error -match glob -result {*missing parameter routes}
+
+    test input-1.15 {a missing route table fails} -body {
+        derive::read_routes [file join $cases no_such_routes.txt]
+    } -returnCodes error -match glob -result {route table *no_such_routes.txt is not readable}
+
+    # A route table line on metal6 at the kit's height
+    proc route_line {net from to matches} {
+        list $net $from $to metal6 10 2.0 [bitra::routes::plane_height metal6] $matches
+    }
+
+    test input-1.16 {a garbled route table line fails and names its line} -body {
+        derive::read_routes [scratch "# garbled length\n[route_line c2 c2 feed {}]\nc2 feed cpf metal6 1O 2.0 4.9 {}\n"]
+    } -returnCodes error -match regexp -result {line 3\M}
+
+    test input-1.17 {a device group that the filter does not hold fails and names its line} -body {
+        derive::read_routes [scratch "[route_line c2 c2 tap {{cap_cmim {w 2u l 2u} {c2 vss} 0 1}}]\n"]
+    } -returnCodes error -match glob -result {route table * line 1: the filter holds no cap_cmim on c2 and vss}
+
+    test input-1.18 {a group moved with the wrong count fails and names its line} -body {
+        derive::read_routes [scratch "# bit 3 has eight upper units\n[route_line c2 c2 tap {{cap_cmim {w 2.43u l 2.43u} {c2 xfilter_xbank1_x3} 0 4}}]\n"]
+    } -returnCodes error -match glob -result {route table * line 2: the filter holds 8 cap_cmim on c2 and xfilter_xbank1_x3, not 4}
 
     test input-1.10 {a garbled extraction allowance fails} -body {
         derive::load_design [scratch "[read_text [file join $cases design.tcl]]\nset extraction_ghz 0.6GHz\n"]
@@ -510,7 +746,8 @@ namespace eval ::bitra_derive_test {
     test review-1.4 {derive.tcl sizes the review design on 50 ohm ports, rejects it and writes nothing} -body {
         set design [scratch [join [list \
             "set zero_ghz 64" "set target_ghz 40" "set mid_ghz 40" "set c2 40e-15" "set l_ratio 3.984" "set c1 47.2e-15" \
-            "set w0 1e-6" "set branch_q_min 10" "set rh 1e15" [list set wire_loads [file join $cases wire_loads_none.txt]] "set inductor_q 15" "set inductor_q_ghz 40" \
+            "set w0 1e-6" "set branch_q_min 10" "set rh 1e15" [list set wire_loads [file join $cases wire_loads_none.txt]] \
+            [list set routes [file join $cases routes_none.txt]] "set inductor_q 15" "set inductor_q_ghz 40" \
             "set unit_scales {1.0 1.0 1.0 1.0}" "set extraction_ghz 0.0" "set min_lead_db 0.0" \
             [list set corners [list typ [list cap 1.0 res 1.0 ports_off [file join $cases ports_50ohm.txt] \
                 ports_on [file join $cases ports_50ohm.txt] switch [file join $cases switch_ideal.txt]]]]] \n]]

@@ -120,13 +120,57 @@ proc bitra::bench::deck_head {title} {
     set root [root]
     set lines [list "* $title" \
         ".include \"[env SIGNOFF_HEADER]\"" \
-        ".include \"[env SIGNOFF_NETLIST]\"" \
+        ".include \"[routed_netlist]\"" \
         ".include \"$root/circuits/bitra.spice\""]
     if {$target eq "core"} {
         lappend lines ".include \"$root/circuits/bias.spice\""
     } else {
         lappend lines ".include \"$root/circuits/ctrl_io.spice\""
     }
+    return $lines
+}
+
+# Routed netlist
+# The extraction holds capacitance only, so the drawn routes' series L and R
+# from the layout's route table go into signoff's netlist of bitra_core before
+# any deck includes it. The segments stay in routes for the bench logs.
+
+namespace eval bitra::bench {
+    variable routes {}
+}
+
+proc bitra::bench::route_table {} {
+    file join [root] build layout routes.txt
+}
+
+proc bitra::bench::routed_netlist {} {
+    variable routes
+    package require bitra::routes 1.0
+    set routed [file join [env SIGNOFF_DIR] routed.spice]
+    set routes [bitra::routes::route_netlist [env SIGNOFF_NETLIST] [route_table] $routed]
+    return $routed
+}
+
+# Log lines of the routes: every segment, and the sum of L on the filter's
+# path from Q2's collector through both fixed Cp to Q3's base, the path that
+# carries nearly all of the filter's current at code 0
+proc bitra::bench::route_log {} {
+    variable routes
+    set lines {}
+    foreach segment $routes {
+        dict with segment {
+            lappend lines [format "# route %-12s %-7s to %-7s %s %6.2f um x %5.2f um  L %6.2f pH  R %6.3f ohm" \
+                $net $from $to $layer $length $width [expr {$l * 1e12}] $r]
+        }
+    }
+    set path 0.0
+    foreach {net node} {c2 cpf p1 cpf p2 cpf b cpf} {
+        foreach segment [bitra::routes::path $routes $net $node] {
+            set path [expr {$path + [dict get $segment l]}]
+        }
+    }
+    lappend lines [format "# route sum on the filter's path at code 0, Q2's collector to Q3's base: %.2f pH" \
+        [expr {$path * 1e12}]]
     return $lines
 }
 

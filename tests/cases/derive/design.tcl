@@ -13,7 +13,7 @@ set mid_ghz 39.55
 # above L2 leaves most of the odd-mode capacitance to the banks, so Cp has the
 # range it needs; C1 sits just above the smallest cap_cmim. A large C2 keeps
 # L1 small, so larger units (and a wider range) still land code 8 near 40 GHz.
-set c2 65e-15
+set c2 75e-15
 set l_ratio 1.6
 set c1 2.2e-15
 
@@ -26,6 +26,9 @@ set rh 10e3
 
 # Wiring capacitance of the filter's nets, from the extracted core
 set wire_loads wire_loads.txt
+
+# Route table of the drawn core, written by the layout
+set routes routes.txt
 
 # Lumped inductors, Q rated at 40 GHz
 set inductor_q 15
@@ -41,13 +44,15 @@ set corners {
 }
 
 # Extraction allowance
-# The wiring of the drawn core is read back from its extraction (wire_loads),
-# so what is left is the part that the model does not hold: couplings between
-# bank nodes and the stages' own wiring. On the first extraction the centres
-# of the extracted core at typical lay 0.10 to 0.36 GHz above derive.tcl's
-# with the wiring read back, so the extracted centres may lie 0.4 GHz either
-# side of the model.
-set extraction_ghz 0.4
+# The wiring of the drawn core is read back from its extraction (wire_loads)
+# and its routes from the route table, so what is left is the part that the
+# model does not hold: couplings between bank nodes, the stages' own wiring
+# and routes. With the ground plane and the routes drawn, the extracted core
+# with its routes lay 0.07 GHz below to 0.34 GHz above derive.tcl's centres
+# over the codes at the four corners (higher codes further above), so the
+# extracted centres may lie 0.14 GHz above the model, give or take 0.25 GHz.
+set extraction_offset_ghz 0.14
+set extraction_ghz 0.25
 
 # A pick that leads a neighbour by less than this may swap with it in the
 # detector, so both codes must pass (about 0.1 mV on a 10 mV reading)

@@ -1,10 +1,30 @@
-# BITRA S-parameter figures: rejection at 64 GHz, Rollett K and |Delta|, every code, worse detector state
+# BITRA S-parameters from 1 to 110 GHz: rejection at 64 GHz, Rollett K and |Delta|, every code, worse detector state
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require bitra::bench 1.0
 
 set folder [bitra::bench::env SIGNOFF_DIR]
 
+# Sweeps
+# 219 points in 0.5 GHz steps from 1 to 110 GHz keep 64 GHz on the grid.
+# scripts/plot_curves.py reads the data files by these names.
+set lines [bitra::bench::deck_head "BITRA S-parameters from 1 to 110 GHz at every code, detector off and on"]
+lappend lines ".param code=8" {*}[bitra::bench::fixture] {*}[bitra::bench::code_sources] \
+    "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50" \
+    "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50" \
+    ".control" "set wr_singlescale" "set wr_vecnames"
+foreach det {0 1} {
+    lappend lines "alterparam det = $det"
+    for {set code 0} {$code < 16} {incr code} {
+        lappend lines "alterparam code = $code" "reset" "sp lin 219 1e9 110e9" \
+            "wrdata sparam_${det}_$code.data s_1_1 s_1_2 s_2_1 s_2_2" "destroy all"
+    }
+}
+lappend lines ".endc" ".end"
+bitra::bench::Write [file join $folder sparam.sp] [join $lines \n]
+bitra::bench::run [file join $folder sparam.sp] [file join $folder sparam.log]
+
+# Figures of one code and detector state
 proc state_figures {file} {
     set table [bitra::measure::read_table $file]
     set freqs {}
@@ -39,6 +59,7 @@ proc state_figures {file} {
     return $stability
 }
 
+# Worse of the two detector states, per code
 for {set code 0} {$code < 16} {incr code} {
     set states {}
     foreach det {0 1} name {off on} {

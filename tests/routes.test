@@ -1,0 +1,300 @@
+# Tests of lib/bitra/routes.tcl
+
+package require tcltest 2.5
+namespace eval ::bitra_routes_test {
+    namespace import ::tcltest::*
+
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cases [file join $root tests cases routes]
+    lappend ::auto_path [file join $root lib]
+    package require bitra::routes 1.0
+
+    proc case {name} {
+        variable cases
+        file join $cases $name
+    }
+
+    proc read_text {path} {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        return $text
+    }
+
+    # Relative difference of a value from its reference
+    proc off {value reference} {
+        expr {abs($value / $reference - 1.0)}
+    }
+
+    proc within {value reference tolerance} {
+        expr {[off $value $reference] <= $tolerance}
+    }
+
+    # Kit stack
+
+    test routes-stack-1 {plane heights from the top of Metal1, read from the kit's ITF} -body {
+        lmap layer {metal5 metal6 metal7} {format %.3f [bitra::routes::plane_height $layer]}
+    } -result {3.590 4.930 9.730}
+
+    test routes-stack-2 {TopMetal2 fills both oxTopMetal2 layers and the nitride lies on it} -body {
+        set layers [bitra::routes::stack]
+        list [dict get $layers TopMetal2 kind] [dict get $layers TopMetal2 bottom] \
+            [dict get $layers oxTopMetal2:2 top] [dict get $layers nitTop bottom] [dict get $layers nitTop er]
+    } -result {conductor 11.63 14.63 14.63 6.6}
+
+    test routes-stack-3 {a missing ITF file fails} -body {
+        bitra::routes::stack [case nokit.itf]
+    } -returnCodes error -match glob -result {ITF file *nokit.itf is not readable}
+
+    test routes-stack-4 {a garbled number in the ITF fails and names its line} -body {
+        bitra::routes::stack [case garbled.itf]
+    } -returnCodes error -match glob -result {*garbled.itf line 5: er=4,1 of ox5 is not a number}
+
+    test routes-stack-5 {a statement the reader does not know fails and names its line} -body {
+        bitra::routes::stack [case unknown.itf]
+    } -returnCodes error -match glob -result {*unknown.itf line 3: cannot parse "GLOBAL_TEMPERATURE 25.0"}
+
+    test routes-stack-6 {an unknown layer fails} -body {
+        bitra::routes::plane_height topmetal9
+    } -returnCodes error -match glob -result {unknown layer topmetal9 (known: metal1, *)}
+
+    # Known line
+    # TopMetal1 over the plane, worked by hand from the closed form on the
+    # kit's stack (h 4.93 um, t 2.0 um, oxide 4.1 up to 12.73 um, nitride 6.6
+    # up to 13.13 um, air above): at 3 um L' 416.37 nH/m, C' 105.23 pF/m,
+    # Z0 62.90 ohm, at 6 um L' 330.60 nH/m, C' 131.66 pF/m, Z0 50.11 ohm.
+
+    foreach {width inductance capacitance impedance} {
+        3.0 416.37e-9 105.23e-12 62.90
+        6.0 330.60e-9 131.66e-12 50.11
+    } {
+        test routes-line-$width "TopMetal1 $width um holds L', C' and Z0 to 1 %" -body {
+            set line [bitra::routes::per_length metal6 $width]
+            list [within [dict get $line l] $inductance 0.01] [within [dict get $line c] $capacitance 0.01] \
+                [within [dict get $line z0] $impedance 0.01]
+        } -result {1 1 1}
+    }
+
+    test routes-line-air {L' is Z0 in air over c, whatever the dielectric} -body {
+        set line [bitra::routes::per_length metal6 3.0]
+        set speed 299792458.0
+        within [dict get $line l] [expr {1.0 / ($speed * $speed * [dict get $line c0])}] 1e-9
+    } -result 1
+
+    test routes-line-plates {a wide strip in one oxide comes to the parallel-plate limit} -body {
+        set line [bitra::routes::per_length metal6 5000 [case homogeneous.itf]]
+        set epsilon0 8.8541878128e-12
+        set mu0 [expr {4e-7 * acos(-1)}]
+        set height [bitra::routes::plane_height metal6 [case homogeneous.itf]]
+        set plates [expr {4.1 * $epsilon0 * 5000 / $height}]
+        list [format %.3f $height] [format %.6f [dict get $line eps_eff]] \
+            [expr {[dict get $line c] > $plates}] [within [dict get $line c] $plates 0.01] \
+            [within [dict get $line l] [expr {$mu0 * $height / 5000}] 0.01]
+    } -result {5.000 4.100000 1 1 1}
+
+    test routes-line-width {a width that is not a positive number fails} -body {
+        bitra::routes::per_length metal6 -3
+    } -returnCodes error -result {route width -3 is not a positive number of um}
+
+    # Segments
+
+    proc lengths {} {
+        bitra::routes::segments [bitra::routes::read_table [case lengths.txt]]
+    }
+
+    test routes-segment-1 {twice the length gives twice the L and R} -body {
+        lassign [lengths] short long
+        list [format %.9f [expr {[dict get $long l] / [dict get $short l]}]] \
+            [format %.9f [expr {[dict get $long r] / [dict get $short r]}]]
+    } -result {2.000000000 2.000000000}
+
+    test routes-segment-2 {twice the width lowers L as the closed form does} -body {
+        lassign [lengths] short - wide
+        # L' at 6 um over L' at 3 um, from the hand-worked line above
+        within [expr {[dict get $wide l] / [dict get $short l]}] [expr {330.60 / 416.37}] 0.01
+    } -result 1
+
+    test routes-segment-3 {R is the sheet resistance times length over width} -body {
+        set entry [lindex [bitra::routes::segments [bitra::routes::read_table [case table.txt]]] 0]
+        # TopMetal1 0.018 ohm/sq, 20 um by 2.3 um
+        within [dict get $entry r] [expr {0.018 * 20 / 2.3}] 1e-6
+    } -result 1
+
+    test routes-segment-4 {the L of 10 um of TopMetal1 at 3 um is about 4.2 pH} -body {
+        format %.2f [expr {[dict get [lindex [lengths] 0] l] * 1e12}]
+    } -result 4.16
+
+    # Route table
+
+    test routes-table-1 {every line of a table becomes an entry with its line number} -body {
+        set entries [bitra::routes::read_table [case table.txt]]
+        list [llength $entries] [dict get [lindex $entries 2] from] [dict get [lindex $entries 2] line] \
+            [dict get [lindex $entries end] matches]
+    } -result {6 feed 5 {{cap_cmim {w 4.75u l 4.75u} {c2 p1} 1 1}}}
+
+    foreach {name file message} {
+        missing no_such_table.txt {route table *no_such_table.txt is not readable}
+        garbled garbled.txt {route table *garbled.txt line 3: expected 8 fields*}
+        field missing_field.txt {route table *missing_field.txt line 2: expected 8 fields*}
+        number bad_number.txt {route table *bad_number.txt line 2: length "1O" is not a positive number of um}
+        height bad_height.txt {route table *bad_height.txt line 3: height 3.59 um differs from the kit's metal6 at 4.930 um}
+        from unknown_from.txt {route table *unknown_from.txt line 2: c2 has no node fed on an earlier line}
+        to duplicate_to.txt {route table *duplicate_to.txt line 2: c2 already has a node feed (line 1)}
+        layer unknown_layer.txt {route table *unknown_layer.txt line 1: unknown layer "metal3"*}
+        group bad_group.txt {route table *bad_group.txt line 1: match group * is not {model params nets terminal count}}
+        count bad_count.txt {route table *bad_count.txt line 1: count "0" of group * is not a positive integer}
+        net other_net.txt {route table *other_net.txt line 1: terminal 1 of group * is on p1, not c2}
+        junction dangling.txt {route table *dangling.txt line 1: c2 feed has no devices and no line starts from it}
+    } {
+        test routes-table-$name "a table with a bad line fails and names it ($file)" -body {
+            bitra::routes::read_table [case $file]
+        } -returnCodes error -match glob -result $message
+    }
+
+    # Insertion
+
+    proc routed {{table table.txt}} {
+        bitra::routes::insert [read_text [case core.spice]] \
+            [bitra::routes::segments [bitra::routes::read_table [case $table]]]
+    }
+
+    proc device {text name} {
+        foreach line [split $text \n] {
+            if {[lindex $line 0] eq $name} {
+                return $line
+            }
+        }
+        return "no line $name"
+    }
+
+    test routes-insert-1 {the matched terminals move onto the new nodes} -body {
+        set text [routed]
+        lmap name {X38 X2 X3 X4 X5 Xstage1_xq2 X7} {device $text $name}
+    } -result [list \
+        {X38 vdd route_c2_r1 vss rppd l=1.56u w=1u} \
+        {X2 route_c2_cpf route_p1_cpf cap_cmim l=4.75u w=4.75u} \
+        {X3 route_c2_bit3 xfilter_xbank1_x3 cap_cmim l=2.43u w=2.43u} \
+        {X4 route_c2_bit3 xfilter_xbank1_x3 cap_cmim l=2.43u w=2.43u} \
+        {X5 route_c2_bit2 xfilter_xbank1_x2 cap_cmim l=2.47u w=2.47u} \
+        {Xstage1_xq2 c2 xstage1_q2b xstage1_c1 vss npn13g2 nx=6} \
+        {X7 p1 vss cap_cmim l=1.16u w=1.16u}]
+
+    test routes-insert-2 {each segment is an L and an R in series from FROM to TO} -body {
+        set text [routed]
+        set entries [bitra::routes::segments [bitra::routes::read_table [case table.txt]]]
+        set l [dict get [lindex $entries 4] l]
+        set r [dict get [lindex $entries 4] r]
+        set inductor [device $text Lroute_5]
+        set resistor [device $text Rroute_5]
+        list [lrange $inductor 0 2] [within [lindex $inductor 3] $l 1e-5] \
+            [lrange $resistor 0 2] [within [lindex $resistor 3] $r 1e-5] \
+            [lrange [device $text Lroute_2] 0 2] [lrange [device $text Lroute_3] 0 2] \
+            [lrange [device $text Lroute_6] 0 2]
+    } -result {{Lroute_5 route_c2_bit3 route_c2_bit2_mid} 1 {Rroute_5 route_c2_bit2_mid route_c2_bit2} 1 {Lroute_2 c2 route_c2_feed_mid} {Lroute_3 route_c2_feed route_c2_cpf_mid} {Lroute_6 p1 route_p1_cpf_mid}}
+
+    test routes-insert-3 {wiring capacitors stay, and the segments sit inside the subckt} -body {
+        set lines [split [routed] \n]
+        list [device [join $lines \n] Cw1] [device [join $lines \n] Cw2] \
+            [expr {[lsearch $lines Rroute_6*] < [lsearch $lines {.ends bitra_core}]}] \
+            [expr {[lsearch $lines Lroute_1*] > [lsearch $lines {.subckt bitra_core*}]}]
+    } -result {{Cw1 c2 vss 4.1e-15} {Cw2 c2 p1 5.2704e-16} 1 1}
+
+    test routes-insert-4 {a group that matches fewer devices than its count fails} -body {
+        routed miscount.txt
+    } -returnCodes error -match glob -result {route entry c2 c2 -> bit3 (table line 2): group {cap_cmim {w 2.43u l 2.43u} {c2 xfilter_xbank1_x3}} matches 2 devices, not 1}
+
+    test routes-insert-5 {a terminal on another net fails} -body {
+        set entry [dict create net c2 from c2 to cpf layer metal6 length 5 width 3.0 height 4.93 line 1 \
+            matches {{cap_cmim {w 4.75u l 4.75u} {c2 p1} 1 1}}]
+        bitra::routes::insert [read_text [case core.spice]] [list $entry]
+    } -returnCodes error -match glob -result {route entry c2 c2 -> cpf (table line 1): terminal 1 of X2 is on p1, not c2}
+
+    test routes-insert-6 {a second entry that moves a moved terminal fails} -body {
+        routed twice.txt
+    } -returnCodes error -match glob -result {route entry c2 c2 -> cpf2 (table line 3): terminal 0 of X2 is on route_c2_cpf, not c2}
+
+    test routes-insert-7 {a netlist without the subckt fails} -body {
+        bitra::routes::insert [read_text [case no_subckt.spice]] [bitra::routes::read_table [case table.txt]]
+    } -returnCodes error -result {the netlist holds no subckt bitra_core with its .ends}
+
+    test routes-insert-8 {a device line that cannot be parsed fails and names its line} -body {
+        bitra::routes::insert [read_text [case bad_device.spice]] [bitra::routes::read_table [case table.txt]]
+    } -returnCodes error -result {netlist line 4: cannot parse device X9, it has no nets and model}
+
+    test routes-insert-9 {route_netlist writes the routed netlist and returns the segments} -body {
+        set out [file join [temporaryDirectory] routed.spice]
+        set segments [bitra::routes::route_netlist [case core.spice] [case table.txt] $out]
+        set text [read_text $out]
+        file delete $out
+        list [llength $segments] [dict exists [lindex $segments 0] l] [device $text X38] \
+            [string equal $text [routed]]
+    } -result {6 1 {X38 vdd route_c2_r1 vss rppd l=1.56u w=1u} 1}
+
+    test routes-path-1 {the path from the net's own node runs out to the far node in order} -body {
+        set entries [bitra::routes::read_table [case table.txt]]
+        lmap entry [bitra::routes::path $entries c2 bit2] {dict get $entry to}
+    } -result {feed bit3 bit2}
+
+    test routes-path-2 {a node the net does not have fails} -body {
+        bitra::routes::path [bitra::routes::read_table [case table.txt]] p1 bit2
+    } -returnCodes error -result {route of p1 has no node bit2}
+
+    # Magic's extraction of a drawn strip
+    # Magic gives the part of a TopMetal1 line's fringe field that lands
+    # beyond its side halo (8 um) to the substrate node, although the plane
+    # lies there, so the strip's capacitance is its coupling to vss and to the
+    # substrate together. The difference of the 200 um and 100 um strips
+    # leaves out the end fringes.
+
+    proc magic_strip {} {
+        variable root
+        set magic [auto_execok magic]
+        if {$magic eq ""} {
+            error "magic is not on PATH"
+        }
+        set folder [file join [temporaryDirectory] routes_magic]
+        file delete -force $folder
+        file mkdir $folder
+        set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+        set here [pwd]
+        cd $folder
+        try {
+            exec {*}$magic -dnull -noconsole -rcfile $rc [case magic_strip.tcl] < /dev/null > magic.log 2>@1
+        } finally {
+            cd $here
+        }
+        set spice [file join $folder strip.spice]
+        if {![file readable $spice]} {
+            error "Magic wrote no strip.spice, see [file join $folder magic.log]"
+        }
+        set totals [dict create short 0.0 long 0.0]
+        foreach line [split [read_text $spice] \n] {
+            if {![string match -nocase c* $line]} {
+                continue
+            }
+            lassign $line - first second value
+            foreach strip {short long} {
+                if {$strip in [list $first $second]} {
+                    dict set totals $strip [expr {[dict get $totals $strip] + [bitra::routes::SpiceNumber $value]}]
+                }
+            }
+        }
+        if {[dict get $totals short] <= 0 || [dict get $totals long] <= 0} {
+            error "no capacitance of the strips in $spice"
+        }
+        file delete -force $folder
+        expr {([dict get $totals long] - [dict get $totals short]) / 100e-6}
+    }
+
+    test routes-magic-1 {the closed form's C' of TopMetal1 at 3 um is within 20 % of Magic's} -body {
+        set extracted [magic_strip]
+        set closed [dict get [bitra::routes::per_length metal6 3.0] c]
+        if {![within $closed $extracted 0.2]} {
+            error [format "closed form %.1f pF/m, Magic %.1f pF/m" [expr {$closed * 1e12}] [expr {$extracted * 1e12}]]
+        }
+        return ok
+    } -result ok
+
+    cleanupTests
+}
+namespace delete ::bitra_routes_test

@@ -90,19 +90,25 @@ datasheet's Trim procedure section.
 ## Running it
 
 The main job, the production trim at the typical corner on the extracted core
-(about 5 minutes on 8 cores, its five transients side by side):
+with its routes (about 5 minutes on 8 cores, its five transients side by
+side, after about 15 s of drawing the core on a fresh clone):
 
     make tester
 
 The tests (Tcl tcltest: the measurement package, the model's element
 extraction, the ngspice runner, the filter sizing, the chain against the
-sizing at every corner, the wire-load reader, the bias headroom and the
-mirror's iref step, the controller in Icarus and in ngspice, the logic and
-flow readers, the datasheet's table generator, and the table reader of the
-curve plotter, whose Python unittest cases tests/plot_curves.test runs one by
-one):
+sizing at every corner, the wire-load reader, the route arithmetic and its
+insertion, the closed form against Magic's extraction of one strip and
+against the Palace field solver, the README's two commands on a copy of the
+tree, the bias headroom and the mirror's iref step, the controller in Icarus
+and in ngspice, the logic and flow readers, the datasheet's table generator,
+and the table reader of the curve plotter, whose Python unittest cases
+tests/plot_curves.test runs one by one):
 
     make test
+
+`make test` first builds the RTL and a Python venv in build/venv with Palace
+and gmsh from the package registry (the palace-solver and gmsh wheels).
 
 Two of them are listed misses in tests/known_misses.txt: the mirror's falling
 iref step at slow_cold and fast_cold overshoots by 62 to 63 % of the step
@@ -227,7 +233,9 @@ It also needs ngspice 45 with d_cosim and Icarus's ivlng, Icarus Verilog 13,
 OpenVAF, Tcl 8.6 with tcllib, Python 3.11 (for the datasheet tables and the
 plotter's tests), GNU make, /usr/bin/time and the IHP SG13G2 kit under
 $PDK_ROOT, and for the controller the OpenROAD flow scripts (ORFS) under
-$FLOW_HOME with their OpenROAD, Yosys and KLayout. `make plots` also needs
+$FLOW_HOME with their OpenROAD, Yosys and KLayout. The route tests need
+python3-venv and the package registry, from which `make venv` installs the
+Palace field solver (palace-solver) and gmsh. `make plots` also needs
 matplotlib (scripts/requirements-plots.txt).
 
 ## Layout of the repository
@@ -238,11 +246,11 @@ matplotlib (scripts/requirements-plots.txt).
 | rtl/ | bitra_ctrl.sv, the trim controller, and its d_cosim wrapper |
 | flow/ | the controller's ORFS configuration, its SDC, the flow's hooks and run script, and the slack query |
 | model/ | bitra.va, the Verilog-A model |
-| scripts/ | derive.tcl, which sizes the filter on the exact network, wire_loads.tcl, which reads the filter's wiring from the extracted core, plot_curves.py, which draws the datasheet curves, and results_table.py, which writes the datasheet's tables from a signoff run |
+| scripts/ | derive.tcl, which sizes the filter on the exact network, wire_loads.tcl, which reads the filter's wiring from the extracted core, palace_line.py, which solves one route's cross-section in Palace for the tests, plot_curves.py, which draws the datasheet curves, and results_table.py, which writes the datasheet's tables from a signoff run |
 | benches/ | the signoff benches (search, tester, sparam, power, model, logic, flow, and core for the drawn core), the logic testbenches, the curve benches and their configuration, the port-table run for derive.tcl and the detector's own testbench |
-| lib/bitra/ | Tcl packages: measurement arithmetic, bench helpers, controller stimulus, nodal solver |
+| lib/bitra/ | Tcl packages: measurement arithmetic, bench helpers, controller stimulus, nodal solver, route arithmetic and insertion |
 | tests/ | tcltest files; inputs written here are in tests/cases/, and the planted faults in tests/faults/ |
-| layout/ | the Magic Tcl of the drawn core, one file a block, and the KLayout steps for the npn13G2 cells, the resistor layers and the picture |
+| layout/ | the Magic Tcl of the drawn core, one file a block, which also writes the route table, and the KLayout steps for the npn13G2 cells, the resistor layers and the picture |
 | signoff/ | the configuration, the locked limits (copied unchanged) and the open items |
 | doc/ | the datasheet with its tables and curves, the design review table, the design failures met and the layout pictures |
 
@@ -253,49 +261,102 @@ tests/cases/derive/design.tcl. derive.tcl sizes on the exact network of the
 reference "Miniaturized Resonator and Bandpass Filter for Silicon-Based
 Monolithic Microwave and Millimeter-Wave Integrated Circuits" (Section II,
 Fig. 3 and eq. (6) for the zero, eq. (19) for the first guess). It works from
-three sets of tables in tests/cases/derive, each written by its generator:
+four sets of tables in tests/cases/derive, each written by its generator:
 
 | Tables | Generator | Content |
 |---|---|---|
 | ports_CORNER_off.txt, ports_CORNER_on.txt | `make ports` (benches/ports.tcl) | stage 1 and stage 2 port admittances and gains at each corner, stage 2 with the detector off and on |
 | switch_CORNER.txt | `make ports` | the pi model of each bank bit's switch, off, at 1.08 V and at the corner's vdig |
 | wire_loads.txt | `make wire-loads` (scripts/wire_loads.tcl, after `make layout`) | the extracted wiring of the filter's nets, the banks' inner nodes and the couplings across each switch |
+| routes.txt | `make routes` (layout/bitra_core.tcl, a copy of the layout's route table) | every drawn RF route, of which derive.tcl puts those on the filter's nets into its network as series L and R, the bank buses as ladders |
 
 The design is accepted only if, at every corner, the code with the largest
 S21 at 40 GHz (detector on) is the code centred nearest 40 GHz (detector
 off), within codes 2 to 13 and within 0.45 GHz. A neighbour within 0.05 dB of
 the pick may swap with it in the detector, so it must pass as well. The
-extracted core may sit up to 0.4 GHz either side of the model (the allowance
-and its basis are in the design file), and the picks that this admits must
-lie within codes 2 to 13 too. No step may exceed 0.5 GHz, the codes must span
-1.25 times the mid-code spread over the corners plus the allowance, and the
-spare codes must balance within one code. The layout reads its sizes from
-filter_values.spice, so a resize redraws the core, and `make all` checks that
-the port tables, the filter values and the wire loads all match what their
-generators give now.
+extracted core with its routes sits 0.14 GHz above the model, give or take an
+allowance of 0.25 GHz (the basis is in the design file: over the codes and
+corners it lay 0.07 GHz below to 0.34 GHz above), and the picks that this
+admits must lie within codes 2 to 13 too. No step may exceed 0.5 GHz, the
+codes must span 1.25 times the mid-code spread over the corners plus the
+allowance, and the spare codes must balance within one code. The routes
+inside the stages and at the output are not in derive.tcl's network and are
+left to the allowance.
+
+The layout reads its sizes from filter_values.spice and derive.tcl reads the
+layout's routes and wiring, so a resize is repeated until neither changes
+(`make filter`, `make layout routes wire-loads`, and again). `make all`
+checks that the port tables, the filter values, the wire loads and the route
+table all match what their generators give now. With the routes counted, C2
+went from 65 to 75 fF, which gives the codes the span that the corners and
+the allowance need.
 
 ## Core layout
 
 `make layout` draws bitra_core in Magic from the kit's generators and writes
-build/layout/bitra_core.gds. The npn13G2 cells come from the kit's KLayout
-PCell, and a KLayout step adds the EXTBlock and nSD layers that Magic leaves
-out of its poly resistors. The blocks stand in a row from rf_in to rf_out
-(stage 1, filter, stage 2, and the detector beside rf_out), each level with
-its neighbour's RF port, and the cap sides of the filter are read from
-circuits/filter_values.spice at run time. vdd and vcas run on TopMetal1 rails
-above the row and vss on one below it, with TopMetal2 drops to each block.
-The lumped inductors are not drawn. Their ends are labelled ports of the core.
-`make layout-png` renders doc/bitra_core_layout.png from the GDS.
+build/layout/bitra_core.gds and its route table, build/layout/routes.txt. The
+npn13G2 cells come from the kit's KLayout PCell, and a KLayout step adds the
+EXTBlock and nSD layers that Magic leaves out of its poly resistors. The cap
+sides of the filter are read from circuits/filter_values.spice at run time.
+The lumped inductors are not drawn, and each one's two ends are labelled
+ports of the core right on the device terminals they serve, so an inductor's
+value counts everything from its pins outwards. `make layout-png` renders
+doc/bitra_core_layout.png from the GDS.
 
     signoff run signoff/bitra_core.toml --only drc,lvs,pex
 
-At 40 GHz every fF of wiring on the RF nodes moves the passband, so we keep an
-eye on it. After `signoff extract signoff/bitra_core.toml bitra_core`,
-`make wire-report` prints the extracted capacitance of each RF net to vss and
-to every other net above 1 fF. In the filter, each bank's units on the
-resonator side share one metal5 plate that stands on a short bus, and C1 and
-C2 sit level with that bus, so p1 and p2 are short metal6 straps. Most of what
-is left on p1 and p2 is the fringe of the unit bottom plates themselves.
+At 40 GHz a route is an inductor as large as the design's own (a 3 um
+TopMetal1 line over a Metal1 plane has 0.42 nH/mm), so the floor plan is
+built around a short RF path. The filter lies along the bottom, with each
+bank's fixed Cp hanging from its upper bus at the resonator end. Stage 1
+stands upside down over bank 1, so that Q2's collector sits over that bus's
+feed, and stage 2 stands over bank 2 with Q3's base over its feed. The
+detector sits over stage 2 with its tap over the output match. Each cascode
+base decoupling and the stage 2 emitter bypass stand beside their
+transistors. Every RF line runs on TopMetal1 over a Metal1 ground plane tied
+to vss, and the banks' lower buses run on Metal5 over the plane. vdd and vcas
+run on TopMetal1 rails above the blocks and vss on rails above and below,
+joined by a TopMetal2 strap, with TopMetal2 drops to each block.
+
+The layout writes the route table as it draws: one line a segment, with the
+net, its two ends, the layer, length, width and height over the plane, and
+the devices at its far end, each named by its model, size and terminal nets
+with the number that must match. A bank bus is a ladder, one segment between
+neighbouring taps, so the code dependence of the bus inductance is in the
+netlist. lib/bitra/routes.tcl turns each segment into a series L from the
+microstrip closed form of Hammerstad and Jensen, "Accurate Models for
+Microstrip Computer-Aided Design", on the layer stack of the kit's ITF file,
+and a series R from the layer's sheet resistance. Every RF bench (search,
+tester, sparam, model and core, and the curve benches) inserts these into the
+extracted netlist that signoff supplies before any deck includes it, and a
+device count or a terminal net that differs from the table stops the bench.
+The power bench is a DC figure and takes the netlist as it is. The insertion
+stands in for an extraction with inductance, which signoff cannot give (see
+signoff/pending).
+
+| Route figure | Value |
+|---|---|
+| Sum on the filter's path at code 0, Q2's collector through both fixed Cp to Q3's base | 27.1 pH, against a budget of 40 pH |
+| Mid-code centre at typ on the extracted core, with the routes against without | 39.83 GHz against 41.34 GHz, so -1.51 GHz |
+| The same in derive.tcl's network | 39.50 GHz against 41.17 GHz, so -1.67 GHz |
+| Closed form against Palace, C' and L' of every layer and width in the table | within 1.4 % and 0.4 % |
+| Closed form against Magic's extraction of a 3 um TopMetal1 strip over a plane | 105.2 against 105.3 pF/m |
+
+The first two figures come from the search bench at typ, the first from its
+log and the second by running its deck once more by hand on signoff's
+netlist without the routes. The derive.tcl figure is from its report, and the
+solver and Magic figures from tests/palace.test and tests/routes.test. If
+every route were 30 % off at once, the mid-code centre would move by about
+30 % of the 1.51 GHz that the routes move it, about 0.45 GHz, or one and a
+half codes of the spare codes at each end. The closed form and the field
+solver agree to about 1 % on the lines' cross-sections, but the via stacks
+and the ends of each line are counted only as added length, and no
+measurement checks them.
+
+At 40 GHz every fF of wiring on the RF nodes moves the passband as well.
+After `signoff extract signoff/bitra_core.toml bitra_core`, `make
+wire-report` prints the extracted capacitance of each RF net to vss and to
+every other net above 1 fF.
 
 ## Controller flow
 
