@@ -16,13 +16,15 @@ import re
 import sys
 import tomllib
 
-# Where each row's figure comes from
+# Where each row's figure comes from. The RF benches insert the drawn
+# routes into the extracted core; the power bench takes it as it is.
 SOURCES = {
-    "model": "model against extracted core",
+    "model": "model against extracted core with routes",
     "logic": "RTL in Icarus",
     "flow": "routed controller",
+    "power": "extracted core",
 }
-TRANSISTORS = "extracted core"
+TRANSISTORS = "extracted core with routes"
 
 
 def fail(message):

@@ -53,7 +53,9 @@ proc bitra::tester::link_rtl {folder} {
 
 # One transient of the whole macro with the controller writing the code,
 # started in the background; its table holds det = det_p - det_n and the
-# vectors asked for
+# vectors asked for. KLU solves the transient about a third faster than the
+# default sparse solver and reads the same to a few nV; the noise runs keep
+# the default solver, which KLU would break.
 proc bitra::tester::transient {folder name code reltol {vectors {v(rf_out)}}} {
     variable emf
     variable freq
@@ -66,7 +68,7 @@ proc bitra::tester::transient {folder name code reltol {vectors {v(rf_out)}}} {
         "vtone tone 0 dc 0 sin(0 $emf $freq $tone_start 0 0)" \
         "rtone tone rf_in 50" \
         "rload rf_out 0 50" \
-        ".options reltol=$reltol method=trap" \
+        ".options reltol=$reltol method=trap klu" \
         ".control" "save $vectors v(det_p) v(det_n)" \
         "tran 50p [expr {$tone_start + $window}]" \
         "set wr_singlescale" "set wr_vecnames" \
