@@ -64,7 +64,7 @@ proc bitra_layout::draw_stage2 {values} {
     set drop [via metal2 metal6 41.2 [expr {$ey1 + 0.145}] 42.1 [expr {$ey2 - 0.13}]]
     wire metal6 39.0 [expr {[lindex $drop 1] - 0.4}] 42.5 [expr {[lindex $drop 3] + 0.4}]
     set bypass [cap_cmim xce3 -1.0 0 40 40]
-    route xstage2_e3 xstage2_e3 ce3 metal6 [expr {($ex1 - 41.65) + [stack metal2 metal6] + 2.0}] 1.8 \
+    route xstage2_e3 xstage2_e3 ce3 metal6 [expr {($ex1 - 41.65) + [stack metal2 metal6] + 2.0}] 2.0 \
         {{cap_cmim {w 40u l 40u} {xstage2_e3 vss} 0 1}}
 
     # emitter DC drop above the bypass
@@ -103,7 +103,9 @@ proc bitra_layout::draw_stage2 {values} {
     set stopper [rppd xrbs 59.2 [expr {$base_y + 0.9}] 2 0.5]
     lassign [dict get $stopper r2] layer sx1 sy1 sx2 sy2
     wire metal2 $sx1 [expr {$base_y - 0.45}] $sx2 $sy2
-    route xstage2_q4b xstage2_q4b rbs metal6 [expr {($sx1 + $sx2) / 2.0 - $bx2 + 1.0}] 1.0 \
+    # The jog to the stopper runs on Metal1 and Metal2 and is counted as
+    # TopMetal1 of the smallest width, like the device-end jogs of the other routes.
+    route xstage2_q4b xstage2_q4b rbs metal6 [expr {($sx1 + $sx2) / 2.0 - $bx2 + 1.0}] 1.64 \
         {{rppd {w 2u l 0.5u} {xstage2_q4d xstage2_q4b vss} 1 1}}
     lassign [dict get $stopper r1] layer sx1 sy1 sx2 sy2
     via metal2 metal6 [expr {$sx1 + 0.2}] $sy1 [expr {$sx1 + 1.1}] [expr {$sy1 + 0.9}]
