@@ -53,9 +53,10 @@ proc bitra::tester::link_rtl {folder} {
 
 # One transient of the whole macro with the controller writing the code,
 # started in the background; its table holds det = det_p - det_n and the
-# vectors asked for. KLU solves the transient about a third faster than the
-# default sparse solver and reads the same to a few nV; the noise runs keep
-# the default solver, which KLU would break.
+# vectors asked for. The default sparse solver stays: KLU ran a third faster
+# and read the same to a few nV, but its operating point failed on the
+# detector's dummy HBTs, which carry no current, at slow_hot and on one
+# mismatch sample.
 proc bitra::tester::transient {folder name code reltol {vectors {v(rf_out)}}} {
     variable emf
     variable freq
@@ -68,7 +69,7 @@ proc bitra::tester::transient {folder name code reltol {vectors {v(rf_out)}}} {
         "vtone tone 0 dc 0 sin(0 $emf $freq $tone_start 0 0)" \
         "rtone tone rf_in 50" \
         "rload rf_out 0 50" \
-        ".options reltol=$reltol method=trap klu" \
+        ".options reltol=$reltol method=trap" \
         ".control" "save $vectors v(det_p) v(det_n)" \
         "tran 50p [expr {$tone_start + $window}]" \
         "set wr_singlescale" "set wr_vecnames" \
