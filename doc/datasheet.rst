@@ -302,24 +302,24 @@ high.
 Curves
 ------
 
-Each curve is drawn by a make target from its own run on the extracted core at
-the typical corner, and the caption names the run.
+Each curve is drawn by a make target from its own run on the extracted core
+with its routes at the typical corner, and the caption names the run.
 
 .. figure:: s21_codes.png
 
    S21 from 1 to 110 GHz at every code, detector off (`make plots`, sparam
-   bench at typ, extracted core).
+   bench at typ, extracted core with routes).
 
 .. figure:: noise_figure.png
 
    Noise figure from 35 to 45 GHz at the trimmed code (`make plots`,
-   noise_curve bench at typ, extracted core).
+   noise_curve bench at typ, extracted core with routes).
 
 .. figure:: detector_codes.png
 
    Detector reading against code for a -30 dBm tone at 40 GHz, read 60 ns
    after each write (`make plots`, detector_curve bench at typ, extracted
-   core).
+   core with routes).
 
 .. figure:: bitra_core_layout.png
 
@@ -339,15 +339,15 @@ match, the two stages (base admittance, transconductance with its excess
 phase, tanh compression of the collector current at the stage's bias
 current, shot and thermal noise), the two tanks and the resonator with its
 Cp banks, all as ddt elements on charges and fluxes. The model bench derives
-every element value at each corner from AC runs of the extracted core split
-at its pins and writes the model card into its run folder (the .model line
+every element value at each corner from AC runs of the extracted core with
+its routes, split at its pins, and writes the model card into its run folder (the .model line
 of model_sweep.sp). The elements are exact at the trimmed centre and drift
 from the transistors away from it, so the model serves the band around
 40 GHz and the two-tone tests. Its rejection at 64 GHz and its far-out S21
 are only indicative, and the sparam bench gives those figures on the
 transistors.
 
-The model's input IIP3 is -22.2 to -13.6 dBm over the corners, below the
+The model's input IIP3 is -22.9 to -14.3 dBm over the corners, below the
 -12 dBm stretch row of the specification. Each stage's tanh limit sits at its
 bias current, the class-A limit of its collector current, and stage 2 sets
 the intercept.

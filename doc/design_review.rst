@@ -86,8 +86,9 @@ fix now. Where a cover is not built yet, the row says so.
        zero and free steps, the tone starts by a SIN delay after det_en, and
        only a 2.5 ns window is finely stepped.
      - The tester bench; .ci/run prints the tester's CPU time at slow_cold
-       and the run time of the whole CI (906 s and 1490 s in the CI run of
-       revision 62dd72d).
+       and the run time of the whole CI (1360 s and 1966 s in the CI run of
+       revision 5351acc, with the routes counted, over the 30 minutes that CI
+       aims at).
    * - 7
      - With one switch node's rhigh removed, the node still sits at 0 V
        through the off channel, the AC benches barely move and the planned
@@ -146,8 +147,9 @@ finding, and no requirement was eased.
        prints the worse value. benches/ports.tcl writes stage 2's tables in
        both states, and derive.tcl picks on the detector-on gains.
      - The search, tester and sparam benches at every corner. The search log
-       prints how far the state moves the picked code's centre (1 to 2 MHz
-       on the extracted core in the CI run of revision 62dd72d).
+       prints how far the state moves the picked code's centre (0 to 2 MHz
+       on the extracted core with its routes in the CI run of revision
+       5351acc).
    * - 10
      - At typical a reading fell by about 7 uV/ns through the read window,
        four times the slow_hot margin over the 5 ns average.
@@ -209,8 +211,8 @@ finding, and no requirement was eased.
        the band. The resolution is the change of the lead over the nearer
        neighbour when both codes are run again at half the time step.
      - measure-confirm-27 to measure-confirm-31; the tester at every corner
-       (leads settled within 2.7 uV, resolution 1.0 to 5.7 uV in the CI run
-       of revision 62dd72d).
+       (leads settled within 3.3 uV, resolution 1.0 to 4.9 uV in the CI run
+       of revision 5351acc).
    * - 17
      - The MSB step was about one LSB heavier than binary, and widening the
        bank by scaling would push it past 0.5 GHz.

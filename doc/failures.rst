@@ -248,3 +248,17 @@ Lines that met a narrower pad or a via stack of another width left notches
 below the TopMetal1 and TopMetal2 spacing (TM1.b, TM2.b); each line now
 takes its pad's width, and the vdd and vcas pads of stage 1 stand 3 um
 apart.
+
+Routes made the tester slower than CI's aim
+-------------------------------------------
+With the routes inserted, each tester transient took about a quarter more CPU
+time (151 s against 121 s for one slow_cold transient run by hand, three at a
+time), because the 35 segments add about 70 nodes to the matrix. The
+inductance itself costs nothing: with every route L set near zero the run
+took as long (158 s). The whole CI run took 1966 s
+against the 1800 s it aims at. The KLU solver ran the transients a third
+faster and read the same to a few nV, but its operating point failed on the
+detector's dummy HBTs, which carry no current: dynamic gmin stepping failed
+at slow_hot and on one mismatch sample, and with classic gmin stepping it
+fell through to source stepping. The tester stays on the default solver,
+and this is not fixed.

@@ -136,7 +136,13 @@ def run_facts(folder):
         text = handle.read()
     if not re.search(r"^\*\s*bitra_core, extracted\b", text, re.MULTILINE):
         raise TableError(f"{cells} does not hold the extracted bitra_core")
-    return {"bench": bench, "corner": corner, "netlist": "extracted layout"}
+    netlist = "extracted layout"
+    routed = os.path.join(folder, "routed.spice")
+    if os.path.isfile(routed):
+        with open(routed, encoding="ascii", errors="replace") as handle:
+            if re.search(r"^Lroute_\d+ ", handle.read(), re.MULTILINE):
+                netlist = "extracted layout with routes"
+    return {"bench": bench, "corner": corner, "netlist": netlist}
 
 
 def check_table_run(table, facts):

@@ -42,6 +42,10 @@ namespace eval ::bitra_plot_curves_test {
         Case test_schematic_run_refused
     } -result passed
 
+    test plot-curves-7 {a run with the routes inserted says so in its title} -body {
+        Case test_routes_named
+    } -result passed
+
     cleanupTests
 }
 namespace delete ::bitra_plot_curves_test

@@ -108,6 +108,14 @@ class TableReader(unittest.TestCase):
         self.assertEqual(status, 1)
         self.assertEqual(os.listdir(self.folder.name), ["spec"])
 
+    def test_routes_named(self):
+        run = os.path.join(self.folder.name, "spec", "sparam", "typ")
+        os.makedirs(run)
+        self.write(os.path.join(run, "cells.spice"), "* The cells\n* bitra_core, extracted by Magic\n")
+        self.assertEqual(plot_curves.run_facts(run)["netlist"], "extracted layout")
+        self.write(os.path.join(run, "routed.spice"), "* bitra_core, extracted by Magic\nLroute_1 c2 route_c2_cpf_mid 1.2e-12\n")
+        self.assertEqual(plot_curves.run_facts(run)["netlist"], "extracted layout with routes")
+
     def test_schematic_run_refused(self):
         run = os.path.join(self.folder.name, "spec", "sparam", "typ")
         os.makedirs(run)

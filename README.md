@@ -25,57 +25,61 @@ The datasheet (doc/datasheet.rst) holds the design, the ports, the operating
 conditions, the trim procedure, every row of the specification with its
 typical and worst figure, and the curves. Its tables are written by
 scripts/results_table.py from the figures of a signoff run. The figures here
-and there are from the CI run of revision 62dd72d (`bash .ci/run` on a clean
-clone, empty HOME, 8 cores). Every transistor figure comes from the
-extracted core (bitra_core drawn in layout/, extracted by signoff with
-capacitance only) with the schematic bias, the controller's kit buffers and
-the lumped inductors, at the four corners of signoff/bitra.limits.toml and on
-the fixed mismatch seeds.
+and there are from the CI run of revision 5351acc (`bash .ci/run` on a clean
+clone, empty HOME, 8 cores). Every RF figure comes from the extracted core
+(bitra_core drawn in layout/, extracted by signoff with capacitance only)
+with the drawn routes' series L and R inserted, the schematic bias, the
+controller's kit buffers and the lumped inductors, at the four corners of
+signoff/bitra.limits.toml and on the fixed mismatch seeds. The supply power
+comes from the extracted core as it is, since the routes carry no DC drop
+worth counting.
 
 | Row | Limit | Worst figure | Where | Status, from |
 |---|---|---|---|---|
-| Gain at the picked code, whole circuit in transient (function_typ) | >= 12 dB | 24.57 dB | typ | met, extracted |
-| Same, every corner (function) | >= 12 dB | 19.11 dB | slow_hot | met, extracted |
-| S21 at the trimmed centre | >= 12 dB | 19.17 dB | slow_hot | met, extracted |
-| Same, core alone (core_s21_centre, signoff/bitra_core.toml) | >= 12 dB | 19.17 dB | slow_hot | met, extracted |
-| Noise figure at 40 GHz, from .noise | <= 6 dB (stretch 5) | 4.59 dB | slow_hot | met, stretch met, extracted |
-| S11, 39 to 41 GHz | <= -8 dB | -12.39 dB | fast_cold | met, extracted |
-| Rejection at 64 GHz, every code, detector off and on | >= 25 dB | 43.78 dB | fast_cold | met, extracted |
-| Rollett K, 1 to 110 GHz, every code, both detector states | > 1 | 632 | slow_cold | met, extracted |
-| abs(Delta), 1 to 110 GHz, every code, both detector states | < 1 | 0.956 | fast_cold | met, extracted |
-| Trimmed centre from 40 GHz | <= 0.6 GHz | 0.27 GHz | typ | met, extracted |
-| Same, 10 mismatch samples | <= 0.6 GHz | 0.37 GHz | typ sample 5 | met, extracted |
-| Detector confirms the pick (trim_confirm) | 1 | 1 | every corner | met, extracted |
-| Same, 5 mismatch samples | 1 | 1 | every sample | met, extracted |
-| Untrimmed centre at code 8 (reported) | | 38.36 to 41.31 GHz | slow_hot, fast_cold | reported, extracted |
+| Gain at the picked code, whole circuit in transient (function_typ) | >= 12 dB | 25.45 dB | typ | met, extracted with routes |
+| Same, every corner (function) | >= 12 dB | 19.51 dB | slow_hot | met, extracted with routes |
+| S21 at the trimmed centre | >= 12 dB | 19.60 dB | slow_hot | met, extracted with routes |
+| Same, core alone (core_s21_centre, signoff/bitra_core.toml) | >= 12 dB | 19.60 dB | slow_hot | met, extracted with routes |
+| Noise figure at 40 GHz, from .noise | <= 6 dB (stretch 5) | 4.58 dB | slow_hot | met, stretch met, extracted with routes |
+| S11, 39 to 41 GHz | <= -8 dB | -10.98 dB | fast_cold | met, extracted with routes |
+| Rejection at 64 GHz, every code, detector off and on | >= 25 dB | 42.36 dB | slow_cold | met, extracted with routes |
+| Rollett K, 1 to 110 GHz, every code, both detector states | > 1 | 56.1 | fast_cold | met, extracted with routes |
+| abs(Delta), 1 to 110 GHz, every code, both detector states | < 1 | 0.954 | fast_cold | met, extracted with routes |
+| Trimmed centre from 40 GHz | <= 0.6 GHz | 0.17 GHz | typ | met, extracted with routes |
+| Same, 10 mismatch samples | <= 0.6 GHz | 0.29 GHz | typ sample 6 | met, extracted with routes |
+| Detector confirms the pick (trim_confirm) | 1 | 1 | every corner | met, extracted with routes |
+| Same, 5 mismatch samples | 1 | 1 | every sample | met, extracted with routes |
+| Untrimmed centre at code 8 (reported) | | 38.38 to 41.45 GHz | slow_hot, fast_cold | reported, extracted with routes |
 | Supply power, detector off | <= 30 mW | 22.74 mW | typ | met, extracted |
-| Model against the transistors, S21 at the trimmed centre (model_s21) | <= 1 dB | 0.48 dB | fast_cold | met, model against extracted |
-| IIP3 on the model, two tones at the trimmed centre (model_iip3, stretch) | >= -12 dBm | -22.17 dBm | fast_cold | missed (stretch), model |
+| Model against the transistors, S21 at the trimmed centre (model_s21) | <= 1 dB | 0.29 dB | slow_cold | met, model against extracted with routes |
+| IIP3 on the model, two tones at the trimmed centre (model_iip3, stretch) | >= -12 dBm | -22.86 dBm | fast_cold | missed (stretch), model |
 | Logic bench failures (logic_bench) | 0 | 0 | one run | met, RTL |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | one run | met, RTL |
 | Flow violations (flow_violations) | 0 | 0 | one run | met, routed controller |
 | Worst setup slack, slow and fast, 5 % derate (flow_setup) | >= 0 ns | 5.435 ns | slow | met, routed controller |
 | Worst hold slack, slow and fast, 5 % derate (flow_hold) | >= 0 ns | 0.149 ns | fast | met, routed controller |
 
-The tester's readings on the extracted core:
+The search picks code 8 at typ and on all ten mismatch samples, code 3 at
+slow_cold, code 2 at slow_hot and code 13 at fast_cold, so every pick lies
+within codes 2 to 13. The tester's readings on the extracted core with its
+routes:
 
 | Corner | Picked code | Reading | Lead over the lower neighbour | Lead over the upper neighbour | Ties | Resolution |
 |---|---|---|---|---|---|---|
-| typ | 8 | 22.50 mV | 0.159 mV | 0.396 mV | 0 | 2.4 uV |
-| slow_cold | 3 | 21.54 mV | 0.477 mV | 0.198 mV | 0 | 3.4 uV |
-| slow_hot | 3 | 5.89 mV | 0.020 mV (tie, predicted 0.023 mV) | 0.124 mV | 1 | 1.0 uV |
-| fast_cold | 13 | 69.46 mV | 0.668 mV | 0.732 mV | 0 | 5.7 uV |
+| typ | 8 | 24.80 mV | 0.666 mV | 0.395 mV | 0 | 2.2 uV |
+| slow_cold | 3 | 22.62 mV | 0.329 mV | 0.261 mV | 0 | 3.2 uV |
+| slow_hot | 2 | 5.93 mV | 0.225 mV | 0.050 mV (tie, predicted 0.049 mV) | 1 | 1.0 uV |
+| fast_cold | 13 | 77.79 mV | 1.418 mV | 0.308 mV | 0 | 4.9 uV |
 
-At slow_hot code 2 ties with the pick. It meets every trimmed-code row there
-(S21 at its centre 19.19 dB, centre 0.22 GHz from 40 GHz, S11 -12.50 dB, NF
-4.60 dB), so either code is a good trim. Of the five mismatch samples, two
-confirm through a tie (samples 4 and 5, at 0.058 and 0.016 mV), and sample 4
-picks code 7. Every lead moved by less than 2.7 uV between the halves of its
-read window. The resolution is the change of the lead over the nearer
-neighbour when the pick and that neighbour are run again at half the time
-step, and it must stay under 10 uV, a tenth of the tie band. The stage
-currents at code 8 are 5.30 to 5.91 mA in stage 1 and 6.22 to 7.34 mA in
-stage 2 over the corners.
+At slow_hot code 3 ties with the pick. It meets every trimmed-code row there
+(S21 at its centre 19.58 dB, centre 0.19 GHz from 40 GHz, S11 -14.96 dB, NF
+4.58 dB), so either code is a good trim. The five mismatch samples all pick
+code 8 and confirm it with no tie, with leads of 0.33 to 0.79 mV. Every lead
+moved by less than 3.3 uV between the halves of its read window. The
+resolution is the change of the lead over the nearer neighbour when the pick
+and that neighbour are run again at half the time step (an eighth of the
+tolerance), and it must stay under 10 uV, a tenth of the tie band. The stage currents at code 8 are
+5.30 to 5.91 mA in stage 1 and 6.22 to 7.34 mA in stage 2 over the corners.
 
 The planted faults model_no_degeneration, lsb_first and the layout fault of
 signoff/bitra_core.toml are caught. The circuit fault msb_gate_vss is not
@@ -116,17 +120,23 @@ against a bound of 37 %, because the beta helper only sources current and vbm
 slews down on its pulldown. No row of the specification depends on it, and
 the design is unchanged.
 
-The whole check, as CI runs it, is `bash .ci/run`. On a clean clone of
-revision 62dd72d with 8 cores and an empty HOME it took 1490 s, about
-25 minutes, within the 30 minutes that CI aims at. The nine tester runs (four
-corners and five mismatch samples) take most of it, and the tester at
-slow_cold took 906.4 s of CPU time for its search and five transients
-(1435.6 s before the tester moved to the trapezoidal rule and a 2.5 ns
-window). signoff gives each run one slot, and the tester starts its five
-transients itself, so the ninth tester can wait for a slot. Letting every
-run in at once (`signoff run -j 16`) was tried and made the run slower
-(1832 s), because each tester then took a quarter more CPU time, so CI keeps
-signoff's own scheduling.
+The whole check, as CI runs it, is `bash .ci/run`. It builds everything,
+then runs the tests and both sign-off configurations side by side. On a clean
+clone of revision 5351acc with 8 cores and an empty HOME it took 1966 s, about
+33 minutes, which misses the 30 minutes that CI aims at by about three. The
+nine tester runs (four corners and five mismatch samples) take most of it,
+and the tester at slow_cold took 1360.3 s of CPU time for its search and
+five transients, against 906.4 s before the routes were counted. The routes
+add about 70 nodes to the netlist, and each transient takes about a quarter
+more CPU time for them. Two ways to win that back were tried and dropped: the
+KLU solver ran each transient a third faster and read the same to a few nV,
+but its operating point failed on the detector's dummy HBTs at slow_hot and
+on one mismatch sample; and letting only four sign-off runs in at once
+(`signoff run -j 4`) cut each tester's CPU time by about 7 % but left cores
+idle, and that run, stopped after 24 minutes with five testers still to
+finish, was on course for about 38 minutes. signoff gives each run one slot,
+and each tester starts its transients itself, so CI keeps signoff's own
+scheduling.
 
 After a whole `signoff run` of both configurations, `make datasheet-tables
 SIGNOFF_RUN="..."` rewrites the datasheet's tables (doc/results.rst and
@@ -135,7 +145,7 @@ doc/operating_point.rst) from build/signoff, naming the run as given.
 The datasheet curves in doc/ are drawn by `make plots`, which CI never runs.
 Its plotter needs matplotlib (`python3 -m pip install -r
 scripts/requirements-plots.txt`). Each curve is one `signoff sim` run at typ
-on the extracted core through benches/curves.toml, a configuration outside
+on the extracted core with its routes through benches/curves.toml, a configuration outside
 signoff/ that includes signoff/bitra.toml and adds the curve benches, and
 scripts/plot_curves.py draws it from that run's folder under build/curves.
 The plotter reads the corner and the netlist from the run folder and refuses
@@ -143,22 +153,22 @@ a run that did not simulate the extracted core.
 
 | Curve | Run | Run time |
 |---|---|---|
-| doc/s21_codes.png, S21 from 1 to 110 GHz at every code, detector off | sparam, its own sweep in 0.5 GHz steps | 17 s |
-| doc/noise_figure.png, NF from 35 to 45 GHz at the trimmed code, detector off | noise_curve: the search's pick, then .noise in 0.25 GHz steps | 19 s |
-| doc/detector_codes.png, det_p - det_n at every code, with the tone and before it | detector_curve: the tester's transient at each of the 16 codes, three at a time | 592 s, about 10 minutes (1487 s of ngspice CPU) |
+| doc/s21_codes.png, S21 from 1 to 110 GHz at every code, detector off | sparam, its own sweep in 0.5 GHz steps | 22 s |
+| doc/noise_figure.png, NF from 35 to 45 GHz at the trimmed code, detector off | noise_curve: the search's pick, then .noise in 0.25 GHz steps | 22 s |
+| doc/detector_codes.png, det_p - det_n at every code, with the tone and before it | detector_curve: the tester's transient at each of the 16 codes, three at a time | 864 s, about 14 minutes (2324 s of ngspice CPU) |
 | doc/bitra_core_layout.png | `make layout-png` | 4 s |
 
-At typ the curves show:
+In the `make plots` run on revision 5351acc, at typ, the curves show:
 
 | Figure | Value |
 |---|---|
 | Picked code | 8 |
-| S21 at 40 GHz, code 8 | 24.70 dB |
-| Centre and peak S21 of code 8 | 39.73 GHz, 24.74 dB |
-| Centres of codes 0 to 15 (the search in noise_curve, 0.1 GHz steps) | 42.34 GHz falling to 37.86 GHz, 0.30 GHz a code on average |
-| NF at 35, 40 and 45 GHz, code 8 | 4.61, 2.99 and 3.60 dB |
-| Detector reading, codes 0 to 15 | 8.71 mV at code 0, 22.50 mV at code 8, 17.32 mV at code 15 |
-| Detector reading with no tone | about -0.1 nV at every code |
+| S21 at 40 GHz, code 8 | 25.63 dB |
+| Centre and peak S21 of code 8 | 39.83 GHz, 25.65 dB |
+| Centres of codes 0 to 15 (the search in noise_curve, 0.1 GHz steps) | 42.31 GHz falling to 37.95 GHz, 0.29 GHz a code on average, and 0.16 GHz from code 7 to 8 |
+| NF at 35, 40 and 45 GHz, code 8 | 4.54, 3.03 and 3.67 dB |
+| Detector reading, codes 0 to 15 | 9.67 mV at code 0, 24.80 mV at code 8, 18.40 mV at code 15 |
+| Detector reading with no tone | about -0.4 nV at every code |
 
 ## Model
 
@@ -183,25 +193,26 @@ noise and the tanh limits. The model then runs every code from 1 to 110 GHz,
 
 | Corner | Trimmed code | Centre | S21, transistors | S21, model | Error | NF at 40 GHz, transistors | NF, model | IIP3, model |
 |---|---|---|---|---|---|---|---|---|
-| typ | 8 | 39.73 GHz | 24.74 dB | 25.08 dB | 0.34 dB | 2.99 dB | 2.98 dB | -17.9 dBm |
-| slow_cold | 3 | 40.00 GHz | 23.86 dB | 24.15 dB | 0.30 dB | 2.90 dB | 3.01 dB | -16.6 dBm |
-| slow_hot | 3 | 39.90 GHz | 19.17 dB | 19.19 dB | 0.01 dB | 4.59 dB | 5.26 dB | -13.6 dBm |
-| fast_cold | 13 | 39.91 GHz | 30.12 dB | 30.60 dB | 0.48 dB | 1.85 dB | 1.40 dB | -22.2 dBm |
+| typ | 8 | 39.83 GHz | 25.65 dB | 25.90 dB | 0.25 dB | 3.03 dB | 2.93 dB | -18.7 dBm |
+| slow_cold | 3 | 39.93 GHz | 24.51 dB | 24.79 dB | 0.29 dB | 2.93 dB | 2.92 dB | -17.4 dBm |
+| slow_hot | 2 | 40.14 GHz | 19.60 dB | 19.67 dB | 0.07 dB | 4.58 dB | 5.13 dB | -14.3 dBm |
+| fast_cold | 13 | 40.05 GHz | 31.40 dB | 31.60 dB | 0.20 dB | 1.91 dB | 1.44 dB | -22.9 dBm |
 
-These are from the model bench in the CI run of revision 62dd72d. The model
-bench takes about 25 s at each corner. The IIP3 comes from tones at -40 dBm
-each. Tones at -30 dBm give an intercept 0.4 to 1.8 dB higher, because at
-fast_cold they already lie within 8 dB of it.
+These are from the model bench in the CI run of revision 5351acc, on the
+extracted core with its routes. The model bench takes about 45 s at each
+corner. The IIP3 comes from tones at -40 dBm each. Tones at -30 dBm give an
+intercept 0.5 to 2.1 dB higher, because at fast_cold they already lie within
+8 dB of it.
 
 The elements are exact at the trimmed centre only, so the model's
-rejection at 64 GHz (55 to 57 dB at typ, against 53.9 dB or more on the
+rejection at 64 GHz (50.5 to 52.6 dB at typ, against 47.4 dB or more on the
 transistors in the sparam bench) is indicative, and the sparam bench gives
-that figure. The
-IIP3 stretch row is missed at every corner (-22.2 to -13.6 dBm against
--12 dBm): the tanh limit of each stage sits at its bias current, the class-A
-limit of its collector current, and stage 2 sets the intercept. No circuit
-change was made for a stretch row. With Le left out of the extraction (the
-planted fault model_no_degeneration) the error grows to 2.8 to 7.5 dB.
+that figure. The IIP3 stretch row is missed at every corner (-22.9 to
+-14.3 dBm against -12 dBm): the tanh limit of each stage sits at its bias
+current, the class-A limit of its collector current, and stage 2 sets the
+intercept. No circuit change was made for a stretch row. With Le left out of
+the extraction (the planted fault model_no_degeneration) the error grows to
+3.0 to 7.4 dB.
 
 ## Controller logic
 
@@ -217,7 +228,7 @@ in benches/logic:
 | bitra_ctrl_tb.sv | every word with det_req 0 and 1, read-back on cfg_out, test_mode low and high, writes of 0 to 12 bits, back-to-back writes, reset in the middle of a write, 300 random writes (seed 1), all against the reference model bitra_ctrl_ref.sv | failures, with the number of checks in the log |
 | bitra_ctrl_reset_tb.sv | eight power-ups from unknown state and inputs, with the clock running, stopped or floating | unknown_outputs (X or Z bits after reset); wrong known bits count as failures |
 
-In the CI run of revision 62dd72d the bench made 12,090 checks with no
+In the CI run of revision 5351acc the bench made 12,090 checks with no
 failure, and the reset test took 2,461 samples of the six output bits with no
 unknown bit.
 
