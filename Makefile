@@ -10,6 +10,7 @@ include mk/flow.mk
 include mk/plots.mk
 include mk/palace.mk
 include mk/srf.mk
+include mk/two_tone.mk
 
 .PHONY: all filter check-filter check-ports wire-loads check-wires routes check-routes test signoff tester ports detector clean
 

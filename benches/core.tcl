@@ -6,10 +6,8 @@ package require bitra::bench 1.0
 set bitra::bench::target core
 set folder [bitra::bench::env SIGNOFF_DIR]
 
-set search [bitra::bench::ac_search $folder]
-set on [bitra::bench::code_figures $search 1]
-set off [bitra::bench::code_figures $search 0]
-set code [bitra::bench::pick_code $on]
+set trim [bitra::bench::trim_search $folder]
+dict with trim {}
 if {[dict get $off $code at_edge]} {
     error "the peak of S21 at code $code lies at the edge of the 30 to 50 GHz sweep"
 }

@@ -27,7 +27,7 @@ renable enable det_en 250
 * mirror stand-in
 * This source takes the place of the master base and its 130 ohm feed. It is 0.99 V at typical,
 * and a run at another corner must set vdet_bias to that corner's master base voltage
-* (bias.spice gives 1.077 V at slow_cold, 0.962 V at slow_hot and 1.026 V at fast_cold).
+* (bias.spice gives 1.075 V at slow_cold, 0.959 V at slow_hot and 1.026 V at fast_cold).
 vdetsource vdet_source 0 {vdet_bias}
 rdet vdet_source vdet 130
 

@@ -72,7 +72,8 @@ set code [bitra::measure::pick $at40]
 set lines [bitra::bench::deck_head "BITRA model bench, centre of code $code"]
 lappend lines ".param code=$code" {*}[bitra::bench::fixture] {*}[bitra::bench::code_sources] {*}$ports \
     ".control" "set wr_singlescale" "set wr_vecnames" \
-    "sp lin 201 30e9 50e9" "let s21db = db(s_2_1)" "wrdata centre.data s21db" ".endc" ".end"
+    "sp lin 201 30e9 50e9" "let s21db = db(s_2_1)" "let s11db = db(s_1_1)" "wrdata centre.data s21db s11db" \
+    ".endc" ".end"
 set centre_deck [deck centre $lines]
 set centre_job [bitra::bench::start $centre_deck [log_of $centre_deck]]
 set transistor_nf [bitra::bench::noise_figure $folder $code $temp]
@@ -104,7 +105,7 @@ set lines [bitra::bench::deck_head "BITRA model bench, block runs at [format %.3
 lappend lines ".param code=$code det=0" \
     ".param a_in=0 a_c2=0 a_p1=0 a_m1=0 a_p2=0 a_m2=0 a_c4=0 a_out=0" \
     "vsupply vdd 0 {vdd}" "vdigital vdig 0 {vdig}" "iref vdd iref 100u" \
-    "xbias iref vb1 vb2_bias vcas vdet vdd 0 bitra_bias" "vsense2 vb2_bias vb2 0" \
+    "xbias iref vb1_bias vb2_bias vcas vdet vdd 0 bitra_bias" "vshift1 vb1_bias vb1 0" "vsense2 vb2_bias vb2 0" \
     "xcore rf_in in_m b1 e1 e1_dc c2 p1 p2 m1 m2 c4 rf_out det_p det_n t0 t1 t2 t3 det_en vb1 vb2 vcas vdet vdd 0 bitra_core" \
     "xinput in_m b1 e1 e1_dc c2 vb1 vdd bitra_stage1_inductors" \
     "xoutput c4 vdd bitra_stage2_inductors" \
@@ -121,8 +122,9 @@ lappend lines ".param code=$code det=0" \
     "vc4 c4 c4_short dc 0 ac {a_c4}" "cc4 c4_short vdd 1" \
     "vout rf_out 0 dc 0 ac {a_out}" \
     "xresonator r_p1 0 r_m1 0 bitra_resonator_inductors" \
-    "vr1 r_p1 0 dc 0 ac 1" "vr2 r_m1 0 dc 0 ac 1" \
-    ".control" "set wr_singlescale" "set wr_vecnames"
+    "vr1 r_p1 0 dc 0 ac 1" "vr2 r_m1 0 dc 0 ac 1"
+set circuit $lines
+lappend lines ".control" "set wr_singlescale" "set wr_vecnames"
 
 # Operating point: collector currents from the tanks, base currents from the feeds
 lappend lines "op" \
@@ -156,8 +158,34 @@ foreach port $excitations {
         "wrdata block_$port.data [join $names]" "destroy all" "alterparam a_$port = 0"
 }
 lappend lines ".endc" ".end"
+# Compression: each stage's collector current against its base-emitter
+# voltage, from DC sweeps of the base feed about the operating point. The
+# third derivative needs the tight tolerance.
+set transfer [lreplace $circuit 0 0 "* BITRA model bench, DC transfer of both stages"]
+lappend transfer ".options reltol=1e-6 abstol=1e-14 vntol=1e-9" \
+    ".control" "set wr_singlescale" "set wr_vecnames" \
+    "dc vshift1 -0.04 0.04 0.002" "let vbe = v(b1) - v(e1)" "let ic = -l.xinput.xld1.lind#branch" \
+    "wrdata transfer1.data vbe ic" "destroy all" \
+    "dc vsense2 -0.04 0.04 0.002" "let vbe = v(xcore.b) - v(xcore.xstage2_e3)" \
+    "let ic = -l.xoutput.xld2.lind#branch" "wrdata transfer2.data vbe ic" "destroy all" ".endc" ".end"
+set transfer_deck [deck transfer $transfer]
+set transfer_job [bitra::bench::start $transfer_deck [log_of $transfer_deck]]
+
 set block_deck [deck blocks $lines]
 bitra::bench::run $block_deck [log_of $block_deck]
+bitra::bench::finish $transfer_job
+foreach stage {1 2} {
+    set run [table transfer$stage]
+    set vbe [bitra::measure::column $run vbe]
+    set ic [bitra::measure::column $run ic]
+    # The sweep runs the base feed down as the source rises, so it is read backwards.
+    if {[lindex $vbe 0] > [lindex $vbe end]} {
+        set vbe [lreverse $vbe]
+        set ic [lreverse $ic]
+    }
+    set bias_vbe [lindex $vbe [expr {[llength $vbe] / 2}]]
+    set compression($stage) [bitra::model::compression $vbe $ic $bias_vbe]
+}
 
 # Admittance matrix: y(row,column) is the current into port row with column at 1 V
 foreach column $excitations {
@@ -291,8 +319,9 @@ proc card {name elements} {
             }
         }
     }
-    dict set values imax1 $ic1
-    dict set values imax2 $ic2
+    global compression
+    dict set values imax1 [dict get $compression(1) imax]
+    dict set values imax2 [dict get $compression(2) imax]
     dict set values ic1 $ic1
     dict set values ib1 $ib1
     dict set values ic2 $ic2
@@ -332,7 +361,8 @@ for {set each 0} {$each < 16} {incr each} {
         "wrdata model_sweep_$each.data s21db" "destroy all"
 }
 lappend body "alterparam code = $code" "reset" "sp lin 1 $fc $fc" "let s21db = db(s_2_1)" \
-    "wrdata model_centre.data s21db" ".endc" ".end"
+    "wrdata model_centre.data s21db" "destroy all" \
+    "sp lin 21 39e9 41e9" "let s11db = db(s_1_1)" "wrdata model_match.data s11db" ".endc" ".end"
 set sweep_deck [model_deck model_sweep "BITRA model, code sweep" $body]
 set sweep_job [bitra::bench::start $sweep_deck [log_of $sweep_deck]]
 
@@ -375,6 +405,15 @@ dict for {level job} $tone_jobs {
 set model_s21 [value [table model_centre] s21db]
 set error_db [expr {abs($model_s21 - $transistor_s21)}]
 
+# Input match from 39 to 41 GHz, the model's own and the transistors'
+set match [table model_match]
+set match_freqs {}
+foreach hertz [bitra::measure::column $match frequency] {
+    lappend match_freqs [expr {$hertz / 1e9}]
+}
+set model_s11 [bitra::measure::band_max $match_freqs [bitra::measure::column $match s11db] 39.0 41.0]
+set transistor_s11 [bitra::measure::band_max $freqs [bitra::measure::column $sweep s11db] 39.0 41.0]
+
 set noise [table model_noise]
 set nfreqs {}
 foreach hertz [bitra::measure::column $noise frequency] {
@@ -398,11 +437,14 @@ set iip3_dbm [dict get $iip3 [lindex $tone_levels 0]]
 
 puts [format "s21_error_db = %.4f" $error_db]
 puts [format "iip3_dbm = %.3f" $iip3_dbm]
+puts [format "s11_max_db = %.4f" $model_s11]
 
 # Log
 puts [format "# picked code %d, centre %.3f GHz: S21 transistors %.3f dB, model %.3f dB" \
     $code $centre_ghz $transistor_s21 $model_s21]
 puts [format "# NF at 40 GHz: transistors %.3f dB, model %.3f dB" $transistor_nf $model_nf]
+puts [format "# worst S11 from 39 to 41 GHz at code %d: transistors %.3f dB, model %.3f dB" \
+    $code $transistor_s11 $model_s11]
 dict for {level amplitudes} $tone_log {
     lassign $amplitudes fundamental low high
     puts [format "# two tones at %d dBm each: output tone %.4e V, products %.4e V and %.4e V, IIP3 %.2f dBm" \
@@ -410,6 +452,12 @@ dict for {level amplitudes} $tone_log {
 }
 puts [format "# stage currents: stage 1 %.3f mA (base %.2f uA), stage 2 %.3f mA (base %.2f uA)" \
     [expr {$ic1 * 1e3}] [expr {$ib1 * 1e6}] [expr {$ic2 * 1e3}] [expr {$ib2 * 1e6}]]
+foreach stage {1 2} {
+    dict with compression($stage) {
+        puts [format "# stage %d DC transfer: %.3f mA, a1 %.4f S, a3 %.4g A/V^3, tanh limit %.3f mA" \
+            $stage [expr {$current * 1e3}] $a1 $a3 [expr {$imax * 1e3}]]
+    }
+}
 dict for {element parts} $elements {
     set text "# element $element:"
     dict for {key number} $parts {

@@ -8,10 +8,8 @@ set temp [bitra::bench::env SIGNOFF_TEMP]
 set corner [bitra::bench::env SIGNOFF_CORNER]
 
 # Pick as the search does
-set search [bitra::bench::ac_search $folder]
-set on [bitra::bench::code_figures $search 1]
-set off [bitra::bench::code_figures $search 0]
-set code [bitra::bench::pick_code $on]
+set trim [bitra::bench::trim_search $folder]
+dict with trim {}
 
 # Noise sweep
 # The sweep keeps 40 GHz on its grid, so that point can be held to the

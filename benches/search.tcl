@@ -8,10 +8,8 @@ set temp [bitra::bench::env SIGNOFF_TEMP]
 
 # The tester reads in test mode, so the pick is made there; normal
 # operation, and every figure, is with the detector off.
-set search [bitra::bench::ac_search $folder]
-set on [bitra::bench::code_figures $search 1]
-set off [bitra::bench::code_figures $search 0]
-set code [bitra::bench::pick_code $on]
+set trim [bitra::bench::trim_search $folder]
+dict with trim {}
 set rows [bitra::bench::trimmed_rows $folder $search $off $code $temp]
 
 puts "code = $code"

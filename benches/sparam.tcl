@@ -1,4 +1,4 @@
-# BITRA S-parameters from 1 to 110 GHz: rejection at 64 GHz, Rollett K and |Delta|, every code, worse detector state
+# BITRA S-parameters from 1 to 110 GHz at every code: rejection, Rollett K and |Delta|, and the code map
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require bitra::bench 1.0
@@ -7,7 +7,10 @@ set folder [bitra::bench::env SIGNOFF_DIR]
 
 # Sweeps
 # 219 points in 0.5 GHz steps from 1 to 110 GHz keep 64 GHz on the grid.
-# scripts/plot_curves.py reads the data files by these names.
+# scripts/plot_curves.py reads the data files by these names. The centre
+# comes from a second sweep in the search bench's 0.1 GHz steps, because a
+# 0.5 GHz grid puts it about 0.02 GHz high, which is a tenth of the smallest
+# code step.
 set lines [bitra::bench::deck_head "BITRA S-parameters from 1 to 110 GHz at every code, detector off and on"]
 lappend lines ".param code=8" {*}[bitra::bench::fixture] {*}[bitra::bench::code_sources] \
     "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50" \
@@ -17,7 +20,8 @@ foreach det {0 1} {
     lappend lines "alterparam det = $det"
     for {set code 0} {$code < 16} {incr code} {
         lappend lines "alterparam code = $code" "reset" "sp lin 219 1e9 110e9" \
-            "wrdata sparam_${det}_$code.data s_1_1 s_1_2 s_2_1 s_2_2" "destroy all"
+            "wrdata sparam_${det}_$code.data s_1_1 s_1_2 s_2_1 s_2_2" "destroy all" \
+            "sp lin 201 30e9 50e9" "let s21db = db(s_2_1)" "wrdata centre_${det}_$code.data s21db" "destroy all"
     }
 }
 lappend lines ".endc" ".end"
@@ -25,7 +29,7 @@ bitra::bench::Write [file join $folder sparam.sp] [join $lines \n]
 bitra::bench::run [file join $folder sparam.sp] [file join $folder sparam.log]
 
 # Figures of one code and detector state
-proc state_figures {file} {
+proc state_figures {file centre_file} {
     set table [bitra::measure::read_table $file]
     set freqs {}
     foreach hertz [bitra::measure::column $table frequency] {
@@ -36,17 +40,14 @@ proc state_figures {file} {
     }
 
     # Rejection against the passband peak
+    set passband [bitra::measure::read_table $centre_file]
     set band {}
-    set band_db {}
-    foreach freq $freqs value $s_2_1 {
-        if {$freq >= 30.0 && $freq <= 50.0} {
-            lappend band $freq
-            lappend band_db [bitra::measure::cdb $value]
-        }
+    foreach hertz [bitra::measure::column $passband frequency] {
+        lappend band [expr {$hertz / 1e9}]
     }
-    set centre [bitra::measure::peak $band $band_db]
+    set centre [bitra::measure::peak $band [bitra::measure::column $passband s21db]]
     if {[dict get $centre at_edge]} {
-        error "$file: the S21 peak lies at the edge of the 30 to 50 GHz band"
+        error "$centre_file: the S21 peak lies at the edge of the 30 to 50 GHz sweep"
     }
     set s21_db {}
     foreach value $s_2_1 {
@@ -63,8 +64,10 @@ proc state_figures {file} {
 for {set code 0} {$code < 16} {incr code} {
     set states {}
     foreach det {0 1} name {off on} {
-        set figures [state_figures [file join $folder sparam_${det}_$code.data]]
+        set figures [state_figures [file join $folder sparam_${det}_$code.data] \
+            [file join $folder centre_${det}_$code.data]]
         lappend states $figures
+        lappend centres($name) [dict get $figures centre]
         puts [format "# code %2d %-3s centre %.3f GHz  rejection %.2f dB  K min %.3f at %.1f GHz  |Delta| max %.3f at %.1f GHz" \
             $code $name [dict get $figures centre] [dict get $figures rejection] \
             [dict get $figures k_min] [dict get $figures k_min_freq] \
@@ -74,4 +77,14 @@ for {set code 0} {$code < 16} {incr code} {
     puts [format "rejection_db = %.4f" [bitra::measure::worst min [dict get $off rejection] [dict get $on rejection]]]
     puts [format "k_min = %.5f" [bitra::measure::worst min [dict get $off k_min] [dict get $on k_min]]]
     puts [format "delta_max = %.5f" [bitra::measure::worst max [dict get $off delta_max] [dict get $on delta_max]]]
+}
+
+# Code map, each detector state on its own
+foreach name {off on} {
+    set map [bitra::measure::code_map $centres($name)]
+    puts [format "min_step_ghz = %.4f" [dict get $map min_step]]
+    puts [format "max_step_ghz = %.4f" [dict get $map max_step]]
+    puts [format "# code map %-3s smallest step %.3f GHz from code %d, largest %.3f GHz from code %d" $name \
+        [dict get $map min_step] [dict get $map min_from] [dict get $map max_step] [dict get $map max_from]]
+    puts "# code map $name centres (GHz): [lmap centre $centres($name) {format %.3f $centre}]"
 }

@@ -38,11 +38,10 @@ proc results {jobs} {
 
 # Search
 set cpu_total 0.0
-set search [bitra::bench::ac_search $folder]
+set trim [bitra::bench::trim_search $folder]
+dict with trim {}
 set cpu_total [expr {$cpu_total + $bitra::bench::cpu}]
-set on [bitra::bench::code_figures $search 1]
-set off [bitra::bench::code_figures $search 0]
-set picked [bitra::bench::pick_code $on]
+set picked $code
 set neighbours [bitra::measure::neighbours $picked 16]
 puts "# picked code $picked, neighbours $neighbours"
 

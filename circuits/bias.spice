@@ -6,9 +6,13 @@ xqm iref vbm em vss npn13G2 Nx=1
 * area and current ratios takes up the rest
 xrm em vss vss rppd w=1u l=7.5u b=0
 xqh vdd iref vbm vss npn13G2 Nx=1
-* about 50 uA keeps the helper well on, so its VBE tracks the master
-xrpd vbm vss vss rhigh w=0.5u l=6u b=0
+* about 0.45 mA pulls vbm's 7.7 pF down nearly as fast as the helper pulls it up; its base
+* current in the helper costs 0.5 % of the stage currents per 0.1 mA at slow_hot (schematic)
+xrpd vbm vss vss rppd w=1u l=8.2u b=0
 xcbm vbm vss cap_cmim w=20u l=20u
+* 6 fF on the helper's base keeps the mirror loop's crossover at 1.6 to 3.2 GHz, below the
+* HBTs' excess phase, for 55 degrees of margin or more (schematic, the loop-gain test)
+xciref iref vss cap_cmim w=2u l=2u
 
 * isolated feeds to the two stages and the detector
 xriso1 vbm vb1 vss rppd w=1u l=0.5u b=0

@@ -29,7 +29,10 @@ filter's load, and its tank (Ld2, 170 pH) peaks near 54 GHz at typ. A 78 fF
 series capacitor taps the 50 ohm load up across that tank. Q4's base
 decoupling sits behind a 100 ohm base stopper, which keeps the output's real
 part positive up to 110 GHz against the inductance of the base lines. Both
-stages hang on one HBT mirror fed with 100 uA at iref.
+stages hang on one HBT mirror fed with 100 uA at iref. Its beta helper drives
+vbm, and a 0.45 mA rppd pull-down lets it sink as well as source, so a
+falling iref step settles as fast as a rising one. A 6 fF capacitor on iref
+keeps the helper's loop below the HBTs' excess phase (see Mirror loop).
 
 The filter is sized by scripts/derive.tcl on the exact network of "Miniaturized
 Resonator and Bandpass Filter for Silicon-Based Monolithic Microwave and
@@ -165,8 +168,9 @@ Ports
      - the one ground of the macro
    * - iref
      - input
-     - 100 uA into the pin
-     - bias reference
+     - 100 uA into the pin, at 1.76 to 1.98 V
+     - bias reference. The pin sits above vdd at three corners, so the
+       reference must be fed from a supply that allows 2.0 V
    * - det_p, det_n
      - output
      - DC
@@ -306,6 +310,110 @@ cores, on the circuit of revision 531de4b (it ran on the working tree just
 before that commit, with the same circuit files), and its summary is in
 build/srf/summary.txt.
 
+Mirror loop
+-----------
+
+The master (xqm) and the beta helper (xqh) form a local loop: the helper's
+base sits on iref, the master's collector, and its emitter drives vbm, which
+holds about 7.7 pF of stage decoupling behind the isolation resistors. The
+helper's emitter pull-down is a 0.45 mA rppd, so vbm is pulled down nearly
+as hard as the helper pulls it up, and a 6 fF capacitor on iref sets the
+loop's crossover. The loop gain is measured with a Tian probe in the helper's
+base, with the whole macro loading the mirror, in both detector states (the
+detector state moves the figures by under 0.2 degrees).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 20 18
+
+   * - Corner
+     - Crossover
+     - Gain at 1 kHz
+     - Phase margin
+     - Sink current
+   * - typ
+     - 2.22 GHz
+     - 51.7 dB
+     - 58.1 degrees
+     - 0.45 mA
+   * - slow_cold
+     - 2.07 GHz
+     - 52.0 dB
+     - 57.6 degrees
+     - 0.45 mA
+   * - slow_hot
+     - 1.62 GHz
+     - 42.2 dB
+     - 63.4 degrees
+     - 0.40 mA
+   * - fast_cold
+     - 3.21 GHz
+     - 62.5 dB
+     - 55.0 degrees
+     - 0.53 mA
+
+A 10 uA step of iref, up and down, overshoots by 11 to 16 % and settles to
+2 % in 0.38 to 0.49 ns at slow_cold and fast_cold, in both directions. The
+figures come from tests/bias.test (bias-2.1 to 2.4 and bias-3.1 to 3.4) in
+`make test` on revision @REV@, with the schematic bias. The sink is part of
+the supply current, and its base current in the helper lowers the stage
+currents by 0.3 to 1.8 % against a sink of 50 uA. The iref pin sits at
+1.83 V at typ, 1.98 V at slow_cold, 1.76 V at slow_hot and 1.92 V at
+fast_cold (schematic operating points), so the reference must be fed from a
+supply that allows 2.0 V.
+
+Planted faults
+--------------
+
+Each planted fault is a patch in tests/faults that `signoff run` applies to
+a copy of the project, and each must fail the row it names. Every figure
+below comes from the fault runs of the CI run of revision @REV@.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 16 28
+
+   * - Fault
+     - Slip
+     - Caught by
+     - Figure with the fault
+   * - msb_gate_vss
+     - bank 2's MSB trim line on vss, in the schematic and the layout
+     - not caught by trim_centre (listed in signoff/pending)
+     - trimmed centre 0.13 to 0.23 GHz from 40 GHz, so the row still passes
+   * - msb_gate_vss_map
+     - the same patch
+     - trim_monotonic
+     - code 8 lands 0.25 to 0.29 GHz above code 7 at every corner
+   * - emitter_bypass_open
+     - stage 1's emitter bypass left out, in the schematic and the layout
+     - s11
+     - -6.34 dB (slow_hot) to -2.64 dB (fast_cold), every corner
+   * - emitter_bypass_open_model
+     - the same patch
+     - model_s11
+     - -8.17 dB at slow_hot, -3.00 dB at fast_cold, three corners failing
+   * - model_no_degeneration
+     - Le left out of the model's parameter extraction
+     - model_s21
+     - 3.7 to 8.7 dB from the transistors
+   * - detector_base_strap
+     - one follower half's base strap on the replica's base track
+     - lvs (signoff/bitra_core.toml)
+     - layout and schematic differ
+   * - lsb_first
+     - the serial register shifts in at the top, so a write lands LSB first
+     - logic_bench
+     - 6201 failures
+
+The trimmed-code rows cannot see msb_gate_vss, because they read only the
+picked code, and the codes below 8, bank 1's MSB and the spare codes still
+leave a healthy code near 40 GHz at every corner. With the emitter bypass
+left out, S21 at the trimmed centre falls by only 2.5 to 5.0 dB (17.9 dB at
+typ, 13.2 dB at slow_hot), so no gain row fails, while S11 rises by 6.4 to
+14.5 dB and the noise figure reaches 6.89 dB at slow_hot (search bench on a
+patched copy of revision f6cc3aa).
+
 Trim procedure
 --------------
 
@@ -355,6 +463,15 @@ circuit with the controller in the loop: the pick against both neighbours,
 each lead settled to a tenth of the band between the halves of the reading,
 and the lead resolved to a tenth of the band by running the pick and its
 nearer neighbour again at half the time step.
+
+Every code step moves the centre down. At typ the centres run from
+42.85 GHz at code 0 to 37.77 GHz at code 15, and over the corners the
+smallest step is 0.20 to 0.22 GHz (from code 7 to code 8, where the MSB
+takes over from the three lower bits) and the largest 0.42 to 0.45 GHz (from
+code 0 to code 1), the same in both detector states. The sparam bench
+measures every code's centre, and the rows trim_monotonic and trim_step hold
+the smallest step above 0 and the largest at 0.5 GHz at every corner (CI run
+of revision @REV@, extracted core with its routes).
 
 Serial write
 ~~~~~~~~~~~~
@@ -425,8 +542,7 @@ model/bitra.va is a Verilog-A model of the amplifier for system simulation,
 compiled by OpenVAF (`make model`). It has the pins rf_in, rf_out and
 t3 to t0, where the trim code is applied as vdig logic levels. It holds the
 match, the two stages (base admittance, transconductance with its excess
-phase, tanh compression of the collector current at the stage's bias
-current, shot and thermal noise), the two tanks and the resonator with its
+phase, tanh compression of the collector current, shot and thermal noise), the two tanks and the resonator with its
 Cp banks, all as ddt elements on charges and fluxes. The model bench derives
 every element value at each corner from AC runs of the extracted core with
 its routes, split at its pins, and writes the model card into its run folder (the .model line
@@ -436,8 +552,59 @@ from the transistors away from it, so the model serves the band around
 are only indicative, and the sparam bench gives those figures on the
 transistors.
 
-The model's input IIP3 is -19.4 to -12.0 dBm over the corners (CI run of
-revision b41244c), below the -12 dBm stretch row of the specification at
-three corners and above it by 0.03 dB at slow_hot. Each stage's tanh limit sits at its
-bias current, the class-A limit of its collector current, and stage 2 sets
-the intercept.
+Each stage's tanh limit comes from a DC sweep of that stage at the corner.
+The model bench steps the stage's base feed by up to 40 mV about the
+operating point, fits the collector current against the base-emitter voltage
+with a quintic, and sets the limit where a tanh has the same third-order
+intercept in collector current as the fitted curve. An ideal exponential
+would give 1.41 times the bias current. The fit gives 2.36 times (12.9 mA) in
+stage 1 and 2.27 times (15.2 mA) in stage 2 at typ, because the devices' own
+emitter and base resistances linearize them. The model bench also prints the
+model's own worst S11 from 39 to 41 GHz at the trimmed code, which the row
+model_s11 holds to -8 dB, so a slip in the match shows in the model as well
+as in the transistors.
+
+The transistors' linearity is compared with the model's once per revision by
+`make two-tone`, which CI never runs. It makes the trim pick, then runs the
+whole circuit in transient on the extracted core with its routes at typ, on
+the model's own tones (100 MHz apart on either side of the trimmed centre,
+20 ns of settling, a 10 ns window) at -40, -35 and -30 dBm a tone. The -40 dBm
+level runs again at half the 0.5 ps step, and the products moved by 0.04 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Input IIP3 at typ, code 8, tones at 39.9 and 40.0 GHz
+     - -40 dBm
+     - -35 dBm
+     - -30 dBm
+   * - Transistors, each level (extracted core with routes)
+     - -10.22 dBm
+     - -10.28 dBm
+     - -10.40 dBm
+   * - Model, limits from the DC sweeps
+     - -9.82 dBm
+     -
+     - -8.22 dBm
+   * - Model, limits at the bias currents (before)
+     - -15.51 dBm
+     -
+     - -15.00 dBm
+
+The transistors' third-order products rise with a slope of 3.01 over the
+three levels and the tones with 0.98, and the lines meet at an input IIP3 of
+-10.74 dBm (OIP3 +10.07 dBm). The run took 589 s of ngspice CPU and 255 s of
+wall time on three cores. With the limits at the bias currents the model was
+4.8 dB below the transistors' intercept, which is why the limits now come
+from the DC sweeps. It is now 0.9 dB above the fitted intercept and 0.4 dB
+above the transistors' figure at -40 dBm. The model's products still rise
+more slowly than a slope of 3 above -40 dBm, because a tanh's fifth-order
+term works against its third, so its figure at -30 dBm is 2.2 dB above the
+transistors'. The transistor figures come from the `make two-tone` run on
+revision @REV@, and the model's from the model bench of the same revision.
+
+Over the corners the model's input IIP3 at -40 dBm is -12.58 dBm (fast_cold)
+to -8.74 dBm (slow_hot) in the CI run of revision @REV@, so the -12 dBm
+stretch row of the specification is missed at fast_cold only. The
+transistors' two-tone was run at typ only.

@@ -241,6 +241,60 @@ finding, and no requirement was eased.
        tests/palace.test (every layer and width of the table against the
        Palace solver within 3 %); tests/chain.test with the routes; every row
        of signoff/bitra.toml on the extracted core with the routes.
+   * - 19
+     - With bank 2's MSB trim line on vss (msb_gate_vss), bank 1's MSB and
+       the spare codes still put a code near 40 GHz at every corner (fast_cold
+       picks end code 15, 0.23 GHz off), so spec:trim_centre passes, though
+       code 8 now holds fewer units than code 7 and lies above it.
+     - medium
+     - The code map is judged on its own. The sparam bench finds every code's
+       centre in both detector states on a 0.1 GHz sweep and prints the
+       smallest and largest fall from one code to the next. The project's
+       rows trim_monotonic (smallest fall above 0 GHz) and trim_step (largest
+       at most 0.5 GHz) hold them at every corner. The entry aimed at
+       spec:trim_centre stays, listed in signoff/pending, and msb_gate_vss_map
+       aims the same patch at spec:trim_monotonic.
+     - measure-map-1 to 6; trim_monotonic and trim_step at every corner;
+       msb_gate_vss_map in `signoff run` (see the datasheet's Planted faults).
+   * - 20
+     - Of the four planted faults, msb_gate_vss was the only slip in a
+       circuit, and model_no_degeneration is a slip of the model's parameter
+       extraction, where the specification asks for two circuit slips, one
+       of which moves a figure of the model.
+     - medium
+     - emitter_bypass_open leaves stage 1's 2.4 pF emitter bypass out, in the
+       schematic and the layout alike, so Re1's 20 ohm sits in series with Le
+       at 40 GHz. It is caught by spec:s11 on the transistors, and
+       emitter_bypass_open_model aims the same patch at spec:model_s11.
+     - emitter_bypass_open and emitter_bypass_open_model in `signoff run`.
+   * - 21
+     - The mirror's beta helper only sourced current. On a falling iref step
+       vbm slewed down on its 50 uA pull-down at about 11 mV/ns and
+       undershot by 62 to 64 % of the step at slow_cold and fast_cold, and
+       the loop's stability was shown only by a step that slews.
+     - medium
+     - The helper's pull-down is a 0.45 mA rppd, so it sinks nearly as hard
+       as it sources, and a 6 fF capacitor on iref holds the loop's
+       crossover at 1.6 to 3.2 GHz, below the HBTs' excess phase. The sink is
+       in the bias currents and the supply power.
+     - bias-2.1 to 2.4 (both edges at slow_cold and fast_cold, both
+       detector states, overshoot 11 to 16 % and settling under 0.5 ns);
+       bias-3.1 to 3.4 (Tian probe at the helper's base, phase margin 55.0
+       to 63.6 degrees over the four corners); tests/loop.test.
+   * - 22
+     - The model's IIP3 (-22.2 to -13.6 dBm) came from tanh limits set at
+       each stage's bias current, and no two-tone run of the transistors had
+       been made to say whether those limits were right.
+     - medium
+     - `make two-tone` runs the whole circuit on the extracted core with its
+       routes at typ and the trimmed centre. It gave -10.74 dBm from the
+       third-order slope, 4.8 dB above the model's -15.51 dBm, so each
+       stage's tanh limit now comes from a DC sweep of that stage at the
+       corner (the limit whose third-order term matches the fitted transfer,
+       about 2.3 times the bias current), and the model gives -9.82 dBm at
+       typ.
+     - The recorded `make two-tone` run and the model bench (datasheet,
+       Behavioural model); model-compression-1 to 8.
    * - 23
      - Each 64 um bank was fed in a Z, so at code 0 the current ran the
        bank's width along both buses. With 58 um from Q2 to the c2 pin, the
@@ -285,6 +339,29 @@ finding, and no requirement was eased.
        the output above 90 GHz and costs no gain at 40 GHz (see Design failures).
      - stability_k and stability_delta of the sparam bench with the routes,
        every code, both detector states, every corner.
+   * - 26
+     - A transistor two-tone at 1 GHz spacing puts the third-order products
+       1.5 GHz from the centre on the passband's slope, and the difference
+       tone sees the base bias network far from a short, so its IIP3 would
+       differ from the model's for reasons that are not the model's error.
+     - medium
+     - The transistors run on the model's tones and levels (100 MHz apart
+       about the trimmed centre, -40 and -30 dBm and -35 dBm between, 20 ns
+       of settling and a 10 ns window).
+     - The recorded `make two-tone` run.
+   * - 27
+     - A 12 dB row on the model's S21 fails only for a slip that costs more
+       than about 7 dB at slow_hot, while the stage 1 emitter bypass left
+       open costs 1 to 6 dB of S21 and spoils the match.
+     - medium
+     - The model bench prints the model's own worst S11 from 39 to 41 GHz at
+       the trimmed code, and the project's row model_s11 holds it to -8 dB.
+       The slip was sized against the margins of the CI run of revision
+       b41244c (S11 4.8 dB inside its limit at slow_hot, S21 3.7 dB), and one
+       patched model run at typ confirmed the catch before the entries were
+       written: the model's S11 came out at -4.78 dB against the transistors'
+       -3.96 dB.
+     - model_s11 at every corner; emitter_bypass_open_model in `signoff run`.
 
 Fourth round: the drawn routes and the external inductors
 ----------------------------------------------------------

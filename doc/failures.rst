@@ -331,3 +331,58 @@ failed there. The follower reads the square of its base swing, and the
 capacitance. The tap and its replica dummy are now 19 fF (3.5 um squares),
 which loads rf_out with about 7 fF instead of 4 fF, and slow_hot reads
 5.13 mV (tester bench at slow_hot on the extracted core with its routes).
+
+The mirror's falling iref step slewed
+-------------------------------------
+With a 50 uA rhigh pull-down as the beta helper's only sink, vbm fell on that
+current and the base currents alone after a falling iref step, at about
+11 mV/ns into the 7.7 pF it holds. The step test undershot by 62 to 64 % of
+the step and settled in 2.2 to 3.6 ns at slow_cold and fast_cold, while the
+rising step settled in 0.7 ns. The pull-down is now a 0.45 mA rppd, so the
+helper sinks nearly as hard as it sources and both steps settle in under
+0.5 ns. The sink was kept at 0.45 mA rather than larger because its base
+current in the helper comes out of iref, which costs 0.5 % of the stage
+currents per 0.1 mA at slow_hot. Figures are from the schematic bias in
+tests/bias.test.
+
+A stiffer sink ate the mirror loop's phase margin
+-------------------------------------------------
+A resistive sink alone raised the helper's transconductance and pushed the
+loop's crossover into the HBTs' excess phase. With 0.65 mA and nothing else
+the phase margin fell to 44.8 degrees at typ and 39.5 degrees at fast_cold,
+against 45 degrees asked. A 6 fF cap_cmim from iref to vss now rolls the loop
+off at 1.6 to 3.2 GHz, for 55 to 63 degrees over the corners. 24 fF
+overdamped the loop, so the settling passed 1 ns. The bias is a schematic
+block, so iref's wiring in a real layout adds to the 6 fF. The slow_cold
+settling nears 1 ns at about 8 fF more.
+
+The model's tanh limits made it 5 dB too pessimistic
+----------------------------------------------------
+With each stage's tanh limit at its bias current, the model's input IIP3 at
+typ was -15.51 dBm, while the first two-tone run of the transistors on the
+extracted core with its routes gave -10.74 dBm from the third-order slope
+and -10.22 dBm at -40 dBm. A tanh at the bias current is 3 dB less linear
+than an ideal exponential, and the devices' own emitter and base resistances
+linearize them further. Each limit now comes from a DC sweep of its stage at
+the corner (2.3 times the bias current at typ), and the model gives
+-9.82 dBm at typ.
+
+A planted fault did not converge at slow_hot
+--------------------------------------------
+With bank 2's MSB line on vss, the patched core's operating point failed at
+slow_hot (and at slow_cold before the new bias), with a singular matrix at
+vb2 and at the detector's HBTs, while the clean core converged only after
+gmin stepping. signoff counts a run that fails as no catch, so the fault
+aimed at trim_monotonic was not caught, although the code map failed at the
+three other corners. A 1e12 ohm shunt on every node (rshunt in the [spice]
+options) now lets every operating point converge without stepping, and the
+clean core's figures moved by at most one unit of their last printed digit.
+
+Two layout builds side by side broke each other
+-----------------------------------------------
+The kit's KLayout PCell library writes preprocessed modules into the
+temporary folder under fixed names and deletes them after loading. When the
+planted faults built their patched layouts at once, one build's npn13G2 cell
+failed with "SG13_dev library not found", because another had deleted the
+file first. Six parallel runs of layout/npn13g2.py reproduced it once. Every
+layout build now runs KLayout with its own TMPDIR under build/layout.

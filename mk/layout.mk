@@ -16,19 +16,25 @@ LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/*.py) lib/bitra/routes.tcl \
 layout: $(LAYOUT_GDS)
 
 # The npn13G2 cells are regenerated with the rest, so a kit update reaches them.
+# The kit's PCell library writes preprocessed modules into the temporary
+# folder under fixed names and deletes them again, so two builds side by side
+# (the planted faults) break each other's KLayout runs. Each build gets its
+# own folder.
+LAYOUT_TMP := $(CURDIR)/$(LAYOUT_DIR)/tmp
+
 $(LAYOUT_GDS): $(LAYOUT_SOURCES)
 	rm -rf $(LAYOUT_DIR)
-	mkdir -p $(LAYOUT_DIR)
-	cd $(LAYOUT_DIR) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+	mkdir -p $(LAYOUT_TMP)
+	cd $(LAYOUT_DIR) && TMPDIR=$(LAYOUT_TMP) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
 		$(CURDIR)/layout/bitra_core.tcl < /dev/null > magic.log 2>&1 \
 		|| { tail -20 magic.log; exit 1; }
-	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd source=$(LAYOUT_DIR)/bitra_core_raw.gds \
+	TMPDIR=$(LAYOUT_TMP) KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd source=$(LAYOUT_DIR)/bitra_core_raw.gds \
 		-rd target=$@ -r layout/gds_fix.py
 
 layout-png: doc/bitra_core_layout.png
 
 doc/bitra_core_layout.png: $(LAYOUT_GDS) layout/layout_png.py
-	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd gds=$(LAYOUT_GDS) -rd png=$@ \
+	TMPDIR=$(LAYOUT_TMP) KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd gds=$(LAYOUT_GDS) -rd png=$@ \
 		-rd width=1000 -rd height=860 -r layout/layout_png.py
 
 # RF net capacitance of the extracted core (signoff extract writes the netlist)

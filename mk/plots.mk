@@ -49,5 +49,6 @@ SIGNOFF_RUN ?= the signoff run in build/signoff
 datasheet-tables:
 	$(PYTHON) scripts/results_table.py --run "$(SIGNOFF_RUN)" --results doc/results.rst \
 		--config build/signoff/bitra/spec/values.csv signoff/bitra.limits.toml \
+		--config build/signoff/bitra/spec/values.csv signoff/bitra.toml \
 		--config build/signoff/bitra_core/spec/values.csv signoff/bitra_core.limits.toml \
 		--operating doc/operating_point.rst --search build/signoff/bitra/spec/search

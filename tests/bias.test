@@ -1,4 +1,4 @@
-# Bias of the whole macro: stage currents at typical, cascode headroom at slow_cold
+# Bias of the whole macro: supply current, cascode headroom, the mirror's iref step and its loop gain
 
 package require tcltest 2.5
 namespace eval ::bitra_bias_test {
@@ -7,6 +7,7 @@ namespace eval ::bitra_bias_test {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     lappend ::auto_path [file join $root lib]
     package require bitra::bench 1.0
+    package require bitra::loop 1.0
 
     variable folder [file join $root build bias]
     file mkdir $folder
@@ -133,6 +134,93 @@ namespace eval ::bitra_bias_test {
     test bias-2.4 {the mirror loop settles after a falling iref step at fast_cold} -body {
         mirror_holds [corner_step fast_cold] fall
     } -result {1 1 1 1}
+
+    # Mirror loop gain
+    # The loop is broken at the helper's base with a Tian probe: vprobe runs
+    # from the base (hb, the load side) to iref, the master's collector, and
+    # iprobe drives hb. The probe goes into a copy of the bias cell made here
+    # from circuits/bias.spice, so the product carries none and the copy
+    # follows every change to it. The whole macro loads the mirror, in both
+    # detector states.
+    proc probed_bias {folder} {
+        set product [file join [bitra::bench::root] circuits bias.spice]
+        set text [bitra::bench::Read $product]
+        set helper {(?n)^(xqh\s+\S+\s+)iref(\s.*)$}
+        set count [regexp -all -- $helper $text]
+        if {$count != 1} {
+            error "$product holds $count helper lines with the base on iref, not exactly one"
+        }
+        regsub -- $helper $text "\\1hb\\2\nvprobe hb iref dc 0 ac {probe_v}\niprobe vss hb dc 0 ac {probe_i}" probed
+        set path [file join $folder bias_probed.spice]
+        bitra::bench::Write $path $probed
+        return $path
+    }
+
+    proc mirror_loop {name} {
+        variable folder
+        set lines [bitra::bench::corner_head "BITRA mirror loop" $folder $name]
+        set product ".include [bitra::bench::root]/circuits/bias.spice"
+        set found [lsearch -all -exact $lines $product]
+        if {[llength $found] != 1} {
+            error "the deck head includes circuits/bias.spice [llength $found] times, not exactly once"
+        }
+        lset lines [lindex $found 0] ".include [probed_bias $folder]"
+        lappend lines ".param probe_v=0 probe_i=0" {*}[bitra::bench::fixture] {*}[bitra::bench::code_sources] \
+            "rsource rf_in 0 50" "rload rf_out 0 50" \
+            ".control" "set wr_singlescale" "set wr_vecnames"
+
+        # reset drops every alter, so the detector state is set by its parameter
+        foreach state {off on} det {0 1} {
+            foreach run {voltage current} v {1 0} i {0 1} {
+                lappend lines "alterparam det = $det" "alterparam probe_v = $v" "alterparam probe_i = $i" \
+                    "reset" "ac dec 40 1e3 1e12" \
+                    "let load = v(xdut.xbias.hb)" "let driver = v(iref)" "let current = i(v.xdut.xbias.vprobe)" \
+                    "wrdata ${name}_loop_${state}_$run.data load driver current" "destroy all"
+            }
+        }
+        lappend lines ".endc" ".end"
+        bitra::bench::Write [file join $folder ${name}_loop.sp] [join $lines \n]
+        bitra::bench::run [file join $folder ${name}_loop.sp] [file join $folder ${name}_loop.log]
+
+        set figures {}
+        foreach state {off on} {
+            dict set figures $state [bitra::loop::measure \
+                [file join $folder ${name}_loop_${state}_voltage.data] \
+                [file join $folder ${name}_loop_${state}_current.data]]
+        }
+        set off [dict get $figures off]
+        set on [dict get $figures on]
+        puts [format "mirror loop at %s, detector off and on: crossover %.3f and %.3f GHz, gain at %g Hz %.1f and %.1f dB, phase margin %.1f and %.1f degrees" \
+            $name [expr {1e-9 * [dict get $off crossover_hz]}] [expr {1e-9 * [dict get $on crossover_hz]}] \
+            [dict get $off low_freq_hz] [dict get $off low_gain_db] [dict get $on low_gain_db] \
+            [dict get $off phase_margin_deg] [dict get $on phase_margin_deg]]
+        return $figures
+    }
+
+    # 45 degrees holds the closed loop's peaking at the crossover to 1.3
+    proc loop_holds {figures} {
+        set result {}
+        foreach state {off on} {
+            lappend result [expr {[dict get $figures $state phase_margin_deg] >= 45.0}]
+        }
+        return $result
+    }
+
+    test bias-3.1 {the mirror loop has 45 degrees of phase margin at typ} -body {
+        loop_holds [mirror_loop typ]
+    } -result {1 1}
+
+    test bias-3.2 {the mirror loop has 45 degrees of phase margin at slow_cold} -body {
+        loop_holds [mirror_loop slow_cold]
+    } -result {1 1}
+
+    test bias-3.3 {the mirror loop has 45 degrees of phase margin at slow_hot} -body {
+        loop_holds [mirror_loop slow_hot]
+    } -result {1 1}
+
+    test bias-3.4 {the mirror loop has 45 degrees of phase margin at fast_cold} -body {
+        loop_holds [mirror_loop fast_cold]
+    } -result {1 1}
 
     cleanupTests
 }

@@ -651,6 +651,57 @@ namespace eval ::bitra::measure::test {
         rejection 15.2 {}
     } -returnCodes error -result {rejection: S21 at 64 GHz "" is not a number}
 
+    # Band maximum
+
+    test measure-band-1 {the greatest value inside the band, ends included} -body {
+        list [band_max {38.9 39.0 40.0 41.0 41.1} {-3.0 -9.0 -12.0 -8.5 -2.0} 39.0 41.0] \
+            [band_max {38.9 39.0 40.0 41.0 41.1} {-3.0 -8.5 -12.0 -9.0 -2.0} 39.0 41.0]
+    } -result {-8.5 -8.5}
+
+    test measure-band-2 {an end a rounding step off still counts} -body {
+        band_max {38.99999999999 41.00000000001} {-7.0 -9.0} 39.0 41.0
+    } -result -7.0
+
+    test measure-band-3 {a band with no point fails} -body {
+        band_max {38.0 42.0} {-7.0 -9.0} 39.0 41.0
+    } -returnCodes error -result {band_max: no point between 39.0 and 41.0}
+
+    test measure-band-4 {a garbled value fails} -body {
+        band_max {39.0 40.0} {-7.0 x} 39.0 41.0
+    } -returnCodes error -result {band_max: values at index 1 "x" is not a number}
+
+    # Code map
+
+    proc Map {centres} {
+        set map [code_map $centres]
+        list [dict get $map min_step] [dict get $map min_from] [dict get $map max_step] \
+            [dict get $map max_from] [dict get $map steps]
+    }
+
+    test measure-map-1 {a falling map gives its smallest and largest step and where they start} -body {
+        Map {42.0 41.6 41.3 40.8}
+    } -match digits -result {0.30 1 0.50 2 {0.40 0.30 0.50}}
+
+    test measure-map-2 {the same centres in rising order give negative steps} -body {
+        Map {40.8 41.3 41.6 42.0}
+    } -match digits -result {-0.50 0 -0.30 1 {-0.50 -0.30 -0.40}}
+
+    test measure-map-3 {a code that lands above the one before shows as a negative step} -body {
+        Map {42.0 41.5 41.7 41.0}
+    } -match digits -result {-0.20 1 0.70 2 {0.50 -0.20 0.70}}
+
+    test measure-map-4 {unequal steps in both orders} -body {
+        list [Map {41.0 40.9 40.5}] [Map {41.0 40.6 40.5}]
+    } -match digits -result {{0.10 0 0.40 1 {0.10 0.40}} {0.10 1 0.40 0 {0.40 0.10}}}
+
+    test measure-map-5 {one centre has no step} -body {
+        code_map {40.0}
+    } -returnCodes error -result {code_map: needs at least 2 centres, got 1}
+
+    test measure-map-6 {a garbled centre fails} -body {
+        code_map {41.0 x 40.0}
+    } -returnCodes error -result {code_map: centres at index 1 "x" is not a number}
+
     # Noise figure
 
     proc Thermal {kelvin ohms} {

@@ -98,6 +98,67 @@ namespace eval ::bitra::model::test {
         bitra::model::transconductance {0.0 0.0} $freq
     } -returnCodes error -match glob -result {*is zero*}
 
+    # Compression from a DC transfer
+
+    proc Sweep {function bias step count} {
+        set vbe {}
+        set ic {}
+        for {set index [expr {-$count}]} {$index <= $count} {incr index} {
+            set v [expr {$bias + $index * $step}]
+            lappend vbe $v
+            lappend ic [apply $function [expr {$v - $bias}]]
+        }
+        list $vbe $ic
+    }
+
+    test model-compression-1 {an exponential at 5 mA gives sqrt(2) times 5 mA and a3 of Ic/(6 VT^3)} -body {
+        lassign [Sweep {x {expr {5e-3 * exp($x / 0.025)}}} 0.9 0.001 20] vbe ic
+        set fit [bitra::model::compression $vbe $ic 0.9]
+        list [near [expr {sqrt(2) * 5e-3}] [dict get $fit imax] 1e-3] \
+            [near [expr {5e-3 / (6 * pow(0.025, 3))}] [dict get $fit a3] 5e-3] \
+            [near 0.2 [dict get $fit a1] 1e-4] [near 5e-3 [dict get $fit current] 1e-4]
+    } -result {1 1 1 1}
+
+    test model-compression-2 {a tanh curve gives back its own limit, at 4 mA and at 8 mA} -body {
+        set limits {}
+        foreach limit {4e-3 8e-3} {
+            lassign [Sweep [list x "expr {6e-3 + $limit * tanh(0.1 * \$x / $limit)}"] 0.85 0.0005 20] vbe ic
+            lappend limits [near $limit [dict get [bitra::model::compression $vbe $ic 0.85] imax] 1e-3]
+        }
+        return $limits
+    } -result {1 1}
+
+    test model-compression-3 {the fit is taken about the given bias, not the sweep's first point} -body {
+        lassign [Sweep {x {expr {5e-3 * exp($x / 0.025)}}} 0.9 0.001 20] vbe ic
+        set low [bitra::model::compression $vbe $ic 0.89]
+        format %.4f [expr {[dict get $low current] / 5e-3}]
+    } -result 0.6703
+
+    test model-compression-4 {a sweep read backwards fails} -body {
+        lassign [Sweep {x {expr {5e-3 * exp($x / 0.025)}}} 0.9 0.001 20] vbe ic
+        bitra::model::compression [lreverse $vbe] [lreverse $ic] 0.9
+    } -returnCodes error -match glob -result {*does not rise with the voltage*}
+
+    test model-compression-5 {a linear transfer has no third-order term to set a limit} -body {
+        lassign [Sweep {x {expr {5e-3 + 0.2 * $x}}} 0.9 0.001 20] vbe ic
+        set fit [bitra::model::compression $vbe $ic 0.9]
+        expr {[dict get $fit imax] > 1.0}
+    } -result 1
+
+    test model-compression-6 {too few points fail} -body {
+        bitra::model::compression {0.89 0.9 0.91} {4e-3 5e-3 6e-3} 0.9
+    } -returnCodes error -result {bitra::model::compression: needs at least 9 points, got 3}
+
+    test model-compression-7 {a garbled current fails} -body {
+        lassign [Sweep {x {expr {5e-3 * exp($x / 0.025)}}} 0.9 0.001 20] vbe ic
+        bitra::model::compression $vbe [lreplace $ic 3 3 nan] 0.9
+    } -returnCodes error -match glob -result {*ic 'nan' is not a number*}
+
+    test model-compression-8 {lists of unequal length fail} -body {
+        lassign [Sweep {x {expr {5e-3 * exp($x / 0.025)}}} 0.9 0.001 20] vbe ic
+        bitra::model::compression $vbe [lrange $ic 1 end] 0.9
+    } -returnCodes error -match glob -result {*not lists of one length*}
+
     # Intercept
 
     test model-iip3-1 {products 40 dB under the tones at -40 dBm put IIP3 at -20 dBm} -body {

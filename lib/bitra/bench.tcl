@@ -143,11 +143,16 @@ proc bitra::bench::route_table {} {
     file join [root] build layout routes.txt
 }
 
+# A bench may start ngspice on one deck and then write the next, so the
+# netlist is written beside its final name and renamed over it, and a run
+# that is still reading the old file keeps it whole.
 proc bitra::bench::routed_netlist {} {
     variable routes
     package require bitra::routes 1.0
     set routed [file join [env SIGNOFF_DIR] routed.spice]
-    set routes [bitra::routes::route_netlist [env SIGNOFF_NETLIST] [route_table] $routed]
+    set fresh $routed.[pid].new
+    set routes [bitra::routes::route_netlist [env SIGNOFF_NETLIST] [route_table] $fresh]
+    file rename -force $fresh $routed
     return $routed
 }
 
@@ -307,6 +312,14 @@ proc bitra::bench::code_figures {search det} {
     return $figures
 }
 
+# The tester's pick on a fresh search: the search itself, both states'
+# figures and the picked code
+proc bitra::bench::trim_search {folder} {
+    set search [ac_search $folder]
+    set on [code_figures $search 1]
+    dict create search $search on $on off [code_figures $search 0] code [pick_code $on]
+}
+
 proc bitra::bench::pick_code {figures} {
     variable codes
     set values {}
@@ -319,17 +332,7 @@ proc bitra::bench::pick_code {figures} {
 # Worst S11 from 39 to 41 GHz at one code
 
 proc bitra::bench::s11_worst {search code} {
-    set freqs [dict get $search freqs]
-    set worst ""
-    foreach freq $freqs value [dict get $search s11 0 $code] {
-        if {$freq >= 39.0 - 1e-9 && $freq <= 41.0 + 1e-9 && ($worst eq "" || $value > $worst)} {
-            set worst $value
-        }
-    }
-    if {$worst eq ""} {
-        Fail "no S11 point between 39 and 41 GHz"
-    }
-    return $worst
+    bitra::measure::band_max [dict get $search freqs] [dict get $search s11 0 $code] 39.0 41.0
 }
 
 # Trimmed-code rows at one code, detector off: S21 at the centre, distance of

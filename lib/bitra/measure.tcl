@@ -7,7 +7,7 @@ package provide bitra::measure 1.0
 namespace eval bitra::measure {
     namespace export read_table column complex_column cabs cdb cmul cdiv csub worst mean_step \
         interpolate peak pick neighbours confirm resolution rollett stability \
-        rejection noise_figure period_mean tone_amplitude
+        rejection band_max code_map noise_figure period_mean tone_amplitude
 
     # Trim codes of the 4-bit bank
     variable codes 16
@@ -529,6 +529,50 @@ proc bitra::measure::rejection {s21_centre_db s21_64_db} {
     set centre [Number rejection "S21 at the centre" $s21_centre_db]
     set notch [Number rejection "S21 at 64 GHz" $s21_64_db]
     return [expr {$centre - $notch}]
+}
+
+# Greatest value from low to high, both ends included to a rounding step
+proc bitra::measure::band_max {xs ys low high} {
+    lassign [Curve band_max $xs $ys 1 0] xs ys
+    set low [Number band_max "band start" $low]
+    set high [Number band_max "band end" $high]
+    set slack [expr {1e-9 * max(abs($low), abs($high))}]
+    set worst ""
+    foreach x $xs y $ys {
+        if {$x >= $low - $slack && $x <= $high + $slack && ($worst eq "" || $y > $worst)} {
+            set worst $y
+        }
+    }
+    if {$worst eq ""} {
+        Fail band_max "no point between $low and $high"
+    }
+    return $worst
+}
+
+# Code map
+# The centre falls as the code adds Cp, so each step is the centre of one
+# code less that of the next. A step at or below zero is a code that does not
+# move the passband the way the trim expects, and the caller judges it.
+proc bitra::measure::code_map {centres} {
+    set centres [Numbers code_map centres $centres 2]
+    set steps {}
+    foreach this [lrange $centres 0 end-1] next [lrange $centres 1 end] {
+        lappend steps [expr {$this - $next}]
+    }
+    set smallest 0
+    set largest 0
+    set index 0
+    foreach step $steps {
+        if {$step < [lindex $steps $smallest]} {
+            set smallest $index
+        }
+        if {$step > [lindex $steps $largest]} {
+            set largest $index
+        }
+        incr index
+    }
+    dict create steps $steps min_step [lindex $steps $smallest] min_from $smallest \
+        max_step [lindex $steps $largest] max_from $largest
 }
 
 # Worse of several figures: the least for a lower bound, the greatest for an upper one

@@ -5,7 +5,7 @@ package require bitra::network 1.0
 package provide bitra::model 1.0
 
 namespace eval bitra::model {
-    namespace export shunt transadmittance inductor transconductance iip3_dbm tone_dbm
+    namespace export shunt transadmittance inductor transconductance compression iip3_dbm tone_dbm
 }
 
 proc bitra::model::Fail {where message} {
@@ -81,6 +81,108 @@ proc bitra::model::transconductance {y freq {what transconductance}} {
     }
     set tau [expr {0.0 - tan($phase) / $omega}]
     dict create gm [expr {$magnitude * hypot(1.0, $omega * $tau)}] tau $tau
+}
+
+# Compression of a stage from its DC transfer
+# The collector current against the base-emitter voltage is fitted by a
+# quintic about the bias point, so that the fourth and fifth orders do not
+# leak into the third. tanh(x) gives a third-order term of -x^3/3, so a tanh
+# limit of imax has the same intercept in collector current as the fitted
+# curve when imax = a1 * sqrt(|a1 / a3| / 3). An exponential gives
+# imax = sqrt(2) * Ic.
+proc bitra::model::compression {vbe ic bias} {
+    if {[catch {llength $vbe} count] || [catch {llength $ic} other] || $count != $other} {
+        Fail compression "the voltages and currents are not lists of one length"
+    }
+    if {$count < 9} {
+        Fail compression "needs at least 9 points, got $count"
+    }
+    foreach what {vbe ic bias} {
+        foreach value [set $what] {
+            if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+                Fail compression "$what '$value' is not a number"
+            }
+        }
+    }
+    set previous ""
+    foreach v $vbe i $ic {
+        if {$previous ne "" && (!($v > [lindex $previous 0]) || !($i > [lindex $previous 1]))} {
+            Fail compression "the current does not rise with the voltage at $v V"
+        }
+        set previous [list $v $i]
+    }
+    set span 0.0
+    foreach v $vbe {
+        set span [expr {max($span, abs($v - $bias))}]
+    }
+    if {!($span > 0)} {
+        Fail compression "the sweep has no width"
+    }
+
+    # Normal equations in x = (vbe - bias) / span
+    set order 6
+    for {set row 0} {$row < $order} {incr row} {
+        set rhs($row) 0.0
+        for {set column 0} {$column < $order} {incr column} {
+            set normal($row,$column) 0.0
+        }
+    }
+    foreach v $vbe i $ic {
+        set x [expr {($v - $bias) / $span}]
+        for {set row 0} {$row < $order} {incr row} {
+            set rhs($row) [expr {$rhs($row) + pow($x, $row) * $i}]
+            for {set column 0} {$column < $order} {incr column} {
+                set normal($row,$column) [expr {$normal($row,$column) + pow($x, $row + $column)}]
+            }
+        }
+    }
+
+    # Gaussian elimination with partial pivoting
+    for {set pivot 0} {$pivot < $order} {incr pivot} {
+        set best $pivot
+        for {set row [expr {$pivot + 1}]} {$row < $order} {incr row} {
+            if {abs($normal($row,$pivot)) > abs($normal($best,$pivot))} {
+                set best $row
+            }
+        }
+        if {abs($normal($best,$pivot)) < 1e-12} {
+            Fail compression "the sweep's points do not fix a quintic"
+        }
+        if {$best != $pivot} {
+            for {set column 0} {$column < $order} {incr column} {
+                set swap $normal($pivot,$column)
+                set normal($pivot,$column) $normal($best,$column)
+                set normal($best,$column) $swap
+            }
+            set swap $rhs($pivot)
+            set rhs($pivot) $rhs($best)
+            set rhs($best) $swap
+        }
+        for {set row [expr {$pivot + 1}]} {$row < $order} {incr row} {
+            set factor [expr {$normal($row,$pivot) / $normal($pivot,$pivot)}]
+            for {set column $pivot} {$column < $order} {incr column} {
+                set normal($row,$column) [expr {$normal($row,$column) - $factor * $normal($pivot,$column)}]
+            }
+            set rhs($row) [expr {$rhs($row) - $factor * $rhs($pivot)}]
+        }
+    }
+    for {set row [expr {$order - 1}]} {$row >= 0} {incr row -1} {
+        set sum $rhs($row)
+        for {set column [expr {$row + 1}]} {$column < $order} {incr column} {
+            set sum [expr {$sum - $normal($row,$column) * $coefficient($column)}]
+        }
+        set coefficient($row) [expr {$sum / $normal($row,$row)}]
+    }
+
+    set a1 [expr {$coefficient(1) / $span}]
+    set a3 [expr {$coefficient(3) / pow($span, 3)}]
+    if {!($a1 > 0)} {
+        Fail compression "the fitted transconductance $a1 S is not positive"
+    }
+    if {$a3 == 0} {
+        Fail compression "the fitted curve has no third-order term"
+    }
+    dict create current $coefficient(0) a1 $a1 a3 $a3 imax [expr {$a1 * sqrt(abs($a1 / $a3) / 3.0)}]
 }
 
 # Two-tone intercept
