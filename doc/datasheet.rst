@@ -252,8 +252,10 @@ Results
 Each transistor figure comes from ngspice on the extracted core (capacitance
 only) with the drawn routes' series L and R inserted, with the schematic
 bias, the controller's kit buffers at transistor level and the lumped
-inductors, at every corner and on the fixed mismatch seeds. The model's rows compare the Verilog-A model with that circuit. The
-controller rows come from the RTL in Icarus and from the stock OpenROAD flow
+inductors, at every corner and on the fixed mismatch seeds. The model's
+rows compare the Verilog-A model with that circuit (model_s21) or judge the
+model's own figures (model_s11 and model_iip3), with every element taken
+from block runs of that circuit. The controller rows come from the RTL in Icarus and from the stock OpenROAD flow
 on the controller. A stretch row is printed and gates nothing.
 
 .. include:: operating_point.rst
@@ -355,9 +357,12 @@ detector state moves the figures by under 0.2 degrees).
 A 10 uA step of iref, up and down, overshoots by 11 to 16 % and settles to
 2 % in 0.38 to 0.49 ns at slow_cold and fast_cold, in both directions. The
 figures come from tests/bias.test (bias-2.1 to 2.4 and bias-3.1 to 3.4) in
-`make test` on revision @REV@, with the schematic bias. The sink is part of
-the supply current, and its base current in the helper lowers the stage
-currents by 0.3 to 1.8 % against a sink of 50 uA. The iref pin sits at
+the tests of the CI run of revision 8f40afb, with the schematic bias. The
+sink is part of the supply current, and its base current in the helper
+lowers the stage currents by 0.3 to 1.8 % against a sink of 50 uA. At typ
+the macro draws 12.91 mA from vdd with the detector off (23.24 mW in the
+power bench of that CI run): 5.45 mA in stage 1, 6.70 mA in stage 2,
+0.45 mA in the sink and 0.31 mA in the rest of the bias. The iref pin sits at
 1.83 V at typ, 1.98 V at slow_cold, 1.76 V at slow_hot and 1.92 V at
 fast_cold (schematic operating points), so the reference must be fed from a
 supply that allows 2.0 V.
@@ -367,7 +372,7 @@ Planted faults
 
 Each planted fault is a patch in tests/faults that `signoff run` applies to
 a copy of the project, and each must fail the row it names. Every figure
-below comes from the fault runs of the CI run of revision @REV@.
+below comes from the fault runs of the CI run of revision 8f40afb.
 
 .. list-table::
    :header-rows: 1
@@ -409,10 +414,10 @@ below comes from the fault runs of the CI run of revision @REV@.
 The trimmed-code rows cannot see msb_gate_vss, because they read only the
 picked code, and the codes below 8, bank 1's MSB and the spare codes still
 leave a healthy code near 40 GHz at every corner. With the emitter bypass
-left out, S21 at the trimmed centre falls by only 2.5 to 5.0 dB (17.9 dB at
-typ, 13.2 dB at slow_hot), so no gain row fails, while S11 rises by 6.4 to
-14.5 dB and the noise figure reaches 6.89 dB at slow_hot (search bench on a
-patched copy of revision f6cc3aa).
+left out, S21 at the trimmed centre falls by only 2.5 to 5.0 dB (17.87 dB at
+typ, 13.13 dB at slow_hot), so no gain row fails, while S11 rises by 6.5 to
+14.5 dB and the noise figure reaches 6.89 dB at slow_hot (the search bench
+in that fault run).
 
 Trim procedure
 --------------
@@ -470,8 +475,8 @@ smallest step is 0.20 to 0.22 GHz (from code 7 to code 8, where the MSB
 takes over from the three lower bits) and the largest 0.42 to 0.45 GHz (from
 code 0 to code 1), the same in both detector states. The sparam bench
 measures every code's centre, and the rows trim_monotonic and trim_step hold
-the smallest step above 0 and the largest at 0.5 GHz at every corner (CI run
-of revision @REV@, extracted core with its routes).
+the smallest step at 0 GHz or more and the largest at 0.5 GHz or less at
+every corner (CI run of revision 8f40afb, extracted core with its routes).
 
 Serial write
 ~~~~~~~~~~~~
@@ -594,7 +599,7 @@ level runs again at half the 0.5 ps step, and the products moved by 0.04 dB.
 
 The transistors' third-order products rise with a slope of 3.01 over the
 three levels and the tones with 0.98, and the lines meet at an input IIP3 of
--10.74 dBm (OIP3 +10.07 dBm). The run took 589 s of ngspice CPU and 255 s of
+-10.74 dBm (OIP3 +10.07 dBm). The run took 539 s of ngspice CPU and 244 s of
 wall time on three cores. With the limits at the bias currents the model was
 4.8 dB below the transistors' intercept, which is why the limits now come
 from the DC sweeps. It is now 0.9 dB above the fitted intercept and 0.4 dB
@@ -602,9 +607,9 @@ above the transistors' figure at -40 dBm. The model's products still rise
 more slowly than a slope of 3 above -40 dBm, because a tanh's fifth-order
 term works against its third, so its figure at -30 dBm is 2.2 dB above the
 transistors'. The transistor figures come from the `make two-tone` run on
-revision @REV@, and the model's from the model bench of the same revision.
+revision 8f40afb, and the model's from the model bench of the same revision.
 
 Over the corners the model's input IIP3 at -40 dBm is -12.58 dBm (fast_cold)
-to -8.74 dBm (slow_hot) in the CI run of revision @REV@, so the -12 dBm
+to -8.74 dBm (slow_hot) in the CI run of revision 8f40afb, so the -12 dBm
 stretch row of the specification is missed at fast_cold only. The
 transistors' two-tone was run at typ only.

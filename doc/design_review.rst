@@ -250,7 +250,7 @@ finding, and no requirement was eased.
      - The code map is judged on its own. The sparam bench finds every code's
        centre in both detector states on a 0.1 GHz sweep and prints the
        smallest and largest fall from one code to the next. The project's
-       rows trim_monotonic (smallest fall above 0 GHz) and trim_step (largest
+       rows trim_monotonic (smallest fall at least 0 GHz) and trim_step (largest
        at most 0.5 GHz) hold them at every corner. The entry aimed at
        spec:trim_centre stays, listed in signoff/pending, and msb_gate_vss_map
        aims the same patch at spec:trim_monotonic.
@@ -358,9 +358,9 @@ finding, and no requirement was eased.
        the trimmed code, and the project's row model_s11 holds it to -8 dB.
        The slip was sized against the margins of the CI run of revision
        b41244c (S11 4.8 dB inside its limit at slow_hot, S21 3.7 dB), and one
-       patched model run at typ confirmed the catch before the entries were
-       written: the model's S11 came out at -4.78 dB against the transistors'
-       -3.96 dB.
+       patched model run at typ, on a copy of revision f6cc3aa, confirmed the
+       catch before the entries were written: the model's S11 came out at
+       -4.78 dB against the transistors' -3.96 dB.
      - model_s11 at every corner; emitter_bypass_open_model in `signoff run`.
 
 Fourth round: the drawn routes and the external inductors

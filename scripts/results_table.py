@@ -25,6 +25,11 @@ SOURCES = {
     "power": "extracted core",
 }
 TRANSISTORS = "extracted core with routes"
+# The model bench's own figures, where it is not compared with the transistors
+FIGURES = {
+    "model.iip3_dbm": "model, elements from the extracted core with routes",
+    "model.s11_max_db": "model, elements from the extracted core with routes",
+}
 
 
 def fail(message):
@@ -128,6 +133,8 @@ def status(spec, places):
 
 
 def source(spec):
+    if spec["figure"] in FIGURES:
+        return FIGURES[spec["figure"]]
     bench = spec["figure"].split(".")[0]
     return SOURCES.get(bench, TRANSISTORS)
 

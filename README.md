@@ -25,7 +25,7 @@ The datasheet (doc/datasheet.rst) holds the design, the ports, the operating
 conditions, the trim procedure, every row of the specification with its
 typical and worst figure, the inductors' self-resonance and the curves. Its
 tables are written by scripts/results_table.py from the figures of a signoff
-run. The figures here and there are from the CI run of revision b41244c
+run. The figures here and there are from the CI run of revision 8f40afb
 (`bash .ci/run` on a clean clone, empty HOME, 8 cores). Every RF figure comes
 from the extracted core (bitra_core drawn in layout/, extracted by signoff
 with capacitance only) with the drawn routes' series L and R at 40 GHz
@@ -36,31 +36,34 @@ since the routes carry no DC drop worth counting.
 
 | Row | Limit | Worst figure | Where | Status, from |
 |---|---|---|---|---|
-| Gain at the picked code, whole circuit in transient (function_typ) | >= 12 dB | 21.49 dB | typ | met, extracted with routes |
-| Same, every corner (function) | >= 12 dB | 15.65 dB | slow_hot | met, extracted with routes |
-| S21 at the trimmed centre | >= 12 dB | 15.71 dB | slow_hot | met, extracted with routes |
-| Same, core alone (core_s21_centre, signoff/bitra_core.toml) | >= 12 dB | 15.71 dB | slow_hot | met, extracted with routes |
-| Noise figure at 40 GHz, from .noise | <= 6 dB (stretch 5) | 5.33 dB | slow_hot | met, stretch missed, extracted with routes |
-| S11, 39 to 41 GHz | <= -8 dB | -12.79 dB | slow_hot | met, extracted with routes |
-| Same, 5 mismatch samples at every corner (s11_mismatch) | <= -8 dB | -10.68 dB | slow_hot sample 1 | met, extracted with routes |
+| Gain at the picked code, whole circuit in transient (function_typ) | >= 12 dB | 21.45 dB | typ | met, extracted with routes |
+| Same, every corner (function) | >= 12 dB | 15.59 dB | slow_hot | met, extracted with routes |
+| S21 at the trimmed centre | >= 12 dB | 15.66 dB | slow_hot | met, extracted with routes |
+| Same, core alone (core_s21_centre, signoff/bitra_core.toml) | >= 12 dB | 15.66 dB | slow_hot | met, extracted with routes |
+| Noise figure at 40 GHz, from .noise | <= 6 dB (stretch 5) | 5.32 dB | slow_hot | met, stretch missed, extracted with routes |
+| S11, 39 to 41 GHz | <= -8 dB | -12.89 dB | slow_hot | met, extracted with routes |
+| Same, 5 mismatch samples at every corner (s11_mismatch) | <= -8 dB | -10.76 dB | slow_hot sample 1 | met, extracted with routes |
 | Rejection at 64 GHz, every code, detector off and on | >= 25 dB | 40.67 dB | slow_cold | met, extracted with routes |
 | Rollett K, 1 to 110 GHz, every code, both detector states | > 1 | 111.3 | fast_cold | met, extracted with routes |
-| abs(Delta), 1 to 110 GHz, every code, both detector states | < 1 | 0.898 | slow_cold | met, extracted with routes |
+| abs(Delta), 1 to 110 GHz, every code, both detector states | < 1 | 0.887 | slow_hot | met, extracted with routes |
 | Trimmed centre from 40 GHz | <= 0.6 GHz | 0.23 GHz | slow_hot | met, extracted with routes |
-| Same, 10 mismatch samples | <= 0.6 GHz | 0.17 GHz | typ sample 4 | met, extracted with routes |
+| Same, 10 mismatch samples | <= 0.6 GHz | 0.16 GHz | typ sample 4 | met, extracted with routes |
 | Detector confirms the pick (trim_confirm) | 1 | 1 | every corner | met, extracted with routes |
 | Same, 5 mismatch samples | 1 | 1 | every sample | met, extracted with routes |
-| Untrimmed centre at code 8 (reported) | | 38.50 to 41.57 GHz | slow_hot, fast_cold | reported, extracted with routes |
-| Supply power, detector off | <= 30 mW | 22.70 mW | typ | met, extracted |
+| Untrimmed centre at code 8 (reported) | | 38.51 to 41.57 GHz | slow_hot, fast_cold | reported, extracted with routes |
+| Smallest fall of the centre from one code to the next, both detector states (trim_monotonic, the project's row) | >= 0 GHz | 0.198 GHz | fast_cold | met, extracted with routes |
+| Largest fall of the centre from one code to the next, both detector states (trim_step, the project's row) | <= 0.5 GHz | 0.447 GHz | fast_cold | met, extracted with routes |
+| Supply power, detector off | <= 30 mW | 23.24 mW | typ | met, extracted |
 | Model against the transistors, S21 at the trimmed centre (model_s21) | <= 1 dB | 0.11 dB | slow_cold | met, model against extracted with routes |
-| IIP3 on the model, two tones at the trimmed centre (model_iip3, stretch) | >= -12 dBm | -19.37 dBm | fast_cold | missed (stretch), model |
+| The model's own S11, 39 to 41 GHz (model_s11, the project's row) | <= -8 dB | -11.13 dB | slow_hot | met, model |
+| IIP3 on the model, two tones at the trimmed centre (model_iip3, stretch) | >= -12 dBm | -12.58 dBm | fast_cold | missed (stretch), model |
 | Logic bench failures (logic_bench) | 0 | 0 | one run | met, RTL |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | one run | met, RTL |
 | Flow violations (flow_violations) | 0 | 0 | one run | met, routed controller |
 | Worst setup slack, slow and fast, 5 % derate (flow_setup) | >= 0 ns | 5.435 ns | slow | met, routed controller |
 | Worst hold slack, slow and fast, 5 % derate (flow_hold) | >= 0 ns | 0.149 ns | fast | met, routed controller |
 
-The noise figure stretch row is missed at slow_hot (5.33 dB against 5 dB).
+The noise figure stretch row is missed at slow_hot (5.32 dB against 5 dB).
 On the previous circuit it was 4.58 dB there. The centred match alone took
 it to 4.63 dB (the match grid on the previous tanks, see doc/failures.rst),
 the route loss at 40 GHz adds 0.15 dB, and the tanks tuned above the band
@@ -75,28 +78,35 @@ routes:
 
 | Corner | Picked code | Reading | Lead over the lower neighbour | Lead over the upper neighbour | Ties | Resolution |
 |---|---|---|---|---|---|---|
-| typ | 8 | 21.23 mV | 1.011 mV | 0.299 mV | 0 | 2.2 uV |
-| slow_cold | 4 | 19.15 mV | 0.512 mV | 0.621 mV | 0 | 3.5 uV |
-| slow_hot | 4 | 5.13 mV | 0.079 mV (tie, predicted 0.083 mV) | 0.213 mV | 1 | 1.0 uV |
-| fast_cold | 13 | 65.64 mV | 0.624 mV | 0.838 mV | 0 | 4.4 uV |
+| typ | 8 | 21.08 mV | 1.005 mV | 0.297 mV | 0 | 2.2 uV |
+| slow_cold | 4 | 19.11 mV | 0.512 mV | 0.619 mV | 0 | 3.5 uV |
+| slow_hot | 4 | 5.09 mV | 0.079 mV (tie, predicted 0.083 mV) | 0.211 mV | 1 | 1.0 uV |
+| fast_cold | 13 | 65.49 mV | 0.623 mV | 0.836 mV | 0 | 4.4 uV |
 
 The lower neighbour is the code below the pick (code 3 at slow_hot). At
 slow_hot code 3 ties with the pick, and it meets every trimmed-code row there
-(S21 at its centre 15.63 dB, centre 0.16 GHz from 40 GHz, S11 -12.66 dB, NF
+(S21 at its centre 15.58 dB, centre 0.17 GHz from 40 GHz, S11 -12.76 dB, NF
 5.36 dB), so either code is a good trim. The pick's response to the tone is
-5.13 mV at slow_hot, just above the 5 mV that the tester asks of a live
-detector, and that is the thinnest margin of the trim. The five mismatch
+5.09 mV at slow_hot, just above the 5 mV that the tester asks of a live
+detector, and that is the thinnest margin of the trim. The mirror's new
+0.45 mA sink took 0.04 mV of it, because its base current in the helper
+lowers the stage currents by 1.8 % at slow_hot. The five mismatch
 samples all pick code 8 and confirm it with no tie, with leads of 0.22 to
-1.13 mV. Every lead moved by less than 6.6 uV between the halves of its read
+1.12 mV. Every lead moved by less than 6.6 uV between the halves of its read
 window. The resolution is the change of the lead over the nearer neighbour
 when the pick and that neighbour are run again at half the time step (an
 eighth of the tolerance), and it must stay under 10 uV, a tenth of the tie
-band. The stage currents at code 8 are 5.29 to 5.88 mA in stage 1 and 6.22
-to 7.34 mA in stage 2 over the corners.
+band. The stage currents at code 8 are 5.20 to 5.84 mA in stage 1 and 6.11
+to 7.31 mA in stage 2 over the corners.
 
-The planted faults model_no_degeneration, lsb_first and the layout fault of
-signoff/bitra_core.toml are caught. The circuit fault msb_gate_vss is not
-caught, and it stands in signoff/pending with its reason, which CI prints.
+Every planted fault but one is caught: msb_gate_vss_map by trim_monotonic,
+emitter_bypass_open by s11, emitter_bypass_open_model by model_s11,
+model_no_degeneration by model_s21, lsb_first by logic_bench, and the layout
+fault of signoff/bitra_core.toml by lvs. The entry msb_gate_vss, the same
+patch as msb_gate_vss_map aimed at trim_centre, is not caught, because every
+trimmed-code row reads only the picked code and a healthy code still lies
+near 40 GHz. It stands in signoff/pending with its reason, which CI prints.
+The datasheet's Planted faults section gives each fault's figures.
 
 ## Trim procedure
 
@@ -117,7 +127,9 @@ extraction, the ngspice runner, the filter sizing, the chain against the
 sizing at every corner, the wire-load reader, the route arithmetic, its loss
 at 40 GHz and its insertion, the closed form against Magic's extraction of one strip and
 against the Palace field solver, the README's two commands on a copy of the
-tree, the bias headroom and the mirror's iref step, the controller in Icarus
+tree, the bias headroom, the mirror's iref step in both directions and its
+loop gain at the four corners, the loop-gain and intercept arithmetic, the
+model's compression fit, the controller in Icarus
 and in ngspice, the logic and flow readers, the self-resonance sweep's
 stepping and readers, the datasheet's table generator,
 and the table reader of the curve plotter, whose Python unittest cases
@@ -128,25 +140,17 @@ tests/plot_curves.test runs one by one):
 `make test` first builds the RTL and a Python venv in build/venv with Palace
 and gmsh from the package registry (the palace-solver and gmsh wheels).
 
-Two of them are listed misses in tests/known_misses.txt: the mirror's falling
-iref step at slow_cold and fast_cold overshoots by 62 to 63 % of the step
-against a bound of 37 %, because the beta helper only sources current and vbm
-slews down on its pulldown. No row of the specification depends on it, and
-the design is unchanged.
+No test is a listed miss in tests/known_misses.txt. The mirror's falling
+iref step at slow_cold and fast_cold, which once overshot by 62 to 63 % of
+the step, now settles like the rising one, because the beta helper sinks
+as well as sources.
 
 The whole check, as CI runs it, is `bash .ci/run`. It builds everything,
 then runs the tests and both sign-off configurations side by side. On a clean
-clone of revision b41244c with 8 cores and an empty HOME it took 699 s,
-about 12 minutes, within the 30 minutes that CI aims at. The nine tester runs
+clone of revision 8f40afb with 8 cores and an empty HOME it took 760 s,
+about 13 minutes, within the 30 minutes that CI aims at. The nine tester runs
 (four corners and five mismatch samples) take most of it, and the tester at
-slow_cold took 410.3 s of CPU time for its search and five transients,
-against 1360.3 s on the circuit before (revision 5351acc). Each of its
-transients at the full step now takes about 58 s of CPU against about 150 s
-before, with the same route count and solver settings. The cause was not
-looked into. A second clean-clone run, of revision 1bcb413 (only documents,
-the results table's script and its tests and signoff/pending changed since),
-gave the same figures to the last digit in 1032 s, with 660.4 s of tester
-CPU at slow_cold, so the machine was slower then.
+slow_cold took 432.1 s of CPU time for its search and five transients.
 
 After a whole `signoff run` of both configurations, `make datasheet-tables
 SIGNOFF_RUN="..."` rewrites the datasheet's tables (doc/results.rst and
@@ -203,31 +207,48 @@ each of the eight ports is driven in turn at the trimmed centre. The
 admittance matrix of the two halves, the currents in the lumped inductors
 and the probed stage 2 input give every element, the first bank is read at
 all 16 codes, and an operating point gives the stage currents for the shot
-noise and the tanh limits. The model then runs every code from 1 to 110 GHz,
-.noise at 40 GHz and two tones 100 MHz apart at the centre.
+noise. A DC sweep of each stage's base feed gives its collector current
+against its base-emitter voltage, and the tanh limit is set where a tanh has
+the same third-order intercept as that curve. The model then runs every code
+from 1 to 110 GHz, its own S11 from 39 to 41 GHz, .noise at 40 GHz and two
+tones 100 MHz apart at the centre.
 
-| Corner | Trimmed code | Centre | S21, transistors | S21, model | Error | NF at 40 GHz, transistors | NF, model | IIP3, model |
-|---|---|---|---|---|---|---|---|---|
-| typ | 8 | 39.93 GHz | 21.57 dB | 21.63 dB | 0.05 dB | 3.25 dB | 3.22 dB | -15.5 dBm |
-| slow_cold | 4 | 39.85 GHz | 20.45 dB | 20.56 dB | 0.11 dB | 3.20 dB | 3.34 dB | -14.2 dBm |
-| slow_hot | 4 | 39.77 GHz | 15.71 dB | 15.80 dB | 0.09 dB | 5.33 dB | 5.91 dB | -12.0 dBm |
-| fast_cold | 13 | 39.95 GHz | 26.97 dB | 26.91 dB | 0.06 dB | 1.90 dB | 1.33 dB | -19.4 dBm |
+| Corner | Trimmed code | Centre | S21, transistors | S21, model | Error | S11, model | NF at 40 GHz, transistors | NF, model | IIP3, model |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 8 | 39.93 GHz | 21.53 dB | 21.59 dB | 0.06 dB | -16.71 dB | 3.25 dB | 3.21 dB | -9.82 dBm |
+| slow_cold | 4 | 39.85 GHz | 20.43 dB | 20.54 dB | 0.11 dB | -14.97 dB | 3.20 dB | 3.34 dB | -9.51 dBm |
+| slow_hot | 4 | 39.77 GHz | 15.66 dB | 15.75 dB | 0.09 dB | -11.13 dB | 5.32 dB | 5.87 dB | -8.74 dBm |
+| fast_cold | 13 | 39.95 GHz | 26.96 dB | 26.90 dB | 0.06 dB | -24.96 dB | 1.90 dB | 1.33 dB | -12.58 dBm |
 
-These are from the model bench in the CI run of revision b41244c, on the
+These are from the model bench in the CI run of revision 8f40afb, on the
 extracted core with its routes. The IIP3 comes from tones at -40 dBm each.
-Tones at -30 dBm give an intercept 0.5 to 1.1 dB higher, because at
-fast_cold they already lie within 11 dB of it.
+The model's S11 is its own worst value from 39 to 41 GHz at the trimmed code,
+held to -8 dB by the project's row model_s11. It lies within 1.8 dB of the
+transistors' at typ, slow_cold and slow_hot, and 7.8 dB below it at
+fast_cold (-24.96 against -17.15 dB), because the elements are exact only at
+the centre. The planted slip fails the row at every corner but slow_hot,
+where the model's S11 reaches -8.17 dB.
+
+`make two-tone` (benches/two_tone.tcl, never run by CI) runs the same tones
+on the transistors: the whole circuit on the extracted core with its routes,
+at typ and the trimmed code, at -40, -35 and -30 dBm a tone, with the -40 dBm
+level again at half the step. On revision 8f40afb it gave an input IIP3 of
+-10.74 dBm from the third-order slope (slope 3.01), and -10.22 dBm by the
+model bench's rule at -40 dBm, in 539 s of ngspice CPU and 244 s of wall time.
+The model's -9.82 dBm at typ lies 0.4 dB above the transistors at -40 dBm.
+With the tanh limits at the stage bias currents, as they were before, the
+model gave -15.51 dBm, 4.8 dB below the transistors' intercept, and the
+limits were revised from the DC sweeps for that reason (see the datasheet's
+Behavioural model section).
 
 The elements are exact at the trimmed centre only, so the model's
-rejection at 64 GHz (49.0 to 52.3 dB at typ, against 46.0 dB or more on the
-transistors in the sparam bench) is indicative, and the sparam bench gives
-that figure. The IIP3 stretch row is missed at three corners (-19.4 to
--14.2 dBm against -12 dBm) and met with 0.03 dB to spare at slow_hot
-(-11.97 dBm): the tanh
-limit of each stage sits at its bias current, the class-A limit of its
-collector current, and stage 2 sets the intercept. No circuit change was made
-for a stretch row. With Le left out of the extraction (the planted fault
-model_no_degeneration) the error grows to 3.7 to 8.7 dB.
+rejection at 64 GHz is indicative, and the sparam bench gives that figure.
+The IIP3 stretch row is missed at fast_cold (-12.58 dBm against -12 dBm)
+and met at the three other corners. No circuit change was made for a
+stretch row. With Le left out of the extraction (the planted fault
+model_no_degeneration) the error grows to 3.7 to 8.7 dB, and with stage 1's
+emitter bypass left out (emitter_bypass_open_model) the model's own S11
+rises to -8.17 to -3.00 dB.
 
 ## Controller logic
 
@@ -243,7 +264,7 @@ in benches/logic:
 | bitra_ctrl_tb.sv | every word with det_req 0 and 1, read-back on cfg_out, test_mode low and high, writes of 0 to 12 bits, back-to-back writes, reset in the middle of a write, 300 random writes (seed 1), all against the reference model bitra_ctrl_ref.sv | failures, with the number of checks in the log |
 | bitra_ctrl_reset_tb.sv | eight power-ups from unknown state and inputs, with the clock running, stopped or floating | unknown_outputs (X or Z bits after reset); wrong known bits count as failures |
 
-In the CI run of revision b41244c the bench made 12,090 checks with no
+In the CI run of revision 8f40afb the bench made 12,090 checks with no
 failure, and the reset test took 2,461 samples of the six output bits with no
 unknown bit.
 
