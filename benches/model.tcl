@@ -376,22 +376,17 @@ set noise_deck [model_deck model_noise "BITRA model, noise" $body]
 set noise_job [bitra::bench::start $noise_deck [log_of $noise_deck]]
 
 # Two tones at the centre
-# The tones lie on a 100 MHz grid either side of the centre, so a 10 ns window
-# holds whole periods of both tones and both third-order products.
-set spacing 100e6
-set low_tone [expr {floor($fc / $spacing) * $spacing}]
-set high_tone [expr {$low_tone + $spacing}]
-set settle 20e-9
-set span [expr {1.0 / $spacing}]
+set plan [bitra::model::tone_plan $fc]
+set settle [dict get $plan settle]
 set tone_levels {-40 -30}
 set tone_jobs {}
 foreach level $tone_levels {
-    set emf [expr {sqrt(8.0 * 50.0 * 1e-3 * pow(10.0, $level / 10.0))}]
+    set emf [bitra::model::tone_emf $level 50.0]
     set body [list \
-        "vsource source 0 dc 0 sin(0 $emf $low_tone 0 0 0)" "vsource2 source2 source dc 0 sin(0 $emf $high_tone 0 0 0)" \
+        "vsource source 0 dc 0 sin(0 $emf [dict get $plan low] 0 0 0)" "vsource2 source2 source dc 0 sin(0 $emf [dict get $plan high] 0 0 0)" \
         "rsource source2 rf_in 50" "rload rf_out 0 50" ".options reltol=1e-6 abstol=1e-15" \
         ".control" "set wr_singlescale" "set wr_vecnames" "alterparam code = $code" "reset" \
-        "tran 0.5p [expr {$settle + $span}] [expr {$settle - 5e-12}] 0.5p" "wrdata model_tones_$level.data v(rf_out)" ".endc" ".end"]
+        "tran 0.5p [expr {$settle + [dict get $plan span]}] [expr {$settle - 5e-12}] 0.5p" "wrdata model_tones_$level.data v(rf_out)" ".endc" ".end"]
     set tone_deck [model_deck model_tones_$level "BITRA model, two tones at $level dBm" $body]
     dict set tone_jobs $level [bitra::bench::start $tone_deck [log_of $tone_deck]]
 }
@@ -426,10 +421,10 @@ foreach level $tone_levels {
     set tones [table model_tones_$level]
     set times [bitra::measure::column $tones time]
     set out [bitra::measure::column $tones v(rf_out)]
-    set periods [expr {round($low_tone / $spacing)}]
-    set fundamental [bitra::measure::tone_amplitude $times $out $low_tone $settle $periods]
-    set intermod_low [bitra::measure::tone_amplitude $times $out [expr {$low_tone - $spacing}] $settle [expr {$periods - 1}]]
-    set intermod_high [bitra::measure::tone_amplitude $times $out [expr {$high_tone + $spacing}] $settle [expr {$periods + 2}]]
+    set products [bitra::model::tone_products $times $out $plan $settle]
+    set fundamental [dict get $products tone_low]
+    set intermod_low [dict get $products im3_low]
+    set intermod_high [dict get $products im3_high]
     dict set iip3 $level [bitra::model::iip3_dbm $level $fundamental $intermod_low $intermod_high]
     dict set tone_log $level [list $fundamental $intermod_low $intermod_high]
 }

@@ -20,11 +20,11 @@ set centre_ghz [dict get $off $code centre]
 set fc [expr {$centre_ghz * 1e9}]
 
 # Tones and window of the model bench
-set spacing 100e6
-set low_tone [expr {floor($fc / $spacing) * $spacing}]
-set high_tone [expr {$low_tone + $spacing}]
-set settle 20e-9
-set span [expr {1.0 / $spacing}]
+set plan [bitra::model::tone_plan $fc]
+set low_tone [dict get $plan low]
+set high_tone [dict get $plan high]
+set settle [dict get $plan settle]
+set span [dict get $plan span]
 set early [expr {$settle - $span / 2}]
 set levels {-40 -35 -30}
 set ohms 50.0
@@ -46,7 +46,7 @@ set limit_db 0.5
 
 proc deck {name level step} {
     global folder code low_tone high_tone settle span early reltol ohms
-    set emf [expr {sqrt(8.0 * $ohms * 1e-3 * pow(10.0, $level / 10.0))}]
+    set emf [bitra::model::tone_emf $level $ohms]
     set lines [bitra::bench::deck_head "BITRA two tones at $level dBm a tone, code $code, step $step s"]
     lappend lines ".param code=$code" {*}[bitra::bench::fixture] {*}[bitra::bench::code_sources] \
         "vtone1 tone1 0 dc 0 sin(0 $emf $low_tone 0 0 0)" \
@@ -73,17 +73,11 @@ proc finish {name} {
 
 # Output tones and products over the window from start
 proc amplitudes {name start} {
-    global folder low_tone high_tone spacing
+    global folder plan
     set table [bitra::measure::read_table [file join $folder $name.data]]
     set times [bitra::measure::column $table time]
-    set out [bitra::measure::column $table v(rf_out)]
-    set periods [expr {round($low_tone / $spacing)}]
-    dict create \
-        tone_low [bitra::measure::tone_amplitude $times $out $low_tone $start $periods] \
-        tone_high [bitra::measure::tone_amplitude $times $out $high_tone $start [expr {$periods + 1}]] \
-        im3_low [bitra::measure::tone_amplitude $times $out [expr {$low_tone - $spacing}] $start [expr {$periods - 1}]] \
-        im3_high [bitra::measure::tone_amplitude $times $out [expr {$high_tone + $spacing}] $start [expr {$periods + 2}]] \
-        mean_step [bitra::measure::mean_step $times $start]
+    set figures [bitra::model::tone_products $times [bitra::measure::column $table v(rf_out)] $plan $start]
+    dict set figures mean_step [bitra::measure::mean_step $times $start]
 }
 
 proc worst_db {figures} {
@@ -111,7 +105,9 @@ foreach name {tones_35 tones_40_half tones_30} {
 }
 
 # Figures of each level
-set rows [list "level_dbm tone_dbm low_dbm high_dbm"]
+set tones_dbm {}
+set lows_dbm {}
+set highs_dbm {}
 set figures [dict create]
 set drift 0.0
 foreach level $levels {
@@ -121,16 +117,15 @@ foreach level $levels {
     dict set figures $level $window
     dict with window {
         dict set iip3 $level [bitra::model::iip3_dbm $level $tone_low $im3_low $im3_high]
-        lappend rows [format "%d %.6f %.6f %.6f" $level [bitra::intermod::power_dbm $tone_low $ohms] \
-            [bitra::intermod::power_dbm $im3_low $ohms] [bitra::intermod::power_dbm $im3_high $ohms]]
+        lappend tones_dbm [bitra::intermod::power_dbm $tone_low $ohms]
+        lappend lows_dbm [bitra::intermod::power_dbm $im3_low $ohms]
+        lappend highs_dbm [bitra::intermod::power_dbm $im3_high $ohms]
     }
     set moved [expr {[worst_db $window] - [worst_db $before]}]
     dict set settling $level $moved
     set drift [expr {max($drift, abs($moved))}]
 }
-set table_path [file join $folder two_tone.txt]
-bitra::bench::Write $table_path [join $rows \n]
-set fit [bitra::intermod::intercept {*}[bitra::intermod::read_levels $table_path]]
+set fit [bitra::intermod::intercept $levels $tones_dbm $lows_dbm $highs_dbm]
 
 # Half-step run
 # The worse product at -40 dBm must stay put at half the step, and the run

@@ -10,13 +10,6 @@ package require bitra::intermod 1.0
 namespace eval ::bitra::intermod::test {
     namespace import ::tcltest::* ::bitra::intermod::*
 
-    variable cases [file join [file dirname [file normalize [info script]]] cases intermod]
-
-    proc case {name} {
-        variable cases
-        file join $cases $name
-    }
-
     proc near {expected actual {tolerance 1e-9}} {
         expr {abs($actual - $expected) <= $tolerance}
     }
@@ -95,7 +88,9 @@ namespace eval ::bitra::intermod::test {
     } -result {1 {-74.5 -59.5 -44.5}}
 
     test intermod-intercept-3 {the worse product is taken at each level, whichever it is} -body {
-        set result [bitra::intermod::intercept {*}[read_levels [case three_levels.txt]]]
+        variable levels
+        variable tones
+        set result [intercept $levels $tones {-74.5 -62.5 -47.5} {-77.5 -59.5 -44.5}]
         list [near -12.0 [dict get $result iip3_dbm]] [dict get $result worst]
     } -result {1 {-74.5 -59.5 -44.5}}
 
@@ -163,32 +158,6 @@ namespace eval ::bitra::intermod::test {
         variable tones
         intercept $levels $tones {-74.5 -Inf -44.5} {-74.5 -59.5 -44.5}
     } -returnCodes error -match glob -result {*"-Inf", which is not a finite number}
-
-    # Level tables
-
-    test intermod-table-1 {the table reads back as four lists} -body {
-        read_levels [case three_levels.txt]
-    } -result {{-40.0 -35.0 -30.0} {-18.5 -13.5 -8.5} {-74.5 -62.5 -47.5} {-77.5 -59.5 -44.5}}
-
-    test intermod-table-2 {a nan in the table fails} -body {
-        read_levels [case garbled.txt]
-    } -returnCodes error -match glob -result {*nan*not*}
-
-    test intermod-table-3 {a table without the upper products fails} -body {
-        read_levels [case no_high.txt]
-    } -returnCodes error -match glob -result {*has no column high_dbm}
-
-    test intermod-table-4 {a short row fails} -body {
-        read_levels [case ragged.txt]
-    } -returnCodes error -match glob -result {*line 3 has 3 fields*}
-
-    test intermod-table-5 {an empty table fails} -body {
-        read_levels [case empty.txt]
-    } -returnCodes error -match glob -result {*is empty}
-
-    test intermod-table-6 {a missing table fails} -body {
-        read_levels [case absent.txt]
-    } -returnCodes error -match glob -result {*no file*}
 
     cleanupTests
 }

@@ -12,33 +12,8 @@ namespace eval ::bitra::loop::test {
 
     variable cases [file join [file dirname [file normalize [info script]]] cases loop]
 
-    # A number written with a point or an exponent matches anything within
-    # half a unit of its last digit. Other words must match exactly.
-    proc Match {expected actual} {
-        if {[llength $expected] != [llength $actual]} {
-            return 0
-        }
-        foreach want $expected got $actual {
-            set pattern {^[-+]?[0-9]*(?:\.([0-9]*))?(?:[eE]([-+]?[0-9]+))?$}
-            if {![regexp $pattern $want -> decimals exponent] || ![regexp {[.eE]} $want]
-                    || ![string is double -strict $got]} {
-                if {$want ne $got} {
-                    return 0
-                }
-                continue
-            }
-            if {$exponent eq ""} {
-                set exponent 0
-            }
-            set step [expr {0.5 * 10.0 ** ($exponent - [string length $decimals])}]
-            if {abs($got - $want) > $step * (1.0 + 1e-9)} {
-                return 0
-            }
-        }
-        return 1
-    }
-
-    customMatch digits [namespace current]::Match
+    source [file join [file dirname [file normalize [info script]]] digits.tcl]
+    customMatch digits ::bitra::digits::match
 
     # The probe runs of loops.cir, simulated once into a scratch folder so
     # that no generated table is committed. A missing ngspice fails the tests

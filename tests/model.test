@@ -185,6 +185,55 @@ namespace eval ::bitra::model::test {
         bitra::model::iip3_dbm -30x 0.1 0.01 0.01
     } -returnCodes error -match glob -result {*is not a number*}
 
+    # Two-tone plan and products
+
+    test model-plan-1 {tones on the 100 MHz grid below and above the centre, 20 ns of settling, a 10 ns window} -body {
+        set plan [bitra::model::tone_plan 39.927e9]
+        list [format %.1f [expr {[dict get $plan low] / 1e6}]] [format %.1f [expr {[dict get $plan high] / 1e6}]] \
+            [format %.1f [expr {[dict get $plan settle] * 1e9}]] [format %.1f [expr {[dict get $plan span] * 1e9}]]
+    } -result {39900.0 40000.0 20.0 10.0}
+
+    test model-plan-2 {a centre that is no frequency fails} -body {
+        bitra::model::tone_plan -40e9
+    } -returnCodes error -match glob -result {*not a positive frequency*}
+
+    test model-emf-1 {the EMF for -30 dBm from 50 ohm is 20 mV, the inverse of tone_dbm} -body {
+        list [format %.6f [bitra::model::tone_emf -30 50]] [format %.3f [bitra::model::tone_dbm [bitra::model::tone_emf -37.5 50] 50]]
+    } -result {0.020000 -37.500}
+
+    test model-emf-2 {a garbled level fails} -body {
+        bitra::model::tone_emf -30x 50
+    } -returnCodes error -match glob -result {*is not a number*}
+
+    proc Tones {plan amplitudes} {
+        lassign $amplitudes a_low a_high a_im_low a_im_high
+        set pi [expr {acos(-1)}]
+        dict with plan {}
+        set times {}
+        set values {}
+        for {set index 0} {$index <= 3000} {incr index} {
+            set t [expr {20e-9 + $index * 1e-11 / 3.0}]
+            lappend times $t
+            lappend values [expr {$a_low * cos(2 * $pi * $low * $t) + $a_high * sin(2 * $pi * $high * $t + 0.3)
+                + $a_im_low * cos(2 * $pi * ($low - $spacing) * $t + 1.0)
+                + $a_im_high * cos(2 * $pi * ($high + $spacing) * $t - 0.5)}]
+        }
+        list $times $values
+    }
+
+    test model-products-1 {four tones of unequal size come back in their own places} -body {
+        set plan [bitra::model::tone_plan 1.05e9]
+        lassign [Tones $plan {1.0 0.5 0.01 0.02}] times values
+        set found [bitra::model::tone_products $times $values $plan 20e-9]
+        lmap key {tone_low tone_high im3_low im3_high} {format %.4f [dict get $found $key]}
+    } -result {1.0000 0.5000 0.0100 0.0200}
+
+    test model-products-2 {a window past the end of the run fails} -body {
+        set plan [bitra::model::tone_plan 1.05e9]
+        lassign [Tones $plan {1.0 0.5 0.01 0.02}] times values
+        bitra::model::tone_products $times $values $plan 25e-9
+    } -returnCodes error -match glob -result {*leaves the data*}
+
     # Tone power
 
     test model-tone-1 {a 20 mV EMF from 50 ohm is -30 dBm available} -body {

@@ -1,17 +1,15 @@
 # Two-tone intercept from a sweep of input levels
 
 package require Tcl 8.6
-package require bitra::measure 1.0
 package provide bitra::intermod 1.0
 
 namespace eval bitra::intermod {
-    namespace export power_dbm fit intercept read_levels
+    namespace export power_dbm fit intercept
 
     # Slopes that a weakly nonlinear stage gives, with room for the fit
     variable tone_slopes {0.5 1.5}
     variable im3_slopes {2.0 4.0}
 
-    variable columns {level_dbm tone_dbm low_dbm high_dbm}
 }
 
 proc bitra::intermod::Fail {where message} {
@@ -129,18 +127,4 @@ proc bitra::intermod::intercept {levels tones lows highs} {
         tone_slope [dict get $tone_line slope] im3_slope [dict get $im3_line slope] \
         tone_residual [dict get $tone_line residual] im3_residual [dict get $im3_line residual] \
         worst $worst
-}
-
-# Level table as the two-tone bench writes it, one row a level in dBm
-proc bitra::intermod::read_levels {path} {
-    variable columns
-    set table [bitra::measure::read_table $path]
-    set lists {}
-    foreach name $columns {
-        if {[catch {bitra::measure::column $table $name} values]} {
-            Fail read_levels "$path has no column $name"
-        }
-        lappend lists $values
-    }
-    return $lists
 }

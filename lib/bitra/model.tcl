@@ -2,10 +2,13 @@
 
 package require Tcl 8.6
 package require bitra::network 1.0
+package require bitra::measure 1.0
+package require math::linearalgebra
 package provide bitra::model 1.0
 
 namespace eval bitra::model {
-    namespace export shunt transadmittance inductor transconductance compression iip3_dbm tone_dbm
+    namespace export shunt transadmittance inductor transconductance compression iip3_dbm tone_dbm \
+        tone_emf tone_plan tone_products
 }
 
 proc bitra::model::Fail {where message} {
@@ -119,59 +122,19 @@ proc bitra::model::compression {vbe ic bias} {
         Fail compression "the sweep has no width"
     }
 
-    # Normal equations in x = (vbe - bias) / span
-    set order 6
-    for {set row 0} {$row < $order} {incr row} {
-        set rhs($row) 0.0
-        for {set column 0} {$column < $order} {incr column} {
-            set normal($row,$column) 0.0
-        }
-    }
-    foreach v $vbe i $ic {
+    # Least squares in x = (vbe - bias) / span, columns 1, x, ... x^5
+    set rows {}
+    foreach v $vbe {
         set x [expr {($v - $bias) / $span}]
-        for {set row 0} {$row < $order} {incr row} {
-            set rhs($row) [expr {$rhs($row) + pow($x, $row) * $i}]
-            for {set column 0} {$column < $order} {incr column} {
-                set normal($row,$column) [expr {$normal($row,$column) + pow($x, $row + $column)}]
-            }
+        set row {}
+        for {set power 0} {$power < 6} {incr power} {
+            lappend row [expr {pow($x, $power)}]
         }
+        lappend rows $row
     }
-
-    # Gaussian elimination with partial pivoting
-    for {set pivot 0} {$pivot < $order} {incr pivot} {
-        set best $pivot
-        for {set row [expr {$pivot + 1}]} {$row < $order} {incr row} {
-            if {abs($normal($row,$pivot)) > abs($normal($best,$pivot))} {
-                set best $row
-            }
-        }
-        if {abs($normal($best,$pivot)) < 1e-12} {
-            Fail compression "the sweep's points do not fix a quintic"
-        }
-        if {$best != $pivot} {
-            for {set column 0} {$column < $order} {incr column} {
-                set swap $normal($pivot,$column)
-                set normal($pivot,$column) $normal($best,$column)
-                set normal($best,$column) $swap
-            }
-            set swap $rhs($pivot)
-            set rhs($pivot) $rhs($best)
-            set rhs($best) $swap
-        }
-        for {set row [expr {$pivot + 1}]} {$row < $order} {incr row} {
-            set factor [expr {$normal($row,$pivot) / $normal($pivot,$pivot)}]
-            for {set column $pivot} {$column < $order} {incr column} {
-                set normal($row,$column) [expr {$normal($row,$column) - $factor * $normal($pivot,$column)}]
-            }
-            set rhs($row) [expr {$rhs($row) - $factor * $rhs($pivot)}]
-        }
-    }
-    for {set row [expr {$order - 1}]} {$row >= 0} {incr row -1} {
-        set sum $rhs($row)
-        for {set column [expr {$row + 1}]} {$column < $order} {incr column} {
-            set sum [expr {$sum - $normal($row,$column) * $coefficient($column)}]
-        }
-        set coefficient($row) [expr {$sum / $normal($row,$row)}]
+    set fit [math::linearalgebra::leastSquaresSVD $rows $ic]
+    for {set power 0} {$power < 6} {incr power} {
+        set coefficient($power) [lindex $fit $power]
     }
 
     set a1 [expr {$coefficient(1) / $span}]
@@ -217,4 +180,41 @@ proc bitra::model::tone_dbm {volts ohms} {
         Fail tone_dbm "resistance '$ohms' is not positive"
     }
     expr {10.0 * log10($volts * $volts / (8.0 * $ohms) / 1e-3)}
+}
+
+# EMF amplitude of a source of ohms that makes dbm available
+proc bitra::model::tone_emf {dbm ohms} {
+    if {![string is double -strict $dbm]} {
+        Fail tone_emf "level '$dbm' is not a number"
+    }
+    if {!([string is double -strict $ohms] && $ohms > 0)} {
+        Fail tone_emf "resistance '$ohms' is not positive"
+    }
+    expr {sqrt(8.0 * $ohms * 1e-3 * pow(10.0, $dbm / 10.0))}
+}
+
+# Two-tone plan at a centre frequency
+# The tones lie on a 100 MHz grid either side of the centre, so a 10 ns window
+# after 20 ns of settling holds whole periods of both tones and both
+# third-order products. The model bench and the transistors' two-tone share it.
+proc bitra::model::tone_plan {centre_hz} {
+    if {![string is double -strict $centre_hz] || !($centre_hz > 0)} {
+        Fail tone_plan "centre '$centre_hz' is not a positive frequency"
+    }
+    set spacing 100e6
+    set low [expr {floor($centre_hz / $spacing) * $spacing}]
+    dict create spacing $spacing low $low high [expr {$low + $spacing}] \
+        settle 20e-9 span [expr {1.0 / $spacing}]
+}
+
+# Amplitudes of the lower tone, the upper tone and both third-order products
+# over the plan's window from start
+proc bitra::model::tone_products {times values plan start} {
+    dict with plan {}
+    set periods [expr {round($low / $spacing)}]
+    dict create \
+        tone_low [bitra::measure::tone_amplitude $times $values $low $start $periods] \
+        tone_high [bitra::measure::tone_amplitude $times $values $high $start [expr {$periods + 1}]] \
+        im3_low [bitra::measure::tone_amplitude $times $values [expr {$low - $spacing}] $start [expr {$periods - 1}]] \
+        im3_high [bitra::measure::tone_amplitude $times $values [expr {$high + $spacing}] $start [expr {$periods + 2}]]
 }
