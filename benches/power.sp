@@ -3,9 +3,11 @@ BITRA supply power in idle, detector off
 .include ../circuits/ctrl_io.spice
 
 * supplies, reference and drivers at the reset state: code 8, det_en low
-vsupply vdd 0 pwl(0 0 10n {vdd})
+* vdd reaches the macro's pin through the same 100 pH as in the RF benches
+vsupply supply 0 pwl(0 0 10n {vdd})
+lsupply supply vdd 100p
 vdigital vdig 0 pwl(0 0 10n {vdig})
-iref vdd iref pwl(0 0 10n 100u)
+iref supply iref pwl(0 0 10n 100u)
 xdut rf_in rf_out iref det_p det_n t0 t1 t2 t3 det_en vdd 0 bitra
 xdrivers trim_d3 trim_d2 trim_d1 trim_d0 det_en_d t3 t2 t1 t0 det_en vdig 0 bitra_ctrl_io
 vtrim0 trim_d0 0 0
