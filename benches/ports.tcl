@@ -35,7 +35,10 @@ foreach corner [dict keys $bitra::bench::corners] {
     set lines [head "BITRA stage port admittances" $corner]
     lappend lines \
         "vsupply vdd 0 {vdd}" ".param deten=0" "vdeten det_en_c 0 {deten}" \
-        "ireference_a vdd iref_a 100u" "ireference_b vdd iref_b 100u" "ireference_c vdd iref_c 100u" \
+        ".include $root/benches/reference.spice" \
+        "iset_a set_a 0 100u" "xreference_a iref_a set_a vdd vdd bitra_reference" \
+        "iset_b set_b 0 100u" "xreference_b iref_b set_b vdd vdd bitra_reference" \
+        "iset_c set_c 0 100u" "xreference_c iref_c set_c vdd vdd bitra_reference" \
         "xbias_a iref_a vb1_a vb2_a vcas_a vdet_a vdd 0 bitra_bias" \
         "xbias_b iref_b vb1_b vb2_b vcas_b vdet_b vdd 0 bitra_bias" \
         "xbias_c iref_c vb1_c vb2_c vcas_c vdet_c vdd 0 bitra_bias" \

@@ -140,5 +140,6 @@ puts "confirmed = [dict get $result confirmed]"
 puts [format "margin_mv = %.4f" [dict get $result margin_mv]]
 puts [format "predicted_mv = %.4f" [tcl::mathfunc::min {*}[dict values $predicted]]]
 puts "ties = [llength [dict get $result ties]]"
+puts [format "response_mv = %.4f" $response]
 puts [format "resolution_mv = %.6f" $resolution]
 puts [format "# tester CPU time %.1f s" $cpu_total]

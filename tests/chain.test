@@ -205,7 +205,8 @@ namespace eval ::bitra_chain_test {
     proc ngspice_centres {corner} {
         variable folder
         set lines [bitra::bench::corner_head "BITRA chain AC against derive.tcl" $folder $corner]
-        lappend lines "vsupply vdd 0 {vdd}" "vdigital vdig 0 {vdig}" "iref vdd iref 100u" \
+        lappend lines "vsupply vdd 0 {vdd}" "vdigital vdig 0 {vdig}" \
+            ".include [bitra::bench::root]/benches/reference.spice" "iset set 0 100u" "xreference iref set vdd vdd bitra_reference" \
             "xbias iref vb1 vb2 vcas vdet vdd 0 bitra_bias" \
             "xstage1 rf_in in_m b1 e1 e1_dc c2 vb1 vcas vdd 0 bitra_stage1" \
             "xinput in_m b1 e1 e1_dc c2 vb1 vdd bitra_stage1_inductors" \
