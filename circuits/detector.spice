@@ -1,11 +1,12 @@
 * BITRA test-mode detector: emitter follower beside a matched replica
 .subckt bitra_detector rf_out det_en vdet det_p det_n vdd vss
 * tap and replica dummy
-* 19 fF gives about 23 mV at 100 mV peak and loads rf_out with about 7 fF; a smaller tap
-* leaves slow_hot short of the tester's 5 mV response
-xctap rf_out bd cap_cmim w=3.5u l=3.5u
+* 35 fF passes 0.77 of rf_out to the follower's base and loads rf_out with about 8 fF.
+* The tester's 5 mV minimum must hold with the tone 1 dB low, and a 19 fF tap (0.65 of
+* rf_out) left 5.1 mV at -30 dBm at slow_hot, where 6.3 mV is needed.
+xctap rf_out bd cap_cmim w=4.7u l=4.7u
 * same size to vss, so both bases see the same capacitance
-xcdum br vss cap_cmim w=3.5u l=3.5u
+xcdum br vss cap_cmim w=4.7u l=4.7u
 
 * base feeds
 * Feeding the bases from vdd puts both outputs near 1 V, which keeps the sinks out of saturation.

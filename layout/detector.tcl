@@ -303,16 +303,17 @@ proc bitra_layout::draw_detector {values} {
 
     # tap: rf_out on the top plate, bd on the bottom plate
     # at the left edge, so that rf_out meets the tap as it enters the block
+    set tap_side 4.7
     set tap_x 1.0
-    set tap_y [expr {$top - 5.2}]
-    cap_cmim xctap $tap_x $tap_y 3.5 3.5
+    set tap_y [expr {$top - 1.7 - $tap_side}]
+    cap_cmim xctap $tap_x $tap_y $tap_side $tap_side
     wire metal5 [expr {$tap_x + 3.0}] [expr {$top - 3.06}] 28.36 [expr {$top - 2.24}]
-    dict set ports rf_out [pin rf_out metal6 [expr {$tap_x + 0.35}] [expr {$tap_y + 0.9}] \
+    dict set ports rf_out [pin rf_out metal6 [expr {$tap_x + 0.35}] [expr {$top - 4.3}] \
         [expr {$tap_x + 3.35}] $top]
 
     # dummy capacitor: br on the top plate, bottom plate down to the det_n capacitor
     set dummy_x [expr {$width - 22.0 - 3.7}]
-    cap_cmim xcdum $dummy_x $tap_y 3.5 3.5
+    cap_cmim xcdum $dummy_x $tap_y $tap_side $tap_side
     set node [expr {$width - 28.0}]
     via metal3 metal6 [expr {$node - 0.45}] [expr {$top - 3.1}] [expr {$node + 0.45}] [expr {$top - 2.2}]
     wire metal6 [expr {$node - 0.85}] [expr {$top - 3.5}] [expr {$dummy_x + 2.5}] [expr {$top - 1.8}]
