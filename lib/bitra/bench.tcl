@@ -236,12 +236,20 @@ proc bitra::bench::kit_head {title folder {process tt} {passive typ} {hbt typ} {
 
 # Supplies, reference, macro and trim drivers, and the code as DC levels
 
+# The fixture feeds vdd through lpin, 100 pH unless a run sets it
+# (signoff sim ... --at lpin=300p), in which case the run's value is stated
+# again after the fixture's own.
 proc bitra::bench::fixture {} {
     variable target
+    set file fixture.spice
     if {$target eq "core"} {
-        return [list ".include \"[root]/benches/core_fixture.spice\""]
+        set file core_fixture.spice
     }
-    list ".include \"[root]/benches/fixture.spice\""
+    set lines [list ".include \"[root]/benches/$file\""]
+    if {[info exists ::env(SIGNOFF_LPIN)]} {
+        lappend lines ".param lpin=$::env(SIGNOFF_LPIN)"
+    }
+    return $lines
 }
 
 proc bitra::bench::code_sources {} {
