@@ -386,3 +386,49 @@ planted faults built their patched layouts at once, one build's npn13G2 cell
 failed with "SG13_dev library not found", because another had deleted the
 file first. Six parallel runs of layout/npn13g2.py reproduced it once. Every
 layout build now runs KLayout with its own TMPDIR under build/layout.
+
+The beta helper starved on a PMOS reference
+-------------------------------------------
+Fed from the chip's PMOS current source instead of an ideal one, the old
+mirror lost most of its reference. Its beta helper stacked a second VBE on the
+master's VBE and 0.2 V emitter drop, so the iref pin wanted 1.76 to 1.98 V,
+above vdd at every corner. The PMOS twin left saturation, the pin settled at
+1.71 V at typ (0.093 V below vdd) and the supply power fell to 8.96 mW as both
+stages starved (power bench at typ). The mirror is now regulated. A PMOS on vdd
+drives vbm and carries every base current, and an HBT pair with a Miller
+capacitor holds the master's collector at 94 % of vbm, 0.91 to 1.01 V. The pin
+now sits 0.70 to 0.93 V below vdd over the corners.
+
+Stage 2 ran near the low end of its budget at slow_hot
+------------------------------------------------------
+With the master's base straight on vbm, the regulated mirror gave stage 2
+6.29 mA at slow_hot, 10.2 % under its 7.0 mA and within 2 % of the budget's
+edge, while fast_cold gave 7.54 mA. Stage 2's base current drops across its
+295 ohm feed and the isolation rppd outside the loop, and beta is lowest at
+slow_hot. A 10 kohm rppd now sits in the master's base, which copies part of
+that drop and lifts vbm most where beta is lowest. Stage 2 spans 6.40 to
+7.55 mA and stage 1 5.44 to 5.94 mA over the corners, at most 8.6 % from
+either budget. With 20 kohm the worst case moves to stage 1 at slow_cold
+(8.7 %), so 10 kohm sits near the balance.
+
+The first Miller compensation settled slowly
+--------------------------------------------
+With 2.4 pF from the PMOS gate to iref and 0.5 kohm in series, the regulated
+loop had 86 to 92 degrees of margin at typ, slow_cold and slow_hot, but it
+settled into 2 % of a 10 uA reference step only after 24 ns at slow_cold. Its
+slow pole sits near the master's transconductance over Cc, a 5 ns time
+constant with 2.4 pF. Halving Cc alone brought the settling to 17 ns with 3 %
+overshoot. At 1.2 pF with the series resistor left out, the pair's 1/gm
+feedthrough put a right half-plane zero near the crossover, and typ fell to
+60 degrees with 11 % overshoot. Cc is now 1.2 pF with 1 kohm, for 79 to 87
+degrees over the corners, at most 1.6 % overshoot and 8 to 12 ns of settling
+at slow_cold and fast_cold (tests/bias.test, schematic).
+
+The loop-gain sweep to 1 THz could not be unwrapped
+---------------------------------------------------
+Swept from 1 kHz to 1 THz as before, the regulated loop's probe runs failed at
+fast_cold, because the phase moved by 135 to 158 degrees between two points
+near 45 to 47 GHz. That resonance moves with the detector state, so it belongs
+to the RF chain behind the probe. The sweep now stops at 10 GHz, where the loop
+gain is -48 to -56 dB over the corners. A separate sweep from 1 GHz to 1 THz
+found no unity crossing above 10 GHz, with a peak of -6 dB near 150 GHz.

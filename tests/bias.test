@@ -1,4 +1,4 @@
-# Bias of the whole macro: supply current, cascode headroom, the mirror's iref step and its loop gain
+# Bias tests on the whole macro
 
 package require tcltest 2.5
 namespace eval ::bitra_bias_test {
@@ -12,67 +12,141 @@ namespace eval ::bitra_bias_test {
     variable folder [file join $root build bias]
     file mkdir $folder
 
-    # Operating point of the macro at one corner. ngspice falls back to a
-    # transient when the operating point fails, which would leave nodes
-    # unsettled, so that fallback fails the test.
+    variable corners {typ slow_cold slow_hot fast_cold}
+
+    proc figure {text key path} {
+        if {![regexp "(?m)^$key = (\\S+)" $text -> value]} {
+            error "no $key in $path"
+        }
+        return $value
+    }
+
+    proc macro_lines {title name} {
+        variable folder
+        set lines [bitra::bench::corner_head $title $folder $name]
+        lappend lines {*}[bitra::bench::fixture] {*}[bitra::bench::code_sources] "rsource rf_in 0 50" "rload rf_out 0 50"
+        return $lines
+    }
+
+    # Operating point
+    # Both detector states at one corner. ngspice falls back to a transient
+    # when the operating point fails, which would leave nodes unsettled, so
+    # that fallback fails the test.
     proc operating_point {name} {
         variable folder
-        set lines [bitra::bench::corner_head "BITRA operating point" $folder $name]
-        lappend lines {*}[bitra::bench::fixture] {*}[bitra::bench::code_sources] "rsource rf_in 0 50" "rload rf_out 0 50" \
-            ".control" "op" \
-            "let vce1 = v(xdut.xcore.xstage1.c1) - v(xdut.e1)" \
-            "let vce3 = v(xdut.xcore.xstage2.c3) - v(xdut.xcore.xstage2.e3)" \
-            "let idd = -i(vsupply)" \
-            "print vce1 vce3 idd" ".endc" ".end"
-        bitra::bench::Write [file join $folder $name.sp] [join $lines \n]
-        set text [bitra::bench::run [file join $folder $name.sp] [file join $folder $name.log]]
+        set sinks {}
+        foreach sink {xqsd1 xqsd2 xqsr1 xqsr2} {
+            lappend sinks "@q.xdut.xcore.xdetector.$sink.qnpn13g2\[ic\]"
+        }
+        set lines [macro_lines "BITRA operating point" $name]
+        lappend lines ".control"
+        foreach det {0 1} {
+            lappend lines "alterparam det = $det" "reset" "op" \
+                "let vce1_$det = v(xdut.xcore.xstage1.c1) - v(xdut.e1)" \
+                "let vce3_$det = v(xdut.xcore.xstage2.c3) - v(xdut.xcore.xstage2.e3)" \
+                "let idd_$det = -i(vsupply)" \
+                "let iref_$det = v(iref)" \
+                "let headroom_$det = v(vdd) - v(iref)" \
+                "let stage1_$det = -l.xdut.xinput.xld1.lind#branch" \
+                "let stage2_$det = -l.xdut.xoutput.xld2.lind#branch" \
+                "let sink_$det = [join $sinks +]" \
+                "print vce1_$det vce3_$det idd_$det iref_$det headroom_$det stage1_$det stage2_$det sink_$det" \
+                "destroy all"
+        }
+        lappend lines ".endc" ".end"
+        set log [file join $folder ${name}_op.log]
+        bitra::bench::Write [file join $folder ${name}_op.sp] [join $lines \n]
+        set text [bitra::bench::run [file join $folder ${name}_op.sp] $log]
         if {[string match "*Transient op*" $text]} {
             error "the operating point at $name converged only by the transient fallback"
         }
         set found {}
-        foreach key {vce1 vce3 idd} {
-            if {![regexp "(?m)^$key = (\\S+)" $text -> value]} {
-                error "no $key in [file join $folder $name.log]"
+        foreach det {0 1} {
+            foreach key {vce1 vce3 idd iref headroom stage1 stage2 sink} {
+                dict set found $det $key [figure $text ${key}_$det $log]
             }
-            dict set found $key $value
         }
+        set off [dict get $found 0]
+        puts [format "operating point at %s, detector off: iref pin %.4f V, headroom %.4f V, stage 1 %.3f mA, stage 2 %.3f mA, idd %.3f mA, VCE of Q1 %.3f V and Q3 %.3f V; detector on: sinks %.4f mA, headroom %.4f V" \
+            $name [dict get $off iref] [dict get $off headroom] [expr {1e3 * [dict get $off stage1]}] \
+            [expr {1e3 * [dict get $off stage2]}] [expr {1e3 * [dict get $off idd]}] \
+            [dict get $off vce1] [dict get $off vce3] [expr {1e3 * [dict get $found 1 sink]}] \
+            [dict get $found 1 headroom]]
         return $found
     }
 
+    # One run a corner serves all of its operating-point tests
+    variable points {}
+    proc corner_point {name} {
+        variable points
+        if {![dict exists $points $name]} {
+            dict set points $name [operating_point $name]
+        }
+        dict get $points $name
+    }
+
     test bias-1.1 {Q1 and Q3 keep VCE of at least 0.5 V at slow_cold} -body {
-        set point [operating_point slow_cold]
+        set point [dict get [corner_point slow_cold] 0]
         list [expr {[dict get $point vce1] >= 0.5}] [expr {[dict get $point vce3] >= 0.5}]
     } -result {1 1}
 
     test bias-1.2 {the macro draws 12 to 15 mA from vdd at typical, detector off} -body {
-        set point [operating_point typ]
-        set idd [dict get $point idd]
+        set idd [dict get [corner_point typ] 0 idd]
         list [expr {$idd >= 12e-3}] [expr {$idd <= 15e-3}]
     } -result {1 1}
 
-    # Mirror step
-    # iref steps from 100 to 110 uA and back with 50 ps edges while the
-    # whole macro loads the mirror, in both detector states. The 2 ps print
-    # step also caps ngspice's time step, so the peaks are resolved.
-    variable rise 1e-9
-    variable fall 11e-9
-    variable stop 21e-9
+    # The chip's PMOS reference needs a few hundred mV across it to stay
+    # saturated, in either detector state
+    proc headroom_holds {name} {
+        set point [corner_point $name]
+        list [expr {[dict get $point 0 headroom] >= 0.3}] [expr {[dict get $point 1 headroom] >= 0.3}]
+    }
+
+    # Stage budgets within 12 %
+    proc stages_hold {name} {
+        set point [dict get [corner_point $name] 0]
+        set result {}
+        foreach key {stage1 stage2} nominal {5.5e-3 7.0e-3} {
+            lappend result [expr {abs([dict get $point $key] / $nominal - 1.0) <= 0.12}]
+        }
+        return $result
+    }
+
+    set number 3
+    foreach name $corners {
+        test bias-1.$number "the iref pin sits at least 0.3 V below vdd at $name" -body \
+            [list headroom_holds $name] -result {1 1}
+        incr number
+    }
+    foreach name $corners {
+        test bias-1.$number "both stage currents lie within 12 % of their budget at $name" -body \
+            [list stages_hold $name] -result {1 1}
+        incr number
+    }
+
+    # Reference step
+    # The bench's ideal current into the reference's diode steps from 100 to
+    # 110 uA and back, as a chip's bias block would move it, and the PMOS
+    # twin carries the step to iref. The whole macro loads the mirror, in
+    # both detector states, and the stage currents are read in their tank
+    # inductors.
+    variable rise 10e-9
+    variable fall 110e-9
+    variable stop 210e-9
 
     proc mirror_step {name} {
         variable folder
         variable rise
         variable fall
         variable stop
-        set vdig [lindex [dict get $bitra::bench::corners $name] 5]
-        set lines [bitra::bench::corner_head "BITRA mirror step" $folder $name]
-        lappend lines {*}[bitra::bench::fixture] {*}[bitra::bench::code_sources] \
-            "istep vdd iref pulse(0 10u $rise 50p 50p [expr {$fall - $rise - 50e-12}] 1)" \
-            "rsource rf_in 0 50" "rload rf_out 0 50" \
-            ".options reltol=1e-5" \
-            ".control" "save v(xdut.xbias.vbm)" "set wr_singlescale" "set wr_vecnames"
-        foreach state {off on} level [list 0 $vdig] {
-            lappend lines "alter vdeten dc = $level" "tran 2p $stop" \
-                "wrdata ${name}_$state.data v(xdut.xbias.vbm)" "destroy all"
+        set lines [macro_lines "BITRA mirror step" $name]
+        lappend lines "istep set 0 pulse(0 10u $rise 100p 100p [expr {$fall - $rise - 100e-12}] 1)" \
+            ".control" "save l.xdut.xinput.xld1.lind#branch l.xdut.xoutput.xld2.lind#branch" \
+            "set wr_singlescale" "set wr_vecnames"
+        foreach state {off on} det {0 1} {
+            lappend lines "alterparam det = $det" "reset" "tran 50p $stop" \
+                "let stage1 = -l.xdut.xinput.xld1.lind#branch" "let stage2 = -l.xdut.xoutput.xld2.lind#branch" \
+                "wrdata ${name}_$state.data stage1 stage2" "destroy all"
         }
         lappend lines ".endc" ".end"
         bitra::bench::Write [file join $folder ${name}_step.sp] [join $lines \n]
@@ -82,19 +156,20 @@ namespace eval ::bitra_bias_test {
         foreach state {off on} {
             set table [bitra::measure::read_table [file join $folder ${name}_$state.data]]
             set times [bitra::measure::column $table time]
-            set vbm [bitra::measure::column $table v(xdut.xbias.vbm)]
-            foreach edge {rise fall} start [list $rise $fall] end [list [expr {$fall - 1e-12}] $stop] {
-                set response [bitra::measure::step_response $times $vbm $start $end 0.02]
-                dict set figures $state $edge $response
-                puts [format "mirror step at %s, detector %s, %s: vbm moves %.2f mV, overshoot %.1f %%, settles to 2 %% in %.3f ns" \
-                    $name $state $edge [expr {1e3 * [dict get $response step]}] \
-                    [dict get $response overshoot_pct] [expr {1e9 * [dict get $response settling_s]}]]
+            foreach stage {stage1 stage2} {
+                set current [bitra::measure::column $table $stage]
+                foreach edge {rise fall} start [list $rise $fall] end [list [expr {$fall - 1e-12}] $stop] {
+                    set response [bitra::measure::step_response $times $current $start $end 0.02]
+                    dict set figures $state $stage $edge $response
+                    puts [format "mirror step at %s, detector %s, %s %s: %.4f mA, overshoot %.1f %%, settles to 2 %% in %.2f ns" \
+                        $name $state $stage $edge [expr {1e3 * [dict get $response step]}] \
+                        [dict get $response overshoot_pct] [expr {1e9 * [dict get $response settling_s]}]]
+                }
             }
         }
         return $figures
     }
 
-    # One run a corner serves both of its edge tests
     variable steps {}
     proc corner_step {name} {
         variable steps
@@ -104,78 +179,128 @@ namespace eval ::bitra_bias_test {
         dict get $steps $name
     }
 
-    # Each edge, in both detector states, must overshoot by less than 37 % of
-    # the step and settle into 2 % of it within 1 ns. A two-pole loop that
-    # overshoots by 37 % has a damping of 0.30, about 30 degrees of phase
-    # margin, which is the least we accept for a local loop that the layout
-    # will slow further. 1 ns is twice the settling the loop was reviewed at.
-    proc mirror_holds {figures edge} {
+    # Each edge of both stage currents, in both detector states, must
+    # overshoot by less than 20 % of the step and settle into 2 % of it
+    # within 30 ns, half of the tester's wait between det_en and the tone.
+    proc step_holds {figures edge} {
         set result {}
         foreach state {off on} {
-            set response [dict get $figures $state $edge]
-            lappend result [expr {[dict get $response overshoot_pct] < 37.0}] \
-                [expr {[dict get $response settling_s] < 1e-9}]
+            foreach stage {stage1 stage2} {
+                set response [dict get $figures $state $stage $edge]
+                lappend result [expr {[dict get $response overshoot_pct] < 20.0}] \
+                    [expr {[dict get $response settling_s] < 30e-9}]
+            }
         }
         return $result
     }
 
-    test bias-2.1 {the mirror loop settles after a rising iref step at slow_cold} -body {
-        mirror_holds [corner_step slow_cold] rise
+    # A falling step that slews on the pull-down settles several times more
+    # slowly than the rising one, so the two settling times must agree within 25 %
+    proc steps_alike {figures} {
+        set result {}
+        foreach state {off on} {
+            foreach stage {stage1 stage2} {
+                set up [dict get $figures $state $stage rise settling_s]
+                set down [dict get $figures $state $stage fall settling_s]
+                lappend result [expr {max($up, $down) <= 1.25 * min($up, $down)}]
+            }
+        }
+        return $result
+    }
+
+    test bias-2.1 {the stage currents settle after a rising reference step at slow_cold} -body {
+        step_holds [corner_step slow_cold] rise
+    } -result {1 1 1 1 1 1 1 1}
+
+    test bias-2.2 {the stage currents settle after a falling reference step at slow_cold} -body {
+        step_holds [corner_step slow_cold] fall
+    } -result {1 1 1 1 1 1 1 1}
+
+    test bias-2.3 {the stage currents settle after a rising reference step at fast_cold} -body {
+        step_holds [corner_step fast_cold] rise
+    } -result {1 1 1 1 1 1 1 1}
+
+    test bias-2.4 {the stage currents settle after a falling reference step at fast_cold} -body {
+        step_holds [corner_step fast_cold] fall
+    } -result {1 1 1 1 1 1 1 1}
+
+    test bias-2.5 {rising and falling reference steps settle alike at slow_cold} -body {
+        steps_alike [corner_step slow_cold]
     } -result {1 1 1 1}
 
-    test bias-2.2 {the mirror loop settles after a falling iref step at slow_cold} -body {
-        mirror_holds [corner_step slow_cold] fall
-    } -result {1 1 1 1}
-
-    test bias-2.3 {the mirror loop settles after a rising iref step at fast_cold} -body {
-        mirror_holds [corner_step fast_cold] rise
-    } -result {1 1 1 1}
-
-    test bias-2.4 {the mirror loop settles after a falling iref step at fast_cold} -body {
-        mirror_holds [corner_step fast_cold] fall
+    test bias-2.6 {rising and falling reference steps settle alike at fast_cold} -body {
+        steps_alike [corner_step fast_cold]
     } -result {1 1 1 1}
 
     # Mirror loop gain
-    # The loop is broken at the helper's base with a Tian probe: vprobe runs
-    # from the base (hb, the load side) to iref, the master's collector, and
-    # iprobe drives hb. The probe goes into a copy of the bias cell made here
-    # from circuits/bias.spice, so the product carries none and the copy
-    # follows every change to it. The whole macro loads the mirror, in both
-    # detector states.
+    # The loop is broken at the output PMOS's gate with a Tian probe: vprobe
+    # runs from the gate (probe, the load side) to the amplifier's output
+    # (gate), and iprobe drives the probe node. Every loop through vbm passes
+    # there, and the amplifier's own Miller loop stays closed. The probe goes
+    # into a copy of the bias cell made here from circuits/bias.spice, so the
+    # product carries none and the copy follows every change to it.
     proc probed_bias {folder} {
         set product [file join [bitra::bench::root] circuits bias.spice]
         set text [bitra::bench::Read $product]
-        set helper {(?n)^(xqh\s+\S+\s+)iref(\s.*)$}
-        set count [regexp -all -- $helper $text]
+        set output {(?n)^(xmp\s+\S+\s+)gate(\s.*)$}
+        set count [regexp -all -- $output $text]
         if {$count != 1} {
-            error "$product holds $count helper lines with the base on iref, not exactly one"
+            error "$product holds $count output PMOS lines with the gate on gate, not exactly one"
         }
-        regsub -- $helper $text "\\1hb\\2\nvprobe hb iref dc 0 ac {probe_v}\niprobe vss hb dc 0 ac {probe_i}" probed
+        regsub -- $output $text "\\1probe\\2\nvprobe probe gate dc 0 ac {probe_v}\niprobe vss probe dc 0 ac {probe_i}" probed
         set path [file join $folder bias_probed.spice]
         bitra::bench::Write $path $probed
         return $path
     }
 
+    # Output resistance of the bench's reference at one corner and pin voltage
+    proc reference_resistance {name pin} {
+        variable folder
+        set lines [bitra::bench::corner_head "BITRA reference output" $folder $name]
+        lappend lines ".include \"[bitra::bench::root]/benches/reference.spice\"" \
+            "vsupply supply 0 {vdd}" "iset set 0 100u" "xreference out set supply supply bitra_reference" \
+            "vout out 0 dc $pin" ".control" \
+            "dc vout [expr {$pin - 5e-3}] [expr {$pin + 5e-3}] 10e-3" \
+            "let resistance = -10e-3 / (i(vout)\[1\] - i(vout)\[0\])" "print resistance" ".endc" ".end"
+        set log [file join $folder ${name}_reference.log]
+        bitra::bench::Write [file join $folder ${name}_reference.sp] [join $lines \n]
+        figure [bitra::bench::run [file join $folder ${name}_reference.sp] $log] resistance $log
+    }
+
+    # The reference's output resistance as built, ten times it and a tenth
+    # of it. A conductance from iref to a source at the pin's own operating
+    # voltage adds or cancels part of the PMOS's, so it carries no current
+    # at the operating point and leaves the DC state as it is.
+    variable sources {nominal 0.0 high -0.9 low 9.0}
+
     proc mirror_loop {name} {
         variable folder
-        set lines [bitra::bench::corner_head "BITRA mirror loop" $folder $name]
+        variable sources
+        set point [corner_point $name]
+        set resistance [reference_resistance $name [dict get $point 0 iref]]
+
+        set lines [macro_lines "BITRA mirror loop" $name]
         set product ".include [bitra::bench::root]/circuits/bias.spice"
         set found [lsearch -all -exact $lines $product]
         if {[llength $found] != 1} {
             error "the deck head includes circuits/bias.spice [llength $found] times, not exactly once"
         }
         lset lines [lindex $found 0] ".include [probed_bias $folder]"
-        lappend lines ".param probe_v=0 probe_i=0" {*}[bitra::bench::fixture] {*}[bitra::bench::code_sources] \
-            "rsource rf_in 0 50" "rload rf_out 0 50" \
+        lappend lines ".param probe_v=0 probe_i=0 standin=0 hold=0" \
+            "vhold hold 0 dc {hold}" "gstandin iref hold iref hold {standin}" \
             ".control" "set wr_singlescale" "set wr_vecnames"
 
         # reset drops every alter, so the detector state is set by its parameter
         foreach state {off on} det {0 1} {
-            foreach run {voltage current} v {1 0} i {0 1} {
-                lappend lines "alterparam det = $det" "alterparam probe_v = $v" "alterparam probe_i = $i" \
-                    "reset" "ac dec 40 1e3 1e12" \
-                    "let load = v(xdut.xbias.hb)" "let driver = v(iref)" "let current = i(v.xdut.xbias.vprobe)" \
-                    "wrdata ${name}_loop_${state}_$run.data load driver current" "destroy all"
+            foreach {source factor} $sources {
+                foreach run {voltage current} v {1 0} i {0 1} {
+                    lappend lines "alterparam det = $det" "alterparam hold = [dict get $point $det iref]" \
+                        "alterparam standin = [expr {$factor / $resistance}]" \
+                        "alterparam probe_v = $v" "alterparam probe_i = $i" "reset" "ac dec 40 1e3 1e10" \
+                        "let load = v(xdut.xbias.probe)" "let driver = v(xdut.xbias.gate)" \
+                        "let current = i(v.xdut.xbias.vprobe)" \
+                        "wrdata ${name}_loop_${state}_${source}_$run.data load driver current" "destroy all"
+                }
             }
         }
         lappend lines ".endc" ".end"
@@ -184,43 +309,99 @@ namespace eval ::bitra_bias_test {
 
         set figures {}
         foreach state {off on} {
-            dict set figures $state [bitra::loop::measure \
-                [file join $folder ${name}_loop_${state}_voltage.data] \
-                [file join $folder ${name}_loop_${state}_current.data]]
+            foreach {source factor} $sources {
+                set margins [bitra::loop::measure \
+                    [file join $folder ${name}_loop_${state}_${source}_voltage.data] \
+                    [file join $folder ${name}_loop_${state}_${source}_current.data]]
+                dict set figures $state $source $margins
+                puts [format "mirror loop at %s, detector %s, reference %s (%.0f kohm): crossover %.1f MHz, gain at %g Hz %.1f dB, phase margin %.1f degrees" \
+                    $name $state $source [expr {1e-3 * $resistance / (1.0 + $factor)}] \
+                    [expr {1e-6 * [dict get $margins crossover_hz]}] [dict get $margins low_freq_hz] \
+                    [dict get $margins low_gain_db] [dict get $margins phase_margin_deg]]
+            }
         }
-        set off [dict get $figures off]
-        set on [dict get $figures on]
-        puts [format "mirror loop at %s, detector off and on: crossover %.3f and %.3f GHz, gain at %g Hz %.1f and %.1f dB, phase margin %.1f and %.1f degrees" \
-            $name [expr {1e-9 * [dict get $off crossover_hz]}] [expr {1e-9 * [dict get $on crossover_hz]}] \
-            [dict get $off low_freq_hz] [dict get $off low_gain_db] [dict get $on low_gain_db] \
-            [dict get $off phase_margin_deg] [dict get $on phase_margin_deg]]
         return $figures
     }
 
     # 45 degrees holds the closed loop's peaking at the crossover to 1.3
     proc loop_holds {figures} {
+        variable sources
         set result {}
         foreach state {off on} {
-            lappend result [expr {[dict get $figures $state phase_margin_deg] >= 45.0}]
+            foreach {source factor} $sources {
+                lappend result [expr {[dict get $figures $state $source phase_margin_deg] >= 45.0}]
+            }
         }
         return $result
     }
 
-    test bias-3.1 {the mirror loop has 45 degrees of phase margin at typ} -body {
-        loop_holds [mirror_loop typ]
-    } -result {1 1}
+    set number 1
+    foreach name $corners {
+        test bias-3.$number "the mirror loop has 45 degrees of phase margin at $name" -body \
+            [list loop_holds [mirror_loop $name]] -result {1 1 1 1 1 1}
+        incr number
+    }
 
-    test bias-3.2 {the mirror loop has 45 degrees of phase margin at slow_cold} -body {
-        loop_holds [mirror_loop slow_cold]
-    } -result {1 1}
+    # Start-up
+    # The power bench's own circuit, read from benches/power.sp, ramps vdd,
+    # vdig and the reference from zero. Its idle state must be the operating
+    # point, so that no dead state holds the mirror.
+    proc ramp_lines {} {
+        set bench [file join [bitra::bench::root] benches power.sp]
+        set lines {}
+        foreach line [lrange [split [bitra::bench::Read $bench] \n] 1 end] {
+            set word [string tolower [lindex [regexp -inline {\S+} $line] 0]]
+            if {$word in {.include .tran .meas .end}} {
+                continue
+            }
+            lappend lines $line
+        }
+        if {![llength [lsearch -all -regexp $lines {^vsupply\s+\S+\s+0\s+pwl\(0 0 }]]} {
+            error "$bench no longer ramps vsupply from zero"
+        }
+        return $lines
+    }
 
-    test bias-3.3 {the mirror loop has 45 degrees of phase margin at slow_hot} -body {
-        loop_holds [mirror_loop slow_hot]
-    } -result {1 1}
+    proc start_up {name} {
+        variable folder
+        set lines [bitra::bench::corner_head "BITRA start-up" $folder $name]
+        lappend lines ".include \"[bitra::bench::root]/benches/reference.spice\"" {*}[ramp_lines] \
+            ".control" "save l.xdut.xinput.xld1.lind#branch l.xdut.xoutput.xld2.lind#branch iref" \
+            "tran 0.1n 200n" \
+            "let stage1 = -l.xdut.xinput.xld1.lind#branch" "let stage2 = -l.xdut.xoutput.xld2.lind#branch" \
+            "meas tran stage1_idle avg stage1 from=150n to=200n" \
+            "meas tran stage2_idle avg stage2 from=150n to=200n" \
+            "meas tran iref_idle avg v(iref) from=150n to=200n" ".endc" ".end"
+        set log [file join $folder ${name}_ramp.log]
+        bitra::bench::Write [file join $folder ${name}_ramp.sp] [join $lines \n]
+        set text [bitra::bench::run [file join $folder ${name}_ramp.sp] $log]
+        set found {}
+        foreach key {stage1 stage2 iref} {
+            if {![regexp "(?m)^${key}_idle\\s+=\\s+(\\S+)" $text -> value]} {
+                error "no ${key}_idle in $log"
+            }
+            dict set found $key $value
+        }
+        puts [format "start-up at %s: stage 1 %.3f mA, stage 2 %.3f mA, iref pin %.4f V at 150 to 200 ns" \
+            $name [expr {1e3 * [dict get $found stage1]}] [expr {1e3 * [dict get $found stage2]}] [dict get $found iref]]
+        return $found
+    }
 
-    test bias-3.4 {the mirror loop has 45 degrees of phase margin at fast_cold} -body {
-        loop_holds [mirror_loop fast_cold]
-    } -result {1 1}
+    # Within 0.5 % and 5 mV of the operating point
+    proc start_holds {name} {
+        set point [dict get [corner_point $name] 0]
+        set idle [start_up $name]
+        list [expr {abs([dict get $idle stage1] / [dict get $point stage1] - 1.0) <= 5e-3}] \
+            [expr {abs([dict get $idle stage2] / [dict get $point stage2] - 1.0) <= 5e-3}] \
+            [expr {abs([dict get $idle iref] - [dict get $point iref]) <= 5e-3}]
+    }
+
+    set number 1
+    foreach name $corners {
+        test bias-4.$number "a ramp from zero ends at the operating point at $name" -body \
+            [list start_holds $name] -result {1 1 1}
+        incr number
+    }
 
     cleanupTests
 }
