@@ -94,11 +94,11 @@ set fc [expr {$centre_ghz * 1e9}]
 
 # Block runs
 # bitra_core is split at its pins: p1, m1, p2 and m2 are held by sources in
-# place of L1 and L2, c2 and c4 are shorted to vdd through 1 F beside their
-# tanks, and rf_in and rf_out are driven directly. Exciting one port at a time
-# at the centre gives the admittance matrix of the two halves; the external
-# inductors and the probed node b give the elements between. The first bank
-# is also read at every code.
+# place of L1 and L2, c2 and c4 are shorted to their tank supply nodes through
+# 1 F beside their tanks, and rf_in and rf_out are driven directly. Exciting
+# one port at a time at the centre gives the admittance matrix of the two
+# halves; the external inductors and the probed node b give the elements
+# between. The first bank is also read at every code.
 set excitations {in c2 p1 m1 p2 m2 c4 out}
 set sources {vin vc2 vp1 vm1 vp2 vm2 vc4 vout}
 set lines [bitra::bench::deck_head "BITRA model bench, block runs at [format %.3f $centre_ghz] GHz"]
@@ -106,9 +106,9 @@ lappend lines ".param code=$code det=0" \
     ".param a_in=0 a_c2=0 a_p1=0 a_m1=0 a_p2=0 a_m2=0 a_c4=0 a_out=0" \
     "vsupply vdd 0 {vdd}" "vdigital vdig 0 {vdig}" "iref vdd iref 100u" \
     "xbias iref vb1_bias vb2_bias vcas vdet vdd 0 bitra_bias" "vshift1 vb1_bias vb1 0" "vsense2 vb2_bias vb2 0" \
-    "xcore rf_in in_m b1 e1 e1_dc c2 p1 p2 m1 m2 c4 rf_out det_p det_n t0 t1 t2 t3 det_en vb1 vb2 vcas vdet vdd 0 bitra_core" \
-    "xinput in_m b1 e1 e1_dc c2 vb1 vdd bitra_stage1_inductors" \
-    "xoutput c4 vdd bitra_stage2_inductors" \
+    "xcore rf_in in_m b1 e1 e1_dc c2 vtank1 p1 p2 m1 m2 c4 vtank2 rf_out det_p det_n t0 t1 t2 t3 det_en vb1 vb2 vcas vdet vdd 0 bitra_core" \
+    "xinput in_m b1 e1 e1_dc c2 vb1 vtank1 bitra_stage1_inductors" \
+    "xoutput c4 vtank2 bitra_stage2_inductors" \
     "xdrivers trim_d3 trim_d2 trim_d1 trim_d0 det_en_d t3 t2 t1 t0 det_en vdig 0 bitra_ctrl_io" \
     "vtrim0 trim_d0 0 {vdig*(code-2*floor(code/2))}" \
     "vtrim1 trim_d1 0 {vdig*(floor(code/2)-2*floor(code/4))}" \
@@ -116,10 +116,10 @@ lappend lines ".param code=$code det=0" \
     "vtrim3 trim_d3 0 {vdig*floor(code/8)}" \
     "vdeten det_en_d 0 {vdig*det}" \
     "vin rf_in 0 dc 0 ac {a_in}" \
-    "vc2 c2 c2_short dc 0 ac {a_c2}" "cc2 c2_short vdd 1" \
+    "vc2 c2 c2_short dc 0 ac {a_c2}" "cc2 c2_short vtank1 1" \
     "vp1 p1 0 dc 0 ac {a_p1}" "vm1 m1 0 dc 0 ac {a_m1}" \
     "vp2 p2 0 dc 0 ac {a_p2}" "vm2 m2 0 dc 0 ac {a_m2}" \
-    "vc4 c4 c4_short dc 0 ac {a_c4}" "cc4 c4_short vdd 1" \
+    "vc4 c4 c4_short dc 0 ac {a_c4}" "cc4 c4_short vtank2 1" \
     "vout rf_out 0 dc 0 ac {a_out}" \
     "xresonator r_p1 0 r_m1 0 bitra_resonator_inductors" \
     "vr1 r_p1 0 dc 0 ac 1" "vr2 r_m1 0 dc 0 ac 1"

@@ -6,15 +6,15 @@
 .include filter_values.spice
 
 .subckt bitra rf_in rf_out iref det_p det_n t0 t1 t2 t3 det_en vdd vss
-xcore rf_in in_m b1 e1 e1_dc c2 p1 p2 m1 m2 c4 rf_out det_p det_n t0 t1 t2 t3 det_en vb1 vb2 vcas vdet vdd vss bitra_core
+xcore rf_in in_m b1 e1 e1_dc c2 vtank1 p1 p2 m1 m2 c4 vtank2 rf_out det_p det_n t0 t1 t2 t3 det_en vb1 vb2 vcas vdet vdd vss bitra_core
 xbias iref vb1 vb2 vcas vdet vdd vss bitra_bias
-xinput in_m b1 e1 e1_dc c2 vb1 vdd bitra_stage1_inductors
+xinput in_m b1 e1 e1_dc c2 vb1 vtank1 bitra_stage1_inductors
 xresonator p1 p2 m1 m2 bitra_resonator_inductors
-xoutput c4 vdd bitra_stage2_inductors
+xoutput c4 vtank2 bitra_stage2_inductors
 .ends bitra
 
 * input match and stage 1 tank
-.subckt bitra_stage1_inductors in_m b1 e1 e1_dc c2 vb1 vdd
+.subckt bitra_stage1_inductors in_m b1 e1 e1_dc c2 vb1 vtank1
 * Lsh at in_m and Lb in series bring Q1's input, with Le, to 50 ohm at 40 GHz.
 * Lsh returns to the decoupled vb1, so it also carries the base current with
 * no drop outside the mirror loop. The low-Q match keeps 39 to 41 GHz under
@@ -24,8 +24,9 @@ xlsh in_m vb1 bitra_ind l=500p
 xle e1 e1_dc bitra_ind l=30p
 * Ld1 tunes the collector and the bank's shunt well above the band. The tank's rising
 * gain lifts every code's chain centre onto the code that the detector picks, which
-* the coupling through the banks would otherwise pull a code or two higher.
-xld1 c2 vdd bitra_ind l=85p
+* the coupling through the banks would otherwise pull a code or two higher. With the
+* 4 pF of vtank1 and its route in series, 87 pH act like 85 pH on an ideal return.
+xld1 c2 vtank1 bitra_ind l=87p
 .ends bitra_stage1_inductors
 
 * BCSRR inductors, sized with C2 by scripts/derive.tcl
@@ -35,8 +36,8 @@ xl2 m1 m2 bitra_ind l={bitra_l2}
 .ends bitra_resonator_inductors
 
 * stage 2 tank
-.subckt bitra_stage2_inductors c4 vdd
-* the stage 2 peak sits near 54 GHz at typ (49 GHz at slow_hot), so its gain still rises
+.subckt bitra_stage2_inductors c4 vtank2
+* the stage 2 peak sits near 52 GHz at typ (48 GHz at slow_hot), so its gain still rises
 * through the band
-xld2 c4 vdd bitra_ind l=170p
+xld2 c4 vtank2 bitra_ind l=182p
 .ends bitra_stage2_inductors

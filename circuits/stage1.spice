@@ -1,5 +1,5 @@
 * BITRA stage 1: inductively degenerated cascode
-.subckt bitra_stage1 rf_in in_m b1 e1 e1_dc c2 vb1 vcas vdd vss
+.subckt bitra_stage1 rf_in in_m b1 e1 e1_dc c2 vtank1 vb1 vcas vdd vss
 * input DC block, 1.4 pF: 3 ohm at 40 GHz
 xcin rf_in in_m cap_cmim w=30u l=30u
 
@@ -23,7 +23,15 @@ xccas q2b vss cap_cmim w=30u l=30u
 xcb1 vb1 vss cap_cmim w=30u l=30u
 
 * R1 across the tank sets the filter's source resistance
-* 470 ohm: with the 85 pH tank's own Q of 15 it loads the tank to a Q near 9, and keeps
-* the bank coupling near saturation
-xr1 c2 vdd vss rppd w=1u l=1.56u b=0
+* 1.5 kohm: with Ld1's Q of 15 and the loss of its return through vtank1 it loads the tank
+* to a Q near 10 and keeps the bank coupling near saturation. Its extra gain makes up the
+* 0.9 dB at slow_hot that the filter loses to the weaker coupling it is sized to on this tank.
+xr1 c2 vtank1 vss rppd w=0.5u l=2.62u b=0
+
+* tank supply
+* Ld1 and R1 return to vtank1, which xct1 (4 pF) holds at RF ground beside Q2's collector,
+* its plate on the emitter bypass's. xrf1 (10 ohm, 55 mV) feeds it from vdd and damps the
+* ring of the local capacitors with the supply pin's inductance near 5 GHz.
+xct1 vtank1 vss cap_cmim w=36u l=75u
+xrf1 vtank1 vdd vss rppd w=20u l=0.5u b=0
 .ends bitra_stage1

@@ -1,5 +1,5 @@
 * BITRA stage 2: cascode with an inductive load
-.subckt bitra_stage2 b vb2 c4 rf_out vcas vdd vss
+.subckt bitra_stage2 b vb2 c4 vtank2 rf_out vcas vdd vss
 * R2 feeds the base from the mirror and loads the filter's output port
 * 295 ohm takes back about half of Q3's input conductance, which is negative in the
 * band (about -6.7 mS at 40 GHz and typ)
@@ -26,4 +26,11 @@ xccas q4d vss cap_cmim w=30u l=30u
 * output DC block and match
 * 78 fF in series taps the 50 ohm load up to about 100 ohm across the tank
 xcout c4 rf_out cap_cmim w=7.15u l=7.15u
+
+* tank supply, as in stage 1: 3 pF and 10 ohm, 70 mV of Q4's VCE
+xct2 vtank2 vss cap_cmim w=40u l=50u
+xrf2 vtank2 vdd vss rppd w=20u l=0.5u b=0
+
+* vdd decoupling for the detector and the bias, under the detector's supply pin
+xcdd vdd vss cap_cmim w=60u l=14.6u
 .ends bitra_stage2

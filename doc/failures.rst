@@ -386,3 +386,62 @@ planted faults built their patched layouts at once, one build's npn13G2 cell
 failed with "SG13_dev library not found", because another had deleted the
 file first. Six parallel runs of layout/npn13g2.py reproduced it once. Every
 layout build now runs KLayout with its own TMPDIR under build/layout.
+
+The tanks rang with the supply pin through the detector
+-------------------------------------------------------
+With 100 pH in series with the vdd pin and no capacitor on vdd, Rollett K
+fell to -40 to -99 in the passband and to -624 at 6 GHz with the detector on
+(slow_cold, schematic), and the typ search on the extracted core picked code
+13 with an NF of 7.41 dB. Each tank now returns to its own supply node
+(vtank1, vtank2), which a local cap_cmim holds at RF ground beside the
+collector, and each node is fed from vdd through an rppd. With 2.2 pF tank
+capacitors and 4 to 5 ohm feeds the passband was stable, but the pin's
+inductance and the local capacitors rang near 6 GHz, where the detector's
+follower, its collector on vdd, turned the output port negative: K was -11
+at fast_cold with the detector on. The feed damps that ring best near
+1/(omega C) of its capacitor at the ring frequency. With the final 4 pF and
+3 pF capacitors a 5 ohm feed still failed at 200 pH on the pin, and 10 ohm
+passes to 300 pH on the schematic and to 350 pH on the extracted core with
+its routes, so both feeds are 10 ohm (55 and 70 mV of drop at typ).
+
+A small tank capacitor left the filter with no sizing
+-----------------------------------------------------
+The first tank capacitors (2.5 pF for stage 1, 3 pF for stage 2) sit in
+series with Ld1 and Ld2, so the tanks' reactance falls by 1/(omega^2 C)
+below the band and their conductance R/X^2 rises there. At typ the stage 1
+port conductance rose from 7.6 to 11.4 mS at 30 GHz against 5.4 to 6.6 mS at
+40 GHz. The main passband then lost to the hump near 44 GHz at the high
+codes, so derive.tcl found a step of 4.5 GHz and no code map at any Cpf.
+Stage 1's capacitor is now 4 pF (36 um x 75 um, in the column beside the
+emitter bypass), and Ld1 is 87 pH, so that with the capacitor and its route
+in series the tank acts like the 85 pH tank on an ideal return. A larger
+capacitor (8.4 pF) did not widen the sizing window further.
+
+The filter sized on the lossier tank lost 0.9 dB at slow_hot
+------------------------------------------------------------
+The capacitor's series loss, the feed across it and its route raise the
+tank's loss. R1 at 700 ohm gave the stage 1 port its previous conductance at
+40 GHz, but derive.tcl's passing window still moved from Cpf near 33 fF to
+below 31 fF. The extracted core with its routes then gave 14.84 dB at the
+trimmed centre at slow_hot against 15.72 dB before, and the previous circuit
+with only the new filter values gave the same 14.84 dB, so the loss was the
+filter's weaker coupling. At 40 GHz and with the detector on it is 0.87 dB,
+enough to take the previous revision's 5.09 mV tester response at slow_hot
+below the 5 mV minimum. R1 is now
+1.5 kohm, so that the tank is loaded to a Q near 10, and Ld2 is 182 pH
+(stage 2 peak near 52 GHz at typ). slow_hot then gives 15.91 dB at the
+centre and 15.92 dB at 40 GHz, 0.21 dB above the previous circuit. The
+detector reading was estimated from that gain and not run in the tester.
+
+The tank supply routes moved the extracted core below derive.tcl
+----------------------------------------------------------------
+After the first sizing with the tank supply nodes, every code of the
+extracted core with its routes lay 0.15 to 0.26 GHz below derive.tcl's
+prediction at every corner, outside the 0.15 GHz allowance. Setting the new
+routes to zero length moved code 8 at typ up by 0.16 GHz, so most of it is
+the 1 to 2 pH that the routes add to each tank, which the port tables do not
+hold. The extraction line was fitted again (-0.134 GHz plus 0.0235 GHz a
+code) and the mid-code target moved to 39.88 GHz, which puts the extracted
+code 8 where it was. At 39.84 GHz the sizing alternated between Cpf of 27.3
+and 30.0 fF from one layout to the next, each layout's wiring selecting the
+other, so no committed set could pass make all.

@@ -3,6 +3,7 @@
 set layout_dir [file dirname [file normalize [info script]]]
 source [file join [file dirname $layout_dir] lib bitra routes.tcl]
 source [file join $layout_dir devices.tcl]
+source [file join $layout_dir supply.tcl]
 foreach block {stage1 filter stage2 detector} {
     source [file join $layout_dir $block.tcl]
 }
@@ -86,11 +87,17 @@ proc bitra_layout::escape {spec blocks} {
     if {$layer in {metal6 metal7}} {
         return $spec
     }
+    # the smallest block that holds the pin, since the blocks' bounds may overlap
+    set area Inf
     foreach bounds $blocks {
-        lassign $bounds bx1 by1 bx2 by2
-        if {$px1 >= $bx1 && $px2 <= $bx2 && $py1 >= $by1 && $py2 <= $by2} {
-            break
+        lassign $bounds x1 y1 x2 y2
+        if {$px1 >= $x1 && $px2 <= $x2 && $py1 >= $y1 && $py2 <= $y2 && ($x2 - $x1) * ($y2 - $y1) < $area} {
+            lassign $bounds bx1 by1 bx2 by2
+            set area [expr {($x2 - $x1) * ($y2 - $y1)}]
         }
+    }
+    if {$area == Inf} {
+        error "pin at $px1 $py1 lies in no block"
     }
     lassign [band $py1 $py2 $layer] low high
     if {$px1 - $bx1 <= $bx2 - $px2} {
@@ -216,13 +223,18 @@ proc bitra_layout::draw_core {values circuits} {
         [dict create bounds [dict get $placed bitra_stage2 bounds]]]
 
     # detector upside down over the output match, its tap over the rf_out via
+    # and its supply pin over stage 2's vdd decoupling
     set detector [cell_bounds bitra_detector]
     set tap [middle_x [dict get $pins bitra_detector rf_out]]
     set x [expr {[middle_x [dict get $placed bitra_stage2 tap_cout]] - $tap + [lindex $detector 0]}]
-    set y [expr {[lindex [dict get $placed bitra_stage2 bounds] 3] + $gap}]
+    set y [expr {[lindex [dict get $placed bitra_stage2 detector_floor] 4] + $gap}]
     dict set placed bitra_detector bounds [place bitra_detector xdetector $x $y v]
     dict set placed bitra_detector [dict merge [pins_to_parent xdetector [dict get $pins bitra_detector]] \
         [dict create bounds [dict get $placed bitra_detector bounds]]]
+    set offset [expr {[middle_x [dict get $placed bitra_detector vdd]] - [middle_x [dict get $placed bitra_stage2 vdd]]}]
+    if {abs($offset) > 0.5} {
+        error [format "the detector's vdd pin lies %.2f um from stage 2's vdd decoupling pin" $offset]
+    }
 
     # RF links across the gaps, each over a plane of its own
     vertical_link [dict get $placed bitra_filter a] [dict get $placed bitra_stage1 c2_line] 3.0
@@ -232,14 +244,17 @@ proc bitra_layout::draw_core {values circuits} {
     link_routes $placed
     filter_routes
 
-    # every block pin under its core net
+    # every block pin under its core net; a block may give a port more pins
+    # than one, as PORT.NAME
     set nets [dict create]
     dict for {cell ports} $wiring {
         dict for {port net} $ports {
             if {![dict exists $placed $cell $port]} {
                 error "$cell has no pin for its port $port"
             }
-            dict lappend nets $net [dict get $placed $cell $port]
+            foreach key [list $port {*}[dict keys [dict get $placed $cell] $port.*]] {
+                dict lappend nets $net [dict get $placed $cell $key]
+            }
         }
     }
 
@@ -299,7 +314,7 @@ proc bitra_layout::link_routes {placed} {
     set a [dict get $placed bitra_filter a]
     # Stage 1 stands upside down, so the extraction lists R1's ends the other way round.
     route c2 c2 r1 metal6 [expr {abs([middle_x $r1] - [middle_x $c2]) + 3.5 + [stack metal2 metal6]}] 2.3 \
-        {{rppd {w 1u l 1.56u} {c2 vdd vss} 0 1}}
+        {{rppd {w 0.5u l 2.62u} {c2 vtank1 vss} 0 1}}
     route c2 c2 afeed metal6 [expr {abs([middle_y $c2] - [middle_y $a]) + 3.5 + [stack metal2 metal6]}] 3.0 {}
 
     set b_filter [dict get $placed bitra_filter b]

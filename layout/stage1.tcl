@@ -32,8 +32,8 @@ proc bitra_layout::draw_stage1 {values} {
     dict set ports c2_line [list metal6 [expr {$line_x - 1.5}] 86.0 [expr {$line_x + 1.5}] 87.0]
     plane 44.0 75.0 56.5 87.0 54.8 85.6
 
-    # R1 from the tank node to vdd, on a stub right of the collector
-    set load [rppd xr1 61.3 78.61 1 1.56]
+    # R1 from the tank node to the tank supply, on a stub right of the collector
+    set load [rppd xr1 61.55 78.61 0.5 2.62]
     wire metal6 $cx2 $cy1 62.85 $cy2
     plane 57.8 72.6 64.5 77.8 63.3 72.8
     lassign [dict get $load r2] layer rx1 ry1 rx2 ry2
@@ -42,9 +42,25 @@ proc bitra_layout::draw_stage1 {values} {
     lassign [dict get $load r1] layer rx1 ry1 rx2 ry2
     via metal2 metal6 61.55 82.2 62.45 83.1
     wire metal2 $rx1 $ry1 $rx2 82.5
-    wire metal6 53.0 81.8 62.85 83.5
-    dict set ports vdd [pin vdd metal6 53.0 81.8 57.0 85.8]
     dict set ports tap_r1 {metal6 61.55 76.0 62.45 76.9}
+
+    # Tank supply right of the emitter bypass, its plate joined to the bypass
+    # plate, so that the tank returns to the emitter's ground beside the pair.
+    # Ld1's second pin sits on the corner nearest c2.
+    set tank [tank_supply xct1 xrf1 43.0 -21.0 36 75 20 down vtank1]
+    lassign [dict get $tank top] layer tx1 ty1 tx2 ty2
+    dict set ports vtank1 [pin vtank1 metal6 47.0 [expr {$ty2 - 3.0}] 52.0 $ty2]
+    route vtank1 vtank1 ct1 metal6 2.0 5.0 {{cap_cmim {w 36u l 75u} {vtank1 vss} 0 1}}
+    dict set ports vdd [dict get $tank vdd]
+    bridge 40.0 0.0 44.0 41.2 x xct1 {w 36u l 75u} {vtank1 vss}
+    plane 39.5 1.0 44.0 40.5 42.8 1.2
+
+    # R1's far end returns down the right edge to the tank plate
+    wire metal6 61.15 81.8 68.5 83.5
+    wire metal6 66.8 [expr {$ty2 - 1.0}] 68.5 83.5
+    plane 65.3 [expr {$ty2 + 1.2}] 70.0 84.3 68.8 [expr {$ty2 + 1.4}]
+    route vtank1 vtank1 r1 metal6 [expr {83.5 - $ty2 + 67.65 - 62.0 + [stack metal2 metal6]}] 1.7 \
+        {{rppd {w 0.5u l 2.62u} {c2 vtank1 vss} 1 1}}
 
     # base return to the cascode decoupling
     route xstage1_q2b xstage1_q2b ccas metal6 [expr {[dict get $core return_length] + [stack metal1 metal6]}] 1.7 \

@@ -126,7 +126,24 @@ proc bitra_layout::draw_stage2 {values} {
     wire metal6 99.7 [expr {$ry1 - 0.6}] 104.5 [expr {$ry1 + 1.1}]
     dict set ports vb2 [pin vb2 metal6 110 4 118 12]
 
-    # vdd is a port of the block with no device on it here
-    dict set ports vdd [pin vdd metal6 140 20 144 24]
+    # Tank supply above the emitter bypass, its plate joined to the bypass
+    # plate over Re3. Ld2's second pin sits on the corner nearest c4.
+    set tank [tank_supply xct2 xrf2 -1.0 46.6 40 50 20 up vtank2]
+    lassign [dict get $tank top] layer tx1 ty1 tx2 ty2
+    dict set ports vtank2 [pin vtank2 metal6 [expr {$tx2 - 4.0}] $ty1 $tx2 [expr {$ty1 + 3.0}]]
+    route vtank2 vtank2 ct2 metal6 2.0 4.0 {{cap_cmim {w 40u l 50u} {vtank2 vss} 0 1}}
+    dict set ports vdd.feed [dict get $tank vdd]
+    bridge 13.0 40.5 40.2 47.2 y xct2 {w 40u l 50u} {vtank2 vss}
+    plane 20.0 41.7 40.0 46.1 38.6 41.9
+
+    # vdd decoupling over the cascode base decoupling, its pin under the
+    # detector's supply pin, so that the two share one TopMetal2 drop
+    set decoupling [cap_cmim xcdd 65.0 29.5 60 14.6]
+    wire metal5 97.0 26.2 104.0 30.0
+    lassign [dict get $decoupling top] layer dx1 dy1 dx2 dy2
+    dict set ports vdd [pin vdd metal6 93.0 [expr {$dy2 - 4.0}] 97.0 $dy2]
+
+    # the detector stands on the output match's plane
+    dict set ports detector_floor {metal1 46.0 45.0 57.4 46.0}
     return $ports
 }

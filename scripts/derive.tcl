@@ -467,7 +467,7 @@ proc derive::filter_groups {} {
     # Devices that the network does not hold on their own. R1 and R2 are in
     # the stages' port tables, which sit on the roots of c2 and b, and the
     # resonator's bias resistors (15 um of rhigh, about 40 kohm) are left out.
-    dict set groups {c2 vdd vss} [list rppd 1 [list "stage r1" "" ""]]
+    dict set groups {c2 vtank1 vss} [list rppd 1 [list "stage r1" "" ""]]
     dict set groups {b vb2 vss} [list rppd 1 [list "stage r2" "" ""]]
     dict set groups {p1 vss vss} [list rhigh 1 [list "bias p1" "" ""]]
     dict set groups {m1 vss vss} [list rhigh 1 [list "bias m1" "" ""]]

@@ -207,12 +207,12 @@ namespace eval ::bitra_chain_test {
         set lines [bitra::bench::corner_head "BITRA chain AC against derive.tcl" $folder $corner]
         lappend lines "vsupply vdd 0 {vdd}" "vdigital vdig 0 {vdig}" "iref vdd iref 100u" \
             "xbias iref vb1 vb2 vcas vdet vdd 0 bitra_bias" \
-            "xstage1 rf_in in_m b1 e1 e1_dc c2 vb1 vcas vdd 0 bitra_stage1" \
-            "xinput in_m b1 e1 e1_dc c2 vb1 vdd bitra_stage1_inductors" \
+            "xstage1 rf_in in_m b1 e1 e1_dc c2 vtank1 vb1 vcas vdd 0 bitra_stage1" \
+            "xinput in_m b1 e1 e1_dc c2 vb1 vtank1 bitra_stage1_inductors" \
             {*}[filter_lines] \
             "xresonator p1 p2 m1 m2 bitra_resonator_inductors" \
-            "xstage2 b vb2 c4 rf_out vcas vdd 0 bitra_stage2" \
-            "xoutput c4 vdd bitra_stage2_inductors" \
+            "xstage2 b vb2 c4 vtank2 rf_out vcas vdd 0 bitra_stage2" \
+            "xoutput c4 vtank2 bitra_stage2_inductors" \
             "xdetector rf_out det_en vdet det_p det_n vdd 0 bitra_detector" \
             "xdrivers trim_d3 trim_d2 trim_d1 trim_d0 det_en_d t3 t2 t1 t0 det_en vdig 0 bitra_ctrl_io" \
             {*}[bitra::bench::code_sources] \

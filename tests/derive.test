@@ -471,7 +471,7 @@ namespace eval ::bitra_derive_test {
 
     test route-1.5 {lines on the stages' nets and a line to R1 alone stay out of the network} -body {
         set plan [derive::route_plan [list [segment xstage2_e3 xstage2_e3 bypass 15e-12] \
-                                          [segment c2 c2 r1 10e-12 {{rppd {w 1u l 1.56u} {c2 vdd vss} 0 1}}] \
+                                          [segment c2 c2 r1 10e-12 {{rppd {w 0.5u l 2.62u} {c2 vtank1 vss} 0 1}}] \
                                           [segment c2 c2 bank 5e-12 $bank1_upper]]]
         list [lmap entry [dict get $plan outside] {dict get $entry to}] [lmap entry [dict get $plan network] {dict get $entry to}] \
             [dict size [dict get $plan nodes]]

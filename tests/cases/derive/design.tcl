@@ -7,8 +7,10 @@ set target_ghz 40
 # Centre of code 8 at typical, on the model. The bank's buses lose more on
 # the lower bits, so the extracted core picks code 8 at typ whenever 40 GHz
 # lies between codes 7 and 8, and this value centres code 8 on 40 GHz there
-# while the spare codes stay balanced, which derive.tcl reports.
-set mid_ghz 39.63
+# while the spare codes stay balanced, which derive.tcl reports. With the
+# extraction line below, 39.84 GHz sized the filter two ways on alternate
+# layouts, each one's wiring picking the other, and 39.88 GHz keeps one.
+set mid_ghz 39.88
 
 # Resonator. C2 and L1/L2 fix L1 + L2 through eq. (6). A small C1 with L1
 # above L2 leaves most of the odd-mode capacitance to the banks, so Cp has the
@@ -48,15 +50,17 @@ set corners {
 # The wiring of the drawn core is read back from its extraction (wire_loads)
 # and its routes from the route table, so what is left is the part that the
 # model does not hold: couplings between bank nodes, the stages' own wiring
-# and routes. With the routes at their 40 GHz resistance the extracted core's
-# centres lie above the model's by an amount that rises with the code in the
-# same way at every corner. On the drawn core one sizing before this one they
-# lay 0.07 GHz (code 0) to 0.41 GHz (code 15) above, and 0.076 GHz plus
-# 0.0227 GHz a code fitted every code at the four corners within 0.06 GHz. On
-# the drawn core of these values the same line holds within 0.075 GHz
-# (0.04 to 0.39 GHz above), so 0.15 GHz is left either side.
-set extraction_offset_ghz 0.076
-set extraction_slope_ghz 0.0227
+# and routes, the tank supply routes among them. With the routes at their
+# 40 GHz resistance the extracted core's centres lie off the model's by an
+# amount that rises with the code in the same way at every corner. On the
+# drawn core with the tank supply nodes, one sizing before this one, they lay
+# 0.13 GHz below (code 0) to 0.21 GHz above (code 15), and -0.134 GHz plus
+# 0.0235 GHz a code fitted every code at the four corners within 0.05 GHz.
+# Without the tank supply routes the same core sat 0.16 GHz higher at typ.
+# On the drawn core of these values the same line holds within 0.07 GHz, so
+# 0.15 GHz is left either side.
+set extraction_offset_ghz -0.134
+set extraction_slope_ghz 0.0235
 set extraction_ghz 0.15
 
 # External inductors at their stated minimum self-resonance pull every
