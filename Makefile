@@ -11,6 +11,7 @@ include mk/plots.mk
 include mk/palace.mk
 include mk/srf.mk
 include mk/two_tone.mk
+include mk/supply.mk
 
 .PHONY: all filter check-filter check-ports wire-loads check-wires routes check-routes test signoff tester ports detector clean
 
