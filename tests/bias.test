@@ -224,6 +224,27 @@ namespace eval ::bitra_bias_test {
         step_holds [corner_step fast_cold] fall
     } -result {1 1 1 1 1 1 1 1}
 
+    # The beta-helper mirror settled into 2 % within 1 ns, and these cases
+    # hold the regulated mirror to the same bound
+    proc settles_fast {figures edge} {
+        set result {}
+        foreach state {off on} {
+            foreach stage {stage1 stage2} {
+                lappend result [expr {[dict get $figures $state $stage $edge settling_s] < 1e-9}]
+            }
+        }
+        return $result
+    }
+
+    set number 7
+    foreach name {slow_cold fast_cold} {
+        foreach edge {rise fall} {
+            test bias-2.$number "the stage currents settle within 1 ns of a reference step ($edge) at $name" -body \
+                "settles_fast \[corner_step $name\] $edge" -result {1 1 1 1}
+            incr number
+        }
+    }
+
     test bias-2.5 {rising and falling reference steps settle alike at slow_cold} -body {
         steps_alike [corner_step slow_cold]
     } -result {1 1 1 1}
