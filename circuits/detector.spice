@@ -10,9 +10,11 @@ xcdum br vss cap_cmim w=4.7u l=4.7u
 
 * base feeds
 * Feeding the bases from vdd puts both outputs near 1 V, which keeps the sinks out of saturation.
-* 10 kohm barely loads the base at 40 GHz, and its 2.6 mV of base-current drop is common to both sides.
-xrbd vdd bd vss rppd w=0.5u l=20u b=0
-xrbr vdd br vss rppd w=0.5u l=20u b=0
+* 3.3 kohm barely loads the base at 40 GHz, and its base-current drop is common to both sides.
+* The feed and the tap set the base's time constant, about 0.2 ns, which the reading must
+* outlast before the read window: with 10 kohm the reading still fell by 0.7 % a half window.
+xrbd vdd bd vss rppd w=0.5u l=6.4u b=0
+xrbr vdd br vss rppd w=0.5u l=6.4u b=0
 
 * follower and replica, each in two halves for the common centroid
 * Nx=1 halves have the smallest base capacitance the split allows, so the tap divider loses least

@@ -286,16 +286,18 @@ proc bitra_layout::draw_detector {values} {
     }
 
     # base feeds from vdd, tap and dummy capacitors at the top corners
-    set feed_bottom 32.3
+    set feed_length 6.4
+    set feed_bottom [expr {52.3 - $feed_length}]
     foreach {side resistor x_res x_node} [list -1 xrbd 26.0 28.0 1 xrbr [expr {$width - 26.0}] [expr {$width - 28.0}]] {
-        set pins [rppd $resistor [expr {$x_res - 0.25}] $feed_bottom 0.5 20]
+        set pins [rppd $resistor [expr {$x_res - 0.25}] $feed_bottom 0.5 $feed_length]
         lassign [dict get $pins r1] layer rx1 ry1 rx2 ry2
         wire metal2 [expr {min($x_res, $xc) - 0.3}] [expr {$ry1 - 0.05}] [expr {max($x_res, $xc) + 0.3}] [expr {$ry2 + 0.05}]
         lassign [dict get $pins r2] layer rx1 ry1 rx2 ry2
         via metal2 metal3 [expr {$x_res - 0.15}] [expr {$ry1 + 0.035}] [expr {$x_res + 0.15}] [expr {$ry2 - 0.035}]
         wire metal3 [expr {min($x_res, $x_node) - 0.3}] [expr {$ry1 - 0.03}] [expr {max($x_res, $x_node) + 0.3}] \
             [expr {$ry2 + 0.03}]
-        wire metal3 [expr {$x_node - 0.3}] [expr {$ry1 - 0.03}] [expr {$x_node + 0.3}] [expr {$top - 2.2}]
+        # the node's track runs down across its base track in the gap
+        wire metal3 [expr {$x_node - 0.3}] [expr {min($ry1 - 0.03, $y_fgap - 1.0)}] [expr {$x_node + 0.3}] [expr {$top - 2.2}]
         via metal3 metal5 [expr {$x_node - 0.3}] [expr {$top - 3.0}] [expr {$x_node + 0.3}] [expr {$top - 2.3}]
     }
     via metal2 metal6 [expr {$xc - 0.45}] [expr {$top - 1.9}] [expr {$xc + 0.45}] [expr {$top - 1.0}]
