@@ -1,15 +1,8 @@
 * BITRA core bench fixture: supplies, reference, the macro top and the trim pins
 * The core is the drawn one; the bias and the inductors are the schematic's. With no
 * controller buffers in this bench, each pin is driven through 300 ohm, about a buf_4's
-* output resistance, from the levels of code.spice. vdd reaches the macro's pin through
-* lpin, with no decoupling outside the macro, and iref comes from the chip's PMOS current
-* source on the supply.
-.include reference.spice
-.param lpin=100p
-vsupply supply 0 {vdd}
-lsupply supply vdd {lpin}
-iset set 0 100u
-xreference iref set supply supply bitra_reference
+* output resistance, from the levels of code.spice.
+.include supply.spice
 xdut rf_in rf_out iref det_p det_n t0 t1 t2 t3 det_en vdd 0 bitra
 rtrim0 trim_d0 t0 300
 rtrim1 trim_d1 t1 300

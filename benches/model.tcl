@@ -104,8 +104,7 @@ set sources {vin vc2 vp1 vm1 vp2 vm2 vc4 vout}
 set lines [bitra::bench::deck_head "BITRA model bench, block runs at [format %.3f $centre_ghz] GHz"]
 lappend lines ".param code=$code det=0" \
     ".param a_in=0 a_c2=0 a_p1=0 a_m1=0 a_p2=0 a_m2=0 a_c4=0 a_out=0" \
-    "vsupply supply 0 {vdd}" "lsupply supply vdd 100p" "vdigital vdig 0 {vdig}" \
-    ".include [bitra::bench::root]/benches/reference.spice" "iset set 0 100u" "xreference iref set supply supply bitra_reference" \
+    {*}[bitra::bench::supply] "vdigital vdig 0 {vdig}" \
     "xbias iref vb1_bias vb2_bias vcas vdet vdd 0 bitra_bias" "vshift1 vb1_bias vb1 0" "vsense2 vb2_bias vb2 0" \
     "xcore rf_in in_m b1 e1 e1_dc c2 vtank1 p1 p2 m1 m2 c4 vtank2 rf_out det_p det_n t0 t1 t2 t3 det_en vb1 vb2 vcas vdet vdd 0 bitra_core" \
     "xinput in_m b1 e1 e1_dc c2 vb1 vtank1 bitra_stage1_inductors" \

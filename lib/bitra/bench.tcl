@@ -236,20 +236,28 @@ proc bitra::bench::kit_head {title folder {process tt} {passive typ} {hbt typ} {
 
 # Supplies, reference, macro and trim drivers, and the code as DC levels
 
-# The fixture feeds vdd through lpin, 100 pH unless a run sets it
-# (signoff sim ... --at lpin=300p), in which case the run's value is stated
-# again after the fixture's own.
 proc bitra::bench::fixture {} {
     variable target
     set file fixture.spice
     if {$target eq "core"} {
         set file core_fixture.spice
     }
-    set lines [list ".include \"[root]/benches/$file\""]
+    list ".include \"[root]/benches/$file\"" {*}[pin_inductance]
+}
+
+# The supply alone, for a bench that wires the blocks itself
+proc bitra::bench::supply {} {
+    list ".include \"[root]/benches/supply.spice\"" {*}[pin_inductance]
+}
+
+# supply.spice feeds vdd through lpin, 100 pH unless a run sets it
+# (signoff sim ... --at lpin=300p), in which case the run's value is stated
+# again after the fixture's own.
+proc bitra::bench::pin_inductance {} {
     if {[info exists ::env(SIGNOFF_LPIN)]} {
-        lappend lines ".param lpin=$::env(SIGNOFF_LPIN)"
+        return [list ".param lpin=$::env(SIGNOFF_LPIN)"]
     }
-    return $lines
+    return {}
 }
 
 proc bitra::bench::code_sources {} {
