@@ -5,7 +5,7 @@ CURVES_CONFIG := benches/curves.toml
 CURVES_OUT := build/curves
 PLOTTER := scripts/plot_curves.py
 CURVE_SOURCES := $(LAYOUT_GDS) $(CURVES_CONFIG) signoff/bitra.toml \
-	$(wildcard lib/bitra/*.tcl) $(wildcard circuits/*.spice) benches/fixture.spice benches/code.spice
+	$(wildcard lib/bitra/*.tcl) $(wildcard circuits/*.spice) benches/fixture.spice benches/supply.spice benches/reference.spice benches/code.spice
 
 .PHONY: plots
 

@@ -1,6 +1,6 @@
 # Supply inductance at the vdd pin that the macro tolerates, run by hand and never by CI
 
-SUPPLY_STEPS ?= 100p,200p,300p,500p,1n
+SUPPLY_STEPS ?= 100p,200p,300p,350p,400p,500p
 SUPPLY_CORNERS ?= typ,slow_cold,slow_hot,fast_cold
 SUPPLY_CORES ?= 4
 
