@@ -23,16 +23,33 @@ carries Q1's base current from the mirror, so the base feed has no drop
 outside the mirror loop. The match is of low Q and centred on 40 GHz,
 because the kit's HBT area mismatch moves Q1's input capacitance, and
 39 to 41 GHz stays under -8 dB on every mismatch sample. Its collector tank
-(Ld1, 85 pH) is loaded by R1 (470 ohm rppd), which sets the filter's source
+(Ld1, 87 pH) is loaded by R1 (1.5 kohm rppd), which sets the filter's source
 resistance. Stage 2 is a second cascode at 7 mA with R2 (295 ohm) as the
-filter's load, and its tank (Ld2, 170 pH) peaks near 54 GHz at typ. A 78 fF
+filter's load, and its tank (Ld2, 182 pH) peaks near 52 GHz at typ. A 78 fF
 series capacitor taps the 50 ohm load up across that tank. Q4's base
 decoupling sits behind a 100 ohm base stopper, which keeps the output's real
-part positive up to 110 GHz against the inductance of the base lines. Both
-stages hang on one HBT mirror fed with 100 uA at iref. Its beta helper drives
-vbm, and a 0.45 mA rppd pull-down lets it sink as well as source, so a
-falling iref step settles as fast as a rising one. A 6 fF capacitor on iref
-keeps the helper's loop below the HBTs' excess phase (see Mirror loop).
+part positive up to 110 GHz against the inductance of the base lines.
+
+Each tank returns to a supply node of its own rather than to vdd. Ld1 and R1
+end on vtank1 and Ld2 on vtank2, and each node is held at RF ground by a
+local cap_cmim (4 pF for stage 1 and 3 pF for stage 2, about 1 ohm at
+40 GHz) drawn beside the collector, with its bottom plate on the stage's
+emitter ground. Each node is fed from vdd through 10 ohm of rppd, which drops
+56 mV in stage 1 and 69 mV in stage 2 at typ and damps the ring of the local
+capacitors with the supply's inductance near 5 GHz. vdd itself has 1.3 pF
+under the detector for the detector and the bias. The macro therefore needs
+no decoupling beyond its pin, and it tolerates the series inductance at the
+vdd pin given under Operating conditions.
+
+Both stages hang on one regulated HBT mirror fed with 100 uA at iref. A PMOS
+on vdd drives the mirror node vbm and carries every base current of the
+stages and the detector, and an npn13G2 pair compares the master's collector
+(the iref pin) with a 94 % tap of vbm and drives the PMOS gate. The pin
+therefore sits near 0.9 to 1.0 V, at least 0.69 V below vdd, where the
+chip's own PMOS current source can feed it. A 0.4 mA pull-down keeps the
+PMOS well on, so a falling reference step settles as fast as a rising one,
+and 1.2 pF with 1 kohm from the PMOS gate to iref compensates the loop (see
+Mirror loop).
 
 The filter is sized by scripts/derive.tcl on the exact network of "Miniaturized
 Resonator and Bandpass Filter for Silicon-Based Monolithic Microwave and
@@ -51,10 +68,13 @@ unit on the resonator port. The switch gates are fed from the controller's
 buffers through their own 2 kohm feeds with decoupling, which keeps RF off
 the trim lines. The detector is an emitter follower tapped off rf_out beside
 a matched replica, and the tester reads det_p - det_n. It runs only while
-test_mode is high and the register's det_req bit is set.
+test_mode is high and the register's det_req bit is set. The 35 fF tap
+passes 0.77 of rf_out to the follower's base, so the pick's reading clears
+the tester's 5 mV minimum with the tone 1 dB low, and the 3.3 kohm base
+feeds let the base settle well before the reading.
 
-The drawn core (bitra_core) holds the stages, the filter capacitors and
-switches, and the detector. The inductors are lumped outside it, with a Q of
+The drawn core (bitra_core) holds the stages with their tank supply nodes,
+the filter capacitors and switches, and the detector. The inductors are lumped outside it, with a Q of
 15 at 40 GHz, and each inductor pin of the core sits on the device terminal
 it serves, so the values below count everything from the pins outwards. The
 bias is a schematic block beside it.
@@ -105,32 +125,37 @@ every route at zero length, at typ and slow_hot.
      - e1 to e1_dc
      - Q1's emitter, the emitter bypass capacitor
    * - Ld1
-     - 85 pH
+     - 87 pH
      - 15
-     - 400 GHz
-     - c2 to vdd
-     - Q2's collector
+     - 350 GHz
+     - c2 to vtank1
+     - Q2's collector (c2 at 59.9, 105.6 um), the stage 1 tank capacitor's
+       top plate (vtank1 at 59.8, 128.5 um)
    * - L1
      - 101.5 pH
      - 15
-     - 400 GHz
+     - 350 GHz
      - p1 to p2
      - the resonator capacitors under each bank's fixed Cp
    * - L2
      - 63.4 pH
      - 15
-     - 400 GHz
+     - 350 GHz
      - m1 to m2
      - the bottom plates of the two C2
    * - Ld2
-     - 170 pH
+     - 182 pH
      - 15
      - 100 GHz
-     - c4 to vdd
-     - Q4's collector
+     - c4 to vtank2
+     - Q4's collector (c4 at 150.6, 122.1 um), the stage 2 tank capacitor's
+       top plate (vtank2 at 138.4, 145.3 um)
 
 Each inductor has a series resistance for a Q of 15 at 40 GHz. L1 and L2 are
-sized with the filter, and the others are fixed in circuits/bitra.spice. The
+sized with the filter, and the others are fixed in circuits/bitra.spice.
+vtank1 and vtank2 are the tank supply nodes, so Ld1 and Ld2 return there and
+never to vdd. The places are the label centres in the drawn core's own
+coordinates, whose outline runs from (-62.0, -12.3) to (241.4, 243.0) um. The
 part's self-resonance must lie above the figure given, which
 `make inductor-srf` shows to be enough (see Inductor self-resonance below).
 
@@ -157,7 +182,8 @@ Ports
    * - vdd
      - supply
      - 1.8 V
-     - analog supply
+     - analog supply, decoupled inside the macro (see Operating conditions
+       for the series inductance it tolerates)
    * - vdig
      - supply
      - 1.2 V
@@ -168,9 +194,9 @@ Ports
      - the one ground of the macro
    * - iref
      - input
-     - 100 uA into the pin, at 1.76 to 1.98 V
-     - bias reference. The pin sits above vdd at three corners, so the
-       reference must be fed from a supply that allows 2.0 V
+     - 100 uA into the pin, at 0.91 to 1.01 V
+     - bias reference, from a PMOS current source on vdd. The pin sits 0.69 V
+       or more below vdd at every corner
    * - det_p, det_n
      - output
      - DC
@@ -238,11 +264,39 @@ Operating conditions
      - 50
      -
      - ohm
+   * - Series inductance at the vdd pin, with no decoupling outside the macro
+     -
+     - 100
+     - 500
+     - pH
+   * - Voltage left across the iref source (vdd less the pin's voltage)
+     - 0.69
+     - 0.87
+     -
+     - V
 
 The corners of verification are typ (tt, 1.8 V, 27 C), slow_cold and
 slow_hot (ss with the wcs resistor, capacitor and HBT models, 1.71 V,
 -40 C and 85 C) and fast_cold (ff with bcs, 1.89 V, -40 C), with vdig at
 1.2, 1.08 and 1.32 V.
+
+Every bench feeds the vdd pin through 100 pH with no decoupling outside the
+macro, and iref from a PMOS current source on the same supply (a
+diode-connected sg13_lv_pmos of 20 um by 1 um, fed with 100 uA, and its
+twin), so the macro sees only what a chip gives it. Each tank returns to its
+own decoupled node, so the pin's inductance hardly reaches the RF path.
+`make supply-sweep` runs the search and sparam benches at every corner with
+100 to 500 pH at the pin, and every row they judge moves by less than a unit
+of its fourth digit over that range, apart from K, whose least value rises
+from 90.2 to 91.1 at fast_cold. The sparam bench at 1, 2 and 5 nH at
+slow_cold and fast_cold (`signoff sim signoff/bitra.toml sparam --at
+lpin=1n,2n,5n`) keeps K at 8.7 or more up to 2 nH (35.0 at 1 nH) and gives
+0.41 at 5 nH (fast_cold, detector on), with rejection, abs(Delta) and the
+code map still met. The table's maximum is the largest inductance at which
+every row of both benches was run at every corner. These runs were made on
+revision f17e637, whose circuits and benches are those of revision 7affb71
+and its CI run, on the extracted core with its routes and the schematic
+bias.
 
 Results
 -------
@@ -252,7 +306,9 @@ Results
 Each transistor figure comes from ngspice on the extracted core (capacitance
 only) with the drawn routes' series L and R inserted, with the schematic
 bias, the controller's kit buffers at transistor level and the lumped
-inductors, at every corner and on the fixed mismatch seeds. The model's
+inductors, at every corner and on the fixed mismatch seeds. vdd reaches the
+pin through 100 pH and iref comes from the bench's PMOS source. The iref
+headroom comes from the power bench, on the extracted core as it is. The model's
 rows compare the Verilog-A model with that circuit (model_s21) or judge the
 model's own figures (model_s11 and model_iip3), with every element taken
 from block runs of that circuit. The controller rows come from the RTL in Icarus and from the stock OpenROAD flow
@@ -289,90 +345,152 @@ the other, which steps first.
      - passes down to 100 GHz, the ladder's lowest step
      - none
    * - L1, L2 and Ld1, with the others at 100 GHz
-     - passes down to 400 GHz
-     - 350 GHz: code 1 falls by 0.507 GHz at fast_cold
-   * - Every inductor at its minimum at once (400 and 100 GHz)
+     - passes down to 350 GHz
+     - 300 GHz: code 0 falls by 0.561 GHz at fast_cold
+   * - Every inductor at its minimum at once (350 and 100 GHz)
      - every row passes, every pick within codes 2 to 13
      - not stepped further
 
 With every part at its minimum the worst figures are S21 at the trimmed
-centre 15.59 dB, NF 5.73 dB and S11 -12.22 dB at slow_hot (-10.27 dB on a
-slow_hot mismatch sample), the trimmed centre 0.47 GHz from 40 GHz at
-slow_cold (0.48 GHz on a typ sample), rejection 45.4 dB, K 129.6 and
-abs(Delta) 0.922. The mid-code centre falls by 0.31 to 0.41 GHz against
-ideal parts, and the largest fall of any code is 0.44 GHz (code 1 at
+centre 15.87 dB, NF 5.70 dB and S11 -12.05 dB at slow_hot (-9.64 dB on a
+slow_hot mismatch sample), the trimmed centre 0.45 GHz from 40 GHz at
+slow_hot (0.47 GHz on a typ sample), rejection 46.5 dB, K 103.9 and
+abs(Delta) 0.923. The mid-code centre falls by 0.35 to 0.44 GHz against
+ideal parts, and the largest fall of any code is 0.45 GHz (code 3 at
 fast_cold), which derive.tcl's allowance holds. The filter's parts need the
-highest self-resonance: at 400 GHz L1 and Ld1 may carry 1.6 and 1.9 fF
-across their pins, and L2 2.5 fF. No part was drawn here to show what a
-single-turn part of that value reaches, and that stands as an open item in
+highest self-resonance: at 350 GHz L1 may carry 2.0 fF across its pins, L2
+3.3 fF and Ld1 2.4 fF. No part was drawn here to show what a single-turn
+part of that value reaches, and that stands as an open item in
 signoff/pending.
 
-The sweep ran 17 steps in 1071 s of wall time and 5848 s of CPU time on six
-cores, on the circuit of revision 531de4b (it ran on the working tree just
-before that commit, with the same circuit files), and its summary is in
-build/srf/summary.txt.
+The sweep ran 17 steps and a confirming run in 4171 s of wall time and
+20,455 s of CPU time on six cores (`make inductor-srf SRF_CORES=6`), on
+revision f17e637, whose circuits and benches are those of revision 7affb71,
+and its summary is in build/srf/summary.txt.
 
 Mirror loop
 -----------
 
-The master (xqm) and the beta helper (xqh) form a local loop: the helper's
-base sits on iref, the master's collector, and its emitter drives vbm, which
-holds about 7.7 pF of stage decoupling behind the isolation resistors. The
-helper's emitter pull-down is a 0.45 mA rppd, so vbm is pulled down nearly
-as hard as the helper pulls it up, and a 6 fF capacitor on iref sets the
-loop's crossover. The loop gain is measured with a Tian probe in the helper's
-base, with the whole macro loading the mirror, in both detector states (the
-detector state moves the figures by under 0.2 degrees).
+The mirror is a loop. The master (xqm, 100 uA in a 2 kohm emitter rppd)
+sits with its collector on iref. An npn13G2 pair (xqa, xqb, about 47 uA a
+side) compares the collector with a tap at 94 % of vbm and drives the gate of
+the output PMOS (xmp), which feeds vbm from vdd. vbm holds several pF of
+stage decoupling behind the isolation resistors and a 0.4 mA pull-down, so
+it is the loop's slow node. 1.2 pF with 1 kohm from the PMOS gate to iref
+makes iref a virtual ground, so the loop hardly sees the output resistance of
+the reference that feeds it. The loop gain is measured with a Tian probe at
+the PMOS gate, with the whole macro loading the mirror, in both detector
+states. The reference source's output resistance is taken as built (the
+bench's PMOS twin, 176 to 255 kohm), ten times it and a tenth of it, by a
+conductance from iref to a source at the pin's own operating voltage, which
+carries no current at the operating point.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 20 20 20 18
+   :widths: 16 18 22 22 22
 
    * - Corner
      - Crossover
-     - Gain at 1 kHz
-     - Phase margin
-     - Sink current
+     - Phase margin, source as built
+     - Ten times its resistance
+     - A tenth of it
    * - typ
-     - 2.22 GHz
-     - 51.7 dB
-     - 58.1 degrees
-     - 0.45 mA
+     - 93 MHz
+     - 79.3 degrees
+     - 79.4 degrees
+     - 78.5 degrees
    * - slow_cold
-     - 2.07 GHz
-     - 52.0 dB
-     - 57.6 degrees
-     - 0.45 mA
+     - 98 MHz
+     - 87.1 degrees
+     - 87.2 degrees
+     - 86.1 degrees
    * - slow_hot
-     - 1.62 GHz
-     - 42.2 dB
-     - 63.4 degrees
-     - 0.40 mA
+     - 73 MHz
+     - 82.5 degrees
+     - 82.6 degrees
+     - 81.4 degrees
    * - fast_cold
-     - 3.21 GHz
-     - 62.5 dB
-     - 55.0 degrees
-     - 0.53 mA
+     - 127 MHz
+     - 79.8 degrees
+     - 79.9 degrees
+     - 79.1 degrees
 
-A 10 uA step of iref, up and down, overshoots by 11 to 16 % and settles to
-2 % in 0.38 to 0.49 ns at slow_cold and fast_cold, in both directions. The
-figures come from tests/bias.test (bias-2.1 to 2.4 and bias-3.1 to 3.4) in
-the tests of the CI run of revision 8f40afb, with the schematic bias. The
-sink is part of the supply current, and its base current in the helper
-lowers the stage currents by 0.3 to 1.8 % against a sink of 50 uA. At typ
-the macro draws 12.91 mA from vdd with the detector off (23.24 mW in the
-power bench of that CI run): 5.45 mA in stage 1, 6.70 mA in stage 2,
-0.45 mA in the sink and 0.31 mA in the rest of the bias. The iref pin sits at
-1.83 V at typ, 1.98 V at slow_cold, 1.76 V at slow_hot and 1.92 V at
-fast_cold (schematic operating points), so the reference must be fed from a
-supply that allows 2.0 V.
+The figures are with the detector off, and the detector state moves them by
+0.2 degrees or less. The sweep stops at 10 GHz, where the loop gain is under
+-48 dB, because the RF chain behind the probe resonates near 45 GHz at
+fast_cold. A 10 uA step of the reference, up and down, moves the stage
+currents by 0.71 to 0.74 mA (stage 1) and 0.89 to 0.97 mA (stage 2), with at
+most 1.3 % overshoot, and settles into 2 % in 11.7 to 12.0 ns at slow_cold
+and 8.0 to 8.1 ns at fast_cold, the same in both directions and both
+detector states. The old beta-helper mirror settled within 1 ns, and the
+four cases that still ask that are listed misses of the tests; the tester
+waits 60 ns between det_en and the tone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 18 18 16
+
+   * - Corner
+     - iref pin
+     - vdd less iref
+     - Stage 1
+     - Stage 2
+     - Detector sinks, on
+   * - typ
+     - 0.932 V
+     - 0.868 V
+     - 5.645 mA
+     - 6.931 mA
+     - 0.413 mA
+   * - slow_cold
+     - 1.013 V
+     - 0.698 V
+     - 5.954 mA
+     - 7.311 mA
+     - 0.406 mA
+   * - slow_hot
+     - 0.909 V
+     - 0.801 V
+     - 5.452 mA
+     - 6.402 mA
+     - 0.407 mA
+   * - fast_cold
+     - 0.965 V
+     - 0.926 V
+     - 5.925 mA
+     - 7.553 mA
+     - 0.415 mA
+
+Every stage current lies within 8.6 % of its budget (5.5 and 7.0 mA). At
+typ the macro draws 13.37 mA with the detector off (the power bench's
+24.07 mW at 1.8 V): 13.27 mA at its vdd pin and the 0.10 mA of reference at
+iref. Of the pin's current, 5.65 mA flows in stage 1, 6.93 mA in stage 2,
+0.43 mA in the output PMOS (the pull-down and the base currents), 0.09 mA
+in the pair and 0.17 mA in the cascode bias. The split comes from an
+operating point of the schematic at typ on revision 7affb71, outside the
+tests, with zero-volt sources in a copy of the bias.
+The bench's supply gives 13.47 mA in all, since the reference's own diode
+branch draws another 0.10 mA from it. With the supplies and the reference ramped from zero,
+the macro reaches this operating point at every corner, so no dead state
+holds the mirror. The figures come from tests/bias.test in the tests of the
+CI run of revision 7affb71, which simulates the schematic of the core and the
+bias with the bench's supply and reference.
+
+The bias's lv MOS devices see the most on the output PMOS: in the idle
+state 0.86 V from source to drain (fast_cold) and 0.77 V from source to gate
+(slow_cold). During the power bench's 10 ns supply ramp it sees up to
+1.51 V from source to drain for a few ns (slow_cold), and with a 200 ns ramp
+at most 1.05 V at any corner. These come from transients of the power
+bench's circuit on the schematic with the PMOS's nodes saved, run outside
+the tests on revision 7affb71. The power bench of the same run, on the
+extracted core, gives 24.07 mW at typ.
 
 Planted faults
 --------------
 
 Each planted fault is a patch in tests/faults that `signoff run` applies to
 a copy of the project, and each must fail the row it names. Every figure
-below comes from the fault runs of the CI run of revision 8f40afb.
+below comes from the fault runs of the CI run of revision 7affb71.
 
 .. list-table::
    :header-rows: 1
@@ -385,19 +503,19 @@ below comes from the fault runs of the CI run of revision 8f40afb.
    * - msb_gate_vss
      - bank 2's MSB trim line on vss, in the schematic and the layout
      - not caught by trim_centre (listed in signoff/pending)
-     - trimmed centre 0.13 to 0.23 GHz from 40 GHz, so the row still passes
+     - trimmed centre 0.01 to 0.22 GHz from 40 GHz, so the row still passes
    * - msb_gate_vss_map
      - the same patch
      - trim_monotonic
-     - code 8 lands 0.25 to 0.29 GHz above code 7 at every corner
+     - code 8 lands 0.24 to 0.28 GHz above code 7 at every corner
    * - emitter_bypass_open
      - stage 1's emitter bypass left out, in the schematic and the layout
      - s11
-     - -6.34 dB (slow_hot) to -2.64 dB (fast_cold), every corner
+     - -6.32 dB (slow_hot) to -2.61 dB (fast_cold), every corner
    * - emitter_bypass_open_model
      - the same patch
      - model_s11
-     - -8.17 dB at slow_hot, -3.00 dB at fast_cold, three corners failing
+     - -8.36 dB at slow_hot, -3.00 dB at fast_cold, three corners failing
    * - model_no_degeneration
      - Le left out of the model's parameter extraction
      - model_s21
@@ -414,9 +532,9 @@ below comes from the fault runs of the CI run of revision 8f40afb.
 The trimmed-code rows cannot see msb_gate_vss, because they read only the
 picked code, and the codes below 8, bank 1's MSB and the spare codes still
 leave a healthy code near 40 GHz at every corner. With the emitter bypass
-left out, S21 at the trimmed centre falls by only 2.5 to 5.0 dB (17.87 dB at
-typ, 13.13 dB at slow_hot), so no gain row fails, while S11 rises by 6.5 to
-14.5 dB and the noise figure reaches 6.89 dB at slow_hot (the search bench
+left out, S21 at the trimmed centre falls by only 2.5 to 5.0 dB (18.62 dB at
+typ, 13.63 dB at slow_hot), so no gain row fails, while S11 rises by 6.2 to
+14.6 dB and the noise figure reaches 6.85 dB at slow_hot (the search bench
 in that fault run).
 
 Trim procedure
@@ -426,7 +544,8 @@ The tester trims each part once, in test mode. The register is volatile,
 so the kept code must be written again after every reset.
 
 1. Reset the part, raise test_mode and apply a -30 dBm tone at 40 GHz to
-   rf_in from 50 ohm, with rf_out loaded by 50 ohm.
+   rf_in from 50 ohm, with rf_out loaded by 50 ohm. The tone's level at
+   rf_in may be 1 dB off.
 2. For each code from 0 to 15, write the code with det_req set, wait for the
    detector to settle and read det_p - det_n.
 3. Keep the code with the largest reading. Write it with det_req clear and
@@ -443,10 +562,16 @@ so the kept code must be written again after every reset.
      - 0.1 mV
      - the resolution of the production DC reading (three counts of a 16-bit
        converter on a 2 V range)
+   * - Tone level at rf_in
+     - -30 dBm, within 1 dB
+     - a production source's level at the probe tip
    * - Detector minimum response
      - 5 mV
      - the kept code's reading less the reading before the tone; a part below
-       it has a dead or open detector and is rejected
+       it has a dead or open detector and is rejected. The detector is
+       square-law at these levels, so a tone 1 dB low reads 0.79 of the
+       response at -30 dBm, and the design gives at least 6.3 mV at
+       -30 dBm at every corner (the project's row detector_response)
    * - Detector settling time
      - 60 ns
      - from the end of the write to the reading. The follower, replica and
@@ -470,13 +595,13 @@ and the lead resolved to a tenth of the band by running the pick and its
 nearer neighbour again at half the time step.
 
 Every code step moves the centre down. At typ the centres run from
-42.85 GHz at code 0 to 37.77 GHz at code 15, and over the corners the
+43.05 GHz at code 0 to 37.82 GHz at code 15, and over the corners the
 smallest step is 0.20 to 0.22 GHz (from code 7 to code 8, where the MSB
-takes over from the three lower bits) and the largest 0.42 to 0.45 GHz (from
+takes over from the three lower bits) and the largest 0.44 to 0.47 GHz (from
 code 0 to code 1), the same in both detector states. The sparam bench
 measures every code's centre, and the rows trim_monotonic and trim_step hold
 the smallest step at 0 GHz or more and the largest at 0.5 GHz or less at
-every corner (CI run of revision 8f40afb, extracted core with its routes).
+every corner (CI run of revision 7affb71, extracted core with its routes).
 
 Serial write
 ~~~~~~~~~~~~
@@ -562,8 +687,8 @@ The model bench steps the stage's base feed by up to 40 mV about the
 operating point, fits the collector current against the base-emitter voltage
 with a quintic, and sets the limit where a tanh has the same third-order
 intercept in collector current as the fitted curve. An ideal exponential
-would give 1.41 times the bias current. The fit gives 2.36 times (12.9 mA) in
-stage 1 and 2.27 times (15.2 mA) in stage 2 at typ, because the devices' own
+would give 1.41 times the bias current. The fit gives 2.32 times (13.1 mA) in
+stage 1 and 2.24 times (15.5 mA) in stage 2 at typ, because the devices' own
 emitter and base resistances linearize them. The model bench also prints the
 model's own worst S11 from 39 to 41 GHz at the trimmed code, which the row
 model_s11 holds to -8 dB, so a slip in the match shows in the model as well
@@ -574,42 +699,38 @@ The transistors' linearity is compared with the model's once per revision by
 whole circuit in transient on the extracted core with its routes at typ, on
 the model's own tones (100 MHz apart on either side of the trimmed centre,
 20 ns of settling, a 10 ns window) at -40, -35 and -30 dBm a tone. The -40 dBm
-level runs again at half the 0.5 ps step, and the products moved by 0.04 dB.
+level runs again at half the 0.5 ps step, and the products moved by 0.03 dB.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Input IIP3 at typ, code 8, tones at 39.9 and 40.0 GHz
+   * - Input IIP3 at typ, code 8, tones at 40.0 and 40.1 GHz
      - -40 dBm
      - -35 dBm
      - -30 dBm
    * - Transistors, each level (extracted core with routes)
-     - -10.22 dBm
-     - -10.28 dBm
-     - -10.40 dBm
+     - -10.39 dBm
+     - -10.46 dBm
+     - -10.60 dBm
    * - Model, limits from the DC sweeps
-     - -9.82 dBm
+     - -9.93 dBm
      -
-     - -8.22 dBm
-   * - Model, limits at the bias currents (before)
-     - -15.51 dBm
      -
-     - -15.00 dBm
 
-The transistors' third-order products rise with a slope of 3.01 over the
+The transistors' third-order products rise with a slope of 3.02 over the
 three levels and the tones with 0.98, and the lines meet at an input IIP3 of
--10.74 dBm (OIP3 +10.07 dBm). The run took 539 s of ngspice CPU and 244 s of
-wall time on three cores. With the limits at the bias currents the model was
-4.8 dB below the transistors' intercept, which is why the limits now come
-from the DC sweeps. It is now 0.9 dB above the fitted intercept and 0.4 dB
-above the transistors' figure at -40 dBm. The model's products still rise
-more slowly than a slope of 3 above -40 dBm, because a tanh's fifth-order
-term works against its third, so its figure at -30 dBm is 2.2 dB above the
-transistors'. The transistor figures come from the `make two-tone` run on
-revision 8f40afb, and the model's from the model bench of the same revision.
+-10.98 dBm (OIP3 +10.55 dBm). The run took 1452 s of ngspice CPU and 699 s of
+wall time on three cores, beside other runs. The model's figure at -40 dBm is
+0.46 dB above the transistors' at the same level and 1.05 dB above the
+fitted intercept. With the limits at the bias currents, on an earlier
+circuit, the model was 4.8 dB below the transistors, which is why the
+limits come from the DC sweeps. The transistor figures come from the
+`make two-tone` run on revision 12fe84c, and the model's from the model bench
+in the CI run of revision 7affb71 (12fe84c differs from it in the curve
+pictures only).
 
-Over the corners the model's input IIP3 at -40 dBm is -12.58 dBm (fast_cold)
-to -8.74 dBm (slow_hot) in the CI run of revision 8f40afb, so the -12 dBm
-stretch row of the specification is missed at fast_cold only. The
-transistors' two-tone was run at typ only.
+Over the corners the model's input IIP3 at -40 dBm is -12.69 dBm (fast_cold)
+to -8.59 dBm (slow_hot) in the CI run, so the -12 dBm stretch row of the
+specification is missed at fast_cold only. The transistors' two-tone was
+run at typ only.

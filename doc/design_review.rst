@@ -333,7 +333,7 @@ finding, and no requirement was eased.
      - Each cascode base decoupling stands beside its pair (11 um of route on
        stage 1, 6 plus 13 um on stage 2) and the stage 2 bypass beside Q3
        (9 um), all in the route table. With the routes counted, stage 2's
-       |S22| still rose above 1 between 100 and 110 GHz (K of -18000 at typ),
+       abs(S22) still rose above 1 between 100 and 110 GHz (K of -18000 at typ),
        from the inductance of Q3's base line and Q4's base return, so Q4's
        decoupling now sits behind a 100 ohm rppd base stopper, which damps
        the output above 90 GHz and costs no gain at 40 GHz (see Design failures).
@@ -468,3 +468,97 @@ was changed for each, and no requirement was eased.
        strip's part of R is never below its DC value, because the face by
        face rule still counts the metal of a thin strip twice.
      - tests/routes.test (routes-loss-metal5 and the slab tests).
+
+Fifth round: the supply, the reference and the detector margin
+---------------------------------------------------------------
+
+The landed fault set, mirror loop and two-tone were reviewed with the
+datasheet and the sign-off logs, with what-if runs on the extracted core
+with its routes, and a second review checked the changed plan for the bias
+and the macro assembly by calculation alone. Six faults stood against the circuit. The
+plan was changed for each, and no requirement was eased. The faults against
+the macro assembly (42 to 44) are taken with the drawn bias and the macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - The beta-helper mirror put the iref pin at 1.76 to 1.98 V, above vdd
+       at every corner, so no PMOS reference on the chip's supply could feed
+       it. Fed from such a source, the macro drew 8.96 mW at typ with the pin
+       0.09 V below vdd.
+     - high
+     - A regulated mirror holds the master's collector near 0.9 to 1.0 V.
+       Every bench feeds iref from a PMOS current source on the supply
+       (benches/reference.spice), and the project's row iref_headroom holds
+       vdd less V(iref) at 0.3 V or more.
+     - iref_headroom from the power bench at every corner; tests/bias.test
+       (bias-1.3 to 1.6 in both detector states, the start-up runs bias-4.1
+       to 4.4, the steps bias-2.1 to 2.6 and the loop gain bias-3.1 to 3.4);
+       every RF row on the new bias. bias_overshoot, which the finding also
+       names, belongs to the drawn bias's configuration, which does not
+       exist yet, so it is not run.
+   * - 37
+     - With the tone 1 dB low, the pick's response at slow_hot was 4.07 mV
+       against the tester's 5 mV minimum.
+     - high
+     - The detector tap is 35 fF and its base feeds 3.3 kohm. The trim
+       procedure states the tone's tolerance, and the project's row
+       detector_response asks 6.3 mV at -30 dBm.
+     - detector_response from the tester at every corner (9.46 mV at
+       slow_hot, the least, in the CI run of revision 7affb71).
+   * - 38
+     - A slower machine ran CI in 1680 s against its 30-minute aim, so one
+       more tester-sized run would take it past 30 minutes.
+     - medium
+     - The new figures ride on benches that already run (the headroom on the
+       power bench, the response on the tester), and the bias tests run short
+       operating points, AC sweeps and 210 ns steps.
+     - The CI time and the tester's CPU at slow_cold that .ci/run prints,
+       recorded in the README: 848 s and 463.0 s in the CI run of revision
+       7affb71 on a clean clone, and 2221 s in the run that landed it. The
+       aim of 30 minutes is missed on the slower run, and the tester's cost
+       is what decides it.
+   * - 39
+     - No follower onto vbm fits under a 1.71 V supply, and a common-source
+       NMOS on the master's collector forward-biases its base-collector
+       junction.
+     - high
+     - A PMOS common-source device on vdd drives vbm, and an npn13G2 pair
+       compares the master's collector with a 94 % tap of vbm and drives the
+       PMOS gate. 1.2 pF with 1 kohm from that gate to iref compensates the
+       loop.
+     - tests/bias.test bias-3.1 to 3.4: phase margin at every corner in both
+       detector states with the reference's output resistance as built, ten
+       times it and a tenth of it (78.5 to 87.3 degrees); iref_headroom.
+       bias_overshoot is not run yet, as under 36.
+   * - 40
+     - A diode-connected master fed through MOS mirrors takes the stages'
+       base currents out of the reference, and stage 2 would span 5.5 to
+       7.6 mA over the corners against plus or minus 12 %.
+     - high
+     - The regulated mirror's PMOS carries every base current from vdd, and
+       a 10 kohm rppd in the master's base lifts vbm where beta is lowest.
+     - tests/bias.test bias-1.7 to 1.10 (both stage currents within 12 % at
+       every corner); the reference steps bias-2.1 to 2.6; the stage
+       currents in the search bench's log (5.45 to 5.95 mA and 6.40 to
+       7.55 mA). bias_overshoot and the planted bias fault belong to the drawn
+       bias and are not built yet.
+   * - 41
+     - Both tanks returned through vdd with no capacitor on it. With 100 pH
+       in series with the vdd pin the typ pick ran to code 13 with an NF of
+       7.41 dB, and K fell below zero in the passband.
+     - high
+     - Each tank returns to its own supply node, held at RF ground by a
+       local cap_cmim (4 pF and 3 pF) and fed from vdd through 10 ohm; vdd
+       has 1.3 pF under the detector. Every RF bench feeds the vdd pin
+       through 100 pH, and the capacitors' loops are in the route table.
+     - stability_k, stability_delta, trim_centre, trim_monotonic and
+       rejection with the pin's 100 pH in every RF bench; `make
+       supply-sweep`, recorded in the datasheet.

@@ -215,7 +215,7 @@ was then accepted, and the search picks codes 2 to 13 at every corner.
 Cascode output went negative above 100 GHz
 ------------------------------------------
 With the routes in the sparam bench, Rollett K fell to -18000 at typ and
--1500 at fast_cold. |S22| rose to 1.02 near 110 GHz, and 0.985 even with no
+-1500 at fast_cold. abs(S22) rose to 1.02 near 110 GHz, and 0.985 even with no
 route at all, so any inductance in the stage 2 bases tipped it. Removing the
 routes one net at a time showed the cause in Q3's base line and Q4's base
 return. A base stopper in series with Q4's decoupling damps the collector
@@ -402,7 +402,11 @@ at fast_cold with the detector on. The feed damps that ring best near
 1/(omega C) of its capacitor at the ring frequency. With the final 4 pF and
 3 pF capacitors a 5 ohm feed still failed at 200 pH on the pin, and 10 ohm
 passes to 300 pH on the schematic and to 350 pH on the extracted core with
-its routes, so both feeds are 10 ohm (55 and 70 mV of drop at typ).
+its routes, so both feeds are 10 ohm (55 and 70 mV of drop at typ). The
+detector's base feeds were later cut from 10 to 3.3 kohm (see below), which
+damps the follower's input, and K then stays at 8.7 or more up to 2 nH on
+the pin at slow_cold and fast_cold (`make supply-sweep` and the sparam bench
+at 1, 2 and 5 nH).
 
 A small tank capacitor left the filter with no sizing
 -----------------------------------------------------
@@ -491,3 +495,40 @@ near 45 to 47 GHz. That resonance moves with the detector state, so it belongs
 to the RF chain behind the probe. The sweep now stops at 10 GHz, where the loop
 gain is -48 to -56 dB over the corners. A separate sweep from 1 GHz to 1 THz
 found no unity crossing above 10 GHz, with a peak of -6 dB near 150 GHz.
+
+The detector response fell short with the tone 1 dB low
+-------------------------------------------------------
+A production source holds its level at the probe tip to about a dB, and at
+these levels the detector is square-law, so the 5 mV minimum of the trim must
+hold with 0.8 of the response at -30 dBm. The 19 fF tap passed 0.65 of
+rf_out to the follower's base, and the pick read 5.09 mV at slow_hot (CI run
+of revision 8f40afb), 4.07 mV with the tone at -31 dBm. The tap and its dummy
+are now 35 fF, which passes 0.77 of rf_out and adds about 1 fF to the load on
+rf_out. On the circuit of revision 3e1b3c4 with only the tap changed, the
+tester at slow_hot read 8.37 mV, and the project's row detector_response now
+holds the response at 6.3 mV or more at every corner. With the regulated
+mirror and the tank supplies as well, the CI run of revision 7affb71 gives
+9.46 mV at slow_hot, the least over the corners.
+
+The larger tap slowed the detector's base
+-----------------------------------------
+With the 35 fF tap the 10 kohm base feeds gave each base a time constant of
+about 0.6 ns. The reading peaked 0.65 ns after the tone started and then fell
+by 0.74 % from the first half of the read window to the second, at every
+corner. At slow_cold the pick leads its neighbours by 1.65 and 0.79 mV, so
+those leads drifted by 10.0 and 12.8 uV, over the tenth of the tie band that
+the settling rule allows, and the tester did not confirm the pick (tester at
+slow_cold on the merged circuit). The feeds are now 3.3 kohm, which still
+barely loads the base at 40 GHz. Rerunning the same transient with only the
+feeds changed, the reading fell by 0.02 % between the halves, and the tester
+at slow_cold confirmed with lead drifts of 0.05 and 0.8 uV.
+
+The drawn core's bench lost its operating point at slow_hot
+-----------------------------------------------------------
+On the regulated mirror, the core bench of signoff/bitra_core.toml stopped
+at slow_hot: at code 8 with the detector on, the operating point failed
+through gmin and source stepping, and the sp run was aborted. Every
+operating point of this circuit already needs gmin stepping. The bench of
+signoff/bitra.toml had passed there with its 1e12 ohm node shunt, which
+signoff/bitra_core.toml lacked, so the core's configuration now has the same
+simulator options, and the core bench gives 16.09 dB at slow_hot.

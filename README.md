@@ -15,7 +15,8 @@ controller holds the code and the test-mode state.
 rf_in ──||──┬──LLL── Q1/Q2 cascode ── Ld1 ──┬──[ Cp ]──┬ C1 ┬ L1 ┬ C1 ┬──[ Cp ]──┬── Q3/Q4 cascode ── Ld2 ──┬──||── rf_out
            Lsh            │ Le          R1 (rppd)      │    └C2─L2─C2┘    │   R2 (rppd)                        │
            vb1            vss                          rhigh bias on switch nodes                   detector + replica
-iref ── bias (HBT mirror on rppd) ── vb1, vb2, vcas, vdet                                                      ── det_p, det_n
+                    Ld1, R1 ── vtank1 ══ 4 pF, 10 ohm from vdd        Ld2 ── vtank2 ══ 3 pF, 10 ohm from vdd
+iref ── bias (regulated HBT mirror on rppd) ── vb1, vb2, vcas, vdet                                            ── det_p, det_n
 clk, rst_n, test_mode, cfg_en, cfg_data ── bitra_ctrl (sg13g2 cells, vdig) ── trim[3:0], det_en ── cfg_out
 ```
 
@@ -25,79 +26,82 @@ The datasheet (doc/datasheet.rst) holds the design, the ports, the operating
 conditions, the trim procedure, every row of the specification with its
 typical and worst figure, the inductors' self-resonance and the curves. Its
 tables are written by scripts/results_table.py from the figures of a signoff
-run. The figures here and there are from the CI run of revision 8f40afb
+run. The figures here and there are from the CI run of revision 7affb71
 (`bash .ci/run` on a clean clone, empty HOME, 8 cores). Every RF figure comes
 from the extracted core (bitra_core drawn in layout/, extracted by signoff
 with capacitance only) with the drawn routes' series L and R at 40 GHz
 inserted, the schematic bias, the controller's kit buffers and the lumped
 inductors, at the four corners of signoff/bitra.limits.toml and on the fixed
-mismatch seeds. The supply power comes from the extracted core as it is,
-since the routes carry no DC drop worth counting.
+mismatch seeds, with vdd fed through 100 pH at its pin and iref from a PMOS
+source on the same supply. The supply power and the iref headroom come from
+the extracted core as it is, since the routes carry no DC drop worth
+counting.
 
 | Row | Limit | Worst figure | Where | Status, from |
 |---|---|---|---|---|
-| Gain at the picked code, whole circuit in transient (function_typ) | >= 12 dB | 21.45 dB | typ | met, extracted with routes |
-| Same, every corner (function) | >= 12 dB | 15.59 dB | slow_hot | met, extracted with routes |
-| S21 at the trimmed centre | >= 12 dB | 15.66 dB | slow_hot | met, extracted with routes |
-| Same, core alone (core_s21_centre, signoff/bitra_core.toml) | >= 12 dB | 15.66 dB | slow_hot | met, extracted with routes |
-| Noise figure at 40 GHz, from .noise | <= 6 dB (stretch 5) | 5.32 dB | slow_hot | met, stretch missed, extracted with routes |
-| S11, 39 to 41 GHz | <= -8 dB | -12.89 dB | slow_hot | met, extracted with routes |
-| Same, 5 mismatch samples at every corner (s11_mismatch) | <= -8 dB | -10.76 dB | slow_hot sample 1 | met, extracted with routes |
-| Rejection at 64 GHz, every code, detector off and on | >= 25 dB | 40.67 dB | slow_cold | met, extracted with routes |
-| Rollett K, 1 to 110 GHz, every code, both detector states | > 1 | 111.3 | fast_cold | met, extracted with routes |
-| abs(Delta), 1 to 110 GHz, every code, both detector states | < 1 | 0.887 | slow_hot | met, extracted with routes |
-| Trimmed centre from 40 GHz | <= 0.6 GHz | 0.23 GHz | slow_hot | met, extracted with routes |
-| Same, 10 mismatch samples | <= 0.6 GHz | 0.16 GHz | typ sample 4 | met, extracted with routes |
+| Gain at the picked code, whole circuit in transient (function_typ) | >= 12 dB | 22.17 dB | typ | met, extracted with routes |
+| Same, every corner (function) | >= 12 dB | 16.06 dB | slow_hot | met, extracted with routes |
+| S21 at the trimmed centre | >= 12 dB | 16.09 dB | slow_hot | met, extracted with routes |
+| Same, core alone (core_s21_centre, signoff/bitra_core.toml) | >= 12 dB | 16.09 dB | slow_hot | met, extracted with routes |
+| Noise figure at 40 GHz, from .noise | <= 6 dB (stretch 5) | 5.31 dB | slow_hot | met, stretch missed, extracted with routes |
+| S11, 39 to 41 GHz | <= -8 dB | -12.49 dB | slow_hot | met, extracted with routes |
+| Same, 5 mismatch samples at every corner (s11_mismatch) | <= -8 dB | -9.88 dB | slow_hot sample 5 | met, extracted with routes |
+| Rejection at 64 GHz, every code, detector off and on | >= 25 dB | 42.15 dB | slow_cold | met, extracted with routes |
+| Rollett K, 1 to 110 GHz, every code, both detector states | > 1 | 90.2 | fast_cold | met, extracted with routes |
+| abs(Delta), 1 to 110 GHz, every code, both detector states | < 1 | 0.923 | fast_cold | met, extracted with routes |
+| Trimmed centre from 40 GHz | <= 0.6 GHz | 0.09 GHz | slow_hot | met, extracted with routes |
+| Same, 10 mismatch samples | <= 0.6 GHz | 0.17 GHz | typ sample 3 | met, extracted with routes |
 | Detector confirms the pick (trim_confirm) | 1 | 1 | every corner | met, extracted with routes |
 | Same, 5 mismatch samples | 1 | 1 | every sample | met, extracted with routes |
-| Untrimmed centre at code 8 (reported) | | 38.51 to 41.57 GHz | slow_hot, fast_cold | reported, extracted with routes |
-| Smallest fall of the centre from one code to the next, both detector states (trim_monotonic, the project's row) | >= 0 GHz | 0.198 GHz | fast_cold | met, extracted with routes |
-| Largest fall of the centre from one code to the next, both detector states (trim_step, the project's row) | <= 0.5 GHz | 0.447 GHz | fast_cold | met, extracted with routes |
-| Supply power, detector off | <= 30 mW | 23.24 mW | typ | met, extracted |
-| Model against the transistors, S21 at the trimmed centre (model_s21) | <= 1 dB | 0.11 dB | slow_cold | met, model against extracted with routes |
-| The model's own S11, 39 to 41 GHz (model_s11, the project's row) | <= -8 dB | -11.13 dB | slow_hot | met, model |
-| IIP3 on the model, two tones at the trimmed centre (model_iip3, stretch) | >= -12 dBm | -12.58 dBm | fast_cold | missed (stretch), model |
+| Untrimmed centre at code 8 (reported) | | 38.60 to 41.63 GHz | slow_hot, fast_cold | reported, extracted with routes |
+| Smallest fall of the centre from one code to the next, both detector states (trim_monotonic, the project's row) | >= 0 GHz | 0.197 GHz | fast_cold | met, extracted with routes |
+| Largest fall of the centre from one code to the next, both detector states (trim_step, the project's row) | <= 0.5 GHz | 0.465 GHz | fast_cold | met, extracted with routes |
+| vdd less the iref pin's voltage, after a ramp from zero (iref_headroom, the project's row) | >= 0.3 V | 0.697 V | slow_cold | met, extracted |
+| The pick's response to the -30 dBm tone (detector_response, the project's row) | >= 6.3 mV | 9.46 mV | slow_hot | met, extracted with routes |
+| Supply power, detector off | <= 30 mW | 24.07 mW | typ | met, extracted |
+| Model against the transistors, S21 at the trimmed centre (model_s21) | <= 1 dB | 0.12 dB | slow_cold | met, model against extracted with routes |
+| The model's own S11, 39 to 41 GHz (model_s11, the project's row) | <= -8 dB | -10.85 dB | slow_hot | met, model |
+| IIP3 on the model, two tones at the trimmed centre (model_iip3, stretch) | >= -12 dBm | -12.69 dBm | fast_cold | missed (stretch), model |
 | Logic bench failures (logic_bench) | 0 | 0 | one run | met, RTL |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | one run | met, RTL |
 | Flow violations (flow_violations) | 0 | 0 | one run | met, routed controller |
 | Worst setup slack, slow and fast, 5 % derate (flow_setup) | >= 0 ns | 5.435 ns | slow | met, routed controller |
 | Worst hold slack, slow and fast, 5 % derate (flow_hold) | >= 0 ns | 0.149 ns | fast | met, routed controller |
 
-The noise figure stretch row is missed at slow_hot (5.32 dB against 5 dB).
-On the previous circuit it was 4.58 dB there. The centred match alone took
-it to 4.63 dB (the match grid on the previous tanks, see doc/failures.rst),
+The noise figure stretch row is missed at slow_hot (5.31 dB against 5 dB).
+On an earlier circuit it was 4.58 dB there. The centred match alone took
+it to 4.63 dB (the match grid on the earlier tanks, see doc/failures.rst),
 the route loss at 40 GHz adds 0.15 dB, and the tanks tuned above the band
 with the filter sized again give the rest. No circuit change was made for a
 stretch row.
 
 The search picks code 8 at typ and on all ten mismatch samples, code 4 at
-slow_cold (and on its five samples), code 4 at slow_hot (code 3 on one of its
-samples) and code 13 at fast_cold (and on its samples), so every pick lies
-within codes 2 to 13. The tester's readings on the extracted core with its
-routes:
+slow_cold and at slow_hot (and on the five samples of each) and code 13 at
+fast_cold (and on its samples), so every pick lies within codes 2 to 13.
+The tester's readings on the extracted core with its routes:
 
 | Corner | Picked code | Reading | Lead over the lower neighbour | Lead over the upper neighbour | Ties | Resolution |
 |---|---|---|---|---|---|---|
-| typ | 8 | 21.08 mV | 1.005 mV | 0.297 mV | 0 | 2.2 uV |
-| slow_cold | 4 | 19.11 mV | 0.512 mV | 0.619 mV | 0 | 3.5 uV |
-| slow_hot | 4 | 5.09 mV | 0.079 mV (tie, predicted 0.083 mV) | 0.211 mV | 1 | 1.0 uV |
-| fast_cold | 13 | 65.49 mV | 0.623 mV | 0.836 mV | 0 | 4.4 uV |
+| typ | 8 | 38.64 mV | 2.156 mV | 0.463 mV | 0 | 4.7 uV |
+| slow_cold | 4 | 32.54 mV | 1.693 mV | 0.796 mV | 0 | 5.0 uV |
+| slow_hot | 4 | 9.46 mV | 0.388 mV | 0.351 mV | 0 | 1.6 uV |
+| fast_cold | 13 | 109.44 mV | 1.233 mV | 1.412 mV | 0 | 9.0 uV |
 
-The lower neighbour is the code below the pick (code 3 at slow_hot). At
-slow_hot code 3 ties with the pick, and it meets every trimmed-code row there
-(S21 at its centre 15.58 dB, centre 0.17 GHz from 40 GHz, S11 -12.76 dB, NF
-5.36 dB), so either code is a good trim. The pick's response to the tone is
-5.09 mV at slow_hot, just above the 5 mV that the tester asks of a live
-detector, and that is the thinnest margin of the trim. The mirror's new
-0.45 mA sink took 0.04 mV of it, because its base current in the helper
-lowers the stage currents by 1.8 % at slow_hot. The five mismatch
-samples all pick code 8 and confirm it with no tie, with leads of 0.22 to
-1.12 mV. Every lead moved by less than 6.6 uV between the halves of its read
-window. The resolution is the change of the lead over the nearer neighbour
-when the pick and that neighbour are run again at half the time step (an
-eighth of the tolerance), and it must stay under 10 uV, a tenth of the tie
-band. The stage currents at code 8 are 5.20 to 5.84 mA in stage 1 and 6.11
-to 7.31 mA in stage 2 over the corners.
+The reading before the tone is 5 nV at each corner, so the pick's response
+to the tone is its reading, and its least value, 9.46 mV at slow_hot, clears
+the 6.3 mV of the project's row detector_response: with the tone 1 dB low
+the detector's square law leaves 7.5 mV there, over the tester's 5 mV
+minimum. The five mismatch samples all pick code 8 and confirm it, with
+leads of 0.07 to 2.48 mV. On sample 3 code 9 reads 0.069 mV below the pick,
+inside the 0.1 mV tie band, and code 9 meets every trimmed-code row there
+(S21 at its centre 21.78 dB, centre 0.19 GHz from 40 GHz, S11 -17.91 dB,
+NF 3.33 dB), so either code is a good trim. Every lead moved by less than
+0.9 uV between the halves of its read window. The resolution is the change
+of the lead over the nearer neighbour when the pick and that neighbour are
+run again at half the time step, and it must stay under 10 uV, a tenth of
+the tie band. At fast_cold it is 9.0 uV, the thinnest margin of the trim.
+The stage currents at code 8 are 5.45 to 5.95 mA in stage 1 and 6.40 to
+7.55 mA in stage 2 over the corners.
 
 Every planted fault but one is caught: msb_gate_vss_map by trim_monotonic,
 emitter_bypass_open by s11, emitter_bypass_open_model by model_s11,
@@ -110,9 +114,33 @@ The datasheet's Planted faults section gives each fault's figures.
 
 ## Trim procedure
 
-The trim procedure, with the tie band and its reason, the detector's
-minimum response and settling time and the serial write, is in the
-datasheet's Trim procedure section.
+The trim procedure, with the tie band and its reason, the tone's level
+tolerance, the detector's minimum response and settling time and the serial
+write, is in the datasheet's Trim procedure section.
+
+## Supply and reference
+
+Every bench gives the macro only what a chip would. benches/supply.spice
+feeds the vdd pin through 100 pH (the parameter lpin) with no decoupling
+outside the macro, and iref from the chip's PMOS current source on the same
+supply, benches/reference.spice (an ideal 100 uA into a diode-connected
+sg13_lv_pmos of 20 um by 1 um and its twin on iref). The fixtures, the power
+bench and the model's block runs use them, and the port tables and the chain
+test feed their stage copies from the same reference.
+
+Each tank returns to a supply node of its own. Ld1 and R1 end on vtank1 and
+Ld2 on vtank2, each held at RF ground by a local cap_cmim (4 and 3 pF) on its
+stage's ground and fed from vdd through 10 ohm, and vdd has 1.3 pF inside the
+core under the detector. Without them, 100 pH at the pin took the typ pick
+to code 13 with an NF of 7.41 dB. The bias is a regulated mirror whose iref
+pin sits 0.70 to 0.93 V below vdd, so the reference source stays saturated.
+The power bench measures that headroom after its ramp from zero, and the
+project's row iref_headroom holds it at 0.3 V or more.
+
+`make supply-sweep` (never run by CI) runs the search and sparam benches at
+every corner with the pin's inductance stepped from 100 to 500 pH
+(`signoff sim ... --at lpin=...`), and a run may set lpin the same way. The
+datasheet's Operating conditions give what it showed.
 
 ## Running it
 
@@ -127,8 +155,10 @@ extraction, the ngspice runner, the filter sizing, the chain against the
 sizing at every corner, the wire-load reader, the route arithmetic, its loss
 at 40 GHz and its insertion, the closed form against Magic's extraction of one strip and
 against the Palace field solver, the README's two commands on a copy of the
-tree, the bias headroom, the mirror's iref step in both directions and its
-loop gain at the four corners, the loop-gain and intercept arithmetic, the
+tree, the bias headroom, the iref pin's headroom and the stage currents at
+the four corners, the reference steps in both directions, the mirror's loop
+gain at the four corners with three reference resistances, its start-up
+from a supply ramp, the loop-gain and intercept arithmetic, the
 model's compression fit, the controller in Icarus
 and in ngspice, the logic and flow readers, the self-resonance sweep's
 stepping and readers, the datasheet's table generator,
@@ -140,17 +170,24 @@ tests/plot_curves.test runs one by one):
 `make test` first builds the RTL and a Python venv in build/venv with Palace
 and gmsh from the package registry (the palace-solver and gmsh wheels).
 
-No test is a listed miss in tests/known_misses.txt. The mirror's falling
-iref step at slow_cold and fast_cold, which once overshot by 62 to 63 % of
-the step, now settles like the rising one, because the beta helper sinks
-as well as sources.
+Four tests are listed misses in tests/known_misses.txt, bias-2.7 to 2.10.
+They hold the regulated mirror's stage currents to the 1 ns settling that
+the beta-helper mirror met, and the regulated loop, which crosses over at 73
+to 128 MHz, settles into 2 % of a reference step in 8 to 12 ns. bias-2.1 to
+2.4 hold the same steps within 30 ns, half of the tester's wait between
+det_en and the tone, with at most 20 % overshoot (1.3 % at most).
 
 The whole check, as CI runs it, is `bash .ci/run`. It builds everything,
 then runs the tests and both sign-off configurations side by side. On a clean
-clone of revision 8f40afb with 8 cores and an empty HOME it took 760 s,
-about 13 minutes, within the 30 minutes that CI aims at. The nine tester runs
-(four corners and five mismatch samples) take most of it, and the tester at
-slow_cold took 432.1 s of CPU time for its search and five transients.
+clone of revision 7affb71 with 8 cores and an empty HOME it took 848 s,
+about 14 minutes, and the tests gave 560 passed and 4 failed, the four
+listed misses. The nine tester runs (four corners and five mismatch samples)
+take most of it, and the tester at slow_cold took 463.0 s of CPU time for
+its search and five transients (fast_cold took 521.0 s). The CI run that
+landed the same revision took 2221 s, over the 30 minutes that CI aims at,
+on a machine whose speed and load were not recorded. CI's time thus varies
+by a factor of 2.6 between runs of one revision, and the tester's cost
+decides it.
 
 After a whole `signoff run` of both configurations, `make datasheet-tables
 SIGNOFF_RUN="..."` rewrites the datasheet's tables (doc/results.rst and
@@ -167,25 +204,25 @@ a run that did not simulate the extracted core.
 
 | Curve | Run | Run time |
 |---|---|---|
-| doc/s21_codes.png, S21 from 1 to 110 GHz at every code, detector off | sparam, its own sweep in 0.5 GHz steps | 22 s |
-| doc/noise_figure.png, NF from 35 to 45 GHz at the trimmed code, detector off | noise_curve: the search's pick, then .noise in 0.25 GHz steps | 22 s |
-| doc/detector_codes.png, det_p - det_n at every code, with the tone and before it | detector_curve: the tester's transient at each of the 16 codes, three at a time | 370 s, about 6 minutes (860 s of ngspice CPU) |
+| doc/s21_codes.png, S21 from 1 to 110 GHz at every code, detector off | sparam, its own sweep in 0.5 GHz steps | 60 s |
+| doc/noise_figure.png, NF from 35 to 45 GHz at the trimmed code, detector off | noise_curve: the search's pick, then .noise in 0.25 GHz steps | 36 s |
+| doc/detector_codes.png, det_p - det_n at every code, with the tone and before it | detector_curve: the tester's transient at each of the 16 codes, three at a time | 950 s, about 16 minutes (2163 s of ngspice CPU) |
 | doc/bitra_core_layout.png | `make layout-png` | 4 s |
 
-In the `make plots` run on the circuit of revision 531de4b, at typ, the
-curves show:
+The run times are from the `make plots` run on revision 12fe84c, beside
+`make two-tone` on the same machine. At typ the curves show:
 
 | Figure | Value |
 |---|---|
 | Picked code | 8 |
-| S21 at 40 GHz, code 8 | 21.57 dB |
-| Centre and peak S21 of code 8 | 39.95 GHz, 21.57 dB |
-| Centres of codes 0 to 15 (the search in noise_curve, 0.1 GHz steps) | 42.85 GHz falling to 37.77 GHz, 0.34 GHz a code on average, and 0.20 GHz from code 7 to 8 |
-| NF at 35, 40 and 45 GHz, code 8 | 5.80, 3.25 and 4.11 dB |
-| Detector reading, codes 0 to 15 | 5.74 mV at code 0, 21.23 mV at code 8, 16.18 mV at code 15 |
-| Detector reading with no tone | about -0.4 nV at every code |
+| S21 at 40 GHz, code 8 | 22.26 dB |
+| Centre and peak S21 of code 8 | 40.01 GHz, 22.26 dB |
+| Centres of codes 0 to 15 (the search in noise_curve, 0.1 GHz steps) | 43.05 GHz falling to 37.82 GHz, 0.35 GHz a code on average, and 0.20 GHz from code 7 to 8 |
+| NF at 35, 40 and 45 GHz, code 8 | 6.42, 3.20 and 4.04 dB |
+| Detector reading, codes 0 to 15 | 7.73 mV at code 0, 38.64 mV at code 8, 29.07 mV at code 15 |
+| Detector reading with no tone | about 5 nV at every code |
 
-The S21 curves show a second, lower hump near 46 GHz, 2 to 3 dB below the
+The S21 curves show a second, lower hump near 46 GHz, about 2 dB below the
 main peak, and the centre of every code is its main peak.
 
 ## Model
@@ -215,40 +252,40 @@ tones 100 MHz apart at the centre.
 
 | Corner | Trimmed code | Centre | S21, transistors | S21, model | Error | S11, model | NF at 40 GHz, transistors | NF, model | IIP3, model |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 8 | 39.93 GHz | 21.53 dB | 21.59 dB | 0.06 dB | -16.71 dB | 3.25 dB | 3.21 dB | -9.82 dBm |
-| slow_cold | 4 | 39.85 GHz | 20.43 dB | 20.54 dB | 0.11 dB | -14.97 dB | 3.20 dB | 3.34 dB | -9.51 dBm |
-| slow_hot | 4 | 39.77 GHz | 15.66 dB | 15.75 dB | 0.09 dB | -11.13 dB | 5.32 dB | 5.87 dB | -8.74 dBm |
-| fast_cold | 13 | 39.95 GHz | 26.96 dB | 26.90 dB | 0.06 dB | -24.96 dB | 1.90 dB | 1.33 dB | -12.58 dBm |
+| typ | 8 | 40.01 GHz | 22.26 dB | 22.31 dB | 0.05 dB | -16.52 dB | 3.20 dB | 3.27 dB | -9.93 dBm |
+| slow_cold | 4 | 39.99 GHz | 20.82 dB | 20.94 dB | 0.12 dB | -14.86 dB | 3.19 dB | 3.42 dB | -9.62 dBm |
+| slow_hot | 4 | 39.91 GHz | 16.09 dB | 16.17 dB | 0.09 dB | -10.85 dB | 5.31 dB | 6.05 dB | -8.59 dBm |
+| fast_cold | 13 | 40.00 GHz | 27.83 dB | 27.78 dB | 0.06 dB | -25.20 dB | 1.87 dB | 1.37 dB | -12.69 dBm |
 
-These are from the model bench in the CI run of revision 8f40afb, on the
+These are from the model bench in the CI run of revision 7affb71, on the
 extracted core with its routes. The IIP3 comes from tones at -40 dBm each.
 The model's S11 is its own worst value from 39 to 41 GHz at the trimmed code,
-held to -8 dB by the project's row model_s11. It lies within 1.8 dB of the
-transistors' at typ, slow_cold and slow_hot, and 7.8 dB below it at
-fast_cold (-24.96 against -17.15 dB), because the elements are exact only at
+held to -8 dB by the project's row model_s11. It lies within 1.7 dB of the
+transistors' at typ, slow_cold and slow_hot, and 8.0 dB below it at
+fast_cold (-25.20 against -17.16 dB), because the elements are exact only at
 the centre. The planted slip fails the row at every corner but slow_hot,
-where the model's S11 reaches -8.17 dB.
+where the model's S11 reaches -8.36 dB.
 
 `make two-tone` (benches/two_tone.tcl, never run by CI) runs the same tones
 on the transistors: the whole circuit on the extracted core with its routes,
 at typ and the trimmed code, at -40, -35 and -30 dBm a tone, with the -40 dBm
-level again at half the step. On revision 8f40afb it gave an input IIP3 of
--10.74 dBm from the third-order slope (slope 3.01), and -10.22 dBm by the
-model bench's rule at -40 dBm, in 539 s of ngspice CPU and 244 s of wall time.
-The model's -9.82 dBm at typ lies 0.4 dB above the transistors at -40 dBm.
-With the tanh limits at the stage bias currents, as they were before, the
-model gave -15.51 dBm, 4.8 dB below the transistors' intercept, and the
-limits were revised from the DC sweeps for that reason (see the datasheet's
-Behavioural model section).
+level again at half the step. On revision 12fe84c it gave an input IIP3 of
+-10.98 dBm from the third-order slope (slope 3.02), and -10.39 dBm by the
+model bench's rule at -40 dBm, in 1452 s of ngspice CPU and 699 s of wall
+time beside other runs. The model's -9.93 dBm at typ lies 0.46 dB above the
+transistors at -40 dBm. On an earlier circuit, with the tanh limits at the
+stage bias currents, the model gave -15.51 dBm, 4.8 dB below the
+transistors' intercept, and the limits were revised from the DC sweeps for
+that reason (see the datasheet's Behavioural model section).
 
 The elements are exact at the trimmed centre only, so the model's
 rejection at 64 GHz is indicative, and the sparam bench gives that figure.
-The IIP3 stretch row is missed at fast_cold (-12.58 dBm against -12 dBm)
+The IIP3 stretch row is missed at fast_cold (-12.69 dBm against -12 dBm)
 and met at the three other corners. No circuit change was made for a
 stretch row. With Le left out of the extraction (the planted fault
 model_no_degeneration) the error grows to 3.7 to 8.7 dB, and with stage 1's
 emitter bypass left out (emitter_bypass_open_model) the model's own S11
-rises to -8.17 to -3.00 dB.
+rises to -8.36 to -3.00 dB.
 
 ## Controller logic
 
@@ -264,7 +301,7 @@ in benches/logic:
 | bitra_ctrl_tb.sv | every word with det_req 0 and 1, read-back on cfg_out, test_mode low and high, writes of 0 to 12 bits, back-to-back writes, reset in the middle of a write, 300 random writes (seed 1), all against the reference model bitra_ctrl_ref.sv | failures, with the number of checks in the log |
 | bitra_ctrl_reset_tb.sv | eight power-ups from unknown state and inputs, with the clock running, stopped or floating | unknown_outputs (X or Z bits after reset); wrong known bits count as failures |
 
-In the CI run of revision 8f40afb the bench made 12,090 checks with no
+In the CI run of revision 7affb71 the bench made 12,090 checks with no
 failure, and the reset test took 2,461 samples of the six output bits with no
 unknown bit.
 
@@ -317,10 +354,12 @@ four sets of tables in tests/cases/derive, each written by its generator:
 | wire_loads.txt | `make wire-loads` (scripts/wire_loads.tcl, after `make layout`) | the extracted wiring of the filter's nets, the banks' inner nodes and the couplings across each switch |
 | routes.txt | `make routes` (layout/bitra_core.tcl, a copy of the layout's route table) | every drawn RF route, of which derive.tcl puts those on the filter's nets into its network as series L and R, the bank buses as ladders |
 
-The extracted core with its routes sits above derive.tcl's model by an
-amount that rises with the code in the same way at every corner, so derive.tcl
-moves each code's response up by 0.076 GHz plus 0.0227 GHz a code and judges
-the tester's rule on that prediction (the basis is in the design file). The
+The extracted core with its routes sits off derive.tcl's model by an amount
+that rises with the code in the same way at every corner, so derive.tcl
+moves each code's response by -0.134 GHz plus 0.0235 GHz a code and judges
+the tester's rule on that prediction (the basis is in the design file). Most
+of the offset is the 1 to 2 pH that the tank supply routes add to each tank,
+which the port tables do not hold. The
 design is accepted only if, at every corner, the code with the largest S21 at
 40 GHz (detector on) is the code centred nearest 40 GHz (detector off),
 within codes 2 to 13 and within 0.45 GHz. A neighbour within 0.05 dB of the
@@ -339,9 +378,12 @@ layout's routes and wiring, so a resize is repeated until neither changes
 (`make filter`, `make layout routes wire-loads`, and again). `make all`
 checks that the port tables, the filter values, the wire loads and the route
 table all match what their generators give now. With the routes at their
-40 GHz resistance the codes lost span, and both tanks were tuned higher
-(Ld1 85 pH, Ld2 170 pH) so that a smaller fixed Cp keeps the pick on the
-centred code and the codes span 4.9 to 5.1 GHz over the corners.
+40 GHz resistance the codes lost span, and both tanks were tuned higher so
+that a smaller fixed Cp keeps the pick on the centred code. On the tank
+supply nodes each tank's capacitor and route sit in series with its
+inductor and add loss, so Ld1 is now 87 pH and Ld2 182 pH, R1 is 1.5 kohm
+(a loaded Q near 10), the fixed Cp is 29.3 fF, and the codes span 5.0 to
+5.2 GHz over the corners.
 
 ## External inductors
 
@@ -361,13 +403,15 @@ Ld2) step down first, then L1, L2 and Ld1, which load the filter.
 | Class | Stated minimum | First failing step |
 |---|---|---|
 | Lb, Lsh, Le, Ld2 | 100 GHz | none down to 100 GHz, the ladder's lowest |
-| L1, L2, Ld1 | 400 GHz | 350 GHz, where code 1 falls by 0.507 GHz at fast_cold |
+| L1, L2, Ld1 | 350 GHz | 300 GHz, where code 0 falls by 0.561 GHz at fast_cold |
 
 With every part at its minimum every row passes at every corner and sample,
-and the mid-code centre falls by 0.31 to 0.41 GHz. The sweep of the circuit
-of revision 531de4b took 17 steps, 1071 s of wall time and 5848 s of CPU on
-six cores (`make inductor-srf SRF_CORES=6`), and its figures are in the
-datasheet.
+and the mid-code centre falls by 0.35 to 0.44 GHz. The sweep of revision
+f17e637 (whose circuits and benches are those of revision 7affb71, with Ld1
+at 87 pH and Ld2 at 182 pH on the tank supply nodes) took 17 steps and a confirming run, 4171 s
+of wall time and 20,455 s of CPU on six cores (`make inductor-srf
+SRF_CORES=6`), and its figures are in the datasheet. The circuit of
+revision 531de4b had needed 400 GHz for the filter's class.
 
 ## Core layout
 
@@ -391,7 +435,12 @@ stands upside down over bank 1, so that Q2's collector sits over that bus's
 feed, and stage 2 stands over bank 2 with Q3's base over its feed. The
 detector sits over stage 2 with its tap over the output match. Each cascode
 base decoupling and the stage 2 emitter bypass stand beside their
-transistors. Every RF line runs on TopMetal1 over a Metal1 ground plane tied
+transistors. Stage 1's 4 pF tank capacitor stands in a column right of Q1
+and Q2, and stage 2's 3 pF one above its emitter bypass, each with its
+bottom plate bridged on Metal5 to the stage's bypass plate, its 10 ohm feed
+along an edge and the vtank pin on the top-plate corner nearest the
+collector. The 1.3 pF vdd decoupling lies in stage 2 right under the
+detector's vdd pin. Every RF line runs on TopMetal1 over a Metal1 ground plane tied
 to vss, and the banks' lower buses run on Metal5 over the plane. vdd and vcas
 run on TopMetal1 rails above the blocks and vss on rails above and below,
 joined by a TopMetal2 strap, with TopMetal2 drops to each block.
