@@ -275,6 +275,12 @@ Operating conditions
      -
      - V
 
+The voltage left across the iref source is vdd less the iref pin's voltage
+after the power bench's ramp from zero, 0.697 V at slow_cold and 0.868 V at
+typ (the project's row iref_headroom in the CI run of revision 7affb71, and
+the operating points of tests/bias.test in the same run); the Mirror loop
+section gives it at every corner.
+
 The corners of verification are typ (tt, 1.8 V, 27 C), slow_cold and
 slow_hot (ss with the wcs resistor, capacitor and HBT models, 1.71 V,
 -40 C and 85 C) and fast_cold (ff with bcs, 1.89 V, -40 C), with vdig at
