@@ -275,11 +275,9 @@ Operating conditions
      -
      - V
 
-The voltage left across the iref source is vdd less the iref pin's voltage
-after the power bench's ramp from zero, 0.697 V at slow_cold and 0.868 V at
-typ (the project's row iref_headroom in the CI run of revision 7affb71, and
-the operating points of tests/bias.test in the same run); the Mirror loop
-section gives it at every corner.
+The iref source's voltage is the project's row iref_headroom in the CI run
+of revision 7affb71 (power bench, extracted core); the Mirror loop section
+gives it at every corner.
 
 The corners of verification are typ (tt, 1.8 V, 27 C), slow_cold and
 slow_hot (ss with the wcs resistor, capacitor and HBT models, 1.71 V,
@@ -467,20 +465,22 @@ waits 60 ns between det_en and the tone.
      - 7.553 mA
      - 0.415 mA
 
-Every stage current lies within 8.6 % of its budget (5.5 and 7.0 mA). At
-typ the macro draws 13.37 mA with the detector off (the power bench's
-24.07 mW at 1.8 V): 13.27 mA at its vdd pin and the 0.10 mA of reference at
-iref. Of the pin's current, 5.65 mA flows in stage 1, 6.93 mA in stage 2,
-0.43 mA in the output PMOS (the pull-down and the base currents), 0.09 mA
-in the pair and 0.17 mA in the cascode bias. The split comes from an
-operating point of the schematic at typ on revision 7affb71, outside the
-tests, with zero-volt sources in a copy of the bias.
-The bench's supply gives 13.47 mA in all, since the reference's own diode
-branch draws another 0.10 mA from it. With the supplies and the reference ramped from zero,
-the macro reaches this operating point at every corner, so no dead state
-holds the mirror. The figures come from tests/bias.test in the tests of the
-CI run of revision 7affb71, which simulates the schematic of the core and the
-bias with the bench's supply and reference.
+The loop, step and operating-point figures above come from tests/bias.test
+in the tests of the CI run of revision 7affb71, which simulates the schematic
+of the core and the bias with the bench's supply and reference. Every stage
+current lies within 8.6 % of its budget (5.5 and 7.0 mA), and with the
+supplies and the reference ramped from zero the macro reaches this operating
+point at every corner, so no dead state holds the mirror.
+
+At typ the macro draws 13.37 mA with the detector off (the power bench's
+24.07 mW at 1.8 V in the same CI run, extracted core): 13.27 mA at its vdd
+pin and the 0.10 mA of reference at iref. Of the pin's current, 5.65 mA
+flows in stage 1, 6.93 mA in stage 2, 0.43 mA in the output PMOS (the
+pull-down and the base currents), 0.09 mA in the pair and 0.17 mA in the
+cascode bias. The split comes from an operating point of the schematic at
+typ on revision 7affb71, outside the tests, with zero-volt sources in a copy
+of the bias. The bench's supply gives 13.47 mA in all, since the
+reference's own diode branch draws another 0.10 mA from it.
 
 The bias's lv MOS devices see the most on the output PMOS: in the idle
 state 0.86 V from source to drain (fast_cold) and 0.77 V from source to gate
@@ -488,8 +488,7 @@ state 0.86 V from source to drain (fast_cold) and 0.77 V from source to gate
 1.51 V from source to drain for a few ns (slow_cold), and with a 200 ns ramp
 at most 1.05 V at any corner. These come from transients of the power
 bench's circuit on the schematic with the PMOS's nodes saved, run outside
-the tests on revision 7affb71. The power bench of the same run, on the
-extracted core, gives 24.07 mW at typ.
+the tests on revision 7affb71.
 
 Planted faults
 --------------

@@ -402,7 +402,7 @@ at fast_cold with the detector on. The feed damps that ring best near
 1/(omega C) of its capacitor at the ring frequency. With the final 4 pF and
 3 pF capacitors a 5 ohm feed still failed at 200 pH on the pin, and 10 ohm
 passes to 300 pH on the schematic and to 350 pH on the extracted core with
-its routes, so both feeds are 10 ohm (55 and 70 mV of drop at typ). The
+its routes, so both feeds are 10 ohm (56 and 69 mV of drop at typ, schematic). The
 detector's base feeds were later cut from 10 to 3.3 kohm (see below), which
 damps the follower's input, and K then stays at 8.7 or more up to 2 nH on
 the pin at slow_cold and fast_cold (`make supply-sweep` and the sparam bench
@@ -518,7 +518,7 @@ by 0.74 % from the first half of the read window to the second, at every
 corner. At slow_cold the pick leads its neighbours by 1.65 and 0.79 mV, so
 those leads drifted by 10.0 and 12.8 uV, over the tenth of the tie band that
 the settling rule allows, and the tester did not confirm the pick (tester at
-slow_cold on the merged circuit). The feeds are now 3.3 kohm, which still
+slow_cold on revision d32d403, extracted core with its routes). The feeds are now 3.3 kohm, which still
 barely loads the base at 40 GHz. Rerunning the same transient with only the
 feeds changed, the reading fell by 0.02 % between the halves, and the tester
 at slow_cold confirmed with lead drifts of 0.05 and 0.8 uV.

@@ -175,7 +175,7 @@ They hold the regulated mirror's stage currents to the 1 ns settling that
 the beta-helper mirror met, and the regulated loop, which crosses over at 73
 to 128 MHz, settles into 2 % of a reference step in 8 to 12 ns. bias-2.1 to
 2.4 hold the same steps within 30 ns, half of the tester's wait between
-det_en and the tone, with at most 20 % overshoot (1.3 % at most).
+det_en and the tone, and under 20 % overshoot, and pass with at most 1.3 %.
 
 The whole check, as CI runs it, is `bash .ci/run`. It builds everything,
 then runs the tests and both sign-off configurations side by side. On a clean
