@@ -17,6 +17,9 @@ LAYERS = {"topmetal2": (134, 0), "topmetal1": (126, 0), "topvia2": (133, 0), "in
 PIN_LAYERS = {"topmetal2": (134, 2), "topmetal1": (126, 2)}
 
 
+COLUMNS = 11
+
+
 def read_table(path):
     parts = []
     with open(path) as handle:
@@ -24,13 +27,24 @@ def read_table(path):
             words = line.split("#")[0].split()
             if not words:
                 continue
-            if len(words) != 9:
-                print(f"{path} line {number}: expected 9 columns, found {len(words)}")
+            if len(words) != COLUMNS:
+                print(f"{path} line {number}: expected {COLUMNS} columns, found {len(words)}")
                 sys.exit(1)
-            name, instance, first, second, target, w, s, d, turns = words
-            parts.append({"name": name, "instance": instance, "nodes": [first, second],
-                          "target_ph": float(target), "w": float(w), "s": float(s),
-                          "d": float(d), "turns": int(turns)})
+            name, instance, first, second, target, kind, w, s, d, turns, lead = words
+            if kind not in ("pcell", "strip"):
+                print(f"{path} line {number}: kind {kind} is neither pcell nor strip")
+                sys.exit(1)
+            try:
+                part = {"name": name, "instance": instance, "nodes": [first, second], "kind": kind,
+                        "target_ph": float(target), "w": float(w), "d": float(d), "lead": float(lead)}
+                if kind == "pcell":
+                    part.update(s=float(s), turns=int(turns))
+                else:
+                    part.update(s=0.0, turns=0)
+            except ValueError:
+                print(f"{path} line {number}: a size is not a number")
+                sys.exit(1)
+            parts.append(part)
     return parts
 
 
@@ -44,7 +58,7 @@ def polygons(region):
     return shapes
 
 
-def draw(part, folder):
+def pcell(layout, top, part):
     # The PCell quietly widens a diameter below its minimum, so the table
     # would name a part that is not the one drawn
     minimum = inductor_minD(part["w"], part["s"], part["turns"], 0.01)
@@ -52,10 +66,6 @@ def draw(part, folder):
         print(f"inductors.py: {part['name']} asks d = {part['d']} um, below the PCell's {minimum:.2f} um "
               f"at w = {part['w']} um and {part['turns']} turns")
         sys.exit(1)
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    top = layout.create_cell(f"bitra_{part['name']}")
     device = layout.create_cell("inductor2", "SG13_dev", {
         "w": f"{part['w']}u", "s": f"{part['s']}u", "d": f"{part['d']}u", "nr_r": part["turns"]})
     if device is None:
@@ -63,6 +73,45 @@ def draw(part, folder):
         sys.exit(1)
     top.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
     top.flatten(True)
+    if part["lead"] > 0:
+        extend(layout, top, part["lead"])
+
+
+def extend(layout, top, length):
+    """Carries both pins down a paired lead of the given length, outside the marker."""
+    metal = layout.layer(*LAYERS["topmetal2"])
+    pin_layer = layout.layer(*PIN_LAYERS["topmetal2"])
+    boxes = [shape.bbox() for shape in top.shapes(pin_layer).each()]
+    if len(boxes) != 2:
+        print(f"inductors.py: {top.name} has {len(boxes)} TopMetal2 pins, so no lead can be drawn")
+        sys.exit(1)
+    step = int(round(length * 1000))
+    top.shapes(pin_layer).clear()
+    for box in boxes:
+        top.shapes(metal).insert(pya.Box(box.left, box.bottom - step, box.right, box.top))
+        top.shapes(pin_layer).insert(box.moved(0, -step))
+
+
+def strip(layout, top, part):
+    """A straight TopMetal2 strip over the vss plane, pins across both ends."""
+    half = int(round(part["w"] * 500))
+    length = int(round(part["d"] * 1000))
+    metal = layout.layer(*LAYERS["topmetal2"])
+    pin_layer = layout.layer(*PIN_LAYERS["topmetal2"])
+    top.shapes(metal).insert(pya.Box(-half, -1000, half, length + 1000))
+    for bottom in (-1000, length - 1000):
+        top.shapes(pin_layer).insert(pya.Box(-half, bottom, half, bottom + 2000))
+
+
+def draw(part, folder):
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell(f"bitra_{part['name']}")
+    if part["kind"] == "pcell":
+        pcell(layout, top, part)
+    else:
+        strip(layout, top, part)
 
     # Pins LA and LB carry the instance's first and second node
     pins = []
@@ -74,7 +123,10 @@ def draw(part, folder):
             box = shape.bbox()
             pins.append({"layer": layer, "box": [box.left / 1000.0, box.bottom / 1000.0,
                                                  box.right / 1000.0, box.top / 1000.0]})
-    pins.sort(key=lambda pin: pin["box"][0])
+    # A strip's pins are ordered along it, and its far pin faces up
+    pins.sort(key=lambda pin: (pin["box"][1], pin["box"][0]))
+    if part["kind"] == "strip" and len(pins) == 2:
+        pins[1]["side"] = "top"
     if len(pins) != 2:
         print(f"inductors.py: {part['name']} has {len(pins)} pin shapes, not 2")
         sys.exit(1)
@@ -98,8 +150,8 @@ def draw(part, folder):
                              for box in (polygon.bbox() for polygon in region.each())]
         else:
             shapes[layer] = polygons(region)
-    if not shapes["topmetal2"] or not shapes["ind"]:
-        print(f"inductors.py: {part['name']} drew no TopMetal2 or no IND marker")
+    if not shapes["topmetal2"] or bool(shapes["ind"]) != (part["kind"] == "pcell"):
+        print(f"inductors.py: {part['name']} drew no TopMetal2, or an IND marker that its kind does not have")
         sys.exit(1)
 
     gds = os.path.join(folder, f"{part['name']}.gds")

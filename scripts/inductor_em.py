@@ -14,6 +14,9 @@ import gmsh
 
 EPSILON = 1e-4
 
+# Each port's field points from its pin across the gap to its grounded bar
+SIDES = {"bottom": "-Y", "top": "+Y", "right": "+X", "left": "-X"}
+
 
 def parse_args(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
@@ -42,6 +45,7 @@ def parse_args(argv):
     parser.add_argument("--full", action="store_true",
                         help="solve the whole of a mirror-symmetric part, not its half twice")
     parser.add_argument("--palace", default="palace", help="Palace launcher")
+    parser.add_argument("--members", help="folder for each member's own two-port, for a group's part file")
     args = parser.parse_args(argv)
     if os.sep in args.palace:
         args.palace = os.path.abspath(args.palace)
@@ -87,6 +91,24 @@ def inside(inner, outer):
                for axis in range(3))
 
 
+def in_polygon(x, y, outline):
+    crossings = 0
+    for (x0, y0), (x1, y1) in zip(outline, outline[1:] + outline[:1]):
+        if (y0 > y) != (y1 > y) and x < x0 + (y - y0) * (x1 - x0) / (y1 - y0):
+            crossings += 1
+    return crossings % 2 == 1
+
+
+def in_window(tag, box, outline, z):
+    """A face at the plane's height that lies within the marker's outline."""
+    xs = [x for x, _ in outline]
+    ys = [y for _, y in outline]
+    if not inside(box, (min(xs), min(ys), z, max(xs), max(ys), z)):
+        return False
+    x, y, _ = gmsh.model.occ.getCenterOfMass(2, tag)
+    return in_polygon(x, y, outline)
+
+
 def build(args, part, stack, mesh_path):
     """Meshes the part in its stack; returns the physical groups by role."""
     occ = gmsh.model.occ
@@ -105,16 +127,25 @@ def build(args, part, stack, mesh_path):
         # Mirror plane of the part at x = 0
         pins = [pin for pin in pins if pin["box"][0] > 0]
     sheets, bars, directions = [], [], []
+    gap = args.gap
     for pin in pins:
         left, bottom, right, top = pin["box"]
-        if pin.get("side", "bottom") == "top":
-            sheets.append((left, top, right, top + args.gap))
-            directions.append("+Y")
-            bars.append((left - 4.0, top + args.gap, right + 4.0, top + args.gap + 4.0))
+        side = pin.get("side", "bottom")
+        if side == "top":
+            sheets.append((left, top, right, top + gap))
+            bars.append((left - 4.0, top + gap, right + 4.0, top + gap + 4.0))
+        elif side == "bottom":
+            sheets.append((left, bottom - gap, right, bottom))
+            bars.append((left - 4.0, bottom - gap - 4.0, right + 4.0, bottom - gap))
+        elif side == "right":
+            sheets.append((right, bottom, right + gap, top))
+            bars.append((right + gap, bottom - 4.0, right + gap + 4.0, top + 4.0))
+        elif side == "left":
+            sheets.append((left - gap, bottom, left, top))
+            bars.append((left - gap - 4.0, bottom - 4.0, left - gap, top + 4.0))
         else:
-            sheets.append((left, bottom - args.gap, right, bottom))
-            directions.append("-Y")
-            bars.append((left - 4.0, bottom - args.gap - 4.0, right + 4.0, bottom - args.gap))
+            sys.exit(f"inductor_em: pin side {side} is none of bottom, top, left and right")
+        directions.append(SIDES[side])
     if args.half:
         bars = [(0.0, bottom, right, top) for _, bottom, right, top in bars]
     xs = [x for outline in outlines for x, _ in outline] + [x for bar in bars for x in (bar[0], bar[2])]
@@ -202,7 +233,10 @@ def build(args, part, stack, mesh_path):
         elif sides == 0:
             continue
         elif abs(box[2] - plane_z) < EPSILON and abs(box[5] - plane_z) < EPSILON:
-            roles["pec"].append(tag)
+            # The window under a marker is a face of the plane's height too,
+            # shared by the slabs above and below it, and must stay open
+            if not any(in_window(tag, box, outline, plane_z) for outline in marker):
+                roles["pec"].append(tag)
         elif args.half and abs(box[0]) < EPSILON and abs(box[3]) < EPSILON:
             roles["mirror"].append(tag)
         elif on_wall:
@@ -255,7 +289,59 @@ def build(args, part, stack, mesh_path):
     gmsh.option.setNumber("Mesh.MshFileVersion", 2.2)
     gmsh.write(mesh_path)
     gmsh.model.remove()
+    with open(os.path.join(os.path.dirname(mesh_path), "groups.json"), "w") as handle:
+        json.dump({"pec": groups["pec"], "mirror": groups["mirror"]}, handle)
     return groups
+
+
+def window_faults(mesh_path, pec, markers):
+    """Centroids of the PEC triangles over the substrate that lie inside a marker.
+
+    The substrate's backside contact, 200 um down, lies under every part and
+    is left out."""
+    gmsh.model.add("readback")
+    gmsh.merge(mesh_path)
+    faults = []
+    coordinates = {}
+    tags, points, _ = gmsh.model.mesh.getNodes()
+    for index, tag in enumerate(tags):
+        coordinates[tag] = points[3 * index:3 * index + 3]
+    for entity in gmsh.model.getEntitiesForPhysicalGroup(2, pec):
+        types, _, nodes = gmsh.model.mesh.getElements(2, entity)
+        for kind, corners in zip(types, nodes):
+            if kind != 2:
+                continue
+            for first in range(0, len(corners), 3):
+                x, y, z = (sum(coordinates[corners[first + k]][axis] for k in range(3)) / 3 for axis in range(3))
+                if z > -EPSILON and any(in_polygon(x, y, outline) for outline in markers):
+                    faults.append((x, y))
+    gmsh.model.remove()
+    return faults
+
+
+def window_main(argv):
+    parser = argparse.ArgumentParser(description="Reads a solve's mesh back and lists PEC inside the IND marker.")
+    parser.add_argument("--part", required=True, help="shapes of the part, from layout/inductors.py")
+    parser.add_argument("--mesh", required=True, help="part.msh of the solve")
+    args = parser.parse_args(argv)
+    part = read_json(args.part, "part")
+    groups = read_json(os.path.join(os.path.dirname(args.mesh), "groups.json"), "mesh groups")
+    markers = part["shapes"].get("ind", [])
+    if not markers:
+        print(f"inductor_em: {part['name']} has no IND marker, so it runs over the vss plane")
+        return
+    gmsh.initialize(["gmsh", "-nt", "1"])
+    gmsh.option.setNumber("General.Terminal", 0)
+    try:
+        faults = window_faults(args.mesh, groups["pec"], markers)
+    except Exception as error:
+        sys.exit(f"inductor_em: cannot read the mesh {args.mesh}: {error}")
+    finally:
+        gmsh.finalize()
+    if faults:
+        x, y = faults[0]
+        sys.exit(f"inductor_em: {len(faults)} PEC triangles inside the IND marker, the first at ({x:.1f}, {y:.1f}) um")
+    print(f"inductor_em: no PEC triangle inside the IND marker of {part['name']}")
 
 
 def config(args, mesh, groups, stack, mirror=None):
@@ -360,6 +446,116 @@ def s_of_y(y11, y12):
     return {(1, 1): s11, (2, 2): s11, (1, 2): s21, (2, 1): s21}
 
 
+def invert(matrix):
+    """Inverse of a square complex matrix by Gauss-Jordan with row pivoting."""
+    size = len(matrix)
+    work = [list(row) + [1.0 if column == index else 0.0 for column in range(size)]
+            for index, row in enumerate(matrix)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(work[row][column]))
+        if abs(work[pivot][column]) == 0.0:
+            sys.exit("inductor_em: a port matrix is singular")
+        work[column], work[pivot] = work[pivot], work[column]
+        scale = work[column][column]
+        work[column] = [value / scale for value in work[column]]
+        for row in range(size):
+            if row != column and work[row][column] != 0.0:
+                factor = work[row][column]
+                work[row] = [value - factor * lead for value, lead in zip(work[row], work[column])]
+    return [row[size:] for row in work]
+
+
+def product(first, second):
+    return [[sum(first[row][k] * second[k][column] for k in range(len(second)))
+             for column in range(len(second[0]))] for row in range(len(first))]
+
+
+def identity_plus(matrix, sign):
+    return [[(1.0 if row == column else 0.0) + sign * value for column, value in enumerate(line)]
+            for row, line in enumerate(matrix)]
+
+
+def admittance_of(scattering):
+    """Y = (I - S)(I + S)^-1 / Z0 of an S matrix in 50 ohm."""
+    y = product(identity_plus(scattering, -1.0), invert(identity_plus(scattering, 1.0)))
+    return [[value / 50.0 for value in row] for row in y]
+
+
+def scattering_of(admittance):
+    """S = (I - Z0 Y)(I + Z0 Y)^-1."""
+    scaled = [[value * 50.0 for value in row] for row in admittance]
+    return product(identity_plus(scaled, -1.0), invert(identity_plus(scaled, 1.0)))
+
+
+def member_ports(matrix, ports):
+    """A member's own two-port with every other pin of the group left open."""
+    impedance = invert(admittance_of(matrix))
+    own = [[impedance[row][column] for column in ports] for row in ports]
+    return scattering_of(invert(own))
+
+
+def coupling(matrix, first, second):
+    """k of two members from their loop impedances, pins in the order of each member."""
+    impedance = invert(admittance_of(matrix))
+
+    def loop(a, b):
+        return impedance[a[0]][b[0]] - impedance[a[0]][b[1]] - impedance[a[1]][b[0]] + impedance[a[1]][b[1]]
+    own_first, own_second = loop(first, first).imag, loop(second, second).imag
+    if own_first <= 0 or own_second <= 0:
+        return None
+    return loop(first, second).imag / math.sqrt(own_first * own_second)
+
+
+def rotate(point, degrees):
+    x, y = point
+    return {0: (x, y), 90: (-y, x), 180: (-x, -y), 270: (y, -x)}[degrees]
+
+
+def compose(name, members):
+    """One part file of several parts, each turned and moved to its place."""
+    group = {"name": name, "cell": name, "pins": [], "shapes": {}, "members": []}
+    vectors = {"bottom": (0, -1), "top": (0, 1), "right": (1, 0), "left": (-1, 0)}
+    for member_name, path, x, y, degrees in members:
+        part = read_json(path, "part")
+        if degrees not in (0, 90, 180, 270):
+            sys.exit(f"inductor_em: {member_name} is turned by {degrees} degrees, not a multiple of 90")
+
+        def place(point):
+            turned = rotate(point, degrees)
+            return [round(turned[0] + x, 6), round(turned[1] + y, 6)]
+        for layer, outlines in part["shapes"].items():
+            group["shapes"].setdefault(layer, []).extend([[place(point) for point in outline] for outline in outlines])
+        first = len(group["pins"])
+        for pin in part["pins"]:
+            left, bottom, right, top = pin["box"]
+            corners = [place((left, bottom)), place((right, top))]
+            side = rotate(vectors[pin.get("side", "bottom")], degrees)
+            group["pins"].append(dict(pin, box=[min(c[0] for c in corners), min(c[1] for c in corners),
+                                                max(c[0] for c in corners), max(c[1] for c in corners)],
+                                      side=next(key for key, value in vectors.items() if value == side)))
+        group["members"].append({key: part.get(key, 0) for key in ("name", "cell", "w", "s", "d", "turns", "lead")}
+                                | {"pins": [first, first + 1], "place": [x, y, degrees]})
+        if member_name != part["name"]:
+            sys.exit(f"inductor_em: {path} holds part {part['name']}, not {member_name}")
+    return group
+
+
+def group_main(argv):
+    parser = argparse.ArgumentParser(description="Places parts in one part file, to be solved together.")
+    parser.add_argument("--name", required=True, help="name of the group")
+    parser.add_argument("--out", required=True, help="part file to write")
+    parser.add_argument("--member", nargs=5, action="append", required=True,
+                        metavar=("NAME", "PART", "X", "Y", "DEGREES"),
+                        help="a part, its file and its place: origin in um and counterclockwise turn")
+    args = parser.parse_args(argv)
+    try:
+        members = [(name, path, float(x), float(y), int(degrees)) for name, path, x, y, degrees in args.member]
+    except ValueError:
+        parser.error("a member's place is not a number")
+    with open(args.out, "w") as handle:
+        json.dump(compose(args.name, members), handle, indent=1)
+
+
 def main(argv):
     args = parse_args(argv)
     part = read_json(args.part, "part")
@@ -368,6 +564,8 @@ def main(argv):
     # x > 0, once with the mirror plane PMC (both pins driven alike) and once
     # PEC (driven in opposition), at about a third of the cost of the whole.
     args.half = not args.full and symmetric(part)
+    if "members" in part and not args.members:
+        sys.exit("inductor_em: a group's part file needs --members, the folder for each member's two-port")
     os.makedirs(args.out, exist_ok=True)
     mesh = os.path.join(args.out, "part.msh")
     started = time.time()
@@ -396,28 +594,83 @@ def main(argv):
             data.append((freq, s_of_y(y11, y12)))
     else:
         cpu, memory = run(args, args.out, config(args, mesh, groups, stack))
-        data = read_s(args.out, 2)
+        data = read_s(args.out, len(part["pins"]))
     if [round(freq, 6) for freq, _ in data] != [round(freq, 6) for freq in args.freq_list]:
         sys.exit(f"inductor_em: palace gave {len(data)} frequencies, not the {len(args.freq_list)} asked")
-    lines = [f"! Generated by scripts/inductor_em.py from {os.path.basename(args.part)}; do not edit",
-             f"! part {part['name']} cell {part['cell']} w {part['w']} s {part['s']} d {part['d']} "
-             f"turns {part['turns']}",
-             f"! ports 1 {part['pins'][0]['node']} 2 {part['pins'][1]['node']}, each against vss",
-             f"! mesh {groups['tetrahedra']} tetrahedra, size {args.size} um, edges {args.edge} um, growth {args.growth}, "
-             f"order {args.order}, adaptive {args.adaptive}{', mirrored half' if args.half else ''}",
-             f"! substrate {args.silicon} um at {args.sigma} S/m, port gap {args.gap} um",
-             f"! cpu {cpu:.1f} s palace, {mesh_seconds:.1f} s mesh, peak {memory:.0f} MB",
-             "# GHz S RI R 50"]
-    for freq, matrix in data:
-        values = []
-        for key in ((1, 1), (2, 1), (1, 2), (2, 2)):
-            values += [matrix[key].real, matrix[key].imag]
-        lines.append(f"{freq:g} " + " ".join(f"{value:.8e}" for value in values))
-    with open(args.touchstone, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+    mesh_line = (f"! mesh {groups['tetrahedra']} tetrahedra, size {args.size} um, edges {args.edge} um, "
+                 f"growth {args.growth}, order {args.order}, adaptive {args.adaptive}"
+                 f"{', mirrored half' if args.half else ''}")
+    common = [mesh_line, f"! substrate {args.silicon} um at {args.sigma} S/m, port gap {args.gap} um",
+              f"! cpu {cpu:.1f} s palace, {mesh_seconds:.1f} s mesh, peak {memory:.0f} MB"]
+    source = f"! Generated by scripts/inductor_em.py from {os.path.basename(args.part)}; do not edit"
+    count = len(part["pins"])
+    ports = " ".join(f"{index + 1} {pin['node']}" for index, pin in enumerate(part["pins"]))
+    if "members" in part:
+        lines = [source, f"! group {part['name']} of " + ", ".join(member["name"] for member in part["members"]),
+                 f"! ports {ports}, each against vss"] + common
+        write_touchstone(args.touchstone, lines, data, count)
+        summary = write_members(args, part, data, source, common)
+    else:
+        lines = [source, f"! part {part['name']} cell {part['cell']} w {part['w']} s {part['s']} d {part['d']} "
+                 f"turns {part['turns']} lead {part.get('lead', 0)}", f"! ports {ports}, each against vss"] + common
+        write_touchstone(args.touchstone, lines, data, count)
+        summary = ""
     print(f"inductor_em: {part['name']} {groups['tetrahedra']} tetrahedra, {len(data)} frequencies, "
-          f"{cpu:.1f} s cpu, {memory:.0f} MB")
+          f"{cpu:.1f} s cpu, {memory:.0f} MB{summary}")
+
+
+def write_touchstone(path, header, data, count):
+    """Touchstone 1.1: a two-port on one line a frequency, larger ones a matrix row a line."""
+    lines = header + ["# GHz S RI R 50"]
+    for freq, matrix in data:
+        if count == 2:
+            keys = [[(1, 1), (2, 1), (1, 2), (2, 2)]]
+        else:
+            keys = [[(row, column) for column in range(1, count + 1)] for row in range(1, count + 1)]
+        for index, row in enumerate(keys):
+            values = " ".join(f"{matrix[key].real:.8e} {matrix[key].imag:.8e}" for key in row)
+            lines.append((f"{freq:g} " if index == 0 else "  ") + values)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def write_members(args, part, data, source, common):
+    """Each member's own two-port, written beside the group's file."""
+    count = len(part["pins"])
+    members = part["members"]
+    couplings = {}
+    for freq, matrix in data:
+        full = [[matrix[(row + 1, column + 1)] for column in range(count)] for row in range(count)]
+        for index, first in enumerate(members):
+            for second in members[index + 1:]:
+                couplings.setdefault((first["name"], second["name"]), []).append(
+                    (freq, coupling(full, first["pins"], second["pins"])))
+    notes = []
+    for (first, second), values in couplings.items():
+        shown = ", ".join(f"{value:+.4f} at {freq:g} GHz" for freq, value in values
+                          if value is not None and freq in (values[0][0], 40.0))
+        notes.append(f"! k of {first} and {second}, each from its first pin to its second: {shown}")
+    for member in members:
+        others = [other["name"] for other in members if other is not member]
+        reduced = []
+        for freq, matrix in data:
+            full = [[matrix[(row + 1, column + 1)] for column in range(count)] for row in range(count)]
+            two = member_ports(full, member["pins"])
+            reduced.append((freq, {(row + 1, column + 1): two[row][column] for row in range(2) for column in range(2)}))
+        pins = [part["pins"][index] for index in member["pins"]]
+        lines = [source, f"! part {member['name']} cell {member['cell']} w {member['w']} s {member['s']} "
+                 f"d {member['d']} turns {member['turns']} lead {member['lead']}",
+                 f"! ports 1 {pins[0]['node']} 2 {pins[1]['node']}, each against vss",
+                 f"! solved in one domain with {', '.join(others)} at the floor plan's places, their pins open"]
+        lines += notes + common
+        write_touchstone(os.path.join(args.members, f"{member['name']}.s2p"), lines, reduced, 2)
+    return "".join(f"; {line[2:]}" for line in notes)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    if sys.argv[1:2] == ["window"]:
+        window_main(sys.argv[2:])
+    elif sys.argv[1:2] == ["group"]:
+        group_main(sys.argv[2:])
+    else:
+        main(sys.argv[1:])

@@ -11,15 +11,25 @@ namespace eval inductor_em {
     variable parts [file join $root layout inductor_parts.txt]
     variable pi 3.14159265358979
 
-    # 1 GHz to 300 GHz, denser through the band
-    variable freqs {1 10 20 30 40 50 60 80 100 150 200 250 300}
+    # 1 GHz to 300 GHz, every 10 GHz through the band that the models fit
+    variable freqs {1 10 20 30 40 50 60 70 80 90 100 110 150 200 300}
+
+    # Parts solved in one domain at their places in the floor plan, because
+    # they share a terminal
+    # A group's domain holds every member whole, with no mirror to halve it,
+    # so it runs on a coarser mesh and fewer frequencies to fit the memory
+    variable groups {
+        lb_lsh {members {lb lsh} options {--size 10 --edge 6 --growth 0.6} freqs {1 20 40 60 80 110}}
+    }
+    variable floorplan [file join $root layout floorplan.txt]
+    variable group_record [file join $root circuits inductor_groups]
 }
 
 proc inductor_em::Fail {message} {
     return -code error -errorcode {BITRA INDUCTOR_EM} "inductor_em: $message"
 }
 
-# Part table as a dict of name to {target w s d turns}, in its order
+# Part table as a dict of name to {target kind w s d turns lead}, in its order
 proc inductor_em::Table {path} {
     if {![file readable $path]} {
         Fail "$path is not readable"
@@ -33,12 +43,12 @@ proc inductor_em::Table {path} {
         if {![llength $words]} {
             continue
         }
-        if {[llength $words] != 9} {
+        if {[llength $words] != 11} {
             close $channel
-            Fail "$path line $number: expected 9 columns, found [llength $words]"
+            Fail "$path line $number: expected 11 columns, found [llength $words]"
         }
-        lassign $words name instance first second target w s d turns
-        dict set table $name [dict create target $target w $w s $s d $d turns $turns]
+        lassign $words name instance first second target kind w s d turns lead
+        dict set table $name [dict create target $target kind $kind w $w s $s d $d turns $turns lead $lead]
     }
     close $channel
     if {![dict size $table]} {
@@ -49,6 +59,42 @@ proc inductor_em::Table {path} {
 
 proc inductor_em::part_names {path} {
     dict keys [Table $path]
+}
+
+# A part's place in the floor plan: {x y degrees}
+proc inductor_em::place {path name} {
+    if {![file readable $path]} {
+        Fail "$path is not readable"
+    }
+    set channel [open $path r]
+    set found {}
+    while {[gets $channel line] >= 0} {
+        set words [lindex [split $line #] 0]
+        if {[lindex $words 0] eq "part" && [lindex $words 1] eq $name} {
+            set found [lrange $words 2 4]
+        }
+    }
+    close $channel
+    if {[llength $found] != 3 || ![string is double -strict [lindex $found 0]] \
+            || ![string is double -strict [lindex $found 1]] || ![string is integer -strict [lindex $found 2]]} {
+        Fail "$path places no part $name as part NAME X Y DEGREES"
+    }
+    return $found
+}
+
+# One part file of a group's members at their places
+proc inductor_em::compose {group folder} {
+    variable root
+    variable groups
+    variable floorplan
+    lassign [Tools] python
+    set members {}
+    foreach name [dict get $groups $group members] {
+        lappend members --member $name [file join $folder $name.json] {*}[place $floorplan $name]
+    }
+    set part [file join $folder $group.json]
+    exec $python [file join $root scripts inductor_em.py] group --name $group --out $part {*}$members 2>@1
+    return $part
 }
 
 # Series permittivity of the stack's dielectrics between two heights
@@ -125,6 +171,18 @@ proc inductor_em::stack_json {{itf ""}} {
     return "\{[join $entries ",\n "]\}\n"
 }
 
+# Closed form of a circular loop with the area of a single octagonal turn
+# of track width w, inner width d across flats and metal thickness t, in um:
+# L = mu0 R (ln(8 R / a) - 2), a = 0.2235 (w + t) the track's mean distance
+proc inductor_em::loop_inductance {w d t} {
+    variable pi
+    set across [expr {($d + $w) * 1e-6}]
+    set area [expr {2.0 * (sqrt(2.0) - 1.0) * $across ** 2}]
+    set radius [expr {sqrt($area / $pi)}]
+    set mean [expr {0.2235 * ($w + $t) * 1e-6}]
+    expr {4e-7 * $pi * $radius * (log(8.0 * $radius / $mean) - 2.0)}
+}
+
 # A straight TopMetal2 strip over the Metal1 plane, pins at both ends, as
 # a part file for the solver's known-answer check
 proc inductor_em::strip_part {name width length} {
@@ -165,6 +223,14 @@ proc inductor_em::job {name part stack out touchstone freqs options} {
     lassign [Tools] python palace
     list $name [list $python [file join $root scripts inductor_em.py] --part $part --stack $stack --out $out \
         --touchstone $touchstone --freqs [join $freqs ,] --palace $palace {*}$options]
+}
+
+# The mesh of a solve read back: an error where a PEC face lies inside
+# the part's IND marker, so that the part was not solved over its window
+proc inductor_em::window {part mesh} {
+    variable root
+    lassign [Tools] python
+    exec $python [file join $root scripts inductor_em.py] window --part $part --mesh $mesh 2>@1
 }
 
 # Runs the jobs, at most cores at a time; returns {name status line} each
@@ -300,32 +366,204 @@ proc inductor_em::judge {work lengths results record} {
     expr {$failures ? 1 : 0}
 }
 
-# Recorded figures of every part, failures too
+# A recorded solve as a result {name status line}, its line from its header
+proc inductor_em::recorded {record name} {
+    set path [file join $record $name.s2p]
+    if {![file readable $path]} {
+        return [list $name failed "no solve $path"]
+    }
+    if {[catch {recorded_line $path $name} line]} {
+        return [list $name failed $line]
+    }
+    list $name ok $line
+}
+
+proc inductor_em::recorded_line {path name} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {! mesh (\d+) tetrahedra} $text -> tetrahedra]
+            || ![regexp {! cpu ([0-9.]+) s palace, [0-9.]+ s mesh, peak (\d+) MB} $text -> cpu memory]} {
+        Fail "$path has no mesh or cpu line"
+    }
+    set count [llength [Blocks $path $text]]
+    return "inductor_em: $name $tetrahedra tetrahedra, $count frequencies, $cpu s cpu, $memory MB"
+}
+
+# Data blocks of a Touchstone file as a list of {GHz lines}: a block is a
+# frequency's first line and the indented rows that follow it
+proc inductor_em::Blocks {path text} {
+    set blocks {}
+    foreach line [split $text \n] {
+        if {$line eq "" || [string index $line 0] in {! #}} {
+            continue
+        }
+        if {[string is space [string index $line 0]]} {
+            if {![llength $blocks]} {
+                Fail "$path: a matrix row before any frequency"
+            }
+            lset blocks end 1 [list {*}[lindex $blocks end 1] $line]
+            continue
+        }
+        set ghz [lindex $line 0]
+        if {![string is double -strict $ghz]} {
+            Fail "$path: \"$line\" starts with no frequency"
+        }
+        lappend blocks [list $ghz [list $line]]
+    }
+    return $blocks
+}
+
+# Runs of one solve over shares of its frequencies, written as one file:
+# the first run's header with the CPU summed and the peak the largest
+proc inductor_em::merge {target paths} {
+    set blocks {}
+    set cpu 0.0
+    set mesh_seconds 0.0
+    set peak 0
+    set header {}
+    foreach path $paths {
+        if {![file readable $path]} {
+            Fail "$path is missing, so the split solve cannot be merged"
+        }
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        if {![regexp {! cpu ([0-9.]+) s palace, ([0-9.]+) s mesh, peak (\d+) MB} $text -> seconds meshing memory]} {
+            Fail "$path has no cpu line"
+        }
+        set cpu [expr {$cpu + $seconds}]
+        set mesh_seconds [expr {$mesh_seconds + $meshing}]
+        set peak [expr {max($peak, $memory)}]
+        if {![llength $header]} {
+            set header [lsearch -all -inline -regexp [split $text \n] {^[!#]}]
+        }
+        lappend blocks {*}[Blocks $path $text]
+    }
+    set ghz [lmap block $blocks {lindex $block 0}]
+    if {[llength [lsort -unique -real $ghz]] != [llength $ghz]} {
+        Fail "the runs of [file tail $target] share a frequency"
+    }
+    set lines {}
+    foreach line $header {
+        if {[string match "! cpu *" $line]} {
+            set line [format "! cpu %.1f s palace, %.1f s mesh, peak %d MB, in %d runs" $cpu $mesh_seconds $peak [llength $paths]]
+        }
+        lappend lines $line
+    }
+    foreach block [lsort -real -index 0 $blocks] {
+        lappend lines {*}[lindex $block 1]
+    }
+    Write $target [join $lines \n]\n
+}
+
+# Where a solve's header names another drawing than the table's row, the
+# difference as text, else ""
+proc inductor_em::Stale {path row} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^! part \S+ cell \S+ w (\S+) s (\S+) d (\S+) turns (\S+)} $text -> w s d turns]} {
+        return "$path names no drawing"
+    }
+    set want [dict create w [dict get $row w] s [dict get $row s] d [dict get $row d] turns [dict get $row turns]]
+    if {[dict get $row kind] eq "strip"} {
+        dict set want s 0
+        dict set want turns 0
+    }
+    foreach key {w s d turns} {
+        if {abs([set $key] - [dict get $want $key]) > 1e-6} {
+            return "the solve has $key [set $key], the table [dict get $want $key]"
+        }
+    }
+    return ""
+}
+
+# Recorded figures of every part, failures too, each against its target
+# within 2 % and the specification's Q of 15
 proc inductor_em::summary {names results record} {
     variable parts
     set lines [list "# Generated by scripts/inductor_em.tcl from the solves in [file tail $record]; do not edit" \
-        [format "%-4s %-6s %9s %9s %6s %8s %8s %8s %-16s  %s" part drawn target_pH L_eff_pH Q Cp_fF Cn_fF Cx_fF SRF "solve"]]
+        "Every part over its open window, the Metal1 plane ground beyond its IND marker only." \
+        [format "%-4s %-22s %6s %8s %7s %5s %7s %7s %-15s %s" part drawn target L_eff off Q Cp Cn SRF solve] \
+        [format "%-4s %-22s %6s %8s %7s %5s %7s %7s %-15s" "" "" pH pH % "" fF fF ""]]
     set table [Table $parts]
+    set misses {}
     foreach result $results {
         lassign $result name status line
         set row [dict get $table $name]
-        set drawn [format "%g/%g/%g/%d" {*}[lmap key {w s d turns} {dict get $row $key}]]
+        dict with row {
+            if {$kind eq "strip"} {
+                set drawn [format "strip w %g, %g um" $w $d]
+            } else {
+                set drawn [format "%g/%g/%g/%d%s" $w $s $d $turns [expr {$lead > 0 ? ", lead $lead" : ""}]]
+            }
+        }
         if {$status ne "ok"} {
-            lappend lines [format "%-4s %-6s %9s  failed: %s" $name $drawn [dict get $row target] $line]
+            lappend lines [format "%-4s %-22s %6s  failed: %s" $name $drawn [dict get $row target] $line]
+            lappend misses "$name failed"
             continue
         }
-        set path [file join $record $name.s2p]
-        set solve [bitra::inductor::read_solve $path]
-        if {[catch {bitra::inductor::figures [dict get $solve freqs] [bitra::inductor::admittances $solve]} figures]} {
-            lappend lines [format "%-4s %-6s %9s  no figures: %s" $name $drawn [dict get $row target] $figures]
+        set solve [bitra::inductor::read_solve [file join $record $name.s2p]]
+        set stale [Stale [file join $record $name.s2p] $row]
+        if {$stale ne ""} {
+            lappend lines [format "%-4s %-22s %6s  stale: %s" $name $drawn [dict get $row target] $stale]
+            lappend misses "$name has a stale solve"
             continue
         }
-        lappend lines [format "%-4s %-6s %9s %9.2f %6.1f %8.2f %8.2f %8.2f %-16s  %s" $name $drawn [dict get $row target] \
-            [expr {[dict get $figures l_eff] * 1e12}] [dict get $figures q] [expr {[dict get $figures cp] * 1e15}] \
-            [expr {[dict get $figures cn] * 1e15}] [expr {[dict get $figures cx_fit] * 1e15}] \
+        if {[catch {bitra::inductor::solve_figures [dict get $solve freqs] [bitra::inductor::admittances $solve]} figures]} {
+            lappend lines [format "%-4s %-22s %6s  no figures: %s" $name $drawn [dict get $row target] $figures]
+            lappend misses "$name has no figures"
+            continue
+        }
+        set l_eff [expr {[dict get $figures l_eff] * 1e12}]
+        set off [expr {($l_eff / [dict get $row target] - 1) * 100}]
+        lappend lines [format "%-4s %-22s %6g %8.2f %+7.2f %5.1f %7.2f %7.2f %-15s %s" $name $drawn [dict get $row target] \
+            $l_eff $off [dict get $figures q] [expr {[dict get $figures cp] * 1e15}] [expr {[dict get $figures cn] * 1e15}] \
             [bitra::inductor::srf_text $figures] $line]
+        if {abs($off) > 2.0} {
+            lappend misses [format "%s L_eff %.1f %% off its target" $name $off]
+        }
+        if {[dict get $figures q] < $bitra::inductor::q_spec} {
+            lappend misses [format "%s Q %.1f, below %g" $name [dict get $figures q] $bitra::inductor::q_spec]
+        }
     }
-    lappend lines "Drawn is w/s/d/turns in um. Figures at 40 GHz; Q with the second pin grounded; Cx as fitted."
+    variable groups
+    variable group_record
+    dict for {group fields} $groups {
+        set notes {}
+        foreach name [dict get $fields members] {
+            set path [file join $group_record $group $name.s2p]
+            if {![file readable $path] || ![file readable [file join $record $name.s2p]]} {
+                continue
+            }
+            set channel [open $path r]
+            set text [read $channel]
+            close $channel
+            set notes [lsearch -all -inline [split $text \n] "! k of *"]
+            set together [bitra::inductor::read_solve $path]
+            set alone [bitra::inductor::read_solve [file join $record $name.s2p]]
+            set figures {}
+            foreach solve [list $together $alone] {
+                lappend figures [bitra::inductor::solve_figures [dict get $solve freqs] [bitra::inductor::admittances $solve]]
+            }
+            lassign $figures with without
+            lappend lines [format "%s in group %s (%s): L_eff %.2f pH, Q %.1f, Cp %.2f fF, Cn %.2f fF at 40 GHz" \
+                $name $group [dict get $fields options] [expr {[dict get $with l_eff] * 1e12}] [dict get $with q] \
+                [expr {[dict get $with cp] * 1e15}] [expr {[dict get $with cn] * 1e15}]]
+        }
+        foreach note $notes {
+            lappend lines "$group: [string range $note 2 end]"
+        }
+    }
+    lappend lines "Drawn is w/s/d/turns in um, with any paired lead beyond the PCell's own. Figures at 40 GHz," \
+        "L_eff from Y12 and off its target, Q from Y11 with the second pin grounded, Cp and Cn each pin's" \
+        "capacitance to vss, SRF where Im(Y11) first rises through zero."
+    if {[llength $misses]} {
+        lappend lines "Misses: [join $misses {; }]."
+    } else {
+        lappend lines "Every part lies within 2 % of its target with a Q of at least 15."
+    }
     join $lines \n
 }
 
@@ -333,17 +571,25 @@ proc inductor_em::main {arguments} {
     variable parts
     variable root
     variable freqs
+    variable groups
+    variable group_record
     set folder [file join $root build inductors]
     set record [file join $root circuits inductor_solves]
     set summary [file join $root doc inductor_em.txt]
     set cores 4
     set checking 0
+    set summarizing 0
+    set split 1
     set only {}
     set options {}
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
         if {$option eq "--check"} {
             set checking 1
+            continue
+        }
+        if {$option eq "--summarize"} {
+            set summarizing 1
             continue
         }
         if {![llength $arguments]} {
@@ -355,36 +601,135 @@ proc inductor_em::main {arguments} {
             --record {set record [file normalize $value]}
             --summary {set summary [file normalize $value]}
             -j {set cores $value}
+            --split {set split $value}
             --only {set only $value}
             --freqs {set freqs [split $value ,]}
             --size - --edge - --growth - --order - --adaptive {lappend options $option $value}
-            default {Fail "unknown option $option (--out, --record, --summary, --check, -j, --only, --freqs, --size, --edge, --growth, --order, --adaptive)"}
+            default {Fail "unknown option $option (--out, --record, --summary, --check, --summarize, -j, --split, --only, --freqs, --size, --edge, --growth, --order, --adaptive)"}
         }
     }
     if {![string is integer -strict $cores] || $cores < 1} {
         Fail "-j takes a number of cores, not $cores"
     }
+    if {![string is integer -strict $split] || $split < 1} {
+        Fail "--split takes a number of runs a solve, not $split"
+    }
     if {$checking} {
         return [check $folder [file dirname $summary] $cores $options]
     }
     set names [part_names $parts]
+    if {$summarizing} {
+        Write $summary [summary $names [lmap name $names {recorded $record $name}] $record]\n
+        return 0
+    }
+    set wanted_groups [dict keys $groups]
     if {[llength $only]} {
         foreach name $only {
-            if {$name ni $names} {
-                Fail "$name is no part of $parts"
+            if {$name ni $names && ![dict exists $groups $name]} {
+                Fail "$name is no part of $parts and no group"
             }
         }
-        set names $only
+        set wanted_groups [lmap name $only {if {![dict exists $groups $name]} continue; set name}]
+        set names [lmap name $only {if {[dict exists $groups $name]} continue; set name}]
     }
     file mkdir $record
     set stack [Stack $folder]
-    set jobs [lmap name $names {
-        job $name [file join $folder $name.json] $stack [file join $folder solve $name] \
-            [file join $record $name.s2p] $freqs $options
-    }]
-    set results [run_jobs $jobs $cores]
+
+    # Every part alone, then each group whose members are all solved
+    set solves {}
+    foreach name $names {
+        lappend solves [dict create name $name part [file join $folder $name.json] \
+            touchstone [file join $record $name.s2p] freqs $freqs options $options members {}]
+    }
+    foreach group $wanted_groups {
+        set fields [dict get $groups $group]
+        set part [compose $group $folder]
+        set folder_of_members [file join $group_record $group]
+        file mkdir $folder_of_members
+        lappend solves [dict create name $group part $part touchstone [file join $group_record $group.s4p] \
+            freqs [dict get $fields freqs] options [list {*}$options {*}[dict get $fields options]] \
+            members $folder_of_members]
+    }
+
+    # A split solve runs its frequencies in turn over several jobs
+    set jobs {}
+    foreach solve $solves {
+        dict with solve {
+            for {set index 0} {$index < $split} {incr index} {
+                set share {}
+                foreach hertz $freqs position [lsearch -all $freqs *] {
+                    if {$position % $split == $index} {
+                        lappend share $hertz
+                    }
+                }
+                if {![llength $share]} {
+                    continue
+                }
+                set out [file join $folder solve $name [expr {$split > 1 ? "run$index" : ""}]]
+                set extra $options
+                set target $touchstone
+                if {$split > 1} {
+                    set target [file join $out [file tail $touchstone]]
+                }
+                if {$members ne ""} {
+                    set members_out [expr {$split > 1 ? [file join $out members] : $members}]
+                    file mkdir $members_out
+                    lappend extra --members $members_out
+                }
+                lappend jobs [job $name#$index $part $stack $out $target $share $extra]
+            }
+        }
+    }
+    set outcome [dict create]
+    foreach result [run_jobs $jobs $cores] {
+        lassign $result job status line
+        set name [lindex [split $job #] 0]
+        if {![dict exists $outcome $name] || [lindex [dict get $outcome $name] 0] eq "ok"} {
+            dict set outcome $name [list $status $line]
+        }
+    }
+
+    # Merged, read back, and each group's members reported with it
+    set results {}
+    foreach solve $solves {
+        dict with solve {
+            lassign [dict get $outcome $name] status line
+            set runs [lsort [glob -nocomplain -directory [file join $folder solve $name] run*]]
+            if {$status eq "ok" && $split > 1} {
+                if {[catch {
+                    merge $touchstone [lmap run $runs {file join $run [file tail $touchstone]}]
+                    if {$members ne ""} {
+                        foreach path [glob -directory [file join [lindex $runs 0] members] *.s2p] {
+                            set tail [file tail $path]
+                            merge [file join $members $tail] [lmap run $runs {file join $run members $tail}]
+                        }
+                    }
+                    set line [recorded_line $touchstone $name]
+                } message]} {
+                    set status failed
+                    set line $message
+                }
+            }
+            set mesh [file join $folder solve $name [expr {$split > 1 ? "run0" : ""}] part.msh]
+            if {$status eq "ok" && [catch {window $part $mesh} message]} {
+                set status failed
+                set line $message
+            }
+            if {$members eq ""} {
+                lappend results [list $name $status $line]
+            } else {
+                puts "$name $status: $line"
+                if {$status ne "ok"} {
+                    lappend failed_groups $name
+                }
+            }
+        }
+    }
     Write $summary [summary $names $results $record]\n
     set failed [lmap result $results {if {[lindex $result 1] eq "ok"} continue; lindex $result 0}]
+    if {[info exists failed_groups]} {
+        lappend failed {*}$failed_groups
+    }
     if {[llength $failed]} {
         puts "inductor_em: [llength $failed] of [llength $results] solves failed: [join $failed {, }]"
         return 1

@@ -73,7 +73,7 @@ namespace eval ::bitra_inductor_em_test {
     test part-1.2 "the part table lists every part and refuses an unknown one" -body {
         set names [inductor_em::part_names $inductor_em::parts]
         list [llength $names] [catch {inductor_em::main {--only nopart}} message] $message
-    } -match glob -result {6 1 {*nopart is no part*}}
+    } -match glob -result {7 1 {*nopart is no part*}}
 
     test part-1.3 "a missing part table fails" -body {
         inductor_em::part_names [file join [scratch table] none.txt]
@@ -102,6 +102,151 @@ across = {"pins": [{"box": [-1, -1, 1, 1]}], "shapes": shapes}
 print(symmetric(even), symmetric(odd), symmetric(across))
         }
     } -result {True False False}
+
+    # Known answer
+    # A single turn of 150 um outside at 1 GHz over its open window, on one
+    # coarse mesh, against the closed-form loop of its area. The vss plane
+    # beyond the marker carries the image currents of the turn and lowers its
+    # L (8 % under the closed form on the solve's own mesh), and the coarse
+    # mesh moves L by a few percent more, so the solve must land from 15 %
+    # under to 5 % over. A plane closed under the turn, 9.7 um down, costs
+    # over 35 %. The same turn is solved by a copy of the solver patched to
+    # close the window again, which both checks must fail.
+    variable known_options {--size 12 --edge 6 --growth 0.6}
+    variable known_low -0.15
+    variable known_high 0.05
+
+    proc known_solves {} {
+        variable root
+        variable python
+        variable known_options
+        variable known
+        if {[info exists known]} {
+            return $known
+        }
+        set folder [scratch known]
+        exec env KLAYOUT_PATH=[file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout] \
+            {*}[auto_execok klayout] -zz -rd table=[file join $root tests cases inductor_em known_turn.txt] \
+            -rd folder=$folder -r [file join $root layout inductors.py] 2>@1
+        set stack [inductor_em::Stack $folder]
+
+        # The patched copy
+        set copy [file join $folder copy]
+        file mkdir [file join $copy scripts]
+        file copy [file join $root scripts inductor_em.py] [file join $copy scripts]
+        exec patch -s -p1 -d $copy -i [file join $root tests faults closed_window.patch] 2>@1
+
+        set part [file join $folder turn.json]
+        set channels {}
+        foreach {name script} [list open [file join $root scripts inductor_em.py] \
+                closed [file join $copy scripts inductor_em.py]] {
+            set command [list $python $script --part $part --stack $stack --out [file join $folder $name] \
+                --touchstone [file join $folder $name.s2p] --freqs 1 --palace [file join $root build venv bin palace] \
+                {*}$known_options]
+            lappend channels $name [open "|$command 2>@1" r]
+        }
+        set known [dict create]
+        foreach {name channel} $channels {
+            set output [read $channel]
+            if {[catch {close $channel} message]} {
+                error "known-answer solve $name failed: $output $message"
+            }
+            puts "inductor_em known answer, [expr {$name eq "open" ? "open" : "closed (patched)"}] window: [string trim $output]"
+            set solve [bitra::inductor::read_solve [file join $folder $name.s2p] 1]
+            set spot [bitra::inductor::point [lindex [dict get $solve freqs] 0] [lindex [bitra::inductor::admittances $solve] 0]]
+            dict set known $name [dict create l_eff [dict get $spot l_eff] mesh [file join $folder $name part.msh] part $part]
+        }
+        return $known
+    }
+
+    proc known_error {name} {
+        set stack [json::json2dict [inductor_em::stack_json]]
+        set part [json::json2dict [read [set channel [open [dict get [known_solves] $name part] r]]][close $channel]]
+        set closed [inductor_em::loop_inductance [dict get $part w] [dict get $part d] [dict get $stack topmetal2 thickness]]
+        set solved [dict get [known_solves] $name l_eff]
+        puts [format "inductor_em known answer, %s window: %.1f pH against the closed form's %.1f pH (%+.1f %%)" \
+            $name [expr {$solved * 1e12}] [expr {$closed * 1e12}] [expr {($solved / $closed - 1) * 100}]]
+        expr {$solved / $closed - 1}
+    }
+
+    proc in_band {error} {
+        variable known_low
+        variable known_high
+        expr {$error >= $known_low && $error <= $known_high}
+    }
+
+    test known-1.1 "the closed-form loop of a 150 um single turn's area is about 318 pH" -body {
+        format %.1f [expr {[inductor_em::loop_inductance 8 134 3] * 1e12}]
+    } -result 317.9
+
+    test known-1.2 "a 150 um single turn over its open window lands within the closed form's band at 1 GHz" -body {
+        in_band [known_error open]
+    } -result 1
+
+    test known-1.3 "the open window's mesh holds no PEC inside the IND marker" -body {
+        set solve [dict get [known_solves] open]
+        inductor_em::window [dict get $solve part] [dict get $solve mesh]
+    } -match glob -result "*no PEC triangle inside the IND marker*"
+
+    test known-1.4 "with the window closed again the turn falls out of the band" -body {
+        in_band [known_error closed]
+    } -result 0
+
+    test known-1.5 "with the window closed again the read-back finds PEC inside the marker" -body {
+        set solve [dict get [known_solves] closed]
+        inductor_em::window [dict get $solve part] [dict get $solve mesh]
+    } -returnCodes error -match glob -result "*PEC triangles inside the IND marker*"
+
+    test known-1.6 "a mesh with no groups beside it fails the read-back" -body {
+        set folder [scratch bare_mesh]
+        file copy [dict get [known_solves] open mesh] $folder
+        inductor_em::window [dict get [known_solves] open part] [file join $folder part.msh]
+    } -returnCodes error -match glob -result "*cannot read the mesh groups*"
+
+    # Parts solved together
+    # Two coils of 100 and 200 pH with k = +0.05, 10 fF from every pin to vss
+    variable coupled {
+import cmath
+w = 2 * math.pi * 1e9
+l1, l2, mutual = 100e-12, 200e-12, 0.05 * math.sqrt(100e-12 * 200e-12)
+branch = invert([[1j * w * l1, 1j * w * mutual], [1j * w * mutual, 1j * w * l2]])
+incidence = [[1, 0], [-1, 0], [0, 1], [0, -1]]
+y = [[sum(incidence[a][p] * branch[p][q] * incidence[b][q] for p in range(2) for q in range(2))
+      + (1j * w * 10e-15 if a == b else 0) for b in range(4)] for a in range(4)]
+s = scattering_of(y)
+    }
+
+    test member-1.1 "two coils in one four-port give back their k, and its sign turns with one coil's pins" -body {
+        variable coupled
+        python "$coupled\nprint(round(coupling(s, \[0, 1\], \[2, 3\]), 4), round(coupling(s, \[0, 1\], \[3, 2\]), 4))"
+    } -result {0.05 -0.05}
+
+    # The open coil's pin capacitances still pass w^2 L C of 1e-4 through it,
+    # which reaches the first coil through k, so the match is to 1e-5
+    test member-1.2 "a member's own two-port with the other coil open is that coil with its pin capacitances" -body {
+        variable coupled
+        python "$coupled
+own = admittance_of(member_ports(s, \[2, 3\]))
+series = 1 / (1j * w * l2)
+want = \[\[series + 1j * w * 10e-15, -series\], \[-series, series + 1j * w * 10e-15\]\]
+print(max(abs(own\[a\]\[b\] / want\[a\]\[b\] - 1) for a in range(2) for b in range(2)) < 1e-5)"
+    } -result True
+
+    test member-1.3 "a part turned by 90 degrees moves its pins' side with it, and 45 degrees fails" -body {
+        variable root
+        set folder [scratch compose]
+        set part [file join $folder part.json]
+        set channel [open $part w]
+        puts $channel {{"name": "lx", "cell": "bitra_lx", "w": 8, "s": 2.1, "d": 50, "turns": 1,
+            "pins": [{"layer": "topmetal2", "box": [-9.05, -1, -1.05, 1], "node": "a"},
+                     {"layer": "topmetal2", "box": [1.05, -1, 9.05, 1], "node": "b"}],
+            "shapes": {"topmetal2": [[[-9.05, -1], [9.05, -1], [9.05, 20], [-9.05, 20]]], "ind": []}}}
+        close $channel
+        set turned [python "group = compose('g', \[('lx', '$part', 100.0, 50.0, 90)\])
+print(group\['pins'\]\[0\]\['side'\], group\['pins'\]\[0\]\['box'\], group\['members'\]\[0\]\['pins'\])"]
+        list $turned [catch {python "compose('g', \[('lx', '$part', 0.0, 0.0, 45)\])"} message] \
+            [string match "*45 degrees*" $message]
+    } -result {{right [99.0, 40.95, 101.0, 48.95] [0, 1]} 1 1}
 
     # Coarse solve of the smallest part at 40 GHz, against its recorded solve
     test solve-1.1 "l2 on a coarse mesh lands within 10 % in L_eff and 15 % in Cp of its solve" -body {
