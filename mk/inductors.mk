@@ -1,16 +1,19 @@
 # Drawn inductors: the kit's inductor2 PCell, the Palace solves, their bench models and the what-if runs on them
 
 WHATIF_CORES ?= 3
-INDUCTOR_MODELS_CHECK := build/inductor_models/inductor_parts.spice
+INDUCTOR_MODELS_CHECK := build/inductor_models
 
 .PHONY: inductor-models check-inductor-models inductor-parts inductor-coupling
 
+# circuits/inductor_parts.spice and circuits/inductor_parts_own.spice
 inductor-models:
 	$(TCLSH) scripts/inductor_models.tcl
 
 check-inductor-models:
-	$(TCLSH) scripts/inductor_models.tcl --out $(INDUCTOR_MODELS_CHECK)
-	cmp $(INDUCTOR_MODELS_CHECK) circuits/inductor_parts.spice
+	$(TCLSH) scripts/inductor_models.tcl --out $(INDUCTOR_MODELS_CHECK)/inductor_parts.spice \
+		--own $(INDUCTOR_MODELS_CHECK)/inductor_parts_own.spice
+	cmp $(INDUCTOR_MODELS_CHECK)/inductor_parts.spice circuits/inductor_parts.spice
+	cmp $(INDUCTOR_MODELS_CHECK)/inductor_parts_own.spice circuits/inductor_parts_own.spice
 
 # Run by hand and never by CI
 inductor-parts: layout bias-layout

@@ -11,7 +11,7 @@ namespace eval parts {
 
     variable config benches/srf.toml
     variable netlist circuits/bitra.spice
-    variable models circuits/inductor_parts.spice
+    variable models circuits/inductor_parts_own.spice
     variable solves circuits/inductor_solves
     variable benches {search sparam}
     variable report_name bitra-srf
@@ -28,7 +28,8 @@ proc parts::Fail {message} {
     return -code error -errorcode {BITRA PARTS} "inductor_parts: $message"
 }
 
-# Models of the solved parts, written into the copy
+# Own-loss models of the solved parts, written into the copy; returns every
+# solved part, those with no own-loss model too
 proc parts::Models {tree folder} {
     variable root
     variable models
@@ -38,7 +39,7 @@ proc parts::Models {tree folder} {
     if {[catch {::models::parts $folder} found]} {
         Fail $found
     }
-    Write [file join $tree $models] [::models::text $folder $found]\n
+    Write [file join $tree $models] [::models::text $folder $found own]
     return $found
 }
 
@@ -76,7 +77,7 @@ proc parts::main {arguments} {
 
     # Drawn parts in place of the lumped ones
     set found [Models $tree [file join $tree $solves]]
-    set names [dict keys $found]
+    set names [dict keys [dict filter $found script {name part} {dict exists $part own model}]]
     set path [file join $tree $netlist]
     Write $path [place_parts $path $names [file tail $models]]
     set left [lmap instance [Whatif instances $path] {dict get $instance name}]
@@ -103,18 +104,23 @@ proc parts::main {arguments} {
         "Every figure is signoff's, from $config (signoff/bitra.limits.toml's rows of the search" \
         "and sparam benches) on the extracted core (capacitance only) with its drawn routes inserted by" \
         "the benches and the extracted bias, at every corner and mismatch sample of the rows, on revision" \
-        "$revision. Each solved part's bitra_ind is replaced by its bench model" \
-        "(bitra_part_NAME with sub on vss), and the other parts stay lumped." "" "Parts"]
+        "$revision. Each solved part's bitra_ind is replaced by its model with its own solved loss" \
+        "($models: the solve's series resistance and the substrate's loss under each pin at 40 GHz," \
+        "bitra_part_NAME with sub on vss), and the other parts stay lumped with the specification's loss." "" "Parts"]
     foreach {name instance} $bitra::inductor::parts {
         if {![dict exists $found $name]} {
             lappend lines [format "  %-4s lumped, no solve" $name]
             continue
         }
         set part [dict get $found $name]
+        if {$name ni $names} {
+            lappend lines [format "  %-4s lumped, no own-loss model: %s" $name [dict get $part own reason]]
+            continue
+        }
         set figures [dict get $part figures]
         lappend lines [format "  %-4s %s: %s" $name [file join $solves [file tail [dict get $part path]]] [Origin [dict get $part path]]] \
-            [format "       L_eff %.2f pH, Q %.1f, Cp %.2f fF, Cn %.2f fF, Cx %.2f fF at 40 GHz, self-resonance %s" \
-                [expr {[dict get $figures l_eff] * 1e12}] [dict get $figures q] [expr {[dict get $figures cp] * 1e15}] \
+            [format "       L_eff %.2f pH, Q %.1f (its model's %.1f), Cp %.2f fF, Cn %.2f fF, Cx %.2f fF at 40 GHz, self-resonance %s" \
+                [expr {[dict get $figures l_eff] * 1e12}] [dict get $figures q] [dict get $part own q] [expr {[dict get $figures cp] * 1e15}] \
                 [expr {[dict get $figures cn] * 1e15}] [expr {[dict get $figures cx] * 1e15}] [bitra::inductor::srf_text $figures]]
     }
     lappend lines "" "Rows" {*}[row_lines $verdicts $rows]

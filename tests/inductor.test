@@ -15,6 +15,7 @@ namespace eval ::bitra_inductor_test {
     set ::argv0 inductor.test
     source [file join $root scripts inductor_models.tcl]
     source [file join $root scripts inductor_coupling.tcl]
+    source [file join $root scripts inductor_parts.tcl]
     set ::argv0 $argv0_saved
 
     proc case {name} {
@@ -33,10 +34,39 @@ namespace eval ::bitra_inductor_test {
             [format %.3f [expr {[dict get $figures cx] * 1e15}]]
     }
 
-    # Model figures at the solve's own frequencies
-    proc model_figures {model path} {
-        set freqs [dict get [bitra::inductor::read_solve $path] freqs]
-        bitra::inductor::figures $freqs [bitra::inductor::model_admittances $model $freqs]
+    # A solve's frequencies and admittances
+    proc loaded {path} {
+        set solve [bitra::inductor::read_solve $path]
+        list [dict get $solve freqs] [bitra::inductor::admittances $solve]
+    }
+
+    proc fit_of {path} {
+        bitra::inductor::band_fit {*}[loaded $path]
+    }
+
+    proc own_of {path} {
+        lassign [loaded $path] freqs ys
+        bitra::inductor::own_model $freqs $ys [bitra::inductor::band_fit $freqs $ys]
+    }
+
+    # Worst error over the band of a fit (fit_errors) or a model
+    # (model_errors) against a solve
+    proc worst_of {errors path model} {
+        lassign [loaded $path] freqs ys
+        bitra::inductor::worst [bitra::inductor::$errors $freqs $ys $model]
+    }
+
+    # The test networks are of the models' own form, so a model holds its
+    # solve to what the fit leaves: the series resistance's share in L_eff,
+    # which 1/L_eff = 1/L - w^2 Cx leaves out (below 1e-4), and the pins'
+    # conductance, which rises as f^2 and is interpolated linearly between 38
+    # and 42 GHz (0.25 % in the pin resistors, 1.2e-3 in the model). The
+    # nearest factor of 2, Cx doubled, misses by 6.5 %.
+    variable hold 0.01
+
+    proc holds {errors path model} {
+        variable hold
+        expr {[lindex [worst_of $errors $path $model] 0] < $hold}
     }
 
     proc run_models {args} {
@@ -58,7 +88,7 @@ namespace eval ::bitra_inductor_test {
         set solve [bitra::inductor::read_solve [case part.s2p]]
         list [llength [dict get $solve freqs]] [lindex [dict get $solve freqs] 0] [lindex [dict get $solve freqs] end] \
             [llength [lindex [dict get $solve s] 0]]
-    } -result {25 1000000000.0 300000000000.0 4}
+    } -result {27 1000000000.0 300000000000.0 4}
 
     test inductor-read-2 {a missing solve fails} -body {
         bitra::inductor::read_solve [case none.s2p]
@@ -131,49 +161,194 @@ namespace eval ::bitra_inductor_test {
         figures_of [case narrow.s2p]
     } -returnCodes error -match glob -result {*40.0 GHz lies outside the solve's 45.0 to 100.0 GHz}
 
+    # Fit over the band
+
+    test inductor-fit-1 {the fit over 1 to 110 GHz gives a known part's L, Cp, Cn and Cx, and the part turned round} -body {
+        lmap name {part swapped} {
+            set fit [fit_of [case $name.s2p]]
+            list [format %.2f [expr {[dict get $fit l] * 1e12}]] [format %.3f [expr {[dict get $fit cp] * 1e15}]] \
+                [format %.3f [expr {[dict get $fit cn] * 1e15}]] [format %.3f [expr {[dict get $fit cx] * 1e15}]] \
+                [dict get $fit points] [expr {[dict get $fit low] / 1e9}] [expr {[dict get $fit high] / 1e9}]
+        }
+    } -result {{239.99 5.000 4.000 0.500 20 1.0 110.0} {239.99 4.000 5.000 0.500 20 1.0 110.0}}
+
+    test inductor-fit-2 {a Cx fitted below zero places none, and L is fitted alone} -body {
+        set fit [fit_of [case cx_negative.s2p]]
+        list [format %.2f [expr {[dict get $fit cx_fit] * 1e15}]] [dict get $fit cx] [expr {[dict get $fit l] < 240e-12}]
+    } -result {-3.00 0.0 1}
+
+    test inductor-fit-3 {a solve that does not cover 1 to 110 GHz fails} -body {
+        lmap name {narrow short_band} {
+            list [catch {fit_of [case $name.s2p]} message] $message
+        }
+    } -result {{1 {inductor: the solve runs from 45 to 100 GHz and does not cover the fit's band of 1 to 110 GHz}} {1 {inductor: the solve runs from 1 to 100 GHz and does not cover the fit's band of 1 to 110 GHz}}}
+
+    test inductor-fit-4 {a pin with no capacitance fails the fit} -body {
+        fit_of [case bare.s2p]
+    } -returnCodes error -result {inductor: the fit gives pin p no capacitance}
+
+    test inductor-fit-5 {the worst error is found wherever it lies, in both orders} -body {
+        list [bitra::inductor::worst {{1e9 0.30} {2e9 0.10} {3e9 0.20}}] [bitra::inductor::worst {{1e9 0.20} {2e9 0.10} {3e9 0.30}}] \
+            [bitra::inductor::worst {{1e9 0.10} {2e9 0.30} {3e9 0.20}}] [catch {bitra::inductor::worst {}}]
+    } -result {{0.30 1e9} {0.30 3e9} {0.30 2e9} 1}
+
+    test inductor-fit-6 {the error of a fit with Cp doubled is |dY11| over the largest |Y|, worst at 110 GHz} -body {
+        # The part's own network at 110 GHz, worked here from its elements
+        set w [expr {2 * $bitra::inductor::pi * 110e9}]
+        set series [bitra::network::add [bitra::network::inductor 240e-12 $w [expr {2 * $bitra::inductor::pi * 40e9 * 240e-12 / 12}]] \
+            [bitra::network::capacitor 0.5e-15 $w]]
+        set pins [lmap c {5e-15 4e-15 10e-15} {bitra::network::series [bitra::network::capacitor $c $w] {0.01 0.0}}]
+        set y11 [bitra::network::add [lindex $pins 0] $series]
+        set y22 [bitra::network::add [lindex $pins 1] $series]
+        set largest [tcl::mathfunc::max {*}[lmap y [list $y11 $series $y22] {bitra::network::magnitude $y}]]
+        set expected [expr {[bitra::network::magnitude [bitra::network::sub [lindex $pins 2] [lindex $pins 0]]] / $largest}]
+        set fit [fit_of [case part.s2p]]
+        dict set fit cp [expr {2 * [dict get $fit cp]}]
+        lassign [worst_of fit_errors [case part.s2p] $fit] error hertz
+        list [format %.4f $expected] [expr {abs($error / $expected - 1) < 1e-3}] [expr {$hertz / 1e9}]
+    } -result {0.4730 1 110.0}
+
+    # Bench model
+
+    test inductor-bench-1 {R for Q 15: wL / 15 with no capacitance, and 15 where wL / 15 gives Ld2's 10.2} -body {
+        set w [expr {2 * $bitra::inductor::pi * 40e9}]
+        set bare [bitra::inductor::bench_model {l 240e-12 cp 0.0 cn 0.0 cx 0.0}]
+        # 277.3 pH with 18.1 fF a pin, as Ld2 was solved over the open window
+        set ld2 [bitra::inductor::bench_model {l 277.3e-12 cp 18.1e-15 cn 18.1e-15 cx 0.0}]
+        set plain [dict replace $ld2 r [expr {$w * 277.3e-12 / 15}]]
+        list [format %.6f [expr {[dict get $bare r] / ($w * 240e-12 / 15)}]] [format %.2f [bitra::inductor::model_q $plain 40e9]] \
+            [format %.6f [bitra::inductor::model_q $ld2 40e9]] [format %.3f [dict get $ld2 r]]
+    } -result {1.000000 10.22 15.000000 3.170}
+
+    test inductor-bench-2 {Cx across the pins counts with Cp, and Cn does not} -body {
+        set with_cx [bitra::inductor::bench_model {l 240e-12 cp 4e-15 cn 4e-15 cx 2e-15}]
+        set with_cp [bitra::inductor::bench_model {l 240e-12 cp 6e-15 cn 4e-15 cx 0.0}]
+        set with_cn [bitra::inductor::bench_model {l 240e-12 cp 6e-15 cn 20e-15 cx 0.0}]
+        list [format %.6f [expr {[dict get $with_cx r] / [dict get $with_cp r]}]] [format %.6f [expr {[dict get $with_cn r] / [dict get $with_cp r]}]] \
+            [format %.6f [bitra::inductor::model_q $with_cx 40e9]] [format %.6f [bitra::inductor::model_q $with_cn 40e9]]
+    } -result {1.000000 1.000000 15.000000 15.000000}
+
+    test inductor-bench-3 {a part past its self-resonance at 40 GHz gets no bench model} -body {
+        bitra::inductor::bench_model [fit_of [case past_resonance.s2p]]
+    } -returnCodes error -result {inductor: L 500.00 pH with Cp + Cx 40.00 fF is at or past its self-resonance at 40 GHz (w^2 L C = 1.263), so no R gives Q 15}
+
+    # Own-loss model
+
+    test inductor-own-1 {the own model carries the network's series R and the resistor under each pin} -body {
+        set model [own_of [case part.s2p]]
+        # 2 pi 40 GHz 240 pH / 12, and 100 ohm under each pin
+        list [format %.3f [dict get $model r]] [expr {abs([dict get $model rp] / 100 - 1) < 0.005}] \
+            [expr {abs([dict get $model rn] / 100 - 1) < 0.005}] [dict get $model notes]
+    } -result {5.027 1 1 {}}
+
+    test inductor-own-2 {the own model's Q at 40 GHz is the solve's within 0.5 %, and not without its pin resistors} -body {
+        # The solve's Q is interpolated linearly from 38 and 42 GHz, where
+        # the part's Q rises about as f: 0.25 % at most. Without the pin
+        # resistors the part's Q rises by about 11 %.
+        lmap name {part solves/l1} {
+            set model [own_of [case $name.s2p]]
+            set solved [dict get [figures_of [case $name.s2p]] q]
+            set bare [dict replace $model rp 0.0 rn 0.0]
+            list [expr {abs([bitra::inductor::model_q $model 40e9] / $solved - 1) < 0.005}] \
+                [expr {abs([bitra::inductor::model_q $bare 40e9] / $solved - 1) < 0.005}]
+        }
+    } -result {{1 0} {1 0}}
+
+    test inductor-own-3 {a pin of negative conductance gets no resistor, and a note says so} -body {
+        set model [own_of [case negative_pins.s2p]]
+        list [dict get $model rp] [dict get $model rn] [llength [dict get $model notes]] [lindex [dict get $model notes] 1]
+    } -match glob -result {0.0 0.0 2 {Re(Y22 + Y12) is -* S at 40 GHz, so pin n has no resistor}}
+
+    test inductor-own-4 {a pin that loses more than a resistor under its capacitor can give fails} -body {
+        lassign [loaded [case part.s2p]] freqs ys
+        set fit [bitra::inductor::band_fit $freqs $ys]
+        dict set fit cp [expr {[dict get $fit cp] / 10}]
+        bitra::inductor::own_model $freqs $ys $fit
+    } -returnCodes error -match glob -result {inductor: pin p loses * S at 40 GHz, more than a resistor under its 0.50 fF can give*}
+
     # Models against their solves
 
-    test inductor-model-1 {L from L_eff and Cx, and R for Q = 15 at 40 GHz} -body {
-        set model [bitra::inductor::model [figures_of [case part.s2p]]]
-        set w [expr {2 * $bitra::inductor::pi * 40e9}]
-        list [format %.2f [expr {[dict get $model l] * 1e12}]] [format %.4f [expr {$w * [dict get $model l] / [dict get $model r]}]]
-    } -result {239.99 15.0000}
-
-    test inductor-model-2 {the model holds its own solve} -body {
-        set solve [figures_of [case part.s2p]]
-        set model [bitra::inductor::model $solve]
-        bitra::inductor::compare $solve [model_figures $model [case part.s2p]]
-    } -result {}
-
-    test inductor-model-3 {the model fails against a solve with L or a capacitance doubled} -body {
-        set model [bitra::inductor::model [figures_of [case part.s2p]]]
-        lmap name {l_doubled cp_doubled cn_doubled cx_doubled} {
-            set misses [bitra::inductor::compare [figures_of [case $name.s2p]] [model_figures $model [case $name.s2p]]]
-            lmap miss $misses {lindex $miss 0}
+    test inductor-hold-1 {both models of a part hold it from 1 to 110 GHz} -body {
+        lmap name {part swapped solves/lb solves/l1} {
+            set fit [fit_of [case $name.s2p]]
+            list [holds fit_errors [case $name.s2p] [bitra::inductor::bench_model $fit]] [holds model_errors [case $name.s2p] [own_of [case $name.s2p]]]
         }
-    } -result {l_eff cp cn cx}
+    } -result {{1 1} {1 1} {1 1} {1 1}}
 
-    test inductor-model-4 {the doubled solves fail the first model, and each holds its own} -body {
-        lmap name {l_doubled cp_doubled cn_doubled cx_doubled} {
-            set figures [figures_of [case $name.s2p]]
-            llength [bitra::inductor::compare $figures [model_figures [bitra::inductor::model $figures] [case $name.s2p]]]
+    test inductor-hold-2 {L or a capacitance doubled misses both models of the part, and each holds its own} -body {
+        set bench [bitra::inductor::bench_model [fit_of [case part.s2p]]]
+        set own [own_of [case part.s2p]]
+        lmap name {l_doubled cp_doubled cn_doubled cx_doubled swapped} {
+            set path [case $name.s2p]
+            list $name [holds fit_errors $path $bench] [holds model_errors $path $own] \
+                [holds fit_errors $path [bitra::inductor::bench_model [fit_of $path]]] [holds model_errors $path [own_of $path]]
         }
-    } -result {0 0 0 0}
+    } -result {{l_doubled 0 0 1 1} {cp_doubled 0 0 1 1} {cn_doubled 0 0 1 1} {cx_doubled 0 0 1 1} {swapped 0 0 1 1}}
 
     # The generator
 
-    test inductor-models-1 {the generator writes each solved part, and each holds its solve} -setup {
+    test inductor-models-1 {the generator writes both files, each part held to its solve, and Lsh past its self-resonance keeps its bitra_ind} -setup {
         file delete -force $scratch
     } -body {
-        run_models --solves [case solves] --out [file join $scratch parts.spice]
-        set models [bitra::inductor::read_models [file join $scratch parts.spice]]
-        set first [lindex [split [bitra::whatif::Read [file join $scratch parts.spice]] \n] 0]
-        list $first [dict keys $models] [lmap name [dict keys $models] {
-            bitra::inductor::compare [figures_of [case solves/$name.s2p]] [model_figures [dict get $models $name] [case solves/$name.s2p]]
-        }]
+        set out [file join $scratch parts.spice]
+        set own [file join $scratch parts_own.spice]
+        set printed [run_models --solves [case solves] --out $out]
+        set bench [bitra::inductor::read_models $out]
+        set owned [bitra::inductor::read_models $own]
+        set result {}
+        foreach path [list $out $own] {
+            lappend result [lindex [split [bitra::whatif::Read $path] \n] 0]
+        }
+        lappend result [dict keys $bench] [dict keys $owned]
+        foreach name [dict keys $bench] {
+            # Seven digits in the file hold Q to a few parts in a million
+            lappend result [expr {abs([bitra::inductor::model_q [dict get $bench $name] 40e9] - 15) < 1e-5}] \
+                [holds fit_errors [case solves/$name.s2p] [dict get $bench $name]] [holds model_errors [case solves/$name.s2p] [dict get $owned $name]]
+        }
+        lappend result [regexp {\* no model: L 500.00 pH with Cp \+ Cx 40.00 fF is at or past its self-resonance at 40 GHz[^\n]*keeps its lumped bitra_ind} [bitra::whatif::Read $out]] \
+            [string match "*inductor_models: lsh has no bench model: L 500.00 pH*" $printed] \
+            [regexp {\* fit over 20 points from 1 to 110 GHz: L 101.48 pH, Cp 5.00 fF, Cn 5.00 fF, Cx 1.50 fF, worst error 0.0. % at 110 GHz} [bitra::whatif::Read $out]] \
+            [regexp {\* R 1.822 ohm, 80.[0-9]+ ohm under p and 80.[0-9]+ ohm under n give Q 12.8. at 40 GHz against the solve's 12.83, and the model's worst error is 0.0. % at 110 GHz} [bitra::whatif::Read $own]]
     } -cleanup {
         file delete -force $scratch
-    } -result {{* Generated by scripts/inductor_models.tcl from tests/cases/inductors/solves; do not edit} {lb l1} {{} {}}}
+    } -result {{* Generated by scripts/inductor_models.tcl from tests/cases/inductors/solves; do not edit} {* Generated by scripts/inductor_models.tcl from tests/cases/inductors/solves; do not edit} {lb l1} {lb lsh l1} 1 1 1 1 1 1 1 1 1 1}
+
+    # Q of each part of a model file at 40 GHz, n grounded, in ngspice
+    proc spice_q {path names} {
+        variable scratch
+        set lines [list "* Q of each part at 40 GHz with n grounded" ".include $path"]
+        foreach name $names {
+            lappend lines "x$name p_$name 0 0 bitra_part_$name" "i$name 0 p_$name dc 0 ac 1"
+        }
+        lappend lines .control "ac lin 1 40e9 40e9"
+        foreach name $names {
+            lappend lines "let q_$name = imag(v(p_$name)) / real(v(p_$name))" "print q_$name"
+        }
+        lappend lines .endc .end
+        set deck [file join $scratch q.cir]
+        bitra::whatif::Write $deck [join $lines \n]\n
+        set output [exec ngspice -b $deck 2>@1]
+        lmap name $names {
+            if {![regexp -line "^q_$name = (\\S+)\$" $output -> q]} {
+                error "ngspice printed no Q for $name: $output"
+            }
+            set q
+        }
+    }
+
+    test inductor-models-spice {in ngspice the bench models have Q 15 at 40 GHz and the own models the Q they state} -setup {
+        file delete -force $scratch
+    } -body {
+        set out [file join $scratch parts.spice]
+        set own [file join $scratch parts_own.spice]
+        run_models --solves [case solves] --out $out
+        set bench [lmap q [spice_q $out {lb l1}] {expr {abs($q - 15) < 1e-5}}]
+        set owned [bitra::inductor::read_models $own]
+        set stated [lmap name {lb lsh l1} {bitra::inductor::model_q [dict get $owned $name] 40e9}]
+        list $bench [lmap q [spice_q $own {lb lsh l1}] want $stated {expr {abs($q / $want - 1) < 1e-6}}]
+    } -cleanup {
+        file delete -force $scratch
+    } -result {{1 1} {1 1 1}}
 
     test inductor-models-2 {an empty or missing folder, or a part of no known name, fails and writes nothing} -setup {
         file delete -force $scratch
@@ -183,44 +358,67 @@ namespace eval ::bitra_inductor_test {
         list [catch {run_models --solves [file join $scratch empty] --out $out} first] [string match {*holds no solve, so there is no part to model*} $first] \
             [catch {run_models --solves [file join $scratch none] --out $out} second] [string match {*is no folder of solves*} $second] \
             [catch {run_models --solves [case odd_name] --out $out} third] [string match {*lx.s2p names no part*} $third] \
-            [file exists $out]
+            [file exists $out] [file exists [file join $scratch parts_own.spice]]
     } -cleanup {
         file delete -force $scratch
-    } -result {1 1 1 1 1 1 0}
+    } -result {1 1 1 1 1 1 0 0}
 
-    test inductor-models-3 {a garbled solve among good ones fails the whole file} -setup {
+    test inductor-models-3 {a garbled solve or one short of the band among good ones fails both files} -setup {
         file delete -force $scratch
-        file mkdir [file join $scratch solves]
-        file copy [case solves/lb.s2p] [file join $scratch solves lb.s2p]
-        file copy [case text_number.s2p] [file join $scratch solves l2.s2p]
+        file mkdir [file join $scratch garbled] [file join $scratch short]
+        foreach folder {garbled short} {
+            file copy [case solves/lb.s2p] [file join $scratch $folder lb.s2p]
+        }
+        file copy [case text_number.s2p] [file join $scratch garbled l2.s2p]
+        file copy [case short_band.s2p] [file join $scratch short l2.s2p]
     } -body {
-        list [catch {run_models --solves [file join $scratch solves] --out [file join $scratch parts.spice]} message] \
-            [string match {*l2: inductor: *"0.98x" is not a number*} $message] [file exists [file join $scratch parts.spice]]
+        set out [file join $scratch parts.spice]
+        list [catch {run_models --solves [file join $scratch garbled] --out $out} message] \
+            [string match {*l2: inductor: *"0.98x" is not a number*} $message] \
+            [catch {run_models --solves [file join $scratch short] --out $out} message] \
+            [string match {*l2: inductor: the solve runs from 1 to 100 GHz*} $message] \
+            [file exists $out] [file exists [file join $scratch parts_own.spice]]
     } -cleanup {
         file delete -force $scratch
-    } -result {1 1 0}
+    } -result {1 1 1 1 0 0}
 
-    test inductor-models-4 {a model file read back: a missing file or a stray element fails} -setup {
+    test inductor-models-4 {a model file read back: a missing file, a stray element or a pin resistor alone fails} -setup {
         file delete -force $scratch
         file mkdir $scratch
         bitra::whatif::Write [file join $scratch stray.spice] ".subckt bitra_part_lb p n sub\nlind p mid 1e-12\nrloss mid n 1\ncstray p n 1e-15\n.ends bitra_part_lb\n"
+        bitra::whatif::Write [file join $scratch alone.spice] ".subckt bitra_part_lb p n sub\nlind p mid 1e-12\nrloss mid n 1\ncpin_p p sub 1e-15\nrsub_p sub_p sub 10\n.ends bitra_part_lb\n"
     } -body {
         list [catch {bitra::inductor::read_models [file join $scratch none.spice]}] \
-            [catch {bitra::inductor::read_models [file join $scratch stray.spice]} message] $message
+            [catch {bitra::inductor::read_models [file join $scratch stray.spice]} message] $message \
+            [catch {bitra::inductor::read_models [file join $scratch alone.spice]} message] $message
     } -cleanup {
         file delete -force $scratch
-    } -match glob -result {1 1 {*line 4: unknown element cstray p n}}
+    } -match glob -result {1 1 {*line 4: unknown element cstray p n} 1 {*line 6: bitra_part_lb has cpin_p or rsub_p on sub_p alone}}
+
+    test inductor-models-5 {make inductor-parts writes the own-loss models into its copy} -setup {
+        file delete -force $scratch
+        file mkdir [file join $scratch tree circuits]
+    } -body {
+        set found [parts::Models [file join $scratch tree] [case solves]]
+        set path [file join $scratch tree circuits inductor_parts_own.spice]
+        set models [bitra::inductor::read_models $path]
+        list [dict keys $found] [dict keys $models] [string match "*Models of the drawn inductors with their own solved loss*" [bitra::whatif::Read $path]] \
+            [format %.4f [dict get $models l1 r]] [expr {[dict get $models l1 rp] > 0}]
+    } -cleanup {
+        file delete -force $scratch
+    } -result {{lb lsh l1} {lb lsh l1} 1 1.8218 1}
 
     # The committed models are those of circuits/inductor_solves
-    test inductor-models-current {circuits/inductor_parts.spice is the generator's output from circuits/inductor_solves} -setup {
+    test inductor-models-current {circuits/inductor_parts.spice and inductor_parts_own.spice are the generator's output from circuits/inductor_solves} -setup {
         file delete -force $scratch
     } -body {
         run_models --out [file join $scratch inductor_parts.spice]
-        string equal [bitra::whatif::Read [file join $scratch inductor_parts.spice]] \
-            [bitra::whatif::Read [file join $root circuits inductor_parts.spice]]
+        lmap name {inductor_parts.spice inductor_parts_own.spice} {
+            string equal [bitra::whatif::Read [file join $scratch $name]] [bitra::whatif::Read [file join $root circuits $name]]
+        }
     } -cleanup {
         file delete -force $scratch
-    } -result 1
+    } -result {1 1}
 
     # Netlist patches
 

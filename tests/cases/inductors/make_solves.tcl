@@ -17,7 +17,7 @@ namespace eval solves {
     variable z0 50.0
 
     # Uneven, 1 to 300 GHz, 40 GHz between 38 and 42
-    variable freqs {1 2 5 10 15 20 25 30 35 38 42 45 50 55 60 70 80 100 120 135 150 180 220 260 300}
+    variable freqs {1 2 5 10 15 20 25 30 35 38 42 45 50 55 60 70 80 90 100 110 120 135 150 180 220 260 300}
 
     variable lumped {lb 240e-12 lsh 500e-12 le 30e-12 ld1 87e-12 l1 101.48e-12 l2 63.427e-12 ld2 182e-12}
 }
@@ -142,6 +142,10 @@ proc solves::cases {} {
     write [file join $here cx_negative.s2p] [text [network cx -3e-15] "the part with -3 fF across its pins"]
     write [file join $here few.s2p] [text $part "the part with two points from 10 to 60 GHz" {1 20 45 70 100 200 300}]
     write [file join $here narrow.s2p] [text $part "the part from 45 GHz up" {45 50 55 60 70 100}]
+    write [file join $here short_band.s2p] [text $part "the part from 1 to 100 GHz" {1 10 20 30 38 42 50 60 70 80 90 100}]
+    write [file join $here past_resonance.s2p] [text [network l 500e-12 r [loss 500e-12 12] cx 0 cp 40e-15 cn 40e-15 rsub 20.0] \
+        "500 pH with 40 fF at each pin, self-resonance 35.6 GHz with port 2 grounded"]
+    write [file join $here negative_pins.s2p] [text [network rsub -20.0] "the part with -20 ohm under each pin, as a track's pi can show"]
 
     # Garbled copies of the part
     set good [text $part "garbled copy of the part"]
@@ -155,6 +159,8 @@ proc solves::cases {} {
     write [file join $here solves lb.s2p] [text [network] "Lb: the part"]
     write [file join $here solves l1.s2p] [text [network l 101.48e-12 r [loss 101.48e-12 14] cx 1.5e-15 cp 5e-15 cn 5e-15 rsub 80.0] \
         "L1: 101.48 pH, Q 14, Cx 1.5 fF, 5 fF at each pin"]
+    write [file join $here solves lsh.s2p] [text [network l 500e-12 r [loss 500e-12 12] cx 0 cp 40e-15 cn 40e-15 rsub 20.0] \
+        "Lsh: 500 pH with 40 fF at each pin, past its self-resonance at 40 GHz"]
     write [file join $here odd_name lx.s2p] [text [network] "a part that circuits/bitra.spice does not hold"]
 }
 
