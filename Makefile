@@ -15,6 +15,7 @@ include mk/srf.mk
 include mk/inductors.mk
 include mk/two_tone.mk
 include mk/supply.mk
+include mk/floorplan.mk
 
 .PHONY: all filter check-filter check-ports wire-loads check-wires routes check-routes test signoff tester ports detector clean
 
@@ -56,7 +57,7 @@ routes: layout
 check-routes: layout
 	cmp $(LAYOUT_DIR)/routes.txt tests/cases/derive/routes.txt
 
-test: rtl venv inductor-cells
+test: rtl venv inductor-cells floorplan
 	$(TCLSH) tests/all.tcl
 
 # Detector testbench at typical, run by hand

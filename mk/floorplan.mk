@@ -1,0 +1,34 @@
+# Floor plan of the macro with its drawn inductors: checks, record and picture
+
+FLOORPLAN_DIR := build/floorplan
+FLOORPLAN_PLAN := layout/floorplan.txt
+FLOORPLAN_ROUTES := tests/cases/derive/routes.txt
+FLOORPLAN_TMP := $(CURDIR)/$(FLOORPLAN_DIR)/tmp
+FLOORPLAN_SHOWN := 189/0 8/0 27/0 134/0 126/0 63/0
+
+.PHONY: floorplan
+
+# A part that the plan gives another lead than the table is drawn into the
+# scratch folder by layout/inductors.py alone, so its lead sees the kit's
+# DRC only once the table carries it. The GDS and the picture are written
+# before the verdict, so that a failing plan can be looked at.
+floorplan: inductor-cells $(FLOORPLAN_PLAN) scripts/floorplan.tcl layout/floorplan.py layout/layout_png.py
+	rm -rf $(FLOORPLAN_DIR)
+	mkdir -p $(FLOORPLAN_DIR)/parts $(FLOORPLAN_TMP)
+	redraw="$$($(TCLSH) scripts/floorplan.tcl leads --plan $(FLOORPLAN_PLAN) --table $(INDUCTOR_TABLE) \
+		--out $(FLOORPLAN_DIR)/parts.txt)" || exit 1; \
+	if [ -n "$$redraw" ]; then \
+		TMPDIR=$(FLOORPLAN_TMP) KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd table=$(FLOORPLAN_DIR)/parts.txt \
+			-rd folder=$(FLOORPLAN_DIR)/parts -rd only="$$redraw" -r layout/inductors.py || exit 1; \
+	fi
+	status=0; \
+	$(TCLSH) scripts/floorplan.tcl check --plan $(FLOORPLAN_PLAN) --table $(INDUCTOR_TABLE) \
+		--parts $(INDUCTOR_DIR) --scratch $(FLOORPLAN_DIR)/parts --routes $(FLOORPLAN_ROUTES) \
+		--record doc/floorplan.txt --drawing $(FLOORPLAN_DIR)/drawing.txt || status=$$?; \
+	[ -f $(FLOORPLAN_DIR)/drawing.txt ] || exit 1; \
+	TMPDIR=$(FLOORPLAN_TMP) KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd shapes=$(FLOORPLAN_DIR)/drawing.txt \
+		-rd gds_out=$(FLOORPLAN_DIR)/floorplan.gds -r layout/floorplan.py || exit 1; \
+	TMPDIR=$(FLOORPLAN_TMP) KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd gds=$(FLOORPLAN_DIR)/floorplan.gds \
+		-rd png=doc/floorplan.png -rd width=900 -rd height=900 -rd shown="$(FLOORPLAN_SHOWN)" \
+		-r layout/layout_png.py || exit 1; \
+	exit $$status
