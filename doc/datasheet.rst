@@ -537,128 +537,240 @@ and its summary is in build/srf/summary.txt.
 Drawn inductors
 ---------------
 
-Every inductor that the kit's generator can make is drawn by its inductor2
-PCell, one cell a part, read into Magic with `gds readonly true` and checked
-with the kit's KLayout DRC without the density rules (`make inductor-cells`).
-Each part is solved with Palace as a two-port from its pins, leads included,
-over the kit's typical interconnect stack and 200 um of silicon at 2 S/m,
-with the core's Metal1 plane around the part's IND marker as vss (`make
-inductors-em`, see the README for the model). The kit on this machine gives
-no substrate resistivity, so the 50 ohm cm is our figure. The table gives
-each part beside today's lumped value. Every figure is at 40 GHz from the
-solves recorded in circuits/inductor_solves at revision f4689fa, with Q taken
+Every inductor is drawn from the table in layout/inductor_parts.txt: six by
+the kit's inductor2 PCell, some at the end of a paired TopMetal2 lead that
+is solved as part of the part, and Le as a straight TopMetal2 strip over the
+vss plane. `make inductor-cells` draws them, reads each into Magic with `gds
+readonly true` and runs the kit's KLayout DRC on each without the density
+rules. `make inductors-em` solves each with Palace as a two-port from its
+pins over the kit's typical interconnect stack and 200 um of silicon at
+2 S/m (the kit here gives no substrate resistivity, so the 50 ohm cm is
+ours), with the Metal1 plane as vss beyond the part's IND marker only: the
+window under the marker stays open, as the kit's PCell keeps every fill
+layer out of it. After each solve the mesh is read back, and a PEC triangle
+inside the marker fails the part. The figures are at 40 GHz from the solves
+recorded in circuits/inductor_solves (doc/inductor_em.txt), with Q taken
 with the second pin grounded and the self-resonance where that input turns
-capacitive.
+capacitive. They are field-solver figures of the drawn parts, not of an
+extracted layout.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 10 16 10 8 16 12 20
+   :widths: 8 9 20 11 7 11 12 22
 
    * - Part
-     - Lumped
-     - PCell w, s, d, turns
+     - Value
+     - Drawn: w, s, d, turns, lead
      - L_eff
      - Q
-     - Cp, Cn
+     - Cp = Cn
      - Self-resonance
-     - Cell, outline
+     - Cell, outline with lead
    * - L2
      - 63.4 pH
-     - 6, 2.1, 36.6 um, 1
-     - 62.66 pH
-     - 17.0
-     - 8.43, 8.43 fF
-     - 200.6 GHz
-     - bitra_l2, 108.6 by 109.6 um
+     - 5, 2.1, 31.5 um, 1
+     - 63.51 pH
+     - 16.8
+     - 5.41 fF
+     - above 300 GHz
+     - bitra_l2, 101.5 by 102.5 um
    * - Ld1
      - 87 pH
-     - 8, 2.1, 58.1 um, 1
-     - 87.65 pH
-     - 20.2
-     - 13.27, 13.27 fF
-     - 142.4 GHz
-     - bitra_ld1, 134.1 by 135.1 um
+     - 6, 2.1, 39.5 um, 1, 25 um
+     - 88.03 pH
+     - 16.7
+     - 8.02 fF
+     - 155.3 GHz
+     - bitra_ld1, 111.5 by 137.5 um
    * - L1
      - 101.5 pH
-     - 8, 2.1, 69.2 um, 1
-     - 102.11 pH
-     - 20.6
-     - 15.13, 15.13 fF
-     - 125.0 GHz
-     - bitra_l1, 145.2 by 146.2 um
+     - 8, 2.1, 45.4 um, 1, 40 um
+     - 102.10 pH
+     - 17.6
+     - 10.73 fF
+     - 127.4 GHz
+     - bitra_l1, 121.4 by 162.4 um
    * - Ld2
      - 182 pH
-     - 8, 2.1, 134 um, 1
-     - 179.70 pH
-     - 18.6
-     - 26.70, 26.70 fF
-     - 74.1 GHz
-     - bitra_ld2, 210.0 by 211.0 um
+     - 8, 2.1, 90.4 um, 1
+     - 182.90 pH
+     - 26.5
+     - 12.80 fF
+     - 95.9 GHz
+     - bitra_ld2, 166.4 by 167.4 um
    * - Lb
      - 240 pH
-     - 4, 2.1, 42.33 um, 2
-     - 247.2 pH
-     - 8.8
-     - 12.41, 13.24 fF
-     - 79.3 GHz
-     - bitra_lb, 122.6 by 123.6 um
+     - 8, 2.1, 104.5 um, 1, 45 um
+     - 239.81 pH
+     - 19.5
+     - 17.73 fF
+     - 70.3 GHz
+     - bitra_lb, 180.5 by 226.5 um
    * - Lsh
      - 500 pH
-     - 6, 2.1, 70 um, 2
-     - 381.3 pH
-     - 7.0
-     - 21.88, 23.31 fF
-     - 52.4 GHz
-     - bitra_lsh, 158.2 by 159.2 um
+     - 4, 2.1, 210 um, 1
+     - 454.73 pH (-9.1 %)
+     - 7.3
+     - 25.01 fF
+     - 47.4 GHz
+     - bitra_lsh, 278.0 by 279.0 um
    * - Le
      - 30 pH
-     - not drawn
-     - 
-     - 
-     - 
-     - 
-     - 
+     - strip 8 um wide, 58 um long
+     - 29.67 pH
+     - 30.8
+     - 4.26, 4.24 fF
+     - above 300 GHz
+     - bitra_le, 8 by 60 um
 
 .. image:: inductor_parts.png
-   :alt: The six drawn inductors, L2, Ld1, L1, Ld2, Lb and Lsh from left to right
+   :alt: The seven drawn inductors, each with its IND marker and any paired lead
 
-The single turns come within 1.3 % of their lumped values with a Q of 17 to
-21, but each pin carries 8.4 to 26.7 fF to the substrate, 1.7 to 5 times the
-5 fF that the hand estimate gave and far above what the self-resonance sweep
-above allowed across the pins. A single turn above about 140 pH grows past
-130 um across (Ld2), so Lb and Lsh are two turns. There the PCell joins each
-crossing to its TopMetal1 underpass through TopVia2 arrays, and at w = 2 or
-3 um a single via of 1.1 ohm each set the loss (Q of 4 and 5), so Lb runs at
-w = 4 um. Its Q still stays under 15, and so does Lsh's, whose 500 pH cannot
-be reached below its self-resonance: at d = 70 um it gives 381 pH at 40 GHz
-and turns capacitive at 52.4 GHz. The models keep the specification's
-Q = 15 loss, so those two parts' own loss is not in the rows yet. Le stays
-the lumped 30 pH: the PCell's smallest part is 33 pH before its 30 um leads,
-and Le is to be drawn as a strip from Q1's emitter to its bypass, counted in
-the route table, once the core is redrawn to the parts' pins.
+Over the open window the parts are smaller than over the solid Metal1
+plane of the first solves, which had lowered Ld2's L at 1 GHz by about a
+third and L2's by an eighth: L2 now needs d = 31.5 um instead of 36.6, Ld2
+90.4 instead of 134, and each pin carries 5.4 to 25.0 fF instead of 8.4 to
+26.7. Every part but Lsh lies within 1.2 %
+of its value and reaches the specification's Q of 15 on its own loss, Lb as
+a single turn of 104.5 um on a 45 um lead (Q 19.5). Lsh does not: its turn
+carries 25 fF a pin and resonates at 47.4 GHz, so a larger turn loses Q
+faster than it gains inductance. Five attempts, each one solve at 40 GHz on
+the record's mesh, gave these figures.
 
-The solver's setup was checked on a straight TopMetal2 strip 8 um wide over
-the Metal1 plane (50 and 100 um long, differenced), which gives L' 1.1 %
-under and C' 4.7 % over the microstrip closed form that the routes use. On
-L2 a refined mesh moves L_eff by 0.41 % and the pin capacitances by 0.99 %,
-and the whole part against its mirrored half by under 0.25 %
-(doc/inductor_em_check.txt). Lsh was solved by an earlier state of
-scripts/inductor_em.py with no finer mesh at the metal's edges (4 um
-throughout), which on the strip put C' about 3 % higher, and its model is
-otherwise the same. L2, Ld1 and L1 were solved at 13 frequencies from 1 to
-300 GHz, and Ld2, Lb and Lsh, whose solves cost more, at nine (1, 20, 40,
-60, 80, 100, 150, 200 and 300 GHz). Each solve ran on one core and took
-877 s (L2) to 3858 s (Lb) of CPU time (doc/inductor_em.txt). These are
-field-solver figures of the drawn parts, not of an extracted layout.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 10 30
 
-The parts' models (circuits/inductor_parts.spice) keep the specification's
-Q = 15 loss and take the solved L_eff and pin capacitances at 40 GHz, with
-Lb's and Lsh's fitted 4.0 and 5.8 fF across their pins. With them in place of
-the lumped parts, on the circuit as sized today, `make inductor-parts` runs
-the search and sparam benches at every corner and mismatch sample
-(doc/inductor_parts.txt). Every row of those benches still passes, but the
-pick moves down the code map, and at slow_cold and slow_hot it lands on
-code 1, outside codes 2 to 13 that the sizing keeps for spare.
+   * - Lsh attempt
+     - L_eff at 40 GHz
+     - Q
+     - Note
+   * - one turn, w = 8 um, d = 210 um
+     - 404.9 pH
+     - 7.0
+     - 29.6 fF a pin
+   * - one turn, w = 4 um, d = 210 um
+     - 454.7 pH
+     - 7.3
+     - drawn, the best Q
+   * - two turns, w = 8 um, d = 90 um
+     - 1159 pH apparent
+     - -3.9
+     - past its self-resonance
+   * - one turn, w = 4 um, d = 222 um
+     - 469.1 pH
+     - 5.1
+     -
+   * - one turn, w = 3 um, d = 214 um
+     - 477.9 pH
+     - 6.4
+     -
+
+Lsh stays in the open items with its best figure (inductor_q_lsh), and the
+match is to change so that it needs a smaller part. Lb and Lsh share in_m,
+so they were also solved together at their places in the floor plan as a
+four-port on a coarser mesh (29,628 tetrahedra, 6718 s of CPU, 10 um on the
+faces). There Lb gives 243.11 pH at a Q of 16.2 with Lsh's pins open, Lsh
+454.03 pH at 5.6, and their coupling is k = -0.0017 at 40 GHz (-0.0015 at
+1 GHz; the Neumann integral of the two turns in free space gives -0.0049).
+Solved alone on that coarse mesh at 40 GHz, Lb gives 243.6 pH at a Q of
+16.4 and Lsh 467.6 pH at 4.8 (spot solves of scripts/inductor_em.py with
+`--size 10 --edge 6 --growth 0.6 --full --freqs 40`, 128 and 240 s of CPU,
+kept in no record). So the joint solve's lower Q is the coarse mesh's: beside
+Lsh, Lb's Q moves by -0.2 and its pin capacitance by +0.95 fF, and beside
+Lb, Lsh, close to its self-resonance, loses 13.6 pH and gains 0.8 in Q.
+
+The solver is held by a known answer in tests/inductor_em.test: a single
+turn of 150 um outside at 1 GHz on one coarse mesh against the closed form
+of a circular loop of the same area (317.9 pH), within -15 % to +5 %. It
+lands 9.6 % under, and a copy of the solver patched to close the window
+again, a deliberate test bug, lands 38.4 % under and fails. On a straight
+TopMetal2 strip 8 um wide the solver gives L' 1.1 % under and C' 4.7 % over
+the microstrip closed form that the routes use, and on L2 a finer mesh moves
+L_eff by 0.47 % and the pin capacitance by 1.34 %, and the whole part differs
+from its mirrored half by 0.08 % (doc/inductor_em_check.txt). Each part was
+solved at 15 frequencies from 1 to 300 GHz, Lsh at 12 from 1 to 110 GHz, on
+one core a job, in 953 s (Le) to 14,947 s (Lsh) of CPU time.
+
+Each part has two models, both a pi fitted to the solve by least squares
+over its points from 1 to 110 GHz below its self-resonance, which a pi
+cannot follow past. The bench model (circuits/inductor_parts.spice) takes
+the series R that makes its own Q at 40 GHz, second pin grounded, exactly
+15; the own-loss model (circuits/inductor_parts_own.spice) takes the
+solve's series resistance and a resistor under each pin capacitor for the
+substrate, and is used by `make inductor-parts` alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 12 12 12 20 20
+
+   * - Part
+     - Fitted band
+     - L
+     - Cp = Cn
+     - R for Q 15
+     - Worst error, 1 to 110 GHz
+     - Own-loss model's Q
+   * - L2
+     - 1 to 110 GHz
+     - 64.52 pH
+     - 5.70 fF
+     - 1.056 ohm
+     - 3.5 % at 1 GHz
+     - 17.0
+   * - Ld1
+     - 1 to 110 GHz
+     - 90.03 pH
+     - 8.80 fF
+     - 1.429 ohm
+     - 3.6 % at 1 GHz
+     - 17.0
+   * - L1
+     - 1 to 110 GHz
+     - 104.21 pH
+     - 12.27 fF
+     - 1.594 ohm
+     - 4.8 % at 1 GHz
+     - 17.8
+   * - Ld2
+     - 1 to 90 GHz
+     - 181.38 pH
+     - 15.26 fF
+     - 2.506 ohm
+     - 20.6 % at 110 GHz
+     - 25.5
+   * - Lb
+     - 1 to 70 GHz
+     - 237.52 pH
+     - 20.20 fF
+     - 2.732 ohm
+     - 49.3 % at 110 GHz
+     - 18.5
+   * - Lsh
+     - 1 to 40 GHz
+     - 509.25 pH
+     - 24.44 fF
+     - 1.825 ohm
+     - 158.8 % at 110 GHz
+     - 5.5
+   * - Le
+     - 1 to 110 GHz
+     - 29.65 pH
+     - 4.27, 4.26 fF
+     - 0.493 ohm
+     - 3.6 % at 1 GHz
+     - 30.8
+
+The error is the largest of the four admittance entries' misses over the
+largest entry at a point. Lb, Ld2 and Lsh miss by far more above their
+self-resonances, where the K row still judges them, and a model that
+follows a part past its resonance is still to come.
+
+With each part's own-loss model in place of its lumped inductor, on the
+circuit as sized today, `make inductor-parts` runs the search and sparam
+benches at every corner and mismatch sample. The lumped column is the CI run
+of revision 95a0a8b; the drawn one is the run that doc/inductor_parts.txt
+names. Both are on the extracted core and bias with their routes.
 
 .. list-table::
    :header-rows: 1
@@ -667,60 +779,107 @@ code 1, outside codes 2 to 13 that the sizing keeps for spare.
    * - Row
      - Limit
      - Lumped parts, worst
-     - Drawn parts, worst
+     - Drawn parts, own loss, worst
    * - S21 at the trimmed centre
      - >= 12 dB
      - 16.13 dB (slow_hot)
-     - 15.21 dB (slow_hot)
+     - 18.09 dB (slow_hot)
    * - Noise figure at 40 GHz
      - <= 6 dB
      - 5.341 dB (slow_hot)
-     - 5.604 dB (slow_hot)
+     - 4.770 dB (slow_hot)
    * - Worst S11 from 39 to 41 GHz
      - <= -8 dB
      - -12.58 dB (slow_hot)
-     - -9.823 dB (slow_hot)
+     - -8.05 dB (fast_cold)
    * - S11 on the mismatch samples
      - <= -8 dB
      - -9.987 dB (slow_hot sample 5)
-     - -9.042 dB (slow_hot sample 5)
+     - -7.454 dB (fast_cold sample 3), fails
    * - Trimmed centre from 40 GHz
      - <= 0.6 GHz
      - 0.0948 GHz (slow_hot)
-     - 0.2843 GHz (fast_cold)
+     - 0.2373 GHz (typ)
    * - Trimmed centre on the mismatch samples
      - <= 0.6 GHz
      - 0.1496 GHz (typ sample 3)
-     - 0.5074 GHz (typ sample 5)
+     - 0.2822 GHz (typ sample 8)
    * - Rejection at 64 GHz, every code
      - >= 25 dB
      - 42.72 dB (slow_cold)
-     - 49.98 dB (slow_cold)
+     - 48.08 dB (slow_cold)
    * - Least Rollett K, every code
      - >= 1
      - 97.55 (fast_cold)
-     - 102.9 (fast_cold)
+     - 37.27 (fast_cold)
    * - Greatest abs(Delta), every code
      - <= 1
      - 0.9222 (fast_cold)
-     - 0.9299 (fast_cold)
+     - 0.9351 (fast_cold)
    * - Picked code at typ, slow_cold, slow_hot, fast_cold
      - 2 to 13
      - 8, 4, 4, 13
-     - 4, 1, 1, 9
+     - 4, 0, 0, 8
    * - Mid-code centre at typ, untrimmed
      - reported
      - 40.01 GHz
-     - 38.61 GHz
+     - 38.53 GHz
 
-The lumped figures are those of the CI run of revision 95a0a8b and the
-drawn ones from the run of `make inductor-parts` that doc/inductor_parts.txt
-names, both on the extracted core and bias with their routes. The pin
-capacitance adds to the filter's C1 and to the tanks, so every centre falls,
-by 1.4 GHz at the mid code at typ, and the trim spends its spare codes on
-it. The circuit is sized on the drawn parts next, with their pin capacitance
-taking the place of part of C1, and until then the rows of signoff/ keep the
-lumped parts.
+The pin capacitance adds to the filter's C1 and to the tanks, so the
+mid-code centre falls by 1.5 GHz at typ and the picks at the slow corners
+reach code 0. Lsh's 454.7 pH and its own Q of 7.3 leave the input match
+short, so S11 misses on one mismatch sample. The circuit is sized on the
+drawn parts next, with their pin capacitance taking the place of part of C1,
+and until then the rows of signoff/ keep the lumped parts.
+
+Floor plan with the drawn inductors
+-----------------------------------
+
+`make floorplan` places the parts in the macro's frame around the core's
+outline and the inductor terminals that the redrawn core will have
+(layout/floorplan.txt), draws each part's IND marker, lead and the vss plane
+around it, and checks the plan (doc/floorplan.txt). It is a plan drawn by
+script, not the macro's layout: the core is not redrawn to it yet.
+
+.. image:: floorplan.png
+   :alt: The macro's floor plan: core and bias outlines, the seven parts on their terminals with their markers, and the in_m link between Lb and Lsh
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Check
+     - Rule
+     - Plan
+   * - pins
+     - each pin, or its lead's end, on its own terminal
+     - pass
+   * - markers
+     - no two IND markers overlap or touch (the kit's LVS merges them)
+     - pass
+   * - clearances
+     - plane between markers: 65 um Ld2 to Lsh, 55 um Ld2 to Lb, 25 um
+       for Ld1 with Lb and for Ld2 with L1 and Ld1, 20 um for the rest
+     - pass, tightest 20.24 um (L2 to Le)
+   * - blocks
+     - no marker on a block, 20 um of plane beyond each marker
+     - pass, least 20.04 um (Ld2)
+   * - path
+     - Q2's collector to Q3's base at code 0 within 40 pH
+     - 36.80 pH (27.06 of the core's routes, 9.75 planned)
+   * - area
+     - the macro within 0.40 mm^2
+     - 564.6 by 699.6 um, 0.3950 mm^2
+
+Lb and Lsh each land on their own in_m terminal, joined by a TopMetal1
+link of 155 by 6 um (51.2 pH and 1.48 ohm at 40 GHz) that is a route of the
+route table, and the rf_in feed from the pad to the input DC block is a
+TopMetal2 route of 385 by 16 um (114 pH). The Neumann integral of the placed
+turns in free space gives every pair's coupling at 0.005 or less in
+magnitude, the largest Lb with Lsh (-0.0049) and Lb with Ld1 (-0.0045);
+Ld2 against Lb and Lsh is -0.0009 and -0.00085. These couplings gate
+nothing yet. The record comes from `make floorplan`, which every `make test`
+runs again on the parts of this table.
 
 Inductor coupling
 -----------------
@@ -795,12 +954,16 @@ the macro. L1 and L2 couple inside the resonator and move the whole code map
 before they touch rejection or stability.
 
 These figures come from the sparam bench on the extracted core with its
-routes and the extracted bias, with the lumped parts of the table above.
-The run took 41 steps (the uncoupled run and 40 rungs), 2942 s of wall time
-and 8205 s of CPU time, three steps at a time on one core each, from the
-working tree of revision 9158851 before it was committed, whose circuits and
-benches are those of that revision. One step of four corners costs about
-190 s of CPU. Every step's rows and centres are in doc/inductor_coupling.txt.
+routes and the extracted bias, with the lumped parts of the table above, so
+no field solve enters them and the closed window of the first solves did not
+touch them. The run was made again on the working tree of revision c5166ff
+before its changes were committed, whose circuits and benches are those of
+that revision, and gave the same verdict at every step. It took 41 steps
+(the uncoupled run and 40 rungs), 5651 s of wall time and 10,273 s of CPU
+time, two steps at a time on one core each, beside the field solves. Every
+step's rows and centres are in doc/inductor_coupling.txt. The clearances of
+the floor plan were set for a third of 0.01, the coupling that the circuit
+is to tolerate, not for these tolerances, which the sized circuit must raise.
 
 Mirror loop
 -----------

@@ -700,3 +700,126 @@ macro; findings 45 to 49 are taken with the drawn inductors and the modes.
        tests/lef_pins.test (a 20 um pin, a missing DIRECTION, a pin on
        TopMetal2, a pin off the edge and a garbled RECT all fail);
        signoff's lef check.
+
+Seventh round: the drawn inductors' solver, parts and models
+------------------------------------------------------------
+
+The drawn inductors' solver, models and runs were read against the kit's
+PCell, and three parts were solved again with Palace in a scratch copy of the
+solver (findings 53 to 55). The plan as changed was then read once more, and
+findings 56 to 59 were checked against the PCell's code, the route table and
+the recorded solves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 53
+     - The mesh script gave every face at the Metal1 plane's height the PEC
+       role before it asked whether the face lay in the window under the IND
+       marker, so every part was solved 9.7 um over a solid plane that no
+       chip draws. Ld2 read 200 pH at 1 GHz against about 315 pH for the
+       closed-form loop of its area, with 26.7 fF a pin.
+     - high
+     - A face at the plane's height stays open where it lies inside a
+       marker's outline, so the plane is ground beyond the marker only.
+       The solver is held by a known answer that sees the window, each
+       solve's mesh is read back, and every part was solved again and
+       redrawn to its value.
+     - tests/inductor_em.test: a single turn of 150 um outside at 1 GHz on
+       one coarse mesh lands 9.6 % under the closed form (band -15 % to
+       +5 %), and a copy patched by tests/faults/closed_window.patch to
+       close the window again lands 38.4 % under and fails; the read-back
+       finds no PEC triangle inside the marker on the open window and fails
+       on the closed one. `make inductors-em` reads back the mesh of every
+       recorded solve (doc/inductor_em.txt).
+   * - 54
+     - The bench models held R = w L / 15 on lossless pin capacitors, while
+       Lb's own Q at 40 GHz was 8.8 and Lsh's 7.0 over the closed window, so
+       a macro carrying its own parts could miss the noise row that its
+       datasheet prints.
+     - high
+     - Lb is one turn (w = 8 um, d = 104.5 um, a 45 um paired lead) with a
+       Q of 19.5. Lsh at 500 pH reaches no Q of 15 in five recorded
+       attempts (best 454.7 pH at a Q of 7.3), so the match is to be changed to need a smaller
+       part. A second model of each part carries its own solved loss, with
+       the substrate's loss at each pin, and `make inductor-parts` runs on
+       it.
+     - doc/inductor_em.txt (each part's own Q at 40 GHz, second pin
+       grounded); tests/inductor.test (the own model's Q against its
+       solve's); signoff/pending (Lsh by name with its Q). The tester,
+       model and macro benches do not yet run on the parts' own models, and
+       no row of signoff/ judges a drawn part.
+   * - 55
+     - The coupling ladder on the lumped parts found that Ld2 against Lb or
+       Lsh tolerates only 0.003, and K falls below 1 at 0.01, where two parts
+       side by side couple by a few tenths of a percent.
+     - high
+     - The circuit is to be made to tolerate 0.01 of either sign between
+       every pair, with the nearest pairs solved together at their placed
+       distance. Lb and Lsh, which share in_m, are solved together now.
+     - Not built yet. The floor plan gives every pair's closed-form
+       coupling at its place (doc/floorplan.txt), and the joint solve of
+       Lb and Lsh gives theirs, k = -0.0017 at 40 GHz
+       (doc/inductor_em.txt); neither enters a bench yet, and the ladder has not been run on a sized circuit.
+   * - 56
+     - A PCell's marker is its turn plus 30 um on every side, so L1, L2 and
+       Ld1 cannot all sit on terminals within the 40 pH path from Q2's
+       collector to Q3's base, and Lb and Lsh cannot both sit on in_m.
+     - high
+     - L2 sits on m1 and m2. L1 and Ld1 sit at the end of paired leads of
+       40 and 25 um, and Lb of 45 um, each solved as part of its part with
+       the turn sized net of it. Lsh and Lb each get an in_m terminal,
+       joined by a 155 um TopMetal1 link (51.2 pH) that is a planned route.
+     - `make floorplan` (run by every `make test`): every pin on its
+       terminal, and the path at code 0 36.80 pH against 40 pH (27.06 pH of
+       the core's route table and 9.75 pH of planned routes);
+       tests/floorplan.test; the parts' solves with their leads. The in_m
+       link is not yet in the route table or any bench.
+   * - 57
+     - At one diameter apart two markers overlap, which the kit's LVS deck
+       merges into one region with no inductor, and with the markers
+       touching the loops couple by up to 0.0096.
+     - medium
+     - The floor plan states each pair's marker clearance (65 um of vss
+       plane between Ld2 and Lsh, 55 um between Ld2 and Lb, 25 um for Ld1
+       with Lb and Ld2 with L1 and Ld1, 20 um for the rest), keeps 20 um of
+       plane beyond every marker, and holds the macro within 0.40 mm^2.
+     - `make floorplan`: no markers overlap, every clearance met (the
+       tightest 20.24 um against 20), the macro 0.3950 mm^2;
+       tests/floorplan.test (overlap, a pair too close in both orders, area
+       and path over their limits, missing and garbled inputs).
+   * - 58
+     - The bench model's Q, measured with the second pin grounded, was 10.2
+       for Ld2 and 13.5 to 14.6 for the others, because the pin capacitance
+       lifts the apparent L and the loss with it, and the tester, model and
+       macro benches never saw a built part.
+     - medium
+     - Each bench model is fitted over 1 to 110 GHz, and its series R is set
+       so that its own Q at 40 GHz, second pin grounded, is exactly 15. The
+       model file states each fit's worst error in the two-port admittances
+       over the band. A pi cannot follow a part past its self-resonance, so
+       Lb, Ld2 and Lsh are fitted below theirs and miss by 49 %, 21 % and
+       159 % at 110 GHz, which stays open.
+     - tests/inductor.test (Q of exactly 15, each model held to its solve
+       from 1 to 110 GHz, a factor of 2, missing and garbled solves);
+       `make check-inductor-models`. The search and sparam benches ran on
+       the parts' own models (doc/inductor_parts.txt); the tester, model
+       and macro benches on them are not built yet.
+   * - 59
+     - The clean-clone CI run of revision c5166ff took 1920 s against 1800 s,
+       and the macro bench spends 7 to 9 s in gmin stepping at each of its 17
+       operating points.
+     - medium
+     - The new tests run one frequency on one coarse mesh and state their
+       CPU: the known-answer turn and its patched copy take about 53 and
+       39 s of CPU side by side, and the floor plan's own steps about 15 s.
+       The macro bench is to start every code's operating point from one
+       converged point of the controller.
+     - The CPU figures that CI prints, and the README's CI record. The macro
+       bench is not yet brought within its bound.

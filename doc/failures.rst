@@ -714,3 +714,56 @@ to its TopMetal1 underpass with a single TopVia2 (1.1 ohm by the ITF), so the
 vias, not the turns, set the loss. Ld2 is now one turn at w = 8 um (Q 18.6 at
 40 GHz in a spot solve) and Lb two turns at w = 4 um, where each joint has four
 vias. Lb's Q stays under 15 and is reported with its figures.
+
+Every part was solved over a solid plane
+----------------------------------------
+The mesh script cut each IND marker out of the Metal1 plane, but its role test
+gave every face at the plane's height the PEC role before it asked whether the
+face lay in the window. The window is a face of its own at that height, shared
+by the slabs above and below it, so it became PEC again and every part of the
+first record was solved 9.7 um over a plane that no chip draws (the kit's
+PCell blocks every fill layer under its marker). Ld2 then read 200 pH at 1 GHz
+against about 318 pH for the closed-form loop of its area, and 26.7 fF a pin.
+A face at the plane's height now stays open when it lies inside a marker's
+outline, and the solver is held by a known answer that sees the window: a
+single turn of 150 um outside at 1 GHz lands 9.6 % under the closed form on a
+coarse mesh, and a copy patched to close the window again lands 38.4 % under
+and fails the test. A read-back of each solve's mesh fails where a PEC
+triangle lies inside the marker. Every part was solved again and redrawn to
+its value.
+
+The window read-back flagged the substrate contact
+--------------------------------------------------
+The first read-back of the open window's mesh found 29 PEC triangles inside
+the marker. They were the substrate's backside contact, 200 um down, which
+lies under every part by design. The read-back now judges only the faces at or
+above the silicon's top.
+
+A paired lead costs the filter's parts their Q
+----------------------------------------------
+L1 (one turn, w = 8 um, d = 53 um) read 102.1 pH with a Q of 23.8 on its own
+and 126.3 pH with a Q of 17.0 at the end of a 60 um paired lead. The lead's two
+8 um strips 2.1 um apart carry 0.40 nH per mm and about 1.07 ohm per 100 um at
+40 GHz, far more loss for their inductance than the turn. Leads are kept to
+the floor plan's shortest, and the turn is sized net of its lead.
+
+Lsh cannot reach its value at a Q of 15 as one turn
+---------------------------------------------------
+Over the open window Lsh's single turn at w = 8 um and d = 210 um read
+404.9 pH with a Q of 7.0 and 29.6 fF a pin. A narrower track (w = 4 um) gave
+454.7 pH at 7.3, and larger turns (d = 214 and 222 um at w = 3 and 4 um)
+reached 478 and 469 pH but lost Q to 6.4 and 5.1; two turns at w = 8 um lay
+past their self-resonance at 40 GHz. A turn that large carries 25 to 30 fF a
+pin and resonates near 50 GHz, so each step in size lifts the apparent loss
+faster than the inductance. Lsh is drawn at w = 4 um, d = 210 um and kept in
+the open items; the fix is a match that needs a smaller shunt part.
+
+A pi fitted through the self-resonance lost its pin capacitance
+---------------------------------------------------------------
+Lb's first bench model was fitted over every solve point from 1 to 110 GHz,
+past its 70.3 GHz self-resonance. A pi has one resonance of L with its pin
+capacitance and cannot follow the turn's distributed one above it, so the
+least-squares fit traded the pin capacitance away for the high points and
+gave 31 fF a pin against the solve's 17.7 fF at 40 GHz. Each fit now stops
+below the part's self-resonance (Lb to 70 GHz, Ld2 to 90, Lsh to 40), and its
+worst error is still stated over the whole band.

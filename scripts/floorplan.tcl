@@ -765,23 +765,32 @@ proc floorplan::check_pins {placed plan} {
     Check pins $lines $faults
 }
 
+# Every unordered pair of names once, each pair and the pairs in name order
+proc floorplan::Pairs {names} {
+    set names [lsort $names]
+    set pairs {}
+    foreach a $names {
+        foreach b $names {
+            if {[string compare $a $b] < 0} {
+                lappend pairs [list $a $b]
+            }
+        }
+    }
+    return $pairs
+}
+
 proc floorplan::check_markers {placed} {
     set lines {}
     set faults {}
-    set names [lsort [dict keys $placed]]
-    foreach a $names {
-        foreach b $names {
-            if {[string compare $a $b] >= 0} {
-                continue
-            }
-            set ma [dict get $placed $a marker]
-            set mb [dict get $placed $b marker]
-            if {$ma eq "" || $mb eq ""} {
-                continue
-            }
-            if {[distance $ma $mb] <= 0} {
-                lappend faults "the IND markers of $a and $b overlap or touch"
-            }
+    foreach pair [Pairs [dict keys $placed]] {
+        lassign $pair a b
+        set ma [dict get $placed $a marker]
+        set mb [dict get $placed $b marker]
+        if {$ma eq "" || $mb eq ""} {
+            continue
+        }
+        if {[distance $ma $mb] <= 0} {
+            lappend faults "the IND markers of $a and $b overlap or touch"
         }
     }
     if {$faults eq ""} {
@@ -791,18 +800,10 @@ proc floorplan::check_markers {placed} {
 }
 
 proc floorplan::pair_clearances {placed} {
-    set pairs {}
-    set names [lsort [dict keys $placed]]
-    foreach a $names {
-        foreach b $names {
-            if {[string compare $a $b] >= 0} {
-                continue
-            }
-            lappend pairs [list $a $b [distance [dict get $placed $a outline] [dict get $placed $b outline]] \
-                [need $a $b]]
-        }
+    lmap pair [Pairs [dict keys $placed]] {
+        lassign $pair a b
+        list $a $b [distance [dict get $placed $a outline] [dict get $placed $b outline]] [need $a $b]
     }
-    return $pairs
 }
 
 proc floorplan::check_clearances {pairs} {
@@ -1017,16 +1018,11 @@ proc floorplan::couplings {placed} {
     foreach name $turns {
         dict set selfs $name [self [dict get $placed $name loop] [dict get $placed $name w] $thickness]
     }
-    set pairs {}
-    foreach a $turns {
-        foreach b $turns {
-            if {[string compare $a $b] >= 0} {
-                continue
-            }
-            set m [mutual [dict get $placed $a loop] [dict get $placed $b loop]]
-            lappend pairs [list $a $b $m [expr {$m / sqrt([dict get $selfs $a] * [dict get $selfs $b])}]]
-        }
-    }
+    set pairs [lmap pair [Pairs $turns] {
+        lassign $pair a b
+        set m [mutual [dict get $placed $a loop] [dict get $placed $b loop]]
+        list $a $b $m [expr {$m / sqrt([dict get $selfs $a] * [dict get $selfs $b])}]
+    }]
     dict create selfs $selfs pairs $pairs
 }
 

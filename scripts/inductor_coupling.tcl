@@ -279,7 +279,8 @@ proc coupling::summary {path context baseline ladders rows} {
         "Every figure is signoff's, from $config (the sparam bench and signoff/bitra.limits.toml's rows" \
         "rejection, stability_k and stability_delta) on the extracted core (capacitance only) with its" \
         "drawn routes inserted by the bench and the extracted bias, at every corner, on revision $revision." \
-        "Every lumped part is laid out flat in bitra (its L with the Q = 15 loss), and a step couples one pair" \
+        "Every part is the lumped bitra_ind laid out flat in bitra (its L with the Q = 15 loss), so no field" \
+        "solve of a drawn part enters these figures, and a step couples one pair" \
         "through an ngspice K element. A step passes where every row passes at every corner and, at every" \
         "corner and in both detector states, every code step lowers the centre by at most $largest_step_ghz GHz and no" \
         "code's centre moves by more than $largest_shift_ghz GHz from the baseline." \

@@ -319,6 +319,46 @@ def window_faults(mesh_path, pec, markers):
     return faults
 
 
+def log_fault(path):
+    """Why a Palace log's driven solves cannot be trusted, or None.
+
+    Each frequency of each excitation starts a line "It k/n:" and is followed
+    by one line of its GMRES solve, which must say that it converged. The PCG
+    solves of the error estimate that follow it are cut to ten iterations and
+    do not touch the fields, so their warnings are not read.
+    """
+    try:
+        with open(path, errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        return f"no Palace log: {error}"
+    steps = 0
+    solved = 0
+    for number, line in enumerate(lines, 1):
+        text = line.strip()
+        if text.startswith("It ") and "/" in text.split(":")[0]:
+            steps += 1
+        elif text.startswith("GMRES solver"):
+            if not text.startswith("GMRES solver converged in "):
+                return f"{path} line {number}: {text}"
+            solved += 1
+    if steps == 0:
+        return f"{path} holds no driven solve"
+    if solved != steps:
+        return f"{path} holds {steps} driven solves and {solved} converged GMRES solves"
+    return None
+
+
+def log_main(argv):
+    parser = argparse.ArgumentParser(description="Checks that every driven solve of a Palace log converged.")
+    parser.add_argument("--log", required=True, help="palace.log of a solve")
+    args = parser.parse_args(argv)
+    fault = log_fault(args.log)
+    if fault:
+        sys.exit(f"inductor_em: {fault}")
+    print(f"inductor_em: every driven solve of {args.log} converged")
+
+
 def window_main(argv):
     parser = argparse.ArgumentParser(description="Reads a solve's mesh back and lists PEC inside the IND marker.")
     parser.add_argument("--part", required=True, help="shapes of the part, from layout/inductors.py")
@@ -393,6 +433,9 @@ def run(args, folder, settings):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if status != 0:
         sys.exit(f"inductor_em: palace failed in {folder} (exit {status}), see palace.log")
+    fault = log_fault(os.path.join(folder, "palace.log"))
+    if fault:
+        sys.exit(f"inductor_em: {fault}")
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime), after.ru_maxrss / 1024.0
 
 
@@ -670,6 +713,8 @@ def write_members(args, part, data, source, common):
 if __name__ == "__main__":
     if sys.argv[1:2] == ["window"]:
         window_main(sys.argv[2:])
+    elif sys.argv[1:2] == ["log"]:
+        log_main(sys.argv[2:])
     elif sys.argv[1:2] == ["group"]:
         group_main(sys.argv[2:])
     else:

@@ -14,10 +14,10 @@ namespace eval inductor_em {
     # 1 GHz to 300 GHz, every 10 GHz through the band that the models fit
     variable freqs {1 10 20 30 40 50 60 70 80 90 100 110 150 200 300}
 
-    # Parts solved in one domain at their places in the floor plan, because
-    # they share a terminal
-    # A group's domain holds every member whole, with no mirror to halve it,
-    # so it runs on a coarser mesh and fewer frequencies to fit the memory
+    # Parts that share a terminal are also solved in one domain at their
+    # places in the floor plan. That domain holds every member whole, with
+    # no mirror to halve it, so it runs on a coarser mesh and fewer
+    # frequencies to fit the memory.
     variable groups {
         lb_lsh {members {lb lsh} options {--size 10 --edge 6 --growth 0.6} freqs {1 20 40 60 80 110}}
     }

@@ -65,6 +65,21 @@ proc models::parts {folder} {
             set freqs [dict get $solve freqs]
             set ys [bitra::inductor::admittances $solve]
             set figures [bitra::inductor::solve_figures $freqs $ys]
+        } message]} {
+            Fail "$name: $message"
+        }
+
+        # A part whose series branch turns capacitive below its self-resonance
+        # is past what one pi can hold, so it gets no model and stays lumped
+        set turn [SeriesTurn $freqs $ys [dict get $figures srf]]
+        if {$turn ne ""} {
+            set reason [format "its series branch turns capacitive at %g GHz, below its self-resonance, so no pi holds it" \
+                [expr {$turn / 1e9}]]
+            dict set parts $name [dict create path $path figures $figures \
+                bench [dict create reason $reason] own [dict create reason $reason]]
+            continue
+        }
+        if {[catch {
             set fit [bitra::inductor::band_fit $freqs $ys]
             set fit_worst [bitra::inductor::worst [bitra::inductor::fit_errors $freqs $ys $fit]]
         } message]} {
@@ -89,6 +104,21 @@ proc models::parts {folder} {
         dict set parts $name $part
     }
     return $parts
+}
+
+# Lowest solve point of the fit's band, below the self-resonance, where
+# L_eff is not above zero, or ""
+proc models::SeriesTurn {freqs ys srf} {
+    lassign $bitra::inductor::fit_band_hz low high
+    foreach hertz $freqs y $ys {
+        if {$hertz < $low * (1 - 1e-9) || $hertz > $high * (1 + 1e-9) || ($srf ne "" && $hertz >= $srf)} {
+            continue
+        }
+        if {[dict get [bitra::inductor::point $hertz $y] l_eff] <= 0} {
+            return $hertz
+        }
+    }
+    return ""
 }
 
 # Messages for stderr: parts below the specification's Q and parts with no model
@@ -119,12 +149,16 @@ proc models::Percent {worst} {
 
 proc models::Comment {name part kind} {
     set figures [dict get $part figures]
-    set fit [dict get $part fit]
     set entry [dict get $part $kind]
     set lines [list [format "* %s (%s): the solve's L_eff %.2f pH, Q %.2f, Cp %.2f fF and Cn %.2f fF at 40 GHz, self-resonance %s" \
         $name [Shown [dict get $part path]] [expr {[dict get $figures l_eff] * 1e12}] [dict get $figures q] \
         [expr {[dict get $figures cp] * 1e15}] [expr {[dict get $figures cn] * 1e15}] [bitra::inductor::srf_text $figures]]]
-    lappend lines [format "* fit over %d points from %g to %g GHz: L %.2f pH, Cp %.2f fF, Cn %.2f fF, Cx %.2f fF, worst error %s" \
+    if {![dict exists $part fit]} {
+        lappend lines "* no model: [dict get $entry reason]. The part keeps its lumped bitra_ind."
+        return [join $lines \n]
+    }
+    set fit [dict get $part fit]
+    lappend lines [format "* fit over %d points from %g to %g GHz: L %.2f pH, Cp %.2f fF, Cn %.2f fF, Cx %.2f fF, worst error from 1 to 110 GHz %s" \
         [dict get $fit points] [expr {[dict get $fit low] / 1e9}] [expr {[dict get $fit high] / 1e9}] \
         [expr {[dict get $fit l] * 1e12}] [expr {[dict get $fit cp] * 1e15}] [expr {[dict get $fit cn] * 1e15}] \
         [expr {[dict get $fit cx] * 1e15}] [Percent [dict get $part fit_worst]]]
@@ -159,13 +193,14 @@ proc models::text {folder parts kind} {
     if {$kind eq "bench"} {
         set lines [list $first \
             "* Bench models of the drawn inductors with the specification's loss. L, Cp, Cn and Cx come from a" \
-            "* least-squares fit over every solve point from 1 to 110 GHz, and the series R is set so that the" \
-            "* model's Q at 40 GHz with n grounded, Im(1/Y11) / Re(1/Y11), is exactly 15. A part that no R brings to" \
-            "* 15 has no model here and keeps its lumped bitra_ind."]
+            "* least-squares fit over every solve point from 1 to 110 GHz below the part's self-resonance, which" \
+            "* a pi cannot follow past, and the series R is set so that the model's Q at 40 GHz with n grounded," \
+            "* Im(1/Y11) / Re(1/Y11), is exactly 15. The worst error is stated over the whole of 1 to 110 GHz. A" \
+            "* part that no R brings to 15 has no model here and keeps its lumped bitra_ind."]
     } else {
         set lines [list $first \
             "* Models of the drawn inductors with their own solved loss. L, Cp, Cn and Cx are those of the" \
-            "* bench models, fitted from 1 to 110 GHz. The series R is the solve's series resistance at 40 GHz," \
+            "* bench models, fitted from 1 to 110 GHz below the self-resonance. The series R is the solve's series resistance at 40 GHz," \
             "* Re(1/(-Y12 - jwCx)), and the resistor under each pin capacitor gives the solve's Re(Y11 + Y12) or" \
             "* Re(Y22 + Y12) at 40 GHz. Q is taken at 40 GHz with n grounded."]
     }

@@ -172,6 +172,17 @@ namespace eval ::bitra_inductor_test {
         }
     } -result {{239.99 5.000 4.000 0.500 20 1.0 110.0} {239.99 4.000 5.000 0.500 20 1.0 110.0}}
 
+    test inductor-fit-7 {a part resonant inside the band is fitted below its self-resonance, and its error still runs to 110 GHz} -body {
+        set solve [bitra::inductor::read_solve [case resonant.s2p]]
+        set freqs [dict get $solve freqs]
+        set ys [bitra::inductor::admittances $solve]
+        set fit [bitra::inductor::band_fit $freqs $ys]
+        set errors [bitra::inductor::fit_errors $freqs $ys $fit]
+        list [dict get $fit points] [expr {[dict get $fit high] / 1e9}] [format %.2f [expr {[dict get $fit l] * 1e12}]] \
+            [format %.2f [expr {[dict get $fit cp] * 1e15}]] [format %.2f [expr {[dict get $fit cx] * 1e15}]] \
+            [expr {[lindex $errors end 0] / 1e9}]
+    } -result {11 68.0 240.00 20.00 2.00 100.0}
+
     test inductor-fit-2 {a Cx fitted below zero places none, and L is fitted alone} -body {
         set fit [fit_of [case cx_negative.s2p]]
         list [format %.2f [expr {[dict get $fit cx_fit] * 1e15}]] [dict get $fit cx] [expr {[dict get $fit l] < 240e-12}]
@@ -307,7 +318,7 @@ namespace eval ::bitra_inductor_test {
         }
         lappend result [regexp {\* no model: L 500.00 pH with Cp \+ Cx 40.00 fF is at or past its self-resonance at 40 GHz[^\n]*keeps its lumped bitra_ind} [bitra::whatif::Read $out]] \
             [string match "*inductor_models: lsh has no bench model: L 500.00 pH*" $printed] \
-            [regexp {\* fit over 20 points from 1 to 110 GHz: L 101.48 pH, Cp 5.00 fF, Cn 5.00 fF, Cx 1.50 fF, worst error 0.0. % at 110 GHz} [bitra::whatif::Read $out]] \
+            [regexp {\* fit over 20 points from 1 to 110 GHz: L 101.48 pH, Cp 5.00 fF, Cn 5.00 fF, Cx 1.50 fF, worst error from 1 to 110 GHz 0.0. % at 110 GHz} [bitra::whatif::Read $out]] \
             [regexp {\* R 1.822 ohm, 80.[0-9]+ ohm under p and 80.[0-9]+ ohm under n give Q 12.8. at 40 GHz against the solve's 12.83, and the model's worst error is 0.0. % at 110 GHz} [bitra::whatif::Read $own]]
     } -cleanup {
         file delete -force $scratch
@@ -362,6 +373,23 @@ namespace eval ::bitra_inductor_test {
     } -cleanup {
         file delete -force $scratch
     } -result {1 1 1 1 1 1 0 0}
+
+    test inductor-models-6 {a part whose series branch turns capacitive below its self-resonance gets no model in either file} -setup {
+        file delete -force $scratch
+    } -body {
+        set out [file join $scratch parts.spice]
+        set own [file join $scratch parts_own.spice]
+        set printed [run_models --solves [case series_turn] --out $out --own $own]
+        set result [list [dict keys [bitra::inductor::read_models $out]] [dict keys [bitra::inductor::read_models $own]]]
+        foreach path [list $out $own] {
+            lappend result [regexp {\* no model: its series branch turns capacitive at 55 GHz, below its self-resonance, so no pi holds it\. The part keeps its lumped bitra_ind\.} \
+                [bitra::whatif::Read $path]]
+        }
+        lappend result [string match "*lb has no bench model: its series branch turns capacitive at 55 GHz*" $printed] \
+            [string match "*lb has no own-loss model: its series branch turns capacitive at 55 GHz*" $printed]
+    } -cleanup {
+        file delete -force $scratch
+    } -result {{} {} 1 1 1 1}
 
     test inductor-models-3 {a garbled solve or one short of the band among good ones fails both files} -setup {
         file delete -force $scratch

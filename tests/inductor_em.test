@@ -203,6 +203,48 @@ print(symmetric(even), symmetric(odd), symmetric(across))
         inductor_em::window [dict get [known_solves] open part] [file join $folder part.msh]
     } -returnCodes error -match glob -result "*cannot read the mesh groups*"
 
+    # Palace's log: every driven solve's GMRES must have converged
+    proc check_log {args} {
+        variable python
+        variable script
+        exec $python $script log {*}$args 2>@1
+    }
+
+    # The committed excerpt, edited into a scratch copy
+    proc edited_log {name script} {
+        variable root
+        set channel [open [file join $root tests cases inductor_em palace_converged.log] r]
+        set lines [split [read $channel] \n]
+        close $channel
+        set path [file join [scratch log_$name] palace.log]
+        set channel [open $path w]
+        puts -nonewline $channel [join [apply [list lines $script] $lines] \n]
+        close $channel
+        return $path
+    }
+
+    test log-1.1 "two converged driven solves pass, though the error estimate's PCG stops short" -body {
+        check_log --log [edited_log good {set lines}]
+    } -match glob -result "*every driven solve of * converged"
+
+    test log-1.2 "a driven solve whose GMRES did not converge fails, naming its line" -body {
+        check_log --log [edited_log unconverged {
+            set at [lindex [lsearch -all $lines "GMRES solver converged*"] 1]
+            lreplace $lines $at $at "GMRES solver did NOT converge in 20 iterations (avg. reduction factor: 8.912e-01)"
+        }]
+    } -returnCodes error -match glob -result "*palace.log line 36: GMRES solver did NOT converge in 20 iterations*"
+
+    test log-1.3 "a step with no GMRES line, a log with no driven solve, and no log fail" -body {
+        set short [edited_log short {
+            set at [lindex [lsearch -all $lines "GMRES solver converged*"] 1]
+            lreplace $lines $at $at
+        }]
+        set none [edited_log none {lsearch -all -inline -not -regexp $lines {^(It |GMRES)}}]
+        list [catch {check_log --log $short} first] [string match "*holds 2 driven solves and 1 converged GMRES solves*" $first] \
+            [catch {check_log --log $none} second] [string match "*holds no driven solve*" $second] \
+            [catch {check_log --log [file join [scratch log_missing] palace.log]} third] [string match "*no Palace log*" $third]
+    } -result {1 1 1 1 1 1}
+
     # Parts solved together
     # Two coils of 100 and 200 pH with k = +0.05, 10 fF from every pin to vss
     variable coupled {
@@ -247,6 +289,55 @@ print(group\['pins'\]\[0\]\['side'\], group\['pins'\]\[0\]\['box'\], group\['mem
         list $turned [catch {python "compose('g', \[('lx', '$part', 0.0, 0.0, 45)\])"} message] \
             [string match "*45 degrees*" $message]
     } -result {{right [99.0, 40.95, 101.0, 48.95] [0, 1]} 1 1}
+
+    # Split solves and the record
+    proc touchstone {path cpu rows} {
+        set channel [open $path w]
+        puts $channel "! part lx cell bitra_lx w 8.0 s 2.1 d 50.0 turns 1 lead 0\n! mesh 100 tetrahedra, size 4.0 um"
+        puts $channel "! cpu $cpu s palace, 2.0 s mesh, peak [expr {int($cpu)}] MB\n# GHz S RI R 50"
+        puts -nonewline $channel $rows
+        close $channel
+    }
+
+    test merge-1.1 "two runs of a solve merge in frequency order, their CPU summed and the peak the larger" -body {
+        set folder [scratch merge]
+        touchstone [file join $folder a.s2p] 10.0 "1 1 0 0 0 0 0 1 0\n40 4 0 0 0 0 0 4 0\n"
+        touchstone [file join $folder b.s2p] 30.0 "20 2 0 0 0 0 0 2 0\n"
+        inductor_em::merge [file join $folder all.s2p] [list [file join $folder a.s2p] [file join $folder b.s2p]]
+        set channel [open [file join $folder all.s2p] r]
+        set lines [split [string trim [read $channel]] \n]
+        close $channel
+        list [lsearch -inline $lines "! cpu*"] [lmap line [lrange $lines end-2 end] {lindex $line 0}]
+    } -result {{! cpu 40.0 s palace, 4.0 s mesh, peak 30 MB, in 2 runs} {1 20 40}}
+
+    test merge-1.2 "a four-port's matrix rows stay with their frequency" -body {
+        set folder [scratch merge4]
+        touchstone [file join $folder a.s4p] 1.0 "40 4 0\n  4 1\n  4 2\n  4 3\n"
+        touchstone [file join $folder b.s4p] 1.0 "1 1 0\n  1 1\n  1 2\n  1 3\n"
+        inductor_em::merge [file join $folder all.s4p] [list [file join $folder a.s4p] [file join $folder b.s4p]]
+        set channel [open [file join $folder all.s4p] r]
+        set rows [lsearch -all -inline -not -regexp [split [string trim [read $channel]] \n] {^[!#]}]
+        close $channel
+        lmap row $rows {lrange $row 0 1}
+    } -result {{1 1} {1 1} {1 2} {1 3} {40 4} {4 1} {4 2} {4 3}}
+
+    test merge-1.3 "runs that share a frequency, or a missing run, fail the merge" -body {
+        set folder [scratch merge_bad]
+        touchstone [file join $folder a.s2p] 1.0 "1 1 0 0 0 0 0 1 0\n"
+        touchstone [file join $folder b.s2p] 1.0 "1 1 0 0 0 0 0 1 0\n"
+        list [catch {inductor_em::merge [file join $folder all.s2p] [list [file join $folder a.s2p] [file join $folder b.s2p]]} shared] \
+            [string match "*share a frequency*" $shared] \
+            [catch {inductor_em::merge [file join $folder all.s2p] [list [file join $folder a.s2p] [file join $folder c.s2p]]} missing] \
+            [string match "*c.s2p is missing*" $missing] [file exists [file join $folder all.s2p]]
+    } -result {1 1 1 1 0}
+
+    test record-1.1 "a solve of another drawing than the table's is stale, and one of the same is not" -body {
+        set folder [scratch stale]
+        touchstone [file join $folder lx.s2p] 1.0 "1 1 0 0 0 0 0 1 0\n"
+        set row [dict create kind pcell w 8 s 2.1 d 50 turns 1]
+        list [inductor_em::Stale [file join $folder lx.s2p] $row] \
+            [inductor_em::Stale [file join $folder lx.s2p] [dict replace $row d 46]]
+    } -result {{} {the solve has d 50.0, the table 46}}
 
     # Coarse solve of the smallest part at 40 GHz, against its recorded solve
     test solve-1.1 "l2 on a coarse mesh lands within 10 % in L_eff and 15 % in Cp of its solve" -body {

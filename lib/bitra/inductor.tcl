@@ -328,9 +328,22 @@ proc bitra::inductor::band_fit {freqs ys} {
         Fail "[llength $freqs] frequencies against [llength $ys] admittance rows"
     }
     set band [Band $freqs $ys]
+
+    # A pi has one resonance, so above the part's own it cannot follow the
+    # track's spread capacitance, and fitted through it the pin capacitance
+    # takes the band's compromise (Lb's 31 fF against 17.7 fF at 40 GHz).
+    # The fit therefore stops below the self-resonance, and the stated error
+    # still covers the whole band.
+    lassign [Resonance $freqs [lmap hertz $freqs y $ys {point $hertz $y}]] srf
+    if {$srf ne ""} {
+        set band [concat {*}[lmap {hertz y} $band {
+            if {$hertz >= $srf} continue
+            list $hertz $y
+        }]]
+    }
     set count [expr {[llength $band] / 2}]
     if {$count < $fit_points} {
-        Fail "$count solve points in the fit's band, and the fit needs $fit_points"
+        Fail "$count solve points in the fit's band below the self-resonance, and the fit needs $fit_points"
     }
 
     # Weighted sums, w^2 taken over w^2 at 40 GHz to keep them well scaled

@@ -162,6 +162,12 @@ proc solves::cases {} {
     write [file join $here solves lsh.s2p] [text [network l 500e-12 r [loss 500e-12 12] cx 0 cp 40e-15 cn 40e-15 rsub 20.0] \
         "Lsh: 500 pH with 40 fF at each pin, past its self-resonance at 40 GHz"]
     write [file join $here odd_name lx.s2p] [text [network] "a part that circuits/bitra.spice does not hold"]
+
+    # A two-port that no pi holds: its series branch turns capacitive at
+    # 1 / (2 pi sqrt(L Cx)) = 51.4 GHz while port 1's -38 fF keeps Y11
+    # inductive up to past 300 GHz, as a track's spread capacitance can
+    write [file join $here series_turn lb.s2p] [text [network r [loss 240e-12 15] cx 40e-15 cp -38e-15 cn 5e-15 rsub 0] \
+        "Lb: 240 pH with 40 fF across its pins and -38 fF at port 1, series branch capacitive from 51.4 GHz"]
 }
 
 proc solves::lumped {folder} {

@@ -211,17 +211,19 @@ from a supply ramp, the loop-gain and intercept arithmetic, the
 model's compression fit, the controller in Icarus
 and in ngspice, the logic and flow readers, the self-resonance sweep's
 stepping and readers, the datasheet's table generator, the drawn
-inductors' solve reader and bench models against their solves, the stack
-and mirror arithmetic of their field solves with one coarse Palace solve of
-L2, and the table reader of the curve plotter, whose Python unittest cases
+inductors' solve reader and bench models against their solves, the stack,
+mirror and group arithmetic of their field solves, the solver's known answer
+over the open window with its closed-window patch and mesh read-back, one
+coarse Palace solve of L2, each check of the floor plan, and the table reader of the curve plotter, whose Python unittest cases
 tests/plot_curves.test runs one by one):
 
     make test
 
 `make test` first builds the RTL, a Python venv in build/venv with Palace
 and gmsh from the package registry (the palace-solver and gmsh wheels), and
-the six drawn inductor cells with the kit's DRC on each (`make
-inductor-cells`, about 2.5 minutes).
+the seven drawn inductor cells with the kit's DRC on each (`make
+inductor-cells`), and the floor plan with its checks and picture (`make
+floorplan`), about 3.5 minutes together.
 
 Four tests are listed misses in tests/known_misses.txt, bias-2.7 to 2.10.
 They hold the regulated mirror's stage currents to the 1 ns settling that
@@ -477,87 +479,139 @@ revision 531de4b had needed 400 GHz for the filter's class.
 
 ### Drawn inductors and their field solves
 
-Each inductor that the kit's generator can make is drawn by its inductor2
-PCell, one cell a part, from the table in layout/inductor_parts.txt (w, s,
-d and turns). `make inductor-cells` draws them in KLayout (layout/inductors.py,
-which refuses a diameter below the PCell's own minimum, because the PCell
-would widen it without a word), reads each into Magic with `gds readonly
-true` as the macro will (layout/inductor_read.tcl), and runs the kit's
-KLayout DRC on each without the density rules, which belong to the chip.
-`make test` builds them first, so every CI run checks the DRC of all six.
-Le stays the lumped 30 pH: the PCell's smallest part is 33 pH before its
-30 um leads, and Le is to be drawn as a strip from Q1's emitter to its bypass
-and counted in the route table when the core is redrawn to the parts' pins.
+Each inductor is drawn from the table in layout/inductor_parts.txt. A part
+of kind pcell is the kit's inductor2 PCell (w, s, d and turns), with an
+optional paired TopMetal2 lead that carries both pins beyond the PCell's own
+to the part's terminals; Le is a straight TopMetal2 strip over the vss plane,
+which the route table will count. `make inductor-cells` draws them in KLayout
+(layout/inductors.py, which refuses a diameter below the PCell's own minimum,
+because the PCell would widen it without a word), reads each into Magic with
+`gds readonly true` as the macro will (layout/inductor_read.tcl), and runs
+the kit's KLayout DRC on each without the density rules, which belong to the
+chip. `make test` builds them first, so every CI run checks the DRC of all
+seven.
 
 `make inductors-em` (scripts/inductor_em.tcl, `EM_CORES` at a time, never run
-by CI) solves each part with Palace's driven solver as a two-port and writes
-circuits/inductor_solves/NAME.s2p, each with its mesh, substrate and CPU time
-in its header, and doc/inductor_em.txt with every part's figures and any
-failure. scripts/inductor_em.py builds the mesh in gmsh from the part's
-drawn polygons:
+by CI) solves each part with Palace's driven solver as a two-port from its
+pins and writes circuits/inductor_solves/NAME.s2p, each with its mesh,
+substrate and CPU time in its header, and doc/inductor_em.txt with every
+part's figures against its target and any failure. `--split N` runs a
+solve's frequencies over N jobs and merges them. Lb and Lsh, which share
+in_m, are also solved together at their places in the floor plan, on a
+coarser mesh, into circuits/inductor_groups (the four-port and each part's
+own two-port with the other's pins open), which gives their coupling.
+scripts/inductor_em.py builds the mesh in gmsh from the part's drawn
+polygons:
 
 | Item | How it is modelled |
 |---|---|
 | Stack | heights, thicknesses and permittivities of the kit's ITF (the typical interconnect stack), read by lib/bitra/routes.tcl; the thin layers under Metal1 as one slab of their series permittivity |
 | Substrate | 200 um of silicon, permittivity 11.9, 2 S/m (50 ohm cm), with PEC below it and at its sides as the substrate's contacts; the kit here states no substrate resistivity, so this figure is ours |
-| Ground | a Metal1 plane (PEC) everywhere outside the part's IND marker, as the core's vss plane runs up to it |
+| Ground | a Metal1 plane (PEC) beyond the part's IND marker only, 40 um out to the domain's walls; the window under the marker stays open, as the kit's PCell blocks every fill layer there |
 | Metal | TopMetal2, TopMetal1 and TopVia2 blocks removed from the mesh, their faces a surface of finite conductivity (the ITF's sheet resistance), half the metal's thickness on each face so that a strip has its DC resistance at low frequency and its skin loss at 40 GHz |
 | Ports | a 2 um gap from each pin to a grounded bar beyond it, 50 ohm lumped ports in the gaps |
 | Mesh | 4 um on the metal's faces, 2.5 um at its edges, growing by 0.35 of the distance, order 2; a part that is its own mirror image is solved as its half twice (mirror plane PMC and PEC) |
-| Solver | MUMPS on the whole complex system, because the default multigrid stalls on the lossy substrate |
+| Solver | MUMPS on the whole complex system, because the default multigrid stalls on the lossy substrate; the driver reads Palace's log and fails a solve unless every frequency's GMRES says it converged (the error estimate's PCG, cut to ten iterations, warns at every frequency and does not touch the fields) |
 
-`make inductor-em-check` checks the setup and records doc/inductor_em_check.txt.
-A straight TopMetal2 strip 8 um wide over the Metal1 plane, solved at 50
-and 100 um and differenced to drop the ends, gives L' 1.1 % under and C'
-4.7 % over the microstrip closed form of lib/bitra/routes.tcl. On L2 at
-40 GHz a refined mesh (3 um faces, 1.5 um edges) moves L_eff by +0.41 % and
-the pin capacitances by -0.99 %, and the whole part against its mirrored
-half by under 0.25 %. tests/inductor_em.test solves L2 at one frequency on a
-coarse mesh in CI (about 3,800 tetrahedra, 15 s of CPU) and holds it within
-10 % in L_eff and 15 % in Cp of the recorded solve, beside tests of the
-stack handed to the solver and of the mirror arithmetic.
+A face of the mesh at the plane's height is PEC only where it lies outside
+every marker's outline. The first record tested the height alone, so the
+window's own face was closed and every part was solved over a solid plane
+(doc/failures.rst). After each recorded solve the driver reads the mesh back
+(`inductor_em.py window`) and fails the part if a PEC triangle above the
+silicon lies inside its marker.
+
+tests/inductor_em.test holds the solver by a known answer that sees the
+window. A single turn of 150 um outside (w = 8 um, d = 134 um) is solved at
+1 GHz on one coarse mesh (about 6,800 tetrahedra) and compared with the
+closed form of a circular loop of the same area, L = mu0 R (ln(8R/a) - 2)
+with a = 0.2235 (w + t), 317.9 pH. The vss plane beyond the marker carries
+the turn's image currents and lowers its L, and the coarse mesh moves it a
+few percent, so the band is -15 % to +5 %. The solve lands at 287.2 pH,
+9.6 % under. The same turn solved by a copy of the solver patched with
+tests/faults/closed_window.patch, a deliberate test bug that closes the
+window again, lands at 195.9 pH, 38.4 % under, and the test shows it failing,
+as it shows the read-back finding PEC inside that copy's marker. The two
+solves run side by side and take about 53 and 39 s of CPU. The tests also
+hold the four-port arithmetic of a group (two coupled coils give back their
+k and its sign), one coarse solve of L2 at 40 GHz against its record (about
+3,600 tetrahedra, 21 s of CPU), the stack and the mirror arithmetic.
+
+`make inductor-em-check` checks the setup further and records
+doc/inductor_em_check.txt: a straight TopMetal2 strip over the plane against
+the microstrip closed form, and on L2 a refined mesh and the whole part
+against its mirrored half.
+
+### Floor plan with the parts
+
+`make floorplan` (run by every `make test`) draws the macro's floor plan with
+its parts from layout/floorplan.txt: the core's outline and its inductor
+terminals as the redrawn core will have them, each part placed whole on its
+terminals, its IND marker, its lead and the vss plane around it, and the
+planned routes. scripts/floorplan.tcl checks it and writes doc/floorplan.txt,
+and doc/floorplan.png shows it. The checks are these.
+
+| Check | Rule | Plan |
+|---|---|---|
+| pins | every pin, or the end of its paired lead, on its own terminal | pass |
+| markers | no two IND markers overlap or touch, because the kit's LVS deck merges IND regions and then extracts no inductor | pass |
+| clearances | vss plane between markers: 65 um for Ld2 and Lsh, 55 um for Ld2 and Lb, 25 um for Ld1 with Lb and Ld2 with L1 and Ld1, 20 um for the rest | pass, the tightest 20.24 um (L2 and Le) against 20 |
+| blocks | no marker on a block, and at least 20 um of plane beyond each marker inside the macro | pass |
+| path | Q2's collector to Q3's base at code 0 at most 40 pH: the core's route table and every planned route on that path | 36.80 pH: 27.06 pH of the core's route table and 9.75 pH of planned routes |
+| area | the macro with its parts at most 0.40 mm^2 | pass, 564.6 by 699.6 um, 0.3950 mm^2 |
+
+The figures are in doc/floorplan.txt, with every pair's coupling from the
+Neumann integral of the two placed turns in free space, which gates nothing
+yet. L2 sits on m1 and m2, because its 63 pH cannot afford a lead. L1 and Ld1
+sit at the end of paired leads of 40 and 25 um and Lb of 45 um, so that the
+leads' inductance is in the parts and off the filter's path, and Lb and Lsh
+each land on their own in_m terminal, joined by a 155 um TopMetal1 link that
+the match must be centred on. tests/floorplan.test shows each check failing
+on a case written for it, and holds the Neumann integral to Maxwell's
+formula for coaxial loops.
 
 ### Drawn inductor models
 
-The drawn inductors arrive as field solves, one Touchstone file a part in
-circuits/inductor_solves (lb.s2p to ld2.s2p, port 1 on the first node of the
-part's instance in circuits/bitra.spice, both ports on vss). lib/bitra/inductor.tcl
-reads them and takes each part's figures at 40 GHz from the pi model: Cp =
-Im(Y11 + Y12)/w and Cn = Im(Y22 + Y12)/w, L_eff = Im(-1/Y12)/w, and L and the
-across-pin Cx from a least-squares fit of 1/L_eff = 1/L - w^2 Cx over the points
-from 10 to 60 GHz. A part's capacitance to the substrate is spread along its
-track, so its series branch falls with frequency as a line's does, which the
-fit reads as a Cx of about minus a sixth of Cp + Cn. Every drawn single turn
-fits so (-2.4 to -7.0 fF), and a negative fit places no C across the pins.
-Only a fit below a quarter of Cp + Cn, and below its own error, is an error. Q comes from 1/Y11 with port 2 grounded, and the self-resonance
-is where Im(Y11) first rises through zero. Every figure is taken at the solve
-points and interpolated linearly in frequency to 40 GHz.
+lib/bitra/inductor.tcl reads each solve (port 1 on the first node of the
+part's instance in circuits/bitra.spice, both ports on vss) and takes the
+part's figures at 40 GHz: Cp = Im(Y11 + Y12)/w and Cn = Im(Y22 + Y12)/w,
+L_eff = Im(-1/Y12)/w, and Q from 1/Y11 with port 2 grounded. The
+self-resonance is where Im(Y11) first rises through zero.
+
+Each model is a pi of the solve fitted over every point from 1 to 110 GHz,
+the band of the K row: L, each pin's capacitance to vss and a capacitance
+across the pins only where the fit gives a positive one. The bench model
+(circuits/inductor_parts.spice) then takes the series R that makes its own
+Q at 40 GHz, second pin grounded, exactly the specification's 15, which is
+less than w L / 15 where the pin capacitance lifts the apparent L. The
+second model (circuits/inductor_parts_own.spice) carries the part's own
+solved loss, the series branch's resistance at 40 GHz and a resistor under
+each pin capacitor for the substrate. Each file states every part's fit and
+its worst error in the two-port admittances over the band.
 
 | Command | What it does |
 |---|---|
-| `make inductor-models` | writes circuits/inductor_parts.spice from the solves (scripts/inductor_models.tcl), bitra_part_NAME p n sub with the specification's Q = 15 loss |
-| `make check-inductor-models` | regenerates it into build/ and compares it with the committed file |
-| `make inductor-parts` | the search and sparam benches at every corner on a copy with each solved part's model in place of its bitra_ind, summary in doc/inductor_parts.txt |
-| `make inductor-coupling` | the coupling each pair of inductors tolerates in the sparam bench, summary in doc/inductor_coupling.txt |
+| `make inductor-models` | writes both model files from the solves (scripts/inductor_models.tcl), bitra_part_NAME p n sub |
+| `make check-inductor-models` | regenerates them into build/ and compares them with the committed files |
+| `make inductor-parts` | the search and sparam benches at every corner on a copy with each solved part's own-loss model in place of its bitra_ind, summary in doc/inductor_parts.txt |
+| `make inductor-coupling` | the coupling each pair of lumped inductors tolerates in the sparam bench, summary in doc/inductor_coupling.txt |
 
-The generator stops when the folder holds no solve, and a part with no
-solve (Le today) keeps its lumped bitra_ind. tests/inductor.test regenerates
-the models from the committed solves and compares them with
-circuits/inductor_parts.spice, so a stale model fails CI. The test solves in
-tests/cases/inductors are written by make_solves.tcl beside them from known
-pi networks, and `tclsh tests/cases/inductors/make_solves.tcl --lumped DIR`
-writes today's lumped values with 5 fF at each pin for a trial of
-`make inductor-parts`. The last two targets of the table are never run by
+tests/inductor.test regenerates the models from the committed solves and
+compares them with the committed files, so a stale model fails CI. The test
+solves in tests/cases/inductors are written by make_solves.tcl beside them
+from known pi networks. The last two targets of the table are never run by
 CI, and share their snapshot, drift check, report reading and signoff runs
-with `make inductor-srf` through lib/bitra/whatif.tcl.
+with `make inductor-srf` through lib/bitra/whatif.tcl. The benches of
+signoff/ keep their lumped inductors until the circuit is sized on the
+parts.
 
-On the drawn parts' models `make inductor-parts` of revision f4689fa passes
-every row of the search and sparam benches at every corner and sample, in
-168 s of wall time and 956 s of CPU on six cores, but the picks move down the
-code map to codes 4, 1, 1 and 9 at typ, slow_cold, slow_hot and fast_cold,
-and code 1 lies outside codes 2 to 13. The datasheet (Drawn inductors) gives
-every row beside its lumped figure. doc/inductor_coupling.txt holds the
-coupling ladder, whose figures the datasheet gives.
+The last run of `make inductor-parts` (doc/inductor_parts.txt, which names
+its revision) put every solved part's own-loss model in place at once. S21,
+NF, S11 on the corners, the trimmed centre, rejection, K and abs(Delta) pass,
+S11 on the mismatch samples fails at -7.454 dB (fast_cold sample 3), and the
+picks at slow_cold and slow_hot land on code 0, outside codes 2 to 13: the
+parts' pin capacitance lowers the mid-code centre at typ to 38.53 GHz, and
+Lsh is 9 % short of its value at a Q of 7.3. The run took 252 s of wall time
+and 1359 s of CPU on six cores. Both misses are in signoff/pending.
 
 ## Core layout
 
