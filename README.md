@@ -604,14 +604,14 @@ with `make inductor-srf` through lib/bitra/whatif.tcl. The benches of
 signoff/ keep their lumped inductors until the circuit is sized on the
 parts.
 
-The last run of `make inductor-parts` (doc/inductor_parts.txt, which names
-its revision) put every solved part's own-loss model in place at once. S21,
+The last run of `make inductor-parts` (doc/inductor_parts.txt, on revision
+ce74adb) put every solved part's own-loss model in place at once. S21,
 NF, S11 on the corners, the trimmed centre, rejection, K and abs(Delta) pass,
 S11 on the mismatch samples fails at -7.454 dB (fast_cold sample 3), and the
 picks at slow_cold and slow_hot land on code 0, outside codes 2 to 13: the
 parts' pin capacitance lowers the mid-code centre at typ to 38.53 GHz, and
-Lsh is 9 % short of its value at a Q of 7.3. The run took 252 s of wall time
-and 1359 s of CPU on six cores. Both misses are in signoff/pending.
+Lsh is 9 % short of its value at a Q of 7.3. The run took 195 s of wall time
+and 1087 s of CPU on six cores. Both misses are in signoff/pending.
 
 ## Core layout
 
