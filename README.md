@@ -236,16 +236,17 @@ The whole check, as CI runs it, is `bash .ci/run`. It builds everything
 (the controller's flow first, then the core, the bias and the macro), then
 runs the tests and all four sign-off configurations side by side, and prints
 the build's time, the tester's CPU at slow_cold and the macro bench's CPU at
-each corner. On a clean clone of revision 6ab7acb with 8 cores and an
-empty HOME it took 1704 s, about 28 minutes, beside a run of the README's
-two commands in another clone. The build took 212 s, the tests gave 745
-passed and 4 failed, the four listed misses, the tester at slow_cold took
-528.5 s of CPU time and the macro bench 221.0 s (typ), 258.6 s
-(slow_cold), 229.3 s (slow_hot) and 255.3 s (fast_cold). Revision 37e654b
+each corner. On a clean clone of revision 16a14f2 with 8 cores and an
+empty HOME it took 1897 s, about 32 minutes, beside a run of the README's
+two commands in another clone (1770 s). The build took 214 s, the tests
+gave 823 passed and 4 failed, the four listed misses, the tester at
+slow_cold took 573.3 s of CPU time and the macro bench 223.6 s (typ),
+259.3 s (slow_cold), 234.1 s (slow_hot) and 256.3 s (fast_cold). Revision
+6ab7acb took 1704 s with the tester at slow_cold at 528.5 s, and revision 37e654b
 took 1811 s with the tester at slow_cold at 569.6 s. The nine
-tester runs still take most of it. The tests now also draw the six inductor
-cells with the kit's DRC and run one coarse Palace solve, but they run beside
-the sign-off and end before it. On the same kind of machine revision fd7530b
+tester runs still take most of it. The tests now also draw the seven inductor
+cells with the kit's DRC, draw and check the floor plan and run three coarse
+Palace solves, but they run beside the sign-off and end before it. On the same kind of machine revision fd7530b
 took 1879 s with the tester at slow_cold at 587.8 s, and the machine that ran
 revision 7affb71's CI in 848 s was about twice as fast (the same tester of
 revision 7affb71 took 1003.2 and 1137.4 s here against 463.0 s there), so
