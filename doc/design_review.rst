@@ -817,8 +817,8 @@ the recorded solves.
        operating points.
      - medium
      - The new tests run one frequency on one coarse mesh and state their
-       CPU: the known-answer turn and its patched copy take about 53 and
-       39 s of CPU side by side, and the floor plan's own steps about 15 s.
+       CPU: the known-answer turn and its patched copy take about 48 and
+       32 s of CPU side by side (the CI run of 16a14f2), and the floor plan's own steps about 15 s.
        The macro bench is to start every code's operating point from one
        converged point of the controller.
      - The CPU figures that CI prints, and the README's CI record. The macro

@@ -532,7 +532,7 @@ few percent, so the band is -15 % to +5 %. The solve lands at 287.2 pH,
 tests/faults/closed_window.patch, a deliberate test bug that closes the
 window again, lands at 195.9 pH, 38.4 % under, and the test shows it failing,
 as it shows the read-back finding PEC inside that copy's marker. The two
-solves run side by side and take about 53 and 39 s of CPU. The tests also
+solves run side by side and take about 48 and 32 s of CPU (the CI run of 16a14f2). The tests also
 hold the four-port arithmetic of a group (two coupled coils give back their
 k and its sign), one coarse solve of L2 at 40 GHz against its record (about
 3,600 tetrahedra, 21 s of CPU), the stack and the mirror arithmetic.
