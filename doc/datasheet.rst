@@ -698,7 +698,9 @@ cannot follow past. The bench model (circuits/inductor_parts.spice) takes
 the series R that makes its own Q at 40 GHz, second pin grounded, exactly
 15; the own-loss model (circuits/inductor_parts_own.spice) takes the
 solve's series resistance and a resistor under each pin capacitor for the
-substrate, and is used by `make inductor-parts` alone.
+substrate, and is used by `make inductor-parts` alone. The table's figures
+are those that `make inductor-models` writes into the two files' headers from
+the recorded solves.
 
 .. list-table::
    :header-rows: 1

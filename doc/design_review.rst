@@ -723,7 +723,7 @@ the recorded solves.
      - The mesh script gave every face at the Metal1 plane's height the PEC
        role before it asked whether the face lay in the window under the IND
        marker, so every part was solved 9.7 um over a solid plane that no
-       chip draws. Ld2 read 200 pH at 1 GHz against about 315 pH for the
+       chip draws. Ld2 read 200 pH at 1 GHz against about 318 pH for the
        closed-form loop of its area, with 26.7 fF a pin.
      - high
      - A face at the plane's height stays open where it lies inside a

@@ -730,7 +730,7 @@ single turn of 150 um outside at 1 GHz lands 9.6 % under the closed form on a
 coarse mesh, and a copy patched to close the window again lands 38.4 % under
 and fails the test. A read-back of each solve's mesh fails where a PEC
 triangle lies inside the marker. Every part was solved again and redrawn to
-its value.
+its value, except Lsh, which stays 9 % short (see below).
 
 The window read-back flagged the substrate contact
 --------------------------------------------------
@@ -767,3 +767,13 @@ least-squares fit traded the pin capacitance away for the high points and
 gave 31 fF a pin against the solve's 17.7 fF at 40 GHz. Each fit now stops
 below the part's self-resonance (Lb to 70 GHz, Ld2 to 90, Lsh to 40), and its
 worst error is still stated over the whole band.
+
+CI failed on a part table left behind its reader
+------------------------------------------------
+The last CI run on record before this fix stopped in `make inductor-cells` with
+"layout/inductor_parts.txt line 3: expected 11 columns, found 9": the
+drawing script had been committed with the table's new kind and lead
+columns, but the table itself was still the old one. The table with the
+redrawn parts is committed now. Every reader of it in Tcl goes through one
+reader in lib/bitra/inductor.tcl, and layout/inductors.py holds the same
+column count.

@@ -9,6 +9,7 @@ namespace eval floorplan {
     package require json
     package require bitra::routes 1.0
     package require bitra::bench 1.0
+    package require bitra::inductor 1.0
 
     # Marker clearance in um of vss plane that each pair's coupling needs
     # (design review, findings 55 and 57); every other pair needs the default
@@ -23,9 +24,6 @@ namespace eval floorplan {
 
     variable path_limit_ph 40.0
     variable area_limit_um2 400000.0
-
-    # The filter's code-0 path, as bitra::bench::route_log sums it
-    variable path_nets {c2 p1 p2 b}
 
     variable tolerance 0.005
     variable pi [expr {acos(-1.0)}]
@@ -173,33 +171,8 @@ proc floorplan::Box {where box} {
 
 # Part table
 proc floorplan::read_table {path} {
-    set table [dict create]
-    set number 0
-    foreach line [split [Read $path] \n] {
-        incr number
-        set words [lindex [split $line #] 0]
-        if {[string trim $words] eq ""} {
-            continue
-        }
-        if {[llength $words] != 11} {
-            Fail "$path line $number: expected 11 columns, found [llength $words]"
-        }
-        lassign $words name instance first second target kind w s d turns lead
-        if {$kind ni {pcell strip}} {
-            Fail "$path line $number: kind $kind is neither pcell nor strip"
-        }
-        set names {w d lead}
-        set sizes [list $w $d $lead]
-        if {$kind eq "pcell"} {
-            lappend names s turns
-            lappend sizes $s $turns
-        }
-        Numbers "$path line $number" $names $sizes
-        dict set table $name [dict create kind $kind nodes [list $first $second] w $w s $s d $d \
-            turns $turns lead $lead line $number]
-    }
-    if {[dict size $table] == 0} {
-        Fail "$path lists no part"
+    if {[catch {bitra::inductor::read_table $path} table]} {
+        Fail $table
     }
     return $table
 }
@@ -946,18 +919,14 @@ proc floorplan::check_routes {segments plan} {
 # The core table's code-0 path as the benches log it, plus the planned
 # routes of the path's nets
 proc floorplan::check_path {segments route_table} {
-    variable path_nets
     variable path_limit_ph
     if {[catch {bitra::routes::segments [bitra::routes::read_table $route_table]} core]} {
         Fail $core
     }
-    set bitra::bench::routes $core
-    set summary [lindex [bitra::bench::route_log] end]
-    if {![regexp {route sum on the filter's path at code 0.*: L ([0-9.]+) pH} $summary -> core_ph]} {
-        Fail "the benches' route log holds no path sum: $summary"
-    }
+    set core_ph [format %.2f [expr {[lindex [bitra::bench::path_sum $core] 0] * 1e12}]]
     set lines [list "core route table [shown $route_table]: $core_ph pH"]
     set total $core_ph
+    set path_nets [dict keys $bitra::bench::filter_path]
     foreach segment $segments {
         if {[dict get $segment net] in $path_nets} {
             set added [expr {[dict get $segment l] * 1e12}]
@@ -1107,7 +1076,11 @@ proc floorplan::record {result plan_path} {
         lassign $pair a b m k
         lappend lines [format "  %-4s %-4s M %8.3f pH  k %+.5f" $a $b $m $k]
     }
-    lappend lines "  le is a strip over the plane and has no loop of its own"
+    foreach name [lsort [dict keys $placed]] {
+        if {[dict get $placed $name kind] eq "strip"} {
+            lappend lines "  $name is a strip over the plane and has no loop of its own"
+        }
+    }
     lappend lines ""
     lappend lines "$passed of [llength [dict get $result checks]] checks pass"
     join $lines \n

@@ -14,8 +14,10 @@ import gmsh
 
 EPSILON = 1e-4
 
-# Each port's field points from its pin across the gap to its grounded bar
-SIDES = {"bottom": "-Y", "top": "+Y", "right": "+X", "left": "-X"}
+# Each port's field points from its pin across the gap to its grounded bar:
+# the side's outward vector, and Palace's name of that direction
+SIDES = {"bottom": (0, -1), "top": (0, 1), "right": (1, 0), "left": (-1, 0)}
+DIRECTIONS = {"bottom": "-Y", "top": "+Y", "right": "+X", "left": "-X"}
 
 
 def parse_args(argv):
@@ -145,7 +147,7 @@ def build(args, part, stack, mesh_path):
             bars.append((left - gap - 4.0, bottom - 4.0, left - gap, top + 4.0))
         else:
             sys.exit(f"inductor_em: pin side {side} is none of bottom, top, left and right")
-        directions.append(SIDES[side])
+        directions.append(DIRECTIONS[side])
     if args.half:
         bars = [(0.0, bottom, right, top) for _, bottom, right, top in bars]
     xs = [x for outline in outlines for x, _ in outline] + [x for bar in bars for x in (bar[0], bar[2])]
@@ -530,16 +532,20 @@ def scattering_of(admittance):
     return product(identity_plus(scaled, -1.0), invert(identity_plus(scaled, 1.0)))
 
 
+def impedance_of(scattering):
+    return invert(admittance_of(scattering))
+
+
 def member_ports(matrix, ports):
     """A member's own two-port with every other pin of the group left open."""
-    impedance = invert(admittance_of(matrix))
+    impedance = impedance_of(matrix)
     own = [[impedance[row][column] for column in ports] for row in ports]
     return scattering_of(invert(own))
 
 
 def coupling(matrix, first, second):
     """k of two members from their loop impedances, pins in the order of each member."""
-    impedance = invert(admittance_of(matrix))
+    impedance = impedance_of(matrix)
 
     def loop(a, b):
         return impedance[a[0]][b[0]] - impedance[a[0]][b[1]] - impedance[a[1]][b[0]] + impedance[a[1]][b[1]]
@@ -557,9 +563,10 @@ def rotate(point, degrees):
 def compose(name, members):
     """One part file of several parts, each turned and moved to its place."""
     group = {"name": name, "cell": name, "pins": [], "shapes": {}, "members": []}
-    vectors = {"bottom": (0, -1), "top": (0, 1), "right": (1, 0), "left": (-1, 0)}
     for member_name, path, x, y, degrees in members:
         part = read_json(path, "part")
+        if member_name != part["name"]:
+            sys.exit(f"inductor_em: {path} holds part {part['name']}, not {member_name}")
         if degrees not in (0, 90, 180, 270):
             sys.exit(f"inductor_em: {member_name} is turned by {degrees} degrees, not a multiple of 90")
 
@@ -572,14 +579,12 @@ def compose(name, members):
         for pin in part["pins"]:
             left, bottom, right, top = pin["box"]
             corners = [place((left, bottom)), place((right, top))]
-            side = rotate(vectors[pin.get("side", "bottom")], degrees)
+            side = rotate(SIDES[pin.get("side", "bottom")], degrees)
             group["pins"].append(dict(pin, box=[min(c[0] for c in corners), min(c[1] for c in corners),
                                                 max(c[0] for c in corners), max(c[1] for c in corners)],
-                                      side=next(key for key, value in vectors.items() if value == side)))
+                                      side=next(key for key, value in SIDES.items() if value == side)))
         group["members"].append({key: part.get(key, 0) for key in ("name", "cell", "w", "s", "d", "turns", "lead")}
                                 | {"pins": [first, first + 1], "place": [x, y, degrees]})
-        if member_name != part["name"]:
-            sys.exit(f"inductor_em: {path} holds part {part['name']}, not {member_name}")
     return group
 
 
@@ -665,11 +670,11 @@ def main(argv):
 def write_touchstone(path, header, data, count):
     """Touchstone 1.1: a two-port on one line a frequency, larger ones a matrix row a line."""
     lines = header + ["# GHz S RI R 50"]
+    if count == 2:
+        keys = [[(1, 1), (2, 1), (1, 2), (2, 2)]]
+    else:
+        keys = [[(row, column) for column in range(1, count + 1)] for row in range(1, count + 1)]
     for freq, matrix in data:
-        if count == 2:
-            keys = [[(1, 1), (2, 1), (1, 2), (2, 2)]]
-        else:
-            keys = [[(row, column) for column in range(1, count + 1)] for row in range(1, count + 1)]
         for index, row in enumerate(keys):
             values = " ".join(f"{matrix[key].real:.8e} {matrix[key].imag:.8e}" for key in row)
             lines.append((f"{freq:g} " if index == 0 else "  ") + values)
@@ -681,9 +686,10 @@ def write_members(args, part, data, source, common):
     """Each member's own two-port, written beside the group's file."""
     count = len(part["pins"])
     members = part["members"]
+    fulls = [(freq, [[matrix[(row + 1, column + 1)] for column in range(count)] for row in range(count)])
+             for freq, matrix in data]
     couplings = {}
-    for freq, matrix in data:
-        full = [[matrix[(row + 1, column + 1)] for column in range(count)] for row in range(count)]
+    for freq, full in fulls:
         for index, first in enumerate(members):
             for second in members[index + 1:]:
                 couplings.setdefault((first["name"], second["name"]), []).append(
@@ -696,8 +702,7 @@ def write_members(args, part, data, source, common):
     for member in members:
         others = [other["name"] for other in members if other is not member]
         reduced = []
-        for freq, matrix in data:
-            full = [[matrix[(row + 1, column + 1)] for column in range(count)] for row in range(count)]
+        for freq, full in fulls:
             two = member_ports(full, member["pins"])
             reduced.append((freq, {(row + 1, column + 1): two[row][column] for row in range(2) for column in range(2)}))
         pins = [part["pins"][index] for index in member["pins"]]

@@ -29,30 +29,10 @@ proc inductor_em::Fail {message} {
     return -code error -errorcode {BITRA INDUCTOR_EM} "inductor_em: $message"
 }
 
-# Part table as a dict of name to {target kind w s d turns lead}, in its order
+# Part table as a dict of name to its row, in its order
 proc inductor_em::Table {path} {
-    if {![file readable $path]} {
-        Fail "$path is not readable"
-    }
-    set channel [open $path r]
-    set table [dict create]
-    set number 0
-    while {[gets $channel line] >= 0} {
-        incr number
-        set words [lindex [split $line #] 0]
-        if {![llength $words]} {
-            continue
-        }
-        if {[llength $words] != 11} {
-            close $channel
-            Fail "$path line $number: expected 11 columns, found [llength $words]"
-        }
-        lassign $words name instance first second target kind w s d turns lead
-        dict set table $name [dict create target $target kind $kind w $w s $s d $d turns $turns lead $lead]
-    }
-    close $channel
-    if {![dict size $table]} {
-        Fail "$path lists no part"
+    if {[catch {bitra::inductor::read_table $path} table]} {
+        Fail $table
     }
     return $table
 }
@@ -194,6 +174,13 @@ proc inductor_em::strip_part {name width length} {
         -$half [expr {$length - 1}] $half [expr {$length + 1}]]
     format {{"name": "%s", "cell": "%s", "w": %g, "s": 0, "d": 0, "turns": 0, "pins": [%s, %s], "shapes": {"topmetal2": [%s]}}} \
         $name $name $width $first $second $outline
+}
+
+proc inductor_em::Read {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 proc inductor_em::Write {path text} {
@@ -379,9 +366,7 @@ proc inductor_em::recorded {record name} {
 }
 
 proc inductor_em::recorded_line {path name} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [Read $path]
     if {![regexp {! mesh (\d+) tetrahedra} $text -> tetrahedra]
             || ![regexp {! cpu ([0-9.]+) s palace, [0-9.]+ s mesh, peak (\d+) MB} $text -> cpu memory]} {
         Fail "$path has no mesh or cpu line"
@@ -426,9 +411,7 @@ proc inductor_em::merge {target paths} {
         if {![file readable $path]} {
             Fail "$path is missing, so the split solve cannot be merged"
         }
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
+        set text [Read $path]
         if {![regexp {! cpu ([0-9.]+) s palace, ([0-9.]+) s mesh, peak (\d+) MB} $text -> seconds meshing memory]} {
             Fail "$path has no cpu line"
         }
@@ -460,17 +443,11 @@ proc inductor_em::merge {target paths} {
 # Where a solve's header names another drawing than the table's row, the
 # difference as text, else ""
 proc inductor_em::Stale {path row} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [Read $path]
     if {![regexp -line {^! part \S+ cell \S+ w (\S+) s (\S+) d (\S+) turns (\S+)} $text -> w s d turns]} {
         return "$path names no drawing"
     }
-    set want [dict create w [dict get $row w] s [dict get $row s] d [dict get $row d] turns [dict get $row turns]]
-    if {[dict get $row kind] eq "strip"} {
-        dict set want s 0
-        dict set want turns 0
-    }
+    set want [dict filter $row key w s d turns]
     foreach key {w s d turns} {
         if {abs([set $key] - [dict get $want $key]) > 1e-6} {
             return "the solve has $key [set $key], the table [dict get $want $key]"
@@ -492,12 +469,11 @@ proc inductor_em::summary {names results record} {
     foreach result $results {
         lassign $result name status line
         set row [dict get $table $name]
-        dict with row {
-            if {$kind eq "strip"} {
-                set drawn [format "strip w %g, %g um" $w $d]
-            } else {
-                set drawn [format "%g/%g/%g/%d%s" $w $s $d $turns [expr {$lead > 0 ? ", lead $lead" : ""}]]
-            }
+        lassign [lmap key {kind w s d turns lead} {dict get $row $key}] kind w s d turns lead
+        if {$kind eq "strip"} {
+            set drawn [format "strip w %g, %g um" $w $d]
+        } else {
+            set drawn [format "%g/%g/%g/%d%s" $w $s $d $turns [expr {$lead > 0 ? ", lead $lead" : ""}]]
         }
         if {$status ne "ok"} {
             lappend lines [format "%-4s %-22s %6s  failed: %s" $name $drawn [dict get $row target] $line]
@@ -534,20 +510,12 @@ proc inductor_em::summary {names results record} {
         set notes {}
         foreach name [dict get $fields members] {
             set path [file join $group_record $group $name.s2p]
-            if {![file readable $path] || ![file readable [file join $record $name.s2p]]} {
+            if {![file readable $path]} {
                 continue
             }
-            set channel [open $path r]
-            set text [read $channel]
-            close $channel
-            set notes [lsearch -all -inline [split $text \n] "! k of *"]
+            set notes [lsearch -all -inline [split [Read $path] \n] "! k of *"]
             set together [bitra::inductor::read_solve $path]
-            set alone [bitra::inductor::read_solve [file join $record $name.s2p]]
-            set figures {}
-            foreach solve [list $together $alone] {
-                lappend figures [bitra::inductor::solve_figures [dict get $solve freqs] [bitra::inductor::admittances $solve]]
-            }
-            lassign $figures with without
+            set with [bitra::inductor::solve_figures [dict get $together freqs] [bitra::inductor::admittances $together]]
             lappend lines [format "%s in group %s (%s): L_eff %.2f pH, Q %.1f, Cp %.2f fF, Cn %.2f fF at 40 GHz" \
                 $name $group [dict get $fields options] [expr {[dict get $with l_eff] * 1e12}] [dict get $with q] \
                 [expr {[dict get $with cp] * 1e15}] [expr {[dict get $with cn] * 1e15}]]
@@ -691,6 +659,7 @@ proc inductor_em::main {arguments} {
 
     # Merged, read back, and each group's members reported with it
     set results {}
+    set failed_groups {}
     foreach solve $solves {
         dict with solve {
             lassign [dict get $outcome $name] status line
@@ -727,9 +696,7 @@ proc inductor_em::main {arguments} {
     }
     Write $summary [summary $names $results $record]\n
     set failed [lmap result $results {if {[lindex $result 1] eq "ok"} continue; lindex $result 0}]
-    if {[info exists failed_groups]} {
-        lappend failed {*}$failed_groups
-    }
+    lappend failed {*}$failed_groups
     if {[llength $failed]} {
         puts "inductor_em: [llength $failed] of [llength $results] solves failed: [join $failed {, }]"
         return 1

@@ -69,20 +69,17 @@ proc models::parts {folder} {
             Fail "$name: $message"
         }
 
-        # A part whose series branch turns capacitive below its self-resonance
-        # is past what one pi can hold, so it gets no model and stays lumped
-        set turn [SeriesTurn $freqs $ys [dict get $figures srf]]
-        if {$turn ne ""} {
-            set reason [format "its series branch turns capacitive at %g GHz, below its self-resonance, so no pi holds it" \
-                [expr {$turn / 1e9}]]
+        # A part whose series branch turns capacitive below its
+        # self-resonance gets no model and stays lumped
+        try {
+            set fit [bitra::inductor::band_fit $freqs $ys]
+            set fit_worst [bitra::inductor::worst [bitra::inductor::fit_errors $freqs $ys $fit]]
+        } trap {BITRA INDUCTOR SERIES_TURN} message {
+            set reason [regsub {^inductor: } $message ""]
             dict set parts $name [dict create path $path figures $figures \
                 bench [dict create reason $reason] own [dict create reason $reason]]
             continue
-        }
-        if {[catch {
-            set fit [bitra::inductor::band_fit $freqs $ys]
-            set fit_worst [bitra::inductor::worst [bitra::inductor::fit_errors $freqs $ys $fit]]
-        } message]} {
+        } on error message {
             Fail "$name: $message"
         }
         dict set figures cx [dict get $fit cx]
@@ -104,21 +101,6 @@ proc models::parts {folder} {
         dict set parts $name $part
     }
     return $parts
-}
-
-# Lowest solve point of the fit's band, below the self-resonance, where
-# L_eff is not above zero, or ""
-proc models::SeriesTurn {freqs ys srf} {
-    lassign $bitra::inductor::fit_band_hz low high
-    foreach hertz $freqs y $ys {
-        if {$hertz < $low * (1 - 1e-9) || $hertz > $high * (1 + 1e-9) || ($srf ne "" && $hertz >= $srf)} {
-            continue
-        }
-        if {[dict get [bitra::inductor::point $hertz $y] l_eff] <= 0} {
-            return $hertz
-        }
-    }
-    return ""
 }
 
 # Messages for stderr: parts below the specification's Q and parts with no model
@@ -147,24 +129,27 @@ proc models::Percent {worst} {
     format "%.2f %% at %g GHz" [expr {$error * 100}] [expr {$hertz / 1e9}]
 }
 
+# The fit's lines of a part's comment
+proc models::FitLines {fit worst} {
+    set lines [list [format "* fit over %d points from %g to %g GHz: L %.2f pH, Cp %.2f fF, Cn %.2f fF, Cx %.2f fF, worst error from 1 to 110 GHz %s" \
+        [dict get $fit points] [expr {[dict get $fit low] / 1e9}] [expr {[dict get $fit high] / 1e9}] \
+        [expr {[dict get $fit l] * 1e12}] [expr {[dict get $fit cp] * 1e15}] [expr {[dict get $fit cn] * 1e15}] \
+        [expr {[dict get $fit cx] * 1e15}] [Percent $worst]]]
+    if {[dict get $fit cx_fit] < 0} {
+        lappend lines [format "* the fit gave Cx %.2f fF, the track's own spread capacitance, so no C is placed across the pins" \
+            [expr {[dict get $fit cx_fit] * 1e15}]]
+    }
+    return $lines
+}
+
 proc models::Comment {name part kind} {
     set figures [dict get $part figures]
     set entry [dict get $part $kind]
     set lines [list [format "* %s (%s): the solve's L_eff %.2f pH, Q %.2f, Cp %.2f fF and Cn %.2f fF at 40 GHz, self-resonance %s" \
         $name [Shown [dict get $part path]] [expr {[dict get $figures l_eff] * 1e12}] [dict get $figures q] \
         [expr {[dict get $figures cp] * 1e15}] [expr {[dict get $figures cn] * 1e15}] [bitra::inductor::srf_text $figures]]]
-    if {![dict exists $part fit]} {
-        lappend lines "* no model: [dict get $entry reason]. The part keeps its lumped bitra_ind."
-        return [join $lines \n]
-    }
-    set fit [dict get $part fit]
-    lappend lines [format "* fit over %d points from %g to %g GHz: L %.2f pH, Cp %.2f fF, Cn %.2f fF, Cx %.2f fF, worst error from 1 to 110 GHz %s" \
-        [dict get $fit points] [expr {[dict get $fit low] / 1e9}] [expr {[dict get $fit high] / 1e9}] \
-        [expr {[dict get $fit l] * 1e12}] [expr {[dict get $fit cp] * 1e15}] [expr {[dict get $fit cn] * 1e15}] \
-        [expr {[dict get $fit cx] * 1e15}] [Percent [dict get $part fit_worst]]]
-    if {[dict get $fit cx_fit] < 0} {
-        lappend lines [format "* the fit gave Cx %.2f fF, the track's own spread capacitance, so no C is placed across the pins" \
-            [expr {[dict get $fit cx_fit] * 1e15}]]
+    if {[dict exists $part fit]} {
+        lappend lines {*}[FitLines [dict get $part fit] [dict get $part fit_worst]]
     }
     if {[dict exists $entry reason]} {
         lappend lines "* no model: [dict get $entry reason]. The part keeps its lumped bitra_ind."

@@ -25,13 +25,12 @@ namespace eval ::bitra_inductor_test {
 
     proc figures_of {path} {
         set solve [bitra::inductor::read_solve $path]
-        bitra::inductor::figures [dict get $solve freqs] [bitra::inductor::admittances $solve]
+        bitra::inductor::solve_figures [dict get $solve freqs] [bitra::inductor::admittances $solve]
     }
 
     proc shown {figures} {
-        list [format %.2f [expr {[dict get $figures l_eff] * 1e12}]] [format %.1f [expr {[dict get $figures l] * 1e12}]] \
-            [format %.3f [expr {[dict get $figures cp] * 1e15}]] [format %.3f [expr {[dict get $figures cn] * 1e15}]] \
-            [format %.3f [expr {[dict get $figures cx] * 1e15}]]
+        list [format %.2f [expr {[dict get $figures l_eff] * 1e12}]] \
+            [format %.3f [expr {[dict get $figures cp] * 1e15}]] [format %.3f [expr {[dict get $figures cn] * 1e15}]]
     }
 
     # A solve's frequencies and admittances
@@ -82,6 +81,36 @@ namespace eval ::bitra_inductor_test {
         list $s11 $s21 $s21 $s11
     }
 
+    # Part table
+    proc table_of {text} {
+        variable scratch
+        file mkdir $scratch
+        set path [file join $scratch parts.txt]
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+        bitra::inductor::read_table $path
+    }
+
+    test inductor-table-1 {the part table's rows in order, a strip with no s and no turns} -body {
+        set table [table_of "# part instance nodes target kind w s d turns lead\nlb xlb in_m b1 240 pcell 8 2.1 104.5 1 45\nle xle e1 e1_dc 30 strip 8 - 58 - 0\n"]
+        list [dict keys $table] [dict get $table lb nodes] [dict get $table lb lead] [dict get $table lb line] \
+            [dict get $table le s] [dict get $table le turns] [dict get $table le d]
+    } -cleanup {
+        file delete -force $scratch
+    } -result {{lb le} {in_m b1} 45 2 0 0 58}
+
+    test inductor-table-2 {a short row, an unknown kind, a word for a number, a part twice or no part fails} -body {
+        set row "lb xlb in_m b1 240 pcell 8 2.1 104.5 1 45"
+        lmap text [list "lb xlb in_m b1 240 pcell 8 2.1 104.5 1" [string map {pcell spiral} $row] \
+                [string map {104.5 wide} $row] "$row\n$row" "# nothing\n"] {
+            catch {table_of $text} message
+            regsub {^inductor: \S+ } $message ""
+        }
+    } -cleanup {
+        file delete -force $scratch
+    } -result {{line 1: expected 11 columns, found 10} {line 1: kind spiral is neither pcell nor strip} {line 1: d "wide" is not a number} {line 2: part lb listed twice} {lists no part}}
+
     # Reading
 
     test inductor-read-1 {a solve's frequencies in Hz and its four S values a point} -body {
@@ -129,33 +158,25 @@ namespace eval ::bitra_inductor_test {
 
     # Figures of known networks
 
-    test inductor-figure-1 {L, Cx and the pin capacitances of a known part} -body {
+    test inductor-figure-1 {L_eff and the pin capacitances of a known part at 40 GHz} -body {
         # L_eff = Im(1 / (1/(R + jwL) + jwCx)) / w and Cp = C / (1 + (w Rsub C)^2) at 40 GHz
         shown [figures_of [case part.s2p]]
-    } -result {241.82 240.0 4.922 3.960 0.500}
+    } -result {241.82 4.922 3.960}
 
-    test inductor-figure-2 {the part turned round swaps Cp and Cn and keeps L} -body {
+    test inductor-figure-2 {the part turned round swaps Cp and Cn and keeps L_eff} -body {
         shown [figures_of [case swapped.s2p]]
-    } -result {241.82 240.0 3.960 4.922 0.500}
+    } -result {241.82 3.960 4.922}
 
     test inductor-figure-3 {a bare R and L has its own Q and no self-resonance in the sweep} -body {
         set figures [figures_of [case bare.s2p]]
-        list [format %.3f [dict get $figures q]] [bitra::inductor::srf_text $figures] [format %.3f [expr {[dict get $figures cx] * 1e15}]]
-    } -result {12.000 {above 300 GHz} 0.000}
+        list [format %.3f [dict get $figures q]] [bitra::inductor::srf_text $figures]
+    } -result {12.000 {above 300 GHz}}
 
     test inductor-figure-4 {the self-resonance with port 2 grounded is 1 / (2 pi sqrt(L (Cp + Cx)))} -body {
         set figures [figures_of [case resonant.s2p]]
         set expected [expr {1.0 / (2 * $bitra::inductor::pi * sqrt(240e-12 * 22e-15))}]
         list [format %.1f [expr {$expected / 1e9}]] [expr {abs([dict get $figures srf] / $expected - 1) < 0.005}]
     } -result {69.3 1}
-
-    test inductor-figure-5 {a Cx clearly below zero fails rather than reading as zero} -body {
-        figures_of [case cx_negative.s2p]
-    } -returnCodes error -match glob -result {*the fitted Cx is -3.00* fF, below zero by more than *}
-
-    test inductor-figure-6 {two points from 10 to 60 GHz are too few for the fit} -body {
-        figures_of [case few.s2p]
-    } -returnCodes error -match glob -result {*2 points from 10.0 to 60.0 GHz, and the fit of Cx needs 3}
 
     test inductor-figure-7 {a sweep that misses 40 GHz fails} -body {
         figures_of [case narrow.s2p]
@@ -173,9 +194,7 @@ namespace eval ::bitra_inductor_test {
     } -result {{239.99 5.000 4.000 0.500 20 1.0 110.0} {239.99 4.000 5.000 0.500 20 1.0 110.0}}
 
     test inductor-fit-7 {a part resonant inside the band is fitted below its self-resonance, and its error still runs to 110 GHz} -body {
-        set solve [bitra::inductor::read_solve [case resonant.s2p]]
-        set freqs [dict get $solve freqs]
-        set ys [bitra::inductor::admittances $solve]
+        lassign [loaded [case resonant.s2p]] freqs ys
         set fit [bitra::inductor::band_fit $freqs $ys]
         set errors [bitra::inductor::fit_errors $freqs $ys $fit]
         list [dict get $fit points] [expr {[dict get $fit high] / 1e9}] [format %.2f [expr {[dict get $fit l] * 1e12}]] \
@@ -187,6 +206,10 @@ namespace eval ::bitra_inductor_test {
         set fit [fit_of [case cx_negative.s2p]]
         list [format %.2f [expr {[dict get $fit cx_fit] * 1e15}]] [dict get $fit cx] [expr {[dict get $fit l] < 240e-12}]
     } -result {-3.00 0.0 1}
+
+    test inductor-fit-8 {two points below the self-resonance are too few for the fit} -body {
+        fit_of [case few_below.s2p]
+    } -returnCodes error -result {inductor: 2 solve points in the fit's band below the self-resonance, and the fit needs 3}
 
     test inductor-fit-3 {a solve that does not cover 1 to 110 GHz fails} -body {
         lmap name {narrow short_band} {

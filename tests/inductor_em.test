@@ -161,7 +161,7 @@ print(symmetric(even), symmetric(odd), symmetric(across))
 
     proc known_error {name} {
         set stack [json::json2dict [inductor_em::stack_json]]
-        set part [json::json2dict [read [set channel [open [dict get [known_solves] $name part] r]]][close $channel]]
+        set part [json::json2dict [inductor_em::Read [dict get [known_solves] $name part]]]
         set closed [inductor_em::loop_inductance [dict get $part w] [dict get $part d] [dict get $stack topmetal2 thickness]]
         set solved [dict get [known_solves] $name l_eff]
         puts [format "inductor_em known answer, %s window: %.1f pH against the closed form's %.1f pH (%+.1f %%)" \
@@ -213,9 +213,7 @@ print(symmetric(even), symmetric(odd), symmetric(across))
     # The committed excerpt, edited into a scratch copy
     proc edited_log {name script} {
         variable root
-        set channel [open [file join $root tests cases inductor_em palace_converged.log] r]
-        set lines [split [read $channel] \n]
-        close $channel
+        set lines [split [inductor_em::Read [file join $root tests cases inductor_em palace_converged.log]] \n]
         set path [file join [scratch log_$name] palace.log]
         set channel [open $path w]
         puts -nonewline $channel [join [apply [list lines $script] $lines] \n]
@@ -361,7 +359,7 @@ print(group\['pins'\]\[0\]\['side'\], group\['pins'\]\[0\]\['box'\], group\['mem
         puts "inductor_em [string trim $output]"
         set coarse [inductor_em::Spot [file join $folder l2.s2p]]
         set solve [bitra::inductor::read_solve [file join $root circuits inductor_solves l2.s2p]]
-        set recorded [bitra::inductor::figures [dict get $solve freqs] [bitra::inductor::admittances $solve]]
+        set recorded [bitra::inductor::solve_figures [dict get $solve freqs] [bitra::inductor::admittances $solve]]
         set l_off [expr {[dict get $coarse l_eff] / [dict get $recorded l_eff] - 1}]
         set c_off [expr {[dict get $coarse cp] / [dict get $recorded cp] - 1}]
         puts [format "inductor_em coarse l2 at 40 GHz: L_eff %.2f pH (%+.1f %%), Cp %.2f fF (%+.1f %%)" \

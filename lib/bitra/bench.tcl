@@ -139,6 +139,10 @@ proc bitra::bench::deck_head {title} {
 
 namespace eval bitra::bench {
     variable routes {}
+
+    # The filter's path at code 0, Q2's collector to Q3's base: each net
+    # and the node that it runs to
+    variable filter_path {c2 cpf p1 cpf p2 cpf b cpf}
 }
 
 proc bitra::bench::route_table {} {
@@ -201,6 +205,23 @@ proc bitra::bench::register_keepers {netlist} {
 # Log lines of the routes: every segment, and the sums of L and R on the
 # filter's path from Q2's collector through both fixed Cp to Q3's base, the
 # path that carries nearly all of the filter's current at code 0
+# Series L (H), R at the routes' frequency and R at DC (ohm) of the
+# filter's path at code 0 through the given route segments
+proc bitra::bench::path_sum {segments} {
+    variable filter_path
+    set inductance 0.0
+    set resistance 0.0
+    set direct 0.0
+    foreach {net node} $filter_path {
+        foreach segment [bitra::routes::path $segments $net $node] {
+            set inductance [expr {$inductance + [dict get $segment l]}]
+            set resistance [expr {$resistance + [dict get $segment r]}]
+            set direct [expr {$direct + [dict get $segment r_dc]}]
+        }
+    }
+    list $inductance $resistance $direct
+}
+
 proc bitra::bench::route_log {} {
     variable routes
     set lines {}
@@ -212,16 +233,7 @@ proc bitra::bench::route_log {} {
                 $net $from $to $layer $length $width [expr {$l * 1e12}] $r $ghz $r_dc]
         }
     }
-    set inductance 0.0
-    set resistance 0.0
-    set direct 0.0
-    foreach {net node} {c2 cpf p1 cpf p2 cpf b cpf} {
-        foreach segment [bitra::routes::path $routes $net $node] {
-            set inductance [expr {$inductance + [dict get $segment l]}]
-            set resistance [expr {$resistance + [dict get $segment r]}]
-            set direct [expr {$direct + [dict get $segment r_dc]}]
-        }
-    }
+    lassign [path_sum $routes] inductance resistance direct
     lappend lines [format "# route sum on the filter's path at code 0, Q2's collector to Q3's base: L %.2f pH, R %.3f ohm at %s GHz (%.3f ohm at DC)" \
         [expr {$inductance * 1e12}] $resistance $ghz $direct]
     return $lines

@@ -2,12 +2,11 @@
 
 package require Tcl 8.6
 package require bitra::network 1.0
-package require bitra::intermod 1.0
 package require bitra::whatif 1.0
 package provide bitra::inductor 1.0
 
 namespace eval bitra::inductor {
-    namespace export read_solve admittances point figures solve_figures srf_text band_fit fit_errors model_errors worst \
+    namespace export read_table read_solve admittances point solve_figures srf_text band_fit fit_errors model_errors worst \
         bench_model own_model model_q model_text read_models model_admittances
 
     variable pi 3.14159265358979
@@ -15,21 +14,8 @@ namespace eval bitra::inductor {
     variable band_hz 40e9
     variable q_spec 15.0
 
-    # The fit of the across-pin capacitance takes the points from 10 to
-    # 60 GHz. Below 10 GHz the skin depth is over a third of the top metals'
-    # thickness and the internal inductance still falls fast, and at 60 GHz a
-    # part of a few hundred pH is still below its self-resonance.
-    variable fit_low_hz 10e9
-    variable fit_hz 60e9
+    # The band fit needs at least three points below the self-resonance
     variable fit_points 3
-
-    # A part's capacitance to the substrate is spread along its track, so its
-    # pi model's series branch falls with frequency as a line's does, which
-    # the fit reads as a Cx of about minus a sixth of Cp + Cn. A fitted Cx
-    # below zero is therefore taken as no capacitance across the pins, and
-    # only one below a quarter of Cp + Cn, below its own error and below
-    # cx_floor is an error.
-    variable cx_floor 0.05e-15
 
     # Parts in the order of circuits/bitra.spice, each with its instance
     variable parts {lb xlb lsh xlsh le xle ld1 xld1 l1 xl1 l2 xl2 ld2 xld2}
@@ -54,6 +40,53 @@ proc bitra::inductor::Number {where token} {
         Fail "$where: \"$token\" is not a number"
     }
     return $value
+}
+
+# Part table (layout/inductor_parts.txt): a dict of name to kind, instance,
+# nodes, target (pH), w, s, d, turns, lead and its line, in the table's
+# order. A strip has no s and no turns, and takes 0 for both.
+proc bitra::inductor::read_table {path} {
+    if {![file readable $path]} {
+        Fail "$path is not readable"
+    }
+    set table [dict create]
+    set number 0
+    foreach line [split [Read $path] \n] {
+        incr number
+        set words [lindex [split $line #] 0]
+        if {[string trim $words] eq ""} {
+            continue
+        }
+        set where "$path line $number"
+        if {[llength $words] != 11} {
+            Fail "$where: expected 11 columns, found [llength $words]"
+        }
+        lassign $words name instance first second target kind w s d turns lead
+        if {$kind ni {pcell strip}} {
+            Fail "$where: kind $kind is neither pcell nor strip"
+        }
+        set sizes [list target $target w $w d $d lead $lead]
+        if {$kind eq "pcell"} {
+            lappend sizes s $s turns $turns
+        } else {
+            set s 0
+            set turns 0
+        }
+        foreach {key value} $sizes {
+            if {![string is double -strict $value]} {
+                Fail "$where: $key \"$value\" is not a number"
+            }
+        }
+        if {[dict exists $table $name]} {
+            Fail "$where: part $name listed twice"
+        }
+        dict set table $name [dict create kind $kind instance $instance nodes [list $first $second] target $target \
+            w $w s $s d $d turns $turns lead $lead line $number]
+    }
+    if {![dict size $table]} {
+        Fail "$path lists no part"
+    }
+    return $table
 }
 
 # Touchstone solve
@@ -189,40 +222,6 @@ proc bitra::inductor::At {freqs values hertz} {
     }
 }
 
-# Least squares of 1/L_eff = 1/L - w^2 Cx; returns {L Cx error_of_Cx}
-proc bitra::inductor::Fit {freqs points} {
-    variable fit_low_hz
-    variable fit_hz
-    variable fit_points
-    set xs {}
-    set ys {}
-    foreach hertz $freqs point $points {
-        if {$hertz > $fit_hz * (1 + 1e-9) || $hertz < $fit_low_hz * (1 - 1e-9)} {
-            continue
-        }
-        set l_eff [dict get $point l_eff]
-        if {$l_eff <= 0} {
-            Fail "L_eff at [expr {$hertz / 1e9}] GHz is not positive"
-        }
-        lappend xs [expr {[Omega $hertz] ** 2}]
-        lappend ys [expr {1.0 / $l_eff}]
-    }
-    set n [llength $xs]
-    if {$n < $fit_points} {
-        Fail "$n points from [expr {$fit_low_hz / 1e9}] to [expr {$fit_hz / 1e9}] GHz, and the fit of Cx needs $fit_points"
-    }
-    if {[catch {bitra::intermod::fit $xs $ys} line]} {
-        Fail "the fit of Cx: $line"
-    }
-    set intercept [dict get $line offset]
-    if {$intercept <= 0} {
-        Fail "the fit gives no positive L"
-    }
-    # The worst residual at both ends of the span bounds the slope's error
-    set error [expr {2.0 * [dict get $line residual] / ([tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs])}]
-    list [expr {1.0 / $intercept}] [expr {-[dict get $line slope]}] $error
-}
-
 # Lowest rise of Im(Y11) through zero, port 2 grounded: {hertz ""} where
 # found, {"" highest_hertz} where the sweep never crosses
 proc bitra::inductor::Resonance {freqs points} {
@@ -255,23 +254,6 @@ proc bitra::inductor::solve_figures {freqs ys} {
     return $result
 }
 
-# The figures at 40 GHz with l and cx from the fit of 10 to 60 GHz (cx_fit
-# as fitted, cx as a model would take it)
-proc bitra::inductor::figures {freqs ys} {
-    variable cx_floor
-    set result [solve_figures $freqs $ys]
-    set points [lmap hertz $freqs y $ys {point $hertz $y}]
-    lassign [Fit $freqs $points] l cx error
-    set allowed [expr {max($cx_floor, $error, ([dict get $result cp] + [dict get $result cn]) / 4.0)}]
-    if {$cx < -$allowed} {
-        Fail [format "the fitted Cx is %.3f fF, below zero by more than %.3f fF" [expr {$cx * 1e15}] [expr {$allowed * 1e15}]]
-    }
-    dict set result l $l
-    dict set result cx_fit $cx
-    dict set result cx [expr {max($cx, 0.0)}]
-    return $result
-}
-
 proc bitra::inductor::srf_text {figures} {
     if {[dict get $figures srf] eq ""} {
         return [format "above %g GHz" [expr {[dict get $figures srf_above] / 1e9}]]
@@ -281,7 +263,7 @@ proc bitra::inductor::srf_text {figures} {
 
 # Fit over the band
 # L, Cp, Cn and Cx come from a weighted least-squares fit over every solve
-# point from 1 to 110 GHz, one branch of the pi at a time. Each pin is a
+# point from 1 to 110 GHz below the part's self-resonance, one branch of the pi at a time. Each pin is a
 # capacitor in series with the substrate's resistance, so its elastance 1/C
 # is fitted on -w Im(1/(Y11 + Y12)) or -w Im(1/(Y22 + Y12)), and the series
 # branch on 1/L_eff = 1/L - w^2 Cx. Each residual is weighted as the
@@ -362,9 +344,14 @@ proc bitra::inductor::band_fit {freqs ys} {
             set sum($pin) [expr {$sum($pin) + $square * [lindex $shunt 1] / ($w * $largest ** 2)}]
             set sum($pin$pin) [expr {$sum($pin$pin) + ($square / ($w * $largest)) ** 2}]
         }
+        # A series branch that turns capacitive below the self-resonance is
+        # past what one pi can hold; its own error code lets a caller keep
+        # the part lumped rather than stop
         set l_eff [dict get [point $hertz $y] l_eff]
         if {$l_eff <= 0} {
-            Fail "L_eff at [expr {$hertz / 1e9}] GHz is not positive"
+            return -code error -errorcode {BITRA INDUCTOR SERIES_TURN} [format \
+                "inductor: its series branch turns capacitive at %g GHz, below its self-resonance, so no pi holds it" \
+                [expr {$hertz / 1e9}]]
         }
         set x [expr {$w * $w / $reference}]
         set weight [expr {1.0 / ($w * $largest) ** 2}]

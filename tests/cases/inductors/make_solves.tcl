@@ -140,7 +140,8 @@ proc solves::cases {} {
         "240 pH with 22 fF at port 1, self-resonance 69.2 GHz with port 2 grounded" \
         {1 5 10 20 30 38 42 50 60 65 68 70 72 75 80 100 150 200}]
     write [file join $here cx_negative.s2p] [text [network cx -3e-15] "the part with -3 fF across its pins"]
-    write [file join $here few.s2p] [text $part "the part with two points from 10 to 60 GHz" {1 20 45 70 100 200 300}]
+    write [file join $here few_below.s2p] [text [network l 500e-12 r [loss 500e-12 12] cx 0 cp 40e-15 cn 40e-15 rsub 20.0] \
+        "500 pH with 40 fF at each pin, self-resonance 35.6 GHz, two points below it" {1 20 40 60 80 110}]
     write [file join $here narrow.s2p] [text $part "the part from 45 GHz up" {45 50 55 60 70 100}]
     write [file join $here short_band.s2p] [text $part "the part from 1 to 100 GHz" {1 10 20 30 38 42 50 60 70 80 90 100}]
     write [file join $here past_resonance.s2p] [text [network l 500e-12 r [loss 500e-12 12] cx 0 cp 40e-15 cn 40e-15 rsub 20.0] \

@@ -535,7 +535,7 @@ as it shows the read-back finding PEC inside that copy's marker. The two
 solves run side by side and take about 48 and 32 s of CPU (the CI run of 16a14f2). The tests also
 hold the four-port arithmetic of a group (two coupled coils give back their
 k and its sign), one coarse solve of L2 at 40 GHz against its record (about
-3,600 tetrahedra, 21 s of CPU), the stack and the mirror arithmetic.
+3,400 tetrahedra, 16 s of CPU in the CI run of 16a14f2), the stack and the mirror arithmetic.
 
 `make inductor-em-check` checks the setup further and records
 doc/inductor_em_check.txt: a straight TopMetal2 strip over the plane against
@@ -578,9 +578,12 @@ part's figures at 40 GHz: Cp = Im(Y11 + Y12)/w and Cn = Im(Y22 + Y12)/w,
 L_eff = Im(-1/Y12)/w, and Q from 1/Y11 with port 2 grounded. The
 self-resonance is where Im(Y11) first rises through zero.
 
-Each model is a pi of the solve fitted over every point from 1 to 110 GHz,
-the band of the K row: L, each pin's capacitance to vss and a capacitance
-across the pins only where the fit gives a positive one. The bench model
+Each model is a pi of the solve fitted over its points from 1 to 110 GHz,
+the band of the K row, that lie below the part's self-resonance, which a pi
+cannot follow past: L, each pin's capacitance to vss and a capacitance
+across the pins only where the fit gives a positive one. A part whose series
+branch turns capacitive below its self-resonance gets no model and stays
+lumped. The bench model
 (circuits/inductor_parts.spice) then takes the series R that makes its own
 Q at 40 GHz, second pin grounded, exactly the specification's 15, which is
 less than w L / 15 where the pin capacitance lifts the apparent L. The
