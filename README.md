@@ -236,13 +236,14 @@ The whole check, as CI runs it, is `bash .ci/run`. It builds everything
 (the controller's flow first, then the core, the bias and the macro), then
 runs the tests and all four sign-off configurations side by side, and prints
 the build's time, the tester's CPU at slow_cold and the macro bench's CPU at
-each corner. On a clean clone of revision 16a14f2 with 8 cores and an
-empty HOME it took 1897 s, about 32 minutes, beside a run of the README's
-two commands in another clone (1770 s). The build took 214 s, the tests
-gave 823 passed and 4 failed, the four listed misses, the tester at
-slow_cold took 573.3 s of CPU time and the macro bench 223.6 s (typ),
-259.3 s (slow_cold), 234.1 s (slow_hot) and 256.3 s (fast_cold). Revision
-6ab7acb took 1704 s with the tester at slow_cold at 528.5 s, and revision 37e654b
+each corner. On a clean clone of revision db74250 with 8 cores and an
+empty HOME it took 1715 s, about 29 minutes, beside a run of the README's
+two commands in another clone (1621 s). The build took 244 s, the tests
+gave 824 passed and 4 failed, the four listed misses, the tester at
+slow_cold took 542.4 s of CPU time and the macro bench 207.4 s (typ),
+247.1 s (slow_cold), 221.5 s (slow_hot) and 242.3 s (fast_cold). Revision
+16a14f2 took 1897 s with the tester at slow_cold at 573.3 s, revision
+6ab7acb 1704 s with it at 528.5 s, and revision 37e654b
 took 1811 s with the tester at slow_cold at 569.6 s. The nine
 tester runs still take most of it. The tests now also draw the seven inductor
 cells with the kit's DRC, draw and check the floor plan and run three coarse
