@@ -7,9 +7,9 @@
 vdigital vdig 0 {vdig}
 xdut rf_in rf_out iref det_p det_n in_m b1 e1 e1_dc c2 vtank1 p1 p2 m1 m2 c4 vtank2 vb1
 + clk rst_n test_mode cfg_en cfg_data cfg_out vdd vdig 0 bitra_macro
-xinput in_m b1 e1 e1_dc c2 vb1 vtank1 bitra_stage1_inductors
-xresonator p1 p2 m1 m2 bitra_resonator_inductors
-xoutput c4 vtank2 bitra_stage2_inductors
+xinput in_m b1 e1 e1_dc c2 vb1 vtank1 0 bitra_stage1_inductors
+xresonator p1 p2 m1 m2 0 bitra_resonator_inductors
+xoutput c4 vtank2 0 bitra_stage2_inductors
 vclock clk 0 0
 vreset rst_n 0 {vdig}
 vtest test_mode 0 {vdig*det}

@@ -107,8 +107,8 @@ lappend lines ".param code=$code det=0" \
     {*}[bitra::bench::supply] "vdigital vdig 0 {vdig}" \
     "xbias iref vb1_bias vb2_bias vcas vdet vdd 0 bitra_bias" "vshift1 vb1_bias vb1 0" "vsense2 vb2_bias vb2 0" \
     "xcore rf_in in_m b1 e1 e1_dc c2 vtank1 p1 p2 m1 m2 c4 vtank2 rf_out det_p det_n t0 t1 t2 t3 det_en vb1 vb2 vcas vdet vdd 0 bitra_core" \
-    "xinput in_m b1 e1 e1_dc c2 vb1 vtank1 bitra_stage1_inductors" \
-    "xoutput c4 vtank2 bitra_stage2_inductors" \
+    "xinput in_m b1 e1 e1_dc c2 vb1 vtank1 0 bitra_stage1_inductors" \
+    "xoutput c4 vtank2 0 bitra_stage2_inductors" \
     "xdrivers trim_d3 trim_d2 trim_d1 trim_d0 det_en_d t3 t2 t1 t0 det_en vdig 0 bitra_ctrl_io" \
     "vtrim0 trim_d0 0 {vdig*(code-2*floor(code/2))}" \
     "vtrim1 trim_d1 0 {vdig*(floor(code/2)-2*floor(code/4))}" \
@@ -121,7 +121,7 @@ lappend lines ".param code=$code det=0" \
     "vp2 p2 0 dc 0 ac {a_p2}" "vm2 m2 0 dc 0 ac {a_m2}" \
     "vc4 c4 c4_short dc 0 ac {a_c4}" "cc4 c4_short vtank2 1" \
     "vout rf_out 0 dc 0 ac {a_out}" \
-    "xresonator r_p1 0 r_m1 0 bitra_resonator_inductors" \
+    "xresonator r_p1 0 r_m1 0 0 bitra_resonator_inductors" \
     "vr1 r_p1 0 dc 0 ac 1" "vr2 r_m1 0 dc 0 ac 1"
 set circuit $lines
 lappend lines ".control" "set wr_singlescale" "set wr_vecnames"

@@ -45,14 +45,14 @@ foreach corner [dict keys $bitra::bench::corners] {
         "xbias_c iref_c vb1_c vb2_c vcas_c vdet_c vdd 0 bitra_bias" \
         "rsource_a rf_in_a 0 50" \
         "xstage1_a rf_in_a in_m_a b1_a e1_a e1_dc_a c2_a vtank1_a vb1_a vcas_a vdd 0 bitra_stage1" \
-        "xinput_a in_m_a b1_a e1_a e1_dc_a c2_a vb1_a vtank1_a bitra_stage1_inductors" \
+        "xinput_a in_m_a b1_a e1_a e1_dc_a c2_a vb1_a vtank1_a 0 bitra_stage1_inductors" \
         "iinject_a 0 c2_a dc 0 ac 1" \
         "vemf src_b 0 dc 0 ac 1" "rsource_b src_b rf_in_b 50" \
         "xstage1_b rf_in_b in_m_b b1_b e1_b e1_dc_b c2_b vtank1_b vb1_b vcas_b vdd 0 bitra_stage1" \
-        "xinput_b in_m_b b1_b e1_b e1_dc_b c2_b vb1_b vtank1_b bitra_stage1_inductors" \
+        "xinput_b in_m_b b1_b e1_b e1_dc_b c2_b vb1_b vtank1_b 0 bitra_stage1_inductors" \
         "vshort c2_b c2_ac 0" "cshort c2_ac vdd 1" \
         "xstage2_c b_c vb2_c c4_c vtank2_c rf_out_c vcas_c vdd 0 bitra_stage2" \
-        "xoutput_c c4_c vtank2_c bitra_stage2_inductors" \
+        "xoutput_c c4_c vtank2_c 0 bitra_stage2_inductors" \
         "xdetector_c rf_out_c det_en_c vdet_c det_p_c det_n_c vdd 0 bitra_detector" \
         "rload_c rf_out_c 0 50" \
         "iinject_c 0 b_c dc 0 ac 1" \
