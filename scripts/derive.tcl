@@ -8,7 +8,7 @@ namespace eval derive {
     variable pi [expr {acos(-1.0)}]
 
     variable required {
-        zero_ghz target_ghz mid_ghz c2 l_ratio c1 w0 branch_q_min rh wire_loads routes
+        zero_ghz target_ghz mid_ghz c1 w0 branch_q_min rh wire_loads routes
         inductor_q inductor_q_ghz corners unit_scales extraction_ghz min_lead_db
     }
     variable step_limit_ghz 0.5
@@ -65,7 +65,7 @@ proc derive::load_design {file} {
             }
             dict set design $name [interp eval $sandbox [list set $name]]
         }
-        foreach name {extraction_offset_ghz extraction_slope_ghz srf_shift_ghz} {
+        foreach name {extraction_offset_ghz extraction_slope_ghz srf_shift_ghz c2 l_ratio inductor_models} {
             if {[interp eval $sandbox [list info exists $name]]} {
                 dict set design $name [interp eval $sandbox [list set $name]]
             }
@@ -76,8 +76,25 @@ proc derive::load_design {file} {
         interp delete $sandbox
     }
 
+    # L1 and L2 are either the drawn parts, with C2 solved for the zero, or
+    # lumped, with C2 and their ratio given
+    if {[dict exists $design inductor_models]} {
+        foreach name {c2 l_ratio} {
+            if {[dict exists $design $name]} {
+                return -code error "design file $file: $name is set by the drawn inductors, so it must not be given with inductor_models"
+            }
+        }
+    } else {
+        foreach name {c2 l_ratio} {
+            if {![dict exists $design $name]} {
+                return -code error "design file $file: missing parameter $name"
+            }
+        }
+    }
     foreach name {zero_ghz target_ghz mid_ghz c2 l_ratio c1 branch_q_min rh inductor_q inductor_q_ghz} {
-        positive $name [dict get $design $name]
+        if {[dict exists $design $name]} {
+            positive $name [dict get $design $name]
+        }
     }
     set w0 [dict get $design w0]
     if {$w0 ne "rule"} {
@@ -137,6 +154,9 @@ proc derive::load_design {file} {
     dict set design corners $corners
     dict set design wire_loads [file join $base [dict get $design wire_loads]]
     dict set design routes [file join $base [dict get $design routes]]
+    if {[dict exists $design inductor_models]} {
+        dict set design inductor_models [file join $base [dict get $design inductor_models]]
+    }
     dict set design ports [dict get $corners typ ports_off]
     dict set design switch [dict get $corners typ switch]
     dict set design file [file normalize $file]
@@ -231,11 +251,18 @@ proc derive::base_model {design} {
         }
     }
 
-    set c2 [dict get $design c2]
-    set total [bitra::filter_forms::inductance_for_zero [expr {[dict get $design zero_ghz]*1e9}] $c2]
-    set ratio [dict get $design l_ratio]
-    set l2 [expr {$total/(1.0 + $ratio)}]
-    set l1 [expr {$total - $l2}]
+    if {[dict exists $design inductor_models]} {
+        set parts [drawn_resonator [dict get $design inductor_models]]
+        set l1 [dict get $parts l1 l]
+        set l2 [dict get $parts l2 l]
+        set c2 [bitra::filter_forms::capacitance_for_zero [expr {[dict get $design zero_ghz]*1e9}] [expr {$l1 + $l2}]]
+    } else {
+        set c2 [dict get $design c2]
+        set total [bitra::filter_forms::inductance_for_zero [expr {[dict get $design zero_ghz]*1e9}] $c2]
+        set ratio [dict get $design l_ratio]
+        set l2 [expr {$total/(1.0 + $ratio)}]
+        set l1 [expr {$total - $l2}]
+    }
 
     set model [dict create \
         ports $ports target_ghz [dict get $design target_ghz] mid_ghz [dict get $design mid_ghz] zero_ghz [dict get $design zero_ghz] \
@@ -253,6 +280,14 @@ proc derive::base_model {design} {
         srf_shift_ghz [expr {[dict exists $design srf_shift_ghz] ? [dict get $design srf_shift_ghz] : 0.0}] \
         min_lead_db [expr {[dict exists $design min_lead_db] ? [dict get $design min_lead_db] : 0.0}] \
         cpf 0.0 cu 0.0 w0_um 0.0]
+    if {[dict exists $design inductor_models]} {
+        dict set model parts $parts
+        dict set model l1 $l1
+        dict set model l2 $l2
+        dict set model r_l1 [dict get $parts l1 r]
+        dict set model r_l2 [dict get $parts l2 r]
+        return [zero_c2 $model]
+    }
     with_inductors $model $l1 $l2
 }
 
@@ -261,6 +296,56 @@ proc derive::with_inductors {model l1 l2} {
     dict set model l2 $l2
     dict set model r_l1 [bitra::filter_network::inductor_r $l1 [dict get $model q] [dict get $model q_hz]]
     dict set model r_l2 [bitra::filter_network::inductor_r $l2 [dict get $model q] [dict get $model q_hz]]
+    return $model
+}
+
+# The bench models of the drawn L1 and L2, with their pin capacitances
+proc derive::drawn_resonator {path} {
+    package require bitra::inductor 1.0
+    if {![file readable $path]} {
+        return -code error "inductor models $path are not readable"
+    }
+    set models [bitra::inductor::read_models $path]
+    set parts [dict create]
+    foreach name {l1 l2} {
+        if {![dict exists $models $name]} {
+            return -code error "inductor models $path hold no bitra_part_$name"
+        }
+        set part [dict get $models $name]
+        if {[dict get $part rp] != 0 || [dict get $part rn] != 0} {
+            return -code error "bitra_part_$name of $path carries a resistor under a pin, which the filter's network does not hold"
+        }
+        dict set parts $name $part
+    }
+    return $parts
+}
+
+# C2 that puts the resonator's zero on zero_ghz with the drawn parts' pin
+# capacitances and the wiring at m1 and m2, by bisection on log C2
+proc derive::zero_c2 {model} {
+    set target [expr {[dict get $model zero_ghz]*1e9}]
+    set guess [dict get $model c2]
+    set low [expr {$guess/3.0}]
+    set high [expr {$guess*3.0}]
+    foreach c2 [list $low $high] side {above below} {
+        dict set model c2 $c2
+        set zero [bitra::filter_network::resonator_zero $model [expr {$target/3.0}] [expr {$target*3.0}]]
+        if {($side eq "above") != ($zero > $target)} {
+            return -code error [format "no C2 from %.1f to %.1f fF puts the zero on %g GHz" \
+                [expr {$low*1e15}] [expr {$high*1e15}] [dict get $model zero_ghz]]
+        }
+    }
+    for {set i 0} {$i < 60} {incr i} {
+        set c2 [expr {sqrt($low*$high)}]
+        dict set model c2 $c2
+        set zero [bitra::filter_network::resonator_zero $model [expr {$target/3.0}] [expr {$target*3.0}]]
+        if {$zero > $target} {
+            set low $c2
+        } else {
+            set high $c2
+        }
+    }
+    dict set model c2 [expr {sqrt($low*$high)}]
     return $model
 }
 
@@ -576,7 +661,9 @@ proc derive::round_design {model best} {
     dict set model c1 [dict get $values c1]
     dict set model c2 [dict get $values c2]
     dict set model rh [dict get $values rh]
-    set model [with_inductors $model [dict get $values l1] [dict get $values l2]]
+    if {![dict exists $model parts]} {
+        set model [with_inductors $model [dict get $values l1] [dict get $values l2]]
+    }
     set model [with_bank $model [dict get $values cpf] [dict get $values cu]]
     dict set model unit_scales [list 1.0 {*}[lmap bit {1 2 3} {expr {[dict get $values cu$bit]/[dict get $values cu]}}]]
     dict set model w0_um [grid_width [dict get $model w0_um]]
@@ -690,7 +777,9 @@ proc derive::spice_text {sizing} {
         lappend lines ".param bitra_$name=[dict get $values $name]"
         lappend lines ".param bitra_${name}_w=[dict get $values ${name}_w]e-6"
     }
-    foreach name {w0 l1 l2} {
+    # Drawn L1 and L2 are placed as their own models
+    set names [expr {[dict exists $sizing model parts] ? {w0} : {w0 l1 l2}}]
+    foreach name $names {
         lappend lines ".param bitra_$name=[dict get $values $name]"
     }
     join $lines \n
@@ -711,9 +800,23 @@ proc derive::report_text {sizing} {
     lappend out "Switch table: [first_line [dict get $design switch]]"
     lappend out "Route table: [first_line [dict get $design routes]]"
     lappend out ""
-    lappend out [format "Zero at %g GHz (eq. 6): L1 + L2 = %.1f pH with C2 = %.2f fF, L1/L2 = %g" \
-                     [dict get $base zero_ghz] [expr {([dict get $base l1] + [dict get $base l2])*1e12}] \
-                     [expr {[dict get $base c2]*$fF}] [dict get $design l_ratio]]
+    if {[dict exists $base parts]} {
+        lappend out "Drawn L1 and L2 from [relative [dict get $design inductor_models]]: [first_line [dict get $design inductor_models]]"
+        foreach name {l1 l2} first {p1 m1} second {p2 m2} {
+            set part [dict get $base parts $name]
+            lappend out [format "  %s %.2f pH, %.3f ohm, %.2f fF at %s, %.2f fF at %s, %.2f fF across" $name \
+                             [expr {[dict get $part l]*1e12}] [dict get $part r] [expr {[dict get $part cp]*$fF}] $first \
+                             [expr {[dict get $part cn]*$fF}] $second [expr {[dict get $part cx]*$fF}]]
+        }
+        lappend out [format "Zero at %g GHz on the exact resonator with those pins and the wiring at m1 and m2: C2 = %.2f fF (eq. 6 alone gives %.2f fF)" \
+                         [dict get $base zero_ghz] [expr {[dict get $base c2]*$fF}] \
+                         [expr {[bitra::filter_forms::capacitance_for_zero [expr {[dict get $base zero_ghz]*1e9}] \
+                                    [expr {[dict get $base l1] + [dict get $base l2]}]]*$fF}]]
+    } else {
+        lappend out [format "Zero at %g GHz (eq. 6): L1 + L2 = %.1f pH with C2 = %.2f fF, L1/L2 = %g" \
+                         [dict get $base zero_ghz] [expr {([dict get $base l1] + [dict get $base l2])*1e12}] \
+                         [expr {[dict get $base c2]*$fF}] [dict get $design l_ratio]]
+    }
     lappend out [format "First guess: C1 + Cpa = %.2f fF from eq. (19), so Cpa = %.2f fF (lower root check %.2f GHz)" \
                      [expr {([dict get $base c1] + [dict get $guess cpa])*$fF}] [expr {[dict get $guess cpa]*$fF}] \
                      [expr {[dict get $guess passband_hz]/1e9}]]
@@ -752,7 +855,12 @@ proc derive::report_text {sizing} {
     lappend out [format "  bitra_l1   %8.2f pH" [expr {[dict get $values l1]*1e12}]]
     lappend out [format "  bitra_l2   %8.2f pH" [expr {[dict get $values l2]*1e12}]]
     lappend out [format "  rh         %8.0f ohm  switch node bias (design input)" [dict get $values rh]]
-    lappend out [format "  zero       %8.2f GHz" [expr {[bitra::filter_forms::zero_hz [dict get $model c2] [dict get $model l1] [dict get $model l2]]/1e9}]]
+    if {[dict exists $model parts]} {
+        lappend out [format "  zero       %8.2f GHz on the exact resonator" \
+                         [expr {[bitra::filter_network::resonator_zero $model 20e9 200e9]/1e9}]]
+    } else {
+        lappend out [format "  zero       %8.2f GHz" [expr {[bitra::filter_forms::zero_hz [dict get $model c2] [dict get $model l1] [dict get $model l2]]/1e9}]]
+    }
     lappend out ""
     lappend out {*}[routes_text $model]
 

@@ -210,11 +210,11 @@ namespace eval ::bitra_chain_test {
             ".include [bitra::bench::root]/benches/reference.spice" "iset set 0 100u" "xreference iref set vdd vdd bitra_reference" \
             "xbias iref vb1 vb2 vcas vdet vdd 0 bitra_bias" \
             "xstage1 rf_in in_m b1 e1 e1_dc c2 vtank1 vb1 vcas vdd 0 bitra_stage1" \
-            "xinput in_m b1 e1 e1_dc c2 vb1 vtank1 bitra_stage1_inductors" \
+            "xinput in_m b1 e1 e1_dc c2 vb1 vtank1 0 bitra_stage1_inductors" \
             {*}[filter_lines] \
-            "xresonator p1 p2 m1 m2 bitra_resonator_inductors" \
+            "xresonator p1 p2 m1 m2 0 bitra_resonator_inductors" \
             "xstage2 b vb2 c4 vtank2 rf_out vcas vdd 0 bitra_stage2" \
-            "xoutput c4 vtank2 bitra_stage2_inductors" \
+            "xoutput c4 vtank2 0 bitra_stage2_inductors" \
             "xdetector rf_out det_en vdet det_p det_n vdd 0 bitra_detector" \
             "xdrivers trim_d3 trim_d2 trim_d1 trim_d0 det_en_d t3 t2 t1 t0 det_en vdig 0 bitra_ctrl_io" \
             {*}[bitra::bench::code_sources] \
@@ -240,15 +240,21 @@ namespace eval ::bitra_chain_test {
     proc derive_centres {corner} {
         variable root
         set text [bitra::bench::Read [file join $root circuits filter_values.spice]]
-        foreach name {c1 c2 cpf cu cu1 cu2 cu3 w0 l1 l2} {
+        set model [derive::base_model [design]]
+        set names {c1 c2 cpf cu cu1 cu2 cu3 w0}
+        if {![dict exists $model parts]} {
+            lappend names l1 l2
+        }
+        foreach name $names {
             if {![regexp "\\.param bitra_$name=(\\S+)" $text -> $name]} {
                 error "bitra_$name is missing from circuits/filter_values.spice"
             }
         }
-        set model [derive::base_model [design]]
         dict set model c1 $c1
         dict set model c2 $c2
-        set model [derive::with_inductors $model $l1 $l2]
+        if {![dict exists $model parts]} {
+            set model [derive::with_inductors $model $l1 $l2]
+        }
         set model [derive::with_bank $model $cpf $cu]
         dict set model unit_scales [list 1.0 [expr {$cu1/$cu}] [expr {$cu2/$cu}] [expr {$cu3/$cu}]]
         dict set model w0_um [expr {$w0*1e6}]

@@ -11,6 +11,7 @@ namespace eval ::bitra_derive_test {
     lappend auto_path [file join $project_root lib]
     package require bitra::network
     package require bitra::filter_network
+    package require bitra::inductor
     source [file join $project_root scripts derive.tcl]
     variable cases [file join $project_root tests cases derive]
     variable pi [expr {acos(-1.0)}]
@@ -194,6 +195,33 @@ namespace eval ::bitra_derive_test {
     test input-1.20 {a negative self-resonance shift fails} -body {
         derive::load_design [scratch "[read_text [file join $cases design.tcl]]\nset srf_shift_ghz -0.2\n"]
     } -returnCodes error -match glob -result {design parameter srf_shift_ghz must be zero or a positive number*}
+
+    test input-1.21 {C2 given beside the drawn inductors fails and names it} -body {
+        derive::load_design [scratch "[read_text [file join $cases design.tcl]]\nset c2 75e-15\n"]
+    } -returnCodes error -match glob -result {*c2 is set by the drawn inductors*}
+
+    test input-1.22 {a design file with neither the drawn inductors nor C2 fails and names C2} -body {
+        derive::load_design [scratch [committed_design_without inductor_models]]
+    } -returnCodes error -match glob -result {*missing parameter c2}
+
+    test input-1.23 {inductor models without L2 fail and name it} -body {
+        set text [read_text [file join $project_root circuits inductor_parts.spice]]
+        regsub {\.subckt bitra_part_l2 .*?\.ends bitra_part_l2} $text "" text
+        derive::drawn_resonator [scratch $text]
+    } -returnCodes error -match glob -result {*hold no bitra_part_l2}
+
+    test input-1.24 {an own-loss model with a resistor under a pin fails} -body {
+        derive::drawn_resonator [file join $project_root circuits inductor_parts_own.spice]
+    } -returnCodes error -match glob -result {bitra_part_l1 of * carries a resistor under a pin*}
+
+    test zero-1.1 {the sized C2 puts the zero of the drawn resonator on 64 GHz within 0.05 GHz} -body {
+        set model [derive::base_model [derive::load_design [file join $cases design.tcl]]]
+        set zero [expr {[bitra::filter_network::resonator_zero $model 30e9 100e9]/1e9}]
+        list [expr {abs($zero - 64.0) < 0.05}] [dict get $model l1] [dict get $model r_l1]
+    } -result [list 1 {*}[apply {{} {
+        set models [bitra::inductor::read_models [file join $::bitra_derive_test::project_root circuits inductor_parts.spice]]
+        list [dict get $models l1 l] [dict get $models l1 r]
+    }}]]
 
     test input-1.7 {a port table that stops short of 50 GHz fails} -body {
         set design [dict create zero_ghz 64 target_ghz 40 mid_ghz 40 c2 40e-15 l_ratio 1 c1 10e-15 w0 rule \

@@ -421,6 +421,94 @@ namespace eval ::bitra_filter_network_test {
         list [format %.2f $null] [format %.2f [expr {[bitra::filter_forms::zero_hz 60e-15 200e-12 200e-12]/1e9}]]
     } -result {45.94 45.94}
 
+    # Drawn resonator parts
+
+    # Y21 of the resonator from a nodal solve with p2 shorted and every
+    # other node kept: 1 A into p1, the current into the short from L1 and
+    # from the second C2
+    proc nodal_y21 {model f} {
+        variable pi
+        set w [expr {2.0*$pi*$f}]
+        lassign [bitra::filter_network::part_terms $model] pins across
+        set wires [dict get $model wires]
+        set upper [bitra::network::add [bitra::network::inductor [dict get $model l1] $w [dict get $model r_l1]] \
+            [list 0.0 [expr {$w*[dict get $across l1]}]]]
+        set lower [bitra::network::add [bitra::network::inductor [dict get $model l2] $w [dict get $model r_l2]] \
+            [list 0.0 [expr {$w*[dict get $across l2]}]]]
+        set coupling [list 0.0 [expr {$w*[dict get $model c2]}]]
+        set m [bitra::network::matrix 3]
+        bitra::network::stamp m 1 0 $upper
+        bitra::network::stamp m 1 2 $coupling
+        bitra::network::stamp m 2 3 $lower
+        bitra::network::stamp m 2 0 [list 0.0 [expr {$w*([dict get $pins m1] + [dict get $wires m1])}]]
+        bitra::network::stamp m 3 0 [list 0.0 [expr {$w*([dict get $pins m2] + [dict get $wires m2])}]]
+        bitra::network::stamp m 3 0 $coupling
+        set rhs [list {1.0 0.0} {0.0 0.0} {0.0 0.0}]
+        set v [bitra::network::solve $m $rhs]
+        set short [bitra::network::add [bitra::network::mul $upper [lindex $v 0]] [bitra::network::mul $coupling [lindex $v 2]]]
+        bitra::network::div [bitra::network::scale $short -1.0] [lindex $v 0]
+    }
+
+    proc with_parts {model l1 l2} {
+        dict set model parts [dict create l1 $l1 l2 $l2]
+        return $model
+    }
+
+    test parts-1.1 {without pins or loss the resonator's zero is eq. (6)'s, 64.97 GHz for C2 30 fF and 200 pH each} -body {
+        set model [fifty_ohm_model 60e-15 30e-15 200e-12 200e-12 20e-15 3e-15 lossless]
+        format %.3f [expr {[bitra::filter_network::resonator_zero $model 30e9 100e9]/1e9}]
+    } -result [format %.3f [expr {[bitra::filter_forms::zero_hz 30e-15 200e-12 200e-12]/1e9}]]
+
+    test parts-1.2 {Y21 of the resonator with lossy parts, unequal pins and wiring is the nodal solve's} -body {
+        set model [model ports_50ohm.txt switch_ideal.txt wire_loads.txt c1 2e-15 c2 70e-15 l1 104e-12 l2 64e-12 cpf 20e-15 cu 10e-15]
+        set model [with_parts $model {cp 12e-15 cn 9e-15 cx 0.9e-15} {cp 6e-15 cn 4e-15 cx 0.3e-15}]
+        set worst 0.0
+        foreach f {30e9 55e9 64e9 90e9} {
+            set e [nodal_y21 $model $f]
+            set y [bitra::filter_network::resonator_y21 $model $f]
+            set worst [expr {max($worst, [bitra::network::magnitude [bitra::network::sub $e $y]]/[bitra::network::magnitude $e])}]
+        }
+        expr {$worst < 1e-9}
+    } -result 1
+
+    test parts-1.3 {a part's pin capacitance at p1 and m2 acts exactly as the same wiring there} -body {
+        set bare [model ports_50ohm.txt switch_ideal.txt "" c1 2e-15 c2 70e-15 l1 104e-12 l2 64e-12 cpf 20e-15 cu 10e-15]
+        set pinned [with_parts $bare {cp 7e-15 cn 0.0 cx 0.0} {cp 0.0 cn 3e-15 cx 0.0}]
+        set wired $bare
+        dict set wired wires p1 7e-15
+        dict set wired wires m2 3e-15
+        set worst 0.0
+        foreach code {0 15} {
+            foreach f {38.0 41.0 64.0} {
+                set a [bitra::filter_network::gain_db $pinned $code 1.0 $f]
+                set b [bitra::filter_network::gain_db $wired $code 1.0 $f]
+                set c [bitra::filter_network::gain_db $bare $code 1.0 $f]
+                set worst [expr {max($worst, abs($a - $b))}]
+                if {abs($a - $c) < 1e-3} {
+                    return "the pins changed nothing at code $code, $f GHz"
+                }
+            }
+        }
+        expr {$worst < 1e-9}
+    } -result 1
+
+    test parts-1.4 {pins at m1 and m2 raise the zero, twice the pin further, and the chain's null sits on it} -body {
+        set bare [fifty_ohm_model 2e-15 70e-15 104e-12 64e-12 20e-15 3e-15 lossless]
+        set zeros {}
+        foreach pin {0.0 5e-15 10e-15} {
+            set model [with_parts $bare {cp 0.0 cn 0.0 cx 0.0} [list cp $pin cn $pin cx 0.0]]
+            lappend zeros [expr {[bitra::filter_network::resonator_zero $model 30e9 100e9]/1e9}]
+        }
+        set null [null_ghz $model 50.0 80.0]
+        list [expr {[lindex $zeros 0] < [lindex $zeros 1] && [lindex $zeros 1] < [lindex $zeros 2]}] \
+            [expr {abs($null - [lindex $zeros 2]) < 0.01}]
+    } -result {1 1}
+
+    test parts-1.5 {a resonator with no zero in the range fails and names it} -body {
+        set model [fifty_ohm_model 60e-15 30e-15 200e-12 200e-12 20e-15 3e-15 lossless]
+        bitra::filter_network::resonator_zero $model 70e9 100e9
+    } -returnCodes error -result {the resonator has no zero from 70.0 to 100.0 GHz}
+
     # Route network
 
     test route-1.1 {with no route lines and with every route of zero length, every centre is the nodal solve's within 0.01 GHz} -body {

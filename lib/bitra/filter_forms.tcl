@@ -19,6 +19,12 @@ proc bitra::filter_forms::inductance_for_zero {zero_hz c2} {
     expr {2.0/($w*$w*$c2)}
 }
 
+proc bitra::filter_forms::capacitance_for_zero {zero_hz l} {
+    variable pi
+    set w [expr {2.0*$pi*$zero_hz}]
+    expr {2.0/($w*$w*$l)}
+}
+
 # Odd-mode susceptance of eq. (19), with ct = C1 + Cpa
 proc bitra::filter_forms::odd_susceptance {f ct c2 l1 l2} {
     variable pi

@@ -265,6 +265,77 @@ proc bitra::filter_network::bank {model code scale w} {
     list $fixed $branches
 }
 
+# Pin capacitances of the resonator's drawn inductors, by net, and the
+# capacitance across each; zero for lumped ones. They sit on metal over the
+# substrate, so no cap_cmim corner scales them.
+proc bitra::filter_network::part_terms {model} {
+    set pins [dict create p1 0.0 p2 0.0 m1 0.0 m2 0.0]
+    set across [dict create l1 0.0 l2 0.0]
+    if {[dict exists $model parts]} {
+        foreach name {l1 l2} first {p1 m1} second {p2 m2} {
+            set part [dict get $model parts $name]
+            dict set pins $first [dict get $part cp]
+            dict set pins $second [dict get $part cn]
+            dict set across $name [dict get $part cx]
+        }
+    }
+    list $pins $across
+}
+
+# Y21 of the resonator alone between p1 and p2 at f (Hz), as its numerator
+# and determinant: L1 with its capacitance across, beside C2, L2 and C2 in
+# series with L2's pins and the wiring of m1 and m2 to vss
+proc bitra::filter_network::resonator_terms {model f} {
+    variable pi
+    set w [expr {2.0*$pi*$f}]
+    lassign [part_terms $model] pins across
+    set wires [dict get $model wires]
+    set upper [bitra::network::add [bitra::network::inductor [dict get $model l1] $w [dict get $model r_l1]] \
+        [list 0.0 [expr {$w*[dict get $across l1]}]]]
+    set lower [bitra::network::add [bitra::network::inductor [dict get $model l2] $w [dict get $model r_l2]] \
+        [list 0.0 [expr {$w*[dict get $across l2]}]]]
+    set coupling [list 0.0 [expr {$w*[dict get $model c2]}]]
+    set first [bitra::network::add $coupling $lower [list 0.0 [expr {$w*([dict get $pins m1] + [dict get $wires m1])}]]]
+    set second [bitra::network::add $coupling $lower [list 0.0 [expr {$w*([dict get $pins m2] + [dict get $wires m2])}]]]
+    set determinant [bitra::network::sub [bitra::network::mul $first $second] [bitra::network::mul $lower $lower]]
+    set numerator [bitra::network::add [bitra::network::mul $upper $determinant] \
+        [bitra::network::mul [bitra::network::mul $coupling $coupling] $lower]]
+    list [bitra::network::scale $numerator -1.0] $determinant
+}
+
+proc bitra::filter_network::resonator_y21 {model f} {
+    bitra::network::div {*}[resonator_terms $model $f]
+}
+
+# Transmission zero of the resonator (Hz), the first from low to high. Y21
+# also changes sign through its poles, so the search runs on its numerator.
+proc bitra::filter_network::resonator_zero {model low high} {
+    set steps 200
+    set step [expr {($high - $low)/$steps}]
+    set a $low
+    set fa [lindex [resonator_terms $model $a] 0 1]
+    for {set i 1} {$i <= $steps} {incr i} {
+        set b [expr {$low + $i*$step}]
+        set fb [lindex [resonator_terms $model $b] 0 1]
+        if {($fa > 0.0) != ($fb > 0.0)} {
+            for {set k 0} {$k < 60} {incr k} {
+                set c [expr {($a + $b)/2.0}]
+                set fc [lindex [resonator_terms $model $c] 0 1]
+                if {($fc > 0.0) == ($fa > 0.0)} {
+                    set a $c
+                    set fa $fc
+                } else {
+                    set b $c
+                }
+            }
+            return [expr {($a + $b)/2.0}]
+        }
+        set a $b
+        set fa $fb
+    }
+    return -code error [format "the resonator has no zero from %.1f to %.1f GHz" [expr {$low/1e9}] [expr {$high/1e9}]]
+}
+
 # Complex chain gain gm1 * Vb/Is * g2 at f (GHz). The admittances go to the
 # route plan's solver in the order that route_plan links them.
 proc bitra::filter_network::chain_gain {model code scale f} {
@@ -277,12 +348,15 @@ proc bitra::filter_network::chain_gain {model code scale f} {
     set values [concat \
         [bitra::network::add $ya [list 0.0 [expr {$w*[dict get $wires c2]}]]] \
         [bitra::network::add $yb [list 0.0 [expr {$w*[dict get $wires b]}]]]]
+    lassign [part_terms $model] pins across
     foreach net {p1 p2 m1 m2} {
-        lappend values 0.0 [expr {$w*[dict get $wires $net]}]
+        lappend values 0.0 [expr {$w*([dict get $wires $net] + [dict get $pins $net])}]
     }
-    lappend values {*}[bitra::network::inductor [dict get $model l1] $w [dict get $model r_l1]] \
-        {*}[bitra::network::inductor [dict get $model l2] $w [dict get $model r_l2]] \
-        0.0 [expr {$w*[dict get $model c1]*$scale}] 0.0 [expr {$w*[dict get $model c2]*$scale}]
+    foreach name {l1 l2} {
+        lappend values {*}[bitra::network::add [bitra::network::inductor [dict get $model $name] $w [dict get $model r_$name]] \
+            [list 0.0 [expr {$w*[dict get $across $name]}]]]
+    }
+    lappend values 0.0 [expr {$w*[dict get $model c1]*$scale}] 0.0 [expr {$w*[dict get $model c2]*$scale}]
 
     lassign [bank $model $code $scale $w] fixed branches
     lappend values {*}$fixed
