@@ -15,8 +15,10 @@ check-inductor-models:
 	cmp $(INDUCTOR_MODELS_CHECK)/inductor_parts.spice circuits/inductor_parts.spice
 	cmp $(INDUCTOR_MODELS_CHECK)/inductor_parts_own.spice circuits/inductor_parts_own.spice
 
-# Run by hand and never by CI
-inductor-parts: layout bias-layout
+# Run by hand and never by CI. Each tester run starts up to three transients
+# and each macro run four decks of its own, so the run can hold up to four
+# times WHATIF_CORES simulators at once.
+inductor-parts: layout bias-layout macro rtl model
 	$(TCLSH) scripts/inductor_parts.tcl --out build/inductor_parts -j $(WHATIF_CORES)
 
 inductor-coupling: layout bias-layout

@@ -446,18 +446,20 @@ namespace eval ::bitra_inductor_test {
         file delete -force $scratch
     } -match glob -result {1 1 {*line 4: unknown element cstray p n} 1 {*line 6: bitra_part_lb has cpin_p or rsub_p on sub_p alone}}
 
-    test inductor-models-5 {make inductor-parts writes the own-loss models into its copy} -setup {
+    test inductor-models-5 {make inductor-parts takes the copy's own-loss models only as its solves give them} -setup {
         file delete -force $scratch
         file mkdir [file join $scratch tree circuits]
-    } -body {
-        set found [parts::Models [file join $scratch tree] [case solves]]
+        set found [models::parts [case solves]]
+        set text [models::text [case solves] $found own]
         set path [file join $scratch tree circuits inductor_parts_own.spice]
-        set models [bitra::inductor::read_models $path]
-        list [dict keys $found] [dict keys $models] [string match "*Models of the drawn inductors with their own solved loss*" [bitra::whatif::Read $path]] \
-            [format %.4f [dict get $models l1 r]] [expr {[dict get $models l1 rp] > 0}]
+    } -body {
+        bitra::whatif::Write $path "* another header\n$text"
+        set passed [dict keys [parts::Models [file join $scratch tree] [case solves]]]
+        bitra::whatif::Write $path [regsub {(?n)^rloss mid n \S+$} $text {rloss mid n 9.9}]
+        list $passed [catch {parts::Models [file join $scratch tree] [case solves]} message] $message
     } -cleanup {
         file delete -force $scratch
-    } -result {{lb lsh l1} {lb lsh l1} 1 1.8218 1}
+    } -result {{lb lsh l1} 1 {inductor_parts: circuits/inductor_parts_own.spice is not what circuits/inductor_solves give: run make inductor-models}}
 
     # The committed models are those of circuits/inductor_solves
     test inductor-models-current {circuits/inductor_parts.spice and inductor_parts_own.spice are the generator's output from circuits/inductor_solves} -setup {
@@ -473,17 +475,127 @@ namespace eval ::bitra_inductor_test {
 
     # Netlist patches
 
-    test inductor-place-1 {solved parts take bitra_part_NAME on vss, and their holders gain vss} -body {
-        set text [bitra::whatif::place_parts [file join $root circuits bitra.spice] {lb l1} inductor_parts.spice]
-        set lines [split $text \n]
-        list [lsearch -inline -regexp $lines {^xlb }] [lsearch -inline -regexp $lines {^xl1 }] [lsearch -inline -regexp $lines {^xlsh }] \
-            [lsearch -inline -regexp $lines {^xresonator }] [lsearch -inline -regexp $lines {^xoutput }] \
-            [lsearch -inline -regexp $lines {^\.subckt bitra_resonator_inductors}] [lsearch -inline -regexp $lines {^\.include inductor_parts}]
-    } -result {{xlb in_m b1 vss bitra_part_lb} {xl1 p1 p2 vss bitra_part_l1} {xlsh in_m vb1 bitra_ind l=500p} {xresonator p1 p2 m1 m2 vss bitra_resonator_inductors} {xoutput c4 vtank2 bitra_stage2_inductors} {.subckt bitra_resonator_inductors p1 p2 m1 m2 vss} {.include inductor_parts.spice}}
+    proc own_loss {name {own inductor_parts_own.spice}} {
+        bitra::whatif::own_loss [file join $::bitra_inductor_test::root tests cases parts $name] inductor_parts.spice $own
+    }
 
-    test inductor-place-2 {a part the netlist does not hold fails} -body {
-        bitra::whatif::place_parts [file join $root circuits bitra.spice] {lx} inductor_parts.spice
-    } -returnCodes error -match glob -result {*holds 0 bitra_ind instances named xlx, not one}
+    test inductor-own-loss-1 {the include of the bench models points at the own-loss models, and nothing else changes} -body {
+        set before [split [bitra::whatif::Read [file join $root tests cases parts bitra.spice]] \n]
+        set after [split [own_loss bitra.spice] \n]
+        set changed [lmap line $before other $after {if {$line eq $other} continue; list $line $other}]
+        list [llength $before] [llength $after] $changed
+    } -result {16 16 {{{.include inductor_parts.spice} {.include inductor_parts_own.spice}}}}
+
+    test inductor-own-loss-2 {a folder in the include is kept} -setup {
+        file delete -force $scratch
+        file mkdir [file join $scratch models]
+        foreach name {inductor_parts.spice inductor_parts_own.spice} {
+            file copy [file join $root tests cases parts $name] [file join $scratch models $name]
+        }
+        bitra::whatif::Write [file join $scratch top.spice] "* top\n.include \"models/inductor_parts.spice\"\n"
+    } -body {
+        bitra::whatif::own_loss [file join $scratch top.spice] inductor_parts.spice inductor_parts_own.spice
+    } -cleanup {
+        file delete -force $scratch
+    } -result "* top\n.include models/inductor_parts_own.spice\n"
+
+    test inductor-own-loss-3 {a netlist with no include of the bench models fails} -body {
+        own_loss no_include.spice
+    } -returnCodes error -match glob -result {*no_include.spice includes no inductor_parts.spice}
+
+    test inductor-own-loss-4 {a netlist that includes the bench models twice fails} -body {
+        own_loss twice.spice
+    } -returnCodes error -match glob -result {*twice.spice includes inductor_parts.spice 2 times}
+
+    test inductor-own-loss-5 {a netlist that includes the own-loss models already fails} -body {
+        own_loss both.spice
+    } -returnCodes error -match glob -result {*both.spice includes inductor_parts_own.spice already}
+
+    test inductor-own-loss-6 {a bench part with no own-loss model fails} -body {
+        own_loss bitra.spice inductor_parts_short.spice
+    } -returnCodes error -result {bitra_part_lb of inductor_parts.spice has no own-loss model in inductor_parts_short.spice}
+
+    test inductor-own-loss-7 {an own-loss model with other pins, or a missing own-loss file, fails} -body {
+        list [catch {own_loss bitra.spice inductor_parts_pins.spice} message] $message \
+            [catch {own_loss bitra.spice inductor_parts_none.spice} message] $message
+    } -match glob -result {1 {bitra_part_lb has the pins p n sub in inductor_parts.spice but p n in inductor_parts_pins.spice} 1 {*inductor_parts_none.spice is not readable}}
+
+    test inductor-own-loss-8 {circuits/bitra.spice takes the committed own-loss models} -body {
+        set lines [split [bitra::whatif::own_loss [file join $root circuits bitra.spice] inductor_parts.spice inductor_parts_own.spice] \n]
+        list [lsearch -all -inline -regexp $lines {^\.inc}] [llength [lsearch -all -regexp $lines { bitra_part_\w+$}]]
+    } -result {{{.include inductor_parts_own.spice}} 7}
+
+    test inductor-parts-leftovers {a copy's include of the bench models is found in a Tcl string, and a mention or the own-loss file is not} -body {
+        list [parts::Leftovers [file join $root tests cases parts leftovers]] [parts::Leftovers [file join $root tests cases parts]]
+    } -result {benches/head.tcl {}}
+
+    test inductor-parts-rows {the configuration's own rows are those of signoff/bitra.toml} -body {
+        parts::own_drift [bitra::whatif::toml [file join $root benches parts.toml]] \
+            [bitra::whatif::toml [file join $root signoff bitra.toml]] {search sparam tester model}
+    } -result {}
+
+    test inductor-parts-rows-2 {a row changed, left out or added is a difference, whichever side holds it} -body {
+        set main [bitra::whatif::toml [file join $root signoff bitra.toml]]
+        set sweep [bitra::whatif::toml [file join $root benches parts.toml]]
+        set specs [dict get $sweep spec]
+        set changed [dict replace $sweep spec [lreplace $specs 0 0 [dict replace [lindex $specs 0] max -7]]]
+        set fewer [dict replace $sweep spec [lrange $specs 1 end]]
+        list [parts::own_drift $changed $main {search sparam tester model}] [parts::own_drift $main $changed {search sparam tester model}] \
+            [parts::own_drift $fewer $main {search sparam tester model}] [parts::own_drift $main $fewer {search sparam tester model}] \
+            [parts::own_drift $sweep $main {search sparam tester}]
+    } -result {{{the row model_s11}} {{the row model_s11}} {{the row model_s11, which it lacks}} {{the row model_s11, which the sign-off configuration lacks}} {}}
+
+    test inductor-parts-picked {the macro's picked code from its log, and a log that names none fails} -body {
+        list [parts::Picked [file join $root tests cases parts macro.log]] \
+            [catch {parts::Picked [file join $root tests cases parts macro_no_code.log]} message] $message \
+            [catch {parts::Picked [file join $root tests cases parts none.log]}]
+    } -match glob -result {11 1 {*macro_no_code.log names no picked code} 1}
+
+    test inductor-parts-trial-rows {a trial quotes signoff sim's row lines, and fails on a row that it did not judge} -body {
+        set log [file join $root tests cases parts sim.log]
+        list [parts::sim_rows $log {s21_centre s11}] [catch {parts::sim_rows $log {s21_centre noise_figure trim_centre}} message] $message \
+            [catch {parts::sim_rows [file join $root tests cases parts macro.log] {s21_centre}}]
+    } -match glob -result {{{row s21_centre, met on the schematic: 23.6812 dB (at least 12) at typ} {row s11, met on the schematic: -8.3321 dB (at most -8) at typ} {row untrimmed_centre, measured on the schematic: 38.5289 GHz (no limit) at typ}} 1 {*sim.log judges no row noise_figure, trim_centre} 1}
+
+    test inductor-parts-trial-expected {a trial at a corner expects the rows with no samples that hold there} -body {
+        set entries [bitra::whatif::Entries [bitra::whatif::toml [file join $root signoff bitra.limits.toml]] spec]
+        list [parts::Expected $entries {tester} typ] [parts::Expected $entries {tester} slow_hot] [parts::Expected $entries {logic} slow_hot]
+    } -result {{function_typ function trim_confirm} {function trim_confirm} {}}
+
+    # A run folder of one bench at one corner, its decks on the given includes
+    proc run_folder {tree decks {routed "* bitra_core, extracted by Magic\nLroute_1 a b 1e-12\n"}} {
+        set run [file join $tree build signoff parts spec search typ]
+        file mkdir $run [file join $tree circuits]
+        bitra::whatif::Write [file join $run routed.spice] $routed
+        dict for {name includes} $decks {
+            bitra::whatif::Write [file join $run $name.sp] [join [list "* $name" {*}[lmap path $includes {format {.include "%s"} $path}]] \n]
+        }
+        file join $tree build signoff parts
+    }
+
+    test inductor-parts-simulated {a run on the copy's netlist and routes passes, and one that reaches the bench models, another netlist or no routes fails} -setup {
+        file delete -force $scratch
+    } -body {
+        set tree [file join $scratch tree]
+        set copy [file join $tree circuits bitra.spice]
+        set routed [file join $tree build signoff parts spec search typ routed.spice]
+        set results {}
+        foreach decks [list \
+                [dict create search [list $routed $copy] other [list /kit/models.lib]] \
+                [dict create search [list $routed $copy] noise [list [file join $tree circuits inductor_parts.spice]]] \
+                [dict create search [list $routed $copy] noise [list $routed [file join $root circuits bitra.spice]]] \
+                [dict create search [list $copy] noise [list $routed]]] {
+            file delete -force $tree
+            set folder [run_folder $tree $decks]
+            lappend results [catch {parts::Simulated $folder $tree {search} {typ} bitra_core} message] [string map [list $tree TREE $root ROOT] $message]
+        }
+        file delete -force $tree
+        set folder [run_folder $tree [dict create search [list $routed $copy]] "* bitra_bias, extracted by Magic\nLroute_1 a b 1e-12\n"]
+        lappend results [catch {parts::Simulated $folder $tree {search} {typ} bitra_core} message] [string map [list $tree TREE] $message] \
+            [catch {parts::Simulated $folder $tree {search} {typ slow_cold} bitra_bias} message] [string map [list $tree TREE] $message]
+    } -cleanup {
+        file delete -force $scratch
+    } -result {0 {} 1 {inductor_parts: TREE/build/signoff/parts/spec/search/typ/noise.sp includes the bench models TREE/circuits/inductor_parts.spice} 1 {inductor_parts: TREE/build/signoff/parts/spec/search/typ/noise.sp includes ROOT/circuits/bitra.spice, not TREE/circuits/bitra.spice} 1 {inductor_parts: no deck in TREE/build/signoff/parts/spec/search/typ includes both TREE/circuits/bitra.spice and TREE/build/signoff/parts/spec/search/typ/routed.spice} 1 {inductor_parts: TREE/build/signoff/parts/spec/search/typ/routed.spice holds no signoff's extracted bitra_core} 1 {inductor_parts: signoff ran no search bench at slow_cold (see TREE/build/signoff/parts/spec/search)}}
 
     test inductor-flat-1 {every lumped part flat in bitra, with its L and loss, nodes mapped} -body {
         lassign [bitra::whatif::flatten [file join $root circuits bitra.spice] [file join $root circuits inductor.spice]] text inductors

@@ -545,62 +545,59 @@ proc bitra::whatif::placements {path subckt} {
     return $found
 }
 
-proc bitra::whatif::Include {path lines after name} {
-    set index [lsearch -regexp $lines "^\\s*\\.include\\s+\"?$after\"?\\s*\$"]
-    if {$index < 0} {
-        Fail "$path includes no $after"
+# Own-loss models in place of the bench models
+# The netlist's one include of the bench models is pointed at the own-loss
+# file beside it. Every subcircuit of the bench file must be defined there
+# with the same pins, or the copy would run some parts on the bench models
+# without a word.
+
+proc bitra::whatif::Included {path name} {
+    set found {}
+    foreach entry [logical_lines $path] {
+        set words [words [lindex $entry 1]]
+        if {[string tolower [lindex $words 0]] in {.include .inc}} {
+            set written [string trim [lindex $words 1] {"'}]
+            if {[file tail $written] eq $name} {
+                lappend found [list $entry $written]
+            }
+        }
     }
-    linsert $lines [expr {$index + 1}] ".include $name"
+    return $found
 }
 
-# Each named part's bitra_ind instance (xNAME) becomes bitra_part_NAME with
-# its sub pin on vss. The subcircuits that hold them gain a vss pin, and
-# their instances pass on their parent's vss.
-proc bitra::whatif::place_parts {path names models} {
-    set instances [instances $path]
+proc bitra::whatif::own_loss {path bench own} {
+    set found [Included $path $bench]
+    if {![llength $found]} {
+        Fail "$path includes no $bench"
+    }
+    if {[llength $found] > 1} {
+        Fail "$path includes $bench [llength $found] times"
+    }
+    if {[llength [Included $path $own]]} {
+        Fail "$path includes $own already"
+    }
+    lassign [lindex $found 0] entry written
+    set folder [file join [file dirname $path] [file dirname $written]]
+    set bench_parts [subckts [file join $folder $bench]]
+    set own_parts [subckts [file join $folder $own]]
+    if {![dict size $bench_parts]} {
+        Fail "[file join $folder $bench] defines no subcircuit"
+    }
+    dict for {name definition} $bench_parts {
+        if {![dict exists $own_parts $name]} {
+            Fail "$name of $bench has no own-loss model in $own"
+        }
+        set pins [dict get $definition pins]
+        set own_pins [dict get [dict get $own_parts $name] pins]
+        if {$pins ne $own_pins} {
+            Fail "$name has the pins $pins in $bench but $own_pins in $own"
+        }
+    }
+    set index [Single $path $entry "the include of $bench"]
     set lines [split [Read $path] \n]
-    set holders {}
-    foreach name $names {
-        set matches [lmap instance $instances {
-            if {[string tolower [dict get $instance name]] ne "x$name"} continue
-            set instance
-        }]
-        if {[llength $matches] != 1} {
-            Fail "$path holds [llength $matches] bitra_ind instances named x$name, not one"
-        }
-        set instance [lindex $matches 0]
-        if {[dict get $instance subckt] eq ""} {
-            Fail "$path places x$name outside any subcircuit"
-        }
-        set index [Single $path [list [dict get $instance first] "" [dict get $instance line]] "x$name"]
-        lset lines $index "[dict get $instance name] [join [dict get $instance nodes]] vss bitra_part_$name"
-        if {[dict get $instance subckt] ni $holders} {
-            lappend holders [dict get $instance subckt]
-        }
-    }
-    set definitions [subckts $path]
-    foreach holder $holders {
-        set definition [dict get $definitions $holder]
-        if {"vss" in [dict get $definition pins]} {
-            Fail "$holder has a vss pin already"
-        }
-        set index [Single $path [dict get $definition entry] ".subckt $holder"]
-        lset lines $index "[lindex $lines $index] vss"
-        set placements [placements $path $holder]
-        if {![llength $placements]} {
-            Fail "$path places no $holder"
-        }
-        foreach placement $placements {
-            set parent [dict get $placement parent]
-            if {$parent eq "" || "vss" ni [dict get [dict get $definitions $parent] pins]} {
-                Fail "$holder is placed where no vss pin reaches"
-            }
-            set index [Single $path [dict get $placement entry] "an instance of $holder"]
-            set words [lindex [dict get $placement entry] 1]
-            lset lines $index "[lrange $words 0 end-1] vss [lindex $words end]"
-        }
-    }
-    join [Include $path $lines inductor.spice $models] \n
+    set target [expr {[file dirname $written] eq "." ? $own : "[file dirname $written]/$own"}]
+    lset lines $index ".include $target"
+    join $lines \n
 }
 
 # bitra_ind's body: {pins elements}, each element {name a b value}

@@ -1,0 +1,2 @@
+# Mentions inductor_parts.spice in a comment, with no include
+set models inductor_parts.spice
