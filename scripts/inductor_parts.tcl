@@ -271,7 +271,7 @@ proc parts::main {arguments} {
     set cores 3
     set corner ""
     set chosen ""
-    set usage "usage: inductor_parts.tcl ?--out DIR? ?--summary FILE? ?-j CORES? ?--corner NAME ?--benches LIST??"
+    set usage "usage: inductor_parts.tcl ?--out DIR? ?--summary FILE? ?-j CORES? ?--corner NAME? ?--benches LIST?"
     if {[llength $arguments] % 2} {
         Fail $usage
     }
@@ -288,9 +288,6 @@ proc parts::main {arguments} {
     if {![string is integer -strict $cores] || $cores < 1} {
         Fail $usage
     }
-    if {$chosen ne "" && $corner eq ""} {
-        Fail "--benches needs --corner, since signoff runs a configuration's benches whole"
-    }
     set all [list {*}$benches $macro_bench]
     if {$chosen eq ""} {
         set chosen $all
@@ -301,8 +298,15 @@ proc parts::main {arguments} {
         }
     }
     set trial [expr {$corner ne ""}]
+    set whole [expr {[llength [lsort -unique $chosen]] == [llength $all]}]
+
+    # signoff run takes a configuration's benches whole
+    set some [lmap bench $benches {if {$bench ni $chosen} continue; set bench}]
+    if {!$trial && [llength $some] && [llength $some] < [llength $benches]} {
+        Fail "--benches without --corner names every bench of $config ([join $benches {, }]) or none"
+    }
     if {$summary eq ""} {
-        set summary [expr {$trial ? [file join $out inductor_parts.txt] : [file join $root doc inductor_parts.txt]}]
+        set summary [expr {$whole && !$trial ? [file join $root doc inductor_parts.txt] : [file join $out inductor_parts.txt]}]
     }
 
     # Snapshot and its inputs
@@ -322,10 +326,12 @@ proc parts::main {arguments} {
     if {$trial && $corner ni $corners} {
         Fail "no corner $corner (the corners are [join $corners {, }])"
     }
-    set runs [list $config [list $benches [list {*}[dict get $inputs rows] {*}[rows $config_table $benches]] \
-        [list {*}[Entries [dict get $inputs limits] spec] {*}[Entries $config_table spec]] bitra_core]]
-    lappend runs $macro_config [list [list $macro_bench] [rows $macro_limits [list $macro_bench]] \
-        [Entries $macro_limits spec] bitra_macro]
+
+    # The macro's run is the shorter, so it goes first and a fault shows early
+    set runs [list $macro_config [list [list $macro_bench] [rows $macro_limits [list $macro_bench]] \
+        [Entries $macro_limits spec] bitra_macro]]
+    lappend runs $config [list $benches [list {*}[dict get $inputs rows] {*}[rows $config_table $benches]] \
+        [list {*}[Entries [dict get $inputs limits] spec] {*}[Entries $config_table spec]] bitra_core]
     Builds $root $tree $chosen
     set revision [Whatif revision $root]
 
@@ -343,10 +349,10 @@ proc parts::main {arguments} {
     }
 
     # signoff
-    set lines {}
-    set failing {}
+    set sections [dict create $config {} $macro_config {}]
+    set failing [dict create $config {} $macro_config {}]
     set times {}
-    set tables {}
+    set tables [dict create $config {} $macro_config {}]
     set run_corners [expr {$trial ? [list $corner] : $corners}]
     foreach {run_config run} $runs {
         lassign $run run_benches rows entries cell
@@ -367,7 +373,7 @@ proc parts::main {arguments} {
         lassign [Signoff $tree $arguments $log [file join $out $name.time]] status wall cpu
         lappend times [format "%s %.0f s wall, %.0f s CPU" $run_config $wall $cpu]
         Simulated $report_folder $tree $run_benches $run_corners $cell
-        lappend lines "" "Rows of $run_config"
+        set lines [list "" "Rows of $run_config"]
         if {$trial} {
             foreach line [sim_rows $log [Expected $entries $run_benches $corner]] {
                 lappend lines "    $line"
@@ -381,8 +387,9 @@ proc parts::main {arguments} {
             foreach note [stretch_notes $report $stretch] {
                 lappend lines "    $note"
             }
-            lappend failing {*}[dict keys [dict filter $verdicts script {row verdict} {expr {[dict get $verdict status] ne "pass"}}]]
+            dict set failing $run_config [dict keys [dict filter $verdicts script {row verdict} {expr {[dict get $verdict status] ne "pass"}}]]
         }
+        dict set sections $run_config $lines
         foreach bench $run_benches {
             if {![dict exists $figures $bench]} {
                 continue
@@ -391,7 +398,7 @@ proc parts::main {arguments} {
             if {$bench eq $macro_bench} {
                 lappend names "picked code"
             }
-            lappend tables "" "[string totitle $bench] figures at each corner" {*}[Table $report_folder $bench $names $run_corners]
+            dict lappend tables $run_config "" "[string totitle $bench] figures at each corner" {*}[Table $report_folder $bench $names $run_corners]
         }
     }
 
@@ -399,6 +406,9 @@ proc parts::main {arguments} {
     if {$trial} {
         set scope [list "A trial run at $corner alone, without mismatch samples, of the benches [join $chosen {, }]," \
             "with the rows as signoff sim printed them. It is not the record, which make inductor-parts writes."]
+    } elseif {!$whole} {
+        set scope [list "A run of the benches [join $chosen {, }] alone, at every corner and mismatch sample of their rows." \
+            "It is not the record, which make inductor-parts writes."]
     } else {
         set scope [list "Every figure is signoff's, from $config (the rows of signoff/bitra.limits.toml and the" \
             "project's own rows of $main_config that the search, sparam, tester and model benches judge)" \
@@ -411,8 +421,15 @@ proc parts::main {arguments} {
         "($models: the solve's series resistance and the substrate's loss under each pin at 40 GHz)," \
         "which circuits/bitra.spice includes in place of circuits/$bench_models in the run's copy." \
         "The same rows on the bench models, with the specification's Q of 15, are those of the CI run's" \
-        "signoff reports of $main_config and $macro_config on the same revision." "" "Parts" \
-        {*}[Parts $found] {*}$lines {*}$tables "" "Time: [join $times {; }], each with -j $cores"]
+        "signoff reports of $main_config and $macro_config on the same revision." "" "Parts" {*}[Parts $found]]
+    foreach run_config [list $config $macro_config] {
+        lappend lines {*}[dict get $sections $run_config]
+    }
+    foreach run_config [list $config $macro_config] {
+        lappend lines {*}[dict get $tables $run_config]
+    }
+    lappend lines "" "Time: [join $times {; }], each with -j $cores"
+    set failing [concat {*}[dict values $failing]]
     if {!$trial} {
         lappend lines [expr {[llength $failing] ? "Failing rows: [join $failing {, }]." : "Every row passes."}]
     }

@@ -545,6 +545,17 @@ namespace eval ::bitra_inductor_test {
             [parts::own_drift $sweep $main {search sparam tester}]
     } -result {{{the row model_s11}} {{the row model_s11}} {{the row model_s11, which it lacks}} {{the row model_s11, which the sign-off configuration lacks}} {}}
 
+    test inductor-parts-options {options that leave a configuration's benches split without a corner, name no bench or give no cores fail before any copy} -setup {
+        file delete -force $scratch
+    } -body {
+        set out [file join $scratch out]
+        lmap arguments [list {--benches search,macro} {--benches tester,probe --corner typ} {-j 0} {--corner}] {
+            list [catch {parts::main [list --out $out {*}$arguments]} message] $message [file exists $out]
+        }
+    } -cleanup {
+        file delete -force $scratch
+    } -match glob -result {{1 {inductor_parts: --benches without --corner names every bench of benches/parts.toml (search, sparam, tester, model) or none} 0} {1 {inductor_parts: no bench probe (the benches are search, sparam, tester, model, macro)} 0} {1 {inductor_parts: usage: *} 0} {1 {inductor_parts: usage: *} 0}}
+
     test inductor-parts-picked {the macro's picked code from its log, and a log that names none fails} -body {
         list [parts::Picked [file join $root tests cases parts macro.log]] \
             [catch {parts::Picked [file join $root tests cases parts macro_no_code.log]} message] $message \
