@@ -12,7 +12,7 @@ set folder [bitra::bench::env SIGNOFF_DIR]
 # 0.5 GHz grid puts it about 0.02 GHz high, which is a tenth of the smallest
 # code step.
 set lines [bitra::bench::deck_head "BITRA S-parameters from 1 to 110 GHz at every code, detector off and on"]
-lappend lines ".param code=8" {*}[bitra::bench::fixture] {*}[bitra::bench::code_sources] \
+lappend lines ".param code=8" {*}[bitra::bench::fixture] {*}[bitra::bench::code_sources] {*}[bitra::bench::coupling_lines] \
     "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50" \
     "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50" \
     ".control" "set wr_singlescale" "set wr_vecnames"

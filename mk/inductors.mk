@@ -3,7 +3,7 @@
 WHATIF_CORES ?= 3
 INDUCTOR_MODELS_CHECK := build/inductor_models
 
-.PHONY: inductor-models check-inductor-models inductor-parts inductor-coupling
+.PHONY: inductor-models check-inductor-models inductor-parts inductor-coupling-signs inductor-coupling
 
 # circuits/inductor_parts.spice and circuits/inductor_parts_own.spice
 inductor-models:
@@ -19,8 +19,12 @@ check-inductor-models:
 inductor-parts: layout bias-layout
 	$(TCLSH) scripts/inductor_parts.tcl --out build/inductor_parts -j $(WHATIF_CORES)
 
+# circuits/inductor_coupling_signs.txt, which make inductor-couplings reads
+inductor-coupling-signs: layout bias-layout
+	$(TCLSH) scripts/inductor_coupling.tcl signs --out build/coupling/signs -j $(WHATIF_CORES)
+
 inductor-coupling: layout bias-layout
-	$(TCLSH) scripts/inductor_coupling.tcl --out build/coupling -j $(WHATIF_CORES)
+	$(TCLSH) scripts/inductor_coupling.tcl ladder --out build/coupling/ladder -j $(WHATIF_CORES)
 
 
 INDUCTOR_DIR := build/inductors

@@ -636,14 +636,35 @@ proc floorplan::mutual {first second} {
 }
 
 # Self inductance of a strip's centreline: the loop against its own copy
-# one geometric mean distance away, 0.2235 (w + t) for a w by t section
-proc floorplan::self {loop width thickness} {
+# one geometric mean distance away, 0.2235 (w + t) for a w by t section,
+# moved along the normal of the loop's plane
+proc floorplan::self {loop width thickness {normal {0.0 0.0 1.0}}} {
     set gmd [expr {0.2235 * ($width + $thickness)}]
+    lassign $normal nx ny nz
     set copy {}
     foreach {x y z} $loop {
-        lappend copy $x $y [expr {$z + $gmd}]
+        lappend copy [expr {$x + $gmd * $nx}] [expr {$y + $gmd * $ny}] [expr {$z + $gmd * $nz}]
     }
     mutual $loop $copy
+}
+
+# A strip over the vss plane returns its current in the plane under it,
+# which we take as the strip's image. Its loop is the strip from the first
+# pin to the second at the turns' height and the image at depth below,
+# closed at both ends through the plane. The loop stands upright, so its
+# copy a GMD away moves sideways.
+proc floorplan::strip_loop {part depth} {
+    lassign [dict get $part pins] first second
+    set xa [dict get $first x]
+    set ya [dict get $first y]
+    set xb [dict get $second x]
+    set yb [dict get $second y]
+    set length [expr {hypot($xb - $xa, $yb - $ya)}]
+    if {$length < 1e-6} {
+        Fail "the pins of [dict get $part name] lie on one another"
+    }
+    set normal [list [expr {($ya - $yb) / $length}] [expr {($xb - $xa) / $length}] 0.0]
+    list [list $xa $ya 0.0 $xb $yb 0.0 $xb $yb [expr {-$depth}] $xa $ya [expr {-$depth}]] $normal
 }
 
 proc floorplan::flat_loop {polygon} {
@@ -977,19 +998,30 @@ proc floorplan::check_area {placed plan} {
     dict merge [Check area $lines $faults] [dict create area $area]
 }
 
-# Coupling of every pair of placed turns, loops in free space
+# Coupling of every pair of placed parts. Turns are loops in free space
+# over their open windows. A strip is its loop with its image, whose
+# inductance is half the loop's, because the image carries half the field's
+# energy, and its mutual inductance with a turn is the whole loop's.
 proc floorplan::couplings {placed} {
-    set thickness [dict get [bitra::routes::section metal7] thickness]
-    set turns [lsort [lmap name [dict keys $placed] {
-        expr {[dict get $placed $name kind] eq "pcell" ? $name : [continue]}
-    }]]
+    set section [bitra::routes::section metal7]
+    set thickness [dict get $section thickness]
+    set depth [expr {2.0 * ([dict get $section height] + $thickness / 2.0)}]
+    set loops [dict create]
     set selfs [dict create]
-    foreach name $turns {
-        dict set selfs $name [self [dict get $placed $name loop] [dict get $placed $name w] $thickness]
+    foreach name [lsort [dict keys $placed]] {
+        set part [dict get $placed $name]
+        if {[dict get $part kind] eq "pcell"} {
+            dict set loops $name [dict get $part loop]
+            dict set selfs $name [self [dict get $part loop] [dict get $part w] $thickness]
+        } else {
+            lassign [strip_loop $part $depth] loop normal
+            dict set loops $name $loop
+            dict set selfs $name [expr {[self $loop [dict get $part w] $thickness $normal] / 2.0}]
+        }
     }
-    set pairs [lmap pair [Pairs $turns] {
+    set pairs [lmap pair [Pairs [dict keys $loops]] {
         lassign $pair a b
-        set m [mutual [dict get $placed $a loop] [dict get $placed $b loop]]
+        set m [mutual [dict get $loops $a] [dict get $loops $b]]
         list $a $b $m [expr {$m / sqrt([dict get $selfs $a] * [dict get $selfs $b])}]
     }]
     dict create selfs $selfs pairs $pairs
@@ -1068,7 +1100,7 @@ proc floorplan::record {result plan_path} {
     }
 
     set coupling [dict get $result coupling]
-    lappend lines "Coupling of the placed turns (Neumann integral of the centreline loops in free space, current from first to second node)"
+    lappend lines "Coupling of the placed parts (Neumann integral of the centreline loops in free space, current from first to second node)"
     dict for {name l} [dict get $coupling selfs] {
         lappend lines [format "  %-4s loop self inductance %7.1f pH" $name $l]
     }
@@ -1078,11 +1110,85 @@ proc floorplan::record {result plan_path} {
     }
     foreach name [lsort [dict keys $placed]] {
         if {[dict get $placed $name kind] eq "strip"} {
-            lappend lines "  $name is a strip over the plane and has no loop of its own"
+            lappend lines "  $name is a strip over the plane, taken as the loop of the strip and its image in the plane, with half that loop's inductance"
         }
     }
     lappend lines ""
     lappend lines "$passed of [llength [dict get $result checks]] checks pass"
+    join $lines \n
+}
+
+# Coupling table for the benches
+# Each pair's factor is its closed form's magnitude at the worse sign that
+# the sparam runs of the sign record chose, since the closed form's own sign
+# holds only for the loops as drawn and the field solves are still to come.
+
+# Sign record: "first second" to {sign figures}, and its run's comment lines
+proc floorplan::read_signs {path} {
+    if {![file readable $path]} {
+        Fail "the sign record $path is not readable: run make inductor-coupling-signs"
+    }
+    set lines [split [Read $path] \n]
+    if {![string match "# Generated by scripts/inductor_coupling.tcl*" [lindex $lines 0]]} {
+        Fail "$path is not written by scripts/inductor_coupling.tcl"
+    }
+    set signs [dict create]
+    set run {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {$number == 1} {
+            continue
+        }
+        if {[string index $line 0] eq "#"} {
+            lappend run $line
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} {
+            continue
+        }
+        set figures [lrange $words 2 end-1]
+        set numbers [lmap value $figures {expr {[string is double -strict $value] ? $value : [continue]}}]
+        lassign $words a b
+        set sign [lindex $words end]
+        if {[llength $words] < 6 || [llength $figures] % 2 == 0 || [llength $numbers] != [llength $figures] || $sign ni {+ -}} {
+            Fail "$path line $number is no pair with its |k|, its figures at both signs and a sign of + or -"
+        }
+        set key [lsort [list $a $b]]
+        if {[dict exists $signs $key]} {
+            Fail "$path line $number gives $a and $b a second sign"
+        }
+        dict set signs $key [list $sign $figures]
+    }
+    list $signs $run
+}
+
+proc floorplan::coupling_table {result signs_path sources} {
+    lassign [read_signs $signs_path] signs run
+    set pairs [dict get $result coupling pairs]
+    set keys [lmap pair $pairs {lsort [lrange $pair 0 1]}]
+    foreach key [dict keys $signs] {
+        if {$key ni $keys} {
+            Fail "$signs_path signs [join $key { and }], which the floor plan does not place"
+        }
+    }
+    set lines [list "# Generated by scripts/floorplan.tcl from $sources (make inductor-couplings); do not edit" \
+        "# Coupling factor of every pair of drawn parts at its placed distance, from the first part's inductor" \
+        "# to the second's, with each current from the part's first node to its second. The sparam and" \
+        "# macro benches couple the parts' inductors by it. The magnitude is the closed form of the two" \
+        "# loops in the floor plan's record, and the sign is the worse of the two in this run:" \
+        {*}[lmap line $run {string cat "#   " [string range $line 2 end]}] \
+        "# first second  k, then the closed form's own k and the run's figures at +|k| and -|k|"]
+    foreach pair $pairs key $keys {
+        lassign $pair a b m k
+        if {![dict exists $signs $key]} {
+            Fail "$signs_path gives no sign for $a and $b: run make inductor-coupling-signs"
+        }
+        lassign [dict get $signs $key] sign figures
+        set applied [expr {$sign eq "+" ? abs($k) : -abs($k)}]
+        lappend lines [format "  %-4s %-4s %+10.6f  # %+10.6f  %s" $a $b $applied $k [join [lrange $figures 1 end]]]
+    }
     join $lines \n
 }
 
@@ -1151,11 +1257,14 @@ proc floorplan::main {arguments} {
             set options [Options $arguments [dict merge $defaults [dict create \
                 parts [file join $root build inductors] scratch [file join $root build floorplan parts] \
                 routes [file join $root tests cases derive routes.txt] \
-                record [file join $root doc floorplan.txt] drawing [file join $root build floorplan drawing.txt]]]]
+                record [file join $root doc floorplan.txt] drawing [file join $root build floorplan drawing.txt] \
+                couplings [file join $root circuits inductor_couplings.txt] \
+                signs [file join $root circuits inductor_coupling_signs.txt]]]]
             dict with options {}
             set result [evaluate $plan $table $parts $scratch $routes]
             Write $record "[record $result [shown $plan]]\n"
             Write $drawing "[drawing $result]\n"
+            Write $couplings "[coupling_table $result $signs "[shown $plan] and [shown $signs]"]\n"
             set status 0
             foreach check [dict get $result checks] {
                 foreach fault [dict get $check faults] {

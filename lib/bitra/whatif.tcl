@@ -405,6 +405,20 @@ proc bitra::whatif::signoff_start {tree config cores log timing} {
     dict create tree $tree log $log timing $timing status $status
 }
 
+# signoff sim of one bench at the given corners, in the same way. Its
+# folders go to out, and the log holds the rows' verdicts.
+proc bitra::whatif::sim_start {tree config bench corners cores out log timing} {
+    set signoff [auto_execok signoff]
+    if {$signoff eq ""} {
+        Fail "signoff is not on PATH"
+    }
+    set status [file join [file dirname $log] [file rootname [file tail $log]].status]
+    file delete $status $timing
+    set script {cd "$1" && /usr/bin/time -f "%e %U %S" -o "$2" "$3" sim "$4" "$5" --corner "$6" --samples 0 -j "$7" --out "$8" > "$9" 2>&1; echo $? > "${10}.new" && mv "${10}.new" "${10}"}
+    exec sh -c $script sh $tree $timing [lindex $signoff 0] $config $bench [join $corners ,] $cores $out $log $status &
+    dict create tree $tree log $log timing $timing status $status
+}
+
 proc bitra::whatif::signoff_done {job} {
     file exists [dict get $job status]
 }
@@ -500,8 +514,8 @@ proc bitra::whatif::row_lines {verdicts rows} {
 }
 
 # Netlist patches
-# Both work on the logical lines of one file and need each line that they
-# edit to be a single physical line.
+# A patch works on the logical lines of one file and needs each line that
+# it edits to be a single physical line.
 
 proc bitra::whatif::Single {path entry what} {
     lassign $entry first text last
@@ -601,111 +615,4 @@ proc bitra::whatif::place_parts {path names models} {
         }
     }
     join [Include $path $lines inductor.spice $models] \n
-}
-
-# bitra_ind's body: {pins elements}, each element {name a b value}
-proc bitra::whatif::lumped_body {path} {
-    set inside 0
-    set pins {}
-    set elements {}
-    foreach entry [logical_lines $path] {
-        set words [words [lindex $entry 1]]
-        set head [string tolower [lindex $words 0]]
-        if {$head eq ".subckt" && [lindex $words 1] eq "bitra_ind"} {
-            lassign [Split [lrange $words 1 end]] pins
-            set inside 1
-        } elseif {$inside && $head eq ".ends"} {
-            set inside 0
-        } elseif {$inside && $head ne "" && [string index $head 0] ne "*"} {
-            if {[string index $head 0] ni {l r c} || [llength $words] != 4} {
-                Fail "$path line [lindex $entry 0]: bitra_ind holds \"[lindex $entry 1]\", not an L, R or C"
-            }
-            lappend elements $words
-        }
-    }
-    if {[llength $pins] != 2 || ![llength $elements]} {
-        Fail "$path holds no bitra_ind with two pins and a body"
-    }
-    list $pins $elements
-}
-
-# Every bitra_ind instance laid out flat, as bitra_ind's own elements with l
-# put in, in the subcircuit that places the instance's holder, so that a K
-# line there can name its inductor. Returns the text and a dict of instance
-# name to the name of its flat inductor.
-proc bitra::whatif::flatten {path inductor_path} {
-    lassign [lumped_body $inductor_path] pins elements
-    set instances [instances $path]
-    set definitions [subckts $path]
-    set lines [split [Read $path] \n]
-    set added [dict create]
-    set inductors [dict create]
-    set holders {}
-    foreach instance $instances {
-        set holder [dict get $instance subckt]
-        set name [dict get $instance name]
-        set placements [placements $path $holder]
-        if {$holder eq "" || [llength $placements] != 1} {
-            Fail "$name lies in $holder, which is not placed exactly once"
-        }
-        set placement [lindex $placements 0]
-        set map [dict create]
-        foreach pin [dict get [dict get $definitions $holder] pins] node [dict get $placement nodes] {
-            dict set map $pin $node
-        }
-        set nodes [dict create]
-        foreach pin $pins node [dict get $instance nodes] {
-            if {![dict exists $map $node]} {
-                Fail "$name reaches $node, which is no pin of $holder"
-            }
-            dict set nodes $pin [dict get $map $node]
-        }
-        set henry [format %.6e [dict get $instance l]]
-        foreach element $elements {
-            lassign $element element_name a b value
-            set ends [lmap node [list $a $b] {
-                expr {[dict exists $nodes $node] ? [dict get $nodes $node] : "${name}_$node"}
-            }]
-            if {[regexp {^\{(.*)\}$} $value -> expression]} {
-                set value "{[regsub -all {\ml\M} $expression ($henry)]}"
-            }
-            dict lappend added [dict get $placement parent] "${element_name}_$name [join $ends] $value"
-            if {[string index [string tolower $element_name] 0] eq "l"} {
-                if {[dict exists $inductors $name]} {
-                    Fail "bitra_ind holds more than one inductor"
-                }
-                dict set inductors $name ${element_name}_$name
-            }
-        }
-        if {$holder ni $holders} {
-            lappend holders $holder
-            set index [Single $path [dict get $placement entry] "an instance of $holder"]
-            lset lines $index "* flattened: [lindex $lines $index]"
-        }
-    }
-    set lines [Extend $path $lines $added]
-    list [join $lines \n] $inductors
-}
-
-# Lines added before the .ends of each named subcircuit
-proc bitra::whatif::Extend {path lines added} {
-    dict for {parent extra} $added {
-        set start [lsearch -regexp $lines "^\\s*\\.subckt\\s+$parent\\M"]
-        set end [lsearch -start $start -regexp $lines {^\s*\.ends\M}]
-        if {$start < 0 || $end < 0} {
-            Fail "$path holds no whole $parent"
-        }
-        set lines [linsert $lines $end {*}$extra]
-    }
-    return $lines
-}
-
-# K lines, each {first second k}, before the .ends of a subcircuit
-proc bitra::whatif::couple {path text subckt couplings} {
-    set lines [split $text \n]
-    set extra [lmap coupling $couplings {
-        lassign $coupling first second k
-        format "k_%s_%s %s %s %.6g" $first $second $first $second $k
-    }]
-    join [Extend $path $lines [dict create $subckt $extra]] \n
 }
