@@ -482,25 +482,25 @@ proc coupling::summary {path context baseline ladders rows} {
     lappend lines "Tolerated coupling" [format "    %-10s %-4s %-10s %s" pair sign "|k|" "next step"]
     set cpu [dict get $baseline cpu]
     set steps 1
-    foreach ladder $ladders {
-        lassign [outcome $ladder] tolerated failed
-        set pair [join [dict get $ladder pair] -]
-        if {![llength [dict get $ladder results]]} {
-            lappend lines [format "    %-10s %-4s %-10s %s" $pair [dict get $ladder sign] "not run" ""]
+    foreach each $ladders {
+        lassign [outcome $each] tolerated failed
+        set pair [join [dict get $each pair] -]
+        if {![llength [dict get $each results]]} {
+            lappend lines [format "    %-10s %-4s %-10s %s" $pair [dict get $each sign] "not run" ""]
             continue
         }
         set next [expr {$failed eq "" ? "none, the ladder's top step passed" \
             : [format "%g fails: %s" [dict get $failed k] [join [dict get $failed reasons] {; }]]}]
-        lappend lines [format "    %-10s %-4s %-10s %s" $pair [dict get $ladder sign] \
+        lappend lines [format "    %-10s %-4s %-10s %s" $pair [dict get $each sign] \
             [expr {$tolerated eq "" ? "below [lindex $ladder 0]" : $tolerated}] $next]
-        foreach step [dict get $ladder results] {
+        foreach step [dict get $each results] {
             set cpu [expr {$cpu + [dict get $step cpu]}]
             incr steps
         }
     }
     lappend lines "" "Steps"
-    foreach ladder $ladders {
-        foreach step [dict get $ladder results] {
+    foreach each $ladders {
+        foreach step [dict get $each results] {
             lappend lines "  [dict get $step folder]: [expr {[dict get $step passes] ? {passes} : {fails}}]" {*}[step_lines $step $rows] \
                 [format "    %.0f s of CPU" [dict get $step cpu]]
         }

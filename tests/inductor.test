@@ -695,6 +695,30 @@ namespace eval ::bitra_inductor_test {
         list [coupling::outcome $failing] [coupling::next_rung $failing $rungs] [coupling::outcome $passing] [coupling::next_rung $passing $rungs]
     } -result {{{} {k 0.003 passes 0}} {} {0.01 {}} {}}
 
+    test inductor-coupling-9 {the summary gives each ladder's outcome against the ladder's own rungs, and the CPU of every step} -setup {
+        file mkdir $scratch
+    } -body {
+        set verdict [dict create status fail worst -0.622 where fast_cold limit {min 1} text ""]
+        set rows [list [dict create name stability_k figure sparam.k_min unit "" stretch 0]]
+        set baseline [dict create verdicts [dict create stability_k [dict replace $verdict status pass worst 2.319]] \
+            centres [dict create fast_cold [centres]] passes 1 reasons {} cpu 46.0]
+        set failed [dict create folder ld2_lb_p0.01 k 0.01 passes 0 reasons {{stability_k fails}} cpu 42.0 \
+            verdicts [dict create stability_k $verdict] centres [dict create fast_cold [centres]]]
+        set passed [dict replace $failed folder l1_l2_m0.01 passes 1 reasons {} cpu 40.0]
+        set ladders [list [coupling::record [lindex [coupling::ladders {{ld2 lb}} +] 0] {0.01 0.03} $failed] \
+            [coupling::record [lindex [coupling::ladders {{l1 l2}} -] 0] {0.01} $passed]]
+        set context [dict create config benches/coupling.toml revision abc1234 largest_step_ghz 0.5 largest_shift_ghz 0.3 \
+            ladder {0.01 0.03} table circuits/inductor_couplings.txt corners fast_cold started [clock seconds]]
+        set path [file join $scratch summary.txt]
+        coupling::summary $path $context $baseline $ladders $rows
+        set text [bitra::whatif::Read $path]
+        list [regexp -line {^    ld2-lb     \+    below 0.01 +0.01 fails: stability_k fails$} $text] \
+            [regexp -line {^    l1-l2      -    0.01 +none, the ladder's top step passed$} $text] \
+            [regexp -line {^Time: 3 steps, \d+ s wall, 128 s CPU$} $text]
+    } -cleanup {
+        file delete -force $scratch
+    } -result {1 1 1}
+
     test inductor-coupling-7 {the sweep's configuration matches signoff/bitra.toml} -body {
         bitra::whatif::drift [bitra::whatif::toml [file join $root benches coupling.toml]] \
             [bitra::whatif::toml [file join $root signoff bitra.toml]] {sparam}
