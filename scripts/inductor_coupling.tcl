@@ -23,9 +23,10 @@ namespace eval coupling {
     # at fast_cold.
     variable sign_corner fast_cold
 
-    # Every pair must hold 0.01 of either sign. A step of the four corners
-    # costs about 130 s of CPU, so the 42 ladders of one rung take about
-    # 90 minutes of CPU, and each further rung up to as much again.
+    # Every pair must hold 0.01 of either sign. With every coupling in, the
+    # bench takes 42 to 52 s of CPU a corner, so a step of the four corners
+    # costs about 190 s, the 42 ladders of one rung about 2.2 hours of CPU
+    # (45 minutes on three cores), and each further rung up to as much again.
     variable ladder {0.01}
     variable signs {+ -}
 
