@@ -1,7 +1,7 @@
 * BITRA drawn macro bench fixture: supplies, reference, the macro, its inductors and logic levels
-* The clock is held low, so the slave latch of every flip-flop holds the word that the
-* bench's keepers give it, and rst_n stays high. test_mode follows .param det, so
-* det_en follows the register's det_req bit only with det set, as on the chip.
+* The clock is held low, so the slave latch of every flip-flop holds what the bench's
+* keepers give it (the word, or 0 outside it), and rst_n stays high. test_mode follows
+* .param det, so det_en follows the register's det_req bit only with det set, as on the chip.
 .include supply.spice
 .param det=0
 vdigital vdig 0 {vdig}

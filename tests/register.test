@@ -62,6 +62,26 @@ namespace eval ::bitra_register_test {
         bitra::register::flat_name {xctrl {xctrl.held[0]$_DFF_PN0_} net5}
     } -result {xctrl_xctrl_held[0]$_dff_pn0__net5}
 
+    test register-4.3 {the flip-flops outside the word are idle, and only those} -body {
+        lmap flop [bitra::register::idle_flops [text idle.spice] [bitra::register::word_flops [text idle.spice] [text cells.spice]]] {
+            lindex $flop 1
+        }
+    } -result {xcount0 xshift0}
+
+    test register-4.4 {each idle flip-flop's slave latch is held at ground} -body {
+        set flops [bitra::register::word_flops [text idle.spice] [text cells.spice]]
+        bitra::register::idle_keepers [bitra::register::idle_flops [text idle.spice] $flops] vss [text idle_netlist.spice]
+    } -result {{Ridle0 xctrl_xcount0_net5 vss 1k} {Ridle1 xctrl_xshift0_net5 vss 1k}}
+
+    test register-4.5 {an idle flip-flop whose node the netlist lacks is refused} -body {
+        set flops [bitra::register::word_flops [text idle.spice] [text cells.spice]]
+        bitra::register::idle_keepers [bitra::register::idle_flops [text idle.spice] $flops] vss [text netlist.spice]
+    } -returnCodes error -match glob -result {*node xctrl_xcount0_net5 of idle flip-flop xcount0 is not in the extracted netlist*}
+
+    test register-4.6 {a word whose controller is not in the schematic is refused} -body {
+        bitra::register::idle_flops [text idle.spice] {t0 {block xnone instance xheld0}}
+    } -returnCodes error -match glob -result {*controller xnone is not in the schematic*}
+
     # Misses
 
     test register-5 {a NAND gate on the enable path is refused} -body {

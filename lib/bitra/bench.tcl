@@ -194,12 +194,18 @@ proc bitra::bench::core_ports {} {
     Fail "circuits/bitra_macro.spice holds no core instance xcore"
 }
 
-# Keepers that store .param code and det in the drawn macro's register
+# Keepers that store .param code and det in the drawn macro's register, and
+# hold its other flip-flops at 0
 proc bitra::bench::register_keepers {netlist} {
+    set flops [word_flops]
+    set idle [bitra::register::idle_flops [Read [file join [root] circuits bitra_macro.spice]] $flops]
+    concat [bitra::register::keepers $flops vdig vss $netlist] [bitra::register::idle_keepers $idle vss $netlist]
+}
+
+proc bitra::bench::word_flops {} {
     package require bitra::register 1.0
     set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-    set flops [bitra::register::word_flops [Read [file join [root] circuits bitra_macro.spice]] [Read $kit]]
-    bitra::register::keepers $flops vdig vss $netlist
+    bitra::register::word_flops [Read [file join [root] circuits bitra_macro.spice]] [Read $kit]
 }
 
 # Log lines of the routes: every segment, and the sums of L and R on the

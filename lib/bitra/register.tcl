@@ -237,3 +237,55 @@ proc bitra::register::keepers {flops supply ground netlist {resistance 1k}} {
     }
     return $out
 }
+
+# The controller's flip-flops outside the word, as {block instance cell}
+proc bitra::register::idle_flops {schematic flops} {
+    variable storage
+    set subckts [read_subckts $schematic]
+    set word {}
+    set block ""
+    dict for {line flop} $flops {
+        set block [dict get $flop block]
+        lappend word [dict get $flop instance]
+    }
+    set cell ""
+    foreach instance [dict get $subckts bitra_macro instances] {
+        if {[lindex $instance 0] eq $block} {
+            set cell [lindex $instance 2]
+        }
+    }
+    if {$cell eq "" || ![dict exists $subckts $cell]} {
+        Fail "the word's controller $block is not in the schematic"
+    }
+    set idle {}
+    foreach inner [dict get $subckts $cell instances] {
+        lassign $inner name - kind
+        if {[dict exists $storage $kind] && $name ni $word} {
+            lappend idle [list $block $name $kind]
+        }
+    }
+    return $idle
+}
+
+# Keepers that hold the slave latch of each idle flip-flop at 0 (Q low).
+# Left free, these latches come up in whichever state gmin stepping finds,
+# and two operating points of the same word then differ in the controller.
+proc bitra::register::idle_keepers {idle ground netlist {resistance 1k}} {
+    variable storage
+    set nodes [dict create]
+    foreach word [regexp -all -inline {\S+} $netlist] {
+        dict set nodes $word 1
+    }
+    set out {}
+    set index 0
+    foreach flop $idle {
+        lassign $flop block instance cell
+        set flat [flat_name [list $block $instance [dict get $storage $cell]]]
+        if {![dict exists $nodes $flat]} {
+            Fail "node $flat of idle flip-flop $instance is not in the extracted netlist"
+        }
+        lappend out "Ridle$index $flat $ground $resistance"
+        incr index
+    }
+    return $out
+}
