@@ -37,6 +37,140 @@ namespace eval ::bitra_bench_test {
         bitra::bench::run [file join $folder none.sp] [file join $folder none.log]
     } -returnCodes error -match glob -result {bitra::bench: ngspice failed on *none.sp*}
 
+    # Drawn macro: word read-back, dummies, cones and composed nodesets
+
+    variable cases [file join $root tests cases bench]
+
+    proc case {name} {
+        variable cases
+        set channel [open [file join $cases $name] r]
+        set text [read $channel]
+        close $channel
+        return $text
+    }
+
+    proc staged {name target} {
+        variable cases
+        variable folder
+        file copy -force [file join $cases $name] [file join $folder $target]
+    }
+
+    # Evaluates a nodeset line's value the way the deck's .param code and det do
+    proc nodeset_value {line code det} {
+        regexp {=\{?([^\}]*)\}?$} $line -> value
+        format %.6g [expr [string map [list code $code.0 det $det.0] $value]]
+    }
+
+    proc nodesets {} {
+        variable folder
+        staged reference_5_1.data reference_5_1.data
+        staged word_5_1.data word_reference_5_1.data
+        staged reference_10_0.data reference_10_0.data
+        staged word_10_0.data word_reference_10_0.data
+        set reference [bitra::bench::reference_point $folder 5 1]
+        set flipped [bitra::bench::reference_point $folder 10 0]
+        bitra::bench::word_nodesets $reference $flipped {xdut.a t0 xdut.b t1 xdut.d det_en}
+    }
+
+    test bench-5 {a word read back as written passes, and one wrong line fails} -body {
+        staged word_5_1.data word_5_1.data
+        staged word_7_1.data word_7_1.data
+        bitra::bench::check_word $folder word_5_1 1 5
+        list [catch {bitra::bench::check_word $folder word_7_1 1 5} message] $message
+    } -result {1 {bitra::bench: at code 5 with det 1, t1 sits at 1.00 of vdig, not at 0}}
+
+    test bench-6 {a missing word file fails} -body {
+        bitra::bench::check_word $folder word_none 1 5
+    } -returnCodes error -match glob -result {*no file*word_none.data*}
+
+    test bench-7 {a dummy npn13G2 on one net is dropped, with its continuation, and every other line kept} -body {
+        set text ".subckt bitra_macro a vss\nX1 vss vss vss vss npn13g2 nx=1\nX2 vss vss\n+ vss vss npn13g2 nx=1\nX3 a vss vss vss npn13g2 nx=1\nX4 vss vss vss vss sg13_lv_nmos w=1u l=0.13u\n.ends"
+        bitra::bench::drop_dummies $text
+    } -result ".subckt bitra_macro a vss\nX3 a vss vss vss npn13g2 nx=1\nX4 vss vss vss vss sg13_lv_nmos w=1u l=0.13u\n.ends"
+
+    test bench-8 {each moved node follows its bit's line, through gates, resistors and kit cells, and the rest follow det_en} -body {
+        set moved {xdut.s0 xdut.n0 xdut.t0 xdut.g0 xdut.x8.1 xdut.keep0 xdut.s1 xdut.m1 xdut.t1 iref vb xinput.n1}
+        set follows [bitra::bench::word_cones [case macro_cell.spice] {t0 s0 t1 s1} $moved det_en]
+        lsort -stride 2 [dict get $follows]
+    } -result {iref det_en vb det_en xdut.g0 t0 xdut.keep0 t0 xdut.m1 t1 xdut.n0 t0 xdut.s0 t0 xdut.s1 t1 xdut.t0 t0 xdut.t1 t1 xdut.x8.1 t0 xinput.n1 det_en}
+
+    test bench-9 {a switch node that did not move stays out of the cones} -body {
+        set follows [bitra::bench::word_cones [case macro_cell.spice] {t0 s0 t1 s1} {xdut.t0 xdut.g0 xdut.x0} det_en]
+        dict get $follows xdut.x0
+    } -result det_en
+
+    test bench-10 {a node on a gate of both bits fails} -body {
+        bitra::bench::word_cones [case mixed_cell.spice] {t0 s0 t1 s1} {xdut.s0 xdut.n0 xdut.s1 xdut.m1 xdut.q} det_en
+    } -returnCodes error -match glob -result {*node xdut.q follows t0 and t1*}
+
+    test bench-11 {a storage node missing from the netlist fails} -body {
+        bitra::bench::word_cones [case macro_cell.spice] {t0 s0 t1 s9} {xdut.s0} det_en
+    } -returnCodes error -match glob -result {*storage node s9 of t1 is not in the netlist*}
+
+    test bench-12 {the nodesets hold every node but branch currents and nodes at 0 V at both points} -body {
+        nodesets
+    } -result {{.nodeset v(supply)=1.8} {.nodeset v(xdut.a)={1.2+(-1.1998)*(1-(floor(code/1)-2*floor(code/2)))}} {.nodeset v(xdut.b)={0.0001+(1.1999)*(floor(code/2)-2*floor(code/4))}} {.nodeset v(xdut.d)={0.9+(-0.6)*(1-(det))}} {.nodeset v(xdut.c)=0.5}}
+
+    test bench-13 {a moved node takes the reference whose bit agrees with the code, in both orders of bits} -body {
+        lassign [nodesets] - a b d
+        list [nodeset_value $a 5 1] [nodeset_value $a 4 1] [nodeset_value $a 15 1] \
+            [nodeset_value $b 5 1] [nodeset_value $b 7 1] [nodeset_value $b 8 1] \
+            [nodeset_value $d 5 1] [nodeset_value $d 5 0]
+    } -result {1.2 0.0002 1.2 0.0001 1.2 0.0001 0.9 0.3}
+
+    test bench-14 {reference words that agree in a moved node's line fail} -body {
+        set reference [dict create code 5 det 1 values [bitra::bench::op_table [file join $cases reference_5_1.data]]]
+        set flipped [dict create code 7 det 0 values [bitra::bench::op_table [file join $cases reference_10_0.data]]]
+        bitra::bench::word_nodesets $reference $flipped {xdut.a t0}
+    } -returnCodes error -match glob -result {*reference words agree in t0*}
+
+    test bench-15 {a reference point reads its word back and its table} -body {
+        staged reference_5_1.data reference_5_1.data
+        staged word_5_1.data word_reference_5_1.data
+        set point [bitra::bench::reference_point $folder 5 1]
+        list [dict get $point code] [dict get $point det] [dict keys [dict get $point values]] [dict get $point values xdut.a]
+    } -result {5 1 {supply xdut.a xdut.b xdut.d xdut.c xdut.z vport1#branch} 1.2}
+
+    test bench-16 {a missing reference table fails} -body {
+        staged word_5_1.data word_reference_5_1.data
+        file delete [file join $folder reference_5_1.data]
+        bitra::bench::reference_point $folder 5 1
+    } -returnCodes error -match glob -result {*no operating point file*reference_5_1.data*}
+
+    test bench-17 {a garbled reference table fails} -body {
+        staged word_5_1.data word_reference_5_1.data
+        staged reference_short.data reference_5_1.data
+        bitra::bench::reference_point $folder 5 1
+    } -returnCodes error -match glob -result {*names 5 vectors and holds 3 values*}
+
+    test bench-18 {a reference table with a value that is no number fails} -body {
+        staged word_5_1.data word_reference_5_1.data
+        staged reference_nan.data reference_5_1.data
+        bitra::bench::reference_point $folder 5 1
+    } -returnCodes error -match glob -result {*holds 'nan' for xdut.b, which is no number*}
+
+    test bench-19 {a reference point whose word is wrong fails} -body {
+        staged reference_5_1.data reference_5_1.data
+        staged word_7_1.data word_reference_5_1.data
+        bitra::bench::reference_point $folder 5 1
+    } -returnCodes error -match glob -result {*at code 5 with det 1, t1 sits at 1.00 of vdig*}
+
+    test bench-20 {every gmin stepping in a log counts} -body {
+        bitra::bench::stepped_points "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nNote: Starting spice3 gmin stepping\n"
+    } -result 2
+
+    test bench-21 {a detector-on code gives S21 at 40 GHz from its one-point sweep, its word read back} -body {
+        staged search_1_3.data search_1_3.data
+        staged word_1_3.data word_1_3.data
+        bitra::bench::macro_at40 $folder 3
+    } -result 22.3135
+
+    test bench-22 {a detector-on sweep of more than the one point fails} -body {
+        staged search_1_6.data search_1_6.data
+        staged word_1_6.data word_1_6.data
+        bitra::bench::macro_at40 $folder 6
+    } -returnCodes error -match glob -result {*sweep of code 6 is not the one point at 40 GHz*}
+
     cleanupTests
 }
 namespace delete ::bitra_bench_test

@@ -161,7 +161,7 @@ proc bitra::bench::routed_netlist {} {
     if {$target eq "drawn"} {
         set routes [bitra::routes::route_netlist [env SIGNOFF_NETLIST] [route_table] $fresh "" \
             bitra_macro [core_ports] xcore_]
-        set text [Read $fresh]
+        set text [drop_dummies [Read $fresh]]
         set end [string last "\n.ends" $text]
         if {$end < 0} {
             Fail "the routed netlist $fresh has no .ends"
@@ -206,6 +206,32 @@ proc bitra::bench::word_flops {} {
     package require bitra::register 1.0
     set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     bitra::register::word_flops [Read [file join [root] circuits bitra_macro.spice]] [Read $kit]
+}
+
+# An npn13G2 with all four terminals on one net carries no current at any
+# bias, but with one in the circuit ngspice's direct iteration fails even from
+# exact nodesets (a lone dummy needs gmin stepping), so the macro's decks
+# leave such dummies out.
+proc bitra::bench::drop_dummies {text} {
+    set cards {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+" && [llength $cards]} {
+            lset cards end [list {*}[lindex $cards end] $line]
+        } else {
+            lappend cards [list $line]
+        }
+    }
+    set kept {}
+    foreach card $cards {
+        set words [regexp -all -inline {\S+} [string map {\n+ " "} [join $card \n]]]
+        set nets [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
+        if {![string match -nocase x* [lindex $words 0]] || [llength $nets] != 5
+                || ![string equal -nocase [lindex $nets end] npn13g2]
+                || [llength [lsort -unique [lrange $nets 0 3]]] != 1} {
+            lappend kept {*}$card
+        }
+    }
+    join $kept \n
 }
 
 # Log lines of the routes: every segment, and the sums of L and R on the
@@ -333,15 +359,15 @@ namespace eval bitra::bench {
     variable word_lines {t0 t1 t2 t3 det_en}
 }
 
-proc bitra::bench::word_probe {det code} {
+proc bitra::bench::word_probe {name} {
     variable word_lines
     set vectors [lmap line $word_lines {string cat "v(xdut.$line)"}]
-    list "setplot previous" "wrdata word_${det}_$code.data v(vdig) $vectors"
+    list "wrdata $name.data v(vdig) $vectors"
 }
 
-proc bitra::bench::check_word {folder det code} {
+proc bitra::bench::check_word {folder name det code} {
     variable word_lines
-    set table [bitra::measure::read_table [file join $folder word_${det}_$code.data]]
+    set table [bitra::measure::read_table [file join $folder $name.data]]
     set supply [lindex [bitra::measure::column $table v(vdig)] 0]
     set expected [list {*}[lmap bit {0 1 2 3} {expr {($code >> $bit) & 1}}] $det]
     foreach line $word_lines bit $expected {
@@ -510,20 +536,366 @@ proc bitra::bench::centre_report {folder} {
 }
 
 # Search of the drawn macro
-# Every operating point of the extracted macro takes several seconds of gmin
-# stepping, so the pick runs the detector-on sweeps alone, in four decks side
-# by side, and the detector-off sweep only at the picked code.
+# From scratch an operating point of the extracted macro takes several seconds
+# of gmin stepping, but from nodesets at its own solution it takes a few
+# iterations. So we solve two reference points from scratch, one word and its
+# complement, and compose each code's nodesets from them: a node that the word
+# moves takes the value of the reference whose bit agrees with the code, and
+# every other node that of the first reference.
 
-proc bitra::bench::macro_deck {folder name det codes} {
+namespace eval bitra::bench {
+    # code and det of the two reference words, which differ in every bit
+    variable reference_words {{0 1} {15 0}}
+
+    # A node whose reference values differ by more than this (V) has moved
+    variable moved_limit 1e-3
+
+    variable macro_rails {vss vdig vdd}
+}
+
+proc bitra::bench::macro_ports {} {
+    list "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50" "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50"
+}
+
+# Direct iteration does not converge from scratch on the macro (the bench's
+# PMOS reference starts far from its bias), so the reference points go
+# straight to gmin stepping.
+proc bitra::bench::reference_deck {folder code det} {
+    set name reference_${code}_$det
+    set lines [deck_head "BITRA macro reference point, code $code, det $det"]
+    lappend lines ".param code=$code" {*}[fixture] ".param det=$det" {*}[macro_ports] \
+        ".options noopiter" ".control" "set wr_singlescale" "set wr_vecnames" "op" \
+        "wrdata $name.data all" {*}[word_probe word_$name] ".endc" ".end"
+    set deck [file join $folder $name.sp]
+    Write $deck [join $lines \n]
+    return $deck
+}
+
+# Nets of the macro's flat netlist: its ports, the stage of each net (nets
+# joined by a MOS channel, resistor or inductor, the rails apart), the stage
+# that each MOS gate drives, and each instance's nets
+proc bitra::bench::macro_stages {netlist} {
+    variable macro_rails
+    set joined [regsub -all {\n\+} $netlist " "]
+    set start [regexp -nocase -indices -line {^\.subckt\s+bitra_macro\s.*$} $joined span]
+    if {!$start} {
+        Fail "the netlist holds no bitra_macro"
+    }
+    set ports [lrange [regexp -all -inline {\S+} [string range $joined {*}$span]] 2 end]
+    set body [string range $joined [lindex $span 1] end]
+    set parent [dict create]
+    set gates {}
+    set instances [dict create]
+    foreach line [split $body \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".ends"} {
+            break
+        }
+        set kind [string index [lindex $words 0] 0]
+        if {$kind ni {x r l v c}} {
+            continue
+        }
+        set nets [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
+        switch -- $kind {
+            x {
+                set cell [lindex $nets end]
+                set nets [lrange $nets 0 end-1]
+                dict set instances [lindex $words 0] $nets
+                if {[regexp {^sg13_\w*mos$} $cell] && [llength $nets] == 4} {
+                    lassign $nets drain gate source
+                    set parent [Join $parent $drain $source]
+                    lappend gates $gate $drain $source
+                } elseif {$cell in {rppd rhigh rsil}} {
+                    set parent [Join $parent {*}[lrange $nets 0 1]]
+                }
+            }
+            r - l - v {
+                set nets [lrange $nets 0 1]
+                set parent [Join $parent {*}$nets]
+            }
+            c {
+                set nets [lrange $nets 0 1]
+            }
+        }
+        foreach net $nets {
+            if {$net ni $macro_rails && ![dict exists $parent $net]} {
+                dict set parent $net $net
+            }
+        }
+    }
+    set stages [dict create]
+    foreach net [dict keys $parent] {
+        dict set stages $net [Root $parent $net]
+    }
+    set driven {}
+    foreach {gate drain source} $gates {
+        set stage ""
+        foreach net [list $drain $source] {
+            if {[dict exists $stages $net]} {
+                set stage [dict get $stages $net]
+            }
+        }
+        if {$stage ne "" && [dict exists $stages $gate]} {
+            lappend driven $gate $stage
+        }
+    }
+    dict create ports $ports stages $stages driven $driven instances $instances
+}
+
+proc bitra::bench::Root {parent net} {
+    while {[dict get $parent $net] ne $net} {
+        set net [dict get $parent $net]
+    }
+    return $net
+}
+
+proc bitra::bench::Join {parent first second} {
+    variable macro_rails
+    if {$first in $macro_rails || $second in $macro_rails} {
+        return $parent
+    }
+    foreach net [list $first $second] {
+        if {![dict exists $parent $net]} {
+            dict set parent $net $net
+        }
+    }
+    dict set parent [Root $parent $first] [Root $parent $second]
+    return $parent
+}
+
+# The word line that each moved node follows. A line's cone starts at its
+# flip-flop's storage node, and a stage joins it when a gate in the stage
+# hangs on a moved net of the cone. A moved node in one cone of storage's
+# lines follows that line, one in none follows the default line, and one in
+# two cones fails, because no composition of the references holds it. Node
+# names are those of the operating point: xdut.net inside the macro,
+# xdut.instance.node inside a kit cell, a bare name for a port.
+proc bitra::bench::word_cones {netlist storage moved default} {
+    set macro [macro_stages $netlist]
+    dict with macro {}
+    set movedstages [dict create]
+    set places [dict create]
+    foreach node $moved {
+        set stage ""
+        if {[string match xdut.* $node]} {
+            set name [string range $node 5 end]
+            set dot [string last . $name]
+            if {[dict exists $stages $name]} {
+                set stage [dict get $stages $name]
+            } elseif {$dot > 0 && [dict exists $instances [string range $name 0 $dot-1]]} {
+                foreach net [dict get $instances [string range $name 0 $dot-1]] {
+                    if {[dict exists $stages $net]} {
+                        set stage [dict get $stages $net]
+                        break
+                    }
+                }
+            }
+        } elseif {$node in $ports && [dict exists $stages $node]} {
+            set stage [dict get $stages $node]
+        }
+        dict set places $node $stage
+        if {$stage ne ""} {
+            dict set movedstages $stage 1
+        }
+    }
+    set movednets [dict create]
+    dict for {net stage} $stages {
+        if {[dict exists $movedstages $stage]} {
+            dict set movednets $net 1
+        }
+    }
+
+    set cones [dict create]
+    dict for {line node} $storage {
+        if {![dict exists $stages $node]} {
+            Fail "storage node $node of $line is not in the netlist"
+        }
+        set cone [dict create [dict get $stages $node] 1]
+        set grown 1
+        while {$grown} {
+            set grown 0
+            foreach {gate stage} $driven {
+                if {[dict exists $movednets $gate] && [dict exists $cone [dict get $stages $gate]]
+                        && ![dict exists $cone $stage]} {
+                    dict set cone $stage 1
+                    set grown 1
+                }
+            }
+        }
+        dict set cones $line $cone
+    }
+
+    set result [dict create]
+    dict for {node stage} $places {
+        set lines {}
+        dict for {line cone} $cones {
+            if {$stage ne "" && [dict exists $cone $stage]} {
+                lappend lines $line
+            }
+        }
+        if {[llength $lines] > 1} {
+            Fail "node $node follows [join $lines { and }], which no composition of two references holds"
+        }
+        dict set result $node [expr {[llength $lines] ? [lindex $lines 0] : $default}]
+    }
+    return $result
+}
+
+# .nodeset lines for every node of the first reference point, in terms of
+# .param code and det. A reference is a dict of its node values (op_table),
+# code and det; follows gives the word line of each moved node. Nodes at
+# exactly 0 V at both references are left to the solver, which finds them at
+# once, because each nodeset costs a pass over the whole matrix in every
+# initial iteration.
+proc bitra::bench::word_nodesets {reference flipped follows} {
+    package require bitra::register 1.0
+    set bits $bitra::register::lines
+    set others [dict get $flipped values]
+    set lines {}
+    dict for {name value} [dict get $reference values] {
+        if {[string first # $name] >= 0} {
+            continue
+        }
+        if {![dict exists $others $name]} {
+            Fail "node $name is missing from the second reference point"
+        }
+        set other [dict get $others $name]
+        if {$value == 0.0 && $other == 0.0} {
+            continue
+        }
+        if {![dict exists $follows $name]} {
+            lappend lines [format ".nodeset v(%s)=%.12g" $name $value]
+            continue
+        }
+        set line [dict get $follows $name]
+        if {![dict exists $bits $line]} {
+            Fail "node $name follows $line, which is no word line"
+        }
+        lassign [dict get $bits $line] param position
+        set held [Bit $reference $param $position]
+        if {$held == [Bit $flipped $param $position]} {
+            Fail "the reference words agree in $line"
+        }
+        if {$param eq "code"} {
+            set weight [expr {1 << $position}]
+            set bit "(floor(code/$weight)-2*floor(code/[expr {2 * $weight}]))"
+        } else {
+            set bit ($param)
+        }
+        if {$held} {
+            set bit (1-$bit)
+        }
+        lappend lines [format ".nodeset v(%s)={%.12g+(%.12g)*%s}" $name $value [expr {$other - $value}] $bit]
+    }
+    return $lines
+}
+
+proc bitra::bench::Bit {word param position} {
+    expr {([dict get $word $param] >> $position) & 1}
+}
+
+# Nodes whose reference values differ by more than moved_limit
+proc bitra::bench::moved_nodes {first second} {
+    variable moved_limit
+    set moved {}
+    dict for {name value} $first {
+        if {[string first # $name] < 0 && [dict exists $second $name]
+                && abs($value - [dict get $second $name]) > $moved_limit} {
+            lappend moved $name
+        }
+    }
+    return $moved
+}
+
+# Node values of an operating point that wrdata wrote with wr_vecnames and
+# wr_singlescale, as a dict. An operating point has no scale of its own, so
+# wrdata prints one of its vectors first as the scale and again in its place.
+proc bitra::bench::op_table {path} {
+    if {![file isfile $path]} {
+        Fail "no operating point file $path"
+    }
+    set rows [lmap line [split [Read $path] \n] {
+        if {[string trim $line] eq ""} continue
+        regexp -all -inline {\S+} $line
+    }]
+    if {[llength $rows] != 2} {
+        Fail "$path holds [llength $rows] lines, not a header and one row"
+    }
+    lassign $rows names values
+    if {[llength $names] != [llength $values]} {
+        Fail "$path names [llength $names] vectors and holds [llength $values] values"
+    }
+    if {[lsearch -exact [lrange $names 1 end] [lindex $names 0]] >= 0} {
+        set names [lrange $names 1 end]
+        set values [lrange $values 1 end]
+    }
+    set table [dict create]
+    foreach name $names value $values {
+        if {[dict exists $table $name]} {
+            Fail "$path names $name twice"
+        }
+        if {[scan $value %g%c number extra] != 1 || !(abs($number) < Inf)} {
+            Fail "$path holds '$value' for $name, which is no number"
+        }
+        dict set table $name $number
+    }
+    return $table
+}
+
+# One reference point as word_nodesets takes it, its word read back first
+proc bitra::bench::reference_point {folder code det} {
+    check_word $folder word_reference_${code}_$det $det $code
+    dict create code $code det $det values [op_table [file join $folder reference_${code}_$det.data]]
+}
+
+# Both reference points and the nodesets file composed from them
+proc bitra::bench::macro_references {folder} {
+    variable reference_words
+    variable cpu
+    set total 0.0
+    set jobs {}
+    foreach word $reference_words {
+        set deck [reference_deck $folder {*}$word]
+        lappend jobs [start $deck [file rootname $deck].log]
+    }
+    set references {}
+    foreach job $jobs word $reference_words {
+        finish $job
+        set total [expr {$total + $cpu}]
+        lappend references [reference_point $folder {*}$word]
+    }
+    lassign $references reference flipped
+
+    set storage [dict create]
+    dict for {line flop} [word_flops] {
+        if {$line ne "det_en"} {
+            dict with flop {}
+            dict set storage $line [bitra::register::flat_name \
+                [list $block $instance [dict get $bitra::register::storage $cell]]]
+        }
+    }
+    set moved [moved_nodes [dict get $reference values] [dict get $flipped values]]
+    set follows [word_cones [Read [file join [env SIGNOFF_DIR] routed.spice]] $storage $moved det_en]
+    set path [file join $folder nodesets.spice]
+    Write $path [join [list "* Nodesets of every code, composed from the macro's two reference points" \
+        {*}[word_nodesets $reference $flipped $follows]] \n]
+    dict create cpu $total nodesets $path moved [llength $moved]
+}
+
+# One deck of several codes in one detector state, each code's operating
+# point started from the composed nodesets
+proc bitra::bench::macro_deck {folder name det codes nodesets sweep} {
     set lines [deck_head "BITRA macro search, $name"]
-    lappend lines ".param code=[lindex $codes 0]" {*}[fixture] \
-        "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50" \
-        "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50" ".options keepopinfo" \
-        ".control" "set wr_singlescale" "set wr_vecnames" "alterparam det = $det"
+    lappend lines ".param code=[lindex $codes 0]" {*}[fixture] ".param det=$det" {*}[macro_ports] \
+        ".include \"$nodesets\"" ".options keepopinfo" \
+        ".control" "set wr_singlescale" "set wr_vecnames"
     foreach code $codes {
-        lappend lines "alterparam code = $code" "reset" "sp lin 201 30e9 50e9" \
-            "let s21db = db(s_2_1)" "let s11db = db(s_1_1)" \
-            "wrdata search_${det}_$code.data s21db s11db" {*}[word_probe $det $code] "destroy all"
+        if {$code != [lindex $codes 0]} {
+            lappend lines "alterparam code = $code" "reset"
+        }
+        lappend lines "sp $sweep" "let s21db = db(s_2_1)" "let s11db = db(s_1_1)" \
+            "wrdata search_${det}_$code.data s21db s11db" "setplot previous" \
+            {*}[word_probe word_${det}_$code] "destroy all"
     }
     lappend lines ".endc" ".end"
     set deck [file join $folder $name.sp]
@@ -531,39 +903,63 @@ proc bitra::bench::macro_deck {folder name det codes} {
     return $deck
 }
 
-proc bitra::bench::macro_figures {folder det code} {
-    check_word $folder $det $code
+proc bitra::bench::macro_sweep {folder det code} {
+    check_word $folder word_${det}_$code $det $code
     set table [bitra::measure::read_table [file join $folder search_${det}_$code.data]]
     set freqs [lmap hertz [bitra::measure::column $table frequency] {expr {$hertz / 1e9}}]
-    sweep_figures $freqs [bitra::measure::column $table s21db]
+    list $freqs [bitra::measure::column $table s21db]
+}
+
+# S21 at 40 GHz of a code with the detector on, from its one-point sweep
+proc bitra::bench::macro_at40 {folder code} {
+    lassign [macro_sweep $folder 1 $code] freqs s21
+    if {[llength $freqs] != 1 || abs([lindex $freqs 0] - 40.0) > 1e-9} {
+        Fail "the detector-on sweep of code $code is not the one point at 40 GHz"
+    }
+    lindex $s21 0
+}
+
+proc bitra::bench::macro_figures {folder det code} {
+    sweep_figures {*}[macro_sweep $folder $det $code]
+}
+
+# Operating points in a log that fell back to gmin stepping
+proc bitra::bench::stepped_points {log} {
+    regexp -all {Starting (dynamic |spice3 )?gmin stepping} $log
 }
 
 proc bitra::bench::macro_search {folder} {
     variable codes
     variable cpu
-    set total 0.0
+    set references [macro_references $folder]
+    set total [dict get $references cpu]
+    set nodesets [dict get $references nodesets]
+
+    set stepped 0
     set jobs {}
     for {set group 0} {$group < 4} {incr group} {
         set members {}
         for {set code $group} {$code < $codes} {incr code 4} {
             lappend members $code
         }
-        set deck [macro_deck $folder on_$group 1 $members]
+        set deck [macro_deck $folder on_$group 1 $members $nodesets "lin 1 40e9 40e9"]
         lappend jobs [start $deck [file rootname $deck].log]
     }
     foreach job $jobs {
-        finish $job
+        incr stepped [stepped_points [finish $job]]
         set total [expr {$total + $cpu}]
     }
     set on [dict create]
     for {set code 0} {$code < $codes} {incr code} {
-        dict set on $code [macro_figures $folder 1 $code]
+        dict set on $code [macro_at40 $folder $code]
     }
-    set code [pick_code $on]
-    set deck [macro_deck $folder off 0 [list $code]]
-    run $deck [file rootname $deck].log
+    set code [bitra::measure::pick [dict values $on]]
+
+    set deck [macro_deck $folder off 0 [list $code] $nodesets "lin 201 30e9 50e9"]
+    incr stepped [stepped_points [run $deck [file rootname $deck].log]]
     set total [expr {$total + $cpu}]
-    dict create on $on code $code off [macro_figures $folder 0 $code] cpu $total
+    dict create on $on code $code off [macro_figures $folder 0 $code] cpu $total \
+        stepped $stepped moved [dict get $references moved]
 }
 
 # S21 at the picked code's centre with the detector off, the pick made with
@@ -578,10 +974,11 @@ proc bitra::bench::macro_report {folder} {
     set lines [list [format "s21_centre_db = %.4f" [dict get $off peak]] \
         [format "# picked code %d, centred at %.3f GHz with the detector off" $code [dict get $off centre]] \
         "# every code's trim\[3:0\] and det_en read back at its operating point equal its word" \
+        [format "# nodesets composed from two reference points, %d nodes moved by the word; %d of %d code points fell back to gmin stepping" \
+            $moved $stepped [expr {$codes + 1}]] \
         [format "# macro bench CPU time %.1f s" $cpu]]
-    for {set each 0} {$each < $codes} {incr each} {
-        lappend lines [format "# code %2d  S21 at 40 GHz %.4f dB, centre %.3f GHz (detector on)" $each \
-            [dict get $on $each at40] [dict get $on $each centre]]
+    dict for {each value} $on {
+        lappend lines [format "# code %2d  S21 at 40 GHz %.4f dB (detector on)" $each $value]
     }
     join $lines \n
 }
