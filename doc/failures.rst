@@ -777,3 +777,55 @@ columns, but the table itself was still the old one. The table with the
 redrawn parts is committed now. Every reader of it in Tcl goes through one
 reader in lib/bitra/inductor.tcl, and layout/inductors.py holds the same
 column count.
+
+The drawn parts' pin capacitance took the input match off centre
+-----------------------------------------------------------------
+With the bench models of the drawn parts in place of the lumped ones, Lb's
+20 fF and Lsh's 24 fF at in_m turned the shunt at in_m capacitive (Lsh at
+500 pH with its own 24 fF resonates near 45 GHz), and S11's minimum moved
+above 49 GHz. The search at typ gave -8.48 dB over 39 to 41 GHz and
+s11_mismatch missed with -7.96 dB (typ, sample 3). We measured Q1's input at
+b1 in ngspice (34.7 - j65 ohm at 40 GHz at code 4) and swept the match by
+hand with each part's pin capacitance scaled with its value: a series Lb near
+130 pH and a shunt Lsh near 160 pH centre the match. Both are redrawn as one
+turn at w = 8 um (Lb d = 57 um on its 45 um lead, Lsh d = 82 um) and solved:
+Lb 128.9 pH at a Q of 18.7 and Lsh 164.4 pH at a Q of 26.5 at 40 GHz, so Lsh
+now also reaches the specification's Q. S11 at typ is -14.5 dB.
+
+Ld2's pin capacitance tilted the chain towards the higher codes
+---------------------------------------------------------------
+Ld2 drawn at 182.9 pH carries 12.8 fF a pin, which pulled the stage 2 peak
+from 52 to 45 GHz at typ. The chain's peak S21 then rose by 0.67 dB per GHz
+as the centre fell (20.3 dB at code 0 to 23.0 dB at code 15 on the extracted
+core), three times the 0.2 dB per GHz that the pick rule allows, and the
+detector picked code 8 at typ with its centre 0.54 GHz from 40 GHz while
+code 7 sat nearer. trim_centre_mismatch missed with 0.737 GHz (typ, sample
+8). In the search bench, scaled Ld2 models gave 0.51 dB per GHz at 168 pH,
+0.40 at 160 pH and 0.25 at 150 pH, where the stage 2 peak near 52 GHz forms
+a second hump and code 15's centre jumps to 45 GHz. A smaller Ld1 (70 pH)
+doubled the slope, a larger one (105 and 120 pH) left it alone, and a
+resistor across Ld2 (800 and 1200 ohm) lowered the gain more than the slope.
+Ld2 is redrawn at 160 pH.
+
+The filter cannot yet be sized on the drawn resonator
+-----------------------------------------------------
+derive.tcl now takes L1 and L2 as their bench models, with their pin
+capacitances at p1, p2, m1 and m2 in the network and C2 solved for the zero
+of the exact resonator. On those parts no point of the search meets every
+rule. With the extraction line measured again on the extracted core
+(-0.114 GHz plus 0.0108 GHz a code, worst residual 0.081 GHz over the 64
+code centres at the four corners), every point either lets typ pick code 8
+while code 7 sits nearer 40 GHz, or leaves the spare codes unbalanced by 1.1
+to 1.4 codes, against 1.0. Without the drawn parts' capacitance the sizing
+held a 0.5 GHz self-resonance allowance that only lowered the centres, and
+that allowance is what kept the spare codes balanced. The pick lands a code
+high because the MSB code alone gains about 0.3 dB over code 7 in the
+network; with the switches' on-resistance cut tenfold in the network the
+step disappears, so the lower bits' switches lose more than the MSB's at the
+same branch Q rule. Tried and recorded in this order: the mid-code target
+from 39.55 to 39.93 GHz, Cpf from 16 to 30 fF, the unit scales of bits 2 and
+3 from 0.82 to 0.96, branch Q minimums of 12 and 14, rh of 30 and 100 kohm,
+R1 of 1.1 and 2 kohm, R2 of 0.5 and 1.6 um, C1 left out, L1 at 75, 85, 125
+and 145 pH, Ld1 at 60 to 120 pH and Ld2 at 145 to 215 pH. The committed
+sizing therefore still comes from the lumped resonator, as before, on the
+new port tables; its figures on the drawn parts are what the benches show.

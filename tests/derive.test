@@ -196,12 +196,28 @@ namespace eval ::bitra_derive_test {
         derive::load_design [scratch "[read_text [file join $cases design.tcl]]\nset srf_shift_ghz -0.2\n"]
     } -returnCodes error -match glob -result {design parameter srf_shift_ghz must be zero or a positive number*}
 
+    # The committed design with the drawn L1 and L2 in place of C2 and the ratio
+    proc drawn_design {} {
+        variable project_root
+        variable cases
+        set text [committed_design_without c2]
+        set kept [lmap line [split $text \n] {if {[regexp {^\s*set\s+l_ratio\s} $line]} continue; set line}]
+        set path [file join $cases drawn_design.tcl]
+        set channel [open $path w]
+        puts $channel [join $kept \n]
+        puts $channel "set inductor_models [file join $project_root circuits inductor_parts.spice]"
+        close $channel
+        variable scratch_files
+        lappend scratch_files $path
+        return $path
+    }
+
     test input-1.21 {C2 given beside the drawn inductors fails and names it} -body {
-        derive::load_design [scratch "[read_text [file join $cases design.tcl]]\nset c2 75e-15\n"]
+        derive::load_design [scratch "[read_text [drawn_design]]\nset c2 75e-15\n"]
     } -returnCodes error -match glob -result {*c2 is set by the drawn inductors*}
 
     test input-1.22 {a design file with neither the drawn inductors nor C2 fails and names C2} -body {
-        derive::load_design [scratch [committed_design_without inductor_models]]
+        derive::load_design [scratch [committed_design_without c2]]
     } -returnCodes error -match glob -result {*missing parameter c2}
 
     test input-1.23 {inductor models without L2 fail and name it} -body {
@@ -214,8 +230,8 @@ namespace eval ::bitra_derive_test {
         derive::drawn_resonator [file join $project_root circuits inductor_parts_own.spice]
     } -returnCodes error -match glob -result {bitra_part_l1 of * carries a resistor under a pin*}
 
-    test zero-1.1 {the sized C2 puts the zero of the drawn resonator on 64 GHz within 0.05 GHz} -body {
-        set model [derive::base_model [derive::load_design [file join $cases design.tcl]]]
+    test zero-1.1 {C2 solved for the drawn resonator puts its zero on 64 GHz within 0.05 GHz, with L1 and R as the bench model's} -body {
+        set model [derive::base_model [derive::load_design [drawn_design]]]
         set zero [expr {[bitra::filter_network::resonator_zero $model 30e9 100e9]/1e9}]
         list [expr {abs($zero - 64.0) < 0.05}] [dict get $model l1] [dict get $model r_l1]
     } -result [list 1 {*}[apply {{} {

@@ -45,11 +45,14 @@ namespace eval ::bitra_filter_network_test {
     }
 
     # A filter sized without routes, at typ with the detector off and the
-    # committed design's wiring and rh, on a route plan of the entries given
+    # wiring and rh of one earlier design, on a route plan of the entries
+    # given. Its tables are kept apart in tests/cases/filter_network, so that
+    # a new sizing does not move these tests.
     proc typ_model {entries} {
         variable typ_base
         if {![info exists typ_base]} {
-            set typ_base [model ports_typ_off.txt switch_typ.txt wire_loads.txt rh 10e3 \
+            set frozen [file join .. filter_network]
+            set typ_base [model $frozen/ports_typ_off.txt $frozen/switch_typ.txt $frozen/wire_loads.txt rh 10e3 \
                 c1 2.204e-15 c2 65.006e-15 l1 117.10e-12 l2 73.185e-12 cpf 34.604e-15 cu 10.877e-15 \
                 unit_scales {1.0 0.8777 0.8777 0.8501} w0_um 9.48]
         }

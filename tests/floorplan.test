@@ -220,12 +220,12 @@ namespace eval ::bitra_floorplan_test {
     test floorplan-plan-6 {a planned route on the filter's path over 40 pH fails} -body {
         set result [evaluate path.txt]
         list [failing $result] [faults $result path] [format %.2f [dict get [lindex [dict get $result checks] 5] total]]
-    } -result {path {{the filter's path at code 0 sums to 43.71 pH, over the 40.0 pH limit}} 43.71}
+    } -result {path {{the filter's path at code 0 sums to 43.72 pH, over the 40.0 pH limit}} 43.72}
 
     test floorplan-plan-7 {the good case's path is the core table's sum, as the benches log it} -body {
         set result [evaluate good.txt]
         format %.2f [dict get [lindex [dict get $result checks] 5] total]
-    } -result 27.06
+    } -result 27.07
 
     test floorplan-plan-8 {a block within 20 um of a marker fails} -body {
         set result [evaluate plane_block.txt]
