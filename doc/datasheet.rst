@@ -16,16 +16,18 @@ Design
 
 Stage 1 is an inductively degenerated cascode. Six emitters at 5.5 mA sit a
 little below the fT peak, where the minimum noise figure is lowest. With Le
-(30 pH) they show about 36 - j65 ohm at 40 GHz, and two external parts bring
-that to 50 ohm: Lsh (500 pH) from in_m, behind the input DC block, to the
-decoupled mirror node vb1, and Lb (240 pH) in series to Q1's base. Lsh also
+(30 pH) they show about 36 - j65 ohm at 40 GHz, and two parts bring that to
+50 ohm: Lsh (164 pH) from in_m, behind the input DC block, to the decoupled
+mirror node vb1, and Lb (129 pH) in series to Q1's base. Each part's 12 to
+14 fF a pin is part of the match. Lsh also
 carries Q1's base current from the mirror, so the base feed has no drop
 outside the mirror loop. The match is of low Q and centred on 40 GHz,
 because the kit's HBT area mismatch moves Q1's input capacitance, and
 39 to 41 GHz stays under -8 dB on every mismatch sample. Its collector tank
 (Ld1, 87 pH) is loaded by R1 (1.5 kohm rppd), which sets the filter's source
 resistance. Stage 2 is a second cascode at 7 mA with R2 (295 ohm) as the
-filter's load, and its tank (Ld2, 182 pH) peaks near 52 GHz at typ. A 78 fF
+filter's load, and its tank (Ld2, 159 pH with 14 fF a pin) peaks near
+50 GHz at typ, so its gain still rises through the band. A 78 fF
 series capacitor taps the 50 ohm load up across that tank. Q4's base
 decoupling sits behind a 100 ohm base stopper, which keeps the output's real
 part positive up to 110 GHz against the inductance of the base lines.
@@ -103,56 +105,60 @@ every route at zero length, at typ and slow_hot.
    * - Inductor
      - Value
      - Q at 40 GHz
-     - Self-resonance above
+     - Self-resonance
      - Pins of the core
      - Where the pins sit
    * - Lsh
-     - 500 pH
+     - 164.4 pH
      - 15
-     - 100 GHz
+     - 103.8 GHz
      - in_m to vb1
      - Cin's bottom plate, the base return capacitor
    * - Lb
-     - 240 pH
+     - 128.9 pH
      - 15
-     - 100 GHz
+     - 107.5 GHz
      - in_m to b1
      - Cin's bottom plate, Q1's base
    * - Le
-     - 30 pH
+     - 29.7 pH
      - 15
-     - 100 GHz
+     - above 300 GHz
      - e1 to e1_dc
      - Q1's emitter, the emitter bypass capacitor
    * - Ld1
-     - 87 pH
+     - 88.0 pH
      - 15
-     - 350 GHz
+     - 155.3 GHz
      - c2 to vtank1
      - Q2's collector (c2 at 59.9, 105.6 um), the stage 1 tank capacitor's
        top plate (vtank1 at 59.8, 128.5 um)
    * - L1
-     - 101.5 pH
+     - 102.1 pH
      - 15
-     - 350 GHz
+     - 127.4 GHz
      - p1 to p2
      - the resonator capacitors under each bank's fixed Cp
    * - L2
-     - 63.4 pH
+     - 63.5 pH
      - 15
-     - 350 GHz
+     - above 300 GHz
      - m1 to m2
      - the bottom plates of the two C2
    * - Ld2
-     - 182 pH
+     - 158.9 pH
      - 15
-     - 100 GHz
+     - 106.5 GHz
      - c4 to vtank2
      - Q4's collector (c4 at 150.6, 122.1 um), the stage 2 tank capacitor's
        top plate (vtank2 at 138.4, 145.3 um)
 
-Each inductor has a series resistance for a Q of 15 at 40 GHz. L1 and L2 are
-sized with the filter, and the others are fixed in circuits/bitra.spice.
+Each inductor is the drawn part of the same name (Drawn inductors, below),
+and every row judges it through its bench model: the solved L and pin
+capacitances, with a series resistance for a Q of exactly 15 at 40 GHz with
+the second pin grounded. The value is the solve's L_eff at 40 GHz and the
+self-resonance the solve's. The integrator lands these parts and no others,
+since every row rests on their capacitance.
 vtank1 and vtank2 are the tank supply nodes, so Ld1 and Ld2 return there and
 never to vdd. The places are the label centres in the drawn core's own
 coordinates, whose outline runs from (-62.0, -12.3) to (241.4, 243.0) um. The
@@ -485,8 +491,11 @@ on the controller. A stretch row is printed and gates nothing.
 Inductor self-resonance
 -----------------------
 
-Every row of the specification is judged with the lumped inductors of the
-table above. A built part also carries a winding capacitance, Cw = 1 /
+This sweep was made on the lumped inductors of the previous revision, and
+its minimums bounded parts that an integrator would build. The rows now
+judge the drawn parts with their solved capacitance, so the sweep is kept as
+the record of that revision and no longer bounds the design. On that
+revision every row of the specification was judged with lumped inductors. A built part also carries a winding capacitance, Cw = 1 /
 ((2 pi f)^2 L) for a self-resonance f, and `make inductor-srf` shows that the
 minimum self-resonances in the table are enough. It runs the search and
 sparam benches through signoff at every corner and mismatch sample, with
@@ -591,29 +600,29 @@ extracted layout.
      - 127.4 GHz
      - bitra_l1, 121.4 by 162.4 um
    * - Ld2
-     - 182 pH
-     - 8, 2.1, 90.4 um, 1
-     - 182.90 pH
+     - 160 pH
+     - 8, 2.1, 79.5 um, 1
+     - 158.87 pH
      - 26.5
-     - 12.80 fF
-     - 95.9 GHz
-     - bitra_ld2, 166.4 by 167.4 um
+     - 11.57 fF
+     - 106.5 GHz
+     - bitra_ld2, 155.5 by 156.5 um
    * - Lb
-     - 240 pH
-     - 8, 2.1, 104.5 um, 1, 45 um
-     - 239.81 pH
-     - 19.5
-     - 17.73 fF
-     - 70.3 GHz
-     - bitra_lb, 180.5 by 226.5 um
+     - 125 pH
+     - 8, 2.1, 57 um, 1, 45 um
+     - 128.86 pH (+3.1 %)
+     - 18.7
+     - 12.29 fF
+     - 107.5 GHz
+     - bitra_lb, 133.0 by 179.0 um
    * - Lsh
-     - 500 pH
-     - 4, 2.1, 210 um, 1
-     - 454.73 pH (-9.1 %)
-     - 7.3
-     - 25.01 fF
-     - 47.4 GHz
-     - bitra_lsh, 278.0 by 279.0 um
+     - 160 pH
+     - 8, 2.1, 82 um, 1
+     - 164.37 pH (+2.7 %)
+     - 26.5
+     - 11.85 fF
+     - 103.8 GHz
+     - bitra_lsh, 158.0 by 159.0 um
    * - Le
      - 30 pH
      - strip 8 um wide, 58 um long
@@ -626,16 +635,26 @@ extracted layout.
 .. image:: inductor_parts.png
    :alt: The seven drawn inductors, each with its IND marker and any paired lead
 
+Every row of the specification now judges these parts through their bench
+models, and their pin capacitance moved the circuit. Lb at 240 pH and Lsh
+at 500 pH carried 20 and 24 fF at in_m, which turned the shunt there
+capacitive and took S11's minimum above 49 GHz (-8.48 dB at typ over 39 to
+41 GHz). We measured Q1's input at b1 and swept the match with each part's
+capacitance scaled with its value: a series Lb near 130 pH and a shunt Lsh
+near 160 pH centre it. Both are one turn at w = 8 um, so every part now
+reaches the specification's Q of 15 on its own loss, Lsh with 26.5. Ld2 at
+182 pH carried 12.8 fF a pin, which pulled the stage 2 peak from 52 to
+45 GHz and tilted the chain's gain towards the higher codes (see the
+results below), so Ld2 is redrawn at 160 pH. Lb and Lsh lie 3.1 % and 2.7 %
+above their values, which leaves the match's minimum a little below 40 GHz
+(S11 -14.6 dB at typ). The other parts are those of the previous revision,
+each within 1.2 % of its value.
+
 Over the open window the parts are smaller than over the solid Metal1
-plane of the first solves, which had lowered Ld2's L at 1 GHz by about a
-third and L2's by an eighth: L2 now needs d = 31.5 um instead of 36.6, Ld2
-90.4 instead of 134, and each pin carries 5.4 to 25.0 fF instead of 8.4 to
-26.7. Every part but Lsh lies within 1.2 %
-of its value and reaches the specification's Q of 15 on its own loss, Lb as
-a single turn of 104.5 um on a 45 um lead (Q 19.5). Lsh does not: its turn
-carries 25 fF a pin and resonates at 47.4 GHz, so a larger turn loses Q
-faster than it gains inductance. Five attempts, each one solve at 40 GHz on
-the record's mesh, gave these figures.
+plane of the first solves. Lsh at 500 pH never reached a Q of 15: its turn
+carried 25 fF a pin and resonated at 47.4 GHz, so a larger turn lost Q
+faster than it gained inductance. Five attempts, each one solve at 40 GHz
+on the record's mesh, gave these figures before the match changed.
 
 .. list-table::
    :header-rows: 1
@@ -666,19 +685,15 @@ the record's mesh, gave these figures.
      - 6.4
      -
 
-Lsh stays in the open items with its best figure (inductor_q_lsh), and the
-match is to change so that it needs a smaller part. Lb and Lsh share in_m,
-so they were also solved together at their places in the floor plan as a
-four-port on a coarser mesh (29,628 tetrahedra, 6718 s of CPU, 10 um on the
-faces). There Lb gives 243.11 pH at a Q of 16.2 with Lsh's pins open, Lsh
-454.03 pH at 5.6, and their coupling is k = -0.0017 at 40 GHz (-0.0015 at
-1 GHz; the Neumann integral of the two turns in free space gives -0.0049).
-Solved alone on that coarse mesh at 40 GHz, Lb gives 243.6 pH at a Q of
-16.4 and Lsh 467.6 pH at 4.8 (spot solves of scripts/inductor_em.py with
-`--size 10 --edge 6 --growth 0.6 --full --freqs 40`, 128 and 240 s of CPU,
-kept in no record). So the joint solve's lower Q is the coarse mesh's: beside
-Lsh, Lb's Q moves by -0.2 and its pin capacitance by +0.95 fF, and beside
-Lb, Lsh, close to its self-resonance, loses 13.6 pH and gains 0.8 in Q.
+Lb and Lsh share in_m, so the redrawn pair is also solved together at its
+places in the floor plan as a four-port on a coarser mesh (17,525
+tetrahedra, 2122 s of CPU, 10 um on the faces). There their coupling is
+k = -0.0003 at 40 GHz (the Neumann integral of the two turns in free space
+gives -0.0016), and the record is circuits/inductor_groups. Solved alone at
+40 GHz on a coarse mesh of 10 um (spot solves of `scripts/inductor_em.tcl
+--freqs 1,40 --size 10 --edge 6`, 73 and 96 s of CPU, kept in no record),
+Lb gave 122.5 pH and Lsh 161.0 pH, 5 % and 2 % under their production
+solves, which is how far the coarse mesh can be trusted for sizing.
 
 The solver is held by a known answer in tests/inductor_em.test: a single
 turn of 150 um outside at 1 GHz on one coarse mesh against the closed form
@@ -689,8 +704,9 @@ TopMetal2 strip 8 um wide the solver gives L' 1.1 % under and C' 4.7 % over
 the microstrip closed form that the routes use, and on L2 a finer mesh moves
 L_eff by 0.47 % and the pin capacitance by 1.34 %, and the whole part differs
 from its mirrored half by 0.08 % (doc/inductor_em_check.txt). Each part was
-solved at 15 frequencies from 1 to 300 GHz, Lsh at 12 from 1 to 110 GHz, on
-one core a job, in 953 s (Le) to 14,947 s (Lsh) of CPU time.
+solved at 15 frequencies from 1 to 300 GHz, one core a job, in 953 s (Le)
+to 5672 s (Lsh) of CPU time; Lb, Lsh and Ld2 ran their frequencies in two
+to five jobs side by side.
 
 Each part has two models, both a pi fitted to the solve by least squares
 over its points from 1 to 110 GHz below its self-resonance, which a pi
@@ -735,26 +751,26 @@ the recorded solves.
      - 4.8 % at 1 GHz
      - 17.8
    * - Ld2
-     - 1 to 90 GHz
-     - 181.38 pH
-     - 15.26 fF
-     - 2.506 ohm
-     - 20.6 % at 110 GHz
-     - 25.5
+     - 1 to 100 GHz
+     - 157.92 pH
+     - 13.99 fF
+     - 2.276 ohm
+     - 11.0 % at 110 GHz
+     - 25.6
    * - Lb
-     - 1 to 70 GHz
-     - 237.52 pH
-     - 20.20 fF
-     - 2.732 ohm
-     - 49.3 % at 110 GHz
-     - 18.5
+     - 1 to 100 GHz
+     - 130.12 pH
+     - 14.24 fF
+     - 1.900 ohm
+     - 9.7 % at 110 GHz
+     - 18.7
    * - Lsh
-     - 1 to 40 GHz
-     - 509.25 pH
-     - 24.44 fF
-     - 1.825 ohm
-     - 158.8 % at 110 GHz
-     - 5.5
+     - 1 to 100 GHz
+     - 163.00 pH
+     - 14.48 fF
+     - 2.323 ohm
+     - 12.8 % at 110 GHz
+     - 25.5
    * - Le
      - 1 to 110 GHz
      - 29.65 pH
@@ -764,9 +780,10 @@ the recorded solves.
      - 30.8
 
 The error is the largest of the four admittance entries' misses over the
-largest entry at a point. Lb, Ld2 and Lsh miss by far more above their
-self-resonances, where the K row still judges them, and a model that
-follows a part past its resonance is still to come.
+largest entry at a point. The redrawn Lb, Lsh and Ld2 resonate above
+100 GHz, so their fits stop there and miss by 9.7 to 12.8 % at 110 GHz,
+where the K row still judges them; the larger parts they replace missed by
+21 to 159 %.
 
 With each part's own-loss model in place of its lumped inductor, on the
 circuit as sized today, `make inductor-parts` runs the search and sparam
@@ -865,10 +882,10 @@ script, not the macro's layout: the core is not redrawn to it yet.
      - pass, tightest 20.24 um (L2 to Le)
    * - blocks
      - no marker on a block, 20 um of plane beyond each marker
-     - pass, least 20.04 um (Ld2)
+     - pass, least 25.49 um (Ld2)
    * - path
      - Q2's collector to Q3's base at code 0 within 40 pH
-     - 36.80 pH (27.06 of the core's routes, 9.75 planned)
+     - 36.81 pH (27.07 of the core's routes, 9.75 planned)
    * - area
      - the macro within 0.40 mm^2
      - 564.6 by 699.6 um, 0.3950 mm^2
@@ -877,28 +894,69 @@ Lb and Lsh each land on their own in_m terminal, joined by a TopMetal1
 link of 155 by 6 um (51.2 pH and 1.48 ohm at 40 GHz) that is a route of the
 route table, and the rf_in feed from the pad to the input DC block is a
 TopMetal2 route of 385 by 16 um (114 pH). The Neumann integral of the placed
-turns in free space gives every pair's coupling at 0.005 or less in
-magnitude, the largest Lb with Lsh (-0.0049) and Lb with Ld1 (-0.0045);
-Ld2 against Lb and Lsh is -0.0009 and -0.00085. These couplings gate
-nothing yet. The record comes from `make floorplan`, which every `make test`
-runs again on the parts of this table.
+turns in free space gives every pair's coupling at 0.004 or less in
+magnitude, the largest Lb with Ld1 (-0.0039) and L1 with L2 (-0.0039);
+Ld2 against Lb is -0.0005. The redrawn Lb and Lsh are smaller than the
+parts the plan was drawn for, so their markers keep the same pin places
+with more plane around them. The record comes from `make floorplan`, which
+every `make test` runs again on the parts of this table, and
+`make inductor-couplings` writes every pair's coupling from it into
+circuits/inductor_couplings.txt, which the sparam and macro benches read.
 
 Inductor coupling
 -----------------
 
 Inductors placed side by side couple, and a mutual term between the output
-tank and the input match closes a loop around both stages. `make
-inductor-coupling` finds how much coupling each pair tolerates. It lays
-every lumped inductor out flat in a copy of the netlist, couples one pair
-with an ngspice K element and runs the sparam bench through signoff at every
-corner. A step passes when rejection, K and abs(Delta) hold at every code in
-both detector states, every code step still lowers the centre by at most
-0.5 GHz, and no code's centre moves by more than 0.3 GHz from the uncoupled
-run. That is one mean code step, which moves a pick by about one code. The
-search bench, which picks, is not run here, so the ladder does not show
-where the picks land. Each pair is stepped through
-abs(k) = 0.003, 0.01, 0.03 and 0.1 with each sign, up to its first failing
-step, so the true limit lies between the step tolerated and the next.
+tank and the input match closes a loop around both stages. Every pair's
+coupling at its floor-plan place enters the sparam and macro benches as a K
+element between the two parts' inductors, at the closed form of the two
+loops (circuits/inductor_couplings.txt) and at the worse of its two signs,
+chosen by running each pair alone at either sign in the sparam bench at
+fast_cold (circuits/inductor_coupling_signs.txt, revision 90432ef). With all
+21 couplings in place the sparam bench's K stays above 8.6 at every code
+and corner.
+
+`make inductor-coupling` finds how much coupling each pair tolerates on top
+of the others. It couples one pair at a step and runs the sparam bench
+through signoff. A step passes when rejection, K and abs(Delta) hold at
+every code in both detector states, every code step still lowers the
+centre by at most 0.5 GHz, and no code's centre moves by more than 0.3 GHz
+from the run with the table's couplings. On this revision it ran 0.01 of
+either sign on the four pairs nearest the loop around both stages, at
+fast_cold, where K has the least margin (doc/inductor_coupling.txt, 361 s
+of CPU):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 58
+
+   * - Pair
+     - k = +0.01
+     - k = -0.01
+     - What fails
+   * - Ld2, Lb
+     - fails
+     - fails
+     - K falls to -0.35 (k > 0), and code 15 moves by 0.9 GHz
+   * - Ld2, Lsh
+     - fails
+     - fails
+     - K falls below 1, and at k > 0 codes 4 to 15 jump to a hump near 48 GHz
+   * - Ld2, Le
+     - passes
+     - passes
+     -
+   * - Ld1, Lb
+     - fails
+     - passes
+     - code 15 moves by 0.39 GHz (k > 0)
+
+So the circuit does not yet tolerate 0.01 on every pair, and the other
+pairs and corners are not run on it. The placed couplings of the failing
+pairs are 0.0005 (Ld2 with Lb), 0.0003 (Ld2 with Lsh) and 0.0039 (Ld1 with
+Lb) by the closed form. The table below is the ladder of
+the previous revision on the lumped parts, over no other coupling, at every
+corner.
 
 .. list-table::
    :header-rows: 1

@@ -647,16 +647,21 @@ macro; findings 45 to 49 are taken with the drawn inductors and the modes.
      - high
      - Each part is solved as a two-port over the kit's stack, and its bench
        model (circuits/inductor_parts.spice, written from the solve) carries
-       the solved L at 40 GHz and the capacitance from each pin to vss and
-       across the pins, with the specification's Q = 15 loss. The solves put
-       8.4 to 26.7 fF on each pin, more than the hand estimate.
-     - tests/inductor.test (each model against its solve within 3 % in L and
-       10 % in each capacitance at 40 GHz, a factor of 2, missing and
-       garbled solves); tests/inductor_em.test and doc/inductor_em_check.txt
-       (the solver's setup on a known strip and one mesh refinement);
-       `make inductor-parts` on the circuit as sized, which lists the rows
-       that the drawn parts miss. The circuit is not yet sized on the
-       parts.
+       the solved L and the capacitance from each pin to vss and across the
+       pins. Every RF bench places these models, so every row judges the
+       pin capacitance. Their 20 to 24 fF at in_m took the match off centre,
+       so Lb and Lsh are redrawn smaller for a centred match, and Ld2's
+       pins tilted the chain's gain, so Ld2 is redrawn at 160 pH.
+       derive.tcl takes the resonator's parts into its network, with the
+       pin capacitance beside C1 and the shunt at m1 and m2 in the zero.
+     - The CI run of this revision (every row of signoff/bitra.toml,
+       signoff/bitra_core.toml and signoff/bitra_macro.toml on the parts'
+       bench models); tests/derive.test and tests/filter_network.test (the
+       resonator's Y21 against a nodal solve, the zero of eq. (6) without
+       pins, a pin acting as the same wiring, the zero moving with the
+       pins, C2 solved to 64 GHz). Open: no point of derive.tcl's search
+       meets its rules on the drawn resonator, so the filter is still sized
+       on the lumped one (signoff/pending, filter_on_parts).
    * - 50
      - A clean-clone CI run took 2385 s against the 30 minutes aimed at. The
        nine tester runs were three quarters of its CPU, and in each the two
@@ -744,17 +749,17 @@ the recorded solves.
        a macro carrying its own parts could miss the noise row that its
        datasheet prints.
      - high
-     - Lb is one turn (w = 8 um, d = 104.5 um, a 45 um paired lead) with a
-       Q of 19.5. Lsh at 500 pH reaches no Q of 15 in five recorded
-       attempts (best 454.7 pH at a Q of 7.3), so the match is to be changed to need a smaller
-       part. A second model of each part carries its own solved loss, with
-       the substrate's loss at each pin, and `make inductor-parts` runs on
-       it.
+     - The match is changed to need smaller parts: Lb is one turn (w = 8 um,
+       d = 57 um, a 45 um paired lead), 128.9 pH at a Q of 18.7, and Lsh one
+       turn (w = 8 um, d = 82 um), 164.4 pH at a Q of 26.5, so every part
+       reaches the specification's 15 (the lowest is Ld1 at 16.7). A second
+       model of each part carries its own solved loss, with the substrate's
+       loss at each pin, and `make inductor-parts` runs the search, sparam,
+       tester, model and macro benches on it.
      - doc/inductor_em.txt (each part's own Q at 40 GHz, second pin
        grounded); tests/inductor.test (the own model's Q against its
-       solve's); signoff/pending (Lsh by name with its Q). The tester,
-       model and macro benches do not yet run on the parts' own models, and
-       no row of signoff/ judges a drawn part.
+       solve's, the include swap of the built-part run);
+       doc/inductor_parts.txt (`make inductor-parts` on this revision).
    * - 55
      - The coupling ladder on the lumped parts found that Ld2 against Lb or
        Lsh tolerates only 0.003, and K falls below 1 at 0.01, where two parts
@@ -763,10 +768,15 @@ the recorded solves.
      - The circuit is to be made to tolerate 0.01 of either sign between
        every pair, with the nearest pairs solved together at their placed
        distance. Lb and Lsh, which share in_m, are solved together now.
-     - Not built yet. The floor plan gives every pair's closed-form
-       coupling at its place (doc/floorplan.txt), and the joint solve of
-       Lb and Lsh gives theirs, k = -0.0017 at 40 GHz
-       (doc/inductor_em.txt); neither enters a bench yet, and the ladder has not been run on a sized circuit.
+     - Every pair's closed-form coupling at its floor-plan place enters the
+       sparam and macro benches (circuits/inductor_couplings.txt, each at
+       the worse of its two signs from one run at fast_cold), and with all
+       21 in place the sparam bench's K stays above 8.6 at every code and
+       corner (the CI run of this revision). The joint solve of the redrawn
+       Lb and Lsh gives k = -0.0003 at 40 GHz. Open: the ladder at 0.01 ran
+       only on the pairs and corner in doc/inductor_coupling.txt, and the
+       circuit does not tolerate 0.01 on every pair (signoff/pending,
+       inductor_coupling).
    * - 56
      - A PCell's marker is its turn plus 30 um on every side, so L1, L2 and
        Ld1 cannot all sit on terminals within the 40 pH path from Q2's
@@ -808,9 +818,12 @@ the recorded solves.
        159 % at 110 GHz, which stays open.
      - tests/inductor.test (Q of exactly 15, each model held to its solve
        from 1 to 110 GHz, a factor of 2, missing and garbled solves);
-       `make check-inductor-models`. The search and sparam benches ran on
-       the parts' own models (doc/inductor_parts.txt); the tester, model
-       and macro benches on them are not built yet.
+       `make check-inductor-models`; the redrawn Lb, Lsh and Ld2 resonate
+       above 100 GHz and their fits miss their solves by 9.7 %, 12.8 % and
+       11.0 % at 110 GHz. `make inductor-parts` on this revision runs the
+       search, sparam, tester, model and macro benches on the parts' own
+       models at every corner and sample of the rows
+       (doc/inductor_parts.txt).
    * - 59
      - The clean-clone CI run of revision c5166ff took 1920 s against 1800 s,
        and the macro bench spends 7 to 9 s in gmin stepping at each of its 17
@@ -822,4 +835,9 @@ the recorded solves.
        The macro bench is to start every code's operating point from one
        converged point of the controller.
      - The CPU figures that CI prints, and the README's CI record. The macro
-       bench is not yet brought within its bound.
+       bench now starts every code's operating point from nodesets composed
+       from two converged reference points, with no gmin stepping, and
+       takes 83.5 s of CPU at typ (184 to 272 s a corner before on the
+       same revision). That is still over the search's 17 s, because each
+       code's nodesets need a new parse of the deck (signoff/pending,
+       macro_bench_time).

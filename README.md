@@ -51,7 +51,7 @@ run. The figures here and there are from the CI run of revision 95a0a8b
 signoff/bitra.toml comes from the extracted core and the extracted bias
 (bitra_core and bitra_bias drawn in layout/, extracted by signoff with
 capacitance only) with the core's drawn routes' series L and R at 40 GHz
-inserted, the controller's kit buffers and the lumped inductors, at the four
+inserted, the controller's kit buffers and the drawn inductors' bench models, at the four
 corners of signoff/bitra.limits.toml and on the fixed mismatch seeds, with
 vdd fed through 100 pH at its pin and iref from a PMOS source on the same
 supply. The supply power and the iref headroom come from the extracted core
@@ -597,17 +597,21 @@ its worst error in the two-port admittances over the band.
 |---|---|
 | `make inductor-models` | writes both model files from the solves (scripts/inductor_models.tcl), bitra_part_NAME p n sub |
 | `make check-inductor-models` | regenerates them into build/ and compares them with the committed files |
-| `make inductor-parts` | the search and sparam benches at every corner on a copy with each solved part's own-loss model in place of its bitra_ind, summary in doc/inductor_parts.txt |
-| `make inductor-coupling` | the coupling each pair of lumped inductors tolerates in the sparam bench, summary in doc/inductor_coupling.txt |
+| `make inductor-parts` | the search, sparam, tester and model benches of signoff/bitra.toml and the macro bench of signoff/bitra_macro.toml at every corner and sample of their rows, on a copy with the parts' own-loss models in place of their bench models, summary in doc/inductor_parts.txt |
+| `make inductor-couplings` | every pair's closed-form coupling at its floor-plan place, with the worse sign of circuits/inductor_coupling_signs.txt, into circuits/inductor_couplings.txt, which the sparam and macro benches read |
+| `make inductor-coupling-signs` | each pair alone at either sign in the sparam bench at fast_cold, the sign record |
+| `make inductor-coupling` | the coupling ladder on the drawn parts' models, one pair at a time over the others' closed-form couplings, summary in doc/inductor_coupling.txt |
 
 tests/inductor.test regenerates the models from the committed solves and
 compares them with the committed files, so a stale model fails CI. The test
 solves in tests/cases/inductors are written by make_solves.tcl beside them
 from known pi networks. The last two targets of the table are never run by
 CI, and share their snapshot, drift check, report reading and signoff runs
-with `make inductor-srf` through lib/bitra/whatif.tcl. The benches of
-signoff/ keep their lumped inductors until the circuit is sized on the
-parts.
+with `make inductor-srf` through lib/bitra/whatif.tcl. Every RF bench of
+signoff/ places the parts' bench models, each in its holder subcircuit of
+circuits/bitra.spice with the vss plane on its sub pin. The filter is still
+sized by derive.tcl on the lumped resonator (signoff/pending,
+filter_on_parts).
 
 The last run of `make inductor-parts` (doc/inductor_parts.txt, on revision
 ce74adb) put every solved part's own-loss model in place at once. S21,
@@ -830,15 +834,21 @@ devices of circuits/macro_devices.spice.
 `signoff run signoff/bitra_macro.toml` judges the whole macro: DRC, LVS,
 extraction and the LEF, and macro_s21_centre from the macro bench
 (benches/macro.tcl). The bench takes the extracted macro with the core's
-route table renamed onto the macro's nets, the lumped inductors at its pins,
-vdd through 100 pH and iref from the PMOS source. The clock is held low, so
-the slave latch of every flip-flop holds its state, and the bench holds the
-node that follows Q in each flip-flop of the word through 1 kohm from a
-source at the stored level. ngspice drops nodesets when it falls back to
-gmin stepping, which every operating point of the macro needs. The bench
-sweeps S parameters at the 16 codes with the detector on, in four decks
-side by side, picks the code as the tester does, and sweeps the picked code
-with the detector off. At the operating point of every sweep (kept by
+route table renamed onto the macro's nets, the drawn inductors' bench
+models at its pins with every pair's coupling, vdd through 100 pH and iref
+from the PMOS source. The clock is held low, so the slave latch of every
+flip-flop holds its state, and the bench holds the node that follows Q in
+each flip-flop of the word through 1 kohm from a source at the stored
+level, and the controller's other flip-flops at 0. Two reference points
+(code 0 with the detector on, code 15 with it off) are solved from scratch,
+and every other code's operating point starts from nodesets composed from
+them: a node that moves between the two takes the value of the reference
+whose bit agrees with the code. Every code's point then converges directly,
+with no gmin stepping. The ten dummy npn13G2 of the macro, with every
+terminal on vss, are left out of the simulated netlist, because one of them
+alone stops direct iteration. The bench reads S21 at 40 GHz at the 16 codes
+with the detector on, picks the code as the tester does, and sweeps the
+picked code with the detector off. At the operating point of every sweep (kept by
 `.options keepopinfo`) it reads trim[3:0] and det_en back and stops unless
 they hold the word written. The planted fault crossed_trim_lines runs
 trim[0] and trim[1] to each other's core lines, and LVS catches it.
