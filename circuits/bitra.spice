@@ -37,7 +37,7 @@ xl2 m1 m2 vss bitra_part_l2
 
 * stage 2 tank
 .subckt bitra_stage2_inductors c4 vtank2 vss
-* the stage 2 peak sits near 52 GHz at typ (48 GHz at slow_hot), so its gain still rises
+* the stage 2 peak sits near 50 GHz at typ (47 GHz at slow_hot), so its gain still rises
 * through the band
 xld2 c4 vtank2 vss bitra_part_ld2
 .ends bitra_stage2_inductors

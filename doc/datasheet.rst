@@ -785,71 +785,130 @@ largest entry at a point. The redrawn Lb, Lsh and Ld2 resonate above
 where the K row still judges them; the larger parts they replace missed by
 21 to 159 %.
 
-With each part's own-loss model in place of its lumped inductor, on the
-circuit as sized today, `make inductor-parts` runs the search and sparam
-benches at every corner and mismatch sample. The lumped column is the CI run
-of revision 95a0a8b; the drawn one is the run that doc/inductor_parts.txt
-names. Both are on the extracted core and bias with their routes.
+Every row on the drawn parts
+----------------------------
+
+Every row of signoff/ now judges the drawn parts through their bench models,
+which carry the specification's Q of 15 at 40 GHz with the solved L and pin
+capacitances, and every pair of parts couples at its floor-plan place.
+`make inductor-parts` runs the same rows with each part's own solved loss
+instead. The table gives each row's worst figure three ways, all on the
+extracted core and bias with their routes (the macro row on the extracted
+macro): the lumped parts of the CI run of revision 95a0a8b, the bench
+models of the CI run of revision a0e1ec1, and the own-loss models of
+`make inductor-parts` on revision 40dd573, whose circuit is that of
+a0e1ec1 (doc/inductor_parts.txt).
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 26 26
+   :widths: 34 11 18 18 19
 
    * - Row
      - Limit
-     - Lumped parts, worst
-     - Drawn parts, own loss, worst
-   * - S21 at the trimmed centre
+     - Lumped parts
+     - Bench models
+     - Own loss
+   * - S21 at the trimmed centre (s21_centre)
      - >= 12 dB
      - 16.13 dB (slow_hot)
-     - 18.09 dB (slow_hot)
-   * - Noise figure at 40 GHz
+     - 15.71 dB (slow_hot)
+     - 17.13 dB (slow_hot)
+   * - Gain in transient, every corner (function)
+     - >= 12 dB
+     - 16.11 dB (slow_hot)
+     - 15.68 dB (slow_hot)
+     - 17.07 dB (slow_hot)
+   * - Noise figure at 40 GHz (noise_figure)
      - <= 6 dB
      - 5.341 dB (slow_hot)
-     - 4.770 dB (slow_hot)
-   * - Worst S11 from 39 to 41 GHz
+     - 5.486 dB (slow_hot)
+     - 5.037 dB (slow_hot)
+   * - S11, 39 to 41 GHz (s11)
      - <= -8 dB
      - -12.58 dB (slow_hot)
-     - -8.05 dB (fast_cold)
-   * - S11 on the mismatch samples
+     - -11.22 dB (slow_hot)
+     - -10.94 dB (slow_hot)
+   * - S11, every mismatch sample (s11_mismatch)
      - <= -8 dB
-     - -9.987 dB (slow_hot sample 5)
-     - -7.454 dB (fast_cold sample 3), fails
-   * - Trimmed centre from 40 GHz
+     - -9.987 dB (slow_hot 5)
+     - -9.586 dB (slow_hot 1)
+     - -9.473 dB (slow_hot 1)
+   * - Trimmed centre from 40 GHz (trim_centre)
      - <= 0.6 GHz
      - 0.0948 GHz (slow_hot)
-     - 0.2373 GHz (typ)
-   * - Trimmed centre on the mismatch samples
+     - 0.4321 GHz (typ)
+     - 0.5057 GHz (typ)
+   * - Same, every mismatch sample (trim_centre_mismatch)
      - <= 0.6 GHz
-     - 0.1496 GHz (typ sample 3)
-     - 0.2822 GHz (typ sample 8)
-   * - Rejection at 64 GHz, every code
+     - 0.1496 GHz (typ 3)
+     - 0.5826 GHz (typ 7)
+     - 0.6512 GHz (typ 7), missed
+   * - Rejection at 64 GHz (rejection)
      - >= 25 dB
      - 42.72 dB (slow_cold)
-     - 48.08 dB (slow_cold)
-   * - Least Rollett K, every code
-     - >= 1
+     - 43.67 dB (slow_cold)
+     - 44.89 dB (slow_cold)
+   * - Rollett K (stability_k)
+     - > 1
      - 97.55 (fast_cold)
-     - 37.27 (fast_cold)
-   * - Greatest abs(Delta), every code
-     - <= 1
+     - 9.571 (fast_cold)
+     - 5.154 (fast_cold)
+   * - abs(Delta) (stability_delta)
+     - < 1
      - 0.9222 (fast_cold)
-     - 0.9351 (fast_cold)
+     - 0.9346 (fast_cold)
+     - 0.9362 (fast_cold)
+   * - Detector response (detector_response)
+     - >= 6.3 mV
+     - 9.413 mV (slow_hot)
+     - 8.558 mV (slow_hot)
+     - 11.61 mV (slow_hot)
+   * - Model against the transistors (model_s21)
+     - <= 1 dB
+     - 0.0878 dB (fast_cold)
+     - 0.179 dB (slow_hot)
+     - 0.1493 dB (fast_cold)
+   * - The model's own S11 (model_s11)
+     - <= -8 dB
+     - -10.71 dB (slow_hot)
+     - -11.11 dB (slow_hot)
+     - -10.97 dB (slow_hot)
+   * - Largest code step (trim_step)
+     - <= 0.5 GHz
+     - 0.464 GHz (fast_cold)
+     - 0.4318 GHz (fast_cold)
+     - 0.4354 GHz (fast_cold)
+   * - S21 of the whole macro (macro_s21_centre)
+     - >= 12 dB
+     - 16.24 dB (slow_hot)
+     - 15.98 dB (slow_hot)
+     - 17.40 dB (slow_hot)
+   * - Mid-code centre, untrimmed, at typ
+     - reported
+     - 40.01 GHz
+     - 39.57 GHz
+     - 39.49 GHz
    * - Picked code at typ, slow_cold, slow_hot, fast_cold
      - 2 to 13
      - 8, 4, 4, 13
-     - 4, 0, 0, 8
-   * - Mid-code centre at typ, untrimmed
-     - reported
-     - 40.01 GHz
-     - 38.53 GHz
+     - 8, 3, 3, 11
+     - 8, 3, 2, 11
 
-The pin capacitance adds to the filter's C1 and to the tanks, so the
-mid-code centre falls by 1.5 GHz at typ and the picks at the slow corners
-reach code 0. Lsh's 454.7 pH and its own Q of 7.3 leave the input match
-short, so S11 misses on one mismatch sample. The circuit is sized on the
-drawn parts next, with their pin capacitance taking the place of part of C1,
-and until then the rows of signoff/ keep the lumped parts.
+The filter is still sized on the lumped resonator, so the mid-code centre
+sits 0.44 GHz lower on the parts. The centres of neighbouring codes stay
+within a step of 40 GHz, but the chain's peak S21 rises with the code, and
+the MSB code alone gains about 0.3 dB over code 7, so the detector keeps a
+code about one step above the centred one. That is the trimmed centre's
+0.43 GHz at typ (0.58 GHz on a typ sample), and on the own-loss models,
+whose higher Q steepens the rise, 0.65 GHz on that sample, a miss. K falls
+from 97.6 to 9.6 at fast_cold with the 21 couplings in place and the new
+parts. On revision 90432ef, before the parts were redrawn, the sign run
+gave K 73.4 at fast_cold with no coupling and 2.3 with all of them, so most
+of that margin goes to the couplings. This revision ran the coupled bench
+only. S21 at
+slow_hot loses 0.42 dB to Ld2's retuning, and S11 at slow_hot rises by
+1.4 dB because Lb and Lsh came out 3 % above their values, which leaves the
+match's minimum below 40 GHz. doc/failures.rst gives each cause.
 
 Floor plan with the drawn inductors
 -----------------------------------
@@ -913,7 +972,7 @@ element between the two parts' inductors, at the closed form of the two
 loops (circuits/inductor_couplings.txt) and at the worse of its two signs,
 chosen by running each pair alone at either sign in the sparam bench at
 fast_cold (circuits/inductor_coupling_signs.txt, revision 90432ef). With all
-21 couplings in place the sparam bench's K stays above 8.6 at every code
+21 couplings in place the sparam bench's K stays above 9.5 at every code
 and corner.
 
 `make inductor-coupling` finds how much coupling each pair tolerates on top
@@ -921,7 +980,7 @@ of the others. It couples one pair at a step and runs the sparam bench
 through signoff. A step passes when rejection, K and abs(Delta) hold at
 every code in both detector states, every code step still lowers the
 centre by at most 0.5 GHz, and no code's centre moves by more than 0.3 GHz
-from the run with the table's couplings. On this revision it ran 0.01 of
+from the run with the table's couplings. On revision 40dd573 it ran 0.01 of
 either sign on the four pairs nearest the loop around both stages, at
 fast_cold, where K has the least margin (doc/inductor_coupling.txt, 361 s
 of CPU):

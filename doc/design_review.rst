@@ -654,7 +654,7 @@ macro; findings 45 to 49 are taken with the drawn inductors and the modes.
        pins tilted the chain's gain, so Ld2 is redrawn at 160 pH.
        derive.tcl takes the resonator's parts into its network, with the
        pin capacitance beside C1 and the shunt at m1 and m2 in the zero.
-     - The CI run of this revision (every row of signoff/bitra.toml,
+     - The CI run of revision a0e1ec1 (every row of signoff/bitra.toml,
        signoff/bitra_core.toml and signoff/bitra_macro.toml on the parts'
        bench models); tests/derive.test and tests/filter_network.test (the
        resonator's Y21 against a nodal solve, the zero of eq. (6) without
@@ -759,7 +759,8 @@ the recorded solves.
      - doc/inductor_em.txt (each part's own Q at 40 GHz, second pin
        grounded); tests/inductor.test (the own model's Q against its
        solve's, the include swap of the built-part run);
-       doc/inductor_parts.txt (`make inductor-parts` on this revision).
+       doc/inductor_parts.txt (`make inductor-parts` on revision 40dd573,
+       where trim_centre_mismatch misses with 0.651 GHz).
    * - 55
      - The coupling ladder on the lumped parts found that Ld2 against Lb or
        Lsh tolerates only 0.003, and K falls below 1 at 0.01, where two parts
@@ -771,8 +772,8 @@ the recorded solves.
      - Every pair's closed-form coupling at its floor-plan place enters the
        sparam and macro benches (circuits/inductor_couplings.txt, each at
        the worse of its two signs from one run at fast_cold), and with all
-       21 in place the sparam bench's K stays above 8.6 at every code and
-       corner (the CI run of this revision). The joint solve of the redrawn
+       21 in place the sparam bench's K stays above 9.5 at every code and
+       corner (the CI run of revision a0e1ec1). The joint solve of the redrawn
        Lb and Lsh gives k = -0.0003 at 40 GHz. Open: the ladder at 0.01 ran
        only on the pairs and corner in doc/inductor_coupling.txt, and the
        circuit does not tolerate 0.01 on every pair (signoff/pending,
@@ -820,7 +821,7 @@ the recorded solves.
        from 1 to 110 GHz, a factor of 2, missing and garbled solves);
        `make check-inductor-models`; the redrawn Lb, Lsh and Ld2 resonate
        above 100 GHz and their fits miss their solves by 9.7 %, 12.8 % and
-       11.0 % at 110 GHz. `make inductor-parts` on this revision runs the
+       11.0 % at 110 GHz. `make inductor-parts` on revision 40dd573 runs the
        search, sparam, tester, model and macro benches on the parts' own
        models at every corner and sample of the rows
        (doc/inductor_parts.txt).
@@ -837,7 +838,8 @@ the recorded solves.
      - The CPU figures that CI prints, and the README's CI record. The macro
        bench now starts every code's operating point from nodesets composed
        from two converged reference points, with no gmin stepping, and
-       takes 83.5 s of CPU at typ (184 to 272 s a corner before on the
-       same revision). That is still over the search's 17 s, because each
+       takes 96.5 to 124.2 s of CPU a corner in the CI run of revision
+       a0e1ec1 (184 to 272 s before). That is still over the search's
+       22.8 s at typ, because each
        code's nodesets need a new parse of the deck (signoff/pending,
        macro_bench_time).

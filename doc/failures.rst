@@ -829,3 +829,23 @@ R1 of 1.1 and 2 kohm, R2 of 0.5 and 1.6 um, C1 left out, L1 at 75, 85, 125
 and 145 pH, Ld1 at 60 to 120 pH and Ld2 at 145 to 215 pH. The committed
 sizing therefore still comes from the lumped resonator, as before, on the
 new port tables; its figures on the drawn parts are what the benches show.
+
+The rows moved on the drawn parts
+---------------------------------
+With the bench models of the drawn parts in every bench (the CI run of
+revision a0e1ec1 against the lumped parts of the CI run of revision
+95a0a8b), four rows moved by more than a few tenths. The trimmed centre
+went from 0.09 to 0.43 GHz at typ and from 0.15 to 0.58 GHz on a typ
+mismatch sample, because the filter is still sized on the lumped resonator
+and the detector keeps a code about one step above the centred one (see the
+two notes above). S11 at slow_hot went from -12.6 to -11.2 dB, because Lb
+and Lsh came out 3.1 % and 2.7 % above their values and the match's minimum
+sits below 40 GHz; scaling both down by 8 % in the search bench gave
+-19.5 dB at typ, so the next redraw of the pair takes them to about
+118 and 151 pH. K at fast_cold went from 97.6 to 9.6, most of it from the 21
+couplings that now enter the sparam bench. S21 at slow_hot lost 0.42 dB and
+the detector's response 0.86 mV, both to Ld2's retuning from a 52 to a
+50 GHz peak with more pin capacitance. On the parts' own loss
+(`make inductor-parts` on revision 40dd573) trim_centre_mismatch misses with
+0.651 GHz on typ sample 7, because the higher Q steepens the chain's rise
+with the code.

@@ -46,13 +46,13 @@ The datasheet (doc/datasheet.rst) holds the design, the ports, the operating
 conditions, the trim procedure, every row of the specification with its
 typical and worst figure, the inductors' self-resonance and the curves. Its
 tables are written by scripts/results_table.py from the figures of a signoff
-run. The figures here and there are from the CI run of revision 95a0a8b
+run. The figures here and there are from the CI run of revision a0e1ec1
 (`bash .ci/run` on a clean clone, empty HOME, 8 cores). Every RF figure of
 signoff/bitra.toml comes from the extracted core and the extracted bias
 (bitra_core and bitra_bias drawn in layout/, extracted by signoff with
 capacitance only) with the core's drawn routes' series L and R at 40 GHz
-inserted, the controller's kit buffers and the drawn inductors' bench models, at the four
-corners of signoff/bitra.limits.toml and on the fixed mismatch seeds, with
+inserted, the controller's kit buffers and the drawn inductors' bench models
+(every pair coupled at its floor-plan place), at the four corners of signoff/bitra.limits.toml and on the fixed mismatch seeds, with
 vdd fed through 100 pH at its pin and iref from a PMOS source on the same
 supply. The supply power and the iref headroom come from the extracted core
 and bias as they are, since the routes carry no DC drop worth counting. The
@@ -63,31 +63,31 @@ controller and drivers.
 
 | Row | Limit | Worst figure | Where | Status, from |
 |---|---|---|---|---|
-| Gain at the picked code, whole circuit in transient (function_typ) | >= 12 dB | 22.24 dB | typ | met, extracted core and bias with routes |
-| Same, every corner (function) | >= 12 dB | 16.11 dB | slow_hot | met, extracted core and bias with routes |
-| S21 at the trimmed centre | >= 12 dB | 16.13 dB | slow_hot | met, extracted core and bias with routes |
-| Same, core alone (core_s21_centre, signoff/bitra_core.toml) | >= 12 dB | 16.13 dB | slow_hot | met, extracted core with routes, schematic bias |
-| Same, whole macro (macro_s21_centre, signoff/bitra_macro.toml) | >= 12 dB | 16.24 dB | slow_hot | met, extracted macro with the core's routes |
-| Noise figure at 40 GHz, from .noise | <= 6 dB (stretch 5) | 5.34 dB | slow_hot | met, stretch missed, extracted core and bias with routes |
-| S11, 39 to 41 GHz | <= -8 dB | -12.58 dB | slow_hot | met, extracted core and bias with routes |
-| Same, 5 mismatch samples at every corner (s11_mismatch) | <= -8 dB | -9.99 dB | slow_hot sample 5 | met, extracted core and bias with routes |
-| Rejection at 64 GHz, every code, detector off and on | >= 25 dB | 42.72 dB | slow_cold | met, extracted core and bias with routes |
-| Rollett K, 1 to 110 GHz, every code, both detector states | > 1 | 97.6 | fast_cold | met, extracted core and bias with routes |
-| abs(Delta), 1 to 110 GHz, every code, both detector states | < 1 | 0.922 | fast_cold | met, extracted core and bias with routes |
-| Trimmed centre from 40 GHz | <= 0.6 GHz | 0.09 GHz | slow_hot | met, extracted core and bias with routes |
-| Same, 10 mismatch samples | <= 0.6 GHz | 0.15 GHz | typ sample 3 | met, extracted core and bias with routes |
+| Gain at the picked code, whole circuit in transient (function_typ) | >= 12 dB | 21.65 dB | typ | met, extracted core and bias with routes |
+| Same, every corner (function) | >= 12 dB | 15.68 dB | slow_hot | met, extracted core and bias with routes |
+| S21 at the trimmed centre | >= 12 dB | 15.71 dB | slow_hot | met, extracted core and bias with routes |
+| Same, core alone (core_s21_centre, signoff/bitra_core.toml) | >= 12 dB | 15.71 dB | slow_hot | met, extracted core with routes, schematic bias |
+| Same, whole macro (macro_s21_centre, signoff/bitra_macro.toml) | >= 12 dB | 15.98 dB | slow_hot | met, extracted macro with the core's routes |
+| Noise figure at 40 GHz, from .noise | <= 6 dB (stretch 5) | 5.49 dB | slow_hot | met, stretch missed, extracted core and bias with routes |
+| S11, 39 to 41 GHz | <= -8 dB | -11.22 dB | slow_hot | met, extracted core and bias with routes |
+| Same, 5 mismatch samples at every corner (s11_mismatch) | <= -8 dB | -9.59 dB | slow_hot sample 1 | met, extracted core and bias with routes |
+| Rejection at 64 GHz, every code, detector off and on | >= 25 dB | 43.67 dB | slow_cold | met, extracted core and bias with routes |
+| Rollett K, 1 to 110 GHz, every code, both detector states | > 1 | 9.57 | fast_cold | met, extracted core and bias with routes |
+| abs(Delta), 1 to 110 GHz, every code, both detector states | < 1 | 0.935 | fast_cold | met, extracted core and bias with routes |
+| Trimmed centre from 40 GHz | <= 0.6 GHz | 0.43 GHz | typ | met, extracted core and bias with routes |
+| Same, 10 mismatch samples | <= 0.6 GHz | 0.58 GHz | typ sample 7 | met, extracted core and bias with routes |
 | Detector confirms the pick (trim_confirm) | 1 | 1 | every corner | met, extracted core and bias with routes |
 | Same, 5 mismatch samples | 1 | 1 | every sample | met, extracted core and bias with routes |
-| Untrimmed centre at code 8 (reported) | | 38.60 to 41.64 GHz | slow_hot, fast_cold | reported, extracted core and bias with routes |
+| Untrimmed centre at code 8 (reported) | | 38.26 to 41.09 GHz | slow_hot, fast_cold | reported, extracted core and bias with routes |
 | Smallest fall of the centre from one code to the next, both detector states (trim_monotonic, the project's row) | >= 0 GHz | 0.196 GHz | fast_cold | met, extracted core and bias with routes |
-| Largest fall of the centre from one code to the next, both detector states (trim_step, the project's row) | <= 0.5 GHz | 0.464 GHz | fast_cold | met, extracted core and bias with routes |
+| Largest fall of the centre from one code to the next, both detector states (trim_step, the project's row) | <= 0.5 GHz | 0.432 GHz | fast_cold | met, extracted core and bias with routes |
 | vdd less the iref pin's voltage, after a ramp from zero (iref_headroom, the project's row) | >= 0.3 V | 0.698 V | slow_cold | met, extracted core and bias |
-| The pick's response to the -30 dBm tone (detector_response, the project's row) | >= 6.3 mV | 9.41 mV | slow_hot | met, extracted core and bias with routes |
-| Overshoot of the stage currents on a 10 uA reference step (bias_overshoot, signoff/bitra_bias.toml) | <= 20 % | 1.66 % | typ | met, extracted bias, schematic stages |
+| The pick's response to the -30 dBm tone (detector_response, the project's row) | >= 6.3 mV | 8.56 mV | slow_hot | met, extracted core and bias with routes |
+| Overshoot of the stage currents on a 10 uA reference step (bias_overshoot, signoff/bitra_bias.toml) | <= 20 % | 1.73 % | typ | met, extracted bias, schematic stages |
 | Supply power, detector off | <= 30 mW | 24.07 mW | typ | met, extracted core and bias |
-| Model against the transistors, S21 at the trimmed centre (model_s21) | <= 1 dB | 0.09 dB | fast_cold | met, model against extracted core and bias with routes |
-| The model's own S11, 39 to 41 GHz (model_s11, the project's row) | <= -8 dB | -10.71 dB | slow_hot | met, model |
-| IIP3 on the model, two tones at the trimmed centre (model_iip3, stretch) | >= -12 dBm | -12.68 dBm | fast_cold | missed (stretch), model |
+| Model against the transistors, S21 at the trimmed centre (model_s21) | <= 1 dB | 0.18 dB | slow_hot | met, model against extracted core and bias with routes |
+| The model's own S11, 39 to 41 GHz (model_s11, the project's row) | <= -8 dB | -11.11 dB | slow_hot | met, model |
+| IIP3 on the model, two tones at the trimmed centre (model_iip3, stretch) | >= -12 dBm | -12.22 dBm | fast_cold | missed (stretch), model |
 | Logic bench failures (logic_bench) | 0 | 0 | one run | met, RTL |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | one run | met, RTL |
 | Flow violations (flow_violations) | 0 | 0 | one run | met, routed controller |
@@ -225,7 +225,10 @@ the seven drawn inductor cells with the kit's DRC on each (`make
 inductor-cells`), and the floor plan with its checks and picture (`make
 floorplan`), about 3.5 minutes together.
 
-Four tests are listed misses in tests/known_misses.txt, bias-2.7 to 2.10.
+Eight tests are listed misses in tests/known_misses.txt, bias-2.7 to 2.10
+and the four chain tests against derive.tcl, which fail because the filter
+is still sized on the lumped resonator while the chain carries the drawn
+parts.
 They hold the regulated mirror's stage currents to the 1 ns settling that
 the beta-helper mirror met, and the regulated loop, which crosses over at 73
 to 128 MHz, settles into 2 % of a reference step in 8 to 12 ns. bias-2.1 to
@@ -236,13 +239,14 @@ The whole check, as CI runs it, is `bash .ci/run`. It builds everything
 (the controller's flow first, then the core, the bias and the macro), then
 runs the tests and all four sign-off configurations side by side, and prints
 the build's time, the tester's CPU at slow_cold and the macro bench's CPU at
-each corner. On a clean clone of revision db74250 with 8 cores and an
-empty HOME it took 1715 s, about 29 minutes, beside a run of the README's
-two commands in another clone (1621 s). The build took 244 s, the tests
-gave 824 passed and 4 failed, the four listed misses, the tester at
-slow_cold took 542.4 s of CPU time and the macro bench 207.4 s (typ),
-247.1 s (slow_cold), 221.5 s (slow_hot) and 242.3 s (fast_cold). Revision
-16a14f2 took 1897 s with the tester at slow_cold at 573.3 s, revision
+each corner. On a clean clone of revision a0e1ec1 with 8 cores and an
+empty HOME it took 1567 s, about 26 minutes, with a `make inductor-parts`
+run on five cores beside it for its first nine minutes. The build took
+334 s, the tests gave 893 passed and 8 failed, the eight listed misses, the
+tester at slow_cold took 465.0 s of CPU time and the macro bench 96.5 s
+(typ), 104.3 s (slow_cold), 124.2 s (slow_hot) and 102.7 s (fast_cold).
+Revision db74250 took 1715 s with the tester at slow_cold at 542.4 s and
+the macro bench at 207.4 to 247.1 s a corner, revision 16a14f2 1897 s with the tester at slow_cold at 573.3 s, revision
 6ab7acb 1704 s with it at 528.5 s, and revision 37e654b
 took 1811 s with the tester at slow_cold at 569.6 s. The nine
 tester runs still take most of it. The tests now also draw the seven inductor
@@ -614,13 +618,13 @@ sized by derive.tcl on the lumped resonator (signoff/pending,
 filter_on_parts).
 
 The last run of `make inductor-parts` (doc/inductor_parts.txt, on revision
-ce74adb) put every solved part's own-loss model in place at once. S21,
-NF, S11 on the corners, the trimmed centre, rejection, K and abs(Delta) pass,
-S11 on the mismatch samples fails at -7.454 dB (fast_cold sample 3), and the
-picks at slow_cold and slow_hot land on code 0, outside codes 2 to 13: the
-parts' pin capacitance lowers the mid-code centre at typ to 38.53 GHz, and
-Lsh is 9 % short of its value at a Q of 7.3. The run took 195 s of wall time
-and 1087 s of CPU on six cores. Both misses are in signoff/pending.
+40dd573, whose circuit is that of a0e1ec1) put every part's own-loss model
+in place of its bench model at once and ran the search, sparam, tester and
+model benches and the macro bench at every corner and sample of their rows.
+Every row passes but trim_centre_mismatch, 0.651 GHz on typ sample 7
+against 0.6, and the noise figure at slow_hot drops to 5.04 dB from the
+bench models' 5.49 dB. The run took 1140 s of wall time and 6468 s of CPU
+with -j 5. The miss is in signoff/pending (inductor_parts).
 
 ## Core layout
 
@@ -855,15 +859,16 @@ trim[0] and trim[1] to each other's core lines, and LVS catches it.
 
 | Corner | Picked code | Centre | macro_s21_centre | Bench CPU |
 |---|---|---|---|---|
-| typ | 8 | 39.94 GHz | 22.42 dB | 236.8 s |
-| slow_cold | 4 | 39.91 GHz | 20.97 dB | 273.7 s |
-| slow_hot | 4 | 39.83 GHz | 16.24 dB | 242.6 s |
-| fast_cold | 13 | 39.94 GHz | 27.99 dB | 270.4 s |
+| typ | 8 | 39.52 GHz | 22.13 dB | 96.5 s |
+| slow_cold | 3 | 39.88 GHz | 20.59 dB | 104.3 s |
+| slow_hot | 2 | 40.18 GHz | 15.98 dB | 124.2 s |
+| fast_cold | 11 | 40.12 GHz | 27.68 dB | 102.7 s |
 
-The figures are the macro bench's in the CI run of revision 95a0a8b, on the
-extracted macro, against the row's 12 dB. The picks are the search's on the
-extracted core, and S21 at the centre lies within 0.11 dB of the core's
-alone. The bench costs about seven times the search's CPU (33 s at typ),
-because each of its 17 operating points takes 7 to 9 s of gmin stepping
-with the controller's 790 devices in the netlist. crossed_trim_lines fails LVS, which
+The figures are the macro bench's in the CI run of revision a0e1ec1, on the
+extracted macro with the drawn parts' bench models and every pair's
+coupling, against the row's 12 dB. The bench lies 0.25 to 0.35 dB above the core's
+S21 alone at every corner, but still costs four to five times the search's
+CPU (22.8 s at typ, whose sweeps take most of it), because each code's
+nodesets need ngspice to parse the deck again, about 2.9 s a code
+(signoff/pending, macro_bench_time). crossed_trim_lines fails LVS, which
 finds bank 1's switches and capacitors on each other's lines.
