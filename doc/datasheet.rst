@@ -18,8 +18,8 @@ Stage 1 is an inductively degenerated cascode. Six emitters at 5.5 mA sit a
 little below the fT peak, where the minimum noise figure is lowest. With Le
 (30 pH) they show about 36 - j65 ohm at 40 GHz, and two parts bring that to
 50 ohm: Lsh (164 pH) from in_m, behind the input DC block, to the decoupled
-mirror node vb1, and Lb (129 pH) in series to Q1's base. Each part's 12 to
-14 fF a pin is part of the match. Lsh also
+mirror node vb1, and Lb (129 pH) in series to Q1's base. Each part's 14 fF
+a pin is part of the match. Lsh also
 carries Q1's base current from the mirror, so the base feed has no drop
 outside the mirror loop. The match is of low Q and centred on 40 GHz,
 because the kit's HBT area mismatch moves Q1's input capacitance, and

@@ -804,7 +804,8 @@ code 7 sat nearer. trim_centre_mismatch missed with 0.737 GHz (typ, sample
 0.40 at 160 pH and 0.25 at 150 pH, where the stage 2 peak near 52 GHz forms
 a second hump and code 15's centre jumps to 45 GHz. A smaller Ld1 (70 pH)
 doubled the slope, a larger one (105 and 120 pH) left it alone, and a
-resistor across Ld2 (800 and 1200 ohm) lowered the gain more than the slope.
+resistor across Ld2 (800 and 1200 ohm) cost up to 1.2 dB of gain and did
+not lower the slope.
 Ld2 is redrawn at 160 pH.
 
 The filter cannot yet be sized on the drawn resonator
@@ -825,7 +826,7 @@ step disappears, so the lower bits' switches lose more than the MSB's at the
 same branch Q rule. Tried and recorded in this order: the mid-code target
 from 39.55 to 39.93 GHz, Cpf from 16 to 30 fF, the unit scales of bits 2 and
 3 from 0.82 to 0.96, branch Q minimums of 12 and 14, rh of 30 and 100 kohm,
-R1 of 1.1 and 2 kohm, R2 of 0.5 and 1.6 um, C1 left out, L1 at 75, 85, 125
+R1 of 1.1 and 2 kohm, R2 drawn 0.5 and 1.6 um long, C1 left out, L1 at 75, 85, 125
 and 145 pH, Ld1 at 60 to 120 pH and Ld2 at 145 to 215 pH. The committed
 sizing therefore still comes from the lumped resonator, as before, on the
 new port tables; its figures on the drawn parts are what the benches show.

@@ -239,12 +239,15 @@ The whole check, as CI runs it, is `bash .ci/run`. It builds everything
 (the controller's flow first, then the core, the bias and the macro), then
 runs the tests and all four sign-off configurations side by side, and prints
 the build's time, the tester's CPU at slow_cold and the macro bench's CPU at
-each corner. On a clean clone of revision a0e1ec1 with 8 cores and an
-empty HOME it took 1567 s, about 26 minutes, with a `make inductor-parts`
-run on five cores beside it for its first nine minutes. The build took
-334 s, the tests gave 893 passed and 8 failed, the eight listed misses, the
-tester at slow_cold took 465.0 s of CPU time and the macro bench 96.5 s
-(typ), 104.3 s (slow_cold), 124.2 s (slow_hot) and 102.7 s (fast_cold).
+each corner. On a clean clone of revision aef6e00 with 8 cores and an
+empty HOME, on an otherwise idle machine, it took 1144 s, about 19 minutes.
+The build took 141 s, the tests gave 893 passed and 8 failed, the eight
+listed misses, the tester at slow_cold took 349.5 s of CPU time and the
+macro bench 68.8 s (typ), 74.4 s (slow_cold), 87.6 s (slow_hot) and 74.1 s
+(fast_cold). The run of revision a0e1ec1, the same circuit, took 1567 s
+with a `make inductor-parts` run on five cores beside it for its first nine
+minutes, the tester at slow_cold at 465.0 s and the macro bench at 96.5 to
+124.2 s a corner.
 Revision db74250 took 1715 s with the tester at slow_cold at 542.4 s and
 the macro bench at 207.4 to 247.1 s a corner, revision 16a14f2 1897 s with the tester at slow_cold at 573.3 s, revision
 6ab7acb 1704 s with it at 528.5 s, and revision 37e654b
