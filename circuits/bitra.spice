@@ -29,7 +29,7 @@ xle e1 e1_dc vss bitra_part_le
 xld1 c2 vtank1 vss bitra_part_ld1
 .ends bitra_stage1_inductors
 
-* BCSRR inductors, sized with C2 by scripts/derive.tcl
+* BCSRR inductors
 .subckt bitra_resonator_inductors p1 p2 m1 m2 vss
 xl1 p1 p2 vss bitra_part_l1
 xl2 m1 m2 vss bitra_part_l2

@@ -282,6 +282,12 @@ proc bitra::filter_network::part_terms {model} {
     list $pins $across
 }
 
+# Series admittance of L1 or L2 at w, its capacitance across included
+proc bitra::filter_network::series_branch {model name across w} {
+    bitra::network::add [bitra::network::inductor [dict get $model $name] $w [dict get $model r_$name]] \
+        [list 0.0 [expr {$w*[dict get $across $name]}]]
+}
+
 # Y21 of the resonator alone between p1 and p2 at f (Hz), as its numerator
 # and determinant: L1 with its capacitance across, beside C2, L2 and C2 in
 # series with L2's pins and the wiring of m1 and m2 to vss
@@ -290,10 +296,8 @@ proc bitra::filter_network::resonator_terms {model f} {
     set w [expr {2.0*$pi*$f}]
     lassign [part_terms $model] pins across
     set wires [dict get $model wires]
-    set upper [bitra::network::add [bitra::network::inductor [dict get $model l1] $w [dict get $model r_l1]] \
-        [list 0.0 [expr {$w*[dict get $across l1]}]]]
-    set lower [bitra::network::add [bitra::network::inductor [dict get $model l2] $w [dict get $model r_l2]] \
-        [list 0.0 [expr {$w*[dict get $across l2]}]]]
+    set upper [series_branch $model l1 $across $w]
+    set lower [series_branch $model l2 $across $w]
     set coupling [list 0.0 [expr {$w*[dict get $model c2]}]]
     set first [bitra::network::add $coupling $lower [list 0.0 [expr {$w*([dict get $pins m1] + [dict get $wires m1])}]]]
     set second [bitra::network::add $coupling $lower [list 0.0 [expr {$w*([dict get $pins m2] + [dict get $wires m2])}]]]
@@ -353,8 +357,7 @@ proc bitra::filter_network::chain_gain {model code scale f} {
         lappend values 0.0 [expr {$w*([dict get $wires $net] + [dict get $pins $net])}]
     }
     foreach name {l1 l2} {
-        lappend values {*}[bitra::network::add [bitra::network::inductor [dict get $model $name] $w [dict get $model r_$name]] \
-            [list 0.0 [expr {$w*[dict get $across $name]}]]]
+        lappend values {*}[series_branch $model $name $across $w]
     }
     lappend values 0.0 [expr {$w*[dict get $model c1]*$scale}] 0.0 [expr {$w*[dict get $model c2]*$scale}]
 

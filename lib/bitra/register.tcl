@@ -203,19 +203,24 @@ proc bitra::register::flat_name {path} {
     string tolower [string map {. _} [join $path _]]
 }
 
-# Keepers that store the word of .param code and det: for each flip-flop of
-# the word, a source at the stored level through a resistance onto the slave
-# latch's node that follows Q, as lines to go into the flat netlist of the
-# macro, whose ground port is ground. ngspice lets go of nodesets when it
-# falls back to gmin stepping, which every operating point of the macro
-# needs, so a latch left to itself comes up in whichever state the stepping
-# finds.
-proc bitra::register::keepers {flops supply ground netlist {resistance 1k}} {
-    variable storage
+# Every word of a netlist, as a dict for lookups
+proc bitra::register::Words {netlist} {
     set nodes [dict create]
     foreach word [regexp -all -inline {\S+} $netlist] {
         dict set nodes $word 1
     }
+    return $nodes
+}
+
+# Keepers that store the word of .param code and det: for each flip-flop of
+# the word, a source at the stored level through a resistance onto the slave
+# latch's node that follows Q, as lines to go into the flat netlist of the
+# macro, whose ground port is ground. ngspice lets go of nodesets when it
+# falls back to gmin stepping, so a latch left to itself could come up in
+# whichever state the stepping finds.
+proc bitra::register::keepers {flops supply ground netlist {resistance 1k}} {
+    variable storage
+    set nodes [Words $netlist]
     set out {}
     set index 0
     dict for {line flop} $flops {
@@ -272,10 +277,7 @@ proc bitra::register::idle_flops {schematic flops} {
 # and two operating points of the same word then differ in the controller.
 proc bitra::register::idle_keepers {idle ground netlist {resistance 1k}} {
     variable storage
-    set nodes [dict create]
-    foreach word [regexp -all -inline {\S+} $netlist] {
-        dict set nodes $word 1
-    }
+    set nodes [Words $netlist]
     set out {}
     set index 0
     foreach flop $idle {
