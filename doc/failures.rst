@@ -831,6 +831,58 @@ and 145 pH, Ld1 at 60 to 120 pH and Ld2 at 145 to 215 pH. The committed
 sizing therefore still comes from the lumped resonator, as before, on the
 new port tables; its figures on the drawn parts are what the benches show.
 
+Three causes keep the drawn resonator out of reach
+---------------------------------------------------
+On revision 860a218 derive.tcl's network on the drawn L1 and L2, with the
+extraction line measured for them (-0.114 GHz plus 0.0108 GHz a code) and no
+self-resonance allowance, was searched at random: 240 points over Cpf from 26
+to 40 fF, the mid-code target from 39.6 to 40.0 GHz, C1 from 2.2 to 15 fF and
+the unit scales of bits 1 to 3 from 0.8 to 1.0 (seeds 1 and 2), then 180
+points around the best one (seeds 11 to 13). No point passes. The best four
+(Cpf 33.1 to 34.1 fF, targets 39.58 to 39.73 GHz, C1 3.9 to 6.5 fF, scales
+0.77 to 0.88) leave two problems each, at the ends of the range: slow_hot's
+pick or its neighbour on code 1, or fast_cold's extracted pick near code
+13.8, and in one of them typ's pick a code off the centred one. Three causes
+stand behind this.
+
+The chain has an upper mode. Its second peak near 45 GHz (47 GHz at
+fast_cold) passes the main peak at the upper codes in the network wherever
+Cpf is below about 31 fF. That peak moves with the stage 1 port's
+susceptance and hardly with the code, so it is the stage 1 tank coupled to
+the filter through bank 1, and stage 2's rising gain (2.4 at 30 GHz to 6.4
+at 50 GHz at typ) lifts it by about 2.5 dB against the main peak. The search
+bench on the extracted core, on the committed sizing, shows the same mode
+lower. At code 14 at typ it
+sits 0.89 dB under the main peak (20.80 dB at 45 GHz against 21.69 dB at
+38 GHz), where the network puts it 0.30 dB over, and at code 15 it sits
+1.0 dB under at fast_cold and 0.66 dB under at slow_hot. The network's port
+tables come from the schematic stages, which is where it parts from the
+bench. A series 40 pH and 1.2 ohm at stage 2's output, as its route to the
+pad, takes only 0.3 dB off stage 2's rise from 38 to 46 GHz. Making the
+stage 1 port 10 to 30 % more inductive in the network, as a smaller Ld1
+would, costs 0.4 to 1.6 dB at code 8 and leaves the upper mode above the
+main peak at Cpf of 22 and 26 fF.
+
+The trim range is short. Where Cpf keeps the upper mode under the main peak,
+the mean step is 0.28 to 0.29 GHz, so the 2.9 to 3.0 GHz spread of the
+mid-code centre over the corners takes about 11.4 of the 12 codes from 2 to
+13, and no target keeps both slow_hot's and fast_cold's picks inside while
+the spare codes stay balanced within a code.
+
+The bank's buses lose most on the lower bits. The bench's peak S21 rises by
+0.21 to 0.31 dB from code 7 to code 8 at every corner, against a trend of
+under 0.05 dB a code, so the tester picks code 8 at 39.6 GHz at typ while
+code 6 sits at 40.1 GHz. In the network the step falls from 0.20 to 0.07 dB
+with the resistance of the filter's routes set to zero, which also adds
+about 1.4 dB of gain. It falls to 0.15 dB with the p1 and p2 buses moved to
+TopMetal1, and to 0.10 dB with the c2 and b buses 3 um wide beside that,
+with the wiring capacitance left as extracted. None of the 24 orders of the
+bits along the buses takes it below 0.10 dB.
+
+Not fixed yet. The fix takes the upper mode out of the band, by tuning the
+stage 1 tank or lowering its Q, and rebuilds the bank with buses of lower
+loss; only then can the sizing move to the drawn resonator.
+
 The rows moved on the drawn parts
 ---------------------------------
 With the bench models of the drawn parts in every bench (the CI run of
