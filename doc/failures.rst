@@ -877,7 +877,10 @@ with the resistance of the filter's routes set to zero, which also adds
 about 1.4 dB of gain. It falls to 0.15 dB with the p1 and p2 buses moved to
 TopMetal1, and to 0.10 dB with the c2 and b buses 3 um wide beside that,
 with the wiring capacitance left as extracted. None of the 24 orders of the
-bits along the buses takes it below 0.10 dB.
+bits along the buses takes it below 0.10 dB. On the search bench at typ the
+same change, made in the route table alone (every bank bus 3 um wide, the p1
+and p2 buses on TopMetal1, no capacitance added), lowers the step from 0.26
+to 0.16 dB and raises S21 by 0.45 dB, and the tester still picks code 8.
 
 Not fixed yet. The fix takes the upper mode out of the band, by tuning the
 stage 1 tank or lowering its Q, and rebuilds the bank with buses of lower
