@@ -54,6 +54,29 @@ namespace eval ::bitra_register_test {
         set values
     } -result {1.0 1.0 0.0 0.0}
 
+    test register-4.0 {the keepers' levels of a word are those that their expressions give, for every word} -body {
+        set flops [flops macro.spice]
+        set lines [bitra::register::keepers $flops vdig vss [text netlist.spice]]
+        set misses {}
+        for {set code 0} {$code < 16} {incr code} {
+            foreach det {0 1} {
+                set levels [bitra::register::keeper_levels $flops 1.2 $code $det]
+                foreach index {1 3 5 7 9} level $levels {
+                    regexp {\{(.*)\}$} [lindex $lines $index] -> expression
+                    set value [expr [string map [list vdig 1.2 code $code.0 det $det.0] $expression]]
+                    if {abs($value - $level) > 1e-12} {
+                        lappend misses $code $det $index
+                    }
+                }
+            }
+        }
+        list [bitra::register::keeper_levels $flops 1.2 11 1] $misses
+    } -result {{1.2 1.2 0.0 0.0 1.2} {}}
+
+    test register-4.0.1 {a keeper whose bit is neither of code nor of det is refused} -body {
+        bitra::register::keeper_levels {t0 {block x instance y cell z polarity 1 bit {mode 0}}} 1.2 3 1
+    } -returnCodes error -match glob -result {*t0 carries a bit of mode*}
+
     test register-4.1 {test_mode through the flow's input buffer still gates det_en} -body {
         dict get [flops buffered_mode.spice] det_en instance
     } -result xheld4

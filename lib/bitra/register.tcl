@@ -243,6 +243,22 @@ proc bitra::register::keepers {flops supply ground netlist {resistance 1k}} {
     return $out
 }
 
+# Levels of the same keepers for one word, in their order, so that a session
+# can alter them to another word without a new parse
+proc bitra::register::keeper_levels {flops supply code det} {
+    set levels {}
+    dict for {line flop} $flops {
+        dict with flop {}
+        lassign $bit param position
+        if {$param ni {code det}} {
+            Fail "$line carries a bit of $param, which is neither code nor det"
+        }
+        set held [expr {([set $param] >> $position) & 1}]
+        lappend levels [expr {($polarity ? $held : !$held) * $supply}]
+    }
+    return $levels
+}
+
 # The controller's flip-flops outside the word, as {block instance cell}
 proc bitra::register::idle_flops {schematic flops} {
     variable storage
