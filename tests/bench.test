@@ -37,6 +37,32 @@ namespace eval ::bitra_bench_test {
         bitra::bench::run [file join $folder none.sp] [file join $folder none.log]
     } -returnCodes error -match glob -result {bitra::bench: ngspice failed on *none.sp*}
 
+    # Sessions in pipe mode
+
+    test bench-4.1 {a session runs its steps on one parse, and its CPU time is recorded at the end} -body {
+        file copy -force [file join $root tests cases bench rc_session.sp] $folder
+        set session [bitra::bench::open_session [file join $folder rc_session.sp] [file join $folder rc_session.log]]
+        set first [bitra::bench::step session {op {print v(out)}}]
+        set second [bitra::bench::step session {{alter r2 resistance = 3k} op {print v(out)}}]
+        bitra::bench::close_session session
+        list [regexp {v\(out\) = 5\.0+e-01} $first] [regexp {v\(out\) = 7\.50*e-01} $second] \
+            [string match *7.5* $first] [string is double -strict $bitra::bench::cpu]
+    } -result {1 1 0 1}
+
+    test bench-4.2 {a step that ngspice refuses fails and names its line} -body {
+        set session [bitra::bench::open_session [file join $folder rc_session.sp] [file join $folder rc_refused.log]]
+        bitra::bench::step session {op {print v(nowhere)}}
+    } -returnCodes error -match glob -result {*ngspice reported 'Warning from checkvalid: vector nowhere is not available*'*}
+
+    test bench-4.3 {a session that ends before its step is done fails} -body {
+        set session [bitra::bench::open_session [file join $folder rc_session.sp] [file join $folder rc_ended.log]]
+        bitra::bench::step session {op quit}
+    } -returnCodes error -match glob -result {*ngspice ended before step 1 of *rc_session.sp was done*}
+
+    test bench-4.4 {an unknown command fails the run} -body {
+        bitra::bench::Check "ngspice 3 -> opp\nopp: no such command available in ngspice\n" some.log
+    } -returnCodes error -match glob -result {*reported 'opp: no such command available in ngspice' in some.log}
+
     # Inductor couplings
 
     variable coupling [file join $root tests cases coupling]

@@ -73,8 +73,14 @@ proc bitra::bench::finish {job} {
         Fail "no CPU time was recorded for $deck (/usr/bin/time is needed)"
     }
     set text [Read $log]
+    Check $text $log
+    return $text
+}
+
+# Tcl's regexp has \y for a word boundary (\b is a backspace)
+proc bitra::bench::Check {text log} {
     foreach pattern {
-        {(?m)^\s*(Error|ERROR|Fatal|FATAL)\b}
+        {(?m)^\s*(Error|ERROR|Fatal|FATAL)\y}
         {(?m)^\s*error:}
         {simulation\(s\) aborted}
         {Timestep too small}
@@ -82,12 +88,102 @@ proc bitra::bench::finish {job} {
         {Unable to open}
         {(?m)^Too (few|many) parameters}
         {(?m)^Warning: .*failed}
+        {no such command}
+        {PPerror}
+        {(?m)^Warning from checkvalid}
     } {
-        if {[regexp -- $pattern $text line]} {
-            Fail "ngspice reported '$line' in $log"
+        if {[regexp -indices -- $pattern $text span]} {
+            set first [expr {[string last \n $text [lindex $span 0]] + 1}]
+            set last [string first \n $text [lindex $span 0]]
+            if {$last < 0} {
+                set last [string length $text]
+            }
+            Fail "ngspice reported '[string trim [string range $text $first $last-1]]' in $log"
         }
     }
+}
+
+# ngspice in pipe mode
+# A session loads its deck once and then takes commands, so a bench can read
+# results and decide the next step without a second parse. Each step ends
+# with an echo of a marker, and the step's output is the text up to the
+# marker's own line. Every line goes to the log, which is checked as a batch
+# run's is. A session that ends before its marker has failed.
+
+proc bitra::bench::open_session {deck log} {
+    set folder [file dirname [file normalize $deck]]
+    set timing [file join $folder [file rootname [file tail $deck]].cpu]
+    file delete $timing
+    set script "cd [list $folder] && exec /usr/bin/time -f '%U %S' -o [list $timing] ngspice -p [list [file tail $deck]] 2>&1"
+    set channel [open [list | sh -c $script] r+]
+    fconfigure $channel -buffering line
+    set record [open $log w]
+    dict create channel $channel record $record deck $deck log $log timing $timing steps 0
+}
+
+# Sends one step of commands and returns its output
+proc bitra::bench::step {sessionName commands} {
+    upvar 1 $sessionName session
+    dict with session {}
+    dict incr session steps
+    set marker "bitra step [dict get $session steps] done"
+    foreach command [list {*}$commands "echo $marker"] {
+        puts $channel $command
+    }
+    set lines {}
+    while {1} {
+        if {[gets $channel line] < 0} {
+            End $session
+            Fail "ngspice ended before step [dict get $session steps] of $deck was done: [Tail $log]"
+        }
+        puts $record $line
+        if {$line eq $marker} {
+            break
+        }
+        lappend lines $line
+    }
+    flush $record
+    set text [join $lines \n]
+    if {[catch {Check $text $log} message]} {
+        End $session
+        return -code error -errorcode {BITRA BENCH} $message
+    }
     return $text
+}
+
+# Ends a session and returns its whole log; the CPU time goes to cpu
+proc bitra::bench::close_session {sessionName} {
+    variable cpu
+    upvar 1 $sessionName session
+    dict with session {}
+    puts $channel quit
+    flush $channel
+    while {[gets $channel line] >= 0} {
+        puts $record $line
+    }
+    close $record
+    if {[catch {close $channel} message]} {
+        Fail "ngspice failed on $deck: $message"
+    }
+    set cpu ""
+    catch {
+        set timer [open $timing r]
+        lassign [read $timer] user system
+        close $timer
+        set cpu [expr {$user + $system}]
+    }
+    if {$cpu eq ""} {
+        Fail "no CPU time was recorded for $deck (/usr/bin/time is needed)"
+    }
+    set text [Read $log]
+    Check $text $log
+    return $text
+}
+
+proc bitra::bench::End {session} {
+    dict with session {}
+    catch {close $record}
+    catch {close $channel}
 }
 
 proc bitra::bench::Read {path} {
