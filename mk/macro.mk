@@ -9,7 +9,7 @@ MACRO_SOURCES := layout/bitra_macro.tcl layout/devices.tcl layout/pins.py layout
 
 .PHONY: macro macro-png
 
-macro: $(MACRO_GDS) $(MACRO_LEF)
+macro: $(MACRO_GDS) $(MACRO_LEF) $(START_OSDI)
 
 $(MACRO_LEF): $(MACRO_GDS)
 
@@ -35,3 +35,13 @@ macro-png: doc/bitra_macro_layout.png
 doc/bitra_macro_layout.png: $(MACRO_GDS) layout/layout_png.py
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd gds=$(MACRO_GDS) -rd png=$@ \
 		-rd width=1000 -rd height=1000 -r layout/layout_png.py
+
+# Start values of the macro bench's operating points
+START_OSDI := build/osdi/start_value.osdi
+
+.PHONY: start-value
+start-value: $(START_OSDI)
+
+$(START_OSDI): benches/start_value.va
+	@mkdir -p $(@D)
+	$(OPENVAF) $< -o $@

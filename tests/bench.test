@@ -152,13 +152,7 @@ namespace eval ::bitra_bench_test {
         file copy -force [file join $cases $name] [file join $folder $target]
     }
 
-    # Evaluates a nodeset line's value the way the deck's .param code and det do
-    proc nodeset_value {line code det} {
-        regexp {=\{?([^\}]*)\}?$} $line -> value
-        format %.6g [expr [string map [list code $code.0 det $det.0] $value]]
-    }
-
-    proc nodesets {} {
+    proc starts {} {
         variable folder
         staged reference_5_1.data reference_5_1.data
         staged word_5_1.data word_reference_5_1.data
@@ -166,7 +160,7 @@ namespace eval ::bitra_bench_test {
         staged word_10_0.data word_reference_10_0.data
         set reference [bitra::bench::reference_point $folder 5 1]
         set flipped [bitra::bench::reference_point $folder 10 0]
-        bitra::bench::word_nodesets $reference $flipped {xdut.a t0 xdut.b t1 xdut.d det_en}
+        bitra::bench::word_starts $reference $flipped {xdut.a t0 xdut.b t1 xdut.d det_en}
     }
 
     test bench-5 {a word read back as written passes, and one wrong line fails} -body {
@@ -204,22 +198,58 @@ namespace eval ::bitra_bench_test {
         bitra::bench::word_cones [case macro_cell.spice] {t0 s0 t1 s9} {xdut.s0} det_en
     } -returnCodes error -match glob -result {*storage node s9 of t1 is not in the netlist*}
 
-    test bench-12 {the nodesets hold every node but branch currents and nodes at 0 V at both points} -body {
-        nodesets
-    } -result {{.nodeset v(supply)=1.8} {.nodeset v(xdut.a)={1.2+(-1.1998)*(1-(floor(code/1)-2*floor(code/2)))}} {.nodeset v(xdut.b)={0.0001+(1.1999)*(floor(code/2)-2*floor(code/4))}} {.nodeset v(xdut.d)={0.9+(-0.6)*(1-(det))}} {.nodeset v(xdut.c)=0.5}}
+    test bench-12 {the start values hold every node but branch currents and nodes at 0 V at both points} -body {
+        starts
+    } -result {supply {{} 0 1.8 1.8} xdut.a {t0 1 1.2 0.0002} xdut.b {t1 0 0.0001 1.2} xdut.d {det_en 1 0.9 0.3} xdut.c {{} 0 0.5 0.5}}
 
     test bench-13 {a moved node takes the reference whose bit agrees with the code, in both orders of bits} -body {
-        lassign [nodesets] - a b d
-        list [nodeset_value $a 5 1] [nodeset_value $a 4 1] [nodeset_value $a 15 1] \
-            [nodeset_value $b 5 1] [nodeset_value $b 7 1] [nodeset_value $b 8 1] \
-            [nodeset_value $d 5 1] [nodeset_value $d 5 0]
-    } -result {1.2 0.0002 1.2 0.0001 1.2 0.0001 0.9 0.3}
+        set starts [starts]
+        set values {}
+        foreach {code det} {5 1 4 1 15 1 7 1 8 1 5 0} {
+            set word [bitra::bench::start_values $starts $code $det]
+            lappend values [dict get $word xdut.a] [dict get $word xdut.b] [dict get $word xdut.d]
+        }
+        set values
+    } -result {1.2 0.0001 0.9 0.0002 0.0001 0.9 1.2 1.2 0.9 1.2 1.2 0.9 0.0002 0.0001 0.9 1.2 0.0001 0.3}
 
     test bench-14 {reference words that agree in a moved node's line fail} -body {
         set reference [dict create code 5 det 1 values [bitra::bench::op_table [file join $cases reference_5_1.data]]]
         set flipped [dict create code 7 det 0 values [bitra::bench::op_table [file join $cases reference_10_0.data]]]
-        bitra::bench::word_nodesets $reference $flipped {xdut.a t0}
+        bitra::bench::word_starts $reference $flipped {xdut.a t0}
     } -returnCodes error -match glob -result {*reference words agree in t0*}
+
+    test bench-14.1 {each node gets a start element at its value, after the element's own check} -body {
+        lrange [bitra::bench::start_lines [dict create xdut.a 1.2 supply 1.8]] 3 end
+    } -result {{nstart_check start_check start_value target=0} {nstart0 xdut.a start_value target=1.2} {nstart1 supply start_value target=1.8}}
+
+    test bench-14.2 {only the start values that change are altered, by their elements' order} -body {
+        set starts [starts]
+        bitra::bench::start_alters [bitra::bench::start_values $starts 5 1] [bitra::bench::start_values $starts 6 0]
+    } -result {{alter nstart1 target = 0.0002} {alter nstart2 target = 1.2} {alter nstart3 target = 0.3}}
+
+    test bench-14.3 {a start value for a node that has no element fails} -body {
+        bitra::bench::start_alters [dict create xdut.a 1.2] [dict create xdut.a 1.2 xdut.q 0.5]
+    } -returnCodes error -match glob -result {*node xdut.q has no start element*}
+
+    test bench-14.4 {the check node at 1 V passes, and one held at 0 V fails} -body {
+        bitra::bench::Write [file join $folder start_good.data] " v(vdig) v(start_check)\n 1.2 1.0000000e+00"
+        bitra::bench::Write [file join $folder start_held.data] " v(vdig) v(start_check)\n 1.2 9.9900000e-07"
+        bitra::bench::check_start $folder start_good
+        list [catch {bitra::bench::check_start $folder start_held} message] $message
+    } -result {1 {bitra::bench: in start_held the start elements' check node sits at 9.99e-07 V, not 1 V, so a start element held its node}}
+
+    test bench-14.5 {a word file without the check node fails} -body {
+        staged word_5_1.data word_plain.data
+        bitra::bench::check_start $folder word_plain
+    } -returnCodes error -match glob -result {*v(start_check)*}
+
+    test bench-14.6 {a corner parameter is read from signoff's header, and a missing one fails} -body {
+        bitra::bench::Write [file join $folder header.spice] "* typ\n.option seed=1\n.temp 27\n.param vdd=1.8\n.param vdig=1.08"
+        set ::env(SIGNOFF_HEADER) [file join $folder header.spice]
+        list [bitra::bench::corner_param vdig] [catch {bitra::bench::corner_param vbias} message] $message
+    } -cleanup {
+        unset ::env(SIGNOFF_HEADER)
+    } -result {1.08 1 {bitra::bench: signoff's header */header.spice sets no .param vbias}} -match glob
 
     test bench-15 {a reference point reads its word back and its table} -body {
         staged reference_5_1.data reference_5_1.data

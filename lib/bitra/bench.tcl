@@ -623,10 +623,10 @@ namespace eval bitra::bench {
     variable word_lines {t0 t1 t2 t3 det_en}
 }
 
-proc bitra::bench::word_probe {name} {
+proc bitra::bench::word_probe {name {extra {}}} {
     variable word_lines
     set vectors [lmap line $word_lines {string cat "v(xdut.$line)"}]
-    list "wrdata $name.data v(vdig) $vectors"
+    list [join [list wrdata $name.data v(vdig) {*}$vectors {*}$extra]]
 }
 
 proc bitra::bench::check_word {folder name det code} {
@@ -639,6 +639,16 @@ proc bitra::bench::check_word {folder name det code} {
         if {($bit && $level < 0.8) || (!$bit && $level > 0.2)} {
             Fail [format "at code %d with det %d, %s sits at %.2f of vdig, not at %d" $code $det $line $level $bit]
         }
+    }
+}
+
+# The start elements' check node, from the same file as the word: at 1 V
+# unless a start element stayed closed past the first iteration
+proc bitra::bench::check_start {folder name} {
+    set table [bitra::measure::read_table [file join $folder $name.data]]
+    set level [lindex [bitra::measure::column $table v(start_check)] 0]
+    if {!($level > 0.999 && $level < 1.001)} {
+        Fail [format "in %s the start elements' check node sits at %g V, not 1 V, so a start element held its node" $name $level]
     }
 }
 
@@ -801,11 +811,18 @@ proc bitra::bench::centre_report {folder} {
 
 # Search of the drawn macro
 # From scratch an operating point of the extracted macro takes several seconds
-# of gmin stepping, but from nodesets at its own solution it takes a few
+# of gmin stepping, but started at its own solution it takes a few
 # iterations. So we solve two reference points from scratch, one word and its
-# complement, and compose each code's nodesets from them: a node that the word
+# complement, and compose each code's start from them: a node that the word
 # moves takes the value of the reference whose bit agrees with the code, and
 # every other node that of the first reference.
+#
+# A .nodeset would hold the start, but its value is fixed when ngspice parses
+# the deck, and a parse of the macro costs more than its operating point. So
+# each node gets a start_value element (benches/start_value.va) instead, which
+# pulls the node to its target in the first iteration of every operating
+# point and is open after it. One session parses the deck once and alters the
+# keepers and the targets from code to code.
 
 namespace eval bitra::bench {
     # code and det of the two reference words, which differ in every bit
@@ -815,22 +832,59 @@ namespace eval bitra::bench {
     variable moved_limit 1e-3
 
     variable macro_rails {vss vdig vdd}
+
+    # The fixture's source of test_mode, at vdig with det set
+    variable mode_source vtest
 }
 
 proc bitra::bench::macro_ports {} {
     list "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50" "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50"
 }
 
-# Direct iteration does not converge from scratch on the macro (the bench's
-# PMOS reference starts far from its bias), so the reference points go
-# straight to gmin stepping.
-proc bitra::bench::reference_deck {folder code det} {
-    set name reference_${code}_$det
-    set lines [deck_head "BITRA macro reference point, code $code, det $det"]
+# A parameter of the corner, from signoff's header
+proc bitra::bench::corner_param {name} {
+    set header [env SIGNOFF_HEADER]
+    if {![regexp -line -nocase "^\\.param\\s+$name\\s*=\\s*(\\S+)" [Read $header] -> value]
+            || ![string is double -strict $value]} {
+        Fail "signoff's header $header sets no .param $name"
+    }
+    return $value
+}
+
+# alter commands that set the keepers and test_mode to one word
+proc bitra::bench::word_alters {code det supply} {
+    variable mode_source
+    package require bitra::register 1.0
+    set commands {}
+    set index 0
+    foreach level [bitra::register::keeper_levels [word_flops] $supply $code $det] {
+        lappend commands [format "alter v.xdut.vkeep%d dc = %.12g" $index $level]
+        incr index
+    }
+    lappend commands [format "alter %s dc = %.12g" $mode_source [expr {$det * $supply}]]
+}
+
+# Both reference points in one deck. Direct iteration does not converge from
+# scratch on the macro (the bench's PMOS reference starts far from its bias),
+# so both go straight to gmin stepping.
+proc bitra::bench::references_deck {folder} {
+    variable reference_words
+    lassign [lindex $reference_words 0] code det
+    set lines [deck_head "BITRA macro reference points"]
     lappend lines ".param code=$code" {*}[fixture] ".param det=$det" {*}[macro_ports] \
-        ".options noopiter" ".control" "set wr_singlescale" "set wr_vecnames" "op" \
-        "wrdata $name.data all" {*}[word_probe word_$name] ".endc" ".end"
-    set deck [file join $folder $name.sp]
+        ".options noopiter" ".control" "set wr_singlescale" "set wr_vecnames"
+    set first 1
+    foreach word $reference_words {
+        lassign $word code det
+        if {!$first} {
+            lappend lines {*}[word_alters $code $det [corner_param vdig]]
+        }
+        set name reference_${code}_$det
+        lappend lines "op" "wrdata $name.data all" {*}[word_probe word_$name] "destroy all"
+        set first 0
+    }
+    lappend lines ".endc" ".end"
+    set deck [file join $folder references.sp]
     Write $deck [join $lines \n]
     return $deck
 }
@@ -1005,17 +1059,19 @@ proc bitra::bench::word_cones {netlist storage moved default} {
     return $result
 }
 
-# .nodeset lines for every node of the first reference point, in terms of
-# .param code and det. A reference is a dict of its node values (op_table),
-# code and det; follows gives the word line of each moved node. Nodes at
+# Start values of every node of the first reference point, as a dict of
+# {line held value other} by node: a node that follows a word line takes
+# value while the code's bit on that line equals held (the first reference's
+# bit) and other when not, and a node that follows none (line "") takes value.
+# A reference is a dict of its node values (op_table), code and det; follows
+# gives the word line of each moved node. Branch currents and nodes at
 # exactly 0 V at both references are left to the solver, which finds them at
-# once, because each nodeset costs a pass over the whole matrix in every
-# initial iteration.
-proc bitra::bench::word_nodesets {reference flipped follows} {
+# once.
+proc bitra::bench::word_starts {reference flipped follows} {
     package require bitra::register 1.0
     set bits $bitra::register::lines
     set others [dict get $flipped values]
-    set lines {}
+    set starts [dict create]
     dict for {name value} [dict get $reference values] {
         if {[string first # $name] >= 0} {
             continue
@@ -1028,7 +1084,7 @@ proc bitra::bench::word_nodesets {reference flipped follows} {
             continue
         }
         if {![dict exists $follows $name]} {
-            lappend lines [format ".nodeset v(%s)=%.12g" $name $value]
+            dict set starts $name [list "" 0 $value $value]
             continue
         }
         set line [dict get $follows $name]
@@ -1040,18 +1096,59 @@ proc bitra::bench::word_nodesets {reference flipped follows} {
         if {$held == [Bit $flipped $param $position]} {
             Fail "the reference words agree in $line"
         }
-        if {$param eq "code"} {
-            set weight [expr {1 << $position}]
-            set bit "(floor(code/$weight)-2*floor(code/[expr {2 * $weight}]))"
-        } else {
-            set bit ($param)
+        dict set starts $name [list $line $held $value $other]
+    }
+    return $starts
+}
+
+# The start value of each node at one word
+proc bitra::bench::start_values {starts code det} {
+    package require bitra::register 1.0
+    set word [dict create code $code det $det]
+    set values [dict create]
+    dict for {name start} $starts {
+        lassign $start line held value other
+        if {$line ne ""} {
+            lassign [dict get $bitra::register::lines $line] param position
+            if {[Bit $word $param $position] != $held} {
+                set value $other
+            }
         }
-        if {$held} {
-            set bit (1-$bit)
-        }
-        lappend lines [format ".nodeset v(%s)={%.12g+(%.12g)*%s}" $name $value [expr {$other - $value}] $bit]
+        dict set values $name $value
+    }
+    return $values
+}
+
+# Deck lines of the start elements at one word's values. The element's own
+# check is a node that only the start element pulls away from 1 V: once the
+# first iteration is past, it must sit at 1 V again.
+proc bitra::bench::start_lines {values} {
+    set lines [list ".model start_value start_value" \
+        "vstart_check start_source 0 1" "rstart_check start_source start_check 1k" \
+        "nstart_check start_check start_value target=0"]
+    set index 0
+    dict for {name value} $values {
+        lappend lines [format "nstart%d %s start_value target=%.12g" $index $name $value]
+        incr index
     }
     return $lines
+}
+
+# alter commands that move the start elements from one word's values to
+# another's, in the order of start_lines
+proc bitra::bench::start_alters {from to} {
+    set commands {}
+    set index 0
+    dict for {name value} $to {
+        if {![dict exists $from $name]} {
+            Fail "node $name has no start element"
+        }
+        if {$value != [dict get $from $name]} {
+            lappend commands [format "alter nstart%d target = %.12g" $index $value]
+        }
+        incr index
+    }
+    return $commands
 }
 
 proc bitra::bench::Bit {word param position} {
@@ -1106,28 +1203,19 @@ proc bitra::bench::op_table {path} {
     return $table
 }
 
-# One reference point as word_nodesets takes it, its word read back first
+# One reference point as word_starts takes it, its word read back first
 proc bitra::bench::reference_point {folder code det} {
     check_word $folder word_reference_${code}_$det $det $code
     dict create code $code det $det values [op_table [file join $folder reference_${code}_$det.data]]
 }
 
-# Both reference points and the nodesets file composed from them
+# Both reference points, from one deck, and the start values composed from them
 proc bitra::bench::macro_references {folder} {
     variable reference_words
     variable cpu
-    set total 0.0
-    set jobs {}
-    foreach word $reference_words {
-        set deck [reference_deck $folder {*}$word]
-        lappend jobs [start $deck [file rootname $deck].log]
-    }
-    set references {}
-    foreach job $jobs word $reference_words {
-        finish $job
-        set total [expr {$total + $cpu}]
-        lappend references [reference_point $folder {*}$word]
-    }
+    set deck [references_deck $folder]
+    run $deck [file rootname $deck].log
+    set references [lmap word $reference_words {reference_point $folder {*}$word}]
     lassign $references reference flipped
 
     set storage [dict create]
@@ -1140,32 +1228,35 @@ proc bitra::bench::macro_references {folder} {
     }
     set moved [moved_nodes [dict get $reference values] [dict get $flipped values]]
     set follows [word_cones [Read [file join [env SIGNOFF_DIR] routed.spice]] $storage $moved det_en]
-    set path [file join $folder nodesets.spice]
-    Write $path [join [list "* Nodesets of every code, composed from the macro's two reference points" \
-        {*}[word_nodesets $reference $flipped $follows]] \n]
-    dict create cpu $total nodesets $path moved [llength $moved]
+    set supply [dict get $reference values vdig]
+    dict create cpu $cpu starts [word_starts $reference $flipped $follows] moved [llength $moved] supply $supply
 }
 
-# One deck of several codes in one detector state, each code's operating
-# point started from the composed nodesets
-proc bitra::bench::macro_deck {folder name det codes nodesets sweep} {
-    set lines [deck_head "BITRA macro search, $name"]
-    lappend lines {*}[coupling_lines]
-    lappend lines ".param code=[lindex $codes 0]" {*}[fixture] ".param det=$det" {*}[macro_ports] \
-        ".include \"$nodesets\"" ".options keepopinfo" \
-        ".control" "set wr_singlescale" "set wr_vecnames"
-    foreach code $codes {
-        if {$code != [lindex $codes 0]} {
-            lappend lines "alterparam code = $code" "reset"
-        }
-        lappend lines "sp $sweep" "let s21db = db(s_2_1)" "let s11db = db(s_1_1)" \
-            "wrdata search_${det}_$code.data s21db s11db" "setplot previous" \
-            {*}[word_probe word_${det}_$code] "destroy all"
+# The search deck, its keepers and start elements at one word. Its control
+# block only loads the start element, before ngspice parses the netlist.
+proc bitra::bench::search_deck {folder values code det} {
+    set osdi [file join [root] build osdi start_value.osdi]
+    set source [file join [root] benches start_value.va]
+    if {![file exists $osdi] || [file mtime $osdi] < [file mtime $source]} {
+        Fail "$osdi is missing or older than $source: run 'make macro' first"
     }
-    lappend lines ".endc" ".end"
-    set deck [file join $folder $name.sp]
+    set lines [deck_head "BITRA macro search"]
+    lappend lines {*}[coupling_lines]
+    lappend lines ".param code=$code" {*}[fixture] ".param det=$det" {*}[macro_ports] \
+        {*}[start_lines $values] ".options keepopinfo" ".control" "pre_osdi $osdi" \
+        "set wr_singlescale" "set wr_vecnames" ".endc" ".end"
+    set deck [file join $folder search.sp]
     Write $deck [join $lines \n]
     return $deck
+}
+
+# Commands that move the session to one word and sweep it there
+proc bitra::bench::sweep_commands {word sweep} {
+    dict with word {}
+    list {*}[word_alters $code $det $supply] {*}[start_alters $from $values] \
+        "sp $sweep" "let s21db = db(s_2_1)" "let s11db = db(s_1_1)" \
+        "wrdata search_${det}_$code.data s21db s11db" "setplot previous" \
+        {*}[word_probe word_${det}_$code v(start_check)] "destroy all"
 }
 
 proc bitra::bench::macro_sweep {folder det code} {
@@ -1193,38 +1284,41 @@ proc bitra::bench::stepped_points {log} {
     regexp -all {Starting (dynamic |spice3 )?gmin stepping} $log
 }
 
+# The detector-on codes one after the other, then the pick, then the picked
+# code with the detector off, all in one session
 proc bitra::bench::macro_search {folder} {
     variable codes
     variable cpu
     set references [macro_references $folder]
     set total [dict get $references cpu]
-    set nodesets [dict get $references nodesets]
+    set starts [dict get $references starts]
+    set supply [dict get $references supply]
 
-    set stepped 0
-    set jobs {}
-    for {set group 0} {$group < 4} {incr group} {
-        set members {}
-        for {set code $group} {$code < $codes} {incr code 4} {
-            lappend members $code
-        }
-        set deck [macro_deck $folder on_$group 1 $members $nodesets "lin 1 40e9 40e9"]
-        lappend jobs [start $deck [file rootname $deck].log]
+    set from [start_values $starts 0 1]
+    set session [open_session [search_deck $folder $from 0 1] [file join $folder search.log]]
+    set commands {}
+    for {set code 0} {$code < $codes} {incr code} {
+        set values [start_values $starts $code 1]
+        lappend commands {*}[sweep_commands [dict create code $code det 1 supply $supply \
+            from $from values $values] "lin 1 40e9 40e9"]
+        set from $values
     }
-    foreach job $jobs {
-        incr stepped [stepped_points [finish $job]]
-        set total [expr {$total + $cpu}]
-    }
+    set log [step session $commands]
     set on [dict create]
     for {set code 0} {$code < $codes} {incr code} {
+        check_start $folder word_1_$code
         dict set on $code [macro_at40 $folder $code]
     }
     set code [bitra::measure::pick [dict values $on]]
 
-    set deck [macro_deck $folder off 0 [list $code] $nodesets "lin 201 30e9 50e9"]
-    incr stepped [stepped_points [run $deck [file rootname $deck].log]]
+    set values [start_values $starts $code 0]
+    append log \n [step session [sweep_commands [dict create code $code det 0 supply $supply \
+        from $from values $values] "lin 201 30e9 50e9"]]
+    close_session session
+    check_start $folder word_0_$code
     set total [expr {$total + $cpu}]
     dict create on $on code $code off [macro_figures $folder 0 $code] cpu $total \
-        stepped $stepped moved [dict get $references moved]
+        stepped [stepped_points $log] moved [dict get $references moved]
 }
 
 # S21 at the picked code's centre with the detector off, the pick made with
@@ -1239,7 +1333,7 @@ proc bitra::bench::macro_report {folder} {
     set lines [list [format "s21_centre_db = %.4f" [dict get $off peak]] \
         [format "# picked code %d, centred at %.3f GHz with the detector off" $code [dict get $off centre]] \
         "# every code's trim\[3:0\] and det_en read back at its operating point equal its word" \
-        [format "# nodesets composed from two reference points, %d nodes moved by the word; %d of %d code points fell back to gmin stepping" \
+        [format "# start values composed from two reference points, %d nodes moved by the word; %d of %d code points fell back to gmin stepping" \
             $moved $stepped [expr {$codes + 1}]] \
         [format "# macro bench CPU time %.1f s" $cpu]]
     dict for {each value} $on {
