@@ -243,6 +243,15 @@ namespace eval ::bitra_bench_test {
         bitra::bench::check_start $folder word_plain
     } -returnCodes error -match glob -result {*v(start_check)*}
 
+    test bench-14.7 {the nodes of an npn13G2 are held but the rails, a port by its own name} -body {
+        bitra::bench::held_nodes [string map {"X18 vdd iref" "X18 vb iref"} [case macro_cell.spice]]
+    } -result {iref xdut.vb}
+
+    test bench-14.8 {a held node that the word does not move gets a nodeset, and every other node a start element} -body {
+        lassign [bitra::bench::split_starts [starts] {supply xdut.a}] nodesets pinned
+        list $nodesets [dict keys $pinned]
+    } -result {{{.nodeset v(supply)=1.8}} {xdut.a xdut.b xdut.d xdut.c}}
+
     test bench-14.6 {a corner parameter is read from signoff's header, and a missing one fails} -body {
         bitra::bench::Write [file join $folder header.spice] "* typ\n.option seed=1\n.temp 27\n.param vdd=1.8\n.param vdig=1.08"
         set ::env(SIGNOFF_HEADER) [file join $folder header.spice]

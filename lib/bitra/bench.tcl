@@ -891,7 +891,8 @@ proc bitra::bench::references_deck {folder} {
 
 # Nets of the macro's flat netlist: its ports, the stage of each net (nets
 # joined by a MOS channel, resistor or inductor, the rails apart), the stage
-# that each MOS gate drives, and each instance's nets
+# that each MOS gate drives, each instance's nets and the nets of its
+# npn13G2 but the rails
 proc bitra::bench::macro_stages {netlist} {
     variable macro_rails
     set joined [regsub -all {\n\+} $netlist " "]
@@ -903,6 +904,7 @@ proc bitra::bench::macro_stages {netlist} {
     set body [string range $joined [lindex $span 1] end]
     set parent [dict create]
     set gates {}
+    set hbts {}
     set instances [dict create]
     foreach line [split $body \n] {
         set words [regexp -all -inline {\S+} [string tolower $line]]
@@ -919,6 +921,9 @@ proc bitra::bench::macro_stages {netlist} {
                 set cell [lindex $nets end]
                 set nets [lrange $nets 0 end-1]
                 dict set instances [lindex $words 0] $nets
+                if {$cell eq "npn13g2"} {
+                    lappend hbts {*}$nets
+                }
                 if {[regexp {^sg13_\w*mos$} $cell] && [llength $nets] == 4} {
                     lassign $nets drain gate source
                     set parent [Join $parent $drain $source]
@@ -957,7 +962,8 @@ proc bitra::bench::macro_stages {netlist} {
             lappend driven $gate $stage
         }
     }
-    dict create ports $ports stages $stages driven $driven instances $instances
+    dict create ports $ports stages $stages driven $driven instances $instances \
+        hbts [lsort -unique [lsearch -all -inline -not -regexp $hbts "^([join $macro_rails |])\$"]]
 }
 
 proc bitra::bench::Root {parent net} {
@@ -1101,6 +1107,35 @@ proc bitra::bench::word_starts {reference flipped follows} {
     return $starts
 }
 
+# A start element lets go after the first iteration, and at slow_hot that is
+# too soon for the npn13G2: their self-heating starts from junk, and every
+# code fell back to gmin stepping. Their nodes are code-independent, so they
+# get .nodeset lines, which ngspice holds until the first iterations settle,
+# and keep the parse that serves every code. The operating point's names of
+# the npn13G2 nodes: a port bare, any other net inside the macro as xdut.net.
+proc bitra::bench::held_nodes {netlist} {
+    set macro [macro_stages $netlist]
+    lmap net [dict get $macro hbts] {
+        expr {$net in [dict get $macro ports] ? $net : "xdut.$net"}
+    }
+}
+
+# .nodeset lines for the held nodes that the word does not move, and the
+# starts of every other node
+proc bitra::bench::split_starts {starts held} {
+    set nodesets {}
+    set pinned [dict create]
+    dict for {name start} $starts {
+        lassign $start line - value
+        if {$line eq "" && $name in $held} {
+            lappend nodesets [format ".nodeset v(%s)=%.12g" $name $value]
+        } else {
+            dict set pinned $name $start
+        }
+    }
+    list $nodesets $pinned
+}
+
 # The start value of each node at one word
 proc bitra::bench::start_values {starts code det} {
     package require bitra::register 1.0
@@ -1229,12 +1264,16 @@ proc bitra::bench::macro_references {folder} {
     set moved [moved_nodes [dict get $reference values] [dict get $flipped values]]
     set follows [word_cones [Read [file join [env SIGNOFF_DIR] routed.spice]] $storage $moved det_en]
     set supply [dict get $reference values vdig]
-    dict create cpu $cpu starts [word_starts $reference $flipped $follows] moved [llength $moved] supply $supply
+    set held [held_nodes [Read [file join [env SIGNOFF_DIR] routed.spice]]]
+    dict create cpu $cpu starts [word_starts $reference $flipped $follows] moved [llength $moved] \
+        supply $supply held $held
 }
 
 # The search deck, its keepers and start elements at one word. Its control
-# block only loads the start element, before ngspice parses the netlist.
-proc bitra::bench::search_deck {folder values code det} {
+# block only loads the start element, before ngspice parses the netlist. KLU
+# reorders the matrix at each operating point in a few ms, against about
+# 0.25 s for the default solver, and this bench runs no .noise.
+proc bitra::bench::search_deck {folder nodesets values code det} {
     set osdi [file join [root] build osdi start_value.osdi]
     set source [file join [root] benches start_value.va]
     if {![file exists $osdi] || [file mtime $osdi] < [file mtime $source]} {
@@ -1243,7 +1282,7 @@ proc bitra::bench::search_deck {folder values code det} {
     set lines [deck_head "BITRA macro search"]
     lappend lines {*}[coupling_lines]
     lappend lines ".param code=$code" {*}[fixture] ".param det=$det" {*}[macro_ports] \
-        {*}[start_lines $values] ".options keepopinfo" ".control" "pre_osdi $osdi" \
+        {*}$nodesets {*}[start_lines $values] ".options keepopinfo klu" ".control" "pre_osdi $osdi" \
         "set wr_singlescale" "set wr_vecnames" ".endc" ".end"
     set deck [file join $folder search.sp]
     Write $deck [join $lines \n]
@@ -1291,11 +1330,11 @@ proc bitra::bench::macro_search {folder} {
     variable cpu
     set references [macro_references $folder]
     set total [dict get $references cpu]
-    set starts [dict get $references starts]
+    lassign [split_starts [dict get $references starts] [dict get $references held]] nodesets starts
     set supply [dict get $references supply]
 
     set from [start_values $starts 0 1]
-    set session [open_session [search_deck $folder $from 0 1] [file join $folder search.log]]
+    set session [open_session [search_deck $folder $nodesets $from 0 1] [file join $folder search.log]]
     set commands {}
     for {set code 0} {$code < $codes} {incr code} {
         set values [start_values $starts $code 1]
