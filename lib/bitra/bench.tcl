@@ -819,9 +819,10 @@ proc bitra::bench::centre_report {folder} {
 #
 # A .nodeset would hold the start, but its value is fixed when ngspice parses
 # the deck, and a parse of the macro costs more than its operating point. So
-# each node gets a start_value element (benches/start_value.va) instead, which
+# a node gets a start_value element (benches/start_value.va) instead, which
 # pulls the node to its target in the first iteration of every operating
-# point and is open after it. One session parses the deck once and alters the
+# point and is open after it, and only the code-independent nodes of the
+# npn13G2 keep nodesets. One session parses the deck once and alters the
 # keepers and the targets from code to code.
 
 namespace eval bitra::bench {
@@ -1108,11 +1109,12 @@ proc bitra::bench::word_starts {reference flipped follows} {
 }
 
 # A start element lets go after the first iteration, and at slow_hot that is
-# too soon for the npn13G2: their self-heating starts from junk, and every
-# code fell back to gmin stepping. Their nodes are code-independent, so they
-# get .nodeset lines, which ngspice holds until the first iterations settle,
-# and keep the parse that serves every code. The operating point's names of
-# the npn13G2 nodes: a port bare, any other net inside the macro as xdut.net.
+# too soon for the npn13G2: their self-heating starts where the first
+# iteration leaves it, and every code fell back to gmin stepping. Their nodes
+# do not move with the word, so they get .nodeset lines, which ngspice holds
+# until the first iterations settle, and one parse still serves every code.
+# The names are the operating point's: a port bare, any other net inside the
+# macro as xdut.net.
 proc bitra::bench::held_nodes {netlist} {
     set macro [macro_stages $netlist]
     lmap net [dict get $macro hbts] {
@@ -1263,10 +1265,8 @@ proc bitra::bench::macro_references {folder} {
     }
     set moved [moved_nodes [dict get $reference values] [dict get $flipped values]]
     set follows [word_cones [Read [file join [env SIGNOFF_DIR] routed.spice]] $storage $moved det_en]
-    set supply [dict get $reference values vdig]
     set held [held_nodes [Read [file join [env SIGNOFF_DIR] routed.spice]]]
-    dict create cpu $cpu starts [word_starts $reference $flipped $follows] moved [llength $moved] \
-        supply $supply held $held
+    dict create cpu $cpu starts [word_starts $reference $flipped $follows] moved [llength $moved] held $held
 }
 
 # The search deck, its keepers and start elements at one word. Its control
@@ -1331,7 +1331,7 @@ proc bitra::bench::macro_search {folder} {
     set references [macro_references $folder]
     set total [dict get $references cpu]
     lassign [split_starts [dict get $references starts] [dict get $references held]] nodesets starts
-    set supply [dict get $references supply]
+    set supply [corner_param vdig]
 
     set from [start_values $starts 0 1]
     set session [open_session [search_deck $folder $nodesets $from 0 1] [file join $folder search.log]]
