@@ -1,10 +1,9 @@
 // BITRA bench start value: a node held at its target in the first iteration of an operating point only
 //
-// ngspice sets the simulator parameter iniLim in the junction-initialising
-// iteration that opens every operating point and clears it in the iterations
-// after, in every gmin step after the first and in small-signal analyses. The
-// element therefore works as a nodeset whose target alter can change between
-// analyses, and it stamps nothing into a converged point or an AC matrix.
+// ngspice sets iniLim only in the iteration that opens an operating point, so
+// the element pulls its node to the target there and is open in every later
+// iteration, gmin step and small-signal analysis. It works as a nodeset whose
+// target alter can change without a new parse.
 
 `include "disciplines.vams"
 

@@ -836,10 +836,13 @@ the recorded solves.
        The macro bench is to start every code's operating point from one
        converged point of the controller.
      - The CPU figures that CI prints, and the README's CI record. The macro
-       bench now starts every code's operating point from nodesets composed
-       from two converged reference points, with no gmin stepping, and
-       takes 96.5 to 124.2 s of CPU a corner in the CI run of revision
-       a0e1ec1 (184 to 272 s before). That is still over the search's
-       22.8 s at typ, because each
-       code's nodesets need a new parse of the deck (signoff/pending,
-       macro_bench_time).
+       bench starts every code's operating point from values composed from
+       two converged reference points, with no gmin stepping. It took 96.5
+       to 124.2 s of CPU a corner in the CI run of revision a0e1ec1 (184 to
+       272 s before), because each code's nodesets needed a new parse. It
+       now runs the codes in one ngspice session with start elements that
+       alter can move, and took 18.0 to 28.1 s a corner on our 2-core runs
+       against the search's 21.5 to 32.1 s. It is under the search at typ,
+       slow_cold and slow_hot and 6.4 s over it at fast_cold
+       (doc/failures.rst, signoff/pending, macro_bench_time). CI has not run
+       it yet.

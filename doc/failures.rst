@@ -850,3 +850,80 @@ the detector's response 0.86 mV, both to Ld2's retuning from a 52 to a
 (`make inductor-parts` on revision 40dd573) trim_centre_mismatch misses with
 0.651 GHz on typ sample 7, because the higher Q steepens the chain's rise
 with the code.
+
+Each code's nodesets cost a parse of the macro
+----------------------------------------------
+The macro bench started every code's operating point from nodesets composed
+from two reference points, and it converged directly, but a nodeset's value
+is fixed when ngspice parses the deck. Each of the 17 code points therefore
+paid a parse of the extracted macro (about 2.2 s, nearly all of it the
+expansion of its 892 kit MOS subcircuits) and an operating point whose 642
+nodesets cost about 0.13 s in each iteration that holds them. The bench took
+93 to 112 s of CPU at typ and 124 s at slow_hot on our 2-core runs, against
+28.0 and 29.5 s for the search bench there. These did not help:
+
+- Altering the keepers in one session and starting each point from the one
+  before it. ngspice opens every operating point with the junction
+  initialisation, so an op right after a converged op at the same word still
+  needed gmin stepping, and each AC analysis leaves its small-signal solution
+  where the next operating point starts.
+- Ties to an alterable target (B-sources, released by a two-point DC sweep).
+  The DC sweep converged, but the AC analysis then solved its own operating
+  point from scratch, because ngspice honours noopac only in a linear
+  circuit.
+- The first reference's values at every node, or the mean of both
+  references at the moved nodes, as fixed nodesets for every code. Both fell
+  back to gmin stepping.
+- A copy of the kit's MOS library with only the one model card that each
+  subcircuit uses. The parse went from about 3.2 to 2.8 s, far too little.
+- A gmin factor of 100 or 1000 from scratch took 234 to 455 iterations a
+  point at typ, against 258 to 290 at the default of 10.
+
+What works is a start element of our own (benches/start_value.va, built by
+`make macro`). It pulls its node to an alterable target through 1e6 S, but only
+while ngspice's iniLim is set, which is the first iteration of an operating
+point, so it stamps nothing into the converged point or the AC matrix. Its
+own check node has to sit at 1 V after every point, or the bench stops. With
+start elements alone, typ converged in 9 iterations a code, but at slow_hot
+every code fell back to gmin stepping, because the npn13G2's self-heating
+needs its nodes held for more than one iteration. Those nodes do not move
+with the word, so they keep ordinary nodesets (19 of them), and the one parse
+serves every code. The search now runs in one ngspice session in pipe mode:
+the 16 detector-on codes, the pick in Tcl, and the picked code with the
+detector off. Both reference points share one deck. KLU saves the default
+solver's reorder of about 0.25 s at each operating point.
+
+.. list-table:: CPU of the macro bench against the search bench, s
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+     - Search bench
+   * - typ
+     - 93.2 and 111.9
+     - 18.0
+     - 28.0
+   * - slow_cold
+     - not run
+     - 28.1
+     - 32.1
+   * - slow_hot
+     - 124.1
+     - 23.5
+     - 29.5
+   * - fast_cold
+     - not run
+     - 27.9
+     - 21.5
+
+The figures are the sum of ngspice's CPU over each bench's runs, from
+`signoff sim ... --corner X --samples 0` on two cores of a machine that
+other jobs shared. Every figure that the macro bench prints came out the
+same at typ and slow_hot, and the raw sweeps moved by at most 3.7e-7 dB in
+S21. At fast_cold the bench is still 6.4 s over the search, because its two
+reference points from scratch take about 6 s of gmin stepping each there
+(signoff/pending, macro_bench_time). A gmin factor of 30 saved 5 s of the
+reference deck at fast_cold and cost 3 s at slow_cold, and the default
+solver is kept for that deck, because KLU took 34.4 s over it at slow_cold
+against 14.4 s.

@@ -847,12 +847,18 @@ from the PMOS source. The clock is held low, so the slave latch of every
 flip-flop holds its state, and the bench holds the node that follows Q in
 each flip-flop of the word through 1 kohm from a source at the stored
 level, and the controller's other flip-flops at 0. Two reference points
-(code 0 with the detector on, code 15 with it off) are solved from scratch,
-and every other code's operating point starts from nodesets composed from
-them: a node that moves between the two takes the value of the reference
-whose bit agrees with the code. Every code's point then converges directly,
-with no gmin stepping. The ten dummy npn13G2 of the macro, with every
-terminal on vss, are left out of the simulated netlist, because one of them
+(code 0 with the detector on, code 15 with it off) are solved from scratch
+in one deck, and every code's operating point starts from values composed
+from them: a node that moves between the two takes the value of the
+reference whose bit agrees with the code. The start is held by an element
+of our own (benches/start_value.va, built by `make macro`), which pulls its
+node to an alterable target in the first iteration of an operating point
+only, and the npn13G2 nodes, which the word does not move, keep nodesets.
+The codes then run in one ngspice session in pipe mode, which parses the
+deck once and alters the keepers and the targets from code to code, and
+every point converges directly, with no gmin stepping. The ten dummy
+npn13G2 of the macro, with every terminal on vss, are left out of the
+simulated netlist, because one of them
 alone stops direct iteration. The bench reads S21 at 40 GHz at the 16 codes
 with the detector on, picks the code as the tester does, and sweeps the
 picked code with the detector off. At the operating point of every sweep (kept by
@@ -870,8 +876,11 @@ trim[0] and trim[1] to each other's core lines, and LVS catches it.
 The figures are the macro bench's in the CI run of revision a0e1ec1, on the
 extracted macro with the drawn parts' bench models and every pair's
 coupling, against the row's 12 dB. The bench lies 0.25 to 0.35 dB above the core's
-S21 alone at every corner, but still costs four to five times the search's
-CPU (22.8 s at typ, whose sweeps take most of it), because each code's
-nodesets need ngspice to parse the deck again, about 2.9 s a code
-(signoff/pending, macro_bench_time). crossed_trim_lines fails LVS, which
-finds bank 1's switches and capacitors on each other's lines.
+S21 alone at every corner. Its CPU column is from before the bench ran as
+one session, which CI has not run yet. On our 2-core runs the session took
+18.0 s at typ, 28.1 s at slow_cold, 23.5 s at slow_hot and 27.9 s at
+fast_cold, against the search bench's 28.0, 32.1, 29.5 and 21.5 s, so it is
+still over the search at fast_cold (signoff/pending, macro_bench_time). Every
+figure it prints came out the same at typ and slow_hot (doc/failures.rst).
+crossed_trim_lines fails LVS, which finds bank 1's switches and capacitors
+on each other's lines.
