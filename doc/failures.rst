@@ -919,7 +919,9 @@ solver's reorder of about 0.25 s at each operating point.
 
 The figures are the sum of ngspice's CPU over each bench's runs, from
 `signoff sim ... --corner X --samples 0` on two cores of a machine that
-other jobs shared. Every figure that the macro bench prints came out the
+other jobs shared. A repeat at typ and fast_cold took 21.5 and 24.4 s, most
+of the spread in the reference deck (9.2 against 11.9 s at typ, 15.3 against
+11.8 s at fast_cold). Every figure that the macro bench prints came out the
 same at typ and slow_hot, and the raw sweeps moved by at most 3.7e-7 dB in
 S21. At fast_cold the bench is still 6.4 s over the search, because its two
 reference points from scratch take about 6 s of gmin stepping each there
