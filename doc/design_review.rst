@@ -843,6 +843,6 @@ the recorded solves.
        now runs the codes in one ngspice session with start elements that
        alter can move, and took 18.0 to 28.1 s a corner on our 2-core runs
        against the search's 21.5 to 32.1 s. It is under the search at typ,
-       slow_cold and slow_hot and 6.4 s over it at fast_cold
+       slow_cold and slow_hot and 2.9 to 6.4 s over it at fast_cold
        (doc/failures.rst, signoff/pending, macro_bench_time). CI has not run
        it yet.

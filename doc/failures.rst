@@ -923,8 +923,8 @@ other jobs shared. A repeat at typ and fast_cold took 21.5 and 24.4 s, most
 of the spread in the reference deck (9.2 against 11.9 s at typ, 15.3 against
 11.8 s at fast_cold). Every figure that the macro bench prints came out the
 same at typ and slow_hot, and the raw sweeps moved by at most 3.7e-7 dB in
-S21. At fast_cold the bench is still 6.4 s over the search, because its two
-reference points from scratch take about 6 s of gmin stepping each there
+S21. At fast_cold the bench is still 2.9 to 6.4 s over the search, because
+its two reference points from scratch take 4 to 6 s of gmin stepping each there
 (signoff/pending, macro_bench_time). A gmin factor of 30 saved 5 s of the
 reference deck at fast_cold and cost 3 s at slow_cold, and the default
 solver is kept for that deck, because KLU took 34.4 s over it at slow_cold
