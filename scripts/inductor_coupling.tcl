@@ -13,6 +13,7 @@ namespace eval coupling {
     variable config benches/coupling.toml
     variable netlist circuits/bitra.spice
     variable table circuits/inductor_couplings.txt
+    variable tolerance_table circuits/inductor_coupling_tolerance.txt
     variable sign_record circuits/inductor_coupling_signs.txt
     variable floorplan doc/floorplan.txt
     variable bench sparam
@@ -29,6 +30,11 @@ namespace eval coupling {
     # (45 minutes on three cores), and each further rung up to as much again.
     variable ladder {0.01}
     variable signs {+ -}
+
+    # A pair that fails the first rung steps down through these at the
+    # corners where it failed, and stops at the first that passes. The
+    # other corners held the first rung, so they are not run again.
+    variable lower {0.003 0.001 0.0003}
 
     # A centre may move by one mean code step at most, which moves a pick
     # by about one code. The code map keeps the specification's largest step.
@@ -149,6 +155,77 @@ proc coupling::sim_verdicts {path rows} {
     return $result
 }
 
+# Each corner's figures as signoff sim prints them ("sparam fast_cold:
+# rejection_db=52.853..56.637, k_min=9.5712..16.261, ..."): a dict of
+# corner to figure to {least greatest}. A corner whose bench failed prints
+# its error instead and gets no figures.
+proc coupling::corner_figures {path bench} {
+    set result [dict create]
+    foreach {line corner list} [regexp -all -inline -line "^[string map {. \\.} $bench] (\\w+): (.*)\$" [Read $path]] {
+        if {[dict exists $result $corner]} {
+            Fail "$path prints the figures of $corner twice"
+        }
+        set figures [dict create]
+        if {![regexp {^\w+=} $list]} {
+            dict set result $corner $figures
+            continue
+        }
+        foreach item [split $list ,] {
+            if {![regexp {^\s*(\w+)=(\S+)\s*$} $item -> name range]} {
+                Fail "$path gives $corner the figure \"[string trim $item]\""
+            }
+            set bounds [split [string map {.. \0} $range] \0]
+            if {[llength $bounds] == 1} {
+                lappend bounds [lindex $bounds 0]
+            }
+            if {[llength $bounds] != 2 || ![string is double -strict [lindex $bounds 0]]
+                    || ![string is double -strict [lindex $bounds 1]]} {
+                Fail "$path gives $corner the figure $name as \"$range\""
+            }
+            dict set figures $name $bounds
+        }
+        dict set result $corner $figures
+    }
+    return $result
+}
+
+# Corners where a step fails: a binding row's figure past its limit, a
+# figure or the centres missing, or the code map not holding. A step that
+# fails with no corner to blame is blamed on all of them, so that a misread
+# never spares a corner.
+proc coupling::failing_corners {step rows baseline} {
+    set figures [dict get $step figures]
+    set failing {}
+    dict for {corner centres} [dict get $step centres] {
+        set reasons {}
+        foreach row $rows {
+            set name [lindex [split [dict get $row figure] .] end]
+            set limit [dict get [dict get $step verdicts] [dict get $row name] limit]
+            if {![dict exists $figures $corner $name] || $limit eq ""} {
+                lappend reasons "no $name"
+                continue
+            }
+            lassign [dict get $figures $corner $name] least greatest
+            lassign $limit kind value
+            if {($kind eq "min" && $least < $value) || ($kind eq "max" && $greatest > $value)} {
+                lappend reasons [dict get $row name]
+            }
+        }
+        if {$centres eq "" || ![dict exists $baseline $corner]} {
+            lappend reasons "no centres"
+        } else {
+            lappend reasons {*}[centre_reasons $corner $centres [dict get $baseline $corner]]
+        }
+        if {[llength $reasons]} {
+            lappend failing $corner
+        }
+    }
+    if {![llength $failing] && [llength [dict get $step reasons]]} {
+        set failing [dict keys [dict get $step centres]]
+    }
+    return $failing
+}
+
 # Coupling tables
 # A step's table is the committed one with its pair's factor replaced, and
 # a sign run's holds its one pair alone.
@@ -228,6 +305,7 @@ proc coupling::finish {run rows} {
     set corners [dict get $run corners]
     set binding [lmap row $rows {if {[dict get $row stretch]} continue; dict get $row name}]
     set verdicts [sim_verdicts [file join [dict get $run base] signoff.log] $binding]
+    set figures [corner_figures [file join [dict get $run base] signoff.log] $bench]
     Whatif simulated $report_folder [dict get $run tree] $netlist [list $bench] $corners
     entered $report_folder $corners [dict get $run pairs]
     set centres [dict create]
@@ -238,19 +316,19 @@ proc coupling::finish {run rows} {
         dict set centres $corner $list
     }
     dict create folder [dict get $run folder] pairs [dict get $run pairs] verdicts $verdicts \
-        centres $centres wall $wall cpu $cpu
+        figures $figures centres $centres corners $corners wall $wall cpu $cpu
 }
 
-# Runs the jobs, each {folder pairs purpose}, up to slots at once, and
-# returns their results in order
+# Runs the jobs, each {folder pairs purpose ?corners?}, up to slots at
+# once, and returns their results in order
 proc coupling::run_all {out jobs corners rows slots} {
     set results [lrepeat [llength $jobs] ""]
     set running [dict create]
     set next 0
     while {$next < [llength $jobs] || [dict size $running]} {
         while {$next < [llength $jobs] && [dict size $running] < $slots} {
-            lassign [lindex $jobs $next] folder pairs purpose
-            dict set running $next [start $out $folder $pairs $corners $purpose]
+            lassign [lindex $jobs $next] folder pairs purpose own
+            dict set running $next [start $out $folder $pairs [expr {$own eq "" ? $corners : $own}] $purpose]
             incr next
         }
         after 2000
@@ -364,12 +442,14 @@ proc coupling::choose_signs {out pairs rows slots context} {
 # Ladders
 # One ladder a pair and sign, climbed until its first failing rung. Each
 # holds its rungs' results, and is done when a rung fails or none is left.
+# A ladder whose first rung fails then steps down through the lower rungs
+# at that rung's failing corners, and holds those results apart.
 
 proc coupling::ladders {pairs signs} {
     set ladders {}
     foreach pair $pairs {
         foreach sign $signs {
-            lappend ladders [dict create pair $pair sign $sign results {} done 0]
+            lappend ladders [dict create pair $pair sign $sign results {} done 0 below {} corners {} settled 0]
         }
     }
     return $ladders
@@ -386,6 +466,28 @@ proc coupling::record {ladder rungs step} {
     dict lappend ladder results $step
     if {![dict get $step passes] || [llength [dict get $ladder results]] == [llength $rungs]} {
         dict set ladder done 1
+    }
+    set first [lindex [dict get $ladder results] 0]
+    if {[dict get $ladder done] && ![dict get $first passes]} {
+        dict set ladder corners [expr {[dict exists $first failing] ? [dict get $first failing] : ""}]
+    } else {
+        dict set ladder settled 1
+    }
+    return $ladder
+}
+
+# The lower rung to run next, or "" where the ladder needs none
+proc coupling::next_lower {ladder lower} {
+    if {![dict get $ladder done] || [dict get $ladder settled]} {
+        return ""
+    }
+    lindex $lower [llength [dict get $ladder below]]
+}
+
+proc coupling::record_lower {ladder lower step} {
+    dict lappend ladder below $step
+    if {[dict get $step passes] || [llength [dict get $ladder below]] == [llength $lower]} {
+        dict set ladder settled 1
     }
     return $ladder
 }
@@ -405,13 +507,72 @@ proc coupling::outcome {ladder} {
     list $tolerated $failed
 }
 
+# Tolerated |k| of a ladder, the lower rungs counted: {k failed corners},
+# k "" where not even the lowest rung run passed, failed the least failing
+# step above k, and corners those where the lower rungs were judged ("" for
+# a ladder that held its first rung)
+proc coupling::tolerance {ladder} {
+    lassign [outcome $ladder] tolerated failed
+    if {$tolerated ne "" || ![llength [dict get $ladder below]]} {
+        return [list $tolerated $failed ""]
+    }
+    foreach step [dict get $ladder below] {
+        if {[dict get $step passes]} {
+            set tolerated [dict get $step k]
+            break
+        }
+        set failed $step
+    }
+    list $tolerated $failed [dict get $ladder corners]
+}
+
+# Tolerance of every pair, the smaller of its two signs': {first second k
+# plus minus}, with 0 for a sign where no rung run passed. A pair with a
+# sign not run, or not every corner run, is left out.
+proc coupling::pair_tolerances {ladders} {
+    set pairs [dict create]
+    foreach ladder $ladders {
+        lassign [tolerance $ladder] k
+        if {![llength [dict get $ladder results]]} {
+            continue
+        }
+        if {$k eq ""} {
+            set k 0
+        }
+        dict set pairs [dict get $ladder pair] [dict get $ladder sign] $k
+    }
+    set result {}
+    dict for {pair signs} $pairs {
+        if {![dict exists $signs +] || ![dict exists $signs -]} {
+            continue
+        }
+        set plus [dict get $signs +]
+        set minus [dict get $signs -]
+        lappend result [list {*}$pair [expr {min($plus, $minus)}] $plus $minus]
+    }
+    return $result
+}
+
+proc coupling::tolerance_table {path record pairs} {
+    set lines [list "# Generated by scripts/inductor_coupling.tcl ladder (make inductor-coupling); do not edit" \
+        "# Coupling factor that each pair of drawn parts tolerates at every corner, from the ladder in $record." \
+        "# It is the smaller of the two signs' largest passing rungs, and 0 where not even the lowest rung" \
+        "# passed. The floor plan places every pair at a third of it at most." \
+        "# first second |k|, then the tolerance at +|k| and at -|k|"]
+    foreach pair $pairs {
+        lappend lines [format "  %-4s %-4s %-8g # %g %g" {*}$pair]
+    }
+    Write $path [join $lines \n]\n
+}
+
 proc coupling::folder_name {pair sign k} {
     format "%s_%s_%s%s" {*}$pair [expr {$sign eq "+" ? "p" : "m"}] $k
 }
 
 # Runs the baseline with every coupling of the table, then every ladder,
 # with the other pairs at their table's factors
-proc coupling::sweep {out table_pairs ladders rungs rows corners slots} {
+proc coupling::sweep {out table_pairs ladders rungs lower rows corners slots} {
+    set binding [lmap row $rows {if {[dict get $row stretch]} continue; set row}]
     lassign [run_all $out [list [list baseline $table_pairs "the ladder's baseline"]] $corners $rows 1] baseline
     dict set baseline reasons [judge [dict get $baseline verdicts] [dict get $baseline centres] [dict get $baseline centres]]
     dict set baseline passes [expr {![llength [dict get $baseline reasons]]}]
@@ -425,25 +586,39 @@ proc coupling::sweep {out table_pairs ladders rungs rows corners slots} {
         set index 0
         foreach ladder $ladders {
             set k [next_rung $ladder $rungs]
+            set own ""
+            set kind climb
+            if {$k eq ""} {
+                set k [next_lower $ladder $lower]
+                set own [dict get $ladder corners]
+                set kind lower
+            }
             if {$k ne ""} {
                 lassign [dict get $ladder pair] first second
                 set signed [expr {[dict get $ladder sign] eq "+" ? $k : -$k}]
                 lappend jobs [list [folder_name [dict get $ladder pair] [dict get $ladder sign] $k] \
-                    [with_pair $table_pairs $first $second $signed] "a ladder step of $first and $second"]
+                    [with_pair $table_pairs $first $second $signed] "a ladder step of $first and $second" $own]
                 lappend indices $index
-                lappend rises $k
+                lappend rises [list $k $kind]
             }
             incr index
         }
         if {![llength $jobs]} {
             break
         }
-        foreach index $indices k $rises step [run_all $out $jobs $corners $rows $slots] {
+        foreach index $indices rise $rises step [run_all $out $jobs $corners $rows $slots] {
+            lassign $rise k kind
             dict set step k $k
             dict set step reasons [judge [dict get $step verdicts] [dict get $step centres] [dict get $baseline centres]]
             dict set step passes [expr {![llength [dict get $step reasons]]}]
-            lset ladders $index [record [lindex $ladders $index] $rungs $step]
-            puts [format "%s: %s" [dict get $step folder] [expr {[dict get $step passes] ? "passes" : "fails: [join [dict get $step reasons] {; }]"}]]
+            dict set step failing [failing_corners $step $binding [dict get $baseline centres]]
+            set ladder [lindex $ladders $index]
+            if {$kind eq "climb"} {
+                lset ladders $index [record $ladder $rungs $step]
+            } else {
+                lset ladders $index [record_lower $ladder $lower $step]
+            }
+            puts [format "%s: %s" [dict get $step folder] [expr {[dict get $step passes] ? "passes" : "fails at [join [dict get $step failing] {, }]: [join [dict get $step reasons] {; }]"}]]
         }
     }
     list $baseline $ladders
@@ -477,33 +652,39 @@ proc coupling::summary {path context baseline ladders rows} {
         "there. A step passes where every row passes at every corner and, at every corner and in both" \
         "detector states, every code step lowers the centre by at most $largest_step_ghz GHz and no code's centre moves" \
         "by more than $largest_shift_ghz GHz from the baseline, which holds every pair at its table's factor." \
-        "Ladder of |k|: [join $ladder {, }], each pair and sign climbed to its first failing step." ""]
+        "Ladder of |k|: [join $ladder {, }], each pair and sign climbed to its first failing step. A pair and sign" \
+        "that fails the first rung steps down through [join $lower {, }] at the corners where it failed, and stops at" \
+        "the first rung that passes, since the other corners held the first rung." ""]
     lappend lines "Baseline, every pair at its table's factor (folder baseline)" {*}[step_lines $baseline $rows] \
         [expr {[dict get $baseline passes] ? "  The baseline passes." : "  The baseline fails: [join [dict get $baseline reasons] {; }]."}] ""
-    lappend lines "Tolerated coupling" [format "    %-10s %-4s %-10s %s" pair sign "|k|" "next step"]
+    lappend lines "Tolerated coupling" [format "    %-10s %-4s %-12s %-22s %s" pair sign "|k|" "lower rungs at" "least failing step"]
     set cpu [dict get $baseline cpu]
     set steps 1
     foreach each $ladders {
-        lassign [outcome $each] tolerated failed
+        lassign [tolerance $each] tolerated failed corners
         set pair [join [dict get $each pair] -]
         if {![llength [dict get $each results]]} {
-            lappend lines [format "    %-10s %-4s %-10s %s" $pair [dict get $each sign] "not run" ""]
+            lappend lines [format "    %-10s %-4s %-12s" $pair [dict get $each sign] "not run"]
             continue
         }
+        if {$tolerated eq ""} {
+            set run [concat [dict get $each results] [dict get $each below]]
+            set tolerated "below [dict get [lindex $run end] k]"
+        }
         set next [expr {$failed eq "" ? "none, the ladder's top step passed" \
-            : [format "%g fails: %s" [dict get $failed k] [join [dict get $failed reasons] {; }]]}]
-        lappend lines [format "    %-10s %-4s %-10s %s" $pair [dict get $each sign] \
-            [expr {$tolerated eq "" ? "below [lindex $ladder 0]" : $tolerated}] $next]
-        foreach step [dict get $each results] {
+            : [format "%g fails at %s: %s" [dict get $failed k] [join [dict get $failed failing] {, }] [join [dict get $failed reasons] {; }]]}]
+        lappend lines [format "    %-10s %-4s %-12s %-22s %s" $pair [dict get $each sign] $tolerated \
+            [expr {$corners eq "" ? "-" : [join $corners ,]}] $next]
+        foreach step [concat [dict get $each results] [dict get $each below]] {
             set cpu [expr {$cpu + [dict get $step cpu]}]
             incr steps
         }
     }
     lappend lines "" "Steps"
     foreach each $ladders {
-        foreach step [dict get $each results] {
-            lappend lines "  [dict get $step folder]: [expr {[dict get $step passes] ? {passes} : {fails}}]" {*}[step_lines $step $rows] \
-                [format "    %.0f s of CPU" [dict get $step cpu]]
+        foreach step [concat [dict get $each results] [dict get $each below]] {
+            lappend lines "  [dict get $step folder]: [expr {[dict get $step passes] ? {passes} : "fails at [join [dict get $step failing] {, }]"}]" \
+                {*}[step_lines $step $rows] [format "    %.0f s of CPU" [dict get $step cpu]]
         }
     }
     lappend lines "" [format "Time: %d steps, %.0f s wall, %.0f s CPU" $steps [expr {[clock seconds] - $started}] $cpu]
@@ -530,6 +711,28 @@ proc coupling::Options {arguments defaults} {
     return $options
 }
 
+# Rungs of the climb and the lower rungs, from their comma lists: the climb
+# rises from above 0 to below 1, and the lower rungs fall from below its
+# first rung to above 0
+proc coupling::rung_lists {ladder lower} {
+    set rungs [split $ladder ,]
+    set lower_rungs [expr {$lower eq "" ? "" : [split $lower ,]}]
+    if {![llength $rungs]} {
+        Fail "the ladder has no rung"
+    }
+    foreach low [list 0 {*}[lrange $rungs 0 end-1]] high $rungs {
+        if {!([string is double -strict $high] && $high > $low && $high < 1)} {
+            Fail "the ladder $ladder does not rise from above 0 to below 1"
+        }
+    }
+    foreach high [lrange [list [lindex $rungs 0] {*}$lower_rungs] 0 end-1] low $lower_rungs {
+        if {!([string is double -strict $low] && $low > 0 && $low < $high)} {
+            Fail "the lower rungs $lower do not fall from below [lindex $rungs 0] to above 0"
+        }
+    }
+    list $rungs $lower_rungs
+}
+
 proc coupling::main {arguments} {
     variable root
     variable config
@@ -538,7 +741,9 @@ proc coupling::main {arguments} {
     variable sign_record
     variable floorplan
     variable ladder
+    variable lower
     variable signs
+    variable tolerance_table
     variable largest_step_ghz
     variable largest_shift_ghz
     set arguments [lassign $arguments mode]
@@ -550,14 +755,23 @@ proc coupling::main {arguments} {
         }
         ladder {
             set options [Options $arguments [dict merge $defaults [dict create \
-                summary [file join $root doc inductor_coupling.txt] pairs all corners all \
-                ladder [join $ladder ,] signs [join $signs ,]]]]
+                summary [file join $root doc inductor_coupling.txt] tolerance [file join $root $tolerance_table] \
+                pairs all corners all ladder [join $ladder ,] lower [join $lower ,] signs [join $signs ,]]]]
         }
         default {
-            Fail "usage: inductor_coupling.tcl signs|ladder ?-j CORES? ?--out DIR? ?--pairs A:B,...? ..."
+            Fail "usage: inductor_coupling.tcl signs|ladder ?-j CORES? ?--out DIR? ?--pairs A:B,...? ?--lower K,...? ..."
         }
     }
     dict with options {}
+    if {$mode eq "ladder"} {
+        lassign [rung_lists $ladder $lower] rungs lower_rungs
+        set ladder_signs [split $signs ,]
+        foreach sign $ladder_signs {
+            if {$sign ni {+ -}} {
+                Fail "a sign is + or -, not $sign"
+            }
+        }
+    }
     set out [file normalize $out]
     file delete -force $out
     file mkdir $out
@@ -580,18 +794,6 @@ proc coupling::main {arguments} {
         return 0
     }
 
-    set rungs [split $ladder ,]
-    set ladder_signs [split $signs ,]
-    foreach sign $ladder_signs {
-        if {$sign ni {+ -}} {
-            Fail "a sign is + or -, not $sign"
-        }
-    }
-    foreach low [list 0 {*}[lrange $rungs 0 end-1]] high $rungs {
-        if {!([string is double -strict $high] && $high > $low && $high < 1)} {
-            Fail "the ladder $ladder does not rise from above 0 to below 1"
-        }
-    }
     set table_pairs [bitra::bench::read_couplings [file join $out source $table]]
     set chosen [lmap pair $table_pairs {lrange $pair 0 1}]
     if {$pairs ne "all"} {
@@ -608,13 +810,27 @@ proc coupling::main {arguments} {
     }
     dict set context corners $run_corners
     dict set context ladder $rungs
+    dict set context lower $lower_rungs
     dict set context table $table
     dict set context largest_step_ghz $largest_step_ghz
     dict set context largest_shift_ghz $largest_shift_ghz
-    lassign [sweep $out $table_pairs [ladders $chosen $ladder_signs] $rungs [dict get $inputs rows] $run_corners $j] baseline ladders
+    lassign [sweep $out $table_pairs [ladders $chosen $ladder_signs] $rungs $lower_rungs [dict get $inputs rows] $run_corners $j] baseline ladders
     file mkdir [file dirname $summary]
     summary $summary $context $baseline $ladders [dict get $inputs rows]
     puts [Read $summary]
+
+    # The floor plan reads the tolerances, so they are written only from a
+    # ladder of every pair, both signs and every corner.
+    set tolerated [pair_tolerances $ladders]
+    if {![dict get $baseline passes]} {
+        puts "The baseline fails, so $tolerance is not written."
+    } elseif {[llength $tolerated] != [llength $table_pairs] || $run_corners ne [dict get $inputs corners]} {
+        puts "The ladder ran [llength $tolerated] of [llength $table_pairs] pairs with both signs at [join $run_corners {, }], so $tolerance is not written."
+    } else {
+        file mkdir [file dirname $tolerance]
+        tolerance_table $tolerance "the coupling tolerance record" $tolerated
+        puts [Read $tolerance]
+    }
     expr {[dict get $baseline passes] ? 0 : 1}
 }
 
