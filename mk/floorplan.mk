@@ -7,6 +7,7 @@ FLOORPLAN_TMP := $(CURDIR)/$(FLOORPLAN_DIR)/tmp
 FLOORPLAN_SHOWN := 189/0 8/0 27/0 134/0 126/0 63/0
 
 COUPLING_TABLE := circuits/inductor_couplings.txt
+COUPLING_TOLERANCE := circuits/inductor_coupling_tolerance.txt
 COUPLING_CHECK := build/floorplan_check
 
 .PHONY: floorplan inductor-couplings check-inductor-couplings
@@ -32,7 +33,8 @@ floorplan: inductor-cells $(FLOORPLAN_PLAN) scripts/floorplan.tcl layout/floorpl
 	status=0; \
 	$(TCLSH) scripts/floorplan.tcl check --plan $(FLOORPLAN_PLAN) --table $(INDUCTOR_TABLE) \
 		--parts $(INDUCTOR_DIR) --scratch $(FLOORPLAN_DIR)/parts --routes $(FLOORPLAN_ROUTES) \
-		--record doc/floorplan.txt --drawing $(FLOORPLAN_DIR)/drawing.txt --couplings $(COUPLING_TABLE) || status=$$?; \
+		--record doc/floorplan.txt --drawing $(FLOORPLAN_DIR)/drawing.txt --couplings $(COUPLING_TABLE) \
+		--tolerance $(COUPLING_TOLERANCE) || status=$$?; \
 	[ -f $(FLOORPLAN_DIR)/drawing.txt ] || exit 1; \
 	TMPDIR=$(FLOORPLAN_TMP) KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd shapes=$(FLOORPLAN_DIR)/drawing.txt \
 		-rd gds_out=$(FLOORPLAN_DIR)/floorplan.gds -r layout/floorplan.py || exit 1; \
@@ -51,5 +53,5 @@ check-inductor-couplings: inductor-cells
 	$(TCLSH) scripts/floorplan.tcl check --plan $(FLOORPLAN_PLAN) --table $(INDUCTOR_TABLE) \
 		--parts $(INDUCTOR_DIR) --scratch $(COUPLING_CHECK)/parts --routes $(FLOORPLAN_ROUTES) \
 		--record $(COUPLING_CHECK)/floorplan.txt --drawing $(COUPLING_CHECK)/drawing.txt \
-		--couplings $(COUPLING_CHECK)/inductor_couplings.txt
+		--couplings $(COUPLING_CHECK)/inductor_couplings.txt --tolerance $(COUPLING_TOLERANCE)
 	cmp $(COUPLING_CHECK)/inductor_couplings.txt $(COUPLING_TABLE)

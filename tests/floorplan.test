@@ -19,9 +19,9 @@ namespace eval ::bitra_floorplan_test {
         file join $cases $name
     }
 
-    proc evaluate {plan {table parts.txt} {parts parts} {scratch_parts parts}} {
+    proc evaluate {plan {table parts.txt} {parts parts} {scratch_parts parts} {tolerance tolerance.txt}} {
         variable routes
-        floorplan::evaluate [case $plan] [case $table] [case $parts] [case $scratch_parts] $routes
+        floorplan::evaluate [case $plan] [case $table] [case $parts] [case $scratch_parts] $routes [case $tolerance]
     }
 
     # Verdict of every check, as name 1 or 0
@@ -195,12 +195,12 @@ namespace eval ::bitra_floorplan_test {
 
     test floorplan-plan-1 {the good case passes every check} -body {
         verdicts [evaluate good.txt]
-    } -result {pins 1 markers 1 clearances 1 blocks 1 routes 1 path 1 area 1}
+    } -result {pins 1 markers 1 clearances 1 blocks 1 routes 1 path 1 area 1 coupling 1}
 
     test floorplan-plan-2 {overlapping markers fail and name the parts} -body {
         set result [evaluate overlap.txt]
         list [failing $result] [lindex [faults $result markers] 0]
-    } -result {{markers clearances} {the IND markers of lb and ld2 overlap or touch}}
+    } -result {{markers clearances coupling} {the IND markers of lb and ld2 overlap or touch}}
 
     test floorplan-plan-3 {a pair closer than its need fails, though every default clearance holds} -body {
         set result [evaluate close.txt]
@@ -301,6 +301,39 @@ namespace eval ::bitra_floorplan_test {
         expr {$l > 27.0 && $l < 33.0}
     } -result 1
 
+    # Coupling against the tolerated coupling
+
+    test floorplan-coupling-1 {a pair placed over a third of its tolerance fails, and the table may name it in either order} -body {
+        set result [evaluate good.txt parts.txt parts parts tolerance_tight.txt]
+        list [failing $result] [faults $result coupling]
+    } -result {coupling {{ld2 and lsh couple by 0.00109, over a third of the 0.003 that the pair tolerates}}}
+
+    test floorplan-coupling-2 {the pair that fails follows the tolerance, in both orders and at either sign} -body {
+        set pairs {{la lb 0.1 0.0021} {lc ld -0.1 -0.0021}}
+        lmap tolerances [list [dict create {la lb} 0.01 {lc ld} 0.006] [dict create {la lb} 0.006 {lc ld} 0.01]] {
+            dict get [floorplan::check_coupling $pairs $tolerances] faults
+        }
+    } -result {{{lc and ld couple by 0.00210, over a third of the 0.006 that the pair tolerates}} {{la and lb couple by 0.00210, over a third of the 0.006 that the pair tolerates}}}
+
+    test floorplan-coupling-3 {a coupling of exactly a third passes, and a pair of no tolerance fails} -body {
+        set pairs {{la lb 0.1 0.001} {lc ld 0.1 0.0}}
+        list [dict get [floorplan::check_coupling $pairs [dict create {la lb} 0.003 {lc ld} 0.001]] pass] \
+            [dict get [floorplan::check_coupling $pairs [dict create {la lb} 0.003 {lc ld} 0]] pass] \
+            [dict get [floorplan::check_coupling [lrange $pairs 0 0] [dict create {la lb} 0]] pass]
+    } -result {1 1 0}
+
+    test floorplan-coupling-4 {a table short of a placed pair, or with a pair that the plan does not place, fails} -body {
+        list [faults [evaluate good.txt parts.txt parts parts tolerance_short.txt] coupling] \
+            [faults [evaluate good.txt parts.txt parts parts tolerance_extra.txt] coupling]
+    } -result {{{le and lsh have no tolerated coupling}} {{the tolerance table gives l1 and lb a tolerance, and the plan places no such pair}}}
+
+    test floorplan-coupling-5 {a tolerance table that is missing, headless, garbled, empty or gives a pair twice fails} -body {
+        lmap tolerance {none.txt tolerance_headless.txt tolerance_garbled.txt tolerance_empty.txt tolerance_twice.txt} {
+            catch {evaluate good.txt parts.txt parts parts $tolerance} message
+            regsub {^.*(not readable|naming its generator|line 4 is no two parts|gives no pair|a second tolerance).*$} $message {\1}
+        }
+    } -result {{not readable} {naming its generator} {line 4 is no two parts} {gives no pair} {a second tolerance}}
+
     # Coupling table
 
     proc couplings {signs} {
@@ -339,7 +372,8 @@ namespace eval ::bitra_floorplan_test {
     # floorplan draws
     test floorplan-couplings-current {circuits/inductor_couplings.txt is the generator's output from the floor plan and the sign record} -body {
         set result [floorplan::evaluate [file join $root layout floorplan.txt] [file join $root layout inductor_parts.txt] \
-            [file join $root build inductors] [file join $root build floorplan parts] $routes]
+            [file join $root build inductors] [file join $root build floorplan parts] $routes \
+            [file join $root circuits inductor_coupling_tolerance.txt]]
         set table [floorplan::coupling_table $result [file join $root circuits inductor_coupling_signs.txt] \
             "layout/floorplan.txt and circuits/inductor_coupling_signs.txt"]
         string equal "$table\n" [floorplan::Read [file join $root circuits inductor_couplings.txt]]
@@ -393,7 +427,7 @@ namespace eval ::bitra_floorplan_test {
     } -match glob -result {1 {floorplan: *nowhere/lb.json is not readable} 1}
 
     test floorplan-input-12 {a missing core route table fails} -body {
-        floorplan::evaluate [case good.txt] [case parts.txt] [case parts] [case parts] [case nowhere.txt]
+        floorplan::evaluate [case good.txt] [case parts.txt] [case parts] [case parts] [case nowhere.txt] [case tolerance.txt]
     } -returnCodes error -match glob -result {floorplan: route table *nowhere.txt is not readable}
 
     test floorplan-input-13 {a route height other than the kit's fails} -body {
@@ -401,7 +435,7 @@ namespace eval ::bitra_floorplan_test {
         set channel [open $path w]
         puts $channel [string map {"metal6 120 6 4.93" "metal6 120 6 5.5"} [floorplan::Read [case good.txt]]]
         close $channel
-        floorplan::evaluate $path [case parts.txt] [case parts] [case parts] $routes
+        floorplan::evaluate $path [case parts.txt] [case parts] [case parts] $routes [case tolerance.txt]
     } -returnCodes error -match glob -result {*height.txt line 14: height 5.5 um differs from the kit's metal6 at 4.930 um}
 
     # Leads and the record
@@ -416,14 +450,14 @@ namespace eval ::bitra_floorplan_test {
         set text [floorplan::record [evaluate area.txt] tests/cases/floorplan/area.txt]
         list [lindex [split $text \n] 0] [regexp -all -line {^Check \S+: (pass|FAIL)$} $text] \
             [regexp -line {^Check area: FAIL$} $text] [lindex [split $text \n] end]
-    } -result {{Generated by scripts/floorplan.tcl from tests/cases/floorplan/area.txt (make floorplan); do not edit} 7 1 {6 of 7 checks pass}}
+    } -result {{Generated by scripts/floorplan.tcl from tests/cases/floorplan/area.txt (make floorplan); do not edit} 8 1 {7 of 8 checks pass}}
 
     test floorplan-main-1 {the check fails its caller on a failing plan and still writes the record} -body {
         set record [file join $scratch record.txt]
         file delete $record
         set status [floorplan::main [list check --plan [case path.txt] --table [case parts.txt] --parts [case parts] \
             --scratch [case parts] --routes $routes --record $record --drawing [file join $scratch drawing.txt] \
-            --couplings [file join $scratch couplings.txt] --signs [case signs.txt]]]
+            --couplings [file join $scratch couplings.txt] --signs [case signs.txt] --tolerance [case tolerance.txt]]]
         list $status [regexp -line {^Check path: FAIL$} [floorplan::Read $record]]
     } -output {*a check fails*} -match glob -errorOutput {*over the 40.0 pH limit*} -result {1 1}
 
