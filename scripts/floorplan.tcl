@@ -1085,9 +1085,9 @@ proc floorplan::check_coupling {pairs tolerances} {
         }
         set tolerated [dict get $tolerances $key]
         set allowed [expr {$coupling_share * $tolerated}]
-        lappend lines [format "%-4s %-4s |k| %.5f, allowed %.5f of the %g tolerated" $a $b [expr {abs($k)}] $allowed $tolerated]
+        lappend lines [format "%-4s %-4s |k| %.6f, allowed %.6f of the %g tolerated" $a $b [expr {abs($k)}] $allowed $tolerated]
         if {abs($k) > $allowed} {
-            lappend faults [format "%s and %s couple by %.5f, over a third of the %g that the pair tolerates" \
+            lappend faults [format "%s and %s couple by %.6f, over a third of the %g that the pair tolerates" \
                 $a $b [expr {abs($k)}] $tolerated]
         }
     }

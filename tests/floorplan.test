@@ -306,14 +306,14 @@ namespace eval ::bitra_floorplan_test {
     test floorplan-coupling-1 {a pair placed over a third of its tolerance fails, and the table may name it in either order} -body {
         set result [evaluate good.txt parts.txt parts parts tolerance_tight.txt]
         list [failing $result] [faults $result coupling]
-    } -result {coupling {{ld2 and lsh couple by 0.00109, over a third of the 0.003 that the pair tolerates}}}
+    } -result {coupling {{ld2 and lsh couple by 0.001089, over a third of the 0.003 that the pair tolerates}}}
 
     test floorplan-coupling-2 {the pair that fails follows the tolerance, in both orders and at either sign} -body {
         set pairs {{la lb 0.1 0.0021} {lc ld -0.1 -0.0021}}
         lmap tolerances [list [dict create {la lb} 0.01 {lc ld} 0.006] [dict create {la lb} 0.006 {lc ld} 0.01]] {
             dict get [floorplan::check_coupling $pairs $tolerances] faults
         }
-    } -result {{{lc and ld couple by 0.00210, over a third of the 0.006 that the pair tolerates}} {{la and lb couple by 0.00210, over a third of the 0.006 that the pair tolerates}}}
+    } -result {{{lc and ld couple by 0.002100, over a third of the 0.006 that the pair tolerates}} {{la and lb couple by 0.002100, over a third of the 0.006 that the pair tolerates}}}
 
     test floorplan-coupling-3 {a coupling of exactly a third passes, and a pair of no tolerance fails} -body {
         set pairs {{la lb 0.1 0.001} {lc ld 0.1 0.0}}
