@@ -941,20 +941,24 @@ script, not the macro's layout: the core is not redrawn to it yet.
      - pass, tightest 20.24 um (L2 to Le)
    * - blocks
      - no marker on a block, 20 um of plane beyond each marker
-     - pass, least 25.49 um (Ld2)
+     - pass, least 20.49 um (Ld2)
    * - path
      - Q2's collector to Q3's base at code 0 within 40 pH
      - 36.81 pH (27.07 of the core's routes, 9.75 planned)
    * - area
      - the macro within 0.40 mm^2
      - 564.6 by 699.6 um, 0.3950 mm^2
+   * - coupling
+     - each pair's closed-form coupling at most a third of what it
+       tolerates (circuits/inductor_coupling_tolerance.txt)
+     - FAIL: Lb with Ld1, Lb with Ld2, Ld1 with Ld2 (Inductor coupling)
 
 Lb and Lsh each land on their own in_m terminal, joined by a TopMetal1
-link of 155 by 6 um (51.2 pH and 1.48 ohm at 40 GHz) that is a route of the
+link of 160 by 6 um (52.9 pH and 1.52 ohm at 40 GHz) that is a route of the
 route table, and the rf_in feed from the pad to the input DC block is a
 TopMetal2 route of 385 by 16 um (114 pH). The Neumann integral of the placed
 turns in free space gives every pair's coupling at 0.004 or less in
-magnitude, the largest Lb with Ld1 (-0.0039) and L1 with L2 (-0.0039);
+magnitude, the largest Lb with Ld1 (-0.0039) and L1 with L2 (-0.0033);
 Ld2 against Lb is -0.0005. The redrawn Lb and Lsh are smaller than the
 parts the plan was drawn for, so their markers keep the same pin places
 with more plane around them. The record comes from `make floorplan`, which
@@ -977,112 +981,85 @@ and corner.
 
 `make inductor-coupling` finds how much coupling each pair tolerates on top
 of the others. It couples one pair at a step and runs the sparam bench
-through signoff. A step passes when rejection, K and abs(Delta) hold at
-every code in both detector states, every code step still lowers the
-centre by at most 0.5 GHz, and no code's centre moves by more than 0.3 GHz
-from the run with the table's couplings. On revision 40dd573 it ran 0.01 of
-either sign on the four pairs nearest the loop around both stages, at
-fast_cold, where K has the least margin (doc/inductor_coupling.txt, 361 s
-of CPU):
+through signoff at every corner. A step passes when rejection, K and
+abs(Delta) hold at every code in both detector states, every code step
+still lowers the centre by at most 0.5 GHz, and no code's centre moves by
+more than 0.3 GHz from the run with the table's couplings. Every pair is
+run at 0.01 of either sign. A pair and sign that fails 0.01 then steps down
+through 0.003, 0.001 and 0.0003 at the corners where it failed and stops at
+the first step that passes. The script writes each pair's tolerance, the
+smaller of its two signs', to circuits/inductor_coupling_tolerance.txt,
+which the floor plan reads. On revision 4b5161e, before the parts were
+moved to the present plan, 35 of the 42 pair and sign ladders held 0.01
+(doc/inductor_coupling.txt). The other seven are these:
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 14 14 58
+   :widths: 12 8 12 68
 
    * - Pair
-     - k = +0.01
-     - k = -0.01
-     - What fails
+     - Sign
+     - Tolerated
+     - What fails at the next step up
    * - Ld2, Lb
-     - fails
-     - fails
-     - K falls to -0.35 (k > 0), and code 15 moves by 0.9 GHz
-   * - Ld2, Lsh
-     - fails
-     - fails
-     - K falls below 1, and at k > 0 codes 4 to 15 jump to a hump near 48 GHz
-   * - Ld2, Le
-     - passes
-     - passes
-     -
-   * - Ld1, Lb
-     - fails
-     - passes
-     - code 15 moves by 0.39 GHz (k > 0)
-
-So the circuit does not yet tolerate 0.01 on every pair, and the other
-pairs and corners are not run on it. The placed couplings of the failing
-pairs are 0.0005 (Ld2 with Lb), 0.0003 (Ld2 with Lsh) and 0.0039 (Ld1 with
-Lb) by the closed form. The table below is the ladder of
-the previous revision on the lumped parts, over no other coupling, at every
-corner.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 12 12 44 20
-
-   * - Pair
-     - Tolerated, k > 0
-     - Tolerated, k < 0
-     - First failing step
-     - Solved coupling below
+     - k > 0
+     - 0.001
+     - 0.003: code 15 moves by 0.304 GHz at fast_cold, where K is 1.12.
+       0.01: K falls to -0.35 at fast_cold and below 1 at typ and slow_cold
    * - Ld2, Lb
+     - k < 0
      - 0.003
-     - 0.003
-     - 0.01: K falls to -0.23 (k > 0) and 0.28 (k < 0) at fast_cold
-     - 0.001
+     - 0.01: K falls to 0.15 at fast_cold and below 1 at typ, code 15
+       moves by 0.73 GHz
    * - Ld2, Lsh
-     - 0.003
-     - 0.003
-     - 0.01: K 0.37 and 0.14 at fast_cold
+     - k > 0
      - 0.001
-   * - Ld2, Le
-     - 0.01
-     - 0.01
-     - 0.03: K 0.024 and 0.71 at fast_cold
-     - 0.0033
+     - 0.003: the passband of codes 14 and 15 jumps by 7.5 GHz to a hump
+       near 48 GHz at fast_cold. 0.01: K below 1 at every corner
+   * - Ld2, Lsh
+     - k < 0
+     - 0.001
+     - 0.003: K falls to 0.97 at fast_cold
    * - Ld1, Lb
+     - k > 0
      - 0.003
+     - 0.01: code 15 moves by 0.39 GHz at fast_cold
+   * - Ld1, Ld2
+     - k < 0
      - 0.003
-     - 0.01: code 14 moves by 0.33 and 0.30 GHz at fast_cold
-     - 0.001
-   * - Ld1, Lsh
-     - 0.03
-     - 0.01
-     - 0.1 (k > 0): K -13.5; 0.03 (k < 0): code 15 moves by 0.45 GHz at fast_cold
-     - 0.0033
-   * - Ld1, Le
-     - 0.01
-     - 0.03
-     - 0.03 (k > 0): code 15 moves by 0.301 GHz at fast_cold; 0.1 (k < 0): code 15 moves by 0.64 GHz at typ
-     - 0.0033
-   * - L1, L2
-     - 0.03
-     - 0.03
-     - 0.1: code 0 moves by 0.36 and 0.48 GHz at typ, rejection still 41.2 dB
-     - 0.01
+     - 0.01: code 15 moves by 0.35 GHz at fast_cold
+   * - L1, Lsh
+     - k > 0
+     - 0.003
+     - 0.01: the upper codes jump by 7.6 GHz to a hump near 48 GHz at
+       every corner, with K still above 1
 
-The macro's floor plan must keep each pair's solved coupling below a third of
-what the pair tolerates with the worse sign, which is the last column. For
-example, Ld2 and Lb tolerate 0.003, so the field solve of the two placed
-parts must give them a coupling below 0.001. The output tank against the
-input match is the pair to watch. With no coupling K is at least 97.5 at
-every code and corner, and a coupling of 0.003 between Ld2 and Lb already
-takes it down to 1.49 at fast_cold, so those parts belong at opposite ends of
-the macro. L1 and L2 couple inside the resonator and move the whole code map
-before they touch rejection or stability.
+The failures are of two kinds. Ld2 is the output tank and Lb and Lsh are
+the input match, so a mutual term between them closes a loop around both
+stages, whose gain is 27 dB at fast_cold. The sign sets where the loop
+turns regenerative. At 0.01 K is least at 41 GHz for Ld2 with Lb at k > 0
+and at 48 GHz at k < 0, and for Ld2 with Lsh at 47 GHz at k > 0 and at
+39 GHz at k < 0, all at fast_cold. Near 47 to 48 GHz the second stage
+peaks, and there the loop can also pull the passband of the upper codes
+onto a hump of its own. L1 with Lsh closes the same loop through the
+resonator and the second stage. Ld1
+with Lb or Ld2 closes a loop around one stage only, which stays stable but
+pulls the tank that sets the filter's source and moves the code map, most
+at code 15 and fast_cold. The descents ran at the corners where 0.01 failed
+and took 53 steps in all, 3566 s of wall time and 9848 s of CPU, three
+steps at a time on one core each.
 
-These figures come from the sparam bench on the extracted core with its
-routes and the extracted bias, with the lumped parts of the table above, so
-no field solve enters them and the closed window of the first solves did not
-touch them. The run was made again on the working tree of revision c5166ff
-before its changes were committed, whose circuits and benches are those of
-that revision, and gave the same verdict at every step. It took 41 steps
-(the uncoupled run and 40 rungs), 5651 s of wall time and 10,273 s of CPU
-time, two steps at a time on one core each, beside the field solves. Every
-step's rows and centres are in doc/inductor_coupling.txt. The clearances of
-the floor plan were set for a third of 0.01, the coupling that the circuit
-is to tolerate, not for these tolerances, which the sized circuit must raise.
+The floor plan's coupling check (Floor plan with the drawn inductors)
+holds each pair's closed form at its placed distance to a third of what the
+pair tolerates. Lb with Ld1 (0.0039 against 0.001), Lb with Ld2 (0.00050
+against 0.00033) and Ld1 with Ld2 (0.0018 against 0.001) fail it, so the
+check and `make floorplan` fail. Lb, Ld1 and Ld2 are held at the stage-1
+corner and at the foot of the drop by the core's outline, and no place on
+their present edges meets the rule, so the core has to be redrawn with
+Ld1 and Ld2 farther from Lb and from each other, or the circuit has to
+tolerate more. The ladder's steps were run with the couplings of the plan
+before L1, Ld2 and Lsh moved. The move changed no coupling by more than
+0.0006 (L1 with L2).
 
 Mirror loop
 -----------

@@ -567,13 +567,12 @@ and doc/floorplan.png shows it. The checks are these.
 | blocks | no marker on a block, and at least 20 um of plane beyond each marker inside the macro | pass |
 | path | Q2's collector to Q3's base at code 0 at most 40 pH: the core's route table and every planned route on that path | 36.80 pH: 27.06 pH of the core's route table and 9.75 pH of planned routes |
 | area | the macro with its parts at most 0.40 mm^2 | pass, 564.6 by 699.6 um, 0.3950 mm^2 |
+| coupling | every pair's coupling from the Neumann integral of the two placed turns in free space at most a third of what the pair tolerates in circuits/inductor_coupling_tolerance.txt, which `make inductor-coupling` writes | FAIL: Lb with Ld1, Lb with Ld2 and Ld1 with Ld2 |
 
-The figures are in doc/floorplan.txt, with every pair's coupling from the
-Neumann integral of the two placed turns in free space, which gates nothing
-yet. L2 sits on m1 and m2, because its 63 pH cannot afford a lead. L1 and Ld1
+The figures are in doc/floorplan.txt. L2 sits on m1 and m2, because its 63 pH cannot afford a lead. L1 and Ld1
 sit at the end of paired leads of 40 and 25 um and Lb of 45 um, so that the
 leads' inductance is in the parts and off the filter's path, and Lb and Lsh
-each land on their own in_m terminal, joined by a 155 um TopMetal1 link that
+each land on their own in_m terminal, joined by a 160 um TopMetal1 link that
 the match must be centred on. tests/floorplan.test shows each check failing
 on a case written for it, and holds the Neumann integral to Maxwell's
 formula for coaxial loops.
@@ -607,7 +606,7 @@ its worst error in the two-port admittances over the band.
 | `make inductor-parts` | the search, sparam, tester and model benches of signoff/bitra.toml and the macro bench of signoff/bitra_macro.toml at every corner and sample of their rows, on a copy with the parts' own-loss models in place of their bench models, summary in doc/inductor_parts.txt |
 | `make inductor-couplings` | every pair's closed-form coupling at its floor-plan place, with the worse sign of circuits/inductor_coupling_signs.txt, into circuits/inductor_couplings.txt, which the sparam and macro benches read |
 | `make inductor-coupling-signs` | each pair alone at either sign in the sparam bench at fast_cold, the sign record |
-| `make inductor-coupling` | the coupling ladder on the drawn parts' models, one pair at a time over the others' closed-form couplings, summary in doc/inductor_coupling.txt |
+| `make inductor-coupling` | the coupling ladder on the drawn parts' models, one pair at a time over the others' closed-form couplings at every corner, summary in doc/inductor_coupling.txt and each pair's tolerance in circuits/inductor_coupling_tolerance.txt |
 
 tests/inductor.test regenerates the models from the committed solves and
 compares them with the committed files, so a stale model fails CI. The test
