@@ -25,6 +25,7 @@ inductor-parts: layout bias-layout macro rtl model
 inductor-coupling-signs: layout bias-layout
 	$(TCLSH) scripts/inductor_coupling.tcl signs --out build/coupling/signs -j $(WHATIF_CORES)
 
+# doc/inductor_coupling.txt and circuits/inductor_coupling_tolerance.txt, which make floorplan reads
 inductor-coupling: layout bias-layout
 	$(TCLSH) scripts/inductor_coupling.tcl ladder --out build/coupling/ladder -j $(WHATIF_CORES)
 
