@@ -984,3 +984,35 @@ its two reference points from scratch take 4 to 6 s of gmin stepping each there
 reference deck at fast_cold and cost 3 s at slow_cold, and the default
 solver is kept for that deck, because KLU took 34.4 s over it at slow_cold
 against 14.4 s.
+
+The output tank and the input match tolerate only 0.001 of coupling
+--------------------------------------------------------------------
+The coupling ladder of every pair at both signs and every corner (revision
+4b5161e, doc/inductor_coupling.txt) finds 35 of the 42 ladders holding 0.01,
+but Ld2 with Lb tolerates 0.001 at k > 0 and 0.003 at k < 0, Ld2 with Lsh
+0.001 at either sign, and L1 with Lsh, Ld1 with Lb and Ld1 with Ld2 0.003 at
+one sign. Ld2 is the output tank and Lb and Lsh are the input match, so a
+mutual term between them closes a loop around both stages, whose gain is
+27 dB at fast_cold. K falls below 1 where the loop turns regenerative, and
+near 47 to 48 GHz, where the second stage peaks, the loop also pulls the
+upper codes onto a hump of its own. L1 with Lsh closes the same loop through
+the resonator. Ld1 with Lb or Ld2 closes a loop around one stage, which stays
+stable but pulls stage 1's tank and moves code 15 by 0.35 to 0.39 GHz.
+
+Three changes were tried on scratch copies, at fast_cold and on Ld2's two
+pairs only. A 1.5 kohm resistor across Ld2 raised the baseline K from 9.6
+to 15.2 and cost 0.6 dB of peak S21, and Ld2 with Lb then held 0.003 at
+either sign. A 750 ohm resistor across Ld2 raised K to 20.9, cost 1.1 dB and
+gave 0.003 on both pairs at either sign, and K at 0.01 was still 0.22 and
+0.92 for Ld2 with Lb and 0.63 and -0.03 for Ld2 with Lsh (k > 0, then
+k < 0). A 1 kohm resistor across Lsh cost 0.2 dB and raised Ld2 with Lsh to
+0.003 at k < 0 only. None reaches 0.01, so none is kept.
+
+The floor plan follows the tolerances instead. L1, Ld2 and Lsh were moved
+by 5 to 6.2 um, so that L1 with L2 and Ld2 with Lsh keep within a third of
+what they tolerate, but Lb with Ld1 (0.0039), Lb with Ld2 (0.0005) and Ld1
+with Ld2 (0.0018) stay above a third, because the core's outline holds Lb
+and Ld1 at the stage 1 corner and Ld2 at the foot of the drop. The floor
+plan's coupling check stays open until the core is redrawn
+(signoff/pending, inductor_coupling).
+

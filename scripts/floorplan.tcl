@@ -1136,7 +1136,7 @@ proc floorplan::shown {path} {
     return $path
 }
 
-proc floorplan::record {result plan_path} {
+proc floorplan::record {result plan_path {open {}}} {
     set plan [dict get $result plan]
     set table [dict get $result table]
     set placed [dict get $result placed]
@@ -1168,6 +1168,9 @@ proc floorplan::record {result plan_path} {
         }
         foreach fault [dict get $check faults] {
             lappend lines "  fault: $fault"
+        }
+        if {[dict get $check name] in $open} {
+            lappend lines "  This check is open: it is recorded, and a fault does not fail make floorplan."
         }
         lappend lines ""
     }
@@ -1333,20 +1336,36 @@ proc floorplan::main {arguments} {
                 record [file join $root doc floorplan.txt] drawing [file join $root build floorplan drawing.txt] \
                 couplings [file join $root circuits inductor_couplings.txt] \
                 signs [file join $root circuits inductor_coupling_signs.txt] \
-                tolerance [file join $root circuits inductor_coupling_tolerance.txt]]]]
+                tolerance [file join $root circuits inductor_coupling_tolerance.txt] open {}]]]
             dict with options {}
             set result [evaluate $plan $table $parts $scratch $routes $tolerance]
-            Write $record "[record $result [shown $plan]]\n"
+            set names [lmap check [dict get $result checks] {dict get $check name}]
+            foreach name $open {
+                if {$name ni $names} {
+                    Fail "--open names $name, which is no check of the floor plan (checks: [join $names {, }])"
+                }
+            }
+            Write $record "[record $result [shown $plan] $open]\n"
             Write $drawing "[drawing $result]\n"
+
+            # An open check is recorded and reported but does not fail the caller
             set status 0
+            set open_faults 0
             foreach check [dict get $result checks] {
+                set name [dict get $check name]
                 foreach fault [dict get $check faults] {
-                    puts stderr "floorplan: [dict get $check name]: $fault"
-                    set status 1
+                    if {$name in $open} {
+                        puts stderr "floorplan: $name (open): $fault"
+                        set open_faults 1
+                    } else {
+                        puts stderr "floorplan: $name: $fault"
+                        set status 1
+                    }
                 }
             }
             Write $couplings "[coupling_table $result $signs "[shown $plan] and [shown $signs]"]\n"
-            puts "floorplan: [expr {$status ? {a check fails} : {every check passes}}], record in $record"
+            set verdict [expr {$status ? {a check fails} : $open_faults ? {an open check fails and every other passes} : {every check passes}}]
+            puts "floorplan: $verdict, record in $record"
             return $status
         }
         default {

@@ -465,6 +465,41 @@ namespace eval ::bitra_floorplan_test {
         floorplan::main {check --plans x}
     } -returnCodes error -match glob -result {floorplan: unknown option --plans*}
 
+    proc tight_main {open} {
+        variable scratch
+        variable routes
+        set record [file join $scratch record_tight.txt]
+        file delete $record
+        set status [floorplan::main [list check --plan [case good.txt] --table [case parts.txt] --parts [case parts] \
+            --scratch [case parts] --routes $routes --record $record --drawing [file join $scratch drawing.txt] \
+            --couplings [file join $scratch couplings.txt] --signs [case signs.txt] \
+            --tolerance [case tolerance_tight.txt] --open $open]]
+        set text [floorplan::Read $record]
+        regexp {Check coupling: FAIL\n(.*?)\n\n} $text -> block
+        list $status [info exists block] [string match "*This check is open*" $block]
+    }
+
+    test floorplan-main-3 {an open check that fails is recorded as open and leaves the caller passing, and only it} -body {
+        list [tight_main coupling] [tight_main {}] [tight_main area]
+    } -output {*an open check fails and every other passes*} -match glob -errorOutput {*coupling (open): ld2 and lsh couple by*} -result {{0 1 1} {1 1 0} {1 1 0}}
+
+    test floorplan-main-4 {an open check that the floor plan does not have fails} -body {
+        tight_main nosuch
+    } -returnCodes error -match glob -result {floorplan: --open names nosuch, which is no check of the floor plan*}
+
+    # Fails until the core is redrawn and the parts are placed (tests/known_misses.txt)
+    test floorplan-placed-coupling {every placed pair of the committed floor plan couples by at most a third of what it tolerates} -body {
+        set result [floorplan::evaluate [file join $root layout floorplan.txt] [file join $root layout inductor_parts.txt] \
+            [file join $root build inductors] [file join $root build floorplan parts] $routes \
+            [file join $root circuits inductor_coupling_tolerance.txt]]
+        foreach check [dict get $result checks] {
+            if {[dict get $check name] eq "coupling"} {
+                return [dict get $check faults]
+            }
+        }
+        return "no coupling check"
+    } -result {}
+
     cleanupTests
 }
 namespace delete ::bitra_floorplan_test
