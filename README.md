@@ -567,7 +567,7 @@ and doc/floorplan.png shows it. The checks are these.
 | blocks | no marker on a block, and at least 20 um of plane beyond each marker inside the macro | pass |
 | path | Q2's collector to Q3's base at code 0 at most 40 pH: the core's route table and every planned route on that path | 36.80 pH: 27.06 pH of the core's route table and 9.75 pH of planned routes |
 | area | the macro with its parts at most 0.40 mm^2 | pass, 564.6 by 699.6 um, 0.3950 mm^2 |
-| coupling | every pair's coupling from the Neumann integral of the two placed turns in free space at most a third of what the pair tolerates in circuits/inductor_coupling_tolerance.txt, which `make inductor-coupling` writes | FAIL: Lb with Ld1, Lb with Ld2 and Ld1 with Ld2 |
+| coupling | every pair's coupling from the Neumann integral of the two placed turns in free space at most a third of what the pair tolerates in circuits/inductor_coupling_tolerance.txt, which `make inductor-coupling` writes | FAIL, open until the core is redrawn (recorded and reported, not a condition of `make floorplan`; tests/floorplan.test lists it as a known miss): Lb with Ld1, Lb with Ld2 and Ld1 with Ld2 |
 
 The figures are in doc/floorplan.txt. L2 sits on m1 and m2, because its 63 pH cannot afford a lead. L1 and Ld1
 sit at the end of paired leads of 40 and 25 um and Lb of 45 um, so that the
