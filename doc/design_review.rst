@@ -774,10 +774,17 @@ the recorded solves.
        the worse of its two signs from one run at fast_cold), and with all
        21 in place the sparam bench's K stays above 9.5 at every code and
        corner (the CI run of revision a0e1ec1). The joint solve of the redrawn
-       Lb and Lsh gives k = -0.0003 at 40 GHz. Open: the ladder at 0.01 ran
-       only on the pairs and corner in doc/inductor_coupling.txt, and the
-       circuit does not tolerate 0.01 on every pair (signoff/pending,
-       inductor_coupling).
+       Lb and Lsh gives k = -0.0003 at 40 GHz. `make inductor-coupling` on
+       revision 4b5161e ran every pair at both signs and every corner, with
+       the failing ones stepped down to 0.001 (doc/inductor_coupling.txt,
+       circuits/inductor_coupling_tolerance.txt, tests/inductor.test), and
+       35 of the 42 ladders hold 0.01. The floor plan's coupling check holds
+       each placed pair to a third of its tolerance (tests/floorplan.test).
+       Open: Ld2 with Lb and Lsh tolerate 0.001, L1 with Lsh and Ld1 with Lb
+       and Ld2 0.003, resistors across Ld2 or Lsh raised them to 0.003 at
+       best, and Lb with Ld1 and Ld2 and Ld1 with Ld2 sit above a third of
+       their tolerance on the present core outline, so the coupling check is
+       open (signoff/pending, inductor_coupling; doc/failures.rst).
    * - 56
      - A PCell's marker is its turn plus 30 um on every side, so L1, L2 and
        Ld1 cannot all sit on terminals within the 40 pH path from Q2's
