@@ -841,8 +841,9 @@ the recorded solves.
        to 124.2 s of CPU a corner in the CI run of revision a0e1ec1 (184 to
        272 s before), because each code's nodesets needed a new parse. It
        now runs the codes in one ngspice session with start elements that
-       alter can move, and took 18.0 to 28.1 s a corner on our 2-core runs
-       against the search's 21.5 to 32.1 s. It is under the search at typ,
-       slow_cold and slow_hot and 2.9 to 6.4 s over it at fast_cold
+       alter can move, and took 18.0 to 32.6 s a corner on our 2-core runs
+       against the search's 21.5 to 38.2 s. It has been over the search at
+       fast_cold in three of four runs and at typ in one of three, by up to
+       6.4 s, because its two reference points are solved from scratch
        (doc/failures.rst, signoff/pending, macro_bench_time). CI has not run
        it yet.

@@ -953,34 +953,75 @@ solver's reorder of about 0.25 s at each operating point.
 
    * - Corner
      - Before
-     - After
+     - Session, first runs
+     - Search bench
+     - Session, later runs
      - Search bench
    * - typ
      - 93.2 and 111.9
-     - 18.0
+     - 18.0 and 21.5
      - 28.0
+     - 25.7
+     - 23.4
    * - slow_cold
      - not run
      - 28.1
      - 32.1
+     - 27.1
+     - 27.3
    * - slow_hot
      - 124.1
      - 23.5
      - 29.5
+     - 32.6
+     - 38.2
    * - fast_cold
      - not run
-     - 27.9
+     - 27.9 and 24.4
      - 21.5
+     - 22.4 and 23.2
+     - 22.7 and 21.5
 
 The figures are the sum of ngspice's CPU over each bench's runs, from
 `signoff sim ... --corner X --samples 0` on two cores of a machine that
-other jobs shared. A repeat at typ and fast_cold took 21.5 and 24.4 s, most
-of the spread in the reference deck (9.2 against 11.9 s at typ, 15.3 against
-11.8 s at fast_cold). Every figure that the macro bench prints came out the
-same at typ and slow_hot, and the raw sweeps moved by at most 3.7e-7 dB in
-S21. At fast_cold the bench is still 2.9 to 6.4 s over the search, because
-its two reference points from scratch take 4 to 6 s of gmin stepping each there
-(signoff/pending, macro_bench_time). A gmin factor of 30 saved 5 s of the
-reference deck at fast_cold and cost 3 s at slow_cold, and the default
-solver is kept for that deck, because KLU took 34.4 s over it at slow_cold
-against 14.4 s.
+other jobs shared, with the search bench and the macro bench of a corner
+run one after the other. In the later runs the macro bench is within the
+search at slow_cold, slow_hot and once at fast_cold, and over it at typ
+(2.3 s) and in the second fast_cold run (1.7 s). Most of the spread is in
+the reference deck, which took 10.0 to 13.4 s at typ, slow_cold and
+fast_cold and 19.5 s at slow_hot, while the session took 10.4 to 13.8 s.
+Every figure that the macro bench prints came out the same at typ and
+slow_hot, and the raw sweeps moved by at most 3.7e-7 dB in S21. A gmin
+factor of 30 saved 5 s of the reference deck at fast_cold and cost 3 s at
+slow_cold, and the default solver is kept for that deck, because KLU took
+34.4 s over it at slow_cold against 14.4 s (signoff/pending,
+macro_bench_time).
+
+The reference points are the remaining cost. From scratch the first takes
+about 360 Newton iterations and the second about 240 at fast_cold, at about
+16 ms an iteration with the default solver, and the deck's own parse adds
+about 3.5 s. We tried to solve only the first from scratch, or to change how
+they are solved, at fast_cold. None of these helped:
+
+- One DC sweep from the first reference to the second. The word's five
+  keepers went on B-sources that follow test_mode, so a sweep of vtest from
+  vdig to 0 moves the whole word. The sweep fell back to gmin stepping at
+  its first two points, and with 20 steps again at mid-rail, and each
+  failed point first spends its itl2 iterations. It took 32.0 s with 10
+  steps (2426 iterations) and 37.4 s with 20 (2149 iterations), against
+  10.7 to 13.1 s for the deck's two operating points (601 iterations).
+- The second reference from the first through the start elements. In the
+  session's deck, whose start elements and nodesets hold the first
+  reference's values, an operating point at the second word did not
+  converge directly, and its gmin stepping took 1325 iterations (15.1 s
+  with the parse).
+- KLU for the reference deck took 58.0 s (4170 iterations).
+- Source stepping alone (gminsteps=0) failed twice and then ran for more
+  than 600 s of CPU without finishing, so we stopped it.
+
+Moving the reference points into the session was not run. Its start
+elements and nodesets are fixed when the deck is parsed, and they take
+their nodes and values from the first reference, so a session that solved
+the references itself would have to solve both from scratch. That means
+two gmin steppings with KLU, the session's solver, which the third item
+above already shows to be far slower.

@@ -877,10 +877,13 @@ The figures are the macro bench's in the CI run of revision a0e1ec1, on the
 extracted macro with the drawn parts' bench models and every pair's
 coupling, against the row's 12 dB. The bench lies 0.25 to 0.35 dB above the core's
 S21 alone at every corner. Its CPU column is from before the bench ran as
-one session, which CI has not run yet. On our 2-core runs the session took
-18.0 s at typ, 28.1 s at slow_cold, 23.5 s at slow_hot and 27.9 s at
-fast_cold, against the search bench's 28.0, 32.1, 29.5 and 21.5 s, so it is
-still over the search at fast_cold (signoff/pending, macro_bench_time). Every
-figure it prints came out the same at typ and slow_hot (doc/failures.rst).
+one session, which CI has not run yet. On our latest 2-core runs, with the
+search bench run just before it at each corner, the bench took 25.7 s at
+typ, 27.1 s at slow_cold, 32.6 s at slow_hot and 22.4 and 23.2 s at
+fast_cold, against the search bench's 23.4, 27.3, 38.2, and 22.7 and 21.5 s.
+It is still over the search at typ and in one fast_cold run, and the two
+reference points from scratch, which take 10.0 to 19.5 s of it, are the
+cost (signoff/pending, macro_bench_time). Every figure it prints came out
+the same at typ and slow_hot (doc/failures.rst).
 crossed_trim_lines fails LVS, which finds bank 1's switches and capacitors
 on each other's lines.
