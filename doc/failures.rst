@@ -1057,3 +1057,13 @@ and Ld1 at the stage 1 corner and Ld2 at the foot of the drop. The floor
 plan's coupling check stays open until the core is redrawn
 (signoff/pending, inductor_coupling).
 
+
+CI failed on the macro bench's start element
+--------------------------------------------
+The CI run of revision 36125f3 stopped every macro bench with "start_value.osdi
+is missing", and SIGNOFF FAIL on signoff/bitra_macro.toml. mk/macro.mk named
+$(START_OSDI) among the macro target's prerequisites before it defined the
+variable, and make expands a prerequisite list when it reads the rule, so the
+target asked for nothing. The runs that measured the session had built the
+element by hand. The variable is now defined at the top of the file, and
+tests/make.test checks that a dry run of `make macro` on a fresh copy builds it.

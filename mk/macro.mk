@@ -7,6 +7,9 @@ MACRO_TMP := $(CURDIR)/$(MACRO_DIR)/tmp
 MACRO_SOURCES := layout/bitra_macro.tcl layout/devices.tcl layout/pins.py layout/macro_parts.py \
 	scripts/lef_pins.tcl
 
+# The bench's start element, defined before the macro rule names it
+START_OSDI := build/osdi/start_value.osdi
+
 .PHONY: macro macro-png
 
 macro: $(MACRO_GDS) $(MACRO_LEF) $(START_OSDI)
@@ -37,7 +40,6 @@ doc/bitra_macro_layout.png: $(MACRO_GDS) layout/layout_png.py
 		-rd width=1000 -rd height=1000 -r layout/layout_png.py
 
 # Start values of the macro bench's operating points
-START_OSDI := build/osdi/start_value.osdi
 
 .PHONY: start-value
 start-value: $(START_OSDI)

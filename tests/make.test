@@ -79,6 +79,7 @@ namespace eval ::bitra_make_test {
         flow {^tclsh flow/flow\.tcl build/flow}
         macro {(^|[ ;&])magic .*layout/bitra_macro\.tcl}
         readback {^tclsh scripts/lef_pins\.tcl --lef build/macro/bitra_macro\.lef}
+        start {^openvaf benches/start_value\.va -o build/osdi/start_value\.osdi}
     }
     variable tree [fresh_copy]
 
@@ -106,6 +107,10 @@ namespace eval ::bitra_make_test {
         set order [steps [dry_run $tree macro] [dict filter $patterns key flow layout bias macro readback]]
         list [lsort [lrange $order 0 2]] [lrange $order 3 4]
     } -result {{bias flow layout} {macro readback}}
+
+    test make-7 {make macro on a fresh clone builds the macro bench's start element} -body {
+        steps [dry_run $tree macro] [dict filter $patterns key start]
+    } -result {start}
 
     test make-5 {an unknown target fails the dry run} -body {
         dry_run $tree missing-target
