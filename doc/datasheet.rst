@@ -795,9 +795,14 @@ capacitances, and every pair of parts couples at its floor-plan place.
 instead. The table gives each row's worst figure three ways, all on the
 extracted core and bias with their routes (the macro row on the extracted
 macro): the lumped parts of the CI run of revision 95a0a8b, the bench
-models of the CI run of revision a0e1ec1, and the own-loss models of
-`make inductor-parts` on revision 40dd573, whose circuit is that of
-a0e1ec1 (doc/inductor_parts.txt).
+models of the CI run of revision efee167, and the own-loss models of
+`make inductor-parts` on revision 40dd573 (doc/inductor_parts.txt). The
+circuit of 40dd573 is that of efee167, but its couplings are those of the
+floor plan before L1, Ld2 and Lsh moved by 5 to 6.2 um, which changed no
+coupling by more than 0.0006. Between the CI runs of a0e1ec1 and efee167
+those moves changed the worst rejection from 43.67 to 43.63 dB and the
+least K from 9.571 to 9.738, and every other figure by at most 0.0001 GHz
+or 0.01 dB.
 
 .. list-table::
    :header-rows: 1
@@ -846,12 +851,12 @@ a0e1ec1 (doc/inductor_parts.txt).
    * - Rejection at 64 GHz (rejection)
      - >= 25 dB
      - 42.72 dB (slow_cold)
-     - 43.67 dB (slow_cold)
+     - 43.63 dB (slow_cold)
      - 44.89 dB (slow_cold)
    * - Rollett K (stability_k)
      - > 1
      - 97.55 (fast_cold)
-     - 9.571 (fast_cold)
+     - 9.738 (fast_cold)
      - 5.154 (fast_cold)
    * - abs(Delta) (stability_delta)
      - < 1
@@ -876,7 +881,7 @@ a0e1ec1 (doc/inductor_parts.txt).
    * - Largest code step (trim_step)
      - <= 0.5 GHz
      - 0.464 GHz (fast_cold)
-     - 0.4318 GHz (fast_cold)
+     - 0.4319 GHz (fast_cold)
      - 0.4354 GHz (fast_cold)
    * - S21 of the whole macro (macro_s21_centre)
      - >= 12 dB

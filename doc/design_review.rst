@@ -654,14 +654,18 @@ macro; findings 45 to 49 are taken with the drawn inductors and the modes.
        pins tilted the chain's gain, so Ld2 is redrawn at 160 pH.
        derive.tcl takes the resonator's parts into its network, with the
        pin capacitance beside C1 and the shunt at m1 and m2 in the zero.
-     - The CI run of revision a0e1ec1 (every row of signoff/bitra.toml,
+     - The CI run of revision efee167 (every row of signoff/bitra.toml,
        signoff/bitra_core.toml and signoff/bitra_macro.toml on the parts'
-       bench models); tests/derive.test and tests/filter_network.test (the
-       resonator's Y21 against a nodal solve, the zero of eq. (6) without
-       pins, a pin acting as the same wiring, the zero moving with the
-       pins, C2 solved to 64 GHz). Open: no point of derive.tcl's search
-       meets its rules on the drawn resonator, so the filter is still sized
-       on the lumped one (signoff/pending, filter_on_parts).
+       bench models, as in the CI run of revision a0e1ec1);
+       tests/derive.test and tests/filter_network.test (the resonator's Y21
+       against a nodal solve, the zero of eq. (6) without pins, a pin acting
+       as the same wiring, the zero moving with the pins, C2 solved to
+       64 GHz). Open: no point of derive.tcl's search meets its rules on the
+       drawn resonator, 420 points searched at random on revision 860a218
+       included, because the chain's upper mode near 45 GHz, the short trim
+       range and the bank's bus loss stand against it (doc/failures.rst), so
+       the filter is still sized on the lumped one (signoff/pending,
+       filter_on_parts).
    * - 50
      - A clean-clone CI run took 2385 s against the 30 minutes aimed at. The
        nine tester runs were three quarters of its CPU, and in each the two
@@ -773,7 +777,8 @@ the recorded solves.
        sparam and macro benches (circuits/inductor_couplings.txt, each at
        the worse of its two signs from one run at fast_cold), and with all
        21 in place the sparam bench's K stays above 9.5 at every code and
-       corner (the CI run of revision a0e1ec1). The joint solve of the redrawn
+       corner (9.571 in the CI run of revision a0e1ec1, 9.738 with the
+       floor plan's last moves in that of efee167). The joint solve of the redrawn
        Lb and Lsh gives k = -0.0003 at 40 GHz. `make inductor-coupling` on
        revision 4b5161e ran every pair at both signs and every corner, with
        the failing ones stepped down to 0.001 (doc/inductor_coupling.txt,
@@ -848,9 +853,9 @@ the recorded solves.
        to 124.2 s of CPU a corner in the CI run of revision a0e1ec1 (184 to
        272 s before), because each code's nodesets needed a new parse. It
        now runs the codes in one ngspice session with start elements that
-       alter can move, and took 18.0 to 32.6 s a corner on our 2-core runs
-       against the search's 21.5 to 38.2 s. It has been over the search at
-       fast_cold in three of four runs and at typ in one of three, by up to
-       6.4 s, because its two reference points are solved from scratch
-       (doc/failures.rst, signoff/pending, macro_bench_time). CI has not run
-       it yet.
+       alter can move. In the CI run of revision efee167 it took 27.6,
+       30.5, 36.6 and 29.2 s at typ, slow_cold, slow_hot and fast_cold
+       against the search's 31.2, 34.4, 45.8 and 25.7 s, so it is within
+       the search but at fast_cold, 3.5 s over, because its two reference
+       points are solved from scratch (doc/failures.rst, signoff/pending,
+       macro_bench_time).

@@ -46,7 +46,7 @@ The datasheet (doc/datasheet.rst) holds the design, the ports, the operating
 conditions, the trim procedure, every row of the specification with its
 typical and worst figure, the inductors' self-resonance and the curves. Its
 tables are written by scripts/results_table.py from the figures of a signoff
-run. The figures here and there are from the CI run of revision a0e1ec1
+run. The figures here and there are from the CI run of revision efee167
 (`bash .ci/run` on a clean clone, empty HOME, 8 cores). Every RF figure of
 signoff/bitra.toml comes from the extracted core and the extracted bias
 (bitra_core and bitra_bias drawn in layout/, extracted by signoff with
@@ -71,8 +71,8 @@ controller and drivers.
 | Noise figure at 40 GHz, from .noise | <= 6 dB (stretch 5) | 5.49 dB | slow_hot | met, stretch missed, extracted core and bias with routes |
 | S11, 39 to 41 GHz | <= -8 dB | -11.22 dB | slow_hot | met, extracted core and bias with routes |
 | Same, 5 mismatch samples at every corner (s11_mismatch) | <= -8 dB | -9.59 dB | slow_hot sample 1 | met, extracted core and bias with routes |
-| Rejection at 64 GHz, every code, detector off and on | >= 25 dB | 43.67 dB | slow_cold | met, extracted core and bias with routes |
-| Rollett K, 1 to 110 GHz, every code, both detector states | > 1 | 9.57 | fast_cold | met, extracted core and bias with routes |
+| Rejection at 64 GHz, every code, detector off and on | >= 25 dB | 43.63 dB | slow_cold | met, extracted core and bias with routes |
+| Rollett K, 1 to 110 GHz, every code, both detector states | > 1 | 9.74 | fast_cold | met, extracted core and bias with routes |
 | abs(Delta), 1 to 110 GHz, every code, both detector states | < 1 | 0.935 | fast_cold | met, extracted core and bias with routes |
 | Trimmed centre from 40 GHz | <= 0.6 GHz | 0.43 GHz | typ | met, extracted core and bias with routes |
 | Same, 10 mismatch samples | <= 0.6 GHz | 0.58 GHz | typ sample 7 | met, extracted core and bias with routes |
@@ -865,24 +865,24 @@ picked code with the detector off. At the operating point of every sweep (kept b
 they hold the word written. The planted fault crossed_trim_lines runs
 trim[0] and trim[1] to each other's core lines, and LVS catches it.
 
-| Corner | Picked code | Centre | macro_s21_centre | Bench CPU |
-|---|---|---|---|---|
-| typ | 8 | 39.52 GHz | 22.13 dB | 96.5 s |
-| slow_cold | 3 | 39.88 GHz | 20.59 dB | 104.3 s |
-| slow_hot | 2 | 40.18 GHz | 15.98 dB | 124.2 s |
-| fast_cold | 11 | 40.12 GHz | 27.68 dB | 102.7 s |
+| Corner | Picked code | Centre | macro_s21_centre | Bench CPU | Search bench CPU |
+|---|---|---|---|---|---|
+| typ | 8 | 39.51 GHz | 22.12 dB | 27.6 s | 31.2 s |
+| slow_cold | 3 | 39.87 GHz | 20.58 dB | 30.5 s | 34.4 s |
+| slow_hot | 2 | 40.18 GHz | 15.98 dB | 36.6 s | 45.8 s |
+| fast_cold | 11 | 40.12 GHz | 27.67 dB | 29.2 s | 25.7 s |
 
-The figures are the macro bench's in the CI run of revision a0e1ec1, on the
+The figures are the macro bench's in the CI run of revision efee167, on the
 extracted macro with the drawn parts' bench models and every pair's
-coupling, against the row's 12 dB. The bench lies 0.25 to 0.35 dB above the core's
-S21 alone at every corner. Its CPU column is from before the bench ran as
-one session, which CI has not run yet. On our latest 2-core runs, with the
-search bench run just before it at each corner, the bench took 25.7 s at
-typ, 27.1 s at slow_cold, 32.6 s at slow_hot and 22.4 and 23.2 s at
-fast_cold, against the search bench's 23.4, 27.3, 38.2, and 22.7 and 21.5 s.
-It is still over the search at typ and in one fast_cold run, and the two
-reference points from scratch, which take 10.0 to 19.5 s of it, are the
-cost (signoff/pending, macro_bench_time). Every figure it prints came out
-the same at typ and slow_hot (doc/failures.rst).
+coupling, against the row's 12 dB, and the search bench's CPU is that of
+the same run (its sweep and its noise run). The bench lies 0.25 to 0.35 dB
+above the core's S21 alone at every corner. It is within the search's CPU
+at typ, slow_cold and slow_hot and 3.5 s over it at fast_cold, where the two
+reference points from scratch cost most (signoff/pending, macro_bench_time).
+The session prints what the bench that parsed the deck for every code
+printed, exactly so at typ and slow_hot (doc/failures.rst). Against the CI
+run of revision a0e1ec1, whose couplings were those from before the floor
+plan's last moves, the picks are the same, the centres within 0.01 GHz and
+S21 within 0.01 dB, and that bench took 96.5 to 124.2 s of CPU a corner.
 crossed_trim_lines fails LVS, which finds bank 1's switches and capacitors
 on each other's lines.
