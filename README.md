@@ -239,12 +239,20 @@ The whole check, as CI runs it, is `bash .ci/run`. It builds everything
 (the controller's flow first, then the core, the bias and the macro), then
 runs the tests and all four sign-off configurations side by side, and prints
 the build's time, the tester's CPU at slow_cold and the macro bench's CPU at
-each corner. On a clean clone of revision aef6e00 with 8 cores and an
-empty HOME, on an otherwise idle machine, it took 1144 s, about 19 minutes.
-The build took 141 s, the tests gave 893 passed and 8 failed, the eight
-listed misses, the tester at slow_cold took 349.5 s of CPU time and the
-macro bench 68.8 s (typ), 74.4 s (slow_cold), 87.6 s (slow_hot) and 74.1 s
-(fast_cold). The run of revision a0e1ec1, the same circuit, took 1567 s
+each corner. On a clean clone of revision efee167 with 8 cores and an
+empty HOME, on an otherwise idle machine, it took 1735 s, about 29 minutes.
+The build took 191 s, the tests gave 924 passed and 9 failed, the nine
+listed misses, the tester at slow_cold took 590.5 s of CPU time and the
+macro bench 27.6 s (typ), 30.5 s (slow_cold), 36.6 s (slow_hot) and 29.2 s
+(fast_cold). The README's two commands on a fresh clone of the same
+revision took 242 s (`make tester`) and 804 s (`make test`), both passing.
+The tester's decks are the same as on revision 860a218, whose CI run took
+405.0 s for the tester at slow_cold, and the code 3 transient of both
+revisions, run side by side afterwards, took 152.8 and 149.3 s, so the
+machine ran slower that day rather than the tester costing more. The run of
+revision aef6e00 took 1144 s with the tester at slow_cold at 349.5 s and
+the macro bench, which then parsed the deck for every code, at 68.8 to
+87.6 s a corner. The run of revision a0e1ec1, the same circuit, took 1567 s
 with a `make inductor-parts` run on five cores beside it for its first nine
 minutes, the tester at slow_cold at 465.0 s and the macro bench at 96.5 to
 124.2 s a corner.
