@@ -247,9 +247,11 @@ macro bench 27.6 s (typ), 30.5 s (slow_cold), 36.6 s (slow_hot) and 29.2 s
 (fast_cold). The README's two commands on a fresh clone of the same
 revision took 242 s (`make tester`) and 804 s (`make test`), both passing.
 The tester's decks are the same as on revision 860a218, whose CI run took
-405.0 s for the tester at slow_cold, and the code 3 transient of both
-revisions, run side by side afterwards, took 152.8 and 149.3 s, so the
-machine ran slower that day rather than the tester costing more. The run of
+405.0 s for the tester at slow_cold. The same tester at slow_cold took
+591.1 s on efee167 and 405.0 s on 860a218 when run one after the other on
+the idle machine, and then the code 3 transient of both, run side by side,
+took 152.8 and 149.3 s, so the machine's speed, which moved within the
+hour, made the difference and not the tester. The run of
 revision aef6e00 took 1144 s with the tester at slow_cold at 349.5 s and
 the macro bench, which then parsed the deck for every code, at 68.8 to
 87.6 s a corner. The run of revision a0e1ec1, the same circuit, took 1567 s
