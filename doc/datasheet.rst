@@ -800,9 +800,9 @@ models of the CI run of revision efee167, and the own-loss models of
 circuit of 40dd573 is that of efee167, but its couplings are those of the
 floor plan before L1, Ld2 and Lsh moved by 5 to 6.2 um, which changed no
 coupling by more than 0.0006. Between the CI runs of a0e1ec1 and efee167
-those moves changed the worst rejection from 43.67 to 43.63 dB and the
-least K from 9.571 to 9.738, and every other figure by at most 0.0001 GHz
-or 0.01 dB.
+those moves changed rejection from 43.67 to 43.63 dB at worst and from
+54.91 to 54.83 dB at typ, K from 9.571 to 9.738 at worst and from 31.08 to
+31.64 at typ, and every other figure by at most 0.0001 GHz or 0.01 dB.
 
 .. list-table::
    :header-rows: 1
