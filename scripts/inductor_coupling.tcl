@@ -528,7 +528,8 @@ proc coupling::tolerance {ladder} {
 
 # Tolerance of every pair, the smaller of its two signs': {first second k
 # plus minus}, with 0 for a sign where no rung run passed. A pair with a
-# sign not run, or not every corner run, is left out.
+# sign not run is left out, and main writes the table only from every
+# pair at every corner.
 proc coupling::pair_tolerances {ladders} {
     set pairs [dict create]
     foreach ladder $ladders {

@@ -58,23 +58,26 @@ proc bitra::bench::finish {job} {
     if {[catch {close $channel} message]} {
         Fail "ngspice could not be run on $deck: $message"
     }
+    if {$status ne "0"} {
+        Fail "ngspice failed on $deck (exit status $status): [Tail $log]"
+    }
+    set cpu [CpuTime $timing $deck]
+    set text [Read $log]
+    Check $text $log
+    return $text
+}
+
+# User and system CPU of one ngspice run, as /usr/bin/time wrote them
+proc bitra::bench::CpuTime {timing deck} {
     if {[catch {
         set timer [open $timing r]
         lassign [read $timer] user system
         close $timer
-        set cpu [expr {$user + $system}]
+        set total [expr {$user + $system}]
     }]} {
-        set cpu ""
-    }
-    if {$status ne "0"} {
-        Fail "ngspice failed on $deck (exit status $status): [Tail $log]"
-    }
-    if {$cpu eq ""} {
         Fail "no CPU time was recorded for $deck (/usr/bin/time is needed)"
     }
-    set text [Read $log]
-    Check $text $log
-    return $text
+    return $total
 }
 
 # Tcl's regexp has \y for a word boundary (\b is a backspace)
@@ -165,16 +168,7 @@ proc bitra::bench::close_session {sessionName} {
     if {[catch {close $channel} message]} {
         Fail "ngspice failed on $deck: $message"
     }
-    set cpu ""
-    catch {
-        set timer [open $timing r]
-        lassign [read $timer] user system
-        close $timer
-        set cpu [expr {$user + $system}]
-    }
-    if {$cpu eq ""} {
-        Fail "no CPU time was recorded for $deck (/usr/bin/time is needed)"
-    }
+    set cpu [CpuTime $timing $deck]
     set text [Read $log]
     Check $text $log
     return $text
