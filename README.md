@@ -248,8 +248,9 @@ macro bench 27.6 s (typ), 30.5 s (slow_cold), 36.6 s (slow_hot) and 29.2 s
 time in one place, gave the same figures in 1688 s, with the build at
 182 s, the tester at slow_cold at 558.3 s and the macro bench at 25.5,
 29.0, 32.8 and 27.7 s against the search bench's 29.3, 32.9, 40.4 and
-22.0 s. The README's two commands on a fresh clone of efee167 took 242 s
-(`make tester`) and 804 s (`make test`), both passing.
+22.0 s. The README's two commands, in that order on a fresh clone with an
+empty HOME and nothing built, took 242 s (`make tester`) and 804 s
+(`make test`) on efee167 and 200 s and 739 s on 533f06f, all passing.
 The tester's decks are the same as on revision 860a218, whose CI run took
 405.0 s for the tester at slow_cold. The same tester at slow_cold took
 591.1 s on efee167 and 405.0 s on 860a218 when run one after the other on
