@@ -1019,12 +1019,59 @@ they are solved, at fast_cold. None of these helped:
 - Source stepping alone (gminsteps=0) failed twice and then ran for more
   than 600 s of CPU without finishing, so we stopped it.
 
-Moving the reference points into the session was not run. Its start
-elements and nodesets are fixed when the deck is parsed, and they take
-their nodes and values from the first reference, so a session that solved
-the references itself would have to solve both from scratch. That means
-two gmin steppings with KLU, the session's solver, which the third item
-above already shows to be far slower.
+A third set of trials, run at fast_cold on the reference deck of one run
+folder (`ngspice -b`, one thread each, up to four side by side on an
+otherwise idle machine, so the iteration counts are exact and the CPU
+figures only from runs made alone), changed how the reference points are
+solved or where they are solved. None brought the bench within the search:
+
+- A smaller gmin factor. The two references took 601 iterations at the
+  default factor of 10, 347 at 4, 394 at 3 and 508 at 2. The other corners
+  did not follow: at 3, typ took 630 against 567, slow_cold 562 against 732
+  and slow_hot 807 against 1016. Over the four corners that is 2393
+  iterations against 2916, about 2 s a corner, and it makes typ worse.
+  This is far short of the gap, and the factor that wins changes with the
+  corner, so the default is kept.
+- Spice3 gmin stepping with 3, 5 or 8 steps failed at each count, and the
+  source stepping that followed also failed, and the runs were stopped there. Pseudo-transient alone
+  (`optran 0 0 0 10p 2n 0`) took 771 iterations for the first reference.
+  Direct iteration with 300 iterations allowed did not converge, and the
+  gmin stepping that followed brought the total to 659.
+- Nodesets from the converged first reference, given to its own solve from
+  scratch, did not help. On the 21 npn13G2 nodes this took 368 iterations,
+  on the controller's 389 nodes 364 and on the other 607 nodes 366, against
+  360 with none. With direct iteration, each set fell back to gmin stepping.
+  So no small set of nodes, HBT, analog or digital, is what holds the solve
+  back.
+- One session for everything, which the earlier trials had not run. ngspice
+  does switch solvers within a session (`option sparse`, then `option klu`
+  before the codes). From scratch the first reference took 360 iterations
+  with the default solver and 1544 with KLU. But the session's 21 npn13G2
+  nodesets are fixed at the parse. Start elements in their place let the
+  first code fall back to gmin stepping at fast_cold (1519 iterations). To
+  set nodesets after the references, `alterparam` has to be followed by a
+  `reset`, and a reset took 2.3 to 2.9 s, nearly the 4.1 s of a parse.
+  An alter of a start element costs about 0.09 ms (5000 took 0.45 s), so
+  the start elements themselves are cheap.
+
+The floor of the present design follows from these runs. The session alone
+took 10.9 to 13.7 s at fast_cold: its parse is 4.1 s, and the 17 code points
+take 0.3 to 0.5 s each, because every operating point opens with ngspice's
+junction initialisation and needs about 14 iterations even from the exact
+start. The search bench took 16.6 and 17.4 s in the same runs. Solving the
+two references from scratch on the whole macro adds at least 347
+iterations (the best factor above), about 5 s, and a second parse or a reset adds 2.3 to 4.5 s. So
+at fast_cold this design needs at least about 18 s, against 16.6 to 17.4 s
+for the search. In
+the runs, `signoff sim ... --corner fast_cold --samples 0` with the macro
+bench and the search bench one after the other took 25.6 s for the macro
+bench (11.9 s for its reference deck, 13.7 s for its session) against 17.4 s.
+The other corners, run three at a time, took 24.4 s at typ against 27.0 s,
+30.5 s at slow_cold against 28.3 s, and 35.1 s at slow_hot against 38.5 s.
+To bring the bench within the search, the references have to come from
+something other than a solve from scratch of the whole macro, for example
+the analog part and the controller solved apart in small decks and their
+points composed. That is not built (signoff/pending, macro_bench_time).
 
 The output tank and the input match tolerate only 0.001 of coupling
 --------------------------------------------------------------------

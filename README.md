@@ -893,7 +893,10 @@ coupling, against the row's 12 dB, and the search bench's CPU is that of
 the same run (its sweep and its noise run). The bench lies 0.25 to 0.35 dB
 above the core's S21 alone at every corner. It is within the search's CPU
 at typ, slow_cold and slow_hot and 3.5 s over it at fast_cold, where the two
-reference points from scratch cost most (signoff/pending, macro_bench_time).
+reference points from scratch cost most. The recorded trials put this
+design's floor at about 18 s at fast_cold, above the search's 16.6 to 17.4 s
+on an idle machine, so the item stays open (doc/failures.rst,
+signoff/pending, macro_bench_time).
 The session prints what the bench that parsed the deck for every code
 printed, exactly so at typ and slow_hot (doc/failures.rst). Against the CI
 run of revision a0e1ec1, whose couplings were those from before the floor
