@@ -857,7 +857,9 @@ the recorded solves.
        30.5, 36.6 and 29.2 s at typ, slow_cold, slow_hot and fast_cold
        against the search's 31.2, 34.4, 45.8 and 25.7 s, so it is within
        the search but at fast_cold, 3.5 s over, because its two reference
-       points are solved from scratch. Open: three recorded sets of trials
+       points are solved from scratch; in that of caa12b2 it took 29.1,
+       32.1, 38.0 and 30.9 s against 33.6, 39.1, 45.9 and 27.8 s, 3.1 s over
+       at fast_cold. Open: three recorded sets of trials
        on how and where the references are solved (gmin factors, solvers,
        stepping, nodesets, one session with a reset) put the floor of this
        design at about 18 s at fast_cold, where the search took 16.6 to

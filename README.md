@@ -46,7 +46,7 @@ The datasheet (doc/datasheet.rst) holds the design, the ports, the operating
 conditions, the trim procedure, every row of the specification with its
 typical and worst figure, the inductors' self-resonance and the curves. Its
 tables are written by scripts/results_table.py from the figures of a signoff
-run. The figures here and there are from the CI run of revision efee167
+run. The figures here and there are from the CI run of revision caa12b2
 (`bash .ci/run` on a clean clone, empty HOME, 8 cores). Every RF figure of
 signoff/bitra.toml comes from the extracted core and the extracted bias
 (bitra_core and bitra_bias drawn in layout/, extracted by signoff with
@@ -239,8 +239,18 @@ The whole check, as CI runs it, is `bash .ci/run`. It builds everything
 (the controller's flow first, then the core, the bias and the macro), then
 runs the tests and all four sign-off configurations side by side, and prints
 the build's time, the tester's CPU at slow_cold and the macro bench's CPU at
-each corner. On a clean clone of revision efee167 with 8 cores and an
-empty HOME, on an otherwise idle machine, it took 1735 s, about 29 minutes.
+each corner. On a clean clone of revision caa12b2 with 8 cores and an
+empty HOME, on an otherwise idle machine, it took 1788 s, under 30 minutes.
+The build took 242 s, the tests gave 924 passed and 9 failed, the nine
+listed misses, the tester at slow_cold took 613.2 s of CPU time and the
+macro bench 29.1 s (typ), 32.1 s (slow_cold), 38.0 s (slow_hot) and 30.9 s
+(fast_cold), against the search bench's 33.6, 39.1, 45.9 and 27.8 s.
+The README's two commands, in that order on a fresh clone of it with an
+empty HOME and nothing built, took 205 s (`make tester`) and 658 s
+(`make test`, 924 passed, 9 listed misses), both passing.
+The commits from 533f06f to caa12b2 change documents only, and every
+figure of the datasheet's tables regenerated from that run is unchanged.
+On a clean clone of revision efee167 it took 1735 s, about 29 minutes.
 The build took 191 s, the tests gave 924 passed and 9 failed, the nine
 listed misses, the tester at slow_cold took 590.5 s of CPU time and the
 macro bench 27.6 s (typ), 30.5 s (slow_cold), 36.6 s (slow_hot) and 29.2 s
@@ -882,17 +892,18 @@ trim[0] and trim[1] to each other's core lines, and LVS catches it.
 
 | Corner | Picked code | Centre | macro_s21_centre | Bench CPU | Search bench CPU |
 |---|---|---|---|---|---|
-| typ | 8 | 39.51 GHz | 22.12 dB | 27.6 s | 31.2 s |
-| slow_cold | 3 | 39.87 GHz | 20.58 dB | 30.5 s | 34.4 s |
-| slow_hot | 2 | 40.18 GHz | 15.98 dB | 36.6 s | 45.8 s |
-| fast_cold | 11 | 40.12 GHz | 27.67 dB | 29.2 s | 25.7 s |
+| typ | 8 | 39.51 GHz | 22.12 dB | 29.1 s | 33.6 s |
+| slow_cold | 3 | 39.87 GHz | 20.58 dB | 32.1 s | 39.1 s |
+| slow_hot | 2 | 40.18 GHz | 15.98 dB | 38.0 s | 45.9 s |
+| fast_cold | 11 | 40.12 GHz | 27.67 dB | 30.9 s | 27.8 s |
 
-The figures are the macro bench's in the CI run of revision efee167, on the
+The figures are the macro bench's in the CI run of revision caa12b2, on the
 extracted macro with the drawn parts' bench models and every pair's
 coupling, against the row's 12 dB, and the search bench's CPU is that of
 the same run (its sweep and its noise run). The bench lies 0.25 to 0.35 dB
 above the core's S21 alone at every corner. It is within the search's CPU
-at typ, slow_cold and slow_hot and 3.5 s over it at fast_cold, where the two
+at typ, slow_cold and slow_hot and 3.1 s over it at fast_cold (3.5 s in the
+CI run of revision efee167), where the two
 reference points from scratch cost most. The recorded trials put this
 design's floor at about 18 s at fast_cold, above the search's 16.6 to 17.4 s
 on an idle machine, so the item stays open (doc/failures.rst,
