@@ -849,19 +849,11 @@ the recorded solves.
        converged point of the controller.
      - The CPU figures that CI prints, and the README's CI record. The macro
        bench starts every code's operating point from values composed from
-       two converged reference points, with no gmin stepping. It took 96.5
-       to 124.2 s of CPU a corner in the CI run of revision a0e1ec1 (184 to
-       272 s before), because each code's nodesets needed a new parse. It
-       now runs the codes in one ngspice session with start elements that
-       alter can move. In the CI run of revision efee167 it took 27.6,
-       30.5, 36.6 and 29.2 s at typ, slow_cold, slow_hot and fast_cold
-       against the search's 31.2, 34.4, 45.8 and 25.7 s, so it is within
-       the search but at fast_cold, 3.5 s over, because its two reference
-       points are solved from scratch; in that of caa12b2 it took 29.1,
-       32.1, 38.0 and 30.9 s against 33.6, 39.1, 45.9 and 27.8 s, 3.1 s over
-       at fast_cold. Open: three recorded sets of trials
-       on how and where the references are solved (gmin factors, solvers,
-       stepping, nodesets, one session with a reset) put the floor of this
-       design at about 18 s at fast_cold, where the search took 16.6 to
-       17.4 s on an idle machine and the bench 25.6 s (doc/failures.rst,
-       signoff/pending, macro_bench_time).
+       two converged reference points, with no gmin stepping, and runs
+       the codes in one ngspice session with start elements that alter can
+       move. In the CI run of revision caa12b2 it is within the
+       search at typ, slow_cold and slow_hot and 3.1 s over it at fast_cold
+       (the README's macro bench table). Open: three recorded sets of
+       trials on how and where the references are solved show that this
+       design cannot come within the search at fast_cold
+       (doc/failures.rst, signoff/pending, macro_bench_time).

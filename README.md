@@ -240,51 +240,17 @@ The whole check, as CI runs it, is `bash .ci/run`. It builds everything
 runs the tests and all four sign-off configurations side by side, and prints
 the build's time, the tester's CPU at slow_cold and the macro bench's CPU at
 each corner. On a clean clone of revision caa12b2 with 8 cores and an
-empty HOME, on an otherwise idle machine, it took 1788 s, under 30 minutes.
-The build took 242 s, the tests gave 924 passed and 9 failed, the nine
-listed misses, the tester at slow_cold took 613.2 s of CPU time and the
-macro bench 29.1 s (typ), 32.1 s (slow_cold), 38.0 s (slow_hot) and 30.9 s
-(fast_cold), against the search bench's 33.6, 39.1, 45.9 and 27.8 s.
-The README's two commands, in that order on a fresh clone of it with an
-empty HOME and nothing built, took 205 s (`make tester`) and 658 s
-(`make test`, 924 passed, 9 listed misses), both passing.
-The commits from 533f06f to caa12b2 change documents only, and every
-figure of the datasheet's tables regenerated from that run is unchanged.
-On a clean clone of revision efee167 it took 1735 s, about 29 minutes.
-The build took 191 s, the tests gave 924 passed and 9 failed, the nine
-listed misses, the tester at slow_cold took 590.5 s of CPU time and the
-macro bench 27.6 s (typ), 30.5 s (slow_cold), 36.6 s (slow_hot) and 29.2 s
-(fast_cold). The run of revision 533f06f, which only reads the runs' CPU
-time in one place, gave the same figures in 1688 s, with the build at
-182 s, the tester at slow_cold at 558.3 s and the macro bench at 25.5,
-29.0, 32.8 and 27.7 s against the search bench's 29.3, 32.9, 40.4 and
-22.0 s. The README's two commands, in that order on a fresh clone with an
-empty HOME and nothing built, took 242 s (`make tester`) and 804 s
-(`make test`) on efee167 and 200 s and 739 s on 533f06f, all passing.
-The tester's decks are the same as on revision 860a218, whose CI run took
-405.0 s for the tester at slow_cold. The same tester at slow_cold took
-591.1 s on efee167 and 405.0 s on 860a218 when run one after the other on
-the idle machine, and then the code 3 transient of both, run side by side,
-took 152.8 and 149.3 s, so the machine's speed, which moved within the
-hour, made the difference and not the tester. The run of
-revision aef6e00 took 1144 s with the tester at slow_cold at 349.5 s and
-the macro bench, which then parsed the deck for every code, at 68.8 to
-87.6 s a corner. The run of revision a0e1ec1, the same circuit, took 1567 s
-with a `make inductor-parts` run on five cores beside it for its first nine
-minutes, the tester at slow_cold at 465.0 s and the macro bench at 96.5 to
-124.2 s a corner.
-Revision db74250 took 1715 s with the tester at slow_cold at 542.4 s and
-the macro bench at 207.4 to 247.1 s a corner, revision 16a14f2 1897 s with the tester at slow_cold at 573.3 s, revision
-6ab7acb 1704 s with it at 528.5 s, and revision 37e654b
-took 1811 s with the tester at slow_cold at 569.6 s. The nine
-tester runs still take most of it. The tests now also draw the seven inductor
-cells with the kit's DRC, draw and check the floor plan and run three coarse
-Palace solves, but they run beside the sign-off and end before it. On the same kind of machine revision fd7530b
-took 1879 s with the tester at slow_cold at 587.8 s, and the machine that ran
-revision 7affb71's CI in 848 s was about twice as fast (the same tester of
-revision 7affb71 took 1003.2 and 1137.4 s here against 463.0 s there), so
-CI's time varies by a factor of two or more with the machine and its load,
-and the tester's cost still decides it.
+empty HOME, on an otherwise idle machine, it took 1788 s, under 30 minutes,
+against 1688 s for revision 533f06f before it. The build took 242 s, the
+tests gave 924 passed and 9 failed (the nine listed misses), and the tester
+at slow_cold took 613.2 s of CPU time, against 558.3 s on 533f06f. The
+tester's decks have not changed since revision 860a218, and the rise comes
+from the machine's speed: the code 3 transient of efee167 and of 860a218,
+run side by side, took 152.8 and 149.3 s. The macro bench's CPU at each
+corner is in the macro bench's table below. The README's two commands, in
+that order on a fresh clone of caa12b2 with an empty HOME and nothing built,
+took 205 s (`make tester`) and 658 s (`make test`), both passing. The nine
+tester runs take most of CI's time.
 
 After a whole `signoff run` of the configurations, `make datasheet-tables
 SIGNOFF_RUN="..."` rewrites the datasheet's tables (doc/results.rst and
@@ -902,16 +868,12 @@ extracted macro with the drawn parts' bench models and every pair's
 coupling, against the row's 12 dB, and the search bench's CPU is that of
 the same run (its sweep and its noise run). The bench lies 0.25 to 0.35 dB
 above the core's S21 alone at every corner. It is within the search's CPU
-at typ, slow_cold and slow_hot and 3.1 s over it at fast_cold (3.5 s in the
-CI run of revision efee167), where the two
-reference points from scratch cost most. The recorded trials put this
-design's floor at about 18 s at fast_cold, above the search's 16.6 to 17.4 s
-on an idle machine, so the item stays open (doc/failures.rst,
+at typ, slow_cold and slow_hot and 3.1 s over it at fast_cold (5.7 s in the
+CI run of revision 533f06f), where its two reference points are solved from
+scratch. The recorded trials show that this design cannot come within the
+search at fast_cold, so the item stays open (doc/failures.rst,
 signoff/pending, macro_bench_time).
-The session prints what the bench that parsed the deck for every code
-printed, exactly so at typ and slow_hot (doc/failures.rst). Against the CI
-run of revision a0e1ec1, whose couplings were those from before the floor
-plan's last moves, the picks are the same, the centres within 0.01 GHz and
-S21 within 0.01 dB, and that bench took 96.5 to 124.2 s of CPU a corner.
+At typ and slow_hot the session prints the same figures as the earlier
+bench, which parsed the deck for every code (doc/failures.rst).
 crossed_trim_lines fails LVS, which finds bank 1's switches and capacitors
 on each other's lines.
