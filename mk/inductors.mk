@@ -37,7 +37,7 @@ INDUCTOR_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 INDUCTOR_SOLVES := circuits/inductor_solves
 EM_CORES ?= 4
 
-.PHONY: inductor-cells inductors-em inductor-em-check inductor-png
+.PHONY: inductor-cells inductors-em inductor-groups inductor-em-check inductor-png
 
 # Density rules are left to the chip: a lone part has no fill by design.
 inductor-cells: $(INDUCTOR_TABLE) layout/inductors.py layout/inductor_read.tcl
@@ -60,6 +60,11 @@ inductor-cells: $(INDUCTOR_TABLE) layout/inductors.py layout/inductor_read.tcl
 # Every solve, recorded in circuits/inductor_solves with failures listed
 inductors-em: inductor-cells venv
 	$(TCLSH) scripts/inductor_em.tcl -j $(EM_CORES) --record $(INDUCTOR_SOLVES)
+
+# Every pair that the floor plan must solve together, at its places, into
+# circuits/inductor_groups, with the finer mesh's pair in its mesh.txt
+inductor-groups: inductor-cells venv
+	$(TCLSH) scripts/inductor_em.tcl -j $(EM_CORES) --pairs --record $(INDUCTOR_SOLVES)
 
 # Known-answer strip and one mesh refinement of the smallest part
 inductor-em-check: inductor-cells venv

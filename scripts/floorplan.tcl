@@ -26,8 +26,15 @@ namespace eval floorplan {
     variable area_limit_um2 400000.0
 
     # Each pair is placed at a third of the coupling it tolerates at most,
-    # because the closed form leaves out the plane and the leads
+    # because the ladder judges one pair at a time on the lumped bench
     variable coupling_share [expr {1.0 / 3.0}]
+
+    # A pair whose closed form exceeds a tenth of its tolerance is solved
+    # together in Palace at its places, and its solved k at this frequency
+    # stands for the closed form. The closed form leaves out the vss plane,
+    # which carries each loop's image and lowers the coupling 2.6 to 24 times.
+    variable solve_share 0.1
+    variable solve_ghz 40.0
 
     variable tolerance 0.005
     variable pi [expr {acos(-1.0)}]
@@ -684,7 +691,8 @@ proc floorplan::flat_loop {polygon} {
 proc floorplan::place {part placement} {
     dict with placement {}
     set placed [dict create name [dict get $part name] kind [dict get $part kind] \
-        x $x y $y rotation $rotation lead $lead w [dict get $part w]]
+        x $x y $y rotation $rotation lead $lead w [dict get $part w] nodes [dict get $part nodes] \
+        drawing [drawn [dict merge $part [dict create lead $lead]]]]
     dict set placed metal [lmap polygon [dict get $part metal] {move $polygon $rotation $x $y}]
     dict set placed pins [lmap pin [dict get $part pins] {
         lassign [move [list [dict get $pin x] [dict get $pin y]] $rotation $x $y] px py
@@ -1076,13 +1084,12 @@ proc floorplan::read_tolerances {path} {
     return $tolerances
 }
 
-proc floorplan::check_coupling {pairs tolerances} {
+proc floorplan::check_coupling {figures tolerances {faults {}}} {
     variable coupling_share
     set lines {}
-    set faults {}
     set keys {}
-    foreach pair $pairs {
-        lassign $pair a b m k
+    foreach pair $figures {
+        lassign $pair a b k source
         set key [lsort [list $a $b]]
         lappend keys $key
         if {![dict exists $tolerances $key]} {
@@ -1091,10 +1098,12 @@ proc floorplan::check_coupling {pairs tolerances} {
         }
         set tolerated [dict get $tolerances $key]
         set allowed [expr {$coupling_share * $tolerated}]
-        lappend lines [format "%-4s %-4s |k| %.6f, allowed %.6f of the %g tolerated" $a $b [expr {abs($k)}] $allowed $tolerated]
+        set how [expr {$source eq "solved" ? "solved" : "closed form"}]
+        lappend lines [format "%-4s %-4s |k| %.6f %-11s allowed %.6f of the %g tolerated" $a $b [expr {abs($k)}] \
+            "$how," $allowed $tolerated]
         if {abs($k) > $allowed} {
-            lappend faults [format "%s and %s couple by %.6f, over a third of the %g that the pair tolerates" \
-                $a $b [expr {abs($k)}] $tolerated]
+            lappend faults [format "%s and %s couple by %.6f (%s), over a third of the %g that the pair tolerates" \
+                $a $b [expr {abs($k)}] $how $tolerated]
         }
     }
     foreach key [dict keys $tolerances] {
@@ -1105,11 +1114,358 @@ proc floorplan::check_coupling {pairs tolerances} {
     Check coupling $lines $faults
 }
 
+# Pairs solved together
+#
+# Complex numbers are {re im}, matrices lists of rows of them.
+
+proc floorplan::Cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc floorplan::Cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {double($br * $br + $bi * $bi)}]
+    list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]
+}
+
+proc floorplan::Csub {a b} {
+    list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]
+}
+
+proc floorplan::Cabs {a} {
+    expr {hypot([lindex $a 0], [lindex $a 1])}
+}
+
+proc floorplan::matrix_product {first second} {
+    set size [llength [lindex $second 0]]
+    lmap row $first {
+        set out {}
+        for {set column 0} {$column < $size} {incr column} {
+            set sum {0.0 0.0}
+            foreach value $row line $second {
+                lassign [Cmul $value [lindex $line $column]] re im
+                set sum [list [expr {[lindex $sum 0] + $re}] [expr {[lindex $sum 1] + $im}]]
+            }
+            lappend out $sum
+        }
+        set out
+    }
+}
+
+# Gauss-Jordan with row pivoting
+proc floorplan::matrix_inverse {matrix} {
+    set size [llength $matrix]
+    set work {}
+    for {set row 0} {$row < $size} {incr row} {
+        set line [lindex $matrix $row]
+        for {set column 0} {$column < $size} {incr column} {
+            lappend line [expr {$row == $column ? {1.0 0.0} : {0.0 0.0}}]
+        }
+        lappend work $line
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row $column} {$row < $size} {incr row} {
+            if {[Cabs [lindex $work $row $column]] > [Cabs [lindex $work $pivot $column]]} {
+                set pivot $row
+            }
+        }
+        if {[Cabs [lindex $work $pivot $column]] == 0.0} {
+            Fail "a port matrix is singular"
+        }
+        set lead [lindex $work $pivot]
+        lset work $pivot [lindex $work $column]
+        set scale [lindex $lead $column]
+        set lead [lmap value $lead {Cdiv $value $scale}]
+        lset work $column $lead
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $column} {
+                continue
+            }
+            set factor [lindex $work $row $column]
+            lset work $row [lmap value [lindex $work $row] first $lead {Csub $value [Cmul $factor $first]}]
+        }
+    }
+    lmap line $work {lrange $line $size end}
+}
+
+proc floorplan::Identity {size sign matrix} {
+    set out {}
+    for {set row 0} {$row < $size} {incr row} {
+        set line {}
+        for {set column 0} {$column < $size} {incr column} {
+            lassign [lindex $matrix $row $column] re im
+            lappend line [list [expr {($row == $column ? 1.0 : 0.0) + $sign * $re}] [expr {$sign * $im}]]
+        }
+        lappend out $line
+    }
+    return $out
+}
+
+# Z = Z0 (I + S)(I - S)^-1 of an S matrix in 50 ohm
+proc floorplan::impedance {scattering} {
+    set size [llength $scattering]
+    set z [matrix_product [Identity $size 1.0 $scattering] [matrix_inverse [Identity $size -1.0 $scattering]]]
+    lmap row $z {lmap value $row {list [expr {50.0 * [lindex $value 0]}] [expr {50.0 * [lindex $value 1]}]}}
+}
+
+# A group's solve as scripts/inductor_em.py writes it: members in order,
+# each member's place and drawing, its ports' nodes, the mesh and CPU lines,
+# and the S matrix at each frequency
+proc floorplan::read_group {path} {
+    if {![file readable $path]} {
+        Fail "the group solve $path is not readable"
+    }
+    set lines [split [Read $path] \n]
+    if {![string match "! Generated by scripts/inductor_em.py *" [lindex $lines 0]]} {
+        Fail "$path does not begin by naming the solver, so it is no group solve"
+    }
+    set group [dict create path $path members {} places {} nodes {} mesh {} cpu {} freqs {} matrices {}]
+    set option 0
+    set number 0
+    set block {}
+    set rows {}
+    foreach line $lines {
+        incr number
+        set text [string trim $line]
+        if {$text eq ""} {
+            continue
+        }
+        set where "$path line $number"
+        if {[string index $text 0] eq "!"} {
+            if {[regexp {^! group (\S+) of (.+)$} $text -> name members]} {
+                dict set group name $name
+                dict set group members [lmap member [split $members ,] {string trim $member}]
+            } elseif {[regexp {^! ports (.+), each against vss$} $text -> ports]} {
+                set index 0
+                foreach {port node} $ports {
+                    if {$port != [incr index]} {
+                        Fail "$where: port $port where port $index was due"
+                    }
+                    dict lappend group nodes $node
+                }
+            } elseif {[string match "! place *" $text]} {
+                if {![regexp {^! place (\S+) at (\S+) (\S+) turned (\S+), drawn (.+)$} $text -> name x y rotation drawn]
+                        || ![string is double -strict $x] || ![string is double -strict $y]
+                        || ![string is integer -strict $rotation] || [catch {dict size $drawn}]} {
+                    Fail "$where: \"$text\" is no member's place and drawing"
+                }
+                dict set group places $name [dict create x $x y $y rotation $rotation drawn $drawn]
+            } elseif {[string match "! mesh *" $text]} {
+                dict set group mesh [string range $text 2 end]
+            } elseif {[string match "! cpu *" $text]} {
+                dict set group cpu [string range $text 2 end]
+            }
+            continue
+        }
+        if {[string index $text 0] eq "#"} {
+            if {$option || [join $text] ne "# GHz S RI R 50"} {
+                Fail "$where: option line \"$text\", not one \"# GHz S RI R 50\" before the data"
+            }
+            set option 1
+            continue
+        }
+        if {!$option} {
+            Fail "$where: data before the option line"
+        }
+        set count [llength [dict get $group nodes]]
+        if {$count < 2} {
+            Fail "$where: data before the ports line"
+        }
+        set words [regexp -all -inline {\S+} $text]
+        if {[string is space [string index $line 0]]} {
+            if {$block eq ""} {
+                Fail "$where: a matrix row before any frequency"
+            }
+        } else {
+            if {$block ne ""} {
+                set group [Group $group $block $rows $count]
+            }
+            set block [lindex $words 0]
+            set words [lrange $words 1 end]
+            set rows {}
+            if {![string is double -strict $block] || $block <= 0} {
+                Fail "$where: \"[lindex $text 0]\" is no frequency"
+            }
+        }
+        if {[llength $words] != 2 * $count} {
+            Fail "$where: [llength $words] numbers, not the [expr {2 * $count}] of a row of $count ports"
+        }
+        set row {}
+        foreach {re im} $words {
+            if {![string is double -strict $re] || ![string is double -strict $im]} {
+                Fail "$where: \"$re $im\" is not a complex number"
+            }
+            lappend row [list $re $im]
+        }
+        lappend rows $row
+    }
+    if {$block eq ""} {
+        Fail "$path holds no solve"
+    }
+    set group [Group $group $block $rows $count]
+    set members [dict get $group members]
+    if {![llength $members] || [llength [dict get $group nodes]] != 2 * [llength $members]} {
+        Fail "$path names [llength $members] members and [llength [dict get $group nodes]] ports, not two ports a member"
+    }
+    foreach member $members {
+        if {![dict exists $group places $member]} {
+            Fail "$path does not say where $member was placed"
+        }
+    }
+    foreach key {mesh cpu} {
+        if {[dict get $group $key] eq ""} {
+            Fail "$path has no $key line"
+        }
+    }
+    return $group
+}
+
+# One frequency's matrix added to a group being read
+proc floorplan::Group {group ghz rows count} {
+    if {[llength $rows] != $count} {
+        Fail "[dict get $group path]: $ghz GHz has [llength $rows] matrix rows, not $count"
+    }
+    if {$ghz in [dict get $group freqs]} {
+        Fail "[dict get $group path]: $ghz GHz twice"
+    }
+    dict lappend group freqs $ghz
+    dict lappend group matrices $rows
+}
+
+# k of two members at a frequency, each current from its first pin to its
+# second, from their loop impedances with every other pin open
+proc floorplan::group_coupling {group first second ghz} {
+    set members [dict get $group members]
+    set index [lsearch -exact -real [dict get $group freqs] $ghz]
+    if {$index < 0} {
+        Fail "[dict get $group path] has no solve at $ghz GHz"
+    }
+    set z [impedance [lindex [dict get $group matrices] $index]]
+    set pins {}
+    foreach name [list $first $second] {
+        set at [lsearch -exact $members $name]
+        if {$at < 0} {
+            Fail "[dict get $group path] holds no member $name"
+        }
+        lappend pins [list [expr {2 * $at}] [expr {2 * $at + 1}]]
+    }
+    lassign $pins a b
+    set loop [lmap {p q} [list $a $a $b $b $a $b] {
+        lassign $p p0 p1
+        lassign $q q0 q1
+        expr {[lindex $z $p0 $q0 1] - [lindex $z $p0 $q1 1] - [lindex $z $p1 $q0 1] + [lindex $z $p1 $q1 1]}
+    }]
+    lassign $loop own_first own_second mutual
+    if {$own_first <= 0 || $own_second <= 0} {
+        Fail "[dict get $group path]: $first or $second is no inductor at $ghz GHz"
+    }
+    expr {$mutual / sqrt($own_first * $own_second)}
+}
+
+proc floorplan::group_name {a b} {
+    join [lsort [list $a $b]] _
+}
+
+# Pairs whose closed form exceeds a tenth of their tolerance, in name order
+proc floorplan::solve_pairs {pairs tolerances} {
+    variable solve_share
+    set chosen {}
+    foreach pair $pairs {
+        lassign $pair a b m k
+        set key [lsort [list $a $b]]
+        if {[dict exists $tolerances $key] && abs($k) > $solve_share * [dict get $tolerances $key]} {
+            lappend chosen $key
+        }
+    }
+    return $chosen
+}
+
+# A member's drawing as the solver states it, from its table row
+proc floorplan::drawn {row} {
+    set keys {w d lead}
+    if {[dict get $row kind] eq "pcell"} {
+        set keys {w s d turns lead}
+    }
+    set drawing {}
+    foreach key $keys {
+        lappend drawing $key [dict get $row $key]
+    }
+    return $drawing
+}
+
+# The solved k of each pair that must be solved, held to the plan: a dict
+# of the pair to {k path} or, where the record is missing or was solved at
+# other places or on another drawing, to {fault text}
+proc floorplan::solved_couplings {chosen placed folder} {
+    variable solve_ghz
+    variable tolerance
+    set solved [dict create]
+    foreach key $chosen {
+        lassign $key a b
+        set path [file join $folder [group_name $a $b].s4p]
+        if {![file exists $path]} {
+            dict set solved $key [list fault "$a and $b must be solved together, and [shown $path] is missing: run make inductor-groups"]
+            continue
+        }
+        set group [read_group $path]
+        if {[lsort [dict get $group members]] ne $key} {
+            Fail "$path solves [join [dict get $group members] { and }], not $a and $b"
+        }
+        set stale {}
+        foreach name $key {
+            set part [dict get $placed $name]
+            set place [dict get $group places $name]
+            set at [lsearch -exact [dict get $group members] $name]
+            set nodes [lrange [dict get $group nodes] [expr {2 * $at}] [expr {2 * $at + 1}]]
+            if {$nodes ne [dict get $part nodes]} {
+                Fail "$path gives $name the ports [join $nodes { and }], and the part table [join [dict get $part nodes] { and }]"
+            }
+            if {abs([dict get $place x] - [dict get $part x]) > $tolerance || abs([dict get $place y] - [dict get $part y]) > $tolerance
+                    || [dict get $place rotation] != [dict get $part rotation]} {
+                lappend stale [format "%s at (%s, %s) turned %s, where the plan has (%s, %s) turned %s" $name \
+                    [dict get $place x] [dict get $place y] [dict get $place rotation] \
+                    [dict get $part x] [dict get $part y] [dict get $part rotation]]
+                continue
+            }
+            dict for {field value} [dict get $part drawing] {
+                set recorded [expr {[dict exists $place drawn $field] ? [dict get $place drawn $field] : "none"}]
+                if {![string is double -strict $recorded] || abs($recorded - $value) > 1e-6} {
+                    lappend stale "$name drawn with $field $recorded, where the table asks $value"
+                }
+            }
+        }
+        if {[llength $stale]} {
+            dict set solved $key [list fault "[shown $path] solved [join $stale {, and }]: run make inductor-groups"]
+            continue
+        }
+        dict set solved $key [list k [group_coupling $group $a $b $solve_ghz] path $path]
+    }
+    return $solved
+}
+
+# Each pair's coupling as the benches and the check take it: {a b k source},
+# source solved where the pair was solved together, else closed
+proc floorplan::figures {pairs solved} {
+    lmap pair $pairs {
+        lassign $pair a b m k
+        set key [lsort [list $a $b]]
+        if {[dict exists $solved $key k]} {
+            list $a $b [dict get $solved $key k] solved
+        } else {
+            list $a $b $k closed
+        }
+    }
+}
+
 # Whole plan
 
-proc floorplan::evaluate {plan_path table_path parts_folder scratch_folder route_table tolerance_path} {
-    set plan [read_plan $plan_path]
-    set table [read_table $table_path]
+# Parts of the table at their places in the plan, each read from the
+# part file of its lead
+proc floorplan::place_parts {plan table parts_folder scratch_folder} {
     Covered $table $plan
     set placed [dict create]
     set sources [dict create]
@@ -1122,14 +1478,28 @@ proc floorplan::evaluate {plan_path table_path parts_folder scratch_folder route
         set part [load_part [dict get $sources $name] $name $row]
         dict set placed $name [place $part [dict get $plan parts $name]]
     }
+    dict create placed $placed sources $sources
+}
+
+proc floorplan::evaluate {plan_path table_path parts_folder scratch_folder route_table tolerance_path group_folder} {
+    set plan [read_plan $plan_path]
+    set table [read_table $table_path]
+    set parts [place_parts $plan $table $parts_folder $scratch_folder]
+    set placed [dict get $parts placed]
+    set sources [dict get $parts sources]
     set segments [route_segments $plan]
     set pairs [pair_clearances $placed]
     set coupling [couplings $placed]
+    set tolerances [read_tolerances $tolerance_path]
+    set chosen [solve_pairs [dict get $coupling pairs] $tolerances]
+    set solved [solved_couplings $chosen $placed $group_folder]
+    set figures [figures [dict get $coupling pairs] $solved]
+    set faults [lmap key $chosen {expr {[dict exists $solved $key fault] ? [dict get $solved $key fault] : [continue]}}]
     set checks [list [check_pins $placed $plan] [check_markers $placed] [check_clearances $pairs] \
         [check_blocks $placed $plan] [check_routes $segments $plan] [check_path $segments $route_table] \
-        [check_area $placed $plan] [check_coupling [dict get $coupling pairs] [read_tolerances $tolerance_path]]]
+        [check_area $placed $plan] [check_coupling $figures $tolerances $faults]]
     dict create plan $plan table $table placed $placed sources $sources segments $segments pairs $pairs \
-        checks $checks coupling $coupling
+        checks $checks coupling $coupling chosen $chosen solved $solved figures $figures
 }
 
 # Path as the record shows it
@@ -1181,15 +1551,27 @@ proc floorplan::record {result plan_path {open {}}} {
         lappend lines ""
     }
 
+    variable solve_ghz
+    variable solve_share
     set coupling [dict get $result coupling]
+    set solved [dict get $result solved]
     lappend lines "Coupling of the placed parts (Neumann integral of the centreline loops in free space, current from first to second node)"
     dict for {name l} [dict get $coupling selfs] {
         lappend lines [format "  %-4s loop self inductance %7.1f pH" $name $l]
     }
     foreach pair [dict get $coupling pairs] {
         lassign $pair a b m k
-        lappend lines [format "  %-4s %-4s M %8.3f pH  k %+.5f" $a $b $m $k]
+        set key [lsort [list $a $b]]
+        set line [format "  %-4s %-4s M %8.3f pH  k %+.5f" $a $b $m $k]
+        if {[dict exists $solved $key k]} {
+            append line [format "  solved %+.6f, %s" [dict get $solved $key k] [shown [dict get $solved $key path]]]
+        } elseif {[dict exists $solved $key]} {
+            append line "  to be solved"
+        }
+        lappend lines $line
     }
+    lappend lines [format "  Solved is k at %g GHz of the pair solved together in Palace over the vss plane beyond the markers, for every pair whose closed form exceeds %g of its tolerance" \
+        $solve_ghz $solve_share]
     foreach name [lsort [dict keys $placed]] {
         if {[dict get $placed $name kind] eq "strip"} {
             lappend lines "  $name is a strip over the plane, taken as the loop of the strip and its image in the plane, with half that loop's inductance"
@@ -1201,9 +1583,10 @@ proc floorplan::record {result plan_path {open {}}} {
 }
 
 # Coupling table for the benches
-# Each pair's factor is its closed form's magnitude at the worse sign that
-# the sparam runs of the sign record chose, since the closed form's own sign
-# holds only for the loops as drawn and the field solves are still to come.
+# A pair solved together takes its solved k with its sign. Every other pair
+# takes its closed form's magnitude at the worse sign that the sparam runs
+# of the sign record chose, since the closed form's own sign holds only for
+# the loops in free space.
 
 # Sign record: "first second" to {sign figures}, and its run's comment lines
 proc floorplan::read_signs {path} {
@@ -1241,7 +1624,10 @@ proc floorplan::read_signs {path} {
 }
 
 proc floorplan::coupling_table {result signs_path sources} {
+    variable solve_ghz
+    variable solve_share
     lassign [read_signs $signs_path] signs run
+    set solved [dict get $result solved]
     set pairs [dict get $result coupling pairs]
     set keys [lmap pair $pairs {lsort [lrange $pair 0 1]}]
     foreach key [dict keys $signs] {
@@ -1252,18 +1638,28 @@ proc floorplan::coupling_table {result signs_path sources} {
     set lines [list "# Generated by scripts/floorplan.tcl from $sources (make inductor-couplings); do not edit" \
         "# Coupling factor of every pair of drawn parts at its placed distance, from the first part's inductor" \
         "# to the second's, with each current from the part's first node to its second. The sparam and" \
-        "# macro benches couple the parts' inductors by it. The magnitude is the closed form of the two" \
-        "# loops in the floor plan's record, and the sign is the worse of the two in this run:" \
+        "# macro benches couple the parts' inductors by it. Each line says where its figure comes from:" \
+        [format "#   solved: the pair solved together in Palace at its places (circuits/inductor_groups), k at %g GHz" $solve_ghz] \
+        [format "#     with its sign, for every pair whose closed form exceeds %g of the coupling it tolerates;" $solve_share] \
+        "#   closed: the closed form of the two loops in the floor plan's record, at the worse sign of this run:" \
         {*}[lmap line $run {string cat "#   " [string range $line 2 end]}] \
-        "# first second  k, then the closed form's own k and the run's figures at +|k| and -|k|"]
+        "# first second  k, then where it comes from, the closed form's own k and, for a closed form, the run's figures at +|k| and -|k|"]
     foreach pair $pairs key $keys {
         lassign $pair a b m k
+        if {[dict exists $solved $key]} {
+            if {![dict exists $solved $key k]} {
+                Fail [dict get $solved $key fault]
+            }
+            lappend lines [format "  %-4s %-4s %+10.6f  # solved %s, closed form %+.6f" $a $b [dict get $solved $key k] \
+                [shown [dict get $solved $key path]] $k]
+            continue
+        }
         if {![dict exists $signs $key]} {
             Fail "$signs_path gives no sign for $a and $b: run make inductor-coupling-signs"
         }
         lassign [dict get $signs $key] sign figures
         set applied [expr {$sign eq "+" ? abs($k) : -abs($k)}]
-        lappend lines [format "  %-4s %-4s %+10.6f  # %+10.6f  %s" $a $b $applied $k [join [lrange $figures 1 end]]]
+        lappend lines [format "  %-4s %-4s %+10.6f  # closed %+10.6f  %s" $a $b $applied $k [join [lrange $figures 1 end]]]
     }
     join $lines \n
 }
@@ -1336,9 +1732,10 @@ proc floorplan::main {arguments} {
                 record [file join $root doc floorplan.txt] drawing [file join $root build floorplan drawing.txt] \
                 couplings [file join $root circuits inductor_couplings.txt] \
                 signs [file join $root circuits inductor_coupling_signs.txt] \
-                tolerance [file join $root circuits inductor_coupling_tolerance.txt] open {}]]]
+                tolerance [file join $root circuits inductor_coupling_tolerance.txt] \
+                groups [file join $root circuits inductor_groups] open {}]]]
             dict with options {}
-            set result [evaluate $plan $table $parts $scratch $routes $tolerance]
+            set result [evaluate $plan $table $parts $scratch $routes $tolerance $groups]
             set names [lmap check [dict get $result checks] {dict get $check name}]
             foreach name $open {
                 if {$name ni $names} {
@@ -1363,7 +1760,7 @@ proc floorplan::main {arguments} {
                     }
                 }
             }
-            Write $couplings "[coupling_table $result $signs "[shown $plan] and [shown $signs]"]\n"
+            Write $couplings "[coupling_table $result $signs "[shown $plan], [shown $groups] and [shown $signs]"]\n"
             set verdict [expr {$status ? {a check fails} : $open_faults ? {an open check fails and every other passes} : {every check passes}}]
             puts "floorplan: $verdict, record in $record"
             return $status

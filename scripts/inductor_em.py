@@ -655,7 +655,7 @@ def main(argv):
     ports = " ".join(f"{index + 1} {pin['node']}" for index, pin in enumerate(part["pins"]))
     if "members" in part:
         lines = [source, f"! group {part['name']} of " + ", ".join(member["name"] for member in part["members"]),
-                 f"! ports {ports}, each against vss"] + common
+                 f"! ports {ports}, each against vss"] + place_lines(part) + common
         write_touchstone(args.touchstone, lines, data, count)
         summary = write_members(args, part, data, source, common)
     else:
@@ -665,6 +665,13 @@ def main(argv):
         summary = ""
     print(f"inductor_em: {part['name']} {groups['tetrahedra']} tetrahedra, {len(data)} frequencies, "
           f"{cpu:.1f} s cpu, {memory:.0f} MB{summary}")
+
+
+def place_lines(group):
+    """Each member's place and drawing, by which a reader tells a stale solve."""
+    return [f"! place {member['name']} at {member['place'][0]:g} {member['place'][1]:g} "
+            f"turned {member['place'][2]}, drawn w {member['w']} s {member['s']} d {member['d']} "
+            f"turns {member['turns']} lead {member['lead']}" for member in group["members"]]
 
 
 def write_touchstone(path, header, data, count):
@@ -696,7 +703,7 @@ def write_members(args, part, data, source, common):
                     (freq, coupling(full, first["pins"], second["pins"])))
     notes = []
     for (first, second), values in couplings.items():
-        shown = ", ".join(f"{value:+.4f} at {freq:g} GHz" for freq, value in values
+        shown = ", ".join(f"{value:+.6f} at {freq:g} GHz" for freq, value in values
                           if value is not None and freq in (values[0][0], 40.0))
         notes.append(f"! k of {first} and {second}, each from its first pin to its second: {shown}")
     for member in members:

@@ -288,6 +288,19 @@ print(group\['pins'\]\[0\]\['side'\], group\['pins'\]\[0\]\['box'\], group\['mem
             [string match "*45 degrees*" $message]
     } -result {{right [99.0, 40.95, 101.0, 48.95] [0, 1]} 1 1}
 
+    test member-1.4 "a group's record states each member's place and drawing, which the floor plan's reader takes" -body {
+        variable root
+        set folder [scratch places]
+        set part [file join $folder part.json]
+        set channel [open $part w]
+        puts $channel {{"name": "lx", "cell": "bitra_lx", "w": 8, "s": 2.1, "d": 50, "turns": 1, "lead": 25,
+            "pins": [{"layer": "topmetal2", "box": [-9.05, -1, -1.05, 1], "node": "a"},
+                     {"layer": "topmetal2", "box": [1.05, -1, 9.05, 1], "node": "b"}],
+            "shapes": {"topmetal2": [[[-9.05, -1], [9.05, -1], [9.05, 20], [-9.05, 20]]], "ind": []}}}
+        close $channel
+        python "for line in place_lines(compose('g', \[('lx', '$part', 217.0, 267.05, 90)\])): print(line)"
+    } -result {! place lx at 217 267.05 turned 90, drawn w 8 s 2.1 d 50 turns 1 lead 25}
+
     # Split solves and the record
     proc touchstone {path cpu rows} {
         set channel [open $path w]
