@@ -73,9 +73,12 @@ proc inductor_em::groups {folder} {
 }
 
 # The coarse and the fine mesh's k of the fine pair, as a generated record
-proc inductor_em::mesh_record {} {
+proc inductor_em::mesh_record {{folder ""}} {
     variable group_record
     variable fine_pair
+    if {$folder eq ""} {
+        set folder $group_record
+    }
     variable group_options
     variable fine_options
     set name [floorplan::group_name {*}$fine_pair]
@@ -84,8 +87,8 @@ proc inductor_em::mesh_record {} {
         "# k of $a and $b, each from its first pin to its second, on the group mesh ($group_options)" \
         "# and on a finer one ($fine_options)" \
         [format "# %-6s %12s %12s %10s" GHz coarse fine error]]
-    set coarse [floorplan::read_group [file join $group_record $name.s4p]]
-    set fine [floorplan::read_group [file join $group_record ${name}_fine.s4p]]
+    set coarse [floorplan::read_group [file join $folder $name.s4p]]
+    set fine [floorplan::read_group [file join $folder ${name}_fine.s4p]]
     foreach member [list $a $b] {
         set places [lmap group [list $coarse $fine] {dict get $group places $member}]
         if {[lindex $places 0] ne [lindex $places 1]} {
@@ -100,7 +103,7 @@ proc inductor_em::mesh_record {} {
     foreach {label group} [list coarse $coarse fine $fine] {
         lappend lines "# $label: [dict get $group mesh]" "# $label: [dict get $group cpu]"
     }
-    Write [file join $group_record mesh.txt] [join $lines \n]\n
+    Write [file join $folder mesh.txt] [join $lines \n]\n
     join $lines \n
 }
 

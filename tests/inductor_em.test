@@ -301,6 +301,54 @@ print(group\['pins'\]\[0\]\['side'\], group\['pins'\]\[0\]\['box'\], group\['mem
         python "for line in place_lines(compose('g', \[('lx', '$part', 217.0, 267.05, 90)\])): print(line)"
     } -result {! place lx at 217 267.05 turned 90, drawn w 8 s 2.1 d 50 turns 1 lead 25}
 
+    # The coarse and the fine solve of one pair
+    proc mesh_copy {name {edit {}}} {
+        variable root
+        set folder [scratch $name]
+        foreach group {lb_ld1 lb_ld1_fine} {
+            set channel [open [file join $root circuits inductor_groups $group.s4p] r]
+            set text [read $channel]
+            close $channel
+            if {$group eq "lb_ld1_fine"} {
+                set text [string map $edit $text]
+            }
+            set channel [open [file join $folder $group.s4p] w]
+            puts -nonewline $channel $text
+            close $channel
+        }
+        return $folder
+    }
+
+    proc solver_k {group ghz} {
+        variable root
+        set channel [open [file join $root circuits inductor_groups $group lb.s2p] r]
+        set text [read $channel]
+        close $channel
+        regexp "(\\S+) at $ghz GHz" $text -> k
+        return $k
+    }
+
+    test mesh-1.1 "the mesh record gives the coarse mesh's error on k against the solver's own k of both solves" -body {
+        inductor_em::groups [file join $root build inductors]
+        set folder [mesh_copy mesh]
+        inductor_em::mesh_record $folder
+        set channel [open [file join $folder mesh.txt] r]
+        set line [lsearch -inline [split [read $channel] \n] "  40 *"]
+        close $channel
+        lassign $line ghz coarse fine error
+        set expected [expr {([solver_k lb_ld1 40] / [solver_k lb_ld1_fine 40] - 1) * 100}]
+        list [expr {abs($coarse - [solver_k lb_ld1 40]) < 2e-6}] [expr {abs($fine - [solver_k lb_ld1_fine 40]) < 2e-6}] \
+            [expr {abs([string trimright $error %] - $expected) < 0.5}] [expr {$coarse < 0}]
+    } -result {1 1 1 1}
+
+    test mesh-1.2 "a fine solve at another place than the coarse one, or none, fails the mesh record" -body {
+        set moved [mesh_copy mesh_moved {"place lb at 217 287.05" "place lb at 217 267.05"}]
+        set missing [mesh_copy mesh_missing]
+        file delete [file join $missing lb_ld1_fine.s4p]
+        list [catch {inductor_em::mesh_record $moved} first] [string match "*place lb apart*" $first] \
+            [catch {inductor_em::mesh_record $missing} second] [string match "*lb_ld1_fine.s4p is not readable*" $second]
+    } -result {1 1 1 1}
+
     # Split solves and the record
     proc touchstone {path cpu rows} {
         set channel [open $path w]
