@@ -1114,3 +1114,50 @@ variable, and make expands a prerequisite list when it reads the rule, so the
 target asked for nothing. The runs that measured the session had built the
 element by hand. The variable is now defined at the top of the file, and
 tests/make.test checks that a dry run of `make macro` on a fresh copy builds it.
+
+
+Lb coupled to Ld1 by more than a third of its tolerance over the plane
+-----------------------------------------------------------------------
+Every pair whose closed-form coupling at its floor-plan place exceeds a tenth
+of what it tolerates is now solved together in Palace (`make inductor-groups`,
+the group mesh of 10 um with 6 um edges, 1 and 40 GHz, revision 64f776e, the
+records in circuits/inductor_groups). The vss plane beyond the markers carries
+each loop's image, and the pairs of two turns come out 2.3 to 25 times under
+the closed form. Lb with Ld1 was still too strong: with Lb at the foot of the
+input bar it gave -0.00127 at 40 GHz (closed form -0.0039), against a third
+of the 0.003 that the pair tolerates. The markers sat 36 um apart across the
+stage 1 corner.
+
+Lb and its in_m and b1 terminals moved 20 um up the bar, which opens the
+clearance to 50 um, and the pair solved again gives -0.00068 (closed form
+-0.0026). Ld1 could not move instead, because the drop holds it within 5 um
+on the right and a longer lead would change its value. The in_m link keeps
+its 160 um, so the match sees the same route, and the core's redraw has to
+bring Q1's base to the moved b1 terminal. Moving Lb up brings it beside the Le
+strip, and their closed form rises from -0.0013 to -0.0029. Solved, they give
+-0.0028, under a third of their 0.01.
+
+
+L2 couples to the Le strip more than the closed form says
+---------------------------------------------------------
+Solved together in the same run, L2 with Le gives +0.0068 at 40 GHz, 2.2
+times the closed form's +0.0031 and twice a third of the 0.01 that the pair
+tolerates, and Lb with Le gives 0.96 of its closed form. The finer mesh of
+Lb with Ld1 (6 um, edges 4 um) gives L2 with Le +0.0067 (11,804 tetrahedra,
+454 s of CPU, a run of the solver on the same group file kept in no record),
+so the coarse mesh is not the cause. Le is a TopMetal2
+strip over the vss plane, 20 um from L2's
+marker. L2's flux goes down through its open window and comes back up at the
+window's edge, right beside the strip, and the closed form (the strip with its
+image in a whole plane, and L2 in free space) cannot see that. So for a strip
+beside a window the closed form is no bound. The unsolved pairs of Le stay on
+the closed form, at most 0.00033, which is under a third of their 0.01 even
+at twice that.
+
+Neither part can move on the present core: L2 sits on m1 and m2 in the
+resonator's cluster, and Le runs between Q1's emitter and its bypass along
+the bar's edge. The lever left is a vss guard (a grounded wall of the via
+stack from Metal1 to TopMetal2) between Le and L2's marker, which neither the
+floor plan nor the solver draws yet, or a core redraw that takes Le's
+emitter and bypass away from the resonator. The floor plan's coupling check
+stays open on this pair.

@@ -8,13 +8,16 @@ FLOORPLAN_SHOWN := 189/0 8/0 27/0 134/0 126/0 63/0
 
 COUPLING_TABLE := circuits/inductor_couplings.txt
 
-# The coupling margins are open until the core is redrawn and the parts are
-# placed, because Lb with Ld1 and Ld2, and Ld1 with Ld2, cannot keep a third of
-# their tolerance on the present outline (signoff/pending, inductor_coupling).
-# Their check is recorded, and tests/floorplan.test lists it as a known miss.
+# The coupling margins are open: solved together, L2 and the Le strip couple
+# by +0.0068, twice a third of the 0.01 that the pair tolerates, and neither
+# part can move on the present core outline (Design failures, L2 and the Le
+# strip). The check is recorded, and tests/floorplan.test lists it as a known
+# miss.
 FLOORPLAN_OPEN := coupling
 COUPLING_TOLERANCE := circuits/inductor_coupling_tolerance.txt
 COUPLING_CHECK := build/floorplan_check
+
+COUPLING_GROUPS := circuits/inductor_groups
 
 .PHONY: floorplan inductor-couplings check-inductor-couplings
 
@@ -40,7 +43,7 @@ floorplan: inductor-cells $(FLOORPLAN_PLAN) scripts/floorplan.tcl layout/floorpl
 	$(TCLSH) scripts/floorplan.tcl check --plan $(FLOORPLAN_PLAN) --table $(INDUCTOR_TABLE) \
 		--parts $(INDUCTOR_DIR) --scratch $(FLOORPLAN_DIR)/parts --routes $(FLOORPLAN_ROUTES) \
 		--record doc/floorplan.txt --drawing $(FLOORPLAN_DIR)/drawing.txt --couplings $(COUPLING_TABLE) \
-		--tolerance $(COUPLING_TOLERANCE) --open "$(FLOORPLAN_OPEN)" || status=$$?; \
+		--tolerance $(COUPLING_TOLERANCE) --groups $(COUPLING_GROUPS) --open "$(FLOORPLAN_OPEN)" || status=$$?; \
 	[ -f $(FLOORPLAN_DIR)/drawing.txt ] || exit 1; \
 	TMPDIR=$(FLOORPLAN_TMP) KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd shapes=$(FLOORPLAN_DIR)/drawing.txt \
 		-rd gds_out=$(FLOORPLAN_DIR)/floorplan.gds -r layout/floorplan.py || exit 1; \
@@ -50,7 +53,8 @@ floorplan: inductor-cells $(FLOORPLAN_PLAN) scripts/floorplan.tcl layout/floorpl
 	exit $$status
 
 # The coupling table that the sparam and macro benches enter, written by the
-# floor plan with the signs of circuits/inductor_coupling_signs.txt
+# floor plan from the group solves, with the signs of
+# circuits/inductor_coupling_signs.txt for the pairs that are not solved
 inductor-couplings: floorplan
 
 check-inductor-couplings: inductor-cells
@@ -60,5 +64,5 @@ check-inductor-couplings: inductor-cells
 		--parts $(INDUCTOR_DIR) --scratch $(COUPLING_CHECK)/parts --routes $(FLOORPLAN_ROUTES) \
 		--record $(COUPLING_CHECK)/floorplan.txt --drawing $(COUPLING_CHECK)/drawing.txt \
 		--couplings $(COUPLING_CHECK)/inductor_couplings.txt --tolerance $(COUPLING_TOLERANCE) \
-		--open "$(FLOORPLAN_OPEN)"
+		--groups $(COUPLING_GROUPS) --open "$(FLOORPLAN_OPEN)"
 	cmp $(COUPLING_CHECK)/inductor_couplings.txt $(COUPLING_TABLE)
