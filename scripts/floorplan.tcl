@@ -26,7 +26,8 @@ namespace eval floorplan {
     variable area_limit_um2 400000.0
 
     # Each pair is placed at a third of the coupling it tolerates at most,
-    # because the ladder judges one pair at a time on the lumped bench
+    # because the ladder finds each tolerance with that pair alone, and the
+    # couplings of every pair add up in the chip
     variable coupling_share [expr {1.0 / 3.0}]
 
     # A pair whose closed form exceeds a tenth of its tolerance is solved

@@ -23,7 +23,7 @@ namespace eval inductor_em {
     variable group_freqs {1 40}
 
     # One pair is solved again on a finer mesh to state the coarse mesh's
-    # error on k. Lb with Ld1 has the least margin to its limit.
+    # error on k. Lb with Ld1 is the pair whose margin moved the floor plan.
     variable fine_pair {lb ld1}
     variable fine_options {--size 6 --edge 4 --growth 0.45}
 
