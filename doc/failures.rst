@@ -1114,3 +1114,73 @@ variable, and make expands a prerequisite list when it reads the rule, so the
 target asked for nothing. The runs that measured the session had built the
 element by hand. The variable is now defined at the top of the file, and
 tests/make.test checks that a dry run of `make macro` on a fresh copy builds it.
+
+
+Every carry of the bank lifted the chain's peak
+-----------------------------------------------
+On revision 3bcfeba the search bench on the extracted core found the peak
+rising at each carry into a higher bit: from code 7 to code 8 by 0.26 dB at
+typ over a centre step of 0.21 GHz (1.26 dB per GHz), and 1.10 to 1.43 dB
+per GHz at the other corners, with the 3 to 4 step at 0.27 to 0.31 dB per
+GHz. Each branch hung between the c2 bus and the p1 bus, both fed at the bit
+3 end, and the p1 and p2 buses were Metal5 1.3 um wide, so the lower bits'
+current crossed two to four lossy segments of both buses where bit 3's
+crossed one. The switches added their own share, because the upper bits'
+units are lighter per um of switch. Low-loss buses alone were not enough
+(0.26 to 0.16 dB in the route-table what-if), and in derive.tcl's network the
+step kept 0.07 dB with every route R at zero.
+
+Three changes balance the bits:
+- Every bank bus runs on TopMetal1 3 um wide, the p1 and p2 buses over the
+  Metal5 strip that carries the lower units, so a segment loses 0.10 to
+  0.17 ohm at 40 GHz, where the Metal5 bus lost 0.73 to 1.19 ohm.
+- Each bit's switch has its own finger width. derive.tcl --balance 1 moves
+  each bit from the least width of the branch Q rule while that lowers the
+  sum of squares of the code steps at typ in the network, and the design
+  file keeps the result (1.0, 1.16, 0.92 and 0.84 of bit 0's finger). The
+  unit shares of bits 2 and 3 came down to 0.84 and 0.83 to keep the steps
+  near binary with the narrower fingers.
+- The strap from the p1 via down to the p1 bus is Metal5 1.7 um wide
+  (1.9 ohm), see the next note.
+
+On the extracted core with its routes (search bench, every corner, the
+revision that added this note) the 7 to 8 step is 0.17, 0.14, 0.11 and 0.21 dB
+per GHz at typ, slow_cold, slow_hot and fast_cold, and the 3 to 4 step 0.15,
+0.11, 0.04 and 0.21. The trimmed centre lies 0.22, 0.07, 0.14 and 0.04 GHz
+from 40 GHz (0.43, 0.06, 0.13 and 0.16 before), and within 0.23 GHz on every
+one of the ten mismatch samples at every corner (0.583 GHz on typ sample 7
+before).
+
+The code step row is still missed, with 0.24 to 0.33 dB per GHz. What is
+left is the chain's own slope at the low codes, where the peak rises 0.06 to
+0.12 dB a code (1 to 2 at typ, slow_cold and slow_hot, 2 to 3 at fast_cold),
+and the carry into bit 1, which gains 0.03 to 0.08 dB more than its
+neighbours on the bench while the network puts it level. The network does
+not hold that difference, so derive.tcl's balance cannot remove it.
+
+
+Low-loss buses let the upper mode pass the main peak in the network
+-------------------------------------------------------------------
+With every bank bus on TopMetal1, derive.tcl found no point of its search.
+The chain's upper mode near 45 GHz rose by 0.5 to 1 dB in the network and
+passed the main peak at the upper codes wherever the codes reached 40 GHz,
+because the Metal5 bus's loss had been what kept it under (0.06 to 0.14 dB
+of margin at codes 10 to 15 on the old routes). The loss now sits in the
+Metal5 strap from the p1 via to the p1 bus, 1.7 um wide, which every
+switched code shares and which therefore weighs no bit against another. In
+the network that strap keeps the mode 0.3 dB under the main peak with the
+bits balanced. The strap costs about 0.6 dB of peak gain in the network
+against a TopMetal1 strap, so it goes once the mode is repaired. On mismatch
+sample 7 the extracted core still peaks on the mode at codes 13 to 15 at
+typ, slow_cold and slow_hot (43.5 to 45.0 GHz), which moves no trimmed row
+because the picks lie at codes 3 to 7 there.
+
+
+The sizing alternated between two layouts
+-----------------------------------------
+With the new buses the passing range of Cpf in derive.tcl's search is about
+1 fF wide, and each layout's wiring moved the search to the other grid side
+of Cu: mid_ghz at 39.88 and 39.89 GHz gave two sizings that picked each
+other, and 39.90 GHz put fast_cold's extracted pick near code 13.5. At
+39.87 GHz `make filter` and `make layout routes wire-loads` reproduce each
+other.

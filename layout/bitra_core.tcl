@@ -516,7 +516,7 @@ proc bitra_layout::filter_routes {} {
         set cpf [list cap_cmim [list w ${fixed}u l ${fixed}u] [list $a_net $b_net]]
         route $a_net afeed cpf metal6 $cpf_drop 3.0 [list [list {*}$cpf 0 1]]
         route $b_net $b_net cpf metal5 $tab 3.0 [list [list {*}$cpf 1 1]]
-        route $b_net $b_net jbus metal6 $strap 3.0 {}
+        route $b_net $b_net jbus metal5 $strap $strap_width {}
         foreach {net from} [list $a_net afeed $b_net jbus] {
             set x $cpf_x
             for {set bit 3} {$bit >= 0} {incr bit -1} {
@@ -524,13 +524,12 @@ proc bitra_layout::filter_routes {} {
                 set tap_x [lindex $branch_x $bit]
                 if {$net eq $a_net} {
                     set group [list cap_cmim [list w ${side}u l ${side}u] [list $a_net ${inner}_x$bit] 0 [expr {1 << $bit}]]
-                    set layer metal6
-                    set width 1.64
                 } else {
                     set group [list cap_cmim [list w ${side}u l ${side}u] [list ${inner}_y$bit $b_net] 1 [expr {1 << $bit}]]
-                    set layer metal5
-                    set width 1.3
                 }
+                # both buses carry their current on TopMetal1
+                set layer metal6
+                set width $bus_width
                 route $net $from bit$bit $layer [expr {$x - $tap_x}] $width [list $group]
                 set from bit$bit
                 set x $tap_x

@@ -6,8 +6,8 @@ proc bitra_layout::side {values name} {
     return [format %.2f [expr {round($metres * 1e8) / 100.0}]]
 }
 
-proc bitra_layout::gate_cap_side {values fingers} {
-    set gate_um [expr {$fingers * [dict get $values bitra_w0] * 1e6}]
+proc bitra_layout::gate_cap_side {values bit} {
+    set gate_um [expr {(1 << $bit) * [dict get $values bitra_w$bit] * 1e6}]
     return [format %.2f [expr {round(sqrt($gate_um * 10 / 1.5) * 100) / 100.0}]]
 }
 
@@ -112,7 +112,10 @@ proc bitra_layout::bank_switch {bit xs ys w0 {drop_x {}}} {
 # of the lower bus. Returns the levels that the filter continues across.
 proc bitra_layout::draw_trim_bank {values} {
     start_cell bitra_trim_bank
-    set w0 [um [dict get $values bitra_w0]]
+    # each bit's finger width; the switch row is as tall as the widest
+    set widths [lmap bit {0 1 2 3} {um [dict get $values bitra_w$bit]}]
+    set w0 [tcl::mathfunc::max {*}$widths]
+    set bus_w [um [dict get $values bitra_bus_w]]
     set units [list [side $values bitra_cu_w] [side $values bitra_cu1_w] \
         [side $values bitra_cu2_w] [side $values bitra_cu3_w]]
     set fixed [side $values bitra_cpf_w]
@@ -121,7 +124,7 @@ proc bitra_layout::draw_trim_bank {values} {
     # gate caps and rppd feeds, left to right, tops aligned
     set gate_sides {}
     for {set bit 0} {$bit < 4} {incr bit} {
-        lappend gate_sides [gate_cap_side $values [expr {1 << $bit}]]
+        lappend gate_sides [gate_cap_side $values $bit]
     }
     set largest [tcl::mathfunc::max {*}$gate_sides]
     set row_top [expr {11.0 + $largest + 1.2}]
@@ -158,11 +161,13 @@ proc bitra_layout::draw_trim_bank {values} {
     set gate_width [expr {$x - 1.0}]
 
     # levels above the gate row
-    # The p1 bus keeps 2.5 um from the upper vss bar, and the branches share no
-    # wider bus than their via needs, because its fringe is most of the port load.
+    # The p1 bus keeps 2.5 um from the upper vss bar. Its Metal5 strip carries
+    # the lower units' plates, and a TopMetal1 strap of the bus width runs
+    # along its lower edge, 1.7 um below the units' TopMetal1 plates.
     set vss_upper [list [expr {$row_top + 8.5}] [expr {$row_top + 10.5}]]
     set bus_bottom [expr {$row_top + 13.0}]
-    set bus_top [expr {$bus_bottom + 1.3}]
+    set strap_top [expr {$bus_bottom + $bus_w}]
+    set bus_top [expr {$strap_top + 1.7}]
     set high 0
     foreach bit {0 1 2 3} {
         set s [lindex $units $bit]
@@ -200,6 +205,8 @@ proc bitra_layout::draw_trim_bank {values} {
 
     # buses and bars
     wire metal5 $rf_left $bus_bottom [expr {$cx + 1.5}] $bus_top
+    wire metal6 $rf_left $bus_bottom [expr {$cx + 1.5}] $strap_top
+    via metal5 metal6 [expr {$rf_left + 0.4}] [expr {$bus_bottom + 0.4}] [expr {$cx + 1.1}] [expr {$strap_top - 0.4}]
     wire metal1 0 [lindex $vss_upper 0] $extent [lindex $vss_upper 1]
     wire metal1 0 8.5 $extent 10.5
     wire metal1 0.3 8.5 1.5 [lindex $vss_upper 1]
@@ -209,17 +216,21 @@ proc bitra_layout::draw_trim_bank {values} {
 
     # The fixed Cp hangs from the top bus at the resonator end, so that the
     # RF path through it at every code is a few um long. Its bottom plate
-    # leaves on a tab to the p1 via, from which the resonator strap runs on and
-    # a strap runs down to the lower bus.
+    # leaves on a tab to the p1 via, from which the resonator strap runs on,
+    # and the tab runs on down to the lower bus.
     set fixed_bottom [expr {$top_bus + 1.0 - $fixed_plate}]
     set cpf [cap_cmim xcpf $fixed_left $fixed_bottom $fixed $fixed]
     wire metal5 [expr {$cx - 1.5}] [expr {$fixed_bottom - 3.0}] [expr {$cx + 1.5}] [expr {$fixed_bottom + 0.1}]
     set bot_via [via metal5 metal6 [expr {$cx - 0.45}] [expr {$fixed_bottom - 2.5}] \
         [expr {$cx + 0.45}] [expr {$fixed_bottom - 1.6}]]
     set p1_y [expr {$fixed_bottom - 2.05}]
-    via metal5 metal6 [expr {$cx - 0.45}] [expr {$bus_bottom + 0.2}] [expr {$cx + 0.45}] [expr {$bus_bottom + 1.1}]
-    wire metal6 [expr {$cx - 1.5}] [expr {$bus_bottom - 0.2}] [expr {$cx + 1.5}] [expr {$p1_y + 0.85}]
-    set strap [expr {$p1_y - ($bus_bottom + 0.65)}]
+
+    # The strap down to the lower bus is Metal5 of its own width. Every
+    # switched code shares its loss, which damps the chain's upper mode as
+    # the Metal5 bus once did, without weighing one bit against another.
+    set strap_w [um [dict get $values bitra_strap_w]]
+    wire metal5 [expr {$cx - $strap_w / 2.0}] $bus_bottom [expr {$cx + $strap_w / 2.0}] [expr {$fixed_bottom - 2.9}]
+    set strap [expr {$p1_y - ($bus_bottom + $bus_w / 2.0)}]
     wire metal6 [expr {$cx - 1.5}] [expr {$top_bus - 1.0}] [expr {$cx + 1.5}] $top_bus
 
     # branches
@@ -230,7 +241,11 @@ proc bitra_layout::draw_trim_bank {values} {
         lassign [branch_grid $bit] nx ny
         lassign [array_size $s $nx $ny] aw ah
         lassign [lindex $branches $bit] xs ax drop_x
-        set switch [bank_switch $bit $xs $ys $w0 $drop_x]
+        set finger [lindex $widths $bit]
+        set switch [bank_switch $bit $xs $ys $finger $drop_x]
+        # a narrower switch meets its risers nearer the row's middle
+        set x_via [expr {$ys + $finger / 2.0 + 1.4}]
+        set y_via [expr {$ys - $finger / 2.0 - 1.4}]
 
         # units on the top side hang from the top bus, on one x plate
         set upper [cap_array xcut$bit $ax [expr {$top_bus - $ah / 2.0}] $s $nx $ny]
@@ -241,8 +256,8 @@ proc bitra_layout::draw_trim_bank {values} {
         lassign [dict get $upper bounds] ux1 uy1 ux2 uy2
         wire metal5 $ux1 $uy1 $ux2 $uy2
         wire metal5 $ux1 [expr {$uy1 - 1.0}] $ux2 $uy1
-        via metal3 metal5 [expr {$xs - 0.5}] [expr {$x_stack - 0.5}] [expr {$xs + 0.5}] [expr {$x_stack + 0.5}]
-        wire metal5 [expr {$xs - 0.6}] [expr {$x_stack - 0.56}] [expr {$xs + 0.6}] $uy1
+        via metal3 metal5 [expr {$xs - 0.5}] [expr {$x_via - 0.5}] [expr {$xs + 0.5}] [expr {$x_via + 0.5}]
+        wire metal5 [expr {$xs - 0.6}] [expr {$x_via - 0.56}] [expr {$xs + 0.6}] $uy1
         set top_right [expr {max($top_right, $ux2)}]
 
         # units on the bottom side stand on the bus, on one plate with it
@@ -256,8 +271,8 @@ proc bitra_layout::draw_trim_bank {values} {
         set first [lindex [dict get $lower tops] 0]
         set final [lindex [dict get $lower tops] end]
         wire metal6 [lindex $first 1] $ly2 [lindex $final 3] [expr {$ly2 + 1.64}]
-        via metal3 metal6 [expr {$xs - 0.45}] [expr {$y_stack - 0.45}] [expr {$xs + 0.45}] [expr {$y_stack + 0.45}]
-        wire metal6 [expr {$xs - 0.85}] $ly2 [expr {$xs + 0.85}] $y_stack
+        via metal3 metal6 [expr {$xs - 0.45}] [expr {$y_via - 0.45}] [expr {$xs + 0.45}] [expr {$y_via + 0.45}]
+        wire metal6 [expr {$xs - 0.85}] $ly2 [expr {$xs + 0.85}] $y_via
 
         # vss strip down to the upper vss bar
         lassign [dict get $switch strip] sx1 sx2
@@ -278,12 +293,12 @@ proc bitra_layout::draw_trim_bank {values} {
         }
         lappend shelves [list $gx $fx $shelf]
     }
-    wire metal6 0 $top_bus $top_right [expr {$top_bus + 1.64}]
+    wire metal6 0 $top_bus $top_right [expr {$top_bus + $bus_w}]
 
     # ground plane under both buses and the fixed Cp strap, joined to the upper vss bar
     paint_box metal1 [list 0 [lindex $vss_upper 0] $width [expr {$bus_top + 1.0}]]
     paint_box metal1 [list [expr {$cx - 2.5}] [expr {$bus_top + 1.0}] [expr {$cx + 2.5}] [expr {$top_bus - 1.5}]]
-    plane 0 [expr {$top_bus - 1.5}] $top_right [expr {$top_bus + 3.4}] 0.2 [expr {$top_bus + 2.2}]
+    plane 0 [expr {$top_bus - 1.5}] $top_right [expr {$top_bus + $bus_w + 1.76}] 0.2 [expr {$top_bus + 2.2}]
 
     # a gate line above its shelf must not meet a lower line's drop to its cap
     foreach upper $shelves {
@@ -299,13 +314,15 @@ proc bitra_layout::draw_trim_bank {values} {
     dict set out width $width
     dict set out cpf_x $cx
     dict set out strap $strap
-    dict set out cpf_drop [expr {$top_bus + 0.82 - ($fixed_bottom + $fixed_plate / 2.0)}]
+    dict set out cpf_drop [expr {$top_bus + $bus_w / 2.0 - ($fixed_bottom + $fixed_plate / 2.0)}]
     dict set out tab [expr {($fixed_bottom + $fixed_plate / 2.0) - $p1_y}]
     dict set out p1_y $p1_y
     dict set out branch_x [lmap branch $branches {lindex $branch 1}]
     dict set out sides [list $fixed {*}$units]
     dict set out extent $extent
-    dict set out top_bus [list $top_bus [expr {$top_bus + 1.64}]]
+    dict set out top_bus [list $top_bus [expr {$top_bus + $bus_w}]]
+    dict set out bus_width $bus_w
+    dict set out strap_width $strap_w
     dict set out bus [list $bus_bottom $bus_top]
     dict set out vss_upper $vss_upper
     dict set out bot [list metal6 {*}[grow $bot_via 0.4]]

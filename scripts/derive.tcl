@@ -36,6 +36,7 @@ lappend auto_path [file join $derive::root lib]
 package require bitra::filter_forms
 package require bitra::filter_network
 package require bitra::pick_rule
+package require bitra::measure
 
 # Design file
 
@@ -65,7 +66,7 @@ proc derive::load_design {file} {
             }
             dict set design $name [interp eval $sandbox [list set $name]]
         }
-        foreach name {extraction_offset_ghz extraction_slope_ghz srf_shift_ghz c2 l_ratio inductor_models} {
+        foreach name {extraction_offset_ghz extraction_slope_ghz srf_shift_ghz c2 l_ratio inductor_models switch_scales bus_width_um strap_width_um} {
             if {[interp eval $sandbox [list info exists $name]]} {
                 dict set design $name [interp eval $sandbox [list set $name]]
             }
@@ -110,6 +111,20 @@ proc derive::load_design {file} {
     }
     foreach scale $scales {
         positive unit_scales $scale
+    }
+    if {[dict exists $design switch_scales]} {
+        set scales [dict get $design switch_scales]
+        if {[catch {llength $scales} count] || $count != 4} {
+            return -code error "design parameter switch_scales must hold four scales, got \"$scales\""
+        }
+        foreach scale $scales {
+            positive switch_scales $scale
+        }
+    }
+    foreach name {bus_width_um strap_width_um} {
+        if {[dict exists $design $name]} {
+            positive $name [dict get $design $name]
+        }
     }
     foreach name {extraction_ghz min_lead_db} {
         set value [dict get $design $name]
@@ -200,10 +215,31 @@ proc derive::branch_width {cu q_min ron_um f} {
     expr {$q_min*2.0*$pi*$f*$ron_um*$cu/2.0}
 }
 
-proc derive::branch_q {model} {
+proc derive::branch_q {model {bit 0}} {
     variable pi
     set f [expr {[dict get $model target_ghz]*1e9}]
-    expr {[dict get $model w0_um]/(2.0*$pi*$f*[dict get $model ron_um_rule]*[dict get $model cu]/2.0)}
+    set width [expr {[dict get $model w0_um]*[lindex [dict get $model switch_scales] $bit]}]
+    set ron [expr {1.0/[dict get $model switch on108_gt_$bit]}]
+    set unit [expr {[dict get $model cu]*[lindex [dict get $model unit_scales] $bit]}]
+    expr {$width/(2.0*$pi*$f*$ron*$unit/2.0)}
+}
+
+# Loss of each bank bit at the target, alone in its branch: the switch's
+# on-resistance at the corner's gate level, its ladder path on both buses
+# from the route table, and the branch Q with both. Rows {bit switch port
+# node q}, ohm.
+proc derive::bit_losses {model {bank 1}} {
+    variable pi
+    set w [expr {2.0*$pi*[dict get $model target_ghz]*1e9}]
+    set rows {}
+    foreach bit {0 1 2 3} paths [bitra::filter_network::ladder_paths [dict get $model routes] $bank] {
+        lassign $paths port node
+        set width [expr {[dict get $model w0_um]*(1 << $bit)*[lindex [dict get $model switch_scales] $bit]}]
+        set switch [expr {1.0/($width*[dict get $model switch on_gt_$bit])}]
+        set c [expr {[dict get $model cu]*[lindex [dict get $model unit_scales] $bit]*(1 << $bit)/2.0}]
+        lappend rows [list $bit $switch $port $node [expr {1.0/($w*$c*($switch + $port + $node))}]]
+    }
+    return $rows
 }
 
 # Unit switch width, um: the Q rule, or the design value checked against it.
@@ -274,12 +310,18 @@ proc derive::base_model {design} {
         switch $switch ron_um_rule [expr {1.0/[dict get $switch on108_gt_0]}] \
         branch_q_min [dict get $design branch_q_min] w0_fixed [dict get $design w0] \
         unit_scales [expr {[dict exists $design unit_scales] ? [dict get $design unit_scales] : {1.0 1.0 1.0 1.0}}] corners $corners \
+        switch_scales [expr {[dict exists $design switch_scales] ? [dict get $design switch_scales] : {1.0 1.0 1.0 1.0}}] \
         extraction_ghz [expr {[dict exists $design extraction_ghz] ? [dict get $design extraction_ghz] : 0.0}] \
         extraction_offset_ghz [expr {[dict exists $design extraction_offset_ghz] ? [dict get $design extraction_offset_ghz] : 0.0}] \
         extraction_slope_ghz [expr {[dict exists $design extraction_slope_ghz] ? [dict get $design extraction_slope_ghz] : 0.0}] \
         srf_shift_ghz [expr {[dict exists $design srf_shift_ghz] ? [dict get $design srf_shift_ghz] : 0.0}] \
         min_lead_db [expr {[dict exists $design min_lead_db] ? [dict get $design min_lead_db] : 0.0}] \
         cpf 0.0 cu 0.0 w0_um 0.0]
+    foreach name {bus_width_um strap_width_um} {
+        if {[dict exists $design $name]} {
+            dict set model $name [dict get $design $name]
+        }
+    }
     if {[dict exists $design inductor_models]} {
         dict set model parts $parts
         dict set model l1 $l1
@@ -353,6 +395,13 @@ proc derive::with_bank {model cpf cu} {
     dict set model cpf $cpf
     dict set model cu $cu
     dict set model w0_um [width_um $model $cu]
+    foreach bit {0 1 2 3} {
+        set q [branch_q $model $bit]
+        if {$q < [dict get $model branch_q_min]*(1.0 - 1e-3)} {
+            return -code error [format "switch scale %g gives bit %d a branch Q of %.2f, below %g" \
+                                    [lindex [dict get $model switch_scales] $bit] $bit $q [dict get $model branch_q_min]]
+        }
+    }
     return $model
 }
 
@@ -489,6 +538,82 @@ proc derive::corner_entry {rows target extraction min_lead {srf 0.0}} {
 
 proc derive::corners_of {result} {
     dict remove $result target extraction_ghz srf_shift_ghz
+}
+
+# Code steps
+
+# Every code's centre and peak gain in one detector state at one corner,
+# {code centre peak}, with the centre moved by the extraction line as in
+# evaluate
+proc derive::code_peaks {model corner state} {
+    set network [corner_model $model $corner $state]
+    set scale [dict get $model corners $corner cap]
+    set rows {}
+    for {set code 0} {$code < $bitra::filter_network::code_count} {incr code} {
+        set centre [bitra::filter_network::centre $network $code $scale]
+        lappend rows [list $code [expr {$centre + [extraction_shift $model $code]}] \
+                          [bitra::filter_network::gain_db $network $code $scale $centre]]
+    }
+    return $rows
+}
+
+# The peak's change per GHz of centre step over the neighbouring pairs from
+# code 1 to 14, as the search bench measures it
+proc derive::code_steps {rows} {
+    bitra::measure::code_steps [lmap row $rows {lindex $row 1}] [lmap row $rows {lindex $row 2}] \
+        1 [expr {$bitra::filter_network::code_count - 2}]
+}
+
+# Balance of the bank's bits: the sum of squares of the code steps at typ,
+# detector off, which a bit that loses more or less of its coupling than its
+# neighbours raises at every carry into or out of it
+proc derive::imbalance {model} {
+    set steps [code_steps [code_peaks $model typ off]]
+    tcl::mathop::+ {*}[lmap row [dict get $steps rows] {expr {[lindex $row 4]**2}}]
+}
+
+# Least switch scale of each bit that keeps its branch Q at the rule
+proc derive::least_scales {model} {
+    set scales {}
+    foreach bit {0 1 2 3} {
+        dict set model switch_scales {1.0 1.0 1.0 1.0}
+        lappend scales [expr {[dict get $model branch_q_min]/[branch_q $model $bit]}]
+    }
+    return $scales
+}
+
+# Switch scales that balance the bits on the network, by coordinate descent
+# from the least scales that the branch Q rule allows. A scale only grows
+# where that lowers the imbalance, because a wider switch adds junction
+# capacitance and costs gain at every code.
+proc derive::balance_switches {model {steps {0.08 0.04 0.02 0.01}}} {
+    set least [least_scales $model]
+    set scales [lmap scale $least {expr {ceil($scale*100.0 - 1e-6)/100.0}}]
+    dict set model switch_scales $scales
+    set best [imbalance $model]
+    foreach step $steps {
+        set moved 1
+        while {$moved} {
+            set moved 0
+            foreach bit {0 1 2 3} {
+                foreach sign {1 -1} {
+                    set trial [lreplace $scales $bit $bit [expr {[lindex $scales $bit] + $sign*$step}]]
+                    if {[lindex $trial $bit] < [lindex $least $bit] - 1e-9 || [lindex $trial $bit] > 3.0} {
+                        continue
+                    }
+                    dict set model switch_scales $trial
+                    set value [imbalance $model]
+                    if {$value < $best - 1e-6} {
+                        set best $value
+                        set scales $trial
+                        set moved 1
+                        break
+                    }
+                }
+            }
+        }
+    }
+    list $scales $best
 }
 
 # Worst distance, in codes, between the 40 GHz gain peak and the centred code
@@ -666,8 +791,19 @@ proc derive::round_design {model best} {
     }
     set model [with_bank $model [dict get $values cpf] [dict get $values cu]]
     dict set model unit_scales [list 1.0 {*}[lmap bit {1 2 3} {expr {[dict get $values cu$bit]/[dict get $values cu]}}]]
-    dict set model w0_um [grid_width [dict get $model w0_um]]
-    dict set values w0 [dict get $model w0_um]e-6
+
+    # finger width of each bit, rounded up so that no branch falls below the Q rule
+    set widths [lmap scale [dict get $model switch_scales] {grid_width [expr {[dict get $model w0_um]*$scale}]}]
+    dict set model w0_um [lindex $widths 0]
+    dict set model switch_scales [lmap width $widths {expr {$width/[lindex $widths 0]}}]
+    foreach bit {0 1 2 3} width $widths {
+        dict set values w$bit ${width}e-6
+    }
+    foreach name {bus strap} {
+        if {[dict exists $model ${name}_width_um]} {
+            dict set values ${name}_w [format %.2f [dict get $model ${name}_width_um]]e-6
+        }
+    }
     list $model $values
 }
 
@@ -771,14 +907,19 @@ proc derive::spice_text {sizing} {
         "* Port table [relative [dict get $design ports]]: [first_line [dict get $design ports]]" \
         "* Switch table [relative [dict get $design switch]]: [first_line [dict get $design switch]]" \
         "* Route table [relative [dict get $design routes]]: [first_line [dict get $design routes]]" \
-        "* Bank branch i holds 2^i units of bitra_cu (bitra_cu1 to bitra_cu3 for bits 1 to 3) on each side of a switch of width 2^i bitra_w0" \
+        "* Bank branch i holds 2^i units of bitra_cu (bitra_cu1 to bitra_cu3 for bits 1 to 3) on each side of a switch of 2^i fingers of bitra_w0 (bitra_w1 to bitra_w3)" \
         "* cap_cmim sides in metres, squares (w = l)"]
     foreach name {c1 c2 cpf cu cu1 cu2 cu3} {
         lappend lines ".param bitra_$name=[dict get $values $name]"
         lappend lines ".param bitra_${name}_w=[dict get $values ${name}_w]e-6"
     }
     # Drawn L1 and L2 are placed as their own models
-    set names [expr {[dict exists $sizing model parts] ? {w0} : {w0 l1 l2}}]
+    set names [expr {[dict exists $sizing model parts] ? {w0 w1 w2 w3} : {w0 w1 w2 w3 l1 l2}}]
+    foreach name {bus_w strap_w} {
+        if {[dict exists $values $name]} {
+            lappend names $name
+        }
+    }
     foreach name $names {
         lappend lines ".param bitra_$name=[dict get $values $name]"
     }
@@ -850,8 +991,11 @@ proc derive::report_text {sizing} {
         lappend out [format "  bitra_%-4s %8.3f fF   cap_cmim %s um x %s um" $name \
                          [expr {[dict get $values $name]*$fF}] [dict get $values ${name}_w] [dict get $values ${name}_w]]
     }
-    lappend out [format "  bitra_w0   %8.2f um   branch Q %.2f at %g GHz, gate 1.08 V" \
-                     [dict get $model w0_um] [branch_q $model] $target]
+    foreach bit {0 1 2 3} {
+        lappend out [format "  bitra_w%d   %8.2f um   %d finger%s, branch Q %.2f at %g GHz, gate 1.08 V" $bit \
+                         [expr {[dict get $values w$bit]*1e6}] [expr {1 << $bit}] [expr {$bit ? "s" : ""}] \
+                         [branch_q $model $bit] $target]
+    }
     lappend out [format "  bitra_l1   %8.2f pH" [expr {[dict get $values l1]*1e12}]]
     lappend out [format "  bitra_l2   %8.2f pH" [expr {[dict get $values l2]*1e12}]]
     lappend out [format "  rh         %8.0f ohm  switch node bias (design input)" [dict get $values rh]]
@@ -863,6 +1007,8 @@ proc derive::report_text {sizing} {
     }
     lappend out ""
     lappend out {*}[routes_text $model]
+    lappend out ""
+    lappend out {*}[balance_text $model]
 
     dict for {corner entry} [corners_of $result] {
         lassign [dict get $entry pick] picked nearest centre
@@ -895,6 +1041,7 @@ proc derive::report_text {sizing} {
         lappend out [format "  trim step %.2f GHz mean, %.2f GHz largest, MSB step %.2f GHz, %s; span %.2f GHz" \
                          $mean $largest $msb [expr {$monotonic ? "monotonic" : "not monotonic"}] \
                          [expr {abs([lindex $rows 0 1] - [lindex $rows end 1])}]]
+        lappend out [format "  pick error %.3f GHz: code %d centred at %.3f GHz" [expr {abs($centre - $target)}] $picked $centre]
         set ends [lmap extracted [dict get $entry extracted] {expr {$extracted eq "" ? "none" : [format %.2f $extracted]}}]
         lappend out [format "  40 GHz at code %s, from code %s to %s within the %g GHz extraction allowance and a %g GHz self-resonance shift" \
                          [expr {[dict get $entry crossing] eq "" ? "none" : [format %.2f [dict get $entry crossing]]}] \
@@ -918,6 +1065,68 @@ proc derive::report_text {sizing} {
         lappend out "Accepted: at every corner the code picked by gain at $target GHz is the code centred nearest it, within codes [join $bitra::pick_rule::pick_codes " to "] and within $bitra::pick_rule::centre_limit_ghz GHz, also within the extraction allowance; steps, span and spare codes met"
     }
     join $out \n
+}
+
+# Each bit's whole loss, and every code's predicted centre and peak with the
+# code steps at every corner in both detector states
+proc derive::balance_text {model} {
+    lappend out "Bank bits at typ, alone in their branch: switch on-resistance, ladder path on both buses, branch Q with both"
+    lappend out [format "  %3s %7s %10s %10s %10s %7s" bit scale "switch ohm" "port ohm" "node ohm" Q]
+    foreach row [bit_losses [corner_model $model typ off]] scale [dict get $model switch_scales] {
+        lassign $row bit switch port node q
+        lappend out [format "  %3d %7.3f %10.3f %10.3f %10.3f %7.2f" $bit $scale $switch $port $node $q]
+    }
+    if {[dict exists $model bus_width_um]} {
+        set drawn {}
+        foreach entry [dict get $model routes network] {
+            if {[string match bit* [dict get $entry to]] || [dict get $entry to] eq "jbus"} {
+                lappend drawn [format "%s %s %.2f um" [dict get $entry net] [dict get $entry layer] [dict get $entry width]]
+            }
+        }
+        set drawn [lsort -unique $drawn]
+        lappend out [format "  bank buses and straps drawn as %s against buses of %.2f um in the design file" \
+                         [join $drawn ", "] [dict get $model bus_width_um]]
+    }
+    lappend out [format "  imbalance at typ, detector off: %.4f (dB/GHz)^2 summed over the code steps" [imbalance $model]]
+
+    dict for {corner tables} [dict get $model corners] {
+        set tables {}
+        foreach state {off on} {
+            set rows [code_peaks $model $corner $state]
+            dict set tables $state rows $rows
+            dict set tables $state steps [code_steps $rows]
+        }
+        lappend out ""
+        lappend out "Code steps at $corner, predicted for the extracted core: centre and peak with the detector off and on"
+        lappend out [format "  %4s %10s %9s %10s %9s %13s %13s" code "off GHz" "peak dB" "on GHz" "peak dB" "off dB/GHz" "on dB/GHz"]
+        for {set code 0} {$code < $bitra::filter_network::code_count} {incr code} {
+            set line [format "  %4d" $code]
+            foreach state {off on} {
+                lassign [lindex [dict get $tables $state rows] $code] - centre peak
+                append line [format " %10.3f %9.3f" $centre $peak]
+            }
+            foreach state {off on} {
+                set ratio ""
+                foreach row [dict get $tables $state steps rows] {
+                    if {[lindex $row 1] == $code} {
+                        set ratio [format %.3f [lindex $row 4]]
+                    }
+                }
+                append line [format " %13s" $ratio]
+            }
+            lappend out [string trimright $line]
+        }
+        set worst ""
+        foreach state {off on} {
+            set steps [dict get $tables $state steps]
+            if {$worst eq "" || [dict get $steps worst] > [lindex $worst 0]} {
+                set worst [list [dict get $steps worst] $state {*}[dict get $steps pair]]
+            }
+        }
+        lappend out [format "  worst code step %.3f dB/GHz, codes %d to %d with the detector %s" \
+                         [lindex $worst 0] [lindex $worst 2] [lindex $worst 3] [lindex $worst 1]]
+    }
+    return $out
 }
 
 # Route segments, the route L on the filter's path and the shift of code 8
@@ -979,9 +1188,9 @@ proc derive::main {arguments} {
     set options [dict create \
         --design [file join $root tests cases derive design.tcl] \
         --out [file join $root circuits filter_values.spice] \
-        --report ""]
+        --report "" --balance 0]
     if {[llength $arguments] % 2} {
-        return -code error "usage: tclsh scripts/derive.tcl ?--design FILE? ?--out FILE? ?--report FILE?"
+        return -code error "usage: tclsh scripts/derive.tcl ?--design FILE? ?--out FILE? ?--report FILE? ?--balance 1?"
     }
     foreach {option value} $arguments {
         if {![dict exists $options $option]} {
@@ -991,6 +1200,12 @@ proc derive::main {arguments} {
     }
 
     set sizing [size [load_design [dict get $options --design]]]
+    if {[dict get $options --balance]} {
+        lassign [balance_switches [dict get $sizing model]] scales value
+        puts [format "Balanced switch scales on the sized filter: %s (imbalance %.4f against %.4f)" \
+                  [lmap scale $scales {format %.2f $scale}] $value [imbalance [dict get $sizing model]]]
+        return
+    }
     set report [report_text $sizing]
     puts $report
     if {[dict get $options --report] ne ""} {

@@ -46,6 +46,21 @@ namespace eval ::bitra_derive_test {
         join $kept \n
     }
 
+    # Bank 1's p1 bus as a ladder from p1 to bit 3's tap and on to bit 0's,
+    # 0.1 ohm and 1 pH a segment
+    proc far_ladder {} {
+        set entries {}
+        set from p1
+        set line 0
+        foreach bit {3 2 1 0} {
+            lappend entries [dict create net p1 from $from to b$bit layer metal6 length 10.0 width 3.0 height 4.93 \
+                line [incr line] l 1e-12 r 0.1 \
+                matches [list [list cap_cmim {} [list xfilter_xbank1_y$bit p1] 1 [expr {1 << $bit}]]]]
+            set from b$bit
+        }
+        return $entries
+    }
+
     # Exact network between 50 ohm ports (chain gain = S21) with ideal
     # switches; the inductors keep their Q = 15 loss unless told lossless.
     # step is the capacitance one unit adds when its switch closes, so each
@@ -195,6 +210,19 @@ namespace eval ::bitra_derive_test {
     test input-1.20 {a negative self-resonance shift fails} -body {
         derive::load_design [scratch "[read_text [file join $cases design.tcl]]\nset srf_shift_ghz -0.2\n"]
     } -returnCodes error -match glob -result {design parameter srf_shift_ghz must be zero or a positive number*}
+
+    test input-1.25 {switch scales of three bits fail} -body {
+        derive::load_design [scratch "[read_text [file join $cases design.tcl]]\nset switch_scales {1.0 0.9 0.9}\n"]
+    } -returnCodes error -match glob -result {design parameter switch_scales must hold four scales*}
+
+    test input-1.26 {a bank bus of no width fails} -body {
+        derive::load_design [scratch "[read_text [file join $cases design.tcl]]\nset bus_width_um 0\n"]
+    } -returnCodes error -match glob -result {design parameter bus_width_um must be a positive number*}
+
+    test input-1.27 {a switch scale below its bit's branch Q rule fails and names the bit} -body {
+        set design [derive::load_design [scratch "[read_text [file join $cases design.tcl]]\nset switch_scales {1.0 1.0 1.0 0.7}\n"]]
+        derive::with_bank [derive::base_model $design] 30e-15 11e-15
+    } -returnCodes error -result {switch scale 0.7 gives bit 3 a branch Q of 8.44, below 10}
 
     # The committed design with the drawn L1 and L2 in place of C2 and the ratio
     proc drawn_design {} {
@@ -369,11 +397,100 @@ namespace eval ::bitra_derive_test {
 
     # Generated values
 
+    variable committed_report ""
     test generate-1.1 {derive.tcl regenerates circuits/filter_values.spice unchanged} -body {
+        variable committed_report
         set out [scratch ""]
-        exec [info nameofexecutable] [file join $project_root scripts derive.tcl] --out $out
+        set report [scratch ""]
+        exec [info nameofexecutable] [file join $project_root scripts derive.tcl] --out $out --report $report
+        set committed_report [read_text $report]
         string equal [read_text $out] [read_text [file join $project_root circuits filter_values.spice]]
     } -result 1
+
+    test generate-1.4 {every bit's branch of the written values meets Q 10 with its own finger width, and follows its switch scale} -body {
+        set text [read_text [file join $project_root circuits filter_values.spice]]
+        set switch [bitra::filter_network::read_switch [file join $cases switch_typ.txt]]
+        set design [derive::load_design [file join $cases design.tcl]]
+        set result {}
+        foreach bit {0 1 2 3} unit {cu cu1 cu2 cu3} scale [dict get $design switch_scales] {
+            if {![regexp "\\.param bitra_w$bit=(\\S+)" $text -> finger] || ![regexp "\\.param bitra_$unit=(\\S+)" $text -> cu]} {
+                error "bitra_w$bit or bitra_$unit is missing"
+            }
+            regexp {\.param bitra_w0=(\S+)} $text -> w0
+            set q [expr {$finger*1e6*[dict get $switch on108_gt_$bit]/(2.0*$pi*40e9*$cu/2.0)}]
+            lappend result [expr {$q >= 10.0 - 1e-3}] [expr {abs($finger/$w0 - $scale) < 0.011/($w0*1e6)}]
+        }
+        return $result
+    } -result {1 1 1 1 1 1 1 1}
+
+    test generate-1.5 {the written bus width is the design's, and the route table draws every bank bus segment at it on TopMetal1} -body {
+        set text [read_text [file join $project_root circuits filter_values.spice]]
+        set design [derive::load_design [file join $cases design.tcl]]
+        regexp {\.param bitra_bus_w=(\S+)} $text -> written
+        set drawn {}
+        foreach entry [bitra::routes::read_table [file join $cases routes.txt]] {
+            if {[dict get $entry net] in {c2 p1 b p2} && [string match bit* [dict get $entry to]]} {
+                lappend drawn "[dict get $entry layer] [dict get $entry width]"
+            }
+        }
+        list [expr {abs($written*1e6 - [dict get $design bus_width_um]) < 1e-9}] [llength $drawn] \
+            [lsort -unique $drawn]
+    } -result [list 1 16 [list [format "metal6 %.2f" 3.0]]]
+
+    test generate-1.6 {the report predicts every code's centre and peak, the code steps and the pick error at every corner} -body {
+        variable committed_report
+        if {$committed_report eq ""} {
+            error "generate-1.1 wrote no report"
+        }
+        set found {}
+        foreach corner {typ slow_cold slow_hot fast_cold} {
+            lappend found [regexp "Code steps at $corner, predicted" $committed_report] \
+                [regexp "Corner $corner \\(\[^\n\]*\n(\[^\n\]*\n)*?  pick error \[0-9.\]+ GHz" $committed_report]
+        }
+        lappend found [llength [regexp -all -inline {worst code step [0-9.]+ dB/GHz} $committed_report]]
+    } -result {1 1 1 1 1 1 1 1 4}
+
+    # Balance of the bits
+
+    test balance-1 {the least switch scales put every bit's branch at exactly the Q rule} -body {
+        set model [derive::with_bank [derive::base_model [derive::load_design [file join $cases design.tcl]]] 30e-15 11e-15]
+        dict set model switch_scales [derive::least_scales $model]
+        lmap bit {0 1 2 3} {format %.4f [derive::branch_q $model $bit]}
+    } -result {10.0000 10.0000 10.0000 10.0000}
+
+    test balance-2 {the balance keeps every scale at or above the Q rule and lowers the imbalance from the least scales} -body {
+        set model [derive::with_bank [derive::base_model [derive::load_design [file join $cases design.tcl]]] 30e-15 11e-15]
+        set least [derive::least_scales $model]
+        dict set model switch_scales [lmap scale $least {expr {ceil($scale*100.0 - 1e-6)/100.0}}]
+        set start [derive::imbalance $model]
+        lassign [derive::balance_switches $model {0.08}] scales value
+        set above 1
+        foreach scale $scales floor $least {
+            if {$scale < $floor - 1e-9} {
+                set above 0
+            }
+        }
+        list $above [expr {$value < $start}]
+    } -result {1 1}
+
+    test balance-3 {the code steps of derive's rows are the search bench's figure on the same table} -body {
+        set rows {}
+        for {set code 0} {$code < 16} {incr code} {
+            lappend rows [list $code [expr {41.5 - 0.3*$code}] [expr {14.0 + ($code >= 8 ? 0.09 : 0.0)}]]
+        }
+        set steps [derive::code_steps $rows]
+        format "%.3f %s" [dict get $steps worst] [dict get $steps pair]
+    } -result {0.300 7 8}
+
+    test balance-4 {a bit far down a lossy bus loses more of its Q than the bit at the feed} -body {
+        set model [derive::with_bank [derive::base_model [derive::load_design [file join $cases design.tcl]]] 30e-15 11e-15]
+        dict set model routes [bitra::filter_network::route_plan [::bitra_derive_test::far_ladder]]
+        set rows [derive::bit_losses $model]
+        set alone [dict replace $model routes [bitra::filter_network::route_plan {}]]
+        set bare [derive::bit_losses $alone]
+        list [format %.3f [lindex $rows 0 3]] [format %.3f [lindex $rows 3 3]] \
+            [expr {[lindex $bare 0 4] > [lindex $rows 0 4]}] [expr {abs([lindex $bare 3 4] - [lindex $rows 3 4]) < 1e-9}]
+    } -result {0.300 0.000 1 1}
 
     test generate-1.2 {the written cap_cmim values follow from their rounded sides} -body {
         set text [read_text [file join $project_root circuits filter_values.spice]]

@@ -354,6 +354,51 @@ namespace eval ::bitra_filter_network_test {
         [bitra::filter_network::solver 2 {{0 0 ""} {1 1 ""}}] {0.02 0.0 0.02 0.0}
     } -result {0.0 0.0}
 
+    test bank-scale-1 {each bit's switch scale multiplies its switch width in the branch} -body {
+        set base [model ports_50ohm.txt switch_typ.txt "" l1 100e-12 l2 60e-12 cpf 20e-15 cu 10e-15 w0_um 2.0]
+        set wider [dict replace $base w0_um 1.0 switch_scales {2.0 2.0 2.0 2.0}]
+        set w [expr {2.0*$pi*40e9}]
+        set worst 0.0
+        foreach code {0 5 10 15} {
+            lassign [bitra::filter_network::bank $base $code 1.0 $w] - first
+            lassign [bitra::filter_network::bank $wider $code 1.0 $w] - second
+            foreach one [concat {*}[concat {*}$first]] other [concat {*}[concat {*}$second]] {
+                set worst [expr {max($worst, abs($one - $other)/max(abs($one), 1e-12))}]
+            }
+        }
+        expr {$worst < 1e-9}
+    } -result 1
+
+    test bank-scale-2 {a scale on bit 3 alone moves bit 3's branch and leaves the others} -body {
+        set base [model ports_50ohm.txt switch_typ.txt "" l1 100e-12 l2 60e-12 cpf 20e-15 cu 10e-15 w0_um 1.0]
+        set scaled [dict replace $base switch_scales {1.0 1.0 1.0 2.0}]
+        set doubled [dict replace $base w0_um 2.0]
+        set w [expr {2.0*$pi*40e9}]
+        lassign [bitra::filter_network::bank $base 15 1.0 $w] - plain
+        lassign [bitra::filter_network::bank $scaled 15 1.0 $w] - one
+        lassign [bitra::filter_network::bank $doubled 15 1.0 $w] - both
+        list [expr {[lrange $one 0 2] eq [lrange $plain 0 2]}] [expr {[lindex $one 3] eq [lindex $both 3]}] \
+            [expr {[lindex $one 3] ne [lindex $plain 3]}]
+    } -result {1 1 1}
+
+    test ladder-1 {each bit's ladder path counts the R beyond the node that all four branches share, on both buses} -body {
+        set plan [bitra::filter_network::route_plan [ladders {1e-12 1e-12 2e-12 3e-12 5e-12 7e-12} \
+                                                         {11e-12 13e-12 17e-12 19e-12 23e-12}]]
+        lmap bank {1 2} {
+            lmap path [bitra::filter_network::ladder_paths $plan $bank] {
+                lmap r $path {format %.3f $r}
+            }
+        }
+    } -result {{{0.000 0.980} {0.060 0.600} {0.160 0.260} {0.300 0.000}} {{0.000 0.980} {0.060 0.600} {0.160 0.260} {0.300 0.000}}}
+
+    test ladder-2 {the R back to a net's root sums every line on the way} -body {
+        set plan [bitra::filter_network::route_plan [ladders {1e-12 1e-12 2e-12 3e-12 5e-12 7e-12} \
+                                                         {11e-12 13e-12 17e-12 19e-12 23e-12}]]
+        lmap place {"bank1 a3" "bank1 b0" "bank2 cpf node"} {
+            format %.3f [bitra::filter_network::route_resistance $plan $place]
+        }
+    } -result {0.360 1.200 1.660}
+
     test network-1.6 {a bank's branches as pi sections match the nodal solve with every branch node kept} -body {
         set model [dict replace [typ_model {}] cpf 60e-15 cu 3.5e-15]
         set code 5

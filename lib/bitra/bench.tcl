@@ -728,6 +728,40 @@ proc bitra::bench::pick_code {figures} {
     bitra::measure::pick $values
 }
 
+# Code steps of both detector states: the worst peak change per GHz of
+# centre step over the neighbouring pairs from code 1 to 14, with its state
+# and pair, and each state's own result
+proc bitra::bench::code_step_figure {off on} {
+    variable codes
+    set result [dict create]
+    set worst ""
+    foreach state {off on} {
+        set figures [set $state]
+        set centres {}
+        set peaks {}
+        for {set code 0} {$code < $codes} {incr code} {
+            if {![dict exists $figures $code]} {
+                Fail "the $state code table holds no code $code"
+            }
+            if {[dict get $figures $code at_edge]} {
+                Fail "the peak of S21 at code $code, detector $state, lies at the edge of the sweep"
+            }
+            lappend centres [dict get $figures $code centre]
+            lappend peaks [dict get $figures $code peak]
+        }
+        set steps [bitra::measure::code_steps $centres $peaks 1 [expr {$codes - 2}]]
+        dict set result $state $steps
+        if {$worst eq "" || [dict get $steps worst] > [lindex $worst 0]} {
+            set worst [list [dict get $steps worst] $state [dict get $steps pair]]
+        }
+    }
+    lassign $worst ratio state pair
+    dict set result worst $ratio
+    dict set result state $state
+    dict set result pair $pair
+    return $result
+}
+
 # Worst S11 from 39 to 41 GHz at one code
 
 proc bitra::bench::s11_worst {search code} {

@@ -204,11 +204,12 @@ proc bitra::filter_network::bank {model code scale w} {
     foreach key {cpf cu w0_um rh switch unit_scales wires} {
         set $key [dict get $model $key]
     }
+    set switch_scales [expr {[dict exists $model switch_scales] ? [dict get $model switch_scales] : {1.0 1.0 1.0 1.0}}]
     set fixed [list 0.0 [expr {$w*($cpf*$scale + [dict get $wires ap])}]]
     set gh [expr {1.0/$rh}]
     set branches {}
     for {set i 0} {$i < 4} {incr i} {
-        set width [expr {$w0_um*(1 << $i)}]
+        set width [expr {$w0_um*(1 << $i)*[lindex $switch_scales $i]}]
         set unit_c [expr {$cu*$scale*[lindex $unit_scales $i]*(1 << $i)}]
         set state [expr {$code & (1 << $i) ? "on" : "off"}]
         foreach quantity {gt ct gx cx gy cy} {
@@ -451,7 +452,7 @@ proc bitra::filter_network::route_plan {entries {file ""}} {
         set end $start
         if {[dict get $entry l] != 0.0 || [dict get $entry r] != 0.0} {
             set end route_${net}_$to
-            dict set parent $end [list $start [dict get $entry l]]
+            dict set parent $end [list $start [dict get $entry l] [dict get $entry r]]
         }
         dict set tree [list $net $to] $end
         lappend lines [list $start $end $entry]
@@ -559,6 +560,57 @@ proc bitra::filter_network::route_path {plan place} {
         set sum [expr {$sum + $l}]
     }
     return $sum
+}
+
+# Route R from the node that holds a device terminal back to its net's root
+proc bitra::filter_network::route_resistance {plan place} {
+    lindex [Path $plan [dict get $plan places $place]] 1
+}
+
+# Nodes from a node back to its root, and the R along them
+proc bitra::filter_network::Path {plan node} {
+    set nodes [list $node]
+    set sum 0.0
+    while {[dict exists $plan parent $node]} {
+        lassign [dict get $plan parent $node] node l r
+        set sum [expr {$sum + $r}]
+        lappend nodes $node
+    }
+    list $nodes $sum
+}
+
+# Each bit's ladder path of one bank, {port node} in ohm at the routes'
+# frequency: the R from the point where the bank's four branches part on the
+# bus (c2 or b), and the same on the resonator bus (p1 or p2). The part that
+# every branch shares is left out, because it adds the same R to any code.
+proc bitra::filter_network::ladder_paths {plan bank} {
+    set paths {}
+    foreach side {a b} {
+        set chains {}
+        foreach bit {0 1 2 3} {
+            lappend chains [lindex [Path $plan [dict get $plan places "bank$bank $side$bit"]] 0]
+        }
+        # the nearest node that all four chains pass
+        set common ""
+        foreach node [lindex $chains 0] {
+            set shared 1
+            foreach chain [lrange $chains 1 end] {
+                if {$node ni $chain} {
+                    set shared 0
+                    break
+                }
+            }
+            if {$shared} {
+                set common $node
+                break
+            }
+        }
+        set base [lindex [Path $plan $common] 1]
+        foreach bit {0 1 2 3} {
+            dict set paths $bit $side [expr {[route_resistance $plan "bank$bank $side$bit"] - $base}]
+        }
+    }
+    lmap bit {0 1 2 3} {list [dict get $paths $bit a] [dict get $paths $bit b]}
 }
 
 # The nodal solve of one network, generated once as straight-line code on

@@ -793,3 +793,51 @@ proc bitra::measure::step_response {times values t_edge t_end band} {
 namespace eval bitra::measure {
     namespace export step_response
 }
+
+# Code steps
+
+# Peak change per GHz of centre step between neighbouring codes, from the
+# lists of every code's centre (GHz) and peak (dB), indexed by code. The
+# pairs run from first to first + 1 up to last - 1 to last. A pair whose
+# centres coincide has no finite figure and fails. Returns the worst ratio,
+# its pair and a row {low high df dp ratio} for each pair.
+proc bitra::measure::code_steps {centres peaks {first 1} {last 14}} {
+    set centres [Numbers code_steps centres $centres 2]
+    set peaks [Numbers code_steps peaks $peaks 2]
+    if {[llength $centres] != [llength $peaks]} {
+        Fail code_steps "[llength $centres] centres but [llength $peaks] peaks"
+    }
+    foreach name {first last} {
+        if {![string is integer -strict [set $name]]} {
+            Fail code_steps "$name code \"[set $name]\" is not an integer"
+        }
+    }
+    if {$first < 0 || $last <= $first} {
+        Fail code_steps "codes $first to $last hold no pair"
+    }
+    if {$last >= [llength $centres]} {
+        Fail code_steps "the table holds codes 0 to [expr {[llength $centres] - 1}], not up to $last"
+    }
+
+    set rows {}
+    set worst ""
+    for {set low $first} {$low < $last} {incr low} {
+        set high [expr {$low + 1}]
+        set df [expr {[lindex $centres $high] - [lindex $centres $low]}]
+        set dp [expr {[lindex $peaks $high] - [lindex $peaks $low]}]
+        if {$df == 0} {
+            Fail code_steps "codes $low and $high share a centre at [lindex $centres $low] GHz"
+        }
+        set ratio [expr {abs($dp) / abs($df)}]
+        lappend rows [list $low $high $df $dp $ratio]
+        if {$worst eq "" || $ratio > [lindex $worst 0]} {
+            set worst [list $ratio $low $high]
+        }
+    }
+    lassign $worst ratio low high
+    dict create worst $ratio pair [list $low $high] rows $rows
+}
+
+namespace eval bitra::measure {
+    namespace export code_steps
+}

@@ -4,13 +4,12 @@
 set zero_ghz 64
 set target_ghz 40
 
-# Centre of code 8 at typical, on the model. The bank's buses lose more on
-# the lower bits, so the extracted core picks code 8 at typ whenever 40 GHz
-# lies between codes 7 and 8, and this value centres code 8 on 40 GHz there
-# while the spare codes stay balanced, which derive.tcl reports. With the
-# extraction line below, 39.84 GHz sized the filter two ways on alternate
-# layouts, each one's wiring picking the other, and 39.88 GHz keeps one.
-set mid_ghz 39.88
+# Centre of code 8 at typical, on the model, set so that the spare codes
+# stay balanced, which derive.tcl reports. The passing range of Cpf is about
+# 1 fF wide, so a layout's wiring can move the search to the next grid side
+# of Cu or Cpf. 39.88 and 39.89 GHz sized the filter two ways on alternate
+# layouts, each one's wiring picking the other, and 39.87 GHz keeps one.
+set mid_ghz 39.87
 
 # Resonator. C2 and L1/L2 fix L1 + L2 through eq. (6). A small C1 with L1
 # above L2 leaves most of the odd-mode capacitance to the banks, so Cp has the
@@ -23,6 +22,31 @@ set c1 2.2e-15
 # Bank switches: the unit width follows the branch Q rule
 set w0 rule
 set branch_q_min 10
+
+# Finger width of each bit's switch against bit 0's. A binary bank loses
+# more of its coupling on the lower bits, because their units are heavier per
+# um of switch and their current runs further along both buses, so the
+# tester kept the code above the centred one after every carry (code 8 at
+# typ 0.26 dB over code 7). These scales come from derive.tcl --balance 1,
+# which moves each bit from the least width of the Q rule while that flattens
+# the code steps at typ on the drawn buses and the Metal5 strap below.
+set switch_scales {1.0 1.16 0.92 0.84}
+
+# Width of both bank buses, um. The c2 and b buses and the p1 and p2 buses
+# run on TopMetal1 over the Metal1 plane, the p1 and p2 buses over the Metal5
+# strip that carries the lower units, because on Metal5 alone they lost four
+# times as much a segment as the c2 bus. 3 um keeps the ladder path of bit 0
+# under 1 ohm on each bus.
+set bus_width_um 3.0
+
+# Width of the Metal5 strap from the p1 via down to the p1 bus, um. The
+# chain's upper mode near 45 GHz sits within a few tenths of a dB of the main
+# peak in the network at the upper codes, and the old bus's loss kept it
+# under. That loss now sits in this strap, which every switched code shares,
+# so it damps the mode as before (1.9 ohm at 40 GHz against 2.0 ohm of bus
+# at code 15) and leaves the bits balanced. Once the mode is repaired the
+# strap can go to TopMetal1 and give back about 0.6 dB.
+set strap_width_um 1.7
 
 # Switch node bias of trim_bank.spice, a 0.5 um x 3 um rhigh
 set rh 10e3
@@ -72,6 +96,7 @@ set srf_shift_ghz 0.5
 set min_lead_db 0.05
 
 # Unit of each bank bit as a share of bit 0's. The wider switches of the
-# upper bits carry less junction capacitance per um, so their branches are
-# heavier than binary; these shares bring every step near binary.
-set unit_scales {1.0 0.88 0.88 0.86}
+# upper bits carry less junction capacitance per um, and bits 2 and 3 have
+# narrower fingers than binary, so their branches are heavier than binary;
+# these shares bring every step near binary.
+set unit_scales {1.0 0.88 0.84 0.83}
