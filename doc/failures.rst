@@ -1143,8 +1143,8 @@ Three changes balance the bits:
 - The strap from the p1 via down to the p1 bus is Metal5 1.7 um wide
   (1.9 ohm), see the next note.
 
-On the extracted core with its routes (search bench, every corner, the
-revision that added this note) the 7 to 8 step is 0.17, 0.14, 0.11 and 0.21 dB
+On the extracted core with its routes (search bench at every corner,
+revision 7a98e0e) the 7 to 8 step is 0.17, 0.14, 0.11 and 0.21 dB
 per GHz at typ, slow_cold, slow_hot and fast_cold, and the 3 to 4 step 0.15,
 0.11, 0.04 and 0.21. The trimmed centre lies 0.22, 0.07, 0.14 and 0.04 GHz
 from 40 GHz (0.43, 0.06, 0.13 and 0.16 before), and within 0.23 GHz on every
@@ -1170,10 +1170,23 @@ Metal5 strap from the p1 via to the p1 bus, 1.7 um wide, which every
 switched code shares and which therefore weighs no bit against another. In
 the network that strap keeps the mode 0.3 dB under the main peak with the
 bits balanced. The strap costs about 0.6 dB of peak gain in the network
-against a TopMetal1 strap, so it goes once the mode is repaired. On mismatch
-sample 7 the extracted core still peaks on the mode at codes 13 to 15 at
-typ, slow_cold and slow_hot (43.5 to 45.0 GHz), which moves no trimmed row
-because the picks lie at codes 3 to 7 there.
+against a TopMetal1 strap, so it goes once the mode is repaired.
+
+On the extracted core (search bench, revision 7a98e0e) the network's
+margin is not reached. At code 15 the mode sits 0.60 dB under the main
+peak at typ (0.71 dB on revision 3bcfeba),
+and over the ten typ mismatch samples 0.38 dB over it to 1.41 dB under,
+against 0.04 to 1.42 dB under before. On sample 7 the centres of codes 13
+to 15 jump to the mode at 43.5 to 45.0 GHz at typ, slow_cold and slow_hot,
+and those of codes 14 and 15 to 46.4 GHz at fast_cold. No trimmed row
+moves, because the picks lie at codes 2 to 11. A
+strap 1.0 um wide (3.0 ohm) was tried on the same design, sized again until
+derive.tcl and the layout agreed. It kept the mode 0.19 to 1.08 dB under on
+every typ sample, but S21 at the trimmed centre fell by 0.55 dB at every
+corner, NF at slow_hot rose from 5.42 to 5.62 dB (5.95 dB on one sample,
+against 6), and the code steps rose to 0.30 to 0.38 dB per GHz. The 1.7 um
+strap is kept, because the noise figure at slow_hot has the least margin of
+the binding rows and the mode needs its own repair in any case.
 
 
 The sizing alternated between two layouts
@@ -1184,3 +1197,14 @@ of Cu: mid_ghz at 39.88 and 39.89 GHz gave two sizings that picked each
 other, and 39.90 GHz put fast_cold's extracted pick near code 13.5. At
 39.87 GHz `make filter` and `make layout routes wire-loads` reproduce each
 other.
+
+
+The drawn resonator stays out of reach after the bank's repair
+--------------------------------------------------------------
+On the balanced bank derive.tcl still finds no point on the drawn
+resonator. With inductor_models set to circuits/inductor_parts.spice (L1
+104.21 pH with 12.27 fF a pin, L2 64.52 pH with 5.70 fF, C2 solved to
+73.72 fF) every point of the search from 20 to 330 fF of Cpf misses its
+rules, because the upper mode passes the main peak at most codes and the
+centres jump by 2.4 GHz. Sizing on the drawn resonator waits for the mode's
+repair.

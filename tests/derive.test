@@ -220,7 +220,8 @@ namespace eval ::bitra_derive_test {
     } -returnCodes error -match glob -result {design parameter bus_width_um must be a positive number*}
 
     test input-1.27 {a switch scale below its bit's branch Q rule fails and names the bit} -body {
-        set design [derive::load_design [scratch "[read_text [file join $cases design.tcl]]\nset switch_scales {1.0 1.0 1.0 0.7}\n"]]
+        set design [derive::load_design [file join $cases design.tcl]]
+        dict set design switch_scales {1.0 1.0 1.0 0.7}
         derive::with_bank [derive::base_model $design] 30e-15 11e-15
     } -returnCodes error -result {switch scale 0.7 gives bit 3 a branch Q of 8.44, below 10}
 
