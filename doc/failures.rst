@@ -1161,3 +1161,97 @@ stack from Metal1 to TopMetal2) between Le and L2's marker, which neither the
 floor plan nor the solver draws yet, or a core redraw that takes Le's
 emitter and bypass away from the resonator. The floor plan's coupling check
 stays open on this pair.
+
+
+Every carry of the bank lifted the chain's peak
+-----------------------------------------------
+On revision 3bcfeba the search bench on the extracted core found the peak
+rising at each carry into a higher bit: from code 7 to code 8 by 0.26 dB at
+typ over a centre step of 0.21 GHz (1.26 dB per GHz), and 1.10 to 1.43 dB
+per GHz at the other corners, with the 3 to 4 step at 0.27 to 0.31 dB per
+GHz. Each branch hung between the c2 bus and the p1 bus, both fed at the bit
+3 end, and the p1 and p2 buses were Metal5 1.3 um wide, so the lower bits'
+current crossed two to four lossy segments of both buses where bit 3's
+crossed one. The switches added their own share, because the upper bits'
+units are lighter per um of switch. Low-loss buses alone were not enough
+(0.26 to 0.16 dB in the route-table what-if), and in derive.tcl's network the
+step kept 0.07 dB with every route R at zero.
+
+Three changes balance the bits:
+- Every bank bus runs on TopMetal1 3 um wide, the p1 and p2 buses over the
+  Metal5 strip that carries the lower units, so a segment loses 0.10 to
+  0.17 ohm at 40 GHz, where the Metal5 bus lost 0.73 to 1.19 ohm.
+- Each bit's switch has its own finger width. derive.tcl --balance 1 moves
+  each bit from the least width of the branch Q rule while that lowers the
+  sum of squares of the code steps at typ in the network, and the design
+  file keeps the result (1.0, 1.16, 0.92 and 0.84 of bit 0's finger). The
+  unit shares of bits 2 and 3 came down to 0.84 and 0.83 to keep the steps
+  near binary with the narrower fingers.
+- The strap from the p1 via down to the p1 bus is Metal5 1.7 um wide
+  (1.9 ohm), see the next note.
+
+On the extracted core with its routes (search bench at every corner,
+revision 7a98e0e) the 7 to 8 step is 0.17, 0.14, 0.11 and 0.21 dB
+per GHz at typ, slow_cold, slow_hot and fast_cold, and the 3 to 4 step 0.15,
+0.11, 0.04 and 0.21. The trimmed centre lies 0.22, 0.07, 0.14 and 0.04 GHz
+from 40 GHz (0.43, 0.06, 0.13 and 0.16 before), and within 0.23 GHz on every
+one of the ten mismatch samples at every corner (0.583 GHz on typ sample 7
+before).
+
+The code step row is still missed, with 0.24 to 0.33 dB per GHz. What is
+left is the chain's own slope at the low codes, where the peak rises 0.06 to
+0.12 dB a code (1 to 2 at typ, slow_cold and slow_hot, 2 to 3 at fast_cold),
+and the carry into bit 1, which gains 0.03 to 0.08 dB more than its
+neighbours on the bench while the network puts it level. The network does
+not hold that difference, so derive.tcl's balance cannot remove it.
+
+
+Low-loss buses let the upper mode pass the main peak in the network
+-------------------------------------------------------------------
+With every bank bus on TopMetal1, derive.tcl found no point of its search.
+The chain's upper mode near 45 GHz rose by 0.5 to 1 dB in the network and
+passed the main peak at the upper codes wherever the codes reached 40 GHz,
+because the Metal5 bus's loss had been what kept it under (0.06 to 0.14 dB
+of margin at codes 10 to 15 on the old routes). The loss now sits in the
+Metal5 strap from the p1 via to the p1 bus, 1.7 um wide, which every
+switched code shares and which therefore weighs no bit against another. In
+the network that strap keeps the mode 0.3 dB under the main peak with the
+bits balanced. The strap costs about 0.6 dB of peak gain in the network
+against a TopMetal1 strap, so it goes once the mode is repaired.
+
+On the extracted core (search bench, revision 7a98e0e) the network's
+margin is not reached. At code 15 the mode sits 0.60 dB under the main
+peak at typ (0.71 dB on revision 3bcfeba),
+and over the ten typ mismatch samples 0.38 dB over it to 1.41 dB under,
+against 0.04 to 1.42 dB under before. On sample 7 the centres of codes 13
+to 15 jump to the mode at 43.5 to 45.0 GHz at typ, slow_cold and slow_hot,
+and those of codes 14 and 15 to 46.4 GHz at fast_cold. No trimmed row
+moves, because the picks lie at codes 2 to 11. A
+strap 1.0 um wide (3.0 ohm) was tried on the same design, sized again until
+derive.tcl and the layout agreed. It kept the mode 0.19 to 1.08 dB under on
+every typ sample, but S21 at the trimmed centre fell by 0.55 dB at every
+corner, NF at slow_hot rose from 5.42 to 5.62 dB (5.95 dB on one sample,
+against 6), and the code steps rose to 0.30 to 0.38 dB per GHz. The 1.7 um
+strap is kept, because the noise figure at slow_hot has the least margin of
+the binding rows and the mode needs its own repair in any case.
+
+
+The sizing alternated between two layouts
+-----------------------------------------
+With the new buses the passing range of Cpf in derive.tcl's search is about
+1 fF wide, and each layout's wiring moved the search to the other grid side
+of Cu: mid_ghz at 39.88 and 39.89 GHz gave two sizings that picked each
+other, and 39.90 GHz put fast_cold's extracted pick near code 13.5. At
+39.87 GHz `make filter` and `make layout routes wire-loads` reproduce each
+other.
+
+
+The drawn resonator stays out of reach after the bank's repair
+--------------------------------------------------------------
+On the balanced bank derive.tcl still finds no point on the drawn
+resonator. With inductor_models set to circuits/inductor_parts.spice (L1
+104.21 pH with 12.27 fF a pin, L2 64.52 pH with 5.70 fF, C2 solved to
+73.72 fF) every point of the search from 20 to 330 fF of Cpf misses its
+rules, because the upper mode passes the main peak at most codes and the
+centres jump by 2.4 GHz. Sizing on the drawn resonator waits for the mode's
+repair.
