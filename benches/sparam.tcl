@@ -1,4 +1,4 @@
-# BITRA S-parameters from 1 to 110 GHz at every code: rejection, Rollett K and |Delta|, and the code map
+# BITRA S-parameters from 1 to 110 GHz at every code: rejection, Rollett K and |Delta|, the upper mode and the code map
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require bitra::bench 1.0
@@ -57,10 +57,22 @@ proc state_figures {file centre_file} {
     set stability [bitra::measure::stability $freqs $s_1_1 $s_1_2 $s_2_1 $s_2_2]
     dict set stability centre [dict get $centre x]
     dict set stability rejection [bitra::measure::rejection [dict get $centre y] $at64]
+    dict set stability upper [bitra::measure::upper_mode $freqs $s21_db [dict get $centre x]]
     return $stability
 }
 
+proc mode_line {code name upper} {
+    if {![dict get $upper mode]} {
+        return [format "# code %2d %-3s main peak %.2f dB at %.2f GHz, no upper mode from 30 to 60 GHz" \
+            $code $name [dict get $upper main_db] [dict get $upper main_ghz]]
+    }
+    format "# code %2d %-3s main peak %.2f dB at %.2f GHz, upper mode %.2f dB at %.2f GHz, %.2f dB under" \
+        $code $name [dict get $upper main_db] [dict get $upper main_ghz] \
+        [dict get $upper mode_db] [dict get $upper mode_ghz] [dict get $upper margin_db]
+}
+
 # Worse of the two detector states, per code
+set margins {}
 for {set code 0} {$code < 16} {incr code} {
     set states {}
     foreach det {0 1} name {off on} {
@@ -72,6 +84,11 @@ for {set code 0} {$code < 16} {incr code} {
             $code $name [dict get $figures centre] [dict get $figures rejection] \
             [dict get $figures k_min] [dict get $figures k_min_freq] \
             [dict get $figures delta_max] [dict get $figures delta_max_freq]]
+        set upper [dict get $figures upper]
+        puts [mode_line $code $name $upper]
+        if {[dict get $upper mode]} {
+            lappend margins [dict get $upper margin_db]
+        }
     }
     lassign $states off on
     puts [format "rejection_db = %.4f" [bitra::measure::worst min [dict get $off rejection] [dict get $on rejection]]]
@@ -87,4 +104,16 @@ foreach name {off on} {
     puts [format "# code map %-3s smallest step %.3f GHz from code %d, largest %.3f GHz from code %d" $name \
         [dict get $map min_step] [dict get $map min_from] [dict get $map max_step] [dict get $map max_from]]
     puts "# code map $name centres (GHz): [lmap centre $centres($name) {format %.3f $centre}]"
+}
+
+# Upper mode
+# A corner at which no record has a second maximum has no margin to state, so
+# the figure is nan there and the row fails rather than pass on a number that
+# the circuit does not show. The definition of the row then needs review.
+puts "upper_mode_count = [llength $margins]"
+if {[llength $margins]} {
+    puts [format "upper_mode_db = %.4f" [tcl::mathfunc::min {*}$margins]]
+} else {
+    puts "# no code in either detector state has an upper mode from 30 to 60 GHz"
+    puts "upper_mode_db = nan"
 }

@@ -793,3 +793,119 @@ proc bitra::measure::step_response {times values t_edge t_end band} {
 namespace eval bitra::measure {
     namespace export step_response
 }
+
+# Upper mode
+
+# Main peak of S21 (dB) less its highest other local maximum from low to high
+# GHz. The main peak is the maximum nearest the code's centre. The band's first
+# and last points are never maxima, and a run of equal points is one maximum
+# only where both of its outer neighbours lie lower, so a shoulder on a flank
+# counts for nothing. A record with one maximum has no upper mode: mode is 0
+# and the dict holds no margin.
+proc bitra::measure::upper_mode {freqs s21_db centre {low 30.0} {high 60.0}} {
+    lassign [Curve upper_mode $freqs $s21_db 3 1] freqs s21_db
+    set centre [Number upper_mode centre $centre]
+    set low [Number upper_mode "band start" $low]
+    set high [Number upper_mode "band end" $high]
+    if {$high <= $low} {
+        Fail upper_mode "band $low to $high GHz is empty"
+    }
+    set slack [expr {1e-9 * max(abs($low), abs($high))}]
+    if {[lindex $freqs 0] > $low + $slack || [lindex $freqs end] < $high - $slack} {
+        Fail upper_mode "the record runs from [lindex $freqs 0] to [lindex $freqs end] GHz, short of $low to $high GHz"
+    }
+    if {$centre < $low || $centre > $high} {
+        Fail upper_mode "centre $centre GHz lies outside $low to $high GHz"
+    }
+
+    # Band
+    set xs {}
+    set ys {}
+    foreach x $freqs y $s21_db {
+        if {$x >= $low - $slack && $x <= $high + $slack} {
+            lappend xs $x
+            lappend ys $y
+        }
+    }
+    if {[llength $xs] < 3} {
+        Fail upper_mode "fewer than three points from $low to $high GHz"
+    }
+
+    # Local maxima, each run of equal points taken whole
+    set maxima {}
+    set last [expr {[llength $ys] - 1}]
+    set start 1
+    while {$start < $last} {
+        set stop $start
+        while {$stop < $last && [lindex $ys $stop+1] == [lindex $ys $start]} {
+            incr stop
+        }
+        set level [lindex $ys $start]
+        if {$stop < $last && [lindex $ys $start-1] < $level && [lindex $ys $stop+1] < $level} {
+            lappend maxima [ModeTop $xs $ys $start $stop]
+        }
+        set start [expr {$stop + 1}]
+    }
+    if {![llength $maxima]} {
+        Fail upper_mode "S21 has no local maximum from $low to $high GHz"
+    }
+
+    # Main peak nearest the centre, then the highest of the rest
+    set nearest 0
+    set index 0
+    foreach top $maxima {
+        if {abs([lindex $top 0] - $centre) < abs([lindex $maxima $nearest 0] - $centre)} {
+            set nearest $index
+        }
+        incr index
+    }
+    set main [lindex $maxima $nearest]
+    set result [dict create main_ghz [lindex $main 0] main_db [lindex $main 1] mode 0]
+    set upper ""
+    foreach top [lreplace $maxima $nearest $nearest] {
+        if {$upper eq "" || [lindex $top 1] > [lindex $upper 1]} {
+            set upper $top
+        }
+    }
+    if {$upper ne ""} {
+        dict set result mode 1
+        dict set result mode_ghz [lindex $upper 0]
+        dict set result mode_db [lindex $upper 1]
+        dict set result margin_db [expr {[lindex $main 1] - [lindex $upper 1]}]
+    }
+    return $result
+}
+
+# Place and level of one maximum: a parabola through a lone point and its
+# neighbours, or the middle of a flat run
+proc bitra::measure::ModeTop {xs ys start stop} {
+    if {$start != $stop} {
+        return [list [expr {([lindex $xs $start] + [lindex $xs $stop]) / 2.0}] [lindex $ys $start]]
+    }
+    lassign [lrange $xs $start-1 $start+1] x0 x1 x2
+    lassign [lrange $ys $start-1 $start+1] y0 y1 y2
+    set before [expr {$x1 - $x0}]
+    set after [expr {$x2 - $x1}]
+    set curvature [expr {(($y0 - $y1) / $before + ($y2 - $y1) / $after) / ($before + $after)}]
+    set linear [expr {($y2 - $y1) / $after - $curvature * $after}]
+    list [expr {$x1 - $linear / (2.0 * $curvature)}] [expr {$y1 - $linear * $linear / (4.0 * $curvature)}]
+}
+
+# The same from a data file of the sparam bench: frequency in Hz and S21 as a
+# complex column
+proc bitra::measure::upper_mode_file {path centre {low 30.0} {high 60.0}} {
+    set table [read_table $path]
+    set freqs {}
+    foreach hertz [column $table frequency] {
+        lappend freqs [expr {$hertz / 1e9}]
+    }
+    set s21_db {}
+    foreach value [complex_column $table s_2_1] {
+        lappend s21_db [cdb $value]
+    }
+    upper_mode $freqs $s21_db $centre $low $high
+}
+
+namespace eval bitra::measure {
+    namespace export upper_mode upper_mode_file
+}
