@@ -1114,3 +1114,130 @@ variable, and make expands a prerequisite list when it reads the rule, so the
 target asked for nothing. The runs that measured the session had built the
 element by hand. The variable is now defined at the top of the file, and
 tests/make.test checks that a dry run of `make macro` on a fresh copy builds it.
+
+The upper mode cannot be held down from the stages alone
+--------------------------------------------------------
+The sparam bench now measures the upper mode of every code in both detector
+states: the main peak of S21 (the maximum nearest the code's centre) less
+the highest other local maximum from 30 to 60 GHz. On revision d2156f0
+(extracted core and bias, kit buffers on their schematics) every code from 3
+up has one at every corner, and the least margin is 0.87 dB at typ,
+0.82 dB at slow_cold, 0.69 dB at slow_hot and 1.06 dB at fast_cold, always
+at code 15 (typ: 21.82 dB at 37.6 GHz against 20.95 dB at 44.9 GHz). The
+row upper_mode asks for 3 dB at every corner. A corner at which no record
+has a second maximum prints nan, so the row fails there rather than pass on
+a margin that the circuit does not show.
+
+An AC run of the bench's deck at typ, code 15, shows what the mode is. The
+voltage at c2 has two peaks, at 37 and 46 GHz, with a dip at 42 GHz where the
+resonator loads it. p1 swings 3.6 times more at 46 GHz than at 37 GHz while
+c2 stays within 15 %, and stage 2's gain from b to rf_out rises by 2.7 dB
+from 37.5 to 45 GHz. So the passband and the upper mode are the two modes of
+stage 1's tank coupled to the resonator through bank 1, and stage 2 lifts
+the upper one. Loading c2 damps both modes alike, which is why stage 1's
+loading buys nothing. A smaller Ld1 weakens the mode (at 70 % of Ld1 no
+code has one at typ) and capacitance at c2 strengthens it (20 fF take code
+15 to 0.24 dB).
+
+Each lever was tried in a scratch copy of the project on the search and
+sparam benches (`signoff sim`, extracted core). Resistors and capacitors
+that the stages would gain were added as ideal elements at the top level of
+circuits/bitra.spice, Cpf and R2 were changed in their sources and the core's
+layout was drawn again, and Ld1 was scaled in its bench model. The search ran
+on every mismatch sample of the locked rows (ten at typ, five at the other
+corners) for the levers in the table, and at the nominal point only where the
+table says so. The search without a lever ran on revision 3bcfeba, whose
+circuits are those of d2156f0. The code step is the largest peak change per GHz of centre
+change between neighbours among codes 1 to 14 with the detector off, the MSB
+pair (codes 7 and 8) given apart.
+
+.. list-table:: Levers against the upper mode, search and sparam benches
+   :header-rows: 1
+
+   * - Lever
+     - Upper mode, typ / slow_cold / slow_hot / fast_cold (dB)
+     - Picks, typ / slow_cold / slow_hot / fast_cold
+     - Code step, other pairs (7 to 8) (dB/GHz)
+     - NF at slow_hot (dB)
+     - S21 at slow_hot (dB)
+     - Worst centre error (GHz)
+   * - None
+     - 0.87 / 0.82 / 0.69 / 1.06
+     - 8 / 3 / 2 to 3 / 11 to 12
+     - 0.25 to 0.40 (1.03 to 1.51)
+     - 5.49
+     - 15.71
+     - 0.583
+   * - Stage 2 tuned into the band at a lower Q (30 fF from c4 to vss, 400 ohm across Ld2)
+     - 4.14 / 3.80 / 3.55 / 4.53
+     - 8 / 3 / 2 to 3 / 11 to 12
+     - 0.57 to 0.79 (1.58 to 2.02)
+     - 5.58
+     - 13.86
+     - 0.861
+   * - Stage 2 tuned into the band (20 fF from c4 to vss), nominal only
+     - 3.76 / 3.32 / 3.09 / 4.46
+     - 8 / 3 / 3 / 11
+     - 0.61 to 0.78 (1.68 to 1.88)
+     - 5.53
+     - 15.92
+     - 0.677
+   * - Stage 1's tank loaded at c2 (R1 with 1.5 kohm beside it, 750 ohm in all)
+     - 0.84 / 0.84 / 0.71 / 0.98
+     - 8 / 4 / 3 to 4 / 12
+     - 0.24 to 0.48 (1.03 to 1.49)
+     - 5.74
+     - 15.16
+     - 0.496
+   * - Cpf at 34 fF (4.75 um square)
+     - 0.96 / 0.97 / 0.89 / 1.06
+     - 3 to 4 / 0 / 0 / 8
+     - 0.35 to 0.58 (0.64 to 1.25)
+     - 4.88
+     - 17.74
+     - 0.403
+   * - Cpf at 34 fF and 20 fF from c4 to vss
+     - 4.08 / 3.62 / 3.45 / 4.78
+     - 3 to 4 / 0 / 0 / 8
+     - 0.23 to 0.61 (1.19 to 1.69)
+     - 4.91
+     - 17.98
+     - 0.530
+   * - Ld1 at 85 % (76.5 pH in its bench model), nominal only
+     - 2.09 / 2.06 / 1.78 / 2.44
+     - 12 / 8 / 8 / 15
+     - 0.69 to 0.80 (1.18 to 1.47)
+     - 6.06
+     - 14.68
+     - 0.633
+
+Further levers were screened at typ on the sparam bench alone, with the
+search's nominal run where the margin moved. R1 at 1 kohm and 500 ohm in all
+gave 0.86 and 0.81 dB. 10 and 20 fF from c2 to vss gave 0.51 and 0.24 dB.
+750 ohm across Ld2 gave 1.08 dB. R2 drawn 0.55 and 1.5 um long gave 0.86 and
+0.87 dB. The output match xcout enlarged by 22 to 222 fF gave 1.33 to 1.73 dB,
+saturating above about 120 fF, with the typ centre 0.53 to 0.55 GHz off.
+Stage 2 at a higher Q near 44 GHz (xcout cut to 50 fF and 25 fF at c4, as
+negative and positive what-if capacitors) gave 4.45 dB with a code step of
+0.87 and the typ centre 0.71 GHz off. A resistor from p1 to vss, which the
+filter would carry, gave 1.11 dB at 2 kohm and 1.34 dB at 1 kohm with the
+code step nearly unchanged (0.32 at typ), and 1 kohm from m2 to vss gave 0.94 dB.
+
+Only stage 2 tuned into the band reaches 3 dB, because the mode and the
+chain's tilt come from the same rising gain of stage 2. Today that rise
+cancels the filter's own fall of the peak with the centre, so taking it away
+leaves a tilt of 0.6 to 0.8 dB/GHz and puts the typ pick 0.68 to 0.86 GHz
+from 40 GHz, past the specification's 0.6 GHz. A larger Cpf tilts the
+filter the other way and brings the code step back near today's (0.23 to
+0.61 with the MSB pair apart, against 0.25 to 0.40), but it lowers every
+centre by about 1.45 GHz, so both slow corners pick code 0. Stage 1's loading, R2 and
+the output match do not reach 1.8 dB, and a smaller Ld1 moves every centre
+up by 1.4 GHz, puts fast_cold on code 15 and NF at slow_hot over 6 dB.
+
+The lever chosen is stage 2 tuned into the band by about 20 fF of cap_cmim
+from c4 to vss (3.6 um square), which changes no drawn inductor, together
+with a Cpf near 34 fF and the codes centred again in the filter's sizing.
+It is not committed in the stage circuits yet, because on the present filter
+it fails trim_centre and trim_centre_mismatch at typ, so it lands with the
+filter's resize on the repaired bank. Until then the stages and their port
+tables are unchanged and upper_mode misses at every corner.
