@@ -27,6 +27,12 @@ xccas q4d vss cap_cmim w=30u l=30u
 * 78 fF in series taps the 50 ohm load up to about 100 ohm across the tank
 xcout c4 rf_out cap_cmim w=7.15u l=7.15u
 
+* tank tuning
+* 20 fF at c4 takes the tank from about 50 to about 44 GHz, so stage 2's gain no
+* longer lifts the chain's upper mode near 45 GHz. It only holds with the larger
+* Cpf that the filter's resize gives, since alone it tilts the chain by 0.6 dB/GHz.
+xctune c4 vss cap_cmim w=3.62u l=3.62u
+
 * tank supply, as in stage 1: 3 pF and 10 ohm, 70 mV of Q4's VCE
 xct2 vtank2 vss cap_cmim w=40u l=50u
 xrf2 vtank2 vdd vss rppd w=20u l=0.5u b=0

@@ -1379,7 +1379,15 @@ up by 1.4 GHz, puts fast_cold on code 15 and NF at slow_hot over 6 dB.
 The lever chosen is stage 2 tuned into the band by about 20 fF of cap_cmim
 from c4 to vss (3.6 um square), which changes no drawn inductor, together
 with a Cpf near 34 fF and the codes centred again in the filter's sizing.
-It is not committed in the stage circuits yet, because on the present filter
-it fails trim_centre and trim_centre_mismatch at typ, so it lands with the
-filter's resize on the repaired bank. Until then the stages and their port
-tables are unchanged and upper_mode misses at every corner.
+It is drawn in stage 2 as xctune, right of the output match with its plate
+on the output's vss plane, and the port tables are generated again on it.
+On the drawn part the sparam bench gives 4.05 dB at typ, 3.84 dB at
+slow_cold, 3.57 dB at slow_hot and 4.47 dB at fast_cold. The search keeps
+the picks (8 at typ, 3 at slow_cold, 2 to 3 at slow_hot, 11 to 12 at
+fast_cold), NF at slow_hot is 5.54 dB and S21 there 15.77 dB, and the code
+step of the other pairs is 0.60 to 0.81 dB/GHz. On the present filter the
+typ pick lands 0.70 GHz from 40 GHz and 0.84 GHz on sample 7, so
+trim_centre and trim_centre_mismatch miss, and the part must land together
+with the filter's resize on the repaired bank. On the new port tables
+derive.tcl accepts a design whose Cpf and units are 0.7 to 2.4 % smaller than
+the committed ones, so circuits/filter_values.spice no longer matches.
