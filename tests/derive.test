@@ -225,7 +225,7 @@ namespace eval ::bitra_derive_test {
         derive::with_bank [derive::base_model $design] 30e-15 11e-15
     } -returnCodes error -result {switch scale 0.7 gives bit 3 a branch Q of 8.44, below 10}
 
-    # The committed design with the drawn L1 and L2 in place of C2 and the ratio
+    # The committed design on the drawn L1 and L2, with the models named by their full path
     proc drawn_design {} {
         variable project_root
         variable cases
@@ -246,7 +246,7 @@ namespace eval ::bitra_derive_test {
     } -returnCodes error -match glob -result {*c2 is set by the drawn inductors*}
 
     test input-1.22 {a design file with neither the drawn inductors nor C2 fails and names C2} -body {
-        derive::load_design [scratch [committed_design_without c2]]
+        derive::load_design [scratch [committed_design_without inductor_models]]
     } -returnCodes error -match glob -result {*missing parameter c2}
 
     test input-1.23 {inductor models without L2 fail and name it} -body {

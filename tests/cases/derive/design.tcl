@@ -7,16 +7,16 @@ set target_ghz 40
 # Centre of code 8 at typical, on the model, set so that the spare codes
 # stay balanced, which derive.tcl reports. The passing range of Cpf is about
 # 1 fF wide, so a layout's wiring can move the search to the next grid side
-# of Cu or Cpf. 39.88 and 39.89 GHz sized the filter two ways on alternate
-# layouts, each one's wiring picking the other, and 39.87 GHz keeps one.
-set mid_ghz 39.87
+# of Cu or Cpf. On the drawn resonator with stage 2 tuned into the band,
+# 39.87 GHz put fast_cold's extracted pick near code 13.5 and 39.72 GHz moved
+# the search to a narrower range, and 39.78 GHz keeps the picks in codes 2 to 13.
+set mid_ghz 39.80
 
-# Resonator. C2 and L1/L2 fix L1 + L2 through eq. (6). A small C1 with L1
-# above L2 leaves most of the odd-mode capacitance to the banks, so Cp has the
-# range it needs; C1 sits just above the smallest cap_cmim. A large C2 keeps
-# L1 small, so larger units (and a wider range) still land code 8 near 40 GHz.
-set c2 75e-15
-set l_ratio 1.6
+# Resonator on the drawn L1 and L2: their bench models with the pin
+# capacitances at p1, p2, m1 and m2, and C2 solved for the zero of that
+# network. L1 sits well above L2 and C1 just above the smallest cap_cmim, so
+# the banks carry most of the odd-mode capacitance and Cp has its range.
+set inductor_models ../../../circuits/inductor_parts.spice
 set c1 2.2e-15
 
 # Bank switches: the unit width follows the branch Q rule
