@@ -1161,3 +1161,88 @@ stack from Metal1 to TopMetal2) between Le and L2's marker, which neither the
 floor plan nor the solver draws yet, or a core redraw that takes Le's
 emitter and bypass away from the resonator. The floor plan's coupling check
 stays open on this pair.
+
+
+A vss guard takes L2 off the Le strip
+-------------------------------------
+Neither part could move far enough. We estimated each arrangement by a scratch
+solve of L2 and Le together at 40 GHz alone, on the group mesh (10 um, edges
+6 um), about 80 to 100 s of CPU each and 162 s with Lb, none of it kept as a
+record. The table gives k at 40 GHz and Le's own inductance in the same
+domain, which is 28.89 pH as placed.
+
+.. list-table:: L2 with Le at 40 GHz, scratch solves on the group mesh
+   :header-rows: 1
+
+   * - Arrangement
+     - k
+     - Le, pH
+   * - As placed, over the plane alone
+     - +0.00681
+     - 28.89
+   * - L2 with m1 and m2 11 um along the bank's end
+     - +0.00403
+     - 28.79
+   * - Le on the bar's left side, e1 at (262, 305)
+     - +0.00259, and -0.00856 with Lb
+     - 28.81
+   * - Guard x 294 to 298, 4 um from the strip
+     - +0.00250
+     - 21.13
+   * - Guard x 298 to 302
+     - +0.00283
+     - 25.60
+   * - Guard x 298 to 306
+     - +0.00239
+     - 25.62
+   * - Guard x 302 to 306
+     - +0.00285
+     - 27.14
+   * - Guard x 304 to 308
+     - +0.00284
+     - 27.67
+   * - Guard x 306 to 308, up to y 340 only
+     - +0.00512
+     - 28.29
+   * - Guard x 306 to 308, from y 320 only
+     - +0.00387
+     - 28.33
+   * - Guard x 306 to 308, Metal1 to TopMetal1 only
+     - +0.00500
+     - 28.49
+   * - Guard x 306 to 308, y 298 to 372 (placed)
+     - +0.00299
+     - 27.93
+   * - Guard x 302 to 306 with L2 moved 11 um
+     - +0.00217
+     - 27.25
+
+Every guard runs from y 298 to 372 unless the table says otherwise. It is a
+vss wall of the whole via stack from the Metal1 plane to TopMetal2, solved as
+a perfect conductor. Where the wall stands between the strip and L2's marker
+matters little for k, but its height and its length along L2's side matter a
+lot. The flux that still reaches the strip comes over the top of the wall,
+and a shorter or lower wall lets more of it round. Moving L2 along the bank's
+end was not enough and would have moved m1, m2 and the bank's routes with it.
+Le on the bar's left side sits beside Lb's lead, and Lb's window couples to it
+by -0.0086.
+
+The wall is placed 2.24 um outside L2's marker (x 306 to 308, y 298 to 372),
+where it takes least of Le's own inductance. The solver and the floor plan
+both draw it. A guard line in the floor plan belongs to one part, which is
+solved alone and in every group with it, and the floor plan's check refuses a
+group record whose guards differ from the plan's. Solved again (revision
+after 828c41f, `scripts/inductor_em.tcl --only "le l2_le lb_le"`), L2 with Le
+gives +0.00299 at 40 GHz against the 0.00333 allowed, Lb with Le -0.00272
+(was -0.00280), and every pair holds a third of its tolerance.
+
+The guard costs Le's inductance
+-------------------------------
+The wall beside the strip carries part of Le's return current, so the strip
+loses inductance. Solved alone with the wall (12,612 tetrahedra, 1937 s of
+CPU), Le falls from 29.67 to 28.73 pH at 40 GHz, 4.2 % under its 30 pH
+target, and the bench models take the new figure. The strip's length is the
+part table's, so bringing Le back to 30 pH means drawing it about 2.6 um
+longer (about 60.6 um) with e1_dc moved up by as much. It then has to be
+solved again with the wall. Until that is done the solve summary lists Le as
+off its target.

@@ -8,12 +8,10 @@ FLOORPLAN_SHOWN := 189/0 8/0 27/0 134/0 126/0 63/0
 
 COUPLING_TABLE := circuits/inductor_couplings.txt
 
-# The coupling margins are open: solved together, L2 and the Le strip couple
-# by +0.0068, twice a third of the 0.01 that the pair tolerates, and neither
-# part can move on the present core outline (Design failures, L2 and the Le
-# strip). The check is recorded, and tests/floorplan.test lists it as a known
-# miss.
-FLOORPLAN_OPEN := coupling
+# Checks that are recorded without failing make floorplan. None is open since
+# the vss guard beside the Le strip took its coupling to L2 under a third of
+# its tolerance.
+FLOORPLAN_OPEN :=
 COUPLING_TOLERANCE := circuits/inductor_coupling_tolerance.txt
 COUPLING_CHECK := build/floorplan_check
 

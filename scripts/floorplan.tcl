@@ -22,6 +22,11 @@ namespace eval floorplan {
     variable blocks {core bias ctrl decap}
     variable planeless {bias ctrl decap}
 
+    # A guard carries TopMetal2, so it keeps the kit's TopMetal2 width and
+    # space (TM2.a, TM2.b)
+    variable guard_width 2.0
+    variable guard_space 2.0
+
     variable path_limit_ph 40.0
     variable area_limit_um2 400000.0
 
@@ -77,10 +82,11 @@ proc floorplan::Numbers {where names values} {
 #   terminal LABEL NODE x y
 #   part NAME x y ROTATION LEAD
 #   route NET FROM TO LAYER LENGTH WIDTH HEIGHT
+#   guard PART x1 y1 x2 y2            (a vss wall solved with that part)
 
 proc floorplan::read_plan {path} {
     variable blocks
-    set plan [dict create macro {} blocks {} terminals {} parts {} routes {}]
+    set plan [dict create macro {} blocks {} terminals {} parts {} routes {} guards {}]
     set number 0
     foreach line [split [Read $path] \n] {
         incr number
@@ -94,9 +100,9 @@ proc floorplan::read_plan {path} {
         }
         set words $text
         set kind [lindex $words 0]
-        set fields [dict create macro 5 block 6 terminal 5 part 6 route 8]
+        set fields [dict create macro 5 block 6 terminal 5 part 6 route 8 guard 6]
         if {![dict exists $fields $kind]} {
-            Fail "$where: unknown line \"$kind\" (macro, block, terminal, part or route)"
+            Fail "$where: unknown line \"$kind\" (macro, block, terminal, part, route or guard)"
         }
         if {$count != [dict get $fields $kind]} {
             Fail "$where: a $kind line has [expr {[dict get $fields $kind] - 1}] fields, found [expr {$count - 1}]"
@@ -160,6 +166,18 @@ proc floorplan::read_plan {path} {
                 dict lappend plan routes [dict create net $net from $from to $to layer $layer \
                     length $length width $width height $height]
             }
+            guard {
+                set name [lindex $words 1]
+                set box [lrange $words 2 5]
+                Numbers $where {x1 y1 x2 y2} $box
+                set boxes [expr {[dict exists $plan guards $name] ? [dict get $plan guards $name] : {}}]
+                dict set plan guards $name [lappend boxes [Box $where $box]]
+            }
+        }
+    }
+    foreach name [dict keys [dict get $plan guards]] {
+        if {![dict exists $plan parts $name]} {
+            Fail "$path gives a guard to $name, which it does not place"
         }
     }
     if {[dict get $plan macro] eq ""} {
@@ -879,6 +897,59 @@ proc floorplan::check_blocks {placed plan} {
     Check blocks $lines $faults
 }
 
+# A guard is a vss wall of the via stack from the Metal1 plane to TopMetal2.
+# It stands on the plane, off the blocks and outside every marker, and keeps
+# the TopMetal2 space to every part's metal.
+proc floorplan::check_guards {placed plan} {
+    variable guard_width
+    variable guard_space
+    set macro [dict get $plan macro]
+    set lines {}
+    set faults {}
+    dict for {name boxes} [dict get $plan guards] {
+        foreach box $boxes {
+            lassign $box x1 y1 x2 y2
+            set outline [box_polygon $box]
+            set what "the guard of $name at ([F $x1], [F $y1]) to ([F $x2], [F $y2])"
+            if {min($x2 - $x1, $y2 - $y1) < $guard_width - 1e-9} {
+                lappend faults "$what is narrower than [F $guard_width] um"
+            }
+            if {[inset $outline $macro] < -1e-9} {
+                lappend faults "$what runs outside the macro"
+            }
+            dict for {block block_boxes} [dict get $plan blocks] {
+                foreach block_box $block_boxes {
+                    if {[overlap $outline [box_polygon $block_box]]} {
+                        lappend faults "$what lies on the $block outline, where there is no plane"
+                    }
+                }
+            }
+            set nearest {}
+            dict for {other part} $placed {
+                set marker [dict get $part marker]
+                if {$marker ne "" && [distance $outline $marker] <= 0} {
+                    lappend faults "$what overlaps or touches the IND marker of $other"
+                }
+                foreach polygon [dict get $part metal] {
+                    set apart [distance $outline $polygon]
+                    if {$apart < $guard_space - 1e-9} {
+                        lappend faults "$what lies [F $apart] um from the TopMetal2 of $other, under [F $guard_space] um"
+                    }
+                    if {$nearest eq "" || $apart < [lindex $nearest 0]} {
+                        set nearest [list $apart $other]
+                    }
+                }
+            }
+            lappend lines [format "%-4s guard %.2f x %.2f um, %.2f um from the TopMetal2 of %s" $name \
+                [expr {$x2 - $x1}] [expr {$y2 - $y1}] {*}$nearest]
+        }
+    }
+    if {![llength $lines]} {
+        lappend lines "the plan draws no guard"
+    }
+    Check guards $lines $faults
+}
+
 proc floorplan::route_segments {plan} {
     set entries [dict get $plan routes]
     if {$entries eq ""} {
@@ -1224,7 +1295,7 @@ proc floorplan::read_group {path} {
     if {![string match "! Generated by scripts/inductor_em.py *" [lindex $lines 0]]} {
         Fail "$path does not begin by naming the solver, so it is no group solve"
     }
-    set group [dict create path $path members {} places {} nodes {} mesh {} cpu {} freqs {} matrices {}]
+    set group [dict create path $path members {} places {} guards {} nodes {} mesh {} cpu {} freqs {} matrices {}]
     set option 0
     set number 0
     set block {}
@@ -1255,6 +1326,14 @@ proc floorplan::read_group {path} {
                     Fail "$where: \"$text\" is no member's place and drawing"
                 }
                 dict set group places $name [dict create x $x y $y rotation $rotation drawn $drawn]
+            } elseif {[string match "! guard *" $text]} {
+                set box [lrange $text 5 end]
+                if {![regexp {^! guard of (\S+) at } $text -> name] || [llength $box] != 4
+                        || [llength [lmap value $box {expr {[string is double -strict $value] ? 1 : [continue]}}]] != 4} {
+                    Fail "$where: \"$text\" is no member's guard box"
+                }
+                set boxes [expr {[dict exists $group guards $name] ? [dict get $group guards $name] : {}}]
+                dict set group guards $name [lappend boxes $box]
             } elseif {[string match "! mesh *" $text]} {
                 dict set group mesh [string range $text 2 end]
             } elseif {[string match "! cpu *" $text]} {
@@ -1315,6 +1394,11 @@ proc floorplan::read_group {path} {
     foreach member $members {
         if {![dict exists $group places $member]} {
             Fail "$path does not say where $member was placed"
+        }
+    }
+    foreach name [dict keys [dict get $group guards]] {
+        if {$name ni $members} {
+            Fail "$path gives a guard to $name, which is no member"
         }
     }
     foreach key {mesh cpu} {
@@ -1401,7 +1485,7 @@ proc floorplan::drawn {row} {
 # The solved k of each pair that must be solved, held to the plan: a dict
 # of the pair to {k path} or, where the record is missing or was solved at
 # other places or on another drawing, to {fault text}
-proc floorplan::solved_couplings {chosen placed folder} {
+proc floorplan::solved_couplings {chosen placed folder {guards {}}} {
     variable solve_ghz
     variable tolerance
     set solved [dict create]
@@ -1438,6 +1522,11 @@ proc floorplan::solved_couplings {chosen placed folder} {
                     lappend stale "$name drawn with $field $recorded, where the table asks $value"
                 }
             }
+            set planned [expr {[dict exists $guards $name] ? [dict get $guards $name] : {}}]
+            set recorded [expr {[dict exists $group guards $name] ? [dict get $group guards $name] : {}}]
+            if {![SameBoxes $planned $recorded]} {
+                lappend stale [format "%s with %s, where the plan has %s" $name [Guards $recorded] [Guards $planned]]
+            }
         }
         if {[llength $stale]} {
             dict set solved $key [list fault "[shown $path] solved [join $stale {, and }]: run make inductor-groups"]
@@ -1446,6 +1535,30 @@ proc floorplan::solved_couplings {chosen placed folder} {
         dict set solved $key [list k [group_coupling $group $a $b $solve_ghz] path $path]
     }
     return $solved
+}
+
+proc floorplan::SameBoxes {first second} {
+    variable tolerance
+    if {[llength $first] != [llength $second]} {
+        return 0
+    }
+    set first [lsort -real -index 1 [lsort -real -index 0 $first]]
+    set second [lsort -real -index 1 [lsort -real -index 0 $second]]
+    foreach a $first b $second {
+        foreach u $a v $b {
+            if {abs($u - $v) > $tolerance} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+proc floorplan::Guards {boxes} {
+    if {![llength $boxes]} {
+        return "no guard"
+    }
+    join [lmap box $boxes {format "a guard at (%s, %s) to (%s, %s)" {*}[lmap value $box {F $value}]}] " and "
 }
 
 # Each pair's coupling as the benches and the check take it: {a b k source},
@@ -1493,12 +1606,12 @@ proc floorplan::evaluate {plan_path table_path parts_folder scratch_folder route
     set coupling [couplings $placed]
     set tolerances [read_tolerances $tolerance_path]
     set chosen [solve_pairs [dict get $coupling pairs] $tolerances]
-    set solved [solved_couplings $chosen $placed $group_folder]
+    set solved [solved_couplings $chosen $placed $group_folder [dict get $plan guards]]
     set figures [figures [dict get $coupling pairs] $solved]
     set faults [lmap key $chosen {expr {[dict exists $solved $key fault] ? [dict get $solved $key fault] : [continue]}}]
     set checks [list [check_pins $placed $plan] [check_markers $placed] [check_clearances $pairs] \
         [check_blocks $placed $plan] [check_routes $segments $plan] [check_path $segments $route_table] \
-        [check_area $placed $plan] [check_coupling $figures $tolerances $faults]]
+        [check_area $placed $plan] [check_coupling $figures $tolerances $faults] [check_guards $placed $plan]]
     dict create plan $plan table $table placed $placed sources $sources segments $segments pairs $pairs \
         checks $checks coupling $coupling chosen $chosen solved $solved figures $figures
 }
@@ -1577,6 +1690,9 @@ proc floorplan::record {result plan_path {open {}}} {
         if {[dict get $placed $name kind] eq "strip"} {
             lappend lines "  $name is a strip over the plane, taken as the loop of the strip and its image in the plane, with half that loop's inductance"
         }
+    }
+    foreach name [lsort [dict keys [dict get $plan guards]]] {
+        lappend lines "  $name is solved alone and in every group with its vss guard, which the closed form leaves out"
     }
     lappend lines ""
     lappend lines "$passed of [llength [dict get $result checks]] checks pass"
@@ -1684,6 +1800,20 @@ proc floorplan::drawing {result} {
     }
     dict for {label terminal} [dict get $plan terminals] {
         lappend lines "terminal $label [dict get $terminal x] [dict get $terminal y]"
+    }
+    # layout/floorplan.py knows no guard, so each is drawn as a vss path of
+    # its width along its long side, which it puts on the route layer
+    dict for {name boxes} [dict get $plan guards] {
+        foreach box $boxes {
+            lassign $box x1 y1 x2 y2
+            if {$y2 - $y1 >= $x2 - $x1} {
+                set x [expr {($x1 + $x2) / 2.0}]
+                lappend lines [list route vss [expr {$x2 - $x1}] $x $y1 $x $y2]
+            } else {
+                set y [expr {($y1 + $y2) / 2.0}]
+                lappend lines [list route vss [expr {$y2 - $y1}] $x1 $y $x2 $y]
+            }
+        }
     }
     set terminals [dict get $plan terminals]
     foreach route [dict get $plan routes] {

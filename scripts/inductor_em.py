@@ -111,6 +111,18 @@ def in_window(tag, box, outline, z):
     return in_polygon(x, y, outline)
 
 
+def guard_boxes(part):
+    """Each guard's box x1 y1 x2 y2 from its outline, which must be a rectangle."""
+    boxes = []
+    for outline in part["shapes"].get("guard", []):
+        xs = sorted({round(x, 6) for x, _ in outline})
+        ys = sorted({round(y, 6) for _, y in outline})
+        if len(outline) != 4 or len(xs) != 2 or len(ys) != 2:
+            sys.exit(f"inductor_em: a guard of {part['name']} is no rectangle: {outline}")
+        boxes.append((xs[0], ys[0], xs[1], ys[1]))
+    return boxes
+
+
 def build(args, part, stack, mesh_path):
     """Meshes the part in its stack; returns the physical groups by role."""
     occ = gmsh.model.occ
@@ -123,7 +135,8 @@ def build(args, part, stack, mesh_path):
     # below the part for a kit inductor's pins, or above it for a pin on the
     # far end of a strip (side "top").
     marker = part["shapes"].get("ind", [])
-    outlines = marker + part["shapes"]["topmetal2"] + part["shapes"].get("topmetal1", [])
+    outlines = marker + part["shapes"]["topmetal2"] + part["shapes"].get("topmetal1", []) \
+        + part["shapes"].get("guard", [])
     pins = part["pins"]
     if args.half:
         # Mirror plane of the part at x = 0
@@ -184,6 +197,15 @@ def build(args, part, stack, mesh_path):
     if len(bar_solids) > 1:
         bar_solids = [tag for _, tag in occ.fuse([(3, bar_solids[0])], [(3, tag) for tag in bar_solids[1:]])[0]]
 
+    # Guards, vss walls of the whole via stack from the plane to TopMetal2
+    guard_solids = []
+    for left, bottom, right, top in guard_boxes(part):
+        if args.half and left < 0 < right:
+            sys.exit("inductor_em: a guard lies across the mirror plane")
+        if args.half and right <= 0:
+            continue
+        guard_solids.append(occ.addBox(left, bottom, plane_z, right - left, top - bottom, tm2["top"] - plane_z))
+
     # Metal1 plane, open under the IND marker, and the port sheets
     plane = occ.addRectangle(xmin, ymin, plane_z, xmax - xmin, ymax - ymin)
     for outline in marker:
@@ -194,10 +216,11 @@ def build(args, part, stack, mesh_path):
              for left, bottom, right, top in sheets]
     occ.synchronize()
 
-    solids = [(3, tag) for tag in metal + bar_solids]
+    solids = [(3, tag) for tag in metal + bar_solids + guard_solids]
     occ.cut([(3, tag) for tag in volumes], solids, removeTool=False)
     occ.synchronize()
-    bar_boxes = [box_of(3, tag) for tag in bar_solids]
+    bar_boxes = [box_of(3, tag) for tag in bar_solids + guard_solids]
+    guard_faces = []
     occ.remove(solids, recursive=False)
     occ.synchronize()
     occ.fragment(gmsh.model.getEntities(3), [(2, plane)] + [(2, tag) for tag in ports])
@@ -247,6 +270,8 @@ def build(args, part, stack, mesh_path):
             continue
         elif any(inside(box, bar_box) for bar_box in bar_boxes):
             roles["pec"].append(tag)
+            if any(inside(box, bar_box) for bar_box in bar_boxes[len(bar_solids):]):
+                guard_faces.append(tag)
         else:
             for name, limits in (("topmetal2", tm2), ("topmetal1", tm1), ("topvia2", via)):
                 if box[2] > limits["bottom"] - EPSILON and box[5] < limits["top"] + EPSILON:
@@ -266,7 +291,8 @@ def build(args, part, stack, mesh_path):
     conductor_faces = roles["topmetal2"] + roles["topmetal1"] + roles["topvia2"]
     fields = gmsh.model.mesh.field
     distance = fields.add("Distance")
-    fields.setNumbers(distance, "SurfacesList", conductor_faces + [tag for tags in port_tags for tag in tags])
+    fields.setNumbers(distance, "SurfacesList", conductor_faces + guard_faces
+                      + [tag for tags in port_tags for tag in tags])
     fields.setNumber(distance, "Sampling", 20)
     size = fields.add("MathEval")
     fields.setString(size, "F", f"Min({args.size} + {args.growth} * F{distance}, 40)")
@@ -288,6 +314,7 @@ def build(args, part, stack, mesh_path):
     gmsh.option.setNumber("Mesh.Algorithm3D", 10)
     gmsh.model.mesh.generate(3)
     groups["tetrahedra"] = len(gmsh.model.mesh.getElementsByType(4)[0])
+    groups["guards"] = len(guard_solids)
     gmsh.option.setNumber("Mesh.MshFileVersion", 2.2)
     gmsh.write(mesh_path)
     gmsh.model.remove()
@@ -475,7 +502,7 @@ def symmetric(part):
     if any(left < 0 < right for left, _, right, _ in boxes) or \
             boxes != {(-right, bottom, -left, top) for left, bottom, right, top in boxes}:
         return False
-    for layer in ("topmetal2", "topmetal1", "topvia2"):
+    for layer in ("topmetal2", "topmetal1", "topvia2", "guard"):
         points = {(round(x, 3), round(y, 3)) for outline in part["shapes"].get(layer, []) for x, y in outline}
         if points != {(round(-x, 3), y) for x, y in points}:
             return False
@@ -583,9 +610,38 @@ def compose(name, members):
             group["pins"].append(dict(pin, box=[min(c[0] for c in corners), min(c[1] for c in corners),
                                                 max(c[0] for c in corners), max(c[1] for c in corners)],
                                       side=next(key for key, value in SIDES.items() if value == side)))
+        guards = []
+        for left, bottom, right, top in guard_boxes(part):
+            corners = [place((left, bottom)), place((right, top))]
+            guards.append([min(c[0] for c in corners), min(c[1] for c in corners),
+                           max(c[0] for c in corners), max(c[1] for c in corners)])
         group["members"].append({key: part.get(key, 0) for key in ("name", "cell", "w", "s", "d", "turns", "lead")}
-                                | {"pins": [first, first + 1], "place": [x, y, degrees]})
+                                | {"pins": [first, first + 1], "place": [x, y, degrees], "guards": guards})
     return group
+
+
+def guard_main(argv):
+    parser = argparse.ArgumentParser(description="Writes a part file with vss guards beside the part.")
+    parser.add_argument("--part", required=True, help="shapes of the part, from layout/inductors.py")
+    parser.add_argument("--out", required=True, help="part file to write")
+    parser.add_argument("--box", nargs=4, action="append", required=True, metavar=("X1", "Y1", "X2", "Y2"),
+                        help="a guard in the part's frame, um")
+    args = parser.parse_args(argv)
+    try:
+        boxes = [[float(value) for value in box] for box in args.box]
+    except ValueError:
+        parser.error("a guard's corner is not a number")
+    part = read_json(args.part, "part")
+    if part["shapes"].get("guard"):
+        sys.exit(f"inductor_em: {args.part} has its guards already")
+    outlines = []
+    for x1, y1, x2, y2 in boxes:
+        if x2 <= x1 or y2 <= y1:
+            sys.exit(f"inductor_em: the guard {x1:g} {y1:g} {x2:g} {y2:g} is empty")
+        outlines.append([[x1, y1], [x2, y1], [x2, y2], [x1, y2]])
+    part["shapes"]["guard"] = outlines
+    with open(args.out, "w") as handle:
+        json.dump(part, handle, indent=1)
 
 
 def group_main(argv):
@@ -660,7 +716,8 @@ def main(argv):
         summary = write_members(args, part, data, source, common)
     else:
         lines = [source, f"! part {part['name']} cell {part['cell']} w {part['w']} s {part['s']} d {part['d']} "
-                 f"turns {part['turns']} lead {part.get('lead', 0)}", f"! ports {ports}, each against vss"] + common
+                 f"turns {part['turns']} lead {part.get('lead', 0)}"] + guard_lines(part) \
+            + [f"! ports {ports}, each against vss"] + common
         write_touchstone(args.touchstone, lines, data, count)
         summary = ""
     print(f"inductor_em: {part['name']} {groups['tetrahedra']} tetrahedra, {len(data)} frequencies, "
@@ -669,9 +726,20 @@ def main(argv):
 
 def place_lines(group):
     """Each member's place and drawing, by which a reader tells a stale solve."""
-    return [f"! place {member['name']} at {member['place'][0]:g} {member['place'][1]:g} "
-            f"turned {member['place'][2]}, drawn w {member['w']} s {member['s']} d {member['d']} "
-            f"turns {member['turns']} lead {member['lead']}" for member in group["members"]]
+    lines = []
+    for member in group["members"]:
+        lines.append(f"! place {member['name']} at {member['place'][0]:g} {member['place'][1]:g} "
+                     f"turned {member['place'][2]}, drawn w {member['w']} s {member['s']} d {member['d']} "
+                     f"turns {member['turns']} lead {member['lead']}")
+        lines += [f"! guard of {member['name']} at " + " ".join(f"{value:g}" for value in box)
+                  for box in member.get("guards", [])]
+    return lines
+
+
+def guard_lines(part):
+    """A lone part's guards, in its own frame."""
+    return ["! guard at " + " ".join(f"{value:g}" for value in box) + ", the part's frame"
+            for box in guard_boxes(part)]
 
 
 def write_touchstone(path, header, data, count):
@@ -729,5 +797,7 @@ if __name__ == "__main__":
         log_main(sys.argv[2:])
     elif sys.argv[1:2] == ["group"]:
         group_main(sys.argv[2:])
+    elif sys.argv[1:2] == ["guard"]:
+        guard_main(sys.argv[2:])
     else:
         main(sys.argv[1:])

@@ -48,9 +48,7 @@ proc inductor_em::groups {folder} {
     if {[dict size $groups]} {
         return $groups
     }
-    if {![namespace exists ::floorplan]} {
-        source [file join $root scripts floorplan.tcl]
-    }
+    Floorplan
     if {[catch {
         set plan [floorplan::read_plan $floorplan]
         set placed [dict get [floorplan::place_parts $plan [floorplan::read_table $parts] $folder $folder] placed]
@@ -107,6 +105,13 @@ proc inductor_em::mesh_record {{folder ""}} {
     join $lines \n
 }
 
+proc inductor_em::Floorplan {} {
+    variable root
+    if {![namespace exists ::floorplan]} {
+        uplevel #0 [list source [file join $root scripts floorplan.tcl]]
+    }
+}
+
 proc inductor_em::Fail {message} {
     return -code error -errorcode {BITRA INDUCTOR_EM} "inductor_em: $message"
 }
@@ -144,6 +149,51 @@ proc inductor_em::place {path name} {
     return $found
 }
 
+# A part's guards in the floor plan, each box turned back into the part's
+# own frame: a list of {x1 y1 x2 y2}
+proc inductor_em::own_guards {path name} {
+    Floorplan
+    if {[catch {floorplan::read_plan $path} plan]} {
+        Fail $plan
+    }
+    if {![dict exists $plan guards $name]} {
+        return {}
+    }
+    lassign [place $path $name] x y degrees
+    set back [expr {(360 - $degrees) % 360}]
+    lmap box [dict get $plan guards $name] {
+        lassign $box x1 y1 x2 y2
+        lassign [floorplan::turn $back [expr {$x1 - $x}] [expr {$y1 - $y}]] u1 v1
+        lassign [floorplan::turn $back [expr {$x2 - $x}] [expr {$y2 - $y}]] u2 v2
+        lmap value [list [expr {min($u1, $u2)}] [expr {min($v1, $v2)}] [expr {max($u1, $u2)}] \
+            [expr {max($v1, $v2)}]] {expr {round($value * 1e6) / 1e6}}
+    }
+}
+
+# The part file that a solve of the part takes: the drawn part, with the
+# floor plan's guards of that part added where it has any
+proc inductor_em::part_file {folder name} {
+    variable root
+    variable floorplan
+    set drawn [file join $folder $name.json]
+    set boxes [own_guards $floorplan $name]
+    if {![llength $boxes]} {
+        return $drawn
+    }
+    if {![file readable $drawn]} {
+        Fail "$drawn is missing: make inductor-cells draws it"
+    }
+    lassign [Tools] python
+    set guarded [file join $folder guarded $name.json]
+    file mkdir [file dirname $guarded]
+    set options {}
+    foreach box $boxes {
+        lappend options --box {*}$box
+    }
+    exec $python [file join $root scripts inductor_em.py] guard --part $drawn --out $guarded {*}$options 2>@1
+    return $guarded
+}
+
 # One part file of a group's members at their places
 proc inductor_em::compose {group folder} {
     variable root
@@ -152,7 +202,7 @@ proc inductor_em::compose {group folder} {
     lassign [Tools] python
     set members {}
     foreach name [dict get $groups $group members] {
-        lappend members --member $name [file join $folder $name.json] {*}[place $floorplan $name]
+        lappend members --member $name [part_file $folder $name] {*}[place $floorplan $name]
     }
     set part [file join $folder $group.json]
     exec $python [file join $root scripts inductor_em.py] group --name $group --out $part {*}$members 2>@1
@@ -501,6 +551,7 @@ proc inductor_em::Blocks {path text} {
 # the first run's header with the CPU summed and the peak the largest
 proc inductor_em::merge {target paths} {
     set blocks {}
+    set couplings [dict create]
     set cpu 0.0
     set mesh_seconds 0.0
     set peak 0
@@ -519,6 +570,13 @@ proc inductor_em::merge {target paths} {
         if {![llength $header]} {
             set header [lsearch -all -inline -regexp [split $text \n] {^[!#]}]
         }
+        foreach line [split $text \n] {
+            if {[regexp {^(! k of .*: )(.*)$} $line -> prefix values]} {
+                foreach value [split $values ,] {
+                    dict lappend couplings $prefix [string trim $value]
+                }
+            }
+        }
         lappend blocks {*}[Blocks $path $text]
     }
     set ghz [lmap block $blocks {lindex $block 0}]
@@ -530,6 +588,12 @@ proc inductor_em::merge {target paths} {
         if {[string match "! cpu *" $line]} {
             set line [format "! cpu %.1f s palace, %.1f s mesh, peak %d MB, in %d runs" $cpu $mesh_seconds $peak [llength $paths]]
         }
+
+        # Each run states k at its own frequencies
+        if {[regexp {^(! k of .*: )} $line -> prefix]} {
+            set values [lsort -real -index 2 [dict get $couplings $prefix]]
+            set line $prefix[join $values ", "]
+        }
         lappend lines $line
     }
     foreach block [lsort -real -index 0 $blocks] {
@@ -538,9 +602,9 @@ proc inductor_em::merge {target paths} {
     Write $target [join $lines \n]\n
 }
 
-# Where a solve's header names another drawing than the table's row, the
-# difference as text, else ""
-proc inductor_em::Stale {path row} {
+# Where a solve's header names another drawing than the table's row, or
+# other guards than the floor plan's, the difference as text, else ""
+proc inductor_em::Stale {path row {guards {}}} {
     set text [Read $path]
     if {![regexp -line {^! part \S+ cell \S+ w (\S+) s (\S+) d (\S+) turns (\S+)} $text -> w s d turns]} {
         return "$path names no drawing"
@@ -550,6 +614,14 @@ proc inductor_em::Stale {path row} {
         if {abs([set $key] - [dict get $want $key]) > 1e-6} {
             return "the solve has $key [set $key], the table [dict get $want $key]"
         }
+    }
+    Floorplan
+    set solved {}
+    foreach {-> box} [regexp -all -line -inline {^! guard at (.+), the part's frame$} $text] {
+        lappend solved $box
+    }
+    if {![floorplan::SameBoxes $solved $guards]} {
+        return "the solve has [floorplan::Guards $solved], the floor plan [floorplan::Guards $guards]"
     }
     return ""
 }
@@ -579,7 +651,8 @@ proc inductor_em::summary {names results record} {
             continue
         }
         set solve [bitra::inductor::read_solve [file join $record $name.s2p]]
-        set stale [Stale [file join $record $name.s2p] $row]
+        variable floorplan
+        set stale [Stale [file join $record $name.s2p] $row [own_guards $floorplan $name]]
         if {$stale ne ""} {
             lappend lines [format "%-4s %-22s %6s  stale: %s" $name $drawn [dict get $row target] $stale]
             lappend misses "$name has a stale solve"
@@ -721,7 +794,7 @@ proc inductor_em::main {arguments} {
     # Every part alone, then each group whose members are all solved
     set solves {}
     foreach name $names {
-        lappend solves [dict create name $name part [file join $folder $name.json] \
+        lappend solves [dict create name $name part [part_file $folder $name] \
             touchstone [file join $record $name.s2p] freqs $freqs options $options members {}]
     }
     foreach group $wanted_groups {

@@ -380,6 +380,18 @@ print(group\['pins'\]\[0\]\['side'\], group\['pins'\]\[0\]\['box'\], group\['mem
         lmap row $rows {lrange $row 0 1}
     } -result {{1 1} {1 1} {1 2} {1 3} {40 4} {4 1} {4 2} {4 3}}
 
+    test merge-1.4 "a member's k from each run of a split group solve is stated at every frequency, in order" -body {
+        set folder [scratch merge_k]
+        foreach {name ghz k} {a 40 +0.002989 b 1 +0.003368} {
+            set path [file join $folder $name.s2p]
+            touchstone $path 1.0 "$ghz 1 0 0 0 0 0 1 0\n"
+            set lines [split [inductor_em::Read $path] \n]
+            inductor_em::Write $path [join [linsert $lines 1 "! k of l2 and le, each from its first pin to its second: $k at $ghz GHz"] \n]
+        }
+        inductor_em::merge [file join $folder all.s2p] [list [file join $folder a.s2p] [file join $folder b.s2p]]
+        lsearch -all -inline [split [inductor_em::Read [file join $folder all.s2p]] \n] "! k of *"
+    } -result {{! k of l2 and le, each from its first pin to its second: +0.003368 at 1 GHz, +0.002989 at 40 GHz}}
+
     test merge-1.3 "runs that share a frequency, or a missing run, fail the merge" -body {
         set folder [scratch merge_bad]
         touchstone [file join $folder a.s2p] 1.0 "1 1 0 0 0 0 0 1 0\n"
@@ -397,6 +409,128 @@ print(group\['pins'\]\[0\]\['side'\], group\['pins'\]\[0\]\['box'\], group\['mem
         list [inductor_em::Stale [file join $folder lx.s2p] $row] \
             [inductor_em::Stale [file join $folder lx.s2p] [dict replace $row d 46]]
     } -result {{} {the solve has d 50.0, the table 46}}
+
+    # Guards
+    # A plan with Le upright at (286, 299) and Lb turned by 90 degrees at
+    # (217, 287.05), each with a guard given in the macro's frame
+    proc guard_plan {} {
+        set path [file join [scratch guard_plan] plan.txt]
+        set channel [open $path w]
+        puts $channel "macro 0 0 600 600\nblock core 262 258 286 401.5\nblock bias 430 440 521.1 533.4"
+        puts $channel "block ctrl 152.3 0 246.8 94.5\nblock decap 91.1 0 152.3 61.2"
+        puts $channel "part le 286 299 0 0\npart lb 217 287.05 90 45"
+        puts $channel "guard le 306 298 308 372\nguard lb 200 380 240 384"
+        close $channel
+        return $path
+    }
+
+    proc strip_file {folder {guards {}}} {
+        set path [file join $folder le.json]
+        set channel [open $path w]
+        puts $channel [inductor_em::strip_part le 8.0 40]
+        close $channel
+        if {[llength $guards]} {
+            variable python
+            variable script
+            set options {}
+            foreach box $guards {
+                lappend options --box {*}$box
+            }
+            exec $python $script guard --part $path --out [file join $folder guarded.json] {*}$options 2>@1
+            return [file join $folder guarded.json]
+        }
+        return $path
+    }
+
+    test guard-1.1 "a guard in the macro's frame turns back into each part's own frame" -body {
+        set plan [guard_plan]
+        list [inductor_em::own_guards $plan le] [inductor_em::own_guards $plan lb]
+    } -result {{{20.0 -1.0 22.0 73.0}} {{92.95 -23.0 96.95 17.0}}}
+
+    test guard-1.2 "a part with no guard in the plan has none, and a part that the plan does not place fails" -body {
+        set plan [guard_plan]
+        list [inductor_em::own_guards $plan lsh] [catch {inductor_em::place $plan lsh} message] $message
+    } -match glob -result {{} 1 {*places no part lsh*}}
+
+    test guard-1.3 "a guarded part placed in a group gives back the plan's box, and its record line names its part" -body {
+        set folder [scratch guard_compose]
+        set part [strip_file $folder {{92.95 -23.0 96.95 17.0}}]
+        python "group = compose('g', \[('le', '$part', 217.0, 287.05, 90)\])
+print(group\['members'\]\[0\]\['guards'\], group\['shapes'\]\['guard'\]\[0\]\[0\])
+for line in place_lines(group): print(line)"
+    } -result {[[200.0, 380.0, 240.0, 384.0]] [240.0, 380.0]
+! place le at 217 287.05 turned 90, drawn w 8 s 0 d 0 turns 0 lead 0
+! guard of le at 200 380 240 384}
+
+    test guard-1.4 "a lone part's record states its guards in its own frame, and a guard must be mirrored for a half solve" -body {
+        set folder [scratch guard_lone]
+        set part [strip_file $folder {{20 -1 22 41} {-30 0 -26 10}}]
+        python "print(guard_lines(read_json('$part', 'part')))
+part = {'pins': \[{'box': \[-3, -1, -1, 1\]}, {'box': \[1, -1, 3, 1\]}\], 'shapes': {'topmetal2': \[\[\[-3, -1\], \[3, -1\], \[3, 5\], \[-3, 5\]\]\]}}
+right = \[\[10, 0\], \[12, 0\], \[12, 5\], \[10, 5\]\]
+left = \[\[-12, 0\], \[-10, 0\], \[-10, 5\], \[-12, 5\]\]
+print(symmetric(part), symmetric(dict(part, shapes=dict(part\['shapes'\], guard=\[right\]))),
+      symmetric(dict(part, shapes=dict(part\['shapes'\], guard=\[right, left\]))))"
+    } -result {["! guard at 20 -1 22 41, the part's frame", "! guard at -30 0 -26 10, the part's frame"]
+True False True}
+
+    test guard-1.5 "an empty guard, a second set of guards or a guard that is no rectangle fails" -body {
+        set folder [scratch guard_bad]
+        set part [strip_file $folder {{20 -1 22 41}}]
+        set messages {}
+        lappend messages [catch {strip_file $folder {{22 -1 20 41}}} message] [string match "*is empty*" $message]
+        lappend messages [catch {exec $::bitra_inductor_em_test::python $::bitra_inductor_em_test::script guard \
+            --part $part --out [file join $folder again.json] --box 30 0 32 10 2>@1} message] \
+            [string match "*has its guards already*" $message]
+        lappend messages [catch {python "guard_boxes({'name': 'le', 'shapes': {'guard': \[\[\[0, 0\], \[4, 0\], \[2, 9\]\]\]}})"} message] \
+            [string match "*is no rectangle*" $message]
+    } -result {1 1 1 1 1 1}
+
+    test guard-1.6 "a lone solve is stale without the plan's guard, with another, and current with the same" -body {
+        set folder [scratch guard_stale]
+        set path [file join $folder le.s2p]
+        set row [dict create kind pcell w 8 s 2.1 d 50 turns 1]
+        set verdicts {}
+        foreach header {{} {"! guard at 20 -1 22 73, the part's frame"} {"! guard at 20 -1 22 41, the part's frame"}} {
+            touchstone $path 1.0 "1 1 0 0 0 0 0 1 0\n"
+            set text [inductor_em::Read $path]
+            set lines [split $text \n]
+            inductor_em::Write $path [join [linsert $lines 2 {*}$header] \n]
+            lappend verdicts [inductor_em::Stale $path $row {{20.0 -1.0 22.0 73.0}}]
+        }
+        return $verdicts
+    } -result {{the solve has no guard, the floor plan a guard at (20.00, -1.00) to (22.00, 73.00)} {} {the solve has a guard at (20.00, -1.00) to (22.00, 41.00), the floor plan a guard at (20.00, -1.00) to (22.00, 73.00)}}
+
+    # The guard's walls are PEC in the mesh, and a strip without one has no
+    # PEC there
+    test guard-1.7 "the mesh of a guarded strip holds PEC over the plane within the guard's box, and the bare strip none" -body {
+        set folder [scratch guard_mesh]
+        set stack [inductor_em::Stack $folder]
+        set counts {}
+        foreach part [list [strip_file $folder] [strip_file $folder {{20 -1 24 41}}]] {
+            lappend counts [python "import gmsh
+args = parse_args(\['--part', 'x', '--stack', 'x', '--out', 'x', '--touchstone', 'x', '--freqs', '40', '--size', '12', '--edge', '6', '--growth', '0.6'\])
+args.half = False
+part = read_json('$part', 'part')
+stack = read_json('$stack', 'stack')
+gmsh.initialize(\['gmsh', '-nt', '1'\])
+gmsh.option.setNumber('General.Terminal', 0)
+groups = build(args, part, stack, '[file join $folder part.msh]')
+gmsh.merge('[file join $folder part.msh]')
+tags, points, _ = gmsh.model.mesh.getNodes()
+where = {tag: points\[3 * index:3 * index + 3\] for index, tag in enumerate(tags)}
+walls = 0
+for entity in gmsh.model.getEntitiesForPhysicalGroup(2, groups\['pec'\]):
+    types, _, nodes = gmsh.model.mesh.getElements(2, entity)
+    for corners in nodes:
+        for first in range(0, len(corners), 3):
+            x, y, z = (sum(where\[corners\[first + k\]\]\[axis\] for k in range(3)) / 3 for axis in range(3))
+            walls += 20 <= x <= 24 and -1 <= y <= 41 and z > stack\['plane'\] + 0.5
+gmsh.finalize()
+print(groups\['guards'\], walls > 0)"]
+        }
+        return $counts
+    } -result {{0 False} {1 True}}
 
     # Coarse solve of the smallest part at 40 GHz, against its recorded solve
     test solve-1.1 "l2 on a coarse mesh lands within 10 % in L_eff and 15 % in Cp of its solve" -body {
