@@ -1231,10 +1231,34 @@ The wall is placed 2.24 um outside L2's marker (x 306 to 308, y 298 to 372),
 where it takes least of Le's own inductance. The solver and the floor plan
 both draw it. A guard line in the floor plan belongs to one part, which is
 solved alone and in every group with it, and the floor plan's check refuses a
-group record whose guards differ from the plan's. Solved again (revision
-after 828c41f, `scripts/inductor_em.tcl --only "le l2_le lb_le"`), L2 with Le
-gives +0.00299 at 40 GHz against the 0.00333 allowed, Lb with Le -0.00272
-(was -0.00280), and every pair holds a third of its tolerance.
+group record whose guards differ from the plan's. Solved again with the wall
+(the records of revision ef199bf, `scripts/inductor_em.tcl --only "le l2_le
+lb_le"`), L2 with Le gives +0.00299 at 40 GHz against the 0.00333 allowed, Lb
+with Le -0.00272 (was -0.00280), and every pair holds a third of its
+tolerance. The margin on L2 with Le is 10 %, against a mesh error of about
+1.5 % on this pair over the plane alone.
+
+The sparam bench with the new coupling table and Le's new model (revision
+ef199bf, `signoff sim signoff/bitra.toml sparam --samples 0`, which reports
+the rows on the schematic because the bias has no layout) moves little. The
+figures before are the same bench on the coupling table and models of
+revision 828c41f.
+
+.. list-table:: Sparam bench, worst over the codes and both detector states
+   :header-rows: 1
+
+   * - Corner
+     - Rollett K, before and after
+     - abs(Delta), before and after
+     - Rejection, dB, before and after
+   * - fast_cold
+     - 50.91 and 54.25
+     - 0.93463 and 0.93463
+     - 52.26 and 52.80
+   * - typ
+     - 85.79 and 91.31
+     - 0.93359 and 0.93359
+     - 48.49 and 48.31
 
 The guard costs Le's inductance
 -------------------------------
