@@ -28,10 +28,11 @@ xccas q4d vss cap_cmim w=30u l=30u
 xcout c4 rf_out cap_cmim w=7.15u l=7.15u
 
 * tank tuning
-* 20 fF at c4 takes the tank from about 50 to about 44 GHz, so stage 2's gain no
-* longer lifts the chain's upper mode near 45 GHz. It only holds with the larger
-* Cpf that the filter's resize gives, since alone it tilts the chain by 0.6 dB/GHz.
-xctune c4 vss cap_cmim w=3.62u l=3.62u
+* 10 fF at c4 takes the tank from about 50 to about 47 GHz, so stage 2's gain lifts
+* the chain's upper mode near 45 GHz less. 20 fF held the mode 3.6 dB down but
+* tilted the chain's peak by 0.7 dB/GHz of centre step and left the trimmed centre
+* 0.53 GHz off on a typ sample, where 10 fF keeps it within 0.26 GHz.
+xctune c4 vss cap_cmim w=2.6u l=2.6u
 
 * tank supply, as in stage 1: 3 pF and 10 ohm, 70 mV of Q4's VCE
 xct2 vtank2 vss cap_cmim w=40u l=50u

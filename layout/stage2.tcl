@@ -38,7 +38,7 @@ proc bitra_layout::draw_stage2 {values} {
     dict set ports tap_cout {metal6 52.0 39.2 52.9 40.1}
 
     # tank tuning cap right of the output match, its plate to vss on the plane
-    set tune [cap_cmim xctune 58.5 31.0 3.62 3.62]
+    set tune [cap_cmim xctune 58.5 31.0 2.6 2.6]
     lassign [dict get $tune top] layer tx1 ty1 tx2 ty2
     wire metal6 55.0 27.0 [expr {$tx1 + 2.0}] 30.2
     wire metal6 $tx1 27.0 [expr {$tx1 + 2.0}] [expr {$ty1 + 2.0}]
@@ -47,7 +47,7 @@ proc bitra_layout::draw_stage2 {values} {
     via metal1 metal5 [expr {$bx2 - 1.1}] [expr {$by1 - 1.4}] [expr {$bx2 - 0.2}] [expr {$by1 - 0.5}]
     plane 57.4 25.2 64.0 37.0 63.0 36.0
     route c4 c4 ctune metal6 [expr {$tx1 + 1.0 - 55.15 + $ty1 + 1.0 - 28.6}] 2.0 \
-        {{cap_cmim {w 3.62u l 3.62u} {c4 vss} 0 1}}
+        {{cap_cmim {w 2.6u l 2.6u} {c4 vss} 0 1}}
 
     # Filter output into the base from below
     lassign [dict get $low b] layer bx1 by1 bx2 by2

@@ -8,8 +8,9 @@ set target_ghz 40
 # stay balanced, which derive.tcl reports. The passing range of Cpf is about
 # 1 fF wide, so a layout's wiring can move the search to the next grid side
 # of Cu or Cpf. On the drawn resonator with stage 2 tuned into the band,
-# 39.87 GHz put fast_cold's extracted pick near code 13.5 and 39.72 GHz moved
-# the search to a narrower range, and 39.78 GHz keeps the picks in codes 2 to 13.
+# 39.87 GHz put fast_cold's extracted pick near code 13.5, 39.72 GHz moved the
+# search to a narrower range, and 39.78 GHz sized the filter two ways on
+# alternate layouts. 39.80 GHz keeps one, with the picks in codes 2 to 13.
 set mid_ghz 39.80
 
 # Resonator on the drawn L1 and L2: their bench models with the pin
