@@ -26,8 +26,9 @@ because the kit's HBT area mismatch moves Q1's input capacitance, and
 39 to 41 GHz stays under -8 dB on every mismatch sample. Its collector tank
 (Ld1, 87 pH) is loaded by R1 (1.5 kohm rppd), which sets the filter's source
 resistance. Stage 2 is a second cascode at 7 mA with R2 (295 ohm) as the
-filter's load, and its tank (Ld2, 159 pH with 14 fF a pin) peaks near
-50 GHz at typ, so its gain still rises through the band. A 78 fF
+filter's load, and its tank (Ld2, 159 pH with 14 fF a pin, and 10 fF of
+tuning at c4) peaks near 47 GHz at typ, so its gain still rises through the
+band but lifts the chain's upper mode near 45 GHz less. A 78 fF
 series capacitor taps the 50 ohm load up across that tank. Q4's base
 decoupling sits behind a 100 ohm base stopper, which keeps the output's real
 part positive up to 110 GHz against the inductance of the base lines.
@@ -55,18 +56,25 @@ Mirror loop).
 
 The filter is sized by scripts/derive.tcl on the exact network of "Miniaturized
 Resonator and Bandpass Filter for Silicon-Based Monolithic Microwave and
-Millimeter-Wave Integrated Circuits" (Section II). C2 (75 fF) with L1 and L2
+Millimeter-Wave Integrated Circuits" (Section II), with the drawn L1 and L2
+and their pin capacitances in its network. C2 (73.8 fF) with L1 and L2
 fixes the zero, and the banks set the passband through Cp. A larger Cp also
 couples the filter more strongly, so on its own the code with the largest S21
 at 40 GHz would drift towards the most coupled end of the range. We run the
-banks near coupling saturation (a 33 fF fixed part beside units of 9.6 to 11.2 fF)
+banks near coupling saturation (a 24.8 fF fixed part beside units of 9.2 to 11.0 fF)
 and tune both tanks above the band, so that their tilt lifts the centred
-code, which keeps the tester's pick on the code centred nearest 40 GHz at
-every corner.
+code, which keeps the tester's pick within about one code of the code
+centred nearest 40 GHz at every corner.
 
 Each bank branch has a unit group on both sides of an sg13_lv_nmos switch
 whose nodes are held at vss by rhigh, so an open branch puts less than one
-unit on the resonator port. The switch gates are fed from the controller's
+unit on the resonator port. Every bit must lose the same share of its
+coupling, or the tester keeps the code above a carry. The bank's four buses
+therefore run on TopMetal1 3 um wide, each bit's switch has its own finger
+width (9.62, 11.16, 8.85 and 8.08 um for bits 0 to 3), set by derive.tcl
+against the bit's whole ladder path on both buses, and the loss that damps
+the upper mode sits in a Metal5 strap from the p1 via to its bus that every
+switched code shares. The switch gates are fed from the controller's
 buffers through their own 2 kohm feeds with decoupling, which keeps RF off
 the trim lines. The detector is an emitter follower tapped off rf_out beside
 a matched replica, and the tester reads det_p - det_n. It runs only while

@@ -857,3 +857,124 @@ the recorded solves.
        trials on how and where the references are solved show that this
        design cannot come within the search at fast_cold
        (doc/failures.rst, signoff/pending, macro_bench_time).
+
+Eighth round: the trim on the drawn parts
+-----------------------------------------
+
+The circuit on the drawn parts was read from the CI run of revision 64492c9
+(the search bench's code tables at every corner and sample, the sparam
+bench's two-ports and the tester's logs), with further mismatch samples at
+typ (findings 60 to 62). The plan as changed was then checked against the
+route table, the sparam data and the recorded failures (findings 63 to 67),
+and the pairs of parts were solved together at their floor-plan places
+(finding 68).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 60
+     - At typ on sample 7 code 8 peaks 0.30 dB over code 7 and steps only
+       0.205 GHz, so the tester keeps code 8 while code 6 lies 0.027 GHz
+       from 40 GHz, and trim_centre_mismatch reads 0.583 GHz. The lower bits
+       lose more of their coupling on their switches and on the longer
+       ladder paths of the Metal5 p1 and p2 buses.
+     - high
+     - Every bank bus runs on TopMetal1 3 um wide, each bit's switch has its
+       own finger width from derive.tcl's balance on the network, and the
+       loss that held the upper mode under sits in a Metal5 strap that every
+       switched code shares.
+     - The code_step row and trim_centre and trim_centre_mismatch at every
+       corner and sample. The MSB pair went from 1.10 to 1.43 dB/GHz to
+       0.11 to 0.21 (search bench, revision 7a98e0e), and the trimmed
+       centre lies within 0.26 GHz on every typ sample in the CI run of
+       the revision that closes this round.
+   * - 61
+     - Every code from 3 up has a second peak at 43.5 to 48.5 GHz, 0.7 to
+       3 dB under the main one, where K has its least, and it blocks
+       derive.tcl on the drawn resonator.
+     - high
+     - The upper_mode row of the sparam bench. Stage 2's tank is tuned into
+       the band by 10 fF at c4, which lets derive.tcl size the filter on the
+       drawn resonator and keeps the trimmed centre within the aim.
+     - tests/upper_mode.test; the upper_mode row. Open: it reads 2.15 dB at
+       worst against 3 (slow_hot), and only 20 fF at c4 reached 3.56 dB, at
+       the cost of a 0.53 GHz trimmed centre on a typ sample
+       (doc/failures.rst, signoff/pending).
+   * - 62
+     - circuits/filter_values.spice was sized on the lumped L1 and L2 while
+       every bench ran the drawn parts, and the chain test against
+       derive.tcl was a listed miss.
+     - medium
+     - derive.tcl sizes the filter on the drawn L1 and L2 models with their
+       pin capacitances (C2 solved for the zero at 73.8 fF), and its output
+       is what every bench runs.
+     - tests/derive.test, tests/chain.test (off the listed misses, within
+       0.08 GHz of the network at every code and corner), `make
+       check-filter` in CI.
+   * - 63
+     - With p1 and p2 as low in loss as c2 the switched part's series R
+       still differs by 0.64 ohm between codes 7 and 8, and in the network
+       the step keeps 0.07 dB with every route at zero.
+     - high
+     - derive.tcl's per-bit network counts each bit's switch and its
+       ladder path on both buses, and balances the finger widths against
+       them (1.0, 1.16, 0.92 and 0.84 of bit 0's finger).
+     - tests/filter_network.test and tests/derive.test (per-bit ladder
+       paths, branch Q of every bit, the balance), the code_step row.
+   * - 64
+     - With a 0.34 GHz step and 0.70 dB/GHz^2 of curvature a peak
+       difference D between neighbours lets the pick land s/2 + D/(2 a s)
+       off, so 0.3 GHz needs D under about 0.06 dB.
+     - high
+     - The code_step row of the search bench (largest peak change per GHz
+       of centre step between neighbours, codes 1 to 14, both detector
+       states), and derive.tcl predicts each code's peak and the pick
+       error at every corner.
+     - tests/code_steps.test; the code_step row. Open: 0.53 to 0.63 dB/GHz,
+       because the peak now rises evenly with the code with stage 2 tuned
+       into the band; three attempts are recorded (doc/failures.rst,
+       signoff/pending).
+   * - 65
+     - Removing the upper mode raises the worst K by about 2 at most, so it
+       cannot buy the coupling tolerance.
+     - high
+     - The coupling is met by the placement: the nearest pairs are solved
+       together and each holds a third of its tolerance.
+     - The group solves in circuits/inductor_groups and the floor plan's
+       coupling check, which passes on the solved figures. K is at least 54
+       at every code with every solved coupling.
+   * - 66
+     - The named levers spend trim range, chain slope and noise that the
+       design does not have.
+     - high
+     - Each lever was costed in the picks on every sample, the code steps,
+       NF and S21 at slow_hot and the upper mode before one was chosen.
+     - doc/failures.rst (the upper mode notes, with the table of levers and
+       the two sizes of stage 2's tuning).
+   * - 67
+     - The core's redraw around the parts' terminals can move the p1, p2,
+       c2 and b routes that set the MSB step.
+     - medium
+     - The bank and its buses are to be drawn on the floor plan's terminal
+       places, where c2 and p1 sit at opposite ends of the bottom bar.
+     - Open: the bank is balanced on the present core, and the code_step
+       row and the trim rows will guard it through the redraw.
+   * - 68
+     - The free-space closed form overstates the placed couplings by 2.6 to
+       24 times, because the vss plane beyond each marker carries each
+       loop's image current.
+     - medium
+     - Every pair whose closed form exceeds a tenth of its tolerance is
+       solved together at its floor-plan place, and the solved k at 40 GHz
+       replaces the closed form in the benches and the floor plan's check.
+       Lb moved 20 um from Ld1, and a vss guard wall stands between L2 and
+       the Le strip, which coupled by +0.0068.
+     - tests/floorplan.test and tests/inductor_em.test (the pair rule, the
+       record reader, the guard); circuits/inductor_groups/mesh.txt (Lb
+       with Ld1 on a finer mesh, within 0.2 %).

@@ -1376,21 +1376,51 @@ centre by about 1.45 GHz, so both slow corners pick code 0. Stage 1's loading, R
 the output match do not reach 1.8 dB, and a smaller Ld1 moves every centre
 up by 1.4 GHz, puts fast_cold on code 15 and NF at slow_hot over 6 dB.
 
-The lever chosen is stage 2 tuned into the band by about 20 fF of cap_cmim
-from c4 to vss (3.6 um square), which changes no drawn inductor, together
-with a Cpf near 34 fF and the codes centred again in the filter's sizing.
-It is drawn in stage 2 as xctune, right of the output match with its plate
-on the output's vss plane, and the port tables are generated again on it.
-On the drawn part the sparam bench gives 4.05 dB at typ, 3.84 dB at
-slow_cold, 3.57 dB at slow_hot and 4.47 dB at fast_cold. The search keeps
-the picks (8 at typ, 3 at slow_cold, 2 to 3 at slow_hot, 11 to 12 at
-fast_cold), NF at slow_hot is 5.54 dB and S21 there 15.77 dB, and the code
-step of the other pairs is 0.60 to 0.81 dB/GHz. On the present filter the
-typ pick lands 0.70 GHz from 40 GHz and 0.84 GHz on sample 7, so
-trim_centre and trim_centre_mismatch miss, and the part must land together
-with the filter's resize on the repaired bank. On the new port tables
-derive.tcl accepts a design whose Cpf and units are 0.7 to 2.4 % smaller than
-the committed ones, so circuits/filter_values.spice no longer matches.
+The lever chosen is stage 2 tuned into the band by xctune, a cap_cmim from
+c4 to vss drawn right of the output match with its plate on the output's vss
+plane. It changes no drawn inductor. On the drawn resonator with the balanced
+bank, derive.tcl then finds a point, where without the tuning it found none
+because the mode passed the main peak in its network at the upper codes. So
+the filter is now sized on the drawn L1 and L2, and the chain tests against
+derive.tcl pass. Two sizes of the part were run with the filter sized again
+on each, on the extracted core with its routes at every corner and sample
+(search and sparam benches, 20 fF on revision 9d5151f, 10 fF on revision
+e5530b7):
+
+.. list-table:: Stage 2's tuning with the filter sized on the drawn resonator
+   :header-rows: 1
+
+   * - xctune
+     - Upper mode, worst
+     - Code step
+     - Trimmed centre, corners
+     - Every typ sample
+     - NF at slow_hot
+     - S21 at slow_hot
+   * - 20 fF (3.62 um)
+     - 3.56 dB (slow_hot)
+     - 0.68 to 0.78 dB/GHz
+     - 0.27 GHz (fast_cold)
+     - 0.53 GHz (sample 9)
+     - 5.49 dB
+     - 15.81 dB
+   * - 10 fF (2.60 um)
+     - 2.15 dB (slow_hot)
+     - 0.53 to 0.63 dB/GHz
+     - 0.21 GHz (fast_cold)
+     - 0.26 GHz (sample 8)
+     - 5.48 dB
+     - 16.07 dB
+
+The mode and the tilt come from the same slope of stage 2's gain, so no
+size gives both rows. We keep 10 fF, which holds the trimmed centre within
+the 0.3 GHz aim on every typ sample (0.34 GHz at worst on a slow_cold sample
+of the S11 rows), and leave upper_mode and code_step open with these records.
+The peak now rises by 0.15 to 0.25 dB at every code step, evenly, so the
+tester's pick can sit up to one code above the centred one, and the bank's
+balance keeps any one carry from adding to that. The bias tests' slow_hot
+transient, which stopped with "timestep too small" with the part on the old
+filter, runs through on the resized one (tests/bias.test, revision 9d5151f).
 
 
 A vss guard takes L2 off the Le strip

@@ -233,6 +233,9 @@ proc bitra_layout::draw_trim_bank {values} {
     set strap [expr {$p1_y - ($bus_bottom + $bus_w / 2.0)}]
     wire metal6 [expr {$cx - 1.5}] [expr {$top_bus - 1.0}] [expr {$cx + 1.5}] $top_bus
 
+    # TopMetal1 pad over the p1 via, where the macro lands L1's TopVia2 stack
+    wire metal6 [expr {$cx - 1.5}] [expr {$p1_y - 2.0}] [expr {$cx + 1.5}] [expr {$p1_y + 0.85}]
+
     # branches
     set shelves {}
     set top_right [expr {$fixed_left + $fixed_plate}]

@@ -225,10 +225,7 @@ the seven drawn inductor cells with the kit's DRC on each (`make
 inductor-cells`), and the floor plan with its checks and picture (`make
 floorplan`), about 3.5 minutes together.
 
-Eight tests are listed misses in tests/known_misses.txt, bias-2.7 to 2.10
-and the four chain tests against derive.tcl, which fail because the filter
-is still sized on the lumped resonator while the chain carries the drawn
-parts.
+Four tests are listed misses in tests/known_misses.txt, bias-2.7 to 2.10.
 They hold the regulated mirror's stage currents to the 1 ns settling that
 the beta-helper mirror met, and the regulated loop, which crosses over at 73
 to 128 MHz, settles into 2 % of a reference step in 8 to 12 ns. bias-2.1 to
@@ -445,9 +442,10 @@ table all match what their generators give now. With the routes at their
 40 GHz resistance the codes lost span, and both tanks were tuned higher so
 that a smaller fixed Cp keeps the pick on the centred code. On the tank
 supply nodes each tank's capacitor and route sit in series with its
-inductor and add loss, so Ld1 is now 87 pH and Ld2 182 pH, R1 is 1.5 kohm
-(a loaded Q near 10), the fixed Cp is 29.3 fF, and the codes span 5.0 to
-5.2 GHz over the corners.
+inductor and add loss, so Ld1 is 87 pH and R1 1.5 kohm (a loaded Q near
+10). On the drawn L1 and L2, with stage 2 tuned into the band by 10 fF at
+c4, the fixed Cp is 24.8 fF and the codes span 4.75 to 4.90 GHz over the
+corners in derive.tcl's network.
 
 ## External inductors
 
@@ -496,10 +494,13 @@ by CI) solves each part with Palace's driven solver as a two-port from its
 pins and writes circuits/inductor_solves/NAME.s2p, each with its mesh,
 substrate and CPU time in its header, and doc/inductor_em.txt with every
 part's figures against its target and any failure. `--split N` runs a
-solve's frequencies over N jobs and merges them. Lb and Lsh, which share
-in_m, are also solved together at their places in the floor plan, on a
-coarser mesh, into circuits/inductor_groups (the four-port and each part's
-own two-port with the other's pins open), which gives their coupling.
+solve's frequencies over N jobs and merges them. Every pair whose
+closed-form coupling exceeds a tenth of what it tolerates is also solved
+together at its places in the floor plan, on a coarser mesh at 1 and
+40 GHz (`make inductor-groups`), into circuits/inductor_groups (the
+four-port and each part's own two-port with the other's pins open), and
+the solved coupling at 40 GHz takes the place of the closed form in the
+benches and the floor plan's check.
 scripts/inductor_em.py builds the mesh in gmsh from the part's drawn
 polygons:
 
