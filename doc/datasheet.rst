@@ -129,7 +129,7 @@ every route at zero length, at typ and slow_hot.
      - in_m to b1
      - Cin's bottom plate, Q1's base
    * - Le
-     - 29.7 pH
+     - 29.8 pH
      - 15
      - above 300 GHz
      - e1 to e1_dc
@@ -633,12 +633,12 @@ extracted layout.
      - bitra_lsh, 158.0 by 159.0 um
    * - Le
      - 30 pH
-     - strip 8 um wide, 58 um long
-     - 29.67 pH
-     - 30.8
-     - 4.26, 4.24 fF
+     - strip 8 um wide, 60.6 um long
+     - 29.77 pH
+     - 30.5
+     - 4.41, 4.42 fF
      - above 300 GHz
-     - bitra_le, 8 by 60 um
+     - bitra_le, 8 by 62.6 um
 
 .. image:: inductor_parts.png
    :alt: The seven drawn inductors, each with its IND marker and any paired lead
@@ -781,11 +781,11 @@ the recorded solves.
      - 25.5
    * - Le
      - 1 to 110 GHz
-     - 29.65 pH
-     - 4.27, 4.26 fF
-     - 0.493 ohm
-     - 3.6 % at 1 GHz
-     - 30.8
+     - 29.73 pH
+     - 4.43, 4.44 fF
+     - 0.494 ohm
+     - 3.5 % at 1 GHz
+     - 30.5
 
 The error is the largest of the four admittance entries' misses over the
 largest entry at a point. The redrawn Lb, Lsh and Ld2 resonate above
