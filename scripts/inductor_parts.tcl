@@ -20,8 +20,9 @@ namespace eval parts {
     variable macro_bench macro
 
     # Built folders that a bench reads besides the core's and the bias's
-    # layouts, each made by the make target of its name
-    variable builds {tester rtl model model macro macro}
+    # layouts, each made by the make target of its name (osdi by make macro,
+    # for the macro bench's start element)
+    variable builds {tester rtl model model macro macro macro osdi}
 
     # Figures of each corner's run, for the tables
     variable figures {
