@@ -796,132 +796,121 @@ where the K row still judges them; the larger parts they replace missed by
 Every row on the drawn parts
 ----------------------------
 
-Every row of signoff/ now judges the drawn parts through their bench models,
+Every row of signoff/ judges the drawn parts through their bench models,
 which carry the specification's Q of 15 at 40 GHz with the solved L and pin
-capacitances, and every pair of parts couples at its floor-plan place.
-`make inductor-parts` runs the same rows with each part's own solved loss
-instead. The table gives each row's worst figure three ways, all on the
-extracted core and bias with their routes (the macro row on the extracted
-macro): the lumped parts of the CI run of revision 95a0a8b, the bench
-models of the CI run of revision efee167, and the own-loss models of
-`make inductor-parts` on revision 40dd573 (doc/inductor_parts.txt). The
-circuit of 40dd573 is that of efee167, but its couplings are those of the
-floor plan before L1, Ld2 and Lsh moved by 5 to 6.2 um, which changed no
-coupling by more than 0.0006. Between the CI runs of a0e1ec1 and efee167
-those moves changed rejection from 43.67 to 43.63 dB at worst and from
-54.91 to 54.83 dB at typ, K from 9.571 to 9.738 at worst and from 31.08 to
-31.64 at typ, and every other figure by at most 0.0001 GHz or 0.01 dB.
+capacitances. Every pair of parts couples by its solved figure at its
+floor-plan place, with the closed form for the nine far pairs, and the
+filter is sized by derive.tcl on the drawn L1 and L2. The table gives each
+row's worst figure on the extracted core and bias with their routes (the
+macro row on the extracted macro), in the CI run of revision 64492c9 and in
+the CI run of revision 6232bd1. The code_step and upper_mode rows came with
+this revision, so their figures on 64492c9 are read from that circuit's own
+runs: the code step from the search bench's code tables of the CI run of
+revision caa12b2, whose circuit is that of 64492c9, and the upper mode from
+the sparam bench on revision d2156f0, of the same circuit. `make
+inductor-parts`, which runs the rows on the parts' own loss, was not run on
+this revision (signoff/pending, inductor_parts), so the table holds the
+bench models only.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 11 18 18 19
+   :widths: 40 12 24 24
 
    * - Row
      - Limit
-     - Lumped parts
-     - Bench models
-     - Own loss
+     - Revision 64492c9
+     - This revision
    * - S21 at the trimmed centre (s21_centre)
      - >= 12 dB
-     - 16.13 dB (slow_hot)
      - 15.71 dB (slow_hot)
-     - 17.13 dB (slow_hot)
+     - 16.09 dB (slow_hot)
    * - Gain in transient, every corner (function)
      - >= 12 dB
-     - 16.11 dB (slow_hot)
      - 15.68 dB (slow_hot)
-     - 17.07 dB (slow_hot)
+     - 16.04 dB (slow_hot)
    * - Noise figure at 40 GHz (noise_figure)
      - <= 6 dB
-     - 5.341 dB (slow_hot)
      - 5.486 dB (slow_hot)
-     - 5.037 dB (slow_hot)
+     - 5.477 dB (slow_hot)
    * - S11, 39 to 41 GHz (s11)
      - <= -8 dB
-     - -12.58 dB (slow_hot)
      - -11.22 dB (slow_hot)
-     - -10.94 dB (slow_hot)
+     - -11.28 dB (slow_hot)
    * - S11, every mismatch sample (s11_mismatch)
      - <= -8 dB
-     - -9.987 dB (slow_hot 5)
      - -9.586 dB (slow_hot 1)
-     - -9.473 dB (slow_hot 1)
+     - -11.43 dB (slow_hot 3)
    * - Trimmed centre from 40 GHz (trim_centre)
      - <= 0.6 GHz
-     - 0.0948 GHz (slow_hot)
      - 0.4321 GHz (typ)
-     - 0.5057 GHz (typ)
+     - 0.2499 GHz (typ)
    * - Same, every mismatch sample (trim_centre_mismatch)
      - <= 0.6 GHz
-     - 0.1496 GHz (typ 3)
      - 0.5826 GHz (typ 7)
-     - 0.6512 GHz (typ 7), missed
+     - 0.3807 GHz (typ 8)
    * - Rejection at 64 GHz (rejection)
      - >= 25 dB
-     - 42.72 dB (slow_cold)
      - 43.63 dB (slow_cold)
-     - 44.89 dB (slow_cold)
+     - 45.71 dB (slow_cold)
    * - Rollett K (stability_k)
      - > 1
-     - 97.55 (fast_cold)
      - 9.738 (fast_cold)
-     - 5.154 (fast_cold)
+     - 54.66 (fast_cold)
    * - abs(Delta) (stability_delta)
      - < 1
-     - 0.9222 (fast_cold)
      - 0.9346 (fast_cold)
-     - 0.9362 (fast_cold)
+     - 0.9346 (fast_cold)
    * - Detector response (detector_response)
      - >= 6.3 mV
-     - 9.413 mV (slow_hot)
      - 8.558 mV (slow_hot)
-     - 11.61 mV (slow_hot)
+     - 9.275 mV (slow_hot)
    * - Model against the transistors (model_s21)
      - <= 1 dB
-     - 0.0878 dB (fast_cold)
-     - 0.179 dB (slow_hot)
-     - 0.1493 dB (fast_cold)
+     - 0.1790 dB (slow_hot)
+     - 0.2406 dB (fast_cold)
    * - The model's own S11 (model_s11)
      - <= -8 dB
-     - -10.71 dB (slow_hot)
      - -11.11 dB (slow_hot)
-     - -10.97 dB (slow_hot)
+     - -11.11 dB (slow_hot)
    * - Largest code step (trim_step)
      - <= 0.5 GHz
-     - 0.464 GHz (fast_cold)
      - 0.4319 GHz (fast_cold)
-     - 0.4354 GHz (fast_cold)
+     - 0.4557 GHz (fast_cold)
+   * - Peak change per GHz of code step (code_step)
+     - <= 0.2 dB/GHz
+     - 1.51 dB/GHz (slow_cold), from the code tables
+     - 0.6094 dB/GHz (slow_cold)
+   * - Upper mode under the main peak (upper_mode)
+     - >= 3 dB
+     - 0.69 dB (slow_hot), sparam data
+     - 2.138 dB (slow_hot)
    * - S21 of the whole macro (macro_s21_centre)
      - >= 12 dB
-     - 16.24 dB (slow_hot)
      - 15.98 dB (slow_hot)
-     - 17.40 dB (slow_hot)
+     - 16.12 dB (slow_hot)
    * - Mid-code centre, untrimmed, at typ
      - reported
-     - 40.01 GHz
      - 39.57 GHz
-     - 39.49 GHz
+     - 39.75 GHz
    * - Picked code at typ, slow_cold, slow_hot, fast_cold
      - 2 to 13
-     - 8, 4, 4, 13
      - 8, 3, 3, 11
-     - 8, 3, 2, 11
+     - 8, 4, 4, 13
 
-The filter is still sized on the lumped resonator, so the mid-code centre
-sits 0.44 GHz lower on the parts. The centres of neighbouring codes stay
-within a step of 40 GHz, but the chain's peak S21 rises with the code, and
-the MSB code alone gains about 0.3 dB over code 7, so the detector keeps a
-code about one step above the centred one. That is the trimmed centre's
-0.43 GHz at typ (0.58 GHz on a typ sample), and on the own-loss models,
-whose higher Q steepens the rise, 0.65 GHz on that sample, a miss. K falls
-from 97.6 to 9.6 at fast_cold with the 21 couplings in place and the new
-parts. On revision 90432ef, before the parts were redrawn, the sign run
-gave K 73.4 at fast_cold with no coupling and 2.3 with all of them, so most
-of that margin goes to the couplings. This revision ran the coupled bench
-only. S21 at
-slow_hot loses 0.42 dB to Ld2's retuning, and S11 at slow_hot rises by
-1.4 dB because Lb and Lsh came out 3 % above their values, which leaves the
-match's minimum below 40 GHz. doc/failures.rst gives each cause.
+The bank's bits now lose alike, so no carry lifts the peak over its
+neighbours, and the trimmed centre lies within 0.25 GHz at every corner
+and 0.38 GHz on every typ sample, against 0.58 GHz on 64492c9. Four of the
+ten samples lie over the 0.3 GHz that we aim at (signoff/pending,
+trim_centre_aim). Stage 2 is tuned into the band by
+10 fF at c4, which lets derive.tcl size the filter on the drawn resonator
+and takes the chain's upper mode from 0.7 to 2.1 dB under the main peak
+at worst, short of the upper_mode row's 3 dB. The same tuning takes away
+the rise of stage 2's gain that cancelled the filter's own tilt, so the
+peak now rises evenly by 0.15 to 0.25 dB a code, and the code_step row
+reads 0.51 to 0.61 dB/GHz against 0.2. Both rows stay open with three
+recorded attempts each (doc/failures.rst, signoff/pending). K rises from
+9.7 to 54.7 at fast_cold, because Ld2's pairs couple about twenty times less
+over the plane than the closed form had them.
 
 Floor plan with the drawn inductors
 -----------------------------------

@@ -891,9 +891,10 @@ and the pairs of parts were solved together at their floor-plan places
        switched code shares.
      - The code_step row and trim_centre and trim_centre_mismatch at every
        corner and sample. The MSB pair went from 1.10 to 1.43 dB/GHz to
-       0.11 to 0.21 (search bench, revision 7a98e0e), and the trimmed
-       centre lies within 0.26 GHz on every typ sample in the CI run of
-       the revision that closes this round.
+       0.11 to 0.21 (search bench, revision 7a98e0e). In the CI run of
+       revision 6232bd1 the trimmed centre lies within 0.25 GHz at every
+       corner and 0.38 GHz on every typ sample. Open: four samples lie
+       over the 0.3 GHz aim (signoff/pending, trim_centre_aim).
    * - 61
      - Every code from 3 up has a second peak at 43.5 to 48.5 GHz, 0.7 to
        3 dB under the main one, where K has its least, and it blocks
@@ -901,10 +902,10 @@ and the pairs of parts were solved together at their floor-plan places
      - high
      - The upper_mode row of the sparam bench. Stage 2's tank is tuned into
        the band by 10 fF at c4, which lets derive.tcl size the filter on the
-       drawn resonator and keeps the trimmed centre within the aim.
+       drawn resonator. 20 fF held the mode 3.56 dB down but put the
+       trimmed centre 0.53 GHz off on a typ sample.
      - tests/upper_mode.test; the upper_mode row. Open: it reads 2.15 dB at
-       worst against 3 (slow_hot), and only 20 fF at c4 reached 3.56 dB, at
-       the cost of a 0.53 GHz trimmed centre on a typ sample
+       worst against 3 (slow_hot) in the CI run of revision 6232bd1
        (doc/failures.rst, signoff/pending).
    * - 62
      - circuits/filter_values.spice was sized on the lumped L1 and L2 while
@@ -936,7 +937,7 @@ and the pairs of parts were solved together at their floor-plan places
        of centre step between neighbours, codes 1 to 14, both detector
        states), and derive.tcl predicts each code's peak and the pick
        error at every corner.
-     - tests/code_steps.test; the code_step row. Open: 0.53 to 0.63 dB/GHz,
+     - tests/code_steps.test; the code_step row. Open: 0.51 to 0.61 dB/GHz,
        because the peak now rises evenly with the code with stage 2 tuned
        into the band; three attempts are recorded (doc/failures.rst,
        signoff/pending).
@@ -947,8 +948,9 @@ and the pairs of parts were solved together at their floor-plan places
      - The coupling is met by the placement: the nearest pairs are solved
        together and each holds a third of its tolerance.
      - The group solves in circuits/inductor_groups and the floor plan's
-       coupling check, which passes on the solved figures. K is at least 54
-       at every code with every solved coupling.
+       coupling check, which passes on the solved figures. K is at least
+       54.7 at every code with every solved coupling (the CI run of
+       revision 6232bd1).
    * - 66
      - The named levers spend trim range, chain slope and noise that the
        design does not have.

@@ -1413,9 +1413,13 @@ e5530b7):
      - 16.07 dB
 
 The mode and the tilt come from the same slope of stage 2's gain, so no
-size gives both rows. We keep 10 fF, which holds the trimmed centre within
+size gives both rows. We keep 10 fF, which held the trimmed centre within
 the 0.3 GHz aim on every typ sample (0.34 GHz at worst on a slow_cold sample
 of the S11 rows), and leave upper_mode and code_step open with these records.
+After Le was drawn again to its value the filter was sized again (Cpf from
+24.8 to 25.1 fF), and in the CI run of revision 6232bd1 the trimmed centre
+lies 0.25 GHz off at worst over the corners but 0.31 to 0.38 GHz off on four
+of the ten typ samples, over the aim and within the specification's 0.6 GHz.
 The peak now rises by 0.15 to 0.25 dB at every code step, evenly, so the
 tester's pick can sit up to one code above the centred one, and the bank's
 balance keeps any one carry from adding to that. The bias tests' slow_hot
@@ -1560,3 +1564,15 @@ on Le's new models. Before is revision bc5b474, after is 09660b1.
    * - Trimmed centre, GHz
      - 39.749
      - 39.753
+
+
+The port tables went stale with Le's redraw
+-------------------------------------------
+The first clean-clone CI run of this round (revision a294bf5) stopped at
+`make check-ports`, because Le had been drawn again to 29.77 pH after the
+port tables were written, and stage 1's output admittance carries Le. The
+tables and the filter were made again on it (Cpf from 24.8 to 25.1 fF), the
+layout and derive.tcl reproduced each other in one round, and the route
+table's code-0 path sum that tests/floorplan.test holds moved with it. A
+change to any drawn part that sits in a stage now runs `make ports`,
+`make filter` and `make layout routes wire-loads` again before CI.

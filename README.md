@@ -63,31 +63,33 @@ controller and drivers.
 
 | Row | Limit | Worst figure | Where | Status, from |
 |---|---|---|---|---|
-| Gain at the picked code, whole circuit in transient (function_typ) | >= 12 dB | 21.65 dB | typ | met, extracted core and bias with routes |
-| Same, every corner (function) | >= 12 dB | 15.68 dB | slow_hot | met, extracted core and bias with routes |
-| S21 at the trimmed centre | >= 12 dB | 15.71 dB | slow_hot | met, extracted core and bias with routes |
-| Same, core alone (core_s21_centre, signoff/bitra_core.toml) | >= 12 dB | 15.71 dB | slow_hot | met, extracted core with routes, schematic bias |
-| Same, whole macro (macro_s21_centre, signoff/bitra_macro.toml) | >= 12 dB | 15.98 dB | slow_hot | met, extracted macro with the core's routes |
-| Noise figure at 40 GHz, from .noise | <= 6 dB (stretch 5) | 5.49 dB | slow_hot | met, stretch missed, extracted core and bias with routes |
-| S11, 39 to 41 GHz | <= -8 dB | -11.22 dB | slow_hot | met, extracted core and bias with routes |
-| Same, 5 mismatch samples at every corner (s11_mismatch) | <= -8 dB | -9.59 dB | slow_hot sample 1 | met, extracted core and bias with routes |
-| Rejection at 64 GHz, every code, detector off and on | >= 25 dB | 43.63 dB | slow_cold | met, extracted core and bias with routes |
-| Rollett K, 1 to 110 GHz, every code, both detector states | > 1 | 9.74 | fast_cold | met, extracted core and bias with routes |
+| Gain at the picked code, whole circuit in transient (function_typ) | >= 12 dB | 22.32 dB | typ | met, extracted core and bias with routes |
+| Same, every corner (function) | >= 12 dB | 16.04 dB | slow_hot | met, extracted core and bias with routes |
+| S21 at the trimmed centre | >= 12 dB | 16.09 dB | slow_hot | met, extracted core and bias with routes |
+| Same, core alone (core_s21_centre, signoff/bitra_core.toml) | >= 12 dB | 16.09 dB | slow_hot | met, extracted core with routes, schematic bias |
+| Same, whole macro (macro_s21_centre, signoff/bitra_macro.toml) | >= 12 dB | 16.12 dB | slow_hot | met, extracted macro with the core's routes |
+| Noise figure at 40 GHz, from .noise | <= 6 dB (stretch 5) | 5.48 dB | slow_hot | met, stretch missed, extracted core and bias with routes |
+| S11, 39 to 41 GHz | <= -8 dB | -11.28 dB | slow_hot | met, extracted core and bias with routes |
+| Same, 5 mismatch samples at every corner (s11_mismatch) | <= -8 dB | -11.43 dB | slow_hot sample 3 | met, extracted core and bias with routes |
+| Rejection at 64 GHz, every code, detector off and on | >= 25 dB | 45.71 dB | slow_cold | met, extracted core and bias with routes |
+| Rollett K, 1 to 110 GHz, every code, both detector states | > 1 | 54.66 | fast_cold | met, extracted core and bias with routes |
 | abs(Delta), 1 to 110 GHz, every code, both detector states | < 1 | 0.935 | fast_cold | met, extracted core and bias with routes |
-| Trimmed centre from 40 GHz | <= 0.6 GHz | 0.43 GHz | typ | met, extracted core and bias with routes |
-| Same, 10 mismatch samples | <= 0.6 GHz | 0.58 GHz | typ sample 7 | met, extracted core and bias with routes |
+| Trimmed centre from 40 GHz | <= 0.6 GHz | 0.25 GHz | typ | met, extracted core and bias with routes |
+| Same, 10 mismatch samples | <= 0.6 GHz | 0.38 GHz | typ sample 8 | met, extracted core and bias with routes |
 | Detector confirms the pick (trim_confirm) | 1 | 1 | every corner | met, extracted core and bias with routes |
 | Same, 5 mismatch samples | 1 | 1 | every sample | met, extracted core and bias with routes |
-| Untrimmed centre at code 8 (reported) | | 38.26 to 41.09 GHz | slow_hot, fast_cold | reported, extracted core and bias with routes |
-| Smallest fall of the centre from one code to the next, both detector states (trim_monotonic, the project's row) | >= 0 GHz | 0.196 GHz | fast_cold | met, extracted core and bias with routes |
-| Largest fall of the centre from one code to the next, both detector states (trim_step, the project's row) | <= 0.5 GHz | 0.432 GHz | fast_cold | met, extracted core and bias with routes |
-| vdd less the iref pin's voltage, after a ramp from zero (iref_headroom, the project's row) | >= 0.3 V | 0.698 V | slow_cold | met, extracted core and bias |
-| The pick's response to the -30 dBm tone (detector_response, the project's row) | >= 6.3 mV | 8.56 mV | slow_hot | met, extracted core and bias with routes |
+| Untrimmed centre at code 8 (reported) |  | 38.45 to 41.25 GHz | slow_hot, fast_cold | reported, extracted core and bias with routes |
+| Smallest fall of the centre from one code to the next, both detector states (trim_monotonic, the project's row) | >= 0 GHz | 0.223 GHz | fast_cold | met, extracted core and bias with routes |
+| Largest fall of the centre from one code to the next, both detector states (trim_step, the project's row) | <= 0.5 GHz | 0.456 GHz | fast_cold | met, extracted core and bias with routes |
+| Peak change per GHz of centre step between neighbouring codes 1 to 14, both detector states (code_step, the project's row) | <= 0.2 dB/GHz | 0.61 dB/GHz | slow_cold | missed, open in signoff/pending, extracted core and bias with routes |
+| Main peak less the highest other maximum of S21 from 30 to 60 GHz, every code, both detector states (upper_mode, the project's row) | >= 3 dB | 2.14 dB | slow_hot | missed, open in signoff/pending, extracted core and bias with routes |
+| vdd less the iref pin's voltage, after a ramp from zero (iref_headroom, the project's row) | >= 0.3 V | 0.697 V | slow_cold | met, extracted core and bias |
+| The pick's response to the -30 dBm tone (detector_response, the project's row) | >= 6.3 mV | 9.28 mV | slow_hot | met, extracted core and bias with routes |
 | Overshoot of the stage currents on a 10 uA reference step (bias_overshoot, signoff/bitra_bias.toml) | <= 20 % | 1.73 % | typ | met, extracted bias, schematic stages |
 | Supply power, detector off | <= 30 mW | 24.07 mW | typ | met, extracted core and bias |
-| Model against the transistors, S21 at the trimmed centre (model_s21) | <= 1 dB | 0.18 dB | slow_hot | met, model against extracted core and bias with routes |
+| Model against the transistors, S21 at the trimmed centre (model_s21) | <= 1 dB | 0.24 dB | fast_cold | met, model against extracted core and bias with routes |
 | The model's own S11, 39 to 41 GHz (model_s11, the project's row) | <= -8 dB | -11.11 dB | slow_hot | met, model |
-| IIP3 on the model, two tones at the trimmed centre (model_iip3, stretch) | >= -12 dBm | -12.22 dBm | fast_cold | missed (stretch), model |
+| IIP3 on the model, two tones at the trimmed centre (model_iip3, stretch) | >= -12 dBm | -12.42 dBm | fast_cold | missed (stretch), model |
 | Logic bench failures (logic_bench) | 0 | 0 | one run | met, RTL |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | one run | met, RTL |
 | Flow violations (flow_violations) | 0 | 0 | one run | met, routed controller |
@@ -236,18 +238,14 @@ The whole check, as CI runs it, is `bash .ci/run`. It builds everything
 (the controller's flow first, then the core, the bias and the macro), then
 runs the tests and all four sign-off configurations side by side, and prints
 the build's time, the tester's CPU at slow_cold and the macro bench's CPU at
-each corner. On a clean clone of revision caa12b2 with 8 cores and an
-empty HOME, on an otherwise idle machine, it took 1788 s, under 30 minutes,
-against 1688 s for revision 533f06f before it. The build took 242 s, the
-tests gave 924 passed and 9 failed (the nine listed misses), and the tester
-at slow_cold took 613.2 s of CPU time, against 558.3 s on 533f06f. The
-tester's decks have not changed since revision 860a218, and the rise comes
-from the machine's speed: the code 3 transient of efee167 and of 860a218,
-run side by side, took 152.8 and 149.3 s. The macro bench's CPU at each
-corner is in the macro bench's table below. The README's two commands, in
-that order on a fresh clone of caa12b2 with an empty HOME and nothing built,
-took 205 s (`make tester`) and 658 s (`make test`), both passing. The nine
-tester runs take most of CI's time.
+each corner. On a clean clone of revision 6232bd1 with 8 cores and an
+empty HOME, on an otherwise idle machine, it took 1784 s, under 30 minutes,
+against 1788 s for revision caa12b2 before it. The build took 229 s, the
+tests gave 1012 passed and 4 failed (the four listed misses), and the tester
+at slow_cold took 547.0 s of CPU time, against 613.2 s on caa12b2. The
+macro bench's CPU at each corner is in the macro bench's table below. The
+README's two commands were not run on a fresh clone of this revision. The
+nine tester runs take most of CI's time.
 
 After a whole `signoff run` of the configurations, `make datasheet-tables
 SIGNOFF_RUN="..."` rewrites the datasheet's tables (doc/results.rst and
@@ -859,19 +857,18 @@ trim[0] and trim[1] to each other's core lines, and LVS catches it.
 
 | Corner | Picked code | Centre | macro_s21_centre | Bench CPU | Search bench CPU |
 |---|---|---|---|---|---|
-| typ | 8 | 39.51 GHz | 22.12 dB | 29.1 s | 33.6 s |
-| slow_cold | 3 | 39.87 GHz | 20.58 dB | 32.1 s | 39.1 s |
-| slow_hot | 2 | 40.18 GHz | 15.98 dB | 38.0 s | 45.9 s |
-| fast_cold | 11 | 40.12 GHz | 27.67 dB | 30.9 s | 27.8 s |
+| typ | 8 | 39.65 GHz | 22.45 dB | 30.5 s | 34.1 s |
+| slow_cold | 4 | 39.78 GHz | 20.77 dB | 34.7 s | 34.1 s |
+| slow_hot | 4 | 39.72 GHz | 16.12 dB | 40.5 s | 63.9 s |
+| fast_cold | 12 | 39.95 GHz | 28.28 dB | 33.0 s | 26.5 s |
 
-The figures are the macro bench's in the CI run of revision caa12b2, on the
+The figures are the macro bench's in the CI run of revision 6232bd1, on the
 extracted macro with the drawn parts' bench models and every pair's
 coupling, against the row's 12 dB, and the search bench's CPU is that of
-the same run (its sweep and its noise run). The bench lies 0.25 to 0.35 dB
-above the core's S21 alone at every corner. It is within the search's CPU
-at typ, slow_cold and slow_hot and 3.1 s over it at fast_cold (5.7 s in the
-CI run of revision 533f06f), where its two reference points are solved from
-scratch. The recorded trials show that this design cannot come within the
+the same run (its sweep and its noise run). It is within the search's CPU
+at typ and slow_hot, 0.6 s over it at slow_cold and 6.5 s over it at
+fast_cold (3.1 s in the CI run of revision caa12b2), where its two
+reference points are solved from scratch. The recorded trials show that this design cannot come within the
 search at fast_cold, so the item stays open (doc/failures.rst,
 signoff/pending, macro_bench_time).
 At typ and slow_hot the session prints the same figures as the earlier
