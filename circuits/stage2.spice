@@ -29,9 +29,8 @@ xcout c4 rf_out cap_cmim w=7.15u l=7.15u
 
 * tank tuning
 * 10 fF at c4 takes the tank from about 50 to about 47 GHz, so stage 2's gain lifts
-* the chain's upper mode near 45 GHz less. 20 fF held the mode 3.6 dB down but
-* tilted the chain's peak by 0.7 dB/GHz of centre step and left the trimmed centre
-* 0.53 GHz off on a typ sample, where 10 fF keeps it within 0.38 GHz.
+* the chain's upper mode near 45 GHz less. A larger cap holds the mode further down
+* but tilts the chain's peak across the codes and moves the trimmed centre off 40 GHz.
 xctune c4 vss cap_cmim w=2.6u l=2.6u
 
 * tank supply, as in stage 1: 3 pF and 10 ohm, 70 mV of Q4's VCE
