@@ -898,19 +898,17 @@ bench models only.
      - 8, 4, 4, 13
 
 The bank's bits now lose alike, so no carry lifts the peak over its
-neighbours, and the trimmed centre lies within 0.25 GHz at every corner
-and 0.38 GHz on every typ sample, against 0.58 GHz on 64492c9. Four of the
-ten samples lie over the 0.3 GHz that we aim at (signoff/pending,
-trim_centre_aim). Stage 2 is tuned into the band by
-10 fF at c4, which lets derive.tcl size the filter on the drawn resonator
-and takes the chain's upper mode from 0.7 to 2.1 dB under the main peak
-at worst, short of the upper_mode row's 3 dB. The same tuning takes away
-the rise of stage 2's gain that cancelled the filter's own tilt, so the
-peak now rises evenly by 0.15 to 0.25 dB a code, and the code_step row
-reads 0.51 to 0.61 dB/GHz against 0.2. Both rows stay open with three
-recorded attempts each (doc/failures.rst, signoff/pending). K rises from
-9.7 to 54.7 at fast_cold, because Ld2's pairs couple about twenty times less
-over the plane than the closed form had them.
+neighbours. Four of the ten typ samples still lie over the 0.3 GHz that we
+aim the trimmed centre at (signoff/pending, trim_centre_aim). Stage 2 is
+tuned into the band by 10 fF at c4, which lets derive.tcl size the filter
+on the drawn resonator and takes the chain's upper mode further under the
+main peak, though short of the upper_mode row's 3 dB. The same tuning takes
+away the rise of stage 2's gain that cancelled the filter's own tilt, so
+the peak now rises evenly by 0.15 to 0.25 dB a code and the code_step row
+is missed. Both rows stay open with three recorded attempts each
+(doc/failures.rst, signoff/pending). K rises at fast_cold because Ld2's
+pairs couple about twenty times less over the plane than the closed form
+had them.
 
 Floor plan with the drawn inductors
 -----------------------------------

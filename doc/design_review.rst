@@ -891,10 +891,11 @@ and the pairs of parts were solved together at their floor-plan places
        switched code shares.
      - The code_step row and trim_centre and trim_centre_mismatch at every
        corner and sample. The MSB pair went from 1.10 to 1.43 dB/GHz to
-       0.11 to 0.21 (search bench, revision 7a98e0e). In the CI run of
-       revision 6232bd1 the trimmed centre lies within 0.25 GHz at every
-       corner and 0.38 GHz on every typ sample. Open: four samples lie
-       over the 0.3 GHz aim (signoff/pending, trim_centre_aim).
+       0.11 to 0.21 (search bench, revision 7a98e0e). The CI run of
+       revision 6232bd1 gives the trimmed centre at every corner and
+       sample (the datasheet's table of rows on the drawn parts). Open:
+       four typ samples lie over the 0.3 GHz aim (signoff/pending,
+       trim_centre_aim).
    * - 61
      - Every code from 3 up has a second peak at 43.5 to 48.5 GHz, 0.7 to
        3 dB under the main one, where K has its least, and it blocks
@@ -904,9 +905,9 @@ and the pairs of parts were solved together at their floor-plan places
        the band by 10 fF at c4, which lets derive.tcl size the filter on the
        drawn resonator. 20 fF held the mode 3.56 dB down but put the
        trimmed centre 0.53 GHz off on a typ sample.
-     - tests/upper_mode.test; the upper_mode row. Open: it reads 2.15 dB at
-       worst against 3 (slow_hot) in the CI run of revision 6232bd1
-       (doc/failures.rst, signoff/pending).
+     - tests/upper_mode.test; the upper_mode row. Open: missed at every
+       corner in the CI run of revision 6232bd1, with three attempts
+       recorded (doc/failures.rst, signoff/pending).
    * - 62
      - circuits/filter_values.spice was sized on the lumped L1 and L2 while
        every bench ran the drawn parts, and the chain test against
@@ -937,10 +938,10 @@ and the pairs of parts were solved together at their floor-plan places
        of centre step between neighbours, codes 1 to 14, both detector
        states), and derive.tcl predicts each code's peak and the pick
        error at every corner.
-     - tests/code_steps.test; the code_step row. Open: 0.51 to 0.61 dB/GHz,
-       because the peak now rises evenly with the code with stage 2 tuned
-       into the band; three attempts are recorded (doc/failures.rst,
-       signoff/pending).
+     - tests/code_steps.test; the code_step row. Open: missed at every
+       corner in the CI run of revision 6232bd1, because the peak now rises
+       evenly with the code with stage 2 tuned into the band; three
+       attempts are recorded (doc/failures.rst, signoff/pending).
    * - 65
      - Removing the upper mode raises the worst K by about 2 at most, so it
        cannot buy the coupling tolerance.
@@ -965,8 +966,11 @@ and the pairs of parts were solved together at their floor-plan places
      - medium
      - The bank and its buses are to be drawn on the floor plan's terminal
        places, where c2 and p1 sit at opposite ends of the bottom bar.
-     - Open: the bank is balanced on the present core, and the code_step
-       row and the trim rows will guard it through the redraw.
+     - Open: the floor plan's bottom bar (113.5 by 40 um) and drop (29.5 by
+       218 um) cannot hold the 75.0 by 90.9 um bank as drawn, so the plan
+       is drawn again around the cells in the core's redraw, and the bank
+       with it (doc/failures.rst, signoff/pending). The code_step row and
+       the trim rows judge it there.
    * - 68
      - The free-space closed form overstates the placed couplings by 2.6 to
        24 times, because the vss plane beyond each marker carries each

@@ -1418,8 +1418,8 @@ the 0.3 GHz aim on every typ sample (0.34 GHz at worst on a slow_cold sample
 of the S11 rows), and leave upper_mode and code_step open with these records.
 After Le was drawn again to its value the filter was sized again (Cpf from
 24.8 to 25.1 fF), and in the CI run of revision 6232bd1 the trimmed centre
-lies 0.25 GHz off at worst over the corners but 0.31 to 0.38 GHz off on four
-of the ten typ samples, over the aim and within the specification's 0.6 GHz.
+lies over the aim on four of the ten typ samples, within the specification's
+0.6 GHz (the datasheet's table of rows on the drawn parts).
 The peak now rises by 0.15 to 0.25 dB at every code step, evenly, so the
 tester's pick can sit up to one code above the centred one, and the bank's
 balance keeps any one carry from adding to that. The bias tests' slow_hot
@@ -1576,3 +1576,36 @@ layout and derive.tcl reproduced each other in one round, and the route
 table's code-0 path sum that tests/floorplan.test holds moved with it. A
 change to any drawn part that sits in a stage now runs `make ports`,
 `make filter` and `make layout routes wire-loads` again before CI.
+
+
+The macro found no landing for p1
+---------------------------------
+After the bank's balance moved the strap from the fixed Cp's tab down to
+the p1 bus from TopMetal1 onto Metal5, `make macro` stopped with "terminal
+p1 has no metal6 landing". The only TopMetal1 left on p1 near its label was
+the 1.7 um resonator strap to C2, and layout/pins.py finds a landing only
+where a 2.7 um square for the TopVia2 stack lies wholly in the net's
+TopMetal1 within 5 um of the label, so the macro had nowhere to put the pad
+on which L1 lands; p2, drawn as its mirror, had none either. A TopMetal1 pad
+of 3 by 2.85 um now stands over the p1 via (layout/filter.tcl), and the
+extracted wiring of p1 and p2 rose by 0.1 fF each
+(tests/cases/derive/wire_loads.txt).
+
+
+The floor plan cannot hold the bank as drawn
+--------------------------------------------
+The bank was to be drawn on the floor plan's terminal places, so that the
+core's redraw around the parts moves no bank route. The floor plan puts
+bank 1 in the core's bottom bar, 113.5 by 40 um, and bank 2 down the drop,
+29.5 by 218 um (layout/floorplan.txt), but the balanced bank is 75.0 by
+90.9 um (bitra_trim_bank in build/layout/bitra_core.gds, revision 2ebf19d),
+so it fits neither. The plan's core blocks cover about 51,000 um^2, while
+the drawn filter, both stages and the detector take 56,800 um^2 in their
+bounding boxes alone. The plan's blocks were drawn as outlines for the
+redraw before the cells were sized, and no check compares them with the
+cells. Not fixed: the floor plan has to be drawn again around the cells as
+drawn (or the bank drawn again at most 40 um tall, with buses over twice as
+long), which moves L2, L1 and Ld1 off the bar and needs their pair solves
+again. That is the core's redraw, and the bank is drawn on its terminal
+places there, with the code_step and trim rows judging it.
+

@@ -97,12 +97,10 @@ controller and drivers.
 | Worst hold slack, slow and fast, 5 % derate (flow_hold) | >= 0 ns | 0.150 ns | fast | met, routed controller |
 | Controller pins off their edge, layer or order, or closer than 5 um (flow_pins, the project's row) | 0 | 0 | one run | met, routed controller |
 
-The noise figure stretch row is missed at slow_hot (5.34 dB against 5 dB).
-On an earlier circuit it was 4.58 dB there. The centred match alone took
-it to 4.63 dB (the match grid on the earlier tanks, see doc/failures.rst),
-the route loss at 40 GHz adds 0.15 dB, and the tanks tuned above the band
-with the filter sized again give the rest. No circuit change was made for a
-stretch row.
+The noise figure stretch row is missed at slow_hot, where the figure in the
+table above lies 0.48 dB over its 5 dB (5.49 dB on revision 64492c9, the
+datasheet's table of rows on the drawn parts). No circuit change was made
+for a stretch row.
 
 The search picks code 8 at typ and on all ten mismatch samples, code 4 at
 slow_cold and at slow_hot (and on the five samples of each) and code 13 at
