@@ -763,8 +763,8 @@ the recorded solves.
      - doc/inductor_em.txt (each part's own Q at 40 GHz, second pin
        grounded); tests/inductor.test (the own model's Q against its
        solve's, the include swap of the built-part run);
-       doc/inductor_parts.txt (`make inductor-parts` on revision 40dd573,
-       where trim_centre_mismatch misses with 0.651 GHz).
+       doc/inductor_parts.txt (`make inductor-parts` on revision 2ebf19d,
+       every row of the specification met on the parts' own loss).
    * - 55
      - The coupling ladder on the lumped parts found that Ld2 against Lb or
        Lsh tolerates only 0.003, and K falls below 1 at 0.01, where two parts
@@ -833,7 +833,7 @@ the recorded solves.
        from 1 to 110 GHz, a factor of 2, missing and garbled solves);
        `make check-inductor-models`; the redrawn Lb, Lsh and Ld2 resonate
        above 100 GHz and their fits miss their solves by 9.7 %, 12.8 % and
-       11.0 % at 110 GHz. `make inductor-parts` on revision 40dd573 runs the
+       11.0 % at 110 GHz. `make inductor-parts` on revision 2ebf19d runs the
        search, sparam, tester, model and macro benches on the parts' own
        models at every corner and sample of the rows
        (doc/inductor_parts.txt).

@@ -1609,3 +1609,24 @@ long), which moves L2, L1 and Ld1 off the bar and needs their pair solves
 again. That is the core's redraw, and the bank is drawn on its terminal
 places there, with the code_step and trim rows judging it.
 
+
+The bank's balance does not hold through the filter's resize
+------------------------------------------------------------
+The switch scales {1.0 1.16 0.92 0.84} came from derive.tcl --balance 1
+before Le was drawn again and the filter sized again. On revision 2ebf19d
+the balance gives {1.00 1.24 0.92 0.83}, its imbalance (the sum of the
+squared code steps in the network at typ) 0.2347 against 0.2496 for the
+committed scales. With those scales the filter was sized again (Cpf 24.76
+fF, bitra_w1 11.93 um, bitra_w3 7.99 um), and the layout and derive.tcl
+reproduced each other in one round, but the balance on that filter moved
+on to {1.03 1.38 0.92 0.83} (0.2487 against 0.2602), so the balance and the
+sizing have no common point on a 0.01 step. On the search bench at typ with
+its ten samples (signoff sim, extracted core with its routes) the new scales
+gave a trimmed centre 0.237 GHz off, 0.401 GHz on sample 8, and a code step
+of 0.624 dB/GHz, against 0.250 GHz, 0.381 GHz and 0.57 dB/GHz in the CI run
+of revision 6232bd1. The network's imbalance no longer follows the bench's
+picks, because what is left is the chain's even tilt, not one bit's loss.
+The scales of revision 7a98e0e were kept, and no gate holds the committed
+scales to the network's balance: the core's redraw runs the balance again
+and the search bench judges it.
+

@@ -603,18 +603,18 @@ from known pi networks. The last two targets of the table are never run by
 CI, and share their snapshot, drift check, report reading and signoff runs
 with `make inductor-srf` through lib/bitra/whatif.tcl. Every RF bench of
 signoff/ places the parts' bench models, each in its holder subcircuit of
-circuits/bitra.spice with the vss plane on its sub pin. The filter is still
-sized by derive.tcl on the lumped resonator (signoff/pending,
-filter_on_parts).
+circuits/bitra.spice with the vss plane on its sub pin. derive.tcl sizes
+the filter on the drawn L1 and L2 models.
 
 The last run of `make inductor-parts` (doc/inductor_parts.txt, on revision
-40dd573, whose circuit is that of a0e1ec1) put every part's own-loss model
-in place of its bench model at once and ran the search, sparam, tester and
-model benches and the macro bench at every corner and sample of their rows.
-Every row passes but trim_centre_mismatch, 0.651 GHz on typ sample 7
-against 0.6, and the noise figure at slow_hot drops to 5.04 dB from the
-bench models' 5.49 dB. The run took 1140 s of wall time and 6468 s of CPU
-with -j 5. The miss is in signoff/pending (inductor_parts).
+2ebf19d) put every part's own-loss model in place of its bench model at
+once and ran the search, sparam, tester and model benches and the macro
+bench at every corner and sample of their rows. Every row of the
+specification passes, trim_centre_mismatch with 0.447 GHz on typ sample 8
+(0.651 GHz on revision 40dd573), and the project's rows code_step and
+upper_mode miss as they do on the bench models, so the run ends with status
+1. The run took 1768 s of wall time and 8587 s of CPU with -j 3, beside the
+coupling ladder.
 
 ## Core layout
 
