@@ -158,7 +158,10 @@ proc coupling::sim_verdicts {path rows} {
 # Each corner's figures as signoff sim prints them ("sparam fast_cold:
 # rejection_db=52.853..56.637, k_min=9.5712..16.261, ..."): a dict of
 # corner to figure to {least greatest}. A corner whose bench failed prints
-# its error instead and gets no figures.
+# its error instead and gets no figures. signoff prints a figure that the
+# bench gave as no number (upper_mode_db is nan where no code has an upper
+# mode) as "none", and it gets an empty value, which a row that binds on it
+# reads as missing.
 proc coupling::corner_figures {path bench} {
     set result [dict create]
     foreach {line corner list} [regexp -all -inline -line "^[string map {. \\.} $bench] (\\w+): (.*)\$" [Read $path]] {
@@ -173,6 +176,10 @@ proc coupling::corner_figures {path bench} {
         foreach item [split $list ,] {
             if {![regexp {^\s*(\w+)=(\S+)\s*$} $item -> name range]} {
                 Fail "$path gives $corner the figure \"[string trim $item]\""
+            }
+            if {$range eq "none"} {
+                dict set figures $name {}
+                continue
             }
             set bounds [split [string map {.. \0} $range] \0]
             if {[llength $bounds] == 1} {
@@ -201,7 +208,8 @@ proc coupling::failing_corners {step rows baseline} {
         foreach row $rows {
             set name [lindex [split [dict get $row figure] .] end]
             set limit [dict get [dict get $step verdicts] [dict get $row name] limit]
-            if {![dict exists $figures $corner $name] || $limit eq ""} {
+            if {![dict exists $figures $corner $name] || $limit eq ""
+                    || [dict get $figures $corner $name] eq ""} {
                 lappend reasons "no $name"
                 continue
             }
