@@ -938,29 +938,32 @@ script, not the macro's layout: the core is not redrawn to it yet.
      - pass
    * - clearances
      - plane between markers: 65 um Ld2 to Lsh, 55 um Ld2 to Lb, 25 um
-       for Ld1 with Lb and for Ld2 with L1 and Ld1, 20 um for the rest
+       for Ld1 with Lb and for Ld2 with Ld1, 20 um for the rest
      - pass, tightest 20.24 um (L2 to Le)
    * - blocks
      - no marker on a block, 20 um of plane beyond each marker
      - pass, least 20.49 um (Ld2)
    * - path
      - Q2's collector to Q3's base at code 0 within 40 pH
-     - 36.81 pH (27.07 of the core's routes, 9.75 planned)
+     - 36.76 pH (27.02 of the core's routes, 9.75 planned)
    * - area
      - the macro within 0.40 mm^2
      - 564.6 by 699.6 um, 0.3950 mm^2
    * - coupling
-     - each pair's closed-form coupling at most a third of what it
-       tolerates (circuits/inductor_coupling_tolerance.txt)
-     - FAIL, open: Lb with Ld1, Lb with Ld2, Ld1 with Ld2 (Inductor coupling)
+     - each pair's coupling, solved where its closed form exceeds a tenth
+       of its tolerance, at most a third of what it tolerates
+       (circuits/inductor_coupling_tolerance.txt)
+     - pass, nearest L2 with Le, 0.00312 against 0.00333 (Inductor
+       coupling)
 
 Lb and Lsh each land on their own in_m terminal, joined by a TopMetal1
 link of 160 by 6 um (52.9 pH and 1.52 ohm at 40 GHz) that is a route of the
 route table, and the rf_in feed from the pad to the input DC block is a
 TopMetal2 route of 385 by 16 um (114 pH). The Neumann integral of the placed
-turns in free space gives every pair's coupling at 0.004 or less in
-magnitude, the largest Lb with Ld1 (-0.0039) and L1 with L2 (-0.0033);
-Ld2 against Lb is -0.0005. The redrawn Lb and Lsh are smaller than the
+turns in free space gives every pair's coupling at 0.0034 or less in
+magnitude, the largest L1 with L2 (-0.0033), L2 with Le (+0.0031) and Lb
+with Le (-0.0029); Ld2 against Lb is -0.0005. Solved over the plane, L1
+with L2 couples by -0.0013 and Ld2 with Lb by -0.000018. The redrawn Lb and Lsh are smaller than the
 parts the plan was drawn for, so their markers keep the same pin places
 with more plane around them. The record comes from `make floorplan`, which
 every `make test` runs again on the parts of this table, and
@@ -973,12 +976,14 @@ Inductor coupling
 Inductors placed side by side couple, and a mutual term between the output
 tank and the input match closes a loop around both stages. Every pair's
 coupling at its floor-plan place enters the sparam and macro benches as a K
-element between the two parts' inductors, at the closed form of the two
-loops (circuits/inductor_couplings.txt) and at the worse of its two signs,
+element between the two parts' inductors (circuits/inductor_couplings.txt):
+the coupling solved together with the vss plane at their places, for each
+pair whose closed form exceeds a tenth of what it tolerates, and for the
+others the closed form of the two loops at the worse of its two signs,
 chosen by running each pair alone at either sign in the sparam bench at
-fast_cold (circuits/inductor_coupling_signs.txt, revision 90432ef). With all
-21 couplings in place the sparam bench's K stays above 9.5 at every code
-and corner.
+fast_cold (circuits/inductor_coupling_signs.txt, revision 90432ef). The
+sparam bench's K with all 21 in place is in the table of rows on the drawn
+parts.
 
 `make inductor-coupling` finds how much coupling each pair tolerates on top
 of the others. It couples one pair at a step and runs the sparam bench
@@ -990,9 +995,9 @@ run at 0.01 of either sign. A pair and sign that fails 0.01 then steps down
 through 0.003, 0.001 and 0.0003 at the corners where it failed and stops at
 the first step that passes. The script writes each pair's tolerance, the
 smaller of its two signs', to circuits/inductor_coupling_tolerance.txt,
-which the floor plan reads. On revision 4b5161e, before the parts were
-moved to the present plan, 35 of the 42 pair and sign ladders held 0.01
-(doc/inductor_coupling.txt). The other seven are these:
+which the floor plan reads. On revision c73a349, whose circuit is that of
+2ebf19d, 36 of the 42 pair and sign ladders held 0.01
+(doc/inductor_coupling.txt). The other six are these:
 
 .. list-table::
    :header-rows: 1
@@ -1004,65 +1009,54 @@ moved to the present plan, 35 of the 42 pair and sign ladders held 0.01
      - What fails at the next step up
    * - Ld2, Lb
      - k > 0
-     - 0.001
-     - 0.003: code 15 moves by 0.304 GHz at fast_cold, where K is 1.12.
-       0.01: K falls to -0.35 at fast_cold and below 1 at typ and slow_cold
+     - 0.003
+     - 0.01: K falls to -0.28 at fast_cold, and code 15 moves by 0.36,
+       0.32 and 0.74 GHz at typ, slow_cold and fast_cold
    * - Ld2, Lb
      - k < 0
      - 0.003
-     - 0.01: K falls to 0.15 at fast_cold and below 1 at typ, code 15
-       moves by 0.73 GHz
+     - 0.01: K falls to 0.015 at fast_cold, and code 15 moves by 0.42,
+       0.37 and 0.83 GHz at typ, slow_cold and fast_cold
    * - Ld2, Lsh
      - k > 0
-     - 0.001
-     - 0.003: the passband of codes 14 and 15 jumps by 7.5 GHz to a hump
-       near 48 GHz at fast_cold. 0.01: K below 1 at every corner
+     - 0.003
+     - 0.01: K falls to -0.20 at fast_cold, where the passband of code 15
+       jumps by 7.5 GHz and code 10 lies 6.0 GHz above code 9
    * - Ld2, Lsh
      - k < 0
      - 0.001
-     - 0.003: K falls to 0.97 at fast_cold
-   * - Ld1, Lb
+     - 0.003: K falls to 0.95 at fast_cold
+   * - Ld1, Ld2
      - k > 0
      - 0.003
-     - 0.01: code 15 moves by 0.39 GHz at fast_cold
+     - 0.01: code 15 moves by 0.36 GHz at fast_cold, with K at 26.7
    * - Ld1, Ld2
      - k < 0
      - 0.003
-     - 0.01: code 15 moves by 0.35 GHz at fast_cold
-   * - L1, Lsh
-     - k > 0
-     - 0.003
-     - 0.01: the upper codes jump by 7.6 GHz to a hump near 48 GHz at
-       every corner, with K still above 1
+     - 0.01: code 15 moves by 0.30 GHz at fast_cold, with K at 33.6
 
 The failures are of two kinds. Ld2 is the output tank and Lb and Lsh are
 the input match, so a mutual term between them closes a loop around both
-stages, whose gain is 27 dB at fast_cold. The sign sets where the loop
-turns regenerative. At 0.01 K is least at 41 GHz for Ld2 with Lb at k > 0
-and at 48 GHz at k < 0, and for Ld2 with Lsh at 47 GHz at k > 0 and at
-39 GHz at k < 0, all at fast_cold. Near 47 to 48 GHz the second stage
-peaks, and there the loop can also pull the passband of the upper codes
-onto a hump of its own. L1 with Lsh closes the same loop through the
-resonator and the second stage. Ld1
-with Lb or Ld2 closes a loop around one stage only, which stays stable but
-pulls the tank that sets the filter's source and moves the code map, most
-at code 15 and fast_cold. The descents ran at the corners where 0.01 failed
-and took 53 steps in all, 3566 s of wall time and 9848 s of CPU, three
-steps at a time on one core each.
+stages, and K falls at fast_cold, where the gain is highest. Ld1 with Ld2
+closes a loop around the second stage only, which stays stable but pulls
+the tank that sets the filter's source and moves the code map, most at
+code 15 and fast_cold. Against the ladder of revision 4b5161e, L1 with Lsh
+and Lb with Ld1 now hold 0.01 (0.003 before), Lb with Ld2 holds 0.003 at
+both signs (0.001 at k > 0 before), and Ld1 with Ld2 holds 0.003 at k > 0
+as well (0.01 before). The descents ran at the corners where 0.01 failed,
+and the run took 50 steps, 1410 s of wall time and 7933 s of CPU, seven
+steps at a time on one core each with nothing else running.
 
 The floor plan's coupling check (Floor plan with the drawn inductors)
-holds each pair's closed form at its placed distance to a third of what the
-pair tolerates. Lb with Ld1 (0.0039 against 0.001), Lb with Ld2 (0.00050
-against 0.00033) and Ld1 with Ld2 (0.0018 against 0.001) fail it. The
-check is therefore open: `make floorplan` records it and reports its faults
-but does not fail on them, and tests/floorplan.test holds the placed plan to
-it in a test that the known misses list. Lb, Ld1 and Ld2 are held at the stage-1
-corner and at the foot of the drop by the core's outline, and no place on
-their present edges meets the rule, so the core has to be redrawn with
-Ld1 and Ld2 farther from Lb and from each other, or the circuit has to
-tolerate more. The ladder's steps were run with the couplings of the plan
-before L1, Ld2 and Lsh moved. The move changed no coupling by more than
-0.0006 (L1 with L2).
+holds each pair's coupling at its placed distance to a third of what the
+pair tolerates: the solved coupling at 40 GHz for each pair whose closed
+form exceeds a tenth of its tolerance, the closed form for the others. It
+passes (doc/floorplan.txt); the pairs nearest their limit are L2 with Le
+(0.00312 against 0.00333, behind the vss guard) and Lb with Le (0.00271
+against 0.00333). With L1 with Lsh at 0.01 its closed form no longer
+exceeds a tenth of its tolerance, so the benches take the closed form
+(-0.00058) in place of the solved -0.000052, and its group solve is no
+longer recorded.
 
 Mirror loop
 -----------

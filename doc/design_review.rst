@@ -780,16 +780,14 @@ the recorded solves.
        corner (9.571 in the CI run of revision a0e1ec1, 9.738 with the
        floor plan's last moves in that of efee167). The joint solve of the redrawn
        Lb and Lsh gives k = -0.0003 at 40 GHz. `make inductor-coupling` on
-       revision 4b5161e ran every pair at both signs and every corner, with
+       revision c73a349 ran every pair at both signs and every corner, with
        the failing ones stepped down to 0.001 (doc/inductor_coupling.txt,
        circuits/inductor_coupling_tolerance.txt, tests/inductor.test), and
-       35 of the 42 ladders hold 0.01. The floor plan's coupling check holds
-       each placed pair to a third of its tolerance (tests/floorplan.test).
-       Open: Ld2 with Lb and Lsh tolerate 0.001, L1 with Lsh and Ld1 with Lb
-       and Ld2 0.003, resistors across Ld2 or Lsh raised them to 0.003 at
-       best, and Lb with Ld1 and Ld2 and Ld1 with Ld2 sit above a third of
-       their tolerance on the present core outline, so the coupling check is
-       open (signoff/pending, inductor_coupling; doc/failures.rst).
+       36 of the 42 ladders hold 0.01. The floor plan's coupling check holds
+       each placed pair to a third of its tolerance on the solved couplings,
+       and passes (tests/floorplan.test, doc/floorplan.txt). Open: Ld2 with
+       Lb and Ld1 tolerate 0.003 and Ld2 with Lsh 0.001, so not every pair
+       tolerates 0.01 (signoff/pending, inductor_coupling).
    * - 56
      - A PCell's marker is its turn plus 30 um on every side, so L1, L2 and
        Ld1 cannot all sit on terminals within the 40 pH path from Q2's
@@ -983,4 +981,7 @@ and the pairs of parts were solved together at their floor-plan places
        the Le strip, which coupled by +0.0068.
      - tests/floorplan.test and tests/inductor_em.test (the pair rule, the
        record reader, the guard); circuits/inductor_groups/mesh.txt (Lb
-       with Ld1 on a finer mesh, within 0.2 %).
+       with Ld1 on a finer mesh, within 0.2 %); the floor plan's coupling
+       check on the tolerances of `make inductor-coupling` on revision
+       c73a349. Of the clearances, only Ld2 with L1 could shrink to the
+       20 um default on a solve at that distance (doc/failures.rst).

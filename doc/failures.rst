@@ -1630,3 +1630,44 @@ The scales of revision 7a98e0e were kept, and no gate holds the committed
 scales to the network's balance: the core's redraw runs the balance again
 and the search bench judges it.
 
+
+The coupling ladder stopped on a corner with no upper mode
+----------------------------------------------------------
+With Lb and Ld2 coupled by +0.01, no code at fast_cold has an upper mode
+(and K falls to -0.28 there), so the sparam bench prints upper_mode_db as
+nan and signoff's line of figures prints it as "none". The ladder's reader
+of those lines was written before the bench had that figure, refused the
+word and stopped `make inductor-coupling` after 27 of its steps (revision
+9471382). A figure printed as none now has no value, and a row that binds
+on it fails its corner; the ladder binds on rejection, K and abs(Delta),
+not on the upper mode (tests/inductor.test, inductor-corner-2.1 and
+inductor-corner-5).
+
+
+Only one pair's clearance could shrink to the default
+-----------------------------------------------------
+The floor plan's clearances between markers (65 um for Ld2 with Lsh, 55 um
+for Ld2 with Lb, 25 um for Ld1 with Lb, Ld2 with L1 and Ld2 with Ld1) came
+from the free-space closed form, which overstates the placed couplings. Each
+of those five pairs was solved together again with the second part moved
+along the line between the markers' centres until 20 um of plane lay
+between the markers (scripts/inductor_em.tcl --pairs with --plan on a copy
+of layout/floorplan.txt, the coarse group mesh, 1 and 40 GHz, revision
+9471382). Against a third of the tolerances of `make inductor-coupling` on
+revision c73a349:
+
+- Ld2 with L1: -0.0020 at 40 GHz (-0.0012 at the placed 33 um), within a
+  third of 0.01, so the pair now needs only the 20 um default.
+- Ld2 with Ld1: -0.0011 (-0.0005 at the placed 42 um), over a third of
+  0.003, so it keeps 25 um.
+- Ld2 with Lsh: -0.0020 (-0.000015 at the placed 265 um), six times a
+  third of 0.001, so it keeps 65 um.
+- Ld2 with Lb: the solve gave -0.0029, but its mesh held 15 PEC triangles
+  inside Lb's marker, so the solver's own window check refused it, and the
+  pair keeps 55 um.
+- Ld1 with Lb: gmsh's mesh stopped MFEM at 20 and at 21 um ("STable3D"),
+  so the pair keeps 25 um.
+
+The placed floor plan passes its clearance check either way; the lower
+need gives the core's redraw room between Ld2 and L1.
+

@@ -545,19 +545,11 @@ its parts from layout/floorplan.txt: the core's outline and its inductor
 terminals as the redrawn core will have them, each part placed whole on its
 terminals, its IND marker, its lead and the vss plane around it, and the
 planned routes. scripts/floorplan.tcl checks it and writes doc/floorplan.txt,
-and doc/floorplan.png shows it. The checks are these.
+and doc/floorplan.png shows it. Its checks (pins, markers, clearances,
+blocks, the filter's path, area, coupling and guards) and their figures are
+in the datasheet's section Floor plan with the drawn inductors.
 
-| Check | Rule | Plan |
-|---|---|---|
-| pins | every pin, or the end of its paired lead, on its own terminal | pass |
-| markers | no two IND markers overlap or touch, because the kit's LVS deck merges IND regions and then extracts no inductor | pass |
-| clearances | vss plane between markers: 65 um for Ld2 and Lsh, 55 um for Ld2 and Lb, 25 um for Ld1 with Lb and Ld2 with L1 and Ld1, 20 um for the rest | pass, the tightest 20.24 um (L2 and Le) against 20 |
-| blocks | no marker on a block, and at least 20 um of plane beyond each marker inside the macro | pass |
-| path | Q2's collector to Q3's base at code 0 at most 40 pH: the core's route table and every planned route on that path | 36.80 pH: 27.06 pH of the core's route table and 9.75 pH of planned routes |
-| area | the macro with its parts at most 0.40 mm^2 | pass, 564.6 by 699.6 um, 0.3950 mm^2 |
-| coupling | every pair's coupling from the Neumann integral of the two placed turns in free space at most a third of what the pair tolerates in circuits/inductor_coupling_tolerance.txt, which `make inductor-coupling` writes | FAIL, open until the core is redrawn (recorded and reported, not a condition of `make floorplan`; tests/floorplan.test lists it as a known miss): Lb with Ld1, Lb with Ld2 and Ld1 with Ld2 |
-
-The figures are in doc/floorplan.txt. L2 sits on m1 and m2, because its 63 pH cannot afford a lead. L1 and Ld1
+L2 sits on m1 and m2, because its 63 pH cannot afford a lead. L1 and Ld1
 sit at the end of paired leads of 40 and 25 um and Lb of 45 um, so that the
 leads' inductance is in the parts and off the filter's path, and Lb and Lsh
 each land on their own in_m terminal, joined by a 160 um TopMetal1 link that
