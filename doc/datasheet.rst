@@ -799,11 +799,11 @@ Every row on the drawn parts
 Every row of signoff/ judges the drawn parts through their bench models,
 which carry the specification's Q of 15 at 40 GHz with the solved L and pin
 capacitances. Every pair of parts couples by its solved figure at its
-floor-plan place, with the closed form for the nine far pairs, and the
+floor-plan place, with the closed form for the ten far pairs, and the
 filter is sized by derive.tcl on the drawn L1 and L2. The table gives each
 row's worst figure on the extracted core and bias with their routes (the
 macro row on the extracted macro), in the CI run of revision 64492c9 and in
-the CI run of revision 6232bd1. The code_step and upper_mode rows came with
+the CI run of revision 58e853d. The code_step and upper_mode rows came with
 this revision, so their figures on 64492c9 are read from that circuit's own
 runs: the code step from the search bench's code tables of the CI run of
 revision caa12b2, whose circuit is that of 64492c9, and the upper mode from
@@ -852,11 +852,11 @@ here.
    * - Rejection at 64 GHz (rejection)
      - >= 25 dB
      - 43.63 dB (slow_cold)
-     - 45.71 dB (slow_cold)
+     - 45.74 dB (slow_cold)
    * - Rollett K (stability_k)
      - > 1
      - 9.738 (fast_cold)
-     - 54.66 (fast_cold)
+     - 54.19 (fast_cold)
    * - abs(Delta) (stability_delta)
      - < 1
      - 0.9346 (fast_cold)
@@ -876,7 +876,7 @@ here.
    * - Largest code step (trim_step)
      - <= 0.5 GHz
      - 0.4319 GHz (fast_cold)
-     - 0.4557 GHz (fast_cold)
+     - 0.4550 GHz (fast_cold)
    * - Peak change per GHz of code step (code_step)
      - <= 0.2 dB/GHz
      - 1.51 dB/GHz (slow_cold), from the code tables
@@ -884,11 +884,11 @@ here.
    * - Upper mode under the main peak (upper_mode)
      - >= 3 dB
      - 0.69 dB (slow_hot), sparam data
-     - 2.138 dB (slow_hot)
+     - 2.187 dB (slow_hot)
    * - S21 of the whole macro (macro_s21_centre)
      - >= 12 dB
      - 15.98 dB (slow_hot)
-     - 16.12 dB (slow_hot)
+     - 16.15 dB (slow_hot)
    * - Mid-code centre, untrimmed, at typ
      - reported
      - 39.57 GHz

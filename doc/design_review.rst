@@ -890,7 +890,7 @@ and the pairs of parts were solved together at their floor-plan places
      - The code_step row and trim_centre and trim_centre_mismatch at every
        corner and sample. The MSB pair went from 1.10 to 1.43 dB/GHz to
        0.11 to 0.21 (search bench, revision 7a98e0e). The CI run of
-       revision 6232bd1 gives the trimmed centre at every corner and
+       revision 58e853d gives the trimmed centre at every corner and
        sample (the datasheet's table of rows on the drawn parts). Open:
        four typ samples lie over the 0.3 GHz aim (signoff/pending,
        trim_centre_aim).
@@ -904,7 +904,7 @@ and the pairs of parts were solved together at their floor-plan places
        drawn resonator. 20 fF held the mode 3.56 dB down but put the
        trimmed centre 0.53 GHz off on a typ sample.
      - tests/upper_mode.test; the upper_mode row. Open: missed at every
-       corner in the CI run of revision 6232bd1, with three attempts
+       corner in the CI run of revision 58e853d, with three attempts
        recorded (doc/failures.rst, signoff/pending).
    * - 62
      - circuits/filter_values.spice was sized on the lumped L1 and L2 while
@@ -937,7 +937,7 @@ and the pairs of parts were solved together at their floor-plan places
        states), and derive.tcl predicts each code's peak and the pick
        error at every corner.
      - tests/code_steps.test; the code_step row. Open: missed at every
-       corner in the CI run of revision 6232bd1, because the peak now rises
+       corner in the CI run of revision 58e853d, because the peak now rises
        evenly with the code with stage 2 tuned into the band; three
        attempts are recorded (doc/failures.rst, signoff/pending).
    * - 65
@@ -948,8 +948,8 @@ and the pairs of parts were solved together at their floor-plan places
        together and each holds a third of its tolerance.
      - The group solves in circuits/inductor_groups and the floor plan's
        coupling check, which passes on the solved figures. K is at least
-       54.7 at every code with every solved coupling (the CI run of
-       revision 6232bd1).
+       54.2 at every code with every solved coupling (the CI run of
+       revision 58e853d).
    * - 66
      - The named levers spend trim range, chain slope and noise that the
        design does not have.

@@ -46,7 +46,7 @@ The datasheet (doc/datasheet.rst) holds the design, the ports, the operating
 conditions, the trim procedure, every row of the specification with its
 typical and worst figure, the inductors' self-resonance and the curves. Its
 tables are written by scripts/results_table.py from the figures of a signoff
-run. The figures here and there are from the CI run of revision caa12b2
+run. The figures here and there are from the CI run of revision 58e853d
 (`bash .ci/run` on a clean clone, empty HOME, 8 cores). Every RF figure of
 signoff/bitra.toml comes from the extracted core and the extracted bias
 (bitra_core and bitra_bias drawn in layout/, extracted by signoff with
@@ -67,12 +67,12 @@ controller and drivers.
 | Same, every corner (function) | >= 12 dB | 16.04 dB | slow_hot | met, extracted core and bias with routes |
 | S21 at the trimmed centre | >= 12 dB | 16.09 dB | slow_hot | met, extracted core and bias with routes |
 | Same, core alone (core_s21_centre, signoff/bitra_core.toml) | >= 12 dB | 16.09 dB | slow_hot | met, extracted core with routes, schematic bias |
-| Same, whole macro (macro_s21_centre, signoff/bitra_macro.toml) | >= 12 dB | 16.12 dB | slow_hot | met, extracted macro with the core's routes |
+| Same, whole macro (macro_s21_centre, signoff/bitra_macro.toml) | >= 12 dB | 16.15 dB | slow_hot | met, extracted macro with the core's routes |
 | Noise figure at 40 GHz, from .noise | <= 6 dB (stretch 5) | 5.48 dB | slow_hot | met, stretch missed, extracted core and bias with routes |
 | S11, 39 to 41 GHz | <= -8 dB | -11.28 dB | slow_hot | met, extracted core and bias with routes |
 | Same, 5 mismatch samples at every corner (s11_mismatch) | <= -8 dB | -11.43 dB | slow_hot sample 3 | met, extracted core and bias with routes |
-| Rejection at 64 GHz, every code, detector off and on | >= 25 dB | 45.71 dB | slow_cold | met, extracted core and bias with routes |
-| Rollett K, 1 to 110 GHz, every code, both detector states | > 1 | 54.66 | fast_cold | met, extracted core and bias with routes |
+| Rejection at 64 GHz, every code, detector off and on | >= 25 dB | 45.74 dB | slow_cold | met, extracted core and bias with routes |
+| Rollett K, 1 to 110 GHz, every code, both detector states | > 1 | 54.19 | fast_cold | met, extracted core and bias with routes |
 | abs(Delta), 1 to 110 GHz, every code, both detector states | < 1 | 0.935 | fast_cold | met, extracted core and bias with routes |
 | Trimmed centre from 40 GHz | <= 0.6 GHz | 0.25 GHz | typ | met, extracted core and bias with routes |
 | Same, 10 mismatch samples | <= 0.6 GHz | 0.38 GHz | typ sample 8 | met, extracted core and bias with routes |
@@ -80,9 +80,9 @@ controller and drivers.
 | Same, 5 mismatch samples | 1 | 1 | every sample | met, extracted core and bias with routes |
 | Untrimmed centre at code 8 (reported) |  | 38.45 to 41.25 GHz | slow_hot, fast_cold | reported, extracted core and bias with routes |
 | Smallest fall of the centre from one code to the next, both detector states (trim_monotonic, the project's row) | >= 0 GHz | 0.223 GHz | fast_cold | met, extracted core and bias with routes |
-| Largest fall of the centre from one code to the next, both detector states (trim_step, the project's row) | <= 0.5 GHz | 0.456 GHz | fast_cold | met, extracted core and bias with routes |
+| Largest fall of the centre from one code to the next, both detector states (trim_step, the project's row) | <= 0.5 GHz | 0.455 GHz | fast_cold | met, extracted core and bias with routes |
 | Peak change per GHz of centre step between neighbouring codes 1 to 14, both detector states (code_step, the project's row) | <= 0.2 dB/GHz | 0.61 dB/GHz | slow_cold | missed, open in signoff/pending, extracted core and bias with routes |
-| Main peak less the highest other maximum of S21 from 30 to 60 GHz, every code, both detector states (upper_mode, the project's row) | >= 3 dB | 2.14 dB | slow_hot | missed, open in signoff/pending, extracted core and bias with routes |
+| Main peak less the highest other maximum of S21 from 30 to 60 GHz, every code, both detector states (upper_mode, the project's row) | >= 3 dB | 2.19 dB | slow_hot | missed, open in signoff/pending, extracted core and bias with routes |
 | vdd less the iref pin's voltage, after a ramp from zero (iref_headroom, the project's row) | >= 0.3 V | 0.697 V | slow_cold | met, extracted core and bias |
 | The pick's response to the -30 dBm tone (detector_response, the project's row) | >= 6.3 mV | 9.28 mV | slow_hot | met, extracted core and bias with routes |
 | Overshoot of the stage currents on a 10 uA reference step (bias_overshoot, signoff/bitra_bias.toml) | <= 20 % | 1.73 % | typ | met, extracted bias, schematic stages |
@@ -189,8 +189,8 @@ datasheet's Operating conditions give what it showed.
 ## Running it
 
 The main job, the production trim at the typical corner on the extracted core
-with its routes (about 3 minutes on 8 cores, its five transients side by
-side, after about 15 s of drawing the core on a fresh clone):
+with its routes (about 4 minutes on 8 cores, its five transients side by
+side, after about 35 s of drawing the core and the bias on a fresh clone):
 
     make tester
 
@@ -236,14 +236,15 @@ The whole check, as CI runs it, is `bash .ci/run`. It builds everything
 (the controller's flow first, then the core, the bias and the macro), then
 runs the tests and all four sign-off configurations side by side, and prints
 the build's time, the tester's CPU at slow_cold and the macro bench's CPU at
-each corner. On a clean clone of revision 6232bd1 with 8 cores and an
-empty HOME, on an otherwise idle machine, it took 1784 s, under 30 minutes,
-against 1788 s for revision caa12b2 before it. The build took 229 s, the
-tests gave 1012 passed and 4 failed (the four listed misses), and the tester
-at slow_cold took 547.0 s of CPU time, against 613.2 s on caa12b2. The
-macro bench's CPU at each corner is in the macro bench's table below. The
-README's two commands were not run on a fresh clone of this revision. The
-nine tester runs take most of CI's time.
+each corner. On a clean clone of revision 58e853d with 8 cores and an
+empty HOME, on an otherwise idle machine, it took 1720 s, under 30 minutes,
+against 1784 s for revision 6232bd1 before it. The build took 201 s, the
+tests gave 1014 passed and 4 failed (the four listed misses), and the tester
+at slow_cold took 537.3 s of CPU time, against 547.0 s on 6232bd1. The
+macro bench's CPU at each corner is in the macro bench's table below. On a
+fresh clone of 58e853d with an empty HOME and nothing built, `make tester`,
+`make macro` and `make test`, run in that order, took 265 s, 160 s and
+849 s, all passing. The nine tester runs take most of CI's time.
 
 After a whole `signoff run` of the configurations, `make datasheet-tables
 SIGNOFF_RUN="..."` rewrites the datasheet's tables (doc/results.rst and
@@ -847,17 +848,17 @@ trim[0] and trim[1] to each other's core lines, and LVS catches it.
 
 | Corner | Picked code | Centre | macro_s21_centre | Bench CPU | Search bench CPU |
 |---|---|---|---|---|---|
-| typ | 8 | 39.65 GHz | 22.45 dB | 30.5 s | 34.1 s |
-| slow_cold | 4 | 39.78 GHz | 20.77 dB | 34.7 s | 34.1 s |
-| slow_hot | 4 | 39.72 GHz | 16.12 dB | 40.5 s | 63.9 s |
-| fast_cold | 12 | 39.95 GHz | 28.28 dB | 33.0 s | 26.5 s |
+| typ | 8 | 39.65 GHz | 22.49 dB | 25.3 s | 24.7 s |
+| slow_cold | 4 | 39.78 GHz | 20.82 dB | 27.8 s | 24.8 s |
+| slow_hot | 4 | 39.72 GHz | 16.15 dB | 33.2 s | 50.2 s |
+| fast_cold | 12 | 39.95 GHz | 28.34 dB | 27.0 s | 19.8 s |
 
-The figures are the macro bench's in the CI run of revision 6232bd1, on the
+The figures are the macro bench's in the CI run of revision 58e853d, on the
 extracted macro with the drawn parts' bench models and every pair's
 coupling, against the row's 12 dB, and the search bench's CPU is that of
-the same run (its sweep and its noise run). It is within the search's CPU
-at typ and slow_hot, 0.6 s over it at slow_cold and 6.5 s over it at
-fast_cold (3.1 s in the CI run of revision caa12b2), where its two
+the same run (its sweep and its noise run, user time). It is within the
+search's CPU at slow_hot and over it by 0.6 s at typ, 3.0 s at slow_cold and
+7.2 s at fast_cold (6.5 s in the CI run of revision 6232bd1), where its two
 reference points are solved from scratch. The recorded trials show that this design cannot come within the
 search at fast_cold, so the item stays open (doc/failures.rst,
 signoff/pending, macro_bench_time).
