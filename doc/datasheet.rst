@@ -907,7 +907,7 @@ main peak, though short of the upper_mode row's 3 dB. The same tuning takes
 away the rise of stage 2's gain that cancelled the filter's own tilt, so
 the peak now rises evenly by 0.15 to 0.25 dB a code and the code_step row
 is missed. Both rows stay open with three recorded attempts each
-(doc/failures.rst, signoff/pending). K rises at fast_cold because Ld2's
+(signoff/attempts, signoff/pending). K rises at fast_cold because Ld2's
 pairs couple about twenty times less over the plane than the closed form
 had them.
 
@@ -1051,10 +1051,9 @@ The floor plan's coupling check (Floor plan with the drawn inductors)
 holds each pair's coupling at its placed distance to a third of what the
 pair tolerates: the solved coupling at 40 GHz for each pair whose closed
 form exceeds a tenth of its tolerance, the closed form for the others. It
-passes (doc/floorplan.txt); the pairs nearest their limit are L2 with Le
-(0.00312 against 0.00333, behind the vss guard) and Lb with Le (0.00271
-against 0.00333). With L1 with Lsh at 0.01 its closed form no longer
-exceeds a tenth of its tolerance, so the benches take the closed form
+passes (doc/floorplan.txt, and the floor plan's table above). With L1 with
+Lsh at 0.01 its closed form no longer exceeds a tenth of its tolerance, so
+the benches take the closed form
 (-0.00058) in place of the solved -0.000052, and its group solve is no
 longer recorded.
 

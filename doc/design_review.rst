@@ -905,7 +905,7 @@ and the pairs of parts were solved together at their floor-plan places
        trimmed centre 0.53 GHz off on a typ sample.
      - tests/upper_mode.test; the upper_mode row. Open: missed at every
        corner in the CI run of revision 58e853d, with three attempts
-       recorded (doc/failures.rst, signoff/pending).
+       recorded (signoff/attempts, signoff/pending).
    * - 62
      - circuits/filter_values.spice was sized on the lumped L1 and L2 while
        every bench ran the drawn parts, and the chain test against
@@ -939,7 +939,7 @@ and the pairs of parts were solved together at their floor-plan places
      - tests/code_steps.test; the code_step row. Open: missed at every
        corner in the CI run of revision 58e853d, because the peak now rises
        evenly with the code with stage 2 tuned into the band; three
-       attempts are recorded (doc/failures.rst, signoff/pending).
+       attempts are recorded (signoff/attempts, signoff/pending).
    * - 65
      - Removing the upper mode raises the worst K by about 2 at most, so it
        cannot buy the coupling tolerance.

@@ -1633,8 +1633,8 @@ and the search bench judges it.
 
 The coupling ladder stopped on a corner with no upper mode
 ----------------------------------------------------------
-With Lb and Ld2 coupled by +0.01, no code at fast_cold has an upper mode
-(and K falls to -0.28 there), so the sparam bench prints upper_mode_db as
+With Lb and Ld2 coupled by +0.01, no code at fast_cold has an upper mode,
+so the sparam bench prints upper_mode_db as
 nan and signoff's line of figures prints it as "none". The ladder's reader
 of those lines was written before the bench had that figure, refused the
 word and stopped `make inductor-coupling` after 27 of its steps (revision
@@ -1662,9 +1662,8 @@ revision c73a349:
   0.003, so it keeps 25 um.
 - Ld2 with Lsh: -0.0020 (-0.000015 at the placed 265 um), six times a
   third of 0.001, so it keeps 65 um.
-- Ld2 with Lb: the solve gave -0.0029, but its mesh held 15 PEC triangles
-  inside Lb's marker, so the solver's own window check refused it, and the
-  pair keeps 55 um.
+- Ld2 with Lb: the mesh held 15 PEC triangles inside Lb's marker, so the
+  solver's own window check refused the solve, and the pair keeps 55 um.
 - Ld1 with Lb: gmsh's mesh stopped MFEM at 20 and at 21 um ("STable3D"),
   so the pair keeps 25 um.
 

@@ -13,10 +13,8 @@ namespace eval floorplan {
 
     # Marker clearance in um of vss plane that each pair's coupling needs
     # (design review, findings 55 and 57); every other pair needs the default.
-    # Ld2 with L1 needs only the default: solved together with 20 um of plane
-    # between their markers they couple by -0.0020 at 40 GHz, within a third
-    # of the 0.01 that they tolerate. Ld2 with Lsh (-0.0020) and with Ld1
-    # (-0.0011) do not hold a third of theirs at 20 um (doc/failures.rst).
+    # Ld2 with L1 needs only the default, since solved together at 20 um they
+    # hold a third of their tolerance (doc/failures.rst, the clearance note).
     variable clearances {ld2 lsh 65.0 ld2 lb 55.0 ld1 lb 25.0 ld2 ld1 25.0}
     variable default_clearance 20.0
 

@@ -189,8 +189,8 @@ datasheet's Operating conditions give what it showed.
 ## Running it
 
 The main job, the production trim at the typical corner on the extracted core
-with its routes (about 4 minutes on 8 cores, its five transients side by
-side, after about 35 s of drawing the core and the bias on a fresh clone):
+with its routes (about 3 minutes on 8 cores, its five transients side by
+side, after about 20 s of drawing the core and the bias on a fresh clone):
 
     make tester
 
@@ -241,10 +241,11 @@ empty HOME, on an otherwise idle machine, it took 1720 s, under 30 minutes,
 against 1784 s for revision 6232bd1 before it. The build took 201 s, the
 tests gave 1014 passed and 4 failed (the four listed misses), and the tester
 at slow_cold took 537.3 s of CPU time, against 547.0 s on 6232bd1. The
-macro bench's CPU at each corner is in the macro bench's table below. On a
-fresh clone of 58e853d with an empty HOME and nothing built, `make tester`,
-`make macro` and `make test`, run in that order, took 265 s, 160 s and
-849 s, all passing. The nine tester runs take most of CI's time.
+macro bench's CPU at each corner is in the macro bench's table below. The
+README's two commands, in that order on a fresh clone of main at revision
+4795bb6 (the circuit of 58e853d) with an empty HOME and nothing built, took
+185 s (`make tester`) and 633 s (`make test`), both passing. The nine tester
+runs take most of CI's time.
 
 After a whole `signoff run` of the configurations, `make datasheet-tables
 SIGNOFF_RUN="..."` rewrites the datasheet's tables (doc/results.rst and
