@@ -66,6 +66,67 @@ and tune both tanks above the band, so that their tilt lifts the centred
 code, which keeps the tester's pick within about one code of the code
 centred nearest 40 GHz at every corner.
 
+derive.tcl works from four sets of tables in tests/cases/derive, each
+written by its own generator, and `make filter` writes
+circuits/filter_values.spice from the design file
+tests/cases/derive/design.tcl.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 26 48
+
+   * - Tables
+     - Generator
+     - Content
+   * - ports_CORNER_off.txt, ports_CORNER_on.txt
+     - `make ports` (benches/ports.tcl)
+     - stage 1 and stage 2 port admittances and gains at each corner, stage 2
+       with the detector off and on
+   * - switch_CORNER.txt
+     - `make ports`
+     - the pi model of each bank bit's switch, off, at 1.08 V and at the
+       corner's vdig
+   * - wire_loads.txt
+     - `make wire-loads` (scripts/wire_loads.tcl, after `make layout`)
+     - the extracted wiring of the filter's nets, the banks' inner nodes and
+       the couplings across each switch
+   * - routes.txt
+     - `make routes` (a copy of the layout's route table)
+     - every drawn RF route, of which those on the filter's nets enter the
+       network as series L and R, the bank buses as ladders
+
+The extracted core with its routes sits off derive.tcl's network by an
+amount that rises with the code in the same way at every corner, so
+derive.tcl moves each code's response by -0.134 GHz plus 0.0235 GHz a code
+and judges the tester's rule on that prediction (the basis is in the design
+file). Most of the offset is the 1 to 2 pH that the tank supply routes add
+to each tank, which the port tables do not hold. The routes inside the
+stages and at the output are not in the network and are left to the
+allowance.
+
+A design is accepted only if, at every corner, the code with the largest
+S21 at 40 GHz (detector on) is the code centred nearest 40 GHz (detector
+off), within codes 2 to 13 and within 0.45 GHz. A neighbour within 0.05 dB
+of the pick may swap with it in the detector, so it must pass as well. The
+extracted core may lie 0.15 GHz either side of the prediction, and external
+inductors at their stated minimum self-resonance pull every centre down by
+up to 0.5 GHz (Inductor self-resonance), and the picks that this window
+admits must lie within codes 2 to 13 too. No step may exceed 0.5 GHz, the
+codes must span 1.25 times the mid-code spread over the corners plus the
+window's half width, and the spare codes must balance within one code.
+
+The layout reads its sizes from filter_values.spice and derive.tcl reads the
+layout's routes and wiring, so a resize is repeated until neither changes
+(`make filter`, then `make layout routes wire-loads`, and again). `make all`
+checks that the port tables, the filter values, the wire loads and the route
+table all match what their generators give now. With the routes at their
+40 GHz resistance the codes lost span, and both tanks were tuned higher so
+that a smaller fixed Cp keeps the pick on the centred code. On the tank
+supply nodes each tank's capacitor and route sit in series with its
+inductor and add loss, so Ld1 and R1 are sized for a loaded Q near 10. On
+the drawn L1 and L2 the codes span 4.75 to 4.90 GHz over the corners in
+derive.tcl's network.
+
 Each bank branch has a unit group on both sides of an sg13_lv_nmos switch
 whose nodes are held at vss by rhigh, so an open branch puts less than one
 unit on the resonator port. Every bit must lose the same share of its
@@ -87,24 +148,43 @@ The drawn core (bitra_core) holds the stages with their tank supply nodes,
 the filter capacitors and switches, and the detector. The inductors are lumped outside it, with a Q of
 15 at 40 GHz, and each inductor pin of the core sits on the device terminal
 it serves, so the values below count everything from the pins outwards. The
-bias is a schematic block beside it.
+bias is drawn as a block of its own (Macro).
 
-The core's RF routes are short microstrips on TopMetal1 over a Metal1 plane,
-with the filter along the bottom, each stage over its bank's feed and the
-detector over the output match. Their inductance and resistance are counted
-in every RF figure: at code 0 the filter's path from Q2's collector to Q3's
-base holds 27.1 pH and 1.05 ohm of route, and at typ the routes move the
-mid-code centre of the extracted core from 41.73 to 39.93 GHz. The filter is
-sized with them. Each route's R is its value at 40 GHz, for the strip and
-its return in the plane, and the benches insert that value at every
-frequency. It therefore overstates the loss below the band and understates
-it at 64 GHz, by up to the square root of 1.6 on the thick strips, and
-rejection and stability keep their margins either way. Against R at DC the
-loss at 40 GHz costs 0.47 dB of S21 at the trimmed centre at typ and
-slow_hot, and raises NF by 0.08 dB at typ and 0.15 dB at slow_hot. These
-route figures come from the search bench on the extracted core in the CI
-run of revision b41244c, and on copies of that revision with R at DC or with
-every route at zero length, at typ and slow_hot.
+`make layout` draws the core in Magic from the kit's generators. The npn13G2
+cells come from the kit's KLayout PCell, and a KLayout step adds the
+EXTBlock and nSD layers that Magic leaves out of its poly resistors. The
+filter's capacitor sizes are read from circuits/filter_values.spice as the
+core is drawn. At 40 GHz a route is an inductor as large as the design's own
+(a 3 um TopMetal1 line over a Metal1 plane has 0.42 nH/mm), so the core's
+floor plan is built around a short RF path. The filter lies along the
+bottom, with each bank's fixed Cp hanging from its upper bus at the
+resonator end. Stage 1 stands upside down over bank 1, so that Q2's
+collector sits over that bus's feed, and stage 2 stands over bank 2 with
+Q3's base over its feed. The detector sits over stage 2 with its tap over
+the output match. Each cascode base decoupling and the stage 2 emitter
+bypass stand beside their transistors. Stage 1's tank capacitor stands in a
+column right of Q1 and Q2, and stage 2's above its emitter bypass, each with
+its bottom plate bridged on Metal5 to the stage's bypass plate, its 10 ohm
+feed along an edge and the vtank pin on the top-plate corner nearest the
+collector. Every RF line runs on TopMetal1 over a Metal1 ground plane tied
+to vss, and the banks' lower buses run on Metal5 over the plane. vdd and
+vcas run on TopMetal1 rails above the blocks and vss on rails above and
+below, joined by a TopMetal2 strap, with TopMetal2 drops to each block.
+
+The routes' inductance and resistance are counted in every RF figure: at
+code 0 the filter's path from Q2's collector to Q3's base holds 27.1 pH and
+1.05 ohm of route, and at typ the routes move the mid-code centre of the
+extracted core from 41.73 to 39.93 GHz. The filter is sized with them. Each
+route's R is its value at 40 GHz, for the strip and its return in the plane,
+and the benches insert that value at every frequency. It therefore
+overstates the loss below the band and understates it at 64 GHz, by up to
+the square root of 1.6 on the thick strips, and rejection and stability keep
+their margins either way. Against R at DC the loss at 40 GHz costs 0.47 dB
+of S21 at the trimmed centre at typ and slow_hot, and raises NF by 0.08 dB
+at typ and 0.15 dB at slow_hot. These route figures come from the search
+bench on the extracted core in the CI run of revision b41244c, and on copies
+of that revision with R at DC or with every route at zero length, at typ and
+slow_hot.
 
 .. list-table::
    :header-rows: 1
@@ -395,6 +475,71 @@ signoff/bitra_macro.toml` judges the macro's DRC, LVS, extraction and LEF.
    The drawn macro, the bias at the top, the core in the middle and the
    controller with its vdig decoupling at the bottom (`make macro-png`).
 
+The macro is placed, not routed, by layout/bitra_macro.tcl in Magic.
+layout/macro_parts.py first merges the three GDS files with the children of
+the core and the bias renamed apart, because the two Magic sessions number
+their generated cells alike, and layout/pins.py reads each block's port
+labels and the metal under them. The bias stands with its vb1 pad over the
+core's vb1 drop. Its supply pads drop straight onto the core's vss, vcas and
+vdd rails, and vdet and vb2 cross the channel between the two on TopMetal1
+runs of their own. The controller's trim and det_en pins climb on Metal4,
+jog on Metal5 at a level each and climb again to the core's trim lines. Two
+TopMetal1 straps join its vss ring to the core's bottom rail, and vdig comes
+in on TopMetal2 from the bottom edge to its vdd ring and to the 60 um square
+cap_cmim beside it. Magic writes the LEF with `lef write -hide`, so its pins
+are the labelled shapes and its obstructions cover everything else.
+circuits/bitra_macro.spice, the macro's schematic without its inductors, is
+written by `make macro-netlist` from the flow's final Verilog and DEF, with
+the core, the bias and the devices of circuits/macro_devices.spice.
+
+The bias is drawn in Magic from the kit's generators like the core (`make
+bias-layout`). Its HBTs stand in one row at a 7.2 um pitch with a dummy at
+each end (the cascode diode, the master and the error amplifier's pair).
+The PMOS output device and the pair's loads stand in one n-well with
+dummies beside the loads, and every rppd runs vertically under the HBT that
+it serves. Ccas, Cbm and Cc lie along the top. Its pins are TopMetal2 pads,
+vb1, vss, vcas, vdd, vdet and vb2 from left to right along the bottom edge
+and iref on the top edge, so that the macro runs each feed straight down to
+the core.
+
+The controller is hardened by the stock ORFS flow as bitra_ctrl_block
+(rtl/bitra_ctrl_block.sv), which is bitra_ctrl behind the kit cells that
+drive the switch lines: four sg13g2_buf_4 on trim[3:0] and an sg13g2_buf_2
+on det_en. flow/keep.tcl marks the five drivers do-not-touch before the
+floorplan, so that the resizer and the port buffering leave them as
+instantiated. flow/pdn.tcl lifts the mark for the global supply connection
+alone, because that step skips such cells. flow/pins.tcl places every pin
+of the block on Metal4 as a 0.2 by 0.72 um rectangle at the die's edge,
+9.6 um apart: trim[0] to trim[3] and det_en on the top edge, which faces
+the core, and clk, rst_n, test_mode, cfg_en, cfg_data and cfg_out on the
+bottom edge. The block's timing constraints are given under Flow bench in
+BITRA verification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Setting
+     - Value
+     - Reason
+   * - Die
+     - 94.5 um square, core 56.7 um (15 rows), 80 cells after the flow (14
+       flip-flops, the five drivers and the flow's input and output
+       buffers)
+     - the stock power grid's TopMetal straps need 53.6 um of core each way
+   * - Clock tree
+     - clusters of 8 sinks at most, a buffer every 100 um
+     - the Liberty fanout limit of 8 holds on the tree too
+   * - Tracks
+     - pitch 0.48 um in x and 0.42 um in y on Metal1 to Metal5
+     - the platform's tracks miss the cells' pin grid
+   * - Global routing
+     - layer adjustment 0.3
+     -
+   * - Fill
+     - sg13g2_fill_1 to sg13g2_fill_8, placed before detailed routing
+     - decap cells are left out, and the router sees the fill
+
 Operating conditions
 --------------------
 
@@ -482,17 +627,19 @@ Results
 
 Each transistor figure comes from ngspice on the extracted core and bias
 (capacitance only) with the core's drawn routes' series L and R inserted,
-the controller's kit buffers at transistor level and the lumped inductors,
-at every corner and on the fixed mismatch seeds. vdd reaches the pin
-through 100 pH and iref comes from the bench's PMOS source. The iref
+the controller's kit buffers at transistor level and the drawn inductors'
+bench models (every pair coupled at its floor-plan place in the sparam and
+macro benches), at every corner and on the fixed mismatch seeds. vdd reaches
+the pin through 100 pH and iref comes from the bench's PMOS source. The iref
 headroom comes from the power bench, on the extracted core and bias as they
 are. core_s21_centre takes the extracted core with the schematic bias,
 bias_overshoot the extracted bias with the schematic core, and
-macro_s21_centre the whole extracted macro with its own controller. The model's
-rows compare the Verilog-A model with that circuit (model_s21) or judge the
-model's own figures (model_s11 and model_iip3), with every element taken
-from block runs of that circuit. The controller rows come from the RTL in Icarus and from the stock OpenROAD flow
-on the controller. A stretch row is printed and gates nothing.
+macro_s21_centre the whole extracted macro with its own controller. The
+model's rows compare the Verilog-A model with that circuit (model_s21) or
+judge the model's own figures (model_s11 and model_iip3), with every element
+taken from block runs of that circuit. The controller rows come from the RTL
+in Icarus and from the stock OpenROAD flow on the controller. A stretch row
+is printed and gates nothing.
 
 .. include:: operating_point.rst
 
@@ -557,13 +704,16 @@ Drawn inductors
 Every inductor is drawn from the table in layout/inductor_parts.txt: six by
 the kit's inductor2 PCell, some at the end of a paired TopMetal2 lead that
 is solved as part of the part, and Le as a straight TopMetal2 strip over the
-vss plane. `make inductor-cells` draws them, reads each into Magic with `gds
-readonly true` and runs the kit's KLayout DRC on each without the density
-rules. `make inductors-em` solves each with Palace as a two-port from its
-pins over the kit's typical interconnect stack and 200 um of silicon at
-2 S/m (the kit here gives no substrate resistivity, so the 50 ohm cm is
-ours), with the Metal1 plane as vss beyond the part's IND marker only: the
-window under the marker stays open, as the kit's PCell keeps every fill
+vss plane. A lead carries both pins beyond the PCell's own to the part's
+terminals. `make inductor-cells` draws them (layout/inductors.py, which
+refuses a diameter below the PCell's own minimum, because the PCell would
+widen it without a word), reads each into Magic with `gds readonly true`
+(layout/inductor_read.tcl) and runs the kit's KLayout DRC on each without
+the density rules. `make inductors-em` solves each with Palace as a two-port
+from its pins over the kit's typical interconnect stack and 200 um of
+silicon at 2 S/m (the kit here gives no substrate resistivity, so the 50 ohm
+cm is ours), with the Metal1 plane as vss beyond the part's IND marker only:
+the window under the marker stays open, as the kit's PCell keeps every fill
 layer out of it. After each solve the mesh is read back, and a PEC triangle
 inside the marker fails the part. The figures are at 40 GHz from the solves
 recorded in circuits/inductor_solves (doc/inductor_em.txt), with Q taken
@@ -918,7 +1068,12 @@ Floor plan with the drawn inductors
 outline and the inductor terminals that the redrawn core will have
 (layout/floorplan.txt), draws each part's IND marker, lead and the vss plane
 around it, and checks the plan (doc/floorplan.txt). It is a plan drawn by
-script, not the macro's layout: the core is not redrawn to it yet.
+script, not the macro's layout, and its core blocks cannot hold the cells
+as drawn: the bank alone is 75.0 by 90.9 um against the plan's 40 um bar.
+Drawn again around the cells, the plan leaves the resonator one free side
+between the two banks, and L1 and L2 cannot both land there as kit PCells
+(Design failures, "The parts cannot be placed on the bank as drawn"), so
+the parts stay outside the macro.
 
 .. image:: floorplan.png
    :alt: The macro's floor plan: core and bias outlines, the seven parts on their terminals with their markers, and the in_m link between Lb and Lsh
@@ -956,18 +1111,21 @@ script, not the macro's layout: the core is not redrawn to it yet.
      - pass, nearest L2 with Le, 0.00312 against 0.00333 (Inductor
        coupling)
 
-Lb and Lsh each land on their own in_m terminal, joined by a TopMetal1
-link of 160 by 6 um (52.9 pH and 1.52 ohm at 40 GHz) that is a route of the
-route table, and the rf_in feed from the pad to the input DC block is a
-TopMetal2 route of 385 by 16 um (114 pH). The Neumann integral of the placed
-turns in free space gives every pair's coupling at 0.0034 or less in
-magnitude, the largest L1 with L2 (-0.0033), L2 with Le (+0.0031) and Lb
-with Le (-0.0029); Ld2 against Lb is -0.0005. Solved over the plane, L1
-with L2 couples by -0.0013 and Ld2 with Lb by -0.000018. The redrawn Lb and Lsh are smaller than the
-parts the plan was drawn for, so their markers keep the same pin places
-with more plane around them. The record comes from `make floorplan`, which
-every `make test` runs again on the parts of this table, and
-`make inductor-couplings` writes every pair's coupling from it into
+L2 sits on m1 and m2 with no lead, because its 63 pH cannot afford one. L1,
+Ld1 and Lb sit at the end of their paired leads, so that the leads'
+inductance is in the parts and off the filter's path. Lb and Lsh each land
+on their own in_m terminal, joined by a TopMetal1 link of 160 by 6 um (52.9
+pH and 1.52 ohm at 40 GHz) that is a route of the route table and on which
+the match must be centred, and the rf_in feed from the pad to the input DC
+block is a TopMetal2 route of 385 by 16 um (114 pH). The Neumann integral of
+the placed turns in free space gives every pair's coupling at 0.0034 or less
+in magnitude, the largest L1 with L2 (-0.0033), L2 with Le (+0.0031) and Lb
+with Le (-0.0029); Ld2 against Lb is -0.0005. Solved over the plane, L1 with
+L2 couples by -0.0013 and Ld2 with Lb by -0.000018. The redrawn Lb and Lsh
+are smaller than the parts the plan was drawn for, so their markers keep the
+same pin places with more plane around them. The record comes from `make
+floorplan`, which every `make test` runs again on the parts of this table,
+and `make inductor-couplings` writes every pair's coupling from it into
 circuits/inductor_couplings.txt, which the sparam and macro benches read.
 
 Inductor coupling
@@ -1312,8 +1470,9 @@ The register holds det_req and trim[3:0]. A write clocks five bits into a
 shift register while cfg_en is high, MSB first (det_req, then trim[3] down to
 trim[0]). cfg_data and cfg_en are sampled on the rising edge of clk, and the
 register takes the new word on the first rising edge with cfg_en low. A write
-of fewer than five bits is discarded, and a longer one keeps the last five
-bits clocked. While a write is under way the old word comes out on cfg_out,
+of fewer than five bits is discarded, so that a reset or a glitch in the
+middle of a write cannot leave a mixed code, and a longer one keeps the last
+five bits clocked. While a write is under way the old word comes out on cfg_out,
 MSB first, one bit a clock. det_en follows det_req only while test_mode is
 high.
 
