@@ -801,7 +801,10 @@ the recorded solves.
        terminal, and the path at code 0 36.80 pH against 40 pH (27.06 pH of
        the core's route table and 9.75 pH of planned routes);
        tests/floorplan.test; the parts' solves with their leads. The in_m
-       link is not yet in the route table or any bench.
+       link is not yet in the route table or any bench. Open: the plan
+       cannot hold the bank as drawn, and on a plan drawn again around the
+       cells the resonator has one free side for both L1 and L2
+       (doc/failures.rst, "The parts cannot be placed on the bank as drawn").
    * - 57
      - At one diameter apart two markers overlap, which the kit's LVS deck
        merges into one region with no inductor, and with the markers
@@ -965,10 +968,12 @@ and the pairs of parts were solved together at their floor-plan places
      - The bank and its buses are to be drawn on the floor plan's terminal
        places, where c2 and p1 sit at opposite ends of the bottom bar.
      - Open: the floor plan's bottom bar (113.5 by 40 um) and drop (29.5 by
-       218 um) cannot hold the 75.0 by 90.9 um bank as drawn, so the plan
-       is drawn again around the cells in the core's redraw, and the bank
-       with it (doc/failures.rst, signoff/pending). The code_step row and
-       the trim rows judge it there.
+       218 um) cannot hold the 75.0 by 90.9 um bank as drawn, and no plan
+       of the seven kit PCells around the cells as drawn holds both L1 and
+       L2 on the resonator (doc/failures.rst, "The parts cannot be placed
+       on the bank as drawn"; signoff/pending, bank_floorplan). The bank
+       stays as drawn in the present core, where the code_step row and the
+       trim rows judge it.
    * - 68
      - The free-space closed form overstates the placed couplings by 2.6 to
        24 times, because the vss plane beyond each marker carries each

@@ -1592,22 +1592,55 @@ extracted wiring of p1 and p2 rose by 0.1 fF each
 (tests/cases/derive/wire_loads.txt).
 
 
-The floor plan cannot hold the bank as drawn
---------------------------------------------
-The bank was to be drawn on the floor plan's terminal places, so that the
-core's redraw around the parts moves no bank route. The floor plan puts
-bank 1 in the core's bottom bar, 113.5 by 40 um, and bank 2 down the drop,
-29.5 by 218 um (layout/floorplan.txt), but the balanced bank is 75.0 by
-90.9 um (bitra_trim_bank in build/layout/bitra_core.gds, revision 2ebf19d),
-so it fits neither. The plan's core blocks cover about 51,000 um^2, while
-the drawn filter, both stages and the detector take 56,800 um^2 in their
-bounding boxes alone. The plan's blocks were drawn as outlines for the
-redraw before the cells were sized, and no check compares them with the
-cells. Not fixed: the floor plan has to be drawn again around the cells as
-drawn (or the bank drawn again at most 40 um tall, with buses over twice as
-long), which moves L2, L1 and Ld1 off the bar and needs their pair solves
-again. That is the core's redraw, and the bank is drawn on its terminal
-places there, with the code_step and trim rows judging it.
+The parts cannot be placed on the bank as drawn
+----------------------------------------------
+The floor plan's bottom bar (113.5 by 40 um) and drop (29.5 by 218 um)
+cannot hold the 75.0 by 90.9 um bank, so the plan was drawn again around the
+cells on scratch copies of layout/floorplan.txt, checked with
+scripts/floorplan.tcl check, with the parts and the filter taken to their
+limits. Every arrangement of the seven kit PCells failed on three facts.
+
+- A bank's feed and its resonator node share its port corner: the p via
+  sits 4.3 um from the RF part's port-end edge and 11 um below the top bus,
+  where the stage's collector or base line lands. Two banks around the
+  resonator leave it one free side, the side where both stages land, and
+  the other side is the 80 um between the banks down to the filter's
+  bottom edge.
+- A part can neither shrink nor take a long lead. The PCell's IND marker is
+  its turn plus 30 um a side and its least inner diameter about 4.8 w + 5
+  um, so no marker is under about 100 um, and the paired lead is lossy. On
+  scratch solves (scripts/inductor_em.py at 1, 40, 80 and 110 GHz) L2 on a
+  25 um lead came to 73.6 pH with a Q of 14.4, against 63.5 pH and 16.8
+  without, and L1 on w = 6 um at its least diameter with an 85 um lead of
+  12 um strips came to 96.8 pH with 13.1.
+- The trim leaves L1 about 10 pH. derive.tcl took L1's bench model 10 pH
+  higher and refused it 15 and 22.5 pH higher at every mid-code centre
+  tried from 39.6 to 40.0 GHz (codes 2 to 13 lost at slow_hot and
+  fast_cold). L2 took 13.75 pH more.
+
+So L1 and L2 cannot share the one free side, and neither reaches through
+the channel. Stage 1's pair, which carries Ld1, Lb and Le, also needs two
+opposite free sides, which it finds only about 140 um from bank 1's feed,
+on a c2 route that takes most of the 40 pH path. Not fixed: the parts stay
+outside the macro. What fits is L2 drawn as a solved TopMetal2 strip down
+the channel, which needs no marker, as Le is drawn. A scratch hairpin of two
+8 um legs 80 um long and 16 um apart solved at 51.3 pH, Q 18.4 and 9.0 fF a
+pin at 40 GHz, so a longer or wider one reaches L2. L1 then keeps the free
+side on its 40 um lead, with the stages at the ends of the corridors under
+its marker. A strip for L2 is outside the project's rule that every
+inductor is drawn by the kit's generator, so it is not drawn here.
+
+
+A strip has no place in the macro's LVS
+---------------------------------------
+signoff's lvs runs the kit's KLayout deck on a cell that holds an
+inductor2, and that deck extracts each drawn PCell as a device from its IND
+marker. Le's strip is plain TopMetal2 with no marker, so it would join e1
+and e1_dc into one net, and a macro schematic with Le between them cannot
+match; scripts/own_extraction.tcl refuses such a part for the same reason.
+Not fixed: Le, and any other strip, goes into the core as a drawn route,
+its two ends one net of the schematic and its solved inductance inserted by
+the benches from the route table.
 
 
 The bank's balance does not hold through the filter's resize
