@@ -855,12 +855,15 @@ the macro bench's CPU at each corner, the open items and the whole time.
 The nine tester runs take most of CI's time.
 
 The README gives the last run's time and the tester's CPU at slow_cold (the
-CI run of revision 58e853d on a clean clone with 8 cores and an empty HOME,
-on an otherwise idle machine). In that run the build took 201 s and the
-tests gave 1014 passed and 4 failed, the four listed misses. The macro
-bench's CPU at each corner is in the macro bench's table above. The run
-before it, of revision 6232bd1, took 1784 s with the tester at slow_cold at
-547.0 s of CPU.
+CI run of revision 76b131e on a clean clone with 8 cores and an empty HOME).
+In that run the build took 129 s, the tests gave 1039 passed and 4 failed,
+the four listed misses, the macro bench's CPU was 14.4, 16.4, 18.5 and
+14.9 s at typ, slow_cold, slow_hot and fast_cold, and every figure of the
+four configurations was that of the run of revision 58e853d, whose circuit
+it shares. The run of revision 58e853d took 1720 s, with the build at 201 s,
+the tester at slow_cold at 537.3 s of CPU and 1014 tests passed and the same
+4 failed; the macro bench's CPU in that run is in the macro bench's table
+above. Where the difference in time comes from was not looked into.
 
 Tests
 -----
