@@ -90,9 +90,9 @@ tcltest file in tests/. Four tests are listed misses in
 tests/known_misses.txt, each with its reason. tests/make.test checks on a
 fresh copy of the tree that both commands build what they need before they
 start, and .ci/run runs `make test` beside the sign-off. On a fresh clone of
-main at revision 4795bb6 (the circuit of 58e853d) with an empty HOME and
-nothing built, `make tester` took 185 s and then `make test` 633 s, both
-passing.
+main at revision 39e0dd9 (the circuit of 58e853d) with an empty HOME and
+nothing built, `make tester` took 100 s and then `make test` 337 s, both
+passing (1039 tests passed and the 4 listed misses failed).
 
 The whole check, as CI runs it, is `bash .ci/run`. It builds everything
 with `make all`, runs `make test` and the four sign-off configurations side
