@@ -1598,7 +1598,9 @@ The floor plan's bottom bar (113.5 by 40 um) and drop (29.5 by 218 um)
 cannot hold the 75.0 by 90.9 um bank, so the plan was drawn again around the
 cells on scratch copies of layout/floorplan.txt, checked with
 scripts/floorplan.tcl check, with the parts and the filter taken to their
-limits. Every arrangement of the seven kit PCells failed on three facts.
+limits. Four arrangements of the seven kit PCells were drawn and checked
+(scratch plans, not kept) and each failed; three facts, which hold for any
+arrangement around the bank as drawn, say why.
 
 - A bank's feed and its resonator node share its port corner: the p via
   sits 4.3 um from the RF part's port-end edge and 11 um below the top bus,
