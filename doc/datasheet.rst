@@ -1069,11 +1069,10 @@ outline and the inductor terminals that the redrawn core will have
 (layout/floorplan.txt), draws each part's IND marker, lead and the vss plane
 around it, and checks the plan (doc/floorplan.txt). It is a plan drawn by
 script, not the macro's layout, and its core blocks cannot hold the cells
-as drawn: the bank alone is 75.0 by 90.9 um against the plan's 40 um bar.
-Drawn again around the cells, the plan leaves the resonator one free side
-between the two banks, and L1 and L2 cannot both land there as kit PCells
-(Design failures, "The parts cannot be placed on the bank as drawn"), so
-the parts stay outside the macro.
+as drawn. Drawn again around the cells, the plan leaves the resonator one
+free side between the two banks, and L1 and L2 cannot both land there as
+kit PCells (Design failures, "The parts cannot be placed on the bank as
+drawn"), so the parts stay outside the macro.
 
 .. image:: floorplan.png
    :alt: The macro's floor plan: core and bias outlines, the seven parts on their terminals with their markers, and the in_m link between Lb and Lsh
@@ -1455,13 +1454,13 @@ band, the lead resolved to a tenth of the band by running the pick and that
 neighbour again at half the step.
 
 Every code step moves the centre down. At typ the centres run from
-43.05 GHz at code 0 to 37.82 GHz at code 15, and over the corners the
-smallest step is 0.20 to 0.22 GHz (from code 7 to code 8, where the MSB
-takes over from the three lower bits) and the largest 0.44 to 0.47 GHz (from
-code 0 to code 1), the same in both detector states. The sparam bench
-measures every code's centre, and the rows trim_monotonic and trim_step hold
-the smallest step at 0 GHz or more and the largest at 0.5 GHz or less at
-every corner (CI run of revision 7affb71, extracted core with its routes).
+42.78 GHz at code 0 to 37.76 GHz at code 15, and over the corners the
+smallest step is 0.22 to 0.23 GHz (from code 13 to code 14) and the largest
+0.43 to 0.46 GHz (from code 0 to code 1), the same in both detector states
+(search bench in the CI run of revision 76b131e, extracted core with its
+routes). The sparam bench measures every code's centre, and the rows
+trim_monotonic and trim_step hold the smallest step at 0 GHz or more and the
+largest at 0.5 GHz or less at every corner.
 
 Serial write
 ~~~~~~~~~~~~

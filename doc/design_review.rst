@@ -393,8 +393,8 @@ was changed for each, and no requirement was eased.
        incremental inductance rule as Pucel, Masse and Hartwig apply it to
        microstrip, taken on the closed-form L' (finding 35 for the
        conductors). The filter path at code 0 now holds 1.05 ohm. The filter
-       was sized again with it. Against R at DC it costs 0.47 dB of S21 at
-       typ and slow_hot, and 0.08 and 0.15 dB of NF.
+       was sized again with it. What the 40 GHz value costs against R at DC
+       is in the datasheet's Design section.
      - tests/routes.test (the slab's DC limit, the square-root rise, Metal5
        at or above DC, the parallel-plate limit, a missing resistivity); the
        search log's R sum; every RF row of signoff/bitra.toml with the routes
@@ -967,13 +967,12 @@ and the pairs of parts were solved together at their floor-plan places
      - medium
      - The bank and its buses are to be drawn on the floor plan's terminal
        places, where c2 and p1 sit at opposite ends of the bottom bar.
-     - Open: the floor plan's bottom bar (113.5 by 40 um) and drop (29.5 by
-       218 um) cannot hold the 75.0 by 90.9 um bank as drawn, and no plan
-       of the seven kit PCells around the cells as drawn holds both L1 and
-       L2 on the resonator (doc/failures.rst, "The parts cannot be placed
-       on the bank as drawn"; signoff/pending, bank_floorplan). The bank
-       stays as drawn in the present core, where the code_step row and the
-       trim rows judge it.
+     - Open: neither the floor plan nor a plan of the seven kit PCells
+       drawn again around the cells holds the bank as drawn with L1 and L2
+       on the resonator (doc/failures.rst, "The parts cannot be placed on
+       the bank as drawn"; signoff/pending, bank_floorplan). The bank stays
+       as drawn in the present core, where the code_step row and the trim
+       rows judge it.
    * - 68
      - The free-space closed form overstates the placed couplings by 2.6 to
        24 times, because the vss plane beyond each marker carries each

@@ -1178,6 +1178,7 @@ units are lighter per um of switch. Low-loss buses alone were not enough
 step kept 0.07 dB with every route R at zero.
 
 Three changes balance the bits:
+
 - Every bank bus runs on TopMetal1 3 um wide, the p1 and p2 buses over the
   Metal5 strip that carries the lower units, so a segment loses 0.10 to
   0.17 ohm at 40 GHz, where the Metal5 bus lost 0.73 to 1.19 ohm.
@@ -1593,44 +1594,20 @@ extracted wiring of p1 and p2 rose by 0.1 fF each
 
 
 The parts cannot be placed on the bank as drawn
-----------------------------------------------
+-----------------------------------------------
 The floor plan's bottom bar (113.5 by 40 um) and drop (29.5 by 218 um)
-cannot hold the 75.0 by 90.9 um bank, so the plan was drawn again around the
-cells on scratch copies of layout/floorplan.txt, checked with
-scripts/floorplan.tcl check, with the parts and the filter taken to their
-limits. Four arrangements of the seven kit PCells were drawn and checked
-(scratch plans, not kept) and each failed; three facts, which hold for any
-arrangement around the bank as drawn, say why.
-
-- A bank's feed and its resonator node share its port corner: the p via
-  sits 4.3 um from the RF part's port-end edge and 11 um below the top bus,
-  where the stage's collector or base line lands. Two banks around the
-  resonator leave it one free side, the side where both stages land, and
-  the other side is the 80 um between the banks down to the filter's
-  bottom edge.
-- A part can neither shrink nor take a long lead. The PCell's IND marker is
-  its turn plus 30 um a side and its least inner diameter about 4.8 w + 5
-  um, so no marker is under about 100 um, and the paired lead is lossy. On
-  scratch solves (scripts/inductor_em.py at 1, 40, 80 and 110 GHz) L2 on a
-  25 um lead came to 73.6 pH with a Q of 14.4, against 63.5 pH and 16.8
-  without, and L1 on w = 6 um at its least diameter with an 85 um lead of
-  12 um strips came to 96.8 pH with 13.1.
-- The trim leaves L1 about 10 pH. derive.tcl took L1's bench model 10 pH
-  higher and refused it 15 and 22.5 pH higher at every mid-code centre
-  tried from 39.6 to 40.0 GHz (codes 2 to 13 lost at slow_hot and
-  fast_cold). L2 took 13.75 pH more.
-
-So L1 and L2 cannot share the one free side, and neither reaches through
-the channel. Stage 1's pair, which carries Ld1, Lb and Le, also needs two
-opposite free sides, which it finds only about 140 um from bank 1's feed,
-on a c2 route that takes most of the 40 pH path. Not fixed: the parts stay
-outside the macro. What fits is L2 drawn as a solved TopMetal2 strip down
-the channel, which needs no marker, as Le is drawn. A scratch hairpin of two
-8 um legs 80 um long and 16 um apart solved at 51.3 pH, Q 18.4 and 9.0 fF a
-pin at 40 GHz, so a longer or wider one reaches L2. L1 then keeps the free
-side on its 40 um lead, with the stages at the ends of the corridors under
-its marker. A strip for L2 is outside the project's rule that every
-inductor is drawn by the kit's generator, so it is not drawn here.
+cannot hold the 75.0 by 90.9 um bank. Four plans drawn again around the
+cells (scratch copies of layout/floorplan.txt, scripts/floorplan.tcl check,
+not kept) all failed, for three reasons. Each bank's feed and p via share
+its port corner, so the resonator has one free side, where both stages
+land, and an 80 um channel on the other. No PCell marker is under about
+100 um (the turn plus 30 um a side), and a paired lead costs Q: L2 on a
+25 um lead solved at 73.6 pH and Q 14.4 against 63.5 pH and 16.8
+(scripts/inductor_em.py, scratch). derive.tcl refused L1's bench model
+15 pH high at every mid-code centre from 39.6 to 40.0 GHz. Not fixed: what
+fits is L2 as a solved TopMetal2 strip down the channel, like Le (a scratch
+hairpin solved at 51.3 pH and Q 18.4), which the rule that every inductor
+is drawn by the kit's generator does not allow.
 
 
 A strip has no place in the macro's LVS
@@ -1640,9 +1617,9 @@ inductor2, and that deck extracts each drawn PCell as a device from its IND
 marker. Le's strip is plain TopMetal2 with no marker, so it would join e1
 and e1_dc into one net, and a macro schematic with Le between them cannot
 match; scripts/own_extraction.tcl refuses such a part for the same reason.
-Not fixed: Le, and any other strip, goes into the core as a drawn route,
-its two ends one net of the schematic and its solved inductance inserted by
-the benches from the route table.
+The fix, not drawn yet: Le, and any other strip, goes into the core as a
+route, its two ends one net of the schematic and its solved inductance
+inserted by the benches from the route table.
 
 
 The bank's balance does not hold through the filter's resize

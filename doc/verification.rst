@@ -179,13 +179,12 @@ every other net above 1 fF.
 Search and tester
 -----------------
 
-In the CI run of revision 7affb71 the search picked code 8 at typ and on
-all ten mismatch samples, code 4 at slow_cold and at slow_hot (and on the
-five samples of each) and code 13 at fast_cold (and on its samples), so
-every pick lay within codes 2 to 13. The corners' picks are the same in the
-CI run of revision 58e853d (the datasheet's Every row on the drawn parts).
-The tester's figures below are from the CI run of revision 95a0a8b, on the
-extracted core and bias with the core's routes:
+In the CI run of revision 76b131e (the circuit of 58e853d) the search
+picked code 8 at typ and on all ten mismatch samples, code 4 at slow_cold
+and at slow_hot and on the five samples of each, and code 13 at fast_cold
+(12 or 13 on its samples), so every pick lay within codes 2 to 13. The
+tester's figures below are from the same run, on the extracted core and
+bias with the core's routes:
 
 .. list-table::
    :header-rows: 1
@@ -200,45 +199,43 @@ extracted core and bias with the core's routes:
      - Half-step run
    * - typ
      - 8
-     - 38.59 mV
-     - 2.151 mV
-     - 0.462 mV
+     - 38.95 mV
+     - 0.825 mV
+     - 0.616 mV
      - 0
      - not needed
    * - slow_cold
      - 4
-     - 32.41 mV
-     - 1.683 mV
-     - 0.795 mV
+     - 31.63 mV
+     - 1.328 mV
+     - 0.511 mV
      - 0
      - not needed
    * - slow_hot
      - 4
-     - 9.41 mV
-     - 0.386 mV
-     - 0.349 mV
+     - 9.28 mV
+     - 0.267 mV
+     - 0.244 mV
      - 0
      - not needed
    * - fast_cold
      - 13
-     - 108.96 mV
-     - 1.239 mV
-     - 1.391 mV
+     - 114.69 mV
+     - 0.282 mV
+     - 1.672 mV
      - 0
      - not needed
 
 The reading before the tone is 5 to 6 nV at each corner, so the pick's
-response to the tone is its reading. Its least value, 9.41 mV at slow_hot,
+response to the tone is its reading. Its least value, 9.28 mV at slow_hot,
 clears the 6.3 mV of detector_response, and with the tone 1 dB low the
-detector's square law leaves 7.5 mV there, over the tester's 5 mV minimum.
+detector's square law leaves 7.4 mV there, over the tester's 5 mV minimum.
 
 The five mismatch samples all pick code 8 and confirm it, with leads of
-0.087 to 2.22 mV. On sample 4 code 9 reads 0.087 mV below the pick, inside
-the 0.1 mV tie band, and code 9 meets every trimmed-code row there (S21 at
-its centre 21.92 dB, centre 0.25 GHz from 40 GHz, S11 -17.96 dB, NF
-3.31 dB), so either code is a good trim. Every lead moved by less than
-0.9 uV between the halves of its read window, though each reading drifts by
-3 to 11 uV there.
+0.317 to 1.115 mV. Their readings before the tone, -4.38 to 6.67 mV, are the
+detector's offset, and their responses to the tone 36.23 to 40.23 mV. Every
+lead moved by less than 1.0 uV between the halves of its read window,
+though each reading drifts by 2.8 to 10.4 uV there.
 
 The read window is stepped at 0.077 to 0.091 ps, which leaves a lead at
 most about 12 uV from its value at a finer step. On revision 7affb71,
@@ -247,19 +244,10 @@ by 1.6 to 5.0 uV at the other corners. The pick and a neighbour are run
 again at half the step only where their lead lies within the step's reach
 of an edge of the tie band, since only there could the step change the
 verdict. The reach is 0.1 mV at a 0.1 ps step and scales as the step
-squared, 59 to 82 uV over these runs. There the change of the lead is the
+squared, 59 to 83 uV over these runs. There the change of the lead is the
 bench's resolution, and it must stay under 10 uV, a tenth of the tie band.
-Of the nine tester runs, mismatch samples 3 and 4 need it, both for code 9,
-whose leads of 0.107 and 0.087 mV moved by 4.4 uV each.
-
-The half-step limit was timed at slow_cold with the tester held to two cores
-and run one after the other on one machine. The pairs of runs against
-revision 7affb71 were made on the schematic bias of revision a241f28, and
-their figures are in Design failures, The resolution runs cost more than
-the tester's readings. Every reading and lead was unchanged, since the
-full-step decks were the same. On the extracted bias of revision fd7530b the
-tester at slow_cold took 498.1 s in the same way, 0.50 and 0.44 of the two
-figures of revision 7affb71.
+None of the nine tester runs needs it. What the half-step runs cost is in
+Design failures, The resolution runs cost more than the tester's readings.
 
 Model bench
 -----------
@@ -416,37 +404,34 @@ written.
      - 8
      - 39.65 GHz
      - 22.49 dB
-     - 25.3 s
-     - 24.7 s
+     - 14.4 s
+     - 13.6 s
    * - slow_cold
      - 4
      - 39.78 GHz
      - 20.82 dB
-     - 27.8 s
-     - 24.8 s
+     - 16.4 s
+     - 13.5 s
    * - slow_hot
      - 4
      - 39.72 GHz
      - 16.15 dB
-     - 33.2 s
-     - 50.2 s
+     - 18.5 s
+     - 24.7 s
    * - fast_cold
      - 12
      - 39.95 GHz
      - 28.34 dB
-     - 27.0 s
-     - 19.8 s
+     - 14.9 s
+     - 11.3 s
 
-The figures are the macro bench's in the CI run of revision 58e853d, and
+The figures are the macro bench's in the CI run of revision 76b131e, and
 the search bench's CPU is that of the same run (its sweep and its noise
 run, user time). The macro bench is within the search's CPU at slow_hot and
-over it by 0.6 s at typ, 3.0 s at slow_cold and 7.2 s at fast_cold (6.5 s in
-the CI run of revision 6232bd1), where its two reference points are solved
-from scratch. The recorded trials show that this design cannot come within
-the search at fast_cold, so the item stays open (Design failures,
-signoff/pending, macro_bench_time). At typ and slow_hot the one session
-prints the same figures as the earlier bench, which parsed the deck for
-every code.
+over it at the other three corners, where its two reference points are
+solved from scratch (signoff/pending, macro_bench_time). At typ and
+slow_hot the one session prints the same figures as the earlier bench,
+which parsed the deck for every code.
 
 Logic bench
 -----------
@@ -826,9 +811,6 @@ The run times are from the `make plots` run on revision 12fe84c, beside
      - 22.26 dB
    * - Centre and peak S21 of code 8
      - 40.01 GHz, 22.26 dB
-   * - Centres of codes 0 to 15 (the search in noise_curve, 0.1 GHz steps)
-     - 43.05 GHz falling to 37.82 GHz, 0.35 GHz a code on average, and
-       0.20 GHz from code 7 to 8
    * - NF at 35, 40 and 45 GHz, code 8
      - 6.42, 3.20 and 4.04 dB
    * - Detector reading, codes 0 to 15
@@ -856,14 +838,11 @@ The nine tester runs take most of CI's time.
 
 The README gives the last run's time and the tester's CPU at slow_cold (the
 CI run of revision 76b131e on a clean clone with 8 cores and an empty HOME).
-In that run the build took 129 s, the tests gave 1039 passed and 4 failed,
-the four listed misses, the macro bench's CPU was 14.4, 16.4, 18.5 and
-14.9 s at typ, slow_cold, slow_hot and fast_cold, and every figure of the
-four configurations was that of the run of revision 58e853d, whose circuit
-it shares. The run of revision 58e853d took 1720 s, with the build at 201 s,
-the tester at slow_cold at 537.3 s of CPU and 1014 tests passed and the same
-4 failed; the macro bench's CPU in that run is in the macro bench's table
-above. Where the difference in time comes from was not looked into.
+In that run the build took 129 s (201 s in the run of revision 58e853d),
+the tests gave 1039 passed and 4 failed, the four listed misses, and every
+figure of the four configurations was that of the run of revision 58e853d,
+whose circuit it shares. The macro bench's CPU at each corner is in the
+macro bench's table above.
 
 Tests
 -----

@@ -22,10 +22,10 @@ clk, rst_n, test_mode, cfg_en, cfg_data ── bitra_ctrl (sg13g2 cells, vdig) �
 
 ## Results
 
-The figures are from the CI run of revision 58e853d (`bash .ci/run` on a
-clean clone, empty HOME, 8 cores); the CI run of revision 76b131e, whose
-circuit is that of 58e853d, printed the same figures. Each is the worst over the four corners,
-and over the mismatch samples where the row has them. "Extracted" is the
+The figures are from the CI run of revision 76b131e (`bash .ci/run` on a
+clean clone, empty HOME, 8 cores), whose circuit is that of 58e853d. Each
+is the worst over the four corners, and over the mismatch samples where the
+row has them. "Extracted" is the
 core and the bias drawn in layout/ and extracted by signoff with
 capacitance only, with the core's drawn routes' series L and R at 40 GHz
 inserted and the drawn inductors' bench models at the pins. The Run column
@@ -98,10 +98,10 @@ The whole check, as CI runs it, is `bash .ci/run`. It builds everything
 with `make all`, runs `make test` and the four sign-off configurations side
 by side, and prints the build's time, the tester's CPU at slow_cold, the
 macro bench's CPU at each corner and the open items. On a clean clone of
-revision 76b131e with 8 cores and an empty HOME, CI took 710 s, the build
-129 s and the tester at slow_cold 205.0 s of CPU time. The run of revision
-58e853d, with the same circuit, took 1720 s and 537.3 s; where the
-difference comes from was not looked into.
+revision 76b131e with 8 cores and an empty HOME, CI took 710 s and the
+tester at slow_cold 205.0 s of CPU time. The run of revision 58e853d, with
+the same circuit, took 1720 s and 537.3 s; where the difference comes from
+was not looked into.
 
 `make macro` writes the hard macro's GDS and LEF to build/macro (`make all`
 builds it too).
