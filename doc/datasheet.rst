@@ -1327,10 +1327,12 @@ reference's own diode branch draws another 0.10 mA from it.
 The bias's lv MOS devices see the most on the output PMOS: in the idle
 state 0.86 V from source to drain (fast_cold) and 0.77 V from source to gate
 (slow_cold). During the power bench's 10 ns supply ramp it sees up to
-1.51 V from source to drain for a few ns (slow_cold), and with a 200 ns ramp
-at most 1.05 V at any corner. These come from transients of the power
-bench's circuit on the schematic with the PMOS's nodes saved, run outside
-the tests on revision 7affb71.
+1.51 V from source to drain for a few ns (slow_cold), which lies over the
+1.32 V that an sg13_lv device is held to, so the row stands as missed in
+signoff/pending (device_stress); with a 200 ns ramp it sees at most 1.05 V
+at any corner. These come from transients of the power bench's circuit on
+the schematic with the PMOS's nodes saved, run outside the tests on revision
+7affb71.
 
 Planted faults
 --------------
