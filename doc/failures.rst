@@ -1682,3 +1682,13 @@ revision c73a349:
 The placed floor plan passes its clearance check either way; the lower
 need gives the core's redraw room between Ld2 and L1.
 
+Decoupling plates 0.3 um apart on Metal5
+----------------------------------------
+In stage 2 the Metal5 bottom plate of the vdd decoupling (xcdd, 60 by
+14.6 um) stood 0.3 um from those of the cascode base and mirror feed
+decouplings (xccas and xcb2, 30 by 30 um) over runs of 30 and 23 um, where
+Metal5 lines wider than 10 um that run side by side over more than 10 um
+must be 0.6 um apart (Mn.f). The kit's KLayout deck, run with its metaln
+table, reports neither slit, nor two separate 30 um squares 0.3 um apart.
+The three plates are all vss, so the slit is filled with Metal5 and they
+are one plate (layout/stage2.tcl).

@@ -125,6 +125,7 @@ proc bitra_layout::draw_stage2 {values} {
     wire metal6 [expr {$sx1 - 0.2}] [expr {$sy1 - 0.4}] 68.6 [expr {$sy1 + 1.3}]
     plane 62.0 [expr {$sy1 - 1.6}] 66.5 [expr {$sy1 + 2.5}] 62.2 [expr {$sy1 + 1.4}]
     set decoupling [cap_cmim xccas 67.0 -2.0 30 30]
+    set lower_plate [dict get $decoupling bottom]
     route xstage2_q4d xstage2_q4d ccas metal6 [expr {67.8 - $sx1 + [stack metal2 metal6]}] 1.7 \
         {{cap_cmim {w 30u l 30u} {xstage2_q4d vss} 0 1}}
     # the bottom plates of both decouplings and of the bypass share a metal5 strip
@@ -152,6 +153,12 @@ proc bitra_layout::draw_stage2 {values} {
     # detector's supply pin, so that the two share one TopMetal2 drop
     set decoupling [cap_cmim xcdd 65.0 29.5 60 14.6]
     wire metal5 97.0 26.2 104.0 30.0
+    # Its bottom plate and the two below are one vss plate: the 0.3 um
+    # between them is filled, because plates wider than 10 um that run side
+    # by side over more than 10 um must stand 0.6 um apart (Mn.f).
+    lassign $lower_plate layer lx1 ly1 lx2 ly2
+    lassign [dict get $decoupling bottom] layer ux1 uy1 ux2 uy2
+    wire metal5 $lx1 $ly2 $ux2 $uy1
     lassign [dict get $decoupling top] layer dx1 dy1 dx2 dy2
     dict set ports vdd [pin vdd metal6 93.0 [expr {$dy2 - 4.0}] 97.0 $dy2]
 
