@@ -152,7 +152,6 @@ proc bitra_layout::draw_stage2 {values} {
     # vdd decoupling over the cascode base decoupling, its pin under the
     # detector's supply pin, so that the two share one TopMetal2 drop
     set decoupling [cap_cmim xcdd 65.0 29.5 60 14.6]
-    wire metal5 97.0 26.2 104.0 30.0
     # Its bottom plate and the two below are one vss plate: the 0.3 um
     # between them is filled, because plates wider than 10 um that run side
     # by side over more than 10 um must stand 0.6 um apart (Mn.f).
